@@ -1,0 +1,257 @@
+# Benches of the reference, driven from Tcl through ngspice.
+# Each bench proc returns measurement records {id cond value unit note}; the checker holds them
+# against spec/fuse_reader_spec.tsv. cond is "corner/temperature/VDD" ("-40..125" for a sweep).
+#
+# Short form: tt/27/1.20, ss/-40/1.08, ff/125/1.32 (and the temperature sweep at those corners and
+# supplies), 10 MC samples. Full form: 5 corners x 3 temperatures x 3 supplies, 100 MC samples.
+
+source [file join [file dirname [info script]] .. .. .. flow common.tcl]
+
+namespace eval ref {
+    variable here [file normalize [file dirname [info script]]]
+    variable block [file normalize [file join [file dirname [info script]] ..]]
+    variable sizes [file join [file normalize [file join [file dirname [info script]] ..]] ref_sizes.spice]
+    variable netlist ""
+    variable temps {-40 27 125}
+    variable vdds {1.08 1.20 1.32}
+    variable pins {VDD VSS VREF PBIAS}
+}
+
+proc ref::setup {{sizes ""}} {
+    variable netlist
+    variable pins
+    variable block
+    flow::require_kit
+    if {$sizes ne ""} { set ref::sizes $sizes }
+    if {![file exists $ref::sizes]} { flow::die "no sizes file $ref::sizes (run: make hand)" }
+    set netlist [flow::netlist [file join $block ref.sch]]
+    set got [flow::subckt_pins $netlist]
+    if {$got ne $pins} { flow::die "ref.sch pins are '$got', the benches expect '$pins'" }
+}
+
+# Conditions of a form, as {corner temp vdd} triples.
+proc ref::conditions {form} {
+    variable temps
+    variable vdds
+    if {$form eq "short"} { return {{tt 27 1.20} {ss -40 1.08} {ff 125 1.32}} }
+    set out {}
+    foreach c $flow::corners { foreach t $temps { foreach v $vdds { lappend out [list $c $t $v] } } }
+    return $out
+}
+
+proc ref::deck {corner temp vdd control {vddtran ""} {lib ""}} {
+    variable here
+    variable netlist
+    if {$lib eq ""} { set lib [flow::corner_lib $corner] }
+    set t [flow::read_file [file join $here tb_ref.spice]]
+    set t [string map [list @LIB@ $lib @SIZES@ $ref::sizes @NETLIST@ $netlist \
+                            @VDD@ $vdd @TEMP@ $temp @VDDTRAN@ $vddtran] $t]
+    return "$t\n.control\n$control\n.endc\n.end\n"
+}
+
+# Vref(T) for each (corner, VDD): box TC, plus Vref(27 C) and the curve for plots.
+proc ref::bench_tc {form {tag ""}} {
+    set recs {}
+    set pairs {}
+    foreach cond [conditions $form] {
+        lassign $cond c t v
+        if {[list $c $v] ni $pairs} { lappend pairs [list $c $v] }
+    }
+    foreach cv $pairs {
+        lassign $cv c v
+        flow::note "  REF_TC: $c VDD=$v, -40..125 C"
+        set name tc_${tag}${c}_$v
+        set ctl "set wr_singlescale\ndc temp -40 125 5\nwrdata $name.dat v(vref)"
+        flow::ngspice $name [deck $c 27 $v $ctl]
+        set rows [flow::wrdata [file join $flow::build sim $name $name.dat]]
+        set vs {}
+        foreach r $rows { lappend vs [lindex $r 1] }
+        if {[llength $vs] < 30} { flow::die "REF_TC: sweep $name returned [llength $vs] points" }
+        set mx [tcl::mathfunc::max {*}$vs]
+        set mn [tcl::mathfunc::min {*}$vs]
+        set avg [expr {[tcl::mathop::+ {*}$vs] / double([llength $vs])}]
+        set tc [expr {($mx - $mn) / $avg / 165.0 * 1e6}]
+        set cname [expr {$tag eq "" ? $c : $tag}]
+        lappend recs [list REF_TC $cname/-40..125/$v $tc ppm/C "Vref $mn..$mx V"]
+        dict set ref::curves $c/$v $rows
+    }
+    return $recs
+}
+
+# Line regulation: Vref over VDD 1.08..1.32 V at each (corner, T); (max - min) / 0.24 V.
+# Also SUB_IQ (the reference's own current) and Vref at the condition's own VDD.
+proc ref::bench_dc {form} {
+    set recs {}
+    foreach cond [conditions $form] {
+        lassign $cond c t v
+        flow::note "  REF_LR/SUB_IQ/REF_VREF: $c/$t/$v"
+        set name dc_${c}_${t}_$v
+        set ctl "set wr_singlescale\ndc VDD 1.08 1.32 0.01\nwrdata $name.dat v(vref)\nop\nprint v(vref) i(vdd)"
+        set out [flow::ngspice $name [deck $c $t $v $ctl]]
+        set rows [flow::wrdata [file join $flow::build sim $name $name.dat]]
+        set vs {}
+        foreach r $rows { lappend vs [lindex $r 1] }
+        set lr [expr {([tcl::mathfunc::max {*}$vs] - [tcl::mathfunc::min {*}$vs]) / 0.24 * 1e3}]
+        set s [flow::scalars $out]
+        set iq [expr {-[flow::get $s i(vdd)] * 1e6}]
+        lappend recs [list REF_LR $c/$t/1.08..1.32 $lr mV/V ""]
+        lappend recs [list SUB_IQ $c/$t/$v $iq uA "reference only; bias distributor pending (issue 4)"]
+        dict set ref::vref_op $c/$t/$v [flow::get $s v(vref)]
+    }
+    return $recs
+}
+
+# Vref corner spread at 27 C / 1.20 V against tt.
+proc ref::bench_corners {form} {
+    set recs {}
+    set cs [expr {$form eq "short" ? {tt ss ff} : $flow::corners}]
+    set vals {}
+    foreach c $cs {
+        set name op_${c}
+        set out [flow::ngspice $name [deck $c 27 1.20 "op\nprint v(vref)"]]
+        dict set vals $c [flow::get [flow::scalars $out] v(vref)]
+    }
+    set vtt [dict get $vals tt]
+    dict for {c v} $vals {
+        lappend recs [list REF_VREF $c/27/1.20 [expr {($v / $vtt - 1) * 100}] "% of tt" "Vref = [format %.4f $v] V"]
+    }
+    return $recs
+}
+
+# PSRR at 100 Hz at VDD 1.08 and 1.20 V for each (corner, T) of the form.
+proc ref::bench_psrr {form} {
+    set recs {}
+    set done {}
+    foreach cond [conditions $form] {
+        lassign $cond c t v
+        if {[list $c $t] in $done} continue
+        lappend done [list $c $t]
+        foreach vs {1.08 1.20} {
+            flow::note "  REF_PSRR100: $c/$t/$vs"
+            set name psrr_${c}_${t}_$vs
+            set ctl "ac dec 20 1 1e6\nmeas ac psrr100 find vdb(vref) at=100"
+            set s [flow::scalars [flow::ngspice $name [deck $c $t $vs $ctl]]]
+            lappend recs [list REF_PSRR100 $c/$t/$vs [flow::get $s psrr100] dB ""]
+        }
+    }
+    return $recs
+}
+
+# Start-up: VDD ramps of 1 us and 1 ms, and a 10 ns step from all-zero nodes (uic). Time from VDD
+# crossing 1.08 V (or reaching its final value, if lower) to Vref staying within 1 % of the DC value.
+proc ref::bench_tstart {form} {
+    set recs {}
+    foreach cond [conditions $form] {
+        lassign $cond c t v
+        set vfinal [dict get $ref::vref_op $c/$t/$v]
+        foreach {kind ramp tstop tmax} {ramp1us 1e-6 60e-6 20e-9 ramp1ms 1e-3 1.06e-3 200e-9 zero 10e-9 60e-6 20e-9} {
+            flow::note "  REF_TSTART: $c/$t/$v $kind"
+            set name ts_${c}_${t}_${v}_$kind
+            set pwl "PWL(0 0 $ramp $v)"
+            set ctl "set wr_singlescale\ntran 10n $tstop 0 $tmax uic\nwrdata $name.dat v(vdd) v(vref)"
+            flow::ngspice $name [deck $c $t $v $ctl $pwl]
+            set rows [flow::wrdata [file join $flow::build sim $name $name.dat]]
+            set vth [expr {min(1.08, 0.999 * $v)}]
+            set t0 ""
+            set tlast_bad 0
+            foreach r $rows {
+                lassign $r tt vd vr
+                if {$t0 eq "" && $vd >= $vth} { set t0 $tt }
+                if {abs($vr - $vfinal) > 0.01 * $vfinal} { set tlast_bad $tt }
+            }
+            set vend [lindex $rows end 2]
+            if {abs($vend - $vfinal) > 0.01 * $vfinal} {
+                lappend recs [list REF_TSTART $c/$t/$v stuck us "$kind: Vref ended at [format %.4f $vend] V, DC value [format %.4f $vfinal] V"]
+                continue
+            }
+            set ts [expr {max(0.0, ($tlast_bad - $t0)) * 1e6}]
+            lappend recs [list REF_TSTART $c/$t/$v $ts us $kind]
+        }
+    }
+    return $recs
+}
+
+# Kit's typical-with-statistics section with mismatch added: global spread and per-instance mismatch
+# together. Built at run time from the kit's own cornerMOSlv.lib (nothing of the kit is copied into git).
+proc ref::mc_lib {} {
+    set src [flow::read_file [file join $flow::kit libs.tech ngspice models cornerMOSlv.lib]]
+    if {![regexp {(?s)\.LIB mos_tt_stat\n(.*?)\.ENDL mos_tt_stat} $src -> body]} {
+        flow::die "cornerMOSlv.lib has no mos_tt_stat section"
+    }
+    set n [regsub -line {^\s*\.include sg13g2_moslv_mod\.lib\s*$} $body \
+               ".include sg13g2_moslv_mismatch.lib\n.include sg13g2_moslv_mod_mismatch.lib" body]
+    if {$n != 1} { flow::die "mos_tt_stat: expected one include of sg13g2_moslv_mod.lib" }
+    set path [file join $flow::build sim mc_lib mos_tt_stat_mismatch.lib]
+    flow::write_file $path $body
+    return ".include $path"
+}
+
+# Vref under fixed-seed MC: global (mos_tt_stat) + mismatch, mm_ok=1 written on each instance.
+proc ref::bench_mc {form {seed 12}} {
+    set n [expr {$form eq "short" ? 10 : 100}]
+    flow::note "  REF_VREF: Monte Carlo, $n samples, seed $seed"
+    # mm_ok on each instance of the block (the subcircuit default is 1; written so it is explicit)
+    set text [flow::read_file $ref::netlist]
+    regsub -all -line {^(X\S+ .* sg13_lv_[np]mos .*)$} $text {\1 mm_ok=1} text
+    set mcnet [file join $flow::build sim mc_lib ref_mm.spice]
+    flow::write_file $mcnet $text
+    set keep $ref::netlist
+    set ref::netlist $mcnet
+    set ctl "setseed $seed\nreset\nlet k = 0\nwhile k < $n\n  op\n  print v(vref)\n  destroy all\n  reset\n  let k = k + 1\nend"
+    set out [flow::ngspice mc_vref [deck tt 27 1.20 $ctl "" [mc_lib]]]
+    set ref::netlist $keep
+    set vals [regexp -all -inline -line {^v\(vref\) = (\S+)} $out]
+    set vs {}
+    foreach {- x} $vals { lappend vs $x }
+    if {[llength $vs] != $n} { flow::die "MC returned [llength $vs] of $n samples" }
+    set mu [expr {[tcl::mathop::+ {*}$vs] / double($n)}]
+    set var 0.0
+    foreach x $vs { set var [expr {$var + ($x - $mu) ** 2}] }
+    set sd [expr {sqrt($var / ($n - 1))}]
+    set ref::mc_samples $vs
+    return [list [list REF_VREF mc/tt/27/1.20/n=$n [expr {$sd / $mu * 100}] % \
+                      "mu [format %.4f $mu] V, sigma [format %.2f [expr {$sd * 1e3}]] mV"]]
+}
+
+# REF_HAND: hand prediction against simulation of the as-built sizes, and the TC of the pure hand sizing.
+proc ref::bench_hand {} {
+    set sizes [flow::read_file $ref::sizes]
+    if {![regexp {predicted_vref=(\S+)} $sizes -> vhand]} { flow::die "ref_sizes.spice has no predicted_vref" }
+    set vsim [dict get $ref::vref_op tt/27/1.20]
+    set recs [list [list REF_HAND tt/27/1.20 [expr {($vhand / $vsim - 1) * 100}] "% error" \
+                        "hand [format %.4f $vhand] V, simulated [format %.4f $vsim] V"]]
+    set hand [file join $flow::build hand ref_sizes_hand.spice]
+    if {![file exists $hand]} { flow::die "no $hand: run the hand analysis first (make hand)" }
+    set keep $ref::sizes
+    set ref::sizes $hand
+    foreach r [bench_tc short hand] {
+        if {[string match hand/*/1.20 [lindex $r 1]]} {
+            lappend recs [list REF_HAND [lindex $r 1] [lindex $r 2] ppm/C "TC of the hand sizing"]
+        }
+    }
+    set ref::sizes $keep
+    return $recs
+}
+
+namespace eval ref {
+    variable curves {}
+    variable vref_op {}
+    variable mc_samples {}
+}
+
+proc ref::wants {only id} {
+    return [expr {[llength $only] == 0 || $id in $only}]
+}
+
+# All benches of the block, in dependency order (start-up and REF_HAND need the DC values).
+# only: spec IDs to measure (empty: all); benches that feed none of them are skipped.
+proc ref::run_all {form {only {}}} {
+    set recs [bench_dc $form]
+    if {[wants $only REF_TC]} { lappend recs {*}[bench_tc $form] }
+    if {[wants $only REF_VREF]} { lappend recs {*}[bench_corners $form] }
+    if {[wants $only REF_PSRR100]} { lappend recs {*}[bench_psrr $form] }
+    if {[wants $only REF_TSTART]} { lappend recs {*}[bench_tstart $form] }
+    if {[wants $only REF_VREF]} { lappend recs {*}[bench_mc $form] }
+    if {[wants $only REF_HAND]} { lappend recs {*}[bench_hand] }
+    return $recs
+}

@@ -1,0 +1,14 @@
+* Test bench around the reference: supply with an AC handle, the block as a subcircuit.
+* Placeholders (@...@) are filled by ref_benches.tcl; ideal sources live here only.
+@LIB@
+.lib cornerCAP.lib cap_typ
+.include @SIZES@
+.include @NETLIST@
+.param vsup=@VDD@
+.temp @TEMP@
+VDD vdd 0 DC {vsup} AC 1 @VDDTRAN@
+VSS vss 0 0
+XREF vdd vss vref pbias ref
+* the bias tap sees the gate load of a distributor mirror, not an open pin
+CPB pbias vdd 50f
+CLOAD vref vss 1p

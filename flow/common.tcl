@@ -1,0 +1,207 @@
+# Shared flow procedures: kit checks, xschem netlisting, ngspice runs, result parsing.
+# Sourced by every bench driver and by the checker; nothing here prints unless asked.
+
+namespace eval flow {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable build [file join $root build]
+    variable corners {tt ss ff sf fs}
+    variable kit ""
+    variable verbose 1
+    # Planted fault applied to every netlist this run makes (see tests/cases/*.fault)
+    variable fault ""
+}
+
+proc flow::die {msg} {
+    puts stderr "error: $msg"
+    exit 2
+}
+
+proc flow::note {msg} {
+    variable verbose
+    if {$verbose} { puts stderr $msg; flush stderr }
+}
+
+# The kit must be there before anything runs: say where it was looked for.
+proc flow::require_kit {} {
+    variable kit
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        die "PDK_ROOT is not set; it must name the folder holding ihp-sg13g2 (for example /opt/pdk)"
+    }
+    set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
+    foreach need {libs.tech/ngspice/.spiceinit libs.tech/ngspice/models/cornerMOSlv.lib libs.tech/xschem/xschemrc} {
+        if {![file exists [file join $kit $need]]} {
+            die "the IHP SG13G2 kit is missing or incomplete: no $kit/$need"
+        }
+    }
+    # The machine default may name another kit; the .spiceinit and xschemrc read PDK.
+    set ::env(PDK) ihp-sg13g2
+    foreach tool {ngspice xschem} {
+        if {[auto_execok $tool] eq ""} { die "$tool is not on PATH" }
+    }
+    return $kit
+}
+
+proc flow::check_corner {c} {
+    variable corners
+    if {$c ni $corners} { die "unknown MOS corner '$c' (known: $corners)" }
+    return $c
+}
+
+proc flow::mkdir {args} {
+    set d [file join {*}$args]
+    file mkdir $d
+    return $d
+}
+
+proc flow::read_file {path} {
+    set f [open $path r]
+    set t [read $f]
+    close $f
+    return $t
+}
+
+proc flow::write_file {path text} {
+    file mkdir [file dirname $path]
+    set f [open $path w]
+    puts -nonewline $f $text
+    close $f
+}
+
+# Netlist an xschem schematic as a subcircuit. Returns the path of the .spice file.
+# kind: spice (simulation) or lvs (M/R lines for KLayout LVS).
+proc flow::netlist {sch {kind spice}} {
+    variable build
+    variable kit
+    if {![file exists $sch]} { die "no schematic $sch" }
+    set name [file rootname [file tail $sch]]
+    set out [mkdir $build netlist $kind]
+    set target [file join $out $name.spice]
+    file delete -force $target
+    set rc [file join $kit libs.tech xschem xschemrc]
+    set tcl ""
+    if {$kind eq "lvs"} { set tcl {set lvs_netlist 1} }
+    # xschem exits 10 without a word on an unconnected pin, and hangs on some Tcl errors: time-box it
+    # and read the result, not the message.
+    set cmd [list timeout 120 xschem -n -s -q -x --rcfile $rc -o $out]
+    if {$tcl ne ""} { lappend cmd --tcl $tcl }
+    lappend cmd $sch
+    set status [catch {exec {*}$cmd 2>@1} msg opts]
+    set code 0
+    if {$status} {
+        set ec [dict get $opts -errorcode]
+        if {[lindex $ec 0] eq "CHILDSTATUS"} { set code [lindex $ec 2] } else { set code -1 }
+    }
+    if {$code != 0 || ![file exists $target]} {
+        die "xschem could not netlist $sch (exit $code; 10 means an unconnected pin or a missing symbol)\n$msg"
+    }
+    set text [read_file $target]
+    if {![regexp -line {^\*\*\.subckt (\S+)(.*)$} $text -> sub pins]} {
+        die "xschem netlist of $sch has no .subckt header (no pins drawn?)"
+    }
+    # xschem comments the top-level .subckt/.ends out; the benches instantiate the block.
+    regsub -line {^\*\*\.subckt } $text {.subckt } text
+    regsub -line {^\*\*\.ends} $text {.ends} text
+    regsub -line {^\.end$} $text {} text
+    variable fault
+    if {$fault ne ""} { set text [apply_fault $text $fault] }
+    write_file $target $text
+    return $target
+}
+
+# Pins of a netlisted subcircuit, in order.
+proc flow::subckt_pins {netlist} {
+    set text [read_file $netlist]
+    regexp -line {^\.subckt \S+ (.*)$} $text -> pins
+    return [string trim $pins]
+}
+
+# A planted fault is a small Tcl-list file: "scale INSTGLOB PARAM FACTOR" or "open INSTGLOB PIN NET"
+# (pin index 0 = first terminal). It is applied to the netlist text, never to the source.
+proc flow::apply_fault {text faultfile} {
+    set hit 0
+    foreach line [split [read_file $faultfile] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        set op [lindex $line 0]
+        set out {}
+        foreach l [split $text \n] {
+            set inst [lindex [split $l] 0]
+            if {[string match -nocase [lindex $line 1] $inst]} {
+                switch -- $op {
+                    scale {
+                        set p [lindex $line 2]
+                        set k [lindex $line 3]
+                        if {[regsub "(\\s$p=)('?)(\[^ '\]+)('?)" $l "\\1'(\\3)*$k'" l]} { incr hit }
+                    }
+                    open {
+                        set words [split $l]
+                        set idx [expr {1 + [lindex $line 2]}]
+                        lset words $idx [lindex $line 3]
+                        set l [join $words]
+                        incr hit
+                    }
+                    default { die "fault file $faultfile: unknown operation '$op'" }
+                }
+            }
+            lappend out $l
+        }
+        set text [join $out \n]
+    }
+    if {!$hit} { die "fault file $faultfile matched no instance" }
+    return $text
+}
+
+# Run one ngspice deck (text) in its own folder under build/sim; returns stdout.
+proc flow::ngspice {name deck} {
+    variable build
+    variable kit
+    set dir [mkdir $build sim $name]
+    file copy -force [file join $kit libs.tech ngspice .spiceinit] $dir
+    set path [file join $dir $name.cir]
+    write_file $path $deck
+    set old [pwd]
+    cd $dir
+    set status [catch {exec ngspice -b $path 2>@1} out]
+    cd $old
+    if {[regexp -line {^(Error:.*|.*fatal error.*|.*singular matrix.*|.*simulation\(s\) aborted.*|.*Timestep too small.*)$} $out -> bad]} {
+        die "ngspice failed on $path: $bad"
+    }
+    return $out
+}
+
+# "name = value" lines printed by ngspice's print/meas; returns a dict.
+proc flow::scalars {out} {
+    set d {}
+    foreach line [split $out \n] {
+        if {[regexp {^\s*([A-Za-z_][\w().\[\]:-]*)\s+=\s+([-+0-9.eE]+)\s*$} $line -> k v]} {
+            dict set d [string tolower $k] $v
+        }
+    }
+    return $d
+}
+
+proc flow::get {d key} {
+    set key [string tolower $key]
+    if {![dict exists $d $key]} { die "expected '$key' in the simulator output; it is not there" }
+    return [dict get $d $key]
+}
+
+# wrdata file with wr_singlescale: rows of numbers.
+proc flow::wrdata {path} {
+    set rows {}
+    foreach line [split [read_file $path] \n] {
+        if {[string trim $line] ne ""} { lappend rows [regexp -all -inline {\S+} $line] }
+    }
+    return $rows
+}
+
+# Library lines for a corner; MC decks build their own (see ref_benches.tcl).
+proc flow::corner_lib {corner} {
+    check_corner $corner
+    return ".lib cornerMOSlv.lib mos_$corner"
+}
+
+proc flow::fmt {v {digits 4}} {
+    if {[string is double -strict $v]} { return [format "%.${digits}g" $v] }
+    return $v
+}
