@@ -34,6 +34,3 @@
 .param ms3_l=1.000u
 .param cc_w=36.500u
 .param cc_l=36.500u
-.param mn8_w=1.5u
-.param mp3_w=60u
-.param mp_mir_w=20u
