@@ -38,3 +38,6 @@ seq: ## sequencer Icarus bench alone
 
 clean: ## remove build/
 	rm -rf build
+
+# block flows owned by their folders (layout, bias/fsense, latch/top) add their targets here
+-include flow/*.mk blocks/*/*.mk

@@ -17,16 +17,23 @@ namespace eval ref {
     variable pins {VDD VSS VREF PBIAS}
 }
 
-proc ref::setup {{sizes ""}} {
+# sizes: a sizes file other than ref_sizes.spice; netlist: a netlist other than xschem's of ref.sch
+# (the extracted netlist for PEX_REF). Either must define .subckt ref VDD VSS VREF PBIAS.
+proc ref::setup {{sizes ""} {netlist_override ""}} {
     variable netlist
     variable pins
     variable block
     flow::require_kit
     if {$sizes ne ""} { set ref::sizes $sizes }
     if {![file exists $ref::sizes]} { flow::die "no sizes file $ref::sizes (run: make hand)" }
-    set netlist [flow::netlist [file join $block ref.sch]]
+    if {$netlist_override ne ""} {
+        if {![file exists $netlist_override]} { flow::die "no netlist $netlist_override" }
+        set netlist $netlist_override
+    } else {
+        set netlist [flow::netlist [file join $block ref.sch]]
+    }
     set got [flow::subckt_pins $netlist]
-    if {$got ne $pins} { flow::die "ref.sch pins are '$got', the benches expect '$pins'" }
+    if {$got ne $pins} { flow::die "ref netlist pins are '$got', the benches expect '$pins'" }
 }
 
 # Conditions of a form, as {corner temp vdd} triples.
