@@ -3,10 +3,10 @@
 # spec/fuse_reader_spec.tsv and prints ID, condition, measured, limit, paper figure, PASS/FAIL.
 # Rows of blocks not built yet print as pending and are not counted. Ends with "N passed, N failed".
 #
-#   tclsh flow/check.tcl ?-form short|full? ?-fault FILE? ?-only ID,ID? ?-out FILE?
+#   tclsh flow/check.tcl ?-form short|full? ?-fault FILE? ?-only ID,ID? ?-out FILE? ?-dump DIR?
 #
 # -fault plants a fault (tests/cases/*.fault) into every netlist made in this run.
-# -out writes the records as TSV (for the datasheet writer).
+# -out writes the judged records as TSV; -dump writes curves and MC samples for the plots.
 
 source [file join [file dirname [info script]] common.tcl]
 
@@ -14,10 +14,11 @@ namespace eval check {
     variable form short
     variable only {}
     variable out ""
+    variable dump ""
 }
 
 proc check::usage {} {
-    flow::die "usage: check.tcl ?-form short|full? ?-fault FILE? ?-only ID,ID? ?-out FILE?"
+    flow::die "usage: check.tcl ?-form short|full? ?-fault FILE? ?-only ID,ID? ?-out FILE? ?-dump DIR?"
 }
 
 proc check::parse_args {argv} {
@@ -30,6 +31,7 @@ proc check::parse_args {argv} {
             -fault { if {![file exists $v]} { flow::die "no fault file $v" }; set flow::fault [file normalize $v] }
             -only  { set only [split $v ,] }
             -out   { set out $v }
+            -dump  { set dump $v }
             default { usage }
         }
     }
@@ -92,6 +94,8 @@ proc check::run {} {
     flow::note "check: reference, $form form[expr {$flow::fault ne {} ? ", fault [file tail $flow::fault]" : ""}]"
     ref::setup
     lappend recs {*}[ref::run_all $form $only]
+    variable dump
+    if {$dump ne ""} { ref::dump $dump }
 
     set pass 0
     set fail 0

@@ -3,7 +3,9 @@
 
 namespace eval flow {
     variable root [file normalize [file join [file dirname [info script]] ..]]
-    variable build [file join $root build]
+    # FLOW_BUILD moves all generated files (netlists, decks, results) elsewhere, so that parallel
+    # runs (a sizing sweep beside a checker run) do not share folders
+    variable build [expr {[info exists ::env(FLOW_BUILD)] ? [file normalize $::env(FLOW_BUILD)] : [file join $root build]}]
     variable corners {tt ss ff sf fs}
     variable kit ""
     variable verbose 1

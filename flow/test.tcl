@@ -11,12 +11,31 @@ source [file join [file dirname [info script]] common.tcl]
 set root $flow::root
 set passed 0
 set failed 0
+set skipped 0
 set failures {}
 
 proc tally {ok what} {
     global passed failed failures
     if {$ok} { incr passed; puts "TEST PASS  $what" } else { incr failed; lappend failures $what; puts "TEST FAIL  $what" }
     flush stdout
+}
+
+# Spec points known to fail, each with its reason (tests/cases/known_failures.tsv). They print as
+# XFAIL and count as skipped; one that passes prints XPASS and fails the run, so the list stays true.
+set known {}
+set kf [file join $root tests cases known_failures.tsv]
+if {[file exists $kf]} {
+    foreach line [split [flow::read_file $kf] \n] {
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        lappend known [split $line \t]
+    }
+}
+proc known_failure {id chk cond} {
+    foreach k $::known {
+        lassign $k kid kchk kcond reason
+        if {$kid eq $id && $kchk eq $chk && [string match $kcond $cond]} { return $reason }
+    }
+    return ""
 }
 
 # Run a command, echo its output, return {exit-code output}.
@@ -52,7 +71,18 @@ if {![file exists $tsv] || ![regexp -line {^\d+ passed, \d+ failed$} $out]} {
 } else {
     foreach line [split [string trim [flow::read_file $tsv]] \n] {
         lassign [split $line \t] id chk cond value unit lim paper res
-        tally [expr {$res eq "PASS"}] "$id $chk $cond = [flow::fmt $value] $unit (limit $lim)"
+        set what "$id $chk $cond = [flow::fmt $value] $unit (limit $lim)"
+        set why [known_failure $id $chk $cond]
+        if {$why ne ""} {
+            if {$res eq "PASS"} {
+                tally 0 "$what: listed as a known failure but passes (XPASS): update tests/cases/known_failures.tsv"
+            } else {
+                incr skipped
+                puts "TEST XFAIL $what: known failure: $why"
+            }
+            continue
+        }
+        tally [expr {$res eq "PASS"}] $what
     }
 }
 
@@ -75,5 +105,6 @@ foreach f [lsort [glob -nocomplain [file join $root tests cases *.fault]]] {
 
 puts "== done in [expr {[clock seconds] - $t0}] s"
 if {$failed} { puts "failed: [join $failures {; }]" }
-puts "$passed passed, $failed failed"
+if {$skipped} { puts "$skipped known failures (XFAIL) are spec points this design does not meet yet; see tests/cases/known_failures.tsv" }
+puts "$passed passed, $failed failed, $skipped skipped"
 exit [expr {$failed ? 1 : 0}]

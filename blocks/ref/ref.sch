@@ -164,10 +164,42 @@ N 20 370 20 350 {lab=n8}
 C {lab_pin.sym} 20 350 0 1 {name=l37 sig_type=std_logic lab=n8}
 N -20 400 -60 400 {lab=d}
 C {lab_pin.sym} -60 400 0 0 {name=l38 sig_type=std_logic lab=d}
-N 20 430 20 450 {lab=g}
-C {lab_pin.sym} 20 450 0 1 {name=l39 sig_type=std_logic lab=g}
+N 20 430 20 450 {lab=n8b}
+C {lab_pin.sym} 20 450 0 1 {name=l39 sig_type=std_logic lab=n8b}
 N 20 400 60 400 {lab=VSS}
 C {lab_pin.sym} 60 400 2 0 {name=l40 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MN8C
+l='mn_loop_l'
+w='mn8_w'
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 20 770 20 750 {lab=n8b}
+C {lab_pin.sym} 20 750 0 1 {name=l41 sig_type=std_logic lab=n8b}
+N -20 800 -60 800 {lab=d}
+C {lab_pin.sym} -60 800 0 0 {name=l42 sig_type=std_logic lab=d}
+N 20 830 20 850 {lab=n8c}
+C {lab_pin.sym} 20 850 0 1 {name=l43 sig_type=std_logic lab=n8c}
+N 20 800 60 800 {lab=VSS}
+C {lab_pin.sym} 60 800 2 0 {name=l44 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MN8D
+l='mn_loop_l'
+w='mn8_w'
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 20 970 20 950 {lab=n8c}
+C {lab_pin.sym} 20 950 0 1 {name=l45 sig_type=std_logic lab=n8c}
+N -20 1000 -60 1000 {lab=d}
+C {lab_pin.sym} -60 1000 0 0 {name=l46 sig_type=std_logic lab=d}
+N 20 1030 20 1050 {lab=g}
+C {lab_pin.sym} 20 1050 0 1 {name=l47 sig_type=std_logic lab=g}
+N 20 1000 60 1000 {lab=VSS}
+C {lab_pin.sym} 60 1000 2 0 {name=l48 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 400 0 0 {name=MN1B
 l='mn_loop_l'
 w='mn_loop_w'
@@ -177,13 +209,13 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 N 280 370 280 350 {lab=n1}
-C {lab_pin.sym} 280 350 0 1 {name=l41 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 280 350 0 1 {name=l49 sig_type=std_logic lab=n1}
 N 240 400 200 400 {lab=c}
-C {lab_pin.sym} 200 400 0 0 {name=l42 sig_type=std_logic lab=c}
+C {lab_pin.sym} 200 400 0 0 {name=l50 sig_type=std_logic lab=c}
 N 280 430 280 450 {lab=b}
-C {lab_pin.sym} 280 450 0 1 {name=l43 sig_type=std_logic lab=b}
+C {lab_pin.sym} 280 450 0 1 {name=l51 sig_type=std_logic lab=b}
 N 280 400 320 400 {lab=VSS}
-C {lab_pin.sym} 320 400 2 0 {name=l44 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 400 2 0 {name=l52 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 400 0 0 {name=MN2B
 l='mn_loop_l'
 w='mn_loop_w'
@@ -193,13 +225,13 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 N 540 370 540 350 {lab=n2}
-C {lab_pin.sym} 540 350 0 1 {name=l45 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 540 350 0 1 {name=l53 sig_type=std_logic lab=n2}
 N 500 400 460 400 {lab=c}
-C {lab_pin.sym} 460 400 0 0 {name=l46 sig_type=std_logic lab=c}
+C {lab_pin.sym} 460 400 0 0 {name=l54 sig_type=std_logic lab=c}
 N 540 430 540 450 {lab=a}
-C {lab_pin.sym} 540 450 0 1 {name=l47 sig_type=std_logic lab=a}
+C {lab_pin.sym} 540 450 0 1 {name=l55 sig_type=std_logic lab=a}
 N 540 400 580 400 {lab=VSS}
-C {lab_pin.sym} 580 400 2 0 {name=l48 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 580 400 2 0 {name=l56 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MP3
 l='mp_dio_l'
 w='mp3_w'
@@ -209,13 +241,13 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 N 20 630 20 650 {lab=VSS}
-C {lab_pin.sym} 20 650 0 1 {name=l49 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 650 0 1 {name=l57 sig_type=std_logic lab=VSS}
 N -20 600 -60 600 {lab=VSS}
-C {lab_pin.sym} -60 600 0 0 {name=l50 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -60 600 0 0 {name=l58 sig_type=std_logic lab=VSS}
 N 20 570 20 550 {lab=g}
-C {lab_pin.sym} 20 550 0 1 {name=l51 sig_type=std_logic lab=g}
+C {lab_pin.sym} 20 550 0 1 {name=l59 sig_type=std_logic lab=g}
 N 20 600 60 600 {lab=g}
-C {lab_pin.sym} 60 600 2 0 {name=l52 sig_type=std_logic lab=g}
+C {lab_pin.sym} 60 600 2 0 {name=l60 sig_type=std_logic lab=g}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 600 0 0 {name=MP1
 l='mp_dio_l'
 w='mp_dio_w'
@@ -225,13 +257,13 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 N 280 630 280 650 {lab=VSS}
-C {lab_pin.sym} 280 650 0 1 {name=l53 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 650 0 1 {name=l61 sig_type=std_logic lab=VSS}
 N 240 600 200 600 {lab=VSS}
-C {lab_pin.sym} 200 600 0 0 {name=l54 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 200 600 0 0 {name=l62 sig_type=std_logic lab=VSS}
 N 280 570 280 550 {lab=b}
-C {lab_pin.sym} 280 550 0 1 {name=l55 sig_type=std_logic lab=b}
+C {lab_pin.sym} 280 550 0 1 {name=l63 sig_type=std_logic lab=b}
 N 280 600 320 600 {lab=b}
-C {lab_pin.sym} 320 600 2 0 {name=l56 sig_type=std_logic lab=b}
+C {lab_pin.sym} 320 600 2 0 {name=l64 sig_type=std_logic lab=b}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 600 0 0 {name=MP2
 l='mp_dio_l'
 w='mp_dio_w'
@@ -241,13 +273,13 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 N 540 630 540 650 {lab=x}
-C {lab_pin.sym} 540 650 0 1 {name=l57 sig_type=std_logic lab=x}
+C {lab_pin.sym} 540 650 0 1 {name=l65 sig_type=std_logic lab=x}
 N 500 600 460 600 {lab=x}
-C {lab_pin.sym} 460 600 0 0 {name=l58 sig_type=std_logic lab=x}
+C {lab_pin.sym} 460 600 0 0 {name=l66 sig_type=std_logic lab=x}
 N 540 570 540 550 {lab=a}
-C {lab_pin.sym} 540 550 0 1 {name=l59 sig_type=std_logic lab=a}
+C {lab_pin.sym} 540 550 0 1 {name=l67 sig_type=std_logic lab=a}
 N 540 600 580 600 {lab=a}
-C {lab_pin.sym} 580 600 2 0 {name=l60 sig_type=std_logic lab=a}
+C {lab_pin.sym} 580 600 2 0 {name=l68 sig_type=std_logic lab=a}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 800 0 0 {name=MR1A
 l='mr1_l'
 w='mr1_w'
@@ -257,13 +289,13 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 N 540 770 540 750 {lab=x}
-C {lab_pin.sym} 540 750 0 1 {name=l61 sig_type=std_logic lab=x}
+C {lab_pin.sym} 540 750 0 1 {name=l69 sig_type=std_logic lab=x}
 N 500 800 460 800 {lab=VREF}
-C {lab_pin.sym} 460 800 0 0 {name=l62 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 460 800 0 0 {name=l70 sig_type=std_logic lab=VREF}
 N 540 830 540 850 {lab=r1}
-C {lab_pin.sym} 540 850 0 1 {name=l63 sig_type=std_logic lab=r1}
+C {lab_pin.sym} 540 850 0 1 {name=l71 sig_type=std_logic lab=r1}
 N 540 800 580 800 {lab=VSS}
-C {lab_pin.sym} 580 800 2 0 {name=l64 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 580 800 2 0 {name=l72 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1000 0 0 {name=MR1B
 l='mr1_l'
 w='mr1_w'
@@ -273,13 +305,13 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 N 540 970 540 950 {lab=r1}
-C {lab_pin.sym} 540 950 0 1 {name=l65 sig_type=std_logic lab=r1}
+C {lab_pin.sym} 540 950 0 1 {name=l73 sig_type=std_logic lab=r1}
 N 500 1000 460 1000 {lab=VREF}
-C {lab_pin.sym} 460 1000 0 0 {name=l66 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 460 1000 0 0 {name=l74 sig_type=std_logic lab=VREF}
 N 540 1030 540 1050 {lab=r2}
-C {lab_pin.sym} 540 1050 0 1 {name=l67 sig_type=std_logic lab=r2}
+C {lab_pin.sym} 540 1050 0 1 {name=l75 sig_type=std_logic lab=r2}
 N 540 1000 580 1000 {lab=VSS}
-C {lab_pin.sym} 580 1000 2 0 {name=l68 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 580 1000 2 0 {name=l76 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1200 0 0 {name=MR1C
 l='mr1_l'
 w='mr1_w'
@@ -289,13 +321,13 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 N 540 1170 540 1150 {lab=r2}
-C {lab_pin.sym} 540 1150 0 1 {name=l69 sig_type=std_logic lab=r2}
+C {lab_pin.sym} 540 1150 0 1 {name=l77 sig_type=std_logic lab=r2}
 N 500 1200 460 1200 {lab=VREF}
-C {lab_pin.sym} 460 1200 0 0 {name=l70 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 460 1200 0 0 {name=l78 sig_type=std_logic lab=VREF}
 N 540 1230 540 1250 {lab=r3}
-C {lab_pin.sym} 540 1250 0 1 {name=l71 sig_type=std_logic lab=r3}
+C {lab_pin.sym} 540 1250 0 1 {name=l79 sig_type=std_logic lab=r3}
 N 540 1200 580 1200 {lab=VSS}
-C {lab_pin.sym} 580 1200 2 0 {name=l72 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 580 1200 2 0 {name=l80 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1400 0 0 {name=MR1D
 l='mr1_l'
 w='mr1_w'
@@ -305,13 +337,13 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 N 540 1370 540 1350 {lab=r3}
-C {lab_pin.sym} 540 1350 0 1 {name=l73 sig_type=std_logic lab=r3}
+C {lab_pin.sym} 540 1350 0 1 {name=l81 sig_type=std_logic lab=r3}
 N 500 1400 460 1400 {lab=VREF}
-C {lab_pin.sym} 460 1400 0 0 {name=l74 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 460 1400 0 0 {name=l82 sig_type=std_logic lab=VREF}
 N 540 1430 540 1450 {lab=VSS}
-C {lab_pin.sym} 540 1450 0 1 {name=l75 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 540 1450 0 1 {name=l83 sig_type=std_logic lab=VSS}
 N 540 1400 580 1400 {lab=VSS}
-C {lab_pin.sym} 580 1400 2 0 {name=l76 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 580 1400 2 0 {name=l84 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 200 0 0 {name=MN3
 l='mn_out_l'
 w='mn3_w'
@@ -321,13 +353,13 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 N 800 170 800 150 {lab=f}
-C {lab_pin.sym} 800 150 0 1 {name=l77 sig_type=std_logic lab=f}
+C {lab_pin.sym} 800 150 0 1 {name=l85 sig_type=std_logic lab=f}
 N 760 200 720 200 {lab=f}
-C {lab_pin.sym} 720 200 0 0 {name=l78 sig_type=std_logic lab=f}
+C {lab_pin.sym} 720 200 0 0 {name=l86 sig_type=std_logic lab=f}
 N 800 230 800 250 {lab=h}
-C {lab_pin.sym} 800 250 0 1 {name=l79 sig_type=std_logic lab=h}
+C {lab_pin.sym} 800 250 0 1 {name=l87 sig_type=std_logic lab=h}
 N 800 200 840 200 {lab=VSS}
-C {lab_pin.sym} 840 200 2 0 {name=l80 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 840 200 2 0 {name=l88 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 200 0 0 {name=MN6
 l='mn_out_l'
 w='mn6_w'
@@ -337,13 +369,13 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 N 1060 170 1060 150 {lab=w}
-C {lab_pin.sym} 1060 150 0 1 {name=l81 sig_type=std_logic lab=w}
+C {lab_pin.sym} 1060 150 0 1 {name=l89 sig_type=std_logic lab=w}
 N 1020 200 980 200 {lab=w}
-C {lab_pin.sym} 980 200 0 0 {name=l82 sig_type=std_logic lab=w}
+C {lab_pin.sym} 980 200 0 0 {name=l90 sig_type=std_logic lab=w}
 N 1060 230 1060 250 {lab=i}
-C {lab_pin.sym} 1060 250 0 1 {name=l83 sig_type=std_logic lab=i}
+C {lab_pin.sym} 1060 250 0 1 {name=l91 sig_type=std_logic lab=i}
 N 1060 200 1100 200 {lab=VSS}
-C {lab_pin.sym} 1100 200 2 0 {name=l84 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1100 200 2 0 {name=l92 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 200 0 0 {name=MN7
 l='mn_out_l'
 w='mn7_w'
@@ -353,13 +385,13 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 N 1320 170 1320 150 {lab=VREF}
-C {lab_pin.sym} 1320 150 0 1 {name=l85 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 1320 150 0 1 {name=l93 sig_type=std_logic lab=VREF}
 N 1280 200 1240 200 {lab=VREF}
-C {lab_pin.sym} 1240 200 0 0 {name=l86 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 1240 200 0 0 {name=l94 sig_type=std_logic lab=VREF}
 N 1320 230 1320 250 {lab=i}
-C {lab_pin.sym} 1320 250 0 1 {name=l87 sig_type=std_logic lab=i}
+C {lab_pin.sym} 1320 250 0 1 {name=l95 sig_type=std_logic lab=i}
 N 1320 200 1360 200 {lab=VSS}
-C {lab_pin.sym} 1360 200 2 0 {name=l88 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1360 200 2 0 {name=l96 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 600 0 0 {name=MN4
 l='mn_out_l'
 w='mn7_w'
@@ -369,13 +401,13 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 N 800 570 800 550 {lab=h}
-C {lab_pin.sym} 800 550 0 1 {name=l89 sig_type=std_logic lab=h}
+C {lab_pin.sym} 800 550 0 1 {name=l97 sig_type=std_logic lab=h}
 N 760 600 720 600 {lab=f}
-C {lab_pin.sym} 720 600 0 0 {name=l90 sig_type=std_logic lab=f}
+C {lab_pin.sym} 720 600 0 0 {name=l98 sig_type=std_logic lab=f}
 N 800 630 800 650 {lab=VSS}
-C {lab_pin.sym} 800 650 0 1 {name=l91 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 800 650 0 1 {name=l99 sig_type=std_logic lab=VSS}
 N 800 600 840 600 {lab=VSS}
-C {lab_pin.sym} 840 600 2 0 {name=l92 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 840 600 2 0 {name=l100 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 400 0 0 {name=MN5
 l='mn_out_l'
 w='mn7_w'
@@ -385,13 +417,13 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 N 1060 370 1060 350 {lab=i}
-C {lab_pin.sym} 1060 350 0 1 {name=l93 sig_type=std_logic lab=i}
+C {lab_pin.sym} 1060 350 0 1 {name=l101 sig_type=std_logic lab=i}
 N 1020 400 980 400 {lab=w}
-C {lab_pin.sym} 980 400 0 0 {name=l94 sig_type=std_logic lab=w}
+C {lab_pin.sym} 980 400 0 0 {name=l102 sig_type=std_logic lab=w}
 N 1060 430 1060 450 {lab=h}
-C {lab_pin.sym} 1060 450 0 1 {name=l95 sig_type=std_logic lab=h}
+C {lab_pin.sym} 1060 450 0 1 {name=l103 sig_type=std_logic lab=h}
 N 1060 400 1100 400 {lab=VSS}
-C {lab_pin.sym} 1100 400 2 0 {name=l96 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1100 400 2 0 {name=l104 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1820 0 0 0 {name=MS1A
 l='ms1_l'
 w='ms1_w'
@@ -401,13 +433,13 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 N 1840 30 1840 50 {lab=sa}
-C {lab_pin.sym} 1840 50 0 1 {name=l97 sig_type=std_logic lab=sa}
+C {lab_pin.sym} 1840 50 0 1 {name=l105 sig_type=std_logic lab=sa}
 N 1800 0 1760 0 {lab=VSS}
-C {lab_pin.sym} 1760 0 0 0 {name=l98 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1760 0 0 0 {name=l106 sig_type=std_logic lab=VSS}
 N 1840 -30 1840 -50 {lab=VDD}
-C {lab_pin.sym} 1840 -50 0 1 {name=l99 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1840 -50 0 1 {name=l107 sig_type=std_logic lab=VDD}
 N 1840 0 1880 0 {lab=VDD}
-C {lab_pin.sym} 1880 0 2 0 {name=l100 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1880 0 2 0 {name=l108 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1820 200 0 0 {name=MS1B
 l='ms1_l'
 w='ms1_w'
@@ -417,13 +449,13 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 N 1840 230 1840 250 {lab=s}
-C {lab_pin.sym} 1840 250 0 1 {name=l101 sig_type=std_logic lab=s}
+C {lab_pin.sym} 1840 250 0 1 {name=l109 sig_type=std_logic lab=s}
 N 1800 200 1760 200 {lab=VSS}
-C {lab_pin.sym} 1760 200 0 0 {name=l102 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1760 200 0 0 {name=l110 sig_type=std_logic lab=VSS}
 N 1840 170 1840 150 {lab=sa}
-C {lab_pin.sym} 1840 150 0 1 {name=l103 sig_type=std_logic lab=sa}
+C {lab_pin.sym} 1840 150 0 1 {name=l111 sig_type=std_logic lab=sa}
 N 1840 200 1880 200 {lab=VDD}
-C {lab_pin.sym} 1880 200 2 0 {name=l104 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1880 200 2 0 {name=l112 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1820 400 0 0 {name=MS2
 l='ms2_l'
 w='ms2_w'
@@ -433,13 +465,13 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 N 1840 370 1840 350 {lab=PBIAS}
-C {lab_pin.sym} 1840 350 0 1 {name=l105 sig_type=std_logic lab=PBIAS}
+C {lab_pin.sym} 1840 350 0 1 {name=l113 sig_type=std_logic lab=PBIAS}
 N 1800 400 1760 400 {lab=s}
-C {lab_pin.sym} 1760 400 0 0 {name=l106 sig_type=std_logic lab=s}
+C {lab_pin.sym} 1760 400 0 0 {name=l114 sig_type=std_logic lab=s}
 N 1840 430 1840 450 {lab=VSS}
-C {lab_pin.sym} 1840 450 0 1 {name=l107 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1840 450 0 1 {name=l115 sig_type=std_logic lab=VSS}
 N 1840 400 1880 400 {lab=VSS}
-C {lab_pin.sym} 1880 400 2 0 {name=l108 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1880 400 2 0 {name=l116 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 600 0 0 {name=MS3
 l='ms3_l'
 w='ms3_w'
@@ -449,13 +481,13 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 N 2100 570 2100 550 {lab=s}
-C {lab_pin.sym} 2100 550 0 1 {name=l109 sig_type=std_logic lab=s}
+C {lab_pin.sym} 2100 550 0 1 {name=l117 sig_type=std_logic lab=s}
 N 2060 600 2020 600 {lab=VREF}
-C {lab_pin.sym} 2020 600 0 0 {name=l110 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 2020 600 0 0 {name=l118 sig_type=std_logic lab=VREF}
 N 2100 630 2100 650 {lab=VSS}
-C {lab_pin.sym} 2100 650 0 1 {name=l111 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2100 650 0 1 {name=l119 sig_type=std_logic lab=VSS}
 N 2100 600 2140 600 {lab=VSS}
-C {lab_pin.sym} 2140 600 2 0 {name=l112 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2140 600 2 0 {name=l120 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} -120 200 0 0 {name=CC
 model=cap_cmim
 w='cc_w'
@@ -464,9 +496,9 @@ m=1
 spiceprefix=X
 }
 N -120 170 -120 150 {lab=d}
-C {lab_pin.sym} -120 150 0 1 {name=l113 sig_type=std_logic lab=d}
+C {lab_pin.sym} -120 150 0 1 {name=l121 sig_type=std_logic lab=d}
 N -120 230 -120 250 {lab=PBIAS}
-C {lab_pin.sym} -120 250 0 1 {name=l114 sig_type=std_logic lab=PBIAS}
+C {lab_pin.sym} -120 250 0 1 {name=l122 sig_type=std_logic lab=PBIAS}
 C {iopin.sym} 0 1700 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 0 1740 0 0 {name=p2 lab=VSS}
 C {opin.sym} 0 1780 0 0 {name=p3 lab=VREF}

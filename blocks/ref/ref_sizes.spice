@@ -4,12 +4,12 @@
 * eq.3  V_DS(MR1) = 64.91 mV at 27 C (K(MP2)/K(MP1) = 8)
 * eq.11 zero-TC Vref = VTH0 = 0.4029 V
 * eq.5  K(MR1) = 0.09461 for Iref = 470 nA
-* eq.12 K(MN7) = 0.4118, K(MN5) = 2 K7, K(MN4) = 3 K7, K(MN3) = K(MN6) = 5.57 K7
-* predicted: Vref(27 C) = 0.4068 V, Iref = 478.9 nA, box TC -40..125 C = 593.1 ppm/C
-* hand sizes: W(MR1) = 3.027 um x4 (L 8 um), W(MN7) = 4.118 um, W(MN3) = W(MN6) = 22.938 um (L 10 um)
-* as built (simulation-refined, see ref_hand.py): K(MR1) = 0.04106 (x0.43 of hand), K(MN7) = 0.1491 (x0.36)
-* predicted_vref=0.40679 predicted_iref=4.7895e-07 predicted_tc=593.10
-.param mp_mir_w=5.000u
+* eq.12 K(MN7) = 0.4202, K(MN5) = 2 K7, K(MN4) = 3 K7, K(MN3) = K(MN6) = 5.70 K7
+* predicted: Vref(27 C) = 0.4068 V, Iref = 478.9 nA, box TC -40..125 C = 588.9 ppm/C
+* hand sizes: W(MR1) = 3.027 um x4 (L 8 um), W(MN7) = 4.202 um, W(MN3) = W(MN6) = 23.941 um (L 10 um)
+* as built (simulation-refined, see ref_hand.py): K(MR1) = 0.04200 (x0.44 of hand), K(MN7) = 0.1491 (x0.35)
+* predicted_vref=0.40677 predicted_iref=4.7891e-07 predicted_tc=588.89
+.param mp_mir_w=20.000u
 .param mp_mir_l=10.000u
 .param mp_dio_w=2.000u
 .param mp_dio_l=1.000u
@@ -17,20 +17,20 @@
 .param mp3_w=20.000u
 .param mn_loop_w=10.000u
 .param mn_loop_l=10.000u
-.param mn8_w=10.000u
-.param mr1_w=1.315u
+.param mn8_w=5.500u
+.param mr1_w=1.345u
 .param mr1_l=8.000u
 .param mn7_w=1.490u
 .param mn_out_l=10.000u
 .param mn5_m=2
 .param mn4_m=3
-.param mn3_w=8.305u
-.param mn6_w=8.305u
+.param mn3_w=8.495u
+.param mn6_w=8.495u
 .param ms1_w=0.150u
 .param ms1_l=10.000u
-.param ms2_w=0.300u
-.param ms2_l=2.000u
+.param ms2_w=0.150u
+.param ms2_l=10.000u
 .param ms3_w=2.000u
 .param ms3_l=1.000u
-.param cc_w=36.500u
-.param cc_l=36.500u
+.param cc_w=45.000u
+.param cc_l=45.000u

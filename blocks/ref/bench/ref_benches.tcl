@@ -10,7 +10,9 @@ source [file join [file dirname [info script]] .. .. .. flow common.tcl]
 namespace eval ref {
     variable here [file normalize [file dirname [info script]]]
     variable block [file normalize [file join [file dirname [info script]] ..]]
-    variable sizes [file join [file normalize [file join [file dirname [info script]] ..]] ref_sizes.spice]
+    # REF_SIZES points the benches at another sizes file (a sweep); the default is the hand analysis'
+    variable sizes [expr {[info exists ::env(REF_SIZES)] ? [file normalize $::env(REF_SIZES)] \
+                              : [file join [file normalize [file join [file dirname [info script]] ..]] ref_sizes.spice]}]
     variable netlist ""
     variable temps {-40 27 125}
     variable vdds {1.08 1.20 1.32}
@@ -193,31 +195,33 @@ proc ref::mc_lib {} {
     return ".include $path"
 }
 
-# Vref under fixed-seed MC: global (mos_tt_stat) + mismatch, mm_ok=1 written on each instance.
-proc ref::bench_mc {form {seed 12}} {
+# Vref under fixed-seed MC at tt/27/1.20, mm_ok=1 written on each instance.
+# kind global: the kit's global spread (mos_tt_stat) and mismatch together (the REF_VREF row);
+# kind mismatch: mismatch alone (mos_tt_mismatch), the part the layout and sizing control.
+proc ref::bench_mc {form {kind global} {seed 12}} {
     set n [expr {$form eq "short" ? 10 : 100}]
-    flow::note "  REF_VREF: Monte Carlo, $n samples, seed $seed"
-    # mm_ok on each instance of the block (the subcircuit default is 1; written so it is explicit)
+    flow::note "  REF_VREF: Monte Carlo ($kind), $n samples, seed $seed"
     set text [flow::read_file $ref::netlist]
     regsub -all -line {^(X\S+ .* sg13_lv_[np]mos .*)$} $text {\1 mm_ok=1} text
     set mcnet [file join $flow::build sim mc_lib ref_mm.spice]
     flow::write_file $mcnet $text
     set keep $ref::netlist
     set ref::netlist $mcnet
+    set lib [expr {$kind eq "global" ? [mc_lib] : ".lib cornerMOSlv.lib mos_tt_mismatch"}]
     set ctl "setseed $seed\nreset\nlet k = 0\nwhile k < $n\n  op\n  print v(vref)\n  destroy all\n  reset\n  let k = k + 1\nend"
-    set out [flow::ngspice mc_vref [deck tt 27 1.20 $ctl "" [mc_lib]]]
+    set out [flow::ngspice mc_vref_$kind [deck tt 27 1.20 $ctl "" $lib]]
     set ref::netlist $keep
-    set vals [regexp -all -inline -line {^v\(vref\) = (\S+)} $out]
     set vs {}
-    foreach {- x} $vals { lappend vs $x }
+    foreach {- x} [regexp -all -inline -line {^v\(vref\) = (\S+)} $out] { lappend vs $x }
     if {[llength $vs] != $n} { flow::die "MC returned [llength $vs] of $n samples" }
     set mu [expr {[tcl::mathop::+ {*}$vs] / double($n)}]
     set var 0.0
     foreach x $vs { set var [expr {$var + ($x - $mu) ** 2}] }
     set sd [expr {sqrt($var / ($n - 1))}]
-    set ref::mc_samples $vs
-    return [list [list REF_VREF mc/tt/27/1.20/n=$n [expr {$sd / $mu * 100}] % \
-                      "mu [format %.4f $mu] V, sigma [format %.2f [expr {$sd * 1e3}]] mV"]]
+    if {$kind eq "global"} { set ref::mc_samples $vs }
+    set tag [expr {$kind eq "global" ? "mc" : "mcm"}]
+    return [list [list REF_VREF $tag/tt/27/1.20/n=$n [expr {$sd / $mu * 100}] % \
+                      "$kind: mu [format %.4f $mu] V, sigma [format %.2f [expr {$sd * 1e3}]] mV"]]
 }
 
 # REF_HAND: hand prediction against simulation of the as-built sizes, and the TC of the pure hand sizing.
@@ -227,7 +231,7 @@ proc ref::bench_hand {} {
     set vsim [dict get $ref::vref_op tt/27/1.20]
     set recs [list [list REF_HAND tt/27/1.20 [expr {($vhand / $vsim - 1) * 100}] "% error" \
                         "hand [format %.4f $vhand] V, simulated [format %.4f $vsim] V"]]
-    set hand [file join $flow::build hand ref_sizes_hand.spice]
+    set hand [file join $flow::root build hand ref_sizes_hand.spice]
     if {![file exists $hand]} { flow::die "no $hand: run the hand analysis first (make hand)" }
     set keep $ref::sizes
     set ref::sizes $hand
@@ -246,6 +250,19 @@ namespace eval ref {
     variable mc_samples {}
 }
 
+# Curves (Vref over T per corner/VDD) and MC samples as TSV, for flow/plot_ref.py.
+proc ref::dump {dir} {
+    file mkdir $dir
+    dict for {cv rows} $ref::curves {
+        set lines {}
+        foreach r $rows { lappend lines [join $r \t] }
+        flow::write_file [file join $dir tc_[string map {/ _} $cv].tsv] "[join $lines \n]\n"
+    }
+    if {[llength $ref::mc_samples]} {
+        flow::write_file [file join $dir mc_vref.tsv] "[join $ref::mc_samples \n]\n"
+    }
+}
+
 proc ref::wants {only id} {
     return [expr {[llength $only] == 0 || $id in $only}]
 }
@@ -258,7 +275,7 @@ proc ref::run_all {form {only {}}} {
     if {[wants $only REF_VREF]} { lappend recs {*}[bench_corners $form] }
     if {[wants $only REF_PSRR100]} { lappend recs {*}[bench_psrr $form] }
     if {[wants $only REF_TSTART]} { lappend recs {*}[bench_tstart $form] }
-    if {[wants $only REF_VREF]} { lappend recs {*}[bench_mc $form] }
+    if {[wants $only REF_VREF]} { lappend recs {*}[bench_mc $form global] {*}[bench_mc $form mismatch] }
     if {[wants $only REF_HAND]} { lappend recs {*}[bench_hand] }
     return $recs
 }

@@ -35,7 +35,7 @@ TEMPS_C = [-40, -10, 27, 60, 95, 125]
 N_RATIO = 8          # K(MP2)/K(MP1): ln 8 puts ~3 UT across MR1, large against MP1/MP2 offset
 A_MIRROR = 1         # K(MP8)/K(MP7): output branches carry Iref each; power over speed
 IREF = 470e-9        # per-branch current: supply current ~3.5 uA leaves room in SUB_IQ for the bias
-RATIO_SUB = 5.57     # K(MN3)/K(MN7): MN3, MN6 near IC 0.3 keep V_DS > 4 UT at 125 C (brief: hard point)
+RATIO_SUB = 5.697    # K(MN3)/K(MN7): MN3, MN6 near IC 0.3 keep V_DS > 4 UT at 125 C (brief: hard point)
 # geometry classes (lengths fix VTH and its slope through the reverse short-channel effect;
 # all output-stack devices share one L so their VTHs cancel in eq. 6)
 L_OUT = 10e-6        # MN3..MN7, per instance (PSP bins stop at 10 um)
@@ -43,13 +43,16 @@ L_MR1 = 8e-6         # MR1 drawn as 4 series segments of L_MR1
 MR1_SEGMENTS = 4
 W_P_DIODE, L_P_DIODE = 2e-6, 1e-6   # MP1 (MP2 = N_RATIO of them in parallel), MP3
 W_N_LOOP, L_N_LOOP, N_LOOP_SEG = 10e-6, 10e-6, 2   # MN1, MN2, MN8: long stacks, low CLM -> LR
-W_N8 = 10e-6         # MN8 width (same L stack as MN1/MN2)
-W_P_MIRROR, L_P_MIRROR = 5e-6, 10e-6               # MP5..MP10: low V_ov, the MN8 branch needs it
-W_P3 = 20e-6         # MP3 (not part of eq. 3): wide, low V_SG, so MN8 keeps V_DS at ss/-40 C/1.08 V
+W_N8 = 5.5e-6        # MN8: 4 series segments of L_N_LOOP; rout of MN8 sets how far node d follows VDD
+                     # (LR), its V_GS sets d - b, the V_DS of MN1 at 125 C (TC): 5.5 um balances the two
+W_P_MIRROR, L_P_MIRROR = 20e-6, 10e-6              # MP5..MP10: low V_ov, the MN8 branch needs it
+W_P3 = 20e-6         # MP3 (not in eq. 3): wide, low V_SG, so MN8 keeps its V_DS at ss/-40 C/1.08 V;
+                     # the narrow 4-segment MN8 above restores d - b (the V_DS of MN1) at 125 C
 # Miller capacitor across MN8 (gate d to drain PBIAS): the loop MN8-MP5-MP6/MP7-MN1 has three slow
 # poles (PBIAS, d, c) and without it the operating point relaxes into a ~25 us oscillation; a cmim
-# of about 2 pF makes d the dominant pole (simulated step response settles without ringing)
-CC_W = CC_L = 36.5e-6
+# of about 3 pF makes d the dominant pole (simulated step response settles without ringing; 2 pF
+# rang longer and took start-up past 20 us at tt)
+CC_W = CC_L = 45e-6
 
 
 # ---- as-built sizes ---------------------------------------------------------------------------
@@ -61,12 +64,13 @@ CC_W = CC_L = 36.5e-6
 # The as-built values were then refined in ngspice by a fixed-seed local search (worst box TC over
 # the 5 corners x 1.08/1.20/1.32 V, LR at tt, supply current), keeping every structural choice
 # above. REF_HAND prints the hand prediction beside the simulation of these sizes.
-AS_BUILT_K_R = 1.314 / (4 * 8.0)   # K(MR1) total: 4 segments of W 1.314 um, L 8 um
+AS_BUILT_K_R = 1.344 / (4 * 8.0)   # K(MR1) total: 4 segments of W 1.344 um, L 8 um
 AS_BUILT_K7 = 1.491 / 10.0         # K(MN7): W 1.491 um, L 10 um
 # start-up: MS1A/B a weak always-on pull-up (~0.1 uA), MS2 pulls PBIAS low while Vref is near zero,
 # MS3 (gate Vref) turns the pull-up off once the core runs
 MS1_W, MS1_L = 0.15e-6, 10e-6
-MS2_W, MS2_L = 0.3e-6, 2e-6
+MS2_W, MS2_L = 0.15e-6, 10e-6  # weak and long: a stronger kick overshoots and the loop takes longer to
+                                # recover; its off-state leakage into PBIAS at ff/125 C moved Iref with VDD
 MS3_W, MS3_L = 2e-6, 1e-6
 
 

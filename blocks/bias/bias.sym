@@ -1,0 +1,31 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -50 80 -50 {}
+L 4 -80 50 80 50 {}
+L 4 -80 -50 -80 50 {}
+L 4 80 -50 80 50 {}
+L 4 -100 -30 -80 -30 {}
+B 5 -102.5 -32.5 -97.5 -27.5 {name=VDD dir=inout}
+T {VDD} -75 -36 0 0 0.2 0.2 {}
+L 4 -100 -10 -80 -10 {}
+B 5 -102.5 -12.5 -97.5 -7.5 {name=VSS dir=inout}
+T {VSS} -75 -16 0 0 0.2 0.2 {}
+L 4 -100 10 -80 10 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=PBIAS dir=in}
+T {PBIAS} -75 4 0 0 0.2 0.2 {}
+L 4 -100 30 -80 30 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=EN dir=in}
+T {EN} -75 24 0 0 0.2 0.2 {}
+L 4 80 -30 100 -30 {}
+B 5 97.5 -32.5 102.5 -27.5 {name=PG dir=out}
+T {PG} 75 -36 0 1 0.2 0.2 {}
+T {@symname} 0 -12 0 0 0.3 0.3 {hcenter=true}
+T {@name} 0 -70 0 0 0.2 0.2 {hcenter=true}
+T {fuse-sense bias} 0 10 0 0 0.2 0.2 {hcenter=true}

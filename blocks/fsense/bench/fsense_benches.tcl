@@ -1,0 +1,561 @@
+# Benches of the read path between reference and latch: bias distributor (blocks/bias) and fuse sense
+# (blocks/fsense), driven from Tcl through ngspice, around the real reference netlist.
+# Each bench returns records {id cond value unit note}; the checker holds them against
+# spec/fuse_reader_spec.tsv.
+#
+#   fsense::setup                 netlists ref, bias and fsense (xschem, through flow::netlist)
+#   fsense::run_all form ?only?   every bench below, in dependency order; returns the records
+#
+# Records: FS_RTRIP_SPREAD (mc: sigma/mu per trip level; pvt: mu +- 3 sigma against the nominal trip),
+# FS_MARGIN (resistance margin of intact and blown to the trips at -3/+3 sigma), FS_MARGINAL (marginal fuse
+# flagged, intact and blown never), SUB_IQ (reference + bias distributor + fuse sense, read path idle),
+# RD_EPB (bias distributor + fuse sense energy of an 8-bit read above idle, per bit).
+#
+# Conditions: "corner/temp/vdd/res_<corner>" for the PVT points (the resistor corner is part of the
+# condition), "mc/tt/27/1.20/<level>/n=N" for Monte Carlo. Short form: tt/27/1.20 (res_typ),
+# ss/-40/1.08 (res_bcs: lowest trip) and ff/125/1.32 (res_wcs: highest trip), 10 MC samples. Full form:
+# 5 MOS corners x 3 T x 3 VDD x 3 resistor corners, 100 MC samples.
+#
+# The trip resistance is found by bisection on a swept bench resistor (the fuse) at each point and each
+# trip level: one sense (STB edge with SEN high) per step, OUT read after the decision.
+
+source [file join [file dirname [info script]] .. .. .. flow common.tcl]
+
+namespace eval fsense {
+    variable here [file normalize [file dirname [info script]]]
+    variable root [file normalize [file join [file dirname [info script]] .. .. ..]]
+    variable nets {}
+    variable temps {-40 27 125}
+    variable vdds {1.08 1.20 1.32}
+    variable rescorners {typ bcs wcs}
+    # trip levels: name, TRIP1 TRIP0, nominal trip (ohm) for the search bracket
+    variable levels {normal {0 0} 1400 mlow {0 1} 840 mhigh {1 0} 2240}
+    variable pins_bias {VDD VSS PBIAS EN PG}
+    variable pins_fs {VDD VSS PG FUSE SEN STB TRIP1 TRIP0 OUT}
+    variable jobs 2
+    variable seed 20
+    # MC samples per ngspice process (chunks keep the samples independent of the job count)
+    variable mc_chunk 5
+    # the kit's resistors_mod_mismatch.lib draws nsmm_* = gauss(1, 1, 1): mean +1 sigma. 1: use mean 0.
+    variable res_mm_fix 1
+    # fuse-node capacitance (8:1 mux and wiring) and sequencer clock for the timing/energy bench
+    variable cfuse 200f
+    variable tclk 100e-9
+    # bisection steps (bracket nominal/2.5 .. nominal*2.5: 11 steps = 0.08 % resolution)
+    variable nbis 11
+    # results kept for the datasheet writer
+    variable trips {}
+    variable rfuse {}
+    variable mc {}
+    variable reads {}
+    variable energy {}
+}
+
+proc fsense::setup {} {
+    variable nets
+    variable root
+    flow::require_kit
+    if {[info exists ::env(FS_JOBS)]} { set fsense::jobs $::env(FS_JOBS) }
+    set refnet ""
+    if {[namespace exists ::ref] && [info exists ::ref::netlist] && $::ref::netlist ne "" && [file exists $::ref::netlist]} {
+        set refnet $::ref::netlist
+    } else {
+        set refnet [flow::netlist [file join $root blocks ref ref.sch]]
+    }
+    # private copies: another run netlisting the same schematics cannot pull a file from under a job
+    set dir [flow::mkdir $flow::build sim fsense_nets]
+    dict set nets ref [file join $dir ref.spice]
+    file copy -force $refnet [dict get $nets ref]
+    foreach b {bias fsense} {
+        set n [flow::netlist [file join $root blocks $b $b.sch]]
+        dict set nets $b [file join $dir $b.spice]
+        file copy -force $n [dict get $nets $b]
+    }
+    foreach {b want} [list ref {VDD VSS VREF PBIAS} bias $fsense::pins_bias fsense $fsense::pins_fs] {
+        set got [flow::subckt_pins [dict get $nets $b]]
+        if {$got ne $want} { flow::die "$b netlist pins are '$got', the benches expect '$want'" }
+    }
+}
+
+proc fsense::conditions {form} {
+    variable temps
+    variable vdds
+    variable rescorners
+    if {$form eq "short"} { return {{tt 27 1.20 typ} {ss -40 1.08 bcs} {ff 125 1.32 wcs}} }
+    set out {}
+    foreach c $flow::corners {
+        foreach t $temps { foreach v $vdds { foreach r $rescorners { lappend out [list $c $t $v $r] } } }
+    }
+    return $out
+}
+
+proc fsense::cond {c t v r} { return "$c/$t/$v/res_$r" }
+
+# ---------------------------------------------------------------- decks
+proc fsense::includes {} {
+    variable nets
+    variable root
+    set s ".include [file join $root blocks ref ref_sizes.spice]\n.include [dict get $nets ref]\n"
+    append s ".include [file join $root blocks bias bias_sizes.spice]\n.include [dict get $nets bias]\n"
+    append s ".include [file join $root blocks fsense fsense_sizes.spice]\n.include [dict get $nets fsense]\n"
+    append s ".include [file join $root tests cases fuse_models.spice]\n"
+    return $s
+}
+
+# Fuse node: a swept bench resistor and the three fuse models, each behind a bench selector resistor
+# (1 mohm on, 1 Tohm off). Separate copies of the models carry 50 uA to measure their resistance.
+proc fsense::fuse_lines {} {
+    return [join {
+        "RSS fuse nsw 1e-3"
+        "RF nsw vss 1k"
+        "RSI fuse nfi 1e12"
+        "XFI nfi vss vss fuse_intact"
+        "RSB fuse nfb 1e12"
+        "XFB nfb vss vss fuse_blown"
+        "RSM fuse nfm 1e12"
+        "XFM nfm vss vss fuse_marginal"
+        "IMI 0 mi 50u"
+        "XMI mi vss vss fuse_intact"
+        "IMB 0 mb 50u"
+        "XMB mb vss vss fuse_blown"
+        "IMM 0 mm 50u"
+        "XMM mm vss vss fuse_marginal"
+    } \n]
+}
+
+proc fsense::deck {c t v r stim control {moslib ""} {reslib ""}} {
+    variable here
+    variable cfuse
+    if {$moslib eq ""} { set moslib [flow::corner_lib $c] }
+    if {$reslib eq ""} { set reslib ".lib cornerRES.lib res_$r" }
+    set tb [flow::read_file [file join $here tb_fsense.spice]]
+    set tb [string map [list @LIB@ $moslib @RESLIB@ $reslib @INCLUDES@ [includes] @VDD@ $v @TEMP@ $t \
+                            @FUSE@ [fuse_lines] @CFUSE@ $cfuse @STIM@ $stim] $tb]
+    # rshunt: a planted open (floating gate) must still simulate, and read as a failure
+    return "$tb\n.option noinit rshunt=1e12\n.control\n$control\n.endc\n.end\n"
+}
+
+# One sense per tran: SEN and EN high from the operating point, STB rising at 1 ns; OUT read at 14 ns.
+proc fsense::stim_sweep {} {
+    return "VEN en 0 {vsup}\nVSEN sen 0 {vsup}\nVSTB stb 0 PWL(0 0 1n 0 1.1n {vsup})\nVT1 trip1 0 0\nVT0 trip0 0 0"
+}
+
+proc fsense::sel {which} {
+    set s ""
+    foreach {el name} {RSS sweep RSI intact RSB blown RSM marginal} {
+        append s "alter [string tolower $el] = [expr {$name eq $which ? "1e-3" : "1e12"}]\n"
+    }
+    return $s
+}
+
+proc fsense::set_level {lvl v} {
+    variable levels
+    foreach {name bits nom} $levels { if {$name eq $lvl} { lassign $bits t1 t0 } }
+    return "alter vt1 dc = [expr {$t1 * $v}]\nalter vt0 dc = [expr {$t0 * $v}]\n"
+}
+
+# Control text: bisection of the trip at each level; prints "FSTRIP <level> <ohm>" (-1: OUT never
+# BLOWN in the bracket, -2: always BLOWN).
+proc fsense::ctl_bisect {v {tag ""}} {
+    variable levels
+    variable nbis
+    set half [expr {$v / 2.0}]
+    set s "setplot const\n[sel sweep]"
+    foreach {lvl bits nom} $levels {
+        append s [set_level $lvl $v]
+        set lo [expr {$nom / 2.5}]
+        set hi [expr {$nom * 2.5}]
+        append s "let lo = $lo\nlet hi = $hi\nlet ok = 1\n"
+        append s "alter rf = $lo\ntran 0.1n 15n\nmeas tran vo find v(out) at=14n\nif vo > $half\n let ok = -2\nend\ndestroy tran1\n"
+        append s "alter rf = $hi\ntran 0.1n 15n\nmeas tran vo find v(out) at=14n\nif vo < $half\n let ok = -1\nend\ndestroy tran1\n"
+        append s "let k = 0\nwhile k < $nbis\n let mid = sqrt(lo*hi)\n alter rf = \$&mid\n tran 0.1n 15n\n"
+        append s " meas tran vo find v(out) at=14n\n if vo > $half\n  let hi = mid\n else\n  let lo = mid\n end\n"
+        append s " destroy tran1\n let k = k + 1\nend\nlet tr = sqrt(lo*hi)\nif ok < 0\n let tr = ok\nend\n"
+        append s "echo \"FSTRIP $tag $lvl \$&tr\"\n"
+    }
+    return $s
+}
+
+# Reads of the three fuse models at each level: "FSREAD <level> <model> <OUT volts>".
+proc fsense::ctl_reads {v} {
+    variable levels
+    set s ""
+    foreach {lvl bits nom} $levels {
+        append s [set_level $lvl $v]
+        foreach m {intact blown marginal} {
+            append s [sel $m]
+            append s "tran 0.1n 15n\nmeas tran vo find v(out) at=14n\necho \"FSREAD $lvl $m \$&vo\"\ndestroy tran1\n"
+        }
+    }
+    return $s
+}
+
+# ---------------------------------------------------------------- parallel ngspice
+# jobs: list of {name deck}; returns dict name -> output. Fails like flow::ngspice on a simulator error.
+proc fsense::run_many {joblist} {
+    variable jobs
+    variable pending
+    variable outs
+    variable running
+    set pending $joblist
+    set outs {}
+    set running 0
+    set ::env(OMP_NUM_THREADS) 1
+    while {[llength $pending] || $running} {
+        while {$running < $jobs && [llength $pending]} {
+            set pending [lassign $pending job]
+            lassign $job name deck
+            set dir [flow::mkdir $flow::build sim fsense $name]
+            file copy -force [file join $flow::kit libs.tech ngspice .spiceinit] $dir
+            set path [file join $dir $name.cir]
+            flow::write_file $path $deck
+            set old [pwd]
+            cd $dir
+            set fh [open |[list ngspice -b $path 2>@1] r]
+            cd $old
+            fconfigure $fh -blocking 0
+            dict set outs $name ""
+            fileevent $fh readable [list fsense::collect $fh $name $path]
+            incr running
+        }
+        vwait fsense::running
+    }
+    return $outs
+}
+
+proc fsense::collect {fh name path} {
+    variable outs
+    variable running
+    set data [read $fh]
+    dict append outs $name $data
+    if {[eof $fh]} {
+        fconfigure $fh -blocking 1
+        catch {close $fh}
+        set out [dict get $outs $name]
+        if {[regexp -line {^(Error:.*|.*fatal error.*|.*simulation\(s\) aborted.*|.*Timestep too small.*)$} $out -> bad]} {
+            flow::die "ngspice failed on $path: $bad"
+        }
+        flow::write_file [file rootname $path].log $out
+        incr running -1
+    }
+}
+
+# ---------------------------------------------------------------- Monte Carlo libraries
+# MOS: the kit's mos_tt_stat section with the mismatch libraries (as ref::mc_lib); resistors: res_typ_stat
+# with resistors_mod_mismatch.lib (global sheet/area spread + per-instance mismatch).
+proc fsense::mc_lib {} {
+    variable res_mm_fix
+    set mdir [file join $flow::kit libs.tech ngspice models]
+    set src [flow::read_file [file join $mdir cornerMOSlv.lib]]
+    if {![regexp {(?s)\.LIB mos_tt_stat\n(.*?)\.ENDL mos_tt_stat} $src -> body]} {
+        flow::die "cornerMOSlv.lib has no mos_tt_stat section"
+    }
+    if {[regsub -line {^\s*\.include sg13g2_moslv_mod\.lib\s*$} $body \
+             ".include $mdir/sg13g2_moslv_mismatch.lib\n.include $mdir/sg13g2_moslv_mod_mismatch.lib" body] != 1} {
+        flow::die "mos_tt_stat: expected one include of sg13g2_moslv_mod.lib"
+    }
+    regsub -all -line {^(\s*\.include )(sg13g2_\S+)} $body "\\1$mdir/\\2" body
+    set rsrc [flow::read_file [file join $mdir cornerRES.lib]]
+    if {![regexp {(?s)\.LIB res_typ_stat\n(.*?)\.ENDL res_typ_stat} $rsrc -> rbody]} {
+        flow::die "cornerRES.lib has no res_typ_stat section"
+    }
+    set rmm [flow::read_file [file join $mdir resistors_mod_mismatch.lib]]
+    if {$res_mm_fix} {
+        set n [regsub -all {gauss\(1, 1, \(mm_ok != 1 \? 0 : 1\)\)} $rmm {agauss(0, 1, (mm_ok != 1 ? 0 : 1))} rmm]
+        if {$n == 0} { flow::die "resistors_mod_mismatch.lib: the nsmm_* draws were not found (kit changed?)" }
+    }
+    set dir [flow::mkdir $flow::build sim fsense_mc]
+    set rmmpath [file join $dir resistors_mod_mismatch[expr {$res_mm_fix ? "_mean0" : ""}].lib]
+    flow::write_file $rmmpath $rmm
+    if {[regsub -line {^\s*\.include resistors_mod\.lib\s*$} $rbody ".include $rmmpath" rbody] != 1} {
+        flow::die "res_typ_stat: expected one include of resistors_mod.lib"
+    }
+    regsub -all -line {^(\s*\.include )(resistors_stat\.lib)} $rbody "\\1$mdir/\\2" rbody
+    set path [file join $dir fs_mc_mos.lib]
+    flow::write_file $path $body
+    set rpath [file join $dir fs_mc_res[expr {$res_mm_fix ? "" : "_kit"}].lib]
+    flow::write_file $rpath $rbody
+    return [list ".include $path" ".include $rpath"]
+}
+
+# ---------------------------------------------------------------- benches
+proc fsense::parse_trips {out} {
+    set d {}
+    foreach {- tag lvl val} [regexp -all -inline -line {^FSTRIP (\S*) ?(\S+) (\S+)$} $out] {
+        dict set d $tag $lvl $val
+    }
+    return $d
+}
+
+# Trip at each PVT point and level, model resistances and model reads.
+proc fsense::bench_pvt {form} {
+    variable trips
+    variable rfuse
+    variable reads
+    set jl {}
+    foreach cd [conditions $form] {
+        lassign $cd c t v r
+        set ctl "op\nlet ri = v(mi)/50e-6\nlet rb = v(mb)/50e-6\nlet rm = v(mm)/50e-6\n"
+        append ctl "echo \"FSMODEL \$&ri \$&rb \$&rm\"\n[ctl_bisect $v][ctl_reads $v]"
+        lappend jl [list pvt_${c}_${t}_${v}_$r [deck $c $t $v $r [stim_sweep] $ctl]]
+    }
+    flow::note "  FS trip/reads: [llength $jl] PVT points, 3 levels, bisection ($fsense::jobs parallel)"
+    return $jl
+}
+
+proc fsense::parse_pvt {outs form} {
+    variable trips
+    variable rfuse
+    variable reads
+    foreach cd [conditions $form] {
+        lassign $cd c t v r
+        set out [dict get $outs pvt_${c}_${t}_${v}_$r]
+        set k [cond $c $t $v $r]
+        dict set trips $k [dict get [parse_trips $out] {}]
+        if {![regexp -line {^FSMODEL (\S+) (\S+) (\S+)$} $out -> ri rb rm]} { flow::die "no fuse-model values in pvt $k" }
+        dict set rfuse $k [list $ri $rb $rm]
+        foreach {- lvl m vo} [regexp -all -inline -line {^FSREAD (\S+) (\S+) (\S+)$} $out] {
+            dict set reads $k $lvl $m [expr {$vo > $v / 2.0 ? 1 : 0}]
+        }
+    }
+}
+
+# MC at tt/27/1.20 (res typ_stat): bisection per level per sample.
+proc fsense::bench_mc {form} {
+    variable seed
+    variable mc_chunk
+    set n [expr {$form eq "short" ? 10 : 100}]
+    lassign [mc_lib] moslib reslib
+    set jl {}
+    for {set i 0} {$i * $mc_chunk < $n} {incr i} {
+        set m [expr {min($mc_chunk, $n - $i * $mc_chunk)}]
+        set ctl "setseed [expr {$seed + $i}]\nreset\nlet smp = 0\nwhile smp < $m\n op\n"
+        append ctl [string map {\n "\n "} [ctl_bisect 1.20 "mc$i.\$&smp"]]
+        append ctl "\n destroy all\n reset\n let smp = smp + 1\nend\n"
+        lappend jl [list mc_$i [deck tt 27 1.20 typ [stim_sweep] $ctl $moslib $reslib]]
+    }
+    flow::note "  FS_RTRIP_SPREAD: Monte Carlo, $n samples in [llength $jl] chunks, seed $seed.."
+    return [list $n $jl]
+}
+
+proc fsense::stats {xs} {
+    set n [llength $xs]
+    set mu [expr {[tcl::mathop::+ {*}$xs] / double($n)}]
+    set var 0.0
+    foreach x $xs { set var [expr {$var + ($x - $mu) ** 2}] }
+    return [list $mu [expr {$n > 1 ? sqrt($var / ($n - 1)) : 0.0}]]
+}
+
+# Timing and energy with the sequencer's timing (10 MHz, SENSE_CYC=2, SETTLE_CYC=8): EN rises at 100 ns,
+# the first sense starts 8 cycles later; one bit = margin-low, margin-high, normal (4 cycles each) and
+# the latch cycle. One tran per fuse model. Reads OUT where the sequencer samples it.
+proc fsense::stim_seq {} {
+    variable tclk
+    set tc $tclk
+    set ten 100e-9
+    set t0 [expr {$ten + 8 * $tc}]
+    set tr 0.1e-9
+    # ML trip 01, MH 10, normal 00 (the sequencer's order)
+    set sen "0 0"
+    set stb "0 0"
+    set samples {}
+    foreach {lvl b1 b0} {mlow 0 1 mhigh 1 0 normal 0 0} k {0 1 2} {
+        set ts [expr {$t0 + $k * 4 * $tc}]
+        append sen " [expr {$ts}] 0 [expr {$ts + $tr}] {vsup} [expr {$ts + 3 * $tc}] {vsup} [expr {$ts + 3 * $tc + $tr}] 0"
+        append stb " [expr {$ts + 2 * $tc}] 0 [expr {$ts + 2 * $tc + $tr}] {vsup} [expr {$ts + 3 * $tc}] {vsup} [expr {$ts + 3 * $tc + $tr}] 0"
+        lappend samples $lvl [expr {$ts + 4 * $tc - 1e-9}] [expr {$ts + 2 * $tc}]
+    }
+    # trip bits change with sense_en (piecewise-linear steps)
+    set t0a [expr {$t0}]
+    set t1a [expr {$t0 + 4 * $tc}]
+    set t2a [expr {$t0 + 8 * $tc}]
+    set stim "VEN en 0 PWL(0 0 $ten 0 [expr {$ten + $tr}] {vsup})\n"
+    append stim "VSEN sen 0 PWL($sen)\nVSTB stb 0 PWL($stb)\n"
+    append stim "VT0 trip0 0 PWL(0 0 [expr {$t0a - 1e-9}] 0 $t0a {vsup} [expr {$t1a - 1e-9}] {vsup} $t1a 0)\n"
+    append stim "VT1 trip1 0 PWL(0 0 [expr {$t1a - 1e-9}] 0 $t1a {vsup} [expr {$t2a - 1e-9}] {vsup} $t2a 0)\n"
+    set tend [expr {$t0 + 13 * $tc}]
+    return [list $stim $samples $ten $t0 $tend]
+}
+
+proc fsense::bench_seq {form} {
+    set jl {}
+    lassign [stim_seq] stim samples ten t0 tend
+    foreach cd [conditions $form] {
+        lassign $cd c t v r
+        if {$form eq "full" && $r ne "typ"} continue
+        set ctl "op\nlet iidle = -i(vdd)\necho \"FSIDLE \$&iidle\"\n"
+        foreach m {intact blown marginal} {
+            append ctl [sel $m]
+            append ctl "tran 0.2n $tend\n"
+            append ctl "meas tran ion avg i(vdd) from=[expr {$t0 - 200e-9}] to=[expr {$t0 - 1e-9}]\n"
+            append ctl "meas tran qbit integ i(vdd) from=$t0 to=$tend\n"
+            append ctl "meas tran qen integ i(vdd) from=$ten to=$t0\n"
+            append ctl "meas tran pgset find v(pg) at=[expr {$t0 - 1e-9}]\nmeas tran pgfin find v(pg) at=[expr {$tend - 1e-9}]\n"
+            set j 0
+            foreach {lvl ts tstb} $samples {
+                append ctl "meas tran o$j find v(out) at=$ts\n"
+                append ctl "let td$j = -1\nmeas tran td$j when v(xfs.doneb)=[expr {$v / 2.0}] fall=1 from=$tstb\n"
+                incr j
+            }
+            append ctl "echo \"FSSEQ $m \$&ion \$&qbit \$&qen \$&pgset \$&pgfin \$&o0 \$&o1 \$&o2 \$&td0 \$&td1 \$&td2\"\ndestroy tran1\n"
+        }
+        lappend jl [list seq_${c}_${t}_${v}_$r [deck $c $t $v $r $stim $ctl]]
+    }
+    flow::note "  RD_EPB/SUB_IQ: [llength $jl] points, sequencer timing"
+    return $jl
+}
+
+proc fsense::wants {only args} {
+    if {![llength $only]} { return 1 }
+    foreach id $args { if {$id in $only} { return 1 } }
+    return 0
+}
+
+# All benches; returns records. only: spec IDs wanted (empty: all).
+proc fsense::run_all {form {only {}}} {
+    variable trips
+    variable rfuse
+    variable reads
+    variable mc
+    variable energy
+    variable levels
+    variable tclk
+    set trips {}
+    set rfuse {}
+    set reads {}
+    set mc {}
+    set energy {}
+    set recs {}
+    set jl {}
+    set do_trip [wants $only FS_RTRIP_SPREAD FS_MARGIN FS_MARGINAL]
+    set do_seq [wants $only RD_EPB SUB_IQ]
+    if {$do_trip} {
+        lassign [bench_mc $form] nmc mcjobs
+        lappend jl {*}$mcjobs {*}[bench_pvt $form]
+    }
+    if {$do_seq} { lappend jl {*}[bench_seq $form] }
+    set t0 [clock milliseconds]
+    set outs [run_many $jl]
+    flow::note "  fsense: [llength $jl] ngspice runs in [expr {([clock milliseconds] - $t0) / 1000.0}] s"
+
+    if {$do_trip} {
+        parse_pvt $outs $form
+        # MC: samples per level
+        set samples {}
+        dict for {name out} $outs {
+            if {![string match mc_* $name]} continue
+            dict for {tag d} [parse_trips $out] {
+                dict for {lvl val} $d { dict lappend samples $lvl $val }
+            }
+        }
+        set rel {}
+        foreach {lvl bits nom} $levels {
+            set xs [dict get $samples $lvl]
+            set bad [llength [lsearch -all -inline -regexp $xs {^-}]]
+            if {[llength $xs] != $nmc} { flow::die "MC returned [llength $xs] of $nmc samples at $lvl" }
+            set good [lsearch -all -inline -not -regexp $xs {^-}]
+            if {[llength $good] < 2} {
+                lappend recs [list FS_RTRIP_SPREAD mc/tt/27/1.20/$lvl/n=$nmc fail % "no trip found in $bad of $nmc samples"]
+                dict set rel $lvl 1.0
+                continue
+            }
+            lassign [stats $good] mu sd
+            dict set mc $lvl [list $mu $sd $good]
+            dict set rel $lvl [expr {$sd / $mu}]
+            lappend recs [list FS_RTRIP_SPREAD mc/tt/27/1.20/$lvl/n=$nmc [expr {$bad ? "fail" : 100.0 * $sd / $mu}] % \
+                              "mu [format %.1f $mu] ohm, sigma [format %.1f $sd] ohm[expr {$bad ? ", $bad samples without a trip" : ""}]"]
+        }
+        # nominal: tt/27/1.20/res_typ
+        set nomk [cond tt 27 1.20 typ]
+        foreach cd [conditions $form] {
+            lassign $cd c t v r
+            set k [cond $c $t $v $r]
+            lassign [dict get $rfuse $k] ri rb rm
+            set mlist {}
+            set mnote {}
+            foreach {lvl bits nom} $levels {
+                set tr [dict get $trips $k $lvl]
+                set tn [dict get $trips $nomk $lvl]
+                set s [dict get $rel $lvl]
+                if {$tr < 0 || $tn < 0} {
+                    lappend recs [list FS_RTRIP_SPREAD $k/$lvl fail "x nominal" "no trip found ([expr {$tr == -1 ? "never BLOWN" : "always BLOWN"}])"]
+                    lappend mlist 0.0
+                    lappend mnote "$lvl: no trip"
+                    continue
+                }
+                set lo [expr {$tr * (1 - 3 * $s) / $tn}]
+                set hi [expr {$tr * (1 + 3 * $s) / $tn}]
+                set worst [expr {abs($lo - 1) > abs($hi - 1) ? $lo : $hi}]
+                lappend recs [list FS_RTRIP_SPREAD $k/$lvl $worst "x nominal" \
+                                  "trip [format %.1f $tr] ohm, mu-3s..mu+3s = [format %.3f $lo]..[format %.3f $hi] x [format %.1f $tn] ohm"]
+                set mi [expr {$tr * (1 - 3 * $s) / $ri}]
+                set mb [expr {$rb / ($tr * (1 + 3 * $s))}]
+                lappend mlist $mi $mb
+                lappend mnote "$lvl [format %.2f $mi]/[format %.2f $mb]"
+            }
+            # reads of the fuse models: intact never BLOWN, blown always BLOWN; any wrong read fails the margin
+            set wrong {}
+            foreach {lvl bits nom} $levels {
+                if {[dict get $reads $k $lvl intact] != 0} { lappend wrong "intact reads BLOWN at $lvl" }
+                if {[dict get $reads $k $lvl blown] != 1} { lappend wrong "blown reads INTACT at $lvl" }
+            }
+            set m [tcl::mathfunc::min {*}$mlist]
+            if {[llength $wrong]} { set m 0.0 }
+            lappend recs [list FS_MARGIN $k $m x \
+                              "intact [format %.1f $ri] ohm, blown [format %.0f $rb] ohm; trip-3s/intact / blown/trip+3s: [join $mnote {, }][expr {[llength $wrong] ? "; [join $wrong {; }]" : ""}]"]
+            # marginal: BLOWN at margin-low, INTACT at margin-high; intact and blown agree at all levels
+            set ok [expr {[dict get $reads $k mlow marginal] == 1 && [dict get $reads $k mhigh marginal] == 0 && ![llength $wrong]}]
+            lappend recs [list FS_MARGINAL $k [expr {$ok ? "pass" : "fail"}] "" \
+                              "marginal [format %.0f $rm] ohm reads ML/N/MH = [dict get $reads $k mlow marginal][dict get $reads $k normal marginal][dict get $reads $k mhigh marginal]"]
+        }
+    }
+    if {$do_seq} {
+        set ncyc_bias 112
+        set seqsamples [lindex [stim_seq] 1]
+        foreach cd [conditions $form] {
+            lassign $cd c t v r
+            set name seq_${c}_${t}_${v}_$r
+            if {![dict exists $outs $name]} continue
+            set out [dict get $outs $name]
+            set k [cond $c $t $v $r]
+            regexp -line {^FSIDLE (\S+)$} $out -> iidle
+            set epb {}
+            set tds {}
+            set okseq 1
+            set rd {}
+            foreach {- m ion qbit qen pgset pgfin o0 o1 o2 td0 td1 td2} \
+                [regexp -all -inline -line {^FSSEQ (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$} $out] {
+                set ion [expr {-$ion}]
+                set tbit [expr {13 * $tclk}]
+                # energies above idle (joule): EN edge and settling, bias on for 112 cycles, one bit's senses
+                set e_en [expr {(-$qen - $ion * 8 * $tclk) * $v}]
+                set e_bias [expr {($ion - $iidle) * $v * $ncyc_bias * $tclk}]
+                set e_bit [expr {(-$qbit - $ion * $tbit) * $v}]
+                set e [expr {($e_en + $e_bias + 8 * $e_bit) / 8.0 * 1e12}]
+                lappend epb $e
+                dict set energy $k $m [list $e [expr {$e_bit * 1e12}] [expr {$e_bias * 1e12}] [expr {$e_en * 1e12}] [expr {($ion - $iidle) * 1e9}]]
+                foreach x [list $td0 $td1 $td2] {tstb} [lmap {a b c} $seqsamples {set c}] {
+                    if {$x > 0} { lappend tds [expr {$x - $tstb}] } else { set okseq 0 }
+                }
+                set want [dict get {intact {0 0 0} blown {1 1 1} marginal {1 0 *}} $m]
+                foreach o [list $o0 $o1 $o2] w $want {
+                    set b [expr {$o > $v / 2.0 ? 1 : 0}]
+                    if {$w ne "*" && $b != $w} { set okseq 0 }
+                    append rd $b
+                }
+                append rd " "
+                if {abs($pgset - $pgfin) > 0.01} { set okseq 0; append rd "(PG not settled: [format %.3f $pgset] vs [format %.3f $pgfin] V) " }
+            }
+            set e [tcl::mathfunc::max {*}$epb]
+            set tmax [expr {[llength $tds] ? [tcl::mathfunc::max {*}$tds] * 1e9 : -1}]
+            dict set energy $k tdec $tmax
+            dict set energy $k iidle $iidle
+            dict set energy $k okseq $okseq
+            lappend recs [list RD_EPB [join [list $c $t $v] /] $e pJ/bit \
+                              "bias + fuse sense, worst fuse; decision [format %.2f $tmax] ns after STB; seq-timed reads ML/MH/N intact/blown/marginal = [string trim $rd][expr {$okseq ? "" : " WRONG"}]"]
+            lappend recs [list SUB_IQ [join [list $c $t $v] /] [expr {$iidle * 1e6}] uA \
+                              "reference + bias distributor (EN=0) + fuse sense idle (bias distributor idle)"]
+        }
+    }
+    return $recs
+}

@@ -1,0 +1,68 @@
+# quiescent-fuse-reader
+
+Configuration-bit (fuse) read path for sensor-interface chips on the open IHP SG13G2 130 nm kit:
+1.2 V core devices (sg13_lv_nmos / sg13_lv_pmos), VDD 1.08..1.32 V, -40..125 C.
+
+| block | folder | what it is | state |
+|---|---|---|---|
+| reference | [blocks/ref](blocks/ref) | resistorless all-MOS voltage reference after seed 000 (Zhang et al.): subthreshold PTAT current over a deep-triode MOS resistor MR1, amplifier-free feedback loop, CTAT+PTAT output stack | schematic, hand analysis, benches, [datasheet](blocks/ref/datasheet.md) |
+| bias distributor | blocks/bias | reference-derived currents for the read path, with enable | issue 4 |
+| fuse sense | blocks/fsense | fuse (rsil/rppd model) against a reference-derived trip resistance, normal and margin reads | issue 4 |
+| shadow latch | blocks/latch | 8-bit transistor-level latch, clears on power-up | issue 5 |
+| read sequencer | [blocks/seq](blocks/seq) | Verilog: power-good, enables, three reads per bit, latch strobe, marginal flags | Icarus bench passes |
+| top level | top | power-up, read a written pattern, flag a marginal bit | issue 5 |
+
+The specification is [spec/fuse_reader_spec.tsv](spec/fuse_reader_spec.tsv) (machine-read; every row of
+../shared/spec/fuse_reader_spec.md with its ID, limit, unit, condition, the paper's figure and, where a
+limit was revised at the first milestone, the reason). The summary of every row is
+[reports/datasheet.md](reports/datasheet.md).
+
+## What it needs
+
+A machine of the `chip` kind: ngspice 45, xschem, KLayout, Icarus Verilog, Verilator, tclsh 8.6,
+python3, and the kit at `$PDK_ROOT/ihp-sg13g2` (default `PDK_ROOT=/opt/pdk`). The Makefile sets
+`PDK=ihp-sg13g2` itself (the machine default names another kit). The one Python package the project
+uses beyond the standard library (matplotlib, for the datasheet plots) goes into `build/venv`, made by
+`make setup`, which the main job calls.
+
+## The two commands
+
+    make characterize    # main job: hand analysis, full form of every bench, writes the datasheets
+    make test            # tests: hand check, sequencer bench, short form of every bench, planted faults
+
+`make test` is what `.ci/run` runs; it ends with a line `N passed, N failed`. `make help` lists the
+other targets (`hand`, `check`, `seq`, ...).
+
+Bad input stops with a message: an unknown corner, a missing kit or `PDK_ROOT`, a schematic that does
+not netlist (xschem's silent exit 10 is read as "unconnected pin or missing symbol"), a fault file that
+matches no instance.
+
+## How to read the results
+
+The checker (`tclsh flow/check.tcl -form short|full`) prints one line per measured figure and spec
+limit:
+
+    ID  condition  measured  unit  limit  paper  PASS/FAIL  note
+
+The condition is `corner/temperature/VDD` (`-40..125` for a temperature sweep, `1.08..1.32` for a supply
+sweep, `mc/...` for Monte Carlo). `typ` limits apply at tt/27 C, `pvt` limits at every point. The paper's
+figure (0.18 um, 1.5-2.5 V, -20..110 C) is printed beside ours as a comparison only. Rows of blocks not
+built yet print as `pending` and are not counted.
+
+- Short form (every landing): tt/27/1.20, ss/-40/1.08, ff/125/1.32; a 10-sample fixed-seed Monte Carlo.
+- Full form (main job): 5 MOS corners x 3 temperatures x 3 supplies; Monte Carlo of 100.
+
+Each block folder holds its schematic, symbol, benches and `datasheet.md` (what it is, what it must
+meet, what it measured). Generated files (netlists, decks, waveforms, GDS) go to `build/` only.
+
+## Layout of the repository
+
+    blocks/<block>/   schematic (.sch), symbol (.sym), bench/ (Tcl drivers + SPICE templates), datasheet.md
+    blocks/ref/hand/  Python hand analysis (eqs. 3, 5, 11, 12) -> blocks/ref/ref_sizes.spice
+    blocks/seq/       Verilog read sequencer and its Icarus bench
+    spec/             the specification table
+    flow/             Tcl: netlist, simulate, check, characterize, test
+    tests/cases/      planted faults and inputs the project writes itself
+    reports/          generated datasheet summary
+
+References: the seed documents in ../shared/seeds (000: the scheme the reference follows).
