@@ -1,6 +1,10 @@
 # Shared flow procedures: kit checks, xschem netlisting, ngspice runs, result parsing.
 # Sourced by every bench driver and by the checker; nothing here prints unless asked.
 
+# Sourced by several scripts in one run: define once, so that a fault or setting made by the first
+# script is not reset by a later source.
+if {[info exists ::flow::root]} { return }
+
 namespace eval flow {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     # FLOW_BUILD moves all generated files (netlists, decks, results) elsewhere, so that parallel

@@ -81,7 +81,7 @@ proc ref::bench_tc {form {tag ""}} {
         set avg [expr {[tcl::mathop::+ {*}$vs] / double([llength $vs])}]
         set tc [expr {($mx - $mn) / $avg / 165.0 * 1e6}]
         set cname [expr {$tag eq "" ? $c : $tag}]
-        lappend recs [list REF_TC $cname/-40..125/$v $tc ppm/C "Vref $mn..$mx V"]
+        lappend recs [list REF_TC $cname/-40..125/$v $tc ppm/C "Vref [format %.4f $mn]..[format %.4f $mx] V"]
         dict set ref::curves $c/$v $rows
     }
     return $recs
