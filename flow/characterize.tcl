@@ -15,7 +15,7 @@ exec python3 [file join $root blocks ref hand ref_hand.py] >@ stderr 2>@ stderr
 
 flow::note "characterize: full form of every bench (this takes several minutes)"
 set tsv [file join $res full.tsv]
-set status [catch {exec tclsh [file join $root flow check.tcl] -form full -out $tsv -dump [file join $res ref_full] 2>@ stderr} table]
+set status [catch {exec tclsh [file join $root flow check.tcl] -form full -out $tsv -dump [file join $res dump] 2>@ stderr} table]
 flow::write_file [file join $res full.txt] "$table\n"
 if {![file exists $tsv]} { flow::die "the checker did not finish; see above" }
 
@@ -58,7 +58,7 @@ foreach line [split [flow::read_file [file join $root spec fuse_reader_spec.tsv]
 set py [file join $root build venv bin python]
 if {[file exists $py]} {
     flow::note "characterize: plots"
-    exec $py [file join $root flow plot_ref.py] [file join $res ref_full] [file join $root blocks ref plots] >@ stderr 2>@ stderr
+    exec $py [file join $root flow plot_ref.py] [file join $res dump ref] [file join $root blocks ref plots] >@ stderr 2>@ stderr
 } else {
     flow::note "characterize: no build/venv (make setup): plots not redrawn"
 }
@@ -88,7 +88,7 @@ foreach r $recs {
     lassign $r id chk cond value unit lim paper res note
     lappend md "| $id | $chk | $cond | [flow::fmt $value] $unit | $lim | $res | $note |"
 }
-lappend md "" "## Plots" "" "![Vref over temperature, every corner at 1.20 V](plots/vref_vs_temp.png)" "" "![Vref Monte Carlo histogram](plots/vref_mc.png)" ""
+lappend md "" "## Plots" "" {![Vref over temperature, every corner at 1.20 V](plots/vref_vs_temp.png)} "" {![Vref Monte Carlo histogram](plots/vref_mc.png)} ""
 lappend md "## Hand analysis (eqs. 3, 5, 11, 12) against simulation" "" "From ref_sizes.spice (written by hand/ref_hand.py):" "" "\`\`\`" {*}$hand "\`\`\`" ""
 lappend md [flow::read_file [file join $root blocks ref notes.md]]
 flow::write_file [file join $root blocks ref datasheet.md] "[join $md \n]\n"

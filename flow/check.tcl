@@ -11,6 +11,10 @@
 source [file join [file dirname [info script]] common.tcl]
 
 namespace eval check {
+    # built blocks, in the order their benches need each other
+    variable blocks {
+        ref blocks/ref/bench/ref_benches.tcl
+    }
     variable form short
     variable only {}
     variable out ""
@@ -89,13 +93,15 @@ proc check::run {} {
     set spec [read_spec]
     flow::require_kit
     set recs {}
-    # blocks that are built; each file defines <ns>::setup and <ns>::run_all
-    uplevel #0 [list source [file join $flow::root blocks ref bench ref_benches.tcl]]
-    flow::note "check: reference, $form form[expr {$flow::fault ne {} ? ", fault [file tail $flow::fault]" : ""}]"
-    ref::setup
-    lappend recs {*}[ref::run_all $form $only]
-    variable dump
-    if {$dump ne ""} { ref::dump $dump }
+    # blocks that are built: bench file and namespace; each defines <ns>::setup and <ns>::run_all
+    foreach {ns bench} $check::blocks {
+        uplevel #0 [list source [file join $flow::root $bench]]
+        flow::note "check: $ns, $form form[expr {$flow::fault ne {} ? ", fault [file tail $flow::fault]" : ""}]"
+        ${ns}::setup
+        lappend recs {*}[${ns}::run_all $form $only]
+        variable dump
+        if {$dump ne "" && [info commands ${ns}::dump] ne ""} { ${ns}::dump [file join $dump $ns] }
+    }
 
     set pass 0
     set fail 0

@@ -362,6 +362,64 @@ proc lay::pex {{gds ""}} {
     return [list $rec $report]
 }
 
+# ---------------------------------------------------------------------------------------------
+# Layout test: the clean layout must pass DRC and LVS; each planted fault (tests/cases/layout/*.fault,
+# "# gen: <generator fault>", "# caught-by: LVS" or "DRC ?RULE?") must be caught by its check.
+proc lay::test {} {
+    variable build
+    variable faults_dir
+    set dir [file join $build layout_test]
+    file delete -force $dir
+    set pass 0
+    set fail 0
+    set cdl [cdl]
+    proc tally {ok text} {
+        upvar pass pass fail fail
+        if {$ok} { incr pass; puts "TEST PASS  $text" } else { incr fail; puts "TEST FAIL  $text" }
+        flush stdout
+    }
+    # clean layout
+    if {[catch {gds "" [file join $dir clean ref.gds]} err]} {
+        tally 0 "clean layout generates ($err)"
+    } else {
+        lassign [drc [file join $dir clean ref.gds] [file join $dir clean drc]] n rep
+        tally [expr {$n == 0}] "clean layout: DRC $n violations"
+        lassign [lvs [file join $dir clean ref.gds] [file join $dir clean lvs] $cdl] ok rep
+        tally $ok "clean layout: LVS [expr {$ok ? {MATCH} : {MISMATCH}}][expr {$ok ? {} : "\n$rep"}]"
+    }
+    foreach f [lsort [glob -nocomplain -directory $faults_dir *.fault]] {
+        set name [file rootname [file tail $f]]
+        set gen ""
+        set by ""
+        foreach line [split [flow::read_file $f] \n] {
+            regexp {^#\s*gen:\s*(\S+)} $line -> gen
+            regexp {^#\s*caught-by:\s*(.+)$} $line -> by
+        }
+        if {$gen eq "" || $by eq ""} { tally 0 "$name: fault file lacks '# gen:' or '# caught-by:'"; continue }
+        set gds [file join $dir $name ref.gds]
+        if {[catch {gds $gen $gds} err]} { tally 0 "$name: generator refused fault '$gen': $err"; continue }
+        set check [lindex $by 0]
+        if {$check eq "LVS"} {
+            lassign [lvs $gds [file join $dir $name lvs] $cdl] ok rep
+            set why [lindex [split [string trim [lindex [split $rep \n] end]] \n] 0]
+            set first ""
+            regexp -line {^MISMATCH\n\s+(.*)$} $rep -> first
+            foreach l [split $rep \n] { if {[string match "  *" $l]} { set first [string trim $l]; break } }
+            tally [expr {!$ok}] "$name ($gen): LVS [expr {$ok ? {MATCH, fault not caught} : "MISMATCH ($first)"}]"
+        } elseif {$check eq "DRC"} {
+            set rule [lindex $by 1]
+            lassign [drc $gds [file join $dir $name drc]] n rep
+            set hit [expr {$n > 0}]
+            if {$rule ne ""} { set hit [regexp -line "^\\s+[string map {. \\.} $rule]\\s+\\d+" $rep] }
+            tally $hit "$name ($gen): DRC $n violations[expr {$rule ne {} ? ", $rule [expr {$hit ? {flagged} : {NOT flagged}}]" : {}}]"
+        } else {
+            tally 0 "$name: unknown check '$check'"
+        }
+    }
+    puts "$pass passed, $fail failed"
+    return $fail
+}
+
 proc lay::main {argv} {
     variable build
     set cmd [lindex $argv 0]
@@ -392,6 +450,7 @@ proc lay::main {argv} {
             puts $report
             exit [expr {[lindex $rec 2] eq "pass" ? 0 : 1}]
         }
+        test { exit [expr {[test] ? 1 : 0}] }
         default { flow::die "usage: tclsh flow/layout.tcl cdl|gds|drc|lvs|pex|test ..." }
     }
 }

@@ -5,10 +5,13 @@
 * eq.11 zero-TC Vref = VTH0 = 0.4029 V
 * eq.5  K(MR1) = 0.09461 for Iref = 470 nA
 * eq.12 K(MN7) = 0.4202, K(MN5) = 2 K7, K(MN4) = 3 K7, K(MN3) = K(MN6) = 5.70 K7
-* predicted: Vref(27 C) = 0.4068 V, Iref = 478.9 nA, box TC -40..125 C = 588.9 ppm/C
-* hand sizes: W(MR1) = 3.027 um x4 (L 8 um), W(MN7) = 4.202 um, W(MN3) = W(MN6) = 23.941 um (L 10 um)
-* as built (simulation-refined, see ref_hand.py): K(MR1) = 0.04200 (x0.44 of hand), K(MN7) = 0.1491 (x0.35)
-* predicted_vref=0.40677 predicted_iref=4.7891e-07 predicted_tc=588.89
+* closed form predicts: Vref(27 C) = 0.4068 V, Iref = 478.9 nA, box TC -40..125 C = 588.9 ppm/C
+* closed-form sizes: W(MR1) = 3.027 um x4 (L 8 um), W(MN7) = 4.202 um, W(MN3) = W(MN6) = 23.941 um (L 10 um)
+* refined model (EKV forward/reverse, parameters per geometry; eqs. 3, 5, 6 node by node):
+*   as built: Vref(27 C) = 0.6343 V, Iref = 573.5 nA, box TC = 776.1 ppm/C
+*   zero-TC K(MN7) at the as-built K(MR1) = 0.2622 (model TC 133.6 ppm/C); as built K(MN7) = 0.1491
+* as built (simulation-refined, see ref_hand.py): K(MR1) = 0.04200 (x0.44 of closed form), K(MN7) = 0.1491 (x0.35)
+* predicted_vref=0.63429 predicted_iref=5.7354e-07 predicted_tc=776.11
 .param mp_mir_w=20.000u
 .param mp_mir_l=10.000u
 .param mp_dio_w=2.000u

@@ -253,6 +253,141 @@ def vref_at(tk, k7, k_r, nmos, pmos, ratio_sub=RATIO_SUB, a=A_MIRROR):
     return p_r["vth"] + 0.5 * (lo + hi)
 
 
+# ---- refined model: the same equations, each device by its own kit parameters -------------------
+# Eq. (6) sums five V_GS; the closed form above gives them one V_TH and assumes MN4, MN5 saturate.
+# Here every device follows the EKV law with forward and reverse currents (so MN4, MN5 at
+# V_DS ~ V_ov and MR1 in triode, eq. 4, are in the same law) and with V_TO, n, I_spec extracted
+# on its own geometry (narrow MN4/MN5/MN7 against wide MN3/MN6). Eq. (5) becomes the EKV current of
+# MR1 at V_GS = Vref, V_DS = eq. (3); eq. (6) is solved node by node (f, h, w, i), body referenced.
+def ekv_params(data, p, w, l, i_lo=30e-9, i_hi=1.5e-6):
+    """EKV V_TO and I_spec per temperature, fitted to the kit's saturated I_D(V_GS) at two currents that
+    bracket this design's operating range (inversion coefficients ~0.1..3), with n from the
+    subthreshold slope: g(I1/(Is K)) - g(I2/(Is K)) = (V1 - V2)/(n U_T) fixes Is, then V_TO."""
+    k = w / l
+    out = {}
+    for t, (vg, isat, _) in data.items():
+        ut = vt(t + 273.15)
+        n = p["per_t"][t]["n"]
+
+        def v_at(target):
+            j = next(j for j in range(1, len(isat)) if isat[j] >= target)
+            a, b = math.log(isat[j - 1]), math.log(isat[j])
+            return vg[j - 1] + (vg[j] - vg[j - 1]) * (math.log(target) - a) / (b - a)
+
+        dv = (v_at(i_hi) - v_at(i_lo)) / (n * ut)
+        lo, hi = math.log(1e-12), math.log(1e-3)
+        for _ in range(80):     # g(i_hi/(Is K)) - g(i_lo/(Is K)) falls as Is grows
+            mid = 0.5 * (lo + hi)
+            is_ = math.exp(mid)
+            if g_ekv(i_hi / (is_ * k)) - g_ekv(i_lo / (is_ * k)) > dv:
+                lo = mid
+            else:
+                hi = mid
+        ispec = math.exp(0.5 * (lo + hi))
+        vto = v_at(i_hi) - n * ut * g_ekv(i_hi / (ispec * k))
+        out[t] = dict(vto=vto, n=n, ispec=ispec)
+    return dict(per_t=out)
+
+
+def ekv_f(x):
+    """EKV interpolation function F(v) = ln^2(1 + e^(v/2)), v in units of U_T."""
+    if x > 80:
+        return (x / 2.0) ** 2
+    return math.log1p(math.exp(x / 2.0)) ** 2
+
+
+_EKV_CACHE = {}
+
+
+def ekv_id(dev, k, vg, vs, vd, tk):
+    """Drain current, all terminal voltages to the bulk (VSS)."""
+    key = (id(dev), tk)
+    p = _EKV_CACHE.get(key)
+    if p is None:
+        p = _EKV_CACHE[key] = {q: interp_t(dev, q, tk) for q in ("vto", "n", "ispec")}
+    ut = vt(tk)
+    vp = (vg - p["vto"]) / p["n"]
+    return p["ispec"] * k * (ekv_f((vp - vs) / ut) - ekv_f((vp - vd) / ut))
+
+
+def solve_up(fn, target, lo, hi, it=32):
+    """x in [lo, hi] with fn(x) = target, fn increasing."""
+    for _ in range(it):
+        mid = 0.5 * (lo + hi)
+        if fn(mid) < target:
+            lo = mid
+        else:
+            hi = mid
+    return 0.5 * (lo + hi)
+
+
+def stack_vref(i, tk, devs, k7, k3, a=A_MIRROR):
+    """Eq. (6) node by node for branch current i: MN3 (diode f-h) and MN4 (gate f, drain h) carry A i
+    and 3 A i; MN6 (diode w-i), MN5 (gate w, h to i) and MN7 (diode Vref-i) carry A i, 2 A i, A i."""
+    nar, wid = devs["narrow"], devs["wide"]
+
+    def f_of_h(h):      # MN3 diode from h carries A i
+        return solve_up(lambda f: ekv_id(wid, k3, f, h, f, tk), a * i, h, h + 1.2)
+
+    # h: MN4 (gate f(h), source 0, drain h) must carry 3 A i
+    h = solve_up(lambda h: ekv_id(nar, 3 * k7, f_of_h(h), 0.0, h, tk), 3 * a * i, 0.0, 0.6)
+    f = f_of_h(h)
+
+    def w_of_i(x):      # MN6 diode from i carries A i
+        return solve_up(lambda w: ekv_id(wid, k3, w, x, w, tk), a * i, x, x + 1.2)
+
+    # node i: MN5 (gate w(i), source h, drain i) must carry 2 A i
+    x = solve_up(lambda x: ekv_id(nar, 2 * k7, w_of_i(x), h, x, tk), 2 * a * i, h, h + 0.8)
+    vref = solve_up(lambda v: ekv_id(nar, k7, v, x, v, tk), a * i, x, x + 1.2)
+    return vref, dict(f=f, h=h, w=w_of_i(x), i=x)
+
+
+def vx_ekv(i, tk, pdio):
+    """Eq. (3) in the EKV law: V_SG(MP1) - V_SG(MP2) at the same current, K(MP2) = N K(MP1). In weak
+    inversion it is delta U_T ln N; MP1/MP2 run at inversion coefficients near 1, where it is larger."""
+    p = {q: interp_t(pdio, q, tk) for q in ("n", "ispec")}
+    k1 = W_P_DIODE / L_P_DIODE
+    ic = i / (p["ispec"] * k1)
+    return p["n"] * vt(tk) * (g_ekv(ic) - g_ekv(ic / N_RATIO))
+
+
+def iref_ekv(vref, tk, k_r, devs, pdio):
+    """Eq. (5) in the EKV law: the current that MR1 (gate Vref, triode) passes at V_DS = V_x(I)."""
+    lo, hi = math.log(1e-10), math.log(1e-4)
+    for _ in range(40):
+        mid = 0.5 * (lo + hi)
+        i = math.exp(mid)
+        if ekv_id(devs["mr1"], k_r, vref, 0.0, vx_ekv(i, tk, pdio), tk) > i:
+            lo = mid
+        else:
+            hi = mid
+    return math.exp(0.5 * (lo + hi))
+
+
+def vref_ekv(tk, k7, k3, k_r, devs, pdio):
+    """Vref at one temperature: MR1's gate is Vref, so Iref (eq. 5) and the stack (eq. 6) are solved
+    together; the operating point is the upper crossing (the start-up circuit leaves the
+    zero-current one)."""
+    def g(v):
+        return stack_vref(iref_ekv(v, tk, k_r, devs, pdio), tk, devs, k7, k3)[0] - v
+
+    hi = 1.2
+    lo = hi
+    while lo > 0.2 and g(lo) < 0:
+        hi, lo = lo, lo - 0.05
+    if g(lo) < 0:
+        return float("nan"), float("nan")
+    v = solve_up(lambda v: -g(v), 0.0, lo, hi, 24)
+    return v, iref_ekv(v, tk, k_r, devs, pdio)
+
+
+def box_tc(k7, k3, k_r, devs, pmos):
+    vs = [vref_ekv(t + 273.15, k7, k3, k_r, devs, pmos)[0] for t in range(-40, 126, 33)]
+    if any(v != v for v in vs):
+        return float("inf"), vs
+    return (max(vs) - min(vs)) / (sum(vs) / len(vs)) / 165 * 1e6, vs
+
+
 def bisect(fn, lo, hi, it=100):
     flo = fn(lo)
     for _ in range(it):
@@ -273,6 +408,7 @@ def design():
     nmos["mr1"] = device_params(rd, 2e-6, L_MR1)
     pd = sweep("pmos_diode", "sg13_lv_pmos", "%gu" % (W_P_DIODE * 1e6), "%gu" % (L_P_DIODE * 1e6), "p")
     pmos = device_params(pd, W_P_DIODE, L_P_DIODE)
+    pdio = ekv_params(pd, pmos, W_P_DIODE, L_P_DIODE)
 
     # eq. (11): at zero TC, Vref = VTH0 of the output-stack NMOS
     vref = nmos["vth0"]
@@ -286,13 +422,38 @@ def design():
     tc = (max(good) - min(good)) / (sum(good) / len(good)) / 165 * 1e6 if len(good) == len(vr) else float("nan")
     v27 = vref_at(T0, k7, k_r, nmos, pmos)
     i27 = eq5_iref(k_r, p27["ucox_t"], v27, p27["vth"], vds)
+
+    # refined model on the geometries as built (narrow MN4/5/7, wide MN3/6, MR1)
+    w7, w3, wr = AS_BUILT_K7 * L_OUT, RATIO_SUB * AS_BUILT_K7 * L_OUT, AS_BUILT_K_R * L_MR1 * MR1_SEGMENTS
+    devs = {}
+    for name, w, l in (("narrow", w7, L_OUT), ("wide", w3, L_OUT), ("mr1", wr / MR1_SEGMENTS, L_MR1)):
+        d = sweep("ekv_" + name, "sg13_lv_nmos", "%.3fu" % (w * 1e6), "%gu" % (l * 1e6), "n")
+        devs[name] = ekv_params(d, device_params(d, w, l), w, l)
+    # MR1 is MR1_SEGMENTS segments in series: K of the stack
+    k_r_built, k7_built = AS_BUILT_K_R, AS_BUILT_K7
+    vb27, ib27 = vref_ekv(T0, k7_built, RATIO_SUB * k7_built, k_r_built, devs, pdio)
+    tcb, _ = box_tc(k7_built, RATIO_SUB * k7_built, k_r_built, devs, pdio)
+    # zero-TC sizing with the refined model: K(MN7) at the as-built K(MR1) and ratio (golden search)
+    lo, hi = math.log(0.3 * k7_built), math.log(3 * k7_built)
+    for _ in range(10):
+        m1, m2 = lo + 0.382 * (hi - lo), lo + 0.618 * (hi - lo)
+        t1 = box_tc(math.exp(m1), RATIO_SUB * math.exp(m1), k_r_built, devs, pdio)[0]
+        t2 = box_tc(math.exp(m2), RATIO_SUB * math.exp(m2), k_r_built, devs, pdio)[0]
+        if t1 < t2:
+            hi = m2
+        else:
+            lo = m1
+    k7_ekv = math.exp(0.5 * (lo + hi))
+    tc_ekv = box_tc(k7_ekv, RATIO_SUB * k7_ekv, k_r_built, devs, pdio)[0]
     return dict(nmos=nmos, pmos=pmos, vref_target=vref, vds=vds, k_r=k_r, k7=k7,
-                vref27=v27, iref27=i27, tc=tc, curve=list(zip(temps, vr)))
+                vref27=v27, iref27=i27, tc=tc, curve=list(zip(temps, vr)),
+                built_vref27=vb27, built_iref27=ib27, built_tc=tcb, k7_ekv=k7_ekv, tc_ekv=tc_ekv)
 
 
 def size_lines(r, as_built=True):
     """Sizes as SPICE parameters: the schematic's instances use these names and nothing else."""
-    k7, k_r = (AS_BUILT_K7, AS_BUILT_K_R) if as_built else (r["k7"], r["k_r"])
+    # not as built: the refined model's zero-TC K(MN7) at the as-built K(MR1) (REF_HAND simulates it)
+    k7, k_r = (AS_BUILT_K7, AS_BUILT_K_R) if as_built else (r["k7_ekv"], AS_BUILT_K_R)
     w7 = k7 * L_OUT
     w3 = RATIO_SUB * k7 * L_OUT
     w_r = k_r * L_MR1 * MR1_SEGMENTS
@@ -327,16 +488,31 @@ def report(r):
         "* eq.11 zero-TC Vref = VTH0 = %.4f V" % r["vref_target"],
         "* eq.5  K(MR1) = %.5f for Iref = %.0f nA" % (r["k_r"], IREF * 1e9),
         "* eq.12 K(MN7) = %.4f, K(MN5) = 2 K7, K(MN4) = 3 K7, K(MN3) = K(MN6) = %.2f K7" % (r["k7"], RATIO_SUB),
-        "* predicted: Vref(27 C) = %.4f V, Iref = %.1f nA, box TC -40..125 C = %.1f ppm/C"
+        "* closed form predicts: Vref(27 C) = %.4f V, Iref = %.1f nA, box TC -40..125 C = %.1f ppm/C"
         % (r["vref27"], r["iref27"] * 1e9, r["tc"]),
-        "* hand sizes: W(MR1) = %.3f um x4 (L %.0f um), W(MN7) = %.3f um, W(MN3) = W(MN6) = %.3f um (L %.0f um)"
+        "* closed-form sizes: W(MR1) = %.3f um x4 (L %.0f um), W(MN7) = %.3f um, W(MN3) = W(MN6) = %.3f um (L %.0f um)"
         % (r["k_r"] * L_MR1 * MR1_SEGMENTS * 1e6, L_MR1 * 1e6, r["k7"] * L_OUT * 1e6,
            RATIO_SUB * r["k7"] * L_OUT * 1e6, L_OUT * 1e6),
-        "* as built (simulation-refined, see ref_hand.py): K(MR1) = %.5f (x%.2f of hand), K(MN7) = %.4f (x%.2f)"
+        "* refined model (EKV forward/reverse, parameters per geometry; eqs. 3, 5, 6 node by node):",
+        "*   as built: Vref(27 C) = %.4f V, Iref = %.1f nA, box TC = %.1f ppm/C" % (
+            r["built_vref27"], r["built_iref27"] * 1e9, r["built_tc"]),
+        "*   zero-TC K(MN7) at the as-built K(MR1) = %.4f (model TC %.1f ppm/C); as built K(MN7) = %.4f"
+        % (r["k7_ekv"], r["tc_ekv"], AS_BUILT_K7),
+        "* as built (simulation-refined, see ref_hand.py): K(MR1) = %.5f (x%.2f of closed form), K(MN7) = %.4f (x%.2f)"
         % (AS_BUILT_K_R, AS_BUILT_K_R / r["k_r"], AS_BUILT_K7, AS_BUILT_K7 / r["k7"]),
-        "* predicted_vref=%.5f predicted_iref=%.4e predicted_tc=%.2f" % (r["vref27"], r["iref27"], r["tc"]),
+        "* predicted_vref=%.5f predicted_iref=%.4e predicted_tc=%.2f" % (
+            r["built_vref27"], r["built_iref27"], r["built_tc"]),
     ]
     return lines + size_lines(r)
+
+
+def write_hand_sizes(r):
+    """The hand analysis' own zero-TC sizing, for REF_HAND's second test (does it reach the TC?)."""
+    hand = os.path.join(kitsim.BUILD, "ref_sizes_hand.spice")
+    with open(hand, "w") as f:
+        f.write("* hand-analysis sizes (not as built): REF_HAND simulates these\n"
+                + "\n".join(size_lines(r, as_built=False)) + "\n")
+    print("hand analysis: wrote", os.path.relpath(hand, kitsim.REPO))
 
 
 def main():
@@ -344,11 +520,8 @@ def main():
     text = "\n".join(report(r)) + "\n"
     print(text, end="")
     out = os.path.join(kitsim.REPO, "blocks", "ref", "ref_sizes.spice")
+    write_hand_sizes(r)
     if "--check" in sys.argv:
-        hand = os.path.join(kitsim.BUILD, "ref_sizes_hand.spice")
-        with open(hand, "w") as f:
-            f.write("* hand-analysis sizes (not as built): REF_HAND simulates these\n"
-                    + "\n".join(size_lines(r, as_built=False)) + "\n")
         old = open(out).read() if os.path.exists(out) else ""
         if old != text:
             sys.exit("hand analysis: %s is stale; run make hand and commit it" % out)
@@ -357,12 +530,6 @@ def main():
     with open(out, "w") as f:
         f.write(text)
     print("hand analysis: wrote", os.path.relpath(out, kitsim.REPO))
-    # the pure hand sizing, for REF_HAND's second test (does the hand sizing itself reach the TC?)
-    hand = os.path.join(kitsim.BUILD, "ref_sizes_hand.spice")
-    with open(hand, "w") as f:
-        f.write("* hand-analysis sizes (not as built): REF_HAND simulates these\n"
-                + "\n".join(size_lines(r, as_built=False)) + "\n")
-    print("hand analysis: wrote", os.path.relpath(hand, kitsim.REPO))
 
 
 if __name__ == "__main__":
