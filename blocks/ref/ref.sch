@@ -456,7 +456,7 @@ N 1840 170 1840 150 {lab=sa}
 C {lab_pin.sym} 1840 150 0 1 {name=l111 sig_type=std_logic lab=sa}
 N 1840 200 1880 200 {lab=VDD}
 C {lab_pin.sym} 1880 200 2 0 {name=l112 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 400 0 0 {name=MS2
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 400 0 0 {name=MS2A
 l='ms2_l'
 w='ms2_w'
 ng=1
@@ -468,11 +468,43 @@ N 1840 370 1840 350 {lab=PBIAS}
 C {lab_pin.sym} 1840 350 0 1 {name=l113 sig_type=std_logic lab=PBIAS}
 N 1800 400 1760 400 {lab=s}
 C {lab_pin.sym} 1760 400 0 0 {name=l114 sig_type=std_logic lab=s}
-N 1840 430 1840 450 {lab=VSS}
-C {lab_pin.sym} 1840 450 0 1 {name=l115 sig_type=std_logic lab=VSS}
+N 1840 430 1840 450 {lab=s2}
+C {lab_pin.sym} 1840 450 0 1 {name=l115 sig_type=std_logic lab=s2}
 N 1840 400 1880 400 {lab=VSS}
 C {lab_pin.sym} 1880 400 2 0 {name=l116 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 600 0 0 {name=MS3
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 600 0 0 {name=MS2B
+l='ms2_l'
+w='ms2_w'
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1840 570 1840 550 {lab=s2}
+C {lab_pin.sym} 1840 550 0 1 {name=l117 sig_type=std_logic lab=s2}
+N 1800 600 1760 600 {lab=s}
+C {lab_pin.sym} 1760 600 0 0 {name=l118 sig_type=std_logic lab=s}
+N 1840 630 1840 650 {lab=s3}
+C {lab_pin.sym} 1840 650 0 1 {name=l119 sig_type=std_logic lab=s3}
+N 1840 600 1880 600 {lab=VSS}
+C {lab_pin.sym} 1880 600 2 0 {name=l120 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 800 0 0 {name=MS2C
+l='ms2_l'
+w='ms2_w'
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1840 770 1840 750 {lab=s3}
+C {lab_pin.sym} 1840 750 0 1 {name=l121 sig_type=std_logic lab=s3}
+N 1800 800 1760 800 {lab=s}
+C {lab_pin.sym} 1760 800 0 0 {name=l122 sig_type=std_logic lab=s}
+N 1840 830 1840 850 {lab=VSS}
+C {lab_pin.sym} 1840 850 0 1 {name=l123 sig_type=std_logic lab=VSS}
+N 1840 800 1880 800 {lab=VSS}
+C {lab_pin.sym} 1880 800 2 0 {name=l124 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1000 0 0 {name=MS3
 l='ms3_l'
 w='ms3_w'
 ng=1
@@ -480,14 +512,14 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 2100 570 2100 550 {lab=s}
-C {lab_pin.sym} 2100 550 0 1 {name=l117 sig_type=std_logic lab=s}
-N 2060 600 2020 600 {lab=VREF}
-C {lab_pin.sym} 2020 600 0 0 {name=l118 sig_type=std_logic lab=VREF}
-N 2100 630 2100 650 {lab=VSS}
-C {lab_pin.sym} 2100 650 0 1 {name=l119 sig_type=std_logic lab=VSS}
-N 2100 600 2140 600 {lab=VSS}
-C {lab_pin.sym} 2140 600 2 0 {name=l120 sig_type=std_logic lab=VSS}
+N 2100 970 2100 950 {lab=s}
+C {lab_pin.sym} 2100 950 0 1 {name=l125 sig_type=std_logic lab=s}
+N 2060 1000 2020 1000 {lab=VREF}
+C {lab_pin.sym} 2020 1000 0 0 {name=l126 sig_type=std_logic lab=VREF}
+N 2100 1030 2100 1050 {lab=VSS}
+C {lab_pin.sym} 2100 1050 0 1 {name=l127 sig_type=std_logic lab=VSS}
+N 2100 1000 2140 1000 {lab=VSS}
+C {lab_pin.sym} 2140 1000 2 0 {name=l128 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} -120 200 0 0 {name=CC
 model=cap_cmim
 w='cc_w'
@@ -496,9 +528,9 @@ m=1
 spiceprefix=X
 }
 N -120 170 -120 150 {lab=d}
-C {lab_pin.sym} -120 150 0 1 {name=l121 sig_type=std_logic lab=d}
+C {lab_pin.sym} -120 150 0 1 {name=l129 sig_type=std_logic lab=d}
 N -120 230 -120 250 {lab=PBIAS}
-C {lab_pin.sym} -120 250 0 1 {name=l122 sig_type=std_logic lab=PBIAS}
+C {lab_pin.sym} -120 250 0 1 {name=l130 sig_type=std_logic lab=PBIAS}
 C {iopin.sym} 0 1700 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 0 1740 0 0 {name=p2 lab=VSS}
 C {opin.sym} 0 1780 0 0 {name=p3 lab=VREF}

@@ -69,7 +69,7 @@ AS_BUILT_K7 = 1.491 / 10.0         # K(MN7): W 1.491 um, L 10 um
 # start-up: MS1A/B a weak always-on pull-up (~0.1 uA), MS2 pulls PBIAS low while Vref is near zero,
 # MS3 (gate Vref) turns the pull-up off once the core runs
 MS1_W, MS1_L = 0.15e-6, 10e-6
-MS2_W, MS2_L = 0.15e-6, 10e-6  # weak and long: a stronger kick overshoots and the loop takes longer to
+MS2_W, MS2_L = 0.15e-6, 10e-6  # MS2A..C, 3 series segments: a stronger kick overshoots and the loop takes longer to
                                 # recover; its off-state leakage into PBIAS at ff/125 C moved Iref with VDD
 MS3_W, MS3_L = 2e-6, 1e-6
 

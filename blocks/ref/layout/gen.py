@@ -33,21 +33,25 @@ import klayout.db as db
 #   "MP5"       one unit of that instance (an instance with m=k has k units)
 #   "MP2/2"     half of that instance's units (rounded up); "MP2/*" all units not yet placed
 #   "cc:A,B,C"  all units of A, B, C interleaved about a common centroid
+#   "MP3@r"     that instance turned by 90 degrees (gate along the row; single finger only)
 #   "DUM"       a dummy (gate, source, drain, body on the segment's body net) sized like its neighbour
 FLOORPLAN = [
     # MP1 : MP2 = 1 : 8, each with its body on its own source, so three wells: MP2 | MP1 | MP2;
     # then MP3, the MR1 series chain (triode MOS resistor) and the start-up pull-downs
     [("p", ["DUM", "MP2/2", "DUM"]), ("p", ["DUM", "MP1", "DUM"]), ("p", ["DUM", "MP2/*", "DUM"]),
-     ("p", ["MP3"]), ("n", ["DUM", "MR1A", "MR1B", "MR1C", "MR1D", "DUM"]), ("n", ["MS2", "MS3"])],
+     ("n", ["DUM", "MR1A", "MR1B", "MR1C", "MR1D", "DUM"]), ("n", ["MS2", "MS3"])],
     # output stack: MN3 and MN6 at the ends, unit devices MN4 (x3), MN5 (x2), MN7 interleaved
     [("n", ["DUM", "MN3", "cc:MN4,MN5,MN7", "MN6", "DUM"])],
     # loop pairs, mirrored about the row centre
-    [("n", ["DUM", "MN8A", "MN1A", "MN2A", "MN2B", "MN1B", "MN8B", "DUM"])],
+    # (MP3, 20 um wide in one finger as in the schematic, is drawn turned by 90 degrees: "@r")
+    [("n", ["DUM", "MN8A", "MN1A", "MN2A", "MN2B", "MN1B", "MN8B", "DUM"]), ("p", ["MP3@r"])],
     # PMOS mirror, reference MP5 in the middle; the start-up chain MS1A/B shares the VDD well
     [("p", ["DUM", "MP10", "MP8", "MP6", "MP5", "MP7", "MP9", "DUM", "MS1A", "MS1B"])],
 ]
-# fingers per unit where wanted (used only if W/ng stays on the 5 nm grid)
-FINGERS = {"MP3": 4}
+# Fingers: every device is drawn with the ng of the schematic (1 here). Splitting MP3 (20 um) into
+# 4 x 5 um fingers moved the simulated box TC from 448 to 790 ppm/C (PSP width dependence), so the
+# layout never folds a device on its own; a folded device needs ng in the schematic.
+FINGERS = {}
 PIN_NETS = ["VDD", "VSS", "VREF", "PBIAS"]
 SUPPLY = {"VDD", "VSS"}
 
@@ -260,9 +264,10 @@ def boxes_of(cell, layer):
 MOSGEOM = {}
 
 
-def mos_geom(kind, w, l, ng):
-    """Cell and terminal geometry of a kit MOS PCell (local coordinates, um)."""
-    key = (kind, w, l, ng)
+def mos_geom(kind, w, l, ng, rot=False):
+    """Cell and terminal geometry of a kit MOS PCell (local coordinates, um). rot: the device turned
+    by 90 degrees (gate horizontal), for a wide single-finger device in a row of short ones."""
+    key = (kind, w, l, ng, rot)
     if key in MOSGEOM:
         return MOSGEOM[key]
     c = pcell("nmos" if kind == "n" else "pmos", {"w": fmt_u(w), "l": fmt_u(l), "ng": str(ng), "m": "1"})
@@ -281,7 +286,16 @@ def mos_geom(kind, w, l, ng):
     if len(uniq) != ng + 1 or len(gates) != ng:
         die("unexpected PCell geometry for %s W=%g L=%g ng=%d" % (kind, w, l, ng))
     g = dict(cell=c, ax0=ax0, ax1=ax1, ay0=ay0, ay1=ay1, gates=gates, strips=uniq,
-             ytop=ay1 + PAD_POLY, ybot=min(b[1] for b in gates))
+             ytop=ay1 + PAD_POLY, ybot=min(b[1] for b in gates), fx0=ax0, fx1=ax1, rot=False)
+    if rot:
+        if ng != 1:
+            die("a turned device must have one finger")
+        # turned by R90 and shifted: Activ x in [0, ay1 - ay0], y in [ax0, ax1]; strips become
+        # horizontal (source at the bottom, drain at the top), the gate poly runs along x
+        wlen = ay1 - ay0
+        gy0, gy1 = gates[0][0], gates[0][2]
+        g.update(rot=True, wlen=wlen, gy0=gy0, gy1=gy1, ytop=ax1, ybot=ax0,
+                 fx0=-0.60, fx1=wlen + 0.55, sy=(uniq[0][0], uniq[0][2]), dy=(uniq[1][0], uniq[1][2]))
     MOSGEOM[key] = g
     return g
 
@@ -289,22 +303,22 @@ def mos_geom(kind, w, l, ng):
 # ----------------------------------------------------------------------------------------------
 # Units
 class Unit:
-    def __init__(self, dev, kind, w, l, ng, nets, dummy=False):
+    def __init__(self, dev, kind, w, l, ng, nets, dummy=False, rot=False):
         self.dev, self.kind, self.w, self.l, self.ng, self.nets, self.dummy = dev, kind, w, l, ng, nets, dummy
-        self.geom = mos_geom(kind, w, l, ng)
+        self.geom = mos_geom(kind, w, l, ng, rot)
         self.x = 0.0
-        self.width = self.geom["ax1"] - self.geom["ax0"]
+        self.width = self.geom["fx1"] - self.geom["fx0"]
 
 
-def unit_of(d):
-    ng = 1
+def unit_of(d, rot=False):
+    ng = d.ng
     want = FINGERS.get(d.name, 1)
     if want > 1 and round(d.w * 1e9) % (5 * want) == 0:
         ng = want
     d.placed += 1
     if d.placed > d.m:
         die("floorplan places %s more than m=%d times" % (d.name, d.m))
-    return Unit(d.name, d.kind, d.w, d.l, ng, dict(d.nets))
+    return Unit(d.name, d.kind, d.w, d.l, ng, dict(d.nets), rot=rot)
 
 
 def centroid(names):
@@ -338,6 +352,8 @@ def expand(items, body):
             for n in centroid(names):
                 seq.append(unit_of(DEVS[n]))
         else:
+            rot = it.endswith("@r")
+            it = it[:-2] if rot else it
             name, _, part = it.partition("/")
             if name not in DEVS:
                 die("floorplan names %s, not in the netlist" % name)
@@ -345,7 +361,7 @@ def expand(items, body):
             left = d.m - d.placed
             k = 1 if part == "" else left if part == "*" else int(math.ceil(d.m / float(part)))
             for _ in range(min(k, left)):
-                seq.append(unit_of(d))
+                seq.append(unit_of(d, rot))
     units = []
     for i, s in enumerate(seq):
         if s != "DUM":
@@ -386,7 +402,8 @@ def plan_rows():
         segs = []
         for kind, items in r:
             # body of a segment: known from its real devices before dummies are sized
-            names = [it[3:].split(",") if it.startswith("cc:") else [it.partition("/")[0]] for it in items if it != "DUM"]
+            names = [it[3:].split(",") if it.startswith("cc:") else [it.partition("/")[0].partition("@")[0]]
+                     for it in items if it != "DUM"]
             names = [n for grp in names for n in grp]
             for n in names:
                 if n not in DEVS:
@@ -484,7 +501,7 @@ def build_row(segs, yb, space_fault=False):
             for ui, u in enumerate(units):
                 if ui:
                     x += DEV_GAP
-                u.x = x - u.geom["ax0"]
+                u.x = x - u.geom["fx0"]
                 x += u.width
             seg_boxes.append(("n", body, sx0, x, units))
         else:
@@ -495,7 +512,7 @@ def build_row(segs, yb, space_fault=False):
             for ui, u in enumerate(units):
                 if ui:
                     x += DEV_GAP if not (space_fault and si == 0 and ui == 1) else float(fault_arg)
-                u.x = x - u.geom["ax0"]
+                u.x = x - u.geom["fx0"]
                 x += u.width
             rin1 = x + DEV_RING
             x = rin1 + RING_W + NW_ENC_TAP
@@ -529,6 +546,8 @@ def build_row(segs, yb, space_fault=False):
 
 def draw_unit(u, yb, terms):
     g = u.geom
+    if g["rot"]:
+        return draw_unit_turned(u, yb, terms)
     inst = db.CellInstArray(g["cell"].cell_index(), db.Trans(db.Point(um(u.x), um(yb))))
     top.insert(inst)
     ax1 = yb + g["ay1"]
@@ -554,6 +573,35 @@ def draw_unit(u, yb, terms):
     for k, s in enumerate(strips):
         net = u.nets["S"] if k % 2 == 0 else u.nets["D"]
         terms.append(dict(x0=s[0], x1=s[1], y0=s[2], net=net, kind="sd", unit=u))
+
+
+def draw_unit_turned(u, yb, terms):
+    """Device turned by 90 degrees: source strip at the bottom (riser around the left end), drain
+    strip at the top (riser from its middle), gate contacted beyond the right end of the Activ."""
+    g = u.geom
+    W = g["wlen"]
+    x0 = u.x
+    top.insert(db.CellInstArray(g["cell"].cell_index(),
+                                db.Trans(1, False, db.Vector(um(x0 + g["ay1"]), um(yb)))))
+    gy0, gy1 = yb + g["gy0"], yb + g["gy1"]
+    # gate: poly beyond the Activ end, a column of contacts [Cnt.e 0.14 to Activ], Metal1 pad
+    box(L_GAT, x0 + W + 0.10, gy0, x0 + W + 0.55, gy1)
+    box(L_M1, x0 + W + 0.20, gy0 + 0.02, x0 + W + 0.46, gy1 - 0.02)
+    n = int(math.floor((gy1 - gy0 - 0.14 - 0.16) / 0.36)) + 1
+    span = (n - 1) * 0.36 + 0.16
+    c0 = (gy0 + gy1) / 2 - span / 2
+    for j in range(n):
+        cy = snap(c0 + j * 0.36)
+        box(L_CONT, x0 + W + 0.25, cy, x0 + W + 0.41, cy + 0.16)
+    terms.append(dict(x0=x0 + W + 0.20, x1=x0 + W + 0.46, y0=gy0 + 0.02, net=u.nets["G"], kind="g", unit=u))
+    # source: jog left of the Activ, riser there
+    sy0, sy1 = yb + g["sy"][0], yb + g["sy"][1]
+    box(L_M1, x0 - 0.60, sy0 - 0.05, x0 + 0.30, sy1 + 0.05)
+    terms.append(dict(x0=x0 - 0.60, x1=x0 - 0.34, y0=sy0 - 0.05, net=u.nets["S"], kind="sd", unit=u))
+    # drain: riser from the middle of the top strip
+    dy0 = yb + g["dy"][0]
+    xc = snap(x0 + W / 2)
+    terms.append(dict(x0=xc - STUB_W / 2, x1=xc + STUB_W / 2, y0=dy0, net=u.nets["D"], kind="sd", unit=u))
 
 
 # ----------------------------------------------------------------------------------------------
