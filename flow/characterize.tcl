@@ -101,7 +101,13 @@ lappend md "| ID | check | typical | worst | at | limit | paper | result | block
 foreach s $spec {
     lassign $s id chk applies op limit unit paper param rev
     set w [worst_of $recs $id $chk]
-    set link [expr {[string match REF_* $id] || $id eq "SUB_IQ" ? {[ref](../blocks/ref/datasheet.md)} : "-"}]
+    set link -
+    foreach {glob blk} {REF_* ref SUB_IQ ref LATCH_* latch FS_* fsense RD_* top TOP_* top LAY_* ref PEX_* ref} {
+        if {[string match $glob $id] && [file exists [file join $root blocks $blk datasheet.md]]} {
+            set link "\[$blk\](../blocks/$blk/datasheet.md)"
+            break
+        }
+    }
     if {$w eq ""} {
         lappend md "| $id | $chk | - | - | - | $limit $unit | $paper | pending | - |"
         continue

@@ -11,9 +11,11 @@
 source [file join [file dirname [info script]] common.tcl]
 
 namespace eval check {
-    # built blocks, in the order their benches need each other
+    # built blocks, in the order their benches need each other: namespace, bench file, the spec IDs
+    # it measures (a run with -only skips a block that measures none of them)
     variable blocks {
-        ref blocks/ref/bench/ref_benches.tcl
+        ref   blocks/ref/bench/ref_benches.tcl     {REF_* SUB_IQ}
+        latch blocks/latch/bench/latch_benches.tcl {LATCH_*}
     }
     variable form short
     variable only {}
@@ -94,7 +96,12 @@ proc check::run {} {
     flow::require_kit
     set recs {}
     # blocks that are built: bench file and namespace; each defines <ns>::setup and <ns>::run_all
-    foreach {ns bench} $check::blocks {
+    foreach {ns bench ids} $check::blocks {
+        if {[llength $only]} {
+            set hit 0
+            foreach o $only { foreach g $ids { if {[string match $g $o]} { set hit 1 } } }
+            if {!$hit} continue
+        }
         uplevel #0 [list source [file join $flow::root $bench]]
         flow::note "check: $ns, $form form[expr {$flow::fault ne {} ? ", fault [file tail $flow::fault]" : ""}]"
         ${ns}::setup
@@ -103,15 +110,23 @@ proc check::run {} {
         if {$dump ne "" && [info commands ${ns}::dump] ne ""} { ${ns}::dump [file join $dump $ns] }
     }
 
+    flow::fault_used
     set pass 0
     set fail 0
     set lines {}
     set measured_ids {}
+    set spec_ids {}
+    foreach s $spec { lappend spec_ids [dict get $s id] }
     puts [format "%-16s %-26s %12s %-8s %-16s %-28s %s" ID condition measured unit limit "paper" result]
     foreach r $recs {
         lassign $r id cond value unit note
         if {[llength $only] && $id ni $only} continue
         lappend measured_ids $id
+        if {$id ni $spec_ids} {
+            # a supporting figure with no row of its own (write time, idle current of a block)
+            puts [format "%-16s %-26s %12s %-8s %-16s %-28s %s" $id $cond [flow::fmt $value] $unit - - "info  $note"]
+            continue
+        }
         set judged 0
         foreach s $spec {
             if {[dict get $s id] ne $id || ![string match [dict get $s applies] $cond]} continue

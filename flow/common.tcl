@@ -13,8 +13,10 @@ namespace eval flow {
     variable corners {tt ss ff sf fs}
     variable kit ""
     variable verbose 1
-    # Planted fault applied to every netlist this run makes (see tests/cases/*.fault)
+    # Planted fault applied to every netlist this run makes (see tests/cases/*.fault), and how many
+    # instance lines it changed over the run (a fault that changes nothing is an error: flow::fault_used)
     variable fault ""
+    variable fault_hits 0
 }
 
 proc flow::die {msg} {
@@ -91,7 +93,11 @@ proc flow::netlist {sch {kind spice}} {
     set cmd [list timeout 120 xschem -n -s -q -x --rcfile $rc -o $out]
     if {$tcl ne ""} { lappend cmd --tcl $tcl }
     lappend cmd $sch
+    # xschem finds a block's own symbols (bit cells) in the folder it runs in
+    set old [pwd]
+    cd [file dirname [file normalize $sch]]
     set status [catch {exec {*}$cmd 2>@1} msg opts]
+    cd $old
     set code 0
     if {$status} {
         set ec [dict get $opts -errorcode]
@@ -112,6 +118,13 @@ proc flow::netlist {sch {kind spice}} {
     if {$fault ne ""} { set text [apply_fault $text $fault] }
     write_file $target $text
     return $target
+}
+
+# A planted fault must have changed something over the run: called by the checker at its end.
+proc flow::fault_used {} {
+    variable fault
+    variable fault_hits
+    if {$fault ne "" && !$fault_hits} { die "fault file $fault matched no instance in any netlist of this run" }
 }
 
 # Pins of a netlisted subcircuit, in order.
@@ -153,7 +166,8 @@ proc flow::apply_fault {text faultfile} {
         }
         set text [join $out \n]
     }
-    if {!$hit} { die "fault file $faultfile matched no instance" }
+    variable fault_hits
+    incr fault_hits $hit
     return $text
 }
 

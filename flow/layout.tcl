@@ -276,10 +276,13 @@ proc lay::extract {gds} {
     file delete -force $run
     set ::env(PDK) ihp-sg13g2
     set t0 [clock milliseconds]
+    # TICER reduction: nodes with a time constant under tau are eliminated (error only far above
+    # 1/tau = 100 GHz); keeps the transient benches tractable on the RC network
+    set tau 10p
     lassign [run $exe extract --pdk ihp_sg13g2 --gds $gds --schematic $sch --cell ref --2.5D --mode RC \
-                 --blackbox true --threads 2 --out-dir $run] c msg
+                 --blackbox true --threads 2 --reduce ticer --reduce-tau $tau --out-dir $run] c msg
     flow::write_file [file join $dir kpex.out] $msg
-    set raw [glob -nocomplain [file join $run * ref_k25d_pex_netlist.spice]]
+    set raw [glob -nocomplain [file join $run * ref_k25d_pex_netlist_reduced.spice]]
     if {$c || ![llength $raw]} { flow::die "kpex failed (exit $c), see [file join $dir kpex.out]\n[string range $msg end-1500 end]" }
     flow::note "  kpex: [expr {([clock milliseconds] - $t0) / 1000.0}] s"
     # kpex's own LVS (no device combination) must match too, or its net names are not the schematic's
@@ -313,12 +316,11 @@ proc lay::pex {{gds ""}} {
     set res {}
     set keep $flow::build
     foreach kind {schematic layout} {
+        # own netlist and simulation folders, so a concurrent checker run is not disturbed
+        set flow::build [file join $keep pex [string range $kind 0 2]]
         if {$kind eq "schematic"} {
-            set flow::build $keep
             set src [flow::netlist $sch]
         } else {
-            # separate simulation folders, so a concurrent checker run is not disturbed
-            set flow::build [file join $keep pex]
             set src $net
         }
         set ref::vref_op {}
@@ -331,13 +333,12 @@ proc lay::pex {{gds ""}} {
     set spec [spec_rows $ids]
     set lines {}
     set bad {}
-    foreach r [dict get $res layout recs] {
+    set srecs [dict get $res schematic recs]
+    foreach r [dict get $res layout recs] k [lrange $srecs 0 [expr {[llength [dict get $res layout recs]] - 1}]] {
         lassign $r id cond value unit note
         if {$id ni $ids} continue
-        set sv ""
-        foreach s [dict get $res schematic recs] {
-            if {[lindex $s 0] eq $id && [lindex $s 1] eq $cond} { set sv [lindex $s 2] }
-        }
+        # the benches return their records in a fixed order: pair them by position
+        set sv [expr {[lindex $k 0] eq $id && [lindex $k 1] eq $cond ? [lindex $k 2] : "?"}]
         set verdict PASS
         foreach s $spec {
             lassign $s sid applies op limit
@@ -346,7 +347,7 @@ proc lay::pex {{gds ""}} {
                 lappend bad "$id $cond = [flow::fmt $value] $unit (limit $op $limit)"
             }
         }
-        lappend lines [format "  %-12s %-22s schematic %10s  layout %10s %-6s %s" $id $cond [flow::fmt $sv] [flow::fmt $value] $unit $verdict]
+        lappend lines [format "  %-12s %-22s schematic %10s  layout %10s %-6s %-5s %s" $id $cond [flow::fmt $sv] [flow::fmt $value] $unit $verdict [lindex $k 4]]
     }
     set vs [dict get $res schematic vref]
     set vl [dict get $res layout vref]
@@ -436,7 +437,7 @@ proc lay::main {argv} {
             set gds [opt $rest -gds [file join $build gds ref.gds]]
             lassign [drc $gds [opt $rest -dir [file join $build drc]]] n rep
             puts $rep
-            puts "DRC: $n violations ([file join $build drc])"
+            puts "DRC: $n violations ([opt $rest -dir [file join $build drc]])"
             exit [expr {$n == 0 ? 0 : 1}]
         }
         lvs {

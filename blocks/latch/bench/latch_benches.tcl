@@ -47,9 +47,7 @@ proc latch::setup {{netlist_override ""}} {
     } else {
         # xschem resolves a schematic's own symbols (latch_bit.sym) against the working folder
         set old [pwd]
-        cd $block
         set netlist [flow::netlist [file join $block latch.sch]]
-        cd $old
     }
     set got [flow::subckt_pins $netlist]
     if {$got ne $pins} { flow::die "latch netlist pins are '$got', the benches expect '$pins'" }
@@ -191,6 +189,8 @@ proc latch::run_decks {conds} {
         set dir [flow::mkdir $flow::build sim $name]
         file copy -force [file join $flow::kit libs.tech ngspice .spiceinit] $dir
         flow::write_file [file join $dir $name.cir] $text
+        # results of an earlier, interrupted run must not be read as this run's
+        file delete -force [file join $dir $name.rc] [file join $dir $name.log]
         lappend pending $name
     }
     set running {}
@@ -213,15 +213,20 @@ proc latch::run_decks {conds} {
             if {[file exists $rcf] && [string trim [flow::read_file $rcf]] ne ""} {
                 set out [flow::read_file [file join $flow::build sim $name $name.log]]
                 file delete $rcf
-                if {[regexp -line {^(Error:.*|.*fatal error.*|.*singular matrix.*|.*simulation\(s\) aborted.*|.*Timestep too small.*)$} $out -> bad]} {
-                    flow::die "ngspice failed on $name: $bad"
-                }
                 dict set outs $name $out
             } else {
                 lappend still $name
             }
         }
         set running $still
+    }
+    # judge the logs only once every run has ended (dying earlier would leave ngspice runs behind)
+    dict for {name out} $outs {
+        # a measure that finds no edge (a bit that never moved) is a result, not a simulator failure
+        set chk [regsub -all -line {^Error: measure .*$} $out ""]
+        if {[regexp -line {^(Error:.*|.*fatal error.*|.*singular matrix.*|.*simulation\(s\) aborted.*|.*Timestep too small.*)$} $chk -> bad]} {
+            flow::die "ngspice failed on $name: $bad (log: [file join $flow::build sim $name $name.log])"
+        }
     }
     return $outs
 }
@@ -241,7 +246,8 @@ proc latch::bits {s k vdd} {
     set byte 0
     set bad {}
     for {set b 0} {$b < 8} {incr b} {
-        set q [flow::get $s r${k}_$b]
+        if {![dict exists $s r${k}_$b]} { lappend bad $b; continue }
+        set q [dict get $s r${k}_$b]
         if {$q > 0.9 * $vdd} {
             set byte [expr {$byte | (1 << $b)}]
         } elseif {$q >= 0.1 * $vdd} {
@@ -295,7 +301,11 @@ proc latch::bench_all {form} {
         set note "$wr_ok/$wr_n bits correct"
         if {[llength $wr_bad]} { append note "; wrong: [join $wr_bad {, }]" }
         lappend recs [list LATCH_WR $cnd [expr {$wr_ok == $wr_n ? "pass" : "fail"}] "" $note]
-        foreach kind {POR HOLD CLR} { lappend recs [dict get $crecs $kind] }
+        # power-on clear, hold and clear are part of the write-and-read row (LATCH_WR)
+        foreach kind {POR HOLD CLR} {
+            lassign [dict get $crecs $kind] - - pf - nt
+            lappend recs [list LATCH_WR $cnd/[string tolower $kind] $pf "" "[string tolower $kind]: $nt"]
+        }
         # write time: worst of the 16 measured LD-rise-to-Q edges
         set tw {}
         foreach m {tr tf} {

@@ -1,5 +1,6 @@
 # Stand-alone driver of the shadow-latch benches.
-# usage: tclsh blocks/latch/bench/run_latch.tcl ?short|full? ?-jobs N?
+# usage: tclsh blocks/latch/bench/run_latch.tcl ?short|full? ?-jobs N? ?-fault FILE?
+# -fault plants a fault file (tests/cases/latch_*.fault) into the netlist of this run.
 # Prints one record a line: ID cond value unit note. Exit 1 if any pass/fail record says fail.
 source [file join [file dirname [info script]] latch_benches.tcl]
 
@@ -9,7 +10,12 @@ for {set i 0} {$i < $argc} {incr i} {
     switch -- $a {
         short - full { set form $a }
         -jobs { set latch::jobs [lindex $argv [incr i]] }
-        default { flow::die "usage: run_latch.tcl ?short|full? ?-jobs N?" }
+        -fault {
+            set f [lindex $argv [incr i]]
+            if {![file exists $f]} { flow::die "no fault file $f" }
+            set flow::fault [file normalize $f]
+        }
+        default { flow::die "usage: run_latch.tcl ?short|full? ?-jobs N? ?-fault FILE?" }
     }
 }
 set t0 [clock milliseconds]

@@ -1,0 +1,31 @@
+# Layout flow of the reference (blocks/ref/layout); included by the top Makefile.
+# Everything generated goes under build/ (gds/, drc/, lvs/, pex/, layout_test/).
+PEX_VENV := build/pex-venv
+PEX_PY := /root/.pyenv/versions/3.12.1/bin/python
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE
+
+.PHONY: gds drc lvs pex pex-setup layout-test
+
+$(PEX_VENV)/.done: blocks/ref/layout/pex-requirements.txt
+	test -x $(PEX_PY) || { echo "pex-setup: no Python 3.12 at $(PEX_PY) (set PEX_PY=...)"; exit 2; }
+	$(PEX_PY) -m venv $(PEX_VENV)
+	$(PEX_VENV)/bin/pip install -q -r blocks/ref/layout/pex-requirements.txt
+	touch $@
+
+pex-setup: $(PEX_VENV)/.done ## install klayout-pex in its own venv (build/pex-venv, Python 3.12)
+
+gds: ## generate the reference layout build/gds/ref.gds from ref.sch + ref_sizes.spice (KLayout PCells)
+	tclsh flow/layout.tcl gds
+
+drc: gds ## kit DRC, full deck without density, on build/gds/ref.gds (0 violations to pass)
+	tclsh flow/layout.tcl drc
+
+lvs: gds ## kit LVS (deep) against xschem's netlist of ref.sch with the sizes; prints MATCH/MISMATCH
+	tclsh flow/layout.tcl lvs
+
+pex: pex-setup gds ## klayout-pex 2.5D RC extraction and the reference benches on it (PEX_REF record)
+	tclsh flow/layout.tcl pex
+
+layout-test: ## DRC+LVS of the clean layout and of the planted layout faults (tests/cases/layout)
+	tclsh flow/layout.tcl test
