@@ -18,29 +18,32 @@ Instance names are the paper's; series stacks carry a letter.
 
 ### Hand analysis against simulation
 
-`hand/ref_hand.py` extracts from the kit (ngspice runs it makes): V_TH(T) by max-slope extrapolation
-of sqrt(I_D) (eq. 7), hence V_TH0 and alpha; uCox in saturation and triode (eq. 4) and the mobility
-exponent; the slope factors n (NMOS) and delta (PMOS diode); the eq. (1) prefactor. It then applies
-eq. (3) for V_DS(MR1), eq. (5) for K(MR1) at the chosen Iref and the zero-TC Vref of eq. (11) (= V_TH0),
-and solves the zero-TC condition (12) for K(MN7). Equations (1) and (7) are joined by the EKV
-interpolation because the output stack sits at inversion coefficients 0.3..3, between the paper's two
-limits.
+`hand/ref_hand.py` runs in two stages, both on parameters it extracts from the kit by ngspice runs it
+makes (nothing typed in):
 
-The prediction is far from the simulation (REF_HAND fails, honestly reported): Vref 0.41 V predicted
-against ~0.63 V simulated, and the hand sizing itself, simulated, does not reach zero TC. The model
-misses three effects that this kit shows and the 0.18 um design of the paper did not need:
+1. Closed form, as the paper writes it: V_TH(T) by max-slope extrapolation of sqrt(I_D) (eq. 7), hence
+   V_TH0 and alpha; uCox in saturation and in triode (eq. 4) and the mobility exponent; slope factors;
+   the eq. (1) prefactor. Eq. (3) gives V_DS(MR1), eq. (5) K(MR1) at the chosen Iref and the zero-TC
+   Vref of eq. (11) (= V_TH0), and the zero-TC condition (12) K(MN7). Equations (1) and (7) are joined
+   by the EKV interpolation because the stack sits at inversion coefficients 0.3..3.
+   This stage is far off: it predicts Vref = 0.41 V where the circuit runs at ~0.63 V. It gives all
+   five stack devices one V_TH and assumes MN4 and MN5 saturate; in this kit MN4/MN5 run at
+   V_DS ~ V_ov (V_DS(MN4) = V_GS4 - V_GS3 ~ 0.12 V), the narrow MN4/MN5/MN7 (W ~1.5 um) sit ~30 mV
+   above the wide MN3/MN6 in V_TH, and eq. (3) holds only in weak inversion while MP1/MP2 run near
+   inversion coefficient 1 (V_DS(MR1) is 88 mV, not 65 mV). MR1's gate is Vref, so each error feeds
+   back into Iref: the closed-form sizing, simulated, runs at ~2.5x the intended current.
+2. Refined model: the same equations (3), (5), (6), but every device follows the EKV law with forward
+   and reverse currents (MN4/MN5 near triode and MR1 in triode are in the same law) with V_TO, n and
+   I_spec fitted on its own geometry over this design's current range, and eq. (6) is solved node by
+   node (f, h, w, i). It predicts the as-built Vref at tt/27 C within about 1 % (REF_HAND vref). Its
+   temperature slope is still wrong (it predicts several hundred ppm/C where the circuit shows
+   ~25 ppm/C): Vref sits on a loop (MR1's gate) that amplifies a few mV of error in V_DS(MR1) over
+   temperature, so the model's own zero-TC sizing does not land at zero TC in simulation (REF_HAND tc,
+   a known failure).
 
-1. MN4 and MN5 do not saturate: their V_DS is V_GS4 - V_GS3 (~0.12 V) and V_GS5 - V_GS6, about equal
-   to their overdrive; eq. (7) assumes saturation.
-2. Narrow-width V_TH shift: MN7/MN5/MN4 (W ~1.5 um) sit ~30 mV above MN3/MN6 (W ~8.5 um); eq. (6)
-   assumes the V_TH terms cancel.
-3. Body effect in the stack (MN3, MN5 at V_SB ~0.12 V, MN6, MN7 at ~0.25 V).
-
-MR1's gate is Vref, so a Vref error feeds back into Iref: the hand sizing, simulated, settles near
-0.6 V with ~2.5x the intended current. The as-built sizes were refined in simulation (worst box TC over
-corners and supplies, LR, PSRR, start-up), keeping every structural choice; `ref_sizes.spice` prints
-both. A hand model that reaches 5 % needs per-device V_TH (width and V_SB) and the EKV forward/reverse
-current for MN4/MN5: that is the next step for REF_HAND.
+The as-built sizes were refined in simulation (worst box TC over corners and supplies, LR, PSRR,
+start-up), keeping every structural choice; `ref_sizes.spice` prints the closed-form sizes, the
+refined-model prediction and the as-built values side by side.
 
 ### Known limits
 
