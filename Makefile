@@ -9,7 +9,7 @@ VENV := build/venv
 .PHONY: help setup hand hand-check check test characterize datasheet seq clean
 
 help: ## list the targets
-	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 16
+	@grep -hE '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 16
 
 $(VENV)/.done: flow/requirements.txt
 	$(PY) -m venv $(VENV)
@@ -27,10 +27,10 @@ hand-check: ## hand analysis, failing if ref_sizes.spice is stale
 check: hand-check ## checker, short form: tt/27/1.20, ss/-40/1.08, ff/125/1.32, 10-sample MC
 	tclsh flow/check.tcl -form short
 
-test: ## the test command: hand check, sequencer bench, short-form checker, planted faults
+test: pex-setup ## the test command: hand check, sequencer bench, short-form checker (incl. DRC, LVS, PEX), planted faults
 	tclsh flow/test.tcl
 
-characterize: setup ## main job: full form of every bench, writes the datasheets and reports/
+characterize: setup pex-setup ## main job: full form of every bench, writes the datasheets and reports/
 	tclsh flow/characterize.tcl
 
 seq: ## sequencer Icarus bench alone

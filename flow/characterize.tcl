@@ -41,9 +41,12 @@ proc worst_of {recs id chk} {
     return $best
 }
 
+# typical: tt at 27 C and 1.20 V, or the tt sweep that holds the other one there
 proc typ_of {recs id chk} {
-    foreach r $recs {
-        if {[lindex $r 0] eq $id && [lindex $r 1] eq $chk && [string match tt/27/* [lindex $r 2]]} { return $r }
+    foreach pat {tt/27/1.20 tt/-40..125/1.20 tt/27/1.08..1.32 tt/27/*} {
+        foreach r $recs {
+            if {[lindex $r 0] eq $id && [lindex $r 1] eq $chk && [string match $pat [lindex $r 2]]} { return $r }
+        }
     }
     return ""
 }

@@ -16,6 +16,7 @@ namespace eval check {
     variable blocks {
         ref   blocks/ref/bench/ref_benches.tcl     {REF_* SUB_IQ}
         latch blocks/latch/bench/latch_benches.tcl {LATCH_*}
+        lay   flow/layout.tcl                      {LAY_* PEX_REF}
     }
     variable form short
     variable only {}
@@ -31,6 +32,7 @@ proc check::parse_args {argv} {
     variable form
     variable only
     variable out
+    variable dump
     foreach {k v} $argv {
         switch -- $k {
             -form  { if {$v ni {short full}} { flow::die "unknown form '$v' (short or full)" }; set form $v }
@@ -107,7 +109,7 @@ proc check::run {} {
         ${ns}::setup
         lappend recs {*}[${ns}::run_all $form $only]
         variable dump
-        if {$dump ne "" && [info commands ${ns}::dump] ne ""} { ${ns}::dump [file join $dump $ns] }
+        if {$dump ne "" && [info commands ::${ns}::dump] ne ""} { ::${ns}::dump [file join $dump $ns] }
     }
 
     flow::fault_used

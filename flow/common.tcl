@@ -107,7 +107,7 @@ proc flow::netlist {sch {kind spice}} {
         die "xschem could not netlist $sch (exit $code; 10 means an unconnected pin or a missing symbol)\n$msg"
     }
     set text [read_file $target]
-    if {![regexp -line {^\*\*\.subckt (\S+)(.*)$} $text -> sub pins]} {
+    if {![regexp -line {^(?:\*\*)?\.subckt (\S+)(.*)$} $text -> sub pins]} {
         die "xschem netlist of $sch has no .subckt header (no pins drawn?)"
     }
     # xschem comments the top-level .subckt/.ends out; the benches instantiate the block.

@@ -5,9 +5,15 @@
 #   tclsh flow/layout.tcl lvs ?-gds P? ?-dir D?     kit LVS (deep) and the lvsdb checker
 #   tclsh flow/layout.tcl pex                 klayout-pex 2.5D RC, benches on the extracted netlist
 #   tclsh flow/layout.tcl test                clean layout + planted faults through DRC/LVS
+#   tclsh flow/layout.tcl records ?-pex?      LAY_DRC, LAY_LVS (and PEX_REF) records, tab-separated
+# Global options: -sch FILE, -sizes FILE (defaults blocks/ref/ref.sch, blocks/ref/ref_sizes.spice).
+# Library use: source this file, then lay::records ?1? returns {ID cond value unit note} records.
 # Every output goes under build/. Exit status: 0 clean, 1 check failed, 2 flow error.
 
-source [file join [file dirname [info script]] common.tcl]
+# (common.tcl only if not loaded yet: sourcing it again would reset flow::fault and flow::kit)
+if {![namespace exists ::flow] || [info procs ::flow::netlist] eq ""} {
+    source [file join [file dirname [info script]] common.tcl]
+}
 
 namespace eval lay {
     variable root $flow::root
@@ -309,8 +315,13 @@ proc lay::pex {{gds ""}} {
     if {$gds eq ""} { set gds [file join $build gds ref.gds] }
     if {![file exists $gds]} { flow::die "no layout $gds (run: make gds)" }
     set net [extract $gds]
-    # (sourcing the benches sources common.tcl again, which clears the kit path: require it again)
-    uplevel #0 [list source [file join $flow::root blocks ref bench ref_benches.tcl]]
+    # (sourcing the benches sources common.tcl again, which clears the kit path: require it again;
+    # ref::setup below re-points the benches' sizes and netlist, so restore them after)
+    set saved_sizes [expr {[info exists ::ref::sizes] ? $::ref::sizes : ""}]
+    set saved_net [expr {[info exists ::ref::netlist] ? $::ref::netlist : ""}]
+    if {[info procs ::ref::run_all] eq ""} {
+        uplevel #0 [list source [file join $flow::root blocks ref bench ref_benches.tcl]]
+    }
     flow::require_kit
     set ids {REF_TC REF_LR REF_PSRR100 REF_TSTART}
     set res {}
@@ -330,6 +341,8 @@ proc lay::pex {{gds ""}} {
         dict set res $kind vref [dict get $ref::vref_op tt/27/1.20]
     }
     set flow::build $keep
+    if {$saved_sizes ne ""} { set ::ref::sizes $saved_sizes }
+    if {$saved_net ne ""} { set ::ref::netlist $saved_net }
     set spec [spec_rows $ids]
     set lines {}
     set bad {}
@@ -421,6 +434,33 @@ proc lay::test {} {
     return $fail
 }
 
+# ---------------------------------------------------------------------------------------------
+# Records for the checker: {ID cond value unit note}. LAY_DRC (violations), LAY_LVS (pass/fail),
+# and with pex 1 also PEX_REF (pass/fail, from lay::pex). Runs on a freshly generated layout.
+proc lay::records {{with_pex 0}} {
+    variable build
+    set gds [gds]
+    lassign [drc $gds [file join $build drc]] n rep
+    set recs [list [list LAY_DRC ref $n errors "kit DRC, full deck, no density"]]
+    lassign [lvs $gds [file join $build lvs run]] ok rep
+    set why ""
+    if {!$ok} { foreach l [split $rep \n] { if {[string match "  *" $l]} { set why [string trim $l]; break } } }
+    lappend recs [list LAY_LVS ref [expr {$ok ? "pass" : "fail"}] "" [expr {$ok ? "MATCH, deep mode" : "MISMATCH: $why"}]]
+    if {$with_pex} { lappend recs [lindex [pex $gds] 0] }
+    return $recs
+}
+
+# Checker interface (flow/check.tcl): DRC and LVS always, PEX re-simulation unless -only leaves it out.
+proc lay::setup {} {
+    if {![file exists [file join $flow::root build pex-venv .done]]} {
+        flow::die "klayout-pex is not installed: run make pex-setup (the test and characterize targets do)"
+    }
+}
+
+proc lay::run_all {form {only {}}} {
+    return [records [expr {[llength $only] == 0 || "PEX_REF" in $only}]]
+}
+
 proc lay::main {argv} {
     variable build
     set cmd [lindex $argv 0]
@@ -452,6 +492,9 @@ proc lay::main {argv} {
             exit [expr {[lindex $rec 2] eq "pass" ? 0 : 1}]
         }
         test { exit [expr {[test] ? 1 : 0}] }
+        records {
+            foreach r [records [expr {"-pex" in $rest}]] { puts [join $r \t] }
+        }
         default { flow::die "usage: tclsh flow/layout.tcl cdl|gds|drc|lvs|pex|test ..." }
     }
 }

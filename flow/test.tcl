@@ -5,6 +5,7 @@
 #   2. the sequencer's self-checking Icarus bench
 #   3. the short-form checker (each spec line it judges counts)
 #   4. planted faults (tests/cases/*.fault): each must be caught by the spec row it names
+#   5. layout: DRC/LVS of the clean layout and the planted layout faults (tests/cases/layout/*.fault)
 
 source [file join [file dirname [info script]] common.tcl]
 
@@ -102,6 +103,18 @@ foreach f [lsort [glob -nocomplain [file join $root tests cases *.fault]]] {
     }
     tally $caught "planted fault [file tail $f] caught by [join $ids {, }]"
 }
+
+puts "== 5. layout: DRC and LVS of the clean layout and of the planted layout faults"
+lassign [run tclsh [file join $root flow layout.tcl] test] code out
+set n 0
+foreach line [split $out \n] {
+    if {[regexp {^TEST (PASS|FAIL)\s+(.*)$} $line -> res what]} {
+        # run already echoed the line; count it here
+        incr n
+        if {$res eq "PASS"} { incr passed } else { incr failed; lappend failures "layout: $what" }
+    }
+}
+if {!$n || ![regexp -line {^\d+ passed, \d+ failed$} $out]} { tally 0 "layout test ran to its summary" }
 
 puts "== done in [expr {[clock seconds] - $t0}] s"
 if {$failed} { puts "failed: [join $failures {; }]" }

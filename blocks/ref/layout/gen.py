@@ -37,16 +37,18 @@ import klayout.db as db
 #   "DUM"       a dummy (gate, source, drain, body on the segment's body net) sized like its neighbour
 FLOORPLAN = [
     # MP1 : MP2 = 1 : 8, each with its body on its own source, so three wells: MP2 | MP1 | MP2;
-    # then MP3, the MR1 series chain (triode MOS resistor) and the start-up pull-downs
+    # then the MR1 series chain (triode MOS resistor) and the start-up pull-down MS3
     [("p", ["DUM", "MP2/2", "DUM"]), ("p", ["DUM", "MP1", "DUM"]), ("p", ["DUM", "MP2/*", "DUM"]),
-     ("n", ["DUM", "MR1A", "MR1B", "MR1C", "MR1D", "DUM"]), ("n", ["MS2", "MS3"])],
+     ("n", ["DUM", "MR1A", "MR1B", "MR1C", "MR1D", "DUM"]), ("n", ["MS3"])],
     # output stack: MN3 and MN6 at the ends, unit devices MN4 (x3), MN5 (x2), MN7 interleaved
     [("n", ["DUM", "MN3", "cc:MN4,MN5,MN7", "MN6", "DUM"])],
-    # loop pairs, mirrored about the row centre
-    # (MP3, 20 um wide in one finger as in the schematic, is drawn turned by 90 degrees: "@r")
-    [("n", ["DUM", "MN8A", "MN1A", "MN2A", "MN2B", "MN1B", "MN8B", "DUM"]), ("p", ["MP3@r"])],
-    # PMOS mirror, reference MP5 in the middle; the start-up chain MS1A/B shares the VDD well
-    [("p", ["DUM", "MP10", "MP8", "MP6", "MP5", "MP7", "MP9", "DUM", "MS1A", "MS1B"])],
+    # loop pairs mirrored about the row centre; start-up stack MS2A..C turned (W 0.15, L 10)
+    [("n", ["DUM", "MN8A", "MN8C", "MN1A", "MN2A", "MN2B", "MN1B", "MN8D", "MN8B", "DUM"]),
+     ("n", ["MS2A@r", "MS2B@r", "MS2C@r"])],
+    # PMOS mirror, reference MP5 in the middle; start-up MS1A/B (turned) share the VDD well;
+    # MP3 (20 um in one finger, as in the schematic) turned, in its own well (body g)
+    [("p", ["DUM", "MP10", "MP8", "MP6", "MP5", "MP7", "MP9", "DUM", "MS1A@r", "MS1B@r"]),
+     ("p", ["MP3@r"])],
 ]
 # Fingers: every device is drawn with the ng of the schematic (1 here). Splitting MP3 (20 um) into
 # 4 x 5 um fingers moved the simulated box TC from 448 to 790 ppm/C (PSP width dependence), so the
@@ -345,10 +347,7 @@ def expand(items, body):
         if it == "DUM":
             seq.append("DUM")
         elif it.startswith("cc:"):
-            names = it[3:].split(",")
-            for n in names:
-                if n not in DEVS:
-                    die("floorplan names %s, not in the netlist" % n)
+            names = [n for n in it[3:].split(",") if n in DEVS]
             for n in centroid(names):
                 seq.append(unit_of(DEVS[n]))
         else:
@@ -405,9 +404,15 @@ def plan_rows():
             names = [it[3:].split(",") if it.startswith("cc:") else [it.partition("/")[0].partition("@")[0]]
                      for it in items if it != "DUM"]
             names = [n for grp in names for n in grp]
+            missing = [n for n in names if n not in DEVS]
+            if missing:
+                sys.stderr.write("gen.py: note: floorplan names %s, not in the netlist: skipped\n" % missing)
+            names = [n for n in names if n in DEVS]
+            items = [it for it in items if it == "DUM" or it.startswith("cc:") or
+                     it.partition("/")[0].partition("@")[0] in DEVS]
+            if not names:
+                continue
             for n in names:
-                if n not in DEVS:
-                    die("floorplan names %s, not in the netlist" % n)
                 if DEVS[n].kind != kind:
                     die("floorplan puts %s (%s) in a '%s' segment" % (n, DEVS[n].kind, kind))
             body = "VSS" if kind == "n" else DEVS[names[0]].nets["B"]
@@ -417,7 +422,8 @@ def plan_rows():
                     if u.nets["B"] != "VSS":
                         die("%s: NMOS body on %s; the substrate is VSS" % (u.dev, u.nets["B"]))
             segs.append([kind, seg_body(kind, units), units])
-        rows.append(segs)
+        if segs:
+            rows.append(segs)
     # anything the floorplan does not name goes to an extra row at the bottom
     extra = {}
     for d in DEVS.values():
@@ -456,7 +462,7 @@ def ring(x0, y0, x1, y1, tap, net, top_cross, terms):
             else:
                 cx = xa; cy = ya + 0.08 + k * 0.36
             box(L_CONT, cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
-    conts_line(cxl, Y0 + 0.1 + 0.0, cxl, Y1 - 0.1 - 0.16 + 0.16)
+    conts_line(cxl, Y0 + 0.1, cxl, Y1 - 0.1)
     conts_line(cxr, Y0 + 0.1, cxr, Y1 - 0.1)
     conts_line(X0 + 0.46, cyb, X1 - 0.46, cyb)
     # top side: pads in the gaps between risers (keeps every point of the tie within 6 um of a contact)
@@ -484,11 +490,10 @@ def build_row(segs, yb, space_fault=False):
     has_p = any(k == "p" for k, _, _ in segs)
     dtop = max(u.geom["ytop"] for _, _, us in segs for u in us)       # gate pad poly tops (local)
     dbot = min(u.geom["ybot"] for _, _, us in segs for u in us)
-    inner_top_n = yb + dtop + TOP_CLEAR
-    inner_bot_n = yb + dbot - (DEV_RING - 0.18)
-    # PMOS well geometry (same for all wells of the row)
-    nring_in_top = yb + dtop + TOP_CLEAR
-    nring_in_bot = yb + dbot - (DEV_RING - 0.18)
+    # inner edge of the ring around the devices (p+ for NMOS, n+ in the well for PMOS): above the
+    # gate pads, below the gate end caps; the same for all wells of the row
+    nring_in_top = inner_top_n = yb + dtop + TOP_CLEAR
+    nring_in_bot = inner_bot_n = yb + dbot - (DEV_RING - 0.18)
     nw_top = nring_in_top + RING_W + NW_ENC_TAP
     nw_bot = nring_in_bot - RING_W - NW_ENC_TAP
     x = 0.0

@@ -41,6 +41,7 @@ def main():
 
     ncirc = 0
     ndev = 0
+    pairs = []
     top_pair = None
     for cp in xref.each_circuit_pair():
         ncirc += 1
@@ -65,6 +66,14 @@ def main():
                 reasons.append("pin layout %s / schematic %s: %s" % (na, nb, sname(p.status())))
         for p in xref.each_device_pair(cp):
             ndev += 1
+            if p.first() is not None and p.second() is not None:
+                def wl(d):
+                    names = [pd.name for pd in d.device_class().parameter_definitions()]
+                    return "/".join("%s=%.4g" % (n, d.parameter(n)) for n in names
+                                    if n.upper() not in ("AS", "AD", "PS", "PD", "RFMODE", "M") and d.parameter(n))
+                pairs.append("  %-8s %-18s layout %-22s schematic %-22s %s" % (
+                    "ok" if p.status() in ok_status else "BAD", p.second().expanded_name(),
+                    wl(p.first()), wl(p.second()), sname(p.status())))
             if p.status() not in ok_status:
                 da, dbb = p.first(), p.second()
                 def desc(d):
@@ -112,6 +121,9 @@ def main():
                     reasons.append("log: " + line.strip())
     print("circuits compared: %d, device pairs: %d" % (ncirc, ndev))
     if reasons:
+        # most telling first: devices (sizes), pins, nets, then the circuit verdict
+        rank = {"device": 0, "top pins": 1, "pin": 1, "net": 2, "log": 3, "circuit": 4}
+        reasons.sort(key=lambda r: min([v for k, v in rank.items() if r.startswith(k)] or [5]))
         print("MISMATCH")
         for r in reasons[:60]:
             print("  " + r)
@@ -119,6 +131,9 @@ def main():
             print("  ... %d more" % (len(reasons) - 60))
         return 1
     print("MATCH")
+    print("device pairs (after parallel combination; W, L in um):")
+    for line in sorted(pairs, key=lambda t: t.split()[1]):
+        print(line)
     return 0
 
 

@@ -1,0 +1,80 @@
+# Layout of the reference `ref`
+
+The layout is generated, never drawn by hand: `gen.py` reads the device list and connectivity from
+xschem's netlist of `blocks/ref/ref.sch` and every size from `blocks/ref/ref_sizes.spice`, places kit
+PCells (library `SG13_dev`: `nmos`, `pmos`, `cmim`, `via_stack`) and draws the taps, guard rings and
+routing. Re-run it whenever the schematic or the sizes change; nothing in it is a size.
+
+| make target | what it does | output (all under `build/`, git-ignored) |
+| --- | --- | --- |
+| `make gds` | xschem LVS netlist of ref.sch, then `gen.py` in KLayout | `gds/ref.gds` (top cell `ref`), `gds/ref.json` (area, rows, dummies) |
+| `make drc` | kit DRC `run_drc.py`, full deck (extra rules on), `--no_density` | `drc/*.lyrdb`, `drc/summary.txt`; exit 1 on any violation |
+| `make lvs` | kit LVS `run_lvs.py --run_mode=deep` against the numeric CDL; `lvs_check.py` on the lvsdb | `lvs/ref.cdl`, `lvs/run/*.lvsdb`, `lvs/run/check.txt`; prints MATCH/MISMATCH, exit 1 on mismatch |
+| `make pex-setup` | venv `build/pex-venv` (Python 3.12) with `klayout-pex` from `pex-requirements.txt` | |
+| `make pex` | klayout-pex 2.5D RC (TICER-reduced), `pex_post.py`, the reference benches on schematic and extracted netlists | `pex/ref_pex.spice`, `pex/report.txt`, `pex/records.tsv` (PEX_REF) |
+| `make layout-test` | DRC+LVS of the clean layout and of the planted faults in `tests/cases/layout/` | `layout_test/`; `TEST PASS/FAIL` lines, `N passed, N failed` |
+
+Direct use: `tclsh flow/layout.tcl cdl|gds|drc|lvs|pex|test|records ?-sch F? ?-sizes F?` (`-sch` and
+`-sizes` point the whole flow at another schematic or sizes file). `source flow/layout.tcl` and
+`lay::records ?1?` give the checker records `LAY_DRC ref <n> errors`, `LAY_LVS ref pass|fail`, and with
+`1` also `PEX_REF tt/27/1.20 pass|fail` (note: Vref of both netlists, the shift in mV, and any bench that
+fails its spec row on the extracted netlist).
+
+## Files
+
+- `gen.py`: generator. The only design data in it is the floorplan (which instance goes in which row,
+  in what order, where the dummies are) and the drawing rules; an instance the floorplan does not name
+  is still drawn, in an extra row at the bottom, and a name the netlist lost is skipped with a note.
+- `lvs_check.py`: reads the `.lvsdb` (`klayout.db.LayoutVsSchematic`), prints MATCH or MISMATCH with the
+  reasons (devices first), and on MATCH the W/L of every device pair. Also counts log warnings.
+- `pex_post.py`: schematic for klayout-pex (its LVS does not combine devices: m and fingers expanded),
+  and the extracted netlist made ready for the benches (`.subckt ref VDD VSS VREF PBIAS`,
+  `pre_layout=0` on every MOS, plain node names).
+- `pex-requirements.txt`: klayout-pex pinned.
+- `report.md`: measured figures.
+
+## Scheme
+
+- Rows of devices, gates vertical, each row inside a p+ guard ring tied to VSS (contacts on three sides,
+  isolated contact pads on the top side between the risers, so no tie runs more than 6 um from a
+  contact [LU.d1]). PMOS groups sit in their own n-well with an n+ ring on their body net: MP1, MP2 and
+  MP3 (body on their own source) each get their own well, the mirror and MS1A/B share the VDD well.
+- Every terminal rises in Metal1 to a Metal2 track of its net in the channel above its row; nets used in
+  more than one row, the pins and the capacitor nets get a vertical Metal3 trunk at the right-hand end
+  (over the rows: the rows use Metal1/2 only). VDD and VSS have 0.8 um tracks and 2 um trunks.
+- Pins: text and pin shape on Metal3 (30/25, 30/2) at the top end of the VDD, VSS, VREF, PBIAS trunks.
+- MIM capacitor over the rows (Metal5/TopMetal1 above the Metal1-3 routing). Bottom plate (Metal5,
+  PBIAS) reached by a Metal5 strap from the plate margin outside the MIM, so the plate stays one polygon
+  for the extractors; top plate (TopMetal1, d) by a TopMetal1 strap; both to via_stack PCells on the trunks.
+- Matching: MP2 (8 units) split 4 | MP1 | 4 in three wells, dummies at each well's ends; PMOS mirror
+  MP5..MP10 in one row, reference MP5 in the middle, dummies at both ends; output stack MN4 (3 units),
+  MN5 (2), MN7 (1) interleaved about a common centre between MN3 and MN6, dummies at the ends; MR1 chain
+  with end dummies; loop pairs mirrored about the row centre.
+- Dummies are real transistors with gate, source, drain and body on one net (the well's body net or
+  VSS). They are not in ref.sch, so the flow appends them to the LVS netlist from `ref.json`
+  (`MDUMMYn ...`, all four terminals on one net) and LVS checks them like any device.
+- Devices are drawn with the schematic's own `ng` and `m` (one PCell per unit). The generator never
+  folds a device: splitting MP3 (20 um) into 4 x 5 um fingers moved the simulated box TC at tt from
+  448 to 790 ppm/C (earlier sizes), so a folded device needs `ng` in the schematic. Wide single-finger
+  devices in rows of short ones (MP3) and the W = 0.15 um, L = 10 um start-up devices are turned by
+  90 degrees (`@r` in the floorplan).
+
+## Planted layout faults
+
+`tests/cases/layout/*.fault` (kept out of `tests/cases/*.fault`, which are netlist faults): each names
+the generator option (`# gen:`) and the check that must catch it (`# caught-by: LVS` or `DRC <rule>`).
+
+| file | generator option | caught by |
+| --- | --- | --- |
+| `mr1_w_double.fault` | `mr1_w:2` (MR1 segments twice as wide) | LVS (W mismatch) |
+| `open_vref_gate.fault` | `open:VREF` (one gate loses its via) | LVS |
+| `short_c_d.fault` | `short:c,d` (a terminal of c also on d's track) | LVS |
+| `space_activ.fault` | `space:0.15` (two devices 0.15 um apart) | DRC Act.b (0.21 um) |
+
+## Known limits
+
+- `make pex` takes about 6 minutes (kpex about 80-100 s on this layout, most of it in the large
+  capacitor plates; the rest are the benches twice). It is not part of `layout-test`.
+- kpex leaves the n-wells out of the resistance network (no sheet resistance in its tech data): the
+  PMOS bulks are ideal connections to their ties. Well-to-substrate junctions are in neither netlist.
+- Density (`--no_density`) is for the finished tile, not this block.
