@@ -80,15 +80,18 @@ lappend md "## Summary against the specification" ""
 lappend md "| ID | check | typical (tt/27 C) | worst | at | limit | paper | result |" "|---|---|---|---|---|---|---|---|"
 foreach s $spec {
     lassign $s id chk applies op limit unit paper param rev
+    if {![string match REF_* $id] && $id ni {SUB_IQ LAY_DRC LAY_LVS PEX_REF}} continue
     set w [worst_of $recs $id $chk]
     if {$w eq ""} continue
     set t [typ_of $recs $id $chk]
     set tv [expr {$t eq "" ? "-" : "[flow::fmt [lindex $t 3]] [lindex $t 4]"}]
     lappend md "| $id | $chk | $tv | [flow::fmt [lindex $w 3]] [lindex $w 4] | [lindex $w 2] | [lindex $w 5] | $paper | [lindex $w 7] |"
 }
+lappend md "" {Layout, DRC, LVS and extraction: [layout/report.md](layout/report.md) (area, analog practice, schematic against extracted figures).}
 lappend md "" "## Every measured point" "" "| ID | check | condition | measured | limit | result | note |" "|---|---|---|---|---|---|---|"
 foreach r $recs {
     lassign $r id chk cond value unit lim paper res note
+    if {![string match REF_* $id] && $id ni {SUB_IQ LAY_DRC LAY_LVS PEX_REF}} continue
     lappend md "| $id | $chk | $cond | [flow::fmt $value] $unit | $lim | $res | $note |"
 }
 lappend md "" "## Plots" "" {![Vref over temperature, every corner at 1.20 V](plots/vref_vs_temp.png)} "" {![Vref Monte Carlo histogram](plots/vref_mc.png)} ""
