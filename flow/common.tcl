@@ -127,6 +127,29 @@ proc flow::fault_used {} {
     if {$fault ne "" && !$fault_hits} { die "fault file $fault matched no instance in any netlist of this run" }
 }
 
+# A block's netlist for its benches: xschem's of the schematic, or an override (an extracted netlist),
+# checked for the pins the benches expect.
+proc flow::block_netlist {sch pins {override ""}} {
+    if {$override ne ""} {
+        if {![file exists $override]} { die "no netlist $override" }
+        set net $override
+    } else {
+        set net [netlist $sch]
+    }
+    set got [subckt_pins $net]
+    if {$got ne $pins} { die "[file tail $net]: pins are '$got', the benches expect '$pins'" }
+    return $net
+}
+
+# PVT points of a form as {corner temp vdd}: short = typical and the two extremes, full = the grid.
+proc flow::conditions {form} {
+    variable corners
+    if {$form eq "short"} { return {{tt 27 1.20} {ss -40 1.08} {ff 125 1.32}} }
+    set out {}
+    foreach c $corners { foreach t {-40 27 125} { foreach v {1.08 1.20 1.32} { lappend out [list $c $t $v] } } }
+    return $out
+}
+
 # Pins of a netlisted subcircuit, in order.
 proc flow::subckt_pins {netlist} {
     set text [read_file $netlist]

@@ -19,8 +19,6 @@ namespace eval latch {
     variable here [file normalize [file dirname [info script]]]
     variable block [file normalize [file join [file dirname [info script]] ..]]
     variable netlist ""
-    variable temps {-40 27 125}
-    variable vdds {1.08 1.20 1.32}
     variable pins {VDD VSS D LD7 LD6 LD5 LD4 LD3 LD2 LD1 LD0 CLR Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0}
     # stimulus timing (s)
     variable t_ramp 1e-6
@@ -41,25 +39,11 @@ proc latch::setup {{netlist_override ""}} {
     variable pins
     variable block
     flow::require_kit
-    if {$netlist_override ne ""} {
-        if {![file exists $netlist_override]} { flow::die "no netlist $netlist_override" }
-        set netlist $netlist_override
-    } else {
-        # xschem resolves a schematic's own symbols (latch_bit.sym) against the working folder
-        set old [pwd]
-        set netlist [flow::netlist [file join $block latch.sch]]
-    }
-    set got [flow::subckt_pins $netlist]
-    if {$got ne $pins} { flow::die "latch netlist pins are '$got', the benches expect '$pins'" }
+    set netlist [flow::block_netlist [file join $block latch.sch] $pins $netlist_override]
 }
 
 proc latch::conditions {form} {
-    variable temps
-    variable vdds
-    if {$form eq "short"} { return {{tt 27 1.20} {ss -40 1.08} {ff 125 1.32}} }
-    set out {}
-    foreach c $flow::corners { foreach t $temps { foreach v $vdds { lappend out [list $c $t $v] } } }
-    return $out
+    return [flow::conditions $form]
 }
 
 # The written patterns, in order (the last is the one held for the idle/hold checks).

@@ -14,8 +14,6 @@ namespace eval ref {
     variable sizes [expr {[info exists ::env(REF_SIZES)] ? [file normalize $::env(REF_SIZES)] \
                               : [file join [file normalize [file join [file dirname [info script]] ..]] ref_sizes.spice]}]
     variable netlist ""
-    variable temps {-40 27 125}
-    variable vdds {1.08 1.20 1.32}
     variable pins {VDD VSS VREF PBIAS}
 }
 
@@ -28,24 +26,12 @@ proc ref::setup {{sizes ""} {netlist_override ""}} {
     flow::require_kit
     if {$sizes ne ""} { set ref::sizes $sizes }
     if {![file exists $ref::sizes]} { flow::die "no sizes file $ref::sizes (run: make hand)" }
-    if {$netlist_override ne ""} {
-        if {![file exists $netlist_override]} { flow::die "no netlist $netlist_override" }
-        set netlist $netlist_override
-    } else {
-        set netlist [flow::netlist [file join $block ref.sch]]
-    }
-    set got [flow::subckt_pins $netlist]
-    if {$got ne $pins} { flow::die "ref netlist pins are '$got', the benches expect '$pins'" }
+    set netlist [flow::block_netlist [file join $block ref.sch] $pins $netlist_override]
 }
 
 # Conditions of a form, as {corner temp vdd} triples.
 proc ref::conditions {form} {
-    variable temps
-    variable vdds
-    if {$form eq "short"} { return {{tt 27 1.20} {ss -40 1.08} {ff 125 1.32}} }
-    set out {}
-    foreach c $flow::corners { foreach t $temps { foreach v $vdds { lappend out [list $c $t $v] } } }
-    return $out
+    return [flow::conditions $form]
 }
 
 proc ref::deck {corner temp vdd control {vddtran ""} {lib ""}} {
