@@ -5,10 +5,10 @@ Configuration-bit (fuse) read path for sensor-interface chips on the open IHP SG
 
 | block | folder | what it is | state |
 |---|---|---|---|
-| reference | [blocks/ref](blocks/ref) | resistorless all-MOS voltage reference after seed 000 (Zhang et al.): subthreshold PTAT current over a deep-triode MOS resistor MR1, amplifier-free feedback loop, CTAT+PTAT output stack | schematic, hand analysis, benches, [datasheet](blocks/ref/datasheet.md) |
-| bias distributor | blocks/bias | reference-derived currents for the read path, with enable | issue 4 |
-| fuse sense | blocks/fsense | fuse (rsil/rppd model) against a reference-derived trip resistance, normal and margin reads | issue 4 |
-| shadow latch | blocks/latch | 8-bit transistor-level latch, clears on power-up | issue 5 |
+| reference | [blocks/ref](blocks/ref) | resistorless all-MOS voltage reference after seed 000 (Zhang et al.): subthreshold PTAT current over a deep-triode MOS resistor MR1, amplifier-free feedback loop, CTAT+PTAT output stack | schematic, hand analysis, benches, [datasheet](blocks/ref/datasheet.md); layout with DRC, LVS, PEX ([report](blocks/ref/layout/report.md)) |
+| bias distributor | blocks/bias | reference-derived currents for the read path, with enable | in progress (issue 4), not yet in the checker |
+| fuse sense | blocks/fsense | fuse (rsil/rppd model) against a reference-derived trip resistance, normal and margin reads | in progress (issue 4), not yet in the checker |
+| shadow latch | [blocks/latch](blocks/latch) | 8-bit transistor-level latch, clears on power-up | schematic, benches, [datasheet](blocks/latch/datasheet.md) |
 | read sequencer | [blocks/seq](blocks/seq) | Verilog: power-good, enables, three reads per bit, latch strobe, marginal flags | Icarus bench passes |
 | top level | top | power-up, read a written pattern, flag a marginal bit | issue 5 |
 
@@ -28,9 +28,14 @@ uses beyond the standard library (matplotlib, for the datasheet plots) goes into
 ## The two commands
 
     make characterize    # main job: hand analysis, full form of every bench, writes the datasheets
-    make test            # tests: hand check, sequencer bench, short form of every bench, planted faults
+    make test            # tests: hand check, sequencer bench, short form of every bench (with DRC, LVS
+                         # and PEX of the reference layout), planted faults
 
-`make test` is what `.ci/run` runs; it ends with a line `N passed, N failed`. `make help` lists the
+`make test` is what `.ci/run` runs; it ends with a line `N passed, N failed, N skipped`. Spec points
+the design does not meet yet are listed with their reason in tests/cases/known_failures.tsv: they
+print as XFAIL and count as skipped (never as passed), and one that starts passing fails the run until
+the list is corrected. The datasheets print them as FAIL. Both commands install what they need
+(build/venv for plots, build/pex-venv for klayout-pex) from PyPI on first use. `make help` lists the
 other targets (`hand`, `check`, `seq`, ...).
 
 Bad input stops with a message: an unknown corner, a missing kit or `PDK_ROOT`, a schematic that does
