@@ -68,7 +68,7 @@ proc ref::bench_tc {form {tag ""}} {
         set tc [expr {($mx - $mn) / $avg / 165.0 * 1e6}]
         set cname [expr {$tag eq "" ? $c : $tag}]
         lappend recs [list REF_TC $cname/-40..125/$v $tc ppm/C "Vref [format %.4f $mn]..[format %.4f $mx] V"]
-        dict set ref::curves $c/$v $rows
+        dict set ref::curves $cname/$v $rows
     }
     return $recs
 }
