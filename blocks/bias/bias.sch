@@ -4,10 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {Bias distributor for the fuse sense (issue 4). Sizes: bias_sizes.spice.} 0 -180 0 0 0.4 0.4 {}
-T {MPB copies the reference mirror (PBIAS) at bi_mpb_w/5u of its 0.47 uA unit; MND/MNM turn it around;} 0 -150 0 0 0.4 0.4 {}
-T {MPD makes PG, the gate voltage of the fsense current sources (unit W fs_src_w, L fs_src_l).} 0 -120 0 0 0.4 0.4 {}
-T {EN=0: MPBSW open, MNPD pulls nb to VSS, MPPU pulls PG to VDD: only leakage flows.} 0 -90 0 0 0.4 0.4 {}
+T {Bias distributor for the fuse sense (issue 4). Sizes: bias_sizes.spice.} 0 -210 0 0 0.4 0.4 {}
+T {MPB copies the reference mirror (PBIAS) at bi_mpb_w/5u of its 0.47 uA unit; MND/MNM turn it around;} 0 -180 0 0 0.4 0.4 {}
+T {MPD makes PG, the gate voltage of the fsense current sources (unit W fs_src_w, L fs_src_l).} 0 -150 0 0 0.4 0.4 {}
+T {EN=0: MPBSW and MPDSW open, MNPD pulls nb and MNPG pulls PG to VSS: only leakage flows (the fsense sources are} 0 -120 0 0 0.4 0.4 {}
+T {switched off at their drains); on EN the diode MPD pulls PG up from VSS, which settles fast.} 0 -90 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPEN
 l='bi_lg_l'
 w='bi_lg_wp'
@@ -120,7 +121,23 @@ N 1580 30 1580 50 {lab=VSS}
 C {lab_pin.sym} 1580 50 0 1 {name=l27 sig_type=std_logic lab=VSS}
 N 1580 0 1600 0 {lab=VSS}
 C {lab_pin.sym} 1600 0 2 0 {name=l28 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 0 0 0 {name=MPD
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 0 0 0 {name=MPDSW
+l='bi_sw_l'
+w='bi_dsw_w'
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1840 30 1840 50 {lab=sd}
+C {lab_pin.sym} 1840 50 0 1 {name=l29 sig_type=std_logic lab=sd}
+N 1800 0 1780 0 {lab=ENB}
+C {lab_pin.sym} 1780 0 0 0 {name=l30 sig_type=std_logic lab=ENB}
+N 1840 -30 1840 -10 {lab=VDD}
+C {lab_pin.sym} 1840 -10 0 1 {name=l31 sig_type=std_logic lab=VDD}
+N 1840 0 1860 0 {lab=VDD}
+C {lab_pin.sym} 1860 0 2 0 {name=l32 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MPD
 l='bi_mpd_l'
 w='bi_mpd_w'
 ng=1
@@ -128,30 +145,41 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N 1840 30 1840 50 {lab=PG}
-C {lab_pin.sym} 1840 50 0 1 {name=l29 sig_type=std_logic lab=PG}
-N 1800 0 1780 0 {lab=PG}
-C {lab_pin.sym} 1780 0 0 0 {name=l30 sig_type=std_logic lab=PG}
-N 1840 -30 1840 -10 {lab=VDD}
-C {lab_pin.sym} 1840 -10 0 1 {name=l31 sig_type=std_logic lab=VDD}
-N 1840 0 1860 0 {lab=VDD}
-C {lab_pin.sym} 1860 0 2 0 {name=l32 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MPPU
+N 20 230 20 250 {lab=PG}
+C {lab_pin.sym} 20 250 0 1 {name=l33 sig_type=std_logic lab=PG}
+N -20 200 -40 200 {lab=PG}
+C {lab_pin.sym} -40 200 0 0 {name=l34 sig_type=std_logic lab=PG}
+N 20 170 20 190 {lab=sd}
+C {lab_pin.sym} 20 190 0 1 {name=l35 sig_type=std_logic lab=sd}
+N 20 200 40 200 {lab=sd}
+C {lab_pin.sym} 40 200 2 0 {name=l36 sig_type=std_logic lab=sd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 200 0 0 {name=MNPG
 l='bi_sw_l'
 w='bi_sw_w'
 ng=1
 m=1
-model=sg13_lv_pmos
+model=sg13_lv_nmos
 spiceprefix=X
 }
-N 20 230 20 250 {lab=PG}
-C {lab_pin.sym} 20 250 0 1 {name=l33 sig_type=std_logic lab=PG}
-N -20 200 -40 200 {lab=EN}
-C {lab_pin.sym} -40 200 0 0 {name=l34 sig_type=std_logic lab=EN}
-N 20 170 20 190 {lab=VDD}
-C {lab_pin.sym} 20 190 0 1 {name=l35 sig_type=std_logic lab=VDD}
-N 20 200 40 200 {lab=VDD}
-C {lab_pin.sym} 40 200 2 0 {name=l36 sig_type=std_logic lab=VDD}
+N 280 170 280 190 {lab=PG}
+C {lab_pin.sym} 280 190 0 1 {name=l37 sig_type=std_logic lab=PG}
+N 240 200 220 200 {lab=ENB}
+C {lab_pin.sym} 220 200 0 0 {name=l38 sig_type=std_logic lab=ENB}
+N 280 230 280 250 {lab=VSS}
+C {lab_pin.sym} 280 250 0 1 {name=l39 sig_type=std_logic lab=VSS}
+N 280 200 300 200 {lab=VSS}
+C {lab_pin.sym} 300 200 2 0 {name=l40 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 520 200 0 0 {name=CPG
+model=cap_cmim
+w='bi_cpg_w'
+l='bi_cpg_w'
+m=1
+spiceprefix=X
+}
+N 520 170 520 150 {lab=VDD}
+C {lab_pin.sym} 520 150 0 1 {name=l41 sig_type=std_logic lab=VDD}
+N 520 230 520 250 {lab=PG}
+C {lab_pin.sym} 520 250 0 1 {name=l42 sig_type=std_logic lab=PG}
 C {iopin.sym} 0 500 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 0 540 0 0 {name=p2 lab=VSS}
 C {ipin.sym} 0 580 0 0 {name=p3 lab=PBIAS}

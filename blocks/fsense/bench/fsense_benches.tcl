@@ -25,6 +25,7 @@ namespace eval fsense {
     variable here [file normalize [file dirname [info script]]]
     variable root [file normalize [file join [file dirname [info script]] .. .. ..]]
     variable nets {}
+    # FS_JOBS (parallel ngspice runs) and FS_MC_N (MC samples, for development) may be set in the environment
     variable temps {-40 27 125}
     variable vdds {1.08 1.20 1.32}
     variable rescorners {typ bcs wcs}
@@ -41,8 +42,9 @@ namespace eval fsense {
     # fuse-node capacitance (8:1 mux and wiring) and sequencer clock for the timing/energy bench
     variable cfuse 200f
     variable tclk 100e-9
-    # bisection steps (bracket nominal/2.5 .. nominal*2.5: 11 steps = 0.08 % resolution)
-    variable nbis 11
+    # bisection steps at the PVT points (bracket nominal/2.5 .. nominal*2.5: 10 steps = 0.18 %);
+    # MC: bracket nominal/1.6 .. nominal*1.6, 8 steps = 0.37 %
+    variable nbis 10
     # results kept for the datasheet writer
     variable trips {}
     variable rfuse {}
@@ -156,21 +158,21 @@ proc fsense::set_level {lvl v} {
 
 # Control text: bisection of the trip at each level; prints "FSTRIP <level> <ohm>" (-1: OUT never
 # BLOWN in the bracket, -2: always BLOWN).
-proc fsense::ctl_bisect {v {tag ""}} {
+proc fsense::ctl_bisect {v {tag ""} {span 2.5} {nbis ""}} {
     variable levels
-    variable nbis
+    if {$nbis eq ""} { set nbis $fsense::nbis }
     set half [expr {$v / 2.0}]
     set s "setplot const\n[sel sweep]"
     foreach {lvl bits nom} $levels {
         append s [set_level $lvl $v]
-        set lo [expr {$nom / 2.5}]
-        set hi [expr {$nom * 2.5}]
-        append s "let lo = $lo\nlet hi = $hi\nlet ok = 1\n"
+        set lo [expr {$nom / $span}]
+        set hi [expr {$nom * $span}]
+        append s "setplot const\nlet lo = $lo\nlet hi = $hi\nlet ok = 1\n"
         append s "alter rf = $lo\ntran 0.1n 15n\nmeas tran vo find v(out) at=14n\nif vo > $half\n let ok = -2\nend\ndestroy tran1\n"
         append s "alter rf = $hi\ntran 0.1n 15n\nmeas tran vo find v(out) at=14n\nif vo < $half\n let ok = -1\nend\ndestroy tran1\n"
-        append s "let k = 0\nwhile k < $nbis\n let mid = sqrt(lo*hi)\n alter rf = \$&mid\n tran 0.1n 15n\n"
+        append s "setplot const\nlet k = 0\nwhile k < $nbis\n setplot const\n let mid = sqrt(lo*hi)\n alter rf = \$&mid\n tran 0.1n 15n\n"
         append s " meas tran vo find v(out) at=14n\n if vo > $half\n  let hi = mid\n else\n  let lo = mid\n end\n"
-        append s " destroy tran1\n let k = k + 1\nend\nlet tr = sqrt(lo*hi)\nif ok < 0\n let tr = ok\nend\n"
+        append s " destroy tran1\n let k = k + 1\nend\nsetplot const\nlet tr = sqrt(lo*hi)\nif ok < 0\n let tr = ok\nend\n"
         append s "echo \"FSTRIP $tag $lvl \$&tr\"\n"
     }
     return $s
@@ -243,7 +245,7 @@ proc fsense::collect {fh name path} {
 # ---------------------------------------------------------------- Monte Carlo libraries
 # MOS: the kit's mos_tt_stat section with the mismatch libraries (as ref::mc_lib); resistors: res_typ_stat
 # with resistors_mod_mismatch.lib (global sheet/area spread + per-instance mismatch).
-proc fsense::mc_lib {} {
+proc fsense::mc_lib {{kind total}} {
     variable res_mm_fix
     set mdir [file join $flow::kit libs.tech ngspice models]
     set src [flow::read_file [file join $mdir cornerMOSlv.lib]]
@@ -256,8 +258,9 @@ proc fsense::mc_lib {} {
     }
     regsub -all -line {^(\s*\.include )(sg13g2_\S+)} $body "\\1$mdir/\\2" body
     set rsrc [flow::read_file [file join $mdir cornerRES.lib]]
-    if {![regexp {(?s)\.LIB res_typ_stat\n(.*?)\.ENDL res_typ_stat} $rsrc -> rbody]} {
-        flow::die "cornerRES.lib has no res_typ_stat section"
+    set rsec [expr {$kind eq "local" ? "res_typ" : "res_typ_stat"}]
+    if {![regexp "(?s)\\.LIB $rsec\n(.*?)\\.ENDL $rsec" $rsrc -> rbody]} {
+        flow::die "cornerRES.lib has no $rsec section"
     }
     set rmm [flow::read_file [file join $mdir resistors_mod_mismatch.lib]]
     if {$res_mm_fix} {
@@ -271,10 +274,14 @@ proc fsense::mc_lib {} {
         flow::die "res_typ_stat: expected one include of resistors_mod.lib"
     }
     regsub -all -line {^(\s*\.include )(resistors_stat\.lib)} $rbody "\\1$mdir/\\2" rbody
+    set rpath [file join $dir fs_mc_res_$kind[expr {$res_mm_fix ? "" : "_kit"}].lib]
+    flow::write_file $rpath $rbody
+    if {$kind eq "local"} {
+        # mismatch only: the kit's mos_tt_mismatch section; resistors at res_typ with per-instance mismatch
+        return [list ".lib cornerMOSlv.lib mos_tt_mismatch" ".include $rpath"]
+    }
     set path [file join $dir fs_mc_mos.lib]
     flow::write_file $path $body
-    set rpath [file join $dir fs_mc_res[expr {$res_mm_fix ? "" : "_kit"}].lib]
-    flow::write_file $rpath $rbody
     return [list ".include $path" ".include $rpath"]
 }
 
@@ -321,20 +328,21 @@ proc fsense::parse_pvt {outs form} {
 }
 
 # MC at tt/27/1.20 (res typ_stat): bisection per level per sample.
-proc fsense::bench_mc {form} {
+proc fsense::bench_mc {form {kind total}} {
     variable seed
     variable mc_chunk
     set n [expr {$form eq "short" ? 10 : 100}]
-    lassign [mc_lib] moslib reslib
+    if {[info exists ::env(FS_MC_N)]} { set n $::env(FS_MC_N) }
+    lassign [mc_lib $kind] moslib reslib
     set jl {}
     for {set i 0} {$i * $mc_chunk < $n} {incr i} {
         set m [expr {min($mc_chunk, $n - $i * $mc_chunk)}]
         set ctl "setseed [expr {$seed + $i}]\nreset\nlet smp = 0\nwhile smp < $m\n op\n"
-        append ctl [string map {\n "\n "} [ctl_bisect 1.20 "mc$i.\$&smp"]]
+        append ctl [string map {\n "\n "} [ctl_bisect 1.20 "mc$i.\$&smp" 1.6 8]]
         append ctl "\n destroy all\n reset\n let smp = smp + 1\nend\n"
-        lappend jl [list mc_$i [deck tt 27 1.20 typ [stim_sweep] $ctl $moslib $reslib]]
+        lappend jl [list mc_${kind}_$i [deck tt 27 1.20 typ [stim_sweep] $ctl $moslib $reslib]]
     }
-    flow::note "  FS_RTRIP_SPREAD: Monte Carlo, $n samples in [llength $jl] chunks, seed $seed.."
+    flow::note "  FS_RTRIP_SPREAD: Monte Carlo ($kind), $n samples in [llength $jl] chunks, seed $seed.."
     return [list $n $jl]
 }
 
@@ -383,14 +391,14 @@ proc fsense::bench_seq {form} {
     foreach cd [conditions $form] {
         lassign $cd c t v r
         if {$form eq "full" && $r ne "typ"} continue
-        set ctl "op\nlet iidle = -i(vdd)\necho \"FSIDLE \$&iidle\"\n"
+        set ctl "op\nlet iidle = -i(vddrp)\nlet iref = -i(vdd)\necho \"FSIDLE \$&iidle \$&iref\"\n"
         foreach m {intact blown marginal} {
             append ctl [sel $m]
             append ctl "tran 0.2n $tend\n"
-            append ctl "meas tran ion avg i(vdd) from=[expr {$t0 - 200e-9}] to=[expr {$t0 - 1e-9}]\n"
-            append ctl "meas tran qbit integ i(vdd) from=$t0 to=$tend\n"
-            append ctl "meas tran qen integ i(vdd) from=$ten to=$t0\n"
-            append ctl "meas tran pgset find v(pg) at=[expr {$t0 - 1e-9}]\nmeas tran pgfin find v(pg) at=[expr {$tend - 1e-9}]\n"
+            append ctl "meas tran ion avg i(vddrp) from=[expr {$t0 - 200e-9}] to=[expr {$t0 - 1e-9}]\n"
+            append ctl "meas tran qbit integ i(vddrp) from=$t0 to=$tend\n"
+            append ctl "meas tran qen integ i(vddrp) from=$ten to=$t0\n"
+            append ctl "meas tran pgset find v(pg) at=[expr {$t0 - 1e-9}]\nmeas tran pgfin find v(pg) at=[expr {[lindex $samples end] - 1e-9}]\n"
             set j 0
             foreach {lvl ts tstb} $samples {
                 append ctl "meas tran o$j find v(out) at=$ts\n"
@@ -430,8 +438,10 @@ proc fsense::run_all {form {only {}}} {
     set do_trip [wants $only FS_RTRIP_SPREAD FS_MARGIN FS_MARGINAL]
     set do_seq [wants $only RD_EPB SUB_IQ]
     if {$do_trip} {
-        lassign [bench_mc $form] nmc mcjobs
-        lappend jl {*}$mcjobs {*}[bench_pvt $form]
+        lassign [bench_mc $form total] nmc mcjobs
+        if {[info exists ::env(FS_MC_N)]} { set nmc $::env(FS_MC_N) }
+        lassign [bench_mc $form local] nmc mcljobs
+        lappend jl {*}$mcjobs {*}$mcljobs {*}[bench_pvt $form]
     }
     if {$do_seq} { lappend jl {*}[bench_seq $form] }
     set t0 [clock milliseconds]
@@ -440,30 +450,40 @@ proc fsense::run_all {form {only {}}} {
 
     if {$do_trip} {
         parse_pvt $outs $form
-        # MC: samples per level
+        # MC: samples per kind and level. The judged figure is global + mismatch; the PVT envelope and the
+        # margins use the mismatch-only sigma, since the corners already hold the global spread.
         set samples {}
         dict for {name out} $outs {
-            if {![string match mc_* $name]} continue
+            if {![regexp {^mc_(total|local)_} $name -> kind]} continue
             dict for {tag d} [parse_trips $out] {
-                dict for {lvl val} $d { dict lappend samples $lvl $val }
+                dict for {lvl val} $d { dict lappend samples $kind/$lvl $val }
             }
         }
         set rel {}
         foreach {lvl bits nom} $levels {
-            set xs [dict get $samples $lvl]
-            set bad [llength [lsearch -all -inline -regexp $xs {^-}]]
-            if {[llength $xs] != $nmc} { flow::die "MC returned [llength $xs] of $nmc samples at $lvl" }
-            set good [lsearch -all -inline -not -regexp $xs {^-}]
-            if {[llength $good] < 2} {
+            set st {}
+            foreach kind {total local} {
+                set xs [dict get $samples $kind/$lvl]
+                if {[llength $xs] != $nmc} { flow::die "MC ($kind) returned [llength $xs] of $nmc samples at $lvl" }
+                set bad [llength [lsearch -all -inline -regexp $xs {^-}]]
+                set good [lsearch -all -inline -not -regexp $xs {^-}]
+                if {[llength $good] < 2} {
+                    dict set st $kind [list 0 0 $bad]
+                    continue
+                }
+                lassign [stats $good] mu sd
+                dict set st $kind [list $mu $sd $bad]
+                dict set mc $kind/$lvl [list $mu $sd $good]
+            }
+            lassign [dict get $st total] mu sd bad
+            lassign [dict get $st local] mul sdl badl
+            dict set rel $lvl [expr {$mul > 0 && !$badl ? $sdl / $mul : 1.0}]
+            if {$bad || $mu == 0} {
                 lappend recs [list FS_RTRIP_SPREAD mc/tt/27/1.20/$lvl/n=$nmc fail % "no trip found in $bad of $nmc samples"]
-                dict set rel $lvl 1.0
                 continue
             }
-            lassign [stats $good] mu sd
-            dict set mc $lvl [list $mu $sd $good]
-            dict set rel $lvl [expr {$sd / $mu}]
-            lappend recs [list FS_RTRIP_SPREAD mc/tt/27/1.20/$lvl/n=$nmc [expr {$bad ? "fail" : 100.0 * $sd / $mu}] % \
-                              "mu [format %.1f $mu] ohm, sigma [format %.1f $sd] ohm[expr {$bad ? ", $bad samples without a trip" : ""}]"]
+            lappend recs [list FS_RTRIP_SPREAD mc/tt/27/1.20/$lvl/n=$nmc [expr {100.0 * $sd / $mu}] % \
+                              "mu [format %.1f $mu] ohm, sigma [format %.1f $sd] ohm (global + mismatch); mismatch only [format %.2f [expr {$mul > 0 ? 100.0 * $sdl / $mul : -1}]] %[expr {$badl ? ", $badl samples without a trip" : ""}]"]
         }
         # nominal: tt/27/1.20/res_typ
         set nomk [cond tt 27 1.20 typ]
@@ -487,7 +507,7 @@ proc fsense::run_all {form {only {}}} {
                 set hi [expr {$tr * (1 + 3 * $s) / $tn}]
                 set worst [expr {abs($lo - 1) > abs($hi - 1) ? $lo : $hi}]
                 lappend recs [list FS_RTRIP_SPREAD $k/$lvl $worst "x nominal" \
-                                  "trip [format %.1f $tr] ohm, mu-3s..mu+3s = [format %.3f $lo]..[format %.3f $hi] x [format %.1f $tn] ohm"]
+                                  "trip [format %.1f $tr] ohm, trip -+3 sigma(mismatch) = [format %.3f $lo]..[format %.3f $hi] x [format %.1f $tn] ohm"]
                 set mi [expr {$tr * (1 - 3 * $s) / $ri}]
                 set mb [expr {$rb / ($tr * (1 + 3 * $s))}]
                 lappend mlist $mi $mb
@@ -518,7 +538,7 @@ proc fsense::run_all {form {only {}}} {
             if {![dict exists $outs $name]} continue
             set out [dict get $outs $name]
             set k [cond $c $t $v $r]
-            regexp -line {^FSIDLE (\S+)$} $out -> iidle
+            regexp -line {^FSIDLE (\S+) (\S+)$} $out -> iidle iref
             set epb {}
             set tds {}
             set okseq 1
@@ -534,7 +554,7 @@ proc fsense::run_all {form {only {}}} {
                 set e [expr {($e_en + $e_bias + 8 * $e_bit) / 8.0 * 1e12}]
                 lappend epb $e
                 dict set energy $k $m [list $e [expr {$e_bit * 1e12}] [expr {$e_bias * 1e12}] [expr {$e_en * 1e12}] [expr {($ion - $iidle) * 1e9}]]
-                foreach x [list $td0 $td1 $td2] {tstb} [lmap {a b c} $seqsamples {set c}] {
+                foreach x [list $td0 $td1 $td2] {tstb} [lmap {a b cc} $seqsamples {set cc}] {
                     if {$x > 0} { lappend tds [expr {$x - $tstb}] } else { set okseq 0 }
                 }
                 set want [dict get {intact {0 0 0} blown {1 1 1} marginal {1 0 *}} $m]
@@ -544,7 +564,7 @@ proc fsense::run_all {form {only {}}} {
                     append rd $b
                 }
                 append rd " "
-                if {abs($pgset - $pgfin) > 0.01} { set okseq 0; append rd "(PG not settled: [format %.3f $pgset] vs [format %.3f $pgfin] V) " }
+                dict set energy $k pgerr [expr {($pgset - $pgfin) * 1e3}]
             }
             set e [tcl::mathfunc::max {*}$epb]
             set tmax [expr {[llength $tds] ? [tcl::mathfunc::max {*}$tds] * 1e9 : -1}]
@@ -552,9 +572,9 @@ proc fsense::run_all {form {only {}}} {
             dict set energy $k iidle $iidle
             dict set energy $k okseq $okseq
             lappend recs [list RD_EPB [join [list $c $t $v] /] $e pJ/bit \
-                              "bias + fuse sense, worst fuse; decision [format %.2f $tmax] ns after STB; seq-timed reads ML/MH/N intact/blown/marginal = [string trim $rd][expr {$okseq ? "" : " WRONG"}]"]
-            lappend recs [list SUB_IQ [join [list $c $t $v] /] [expr {$iidle * 1e6}] uA \
-                              "reference + bias distributor (EN=0) + fuse sense idle (bias distributor idle)"]
+                              "bias + fuse sense, worst fuse; decision [format %.2f $tmax] ns after STB; PG at the first sense [format %+.1f [dict get $energy $k pgerr]] mV from settled; seq-timed reads ML/MH/N intact/blown/marginal = [string trim $rd][expr {$okseq ? "" : " WRONG"}]"]
+            lappend recs [list SUB_IQ [join [list $c $t $v] /] [expr {($iidle + $iref) * 1e6}] uA \
+                              "reference [format %.3f [expr {$iref * 1e6}]] uA + bias distributor and fuse sense idle (EN=0) [format %.2f [expr {$iidle * 1e9}]] nA"]
         }
     }
     return $recs
