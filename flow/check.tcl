@@ -14,8 +14,10 @@ namespace eval check {
     # built blocks, in the order their benches need each other: namespace, bench file, the spec IDs
     # it measures (a run with -only skips a block that measures none of them)
     variable blocks {
-        ref   blocks/ref/bench/ref_benches.tcl     {REF_* SUB_IQ}
+        ref   blocks/ref/bench/ref_benches.tcl     {REF_*}
+        fsense blocks/fsense/bench/fsense_benches.tcl {FS_* BIAS_*}
         latch blocks/latch/bench/latch_benches.tcl {LATCH_*}
+        top   top/bench/top_benches.tcl            {TOP_* RD_* SUB_IQ}
         lay   flow/layout.tcl                      {LAY_* PEX_REF}
     }
     variable form short
@@ -127,6 +129,7 @@ proc check::run {} {
         if {$id ni $spec_ids} {
             # a supporting figure with no row of its own (write time, idle current of a block)
             puts [format "%-16s %-26s %12s %-8s %-16s %-28s %s" $id $cond [flow::fmt $value] $unit - - "info  $note"]
+            lappend lines [join [list $id - $cond $value $unit - - info $note] \t]
             continue
         }
         set judged 0

@@ -5,6 +5,12 @@
 # script is not reset by a later source.
 if {[info exists ::flow::root]} { return }
 
+namespace eval flow {}
+proc flow::ncores {} {
+    if {[catch {exec nproc} n] || ![string is integer -strict $n] || $n < 1} { return 2 }
+    return $n
+}
+
 namespace eval flow {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     # FLOW_BUILD moves all generated files (netlists, decks, results) elsewhere, so that parallel
@@ -17,6 +23,8 @@ namespace eval flow {
     # instance lines it changed over the run (a fault that changes nothing is an error: flow::fault_used)
     variable fault ""
     variable fault_hits 0
+    # parallel ngspice runs: FLOW_JOBS, else one per core (each run is single-threaded)
+    variable jobs [expr {[info exists ::env(FLOW_JOBS)] ? $::env(FLOW_JOBS) : [flow::ncores]}]
 }
 
 proc flow::die {msg} {
@@ -86,13 +94,16 @@ proc flow::netlist {sch {kind spice}} {
     set target [file join $out $name.spice]
     file delete -force $target
     set rc [file join $kit libs.tech xschem xschemrc]
-    set tcl ""
-    if {$kind eq "lvs"} { set tcl {set lvs_netlist 1} }
+    # a hierarchy may span block folders (top.sch places every block, latch.sch its bit cell): each
+    # block folder goes on xschem's symbol path
+    variable root
+    set libs ""
+    foreach d [lsort [glob -nocomplain -type d [file join $root blocks *]]] { append libs ":$d" }
+    set tcl "append XSCHEM_LIBRARY_PATH $libs"
+    if {$kind eq "lvs"} { append tcl "; set lvs_netlist 1" }
     # xschem exits 10 without a word on an unconnected pin, and hangs on some Tcl errors: time-box it
     # and read the result, not the message.
-    set cmd [list timeout 120 xschem -n -s -q -x --rcfile $rc -o $out]
-    if {$tcl ne ""} { lappend cmd --tcl $tcl }
-    lappend cmd $sch
+    set cmd [list timeout 120 xschem -n -s -q -x --rcfile $rc -o $out --tcl $tcl $sch]
     # xschem finds a block's own symbols (bit cells) in the folder it runs in
     set old [pwd]
     cd [file dirname [file normalize $sch]]
@@ -107,13 +118,24 @@ proc flow::netlist {sch {kind spice}} {
         die "xschem could not netlist $sch (exit $code; 10 means an unconnected pin or a missing symbol)\n$msg"
     }
     set text [read_file $target]
+    if {[regexp -line {^\*.*IS MISSING.*$} $text bad]} { die "netlist of $sch: $bad" }
     if {![regexp -line {^(?:\*\*)?\.subckt (\S+)(.*)$} $text -> sub pins]} {
         die "xschem netlist of $sch has no .subckt header (no pins drawn?)"
     }
-    # xschem comments the top-level .subckt/.ends out; the benches instantiate the block.
-    regsub -line {^\*\*\.subckt } $text {.subckt } text
-    regsub -line {^\*\*\.ends} $text {.ends} text
-    regsub -line {^\.end$} $text {} text
+    # xschem comments the top-level .subckt (with its continuation lines) and .ends out; the benches
+    # instantiate the block
+    set lines {}
+    set inhdr 0
+    foreach l [split $text \n] {
+        if {[regsub {^\*\*\.subckt } $l {.subckt } l]} {
+            set inhdr 1
+        } elseif {!($inhdr && [regsub {^\*\+ } $l {+ } l])} {
+            set inhdr 0
+        }
+        regsub {^\*\*\.ends} $l {.ends} l
+        if {$l ne ".end"} { lappend lines $l }
+    }
+    set text [join $lines \n]
     variable fault
     if {$fault ne ""} { set text [apply_fault $text $fault] }
     write_file $target $text
@@ -150,11 +172,16 @@ proc flow::conditions {form} {
     return $out
 }
 
-# Pins of a netlisted subcircuit, in order.
+# Pins of the first subcircuit of a netlist, in order (header continuation lines included).
 proc flow::subckt_pins {netlist} {
     set text [read_file $netlist]
-    regexp -line {^\.subckt \S+ (.*)$} $text -> pins
-    return [string trim $pins]
+    if {![regexp -line -indices {^\.subckt \S+ (.*)$} $text -> idx]} { die "$netlist: no .subckt line" }
+    set pins [string range $text {*}$idx]
+    foreach l [split [string range $text [expr {[lindex $idx 1] + 2}] end] \n] {
+        if {![regexp {^\+(.*)$} $l -> more]} break
+        append pins " $more"
+    }
+    return [regexp -all -inline {\S+} $pins]
 }
 
 # A planted fault is a small Tcl-list file: "scale INSTGLOB PARAM FACTOR" or "open INSTGLOB PIN NET"
@@ -194,12 +221,20 @@ proc flow::apply_fault {text faultfile} {
     return $text
 }
 
+# The kit's .spiceinit (OSDI models, source path) for a run folder, with one model-evaluation thread:
+# ngspice otherwise evaluates the PSP models on two OpenMP threads whatever OMP_NUM_THREADS says, and
+# the parallel runs of a bench would ask for twice the cores there are.
+proc flow::spiceinit {dir} {
+    variable kit
+    write_file [file join $dir .spiceinit] "[read_file [file join $kit libs.tech ngspice .spiceinit]]\nset num_threads=1\n"
+}
+
 # Run one ngspice deck (text) in its own folder under build/sim; returns stdout.
 proc flow::ngspice {name deck} {
     variable build
     variable kit
     set dir [mkdir $build sim $name]
-    file copy -force [file join $kit libs.tech ngspice .spiceinit] $dir
+    spiceinit $dir
     set path [file join $dir $name.cir]
     write_file $path $deck
     set old [pwd]
@@ -247,4 +282,64 @@ proc flow::corner_lib {corner} {
 proc flow::fmt {v {digits 4}} {
     if {[string is double -strict $v]} { return [format "%.${digits}g" $v] }
     return $v
+}
+
+# Run ngspice decks in parallel, up to flow::jobs at a time. decks: list of {name text}; each runs in
+# build/sim/<group>/<name>/. Returns dict name -> output. The outputs are judged only after every run
+# has ended (dying earlier would leave ngspice runs behind); a measure that finds no crossing is a
+# result for the bench to judge, not a simulator failure.
+proc flow::run_parallel {group decks} {
+    variable jobs
+    variable kit
+    variable build
+    variable par_outs {}
+    variable par_running 0
+    variable par_paths {}
+    set ::env(OMP_NUM_THREADS) 1
+    set pending $decks
+    set n [llength $decks]
+    set done 0
+    while {[llength $pending] || $par_running} {
+        while {$par_running < $jobs && [llength $pending]} {
+            set pending [lassign $pending job]
+            lassign $job name text
+            set dir [mkdir $build sim $group $name]
+            spiceinit $dir
+            set path [file join $dir $name.cir]
+            write_file $path $text
+            file delete -force [file rootname $path].log
+            dict set par_paths $name $path
+            set old [pwd]
+            cd $dir
+            set fh [open |[list ngspice -b $path 2>@1] r]
+            cd $old
+            fconfigure $fh -blocking 0
+            dict set par_outs $name ""
+            fileevent $fh readable [list flow::par_collect $fh $name]
+            incr par_running
+        }
+        vwait flow::par_running
+        incr done
+        note "    $group: $done of $n runs done"
+    }
+    dict for {name out} $par_outs {
+        set path [dict get $par_paths $name]
+        write_file [file rootname $path].log $out
+        set chk [regsub -all -line {^Error: measure .*$} $out ""]
+        if {[regexp -line {^(Error:.*|.*fatal error.*|.*singular matrix.*|.*simulation\(s\) aborted.*|.*Timestep too small.*)$} $chk -> bad]} {
+            die "ngspice failed on $path: $bad (log: [file rootname $path].log)"
+        }
+    }
+    return $par_outs
+}
+
+proc flow::par_collect {fh name} {
+    variable par_outs
+    variable par_running
+    dict append par_outs $name [read $fh]
+    if {[eof $fh]} {
+        fconfigure $fh -blocking 1
+        catch {close $fh}
+        incr par_running -1
+    }
 }

@@ -72,6 +72,8 @@ if {![file exists $tsv] || ![regexp -line {^\d+ passed, \d+ failed$} $out]} {
 } else {
     foreach line [split [string trim [flow::read_file $tsv]] \n] {
         lassign [split $line \t] id chk cond value unit lim paper res
+        # supporting figures with no spec row are reported, not judged
+        if {$res eq "info"} continue
         set what "$id $chk $cond = [flow::fmt $value] $unit (limit $lim)"
         set why [known_failure $id $chk $cond]
         if {$why ne ""} {

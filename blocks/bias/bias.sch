@@ -169,17 +169,6 @@ N 280 230 280 250 {lab=VSS}
 C {lab_pin.sym} 280 250 0 1 {name=l39 sig_type=std_logic lab=VSS}
 N 280 200 300 200 {lab=VSS}
 C {lab_pin.sym} 300 200 2 0 {name=l40 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 520 200 0 0 {name=CPG
-model=cap_cmim
-w='bi_cpg_w'
-l='bi_cpg_w'
-m=1
-spiceprefix=X
-}
-N 520 170 520 150 {lab=VDD}
-C {lab_pin.sym} 520 150 0 1 {name=l41 sig_type=std_logic lab=VDD}
-N 520 230 520 250 {lab=PG}
-C {lab_pin.sym} 520 250 0 1 {name=l42 sig_type=std_logic lab=PG}
 C {iopin.sym} 0 500 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 0 540 0 0 {name=p2 lab=VSS}
 C {ipin.sym} 0 580 0 0 {name=p3 lab=PBIAS}

@@ -6,7 +6,7 @@
 .param bi_mn_w=1u
 .param bi_mn_l=4u
 .param bi_mnm_m=2
-.param bi_mpd_w=0.3u
+.param bi_mpd_w=0.36u
 .param bi_mpd_l=10u
 .param bi_sw_w=0.5u
 .param bi_sw_l=0.13u
@@ -14,4 +14,3 @@
 .param bi_lg_wn=0.3u
 .param bi_lg_wp=0.6u
 .param bi_lg_l=0.13u
-.param bi_cpg_w=26u

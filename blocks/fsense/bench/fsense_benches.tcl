@@ -8,8 +8,10 @@
 #
 # Records: FS_RTRIP_SPREAD (mc: sigma/mu per trip level; pvt: mu +- 3 sigma against the nominal trip),
 # FS_MARGIN (resistance margin of intact and blown to the trips at -3/+3 sigma), FS_MARGINAL (marginal fuse
-# flagged, intact and blown never), SUB_IQ (reference + bias distributor + fuse sense, read path idle),
-# RD_EPB (bias distributor + fuse sense energy of an 8-bit read above idle, per bit).
+# flagged, intact and blown never). Supporting figures (no spec row; the spec's SUB_IQ and RD_EPB come from
+# the top bench): FS_IQ (reference + bias distributor + fuse sense, read path idle), FS_EPB (bias distributor
+# + fuse sense energy of an 8-bit read above idle, per bit), BIAS_I (PG diode current, which sets the unit
+# current) and BIAS_RATIO (its ratio to the reference current under MC).
 #
 # Conditions: "corner/temp/vdd/res_<corner>" for the PVT points (the resistor corner is part of the
 # condition), "mc/tt/27/1.20/<level>/n=N" for Monte Carlo. Short form: tt/27/1.20 (res_typ),
@@ -25,15 +27,15 @@ namespace eval fsense {
     variable here [file normalize [file dirname [info script]]]
     variable root [file normalize [file join [file dirname [info script]] .. .. ..]]
     variable nets {}
-    # FS_JOBS (parallel ngspice runs) and FS_MC_N (MC samples, for development) may be set in the environment
+    # FS_MC_N (MC samples, for development) may be set in the environment
     variable temps {-40 27 125}
     variable vdds {1.08 1.20 1.32}
     variable rescorners {typ bcs wcs}
     # trip levels: name, TRIP1 TRIP0, nominal trip (ohm) for the search bracket
-    variable levels {normal {0 0} 1400 mlow {0 1} 840 mhigh {1 0} 2240}
+    variable levels {normal {0 0} 1400 mlow {0 1} 933 mhigh {1 0} 1867}
     variable pins_bias {VDD VSS PBIAS EN PG}
-    variable pins_fs {VDD VSS PG FUSE SEN STB TRIP1 TRIP0 OUT}
-    variable jobs 2
+    variable pins_fs {VDD VSS PG FORCE SENSE SEN STB TRIP1 TRIP0 OUT}
+    variable pins_mux {FORCE SENSE SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0 F7 F6 F5 F4 F3 F2 F1 F0 VSS}
     variable seed 20
     # MC samples per ngspice process (chunks keep the samples independent of the job count)
     variable mc_chunk 5
@@ -42,22 +44,21 @@ namespace eval fsense {
     # fuse-node capacitance (8:1 mux and wiring) and sequencer clock for the timing/energy bench
     variable cfuse 200f
     variable tclk 100e-9
-    # bisection steps at the PVT points (bracket nominal/2.5 .. nominal*2.5: 10 steps = 0.18 %);
-    # MC: bracket nominal/1.6 .. nominal*1.6, 8 steps = 0.37 %
-    variable nbis 10
+    # one sense: STB rises at 1 ns, the hold opens ~8 ns later (tt), OUT is read 1 ns before the end
+    variable tsim 20e-9
     # results kept for the datasheet writer
     variable trips {}
     variable rfuse {}
     variable mc {}
     variable reads {}
     variable energy {}
+    variable bias {}
 }
 
 proc fsense::setup {} {
     variable nets
     variable root
     flow::require_kit
-    if {[info exists ::env(FS_JOBS)]} { set fsense::jobs $::env(FS_JOBS) }
     set refnet ""
     if {[namespace exists ::ref] && [info exists ::ref::netlist] && $::ref::netlist ne "" && [file exists $::ref::netlist]} {
         set refnet $::ref::netlist
@@ -68,12 +69,12 @@ proc fsense::setup {} {
     set dir [flow::mkdir $flow::build sim fsense_nets]
     dict set nets ref [file join $dir ref.spice]
     file copy -force $refnet [dict get $nets ref]
-    foreach b {bias fsense} {
-        set n [flow::netlist [file join $root blocks $b $b.sch]]
+    foreach {b sch} {bias bias/bias.sch fsense fsense/fsense.sch fmux fsense/fmux.sch} {
+        set n [flow::netlist [file join $root blocks $sch]]
         dict set nets $b [file join $dir $b.spice]
         file copy -force $n [dict get $nets $b]
     }
-    foreach {b want} [list ref {VDD VSS VREF PBIAS} bias $fsense::pins_bias fsense $fsense::pins_fs] {
+    foreach {b want} [list ref {VDD VSS VREF PBIAS} bias $fsense::pins_bias fsense $fsense::pins_fs fmux $fsense::pins_mux] {
         set got [flow::subckt_pins [dict get $nets $b]]
         if {$got ne $want} { flow::die "$b netlist pins are '$got', the benches expect '$want'" }
     }
@@ -99,7 +100,7 @@ proc fsense::includes {} {
     variable root
     set s ".include [file join $root blocks ref ref_sizes.spice]\n.include [dict get $nets ref]\n"
     append s ".include [file join $root blocks bias bias_sizes.spice]\n.include [dict get $nets bias]\n"
-    append s ".include [file join $root blocks fsense fsense_sizes.spice]\n.include [dict get $nets fsense]\n"
+    append s ".include [file join $root blocks fsense fsense_sizes.spice]\n.include [dict get $nets fsense]\n.include [dict get $nets fmux]\n"
     append s ".include [file join $root tests cases fuse_models.spice]\n"
     return $s
 }
@@ -156,26 +157,51 @@ proc fsense::set_level {lvl v} {
     return "alter vt1 dc = [expr {$t1 * $v}]\nalter vt0 dc = [expr {$t0 * $v}]\n"
 }
 
-# Control text: bisection of the trip at each level; prints "FSTRIP <level> <ohm>" (-1: OUT never
-# BLOWN in the bracket, -2: always BLOWN).
-proc fsense::ctl_bisect {v {tag ""} {span 2.5} {nbis ""}} {
+# Control text: the trip at each level; prints "FSTRIP <tag> <level> <ohm>" (-1: OUT never BLOWN in the
+# wide bracket, -2: always BLOWN). One sense at the nominal trip gives the held fuse and replica voltages;
+# since V(fuse) is nearly proportional to R, R(nominal) x V(replica)/V(fuse) lands within about 1 % of the
+# trip, so the comparator's own decision is bisected only over +-3 % of that (5 steps, 0.19 %). Where the
+# decision does not change inside that window (a comparator offset above 3 %, a broken input), the search
+# falls back to the wide bracket nominal/2.5..nominal*2.5 with 10 steps and checked ends.
+proc fsense::ctl_bisect {v {tag ""}} {
     variable levels
-    if {$nbis eq ""} { set nbis $fsense::nbis }
+    variable tsim
     set half [expr {$v / 2.0}]
+    set sense "tran 0.1n $tsim\nmeas tran vo find v(out) at=[expr {$tsim - 1e-9}]\n"
     set s "setplot const\n[sel sweep]"
     foreach {lvl bits nom} $levels {
         append s [set_level $lvl $v]
-        set lo [expr {$nom / $span}]
-        set hi [expr {$nom * $span}]
-        append s "setplot const\nlet lo = $lo\nlet hi = $hi\nlet ok = 1\n"
-        append s "alter rf = $lo\ntran 0.1n 15n\nmeas tran vo find v(out) at=14n\nif vo > $half\n let ok = -2\nend\ndestroy tran1\n"
-        append s "alter rf = $hi\ntran 0.1n 15n\nmeas tran vo find v(out) at=14n\nif vo < $half\n let ok = -1\nend\ndestroy tran1\n"
-        append s "setplot const\nlet k = 0\nwhile k < $nbis\n setplot const\n let mid = sqrt(lo*hi)\n alter rf = \$&mid\n tran 0.1n 15n\n"
-        append s " meas tran vo find v(out) at=14n\n if vo > $half\n  let hi = mid\n else\n  let lo = mid\n end\n"
-        append s " destroy tran1\n let k = k + 1\nend\nsetplot const\nlet tr = sqrt(lo*hi)\nif ok < 0\n let tr = ok\nend\n"
+        # estimate
+        append s "setplot const\nalter rf = $nom\ntran 0.1n $tsim\n"
+        append s "meas tran tsh when v(xfs.smp)=$half fall=1\nmeas tran vsf find v(xfs.sf) at=tsh\nmeas tran vsr find v(xfs.sr) at=tsh\n"
+        append s "setplot const\nlet est = $nom\nif vsf > 1e-3\n let est = $nom * vsr / vsf\nend\ndestroy tran1\n"
+        # narrow bisection; movedlo/movedhi tell whether the decision changed inside the window
+        append s "let lo = est / 1.03\nlet hi = est * 1.03\nlet movedlo = 0\nlet movedhi = 0\nlet k = 0\n"
+        append s "while k < 5\n setplot const\n let mid = sqrt(lo*hi)\n alter rf = \$&mid\n $sense"
+        append s " if vo > $half\n  let hi = mid\n  let movedhi = 1\n else\n  let lo = mid\n  let movedlo = 1\n end\n"
+        append s " destroy tran1\n let k = k + 1\nend\nsetplot const\nlet tr = sqrt(lo*hi)\n"
+        # fallback: wide bracket with checked ends
+        append s "if movedlo * movedhi = 0\n let lo = [expr {$nom / 2.5}]\n let hi = [expr {$nom * 2.5}]\n let ok = 1\n"
+        append s " alter rf = \$&lo\n $sense if vo > $half\n  let ok = -2\n end\n destroy tran1\n"
+        append s " alter rf = \$&hi\n $sense if vo < $half\n  let ok = -1\n end\n destroy tran1\n"
+        append s " let k = 0\n while k < 10\n  setplot const\n  let mid = sqrt(lo*hi)\n  alter rf = \$&mid\n  $sense"
+        append s "  if vo > $half\n   let hi = mid\n  else\n   let lo = mid\n  end\n  destroy tran1\n  let k = k + 1\n end\n"
+        append s " setplot const\n let tr = sqrt(lo*hi)\n if ok < 0\n  let tr = ok\n end\nend\n"
         append s "echo \"FSTRIP $tag $lvl \$&tr\"\n"
     }
     return $s
+}
+
+# After an op with EN high: the current of the bias distributor's PG diode MPD (it sets the fuse-sense unit
+# current by the MPD : unit W/L ratio) and the reference's supply current, "FSBIAS <tag> <ibias> <iref>".
+proc fsense::ctl_bias {tag} {
+    return "let ib = abs(@n.xbias.xmpd.nsg13_lv_pmos\[ids\])\nlet ir = -i(vdd)\necho \"FSBIAS $tag \$&ib \$&ir\"\n"
+}
+
+proc fsense::parse_bias {out} {
+    set d {}
+    foreach {- tag ib ir} [regexp -all -inline -line {^FSBIAS (\S+) (\S+) (\S+)$} $out] { dict set d $tag [list $ib $ir] }
+    return $d
 }
 
 # Reads of the three fuse models at each level: "FSREAD <level> <model> <OUT volts>".
@@ -186,60 +212,10 @@ proc fsense::ctl_reads {v} {
         append s [set_level $lvl $v]
         foreach m {intact blown marginal} {
             append s [sel $m]
-            append s "tran 0.1n 15n\nmeas tran vo find v(out) at=14n\necho \"FSREAD $lvl $m \$&vo\"\ndestroy tran1\n"
+            append s "tran 0.1n $fsense::tsim\nmeas tran vo find v(out) at=[expr {$fsense::tsim - 1e-9}]\necho \"FSREAD $lvl $m \$&vo\"\ndestroy tran1\n"
         }
     }
     return $s
-}
-
-# ---------------------------------------------------------------- parallel ngspice
-# jobs: list of {name deck}; returns dict name -> output. Fails like flow::ngspice on a simulator error.
-proc fsense::run_many {joblist} {
-    variable jobs
-    variable pending
-    variable outs
-    variable running
-    set pending $joblist
-    set outs {}
-    set running 0
-    set ::env(OMP_NUM_THREADS) 1
-    while {[llength $pending] || $running} {
-        while {$running < $jobs && [llength $pending]} {
-            set pending [lassign $pending job]
-            lassign $job name deck
-            set dir [flow::mkdir $flow::build sim fsense $name]
-            file copy -force [file join $flow::kit libs.tech ngspice .spiceinit] $dir
-            set path [file join $dir $name.cir]
-            flow::write_file $path $deck
-            set old [pwd]
-            cd $dir
-            set fh [open |[list ngspice -b $path 2>@1] r]
-            cd $old
-            fconfigure $fh -blocking 0
-            dict set outs $name ""
-            fileevent $fh readable [list fsense::collect $fh $name $path]
-            incr running
-        }
-        vwait fsense::running
-    }
-    return $outs
-}
-
-proc fsense::collect {fh name path} {
-    variable outs
-    variable running
-    set data [read $fh]
-    dict append outs $name $data
-    if {[eof $fh]} {
-        fconfigure $fh -blocking 1
-        catch {close $fh}
-        set out [dict get $outs $name]
-        if {[regexp -line {^(Error:.*|.*fatal error.*|.*simulation\(s\) aborted.*|.*Timestep too small.*)$} $out -> bad]} {
-            flow::die "ngspice failed on $path: $bad"
-        }
-        flow::write_file [file rootname $path].log $out
-        incr running -1
-    }
 }
 
 # ---------------------------------------------------------------- Monte Carlo libraries
@@ -302,15 +278,16 @@ proc fsense::bench_pvt {form} {
     set jl {}
     foreach cd [conditions $form] {
         lassign $cd c t v r
-        set ctl "op\nlet ri = v(mi)/50e-6\nlet rb = v(mb)/50e-6\nlet rm = v(mm)/50e-6\n"
+        set ctl "op\n[ctl_bias pvt]let ri = v(mi)/50e-6\nlet rb = v(mb)/50e-6\nlet rm = v(mm)/50e-6\n"
         append ctl "echo \"FSMODEL \$&ri \$&rb \$&rm\"\n[ctl_bisect $v][ctl_reads $v]"
         lappend jl [list pvt_${c}_${t}_${v}_$r [deck $c $t $v $r [stim_sweep] $ctl]]
     }
-    flow::note "  FS trip/reads: [llength $jl] PVT points, 3 levels, bisection ($fsense::jobs parallel)"
+    flow::note "  FS trip/reads: [llength $jl] PVT points, 3 levels, bisection ($flow::jobs parallel)"
     return $jl
 }
 
 proc fsense::parse_pvt {outs form} {
+    variable bias
     variable trips
     variable rfuse
     variable reads
@@ -321,6 +298,7 @@ proc fsense::parse_pvt {outs form} {
         dict set trips $k [dict get [parse_trips $out] {}]
         if {![regexp -line {^FSMODEL (\S+) (\S+) (\S+)$} $out -> ri rb rm]} { flow::die "no fuse-model values in pvt $k" }
         dict set rfuse $k [list $ri $rb $rm]
+        dict set bias $k [dict get [parse_bias $out] pvt]
         foreach {- lvl m vo} [regexp -all -inline -line {^FSREAD (\S+) (\S+) (\S+)$} $out] {
             dict set reads $k $lvl $m [expr {$vo > $v / 2.0 ? 1 : 0}]
         }
@@ -337,8 +315,8 @@ proc fsense::bench_mc {form {kind total}} {
     set jl {}
     for {set i 0} {$i * $mc_chunk < $n} {incr i} {
         set m [expr {min($mc_chunk, $n - $i * $mc_chunk)}]
-        set ctl "setseed [expr {$seed + $i}]\nreset\nlet smp = 0\nwhile smp < $m\n op\n"
-        append ctl [string map {\n "\n "} [ctl_bisect 1.20 "mc$i.\$&smp" 1.6 8]]
+        set ctl "setseed [expr {$seed + $i}]\nreset\nlet smp = 0\nwhile smp < $m\n op\n [string map {\n "\n "} [ctl_bias "mc$i.\$&smp"]]"
+        append ctl [string map {\n "\n "} [ctl_bisect 1.20 "mc$i.\$&smp"]]
         append ctl "\n destroy all\n reset\n let smp = smp + 1\nend\n"
         lappend jl [list mc_${kind}_$i [deck tt 27 1.20 typ [stim_sweep] $ctl $moslib $reslib]]
     }
@@ -377,11 +355,12 @@ proc fsense::stim_seq {} {
     set t0a [expr {$t0}]
     set t1a [expr {$t0 + 4 * $tc}]
     set t2a [expr {$t0 + 8 * $tc}]
-    set stim "VEN en 0 PWL(0 0 $ten 0 [expr {$ten + $tr}] {vsup})\n"
+    set tend [expr {$t0 + 13 * $tc}]
+    # EN drops after the bit (the sequencer drops bias_en after done): the idle current is measured after it
+    set stim "VEN en 0 PWL(0 0 $ten 0 [expr {$ten + $tr}] {vsup} $tend {vsup} [expr {$tend + $tr}] 0)\n"
     append stim "VSEN sen 0 PWL($sen)\nVSTB stb 0 PWL($stb)\n"
     append stim "VT0 trip0 0 PWL(0 0 [expr {$t0a - 1e-9}] 0 $t0a {vsup} [expr {$t1a - 1e-9}] {vsup} $t1a 0)\n"
     append stim "VT1 trip1 0 PWL(0 0 [expr {$t1a - 1e-9}] 0 $t1a {vsup} [expr {$t2a - 1e-9}] {vsup} $t2a 0)\n"
-    set tend [expr {$t0 + 13 * $tc}]
     return [list $stim $samples $ten $t0 $tend]
 }
 
@@ -391,10 +370,11 @@ proc fsense::bench_seq {form} {
     foreach cd [conditions $form] {
         lassign $cd c t v r
         if {$form eq "full" && $r ne "typ"} continue
-        set ctl "op\nlet iidle = -i(vddrp)\nlet iref = -i(vdd)\necho \"FSIDLE \$&iidle \$&iref\"\n"
+        set ctl "op\nlet iref = -i(vdd)\necho \"FSREF \$&iref\"\n"
         foreach m {intact blown marginal} {
             append ctl [sel $m]
-            append ctl "tran 0.2n $tend\n"
+            append ctl "tran 0.2n [expr {$tend + 400e-9}]\n"
+            append ctl "meas tran iidle avg i(vddrp) from=[expr {$tend + 300e-9}] to=[expr {$tend + 400e-9}]\n"
             append ctl "meas tran ion avg i(vddrp) from=[expr {$t0 - 200e-9}] to=[expr {$t0 - 1e-9}]\n"
             append ctl "meas tran qbit integ i(vddrp) from=$t0 to=$tend\n"
             append ctl "meas tran qen integ i(vddrp) from=$ten to=$t0\n"
@@ -402,14 +382,15 @@ proc fsense::bench_seq {form} {
             set j 0
             foreach {lvl ts tstb} $samples {
                 append ctl "meas tran o$j find v(out) at=$ts\n"
-                append ctl "let td$j = -1\nmeas tran td$j when v(xfs.doneb)=[expr {$v / 2.0}] fall=1 from=$tstb\n"
+                append ctl "let ta$j = -1\nmeas tran ta$j when v(xfs.oai)=[expr {$v / 2.0}] fall=1 from=$tstb\n"
+                append ctl "let tb$j = -1\nmeas tran tb$j when v(xfs.obi)=[expr {$v / 2.0}] fall=1 from=$tstb\n"
                 incr j
             }
-            append ctl "echo \"FSSEQ $m \$&ion \$&qbit \$&qen \$&pgset \$&pgfin \$&o0 \$&o1 \$&o2 \$&td0 \$&td1 \$&td2\"\ndestroy tran1\n"
+            append ctl "echo \"FSSEQ $m \$&iidle \$&ion \$&qbit \$&qen \$&pgset \$&pgfin \$&o0 \$&o1 \$&o2 \$&ta0 \$&tb0 \$&ta1 \$&tb1 \$&ta2 \$&tb2\"\ndestroy tran1\n"
         }
         lappend jl [list seq_${c}_${t}_${v}_$r [deck $c $t $v $r $stim $ctl]]
     }
-    flow::note "  RD_EPB/SUB_IQ: [llength $jl] points, sequencer timing"
+    flow::note "  FS_EPB/FS_IQ: [llength $jl] points, sequencer timing"
     return $jl
 }
 
@@ -426,6 +407,7 @@ proc fsense::run_all {form {only {}}} {
     variable reads
     variable mc
     variable energy
+    variable bias
     variable levels
     variable tclk
     set trips {}
@@ -433,19 +415,21 @@ proc fsense::run_all {form {only {}}} {
     set reads {}
     set mc {}
     set energy {}
+    set bias {}
     set recs {}
     set jl {}
     set do_trip [wants $only FS_RTRIP_SPREAD FS_MARGIN FS_MARGINAL]
-    set do_seq [wants $only RD_EPB SUB_IQ]
+    set do_seq [wants $only FS_EPB FS_IQ]
+    # the global + mismatch MC is judged only by FS_RTRIP_SPREAD; the margins need the mismatch sigma
+    set do_mctotal [wants $only FS_RTRIP_SPREAD]
     if {$do_trip} {
-        lassign [bench_mc $form total] nmc mcjobs
-        if {[info exists ::env(FS_MC_N)]} { set nmc $::env(FS_MC_N) }
+        if {$do_mctotal} { lappend jl {*}[lindex [bench_mc $form total] 1] }
         lassign [bench_mc $form local] nmc mcljobs
-        lappend jl {*}$mcjobs {*}$mcljobs {*}[bench_pvt $form]
+        lappend jl {*}$mcljobs {*}[bench_pvt $form]
     }
     if {$do_seq} { lappend jl {*}[bench_seq $form] }
     set t0 [clock milliseconds]
-    set outs [run_many $jl]
+    set outs [flow::run_parallel fsense $jl]
     flow::note "  fsense: [llength $jl] ngspice runs in [expr {([clock milliseconds] - $t0) / 1000.0}] s"
 
     if {$do_trip} {
@@ -459,10 +443,28 @@ proc fsense::run_all {form {only {}}} {
                 dict for {lvl val} $d { dict lappend samples $kind/$lvl $val }
             }
         }
+        # bias distributor: its current against the reference's, over MC (the ratio the mirrors must hold)
+        set ratios {}
+        dict for {name out} $outs {
+            if {![regexp {^mc_(total|local)_} $name -> kind]} continue
+            dict for {tag v} [parse_bias $out] { lassign $v ib ir; dict lappend ratios $kind [expr {$ib / $ir}] }
+        }
+        dict for {kind xs} $ratios {
+            lassign [stats $xs] mu sd
+            dict set mc bias/$kind [list $mu $sd $xs]
+            lappend recs [list BIAS_RATIO mc/tt/27/1.20/$kind/n=[llength $xs] [expr {100.0 * $sd / $mu}] % \
+                              "I(MPD, PG diode)/I(reference) mu [format %.4f $mu], sigma/mu ([expr {$kind eq "total" ? "global + mismatch" : "mismatch"}])"]
+        }
+        foreach cd [conditions $form] {
+            lassign $cd c t v r
+            lassign [dict get $bias [cond $c $t $v $r]] ib ir
+            lappend recs [list BIAS_I [cond $c $t $v $r] [expr {$ib * 1e6}] uA \
+                              "PG diode MPD current (EN=1); reference supply [format %.3f [expr {$ir * 1e6}]] uA, ratio [format %.4f [expr {$ib / $ir}]]"]
+        }
         set rel {}
         foreach {lvl bits nom} $levels {
             set st {}
-            foreach kind {total local} {
+            foreach kind [expr {$do_mctotal ? {total local} : {local}}] {
                 set xs [dict get $samples $kind/$lvl]
                 if {[llength $xs] != $nmc} { flow::die "MC ($kind) returned [llength $xs] of $nmc samples at $lvl" }
                 set bad [llength [lsearch -all -inline -regexp $xs {^-}]]
@@ -475,9 +477,10 @@ proc fsense::run_all {form {only {}}} {
                 dict set st $kind [list $mu $sd $bad]
                 dict set mc $kind/$lvl [list $mu $sd $good]
             }
-            lassign [dict get $st total] mu sd bad
             lassign [dict get $st local] mul sdl badl
             dict set rel $lvl [expr {$mul > 0 && !$badl ? $sdl / $mul : 1.0}]
+            if {!$do_mctotal} continue
+            lassign [dict get $st total] mu sd bad
             if {$bad || $mu == 0} {
                 lappend recs [list FS_RTRIP_SPREAD mc/tt/27/1.20/$lvl/n=$nmc fail % "no trip found in $bad of $nmc samples"]
                 continue
@@ -538,13 +541,19 @@ proc fsense::run_all {form {only {}}} {
             if {![dict exists $outs $name]} continue
             set out [dict get $outs $name]
             set k [cond $c $t $v $r]
-            regexp -line {^FSIDLE (\S+) (\S+)$} $out -> iidle iref
+            regexp -line {^FSREF (\S+)$} $out -> iref
+            set iidles {}
             set epb {}
             set tds {}
             set okseq 1
             set rd {}
-            foreach {- m ion qbit qen pgset pgfin o0 o1 o2 td0 td1 td2} \
-                [regexp -all -inline -line {^FSSEQ (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$} $out] {
+            foreach {- m iidle ion qbit qen pgset pgfin o0 o1 o2 ta0 tb0 ta1 tb1 ta2 tb2} \
+                [regexp -all -inline -line {^FSSEQ (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$} $out] {
+                set iidle [expr {-$iidle}]
+                lappend iidles $iidle
+                set td0 [expr {$ta0 > 0 && $tb0 > 0 ? min($ta0, $tb0) : max($ta0, $tb0)}]
+                set td1 [expr {$ta1 > 0 && $tb1 > 0 ? min($ta1, $tb1) : max($ta1, $tb1)}]
+                set td2 [expr {$ta2 > 0 && $tb2 > 0 ? min($ta2, $tb2) : max($ta2, $tb2)}]
                 set ion [expr {-$ion}]
                 set tbit [expr {13 * $tclk}]
                 # energies above idle (joule): EN edge and settling, bias on for 112 cycles, one bit's senses
@@ -567,15 +576,29 @@ proc fsense::run_all {form {only {}}} {
                 dict set energy $k pgerr [expr {($pgset - $pgfin) * 1e3}]
             }
             set e [tcl::mathfunc::max {*}$epb]
+            set iidle [tcl::mathfunc::max {*}$iidles]
             set tmax [expr {[llength $tds] ? [tcl::mathfunc::max {*}$tds] * 1e9 : -1}]
             dict set energy $k tdec $tmax
             dict set energy $k iidle $iidle
             dict set energy $k okseq $okseq
-            lappend recs [list RD_EPB [join [list $c $t $v] /] $e pJ/bit \
+            lappend recs [list FS_EPB [join [list $c $t $v] /] $e pJ/bit \
                               "bias + fuse sense, worst fuse; decision [format %.2f $tmax] ns after STB; PG at the first sense [format %+.1f [dict get $energy $k pgerr]] mV from settled; seq-timed reads ML/MH/N intact/blown/marginal = [string trim $rd][expr {$okseq ? "" : " WRONG"}]"]
-            lappend recs [list SUB_IQ [join [list $c $t $v] /] [expr {($iidle + $iref) * 1e6}] uA \
-                              "reference [format %.3f [expr {$iref * 1e6}]] uA + bias distributor and fuse sense idle (EN=0) [format %.2f [expr {$iidle * 1e9}]] nA"]
+            lappend recs [list FS_IQ [join [list $c $t $v] /] [expr {($iidle + $iref) * 1e6}] uA \
+                              "reference [format %.3f [expr {$iref * 1e6}]] uA + bias distributor and fuse sense idle (EN=0 after a read) [format %.2f [expr {$iidle * 1e9}]] nA"]
         }
     }
     return $recs
+}
+
+# Curves and samples for the datasheet plots: trips.tsv (condition level ohm), mc.tsv (kind/level value).
+proc fsense::dump {dir} {
+    variable trips
+    variable mc
+    file mkdir $dir
+    set t {}
+    dict for {k d} $trips { dict for {lvl v} $d { lappend t "$k\t$lvl\t$v" } }
+    flow::write_file [file join $dir trips.tsv] "[join $t \n]\n"
+    set m {}
+    dict for {key v} $mc { foreach x [lindex $v 2] { lappend m "$key\t$x" } }
+    flow::write_file [file join $dir mc.tsv] "[join $m \n]\n"
 }

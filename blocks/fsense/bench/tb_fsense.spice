@@ -13,11 +13,24 @@ VSS vss 0 0
 XREF vdd vss vref pbias ref
 VDDRP vddrp 0 DC {vsup}
 XBIAS vddrp vss pbias en pg bias
-XFS vddrp vss pg fuse sen stb trip1 trip0 out fsense
-* fuse under test (and the wiring/mux capacitance of the fuse node)
+XFS vddrp vss pg force sense sen stb trip1 trip0 out fsense
+* Kelvin mux: the fuse under test on channel 0 (node fuse), intact fuses on the other seven (their off
+* switches leak from FORCE/SENSE as in the array); the selects are bench sources
+XMUX force sense 0 0 0 0 0 0 0 sel0 fi7 fi6 fi5 fi4 fi3 fi2 fi1 fuse vss fmux
+VSEL0 sel0 0 {vsup}
+XF7 fi7 vss vss fuse_intact
+XF6 fi6 vss vss fuse_intact
+XF5 fi5 vss vss fuse_intact
+XF4 fi4 vss vss fuse_intact
+XF3 fi3 vss vss fuse_intact
+XF2 fi2 vss vss fuse_intact
+XF1 fi1 vss vss fuse_intact
 @FUSE@
+* wiring capacitance of the fuse pad
 CFUSE fuse vss @CFUSE@
 * the comparator output drives the sequencer input and wiring
 COUT out vss 10f
+* the output SR latch is bistable: start the operating point from a defined state, not its metastable point
+.nodeset v(xfs.q)=0
 * digital stimuli at VDD levels
 @STIM@

@@ -29,8 +29,6 @@ namespace eval latch {
     variable edge 2e-9
     variable t_idle 20e-6
     variable t_hold 10e-6
-    # parallel ngspice runs (the benches are single-threaded transients)
-    variable jobs 2
 }
 
 # netlist_override: a netlist other than xschem's of latch.sch (must define .subckt latch with the pins).
@@ -160,58 +158,17 @@ proc latch::deck {corner temp vdd} {
 
 proc latch::deckname {c t v} { return "latch_${c}_${t}_$v" }
 
-# Run the decks of a list of conditions, up to $jobs at a time; returns dict name -> stdout.
+# Run the decks of a list of conditions in parallel (flow::run_parallel); returns dict name -> stdout.
 proc latch::run_decks {conds} {
-    variable jobs
-    set outs {}
-    set pending {}
+    set decks {}
     foreach cond $conds {
         lassign $cond c t v
         set name [deckname $c $t $v]
         lassign [deck $c $t $v] text reads
         dict set latch::reads $name $reads
-        set dir [flow::mkdir $flow::build sim $name]
-        file copy -force [file join $flow::kit libs.tech ngspice .spiceinit] $dir
-        flow::write_file [file join $dir $name.cir] $text
-        # results of an earlier, interrupted run must not be read as this run's
-        file delete -force [file join $dir $name.rc] [file join $dir $name.log]
-        lappend pending $name
+        lappend decks [list $name $text]
     }
-    set running {}
-    while {[llength $pending] || [llength $running]} {
-        while {[llength $running] < $jobs && [llength $pending]} {
-            set name [lindex $pending 0]
-            set pending [lrange $pending 1 end]
-            set dir [file join $flow::build sim $name]
-            flow::note "  LATCH: $name"
-            set old [pwd]
-            cd $dir
-            set pid [exec sh -c "ngspice -b $name.cir > $name.log 2>&1; echo \$? > $name.rc" &]
-            cd $old
-            lappend running $name
-        }
-        after 200
-        set still {}
-        foreach name $running {
-            set rcf [file join $flow::build sim $name $name.rc]
-            if {[file exists $rcf] && [string trim [flow::read_file $rcf]] ne ""} {
-                set out [flow::read_file [file join $flow::build sim $name $name.log]]
-                file delete $rcf
-                dict set outs $name $out
-            } else {
-                lappend still $name
-            }
-        }
-        set running $still
-    }
-    # judge the logs only once every run has ended (dying earlier would leave ngspice runs behind)
-    dict for {name out} $outs {
-        # a measure that finds no edge (a bit that never moved) is a result, not a simulator failure
-        set chk [regsub -all -line {^Error: measure .*$} $out ""]
-        if {[regexp -line {^(Error:.*|.*fatal error.*|.*singular matrix.*|.*simulation\(s\) aborted.*|.*Timestep too small.*)$} $chk -> bad]} {
-            flow::die "ngspice failed on $name: $bad (log: [file join $flow::build sim $name $name.log])"
-        }
-    }
+    set outs [flow::run_parallel latch $decks]
     return $outs
 }
 

@@ -9,7 +9,7 @@ for {set i 0} {$i < $argc} {incr i} {
     set a [lindex $argv $i]
     switch -- $a {
         short - full { set form $a }
-        -jobs { set latch::jobs [lindex $argv [incr i]] }
+        -jobs { set flow::jobs [lindex $argv [incr i]] }
         -fault {
             set f [lindex $argv [incr i]]
             if {![file exists $f]} { flow::die "no fault file $f" }

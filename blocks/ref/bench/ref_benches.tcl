@@ -74,12 +74,12 @@ proc ref::bench_tc {form {tag ""}} {
 }
 
 # Line regulation: Vref over VDD 1.08..1.32 V at each (corner, T); (max - min) / 0.24 V.
-# Also SUB_IQ (the reference's own current) and Vref at the condition's own VDD.
+# Also REF_IQ (the reference's own current, a supporting figure: SUB_IQ comes from the read-path bench) and Vref at the condition's own VDD.
 proc ref::bench_dc {form} {
     set recs {}
     foreach cond [conditions $form] {
         lassign $cond c t v
-        flow::note "  REF_LR/SUB_IQ/REF_VREF: $c/$t/$v"
+        flow::note "  REF_LR/REF_IQ/REF_VREF: $c/$t/$v"
         set name dc_${c}_${t}_$v
         set ctl "set wr_singlescale\ndc VDD 1.08 1.32 0.01\nwrdata $name.dat v(vref)\nop\nprint v(vref) i(vdd)"
         set out [flow::ngspice $name [deck $c $t $v $ctl]]
@@ -90,7 +90,7 @@ proc ref::bench_dc {form} {
         set s [flow::scalars $out]
         set iq [expr {-[flow::get $s i(vdd)] * 1e6}]
         lappend recs [list REF_LR $c/$t/1.08..1.32 $lr mV/V ""]
-        lappend recs [list SUB_IQ $c/$t/$v $iq uA "reference only; bias distributor pending (issue 4)"]
+        lappend recs [list REF_IQ $c/$t/$v $iq uA "reference alone (its share of SUB_IQ)"]
         dict set ref::vref_op $c/$t/$v [flow::get $s v(vref)]
     }
     return $recs

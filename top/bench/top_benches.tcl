@@ -1,0 +1,382 @@
+# Top-level bench of the fuse read path (issue 5): top/top.sch (reference, bias distributor, fuse sense,
+# Kelvin fuse mux, shadow latch) with the fuses and the digital sequencer as bench elements, one ngspice
+# transient per PVT point. run_all returns records {id cond value unit note}; cond is "corner/temp/vdd".
+#
+#   top::setup                  netlists top.sch (whole hierarchy), checks its pins, builds the sequencer
+#                               (blocks/seq/fuse_read_dig.v + fuse_read_seq.v) with Verilator for d_cosim
+#   top::run_all form ?only?    one transient per PVT point (short: 3, full: 45), flow::jobs (FLOW_JOBS, else one per core)
+#                               ngspice processes at a time
+#
+# One transient per point:
+#   0 .. 1 us    VDD ramps 0 -> VDD from the all-zero state; rst_n (chip reset) released at 0.5 us
+#   t_pg         power-good (the chip's supply supervisor, a bench source) rises pg_delay after VDD
+#                crosses 1.08 V; the sequencer (10 MHz) enables the bias, settles 8 cycles and reads the
+#                8 fuses (margin-low, margin-high, normal each; normal loaded into the latch), then done
+#   after done   bias EN = 0: idle window, mean supply current
+# Records:
+#   TOP_READ  pass/fail: latched byte = the pattern's normal reads (the marginal bit not judged on its
+#             value), marginal flag on the marginal bit(s) only, marginal_any and done set, every Q and
+#             every comparator decision resolved (beyond 20/80 % of VDD where the sequencer samples it)
+#   RD_TIME   pgood rising to done (us)
+#   RD_EPB    (integral of I(VDD) from pgood to done - I(idle after done) x that time) x VDD / 8 (pJ/bit)
+#   SUB_IQ    I(VDD) after done: reference + bias (EN=0) + fuse sense + mux + latch (uA)
+# The transistor supply VDD feeds the analog top only; the sequencer (d_cosim) and the bench level
+# shifters driving EN/SEN/STB/TRIP/SEL/LD/CLR draw nothing from it.
+#
+# Resistor corner (the fuse models and the fuse-sense replica are kit resistors): tt, sf, fs -> res_typ,
+# ss -> res_bcs, ff -> res_wcs (the pairing of the fuse-sense short form); it is named in each note.
+
+source [file join [file dirname [info script]] .. .. flow common.tcl]
+
+namespace eval top {
+    variable here [file normalize [file dirname [info script]]]
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable netlist ""
+    variable so ""
+    variable pins {VDD VSS F7 F6 F5 F4 F3 F2 F1 F0 EN SEN STB TRIP1 TRIP0 SEL7 SEL6 SEL5 SEL4 SEL3 SEL2
+        SEL1 SEL0 LD7 LD6 LD5 LD4 LD3 LD2 LD1 LD0 CLR OUT Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0 VREF}
+    # the pattern file (tests/cases); TOP_PATTERN in the environment names another one
+    variable pattern_file [file join $root tests cases top_pattern.txt]
+    # timing (s)
+    variable t_ramp 1e-6
+    variable t_rst 0.5e-6
+    variable tclk 100e-9
+    # Power-good delay after VDD crosses 1.08 V. The reference has no enable and starts with the supply:
+    # its start-up (VDD crossing 1.08 V to Vref within 1 %, REF_TSTART) measured worst 28.8 us over the
+    # full PVT grid (ss/-40/1.08, blocks/ref/datasheet.md). The sequencer then needs only the bias to
+    # settle (SETTLE_CYC = 8 cycles), so pgood must wait for the reference: 35 us = 28.8 us + ~20 %
+    # margin for reference sizing changes and mismatch (its start-up is not spread in Monte Carlo).
+    variable pg_delay 35e-6
+    # sequencer cycles from the first clock edge that sees pgood to done (blocks/seq/README.md), used only
+    # to size the transient; done itself is measured
+    variable seq_cycles 115
+    # after done: bias off settling, then the idle window
+    variable t_idle_wait 1.5e-6
+    variable t_idle 2e-6
+    # transient maximum step (see the report of the step study in top/README.md)
+    variable tmax 10e-9
+    # the clock starts this long before pgood
+    variable clk_lead 1e-6
+    # per-fuse-pad capacitance (pad, wiring)
+    variable cpad 50f
+    variable results {}
+}
+
+# The sequencer for d_cosim: Verilator through ngspice's vlnggen script, rebuilt when a source is newer.
+proc top::build_dig {} {
+    variable root
+    variable so
+    set srcs [list [file join $root blocks seq fuse_read_dig.v] [file join $root blocks seq fuse_read_seq.v]]
+    foreach s $srcs { if {![file exists $s]} { flow::die "no Verilog source $s" } }
+    if {[auto_execok verilator] eq ""} { flow::die "verilator is not on PATH (needed for the d_cosim sequencer)" }
+    set dir [flow::mkdir $flow::build top dig]
+    set so [file join $dir fuse_read_dig.so]
+    set stale [expr {![file exists $so]}]
+    foreach s $srcs { if {!$stale && [file mtime $s] > [file mtime $so]} { set stale 1 } }
+    if {!$stale} { return $so }
+    flow::note "top: building the sequencer for d_cosim (Verilator, vlnggen).."
+    file delete -force $so [file join $dir fuse_read_dig_obj_dir]
+    set old [pwd]
+    cd $dir
+    set st [catch {exec ngspice -- vlnggen --top-module fuse_read_dig {*}$srcs 2>@1} msg]
+    cd $old
+    if {![file exists $so]} { flow::die "building $so with vlnggen failed:\n$msg" }
+    return $so
+}
+
+proc top::setup {} {
+    variable root
+    variable netlist
+    variable pins
+    flow::require_kit
+    if {[info exists ::env(TOP_PATTERN)]} { set top::pattern_file [file normalize $::env(TOP_PATTERN)] }
+    set net [flow::netlist [file join $root top top.sch]]
+    # a private copy: another run netlisting the same schematic cannot pull the file from under a job
+    set netlist [file join [flow::mkdir $flow::build sim top_nets] top.spice]
+    file copy -force $net $netlist
+    set got [flow::subckt_pins $netlist]
+    if {$got ne [regexp -all -inline {\S+} $pins]} { flow::die "top netlist pins are '$got', the bench expects '[join $pins]'" }
+    # the blocks inside must be there with the pins the top was drawn against
+    foreach {sub want} {
+        ref {VDD VSS VREF PBIAS}
+        bias {VDD VSS PBIAS EN PG}
+        fsense {VDD VSS PG FORCE SENSE SEN STB TRIP1 TRIP0 OUT}
+        fmux {FORCE SENSE SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0 F7 F6 F5 F4 F3 F2 F1 F0 VSS}
+        latch {VDD VSS D LD7 LD6 LD5 LD4 LD3 LD2 LD1 LD0 CLR Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0}
+    } {
+        if {![regexp -line "^\\.subckt $sub (.*)\$" [flow::read_file $netlist] -> p]} { flow::die "top netlist has no subcircuit $sub" }
+        if {[string trim $p] ne $want} { flow::die "top netlist: $sub pins are '[string trim $p]', the top expects '$want'" }
+    }
+    read_pattern
+    build_dig
+}
+
+# Pattern file: "F<i> model" per fuse, every pad once. Returns dict pad-index -> model.
+proc top::read_pattern {} {
+    variable pattern_file
+    variable pattern
+    if {![file exists $pattern_file]} { flow::die "no pattern file $pattern_file" }
+    set pattern {}
+    set n 0
+    foreach line [split [flow::read_file $pattern_file] \n] {
+        incr n
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {[llength $line] != 2 || ![regexp {^F([0-7])$} [lindex $line 0] -> i]} {
+            flow::die "$pattern_file line $n: expected 'F<0..7> intact|blown|marginal', got '$line'"
+        }
+        set m [lindex $line 1]
+        if {$m ni {intact blown marginal}} { flow::die "$pattern_file line $n: unknown fuse model '$m' (intact, blown, marginal)" }
+        if {[dict exists $pattern $i]} { flow::die "$pattern_file line $n: F$i given twice" }
+        dict set pattern $i $m
+    }
+    for {set i 0} {$i < 8} {incr i} {
+        if {![dict exists $pattern $i]} { flow::die "$pattern_file: no line for F$i" }
+    }
+    return $pattern
+}
+
+proc top::rescorner {c} {
+    return [dict get {tt typ sf typ fs typ ss bcs ff wcs} [flow::check_corner $c]]
+}
+
+proc top::includes {} {
+    variable root
+    variable netlist
+    set s ""
+    # sizes: reference first (the bias distributor's sizes refer to it), then the others
+    set sizes [list [file join $root blocks ref ref_sizes.spice]]
+    foreach f [lsort [glob -nocomplain [file join $root blocks * *_sizes.spice]]] {
+        if {$f ni $sizes} { lappend sizes $f }
+    }
+    foreach f $sizes { append s ".include $f\n" }
+    append s ".include $netlist\n.include [file join $root tests cases fuse_models.spice]\n"
+    return $s
+}
+
+# Times of one point: VDD crossing 1.08 V, pgood, expected done, stop.
+proc top::times {v} {
+    variable t_ramp
+    variable pg_delay
+    variable tclk
+    variable seq_cycles
+    variable t_idle_wait
+    variable t_idle
+    if {$v < 1.08} { flow::die "VDD $v V never crosses the 1.08 V power-good threshold" }
+    set tx [expr {$t_ramp * 1.08 / $v}]
+    set tpg [expr {$tx + $pg_delay}]
+    # done is expected ~seq_cycles clocks after pgood; leave 10 cycles of slack before the idle window
+    set tdone_max [expr {$tpg + ($seq_cycles + 10) * $tclk}]
+    set tstop [expr {$tdone_max + $t_idle_wait + $t_idle}]
+    return [list $tx $tpg $tdone_max $tstop]
+}
+
+proc top::deck {c t v} {
+    variable here
+    variable so
+    variable pattern
+    variable t_ramp
+    variable t_rst
+    variable tclk
+    variable tmax
+    variable clk_lead
+    variable cpad
+    variable t_idle
+    lassign [times $v] tx tpg tdone_max tstop
+    set fuses ""
+    for {set i 7} {$i >= 0} {incr i -1} {
+        append fuses "XF$i f$i vss vss fuse_[dict get $pattern $i]\nCF$i f$i vss $cpad\n"
+    }
+    set half [expr {$tclk / 2}]
+    # The clock starts clk_lead before pgood: before pgood the sequencer is held in reset and none of its
+    # outputs move, so an earlier clock changes nothing in the analog top; it would only cost ~1000
+    # clock edges of simulation. The clock phase is that of a clock running from t = 0.
+    set tck0 [expr {max(0.0, floor(($tpg - $clk_lead) / $tclk) * $tclk)}]
+    set stim "VCLK clk_a 0 PULSE(0 1 [expr {$tck0 + $half}] 0.2n 0.2n [expr {$half - 0.2e-9}] $tclk)\n"
+    append stim "VRST rst_a 0 PWL(0 0 $t_rst 0 [expr {$t_rst + 1e-9}] 1)\n"
+    append stim "VPG pg_a 0 PWL(0 0 $tpg 0 [expr {$tpg + 1e-9}] 1)\n"
+    set tb [flow::read_file [file join $here tb_top.spice]]
+    set tb [string map [list @LIB@ [flow::corner_lib $c] @RESLIB@ ".lib cornerRES.lib res_[rescorner $c]" \
+                            @INCLUDES@ [includes] @VDD@ $v @TEMP@ $t @TRAMP@ $t_ramp @FUSES@ $fuses \
+                            @SO@ $so @STIM@ $stim] $tb]
+    set h [expr {$v / 2.0}]
+    set ta [expr {$tstop - $t_idle}]
+    set tend [expr {$tstop - 1e-9}]
+    # one core per point: ngspice evaluates the OSDI (PSP) models with OpenMP and does not follow
+    # OMP_NUM_THREADS (two threads by default); the points run in parallel instead
+    set ctl "tran 1n $tstop 0 $tmax\n"
+    append ctl "let tdone = -1\nmeas tran tdone when v(done)=0.5 rise=1\n"
+    append ctl "meas tran iidle avg i(vdd) from=$ta to=$tstop\n"
+    append ctl "meas tran ipre avg i(vdd) from=[expr {$tpg - 2e-6}] to=$tpg\n"
+    append ctl "meas tran vrpg find v(vref) at=$tpg\nmeas tran vrend find v(vref) at=$tend\n"
+    append ctl "if tdone > 0\n meas tran qrd integ i(vdd) from=$tpg to=\$&tdone\nelse\n let qrd = 0\nend\n"
+    # bias on, before the first sense (the settle cycles): splits the read energy into bias-on static
+    # current and the senses
+    append ctl "let ton = -1\nlet tsen = -1\nlet ion = 0\nmeas tran ton when v(en)=$h rise=1\nmeas tran tsen when v(sen)=$h rise=1\n"
+    append ctl "if ton > 0 & tsen > ton + 3e-7\n let ta = ton + 2e-7\n let tb = tsen - 5e-9\n meas tran ion avg i(vdd) from=\$&ta to=\$&tb\nend\n"
+    append ctl "echo \"TOPON \$&ton \$&tsen \$&ion\"\n"
+    append ctl "echo \"TOPRES \$&tdone \$&iidle \$&ipre \$&qrd \$&vrpg \$&vrend\"\n"
+    foreach i {7 6 5 4 3 2 1 0} {
+        append ctl "meas tran q$i find v(q$i) at=$tend\nmeas tran m$i find v(m$i) at=$tend\n"
+    }
+    append ctl "meas tran many find v(many) at=$tend\nmeas tran dn find v(done) at=$tend\n"
+    append ctl "echo \"TOPQ \$&q7 \$&q6 \$&q5 \$&q4 \$&q3 \$&q2 \$&q1 \$&q0\"\n"
+    append ctl "echo \"TOPM \$&m7 \$&m6 \$&m5 \$&m4 \$&m3 \$&m2 \$&m1 \$&m0 \$&many \$&dn\"\n"
+    # the 24 comparator decisions: OUT where the sequencer samples it (the clock edge one cycle after
+    # the strobe falls; 2 ns before that edge), and the first OUT edge after each strobe rise
+    append ctl "let k = 1\nwhile k <= 24\n let ts = -1\n let tsr = -1\n"
+    append ctl " meas tran ts when v(stb)=$h fall=\$&k\n meas tran tsr when v(stb)=$h rise=\$&k\n"
+    append ctl " if ts > 0\n  let tq = ts + [expr {$tclk - 2e-9}]\n  meas tran vo find v(out) at=\$&tq\n else\n  let vo = -1\n end\n"
+    append ctl " echo \"TOPCMP \$&k \$&tsr \$&ts \$&vo\"\n let k = k + 1\nend\n"
+    append ctl "let nstb = -1\nmeas tran nstb when v(stb)=$h rise=25\necho \"TOPSTB25 \$&nstb\"\n"
+    return "$tb\n.option noinit rshunt=1e12\n.control\n$ctl.endc\n.end\n"
+}
+
+proc top::deckname {c t v} { return "top_${c}_${t}_$v" }
+
+proc top::wants {only args} {
+    if {![llength $only]} { return 1 }
+    foreach id $args { if {$id in $only} { return 1 } }
+    return 0
+}
+
+proc top::line {out tag n} {
+    if {![regexp -line "^$tag\\s+(.*)\$" $out -> rest]} { return {} }
+    set vals [regexp -all -inline {\S+} $rest]
+    if {[llength $vals] != $n} { return {} }
+    return $vals
+}
+
+proc top::run_all {form {only {}}} {
+    variable pattern
+    variable results
+    variable tclk
+    if {![wants $only TOP_READ RD_TIME RD_EPB SUB_IQ]} { return {} }
+    set jl {}
+    foreach cd [flow::conditions $form] {
+        lassign $cd c t v
+        lappend jl [list [deckname $c $t $v] [deck $c $t $v]]
+    }
+    flow::note "top: [llength $jl] PVT points, $flow::jobs at a time"
+    set t0 [clock milliseconds]
+    set outs [flow::run_parallel top $jl]
+    flow::note "  top: [llength $jl] ngspice runs in [expr {([clock milliseconds] - $t0) / 1000.0}] s"
+    # expected normal reads: intact 0, blown 1, marginal not judged
+    set expect {}
+    set margs {}
+    for {set i 0} {$i < 8} {incr i} {
+        set m [dict get $pattern $i]
+        dict set expect $i [dict get {intact 0 blown 1 marginal *} $m]
+        if {$m eq "marginal"} { lappend margs $i }
+    }
+    set recs {}
+    set results {}
+    foreach cd [flow::conditions $form] {
+        lassign $cd c t v
+        set name [deckname $c $t $v]
+        set out [dict get $outs $name]
+        set cond $c/$t/$v
+        lassign [times $v] tx tpg tdone_max tstop
+        set res [line $out TOPRES 6]
+        set qv [line $out TOPQ 8]
+        set mv [line $out TOPM 10]
+        if {![llength $res] || ![llength $qv] || ![llength $mv]} {
+            flow::die "$name: the bench printed no results (log: [file join $flow::build sim top $name $name.log])"
+        }
+        lassign $res tdone iidle ipre qrd vref vrefend
+        set iidle [expr {-$iidle}]
+        set ipre [expr {-$ipre}]
+        set qrd [expr {-$qrd}]
+        set why {}
+        # latched byte: resolved bits only
+        set byte 0
+        set undec {}
+        foreach q $qv i {7 6 5 4 3 2 1 0} {
+            if {$q > 0.8 * $v} {
+                set byte [expr {$byte | (1 << $i)}]
+            } elseif {$q >= 0.2 * $v} { lappend undec $i }
+        }
+        set flags 0
+        foreach m [lrange $mv 0 7] i {7 6 5 4 3 2 1 0} {
+            if {$m > 0.5} { set flags [expr {$flags | (1 << $i)}] }
+        }
+        set many [expr {[lindex $mv 8] > 0.5}]
+        set dn [expr {[lindex $mv 9] > 0.5}]
+        if {$tdone < 0 || !$dn} { lappend why "done never set" }
+        if {[llength $undec]} { lappend why "Q bits [join $undec ,] undecided" }
+        set wrong {}
+        set mflag 0
+        for {set i 0} {$i < 8} {incr i} {
+            set w [dict get $expect $i]
+            if {$w ne "*" && (($byte >> $i) & 1) != $w} { lappend wrong $i }
+            if {$i in $margs} { set mflag [expr {$mflag | (1 << $i)}] }
+        }
+        if {[llength $wrong]} { lappend why "Q bits [join $wrong ,] wrong" }
+        if {$flags != $mflag} { lappend why [format "marginal flags %02X, want %02X" $flags $mflag] }
+        if {$many != ([llength $margs] > 0)} { lappend why "marginal_any $many" }
+        # comparator decisions: 24 strobes, OUT resolved where the sequencer samples it
+        set reads {}
+        set unres {}
+        set tdec {}
+        set cmps [regexp -all -inline -line {^TOPCMP (\S+) (\S+) (\S+) (\S+)$} $out]
+        foreach {- k tsr ts vo} $cmps {
+            if {$ts < 0} { lappend why "strobe $k missing"; continue }
+            if {$vo > 0.8 * $v} { append reads 1 } elseif {$vo < 0.2 * $v} { append reads 0 } else { append reads x; lappend unres $k }
+        }
+        if {[llength $cmps] / 5 != 24} { lappend why "[expr {[llength $cmps] / 5}] of 24 decisions printed" }
+        if {[regexp -line {^TOPSTB25 (\S+)$} $out -> n25] && $n25 > 0} { lappend why "more than 24 strobes" }
+        if {[llength $unres]} { lappend why "comparator unresolved at strobe [join $unres ,]" }
+        # per-bit reads ML/MH/N, bit 0 first in time; printed bit 7 first
+        set rb {}
+        for {set i 7} {$i >= 0} {incr i -1} { lappend rb "$i:[string range $reads [expr {3 * $i}] [expr {3 * $i + 2}]]" }
+        set ok [expr {![llength $why]}]
+        set note [format "Q %02X, marginal %02X, any %d, done %d" $byte $flags $many $dn]
+        append note "; pattern [join [lmap i {7 6 5 4 3 2 1 0} {string index [dict get $pattern $i] 0}] {}] (i/b/m, bit 7 first)"
+        append note "; reads ML/MH/N [join $rb { }]; res_[rescorner $c]"
+        if {!$ok} { append note "; [join $why {; }]" }
+        lappend recs [list TOP_READ $cond [expr {$ok ? "pass" : "fail"}] "" $note]
+        if {$tdone > 0} {
+            set trd [expr {$tdone - $tpg}]
+            lappend recs [list RD_TIME $cond [expr {$trd * 1e6}] us \
+                              "pgood to done ([format %.0f [expr {$trd / $tclk}]] clocks of [format %.0f [expr {$tclk * 1e9}]] ns)"]
+            set e [expr {($qrd - $iidle * $trd) * $v / 8.0 * 1e12}]
+            # split: bias-on static current (settle window) over the time EN is high, and the rest (senses,
+            # latch loads, EN edges)
+            set split ""
+            set on [line $out TOPON 3]
+            if {[llength $on] && [lindex $on 2] != 0} {
+                lassign $on ton tsen ion
+                set ion [expr {-$ion}]
+                set tbias [expr {$tdone - $ton}]
+                set estat [expr {($ion - $iidle) * $tbias * $v / 8.0 * 1e12}]
+                set split [format "; of it bias-on static %.2f pJ/bit (%.3f uA above idle for %.2f us), senses and loads %.2f pJ/bit" \
+                               $estat [expr {($ion - $iidle) * 1e6}] [expr {$tbias * 1e6}] [expr {$e - $estat}]]
+            }
+            lappend recs [list RD_EPB $cond $e pJ/bit \
+                              [format "top VDD, pgood to done: %.2f pC; idle after done %.3f uA x %.2f us; analog top only: sequencer logic and the drivers of EN/SEN/STB/TRIP/SEL/LD/CLR are not on this supply" \
+                                   [expr {$qrd * 1e12}] [expr {$iidle * 1e6}] [expr {$trd * 1e6}]]$split]
+        } else {
+            lappend recs [list RD_TIME $cond fail us "done never set"]
+            lappend recs [list RD_EPB $cond fail pJ/bit "done never set"]
+        }
+        lappend recs [list SUB_IQ $cond [expr {$iidle * 1e6}] uA \
+                          [format "top VDD after done (bias EN=0): reference + bias + fuse sense + mux + latch; before pgood %.3f uA; Vref %.4f V at pgood, %.4f V at end" \
+                               [expr {$ipre * 1e6}] $vref $vrefend]]
+        dict set results $cond [list tdone $tdone]
+    }
+    set keep {}
+    foreach r $recs { if {[wants $only [lindex $r 0]]} { lappend keep $r } }
+    return $keep
+}
+
+# stand-alone: tclsh top/bench/top_benches.tcl ?short|full? ?ID,ID?
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    set form [expr {[llength $::argv] ? [lindex $::argv 0] : "short"}]
+    if {$form ni {short full}} { flow::die "usage: top_benches.tcl ?short|full? ?ID,ID?" }
+    set only [expr {[llength $::argv] > 1 ? [split [lindex $::argv 1] ,] : {}}]
+    top::setup
+    foreach r [top::run_all $form $only] {
+        lassign $r id cond value unit note
+        puts [format "%-10s %-14s %10s %-7s %s" $id $cond [flow::fmt $value] $unit $note]
+    }
+}

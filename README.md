@@ -6,11 +6,11 @@ Configuration-bit (fuse) read path for sensor-interface chips on the open IHP SG
 | block | folder | what it is | state |
 |---|---|---|---|
 | reference | [blocks/ref](blocks/ref) | resistorless all-MOS voltage reference after seed 000 (Zhang et al.): subthreshold PTAT current over a deep-triode MOS resistor MR1, amplifier-free feedback loop, CTAT+PTAT output stack | schematic, hand analysis, benches, [datasheet](blocks/ref/datasheet.md); layout with DRC, LVS, PEX ([report](blocks/ref/layout/report.md)) |
-| bias distributor | blocks/bias | reference-derived currents for the read path, with enable | in progress (issue 4), not yet in the checker |
-| fuse sense | blocks/fsense | fuse (rsil/rppd model) against a reference-derived trip resistance, normal and margin reads | in progress (issue 4), not yet in the checker |
-| shadow latch | [blocks/latch](blocks/latch) | 8-bit transistor-level latch, clears on power-up | schematic, benches, [datasheet](blocks/latch/datasheet.md) |
-| read sequencer | [blocks/seq](blocks/seq) | Verilog: power-good, enables, three reads per bit, latch strobe, marginal flags | Icarus bench passes |
-| top level | top | power-up, read a written pattern, flag a marginal bit | issue 5 |
+| bias distributor | [blocks/bias](blocks/bias) | PG for the fuse-sense unit sources from the reference mirror, with enable (leakage only between reads) | schematic, benches (in the fuse-sense bench), [datasheet](blocks/bias/datasheet.md); no layout |
+| fuse sense | [blocks/fsense](blocks/fsense) | Kelvin 8:1 fuse mux; fuse against a 1-unit rppd replica, trip levels normal 1.4 kohm, margin-low 0.667x, margin-high 1.333x; sampled, StrongARM, held output | schematic, benches, [datasheet](blocks/fsense/datasheet.md); no layout |
+| shadow latch | [blocks/latch](blocks/latch) | 8-bit transistor-level latch, cleared by CLR (power-good low) | schematic, benches, [datasheet](blocks/latch/datasheet.md) |
+| read sequencer | [blocks/seq](blocks/seq) | Verilog: power-good, enables, three reads per bit, latch strobe, marginal flags; fuse_read_dig.v adds the one-hot mux select and the latch clear | Icarus bench passes; runs in the top bench through d_cosim (Verilator) |
+| top level | [top](top) | power-up from 0 V, read the written pattern tests/cases/top_pattern.txt, flag the marginal bit | schematic, bench, [datasheet](top/datasheet.md) |
 
 The specification is [spec/fuse_reader_spec.tsv](spec/fuse_reader_spec.tsv) (machine-read; every row of
 ../shared/spec/fuse_reader_spec.md with its ID, limit, unit, condition, the paper's figure and, where a
@@ -50,22 +50,34 @@ limit:
     ID  condition  measured  unit  limit  paper  PASS/FAIL  note
 
 The condition is `corner/temperature/VDD` (`-40..125` for a temperature sweep, `1.08..1.32` for a supply
-sweep, `mc/...` for Monte Carlo). `typ` limits apply at tt/27 C, `pvt` limits at every point. The paper's
+sweep, `mc/...` for Monte Carlo; the fuse-sense points add the resistor corner, `.../res_typ|bcs|wcs`).
+`typ` limits apply at tt/27 C, `pvt` limits at every point. Lines marked `info` are supporting figures
+with no spec row (REF_IQ, FS_EPB, BIAS_RATIO, LATCH_TWR, ...). The paper's
 figure (0.18 um, 1.5-2.5 V, -20..110 C) is printed beside ours as a comparison only. Rows of blocks not
 built yet print as `pending` and are not counted.
 
-- Short form (every landing): tt/27/1.20, ss/-40/1.08, ff/125/1.32; a 10-sample fixed-seed Monte Carlo.
-- Full form (main job): 5 MOS corners x 3 temperatures x 3 supplies; Monte Carlo of 100.
+- Short form (every landing): tt/27/1.20, ss/-40/1.08, ff/125/1.32 (fuse sense: with res_typ, res_bcs,
+  res_wcs); a 10-sample fixed-seed Monte Carlo.
+- Full form (main job): 5 MOS corners x 3 temperatures x 3 supplies (fuse-sense trip: x 3 resistor
+  corners); Monte Carlo of 100.
+
+Runs go `FLOW_JOBS` at a time (default: one per core). On 8 cores `make test` takes about N minutes;
+`make characterize` about M minutes.
+
+Each block datasheet is written by `make characterize` from its `about.md` (what it is and what it must
+meet) and the figures of that run.
 
 Each block folder holds its schematic, symbol, benches and `datasheet.md` (what it is, what it must
 meet, what it measured). Generated files (netlists, decks, waveforms, GDS) go to `build/` only.
 
 ## Layout of the repository
 
-    blocks/<block>/   schematic (.sch), symbol (.sym), bench/ (Tcl drivers + SPICE templates), datasheet.md
+    blocks/<block>/   schematic (.sch), symbol (.sym), sizes (*_sizes.spice), bench/ (Tcl drivers + SPICE
+                      templates), about.md, datasheet.md (generated)
     blocks/ref/hand/  Python hand analysis (eqs. 3, 5, 11, 12) -> blocks/ref/ref_sizes.spice
     blocks/seq/       Verilog read sequencer and its Icarus bench
     spec/             the specification table
+    top/              top-level schematic (generated from the block symbols by gen_top_sch.tcl) and its bench
     flow/             Tcl: netlist, simulate, check, characterize, test
     tests/cases/      planted faults and inputs the project writes itself
     reports/          generated datasheet summary

@@ -1,0 +1,38 @@
+# Fuse sense (blocks/fsense): datasheet
+
+Compares one fuse, selected by the Kelvin fuse mux, against a replica resistance carrying a
+reference-derived current, at three trip levels, and holds the result as a digital output at VDD levels.
+
+- `fsense.sch` / `fsense.sym`, subcircuit `fsense`: pins VDD, VSS, PG (gate of the unit current sources,
+  from blocks/bias), FORCE (the fuse current, to the mux), SENSE (the fuse voltage, from the mux), SEN,
+  STB, TRIP1 TRIP0 (00 normal, 01 margin-low, 10 margin-high: the sequencer's `trip_sel`), OUT (1 = the
+  fuse reads BLOWN, held until the next strobe).
+- `fmux.sch` / `fmux.sym`, subcircuit `fmux`: eight fuse pads F7..F0, one-hot selects SEL7..SEL0. Each pad
+  has a force switch (to FORCE) and a separate sense switch (to SENSE) that carries no DC current, so
+  the force switch's drop stays outside the measured voltage.
+- Sizes: `fsense_sizes.spice` (fs_*, fm_*), with the reason for each choice beside it.
+
+How it senses: on SEN and the STB edge, unit PMOS sources (W/L 6u/1.5u, gate PG) drive the fuse through
+FORCE (3, 4 or 6 units for margin-high, normal, margin-low) and one unit drives a 6-segment rppd replica
+(5.6 kohm). For a window of about 5.5 ns (three slow inverters with MIM loads) the SENSE node and the
+replica node are sampled on MIM hold capacitors; then the hold opens, the sources switch off, and a
+PMOS-input StrongARM compares the held voltages; an SR latch holds OUT. Trip = R(replica) / (units on):
+1.4 kohm normal, 0.933 kohm margin-low (0.667 x), 1.87 kohm margin-high (1.333 x). The trip depends on
+a resistor ratio and a current-source ratio only, not on the reference's absolute current. The replica
+is rppd and does not follow the rsil fuse's TC: with an intact fuse at most 200 ohm and a blown one at
+least 10 kohm, the margins hold without tracking (see FS_MARGIN below).
+
+What it must meet (spec/fuse_reader_spec.tsv): FS_RTRIP_SPREAD (MC sigma/mu <= 5 %, global + mismatch;
+trip +-3 sigma within 0.7..1.3 x nominal over PVT), FS_MARGIN (intact and blown read correctly with
+>= 3x resistance margin to each trip at -3/+3 sigma of mismatch, every PVT point), FS_MARGINAL (the
+marginal fuse model reads BLOWN at margin-low and INTACT at margin-high at every PVT point).
+
+How it is measured (bench/fsense_benches.tcl, around the real reference and bias netlists, the fuse on
+mux channel 0 and intact fuses on the other seven): the trip is found at each PVT point and level by
+bisection on a bench resistor, one full sense per step; the fuse models of tests/cases/fuse_models.spice
+(rsil intact, rppd blown and marginal) are read at each level; MC runs the kit's mos_tt_stat with the
+mismatch libraries and res_typ_stat with per-instance resistor mismatch (the kit's
+resistors_mod_mismatch.lib draws its mismatch with mean +1 sigma; the bench uses mean 0 and says so).
+The PVT conditions carry the resistor corner: `corner/temp/VDD/res_<r>`.
+
+Not done here: no layout of this block (only the reference is laid out).
