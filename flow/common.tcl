@@ -325,7 +325,9 @@ proc flow::run_parallel {group decks} {
     dict for {name out} $par_outs {
         set path [dict get $par_paths $name]
         write_file [file rootname $path].log $out
-        set chk [regsub -all -line {^Error: measure .*$} $out ""]
+        # gmin stepping recovers from a singular matrix and says so as a warning; a run that does not
+        # recover aborts, which the pattern below still catches
+        set chk [regsub -all -line {^(Error: measure |Warning: singular matrix).*$} $out ""]
         if {[regexp -line {^(Error:.*|.*fatal error.*|.*singular matrix.*|.*simulation\(s\) aborted.*|.*Timestep too small.*)$} $chk -> bad]} {
             die "ngspice failed on $path: $bad (log: [file rootname $path].log)"
         }

@@ -159,10 +159,11 @@ proc fsense::set_level {lvl v} {
 
 # Control text: the trip at each level; prints "FSTRIP <tag> <level> <ohm>" (-1: OUT never BLOWN in the
 # wide bracket, -2: always BLOWN). One sense at the nominal trip gives the held fuse and replica voltages;
-# since V(fuse) is nearly proportional to R, R(nominal) x V(replica)/V(fuse) lands within about 1 % of the
-# trip, so the comparator's own decision is bisected only over +-3 % of that (5 steps, 0.19 %). Where the
-# decision does not change inside that window (a comparator offset above 3 %, a broken input), the search
-# falls back to the wide bracket nominal/2.5..nominal*2.5 with 10 steps and checked ends.
+# since V(fuse) is nearly proportional to R, R(nominal) x V(replica)/V(fuse) is the trip but for the
+# comparator's offset (a few % sigma under mismatch), so the comparator's own decision is bisected over
+# +-8 % of that (6 steps, 0.24 %). Where the decision does not change inside that window (an offset
+# beyond 8 %, a broken input), the search falls back to the wide bracket nominal/2.5..nominal*2.5 with
+# 10 steps and checked ends.
 proc fsense::ctl_bisect {v {tag ""}} {
     variable levels
     variable tsim
@@ -176,8 +177,8 @@ proc fsense::ctl_bisect {v {tag ""}} {
         append s "meas tran tsh when v(xfs.smp)=$half fall=1\nmeas tran vsf find v(xfs.sf) at=tsh\nmeas tran vsr find v(xfs.sr) at=tsh\n"
         append s "setplot const\nlet est = $nom\nif vsf > 1e-3\n let est = $nom * vsr / vsf\nend\ndestroy tran1\n"
         # narrow bisection; movedlo/movedhi tell whether the decision changed inside the window
-        append s "let lo = est / 1.03\nlet hi = est * 1.03\nlet movedlo = 0\nlet movedhi = 0\nlet k = 0\n"
-        append s "while k < 5\n setplot const\n let mid = sqrt(lo*hi)\n alter rf = \$&mid\n $sense"
+        append s "let lo = est / 1.08\nlet hi = est * 1.08\nlet movedlo = 0\nlet movedhi = 0\nlet k = 0\n"
+        append s "while k < 6\n setplot const\n let mid = sqrt(lo*hi)\n alter rf = \$&mid\n $sense"
         append s " if vo > $half\n  let hi = mid\n  let movedhi = 1\n else\n  let lo = mid\n  let movedlo = 1\n end\n"
         append s " destroy tran1\n let k = k + 1\nend\nsetplot const\nlet tr = sqrt(lo*hi)\n"
         # fallback: wide bracket with checked ends
