@@ -53,8 +53,10 @@ namespace eval top {
     # after done: bias off settling, then the idle window
     variable t_idle_wait 1.5e-6
     variable t_idle 2e-6
-    # transient maximum step (see the report of the step study in top/README.md)
-    variable tmax 10e-9
+    # transient maximum step. 10 ns (the step study in top/README.md, made at tt/27 C only) read the
+    # comparator right everywhere but latched wrong bits at 10 of the 45 full-grid points (tt/-40/1.08,
+    # ss/-40/1.32, ff/-40/1.32, ...): steps across the latch load. 2 ns latches A5 there (3.3 min a point).
+    variable tmax 2e-9
     # the clock starts this long before pgood
     variable clk_lead 1e-6
     # per-fuse-pad capacitance (pad, wiring)

@@ -61,11 +61,13 @@ built yet print as `pending` and are not counted.
 - Full form (main job): 5 MOS corners x 3 temperatures x 3 supplies (fuse-sense trip: x 3 resistor
   corners); Monte Carlo of 100.
 
-Runs go `FLOW_JOBS` at a time (default: one per core). On 8 cores `make test` takes about N minutes;
-`make characterize` about M minutes.
+Runs go `FLOW_JOBS` at a time (default: one per core). Measured: `make test` on a fresh clone pinned to
+2 cores, 34 minutes (CI's limit is 60); `make characterize` on 6 cores, about 75 minutes (the fuse-sense
+trip at 135 PVT points and 2 x 100 Monte Carlo samples is most of it).
 
 Each block datasheet is written by `make characterize` from its `about.md` (what it is and what it must
-meet) and the figures of that run.
+meet) and the figures of that run. `tclsh flow/characterize.tcl -from build/results/X.tsv` rewrites the
+datasheets from an existing records file (the checker's `-out`) without running the benches.
 
 Each block folder holds its schematic, symbol, benches and `datasheet.md` (what it is, what it must
 meet, what it measured). Generated files (netlists, decks, waveforms, GDS) go to `build/` only.

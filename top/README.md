@@ -61,21 +61,15 @@ Records:
 
 ## Step size
 
-The maximum step is 10 ns for the whole transient. ngspice's adaptive step does the rest: the clock,
-strobe and comparator edges shorten it. `set num_threads=1` keeps each run on one core; by default
-ngspice evaluates the PSP models on two OpenMP threads and ignores `OMP_NUM_THREADS`.
+The maximum step is 2 ns for the whole transient; ngspice's adaptive step shortens it at the clock,
+strobe and comparator edges. Each run uses one model-evaluation thread (`set num_threads=1`, written
+into the run folder's .spiceinit by flow/common.tcl).
 
-Study at tt/27/1.20, comparing the maximum step against 1 ns:
-
-| max step | decisions and flags | charge, pgood to done |
-|---|---|---|
-| 2 ns | identical | within 0.5 pC |
-| 5 ns | identical | within 0.5 pC |
-| 10 ns | identical | within 0.5 pC |
-| 20 ns | identical | within 0.5 pC |
-
-The total charge is 69.3 pC, of which about 29 pC is above idle, so RD_EPB is good to about 2 %. For
-wall time, 10 ns took 94 s and 1 ns took 283 s, both on a loaded 8-core machine.
+A first study at tt/27/1.20 against a 1 ns step found 2, 5, 10 and 20 ns identical in decisions and
+flags and within 0.5 pC in charge, and 10 ns was used. The full grid then showed that 10 ns was not
+safe: at 10 of 45 points (tt/-40/1.08, tt/27/1.32, ss/-40/1.32, ss/27/1.32, ff/-40/1.32, ff/27/1.08,
+sf/-40/1.08, sf/-40/1.20, fs/-40/1.08, fs/-40/1.20) the comparator reads were right but the latch held
+wrong bits; rerun with 2 ns, tt/-40/1.08 latches A5. A single corner is not a step study.
 
 ## Netlisting
 

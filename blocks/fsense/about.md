@@ -36,3 +36,22 @@ resistors_mod_mismatch.lib draws its mismatch with mean +1 sigma; the bench uses
 The PVT conditions carry the resistor corner: `corner/temp/VDD/res_<r>`.
 
 Not done here: no layout of this block (only the reference is laid out).
+
+## Design notes (issue 4) and open points
+
+- Sample window. The first version held the sample for ~2.5 ns: neither the fuse node nor the replica had
+  settled, so the trip followed the RC of each node and its timing, not the resistor ratio (MC sigma/mu
+  6..8 %, trips up to 17 % off their design values). The window is now ~5.5 ns at tt (MIM delay loads),
+  long enough for both nodes to settle to ~0.3 %.
+- Energy against spread. Halving the unit current (trip voltage ~0.09 V) halved the sense energy but
+  doubled the mismatch spread; the unit current was kept, and the energy was cut by using fewer units
+  (margin levels 0.667x/1.333x instead of 0.625x/1.67x, one replica unit into 4x the trip resistance) and
+  a shorter window. RD_EPB at tt is close to its limit (top/datasheet.md).
+- What sets the spread. With Monte Carlo mismatch switched off (mm_ok=0) on single groups, at the same
+  seeds: sources off leaves ~4 % sigma/mu, the StrongARM input pair off ~2.4 %, its cross-coupled pair
+  (MCP/MCN) off ~0.7 %. The cross-coupled pair's own VTH mismatch is ~1.3 mV (kit: 2.2 mV um / sqrt(area)),
+  yet it moves the trip as if the input offset were several mV, and doubling its L (2.7x area) did not
+  reduce it (and tripled the comparator's charge). Hypothesis, not yet verified: the PMOS input pair
+  runs at a large overdrive once the hold opens (its gates are kicked from ~0.13 V to ~0.45 V), so it has
+  little gain before the latch regenerates. Next: a lower-overdrive input pair or a short preamplifier,
+  and larger hold capacitors against the kick.
