@@ -163,6 +163,13 @@ proc flow::block_netlist {sch pins {override ""}} {
     return $net
 }
 
+# Whether a bench should measure any of the spec IDs in args, given the checker's -only list (empty: all).
+proc flow::wants {only args} {
+    if {![llength $only]} { return 1 }
+    foreach id $args { if {$id in $only} { return 1 } }
+    return 0
+}
+
 # PVT points of a form as {corner temp vdd}: short = typical and the two extremes, full = the grid.
 proc flow::conditions {form} {
     variable corners

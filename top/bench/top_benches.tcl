@@ -236,12 +236,6 @@ proc top::deck {c t v} {
 
 proc top::deckname {c t v} { return "top_${c}_${t}_$v" }
 
-proc top::wants {only args} {
-    if {![llength $only]} { return 1 }
-    foreach id $args { if {$id in $only} { return 1 } }
-    return 0
-}
-
 proc top::line {out tag n} {
     if {![regexp -line "^$tag\\s+(.*)\$" $out -> rest]} { return {} }
     set vals [regexp -all -inline {\S+} $rest]
@@ -253,7 +247,7 @@ proc top::run_all {form {only {}}} {
     variable pattern
     variable results
     variable tclk
-    if {![wants $only TOP_READ RD_TIME RD_EPB SUB_IQ]} { return {} }
+    if {![flow::wants $only TOP_READ RD_TIME RD_EPB SUB_IQ]} { return {} }
     set jl {}
     foreach cd [flow::conditions $form] {
         lassign $cd c t v
@@ -367,7 +361,7 @@ proc top::run_all {form {only {}}} {
         dict set results $cond [list tdone $tdone]
     }
     set keep {}
-    foreach r $recs { if {[wants $only [lindex $r 0]]} { lappend keep $r } }
+    foreach r $recs { if {[flow::wants $only [lindex $r 0]]} { lappend keep $r } }
     return $keep
 }
 

@@ -395,12 +395,6 @@ proc fsense::bench_seq {form} {
     return $jl
 }
 
-proc fsense::wants {only args} {
-    if {![llength $only]} { return 1 }
-    foreach id $args { if {$id in $only} { return 1 } }
-    return 0
-}
-
 # All benches; returns records. only: spec IDs wanted (empty: all).
 proc fsense::run_all {form {only {}}} {
     variable trips
@@ -419,10 +413,10 @@ proc fsense::run_all {form {only {}}} {
     set bias {}
     set recs {}
     set jl {}
-    set do_trip [wants $only FS_RTRIP_SPREAD FS_MARGIN FS_MARGINAL]
-    set do_seq [wants $only FS_EPB FS_IQ]
+    set do_trip [flow::wants $only FS_RTRIP_SPREAD FS_MARGIN FS_MARGINAL]
+    set do_seq [flow::wants $only FS_EPB FS_IQ]
     # the global + mismatch MC is judged only by FS_RTRIP_SPREAD; the margins need the mismatch sigma
-    set do_mctotal [wants $only FS_RTRIP_SPREAD]
+    set do_mctotal [flow::wants $only FS_RTRIP_SPREAD]
     if {$do_trip} {
         if {$do_mctotal} { lappend jl {*}[lindex [bench_mc $form total] 1] }
         lassign [bench_mc $form local] nmc mcljobs
