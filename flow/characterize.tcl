@@ -138,7 +138,7 @@ set md {}
 lappend md "# Reference (blocks/ref): datasheet" ""
 lappend md "Resistorless all-MOS voltage reference after seed 000 (Zhang et al.), sg13_lv devices, VDD 1.08..1.32 V, -40..125 C."
 lappend md "[stamp]: 5 MOS corners x 3 temperatures x 3 supplies, Monte Carlo of 100 (global + mismatch, seed 12). Paper figures (0.18 um, 1.5-2.5 V, -20..110 C) are comparisons only." ""
-lappend md "Pins: VDD, VSS, VREF (output, no load but a gate), PBIAS (gate of the PMOS mirror, for the bias distributor). Schematic ref.sch, symbol ref.sym, sizes ref_sizes.spice (written by hand/ref_hand.py)." ""
+lappend md "Pins: VDD, VSS, VREF (output, no load but a gate), PBIAS (gate of the PMOS mirror, for the bias distributor), TRIM4..0 (trim code, VDD logic levels; the nominal code is trim_nominal in ref_sizes.spice). Schematic ref.sch, symbol ref.sym, sizes ref_sizes.spice (written by hand/ref_hand.py)." ""
 lappend md {*}[block_tables $spec $recs {REF_* LAY_* PEX_REF}]
 lappend md "" {Layout, DRC, LVS and extraction: [layout/report.md](layout/report.md) (area, analog practice, schematic against extracted figures).}
 lappend md "" "## Plots" "" {![Vref over temperature, every corner at 1.20 V](plots/vref_vs_temp.png)} "" {![Vref Monte Carlo histogram](plots/vref_mc.png)} ""

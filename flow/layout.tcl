@@ -301,7 +301,7 @@ proc lay::extract {gds} {
         if {$c} { flow::die "klayout-pex's LVS does not match:\n$rep" }
     }
     set out [file join $dir ref_pex.spice]
-    lassign [run python3 $pexpost net [lindex $raw 0] $out VDD VSS VREF PBIAS] c msg
+    lassign [run python3 $pexpost net [lindex $raw 0] $out VDD VSS VREF PBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4] c msg
     if {$c} { flow::die "pex_post.py net failed\n$msg" }
     flow::note "  $msg"
     return $out

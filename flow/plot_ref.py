@@ -27,14 +27,17 @@ fig.savefig(os.path.join(dst, "vref_vs_temp.png"))
 
 mc = os.path.join(src, "mc_vref.tsv")
 if os.path.exists(mc):
-    v = [float(l) * 1e3 for l in open(mc) if l.strip()]
-    mu = sum(v) / len(v)
-    sd = (sum((x - mu) ** 2 for x in v) / (len(v) - 1)) ** 0.5
+    rows = [l.split("\t") for l in open(mc) if l.strip() and not l.startswith("#")]
     fig, ax = plt.subplots(figsize=(5.5, 3.6), dpi=110)
-    ax.hist(v, bins=20)
+    for col, label in ((0, "untrimmed (nominal code)"), (1, "trimmed once at 27 C")):
+        v = [float(r[col]) * 1e3 for r in rows]
+        mu = sum(v) / len(v)
+        sd = (sum((x - mu) ** 2 for x in v) / (len(v) - 1)) ** 0.5
+        ax.hist(v, bins=30, alpha=0.6, label="%s: sigma/mu %.2f %%" % (label, sd / mu * 100))
     ax.set_xlabel("Vref (mV)")
     ax.set_ylabel("samples")
-    ax.set_title("Monte Carlo, tt/27 C/1.20 V: n=%d, mu=%.1f mV, sigma/mu=%.2f %%" % (len(v), mu, sd / mu * 100), fontsize=9)
+    ax.set_title("Monte Carlo (global + mismatch), tt/27 C/1.20 V, n=%d" % len(rows), fontsize=9)
+    ax.legend(fontsize=7)
     fig.tight_layout()
     fig.savefig(os.path.join(dst, "vref_mc.png"))
 print("plots written to", dst)

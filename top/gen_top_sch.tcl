@@ -27,6 +27,8 @@ foreach i {7 6 5 4 3 2 1 0} { lappend pins ipin LD$i }
 lappend pins ipin CLR opin OUT
 foreach i {7 6 5 4 3 2 1 0} { lappend pins opin Q$i }
 lappend pins opin VREF
+# the reference's trim code: a register outside this schematic (the bench ties it to the nominal code)
+foreach i {0 1 2 3 4} { lappend pins ipin TRIM$i }
 
 proc sympins {path} {
     if {![file exists $path]} { puts stderr "error: no symbol $path"; exit 2 }

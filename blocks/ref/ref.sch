@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Resistorless all-MOS voltage reference after seed 000 (Zhang et al., Fig. 1), sg13_lv devices.} 0 -260 0 0 0.5 0.5 {}
-T {Instance names follow the paper; series stacks carry a letter (MN1A/MN1B, MR1A..D).} 0 -230 0 0 0.4 0.4 {}
+T {Instance names follow the paper; series stacks carry a letter (MN1A/MN1B, MR1A..D); MP2T0..T4 with MSW0..4 trim MP2.} 0 -230 0 0 0.4 0.4 {}
 T {Sizes: parameters from ref_sizes.spice, written by hand/ref_hand.py (eqs. 3, 5, 11, 12).} 0 -200 0 0 0.4 0.4 {}
 T {PMOS diodes MP1..MP3 sit in their own n-wells, body to source: no body effect in eq. (3).} 0 -170 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP5
@@ -531,7 +531,174 @@ N -120 170 -120 150 {lab=d}
 C {lab_pin.sym} -120 150 0 1 {name=l129 sig_type=std_logic lab=d}
 N -120 230 -120 250 {lab=PBIAS}
 C {lab_pin.sym} -120 250 0 1 {name=l130 sig_type=std_logic lab=PBIAS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 600 0 0 {name=MP2T0
+l='mp_dio_l'
+w='mp2_t0_w'
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 3620 630 3620 650 {lab=xt0}
+C {lab_pin.sym} 3620 650 0 1 {name=l901 sig_type=std_logic lab=xt0}
+N 3580 600 3540 600 {lab=x}
+C {lab_pin.sym} 3540 600 0 0 {name=l902 sig_type=std_logic lab=x}
+N 3620 570 3620 550 {lab=a}
+C {lab_pin.sym} 3620 550 0 1 {name=l903 sig_type=std_logic lab=a}
+N 3620 600 3660 600 {lab=a}
+C {lab_pin.sym} 3660 600 2 0 {name=l904 sig_type=std_logic lab=a}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 800 0 0 {name=MSW0
+l='msw_l'
+w='msw_w'
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 3620 770 3620 750 {lab=xt0}
+C {lab_pin.sym} 3620 750 0 1 {name=l905 sig_type=std_logic lab=xt0}
+N 3580 800 3540 800 {lab=TRIM0}
+C {lab_pin.sym} 3540 800 0 0 {name=l906 sig_type=std_logic lab=TRIM0}
+N 3620 830 3620 850 {lab=x}
+C {lab_pin.sym} 3620 850 0 1 {name=l907 sig_type=std_logic lab=x}
+N 3620 800 3660 800 {lab=VSS}
+C {lab_pin.sym} 3660 800 2 0 {name=l908 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3860 600 0 0 {name=MP2T1
+l='mp_dio_l'
+w='mp2_t1_w'
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 3880 630 3880 650 {lab=xt1}
+C {lab_pin.sym} 3880 650 0 1 {name=l909 sig_type=std_logic lab=xt1}
+N 3840 600 3800 600 {lab=x}
+C {lab_pin.sym} 3800 600 0 0 {name=l910 sig_type=std_logic lab=x}
+N 3880 570 3880 550 {lab=a}
+C {lab_pin.sym} 3880 550 0 1 {name=l911 sig_type=std_logic lab=a}
+N 3880 600 3920 600 {lab=a}
+C {lab_pin.sym} 3920 600 2 0 {name=l912 sig_type=std_logic lab=a}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3860 800 0 0 {name=MSW1
+l='msw_l'
+w='msw_w'
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 3880 770 3880 750 {lab=xt1}
+C {lab_pin.sym} 3880 750 0 1 {name=l913 sig_type=std_logic lab=xt1}
+N 3840 800 3800 800 {lab=TRIM1}
+C {lab_pin.sym} 3800 800 0 0 {name=l914 sig_type=std_logic lab=TRIM1}
+N 3880 830 3880 850 {lab=x}
+C {lab_pin.sym} 3880 850 0 1 {name=l915 sig_type=std_logic lab=x}
+N 3880 800 3920 800 {lab=VSS}
+C {lab_pin.sym} 3920 800 2 0 {name=l916 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4120 600 0 0 {name=MP2T2
+l='mp_dio_l'
+w='mp2_t2_w'
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 4140 630 4140 650 {lab=xt2}
+C {lab_pin.sym} 4140 650 0 1 {name=l917 sig_type=std_logic lab=xt2}
+N 4100 600 4060 600 {lab=x}
+C {lab_pin.sym} 4060 600 0 0 {name=l918 sig_type=std_logic lab=x}
+N 4140 570 4140 550 {lab=a}
+C {lab_pin.sym} 4140 550 0 1 {name=l919 sig_type=std_logic lab=a}
+N 4140 600 4180 600 {lab=a}
+C {lab_pin.sym} 4180 600 2 0 {name=l920 sig_type=std_logic lab=a}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4120 800 0 0 {name=MSW2
+l='msw_l'
+w='msw_w'
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 4140 770 4140 750 {lab=xt2}
+C {lab_pin.sym} 4140 750 0 1 {name=l921 sig_type=std_logic lab=xt2}
+N 4100 800 4060 800 {lab=TRIM2}
+C {lab_pin.sym} 4060 800 0 0 {name=l922 sig_type=std_logic lab=TRIM2}
+N 4140 830 4140 850 {lab=x}
+C {lab_pin.sym} 4140 850 0 1 {name=l923 sig_type=std_logic lab=x}
+N 4140 800 4180 800 {lab=VSS}
+C {lab_pin.sym} 4180 800 2 0 {name=l924 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4380 600 0 0 {name=MP2T3
+l='mp_dio_l'
+w='mp2_t3_w'
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 4400 630 4400 650 {lab=xt3}
+C {lab_pin.sym} 4400 650 0 1 {name=l925 sig_type=std_logic lab=xt3}
+N 4360 600 4320 600 {lab=x}
+C {lab_pin.sym} 4320 600 0 0 {name=l926 sig_type=std_logic lab=x}
+N 4400 570 4400 550 {lab=a}
+C {lab_pin.sym} 4400 550 0 1 {name=l927 sig_type=std_logic lab=a}
+N 4400 600 4440 600 {lab=a}
+C {lab_pin.sym} 4440 600 2 0 {name=l928 sig_type=std_logic lab=a}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4380 800 0 0 {name=MSW3
+l='msw_l'
+w='msw_w'
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 4400 770 4400 750 {lab=xt3}
+C {lab_pin.sym} 4400 750 0 1 {name=l929 sig_type=std_logic lab=xt3}
+N 4360 800 4320 800 {lab=TRIM3}
+C {lab_pin.sym} 4320 800 0 0 {name=l930 sig_type=std_logic lab=TRIM3}
+N 4400 830 4400 850 {lab=x}
+C {lab_pin.sym} 4400 850 0 1 {name=l931 sig_type=std_logic lab=x}
+N 4400 800 4440 800 {lab=VSS}
+C {lab_pin.sym} 4440 800 2 0 {name=l932 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4640 600 0 0 {name=MP2T4
+l='mp_dio_l'
+w='mp2_t4_w'
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 4660 630 4660 650 {lab=xt4}
+C {lab_pin.sym} 4660 650 0 1 {name=l933 sig_type=std_logic lab=xt4}
+N 4620 600 4580 600 {lab=x}
+C {lab_pin.sym} 4580 600 0 0 {name=l934 sig_type=std_logic lab=x}
+N 4660 570 4660 550 {lab=a}
+C {lab_pin.sym} 4660 550 0 1 {name=l935 sig_type=std_logic lab=a}
+N 4660 600 4700 600 {lab=a}
+C {lab_pin.sym} 4700 600 2 0 {name=l936 sig_type=std_logic lab=a}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4640 800 0 0 {name=MSW4
+l='msw_l'
+w='msw_w'
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 4660 770 4660 750 {lab=xt4}
+C {lab_pin.sym} 4660 750 0 1 {name=l937 sig_type=std_logic lab=xt4}
+N 4620 800 4580 800 {lab=TRIM4}
+C {lab_pin.sym} 4580 800 0 0 {name=l938 sig_type=std_logic lab=TRIM4}
+N 4660 830 4660 850 {lab=x}
+C {lab_pin.sym} 4660 850 0 1 {name=l939 sig_type=std_logic lab=x}
+N 4660 800 4700 800 {lab=VSS}
+C {lab_pin.sym} 4700 800 2 0 {name=l940 sig_type=std_logic lab=VSS}
+T {Trim of K(MP2)/K(MP1) (eq. 3): MP2 is mp2_m units plus MP2T0..T4 (0.25, 0.5, 1, 2, 4 units), each joined to x by MSWk when TRIMk is high.} 3560 420 0 0 0.3 0.3 {}
+T {V_DS(MR1) = delta U_T ln N follows the code, Iref and Vref with it. Nominal code in ref_sizes.spice (trim_nominal): N = 8, the untrimmed design.} 3560 450 0 0 0.3 0.3 {}
 C {iopin.sym} 0 1700 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 0 1740 0 0 {name=p2 lab=VSS}
 C {opin.sym} 0 1780 0 0 {name=p3 lab=VREF}
 C {opin.sym} 0 1820 0 0 {name=p4 lab=PBIAS}
+C {ipin.sym} 0 1860 0 0 {name=p5 lab=TRIM0}
+C {ipin.sym} 0 1900 0 0 {name=p6 lab=TRIM1}
+C {ipin.sym} 0 1940 0 0 {name=p7 lab=TRIM2}
+C {ipin.sym} 0 1980 0 0 {name=p8 lab=TRIM3}
+C {ipin.sym} 0 2020 0 0 {name=p9 lab=TRIM4}

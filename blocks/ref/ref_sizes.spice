@@ -16,13 +16,21 @@
 .param mp_mir_l=10.000u
 .param mp_dio_w=2.000u
 .param mp_dio_l=1.000u
-.param mp2_m=8
+.param mp2_m=5
+.param mp2_t0_w=0.500u
+.param mp2_t1_w=1.000u
+.param mp2_t2_w=2.000u
+.param mp2_t3_w=4.000u
+.param mp2_t4_w=8.000u
 .param mp3_w=20.000u
 .param mn_loop_w=10.000u
 .param mn_loop_l=10.000u
 .param mn8_w=5.500u
 .param mr1_w=1.345u
 .param mr1_l=8.000u
+.param msw_w=0.300u
+.param msw_l=0.130u
+.param trim_nominal=12
 .param mn7_w=1.490u
 .param mn_out_l=10.000u
 .param mn5_m=2

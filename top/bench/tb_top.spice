@@ -11,7 +11,9 @@
 VDD vdd 0 PWL(0 0 @TRAMP@ {vsup})
 VSS vss 0 0
 XTOP vdd vss f7 f6 f5 f4 f3 f2 f1 f0 en sen stb trip1 trip0 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0
-+ ld7 ld6 ld5 ld4 ld3 ld2 ld1 ld0 clr out q7 q6 q5 q4 q3 q2 q1 q0 vref top
++ ld7 ld6 ld5 ld4 ld3 ld2 ld1 ld0 clr out q7 q6 q5 q4 q3 q2 q1 q0 vref trim0 trim1 trim2 trim3 trim4 top
+* the reference's trim register, at the nominal code of ref_sizes.spice (each bit follows VDD or ground)
+@TRIM@
 * the written fuses (pad F<i> to VSS) and the pad/wiring capacitance of each fuse node
 @FUSES@
 * Q7..Q0 drive the read-out logic of the chip

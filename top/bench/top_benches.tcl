@@ -34,7 +34,8 @@ namespace eval top {
     variable netlist ""
     variable so ""
     variable pins {VDD VSS F7 F6 F5 F4 F3 F2 F1 F0 EN SEN STB TRIP1 TRIP0 SEL7 SEL6 SEL5 SEL4 SEL3 SEL2
-        SEL1 SEL0 LD7 LD6 LD5 LD4 LD3 LD2 LD1 LD0 CLR OUT Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0 VREF}
+        SEL1 SEL0 LD7 LD6 LD5 LD4 LD3 LD2 LD1 LD0 CLR OUT Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0 VREF
+        TRIM0 TRIM1 TRIM2 TRIM3 TRIM4}
     # the pattern file (tests/cases); TOP_PATTERN in the environment names another one
     variable pattern_file [file join $root tests cases top_pattern.txt]
     # timing (s)
@@ -100,7 +101,7 @@ proc top::setup {} {
     if {$got ne [regexp -all -inline {\S+} $pins]} { flow::die "top netlist pins are '$got', the bench expects '[join $pins]'" }
     # the blocks inside must be there with the pins the top was drawn against
     foreach {sub want} {
-        ref {VDD VSS VREF PBIAS}
+        ref {VDD VSS VREF PBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4}
         bias {VDD VSS PBIAS EN PG}
         fsense {VDD VSS PG FORCE SENSE SEN STB TRIP1 TRIP0 OUT}
         fmux {FORCE SENSE SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0 F7 F6 F5 F4 F3 F2 F1 F0 VSS}
@@ -140,6 +141,16 @@ proc top::read_pattern {} {
 
 proc top::rescorner {c} {
     return [dict get {tt typ sf typ fs typ ss bcs ff wcs} [flow::check_corner $c]]
+}
+
+# TRIM4..0 of the reference tied to the nominal code (.param trim_nominal in ref_sizes.spice)
+proc top::trim_ties {} {
+    variable root
+    set sizes [flow::read_file [file join $root blocks ref ref_sizes.spice]]
+    if {![regexp -line {^\.param trim_nominal=(\d+)} $sizes -> code]} { flow::die "ref_sizes.spice has no trim_nominal (run: make hand)" }
+    set out {}
+    foreach k {0 1 2 3 4} { lappend out "VTRIM$k trim$k [expr {($code >> $k) & 1 ? "vdd" : "vss"}] 0" }
+    return [join $out \n]
 }
 
 proc top::includes {} {
@@ -200,7 +211,7 @@ proc top::deck {c t v} {
     set tb [flow::read_file [file join $here tb_top.spice]]
     set tb [string map [list @LIB@ [flow::corner_lib $c] @RESLIB@ ".lib cornerRES.lib res_[rescorner $c]" \
                             @INCLUDES@ [includes] @VDD@ $v @TEMP@ $t @TRAMP@ $t_ramp @FUSES@ $fuses \
-                            @SO@ $so @STIM@ $stim] $tb]
+                            @SO@ $so @STIM@ $stim @TRIM@ [trim_ties]] $tb]
     set h [expr {$v / 2.0}]
     set ta [expr {$tstop - $t_idle}]
     set tend [expr {$tstop - 1e-9}]

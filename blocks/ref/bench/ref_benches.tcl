@@ -14,7 +14,8 @@ namespace eval ref {
     variable sizes [expr {[info exists ::env(REF_SIZES)] ? [file normalize $::env(REF_SIZES)] \
                               : [file join [file normalize [file join [file dirname [info script]] ..]] ref_sizes.spice]}]
     variable netlist ""
-    variable pins {VDD VSS VREF PBIAS}
+    variable pins {VDD VSS VREF PBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4}
+    variable trim_bits 5
 }
 
 # sizes: a sizes file other than ref_sizes.spice; netlist: a netlist other than xschem's of ref.sch
@@ -34,13 +35,41 @@ proc ref::conditions {form} {
     return [flow::conditions $form]
 }
 
-proc ref::deck {corner temp vdd control {vddtran ""} {lib ""}} {
+# The nominal trim code (the untrimmed design), from the sizes file the hand analysis writes.
+proc ref::trim_nominal {} {
+    if {![regexp -line {^\.param trim_nominal=(\d+)} [flow::read_file $ref::sizes] -> code]} {
+        flow::die "[file tail $ref::sizes] has no trim_nominal (run: make hand)"
+    }
+    return $code
+}
+
+# Trim inputs as bench sources. tie: each TRIMk tied to vdd or ground (it follows a VDD ramp, as the
+# register driving it would); dc: a DC source of 0 or VDD that the Monte Carlo code search alters.
+proc ref::trim_lines {code {mode tie}} {
+    variable trim_bits
+    if {![string is integer -strict $code] || $code < 0 || $code >= (1 << $trim_bits)} {
+        flow::die "trim code '$code' is not in 0..[expr {(1 << $trim_bits) - 1}]"
+    }
+    set out {}
+    for {set k 0} {$k < $trim_bits} {incr k} {
+        set bit [expr {($code >> $k) & 1}]
+        if {$mode eq "tie"} {
+            lappend out "VTRIM$k trim$k [expr {$bit ? "vdd" : "0"}] 0"
+        } else {
+            lappend out "VTRIM$k trim$k 0 DC [expr {$bit ? "{vsup}" : 0}]"
+        }
+    }
+    return [join $out \n]
+}
+
+proc ref::deck {corner temp vdd control {vddtran ""} {lib ""} {trim ""}} {
     variable here
     variable netlist
     if {$lib eq ""} { set lib [flow::corner_lib $corner] }
+    if {$trim eq ""} { set trim [trim_lines [trim_nominal]] }
     set t [flow::read_file [file join $here tb_ref.spice]]
     set t [string map [list @LIB@ $lib @SIZES@ $ref::sizes @NETLIST@ $netlist \
-                            @VDD@ $vdd @TEMP@ $temp @VDDTRAN@ $vddtran] $t]
+                            @VDD@ $vdd @TEMP@ $temp @VDDTRAN@ $vddtran @TRIM@ $trim] $t]
     return "$t\n.control\n$control\n.endc\n.end\n"
 }
 
@@ -182,9 +211,13 @@ proc ref::mc_lib {} {
 }
 
 # Vref under fixed-seed MC at tt/27/1.20, mm_ok=1 written on each instance.
-# kind global: the kit's global spread (mos_tt_stat) and mismatch together (the REF_VREF row);
-# kind mismatch: mismatch alone (mos_tt_mismatch), the part the layout and sizing control.
+# kind global: the kit's global spread (mos_tt_stat) and mismatch together (the REF_VREF row). Each
+#   sample is trimmed as a production test would trim it, once, at 27 C / 1.20 V: every TRIM code is
+#   tried and the one nearest the tt nominal Vref is kept; the row judges the trimmed Vref. The same
+#   samples give the untrimmed spread (nominal code) and the box TC at the chosen code (info records).
+# kind mismatch: mismatch alone (mos_tt_mismatch), untrimmed: the part the layout and sizing control.
 proc ref::bench_mc {form {kind global} {seed 12}} {
+    variable trim_bits
     set n [expr {$form eq "short" ? 10 : 100}]
     flow::note "  REF_VREF: Monte Carlo ($kind), $n samples, seed $seed"
     set text [flow::read_file $ref::netlist]
@@ -193,21 +226,111 @@ proc ref::bench_mc {form {kind global} {seed 12}} {
     flow::write_file $mcnet $text
     set keep $ref::netlist
     set ref::netlist $mcnet
-    set lib [expr {$kind eq "global" ? [mc_lib] : ".lib cornerMOSlv.lib mos_tt_mismatch"}]
-    set ctl "setseed $seed\nreset\nlet k = 0\nwhile k < $n\n  op\n  print v(vref)\n  destroy all\n  reset\n  let k = k + 1\nend"
-    set out [flow::ngspice mc_vref_$kind [deck tt 27 1.20 $ctl "" $lib]]
-    set ref::netlist $keep
-    set vs {}
-    foreach {- x} [regexp -all -inline -line {^v\(vref\) = (\S+)} $out] { lappend vs $x }
-    if {[llength $vs] != $n} { flow::die "MC returned [llength $vs] of $n samples" }
-    set mu [expr {[tcl::mathop::+ {*}$vs] / double($n)}]
-    set var 0.0
-    foreach x $vs { set var [expr {$var + ($x - $mu) ** 2}] }
-    set sd [expr {sqrt($var / ($n - 1))}]
-    if {$kind eq "global"} { set ref::mc_samples $vs }
+    set nominal [trim_nominal]
     set tag [expr {$kind eq "global" ? "mc" : "mcm"}]
-    return [list [list REF_VREF $tag/tt/27/1.20/n=$n [expr {$sd / $mu * 100}] % \
-                      "$kind: mu [format %.4f $mu] V, sigma [format %.2f [expr {$sd * 1e3}]] mV"]]
+    if {$kind eq "mismatch"} {
+        set ctl "setseed $seed\nreset\nlet k = 0\nwhile k < $n\n  op\n  print v(vref)\n  destroy all\n  reset\n  let k = k + 1\nend"
+        set out [flow::ngspice mc_vref_$kind [deck tt 27 1.20 $ctl "" ".lib cornerMOSlv.lib mos_tt_mismatch"]]
+        set ref::netlist $keep
+        set vs {}
+        foreach {- x} [regexp -all -inline -line {^v\(vref\) = (\S+)} $out] { lappend vs $x }
+        if {[llength $vs] != $n} { flow::die "MC returned [llength $vs] of $n samples" }
+        lassign [mu_sd $vs] mu sd
+        return [list [list REF_VREF $tag/tt/27/1.20/n=$n [expr {$sd / $mu * 100}] % \
+                          "mismatch, untrimmed: mu [format %.4f $mu] V, sigma [format %.2f [expr {$sd * 1e3}]] mV"]]
+    }
+    # global: per sample, every code at 27 C (op), then the box TC at the code nearest the target
+    set target [dict get $ref::vref_op tt/27/1.20]
+    set ncode [expr {1 << $trim_bits}]
+    set setbits ""
+    for {set b 0} {$b < $trim_bits} {incr b} {
+        append setbits "    let bit = floor(c / [expr {1 << $b}]) - 2 * floor(c / [expr {2 << $b}])\n"
+        append setbits "    let bv = bit * 1.20\n    alter vtrim$b dc = \$&bv\n"
+    }
+    set ctl "setseed $seed
+let k = 0
+while k < $n
+  reset
+  let best = 0
+  let bestd = 10
+  let c = 0
+  while c < $ncode
+$setbits    op
+    let vv = v(vref)
+    set vlast = \"\$&vv\"
+    echo \"mccode \$&k \$&c \$&vv\"
+    destroy all
+    let d = abs(\$vlast - $target)
+    if d < bestd
+      let bestd = d
+      let best = c
+    end
+    let c = c + 1
+  end
+[string map {"floor(c /" "floor(best /"} $setbits]  dc temp -40 125 5
+  let mx = maximum(v(vref))
+  let mn = minimum(v(vref))
+  let av = mean(v(vref))
+  echo \"mctc \$&k \$&best \$&mx \$&mn \$&av\"
+  destroy all
+  let best = $nominal
+[string map {"floor(c /" "floor(best /"} $setbits]  dc temp -40 125 5
+  let mx = maximum(v(vref))
+  let mn = minimum(v(vref))
+  let av = mean(v(vref))
+  echo \"mctcu \$&k \$&mx \$&mn \$&av\"
+  destroy all
+  let k = k + 1
+end"
+    set out [flow::ngspice mc_vref_$kind [deck tt 27 1.20 $ctl "" [mc_lib] [trim_lines $nominal dc]]]
+    set ref::netlist $keep
+    set vals {}
+    foreach {- k c v} [regexp -all -inline -line {^mccode (\S+) (\S+) (\S+)} $out] {
+        dict set vals [expr {int($k)}] [expr {int($c)}] $v
+    }
+    set untrimmed {}
+    set trimmed {}
+    set tcs {}
+    set codes {}
+    foreach {- k best mx mn av} [regexp -all -inline -line {^mctc (\S+) (\S+) (\S+) (\S+) (\S+)} $out] {
+        set k [expr {int($k)}]
+        set best [expr {int($best)}]
+        if {![dict exists $vals $k] || [dict size [dict get $vals $k]] != $ncode} { flow::die "MC sample $k: not every trim code ran" }
+        lappend untrimmed [dict get $vals $k $nominal]
+        lappend trimmed [dict get $vals $k $best]
+        lappend tcs [expr {($mx - $mn) / $av / 165.0 * 1e6}]
+        lappend codes $best
+    }
+    if {[llength $trimmed] != $n} { flow::die "MC returned [llength $trimmed] of $n samples" }
+    set tcu {}
+    foreach {- k mx mn av} [regexp -all -inline -line {^mctcu (\S+) (\S+) (\S+) (\S+)} $out] {
+        lappend tcu [expr {($mx - $mn) / $av / 165.0 * 1e6}]
+    }
+    if {[llength $tcu] != $n} { flow::die "MC returned [llength $tcu] of $n untrimmed TC sweeps" }
+    set tcusorted [lsort -real $tcu]
+    set edge [llength [lsearch -all -regexp $codes "^(0|[expr {$ncode - 1}])\$"]]
+    lassign [mu_sd $trimmed] mu sd
+    lassign [mu_sd $untrimmed] umu usd
+    set ref::mc_samples [list $untrimmed $trimmed]
+    set cond $tag/tt/27/1.20/n=$n
+    set tcsorted [lsort -real $tcs]
+    return [list \
+        [list REF_VREF $cond [expr {$sd / $mu * 100}] % \
+             "global+mismatch, trimmed at 27 C (codes [tcl::mathfunc::min {*}$codes]..[tcl::mathfunc::max {*}$codes], $edge at the range end): mu [format %.4f $mu] V, sigma [format %.2f [expr {$sd * 1e3}]] mV; target [format %.4f $target] V"] \
+        [list REF_VREF_UNTRIMMED $cond [expr {$usd / $umu * 100}] % \
+             "info: the same samples at the nominal code $nominal: mu [format %.4f $umu] V, sigma [format %.2f [expr {$usd * 1e3}]] mV"] \
+        [list REF_TC_TRIMMED $cond [lindex $tcsorted end] ppm/C \
+             "info: box TC -40..125 C of each trimmed sample at 1.20 V, worst; median [format %.1f [lindex $tcsorted [expr {$n / 2}]]]"] \
+        [list REF_TC_UNTRIMMED $cond [lindex $tcusorted end] ppm/C \
+             "info: the same samples at the nominal code, worst; median [format %.1f [lindex $tcusorted [expr {$n / 2}]]]"]]
+}
+
+proc ref::mu_sd {xs} {
+    set n [llength $xs]
+    set mu [expr {[tcl::mathop::+ {*}$xs] / double($n)}]
+    set var 0.0
+    foreach x $xs { set var [expr {$var + ($x - $mu) ** 2}] }
+    return [list $mu [expr {sqrt($var / ($n - 1))}]]
 }
 
 # REF_HAND: hand prediction against simulation of the as-built sizes, and the TC of the pure hand sizing.
@@ -245,7 +368,9 @@ proc ref::dump {dir} {
         flow::write_file [file join $dir tc_[string map {/ _} $cv].tsv] "[join $lines \n]\n"
     }
     if {[llength $ref::mc_samples]} {
-        flow::write_file [file join $dir mc_vref.tsv] "[join $ref::mc_samples \n]\n"
+        set lines {}
+        foreach u [lindex $ref::mc_samples 0] t [lindex $ref::mc_samples 1] { lappend lines "$u\t$t" }
+        flow::write_file [file join $dir mc_vref.tsv] "# untrimmed (nominal code)\ttrimmed at 27 C\n[join $lines \n]\n"
     }
 }
 

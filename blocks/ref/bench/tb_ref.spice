@@ -8,7 +8,8 @@
 .temp @TEMP@
 VDD vdd 0 DC {vsup} AC 1 @VDDTRAN@
 VSS vss 0 0
-XREF vdd vss vref pbias ref
+@TRIM@
+XREF vdd vss vref pbias trim0 trim1 trim2 trim3 trim4 ref
 * the bias tap sees the gate load of a distributor mirror, not an open pin
 CPB pbias vdd 50f
 CLOAD vref vss 1p

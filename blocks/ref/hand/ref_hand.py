@@ -65,6 +65,7 @@ CC_W = CC_L = 45e-6
 # the 5 corners x 1.08/1.20/1.32 V, LR at tt, supply current), keeping every structural choice
 # above. REF_HAND prints the hand prediction beside the simulation of these sizes.
 AS_BUILT_K_R = 1.344 / (4 * 8.0)   # K(MR1) total: 4 segments of W 1.344 um, L 8 um
+
 AS_BUILT_K7 = 1.491 / 10.0         # K(MN7): W 1.491 um, L 10 um
 # start-up: MS1A/B a weak always-on pull-up (~0.1 uA), MS2 pulls PBIAS low while Vref is near zero,
 # MS3 (gate Vref) turns the pull-up off once the core runs
@@ -72,6 +73,19 @@ MS1_W, MS1_L = 0.15e-6, 10e-6
 MS2_W, MS2_L = 0.15e-6, 10e-6  # MS2A..C, 3 series segments: a stronger kick overshoots and the loop takes longer to
                                 # recover; its off-state leakage into PBIAS at ff/125 C moved Iref with VDD
 MS3_W, MS3_L = 2e-6, 1e-6
+# Trim of N = K(MP2)/K(MP1) (eq. 3). The kit's global Monte Carlo (mos_tt_stat) moves the long-channel
+# NMOS V_TH by ~32 mV (1 sigma; its ss/ff corners move it by ~29 mV) and Vref follows V_TH (eq. 11):
+# 5.3 % sigma/mu untrimmed. V_DS(MR1) = delta U_T ln N sets Iref, and Vref with it, as K(MR1) does,
+# and the zero-TC balance holds over the trim range (a K(MR1) trim did the same but its segments
+# loaded Vref, the start-up's slow node, and its bypass switches put VDD into R(MR1): LR). MP2 is
+# MP2_BASE units plus MP2T0..T4 of 1/4, 1/2, 1, 2, 4 units, each joined to x by an NMOS switch MSWk
+# (x sits ~0.1 V above ground: an NMOS with its gate on VDD is fully on, its R_on is in series with
+# a PMOS diode's high impedance). N = MP2_BASE + code/4: 5..12.75, ln N within -23 %/+23 % of ln 8.
+MP2_BASE = 5
+TRIM_UNITS = (0.25, 0.5, 1, 2, 4)
+TRIM_NOMINAL = 12                  # MP2T2 + MP2T3 = 3 units: N = 8, the untrimmed design
+assert MP2_BASE + sum(u for k, u in enumerate(TRIM_UNITS) if TRIM_NOMINAL >> k & 1) == N_RATIO
+MSW_W, MSW_L = 0.3e-6, 0.13e-6     # short L: the higher V_TH of a short lv NMOS keeps the off leakage low
 
 
 def vt(tk):
@@ -459,9 +473,13 @@ def size_lines(r, as_built=True):
     w_r = k_r * L_MR1 * MR1_SEGMENTS
     p = [
         ("mp_mir_w", W_P_MIRROR), ("mp_mir_l", L_P_MIRROR),
-        ("mp_dio_w", W_P_DIODE), ("mp_dio_l", L_P_DIODE), ("mp2_m", N_RATIO), ("mp3_w", W_P3),
+        ("mp_dio_w", W_P_DIODE), ("mp_dio_l", L_P_DIODE), ("mp2_m", MP2_BASE),
+        ("mp2_t0_w", TRIM_UNITS[0] * W_P_DIODE), ("mp2_t1_w", TRIM_UNITS[1] * W_P_DIODE),
+        ("mp2_t2_w", TRIM_UNITS[2] * W_P_DIODE), ("mp2_t3_w", TRIM_UNITS[3] * W_P_DIODE),
+        ("mp2_t4_w", TRIM_UNITS[4] * W_P_DIODE), ("mp3_w", W_P3),
         ("mn_loop_w", W_N_LOOP), ("mn_loop_l", L_N_LOOP), ("mn8_w", W_N8),
         ("mr1_w", w_r), ("mr1_l", L_MR1),
+        ("msw_w", MSW_W), ("msw_l", MSW_L), ("trim_nominal", TRIM_NOMINAL),
         ("mn7_w", w7), ("mn_out_l", L_OUT), ("mn5_m", 2 * A_MIRROR), ("mn4_m", 3 * A_MIRROR),
         ("mn3_w", w3), ("mn6_w", w3),
         ("ms1_w", MS1_W), ("ms1_l", MS1_L), ("ms2_w", MS2_W), ("ms2_l", MS2_L),

@@ -36,6 +36,10 @@ import klayout.db as db
 #   "MP3@r"     that instance turned by 90 degrees (gate along the row; single finger only)
 #   "DUM"       a dummy (gate, source, drain, body on the segment's body net) sized like its neighbour
 FLOORPLAN = [
+    # the trim units of MP2 (body a, their own well) and their NMOS switches to x (turned: gate L
+    # 0.13 um is too short for a contact over the channel)
+    [("p", ["DUM", "MP2T4", "MP2T3", "MP2T2", "MP2T1", "MP2T0", "DUM"]),
+     ("n", ["MSW4@r", "MSW3@r", "MSW2@r", "MSW1@r", "MSW0@r"])],
     # MP1 : MP2 = 1 : 8, each with its body on its own source, so three wells: MP2 | MP1 | MP2;
     # then the MR1 series chain (triode MOS resistor) and the start-up pull-down MS3
     [("p", ["DUM", "MP2/2", "DUM"]), ("p", ["DUM", "MP1", "DUM"]), ("p", ["DUM", "MP2/*", "DUM"]),
@@ -54,7 +58,7 @@ FLOORPLAN = [
 # 4 x 5 um fingers moved the simulated box TC from 448 to 790 ppm/C (PSP width dependence), so the
 # layout never folds a device on its own; a folded device needs ng in the schematic.
 FINGERS = {}
-PIN_NETS = ["VDD", "VSS", "VREF", "PBIAS"]
+PIN_NETS = ["VDD", "VSS", "VREF", "PBIAS", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4"]
 SUPPLY = {"VDD", "VSS"}
 
 # ----------------------------------------------------------------------------------------------
@@ -589,6 +593,13 @@ def draw_unit_turned(u, yb, terms):
     top.insert(db.CellInstArray(g["cell"].cell_index(),
                                 db.Trans(1, False, db.Vector(um(x0 + g["ay1"]), um(yb)))))
     gy0, gy1 = yb + g["gy0"], yb + g["gy1"]
+    # a gate shorter than one contact (the trim switches, L 0.13 um) gets a widened poly head
+    # beyond the Activ end: contact 0.16 + 2 x 0.07 poly enclosure [Cnt.f]
+    if gy1 - gy0 < 0.44:
+        gc = (gy0 + gy1) / 2
+        box(L_GAT, x0 + W + 0.10, snap(gc - 0.22), x0 + W + 0.55, snap(gc + 0.22))
+        box(L_GAT, x0 + W - 0.01, gy0, x0 + W + 0.10, gy1)
+        gy0, gy1 = snap(gc - 0.22), snap(gc + 0.22)
     # gate: poly beyond the Activ end, a column of contacts [Cnt.e 0.14 to Activ], Metal1 pad
     box(L_GAT, x0 + W + 0.10, gy0, x0 + W + 0.55, gy1)
     box(L_M1, x0 + W + 0.20, gy0 + 0.02, x0 + W + 0.46, gy1 - 0.02)

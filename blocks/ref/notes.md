@@ -15,6 +15,7 @@ Instance names are the paper's; series stacks carry a letter.
 | Miller capacitor CC (cmim, ~3 pF, 45 x 45 um) from d to PBIAS | the loop has three slow poles (PBIAS, d, c: long devices, sub-uA currents); without CC a 10 mV supply step set off a ~25 us relaxation oscillation |
 | start-up MS1A/B (weak always-on PMOS pull-up), MS2A..C (pulls PBIAS low), MS3 (gate on Vref, turns MS2 off) | the paper does not give its start-up; MS2 is a weak 3 x 10 um stack: a stronger kick overshoots Vref to ~0.8 V and the loop then slews back slowly (node d, Miller capacitor), and its off-state leakage into PBIAS at ff/125 C moved Iref with VDD |
 | K(MP2)/K(MP1) = 8 | ln 8 puts ~3 U_T (65-85 mV) across MR1, large against the MP1/MP2 offset |
+| 5-bit trim of K(MP2)/K(MP1): MP2 = 5 units + MP2T0..T4 (1/4 .. 4 units) joined to x by NMOS switches MSW0..4, pins TRIM0..4; code 12 gives N = 8, the untrimmed design | the kit's global spread moves Vref by 5.3 % sigma/mu (below); see "Trim" |
 
 ### Hand analysis against simulation
 
@@ -45,10 +46,43 @@ The as-built sizes were refined in simulation (worst box TC over corners and sup
 start-up), keeping every structural choice; `ref_sizes.spice` prints the closed-form sizes, the
 refined-model prediction and the as-built values side by side.
 
+### Trim
+
+Why: Vref sits on V_TH (eq. 11: at zero TC, Vref = V_TH0). In the kit's global Monte Carlo
+(mos_tt_stat, cornerMOSlv.lib) the lv NMOS flat-band parameters dphibo and dphibl are drawn
+independently; their 1-sigma shifts move the V_GS of a 10/10 um NMOS by -18.8 and +25.9 mV, 32 mV
+together, and Vref by -3.2 and +4.3 %/sigma (5.5 % rss, which is what the MC measured untrimmed). The
+kit's ss and ff corners move both parameters together, in opposite directions in V_TH, and shift the
+same device by only +29/-28 mV: one corner is about one sigma of the statistical model. (The lv PMOS
+is consistent: 14 mV sigma against +-48 mV corners.) A Vref that follows V_TH one for one cannot hold
+2.5 % sigma/mu untrimmed with this spread.
+
+How: eq. (3) puts V_DS(MR1) = delta U_T ln N across MR1, N = K(MP2)/K(MP1); Iref and Vref follow N.
+MP2 is 5 units plus trim units of 1/4, 1/2, 1, 2, 4 units (W 0.5..8 um, L 1 um, in MP2's well), each
+joined to x by an NMOS switch (W 0.3 um, L 0.13 um; x is ~0.1 V above ground, so a gate on VDD turns it
+fully on, and its R_on is in series with a PMOS diode, so VDD does not reach Iref through it).
+N = 5 + code/4 = 5..12.75; one code step moves Vref by ~0.8 % at the nominal code (tt: 1.4 % near
+code 0, 0.5 % near code 31). The trim is set once, at 27 C and 1.20 V (production test); the bench tries
+every code on each Monte Carlo sample and keeps the one nearest the tt nominal Vref.
+
+Knobs tried before this one (each simulated at tt/ss/ff and on +-2 sigma dphibo/dphibl shifts):
+a series trim of MR1 with bypass switches (its segments load Vref, the start-up's slow node: +2.5 us;
+the switches' gates on VDD put VDD into R(MR1): LR 1.5 mV/V at tt with 6 um switches; wide switches
+leak at 125 C and moved the ff box TC to 600 ppm/C), MN7's width (steep, TC 60..120 after trim), the
+MP10 mirror ratio (range too small upward), MN3's width (too weak, TC not restored).
+
+What it costs: eq. (11) pins the zero-TC Vref to V_TH0, so a single trim that moves Vref back to the
+target moves the circuit off zero TC by an amount that grows with the V_TH shift it corrects
+(box TC of the trimmed MC samples: median and worst as REF_TC_TRIMMED; the untrimmed TC of the same
+samples as REF_TC_UNTRIMMED). Holding both Vref and zero TC needs a second trim and a second test
+temperature. The REF_TC and REF_VREF corner rows judge the untrimmed circuit (nominal code).
+
 ### Known limits
 
-- Vref tracks V_TH0 of the kit (eq. 11): corners move it +-8 %, and the global process Monte Carlo
-  (mos_tt_stat) spreads it by ~6 % sigma/mu, mismatch alone by ~1.3 %. Without trim this scheme cannot
-  hold the 2.5 % MC limit when global process is included.
+- Untrimmed, Vref tracks V_TH0 of the kit (eq. 11): corners move it +-8 %, the global process Monte
+  Carlo by ~5.5 % sigma/mu, mismatch alone by ~1.5 %. The REF_VREF MC row is met after the one-point
+  trim; the TC cost of that trim is above.
 - Start-up takes 20-40 us from a 1 us ramp or from all-zero nodes: the loop is slow (sub-uA currents,
-  long devices, the Miller capacitor).
+  long devices, the Miller capacitor), and Vref's own capacitance (the 1 pF bench load and MR1's
+  gates) sets much of it: on the MR1-trim variant, 0.8 pF on Vref instead of 1 pF took the tt
+  start-up from 21 to 13 us.
