@@ -163,6 +163,17 @@ proc flow::block_netlist {sch pins {override ""}} {
     return $net
 }
 
+# The reference's trim inputs tied to its nominal code (.param trim_nominal in ref_sizes.spice, written by
+# the hand analysis): SPICE lines "VTRIMk trimk <hi|lo> 0", each bit on the supply node hi or on lo.
+proc flow::ref_trim_ties {hi lo {bits 5}} {
+    variable root
+    set sizes [read_file [file join $root blocks ref ref_sizes.spice]]
+    if {![regexp -line {^\.param trim_nominal=(\d+)} $sizes -> code]} { die "ref_sizes.spice has no trim_nominal (run: make hand)" }
+    set out {}
+    for {set k 0} {$k < $bits} {incr k} { lappend out "VTRIM$k trim$k [expr {($code >> $k) & 1 ? $hi : $lo}] 0" }
+    return [join $out \n]
+}
+
 # Whether a bench should measure any of the spec IDs in args, given the checker's -only list (empty: all).
 proc flow::wants {only args} {
     if {![llength $only]} { return 1 }

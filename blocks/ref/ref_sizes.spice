@@ -8,10 +8,11 @@
 * closed form predicts: Vref(27 C) = 0.4068 V, Iref = 478.9 nA, box TC -40..125 C = 588.9 ppm/C
 * closed-form sizes: W(MR1) = 3.027 um x4 (L 8 um), W(MN7) = 4.202 um, W(MN3) = W(MN6) = 23.941 um (L 10 um)
 * refined model (EKV forward/reverse, parameters per geometry; eqs. 3, 5, 6 node by node):
-*   as built: Vref(27 C) = 0.6343 V, Iref = 573.5 nA, box TC = 776.1 ppm/C
-*   zero-TC K(MN7) at the as-built K(MR1) = 0.2622 (model TC 133.6 ppm/C); as built K(MN7) = 0.1491
+*   as built: Vref(27 C) = 0.6296 V, Iref = 541.4 nA, box TC = 37.3 ppm/C
+*   zero-TC K(MN7) at the as-built K(MR1) = 0.1511 (model TC 31.8 ppm/C); as built K(MN7) = 0.1491
+*   at that K(MN7) (build/hand/ref_sizes_hand.spice): Vref(27 C) = 0.6247 V, Iref = 532.4 nA
 * as built (simulation-refined, see ref_hand.py): K(MR1) = 0.04200 (x0.44 of closed form), K(MN7) = 0.1491 (x0.35)
-* predicted_vref=0.63429 predicted_iref=5.7354e-07 predicted_tc=776.11
+* predicted_vref=0.62963 predicted_iref=5.4141e-07 predicted_tc=37.29
 .param mp_mir_w=20.000u
 .param mp_mir_l=10.000u
 .param mp_dio_w=2.000u

@@ -143,16 +143,6 @@ proc top::rescorner {c} {
     return [dict get {tt typ sf typ fs typ ss bcs ff wcs} [flow::check_corner $c]]
 }
 
-# TRIM4..0 of the reference tied to the nominal code (.param trim_nominal in ref_sizes.spice)
-proc top::trim_ties {} {
-    variable root
-    set sizes [flow::read_file [file join $root blocks ref ref_sizes.spice]]
-    if {![regexp -line {^\.param trim_nominal=(\d+)} $sizes -> code]} { flow::die "ref_sizes.spice has no trim_nominal (run: make hand)" }
-    set out {}
-    foreach k {0 1 2 3 4} { lappend out "VTRIM$k trim$k [expr {($code >> $k) & 1 ? "vdd" : "vss"}] 0" }
-    return [join $out \n]
-}
-
 proc top::includes {} {
     variable root
     variable netlist
@@ -211,7 +201,7 @@ proc top::deck {c t v} {
     set tb [flow::read_file [file join $here tb_top.spice]]
     set tb [string map [list @LIB@ [flow::corner_lib $c] @RESLIB@ ".lib cornerRES.lib res_[rescorner $c]" \
                             @INCLUDES@ [includes] @VDD@ $v @TEMP@ $t @TRAMP@ $t_ramp @FUSES@ $fuses \
-                            @SO@ $so @STIM@ $stim @TRIM@ [trim_ties]] $tb]
+                            @SO@ $so @STIM@ $stim @TRIM@ [flow::ref_trim_ties vdd vss]] $tb]
     set h [expr {$v / 2.0}]
     set ta [expr {$tstop - $t_idle}]
     set tend [expr {$tstop - 1e-9}]

@@ -74,7 +74,7 @@ proc fsense::setup {} {
         dict set nets $b [file join $dir $b.spice]
         file copy -force $n [dict get $nets $b]
     }
-    foreach {b want} [list ref {VDD VSS VREF PBIAS} bias $fsense::pins_bias fsense $fsense::pins_fs fmux $fsense::pins_mux] {
+    foreach {b want} [list ref {VDD VSS VREF PBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4} bias $fsense::pins_bias fsense $fsense::pins_fs fmux $fsense::pins_mux] {
         set got [flow::subckt_pins [dict get $nets $b]]
         if {$got ne $want} { flow::die "$b netlist pins are '$got', the benches expect '$want'" }
     }
@@ -132,7 +132,7 @@ proc fsense::deck {c t v r stim control {moslib ""} {reslib ""}} {
     if {$moslib eq ""} { set moslib [flow::corner_lib $c] }
     if {$reslib eq ""} { set reslib ".lib cornerRES.lib res_$r" }
     set tb [flow::read_file [file join $here tb_fsense.spice]]
-    set tb [string map [list @LIB@ $moslib @RESLIB@ $reslib @INCLUDES@ [includes] @VDD@ $v @TEMP@ $t \
+    set tb [string map [list @TRIM@ [flow::ref_trim_ties vdd vss] @LIB@ $moslib @RESLIB@ $reslib @INCLUDES@ [includes] @VDD@ $v @TEMP@ $t \
                             @FUSE@ [fuse_lines] @CFUSE@ $cfuse @STIM@ $stim] $tb]
     # rshunt: a planted open (floating gate) must still simulate, and read as a failure
     return "$tb\n.option noinit rshunt=1e12\n.control\n$control\n.endc\n.end\n"

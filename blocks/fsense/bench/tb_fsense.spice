@@ -10,7 +10,9 @@
 .temp @TEMP@
 VDD vdd 0 DC {vsup}
 VSS vss 0 0
-XREF vdd vss vref pbias ref
+XREF vdd vss vref pbias trim0 trim1 trim2 trim3 trim4 ref
+* the reference's trim register at its nominal code
+@TRIM@
 VDDRP vddrp 0 DC {vsup}
 XBIAS vddrp vss pbias en pg bias
 XFS vddrp vss pg force sense sen stb trip1 trip0 out fsense

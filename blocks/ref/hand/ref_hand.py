@@ -93,25 +93,30 @@ def vt(tk):
 
 
 # ---- 1. extraction ----------------------------------------------------------------------------
-def sweep(name, dev, w, l, polarity, corner="tt"):
-    """Saturation (|V_DS| = 0.6 V) and triode (|V_DS| = 20 mV) sweeps of one device at TEMPS_C.
-    Returns {T_C: (vgs[], id_sat[], id_lin[])} with positive magnitudes."""
+def sweep(name, dev, w, l, polarity, corner="tt", vsb=0.0, vlin=0.02):
+    """Saturation (|V_DS| = 0.6 V) and triode (|V_DS| = vlin, 20 mV) sweeps of one device at TEMPS_C,
+    source at 0 and bulk at -vsb (NMOS; +vsb PMOS), so every voltage is source referenced.
+    Returns {T_C: (vgs[], id_sat[], id_lin[], id_mid[], id_diode[])} with positive magnitudes
+    (id_mid at |V_DS| = V_DS_FIT, id_diode of XM1, gate on drain)."""
     s = -1 if polarity == "p" else 1
     body = f"""
 Vg g 0 0
 Vm g dd 0
-XM1 dd g 0 0 {dev} w={w} l={l} ng=1 m=1
-XM2 d2 g 0 0 {dev} w={w} l={l} ng=1 m=1
-Vd2 d2 0 {s * 0.02}
-XM3 d3 g 0 0 {dev} w={w} l={l} ng=1 m=1
+Vb bb 0 {-s * vsb}
+XM1 dd g 0 bb {dev} w={w} l={l} ng=1 m=1
+XM2 d2 g 0 bb {dev} w={w} l={l} ng=1 m=1
+Vd2 d2 0 {s * vlin}
+XM3 d3 g 0 bb {dev} w={w} l={l} ng=1 m=1
 Vd3 d3 0 {s * 0.6}
+XM4 d4 g 0 bb {dev} w={w} l={l} ng=1 m=1
+Vd4 d4 0 {s * V_DS_FIT}
 .control
 set wr_singlescale
 set appendwrite
 foreach t {' '.join(str(t) for t in TEMPS_C)}
   option temp=$t
   dc vg {s * -0.3} {s * 1.0} {s * 0.002}
-  wrdata {name}.dat v(g) i(vd3) i(vd2)
+  wrdata {name}.dat v(g) i(vd3) i(vd2) i(vd4) i(vm)
 end
 .endc
 """
@@ -124,7 +129,8 @@ end
     out = {}
     for k, t in enumerate(TEMPS_C):
         blk = rows[k * n:(k + 1) * n]
-        out[t] = ([s * r[1] for r in blk], [abs(r[2]) for r in blk], [abs(r[3]) for r in blk])
+        out[t] = ([s * r[1] for r in blk], [abs(r[2]) for r in blk], [abs(r[3]) for r in blk],
+                  [abs(r[4]) for r in blk], [abs(r[5]) for r in blk])
     return out
 
 
@@ -142,7 +148,7 @@ def device_params(data, w, l):
     prefactor written as an effective uCox_w so that I = uCox_w (n-1) K UT^2 exp((Vgs-Vth)/(n UT))."""
     k = w / l
     res = {}
-    for t, (vg, isat, ilin) in data.items():
+    for t, (vg, isat, ilin, _, _) in data.items():
         ut = vt(t + 273.15)
         sq = [math.sqrt(i) for i in isat]
         slopes = [(sq[i + 1] - sq[i - 1]) / (vg[i + 1] - vg[i - 1]) for i in range(1, len(vg) - 1)]
@@ -201,7 +207,8 @@ def g_ekv(ic):
     """(Vgs - Vth)/(n UT) of a saturated MOS at inversion coefficient ic (EKV interpolation).
     It tends to ln(ic) below ic ~ 0.1 (eq. 1) and to 2 sqrt(ic) above ic ~ 10 (eq. 7); the output
     stack of this kit sits between (ic 0.1..3), so both limits of the paper are carried in one law."""
-    return 2 * math.log(math.expm1(math.sqrt(ic)))
+    r = math.sqrt(ic)
+    return 2 * (r if r > 30 else math.log(math.expm1(r)))     # the bracket searches reach ic ~ 1e6
 
 
 def stack_ic(k7, k_r, u, vds, p_out, p_r, ratio_sub=RATIO_SUB, a=A_MIRROR):
@@ -272,35 +279,160 @@ def vref_at(tk, k7, k_r, nmos, pmos, ratio_sub=RATIO_SUB, a=A_MIRROR):
 # Here every device follows the EKV law with forward and reverse currents (so MN4, MN5 at
 # V_DS ~ V_ov and MR1 in triode, eq. 4, are in the same law) and with V_TO, n, I_spec extracted
 # on its own geometry (narrow MN4/MN5/MN7 against wide MN3/MN6). Eq. (5) becomes the EKV current of
-# MR1 at V_GS = Vref, V_DS = eq. (3); eq. (6) is solved node by node (f, h, w, i), body referenced.
-def ekv_params(data, p, w, l, i_lo=30e-9, i_hi=1.5e-6):
-    """EKV V_TO and I_spec per temperature, fitted to the kit's saturated I_D(V_GS) at two currents that
-    bracket this design's operating range (inversion coefficients ~0.1..3), with n from the
-    subthreshold slope: g(I1/(Is K)) - g(I2/(Is K)) = (V1 - V2)/(n U_T) fixes Is, then V_TO."""
+# MR1 at V_GS = Vref, V_DS = eq. (3); eq. (6) is solved node by node (f, h, w, i).
+# The law is written source referenced, V_TO, n, I_spec taken at the device's own V_SB: in this kit
+# the body effect dV_T/dV_SB is ~0.12 while the subthreshold slope gives n - 1 ~ 0.2, so the
+# bulk-referenced EKV (V_P = (V_G - V_TO)/n) put V_GS(MN7) (source at i ~ 0.25 V) ~20 mV high and
+# growing with T: that alone turned the as-built 26 ppm/C into several hundred in the model.
+# V_SB grid: stack sources sit at h ~ 0.1..0.15 V and i ~ 0.2..0.3 V; linear between points.
+VSB_GRID = (0.0, 0.15, 0.3, 0.45)
+# V_DS of the saturated fits: the middle of the stack's 0.11 (MN4, MN5) .. 0.40 V (MN7), and above
+# 4 U_T at 125 C, where the law's saturated form holds
+V_DS_FIT = 0.25
+# the wide MN3/MN6 diodes reach V_DS ~ 0.14 V at 125 C: their DIBL is taken between V_DS_FIT and here
+V_DS_DIBL = 0.15
+# fit currents (per device of the fitted geometry): the stack devices carry Iref per unit of K,
+# MN4/MN5 also a reverse component below it; one decade around IREF
+I_FIT_N = (IREF / 5, IREF, 3 * IREF)
+# MP1 carries Iref, each MP2 finger Iref/N: fit on that span (eq. 3 is their difference; a wider
+# span, Iref/12..1.5 Iref, put V_x 0.1..0.5 mV high from -40 to 125 C, ~1 % of Iref in slope)
+I_FIT_P = (IREF / N_RATIO, IREF / 2.5, 1.4 * IREF)
+# MR1 is fitted in triode (V_DS = 20 mV, about its per-segment V_DS x/4) at gate voltages around
+# Vref: it runs at V_P/U_T ~ 14, far above where a saturated fit holds (mobility reduction)
+LIN_MR1 = (0.02, (0.55, 0.70))
+# MN4, MN5 run at V_DS ~ 0.11..0.15 V, about V_ov (V_DS(MN4) = h, V_DS(MN5) = i - h), V_GS 0.29..0.39 V.
+# There the law fitted in saturation is off by a temperature-dependent few % (+3 % at -40 C,
+# -5 % at 125 C against the kit at the same terminal voltages). So they are fitted where they run, at
+# two V_DS that bracket that range, the current taken linear in V_DS between the two fits (a single
+# fit at 0.13 V still left MN4/MN5 +0.5 % at -40 C and -0.5 % at 125 C, worth ~2 mV at Vref)
+LIN_MN45 = ((0.11, (0.28, 0.40)), (0.15, (0.28, 0.40)))
+
+
+def v_at(vg, isat, target):
+    """V_GS where the swept I_D reaches target (log-linear between sweep points)."""
+    j = next(j for j in range(1, len(isat)) if isat[j] >= target)
+    a, b = math.log(isat[j - 1]), math.log(isat[j])
+    return vg[j - 1] + (vg[j] - vg[j - 1]) * (math.log(target) - a) / (b - a)
+
+
+def ekv_params(data, w, l, i_pts, diode=False):
+    """EKV V_TO, n and I_spec per temperature, fitted to the kit's I_D(V_GS) at |V_DS| = V_DS_FIT and
+    three currents i_pts that bracket the device's operating range, or diode connected (diode=True)
+    for devices that run as diodes well above 4 U_T (MN7, MP1, MP2). At the 0.6 V of the closed-form
+    sweep the kit's DIBL adds current and the stack's V_GS came out 4..8 mV low (wide MN3/MN6 most);
+    a diode-connected sweep leaves saturation where the wide devices run at 125 C (V_GS ~ 0.05 V),
+    so MN3/MN6 are fitted at V_DS_FIT, near their own 0.14..0.27 V. n is fitted, not taken from the
+    steepest subthreshold slope: at 125 C junction leakage flattens that slope (PMOS n 1.24 -> 1.28
+    between 95 and 125 C), which made eq. 3's V_x rise ~4 % too fast. The ratio of the two V_GS
+    steps depends on I_spec alone (n cancels), then n from one step, then V_TO."""
     k = w / l
     out = {}
-    for t, (vg, isat, _) in data.items():
+    for t, (vg, _, _, imid, idio) in data.items():
         ut = vt(t + 273.15)
-        n = p["per_t"][t]["n"]
+        v = [v_at(vg, idio if diode else imid, i) for i in i_pts]
+        vds = v if diode else [V_DS_FIT] * 3
+        # the saturated form fits the forward current: the measured one plus the reverse term
+        # F((V_P - V_DS)/U_T) of the previous pass. At 125 C the top fit current (3 Iref) brings
+        # V_DSsat near V_DS_FIT, so the term is not negligible there and takes ~20 passes to settle
+        # (stopping at 6 left V_TO 0.5..0.8 mV off at 125 C: ~10 ppm/C in the model's box TC)
+        cur = list(i_pts)
+        vto_prev = None
+        for _ in range(200):
+            r_kit = (v[2] - v[1]) / (v[1] - v[0])
 
-        def v_at(target):
-            j = next(j for j in range(1, len(isat)) if isat[j] >= target)
-            a, b = math.log(isat[j - 1]), math.log(isat[j])
-            return vg[j - 1] + (vg[j] - vg[j - 1]) * (math.log(target) - a) / (b - a)
+            def gs(is_):
+                return [g_ekv(i / (is_ * k)) for i in cur]
 
-        dv = (v_at(i_hi) - v_at(i_lo)) / (n * ut)
-        lo, hi = math.log(1e-12), math.log(1e-3)
-        for _ in range(80):     # g(i_hi/(Is K)) - g(i_lo/(Is K)) falls as Is grows
+            lo, hi = math.log(1e-12), math.log(1e-3)
+            for _ in range(80):     # step ratio falls from the square-law to the log value as Is grows
+                mid = 0.5 * (lo + hi)
+                g = gs(math.exp(mid))
+                if (g[2] - g[1]) / (g[1] - g[0]) > r_kit:
+                    lo = mid
+                else:
+                    hi = mid
+            ispec = math.exp(0.5 * (lo + hi))
+            g = gs(ispec)
+            n = (v[2] - v[0]) / (ut * (g[2] - g[0]))
+            vto = v[1] - n * ut * g[1]
+            cur = [i + ispec * k * ekv_f(((vv - vto) / n - d) / ut) for i, vv, d in zip(i_pts, v, vds)]
+            if vto_prev is not None and abs(vto - vto_prev) < 1e-8:
+                break
+            vto_prev = vto
+        out[t] = dict(vto=vto, n=n, ispec=ispec)
+    return dict(per_t=out)
+
+
+def ekv_triode_params(data, sat, w, l, vgs, vds):
+    """V_TO and I_spec from the kit's I_D(V_GS) at V_DS = vds (sweep column id_lin) and the two gate voltages
+    vgs (n from the saturated fit of the same geometry). The current ratio fixes V_TO, then I_spec."""
+    k = w / l
+    out = {}
+    for t, (vg, _, ilin, _, _) in data.items():
+        ut = vt(t + 273.15)
+        n = sat["per_t"][t]["n"]
+        ii = []
+        for v in vgs:
+            j = min(range(len(vg)), key=lambda j: abs(vg[j] - v))
+            j = max(1, min(j, len(vg) - 2))
+            ii.append(ilin[j] + (ilin[j + 1] - ilin[j]) * (v - vg[j]) / (vg[j + 1] - vg[j]))
+
+        def shape(vto, v):
+            vp = (v - vto) / n
+            return ekv_f(vp / ut) - ekv_f((vp - vds) / ut)
+
+        lo, hi = -0.2, 0.6
+        for _ in range(60):     # the ratio I(vgs[1])/I(vgs[0]) grows with V_TO
             mid = 0.5 * (lo + hi)
-            is_ = math.exp(mid)
-            if g_ekv(i_hi / (is_ * k)) - g_ekv(i_lo / (is_ * k)) > dv:
+            if shape(mid, vgs[1]) / shape(mid, vgs[0]) < ii[1] / ii[0]:
                 lo = mid
             else:
                 hi = mid
-        ispec = math.exp(0.5 * (lo + hi))
-        vto = v_at(i_hi) - n * ut * g_ekv(i_hi / (ispec * k))
-        out[t] = dict(vto=vto, n=n, ispec=ispec)
+        vto = 0.5 * (lo + hi)
+        out[t] = dict(vto=vto, n=n, ispec=ii[1] / (k * shape(vto, vgs[1])))
     return dict(per_t=out)
+
+
+def ekv_dibl(data, sat, w, l, vds):
+    """DIBL of a saturated fit made at V_DS_FIT: sigma = -dV_TO/dV_DS such that the law, with its
+    reverse term, gives the kit's current at V_DS = vds (sweep column id_lin) at the middle fit
+    current. The wide MN3/MN6 diodes run at V_DS 0.27 V (-40 C) .. 0.14 V (125 C): without it their
+    current came out 0 .. 2 % high with T, and MN5 (gate w, drain i) turns that into mV at Vref."""
+    k = w / l
+    for t, (vg, _, ilin, _, _) in data.items():
+        ut = vt(t + 273.15)
+        p = sat["per_t"][t]
+        vgs = v_at(vg, ilin, I_FIT_N[1])
+        lo, hi = -0.2, 0.2
+        for _ in range(50):     # below V_DS_FIT, V_T rises by sigma per volt: the current falls
+            sig = 0.5 * (lo + hi)
+            vp = (vgs - p["vto"] + sig * (vds - V_DS_FIT)) / p["n"]
+            i = p["ispec"] * k * (ekv_f(vp / ut) - ekv_f((vp - vds) / ut))
+            if i < I_FIT_N[1]:
+                hi = sig
+            else:
+                lo = sig
+        p["sigma"] = 0.5 * (lo + hi)
+    return sat
+
+
+def ekv_device(name, w, l, lin=None, diode=False, dibl=None):
+    """Kit sweeps of one geometry at each V_SB of VSB_GRID, fitted; {vsb: [...], fits: [...]}.
+    lin = (V_DS, (V_GS1, V_GS2)): V_TO and I_spec from the current at that V_DS instead (a device that
+    is not saturated is fitted where it runs; n stays the saturated fit's). dibl = V_DS: add the DIBL
+    slope between V_DS_FIT and that V_DS (ekv_dibl)."""
+    fits = []
+    for vsb in VSB_GRID:
+        vlin = lin[0] if lin else (dibl if dibl else 0.02)
+        d = sweep("ekv_%s_vsb%.0f" % (name, vsb * 1e3), "sg13_lv_nmos", "%.3fu" % (w * 1e6),
+                  "%gu" % (l * 1e6), "n", vsb=vsb, vlin=vlin)
+        p = ekv_params(d, w, l, I_FIT_N, diode)
+        if lin:
+            p = ekv_triode_params(d, p, w, l, vgs=lin[1], vds=lin[0])
+        elif dibl:
+            p = ekv_dibl(d, p, w, l, dibl)
+        fits.append(p)
+    return dict(vsb=VSB_GRID, fits=fits)
 
 
 def ekv_f(x):
@@ -313,15 +445,56 @@ def ekv_f(x):
 _EKV_CACHE = {}
 
 
-def ekv_id(dev, k, vg, vs, vd, tk):
-    """Drain current, all terminal voltages to the bulk (VSS)."""
+def ekv_p(dev, vsb, tk):
+    """V_TO, n, I_spec of dev at V_SB = vsb and tk: linear in T between the extracted temperatures
+    and in V_SB between the VSB_GRID points."""
     key = (id(dev), tk)
-    p = _EKV_CACHE.get(key)
-    if p is None:
-        p = _EKV_CACHE[key] = {q: interp_t(dev, q, tk) for q in ("vto", "n", "ispec")}
+    ps = _EKV_CACHE.get(key)
+    if ps is None:
+        ps = _EKV_CACHE[key] = [{q: interp_t(f, q, tk) if q in f["per_t"][27] else 0.0
+                                 for q in ("vto", "n", "ispec", "sigma")} for f in dev["fits"]]
+    grid = dev["vsb"]
+    j = 0 if vsb <= grid[1] else (len(grid) - 2 if vsb >= grid[-2] else
+                                  max(m for m in range(len(grid) - 1) if grid[m] <= vsb))
+    fr = (vsb - grid[j]) / (grid[j + 1] - grid[j])
+    return {q: ps[j][q] + (ps[j + 1][q] - ps[j][q]) * fr for q in ("vto", "n", "ispec", "sigma")}
+
+
+def ekv_id(dev, k, vg, vs, vd, tk):
+    """Drain current, terminal voltages to VSS (the bulk). Source-referenced EKV: pinch-off
+    V_P - V_S = (V_GS - V_TO(V_SB) + sigma (V_DS - V_DS_FIT))/n, the reverse term V_DS below it.
+    A device fitted at two V_DS (by_vds) gives the current linear in V_DS between the two fits."""
+    if "by_vds" in dev:
+        (va, da), (vb, db) = dev["by_vds"]
+        ia, ib = ekv_id(da, k, vg, vs, vd, tk), ekv_id(db, k, vg, vs, vd, tk)
+        return ia + (ib - ia) * (vd - vs - va) / (vb - va)
+    p = ekv_p(dev, vs, tk)
     ut = vt(tk)
-    vp = (vg - p["vto"]) / p["n"]
-    return p["ispec"] * k * (ekv_f((vp - vs) / ut) - ekv_f((vp - vd) / ut))
+    vp = (vg - vs - p["vto"] + p["sigma"] * (vd - vs - V_DS_FIT)) / p["n"]
+    return p["ispec"] * k * (ekv_f(vp / ut) - ekv_f((vp - (vd - vs)) / ut))
+
+
+def ekv_f_inv(f):
+    """Inverse of ekv_f (in U_T)."""
+    return 2 * math.log(math.expm1(math.sqrt(f)))
+
+
+def mr1_vds(dev, k_r, vg, i, tk, segs=MR1_SEGMENTS):
+    """V_DS of the MR1 chain (segs series segments, K(MR1) = k_r in total, gate vg) carrying i,
+    segment by segment from VSS up, each in the EKV law at its own V_SB (the source-referenced law
+    does not compose series devices into one, and each segment is fitted at its own V_DS ~ 20 mV).
+    The reverse term inverts in closed form: F((V_P - V_DS)/U_T) = F(V_P/U_T) - i/(I_spec K)."""
+    ut = vt(tk)
+    k = k_r * segs
+    vs = 0.0
+    for _ in range(segs):
+        p = ekv_p(dev, vs, tk)
+        vp = (vg - vs - p["vto"]) / p["n"]
+        rest = ekv_f(vp / ut) - i / (p["ispec"] * k)
+        if rest <= 0:
+            return float("inf")     # above the segment's saturation current
+        vs += vp - ut * ekv_f_inv(rest)
+    return vs
 
 
 def solve_up(fn, target, lo, hi, it=32):
@@ -335,25 +508,98 @@ def solve_up(fn, target, lo, hi, it=32):
     return 0.5 * (lo + hi)
 
 
-def stack_vref(i, tk, devs, k7, k3, a=A_MIRROR):
+def stack_vref(i, tk, devs, k7, k3, a=A_MIRROR, r=(1.0, 1.0, 1.0)):
     """Eq. (6) node by node for branch current i: MN3 (diode f-h) and MN4 (gate f, drain h) carry A i
-    and 3 A i; MN6 (diode w-i), MN5 (gate w, h to i) and MN7 (diode Vref-i) carry A i, 2 A i, A i."""
-    nar, wid = devs["narrow"], devs["wide"]
+    and 3 A i; MN6 (diode w-i), MN5 (gate w, h to i) and MN7 (diode Vref-i) carry A i, 2 A i, A i.
+    r: the mirror's own ratios of the f, w and Vref branches (MP8, MP9, MP10) to Iref (mirror_ratios)."""
+    nar, wid, lin = devs["narrow"], devs["wide"], devs["narrow_lin"]
+    i8, i9, i10 = (a * i * x for x in r)
 
-    def f_of_h(h):      # MN3 diode from h carries A i
-        return solve_up(lambda f: ekv_id(wid, k3, f, h, f, tk), a * i, h, h + 1.2)
+    def f_of_h(h):      # MN3 diode from h carries the f branch
+        return solve_up(lambda f: ekv_id(wid, k3, f, h, f, tk), i8, h, h + 1.2)
 
-    # h: MN4 (gate f(h), source 0, drain h) must carry 3 A i
-    h = solve_up(lambda h: ekv_id(nar, 3 * k7, f_of_h(h), 0.0, h, tk), 3 * a * i, 0.0, 0.6)
+    # h: MN4 (gate f(h), source 0, drain h) carries all three branches
+    h = solve_up(lambda h: ekv_id(lin, 3 * k7, f_of_h(h), 0.0, h, tk), i8 + i9 + i10, 0.0, 0.6)
     f = f_of_h(h)
 
-    def w_of_i(x):      # MN6 diode from i carries A i
-        return solve_up(lambda w: ekv_id(wid, k3, w, x, w, tk), a * i, x, x + 1.2)
+    def w_of_i(x):      # MN6 diode from i carries the w branch
+        return solve_up(lambda w: ekv_id(wid, k3, w, x, w, tk), i9, x, x + 1.2)
 
-    # node i: MN5 (gate w(i), source h, drain i) must carry 2 A i
-    x = solve_up(lambda x: ekv_id(nar, 2 * k7, w_of_i(x), h, x, tk), 2 * a * i, h, h + 0.8)
-    vref = solve_up(lambda v: ekv_id(nar, k7, v, x, v, tk), a * i, x, x + 1.2)
+    # node i: MN5 (gate w(i), source h, drain i) carries the w and Vref branches
+    x = solve_up(lambda x: ekv_id(lin, 2 * k7, w_of_i(x), h, x, tk), i9 + i10, h, h + 0.8)
+    vref = solve_up(lambda v: ekv_id(nar, k7, v, x, v, tk), i10, x, x + 1.2)
     return vref, dict(f=f, h=h, w=w_of_i(x), i=x)
+
+
+# ---- mirror: MP7 feeds Iref (c -> MN2 -> MP2 -> MR1), MP8..MP10 the stack, all gated by PBIAS -------
+VDD_NOM = 1.2        # the REF_HAND spec row's supply
+W_N_LOOP_K = W_N_LOOP / (N_LOOP_SEG * L_N_LOOP)    # MN2: N_LOOP_SEG series segments
+
+
+def mirror_clm(corner="tt"):
+    """Kit output characteristic of the mirror PMOS (W_P_MIRROR/L_P_MIRROR): a diode at IREF sets the
+    gate, a copy's drain is swept. Returns {T_C: (vsd[], id[])}. Iref leaves MP7 at V_SD = VDD - c
+    (~0.45 V at -40 C, 0.68 V at 125 C) while MP8 sits at ~0.85 V: the branches carry 0.3..0.8 % more
+    than Iref, a few tenths of a mV at Vref and more through the loop (see vref_ekv)."""
+    name = "pmos_mirror"
+    body = f"""
+Vdd vdd 0 {VDD_NOM}
+I1 pb 0 {IREF}
+XMA pb pb vdd vdd sg13_lv_pmos w={W_P_MIRROR * 1e6:g}u l={L_P_MIRROR * 1e6:g}u ng=1 m=1
+XMB d pb vdd vdd sg13_lv_pmos w={W_P_MIRROR * 1e6:g}u l={L_P_MIRROR * 1e6:g}u ng=1 m=1
+Vd d 0 0.6
+.control
+set wr_singlescale
+set appendwrite
+foreach t {' '.join(str(t) for t in TEMPS_C)}
+  option temp=$t
+  dc vd 0.0 1.0 0.01
+  wrdata {name}.dat i(vd)
+end
+.endc
+"""
+    path = os.path.join(kitsim.BUILD, name + ".dat")
+    if os.path.exists(path):
+        os.remove(path)
+    kitsim.run(name, body, corner)
+    rows = kitsim.read_wrdata(path)
+    n = len(rows) // len(TEMPS_C)
+    out = {}
+    for k, t in enumerate(TEMPS_C):
+        blk = sorted(rows[k * n:(k + 1) * n], key=lambda r: VDD_NOM - r[0])
+        out[t] = ([VDD_NOM - r[0] for r in blk], [abs(r[1]) for r in blk])
+    return out
+
+
+def mirror_ratios(mir, tk, vsd_ref, vsd_out):
+    """I(V_SD = vsd_out)/I(V_SD = vsd_ref) of the mirror PMOS, linear in V_SD and in T."""
+    def at(t):
+        vs, ii = mir[t]
+
+        def cur(v):
+            j = max(1, min(len(vs) - 1, next((j for j in range(len(vs)) if vs[j] >= v), len(vs) - 1)))
+            return ii[j - 1] + (ii[j] - ii[j - 1]) * (v - vs[j - 1]) / (vs[j] - vs[j - 1])
+        ref = cur(vsd_ref)
+        return [cur(v) / ref for v in vsd_out]
+
+    ts = sorted(mir)
+    tc = tk - 273.15
+    ta = max([t for t in ts if t <= tc] or [ts[0]])
+    tb = min([t for t in ts if t > ta] or [ts[-1]])
+    ra, rb = at(ta), at(tb)
+    if tb == ta:
+        return ra
+    return [x + (y - x) * (tc - ta) / (tb - ta) for x, y in zip(ra, rb)]
+
+
+def node_c(i, tk, devs, pdio):
+    """c = V_SG(MP1) + V_GS(MN2) at Iref (MN1/MN2 hold a = b): the mirror reference's drain. Only its
+    V_SD enters the ratio, through a CLM of ~1 %/V: the saturated forms are plenty (MN2's body effect,
+    source at b ~ 0.4 V, is left out: c comes out ~45 mV low, 0.05 % in the ratios)."""
+    p = {q: interp_t(pdio, q, tk) for q in ("vto", "n", "ispec")}
+    vsg1 = p["vto"] + p["n"] * vt(tk) * g_ekv(i / (p["ispec"] * W_P_DIODE / L_P_DIODE))
+    q = {k: interp_t(devs["loop"], k, tk) for k in ("vto", "n", "ispec")}
+    return vsg1 + q["vto"] + q["n"] * vt(tk) * g_ekv(i / (q["ispec"] * W_N_LOOP_K))
 
 
 def vx_ekv(i, tk, pdio):
@@ -371,7 +617,7 @@ def iref_ekv(vref, tk, k_r, devs, pdio):
     for _ in range(40):
         mid = 0.5 * (lo + hi)
         i = math.exp(mid)
-        if ekv_id(devs["mr1"], k_r, vref, 0.0, vx_ekv(i, tk, pdio), tk) > i:
+        if mr1_vds(devs["mr1"], k_r, vref, i, tk) < vx_ekv(i, tk, pdio):    # MR1 passes more
             lo = mid
         else:
             hi = mid
@@ -381,18 +627,29 @@ def iref_ekv(vref, tk, k_r, devs, pdio):
 def vref_ekv(tk, k7, k3, k_r, devs, pdio):
     """Vref at one temperature: MR1's gate is Vref, so Iref (eq. 5) and the stack (eq. 6) are solved
     together; the operating point is the upper crossing (the start-up circuit leaves the
-    zero-current one)."""
-    def g(v):
-        return stack_vref(iref_ekv(v, tk, k_r, devs, pdio), tk, devs, k7, k3)[0] - v
+    zero-current one). The loop gain d ln(Iref)/dVref x dVref(stack)/d ln(Iref) is ~0.55 here, so
+    every mV the stack or MR1 gets wrong comes out ~2.3 mV at Vref: hence the care in the device
+    fits above. The mirror ratios depend on the nodes found: one solve with ratio 1, one with the
+    ratios at its nodes (they move < 0.1 % between the two)."""
+    r = (1.0, 1.0, 1.0)
+    for _ in range(2):
+        def g(v):
+            return stack_vref(iref_ekv(v, tk, k_r, devs, pdio), tk, devs, k7, k3, r=r)[0] - v
 
-    hi = 1.2
-    lo = hi
-    while lo > 0.2 and g(lo) < 0:
-        hi, lo = lo, lo - 0.05
-    if g(lo) < 0:
-        return float("nan"), float("nan")
-    v = solve_up(lambda v: -g(v), 0.0, lo, hi, 24)
-    return v, iref_ekv(v, tk, k_r, devs, pdio)
+        hi = 1.2
+        lo = hi
+        while lo > 0.2 and g(lo) < 0:
+            hi, lo = lo, lo - 0.05
+        if g(lo) < 0:
+            return float("nan"), float("nan")
+        v = solve_up(lambda v: -g(v), 0.0, lo, hi, 24)
+        i = iref_ekv(v, tk, k_r, devs, pdio)
+        if "mirror" not in devs:
+            break
+        nodes = stack_vref(i, tk, devs, k7, k3, r=r)[1]
+        r = mirror_ratios(devs["mirror"], tk, VDD_NOM - node_c(i, tk, devs, pdio),
+                          [VDD_NOM - nodes["f"], VDD_NOM - nodes["w"], VDD_NOM - v])
+    return v, i
 
 
 def box_tc(k7, k3, k_r, devs, pmos):
@@ -422,7 +679,7 @@ def design():
     nmos["mr1"] = device_params(rd, 2e-6, L_MR1)
     pd = sweep("pmos_diode", "sg13_lv_pmos", "%gu" % (W_P_DIODE * 1e6), "%gu" % (L_P_DIODE * 1e6), "p")
     pmos = device_params(pd, W_P_DIODE, L_P_DIODE)
-    pdio = ekv_params(pd, pmos, W_P_DIODE, L_P_DIODE)
+    pdio = ekv_params(pd, W_P_DIODE, L_P_DIODE, I_FIT_P, diode=True)
 
     # eq. (11): at zero TC, Vref = VTH0 of the output-stack NMOS
     vref = nmos["vth0"]
@@ -438,12 +695,21 @@ def design():
     i27 = eq5_iref(k_r, p27["ucox_t"], v27, p27["vth"], vds)
 
     # refined model on the geometries as built (narrow MN4/5/7, wide MN3/6, MR1)
+    # wr is the W of each MR1 segment (K_R = W/(segments L) is the chain's): the model used to sweep
+    # W/segments = 0.34 um, a narrow-width V_T and mobility the layout never has
     w7, w3, wr = AS_BUILT_K7 * L_OUT, RATIO_SUB * AS_BUILT_K7 * L_OUT, AS_BUILT_K_R * L_MR1 * MR1_SEGMENTS
-    devs = {}
-    for name, w, l in (("narrow", w7, L_OUT), ("wide", w3, L_OUT), ("mr1", wr / MR1_SEGMENTS, L_MR1)):
-        d = sweep("ekv_" + name, "sg13_lv_nmos", "%.3fu" % (w * 1e6), "%gu" % (l * 1e6), "n")
-        devs[name] = ekv_params(d, device_params(d, w, l), w, l)
-    # MR1 is MR1_SEGMENTS segments in series: K of the stack
+    devs = {"narrow": ekv_device("narrow", w7, L_OUT, diode=True),
+            "wide": ekv_device("wide", w3, L_OUT, dibl=V_DS_DIBL),
+            "narrow_lin": {"by_vds": [(lin[0], ekv_device("narrow_lin%.0f" % (lin[0] * 1e3), w7, L_OUT,
+                                                          lin=lin)) for lin in LIN_MN45]},
+            "mr1": ekv_device("mr1", wr, L_MR1, lin=LIN_MR1),
+            "mirror": mirror_clm()}
+    # MN1/MN2 segments are the 10u x 10u geometry of the nmos_out sweep (W_N_LOOP = 10 um = L_OUT)
+    assert (W_N_LOOP, L_N_LOOP) == (10e-6, L_OUT)
+    # (fitted at V_DS_FIT, not as the diode it is: at 125 C a 10 um wide diode sits below 4 U_T at the
+    # low fit current and the diode fit fails; c only needs tens of mV)
+    devs["loop"] = ekv_params(nd, W_N_LOOP, L_N_LOOP, I_FIT_N)
+    # MR1 is MR1_SEGMENTS segments in series: K of the stack (mr1_vds walks the segments)
     k_r_built, k7_built = AS_BUILT_K_R, AS_BUILT_K7
     vb27, ib27 = vref_ekv(T0, k7_built, RATIO_SUB * k7_built, k_r_built, devs, pdio)
     tcb, _ = box_tc(k7_built, RATIO_SUB * k7_built, k_r_built, devs, pdio)
@@ -459,9 +725,11 @@ def design():
             lo = m1
     k7_ekv = math.exp(0.5 * (lo + hi))
     tc_ekv = box_tc(k7_ekv, RATIO_SUB * k7_ekv, k_r_built, devs, pdio)[0]
+    v_ekv27, i_ekv27 = vref_ekv(T0, k7_ekv, RATIO_SUB * k7_ekv, k_r_built, devs, pdio)
     return dict(nmos=nmos, pmos=pmos, vref_target=vref, vds=vds, k_r=k_r, k7=k7,
                 vref27=v27, iref27=i27, tc=tc, curve=list(zip(temps, vr)),
-                built_vref27=vb27, built_iref27=ib27, built_tc=tcb, k7_ekv=k7_ekv, tc_ekv=tc_ekv)
+                built_vref27=vb27, built_iref27=ib27, built_tc=tcb, k7_ekv=k7_ekv, tc_ekv=tc_ekv,
+                vref27_ekv=v_ekv27, iref27_ekv=i_ekv27)
 
 
 def size_lines(r, as_built=True):
@@ -516,6 +784,8 @@ def report(r):
             r["built_vref27"], r["built_iref27"] * 1e9, r["built_tc"]),
         "*   zero-TC K(MN7) at the as-built K(MR1) = %.4f (model TC %.1f ppm/C); as built K(MN7) = %.4f"
         % (r["k7_ekv"], r["tc_ekv"], AS_BUILT_K7),
+        "*   at that K(MN7) (build/hand/ref_sizes_hand.spice): Vref(27 C) = %.4f V, Iref = %.1f nA"
+        % (r["vref27_ekv"], r["iref27_ekv"] * 1e9),
         "* as built (simulation-refined, see ref_hand.py): K(MR1) = %.5f (x%.2f of closed form), K(MN7) = %.4f (x%.2f)"
         % (AS_BUILT_K_R, AS_BUILT_K_R / r["k_r"], AS_BUILT_K7, AS_BUILT_K7 / r["k7"]),
         "* predicted_vref=%.5f predicted_iref=%.4e predicted_tc=%.2f" % (

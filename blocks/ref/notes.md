@@ -33,14 +33,18 @@ makes (nothing typed in):
    above the wide MN3/MN6 in V_TH, and eq. (3) holds only in weak inversion while MP1/MP2 run near
    inversion coefficient 1 (V_DS(MR1) is 88 mV, not 65 mV). MR1's gate is Vref, so each error feeds
    back into Iref: the closed-form sizing, simulated, runs at ~2.5x the intended current.
-2. Refined model: the same equations (3), (5), (6), but every device follows the EKV law with forward
-   and reverse currents (MN4/MN5 near triode and MR1 in triode are in the same law) with V_TO, n and
-   I_spec fitted on its own geometry over this design's current range, and eq. (6) is solved node by
-   node (f, h, w, i). It predicts the as-built Vref at tt/27 C within about 1 % (REF_HAND vref). Its
-   temperature slope is still wrong (it predicts several hundred ppm/C where the circuit shows
-   ~25 ppm/C): Vref sits on a loop (MR1's gate) that amplifies a few mV of error in V_DS(MR1) over
-   temperature, so the model's own zero-TC sizing does not land at zero TC in simulation (REF_HAND tc,
-   a known failure).
+2. Refined model: the same equations (3), (5), (6), each device by a law fitted on its own geometry and
+   in the regime it runs in, over this design's current range, at each extraction temperature:
+   source-referenced EKV (V_TO, n, I_spec fitted at V_SB = 0..0.45 V, since the stack's sources sit up
+   to ~0.3 V above ground and the bulk-referenced law with the subthreshold n overstated body effect);
+   MR1 on its real segment width (the first version swept a quarter of it) and in deep triode, its four
+   segments solved one by one; diodes fitted diode-connected, MN3/MN6 and MN4/MN5 at their own V_DS
+   (DIBL); the PMOS mirror's output conductance from the kit. Eq. (6) is solved node by node
+   (f, h, w, i). MR1's gate is Vref and the loop gain through it is ~0.55, so an error anywhere reaches
+   Vref ~2.3x larger: each device has to be right to ~0.5 %. It predicts the as-built Vref at tt/27 C
+   within ~0.5 % (REF_HAND vref) and a box TC of 37 ppm/C where the circuit shows ~27; its own zero-TC
+   K(MN7), simulated, gives ~34 ppm/C (REF_HAND tc). Remaining error: a ~0.3 mV offset in V_DS(MR1)
+   from the MN1/MN2 pair, which the model leaves out.
 
 The as-built sizes were refined in simulation (worst box TC over corners and supplies, LR, PSRR,
 start-up), keeping every structural choice; `ref_sizes.spice` prints the closed-form sizes, the
