@@ -21,15 +21,26 @@
 .param fs_sm_w=1u
 .param fs_sm_l=0.13u
 .param fs_cs_w=8u
-* StrongARM
-.param fs_in_w=12u
-.param fs_in_l=1u
-.param fs_tail_w=6u
-.param fs_tail_l=0.13u
+* StrongARM. Its tail must limit the current: with a strong tail (6u/0.13u) the input pair ran at ~0.7 V
+* source-gate (gm/Id ~4), its drains x1/x2 charged to within ~0.1 V of the tail before the latch fired, and
+* the comparator sat ~1 ns in a balanced state with the input pair in triode: a 5 mV offset on a
+* cross-coupled device moved the trip 2.9..3.2 %, on an input device 3.9 % (gain from input to latch ~1.3),
+* and the offset also followed the global MOS corner. A long tail (1u/1u) keeps the input pair near weak
+* inversion and in saturation while x1/x2 integrate: latch offsets are divided by ~4 at the input
+* (global + mismatch sigma/mu, n=40 seed 20: normal 3.95 -> 2.96 %, margin-low 3.45 -> 2.84 %,
+* margin-high 4.29 -> 3.03 %; the remainder is mostly the rppd replica's global sheet spread).
+* Input pair wide and short (24u/0.5u, same area and VTH mismatch as the former 12u/1u): more gm/Id at the
+* limited current, half the gate charge kicked onto the hold caps. The NMOS cross-coupled pair 3u/0.5u:
+* its offset is now divided by the preamp gain, and the smaller oa/ob load keeps the sense energy below
+* the former sizing (FS_EPB tt 6.15 -> 5.86 pJ/bit); the former 6u/1u (and doubling L) only slowed the latch.
+.param fs_in_w=24u
+.param fs_in_l=0.5u
+.param fs_tail_w=1u
+.param fs_tail_l=1u
 .param fs_cp_w=6u
 .param fs_cp_l=0.5u
-.param fs_cn_w=6u
-.param fs_cn_l=1u
+.param fs_cn_w=3u
+.param fs_cn_l=0.5u
 .param fs_rs_w=0.5u
 .param fs_rs_l=0.13u
 * sample window: three slow inverters with MIM loads (~5.5 ns at tt: the fuse node at the margin-high trip and

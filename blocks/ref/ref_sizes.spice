@@ -23,7 +23,7 @@
 .param mp2_t2_w=2.000u
 .param mp2_t3_w=4.000u
 .param mp2_t4_w=8.000u
-.param mp3_w=20.000u
+.param mp3_w=16.000u
 .param mn_loop_w=10.000u
 .param mn_loop_l=10.000u
 .param mn8_w=5.500u

@@ -46,8 +46,10 @@ W_N_LOOP, L_N_LOOP, N_LOOP_SEG = 10e-6, 10e-6, 2   # MN1, MN2, MN8: long stacks,
 W_N8 = 5.5e-6        # MN8: 4 series segments of L_N_LOOP; rout of MN8 sets how far node d follows VDD
                      # (LR), its V_GS sets d - b, the V_DS of MN1 at 125 C (TC): 5.5 um balances the two
 W_P_MIRROR, L_P_MIRROR = 20e-6, 10e-6              # MP5..MP10: low V_ov, the MN8 branch needs it
-W_P3 = 20e-6         # MP3 (not in eq. 3): wide, low V_SG, so MN8 keeps its V_DS at ss/-40 C/1.08 V;
-                     # the narrow 4-segment MN8 above restores d - b (the V_DS of MN1) at 125 C
+W_P3 = 16e-6         # MP3 (not in eq. 3): wide, low V_SG, so MN8 keeps its V_DS at ss/-40 C/1.08 V;
+                     # the narrow 4-segment MN8 above restores d - b (the V_DS of MN1) at 125 C.
+                     # 16 um rather than 20: the trim units on x slowed start-up to 20.3 us (tt/1.32 V);
+                     # 16 um takes it to 19.7 us, worst LR 2.7 mV/V, worst box TC 91 ppm/C (full grid)
 # Miller capacitor across MN8 (gate d to drain PBIAS): the loop MN8-MP5-MP6/MP7-MN1 has three slow
 # poles (PBIAS, d, c) and without it the operating point relaxes into a ~25 us oscillation; a cmim
 # of about 3 pF makes d the dominant pole (simulated step response settles without ringing; 2 pF

@@ -5,7 +5,7 @@ Configuration-bit (fuse) read path for sensor-interface chips on the open IHP SG
 
 | block | folder | what it is | state |
 |---|---|---|---|
-| reference | [blocks/ref](blocks/ref) | resistorless all-MOS voltage reference after seed 000 (Zhang et al.): subthreshold PTAT current over a deep-triode MOS resistor MR1, amplifier-free feedback loop, CTAT+PTAT output stack | schematic, hand analysis, benches, [datasheet](blocks/ref/datasheet.md); layout with DRC, LVS, PEX ([report](blocks/ref/layout/report.md)) |
+| reference | [blocks/ref](blocks/ref) | resistorless all-MOS voltage reference after seed 000 (Zhang et al.): subthreshold PTAT current over a deep-triode MOS resistor MR1, amplifier-free feedback loop, CTAT+PTAT output stack; 5-bit trim (TRIM4..0) of the PTAT ratio, set once at 27 C | schematic, hand analysis, benches, [datasheet](blocks/ref/datasheet.md); layout with DRC, LVS, PEX ([report](blocks/ref/layout/report.md)) |
 | bias distributor | [blocks/bias](blocks/bias) | PG for the fuse-sense unit sources from the reference mirror, with enable (leakage only between reads) | schematic, benches (in the fuse-sense bench), [datasheet](blocks/bias/datasheet.md); no layout |
 | fuse sense | [blocks/fsense](blocks/fsense) | Kelvin 8:1 fuse mux; fuse against a 1-unit rppd replica, trip levels normal 1.4 kohm, margin-low 0.667x, margin-high 1.333x; sampled, StrongARM, held output | schematic, benches, [datasheet](blocks/fsense/datasheet.md); no layout |
 | shadow latch | [blocks/latch](blocks/latch) | 8-bit transistor-level latch, cleared by CLR (power-good low) | schematic, benches, [datasheet](blocks/latch/datasheet.md) |

@@ -51,7 +51,12 @@ Not done here: no layout of this block (only the reference is laid out).
   seeds: sources off leaves ~4 % sigma/mu, the StrongARM input pair off ~2.4 %, its cross-coupled pair
   (MCP/MCN) off ~0.7 %. The cross-coupled pair's own VTH mismatch is ~1.3 mV (kit: 2.2 mV um / sqrt(area)),
   yet it moves the trip as if the input offset were several mV, and doubling its L (2.7x area) did not
-  reduce it (and tripled the comparator's charge). Hypothesis, not yet verified: the PMOS input pair
-  runs at a large overdrive once the hold opens (its gates are kicked from ~0.13 V to ~0.45 V), so it has
-  little gain before the latch regenerates. Next: a lower-overdrive input pair or a short preamplifier,
-  and larger hold capacitors against the kick.
+  reduce it (and tripled the comparator's charge). Cause (found): the strong tail (6u/0.13u) let x1/x2
+  charge to within ~0.1 V of the tail before the latch fired; the input pair (gates kicked to ~0.45 V, ~0.7 V
+  source-gate) went into triode and the comparator sat ~1 ns balanced with oa/ob near 0.4 V, so the input
+  pair had a gain of only ~1.3 to the latch (5 mV on a cross-coupled gate moved the trip 2.9..3.2 %, on an
+  input gate 3.9 %), and its offset also followed the global MOS corner. Fix: a current-limiting tail
+  (1u/1u), input pair 24u/0.5u, NMOS cross-coupled pair 3u/0.5u (fsense_sizes.spice). Global + mismatch
+  sigma/mu, n=40 seed 20: normal 3.95 -> 2.96 %, margin-low 3.45 -> 2.84 %, margin-high 4.29 -> 3.03 %;
+  the rest is mostly the rppd replica's global sheet spread. FS_EPB tt 6.15 -> 5.86 pJ/bit; the decision
+  is ~2..3 ns later (13.3 ns after STB at ss/-40/1.08), well inside the sequencer's 2 cycles.
