@@ -163,15 +163,30 @@ proc flow::block_netlist {sch pins {override ""}} {
     return $net
 }
 
-# The reference's trim inputs tied to its nominal code (.param trim_nominal in ref_sizes.spice, written by
-# the hand analysis): SPICE lines "VTRIMk trimk <hi|lo> 0", each bit on the supply node hi or on lo.
-proc flow::ref_trim_ties {hi lo {bits 5}} {
-    variable root
-    set sizes [read_file [file join $root blocks ref ref_sizes.spice]]
-    if {![regexp -line {^\.param trim_nominal=(\d+)} $sizes -> code]} { die "ref_sizes.spice has no trim_nominal (run: make hand)" }
+# Trim inputs of the reference as bench sources "VTRIMk trimk <node> 0": bit k of code on node hi, else lo.
+proc flow::trim_lines {code hi lo bits} {
+    if {![string is integer -strict $code] || $code < 0 || $code >= (1 << $bits)} {
+        die "trim code '$code' is not in 0..[expr {(1 << $bits) - 1}]"
+    }
     set out {}
     for {set k 0} {$k < $bits} {incr k} { lappend out "VTRIM$k trim$k [expr {($code >> $k) & 1 ? $hi : $lo}] 0" }
     return [join $out \n]
+}
+
+# The reference's nominal trim code and its number of bits, from a sizes file the hand analysis wrote
+# (.param trim_nominal, one .param mp2_t<k>_w per trim unit).
+proc flow::ref_trim {{sizes ""}} {
+    variable root
+    if {$sizes eq ""} { set sizes [file join $root blocks ref ref_sizes.spice] }
+    set text [read_file $sizes]
+    if {![regexp -line {^\.param trim_nominal=(\d+)} $text -> code]} { die "[file tail $sizes] has no trim_nominal (run: make hand)" }
+    return [list $code [llength [regexp -all -line -inline {^\.param mp2_t\d+_w=} $text]]]
+}
+
+# The reference's trim inputs tied to its nominal code, each bit on node hi or lo.
+proc flow::ref_trim_ties {hi lo} {
+    lassign [ref_trim] code bits
+    return [trim_lines $code $hi $lo $bits]
 }
 
 # Whether a bench should measure any of the spec IDs in args, given the checker's -only list (empty: all).

@@ -15,7 +15,7 @@ namespace eval ref {
                               : [file join [file normalize [file join [file dirname [info script]] ..]] ref_sizes.spice]}]
     variable netlist ""
     variable pins {VDD VSS VREF PBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4}
-    variable trim_bits 5
+    variable trim_bits [llength [lsearch -all $pins TRIM*]]
 }
 
 # sizes: a sizes file other than ref_sizes.spice; netlist: a netlist other than xschem's of ref.sch
@@ -35,31 +35,17 @@ proc ref::conditions {form} {
     return [flow::conditions $form]
 }
 
-# The nominal trim code (the untrimmed design), from the sizes file the hand analysis writes.
+# The nominal trim code (the untrimmed design) of the sizes file in use.
 proc ref::trim_nominal {} {
-    if {![regexp -line {^\.param trim_nominal=(\d+)} [flow::read_file $ref::sizes] -> code]} {
-        flow::die "[file tail $ref::sizes] has no trim_nominal (run: make hand)"
-    }
-    return $code
+    return [lindex [flow::ref_trim $ref::sizes] 0]
 }
 
 # Trim inputs as bench sources. tie: each TRIMk tied to vdd or ground (it follows a VDD ramp, as the
-# register driving it would); dc: a DC source of 0 or VDD that the Monte Carlo code search alters.
+# register driving it would); dc: a DC source (0 V or VDD) that the Monte Carlo code search alters.
 proc ref::trim_lines {code {mode tie}} {
     variable trim_bits
-    if {![string is integer -strict $code] || $code < 0 || $code >= (1 << $trim_bits)} {
-        flow::die "trim code '$code' is not in 0..[expr {(1 << $trim_bits) - 1}]"
-    }
-    set out {}
-    for {set k 0} {$k < $trim_bits} {incr k} {
-        set bit [expr {($code >> $k) & 1}]
-        if {$mode eq "tie"} {
-            lappend out "VTRIM$k trim$k [expr {$bit ? "vdd" : "0"}] 0"
-        } else {
-            lappend out "VTRIM$k trim$k 0 DC [expr {$bit ? "{vsup}" : 0}]"
-        }
-    }
-    return [join $out \n]
+    if {$mode eq "tie"} { return [flow::trim_lines $code vdd 0 $trim_bits] }
+    return [string map {" vdd 0" " 0 DC {vsup}" " 0 0" " 0 DC 0"} [flow::trim_lines $code vdd 0 $trim_bits]]
 }
 
 proc ref::deck {corner temp vdd control {vddtran ""} {lib ""} {trim ""}} {
@@ -241,11 +227,12 @@ proc ref::bench_mc {form {kind global} {seed 12}} {
     }
     # global: per sample, every code at 27 C (op), then the box TC at the code nearest the target
     set target [dict get $ref::vref_op tt/27/1.20]
+    set vsup 1.20
     set ncode [expr {1 << $trim_bits}]
     set setbits ""
     for {set b 0} {$b < $trim_bits} {incr b} {
         append setbits "    let bit = floor(c / [expr {1 << $b}]) - 2 * floor(c / [expr {2 << $b}])\n"
-        append setbits "    let bv = bit * 1.20\n    alter vtrim$b dc = \$&bv\n"
+        append setbits "    let bv = bit * $vsup\n    alter vtrim$b dc = \$&bv\n"
     }
     set ctl "setseed $seed
 let k = 0
@@ -282,7 +269,7 @@ $setbits    op
   destroy all
   let k = k + 1
 end"
-    set out [flow::ngspice mc_vref_$kind [deck tt 27 1.20 $ctl "" [mc_lib] [trim_lines $nominal dc]]]
+    set out [flow::ngspice mc_vref_$kind [deck tt 27 $vsup $ctl "" [mc_lib] [trim_lines $nominal dc]]]
     set ref::netlist $keep
     set vals {}
     foreach {- k c v} [regexp -all -inline -line {^mccode (\S+) (\S+) (\S+)} $out] {

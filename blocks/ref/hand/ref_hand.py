@@ -95,6 +95,18 @@ def vt(tk):
 
 
 # ---- 1. extraction ----------------------------------------------------------------------------
+def run_per_temp(name, body, corner):
+    """Runs a deck whose control loop appends one wrdata block per temperature of TEMPS_C to name.dat;
+    returns {T_C: rows of that block}."""
+    path = os.path.join(kitsim.BUILD, name + ".dat")
+    if os.path.exists(path):
+        os.remove(path)     # the deck appends
+    kitsim.run(name, body, corner)
+    rows = kitsim.read_wrdata(path)
+    n = len(rows) // len(TEMPS_C)
+    return {t: rows[k * n:(k + 1) * n] for k, t in enumerate(TEMPS_C)}
+
+
 def sweep(name, dev, w, l, polarity, corner="tt", vsb=0.0, vlin=0.02):
     """Saturation (|V_DS| = 0.6 V) and triode (|V_DS| = vlin, 20 mV) sweeps of one device at TEMPS_C,
     source at 0 and bulk at -vsb (NMOS; +vsb PMOS), so every voltage is source referenced.
@@ -122,15 +134,8 @@ foreach t {' '.join(str(t) for t in TEMPS_C)}
 end
 .endc
 """
-    path = os.path.join(kitsim.BUILD, name + ".dat")
-    if os.path.exists(path):
-        os.remove(path)
-    kitsim.run(name, body, corner)
-    rows = kitsim.read_wrdata(path)
-    n = len(rows) // len(TEMPS_C)
     out = {}
-    for k, t in enumerate(TEMPS_C):
-        blk = rows[k * n:(k + 1) * n]
+    for t, blk in run_per_temp(name, body, corner).items():
         out[t] = ([s * r[1] for r in blk], [abs(r[2]) for r in blk], [abs(r[3]) for r in blk],
                   [abs(r[4]) for r in blk], [abs(r[5]) for r in blk])
     return out
@@ -560,15 +565,9 @@ foreach t {' '.join(str(t) for t in TEMPS_C)}
 end
 .endc
 """
-    path = os.path.join(kitsim.BUILD, name + ".dat")
-    if os.path.exists(path):
-        os.remove(path)
-    kitsim.run(name, body, corner)
-    rows = kitsim.read_wrdata(path)
-    n = len(rows) // len(TEMPS_C)
     out = {}
-    for k, t in enumerate(TEMPS_C):
-        blk = sorted(rows[k * n:(k + 1) * n], key=lambda r: VDD_NOM - r[0])
+    for t, blk in run_per_temp(name, body, corner).items():
+        blk = sorted(blk, key=lambda r: VDD_NOM - r[0])
         out[t] = ([VDD_NOM - r[0] for r in blk], [abs(r[1]) for r in blk])
     return out
 
