@@ -62,8 +62,10 @@ built yet print as `pending` and are not counted.
   corners); Monte Carlo of 100.
 
 Runs go `FLOW_JOBS` at a time (default: one per core). Measured: `make test` on a fresh clone pinned to
-2 cores, 34 minutes (CI's limit is 60); `make characterize` on 6 cores, about 75 minutes (the fuse-sense
-trip at 135 PVT points and 2 x 100 Monte Carlo samples is most of it).
+2 cores, 48 minutes while `make characterize` loaded the other 6 cores of the machine (34 minutes on an
+otherwise idle machine before the reference trim; CI's limit is 60); `make characterize` on 6 cores,
+about 110 minutes with the 2-core test beside it (the fuse-sense trip at 135 PVT points and 2 x 100 Monte
+Carlo samples, and the 45 top-level points, are most of it).
 
 Each block datasheet is written by `make characterize` from its `about.md` (what it is and what it must
 meet) and the figures of that run. `tclsh flow/characterize.tcl -from build/results/X.tsv` rewrites the

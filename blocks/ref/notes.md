@@ -68,6 +68,11 @@ fully on, and its R_on is in series with a PMOS diode, so VDD does not reach Ire
 N = 5 + code/4 = 5..12.75; one code step moves Vref by ~0.8 % at the nominal code (tt: 1.4 % near
 code 0, 0.5 % near code 31). The trim is set once, at 27 C and 1.20 V (production test); the bench tries
 every code on each Monte Carlo sample and keeps the one nearest the tt nominal Vref.
+Range: Vref moves less with ln N than Iref does (tt: 0.555 V at code 0, 0.692 V at code 30, -11/+10 %),
+so the code range spans about +-2 sigma of the global spread: in the 100-sample Monte Carlo 6 samples
+end at code 0 or 31 and keep part of their error (trimmed sigma/mu 1.0 %; 0.2 % over the 10 samples
+of the short form, none at the range end). A wider range (a smaller MP2 base and larger units) puts
+more gate area on x, which the start-up pays for.
 
 Knobs tried before this one (each simulated at tt/ss/ff and on +-2 sigma dphibo/dphibl shifts):
 a series trim of MR1 with bypass switches (its segments load Vref, the start-up's slow node: +2.5 us;

@@ -1,15 +1,15 @@
 # Reference layout: measured figures
 
 Schematic and sizes as in the work tree at the time of the run (ref.sch with MN8A..D, MS2A..C and the
-5-bit trim MP2T0..4 / MSW0..4, mirror W = 20 um, CC 45 x 45 um), from the `make test` run on a fresh
-clone (commit c9c23ea). Regenerate with `make gds drc lvs pex` after any change.
+5-bit trim MP2T0..4 / MSW0..4, MP3 16 um, mirror W = 20 um, CC 45 x 45 um), from the full-form
+check of commit 9ad8336 (the layout checks and PEX are the same in the short form). Regenerate with `make gds drc lvs pex` after any change.
 
 | check | result |
 | --- | --- |
 | DRC, kit deck, full (862 rule categories, extra rules on), `--no_density` | **0** violations |
 | LVS, `run_lvs.py --run_mode=deep`, lvsdb read by `lvs_check.py` | **MATCH**: circuit, 9 pins, 48 device pairs (43 schematic instances and 16 dummies, parallel units combined), every W/L equal, 0 warnings |
-| Area (bounding box) | 122.7 x 104.5 um = **12 821 um2 = 0.0128 mm2**; paper 0.0038 mm2 (3.4x) |
-| PEX, klayout-pex 2.5D RC, TICER 10 ps | 65 MOS (incl. dummies), 402 R, 6 893 C; Vref tt/27/1.20: schematic 0.62636 V, layout 0.62601 V, **-0.35 mV** (limit 2 mV) |
+| Area (bounding box) | 120.8 x 104.5 um = **12 619 um2 = 0.0126 mm2**; paper 0.0038 mm2 (3.3x) |
+| PEX, klayout-pex 2.5D RC, TICER 10 ps | 65 MOS (incl. dummies), 402 R, 6 893 C; Vref tt/27/1.20: schematic 0.62694 V, layout 0.62659 V, **-0.35 mV** (limit 2 mV) |
 | PEX_REF | **pass** |
 | layout faults (in `make test`) | 6 passed, 0 failed (clean DRC + LVS; MR1 x2, open VREF, short c-d caught by LVS; 0.15 um Activ gap caught by DRC Act.b) |
 
@@ -17,13 +17,14 @@ Benches on the extracted netlist (short form, nominal trim code 12), schematic -
 
 | ID | condition | schematic | layout |
 | --- | --- | --- | --- |
-| REF_TC | tt/-40..125/1.20 | 27.2 ppm/C | 26.6 ppm/C |
-| REF_TC | ss/-40..125/1.08 | 18.3 ppm/C | 19.7 ppm/C |
-| REF_TC | ff/-40..125/1.32 | 95.3 ppm/C | 94.8 ppm/C |
-| REF_LR | tt / ss / ff | 0.360 / 1.684 / 2.506 mV/V | 0.349 / 1.694 / 2.500 mV/V |
-| REF_PSRR100 | tt/27 1.08, 1.20 V | -55.0, -55.2 dB | -55.0, -55.2 dB |
-| REF_PSRR100 | ff/125 1.08, 1.20 V | -47.6, -49.0 dB | -47.6, -49.0 dB |
-| REF_TSTART | tt / ss / ff, 1 us ramp | 18.6 / 28.8 / 20.5 us | 17.1 / 24.9 / 20.8 us |
+| REF_TC | tt/-40..125/1.20 | 26.4 ppm/C | 25.7 ppm/C |
+| REF_TC | ss/-40..125/1.08 | 16.3 ppm/C | 17.2 ppm/C |
+| REF_TC | ff/-40..125/1.32 | 85.7 ppm/C | 85.1 ppm/C |
+| REF_LR | tt / ss / ff | 0.166 / 2.650 / 2.701 mV/V | 0.157 / 2.654 / 2.694 mV/V |
+| REF_PSRR100 | tt/27 1.08, 1.20 V | -55.3, -55.3 dB | -55.3, -55.3 dB |
+| REF_PSRR100 | ss/-40 1.08, 1.20 V | -47.6, -50.8 dB | -47.5, -50.8 dB |
+| REF_PSRR100 | ff/125 1.08, 1.20 V | -47.3, -48.6 dB | -47.3, -48.7 dB |
+| REF_TSTART | tt / ss / ff, 1 us ramp | 18.3 / 27.2 / 20.1 us | 17.1 / 23.6 / 20.5 us |
 
 The trim adds a row at the bottom: the five MP2 trim units in MP2's well (body a) and the five NMOS
 switches, turned (gate L 0.13 um is too short for a contact over the channel; the generator widens the
