@@ -254,20 +254,8 @@ $setbits    op
     end
     let c = c + 1
   end
-[string map {"floor(c /" "floor(best /"} $setbits]  dc temp -40 125 5
-  let mx = maximum(v(vref))
-  let mn = minimum(v(vref))
-  let av = mean(v(vref))
-  echo \"mctc \$&k \$&best \$&mx \$&mn \$&av\"
-  destroy all
-  let best = $nominal
-[string map {"floor(c /" "floor(best /"} $setbits]  dc temp -40 125 5
-  let mx = maximum(v(vref))
-  let mn = minimum(v(vref))
-  let av = mean(v(vref))
-  echo \"mctcu \$&k \$&mx \$&mn \$&av\"
-  destroy all
-  let k = k + 1
+[tc_at_best $setbits "mctc \$&k \$&best"]  let best = $nominal
+[tc_at_best $setbits "mctcu \$&k"]  let k = k + 1
 end"
     set out [flow::ngspice mc_vref_$kind [deck tt 27 $vsup $ctl "" [mc_lib] [trim_lines $nominal dc]]]
     set ref::netlist $keep
@@ -310,6 +298,14 @@ end"
              "info: box TC -40..125 C of each trimmed sample at 1.20 V, worst; median [format %.1f [lindex $tcsorted [expr {$n / 2}]]]"] \
         [list REF_TC_UNTRIMMED $cond [lindex $tcusorted end] ppm/C \
              "info: the same samples at the nominal code, worst; median [format %.1f [lindex $tcusorted [expr {$n / 2}]]]"]]
+}
+
+# Nutmeg lines of the MC bench: set the trim bits to code `best`, sweep T, echo "<label> max min mean".
+proc ref::tc_at_best {setbits label} {
+    set t "[string map {"floor(c /" "floor(best /"} $setbits]  dc temp -40 125 5\n"
+    append t "  let mx = maximum(v(vref))\n  let mn = minimum(v(vref))\n  let av = mean(v(vref))\n"
+    append t "  echo \"$label \$&mx \$&mn \$&av\"\n  destroy all\n"
+    return $t
 }
 
 proc ref::mu_sd {xs} {
