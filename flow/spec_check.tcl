@@ -357,6 +357,19 @@ proc spec::compare_rows {md tsv} {
     foreach id $tsvids {
         if {![dict exists $mdrows $id]} { diff "$id: row" "no row" "present" }
     }
+    # the typical condition the brief's "limit (typ)" names, "(tt, 27 C, 1.20 V)", against the typ row's
+    # applies glob (which may add the typical resistor corner, /res_typ)
+    dict for {id row} $mdrows {
+        set cols [dict get $row cols]
+        if {![dict exists $cols {limit (typ)}] || ![regexp {\((tt)(?:, (-?\d+) C)?(?:, ([0-9.]+) V)?\)} [dict get $cols {limit (typ)}] -> c t v]} continue
+        if {![dict exists $tsvrow [list $id typ]]} continue
+        # (string forms kept: expr would turn 1.20 into 1.2)
+        if {$t eq ""} { set t * }
+        if {$v eq ""} { set v * }
+        set glob $c/$t/$v
+        set got [dict get $tsvrow [list $id typ] applies]
+        if {$got eq $glob || $got eq "$glob/res_typ"} { ok "$id typ applies: $got" } else { diff "$id typ applies" "$glob (or $glob/res_typ)" $got }
+    }
     # each expected (id, check) against its tsv row
     dict for {k w} $want {
         lassign $w op limit unit src
@@ -546,6 +559,12 @@ proc spec::list_eq {a b} {
     if {[llength $a] != [llength $b]} { return 0 }
     foreach x $a y $b { if {![num_eq $x $y]} { return 0 } }
     return 1
+}
+
+# A list sorted as numbers, or "" when it is not a list of numbers.
+proc spec::numeric_sorted {xs} {
+    foreach x $xs { if {![string is double -strict $x]} { return "" } }
+    return [lsort -real $xs]
 }
 
 # The bench that holds key/ID in its plan (first in bench order), or "".
@@ -753,7 +772,7 @@ proc spec::bench_checks {md mdrows tsv plans} {
             set what "$id $key ($form)"
             if {$ns eq ""} { diff $what $val "no bench plans sweeps for $id" bench; continue }
             set got [pget [dict get $plans $ns $form] sweeps $id $key]
-            if {[list_eq [lsort -real $val] [lsort -real $got]]} { ok "$what: $val (${ns}::plan)" } else { diff $what $val "'$got' (${ns}::plan)" bench }
+            if {[list_eq [lsort -real $val] [numeric_sorted $got]]} { ok "$what: $val (${ns}::plan)" } else { diff $what $val "'$got' (${ns}::plan)" bench }
         }
     }
     if {[llength $startcases]} {
@@ -792,7 +811,7 @@ proc spec::bench_checks {md mdrows tsv plans} {
             set p [dict get $plans lay $form]
             set pairs [pget $p pex_pairs]
             set got {}
-            foreach pr $pairs { lappend got [lindex $pr 1] }
+            foreach pr $pairs { lappend got [lindex $pr end] }
             set miss {}
             foreach w $want { if {$w ni $got} { lappend miss $w } }
             set extra {}
