@@ -337,7 +337,8 @@ proc lay::pex {{gds ""}} {
         set ref::vref_op {}
         ref::setup $sizes $src
         flow::note "PEX: benches on the $kind netlist ($src)"
-        dict set res $kind recs [ref::run_all short $ids]
+        # corner benches only (with_mc 0): the MC rows of REF_TC are not re-run on the extracted netlist
+        dict set res $kind recs [ref::run_all short $ids 0]
         dict set res $kind vref [dict get $ref::vref_op tt/27/1.20]
     }
     set flow::build $keep

@@ -1,9 +1,12 @@
 # Benches of the reference, driven from Tcl through ngspice.
 # Each bench proc returns measurement records {id cond value unit note}; the checker holds them
-# against spec/fuse_reader_spec.tsv. cond is "corner/temperature/VDD" ("-40..125" for a sweep).
+# against spec/fuse_reader_spec.tsv. cond is "corner/temperature/VDD" ("-40..125" for a sweep),
+# "corner/temperature/VDD/case" for REF_TSTART, "mc/tt/27/1.20/n=N" (REF_VREF) and
+# "mc/tt/-40..125/1.20/n=N/median|worst" (REF_TC) for the Monte Carlo.
 #
 # Short form: tt/27/1.20, ss/-40/1.08, ff/125/1.32 (and the temperature sweep at those corners and
-# supplies), 10 MC samples. Full form: 5 corners x 3 temperatures x 3 supplies, 100 MC samples.
+# supplies), 20 global + mismatch MC samples (10 of mismatch alone). Full form: 5 corners x 3
+# temperatures x 3 supplies, 100 MC samples of each kind. ref::plan says what a form simulates.
 
 source [file join [file dirname [info script]] .. .. .. flow common.tcl]
 
@@ -16,6 +19,54 @@ namespace eval ref {
     variable netlist ""
     variable pins {VDD VSS VREF PBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4}
     variable trim_bits [llength [lsearch -all $pins TRIM*]]
+
+    # Swept conditions, read by the benches and by ref::plan (spec_check compares them with the spec).
+    variable tc_temps {-40 125 5}      ;# REF_TC: dc temp from, to, step (C); the box TC spans from..to
+    variable lr_vdd {1.08 1.32 0.01}   ;# REF_LR: dc VDD from, to, step (V)
+    variable psrr_vdd {1.08 1.20}      ;# REF_PSRR100: supplies of the ac run at each (corner, T)
+    variable psrr_freq 100             ;# Hz
+    # the typical point: corner spread (REF_VREF corner rows at its temperature and supply), the
+    # production trim and the Monte Carlo (tt/27/1.20)
+    variable typical {tt 27 1.20}
+    variable mc_seed 12
+    # the global MC runs in this many ngspice runs side by side (fixed: the sample set must not depend
+    # on FLOW_JOBS; each run skips the samples of the runs before it)
+    variable mc_chunks 2
+
+    # REF_TSTART cases, one transient each at every PVT point of the form:
+    #   {name kind ramp window max_step}, times in s
+    # kind ramp:   VDD 0 -> vdd in `ramp` from all-zero nodes (tran uic)
+    # kind step:   the same with a 10 ns edge (the "zero" case: all nodes at 0 V, VDD switched on)
+    # kind halfon: VDD at vdd from t = 0, the PMOS mirror gate PBIAS at VDD, every other node at 0 V
+    #              (.ic + tran uic): the state that leaves the mirror off
+    # kind dip:    settled (operating point), VDD falls to 0 V in `ramp`, stays at 0 V for tstart_dip,
+    #              returns in `ramp`
+    # window: simulated time after VDD has reached its final value. Three times the 50 us PVT limit,
+    # so a start-up slower than the limit reads as "not settled within N us" (value N, a lower bound
+    # that FAILs) without simulating the milliseconds it may take. max_step: the slow ramps follow DC
+    # (the step only bounds how often Vref is sampled); the fast edges and the start-up itself need more.
+    variable tstart_cases {
+        {ramp1us  ramp   1e-6  150e-6 50e-9}
+        {ramp1ms  ramp   1e-3  150e-6 500e-9}
+        {ramp10ms ramp   10e-3 150e-6 5e-6}
+        {zero     step   10e-9 150e-6 50e-9}
+        {halfon   halfon 0     150e-6 100e-9}
+        {dip50us  dip    10e-9 150e-6 100e-9}
+    }
+    variable tstart_from 1.08    ;# V: the start-up time runs from VDD crossing this (rising)
+    variable tstart_within 0.01  ;# settled: Vref stays within this fraction of its DC value
+    variable tstart_dip 50e-6    ;# s at 0 V in the dip case
+    variable tstart_dip_at 2e-6  ;# s of settled operation before the dip
+}
+
+# Monte Carlo sample counts, the one place they are set. kind global: global + mismatch, each sample
+# trimmed (REF_VREF mc, REF_TC mc: the spec asks >= 20 in the short form, >= 100 in the full form);
+# kind mismatch: mismatch alone, untrimmed (REF_VREF mcm, supporting).
+proc ref::mc_n {form kind} {
+    set table {global {short 20 full 100} mismatch {short 10 full 100}}
+    if {![dict exists $table $kind]} { flow::die "ref::mc_n: unknown MC kind '$kind' (global or mismatch)" }
+    if {![dict exists $table $kind $form]} { flow::die "ref::mc_n: unknown form '$form' (short or full)" }
+    return [dict get $table $kind $form]
 }
 
 # sizes: a sizes file other than ref_sizes.spice; netlist: a netlist other than xschem's of ref.sch
@@ -48,7 +99,8 @@ proc ref::trim_lines {code {mode tie}} {
     return [string map {" vdd 0" " 0 DC {vsup}" " 0 0" " 0 DC 0"} [flow::trim_lines $code vdd 0 $trim_bits]]
 }
 
-proc ref::deck {corner temp vdd control {vddtran ""} {lib ""} {trim ""}} {
+# extra: netlist lines added after the template (the .ic of the half-on start-up case).
+proc ref::deck {corner temp vdd control {vddtran ""} {lib ""} {trim ""} {extra ""}} {
     variable here
     variable netlist
     if {$lib eq ""} { set lib [flow::corner_lib $corner] }
@@ -56,11 +108,13 @@ proc ref::deck {corner temp vdd control {vddtran ""} {lib ""} {trim ""}} {
     set t [flow::read_file [file join $here tb_ref.spice]]
     set t [string map [list @LIB@ $lib @SIZES@ $ref::sizes @NETLIST@ $netlist \
                             @VDD@ $vdd @TEMP@ $temp @VDDTRAN@ $vddtran @TRIM@ $trim] $t]
-    return "$t\n.control\n$control\n.endc\n.end\n"
+    return "$t\n$extra\n.control\n$control\n.endc\n.end\n"
 }
 
 # Vref(T) for each (corner, VDD): box TC, plus Vref(27 C) and the curve for plots.
 proc ref::bench_tc {form {tag ""}} {
+    variable tc_temps
+    lassign $tc_temps tlo thi tstep
     set recs {}
     set pairs {}
     foreach cond [conditions $form] {
@@ -69,77 +123,92 @@ proc ref::bench_tc {form {tag ""}} {
     }
     foreach cv $pairs {
         lassign $cv c v
-        flow::note "  REF_TC: $c VDD=$v, -40..125 C"
+        flow::note "  REF_TC: $c VDD=$v, $tlo..$thi C"
         set name tc_${tag}${c}_$v
-        set ctl "set wr_singlescale\ndc temp -40 125 5\nwrdata $name.dat v(vref)"
+        set ctl "set wr_singlescale\ndc temp $tc_temps\nwrdata $name.dat v(vref)"
         flow::ngspice $name [deck $c 27 $v $ctl]
         set rows [flow::wrdata [file join $flow::build sim $name $name.dat]]
         set vs {}
         foreach r $rows { lappend vs [lindex $r 1] }
-        if {[llength $vs] < 30} { flow::die "REF_TC: sweep $name returned [llength $vs] points" }
+        set want [expr {int(round(($thi - $tlo) / double($tstep))) + 1}]
+        if {[llength $vs] != $want} { flow::die "REF_TC: sweep $name returned [llength $vs] of $want points" }
         set mx [tcl::mathfunc::max {*}$vs]
         set mn [tcl::mathfunc::min {*}$vs]
         set avg [expr {[tcl::mathop::+ {*}$vs] / double([llength $vs])}]
-        set tc [expr {($mx - $mn) / $avg / 165.0 * 1e6}]
+        set tc [box_tc $mx $mn $avg]
         set cname [expr {$tag eq "" ? $c : $tag}]
-        lappend recs [list REF_TC $cname/-40..125/$v $tc ppm/C "Vref [format %.4f $mn]..[format %.4f $mx] V"]
+        lappend recs [list REF_TC $cname/$tlo..$thi/$v $tc ppm/C "Vref [format %.4f $mn]..[format %.4f $mx] V"]
         dict set ref::curves $cname/$v $rows
     }
     return $recs
 }
 
-# Line regulation: Vref over VDD 1.08..1.32 V at each (corner, T); (max - min) / 0.24 V.
+# Line regulation: Vref over VDD lr_vdd (1.08..1.32 V) at each (corner, T); (max - min) / span.
 # Also REF_IQ (the reference's own current, a supporting figure: SUB_IQ comes from the read-path bench) and Vref at the condition's own VDD.
 proc ref::bench_dc {form} {
+    variable lr_vdd
+    lassign $lr_vdd vlo vhi
     set recs {}
     foreach cond [conditions $form] {
         lassign $cond c t v
         flow::note "  REF_LR/REF_IQ/REF_VREF: $c/$t/$v"
         set name dc_${c}_${t}_$v
-        set ctl "set wr_singlescale\ndc VDD 1.08 1.32 0.01\nwrdata $name.dat v(vref)\nop\nprint v(vref) i(vdd)"
+        set ctl "set wr_singlescale\ndc VDD $lr_vdd\nwrdata $name.dat v(vref)\nop\nprint v(vref) i(vdd)"
         set out [flow::ngspice $name [deck $c $t $v $ctl]]
         set rows [flow::wrdata [file join $flow::build sim $name $name.dat]]
         set vs {}
         foreach r $rows { lappend vs [lindex $r 1] }
-        set lr [expr {([tcl::mathfunc::max {*}$vs] - [tcl::mathfunc::min {*}$vs]) / 0.24 * 1e3}]
+        set lr [expr {([tcl::mathfunc::max {*}$vs] - [tcl::mathfunc::min {*}$vs]) / ($vhi - $vlo) * 1e3}]
         set s [flow::scalars $out]
         set iq [expr {-[flow::get $s i(vdd)] * 1e6}]
-        lappend recs [list REF_LR $c/$t/1.08..1.32 $lr mV/V ""]
+        lappend recs [list REF_LR $c/$t/$vlo..$vhi $lr mV/V ""]
         lappend recs [list REF_IQ $c/$t/$v $iq uA "reference alone (its share of SUB_IQ)"]
         dict set ref::vref_op $c/$t/$v [flow::get $s v(vref)]
     }
     return $recs
 }
 
-# Vref corner spread at 27 C / 1.20 V against tt.
+# Corners of the Vref spread (REF_VREF corner rows): those of the short form's PVT points, or all.
+proc ref::vref_corners {form} {
+    if {$form eq "full"} { return $flow::corners }
+    set cs {}
+    foreach cond [conditions $form] { if {[lindex $cond 0] ni $cs} { lappend cs [lindex $cond 0] } }
+    return $cs
+}
+
+# Vref corner spread at the typical temperature and supply (27 C / 1.20 V) against tt.
 proc ref::bench_corners {form} {
+    variable typical
+    lassign $typical ctyp ttyp vtyp
     set recs {}
-    set cs [expr {$form eq "short" ? {tt ss ff} : $flow::corners}]
+    set cs [vref_corners $form]
     set vals {}
     foreach c $cs {
         set name op_${c}
-        set out [flow::ngspice $name [deck $c 27 1.20 "op\nprint v(vref)"]]
+        set out [flow::ngspice $name [deck $c $ttyp $vtyp "op\nprint v(vref)"]]
         dict set vals $c [flow::get [flow::scalars $out] v(vref)]
     }
-    set vtt [dict get $vals tt]
+    set vtt [dict get $vals $ctyp]
     dict for {c v} $vals {
-        lappend recs [list REF_VREF $c/27/1.20 [expr {($v / $vtt - 1) * 100}] "% of tt" "Vref = [format %.4f $v] V"]
+        lappend recs [list REF_VREF $c/$ttyp/$vtyp [expr {($v / $vtt - 1) * 100}] "% of $ctyp" "Vref = [format %.4f $v] V"]
     }
     return $recs
 }
 
-# PSRR at 100 Hz at VDD 1.08 and 1.20 V for each (corner, T) of the form.
+# PSRR at psrr_freq (100 Hz) at each VDD of psrr_vdd (1.08, 1.20 V) for each (corner, T) of the form.
 proc ref::bench_psrr {form} {
+    variable psrr_vdd
+    variable psrr_freq
     set recs {}
     set done {}
     foreach cond [conditions $form] {
         lassign $cond c t v
         if {[list $c $t] in $done} continue
         lappend done [list $c $t]
-        foreach vs {1.08 1.20} {
+        foreach vs $psrr_vdd {
             flow::note "  REF_PSRR100: $c/$t/$vs"
             set name psrr_${c}_${t}_$vs
-            set ctl "ac dec 20 1 1e6\nmeas ac psrr100 find vdb(vref) at=100"
+            set ctl "ac dec 20 1 1e6\nmeas ac psrr100 find vdb(vref) at=$psrr_freq"
             set s [flow::scalars [flow::ngspice $name [deck $c $t $vs $ctl]]]
             lappend recs [list REF_PSRR100 $c/$t/$vs [flow::get $s psrr100] dB ""]
         }
@@ -147,38 +216,129 @@ proc ref::bench_psrr {form} {
     return $recs
 }
 
-# Start-up: VDD ramps of 1 us and 1 ms, and a 10 ns step from all-zero nodes (uic). Time from VDD
-# crossing 1.08 V (or reaching its final value, if lower) to Vref staying within 1 % of the DC value.
+# Box TC in ppm/C of a Vref(T) sweep over tc_temps: (max - min) / mean / span.
+proc ref::box_tc {mx mn avg} {
+    variable tc_temps
+    lassign $tc_temps tlo thi
+    return [expr {($mx - $mn) / $avg / double($thi - $tlo) * 1e6}]
+}
+
+# Start-up (REF_TSTART) from every initial state of tstart_cases at each PVT point of the form; one
+# record per case and point, cond "corner/temp/vdd/case", always in the same order (lay::pex pairs
+# the schematic's and the extracted netlist's records by position). The decks run in parallel.
 proc ref::bench_tstart {form} {
-    set recs {}
+    variable tstart_cases
+    set decks {}
+    set runs {}
     foreach cond [conditions $form] {
         lassign $cond c t v
-        set vfinal [dict get $ref::vref_op $c/$t/$v]
-        foreach {kind ramp tstop tmax} {ramp1us 1e-6 60e-6 20e-9 ramp1ms 1e-3 1.06e-3 200e-9 zero 10e-9 60e-6 20e-9} {
-            flow::note "  REF_TSTART: $c/$t/$v $kind"
-            set name ts_${c}_${t}_${v}_$kind
-            set pwl "PWL(0 0 $ramp $v)"
-            set ctl "set wr_singlescale\ntran 10n $tstop 0 $tmax uic\nwrdata $name.dat v(vdd) v(vref)"
-            flow::ngspice $name [deck $c $t $v $ctl $pwl]
-            set rows [flow::wrdata [file join $flow::build sim $name $name.dat]]
-            set vth [expr {min(1.08, 0.999 * $v)}]
-            set t0 ""
-            set tlast_bad 0
-            foreach r $rows {
-                lassign $r tt vd vr
-                if {$t0 eq "" && $vd >= $vth} { set t0 $tt }
-                if {abs($vr - $vfinal) > 0.01 * $vfinal} { set tlast_bad $tt }
-            }
-            set vend [lindex $rows end 2]
-            if {abs($vend - $vfinal) > 0.01 * $vfinal} {
-                lappend recs [list REF_TSTART $c/$t/$v stuck us "$kind: Vref ended at [format %.4f $vend] V, DC value [format %.4f $vfinal] V"]
-                continue
-            }
-            set ts [expr {max(0.0, ($tlast_bad - $t0)) * 1e6}]
-            lappend recs [list REF_TSTART $c/$t/$v $ts us $kind]
+        foreach case $tstart_cases {
+            lassign [tstart_deck $c $t $v $case] name text
+            lappend decks [list $name $text]
+            lappend runs [list $c $t $v [lindex $case 0] $name]
         }
     }
+    flow::note "  REF_TSTART: [llength $decks] transients ([llength $tstart_cases] cases x [llength [conditions $form]] points)"
+    flow::run_parallel tstart $decks
+    set recs {}
+    foreach run $runs {
+        lassign $run c t v case name
+        set rows [flow::wrdata [file join $flow::build sim tstart $name $name.dat]]
+        lassign [tstart_measure $rows $v [dict get $ref::vref_op $c/$t/$v]] value note
+        lappend recs [list REF_TSTART $c/$t/$v/$case $value us [string trim "$case: $note" ": "]]
+    }
     return $recs
+}
+
+# One start-up transient: returns {name deck}. The stop time is the window after VDD has reached its
+# final value for the last time.
+proc ref::tstart_deck {c t v case} {
+    variable tstart_dip
+    variable tstart_dip_at
+    lassign $case cname kind ramp window tmax
+    set name ts_${c}_${t}_${v}_$cname
+    set extra ""
+    set uic uic
+    switch -- $kind {
+        ramp - step {
+            set pwl "PWL(0 0 $ramp $v)"
+            set tup $ramp
+        }
+        halfon {
+            # VDD up from t = 0 (the DC source), the mirror gate at VDD, all other nodes 0 V
+            set pwl ""
+            set tup 0
+            set extra ".ic v(pbias)=$v"
+        }
+        dip {
+            # starts from the operating point, settled
+            set t1 $tstart_dip_at
+            set t2 [expr {$t1 + $ramp}]
+            set t3 [expr {$t2 + $tstart_dip}]
+            set tup [expr {$t3 + $ramp}]
+            set pwl "PWL(0 $v $t1 $v $t2 0 $t3 0 $tup $v)"
+            set uic ""
+        }
+        default { flow::die "REF_TSTART case $cname: unknown kind '$kind' (ramp step halfon dip)" }
+    }
+    set tstop [expr {$tup + $window}]
+    set ctl "set wr_singlescale\ntran $tmax $tstop 0 $tmax $uic\nwrdata $name.dat v(vdd) v(vref)"
+    return [list $name [deck $c $t $v $ctl $pwl "" "" $extra]]
+}
+
+# Start-up time from one transient (rows: time, VDD, Vref): from the last rising crossing of
+# tstart_from by VDD (or of 0.999 vdd where the supply ends below it; t = 0 where VDD starts above it)
+# to Vref staying within tstart_within of its DC value vfinal, both interpolated between time points.
+# Returns {value note}: value in us; where Vref is off at the end of the window, the window length
+# after the crossing (a lower bound, "not settled within N us"), or "stuck" where Vref ended far from
+# its DC value (off by more than half of it) in a state that looks stable (it moved by less than the
+# settling band over the last half of the window). A Vref that is still moving, even away from its DC
+# value (the half-on state at tt/27 first sags, then starts after about 1 ms), is a lower bound, not
+# "stuck": a finite window cannot tell a slow start from none.
+proc ref::tstart_measure {rows vdd vfinal} {
+    variable tstart_from
+    variable tstart_within
+    set vth [expr {min($tstart_from, 0.999 * $vdd)}]
+    set tol [expr {$tstart_within * $vfinal}]
+    set t0 ""
+    set tsettle ""
+    set prev ""
+    foreach r $rows {
+        lassign $r tt vd vr
+        if {$prev eq ""} {
+            if {$vd >= $vth} { set t0 $tt }
+        } else {
+            lassign $prev pt pvd pvr
+            if {$pvd < $vth && $vd >= $vth} { set t0 [expr {$pt + ($vth - $pvd) / ($vd - $pvd) * ($tt - $pt)}] }
+            set pbad [expr {abs($pvr - $vfinal) > $tol}]
+            set bad [expr {abs($vr - $vfinal) > $tol}]
+            if {$bad} {
+                set tsettle ""
+            } elseif {$pbad} {
+                # entered the band between the two points: where |Vref - vfinal| crossed tol
+                set e0 [expr {abs($pvr - $vfinal) - $tol}]
+                set e1 [expr {abs($vr - $vfinal) - $tol}]
+                set tsettle [expr {$pt + $e0 / ($e0 - $e1) * ($tt - $pt)}]
+            }
+        }
+        if {$prev eq "" && abs($vr - $vfinal) <= $tol} { set tsettle $tt }
+        set prev $r
+    }
+    if {$t0 eq ""} { flow::die "REF_TSTART: VDD never reached [format %.3f $vth] V in the transient" }
+    set tend [lindex $rows end 0]
+    set vend [lindex $rows end 2]
+    if {$tsettle ne ""} {
+        return [list [expr {max(0.0, $tsettle - $t0) * 1e6}] ""]
+    }
+    set n [format %.0f [expr {($tend - $t0) * 1e6}]]
+    set tlate [expr {$tend - 0.5 * ($tend - $t0)}]
+    set late {}
+    foreach r $rows { if {[lindex $r 0] >= $tlate} { lappend late [lindex $r 2] } }
+    set moved [expr {[tcl::mathfunc::max {*}$late] - [tcl::mathfunc::min {*}$late]}]
+    if {abs($vend - $vfinal) > 0.5 * $vfinal && $moved < $tol} {
+        return [list stuck "Vref ended at [format %.4f $vend] V, DC value [format %.4f $vfinal] V, static (moved [format %.1f [expr {$moved * 1e3}]] mV over the last [format %.0f [expr {$n / 2.0}]] us of $n)"]
+    }
+    return [list $n "not settled within $n us (lower bound): Vref [format %.4f $vend] V at the end, DC value [format %.4f $vfinal] V"]
 }
 
 # Kit's typical-with-statistics section with mismatch added: global spread and per-instance mismatch
@@ -196,16 +356,27 @@ proc ref::mc_lib {} {
     return ".include $path"
 }
 
-# Vref under fixed-seed MC at tt/27/1.20, mm_ok=1 written on each instance.
-# kind global: the kit's global spread (mos_tt_stat) and mismatch together (the REF_VREF row). Each
-#   sample is trimmed as a production test would trim it, once, at 27 C / 1.20 V: every TRIM code is
-#   tried and the one nearest the tt nominal Vref is kept; the row judges the trimmed Vref. The same
-#   samples give the untrimmed spread (nominal code) and the box TC at the chosen code (info records).
+# Vref under fixed-seed MC at tt/27/1.20, mm_ok=1 written on each instance; ref::mc_n sets the counts.
+# kind global: the kit's global spread (mos_tt_stat) and mismatch together (REF_VREF mc, REF_TC mc).
+#   Each sample is trimmed as a production test would trim it, once, at 27 C / 1.20 V: every TRIM code
+#   is tried and the one nearest the tt nominal Vref is kept; REF_VREF judges the trimmed Vref and
+#   REF_TC the box TC (tc_temps at 1.20 V) of each trimmed sample: its median and its worst. The same
+#   samples at the nominal code give the untrimmed spread and TC (info records).
+#   The samples run in mc_chunks ngspice runs side by side; each run draws the samples before its own
+#   and discards them, so the sample set is that of one run with the seed, whatever FLOW_JOBS is.
 # kind mismatch: mismatch alone (mos_tt_mismatch), untrimmed: the part the layout and sizing control.
-proc ref::bench_mc {form {kind global} {seed 12}} {
+proc ref::bench_mc {form {kind global}} {
     variable trim_bits
-    set n [expr {$form eq "short" ? 10 : 100}]
-    flow::note "  REF_VREF: Monte Carlo ($kind), $n samples, seed $seed"
+    variable mc_seed
+    variable mc_chunks
+    variable tc_temps
+    variable typical
+    lassign $tc_temps tlo thi
+    lassign $typical ctyp ttyp vsup
+    set point $ctyp/$ttyp/$vsup
+    set seed $mc_seed
+    set n [mc_n $form $kind]
+    flow::note "  REF_VREF[expr {$kind eq "global" ? "/REF_TC" : ""}]: Monte Carlo ($kind), $n samples, seed $seed"
     set text [flow::read_file $ref::netlist]
     regsub -all -line {^(X\S+ .* sg13_lv_[np]mos .*)$} $text {\1 mm_ok=1} text
     set mcnet [file join $flow::build sim mc_lib ref_mm.spice]
@@ -216,27 +387,36 @@ proc ref::bench_mc {form {kind global} {seed 12}} {
     set tag [expr {$kind eq "global" ? "mc" : "mcm"}]
     if {$kind eq "mismatch"} {
         set ctl "setseed $seed\nreset\nlet k = 0\nwhile k < $n\n  op\n  print v(vref)\n  destroy all\n  reset\n  let k = k + 1\nend"
-        set out [flow::ngspice mc_vref_$kind [deck tt 27 1.20 $ctl "" ".lib cornerMOSlv.lib mos_tt_mismatch"]]
+        set out [flow::ngspice mc_vref_$kind [deck $ctyp $ttyp $vsup $ctl "" ".lib cornerMOSlv.lib mos_${ctyp}_mismatch"]]
         set ref::netlist $keep
         set vs {}
         foreach {- x} [regexp -all -inline -line {^v\(vref\) = (\S+)} $out] { lappend vs $x }
         if {[llength $vs] != $n} { flow::die "MC returned [llength $vs] of $n samples" }
         lassign [mu_sd $vs] mu sd
-        return [list [list REF_VREF $tag/tt/27/1.20/n=$n [expr {$sd / $mu * 100}] % \
+        return [list [list REF_VREF $tag/$point/n=$n [expr {$sd / $mu * 100}] % \
                           "mismatch, untrimmed: mu [format %.4f $mu] V, sigma [format %.2f [expr {$sd * 1e3}]] mV"]]
     }
     # global: per sample, every code at 27 C (op), then the box TC at the code nearest the target
-    set target [dict get $ref::vref_op tt/27/1.20]
-    set vsup 1.20
+    set target [dict get $ref::vref_op $point]
     set ncode [expr {1 << $trim_bits}]
     set setbits ""
     for {set b 0} {$b < $trim_bits} {incr b} {
         append setbits "    let bit = floor(c / [expr {1 << $b}]) - 2 * floor(c / [expr {2 << $b}])\n"
         append setbits "    let bv = bit * $vsup\n    alter vtrim$b dc = \$&bv\n"
     }
-    set ctl "setseed $seed
+    set decks {}
+    set chunks [expr {min($mc_chunks, $n)}]
+    for {set j 0} {$j < $chunks} {incr j} {
+        set first [expr {$j * $n / $chunks}]
+        set last [expr {($j + 1) * $n / $chunks}]
+        # each reset draws one sample (as in a single run: setseed, then one reset per sample)
+        set ctl "setseed $seed
 let k = 0
-while k < $n
+while k < $first
+  reset
+  let k = k + 1
+end
+while k < $last
   reset
   let best = 0
   let bestd = 10
@@ -257,8 +437,12 @@ $setbits    op
 [tc_at_best $setbits "mctc \$&k \$&best"]  let best = $nominal
 [tc_at_best $setbits "mctcu \$&k"]  let k = k + 1
 end"
-    set out [flow::ngspice mc_vref_$kind [deck tt 27 $vsup $ctl "" [mc_lib] [trim_lines $nominal dc]]]
+        lappend decks [list mc_vref_${kind}_$j [deck $ctyp $ttyp $vsup $ctl "" [mc_lib] [trim_lines $nominal dc]]]
+    }
+    set outs [flow::run_parallel mc_$kind $decks]
     set ref::netlist $keep
+    set out ""
+    foreach d $decks { append out [dict get $outs [lindex $d 0]] \n }
     set vals {}
     foreach {- k c v} [regexp -all -inline -line {^mccode (\S+) (\S+) (\S+)} $out] {
         dict set vals [expr {int($k)}] [expr {int($c)}] $v
@@ -273,36 +457,46 @@ end"
         if {![dict exists $vals $k] || [dict size [dict get $vals $k]] != $ncode} { flow::die "MC sample $k: not every trim code ran" }
         lappend untrimmed [dict get $vals $k $nominal]
         lappend trimmed [dict get $vals $k $best]
-        lappend tcs [expr {($mx - $mn) / $av / 165.0 * 1e6}]
+        lappend tcs [box_tc $mx $mn $av]
         lappend codes $best
     }
     if {[llength $trimmed] != $n} { flow::die "MC returned [llength $trimmed] of $n samples" }
     set tcu {}
     foreach {- k mx mn av} [regexp -all -inline -line {^mctcu (\S+) (\S+) (\S+) (\S+)} $out] {
-        lappend tcu [expr {($mx - $mn) / $av / 165.0 * 1e6}]
+        lappend tcu [box_tc $mx $mn $av]
     }
     if {[llength $tcu] != $n} { flow::die "MC returned [llength $tcu] of $n untrimmed TC sweeps" }
-    set tcusorted [lsort -real $tcu]
     set edge [llength [lsearch -all -regexp $codes "^(0|[expr {$ncode - 1}])\$"]]
     lassign [mu_sd $trimmed] mu sd
     lassign [mu_sd $untrimmed] umu usd
-    set ref::mc_samples [list $untrimmed $trimmed]
-    set cond $tag/tt/27/1.20/n=$n
-    set tcsorted [lsort -real $tcs]
+    set ref::mc_samples [list $untrimmed $trimmed $tcs $tcu]
+    set cond $tag/$point/n=$n
+    set tccond $tag/$ctyp/$tlo..$thi/$vsup/n=$n
+    set worst [lsearch -real -exact $tcs [tcl::mathfunc::max {*}$tcs]]
     return [list \
         [list REF_VREF $cond [expr {$sd / $mu * 100}] % \
              "global+mismatch, trimmed at 27 C (codes [tcl::mathfunc::min {*}$codes]..[tcl::mathfunc::max {*}$codes], $edge at the range end): mu [format %.4f $mu] V, sigma [format %.2f [expr {$sd * 1e3}]] mV; target [format %.4f $target] V"] \
         [list REF_VREF_UNTRIMMED $cond [expr {$usd / $umu * 100}] % \
              "info: the same samples at the nominal code $nominal: mu [format %.4f $umu] V, sigma [format %.2f [expr {$usd * 1e3}]] mV"] \
-        [list REF_TC_TRIMMED $cond [lindex $tcsorted end] ppm/C \
-             "info: box TC -40..125 C of each trimmed sample at 1.20 V, worst; median [format %.1f [lindex $tcsorted [expr {$n / 2}]]]"] \
-        [list REF_TC_UNTRIMMED $cond [lindex $tcusorted end] ppm/C \
-             "info: the same samples at the nominal code, worst; median [format %.1f [lindex $tcusorted [expr {$n / 2}]]]"]]
+        [list REF_TC $tccond/median [median $tcs] ppm/C \
+             "median box TC of the $n trimmed samples (global+mismatch, seed $seed); range [format %.1f [tcl::mathfunc::min {*}$tcs]]..[format %.1f [tcl::mathfunc::max {*}$tcs]]"] \
+        [list REF_TC $tccond/worst [lindex $tcs $worst] ppm/C \
+             "largest box TC of the $n trimmed samples: sample $worst, code [lindex $codes $worst]; median [format %.1f [median $tcs]]"] \
+        [list REF_TC_UNTRIMMED $tccond/worst [tcl::mathfunc::max {*}$tcu] ppm/C \
+             "info: the same samples at the nominal code $nominal, largest box TC; median [format %.1f [median $tcu]]"]]
+}
+
+proc ref::median {xs} {
+    set s [lsort -real $xs]
+    set n [llength $s]
+    if {$n % 2} { return [lindex $s [expr {$n / 2}]] }
+    return [expr {([lindex $s [expr {$n / 2 - 1}]] + [lindex $s [expr {$n / 2}]]) / 2.0}]
 }
 
 # Nutmeg lines of the MC bench: set the trim bits to code `best`, sweep T, echo "<label> max min mean".
 proc ref::tc_at_best {setbits label} {
-    set t "[string map {"floor(c /" "floor(best /"} $setbits]  dc temp -40 125 5\n"
+    variable tc_temps
+    set t "[string map {"floor(c /" "floor(best /"} $setbits]  dc temp $tc_temps\n"
     append t "  let mx = maximum(v(vref))\n  let mn = minimum(v(vref))\n  let av = mean(v(vref))\n"
     append t "  echo \"$label \$&mx \$&mn \$&av\"\n  destroy all\n"
     return $t
@@ -316,8 +510,9 @@ proc ref::mu_sd {xs} {
     return [list $mu [expr {sqrt($var / ($n - 1))}]]
 }
 
-# REF_HAND: hand prediction against simulation of the as-built sizes, and the TC of the pure hand sizing.
-proc ref::bench_hand {} {
+# REF_HAND: hand prediction against simulation of the as-built sizes, and the TC of the pure hand
+# sizing (at tt/1.20 whatever the form: it checks the hand analysis, not the PVT range).
+proc ref::bench_hand {form} {
     set sizes [flow::read_file $ref::sizes]
     if {![regexp {predicted_vref=(\S+)} $sizes -> vhand]} { flow::die "ref_sizes.spice has no predicted_vref" }
     set vsim [dict get $ref::vref_op tt/27/1.20]
@@ -340,6 +535,19 @@ namespace eval ref {
     variable curves {}
     variable vref_op {}
     variable mc_samples {}
+    # Benches in run order, {proc arguments spec-IDs role}; run_all and plan read this list.
+    # role dc: always runs first (the others read the DC values it stores in vref_op);
+    # pvt: corner benches; mc: Monte Carlo (run_all ... 0 leaves these out, as lay::pex does).
+    variable benches {
+        {bench_dc      {}       {REF_LR}          dc}
+        {bench_tc      {}       {REF_TC}          pvt}
+        {bench_corners {}       {REF_VREF}        pvt}
+        {bench_psrr    {}       {REF_PSRR100}     pvt}
+        {bench_tstart  {}       {REF_TSTART}      pvt}
+        {bench_mc      global   {REF_VREF REF_TC} mc}
+        {bench_mc      mismatch {REF_VREF}        mc}
+        {bench_hand    {}       {REF_HAND}        pvt}
+    }
 }
 
 # Curves (Vref over T per corner/VDD) and MC samples as TSV, for flow/plot_ref.py.
@@ -352,24 +560,72 @@ proc ref::dump {dir} {
     }
     if {[llength $ref::mc_samples]} {
         set lines {}
-        foreach u [lindex $ref::mc_samples 0] t [lindex $ref::mc_samples 1] { lappend lines "$u\t$t" }
-        flow::write_file [file join $dir mc_vref.tsv] "# untrimmed (nominal code)\ttrimmed at 27 C\n[join $lines \n]\n"
+        foreach u [lindex $ref::mc_samples 0] t [lindex $ref::mc_samples 1] \
+            tc [lindex $ref::mc_samples 2] tcu [lindex $ref::mc_samples 3] { lappend lines "$u\t$t\t$tc\t$tcu" }
+        flow::write_file [file join $dir mc_vref.tsv] "# Vref untrimmed (nominal code)\tVref trimmed at 27 C\tbox TC trimmed (ppm/C)\tbox TC untrimmed (ppm/C)\n[join $lines \n]\n"
     }
 }
 
-proc ref::wants {only id} {
-    return [expr {[llength $only] == 0 || $id in $only}]
+# All benches of the block (ref::benches), in order. only: spec IDs to measure (empty: all); benches
+# that measure none of them are skipped. with_mc 0 leaves the Monte Carlo benches out (lay::pex
+# re-runs the corner benches on the extracted netlist, not the MC).
+proc ref::run_all {form {only {}} {with_mc 1}} {
+    variable benches
+    if {$form ni {short full}} { flow::die "ref::run_all: unknown form '$form' (short or full)" }
+    set recs {}
+    foreach b $benches {
+        lassign $b cmd args ids role
+        if {$role ne "dc" && ![flow::wants $only {*}$ids]} continue
+        if {$role eq "mc" && !$with_mc} continue
+        lappend recs {*}[$cmd $form {*}$args]
+    }
+    return $recs
 }
 
-# All benches of the block, in dependency order (start-up and REF_HAND need the DC values).
-# only: spec IDs to measure (empty: all); benches that feed none of them are skipped.
-proc ref::run_all {form {only {}}} {
-    set recs [bench_dc $form]
-    if {[wants $only REF_TC]} { lappend recs {*}[bench_tc $form] }
-    if {[wants $only REF_VREF]} { lappend recs {*}[bench_corners $form] }
-    if {[wants $only REF_PSRR100]} { lappend recs {*}[bench_psrr $form] }
-    if {[wants $only REF_TSTART]} { lappend recs {*}[bench_tstart $form] }
-    if {[wants $only REF_VREF]} { lappend recs {*}[bench_mc $form global] {*}[bench_mc $form mismatch] }
-    if {[wants $only REF_HAND]} { lappend recs {*}[bench_hand] }
-    return $recs
+# What the benches simulate in a form (INTERFACES.md section 3), read from the variables and procs the
+# benches run with. Runs no simulator.
+proc ref::plan {form} {
+    variable benches
+    variable tc_temps
+    variable lr_vdd
+    variable psrr_vdd
+    variable psrr_freq
+    variable mc_seed
+    variable tstart_cases
+    variable tstart_from
+    variable tstart_within
+    variable tstart_dip
+    variable typical
+    if {$form ni {short full}} { flow::die "ref::plan: unknown form '$form' (short or full)" }
+    set ids {}
+    set mc {}
+    set seeds {}
+    set kinds {}
+    foreach b $benches {
+        lassign $b cmd args bids role
+        foreach id $bids {
+            if {$id ni $ids} { lappend ids $id }
+            # the judged MC row of an ID is the first MC bench that measures it (global before mismatch)
+            if {$role eq "mc" && ![dict exists $mc $id]} {
+                dict set mc $id [mc_n $form $args]
+                dict set seeds $id $mc_seed
+                dict set kinds $id [dict get {global global+mismatch mismatch mismatch} $args]
+            }
+        }
+    }
+    set points {}
+    foreach cond [conditions $form] { lappend points [join $cond /] }
+    set cases {}
+    set ramps {}
+    foreach case $tstart_cases {
+        lappend cases [lindex $case 0]
+        if {[lindex $case 1] eq "ramp"} { lappend ramps [lindex $case 2] }
+    }
+    set sweeps [dict create \
+        REF_TC [list temp [lrange $tc_temps 0 1]] \
+        REF_LR [list vdd [lrange $lr_vdd 0 1]] \
+        REF_PSRR100 [list vdd $psrr_vdd freq $psrr_freq] \
+        REF_TSTART [list cases $cases ramps $ramps from $tstart_from within $tstart_within dip $tstart_dip] \
+        REF_VREF [list corners [vref_corners $form] temp [lindex $typical 1] vdd [lindex $typical 2]]]
+    return [dict create ids $ids points $points mc $mc mc_seed $seeds mc_kind $kinds sweeps $sweeps]
 }
