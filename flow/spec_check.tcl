@@ -787,6 +787,31 @@ proc spec::bench_checks {md mdrows tsv plans} {
         }
     }
 
+    # Corner lists a bench sweeps at one condition (REF_VREF corners): full form every md corner,
+    # short form at least the corners of the short-form points
+    set shortcs {}
+    foreach pt [dict get $range short] { lappend shortcs [lindex [split $pt /] 0] }
+    foreach {ns file} $benches {
+        foreach form {short full} {
+            set sw [pget [dict get $plans $ns $form] sweeps]
+            if {[catch {dict keys $sw} ids]} continue
+            foreach id $ids {
+                if {![dict exists $sw $id corners]} continue
+                set got [dict get $sw $id corners]
+                set need [expr {$form eq "full" ? $corners : $shortcs}]
+                set miss {}
+                foreach c $need { if {$c ni $got} { lappend miss $c } }
+                set extra {}
+                foreach c $got { if {$c ni $corners} { lappend extra $c } }
+                if {[llength $miss] || [llength $extra]} {
+                    diff "$id corners ($form)" $need "'$got'[expr {[llength $miss] ? ", missing $miss" : ""}][expr {[llength $extra] ? ", not in the md $extra" : ""}] (${ns}::plan)" bench
+                } else {
+                    ok "$id corners ($form): $got (${ns}::plan)"
+                }
+            }
+        }
+    }
+
     # Sigma for the envelopes: the mismatch sigma of each PVT point
     if {[dict exists $conds {sigma for envelopes}]} {
         set t [dict get $conds {sigma for envelopes}]
