@@ -812,14 +812,17 @@ proc spec::bench_checks {md mdrows tsv plans} {
         }
     }
 
-    # Sigma for the envelopes: the mismatch sigma of each PVT point
+    # Sigma for the envelopes: the rows the topic names ("FS_RTRIP_SPREAD pvt and FS_MARGIN use the
+    # mismatch sigma measured at that PVT point") plan envelope_sigma per-point-mismatch
     if {[dict exists $conds {sigma for envelopes}]} {
         set t [dict get $conds {sigma for envelopes}]
-        if {[regexp -nocase {mismatch sigma measured at that PVT point} $t]} {
-            foreach form {short full} {
-                set ns [who $plans $form sweeps FS_RTRIP_SPREAD]
-                set got [expr {$ns eq "" ? "" : [pget [dict get $plans $ns $form] sweeps FS_RTRIP_SPREAD envelope_sigma]}]
-                if {$got eq "per-point-mismatch"} { ok "FS_RTRIP_SPREAD envelope sigma ($form): $got" } else { diff "FS_RTRIP_SPREAD envelope sigma ($form)" per-point-mismatch "'$got'" bench }
+        if {[regexp -nocase {^(.*?) use the mismatch sigma measured at that PVT point} $t -> who_text]} {
+            foreach id [regexp -all -inline {\m[A-Z][A-Z0-9]*(?:_[A-Z0-9]+)+\M} $who_text] {
+                foreach form {short full} {
+                    set ns [who $plans $form sweeps $id]
+                    set got [expr {$ns eq "" ? "" : [pget [dict get $plans $ns $form] sweeps $id envelope_sigma]}]
+                    if {$got eq "per-point-mismatch"} { ok "$id envelope sigma ($form): $got (${ns}::plan)" } else { diff "$id envelope sigma ($form)" per-point-mismatch "'$got'[expr {$ns eq "" ? " (no bench plans sweeps for $id)" : " (${ns}::plan)"}]" bench }
+                }
             }
         } else { diff "sigma for envelopes" "'$t'" "not read" md }
     }
