@@ -24,9 +24,6 @@ namespace eval lay {
     variable checker [file join $flow::root blocks ref layout lvs_check.py]
     variable pexpost [file join $flow::root blocks ref layout pex_post.py]
     variable faults_dir [file join $flow::root tests cases layout]
-    # PEX_REF: largest Vref shift from the schematic to the extracted netlist at tt/27/1.20, in mV (the
-    # md's PEX_REF row; make spec-check holds this figure against it)
-    variable pex_vref_mv 2.0
 }
 
 proc lay::python {} {
@@ -313,7 +310,6 @@ proc lay::extract {gds} {
 # Benches on the schematic and on the extracted netlist; returns the PEX_REF record and a report.
 proc lay::pex {{gds ""}} {
     variable build
-    variable pex_vref_mv
     variable sch
     variable sizes
     if {$gds eq ""} { set gds [file join $build gds ref.gds] }
@@ -370,12 +366,12 @@ proc lay::pex {{gds ""}} {
     set vs [dict get $res schematic vref]
     set vl [dict get $res layout vref]
     set dmv [expr {($vl - $vs) * 1e3}]
-    if {abs($dmv) > $pex_vref_mv} { lappend bad "Vref moved [format %.3f $dmv] mV (limit $pex_vref_mv mV)" }
+    if {abs($dmv) > 2.0} { lappend bad "Vref moved [format %.3f $dmv] mV (limit 2 mV)" }
     set value [expr {[llength $bad] ? "fail" : "pass"}]
     set note [format "Vref tt/27/1.20 schematic %.5f V, layout %.5f V (%+.3f mV)" $vs $vl $dmv]
     if {[llength $bad]} { append note "; failing: [join $bad {; }]" } else { append note "; REF_TC, REF_LR, REF_PSRR100, REF_TSTART met on the extracted netlist" }
     set rec [list PEX_REF tt/27/1.20 $value "" $note]
-    set report "PEX (klayout-pex 2.5D RC): $net\n[join $lines \n]\n  Vref tt/27/1.20: [format {schematic %.5f V, layout %.5f V, delta %+.3f mV (limit %g mV)} $vs $vl $dmv $pex_vref_mv]\nPEX_REF $value"
+    set report "PEX (klayout-pex 2.5D RC): $net\n[join $lines \n]\n  Vref tt/27/1.20: [format {schematic %.5f V, layout %.5f V, delta %+.3f mV (limit 2 mV)} $vs $vl $dmv]\nPEX_REF $value"
     flow::write_file [file join $build pex report.txt] "$report\n"
     flow::write_file [file join $build pex records.tsv] "[join $rec \t]\n"
     return [list $rec $report]

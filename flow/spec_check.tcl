@@ -20,10 +20,11 @@
 
 source [file join [file dirname [info script]] common.tcl]
 
-namespace eval spec {
+namespace eval speccheck {
     variable md_path [file normalize [file join $flow::root .. shared spec fuse_reader_spec.md]]
     variable tsv_path [file join $flow::root spec fuse_reader_spec.tsv]
     variable sources {}
+    variable plans {}
     variable passed 0
     variable failed 0
 
@@ -71,7 +72,7 @@ namespace eval spec {
 
     # "Conditions made explicit": each topic the md names, and the words the tsv rows it changes must
     # carry (ID, check glob, regexp on the tsv parameter text). The bench side of each topic is
-    # compared in spec::bench_checks. A topic not listed here fails: its condition has no check yet.
+    # compared in speccheck::bench_checks. A topic not listed here fails: its condition has no check yet.
     variable topics {
         trim {
             {REF_VREF mc {trimmed}} {REF_VREF mc {untrimmed}} {REF_VREF corner {nominal (trim )?code}}
@@ -106,24 +107,24 @@ namespace eval spec {
 }
 
 # ------------------------------------------------------------------------------------------- output
-proc spec::ok {what} {
+proc speccheck::ok {what} {
     variable passed
     incr passed
     puts "SPEC OK $what"
 }
 
 # side: tsv or bench (what the md is held against)
-proc spec::diff {what md got {side tsv}} {
+proc speccheck::diff {what md got {side tsv}} {
     variable failed
     incr failed
     puts "SPEC DIFF $what: md $md, $side $got"
 }
 
-proc spec::usage {} {
+proc speccheck::usage {} {
     flow::die "usage: spec_check.tcl ?-md FILE? ?-tsv FILE? ?-source FILE ...?"
 }
 
-proc spec::parse_args {argv} {
+proc speccheck::parse_args {argv} {
     variable md_path
     variable tsv_path
     variable sources
@@ -143,7 +144,7 @@ proc spec::parse_args {argv} {
 
 # ------------------------------------------------------------------------------------- md reading
 # Markdown tables of the md: list of {section header rows}; a row is its list of cells.
-proc spec::md_tables {text} {
+proc speccheck::md_tables {text} {
     set tables {}
     set section ""
     set cur {}
@@ -167,7 +168,7 @@ proc spec::md_tables {text} {
 }
 
 # The md's spec rows: dict ID -> dict {section, columns: dict header -> cell}.
-proc spec::md_rows {tables} {
+proc speccheck::md_rows {tables} {
     set rows {}
     foreach t $tables {
         lassign $t section header body
@@ -186,7 +187,7 @@ proc spec::md_rows {tables} {
 # Clauses of a limit cell: split on ";", then on "," where the next part holds a limit of its own
 # (", every PVT point" or ", never a blow" stay with the clause before). Parentheses are dropped
 # (conditions and paper figures: "(tt, 27 C)", "(paper 2.27 %)").
-proc spec::clauses {text} {
+proc speccheck::clauses {text} {
     regsub -all {\([^)]*\)} $text "" text
     set out {}
     foreach piece [split $text \;] {
@@ -207,7 +208,7 @@ proc spec::clauses {text} {
 }
 
 # A unit is the words after the number, up to "at", "to", "every" or the end ("% of the trip").
-proc spec::unit_of {rest} {
+proc speccheck::unit_of {rest} {
     regsub {[,;(].*$} $rest "" rest
     regsub {\s+(at|to|every|for)\s.*$} $rest "" rest
     return [string trim $rest " ,."]
@@ -215,7 +216,7 @@ proc spec::unit_of {rest} {
 
 # One clause -> {op limit unit ?ref factor?}, or "" when it states no limit. ref: the ID whose limit
 # the clause names ("within the REF_TC limit", "<= 2 x RD_TIME limit").
-proc spec::parse_clause {c} {
+proc speccheck::parse_clause {c} {
     set num {[-+]?[0-9]+(?:\.[0-9]+)?}
     if {[regexp "<=\\s*($num)\\s*x\\s+(\\w+)\\s+limit" $c -> k ref]} { return [list max "" "" $ref $k] }
     if {[regexp {within the (\w+) limit} $c -> ref]} { return [list max "" "" $ref 1] }
@@ -229,7 +230,7 @@ proc spec::parse_clause {c} {
     return ""
 }
 
-proc spec::limit_text {op limit unit} {
+proc speccheck::limit_text {op limit unit} {
     switch -- $op {
         max   { set t "<= $limit $unit" }
         min   { set t ">= $limit $unit" }
@@ -242,7 +243,7 @@ proc spec::limit_text {op limit unit} {
 }
 
 # Which tsv checks a clause of an md cell sets: {checks ref} from clause_map.
-proc spec::map_clause {id column clause} {
+proc speccheck::map_clause {id column clause} {
     variable clause_map
     foreach m $clause_map {
         lassign $m idg colg re checks ref
@@ -254,7 +255,7 @@ proc spec::map_clause {id column clause} {
 }
 
 # ------------------------------------------------------------------------------------ tsv reading
-proc spec::read_tsv {path} {
+proc speccheck::read_tsv {path} {
     set rows {}
     set n 0
     foreach line [split [flow::read_file $path] \n] {
@@ -269,12 +270,12 @@ proc spec::read_tsv {path} {
     return $rows
 }
 
-proc spec::num_eq {a b} {
+proc speccheck::num_eq {a b} {
     if {![string is double -strict $a] || ![string is double -strict $b]} { return [expr {$a eq $b}] }
     return [expr {abs($a - $b) <= 1e-9 * max(abs($a), abs($b), 1e-30)}]
 }
 
-proc spec::limit_eq {op a b} {
+proc speccheck::limit_eq {op a b} {
     if {$op eq "range"} {
         set pa [split [string map {.. |} $a] |]
         set pb [split [string map {.. |} $b] |]
@@ -285,7 +286,7 @@ proc spec::limit_eq {op a b} {
 }
 
 # Largest ratio between the md's and the tsv's limit (each end of a range); Inf on a sign change.
-proc spec::revision_factor {op md tsv} {
+proc speccheck::revision_factor {op md tsv} {
     set a [split [string map {.. |} $md] |]
     set b [split [string map {.. |} $tsv] |]
     if {[llength $a] != [llength $b]} { return Inf }
@@ -300,7 +301,7 @@ proc spec::revision_factor {op md tsv} {
 }
 
 # ---------------------------------------------------------------------------- a) md rows vs tsv
-proc spec::compare_rows {md tsv} {
+proc speccheck::compare_rows {md tsv} {
     set mdrows [md_rows [md_tables $md]]
     # expected: dict "id check" -> {op limit unit source}
     set want {}
@@ -416,7 +417,7 @@ proc spec::compare_rows {md tsv} {
 
 # Why a tsv limit that differs from the md is not an allowed revision ("" if it is): one revision,
 # written beside the row ("Revised from <md limit> ... <reason>"), within a factor of 2.
-proc spec::revision_problem {op mdlimit unit tlim rev} {
+proc speccheck::revision_problem {op mdlimit unit tlim rev} {
     if {$rev eq ""} { return "differs with no revision written" }
     if {[regexp -all -nocase {\mrevised\M} $rev] != 1} { return "a limit is revised once: the revision column names [regexp -all -nocase {\mrevised\M} $rev] revisions" }
     if {![regexp -nocase {^Revised from\s+(?:\+-)?\s*([-+0-9.]+(?:\s*\.\.\s*[-+0-9.]+)?)} $rev -> from]} {
@@ -431,10 +432,13 @@ proc spec::revision_problem {op mdlimit unit tlim rev} {
 }
 
 # PEX_REF "Vref within N mV of schematic": the figure lay::pex judges with.
-proc spec::compare_pex_vref {id op limit unit} {
+proc speccheck::compare_pex_vref {id op limit unit} {
     set what "$id Vref shift schematic -> extracted (flow/layout.tcl)"
-    set got ""
-    if {[info exists ::lay::pex_vref_mv]} {
+    variable plans
+    set got [pget [dict get $plans lay short] pex_vref_mv]
+    if {$got ne ""} {
+        # lay::plan's own figure
+    } elseif {[info exists ::lay::pex_vref_mv]} {
         set got $::lay::pex_vref_mv
     } elseif {[info procs ::lay::pex] ne "" && [regexp {abs\(\$dmv\)\s*>\s*([0-9.]+)} [info body ::lay::pex] -> v]} {
         set got $v
@@ -450,31 +454,31 @@ proc spec::compare_pex_vref {id op limit unit} {
 # ------------------------------------------------------------------------ b) benches' conditions
 # Source the bench files as libraries: nothing may run (no ngspice, xschem, klayout, ...) while they
 # are sourced or while plan runs. exec and pipe opens are watched; nproc (flow::ncores) is allowed.
-proc spec::watch {on} {
+proc speccheck::watch {on} {
     variable ran
     if {$on} {
         set ran {}
-        rename ::exec ::spec::real_exec
-        rename ::open ::spec::real_open
+        rename ::exec ::speccheck::real_exec
+        rename ::open ::speccheck::real_open
         proc ::exec {args} {
             set cmd [lindex $args 0]
-            if {$cmd ne "nproc"} { lappend ::spec::ran "exec $args"; error "spec_check: '$cmd' run while reading the plans" }
-            return [::spec::real_exec {*}$args]
+            if {$cmd ne "nproc"} { lappend ::speccheck::ran "exec $args"; error "spec_check: '$cmd' run while reading the plans" }
+            return [::speccheck::real_exec {*}$args]
         }
         proc ::open {args} {
-            if {[string index [lindex $args 0] 0] eq "|"} { lappend ::spec::ran "open [lindex $args 0]"; error "spec_check: pipe opened while reading the plans" }
-            return [::spec::real_open {*}$args]
+            if {[string index [lindex $args 0] 0] eq "|"} { lappend ::speccheck::ran "open [lindex $args 0]"; error "spec_check: pipe opened while reading the plans" }
+            return [::speccheck::real_open {*}$args]
         }
     } else {
         rename ::exec {}
         rename ::open {}
-        rename ::spec::real_exec ::exec
-        rename ::spec::real_open ::open
+        rename ::speccheck::real_exec ::exec
+        rename ::speccheck::real_open ::open
     }
 }
 
 # dict ns -> form -> plan dict ("" where the bench has no plan proc)
-proc spec::read_plans {} {
+proc speccheck::read_plans {} {
     variable benches
     variable sources
     variable ran
@@ -507,13 +511,13 @@ proc spec::read_plans {} {
     return $plans
 }
 
-proc spec::pget {plan args} {
+proc speccheck::pget {plan args} {
     if {$plan ne "" && [dict exists $plan {*}$args]} { return [dict get $plan {*}$args] }
     return ""
 }
 
 # The operating range of the md: dict corners temps vdds res short mc_short mc_full
-proc spec::md_range {md} {
+proc speccheck::md_range {md} {
     if {![regexp {(?s)Operating range:(.*?)\n\s*\n} "$md\n\n" -> opr]} { flow::die "md: no 'Operating range:' paragraph" }
     # the paragraphs wrap anywhere: one space for each run of white space
     regsub -all {\s+} $opr " " opr
@@ -539,7 +543,7 @@ proc spec::md_range {md} {
 }
 
 # "Conditions made explicit": dict topic -> condition text
-proc spec::md_topics {md} {
+proc speccheck::md_topics {md} {
     set out {}
     foreach t [md_tables $md] {
         lassign $t section header body
@@ -551,24 +555,24 @@ proc spec::md_topics {md} {
 }
 
 # "1 us" -> 1e-06
-proc spec::seconds {n u} {
+proc speccheck::seconds {n u} {
     return [format %g [expr {$n * [dict get {s 1.0 ms 1e-3 us 1e-6 ns 1e-9} $u]}]]
 }
 
-proc spec::list_eq {a b} {
+proc speccheck::list_eq {a b} {
     if {[llength $a] != [llength $b]} { return 0 }
     foreach x $a y $b { if {![num_eq $x $y]} { return 0 } }
     return 1
 }
 
 # A list sorted as numbers, or "" when it is not a list of numbers.
-proc spec::numeric_sorted {xs} {
+proc speccheck::numeric_sorted {xs} {
     foreach x $xs { if {![string is double -strict $x]} { return "" } }
     return [lsort -real $xs]
 }
 
 # The bench that holds key/ID in its plan (first in bench order), or "".
-proc spec::who {plans form key id} {
+proc speccheck::who {plans form key id} {
     variable benches
     foreach {ns file} $benches {
         set p [dict get $plans $ns $form]
@@ -577,7 +581,7 @@ proc spec::who {plans form key id} {
     return ""
 }
 
-proc spec::bench_checks {md mdrows tsv plans} {
+proc speccheck::bench_checks {md mdrows tsv plans} {
     variable benches
     variable pvt_benches
     variable topics
@@ -876,7 +880,7 @@ proc spec::bench_checks {md mdrows tsv plans} {
 }
 
 # ------------------------------------------------------------------------------------------- main
-proc spec::main {argv} {
+proc speccheck::main {argv} {
     variable md_path
     variable tsv_path
     variable passed
@@ -885,7 +889,7 @@ proc spec::main {argv} {
     set md [flow::read_file $md_path]
     set tsv [read_tsv $tsv_path]
     puts "spec-check: md $md_path, tsv $tsv_path"
-    set plans [read_plans]
+    variable plans [read_plans]
     set mdrows [compare_rows $md $tsv]
     bench_checks $md $mdrows $tsv $plans
     puts "$passed passed, $failed failed"
@@ -894,7 +898,7 @@ proc spec::main {argv} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     # a Tcl error is a flow error (exit 2), never a difference
-    if {[catch {spec::main $argv} rc opts]} {
+    if {[catch {speccheck::main $argv} rc opts]} {
         puts stderr "error: spec_check: $rc\n[dict get $opts -errorinfo]"
         exit 2
     }
