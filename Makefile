@@ -6,7 +6,7 @@ export PDK_ROOT
 PY := python3
 VENV := build/venv
 
-.PHONY: help setup hand hand-check check test characterize datasheet seq clean
+.PHONY: help setup hand hand-check check gates test characterize datasheet seq clean
 
 help: ## list the targets
 	@grep -hE '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 16
@@ -23,6 +23,9 @@ hand: ## run the reference hand analysis (extracts kit parameters, writes blocks
 
 hand-check: ## hand analysis, failing if ref_sizes.spice is stale
 	$(PY) blocks/ref/hand/ref_hand.py --check
+
+gates: ## test of the checker itself: every spec row's limits just inside and just past, non-finite and missing figures
+	tclsh flow/gates.tcl
 
 check: hand-check ## checker, short form: tt/27/1.20, ss/-40/1.08, ff/125/1.32, 10-sample MC
 	tclsh flow/check.tcl -form short

@@ -9,6 +9,7 @@
 # benches, for example after one bench was re-run; the datasheets then name that file.
 
 source [file join [file dirname [info script]] common.tcl]
+source [file join [file dirname [info script]] spec.tcl]
 
 set root $flow::root
 set from ""
@@ -76,10 +77,16 @@ proc typ_of {recs id chk} {
     return ""
 }
 
-set spec {}
-foreach line [split [flow::read_file [file join $root spec fuse_reader_spec.tsv]] \n] {
-    if {$line eq "" || [string index $line 0] eq "#"} continue
-    lappend spec [split $line \t]
+if {[catch {spec::read} rows]} { flow::die $rows }
+set spec [lmap s $rows { dict values $s }]
+if {[catch {spec::read_known} known]} { flow::die $known }
+
+# result column: a failing figure on the known-failure list says so, with the list's reason
+proc result_text {r} {
+    set res [lindex $r 7]
+    set k [spec::known_index $::known [lindex $r 0] [lindex $r 1] [lindex $r 2]]
+    if {$res eq "FAIL" && $k >= 0} { return "FAIL (not yet met: [lindex $::known $k 3])" }
+    return $res
 }
 
 # ---- plots -----------------------------------------------------------------------------------
@@ -113,13 +120,13 @@ proc block_tables {spec recs globs} {
         if {$w eq ""} continue
         set t [typ_of $recs $id $chk]
         set tv [expr {$t eq "" ? "-" : "[flow::fmt [lindex $t 3]] [lindex $t 4]"}]
-        lappend md "| $id | $chk | $tv | [flow::fmt [lindex $w 3]] [lindex $w 4] | [lindex $w 2] | [lindex $w 5] | $paper | [lindex $w 7] |"
+        lappend md "| $id | $chk | $tv | [flow::fmt [lindex $w 3]] [lindex $w 4] | [lindex $w 2] | [lindex $w 5] | $paper | [result_text $w] |"
     }
     lappend md "" "## Every measured point" "" "| ID | check | condition | measured | limit | result | note |" "|---|---|---|---|---|---|---|"
     foreach r $recs {
         lassign $r id chk cond value unit lim paper res note
         if {![matches $id $globs]} continue
-        lappend md "| $id | $chk | $cond | [flow::fmt $value] $unit | $lim | $res | $note |"
+        lappend md "| $id | $chk | $cond | [flow::fmt $value] $unit | $lim | [result_text $r] | $note |"
     }
     return $md
 }
@@ -167,7 +174,7 @@ foreach {dir globs plots} {
 # ---- reports/datasheet.md: every row of the specification -------------------------------------
 set md {}
 lappend md "# Fuse read path: datasheet summary" ""
-lappend md "[stamp]. Every row of spec/fuse_reader_spec.tsv; typical at tt/27 C, worst over the full form. Rows of blocks not built yet are pending." ""
+lappend md "[stamp]. Every row of spec/fuse_reader_spec.tsv; typical at tt/27 C, worst over the full form. A row no bench measures yet shows \"missing\"; figures on tests/cases/known_failures.tsv say \"not yet met\" with the reason." ""
 lappend md "| ID | check | typical | worst | at | limit | paper | result | block datasheet |" "|---|---|---|---|---|---|---|---|---|"
 foreach s $spec {
     lassign $s id chk applies op limit unit paper param rev
@@ -180,12 +187,12 @@ foreach s $spec {
         }
     }
     if {$w eq ""} {
-        lappend md "| $id | $chk | - | - | - | $limit $unit | $paper | pending | - |"
+        lappend md "| $id | $chk | - | - | - | $limit $unit | $paper | not judged in this records file | - |"
         continue
     }
     set t [typ_of $recs $id $chk]
     set tv [expr {$t eq "" ? "-" : "[flow::fmt [lindex $t 3]] [lindex $t 4]"}]
-    lappend md "| $id | $chk | $tv | [flow::fmt [lindex $w 3]] [lindex $w 4] | [lindex $w 2] | [lindex $w 5] | $paper | [lindex $w 7] | $link |"
+    lappend md "| $id | $chk | $tv | [flow::fmt [lindex $w 3]] [lindex $w 4] | [lindex $w 2] | [lindex $w 5] | $paper | [result_text $w] | $link |"
 }
 lappend md "" "Limit revisions (the one allowed, at the first milestone):" ""
 foreach s $spec { if {[lindex $s 8] ne ""} { lappend md "- [lindex $s 0] ([lindex $s 1]): [lindex $s 8]" } }

@@ -196,13 +196,37 @@ proc flow::wants {only args} {
     return 0
 }
 
-# PVT points of a form as {corner temp vdd}: short = typical and the two extremes, full = the grid.
+# PVT points of a form as {corner temp vdd}: short = typical and the two extremes, full = the grid;
+# only the MOS corners the checker's -corners option selected (all without it).
 proc flow::conditions {form} {
     variable corners
-    if {$form eq "short"} { return {{tt 27 1.20} {ss -40 1.08} {ff 125 1.32}} }
-    set out {}
-    foreach c $corners { foreach t {-40 27 125} { foreach v {1.08 1.20 1.32} { lappend out [list $c $t $v] } } }
-    return $out
+    if {$form eq "short"} {
+        set all {{tt 27 1.20} {ss -40 1.08} {ff 125 1.32}}
+    } else {
+        set all {}
+        foreach c $corners { foreach t {-40 27 125} { foreach v {1.08 1.20 1.32} { lappend all [list $c $t $v] } } }
+    }
+    return [lmap p $all { if {![corner_ok [lindex $p 0]]} continue; set p }]
+}
+
+# The checker's -corners option: keep only these MOS corners (each must be a kit corner).
+proc flow::select_corners {list} {
+    variable selected_corners
+    if {![llength $list]} { die "-corners: name at least one MOS corner" }
+    foreach c $list { check_corner $c }
+    set selected_corners $list
+}
+
+# Whether a bench should simulate points of MOS corner c (the -corners selection; all without it).
+proc flow::corner_ok {c} {
+    variable selected_corners
+    return [expr {![info exists selected_corners] || ![llength $selected_corners] || $c in $selected_corners}]
+}
+
+# Every schematic a checker run may netlist (the blocks and the top), for checks made before any bench.
+proc flow::block_schematics {} {
+    variable root
+    return [lsort [concat [glob -nocomplain [file join $root blocks * *.sch]] [glob -nocomplain [file join $root top *.sch]]]]
 }
 
 # Pins of the first subcircuit of a netlist, in order (header continuation lines included).

@@ -14,6 +14,7 @@
 if {![namespace exists ::flow] || [info procs ::flow::netlist] eq ""} {
     source [file join [file dirname [info script]] common.tcl]
 }
+source [file join [file dirname [info script]] spec.tcl]
 
 namespace eval lay {
     variable root $flow::root
@@ -24,6 +25,14 @@ namespace eval lay {
     variable checker [file join $flow::root blocks ref layout lvs_check.py]
     variable pexpost [file join $flow::root blocks ref layout pex_post.py]
     variable faults_dir [file join $flow::root tests cases layout]
+    # every block of the read path (a cell that lives inside another block, such as latch_bit, is laid
+    # out with it), and those with a layout generator today; the others report LAY_DRC/LAY_LVS "none"
+    variable blocks {ref bias fmux fsense latch top}
+    variable laid_out {ref}
+    # PEX_REF: Vref on the extracted netlist within this many mV of the schematic at tt/27/1.20
+    variable pex_vref_mv 2.0
+    # the extraction has one (typical) RC corner; the re-simulation runs it at every short-form MOS point
+    variable pex_extraction typ
 }
 
 proc lay::python {} {
@@ -250,16 +259,9 @@ proc lay::spec_rows {ids} {
     return $rows
 }
 
-# the checker's rule (flow/check.tcl check::judge), for the records re-measured on the extracted netlist
+# the checker's rule (flow/spec.tcl), for the records re-measured on the extracted netlist
 proc lay::judge {op limit value} {
-    if {![string is double -strict $value]} { return [expr {$op eq "pass" && $value eq "pass"}] }
-    switch -- $op {
-        max { return [expr {$value <= $limit}] }
-        min { return [expr {$value >= $limit}] }
-        abs { return [expr {abs($value) <= $limit}] }
-        range { lassign [split [string map {.. |} $limit] |] lo hi; return [expr {$value >= $lo && $value <= $hi}] }
-    }
-    return 0
+    return [expr {[spec::judge $op $limit $value] eq "PASS"}]
 }
 
 # Extract build/gds/ref.gds -> build/pex/ref_pex.spice; returns its path.
@@ -365,12 +367,13 @@ proc lay::pex {{gds ""}} {
     set vs [dict get $res schematic vref]
     set vl [dict get $res layout vref]
     set dmv [expr {($vl - $vs) * 1e3}]
-    if {abs($dmv) > 2.0} { lappend bad "Vref moved [format %.3f $dmv] mV (limit 2 mV)" }
+    variable pex_vref_mv
+    if {!(abs($dmv) <= $pex_vref_mv)} { lappend bad "Vref moved [format %.3f $dmv] mV (limit $pex_vref_mv mV)" }
     set value [expr {[llength $bad] ? "fail" : "pass"}]
     set note [format "Vref tt/27/1.20 schematic %.5f V, layout %.5f V (%+.3f mV)" $vs $vl $dmv]
     if {[llength $bad]} { append note "; failing: [join $bad {; }]" } else { append note "; REF_TC, REF_LR, REF_PSRR100, REF_TSTART met on the extracted netlist" }
     set rec [list PEX_REF tt/27/1.20 $value "" $note]
-    set report "PEX (klayout-pex 2.5D RC): $net\n[join $lines \n]\n  Vref tt/27/1.20: [format {schematic %.5f V, layout %.5f V, delta %+.3f mV (limit 2 mV)} $vs $vl $dmv]\nPEX_REF $value"
+    set report "PEX (klayout-pex 2.5D RC): $net\n[join $lines \n]\n  Vref tt/27/1.20: [format {schematic %.5f V, layout %.5f V, delta %+.3f mV (limit %s mV)} $vs $vl $dmv $pex_vref_mv]\nPEX_REF $value"
     flow::write_file [file join $build pex report.txt] "$report\n"
     flow::write_file [file join $build pex records.tsv] "[join $rec \t]\n"
     return [list $rec $report]
@@ -439,6 +442,8 @@ proc lay::test {} {
 # and with pex 1 also PEX_REF (pass/fail, from lay::pex). Runs on a freshly generated layout.
 proc lay::records {{with_pex 0}} {
     variable build
+    variable blocks
+    variable laid_out
     set gds [gds]
     lassign [drc $gds [file join $build drc]] n rep
     set recs [list [list LAY_DRC ref $n errors "kit DRC, full deck, no density"]]
@@ -446,8 +451,28 @@ proc lay::records {{with_pex 0}} {
     set why ""
     if {!$ok} { foreach l [split $rep \n] { if {[string match "  *" $l]} { set why [string trim $l]; break } } }
     lappend recs [list LAY_LVS ref [expr {$ok ? "pass" : "fail"}] "" [expr {$ok ? "MATCH, deep mode" : "MISMATCH: $why"}]]
+    # blocks with no layout yet: counted as not signed off, never left out
+    foreach b $blocks {
+        if {$b in $laid_out} continue
+        lappend recs [list LAY_DRC $b none errors "no layout of $b yet"] [list LAY_LVS $b none "" "no layout of $b yet"]
+    }
     if {$with_pex} { lappend recs [lindex [pex $gds] 0] }
     return $recs
+}
+
+# What the layout flow covers, for flow/spec_check.tcl (values from the variables the flow runs with).
+proc lay::plan {form} {
+    variable blocks
+    variable laid_out
+    variable pex_vref_mv
+    variable pex_extraction
+    if {[info procs ::ref::conditions] eq ""} {
+        uplevel #0 [list source [file join $flow::root blocks ref bench ref_benches.tcl]]
+    }
+    # lay::pex re-simulates the extracted netlist with ref::run_all short
+    set pairs [lmap p [ref::conditions short] { list $pex_extraction [join $p /] }]
+    return [dict create ids {LAY_DRC LAY_LVS PEX_REF} points $laid_out blocks $laid_out all_blocks $blocks \
+                pex_pairs $pairs pex_vref_mv $pex_vref_mv]
 }
 
 # Checker interface (flow/check.tcl): DRC and LVS always, PEX re-simulation unless -only leaves it out.
