@@ -265,10 +265,12 @@ proc ref::tstart_deck {c t v case} {
             set tup $ramp
         }
         halfon {
-            # VDD up from t = 0 (the DC source), the mirror gate at VDD, all other nodes 0 V
+            # VDD up from t = 0 (the DC source), the mirror gate at VDD, all other nodes 0 V. On an
+            # extracted netlist the gate net is a resistor network behind the pin: all of it starts at VDD.
             set pwl ""
             set tup 0
             set extra ".ic v(pbias)=$v"
+            foreach node [net_nodes PBIAS] { append extra "\n.ic v(xref.$node)=$v" }
         }
         dip {
             # starts from the operating point, settled
@@ -284,6 +286,34 @@ proc ref::tstart_deck {c t v case} {
     set tstop [expr {$tup + $window}]
     set ctl "set wr_singlescale\ntran $tmax $tstop 0 $tmax $uic\nwrdata $name.dat v(vdd) v(vref)"
     return [list $name [deck $c $t $v $ctl $pwl "" "" $extra]]
+}
+
+# Internal nodes of the block joined to its pin by resistors alone (the wiring of that net in an
+# extracted netlist; none in the schematic's), lower case as ngspice names them.
+proc ref::net_nodes {pin} {
+    variable netlist
+    set text [string tolower [flow::read_file $netlist]]
+    set pin [string tolower $pin]
+    set adj {}
+    set body 0
+    foreach line [split $text \n] {
+        if {[string match .subckt* $line]} { set body 1; continue }
+        if {[string match .ends* $line]} break
+        if {!$body || ![string match {r*} $line]} continue
+        lassign [regexp -all -inline {\S+} $line] - a b
+        dict lappend adj $a $b
+        dict lappend adj $b $a
+    }
+    set seen [list $pin]
+    set todo [list $pin]
+    while {[llength $todo]} {
+        set todo [lassign $todo n]
+        if {![dict exists $adj $n]} continue
+        foreach m [dict get $adj $n] {
+            if {$m ni $seen} { lappend seen $m; lappend todo $m }
+        }
+    }
+    return [lrange $seen 1 end]
 }
 
 # Start-up time from one transient (rows: time, VDD, Vref): from the last rising crossing of
