@@ -1,22 +1,31 @@
 # quiescent-fuse-reader: IHP SG13G2 fuse read path. `make help` lists the targets.
 SHELL := /bin/bash
-export PDK := ihp-sg13g2
+# The design is on ihp-sg13g2. A PDK given from outside is not overridden here: the flow uses
+# ihp-sg13g2 in its place when PDK names another installed kit (and says so), and stops when PDK
+# names a kit that is not installed (flow::require_kit).
+PDK ?= ihp-sg13g2
+export PDK
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 PY := python3
-VENV := build/venv
+# every generated file goes under FLOW_BUILD (default build/), the venvs included
+BUILD := $(abspath $(or $(FLOW_BUILD),build))
+VENV := $(BUILD)/venv
+# pip's cache stays under the build folder too, not in HOME
+PIP_CACHE_DIR ?= $(BUILD)/cache/pip
+export PIP_CACHE_DIR
 
-.PHONY: help setup hand hand-check check test characterize datasheet seq clean
+.PHONY: help setup hand hand-check check test badinput characterize datasheet seq clean
 
 help: ## list the targets
 	@grep -hE '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 16
 
-$(VENV)/.done: flow/requirements.txt
+$(VENV)/.done: flow/requirements.txt flow/constraints.txt
 	$(PY) -m venv $(VENV)
-	$(VENV)/bin/pip install -q -r flow/requirements.txt
+	$(VENV)/bin/pip install -q -r flow/requirements.txt -c flow/constraints.txt
 	touch $@
 
-setup: $(VENV)/.done ## install the plotting venv (build/venv); the tools come from the machine
+setup: $(VENV)/.done ## install the plotting venv ($FLOW_BUILD/venv, default build/venv); the tools come from the machine
 
 hand: ## run the reference hand analysis (extracts kit parameters, writes blocks/ref/ref_sizes.spice)
 	$(PY) blocks/ref/hand/ref_hand.py
@@ -33,11 +42,14 @@ test: pex-setup ## the test command: hand check, sequencer bench, short-form che
 characterize: setup pex-setup ## main job: full form of every bench, writes the datasheets and reports/
 	tclsh flow/characterize.tcl
 
+badinput: ## bad-input tests: unknown kit, corner, -only row, floating terminal, open pin, non-matching fault (no bench runs)
+	tclsh flow/badinput_test.tcl
+
 seq: ## sequencer Icarus bench alone
 	tclsh blocks/seq/run_tb.tcl
 
-clean: ## remove build/
-	rm -rf build
+clean: ## remove build/ (or $FLOW_BUILD)
+	rm -rf $(BUILD)
 
 # block flows owned by their folders (layout, bias/fsense, latch/top) add their targets here
 -include flow/*.mk blocks/*/*.mk

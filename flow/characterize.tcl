@@ -83,7 +83,7 @@ foreach line [split [flow::read_file [file join $root spec fuse_reader_spec.tsv]
 }
 
 # ---- plots -----------------------------------------------------------------------------------
-set py [file join $root build venv bin python]
+set py [file join $flow::build venv bin python]
 if {[file exists $py]} {
     flow::note "characterize: plots"
     exec $py [file join $root flow plot_ref.py] [file join $res dump ref] [file join $root blocks ref plots] >@ stderr 2>@ stderr
@@ -91,7 +91,7 @@ if {[file exists $py]} {
         exec $py [file join $root flow plot_fsense.py] [file join $res dump fsense] [file join $root blocks fsense plots] >@ stderr 2>@ stderr
     }
 } else {
-    flow::note "characterize: no build/venv (make setup): plots not redrawn"
+    flow::note "characterize: no $flow::build/venv (make setup): plots not redrawn"
 }
 
 # ---- block datasheets ------------------------------------------------------------------------

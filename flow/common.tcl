@@ -16,6 +16,9 @@ namespace eval flow {
     # FLOW_BUILD moves all generated files (netlists, decks, results) elsewhere, so that parallel
     # runs (a sizing sweep beside a checker run) do not share folders
     variable build [expr {[info exists ::env(FLOW_BUILD)] ? [file normalize $::env(FLOW_BUILD)] : [file join $root build]}]
+    # the klayout-pex venv (make pex-setup): in the build folder, or one shared through PEX_VENV
+    # (the Makefile exports the same)
+    variable pex_venv [expr {[info exists ::env(PEX_VENV)] && $::env(PEX_VENV) ne "" ? [file normalize $::env(PEX_VENV)] : [file join $build pex-venv]}]
     variable corners {tt ss ff sf fs}
     variable kit ""
     variable verbose 1
@@ -37,19 +40,40 @@ proc flow::note {msg} {
     if {$verbose} { puts stderr $msg; flush stderr }
 }
 
-# The kit must be there before anything runs: say where it was looked for.
+# The kit must be there before anything runs: say where it was looked for. This design is on
+# ihp-sg13g2 only. PDK unset or ihp-sg13g2: use it. PDK naming another kit that is installed under
+# PDK_ROOT (the machine default names sky130A): use ihp-sg13g2 and say so in one line. PDK naming a
+# kit that is not there is a typo or a wrong machine: stop. The same rules are in
+# blocks/ref/hand/kitsim.py (kit_root).
 proc flow::require_kit {} {
     variable kit
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
         die "PDK_ROOT is not set; it must name the folder holding ihp-sg13g2 (for example /opt/pdk)"
     }
-    set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
+    set pdk_root $::env(PDK_ROOT)
+    if {![file isdirectory $pdk_root]} {
+        die "PDK_ROOT=$pdk_root is not a folder; it must name the folder holding ihp-sg13g2 (for example /opt/pdk)"
+    }
+    set kit [file join $pdk_root ihp-sg13g2]
+    if {![file isdirectory $kit]} {
+        set there [lsort [glob -nocomplain -tails -type d -directory $pdk_root *]]
+        die "PDK_ROOT=$pdk_root holds no ihp-sg13g2 kit (it holds: [expr {[llength $there] ? [join $there {, }] : {nothing}}]); set PDK_ROOT to the folder that holds ihp-sg13g2"
+    }
+    set pdk [expr {[info exists ::env(PDK)] ? $::env(PDK) : ""}]
+    if {$pdk ne "" && $pdk ne "ihp-sg13g2"} {
+        if {[regexp {[/\\]} $pdk] || $pdk in {. ..} || ![file isdirectory [file join $pdk_root $pdk]]} {
+            die "PDK=$pdk names no kit installed under PDK_ROOT=$pdk_root (no folder $pdk_root/$pdk); this design needs PDK=ihp-sg13g2 (or PDK unset)"
+        }
+        # printed once: the environment below carries ihp-sg13g2 to every later call and child process
+        puts stderr "kit: PDK=$pdk names another installed kit; this design is on ihp-sg13g2: using PDK=ihp-sg13g2"
+        flush stderr
+    }
     foreach need {libs.tech/ngspice/.spiceinit libs.tech/ngspice/models/cornerMOSlv.lib libs.tech/xschem/xschemrc} {
         if {![file exists [file join $kit $need]]} {
             die "the IHP SG13G2 kit is missing or incomplete: no $kit/$need"
         }
     }
-    # The machine default may name another kit; the .spiceinit and xschemrc read PDK.
+    # the kit's .spiceinit and xschemrc read PDK
     set ::env(PDK) ihp-sg13g2
     foreach tool {ngspice xschem} {
         if {[auto_execok $tool] eq ""} { die "$tool is not on PATH" }
@@ -89,6 +113,8 @@ proc flow::netlist {sch {kind spice}} {
     variable build
     variable kit
     if {![file exists $sch]} { die "no schematic $sch" }
+    # xschem runs in the schematic's folder (below): a relative path would not reach it from there
+    set sch [file normalize $sch]
     set name [file rootname [file tail $sch]]
     set out [mkdir $build netlist $kind]
     set target [file join $out $name.spice]
@@ -99,28 +125,34 @@ proc flow::netlist {sch {kind spice}} {
     variable root
     set libs ""
     foreach d [lsort [glob -nocomplain -type d [file join $root blocks *]]] { append libs ":$d" }
-    set tcl "append XSCHEM_LIBRARY_PATH $libs"
+    # undo in memory: xschem runs started in the same second otherwise share undo files and some
+    # exit 1 with no netlist (several benches netlist at once)
+    set tcl "append XSCHEM_LIBRARY_PATH $libs; set undo_type memory"
     if {$kind eq "lvs"} { append tcl "; set lvs_netlist 1" }
-    # xschem exits 10 without a word on an unconnected pin, and hangs on some Tcl errors: time-box it
-    # and read the result, not the message.
-    set cmd [list timeout 120 xschem -n -s -q -x --rcfile $rc -o $out --tcl $tcl $sch]
+    # xschem exits 10 on an unconnected pin or a net that only inputs see (it still writes the
+    # netlist), and hangs on some Tcl errors: time-box it (a netlist takes under a second; the limit
+    # only stops a hung xschem). Its own messages depend on what its standard input is, so it gets
+    # none, and the reason of a failure is read from the netlist it wrote (flow::connection_problems).
+    variable xschem_hung_after 120
+    set cmd [list timeout $xschem_hung_after xschem -n -s -q -x --rcfile $rc -o $out --tcl $tcl $sch]
     # xschem finds a block's own symbols (bit cells) in the folder it runs in
     set old [pwd]
-    cd [file dirname [file normalize $sch]]
-    set status [catch {exec {*}$cmd 2>@1} msg opts]
+    cd [file dirname $sch]
+    set status [catch {exec {*}$cmd </dev/null 2>@1} msg opts]
     cd $old
     set code 0
     if {$status} {
         set ec [dict get $opts -errorcode]
         if {[lindex $ec 0] eq "CHILDSTATUS"} { set code [lindex $ec 2] } else { set code -1 }
     }
-    if {$code != 0 || ![file exists $target]} {
-        die "xschem could not netlist $sch (exit $code; 10 means an unconnected pin or a missing symbol)\n$msg"
-    }
+    set msg [string trim [regsub -all -line {^child process exited abnormally$} $msg ""]]
+    if {$code == 124} { die "xschem hung on $sch: stopped after $xschem_hung_after s" }
+    set failed "xschem could not netlist $sch (exit $code; 10 means an unconnected pin, a net that only inputs see, or a missing symbol)"
+    if {![file exists $target]} { die "$failed[expr {$msg ne "" ? "\n$msg" : ""}]" }
     set text [read_file $target]
     if {[regexp -line {^\*.*IS MISSING.*$} $text bad]} { die "netlist of $sch: $bad" }
     if {![regexp -line {^(?:\*\*)?\.subckt (\S+)(.*)$} $text -> sub pins]} {
-        die "xschem netlist of $sch has no .subckt header (no pins drawn?)"
+        die "xschem netlist of $sch has no .subckt header (no pins drawn?)[expr {$code ? "\n$failed" : ""}]"
     }
     # xschem comments the top-level .subckt (with its continuation lines) and .ends out; the benches
     # instantiate the block
@@ -136,10 +168,143 @@ proc flow::netlist {sch {kind spice}} {
         if {$l ne ".end"} { lappend lines $l }
     }
     set text [join $lines \n]
+    # before a planted fault: a fault may dangle a net on purpose
+    set problems [connection_problems $text $sch]
+    if {[llength $problems] > 10} { set problems [list {*}[lrange $problems 0 9] "... and [expr {[llength $problems] - 10}] more"] }
+    if {$code} {
+        die "$failed[expr {[llength $problems] ? "\n[join $problems \n]" : ""}][expr {$msg ne "" ? "\n$msg" : ""}]"
+    }
+    if {[llength $problems]} { die [join $problems \n] }
     variable fault
     if {$fault ne ""} { set text [apply_fault $text $fault] }
     write_file $target $text
     return $target
+}
+
+# Terminal names of the kit devices, for the messages of flow::connection_problems.
+namespace eval flow {
+    variable terminal_names {
+        sg13_lv_nmos {drain gate source bulk} sg13_lv_pmos {drain gate source bulk}
+        sg13_hv_nmos {drain gate source bulk} sg13_hv_pmos {drain gate source bulk}
+        rsil {1 2 bulk} rppd {1 2 bulk} rhigh {1 2 bulk}
+    }
+}
+
+# Connection check of a netlist xschem made of schematic sch (text: every .subckt of the hierarchy).
+# xschem stops (exit 10) on a net that only inputs see, but a MOS drain or source left without a
+# wire becomes a net of its own ("net1") and the netlist is written with exit 0; a pin that reaches
+# no device passes too. Returns one line per problem, naming the schematic, the net and the instance
+# terminal: in any subcircuit, a net that is not a pin reaching only one device terminal, or a pin
+# reaching none.
+proc flow::connection_problems {text sch} {
+    variable terminal_names
+    # one line per element: continuation lines joined
+    set lines {}
+    foreach l [split $text \n] {
+        if {[string index $l 0] eq "+" && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $l 1 end]"
+        } else {
+            lappend lines $l
+        }
+    }
+    # subcircuits: name -> {schematic pins elements}; element = {instance nodes model}
+    set subs [dict create]
+    set globals {0}
+    set cur ""
+    set from $sch
+    set incontrol 0
+    foreach l $lines {
+        set w [regexp -all -inline {\S+} $l]
+        if {![llength $w]} continue
+        set first [string tolower [lindex $w 0]]
+        if {[regexp {^\*\* sch_path: (.*)$} $l -> path]} { set from [string trim $path]; continue }
+        if {$first eq ".control"} { set incontrol 1; continue }
+        if {$first eq ".endc"} { set incontrol 0; continue }
+        if {$incontrol || [string index $first 0] eq "*"} continue
+        if {$first eq ".global"} { lappend globals {*}[lrange $w 1 end]; continue }
+        if {$first eq ".subckt"} {
+            set cur [lindex $w 1]
+            set pins {}
+            foreach p [lrange $w 2 end] { if {[string first = $p] < 0} { lappend pins $p } }
+            dict set subs $cur [list $from $pins {}]
+            continue
+        }
+        if {$first eq ".ends"} { set cur ""; set from $sch; continue }
+        if {[string index $first 0] eq "." || $cur eq ""} continue
+        # instance nodes... model params...: the nodes end before the model, the word before the first name=value
+        set eq [lsearch -glob $w *=*]
+        if {$eq < 0} { set eq [llength $w] }
+        set nodes [lrange $w 1 [expr {$eq - 2}]]
+        set model [lindex $w [expr {$eq - 1}]]
+        lassign [dict get $subs $cur] f p els
+        lappend els [list [lindex $w 0] $nodes $model]
+        dict set subs $cur [list $f $p $els]
+    }
+    set problems {}
+    dict for {name body} $subs {
+        lassign $body from pins els
+        # net -> list of "instance terminal"
+        set seen [dict create]
+        foreach el $els {
+            lassign $el inst nodes model
+            set tnames {}
+            if {[dict exists $terminal_names $model]} {
+                set tnames [dict get $terminal_names $model]
+            } elseif {[dict exists $subs $model]} {
+                set tnames [lindex [dict get $subs $model] 1]
+            }
+            set k 0
+            foreach n $nodes {
+                set t [expr {$k < [llength $tnames] ? [lindex $tnames $k] : "terminal [expr {$k + 1}]"}]
+                dict lappend seen $n "$inst $t"
+                incr k
+            }
+        }
+        foreach p $pins {
+            if {![dict exists $seen $p] && $p ni $globals} {
+                lappend problems "schematic $from: pin '$p' of subcircuit $name connects to nothing inside"
+            }
+        }
+        dict for {net terms} $seen {
+            if {$net in $pins || $net in $globals || [string index $net end] eq "!"} continue
+            if {[llength $terms] == 1} {
+                lappend problems "schematic $from: net '$net' (subcircuit $name) connects only one device terminal, [lindex $terms 0]: a MOS terminal left floating (a wire or label missing)"
+            }
+        }
+    }
+    return $problems
+}
+
+# A planted fault file must change at least one instance of the given schematics (empty: every block
+# schematic, blocks/*/*.sch and top/*.sch), checked before any bench runs: each schematic is netlisted
+# into a scratch folder (flow::build/fault_precheck) and the fault applied to its text. The run's own
+# fault count (flow::fault_hits) is left as it was.
+proc flow::fault_precheck {faultfile {schematics {}}} {
+    variable build
+    variable fault
+    variable fault_hits
+    variable root
+    if {![file exists $faultfile]} { die "no fault file $faultfile" }
+    if {![llength $schematics]} {
+        set schematics [lsort [concat [glob -nocomplain [file join $root blocks * *.sch]] [glob -nocomplain [file join $root top *.sch]]]]
+    }
+    if {![llength $schematics]} { die "fault precheck: no schematic to apply $faultfile to" }
+    variable kit
+    if {$kit eq ""} { require_kit }
+    set keep [list $build $fault $fault_hits]
+    set build [file join [lindex $keep 0] fault_precheck]
+    set fault ""
+    set hits 0
+    set names {}
+    foreach sch $schematics {
+        set fault_hits 0
+        apply_fault [read_file [netlist $sch]] $faultfile
+        incr hits $fault_hits
+        lappend names [file tail $sch]
+    }
+    lassign $keep build fault fault_hits
+    if {!$hits} { die "fault file $faultfile matched no instance in [join $names {, }]" }
+    return $hits
 }
 
 # A planted fault must have changed something over the run: called by the checker at its end.

@@ -60,7 +60,9 @@ proc lay::xschem_lvs {} {
     set target [file join $out ref.spice]
     file delete -force $target
     set rc [file join $kit libs.tech xschem xschemrc]
-    lassign [run timeout 120 xschem -n -s -q -x --rcfile $rc -o $out --tcl {set lvs_netlist 1} $sch] code msg
+    # the limit only stops a hung xschem (a netlist takes under a second)
+    lassign [run timeout 120 xschem -n -s -q -x --rcfile $rc -o $out --tcl {set lvs_netlist 1; set undo_type memory} $sch] code msg
+    if {$code == 124} { flow::die "xschem hung on $sch: stopped after 120 s" }
     if {$code != 0 || ![file exists $target]} {
         flow::die "xschem could not netlist $sch for LVS (exit $code; 10 means an unconnected pin)\n$msg"
     }
@@ -233,9 +235,8 @@ proc lay::lvs {gds dir {cdl ""}} {
 # ---------------------------------------------------------------------------------------------
 # Parasitic extraction: klayout-pex 2.5D RC in its own venv (make pex-setup), then the benches.
 proc lay::kpex_exe {} {
-    variable build
-    set exe [file join $build pex-venv bin kpex]
-    if {![file executable $exe]} { flow::die "klayout-pex is not installed: run 'make pex-setup' (venv build/pex-venv)" }
+    set exe [file join $flow::pex_venv bin kpex]
+    if {![file executable $exe]} { flow::die "klayout-pex is not installed: run 'make pex-setup' (venv $flow::pex_venv)" }
     return $exe
 }
 
@@ -452,8 +453,8 @@ proc lay::records {{with_pex 0}} {
 
 # Checker interface (flow/check.tcl): DRC and LVS always, PEX re-simulation unless -only leaves it out.
 proc lay::setup {} {
-    if {![file exists [file join $flow::root build pex-venv .done]]} {
-        flow::die "klayout-pex is not installed: run make pex-setup (the test and characterize targets do)"
+    if {![file exists [file join $flow::pex_venv .done]]} {
+        flow::die "klayout-pex is not installed in $flow::pex_venv: run make pex-setup (the test and characterize targets do; PEX_VENV and FLOW_BUILD must be the same for both)"
     }
 }
 

@@ -4,7 +4,8 @@
 # Exit 0 only if the last output line is "N passed, 0 failed" with N > 0.
 set here  [file normalize [file dirname [info script]]]
 set root  [file normalize $here/../..]
-set build $root/build/seq
+# FLOW_BUILD moves every generated file, as in the flow (flow::build)
+set build [file join [expr {[info exists env(FLOW_BUILD)] && $env(FLOW_BUILD) ne "" ? [file normalize $env(FLOW_BUILD)] : "$root/build"}] seq]
 file mkdir $build
 set vvp $build/tb.vvp
 

@@ -323,7 +323,7 @@ proc ref::bench_hand {} {
     set vsim [dict get $ref::vref_op tt/27/1.20]
     set recs [list [list REF_HAND tt/27/1.20 [expr {($vhand / $vsim - 1) * 100}] "% error" \
                         "hand [format %.4f $vhand] V, simulated [format %.4f $vsim] V"]]
-    set hand [file join $flow::root build hand ref_sizes_hand.spice]
+    set hand [file join $flow::build hand ref_sizes_hand.spice]
     if {![file exists $hand]} { flow::die "no $hand: run the hand analysis first (make hand)" }
     set keep $ref::sizes
     set ref::sizes $hand

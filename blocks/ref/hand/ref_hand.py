@@ -805,6 +805,7 @@ def write_hand_sizes(r):
 
 
 def main():
+    kitsim.kit_root()   # a wrong kit stops here, before any run
     r = design()
     text = "\n".join(report(r)) + "\n"
     print(text, end="")
