@@ -84,6 +84,8 @@ foreach line [split [flow::read_file [file join $root spec fuse_reader_spec.tsv]
 
 # ---- plots -----------------------------------------------------------------------------------
 set py [file join $flow::build venv bin python]
+# matplotlib's font cache and settings under the build folder, not in HOME
+if {![info exists ::env(MPLCONFIGDIR)]} { set ::env(MPLCONFIGDIR) [file join $flow::build cache matplotlib] }
 if {[file exists $py]} {
     flow::note "characterize: plots"
     exec $py [file join $root flow plot_ref.py] [file join $res dump ref] [file join $root blocks ref plots] >@ stderr 2>@ stderr

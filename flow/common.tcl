@@ -107,6 +107,16 @@ proc flow::write_file {path text} {
     close $f
 }
 
+# HOME for xschem runs: its own folder under the build folder, so that xschem neither reads the
+# user's ~/.xschem (a user xschemrc) nor writes there. The .xschem folder must exist before several
+# xschem runs start at once, or some exit 1 with no netlist.
+proc flow::xschem_home {} {
+    variable build
+    set home [file join $build home_xschem]
+    file mkdir [file join $home .xschem]
+    return $home
+}
+
 # Netlist an xschem schematic as a subcircuit. Returns the path of the .spice file.
 # kind: spice (simulation) or lvs (M/R lines for KLayout LVS).
 proc flow::netlist {sch {kind spice}} {
@@ -134,7 +144,7 @@ proc flow::netlist {sch {kind spice}} {
     # only stops a hung xschem). Its own messages depend on what its standard input is, so it gets
     # none, and the reason of a failure is read from the netlist it wrote (flow::connection_problems).
     variable xschem_hung_after 120
-    set cmd [list timeout $xschem_hung_after xschem -n -s -q -x --rcfile $rc -o $out --tcl $tcl $sch]
+    set cmd [list timeout $xschem_hung_after env HOME=[xschem_home] xschem -n -s -q -x --rcfile $rc -o $out --tcl $tcl $sch]
     # xschem finds a block's own symbols (bit cells) in the folder it runs in
     set old [pwd]
     cd [file dirname $sch]

@@ -15,6 +15,12 @@ if {![namespace exists ::flow] || [info procs ::flow::netlist] eq ""} {
     source [file join [file dirname [info script]] common.tcl]
 }
 
+# KLayout keeps its settings and macros in KLAYOUT_HOME (default ~/.klayout): one under the build
+# folder, so that a run neither reads the user's macros nor writes into HOME
+if {![info exists ::env(KLAYOUT_HOME)] || $::env(KLAYOUT_HOME) eq ""} {
+    set ::env(KLAYOUT_HOME) [file join $flow::build home_klayout]
+}
+
 namespace eval lay {
     variable root $flow::root
     variable build $flow::build
@@ -61,7 +67,7 @@ proc lay::xschem_lvs {} {
     file delete -force $target
     set rc [file join $kit libs.tech xschem xschemrc]
     # the limit only stops a hung xschem (a netlist takes under a second)
-    lassign [run timeout 120 xschem -n -s -q -x --rcfile $rc -o $out --tcl {set lvs_netlist 1; set undo_type memory} $sch] code msg
+    lassign [run timeout 120 env HOME=[flow::xschem_home] xschem -n -s -q -x --rcfile $rc -o $out --tcl {set lvs_netlist 1; set undo_type memory} $sch] code msg
     if {$code == 124} { flow::die "xschem hung on $sch: stopped after 120 s" }
     if {$code != 0 || ![file exists $target]} {
         flow::die "xschem could not netlist $sch for LVS (exit $code; 10 means an unconnected pin)\n$msg"

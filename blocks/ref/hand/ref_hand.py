@@ -24,6 +24,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(__file__))
+sys.dont_write_bytecode = True   # no __pycache__ beside the sources: generated files go to the build folder
 import kitsim  # noqa: E402
 
 K_B, Q = 1.380649e-23, 1.602176634e-19
