@@ -20,10 +20,17 @@ limit was revised at the first milestone, the reason). The summary of every row 
 ## What it needs
 
 A machine of the `chip` kind: ngspice 45, xschem, KLayout, Icarus Verilog, Verilator, tclsh 8.6,
-python3, and the kit at `$PDK_ROOT/ihp-sg13g2` (default `PDK_ROOT=/opt/pdk`). The Makefile sets
-`PDK=ihp-sg13g2` itself (the machine default names another kit). The one Python package the project
-uses beyond the standard library (matplotlib, for the datasheet plots) goes into `build/venv`, made by
-`make setup`, which the main job calls.
+python3, and the kit at `$PDK_ROOT/ihp-sg13g2` (default `PDK_ROOT=/opt/pdk`). `PDK` defaults to
+`ihp-sg13g2`; where it names another kit installed under `PDK_ROOT` (the machine default names
+sky130A), the flow and the hand analysis use ihp-sg13g2 and print one line saying so; where it names a
+kit that is not installed, or `PDK_ROOT` holds no ihp-sg13g2, they stop (exit 2) naming both. The one
+Python package the project uses beyond the standard library (matplotlib, for the datasheet plots) goes
+into `build/venv`, made by `make setup`, which the main job calls. Every Python dependency is pinned,
+transitive ones included: `flow/requirements.txt` with `flow/constraints.txt`, and
+`blocks/ref/layout/pex-requirements.txt` with `pex-constraints.txt` (each a `pip freeze` of a fresh venv
+of the pinned package, installed with `-c`). `.ci/run` installs the Debian packages it uses if they are
+missing, checks the tools that come with the machine image, and runs `make test` with `HOME` an empty
+folder under `build/` (xschem, KLayout, pip and matplotlib write nothing into the user's home).
 
 ## The two commands
 
@@ -38,9 +45,15 @@ the list is corrected. The datasheets print them as FAIL. Both commands install 
 (build/venv for plots, build/pex-venv for klayout-pex) from PyPI on first use. `make help` lists the
 other targets (`hand`, `check`, `seq`, ...).
 
-Bad input stops with a message: an unknown corner, a missing kit or `PDK_ROOT`, a schematic that does
-not netlist (xschem's silent exit 10 is read as "unconnected pin or missing symbol"), a fault file that
-matches no instance.
+Bad input stops with a message (exit 2): an unknown kit (`PDK=nokit`, or a `PDK_ROOT` without
+ihp-sg13g2), an unknown corner, an `-only` ID with no spec row, a block schematic with a net that
+reaches only one device terminal (a MOS terminal left floating, which xschem netlists silently as
+`net1`) or a pin that reaches nothing inside (xschem's exit 10 is explained from the netlist it wrote),
+a fault file that matches no instance (checked by `flow::fault_precheck` before any bench runs).
+`make badinput` (`tclsh flow/badinput_test.tcl`) feeds each of these and checks the exit code and the
+message; its schematics and fault file are in `tests/cases/bad/`. A wall-clock limit only stops a hung
+tool (xschem, the hand analysis' ngspice) with the message "... hung on X: stopped after N s"; it never
+passes or fails a figure. Every ngspice run is single-threaded (`set num_threads=1` in its .spiceinit).
 
 ## How to read the results
 
@@ -72,7 +85,11 @@ meet) and the figures of that run. `tclsh flow/characterize.tcl -from build/resu
 datasheets from an existing records file (the checker's `-out`) without running the benches.
 
 Each block folder holds its schematic, symbol, benches and `datasheet.md` (what it is, what it must
-meet, what it measured). Generated files (netlists, decks, waveforms, GDS) go to `build/` only.
+meet, what it measured). Generated files (netlists, decks, waveforms, GDS, the hand analysis'
+`build/hand`, the sequencer bench's `build/seq`, the Verilator build of the sequencer, results, the
+venvs) go to `build/` only, or to the folder `FLOW_BUILD` names. `PEX_VENV=<folder>` shares one
+klayout-pex venv between build folders (an install takes minutes and 320 MB); by default each build
+folder has its own.
 
 ## Layout of the repository
 
