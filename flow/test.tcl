@@ -2,7 +2,7 @@
 # The test command (make test, .ci/run): every check counts once, the last line is
 # "N passed, N failed". Steps:
 #   1. hand analysis reproduces blocks/ref/ref_sizes.spice (the one source of sizes)
-#   2. the sequencer's self-checking Icarus bench
+#   2. the sequencer's self-checking Icarus bench; 2b. bad input (flow/badinput_test.tcl)
 #   3. the short-form checker (each spec line it judges counts)
 #   4. planted faults (tests/cases/*.fault): each must be caught by the spec row it names
 #   5. layout: DRC/LVS of the clean layout and the planted layout faults (tests/cases/layout/*.fault)
@@ -62,6 +62,18 @@ puts "== 2. sequencer (Icarus)"
 lassign [run tclsh [file join $root blocks seq run_tb.tcl]] code out
 set ok [regexp -line {^(\d+) passed, (\d+) failed$} [string trim $out] -> p f]
 tally [expr {$code == 0 && $ok && $p > 0 && $f == 0}] "sequencer bench ([expr {$ok ? "$p passed, $f failed" : "no summary"}])"
+
+puts "== 2b. bad input (flow/badinput_test.tcl: each case must stop with exit 2 and its message)"
+lassign [run tclsh [file join $root flow badinput_test.tcl]] code out
+set n 0
+foreach line [split $out \n] {
+    if {[regexp {^TEST (PASS|FAIL)\s+(.*)$} $line -> res what]} {
+        # run already echoed the line; count it here
+        incr n
+        if {$res eq "PASS"} { incr passed } else { incr failed; lappend failures "bad input: $what" }
+    }
+}
+if {!$n || ![regexp -line {^\d+ passed, \d+ failed$} $out]} { tally 0 "bad-input test ran to its summary" }
 
 puts "== 3. checker, short form"
 set tsv [file join $flow::build results short.tsv]

@@ -10,7 +10,7 @@ routing. Re-run it whenever the schematic or the sizes change; nothing in it is 
 | `make gds` | xschem LVS netlist of ref.sch, then `gen.py` in KLayout | `gds/ref.gds` (top cell `ref`), `gds/ref.json` (area, rows, dummies) |
 | `make drc` | kit DRC `run_drc.py`, full deck (extra rules on), `--no_density` | `drc/*.lyrdb`, `drc/summary.txt`; exit 1 on any violation |
 | `make lvs` | kit LVS `run_lvs.py --run_mode=deep` against the numeric CDL; `lvs_check.py` on the lvsdb | `lvs/ref.cdl`, `lvs/run/*.lvsdb`, `lvs/run/check.txt`; prints MATCH/MISMATCH, exit 1 on mismatch |
-| `make pex-setup` | venv `build/pex-venv` (Python 3.12) with `klayout-pex` from `pex-requirements.txt` | |
+| `make pex-setup` | venv `$FLOW_BUILD/pex-venv` (default `build/pex-venv`, or `PEX_VENV`; Python 3.12) with `klayout-pex` from `pex-requirements.txt`, every dependency pinned by `pex-constraints.txt` | |
 | `make pex` | klayout-pex 2.5D RC (TICER-reduced), `pex_post.py`, the reference benches on schematic and extracted netlists | `pex/ref_pex.spice`, `pex/report.txt`, `pex/records.tsv` (PEX_REF) |
 | `make layout-test` | DRC+LVS of the clean layout and of the planted faults in `tests/cases/layout/` | `layout_test/`; `TEST PASS/FAIL` lines, `N passed, N failed` |
 
@@ -30,7 +30,7 @@ fails its spec row on the extracted netlist).
 - `pex_post.py`: schematic for klayout-pex (its LVS does not combine devices: m and fingers expanded),
   and the extracted netlist made ready for the benches (`.subckt ref VDD VSS VREF PBIAS`,
   `pre_layout=0` on every MOS, plain node names).
-- `pex-requirements.txt`: klayout-pex pinned.
+- `pex-requirements.txt`: klayout-pex pinned; `pex-constraints.txt`: every package of its venv pinned (pip freeze of a fresh venv).
 - `report.md`: measured figures.
 
 ## Scheme
