@@ -90,7 +90,7 @@ proc bad::no_sim {result} {
 
 # A tiny entry point: the flow's kit selection alone, then the PDK it chose.
 set bad::kit_only {source flow/common.tcl; flow::require_kit; puts "PDK is now $::env(PDK)"}
-set bad::py_kit_only {import sys; sys.path.insert(0, "blocks/ref/hand"); import kitsim, os; kitsim.kit_root(); print("PDK is now " + os.environ["PDK"])}
+set bad::py_kit_only {import sys; sys.dont_write_bytecode = True; sys.path.insert(0, "blocks/ref/hand"); import kitsim, os; kitsim.kit_root(); print("PDK is now " + os.environ["PDK"])}
 set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : ""}]
 
 puts "== kit selection"
