@@ -26,6 +26,9 @@ namespace eval flow {
     # instance lines it changed over the run (a fault that changes nothing is an error: flow::fault_used)
     variable fault ""
     variable fault_hits 0
+    # A wall-clock limit on one ngspice run only stops a hung simulator (the longest deck takes
+    # minutes), with the message "ngspice hung on X: stopped after N s"; it never decides a figure.
+    variable ngspice_hung_after 3600
     # parallel ngspice runs: FLOW_JOBS, else one per core (each run is single-threaded)
     variable jobs [expr {[info exists ::env(FLOW_JOBS)] ? $::env(FLOW_JOBS) : [flow::ncores]}]
 }
@@ -447,8 +450,12 @@ proc flow::ngspice {name deck} {
     write_file $path $deck
     set old [pwd]
     cd $dir
-    set status [catch {exec ngspice -b $path 2>@1} out]
+    variable ngspice_hung_after
+    set status [catch {exec timeout $ngspice_hung_after ngspice -b $path 2>@1} out opts]
     cd $old
+    if {$status && [lindex [dict get $opts -errorcode] 0] eq "CHILDSTATUS" && [lindex [dict get $opts -errorcode] 2] == 124} {
+        die "ngspice hung on $path: stopped after $ngspice_hung_after s"
+    }
     if {[regexp -line {^(Error:.*|.*fatal error.*|.*singular matrix.*|.*simulation\(s\) aborted.*|.*Timestep too small.*)$} $out -> bad]} {
         die "ngspice failed on $path: $bad"
     }
@@ -503,6 +510,8 @@ proc flow::run_parallel {group decks} {
     variable par_outs {}
     variable par_running 0
     variable par_paths {}
+    variable par_hung {}
+    variable ngspice_hung_after
     set ::env(OMP_NUM_THREADS) 1
     set pending $decks
     set n [llength $decks]
@@ -519,7 +528,7 @@ proc flow::run_parallel {group decks} {
             dict set par_paths $name $path
             set old [pwd]
             cd $dir
-            set fh [open |[list ngspice -b $path 2>@1] r]
+            set fh [open |[list timeout $ngspice_hung_after ngspice -b $path 2>@1] r]
             cd $old
             fconfigure $fh -blocking 0
             dict set par_outs $name ""
@@ -533,6 +542,7 @@ proc flow::run_parallel {group decks} {
     dict for {name out} $par_outs {
         set path [dict get $par_paths $name]
         write_file [file rootname $path].log $out
+        if {$name in $par_hung} { die "ngspice hung on $path: stopped after $ngspice_hung_after s (log: [file rootname $path].log)" }
         # gmin stepping recovers from a singular matrix and says so as a warning; a run that does not
         # recover aborts, which the pattern below still catches
         set chk [regsub -all -line {^(Error: measure |Warning: singular matrix).*$} $out ""]
@@ -549,7 +559,13 @@ proc flow::par_collect {fh name} {
     dict append par_outs $name [read $fh]
     if {[eof $fh]} {
         fconfigure $fh -blocking 1
-        catch {close $fh}
+        if {[catch {close $fh} err opts]} {
+            set ec [dict get $opts -errorcode]
+            if {[lindex $ec 0] eq "CHILDSTATUS" && [lindex $ec 2] == 124} {
+                variable par_hung
+                lappend par_hung $name
+            }
+        }
         incr par_running -1
     }
 }
