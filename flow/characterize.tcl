@@ -90,7 +90,9 @@ proc result_text {r} {
 }
 
 # ---- plots -----------------------------------------------------------------------------------
-set py [file join $root build venv bin python]
+set py [file join $flow::build venv bin python]
+# matplotlib's font cache and settings under the build folder, not in HOME
+if {![info exists ::env(MPLCONFIGDIR)]} { set ::env(MPLCONFIGDIR) [file join $flow::build cache matplotlib] }
 if {[file exists $py]} {
     flow::note "characterize: plots"
     exec $py [file join $root flow plot_ref.py] [file join $res dump ref] [file join $root blocks ref plots] >@ stderr 2>@ stderr
@@ -98,7 +100,7 @@ if {[file exists $py]} {
         exec $py [file join $root flow plot_fsense.py] [file join $res dump fsense] [file join $root blocks fsense plots] >@ stderr 2>@ stderr
     }
 } else {
-    flow::note "characterize: no build/venv (make setup): plots not redrawn"
+    flow::note "characterize: no $flow::build/venv (make setup): plots not redrawn"
 }
 
 # ---- block datasheets ------------------------------------------------------------------------

@@ -24,6 +24,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(__file__))
+sys.dont_write_bytecode = True   # no __pycache__ beside the sources: generated files go to the build folder
 import kitsim  # noqa: E402
 
 K_B, Q = 1.380649e-23, 1.602176634e-19
@@ -805,6 +806,7 @@ def write_hand_sizes(r):
 
 
 def main():
+    kitsim.kit_root()   # a wrong kit stops here, before any run
     r = design()
     text = "\n".join(report(r)) + "\n"
     print(text, end="")
