@@ -39,7 +39,7 @@ gates: ## test of the checker itself: every spec row's limits just inside and ju
 check: hand-check ## checker, short form: tt/27/1.20, ss/-40/1.08, ff/125/1.32, 10-sample MC
 	tclsh flow/check.tcl -form short
 
-test: pex-setup ## the test command: hand check, sequencer bench, short-form checker (incl. DRC, LVS, PEX), planted faults
+test: pex-setup ## the test command: gates, spec-check, bad input, hand check, sequencer bench, short-form checker (incl. DRC, LVS, PEX), planted faults, known-failure list
 	tclsh flow/test.tcl
 
 characterize: setup pex-setup ## main job: full form of every bench, writes the datasheets and reports/

@@ -35,15 +35,32 @@ folder under `build/` (xschem, KLayout, pip and matplotlib write nothing into th
 ## The two commands
 
     make characterize    # main job: hand analysis, full form of every bench, writes the datasheets
-    make test            # tests: hand check, sequencer bench, short form of every bench (with DRC, LVS
-                         # and PEX of the reference layout), planted faults
+    make test            # tests: gates, spec-check, bad input, hand check, sequencer bench, short form of
+                         # every bench (with DRC, LVS and PEX of the reference layout), planted faults
 
-`make test` is what `.ci/run` runs; it ends with a line `N passed, N failed, N skipped`. Spec points
-the design does not meet yet are listed with their reason in tests/cases/known_failures.tsv: they
-print as XFAIL and count as skipped (never as passed), and one that starts passing fails the run until
-the list is corrected. The datasheets print them as FAIL. Both commands install what they need
-(build/venv for plots, build/pex-venv for klayout-pex) from PyPI on first use. `make help` lists the
-other targets (`hand`, `check`, `seq`, ...).
+`make test` is what `.ci/run` runs; it ends with a line `N passed, N failed, N skipped`. Its steps:
+
+1. `make gates`: a test of the checker itself. For every row of spec/fuse_reader_spec.tsv (each ID
+   and check kind) it feeds the checker's own judging code a figure at the limit, just inside and just
+   past each edge (relative step 1e-6, one count for counted units; both ends of a range, both signs of
+   an abs limit), and figures that must never pass (NaN, +-Inf, non-numeric, a missing record). The
+   cases come from the spec file, so a new row gets its cases without new code.
+2. `make spec-check`: every row of ../shared/spec/fuse_reader_spec.md (IDs, limits, units, the one
+   recorded revision) and its operating range (corners, temperatures, supplies, resistor corners, MC
+   sizes, PEX corner pairs) against spec/fuse_reader_spec.tsv and what the benches simulate (each
+   bench's `plan` proc reads its own condition lists); then modified copies that must fail.
+3. `make badinput`: the bad inputs below, each with its message checked.
+4. to 8. the hand analysis reproduces ref_sizes.spice; the sequencer's Icarus bench; the short-form
+   checker; planted faults (each must make a figure of its row fail that the clean design meets);
+   DRC/LVS of the reference layout and the planted layout faults.
+
+One list of figures not yet met: tests/cases/known_failures.tsv (id, check, condition glob, reason).
+The test command prints the whole list at its end with each entry's state. A listed figure that fails
+prints as XFAIL and counts as skipped (never as passed); a listed figure that passes (XPASS), an entry
+that matches no figure, and a spec row with no record that is not listed each fail the run. Nothing
+else is skipped. The datasheets print listed figures as "FAIL (not yet met: reason)". Both commands
+install what they need (build/venv for plots, build/pex-venv for klayout-pex) from PyPI on first use.
+`make help` lists the other targets (`hand`, `check`, `seq`, ...).
 
 Bad input stops with a message (exit 2): an unknown kit (`PDK=nokit`, or a `PDK_ROOT` without
 ihp-sg13g2), an unknown corner, an `-only` ID with no spec row, a block schematic with a net that
@@ -57,8 +74,9 @@ passes or fails a figure. Every ngspice run is single-threaded (`set num_threads
 
 ## How to read the results
 
-The checker (`tclsh flow/check.tcl -form short|full`) prints one line per measured figure and spec
-limit:
+The checker (`tclsh flow/check.tcl -form short|full ?-only ID,ID? ?-corners tt,ss?`) prints one line
+per measured figure and spec limit (`-only` measures only those IDs and stops on an ID that is neither
+a spec row nor a supporting figure; `-corners` keeps only the PVT points of those MOS corners):
 
     ID  condition  measured  unit  limit  paper  PASS/FAIL  note
 
@@ -66,8 +84,9 @@ The condition is `corner/temperature/VDD` (`-40..125` for a temperature sweep, `
 sweep, `mc/...` for Monte Carlo; the fuse-sense points add the resistor corner, `.../res_typ|bcs|wcs`).
 `typ` limits apply at tt/27 C, `pvt` limits at every point. Lines marked `info` are supporting figures
 with no spec row (REF_IQ, FS_EPB, BIAS_RATIO, LATCH_TWR, ...). The paper's
-figure (0.18 um, 1.5-2.5 V, -20..110 C) is printed beside ours as a comparison only. Rows of blocks not
-built yet print as `pending` and are not counted.
+figure (0.18 um, 1.5-2.5 V, -20..110 C) is printed beside ours as a comparison only. A spec row that no
+record reaches (a block or bench not built yet) prints as FAIL with the value `missing`; a figure on the
+known-failure list says so in its note.
 
 - Short form (every landing): tt/27/1.20, ss/-40/1.08, ff/125/1.32 (fuse sense: with res_typ, res_bcs,
   res_wcs); a 10-sample fixed-seed Monte Carlo.
