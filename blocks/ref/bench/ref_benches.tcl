@@ -44,12 +44,13 @@ namespace eval ref {
     # window: simulated time after VDD has reached its final value. Three times the 50 us PVT limit,
     # so a start-up slower than the limit reads as "not settled within N us" (value N, a lower bound
     # that FAILs) without simulating the milliseconds it may take. max_step: the slow ramps follow DC
-    # (the step only bounds how often Vref is sampled); the fast edges and the start-up itself need more.
+    # (the step only bounds how often Vref is sampled); the fast edges and the start-up itself need more:
+    # 100 ns reads the start-up times within 0.2 us of a 20 ns run (18.25 against 18.43 us at tt/27/1.20).
     variable tstart_cases {
-        {ramp1us  ramp   1e-6  150e-6 50e-9}
+        {ramp1us  ramp   1e-6  150e-6 100e-9}
         {ramp1ms  ramp   1e-3  150e-6 500e-9}
         {ramp10ms ramp   10e-3 150e-6 5e-6}
-        {zero     step   10e-9 150e-6 50e-9}
+        {zero     step   10e-9 150e-6 100e-9}
         {halfon   halfon 0     150e-6 100e-9}
         {dip50us  dip    10e-9 150e-6 100e-9}
     }
@@ -283,7 +284,7 @@ proc ref::tstart_deck {c t v case} {
         }
         default { flow::die "REF_TSTART case $cname: unknown kind '$kind' (ramp step halfon dip)" }
     }
-    set tstop [expr {$tup + $window}]
+    set tstop [format %.6g [expr {$tup + $window}]]
     set ctl "set wr_singlescale\ntran $tmax $tstop 0 $tmax $uic\nwrdata $name.dat v(vdd) v(vref)"
     return [list $name [deck $c $t $v $ctl $pwl "" "" $extra]]
 }
