@@ -24,7 +24,7 @@ hand: ## run the reference hand analysis (extracts kit parameters, writes blocks
 hand-check: ## hand analysis, failing if ref_sizes.spice is stale
 	$(PY) blocks/ref/hand/ref_hand.py --check
 
-check: hand-check ## checker, short form: tt/27/1.20, ss/-40/1.08, ff/125/1.32, 10-sample MC
+check: hand-check ## checker, short form: tt/27/1.20, ss/-40/1.08, ff/125/1.32, 20-sample MC (ref::mc_n)
 	tclsh flow/check.tcl -form short
 
 test: pex-setup ## the test command: hand check, sequencer bench, short-form checker (incl. DRC, LVS, PEX), planted faults

@@ -57,7 +57,8 @@ figure (0.18 um, 1.5-2.5 V, -20..110 C) is printed beside ours as a comparison o
 built yet print as `pending` and are not counted.
 
 - Short form (every landing): tt/27/1.20, ss/-40/1.08, ff/125/1.32 (fuse sense: with res_typ, res_bcs,
-  res_wcs); a 10-sample fixed-seed Monte Carlo.
+  res_wcs); a fixed-seed Monte Carlo of 10 samples (20 for the reference's trimmed global MC, which
+  REF_TC judges too: ref::mc_n).
 - Full form (main job): 5 MOS corners x 3 temperatures x 3 supplies (fuse-sense trip: x 3 resistor
   corners); Monte Carlo of 100.
 

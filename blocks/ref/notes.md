@@ -82,8 +82,8 @@ MP10 mirror ratio (range too small upward), MN3's width (too weak, TC not restor
 
 What it costs: eq. (11) pins the zero-TC Vref to V_TH0, so a single trim that moves Vref back to the
 target moves the circuit off zero TC by an amount that grows with the V_TH shift it corrects
-(box TC of the trimmed MC samples: median and worst as REF_TC_TRIMMED; the untrimmed TC of the same
-samples as REF_TC_UNTRIMMED). Holding both Vref and zero TC needs a second trim and a second test
+(box TC of the trimmed MC samples: the REF_TC mc rows judge their median and worst; the untrimmed TC
+of the same samples is the info record REF_TC_UNTRIMMED). Holding both Vref and zero TC needs a second trim and a second test
 temperature. The REF_TC and REF_VREF corner rows judge the untrimmed circuit (nominal code).
 
 ### Known limits
