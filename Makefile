@@ -36,7 +36,7 @@ hand-check: ## hand analysis, failing if ref_sizes.spice is stale
 gates: ## test of the checker itself: every spec row's limits just inside and just past, non-finite and missing figures
 	tclsh flow/gates.tcl
 
-check: hand-check ## checker, short form: tt/27/1.20, ss/-40/1.08, ff/125/1.32, 10-sample MC
+check: hand-check ## checker, short form: tt/27/1.20, ss/-40/1.08, ff/125/1.32, 20-sample MC (ref::mc_n)
 	tclsh flow/check.tcl -form short
 
 test: pex-setup ## the test command: gates, spec-check, bad input, hand check, sequencer bench, short-form checker (incl. DRC, LVS, PEX), planted faults, known-failure list
