@@ -70,6 +70,15 @@ namespace eval speccheck {
     # - PEX_REF "Vref within N mV": held against the figure flow/layout.tcl judges with (lay::pex_vref_mv).
     # - the other single-limit rows (supporting, phase 2) hold at every PVT point: check pvt.
 
+    # Units the md words differently from the tsv, which carries the unit the benches report (the
+    # checker refuses a record whose unit is not its row's): md unit, tsv unit, why they are one unit.
+    variable unit_alias {
+        {{% of nominal}        {% of tt}   {REF_VREF corners: the nominal Vref is the tt value of the hand-analysis sizing}}
+        {{%}                   {% error}   {REF_HAND: "predicted Vref within 5 %", the prediction's error in %}}
+        {{x resistance margin} {x}         {FS_MARGIN: a ratio of resistances}}
+        {{x nominal trip}      {x nominal} {FS_RTRIP_SPREAD: a ratio to the nominal trip resistance}}
+    }
+
     # "Conditions made explicit": each topic the md names, and the words the tsv rows it changes must
     # carry (ID, check glob, regexp on the tsv parameter text). The bench side of each topic is
     # compared in speccheck::bench_checks. A topic not listed here fails: its condition has no check yet.
@@ -230,6 +239,14 @@ proc speccheck::parse_clause {c} {
     return ""
 }
 
+# The md's unit and the tsv's are the same unit: equal, or a pair of unit_alias.
+proc speccheck::unit_same {md tsv} {
+    variable unit_alias
+    if {$md eq $tsv} { return 1 }
+    foreach a $unit_alias { if {[lindex $a 0] eq $md && [lindex $a 1] eq $tsv} { return 1 } }
+    return 0
+}
+
 proc speccheck::limit_text {op limit unit} {
     switch -- $op {
         max   { set t "<= $limit $unit" }
@@ -387,13 +404,13 @@ proc speccheck::compare_rows {md tsv} {
         set tunit [dict get $r unit]
         set rev [string trim [dict get $r revision]]
         set tsvtext [limit_text $top $tlim $tunit]
-        if {$top ne $op || $tunit ne $unit} {
+        if {$top ne $op || ![unit_same $unit $tunit]} {
             diff "$id $chk" $mdtext $tsvtext
         } elseif {[limit_eq $op $limit $tlim]} {
             if {$rev ne ""} {
                 diff "$id $chk: revision" "$mdtext (no revision)" "$tsvtext with a revision note '[string range $rev 0 60]...'"
             } else {
-                ok "$id $chk: $mdtext"
+                ok "$id $chk: $mdtext[expr {$tunit ne $unit ? " (tsv unit '$tunit')" : ""}]"
             }
         } else {
             set why [revision_problem $op $limit $unit $tlim $rev]
