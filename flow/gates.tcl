@@ -164,8 +164,9 @@ proc gates::known_cases {rows} {
     lassign [lindex [lsearch -all -inline -index 2 [cases_for $row] PASS] 0] - good
     lassign [lindex [lsearch -all -inline -index 2 [cases_for $row] FAIL] 0] - bad
     set known [list [list $id $chk * "gate test entry"] [list NO_SUCH_ROW typ * "stale entry"]]
-    set bad_lines [spec::judge_records $rows [list [list $id $cond $bad "" gate]] [list $id]]
-    set good_lines [spec::judge_records $rows [list [list $id $cond $good "" gate]] [list $id]]
+    set unit [dict get $row unit]
+    set bad_lines [spec::judge_records $rows [list [list $id $cond $bad $unit gate]] [list $id]]
+    set good_lines [spec::judge_records $rows [list [list $id $cond $good $unit gate]] [list $id]]
     set rb [spec::apply_known $bad_lines $known]
     set rg [spec::apply_known $good_lines $known]
     set vb [lsearch -all -inline -index 1 [dict get $rb lines] XFAIL]
@@ -200,6 +201,11 @@ proc gates::refusals {rows} {
         set e2 [catch {spec::judge_records $rows [list [list $narrow zz/none 1 x gate]]} m2]
         tally_row "a record at a condition no row applies to stops the checker ($narrow at zz/none)" $e2 $m2
     }
+    # a figure in another unit than its row's: the first numeric row, its figure in "x<unit>"
+    incr cases
+    set num [lsearch -inline -not -regexp [lmap r $rows {expr {[dict get $r op] eq "pass" ? "" : $r}}] {^$}]
+    set e4 [catch {spec::judge_records $rows [list [list [dict get $num id] [cond_for [dict get $num applies]] 1 "x[dict get $num unit]" gate]]} m4]
+    tally_row "a figure in another unit than its row's stops the checker ([dict get $num id] in 'x[dict get $num unit]')" $e4 $m4
     set l3 [spec::judge_records $rows [list [list INFO_FIG tt/27/1.20 1 V gate]] {} {INFO_FIG}]
     tally_row "a supporting figure is reported as info, never judged" \
         [expr {[lindex [lsearch -inline -index 0 $l3 INFO_FIG] 7] eq "info"}] "lines [llength $l3]"

@@ -91,8 +91,8 @@ proc spec::limit_text {op limit unit} {
 # asked for (empty: all). info: IDs of supporting figures with no row (reported, not judged).
 # Returns judged lines {id check cond value unit limit paper result note}, result PASS, FAIL or info.
 # A spec row (id, check) that no record reaches gives a line with cond "-", value "missing", FAIL.
-# A record whose ID has rows but none that applies, or whose ID is neither a row nor a known supporting
-# figure, is an error: the bench or the spec is wrong.
+# A record whose ID has rows but none that applies, whose unit is not its row's, or whose ID is neither
+# a row nor a known supporting figure, is an error: the bench or the spec is wrong.
 proc spec::judge_records {rows recs {only {}} {info {}}} {
     set ids {}
     foreach s $rows { dict set ids [dict get $s id] 1 }
@@ -110,6 +110,10 @@ proc spec::judge_records {rows recs {only {}} {info {}}} {
         set judged 0
         foreach s $rows {
             if {[dict get $s id] ne $id || ![string match [dict get $s applies] $cond]} continue
+            # a figure in another unit than its row's is off by the ratio of the units: refuse it
+            if {[dict get $s op] ne "pass" && $unit ne [dict get $s unit]} {
+                error "a bench reported $id at $cond in '$unit', but the spec row $id [dict get $s check] is in '[dict get $s unit]'"
+            }
             set res [judge [dict get $s op] [dict get $s limit] $value]
             incr judged
             dict set reached $id/[dict get $s check] 1
