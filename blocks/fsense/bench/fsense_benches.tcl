@@ -6,17 +6,22 @@
 #   fsense::setup                 netlists ref, bias and fsense (xschem, through flow::netlist)
 #   fsense::run_all form ?only?   every bench below, in dependency order; returns the records
 #
-# Records: FS_RTRIP_SPREAD (mc: sigma/mu per trip level; pvt: mu +- 3 sigma against the nominal trip),
-# FS_MARGIN (resistance margin of intact and blown to the trips at -3/+3 sigma), FS_MARGINAL (marginal fuse
+#   fsense::plan form             what a form simulates (for flow/spec_check.tcl; runs nothing)
+#
+# Records: FS_RTRIP_SPREAD (mc: sigma/mu per trip level, global + mismatch at tt/27/1.20; pvt: trip +- 3 sigma
+# against the nominal trip), FS_MARGIN (resistance margin of intact and blown to the trips at -3/+3 sigma),
+# where sigma is the mismatch-only sigma/mu measured at that PVT point (a mismatch Monte Carlo per point:
+# the corners already hold the global spread), FS_MARGINAL (marginal fuse
 # flagged, intact and blown never). Supporting figures (no spec row; the spec's SUB_IQ and RD_EPB come from
 # the top bench): FS_IQ (reference + bias distributor + fuse sense, read path idle), FS_EPB (bias distributor
 # + fuse sense energy of an 8-bit read above idle, per bit), BIAS_I (PG diode current, which sets the unit
 # current) and BIAS_RATIO (its ratio to the reference current under MC).
 #
 # Conditions: "corner/temp/vdd/res_<corner>" for the PVT points (the resistor corner is part of the
-# condition), "mc/tt/27/1.20/<level>/n=N" for Monte Carlo. Short form: tt/27/1.20 (res_typ),
-# ss/-40/1.08 (res_bcs: lowest trip) and ff/125/1.32 (res_wcs: highest trip), 10 MC samples. Full form:
-# 5 MOS corners x 3 T x 3 VDD x 3 resistor corners, 100 MC samples.
+# condition), "mc/tt/27/1.20/<level>/n=N" for Monte Carlo. Short form (short_points, res_reason):
+# tt/27/1.20 (res_typ), ss/-40/1.08 (res_bcs: lowest trip) and ff/125/1.32 (res_wcs: highest trip), 10
+# global + mismatch samples and 10 mismatch samples at each point. Full form: 5 MOS corners x 3 T x 3 VDD x
+# 3 resistor corners, 100 global + mismatch samples, mm_n mismatch samples at each point.
 #
 # The trip resistance is found by bisection on a swept bench resistor (the fuse) at each point and each
 # trip level: one sense (STB edge with SEN high) per step, OUT read after the decision.
@@ -39,6 +44,30 @@ namespace eval fsense {
     variable seed 20
     # MC samples per ngspice process (chunks keep the samples independent of the job count)
     variable mc_chunk 5
+    # Monte Carlo sizes: mc_n (global + mismatch at tt/27/1.20, the FS_RTRIP_SPREAD mc row) and mm_n (mismatch
+    # only, at every PVT point: its sigma is the one of that point's FS_RTRIP_SPREAD pvt envelope and FS_MARGIN)
+    variable mc_n {short 10 full 100}
+    # (full: 10 at each of the 135 points, ~20 s CPU a sample: about 7.5 h CPU, ~75 min of the main job on 6 cores)
+    variable mm_n {short 10 full 10}
+    # Short form: three points, each MOS extreme paired with the resistor corner that moves the trip the same
+    # way (the trip follows the replica's sheet resistance: res_bcs about -13 %, res_wcs about +13 % at every
+    # MOS point of the full form, several times what corner, temperature and supply move it)
+    variable short_points {{tt 27 1.20 typ} {ss -40 1.08 bcs} {ff 125 1.32 wcs}}
+    variable res_reason "one resistor corner per point: the trip follows the replica's sheet resistance (res_bcs about -13 %, res_wcs about +13 % at every MOS point of the full form, several times what the MOS corner, temperature and supply move it), so the low extreme ss/-40/1.08 takes res_bcs and the high extreme ff/125/1.32 takes res_wcs: both ends of the trip envelope, and the full form's lowest FS_MARGIN (ff/125/1.32/res_wcs)"
+    # Trip search (ctl_bisect): one sense at the level's nominal resistance gives an estimate; the comparator's
+    # decision is bisected over est/window..est*window in steps senses of tsim with transient step tstep; a
+    # decision that does not change inside the window falls back to a checked wide search.
+    # search_pvt: the PVT trips and the global + mismatch MC (+-8 %, 6 steps: 0.24 % resolution).
+    # search_mm: the per-point mismatch MC (+-3 %, 4 steps: 0.37 %): the estimate's error under mismatch is
+    # ~1.1 % sigma, so +-3 % rarely falls back; on the same 10 samples at ss/-40/1.08/res_bcs it gives the
+    # mismatch sigma/mu within 4.3 % of a 0.18 %-resolution wide bisection at 71 -> 20 s CPU a sample
+    # (blocks/fsense/about.md, "Per-point mismatch sigma").
+    variable search_pvt {window 1.08 steps 6 tstep 0.1n}
+    variable search_mm {window 1.03 steps 4 tstep 0.1n}
+    # full form: one mismatch MC per MOS/T/VDD point shared by its three resistor corners (1), or one per
+    # point (0). Per point: at tt/27/1.20 on the same 10 samples res_bcs moves the mismatch sigma/mu by up to
+    # +19 % against res_typ (blocks/fsense/about.md, "Per-point mismatch sigma").
+    variable mm_share_res 0
     # the kit's resistors_mod_mismatch.lib draws nsmm_* = gauss(1, 1, 1): mean +1 sigma. 1: use mean 0.
     variable res_mm_fix 1
     # fuse-node capacitance (8:1 mux and wiring) and sequencer clock for the timing/energy bench
@@ -80,19 +109,48 @@ proc fsense::setup {} {
     }
 }
 
+# PVT points of a form as {corner temp vdd rescorner}; the checker's -corners option (flow::corner_ok, where
+# the flow has it) keeps only the selected MOS corners.
 proc fsense::conditions {form} {
     variable temps
     variable vdds
     variable rescorners
-    if {$form eq "short"} { return {{tt 27 1.20 typ} {ss -40 1.08 bcs} {ff 125 1.32 wcs}} }
+    variable short_points
+    if {$form ni {short full}} { flow::die "unknown form '$form' (short or full)" }
+    set all {}
+    if {$form eq "short"} {
+        set all $short_points
+    } else {
+        foreach c $flow::corners {
+            foreach t $temps { foreach v $vdds { foreach r $rescorners { lappend all [list $c $t $v $r] } } }
+        }
+    }
     set out {}
-    foreach c $flow::corners {
-        foreach t $temps { foreach v $vdds { foreach r $rescorners { lappend out [list $c $t $v $r] } } }
+    foreach cd $all {
+        set c [lindex $cd 0]
+        if {[info procs ::flow::corner_ok] ne "" && ![flow::corner_ok $c]} continue
+        lappend out $cd
     }
     return $out
 }
 
 proc fsense::cond {c t v r} { return "$c/$t/$v/res_$r" }
+
+# What a form simulates, from the lists and counts run_all uses (flow/spec_check.tcl reads it; runs nothing).
+# FS_RTRIP_SPREAD: its mc row is the global + mismatch MC at tt/27/1.20; its pvt envelope and FS_MARGIN
+# take the mismatch-only MC of each point (mc FS_MARGIN).
+proc fsense::plan {form} {
+    variable res_reason
+    variable seed
+    set d [dict create ids {FS_RTRIP_SPREAD FS_MARGIN FS_MARGINAL} \
+               points [lmap cd [conditions $form] { cond {*}$cd }] \
+               mc [dict create FS_RTRIP_SPREAD [mc_count $form mc] FS_MARGIN [mc_count $form mm]] \
+               mc_seed [dict create FS_RTRIP_SPREAD $seed FS_MARGIN $seed] \
+               mc_kind [dict create FS_RTRIP_SPREAD global+mismatch FS_MARGIN mismatch] \
+               sweeps [dict create FS_RTRIP_SPREAD {envelope_sigma per-point-mismatch} FS_MARGIN {envelope_sigma per-point-mismatch}]]
+    if {$form eq "short"} { dict set d res_reason $res_reason }
+    return $d
+}
 
 # ---------------------------------------------------------------- decks
 proc fsense::includes {} {
@@ -158,34 +216,48 @@ proc fsense::set_level {lvl v} {
 }
 
 # Control text: the trip at each level; prints "FSTRIP <tag> <level> <ohm>" (-1: OUT never BLOWN in the
-# wide bracket, -2: always BLOWN). One sense at the nominal trip gives the held fuse and replica voltages;
-# since V(fuse) is nearly proportional to R, R(nominal) x V(replica)/V(fuse) is the trip but for the
-# comparator's offset (a few % sigma under mismatch), so the comparator's own decision is bisected over
-# +-8 % of that (6 steps, 0.24 %). Where the decision does not change inside that window (an offset
-# beyond 8 %, a broken input), the search falls back to the wide bracket nominal/2.5..nominal*2.5 with
-# 10 steps and checked ends.
-proc fsense::ctl_bisect {v {tag ""}} {
+# wide bracket, -2: always BLOWN) and "FSEST <tag> <level> <ohm>" (the estimate below). One sense at the
+# nominal trip gives the held fuse and replica voltages; since V(fuse) is nearly proportional to R,
+# R(nominal) x V(replica)/V(fuse) is the trip but for the comparator's offset (a few % sigma under
+# mismatch), so the comparator's own decision is bisected over est/window..est*window (search: dict window
+# steps tstep; search_pvt by default: +-8 %, 6 steps, 0.24 %). Where the decision does not change inside
+# that window (an offset beyond it, a broken input), the search falls back to the wide bracket
+# nominal/2.5..nominal*2.5: its two ends are checked first, and only a bracket that holds the trip is
+# bisected (10 steps).
+proc fsense::ctl_bisect {v {tag ""} {search ""}} {
     variable levels
     variable tsim
+    variable search_pvt
+    if {$search eq ""} { set search $search_pvt }
+    set window [dict get $search window]
+    set steps [dict get $search steps]
+    set tstep [dict get $search tstep]
+    if {!($window > 1.0) || ![string is integer -strict $steps] || $steps < 1} {
+        flow::die "trip search: window '$window' must be > 1 and steps '$steps' a count >= 1"
+    }
     set half [expr {$v / 2.0}]
-    set sense "tran 0.1n $tsim\nmeas tran vo find v(out) at=[expr {$tsim - 1e-9}]\n"
+    set sense "tran $tstep $tsim\nmeas tran vo find v(out) at=[expr {$tsim - 1e-9}]\n"
     set s "setplot const\n[sel sweep]"
     foreach {lvl bits nom} $levels {
         append s [set_level $lvl $v]
         # estimate
-        append s "setplot const\nalter rf = $nom\ntran 0.1n $tsim\n"
+        # (est lives in the const plot; the measures live in the tran plot, so the test runs there: from the
+        # const plot vsf is not visible and est would stay at the nominal)
+        append s "setplot const\nlet est = $nom\nalter rf = $nom\ntran $tstep $tsim\n"
         append s "meas tran tsh when v(xfs.smp)=$half fall=1\nmeas tran vsf find v(xfs.sf) at=tsh\nmeas tran vsr find v(xfs.sr) at=tsh\n"
-        append s "setplot const\nlet est = $nom\nif vsf > 1e-3\n let est = $nom * vsr / vsf\nend\ndestroy tran1\n"
+        append s "if vsf > 1e-3\n let est = $nom * vsr / vsf\nend\ndestroy tran1\nsetplot const\n"
+        append s "echo \"FSEST $tag $lvl \$&est\"\n"
         # narrow bisection; movedlo/movedhi tell whether the decision changed inside the window
-        append s "let lo = est / 1.08\nlet hi = est * 1.08\nlet movedlo = 0\nlet movedhi = 0\nlet k = 0\n"
-        append s "while k < 6\n setplot const\n let mid = sqrt(lo*hi)\n alter rf = \$&mid\n $sense"
+        append s "let lo = est / $window\nlet hi = est * $window\nlet movedlo = 0\nlet movedhi = 0\nlet k = 0\n"
+        append s "while k < $steps\n setplot const\n let mid = sqrt(lo*hi)\n alter rf = \$&mid\n $sense"
         append s " if vo > $half\n  let hi = mid\n  let movedhi = 1\n else\n  let lo = mid\n  let movedlo = 1\n end\n"
         append s " destroy tran1\n let k = k + 1\nend\nsetplot const\nlet tr = sqrt(lo*hi)\n"
-        # fallback: wide bracket with checked ends
+        # fallback: wide bracket, ends checked before bisecting it
         append s "if movedlo * movedhi = 0\n let lo = [expr {$nom / 2.5}]\n let hi = [expr {$nom * 2.5}]\n let ok = 1\n"
         append s " alter rf = \$&lo\n $sense if vo > $half\n  let ok = -2\n end\n destroy tran1\n"
-        append s " alter rf = \$&hi\n $sense if vo < $half\n  let ok = -1\n end\n destroy tran1\n"
-        append s " let k = 0\n while k < 10\n  setplot const\n  let mid = sqrt(lo*hi)\n  alter rf = \$&mid\n  $sense"
+        append s " if ok > 0\n  alter rf = \$&hi\n  $sense  if vo < $half\n   let ok = -1\n  end\n  destroy tran1\n end\n"
+        append s " let k = 0\n if ok < 0\n  let k = 10\n end\n"
+        append s " while k < 10\n  setplot const\n  let mid = sqrt(lo*hi)\n  alter rf = \$&mid\n  $sense"
         append s "  if vo > $half\n   let hi = mid\n  else\n   let lo = mid\n  end\n  destroy tran1\n  let k = k + 1\n end\n"
         append s " setplot const\n let tr = sqrt(lo*hi)\n if ok < 0\n  let tr = ok\n end\nend\n"
         append s "echo \"FSTRIP $tag $lvl \$&tr\"\n"
@@ -220,9 +292,15 @@ proc fsense::ctl_reads {v} {
 }
 
 # ---------------------------------------------------------------- Monte Carlo libraries
-# MOS: the kit's mos_tt_stat section with the mismatch libraries (as ref::mc_lib); resistors: res_typ_stat
-# with resistors_mod_mismatch.lib (global sheet/area spread + per-instance mismatch).
-proc fsense::mc_lib {{kind total}} {
+# kind total (tt only): MOS: the kit's mos_tt_stat section with the mismatch libraries (as ref::mc_lib);
+# resistors: res_typ_stat with resistors_mod_mismatch.lib (global sheet/area spread + per-instance mismatch).
+# kind local (mismatch only, at MOS corner c and resistor corner r): the kit's mos_<c>_mismatch section;
+# the res_<r> section with resistors_mod_mismatch.lib (per-instance mismatch around that corner).
+proc fsense::mc_lib {{kind total} {c tt} {r typ}} {
+    if {$kind ni {total local}} { flow::die "unknown MC kind '$kind' (total or local)" }
+    flow::check_corner $c
+    if {$r ni $fsense::rescorners} { flow::die "unknown resistor corner '$r' (known: $fsense::rescorners)" }
+    if {$kind eq "total" && ($c ne "tt" || $r ne "typ")} { flow::die "the global + mismatch MC runs at tt/res_typ only" }
     variable res_mm_fix
     set mdir [file join $flow::kit libs.tech ngspice models]
     set src [flow::read_file [file join $mdir cornerMOSlv.lib]]
@@ -235,7 +313,7 @@ proc fsense::mc_lib {{kind total}} {
     }
     regsub -all -line {^(\s*\.include )(sg13g2_\S+)} $body "\\1$mdir/\\2" body
     set rsrc [flow::read_file [file join $mdir cornerRES.lib]]
-    set rsec [expr {$kind eq "local" ? "res_typ" : "res_typ_stat"}]
+    set rsec [expr {$kind eq "local" ? "res_$r" : "res_typ_stat"}]
     if {![regexp "(?s)\\.LIB $rsec\n(.*?)\\.ENDL $rsec" $rsrc -> rbody]} {
         flow::die "cornerRES.lib has no $rsec section"
     }
@@ -251,11 +329,10 @@ proc fsense::mc_lib {{kind total}} {
         flow::die "res_typ_stat: expected one include of resistors_mod.lib"
     }
     regsub -all -line {^(\s*\.include )(resistors_stat\.lib)} $rbody "\\1$mdir/\\2" rbody
-    set rpath [file join $dir fs_mc_res_$kind[expr {$res_mm_fix ? "" : "_kit"}].lib]
+    set rpath [file join $dir fs_mc_res_$kind[expr {$kind eq "local" ? "_$r" : ""}][expr {$res_mm_fix ? "" : "_kit"}].lib]
     flow::write_file $rpath $rbody
     if {$kind eq "local"} {
-        # mismatch only: the kit's mos_tt_mismatch section; resistors at res_typ with per-instance mismatch
-        return [list ".lib cornerMOSlv.lib mos_tt_mismatch" ".include $rpath"]
+        return [list ".lib cornerMOSlv.lib mos_${c}_mismatch" ".include $rpath"]
     }
     set path [file join $dir fs_mc_mos.lib]
     flow::write_file $path $body
@@ -263,12 +340,21 @@ proc fsense::mc_lib {{kind total}} {
 }
 
 # ---------------------------------------------------------------- benches
-proc fsense::parse_trips {out} {
+# "FSTRIP <tag> <level> <ohm>" lines (or what: FSEST) -> dict tag -> level -> value
+proc fsense::parse_trips {out {what FSTRIP}} {
     set d {}
-    foreach {- tag lvl val} [regexp -all -inline -line {^FSTRIP (\S*) ?(\S+) (\S+)$} $out] {
+    foreach {- tag lvl val} [regexp -all -inline -line "^$what (\\S*) ?(\\S+) (\\S+)\$" $out] {
         dict set d $tag $lvl $val
     }
     return $d
+}
+
+# The points of the trip bench: the form's points, and the nominal tt/27/1.20/res_typ (the envelope's
+# reference) where the checker's -corners option left it out.
+proc fsense::pvt_points {form} {
+    set pts [conditions $form]
+    if {{tt 27 1.20 typ} ni $pts} { lappend pts {tt 27 1.20 typ} }
+    return $pts
 }
 
 # Trip at each PVT point and level, model resistances and model reads.
@@ -277,7 +363,7 @@ proc fsense::bench_pvt {form} {
     variable rfuse
     variable reads
     set jl {}
-    foreach cd [conditions $form] {
+    foreach cd [pvt_points $form] {
         lassign $cd c t v r
         set ctl "op\n[ctl_bias pvt]let ri = v(mi)/50e-6\nlet rb = v(mb)/50e-6\nlet rm = v(mm)/50e-6\n"
         append ctl "echo \"FSMODEL \$&ri \$&rb \$&rm\"\n[ctl_bisect $v][ctl_reads $v]"
@@ -292,7 +378,7 @@ proc fsense::parse_pvt {outs form} {
     variable trips
     variable rfuse
     variable reads
-    foreach cd [conditions $form] {
+    foreach cd [pvt_points $form] {
         lassign $cd c t v r
         set out [dict get $outs pvt_${c}_${t}_${v}_$r]
         set k [cond $c $t $v $r]
@@ -306,23 +392,107 @@ proc fsense::parse_pvt {outs form} {
     }
 }
 
-# MC at tt/27/1.20 (res typ_stat): bisection per level per sample.
-proc fsense::bench_mc {form {kind total}} {
+# Monte Carlo decks: n samples at point c/t/v/r, chunks of mc_chunk samples, chunk i seeded seed + i (the
+# same seeds at every point: common random numbers). Job names <prefix>_<i>; prints FSBIAS/FSEST/FSTRIP
+# with tag mc<i>.<sample>.
+proc fsense::mc_jobs {prefix n c t v r moslib reslib search} {
     variable seed
     variable mc_chunk
-    set n [expr {$form eq "short" ? 10 : 100}]
-    if {[info exists ::env(FS_MC_N)]} { set n $::env(FS_MC_N) }
-    lassign [mc_lib $kind] moslib reslib
     set jl {}
     for {set i 0} {$i * $mc_chunk < $n} {incr i} {
         set m [expr {min($mc_chunk, $n - $i * $mc_chunk)}]
         set ctl "setseed [expr {$seed + $i}]\nreset\nlet smp = 0\nwhile smp < $m\n op\n [string map {\n "\n "} [ctl_bias "mc$i.\$&smp"]]"
-        append ctl [string map {\n "\n "} [ctl_bisect 1.20 "mc$i.\$&smp"]]
+        append ctl [string map {\n "\n "} [ctl_bisect $v "mc$i.\$&smp" $search]]
         append ctl "\n destroy all\n reset\n let smp = smp + 1\nend\n"
-        lappend jl [list mc_${kind}_$i [deck tt 27 1.20 typ [stim_sweep] $ctl $moslib $reslib]]
+        lappend jl [list ${prefix}_$i [deck $c $t $v $r [stim_sweep] $ctl $moslib $reslib]]
     }
-    flow::note "  FS_RTRIP_SPREAD: Monte Carlo ($kind), $n samples in [llength $jl] chunks, seed $seed.."
+    return $jl
+}
+
+# Sample counts of a form; FS_MC_N / FS_MM_N in the environment override them (development only).
+proc fsense::mc_count {form which} {
+    variable mc_n
+    variable mm_n
+    set n [dict get [expr {$which eq "mm" ? $mm_n : $mc_n}] $form]
+    set env [expr {$which eq "mm" ? "FS_MM_N" : "FS_MC_N"}]
+    if {[info exists ::env($env)]} { set n $::env($env) }
+    if {![string is integer -strict $n] || $n < 2} { flow::die "MC sample count '$n' ($which, $form form) must be a count >= 2" }
+    return $n
+}
+
+# Global + mismatch MC at tt/27/1.20 (res typ_stat): the FS_RTRIP_SPREAD mc row.
+proc fsense::bench_mc {form} {
+    variable seed
+    set n [mc_count $form mc]
+    lassign [mc_lib total] moslib reslib
+    set jl [mc_jobs mc_total $n tt 27 1.20 typ $moslib $reslib $fsense::search_pvt]
+    flow::note "  FS_RTRIP_SPREAD: Monte Carlo (global + mismatch), $n samples in [llength $jl] chunks, seed $seed.."
     return [list $n $jl]
+}
+
+# The points whose mismatch sigma is measured: every PVT point of the form, or (mm_share_res, full form)
+# every MOS/T/VDD point at res_typ.
+proc fsense::mm_points {form} {
+    set out {}
+    foreach cd [conditions $form] {
+        set m [mm_source $form {*}$cd]
+        if {$m ni $out} { lappend out $m }
+    }
+    return $out
+}
+
+# The point whose mismatch MC gives the sigma of point c/t/v/r.
+proc fsense::mm_source {form c t v r} {
+    variable mm_share_res
+    if {$form eq "full" && $mm_share_res} { return [list $c $t $v typ] }
+    return [list $c $t $v $r]
+}
+
+proc fsense::mm_prefix {c t v r} { return mm_${c}_${t}_${v}_$r }
+
+# Mismatch-only MC at every PVT point (the kit's mos_<c>_mismatch and res_<r> with per-instance mismatch):
+# the sigma of that point's FS_RTRIP_SPREAD pvt envelope and FS_MARGIN.
+proc fsense::bench_mm {form} {
+    variable seed
+    variable search_mm
+    set n [mc_count $form mm]
+    set jl {}
+    foreach cd [mm_points $form] {
+        lassign $cd c t v r
+        lassign [mc_lib local $c $r] moslib reslib
+        lappend jl {*}[mc_jobs [mm_prefix $c $t $v $r] $n $c $t $v $r $moslib $reslib $search_mm]
+    }
+    flow::note "  FS_RTRIP_SPREAD/FS_MARGIN: mismatch Monte Carlo at [llength [mm_points $form]] points, $n samples each in [llength $jl] chunks, seeds $seed.."
+    return [list $n $jl]
+}
+
+# Samples of the MC jobs <prefix>_0, _1, ...: dict level -> {mu sd good-samples bad-count}, and ratios ->
+# the bias ratio of every sample. n: the samples expected (0: no such jobs, an empty result).
+proc fsense::mc_samples {outs prefix n} {
+    variable levels
+    set res {ratios {}}
+    if {!$n} { return $res }
+    set by {}
+    set ratios {}
+    for {set i 0} {[dict exists $outs ${prefix}_$i]} {incr i} {
+        set out [dict get $outs ${prefix}_$i]
+        dict for {tag d} [parse_trips $out] { dict for {lvl val} $d { dict lappend by $lvl $val } }
+        dict for {tag bv} [parse_bias $out] { lassign $bv ib ir; lappend ratios [expr {$ib / $ir}] }
+    }
+    dict set res ratios $ratios
+    foreach {lvl bits nom} $levels {
+        set xs [expr {[dict exists $by $lvl] ? [dict get $by $lvl] : {}}]
+        if {[llength $xs] != $n} { flow::die "MC $prefix returned [llength $xs] of $n samples at $lvl (logs: [file join $flow::build sim fsense])" }
+        set bad [llength [lsearch -all -inline -regexp $xs {^-}]]
+        set good [lsearch -all -inline -not -regexp $xs {^-}]
+        if {[llength $good] < 2} {
+            dict set res $lvl [list 0 0 $good $bad]
+        } else {
+            lassign [stats $good] mu sd
+            dict set res $lvl [list $mu $sd $good $bad]
+        }
+    }
+    return $res
 }
 
 proc fsense::stats {xs} {
@@ -415,12 +585,17 @@ proc fsense::run_all {form {only {}}} {
     set jl {}
     set do_trip [flow::wants $only FS_RTRIP_SPREAD FS_MARGIN FS_MARGINAL]
     set do_seq [flow::wants $only FS_EPB FS_IQ]
-    # the global + mismatch MC is judged only by FS_RTRIP_SPREAD; the margins need the mismatch sigma
+    # the global + mismatch MC is judged only by FS_RTRIP_SPREAD; the envelope and the margins need the
+    # mismatch sigma of each point
     set do_mctotal [flow::wants $only FS_RTRIP_SPREAD]
+    set nmc 0
     if {$do_trip} {
-        if {$do_mctotal} { lappend jl {*}[lindex [bench_mc $form total] 1] }
-        lassign [bench_mc $form local] nmc mcljobs
-        lappend jl {*}$mcljobs {*}[bench_pvt $form]
+        if {$do_mctotal} {
+            lassign [bench_mc $form] nmc mcjobs
+            lappend jl {*}$mcjobs
+        }
+        lassign [bench_mm $form] nmm mmjobs
+        lappend jl {*}$mmjobs {*}[bench_pvt $form]
     }
     if {$do_seq} { lappend jl {*}[bench_seq $form] }
     set t0 [clock milliseconds]
@@ -429,26 +604,25 @@ proc fsense::run_all {form {only {}}} {
 
     if {$do_trip} {
         parse_pvt $outs $form
-        # MC: samples per kind and level. The judged figure is global + mismatch; the PVT envelope and the
-        # margins use the mismatch-only sigma, since the corners already hold the global spread.
-        set samples {}
-        dict for {name out} $outs {
-            if {![regexp {^mc_(total|local)_} $name -> kind]} continue
-            dict for {tag d} [parse_trips $out] {
-                dict for {lvl val} $d { dict lappend samples $kind/$lvl $val }
-            }
+        # nominal: tt/27/1.20/res_typ (bench_pvt runs it even where -corners leaves tt out)
+        set nomk [cond tt 27 1.20 typ]
+        # Global + mismatch MC (the judged mc row) and the mismatch-only MC of every point (its sigma is that
+        # point's envelope and margin sigma: the corners already hold the global spread).
+        set total [mc_samples $outs mc_total $nmc]
+        set mm {}
+        foreach cd [mm_points $form] {
+            lassign $cd c t v r
+            dict set mm [cond $c $t $v $r] [mc_samples $outs [mm_prefix $c $t $v $r] $nmm]
         }
         # bias distributor: its current against the reference's, over MC (the ratio the mirrors must hold)
         set ratios {}
-        dict for {name out} $outs {
-            if {![regexp {^mc_(total|local)_} $name -> kind]} continue
-            dict for {tag v} [parse_bias $out] { lassign $v ib ir; dict lappend ratios $kind [expr {$ib / $ir}] }
-        }
+        if {$do_mctotal} { dict set ratios total [dict get $total ratios] }
+        if {[dict exists $mm $nomk]} { dict set ratios local [dict get $mm $nomk ratios] }
         dict for {kind xs} $ratios {
             lassign [stats $xs] mu sd
             dict set mc bias/$kind [list $mu $sd $xs]
             lappend recs [list BIAS_RATIO mc/tt/27/1.20/$kind/n=[llength $xs] [expr {100.0 * $sd / $mu}] % \
-                              "I(MPD, PG diode)/I(reference) mu [format %.4f $mu], sigma/mu ([expr {$kind eq "total" ? "global + mismatch" : "mismatch"}])"]
+                              "I(MPD, PG diode)/I(reference) mu [format %.4f $mu], sigma/mu ([expr {$kind eq "total" ? "global + mismatch" : "mismatch, at tt/27/1.20/res_typ"}])"]
         }
         foreach cd [conditions $form] {
             lassign $cd c t v r
@@ -456,45 +630,52 @@ proc fsense::run_all {form {only {}}} {
             lappend recs [list BIAS_I [cond $c $t $v $r] [expr {$ib * 1e6}] uA \
                               "PG diode MPD current (EN=1); reference supply [format %.3f [expr {$ir * 1e6}]] uA, ratio [format %.4f [expr {$ib / $ir}]]"]
         }
+        # the mismatch sigma/mu of each point and level (1.0, failing every envelope, where a sample found no trip)
         set rel {}
-        foreach {lvl bits nom} $levels {
-            set st {}
-            foreach kind [expr {$do_mctotal ? {total local} : {local}}] {
-                set xs [dict get $samples $kind/$lvl]
-                if {[llength $xs] != $nmc} { flow::die "MC ($kind) returned [llength $xs] of $nmc samples at $lvl" }
-                set bad [llength [lsearch -all -inline -regexp $xs {^-}]]
-                set good [lsearch -all -inline -not -regexp $xs {^-}]
-                if {[llength $good] < 2} {
-                    dict set st $kind [list 0 0 $bad]
+        set relnote {}
+        dict for {k d} $mm {
+            foreach {lvl bits nom} $levels {
+                lassign [dict get $d $lvl] mu sd good bad
+                dict set mc mm/$k/$lvl [list $mu $sd $good]
+                if {$k eq $nomk} { dict set mc local/$lvl [list $mu $sd $good] }
+                if {$bad || $mu <= 0} {
+                    dict set rel $k $lvl 1.0
+                    dict set relnote $k $lvl "sigma/mu taken as 100 %: no trip in $bad of $nmm mismatch-only MC samples"
+                } else {
+                    dict set rel $k $lvl [expr {$sd / $mu}]
+                    dict set relnote $k $lvl "sigma/mu [format %.2f [expr {100.0 * $sd / $mu}]] % (mismatch-only MC, n=$nmm, seeds $fsense::seed..)"
+                }
+            }
+        }
+        if {$do_mctotal} {
+            foreach {lvl bits nom} $levels {
+                lassign [dict get $total $lvl] mu sd good bad
+                dict set mc total/$lvl [list $mu $sd $good]
+                if {$bad || $mu <= 0} {
+                    lappend recs [list FS_RTRIP_SPREAD mc/tt/27/1.20/$lvl/n=$nmc fail % "no trip found in $bad of $nmc samples"]
                     continue
                 }
-                lassign [stats $good] mu sd
-                dict set st $kind [list $mu $sd $bad]
-                dict set mc $kind/$lvl [list $mu $sd $good]
+                set mmtxt ""
+                if {[dict exists $rel $nomk $lvl]} {
+                    set mmtxt "; mismatch only at tt/27/1.20/res_typ: [dict get $relnote $nomk $lvl]"
+                }
+                lappend recs [list FS_RTRIP_SPREAD mc/tt/27/1.20/$lvl/n=$nmc [expr {100.0 * $sd / $mu}] % \
+                                  "mu [format %.1f $mu] ohm, sigma [format %.1f $sd] ohm (global + mismatch)$mmtxt"]
             }
-            lassign [dict get $st local] mul sdl badl
-            dict set rel $lvl [expr {$mul > 0 && !$badl ? $sdl / $mul : 1.0}]
-            if {!$do_mctotal} continue
-            lassign [dict get $st total] mu sd bad
-            if {$bad || $mu == 0} {
-                lappend recs [list FS_RTRIP_SPREAD mc/tt/27/1.20/$lvl/n=$nmc fail % "no trip found in $bad of $nmc samples"]
-                continue
-            }
-            lappend recs [list FS_RTRIP_SPREAD mc/tt/27/1.20/$lvl/n=$nmc [expr {100.0 * $sd / $mu}] % \
-                              "mu [format %.1f $mu] ohm, sigma [format %.1f $sd] ohm (global + mismatch); mismatch only [format %.2f [expr {$mul > 0 ? 100.0 * $sdl / $mul : -1}]] %[expr {$badl ? ", $badl samples without a trip" : ""}]"]
         }
-        # nominal: tt/27/1.20/res_typ
-        set nomk [cond tt 27 1.20 typ]
         foreach cd [conditions $form] {
             lassign $cd c t v r
             set k [cond $c $t $v $r]
             lassign [dict get $rfuse $k] ri rb rm
             set mlist {}
             set mnote {}
+            set snote {}
+            set mk [cond {*}[mm_source $form $c $t $v $r]]
             foreach {lvl bits nom} $levels {
                 set tr [dict get $trips $k $lvl]
                 set tn [dict get $trips $nomk $lvl]
-                set s [dict get $rel $lvl]
+                set s [dict get $rel $mk $lvl]
+                lappend snote "$lvl [format %.2f [expr {100.0 * $s}]]"
                 if {$tr < 0 || $tn < 0} {
                     lappend recs [list FS_RTRIP_SPREAD $k/$lvl fail "x nominal" "no trip found ([expr {$tr == -1 ? "never BLOWN" : "always BLOWN"}])"]
                     lappend mlist 0.0
@@ -505,7 +686,7 @@ proc fsense::run_all {form {only {}}} {
                 set hi [expr {$tr * (1 + 3 * $s) / $tn}]
                 set worst [expr {abs($lo - 1) > abs($hi - 1) ? $lo : $hi}]
                 lappend recs [list FS_RTRIP_SPREAD $k/$lvl $worst "x nominal" \
-                                  "trip [format %.1f $tr] ohm, trip -+3 sigma(mismatch) = [format %.3f $lo]..[format %.3f $hi] x [format %.1f $tn] ohm"]
+                                  "trip [format %.1f $tr] ohm, trip -+3 sigma = [format %.3f $lo]..[format %.3f $hi] x [format %.1f $tn] ohm; sigma at [expr {$mk eq $k ? "this point" : $mk}]: [dict get $relnote $mk $lvl]"]
                 set mi [expr {$tr * (1 - 3 * $s) / $ri}]
                 set mb [expr {$rb / ($tr * (1 + 3 * $s))}]
                 lappend mlist $mi $mb
@@ -520,7 +701,7 @@ proc fsense::run_all {form {only {}}} {
             set m [tcl::mathfunc::min {*}$mlist]
             if {[llength $wrong]} { set m 0.0 }
             lappend recs [list FS_MARGIN $k $m x \
-                              "intact [format %.1f $ri] ohm, blown [format %.0f $rb] ohm; trip-3s/intact / blown/trip+3s: [join $mnote {, }][expr {[llength $wrong] ? "; [join $wrong {; }]" : ""}]"]
+                              "intact [format %.1f $ri] ohm, blown [format %.0f $rb] ohm; trip-3s/intact / blown/trip+3s: [join $mnote {, }]; sigma/mu (mismatch MC at [expr {$mk eq $k ? "this point" : $mk}], n=$nmm) % [join $snote {, }][expr {[llength $wrong] ? "; [join $wrong {; }]" : ""}]"]
             # marginal: BLOWN at margin-low, INTACT at margin-high; intact and blown agree at all levels
             set ok [expr {[dict get $reads $k mlow marginal] == 1 && [dict get $reads $k mhigh marginal] == 0 && ![llength $wrong]}]
             lappend recs [list FS_MARGINAL $k [expr {$ok ? "pass" : "fail"}] "" \

@@ -33,7 +33,34 @@ bisection on a bench resistor, one full sense per step; the fuse models of tests
 (rsil intact, rppd blown and marginal) are read at each level; MC runs the kit's mos_tt_stat with the
 mismatch libraries and res_typ_stat with per-instance resistor mismatch (the kit's
 resistors_mod_mismatch.lib draws its mismatch with mean +1 sigma; the bench uses mean 0 and says so).
-The PVT conditions carry the resistor corner: `corner/temp/VDD/res_<r>`.
+The PVT conditions carry the resistor corner: `corner/temp/VDD/res_<r>`. The sigma of the PVT envelope
+(FS_RTRIP_SPREAD pvt) and of FS_MARGIN is the mismatch-only sigma/mu measured at that same point (the
+corners already hold the global spread): a mismatch Monte Carlo at every PVT point (the kit's
+`mos_<corner>_mismatch` and `res_<r>` with per-instance resistor mismatch, mean 0), 10 samples, seeds 20
+and 21 (chunks of 5), the same seeds at every point. The FS_RTRIP_SPREAD mc row stays the global +
+mismatch MC at tt/27/1.20. Each record's note names the sigma it used.
+
+### Per-point mismatch sigma: search and cost
+
+- The trip search's estimate (one sense at the level's nominal, trip ~ R x V(replica)/V(fuse)) never
+  took effect before: its test read the measured voltages from the const plot, where they are not
+  visible, so every search started at the level's nominal resistance. At res_bcs/res_wcs points the
+  trip lies ~13 % off that, outside the +-8 % window, and every search fell back to the wide 12-sense
+  bisection. Fixed (the test runs in the transient's plot).
+- The per-point MC searches +-3 % around the estimate in 4 steps (0.37 %) instead of the PVT search's
+  +-8 % in 6 (0.24 %): under mismatch the estimate is off the trip by ~1.1 % sigma, so +-3 % rarely falls
+  back. Same 10 samples (seeds 20, 21) at ss/-40/1.08/res_bcs, sigma/mu normal/margin-low/margin-high:
+  wide 0.18 %-resolution bisection (the old search) 0.753/0.628/0.892 %; PVT search with the estimate
+  fixed 0.760/0.655/0.889 %; the per-point search 0.753/0.654/0.886 % (ratio 1.000/1.043/0.993; largest
+  difference of one sample's trip 0.24 %). CPU per sample there: 71 s (old), 28 s (PVT search, fixed),
+  20 s (per-point search). At tt/27/1.20/res_typ the per-point search gives 1.064/0.873/1.283 % on the
+  samples that gave 1.11/0.88/1.26 % with the old search.
+- The resistor corner is not negligible for the mismatch sigma, so each of the full form's 135 points
+  has its own MC (none shared): at tt/27/1.20 on the same 10 samples res_typ 1.064/0.873/1.283 %,
+  res_bcs 1.266/0.991/1.366 % (up to +19 %: the lower sheet resistance lowers the trip voltage, so the
+  comparator's offset is a larger part of it), res_wcs 0.994/0.786/1.181 % (down to -10 %).
+- Cost: short form 3 points x 10 samples, ~20 s CPU a sample; full form 135 points x 10 samples, about
+  7.5 h CPU (~75 min of the main job on 6 cores).
 
 Not done here: no layout of this block (only the reference is laid out).
 
