@@ -44,6 +44,14 @@ proc latch::conditions {form} {
     return [flow::conditions $form]
 }
 
+# What a form simulates, from the list run_all uses (flow/spec_check.tcl reads it; runs nothing). The latch
+# has no resistor, so its points carry no resistor corner; LATCH_TWR and LATCH_IDD are supporting figures.
+proc latch::plan {form} {
+    if {$form ni {short full}} { flow::die "unknown form '$form' (short or full)" }
+    return [dict create ids {LATCH_WR} points [lmap cd [conditions $form] { join $cd / }] \
+                mc {} mc_seed {} mc_kind {} sweeps {}]
+}
+
 # The written patterns, in order (the last is the one held for the idle/hold checks).
 proc latch::patterns {} {
     set p {0x00 0xFF 0x55 0xAA}
