@@ -1,11 +1,13 @@
 # Top-level bench of the fuse read path (issue 5): top/top.sch (reference, bias distributor, fuse sense,
 # Kelvin fuse mux, shadow latch) with the fuses and the digital sequencer as bench elements, one ngspice
-# transient per PVT point. run_all returns records {id cond value unit note}; cond is "corner/temp/vdd".
+# transient per PVT point. run_all returns records {id cond value unit note}; cond is
+# "corner/temp/vdd/res_<r>" (the resistor corner of the fuses and the fuse-sense replica is part of it).
 #
 #   top::setup                  netlists top.sch (whole hierarchy), checks its pins, builds the sequencer
 #                               (blocks/seq/fuse_read_dig.v + fuse_read_seq.v) with Verilator for d_cosim
-#   top::run_all form ?only?    one transient per PVT point (short: 3, full: 45), flow::jobs (FLOW_JOBS, else one per core)
-#                               ngspice processes at a time
+#   top::run_all form ?only?    one transient per PVT point (top::conditions; short: 3, full: 135),
+#                               flow::jobs (FLOW_JOBS, else one per core) ngspice processes at a time
+#   top::plan form              what a form simulates (for flow/spec_check.tcl; runs nothing)
 #
 # One transient per point:
 #   0 .. 1 us    VDD ramps 0 -> VDD from the all-zero state; rst_n (chip reset) released at 0.5 us
@@ -18,13 +20,16 @@
 #             value), marginal flag on the marginal bit(s) only, marginal_any and done set, every Q and
 #             every comparator decision resolved (beyond 20/80 % of VDD where the sequencer samples it)
 #   RD_TIME   pgood rising to done (us)
-#   RD_EPB    (integral of I(VDD) from pgood to done - I(idle after done) x that time) x VDD / 8 (pJ/bit)
+#   RD_EPB_NOBUF (info) (integral of I(VDD) from pgood to done - I(idle after done) x that time) x VDD / 8
+#             (pJ/bit): the analog top alone. The spec's RD_EPB includes the macro's own buffers of its
+#             digital inputs, which the design does not have yet, so RD_EPB is not emitted.
 #   SUB_IQ    I(VDD) after done: reference + bias (EN=0) + fuse sense + mux + latch (uA)
 # The transistor supply VDD feeds the analog top only; the sequencer (d_cosim) and the bench level
 # shifters driving EN/SEN/STB/TRIP/SEL/LD/CLR draw nothing from it.
 #
-# Resistor corner (the fuse models and the fuse-sense replica are kit resistors): tt, sf, fs -> res_typ,
-# ss -> res_bcs, ff -> res_wcs (the pairing of the fuse-sense short form); it is named in each note.
+# Resistor corner (the fuse models and the fuse-sense replica are kit resistors): the full form runs every
+# resistor corner at every MOS/T/VDD point; the short form pairs them as the fuse-sense short form does
+# (short_points, res_reason).
 
 source [file join [file dirname [info script]] .. .. flow common.tcl]
 
@@ -63,6 +68,13 @@ namespace eval top {
     # per-fuse-pad capacitance (pad, wiring)
     variable cpad 50f
     variable results {}
+    # PVT grid of the full form, and the short form's three points
+    variable temps {-40 27 125}
+    variable vdds {1.08 1.20 1.32}
+    variable rescorners {typ bcs wcs}
+    variable short_points {{tt 27 1.20 typ} {ss -40 1.08 bcs} {ff 125 1.32 wcs}}
+    # the fuse sense's pairing (blocks/fsense/bench/fsense_benches.tcl): the top's reads hinge on that trip
+    variable res_reason "one resistor corner per point, as in the fuse-sense short form: the read trip follows the replica's sheet resistance (res_bcs about -13 %, res_wcs about +13 % at every MOS point, several times what the MOS corner, temperature and supply move it), so the low extreme ss/-40/1.08 takes res_bcs and the high extreme ff/125/1.32 takes res_wcs: both ends of the trip against the fixed fuse pattern"
 }
 
 # The sequencer for d_cosim: Verilator through ngspice's vlnggen script, rebuilt when a source is newer.
@@ -139,8 +151,43 @@ proc top::read_pattern {} {
     return $pattern
 }
 
-proc top::rescorner {c} {
-    return [dict get {tt typ sf typ fs typ ss bcs ff wcs} [flow::check_corner $c]]
+# PVT points of a form as {corner temp vdd rescorner}: short = short_points, full = every MOS corner,
+# temperature, supply and resistor corner. The checker's -corners option (flow::corner_ok, where the flow has
+# it) keeps only the selected MOS corners.
+proc top::conditions {form} {
+    variable temps
+    variable vdds
+    variable rescorners
+    variable short_points
+    if {$form ni {short full}} { flow::die "unknown form '$form' (short or full)" }
+    set all {}
+    if {$form eq "short"} {
+        set all $short_points
+    } else {
+        foreach c $flow::corners {
+            foreach t $temps { foreach v $vdds { foreach r $rescorners { lappend all [list $c $t $v $r] } } }
+        }
+    }
+    set out {}
+    foreach cd $all {
+        lassign $cd c t v r
+        flow::check_corner $c
+        if {$r ni $rescorners} { flow::die "unknown resistor corner '$r' (known: $rescorners)" }
+        if {[info procs ::flow::corner_ok] ne "" && ![flow::corner_ok $c]} continue
+        lappend out $cd
+    }
+    return $out
+}
+
+proc top::cond {c t v r} { return "$c/$t/$v/res_$r" }
+
+# What a form simulates, from the lists run_all uses (flow/spec_check.tcl reads it; runs nothing).
+proc top::plan {form} {
+    variable res_reason
+    set pts [lmap cd [conditions $form] { cond {*}$cd }]
+    set d [dict create ids {TOP_READ RD_TIME SUB_IQ} points $pts mc {} mc_seed {} mc_kind {} sweeps {}]
+    if {$form eq "short"} { dict set d res_reason $res_reason }
+    return $d
 }
 
 proc top::includes {} {
@@ -174,7 +221,7 @@ proc top::times {v} {
     return [list $tx $tpg $tdone_max $tstop]
 }
 
-proc top::deck {c t v} {
+proc top::deck {c t v r} {
     variable here
     variable so
     variable pattern
@@ -199,7 +246,7 @@ proc top::deck {c t v} {
     append stim "VRST rst_a 0 PWL(0 0 $t_rst 0 [expr {$t_rst + 1e-9}] 1)\n"
     append stim "VPG pg_a 0 PWL(0 0 $tpg 0 [expr {$tpg + 1e-9}] 1)\n"
     set tb [flow::read_file [file join $here tb_top.spice]]
-    set tb [string map [list @LIB@ [flow::corner_lib $c] @RESLIB@ ".lib cornerRES.lib res_[rescorner $c]" \
+    set tb [string map [list @LIB@ [flow::corner_lib $c] @RESLIB@ ".lib cornerRES.lib res_$r" \
                             @INCLUDES@ [includes] @VDD@ $v @TEMP@ $t @TRAMP@ $t_ramp @FUSES@ $fuses \
                             @SO@ $so @STIM@ $stim @TRIM@ [flow::ref_trim_ties vdd vss]] $tb]
     set h [expr {$v / 2.0}]
@@ -235,7 +282,7 @@ proc top::deck {c t v} {
     return "$tb\n.option noinit rshunt=1e12\n.control\n$ctl.endc\n.end\n"
 }
 
-proc top::deckname {c t v} { return "top_${c}_${t}_$v" }
+proc top::deckname {c t v r} { return "top_${c}_${t}_${v}_$r" }
 
 proc top::line {out tag n} {
     if {![regexp -line "^$tag\\s+(.*)\$" $out -> rest]} { return {} }
@@ -248,11 +295,11 @@ proc top::run_all {form {only {}}} {
     variable pattern
     variable results
     variable tclk
-    if {![flow::wants $only TOP_READ RD_TIME RD_EPB SUB_IQ]} { return {} }
+    if {![flow::wants $only TOP_READ RD_TIME RD_EPB_NOBUF SUB_IQ]} { return {} }
     set jl {}
-    foreach cd [flow::conditions $form] {
-        lassign $cd c t v
-        lappend jl [list [deckname $c $t $v] [deck $c $t $v]]
+    foreach cd [conditions $form] {
+        lassign $cd c t v r
+        lappend jl [list [deckname $c $t $v $r] [deck $c $t $v $r]]
     }
     flow::note "top: [llength $jl] PVT points, $flow::jobs at a time"
     set t0 [clock milliseconds]
@@ -268,11 +315,11 @@ proc top::run_all {form {only {}}} {
     }
     set recs {}
     set results {}
-    foreach cd [flow::conditions $form] {
-        lassign $cd c t v
-        set name [deckname $c $t $v]
+    foreach cd [conditions $form] {
+        lassign $cd c t v r
+        set name [deckname $c $t $v $r]
         set out [dict get $outs $name]
-        set cond $c/$t/$v
+        set cond [cond $c $t $v $r]
         lassign [times $v] tx tpg tdone_max tstop
         set res [line $out TOPRES 6]
         set qv [line $out TOPQ 8]
@@ -329,7 +376,7 @@ proc top::run_all {form {only {}}} {
         set ok [expr {![llength $why]}]
         set note [format "Q %02X, marginal %02X, any %d, done %d" $byte $flags $many $dn]
         append note "; pattern [join [lmap i {7 6 5 4 3 2 1 0} {string index [dict get $pattern $i] 0}] {}] (i/b/m, bit 7 first)"
-        append note "; reads ML/MH/N [join $rb { }]; res_[rescorner $c]"
+        append note "; reads ML/MH/N [join $rb { }]"
         if {!$ok} { append note "; [join $why {; }]" }
         lappend recs [list TOP_READ $cond [expr {$ok ? "pass" : "fail"}] "" $note]
         if {$tdone > 0} {
@@ -349,12 +396,12 @@ proc top::run_all {form {only {}}} {
                 set split [format "; of it bias-on static %.2f pJ/bit (%.3f uA above idle for %.2f us), senses and loads %.2f pJ/bit" \
                                $estat [expr {($ion - $iidle) * 1e6}] [expr {$tbias * 1e6}] [expr {$e - $estat}]]
             }
-            lappend recs [list RD_EPB $cond $e pJ/bit \
-                              [format "top VDD, pgood to done: %.2f pC; idle after done %.3f uA x %.2f us; analog top only: sequencer logic and the drivers of EN/SEN/STB/TRIP/SEL/LD/CLR are not on this supply" \
+            lappend recs [list RD_EPB_NOBUF $cond $e pJ/bit \
+                              [format "analog top only, without the macro's input buffers (the spec's RD_EPB includes them: not built yet); top VDD, pgood to done: %.2f pC; idle after done %.3f uA x %.2f us; the sequencer logic and the bench drivers of EN/SEN/STB/TRIP/SEL/LD/CLR are not on this supply" \
                                    [expr {$qrd * 1e12}] [expr {$iidle * 1e6}] [expr {$trd * 1e6}]]$split]
         } else {
             lappend recs [list RD_TIME $cond fail us "done never set"]
-            lappend recs [list RD_EPB $cond fail pJ/bit "done never set"]
+            lappend recs [list RD_EPB_NOBUF $cond fail pJ/bit "analog top only, without the macro's input buffers (the spec's RD_EPB includes them: not built yet); done never set"]
         }
         lappend recs [list SUB_IQ $cond [expr {$iidle * 1e6}] uA \
                           [format "top VDD after done (bias EN=0): reference + bias + fuse sense + mux + latch; before pgood %.3f uA; Vref %.4f V at pgood, %.4f V at end" \
@@ -374,6 +421,6 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
     top::setup
     foreach r [top::run_all $form $only] {
         lassign $r id cond value unit note
-        puts [format "%-10s %-14s %10s %-7s %s" $id $cond [flow::fmt $value] $unit $note]
+        puts [format "%-12s %-22s %10s %-7s %s" $id $cond [flow::fmt $value] $unit $note]
     }
 }

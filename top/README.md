@@ -41,8 +41,12 @@ Environment settings:
   - The 10 MHz clock starts 1 us before pgood. Before pgood the sequencer is held in reset, so no
     digital output moves.
   - After done: 1.5 us of wait, then a 2 us idle window.
-- **Resistor corner**: tt/sf/fs use `res_typ`, ss uses `res_bcs`, ff uses `res_wcs`. This is the same
-  pairing as the fuse-sense short form, and each TOP_READ note names the corner.
+- **Resistor corner**: part of every condition, `corner/temp/VDD/res_<r>` (`top::conditions`). The full
+  form runs every resistor corner (`res_typ`, `res_bcs`, `res_wcs`) at each of the 45 MOS/T/VDD points
+  (135 transients). The short form pairs tt/27/1.20 with `res_typ`, ss/-40/1.08 with `res_bcs` and
+  ff/125/1.32 with `res_wcs`, as the fuse-sense short form does; the reason is `top::res_reason` (the
+  read trip follows the replica's sheet resistance, so each extreme takes the resistor corner that
+  pushes the trip the same way).
 
 Records:
 - `TOP_READ`: pass when all of these hold:
@@ -53,9 +57,11 @@ Records:
     of VDD.
   - The note lists each bit's margin-low/margin-high/normal reads.
 - `RD_TIME`: time from pgood to done.
-- `RD_EPB`: (the integral of I(VDD) from pgood to done, minus the idle current after done times that
-  time) x VDD / 8. Only the analog top is counted: the sequencer logic and the level shifters driving
-  EN/SEN/STB/TRIP/SEL/LD/CLR are bench elements and draw nothing from VDD.
+- `RD_EPB_NOBUF` (info, no spec row): (the integral of I(VDD) from pgood to done, minus the idle current
+  after done times that time) x VDD / 8. Only the analog top is counted: the sequencer logic and the
+  level shifters driving EN/SEN/STB/TRIP/SEL/LD/CLR are bench elements and draw nothing from VDD. The
+  spec's `RD_EPB` includes the macro's own buffers of its digital inputs (real devices on VDD); the
+  design has none yet, so `RD_EPB` is not emitted (it stays unmet until the buffers are built).
 - `SUB_IQ`: I(VDD) after done, with bias EN = 0. It covers the reference, bias, fuse sense, mux and
   latch.
 

@@ -10,5 +10,7 @@ marginal) and checks the latched byte and the flags.
 
 What it must meet: TOP_READ (correct byte and only the marginal bit flagged, every PVT point), RD_TIME
 (power-good to all bits latched and flags valid <= 20 us), RD_EPB (<= 5 pJ/bit at tt/27/1.20, <= 10
-anywhere; energy of the analog supply only: the sequencer's logic is not on it), SUB_IQ (reference + bias
+anywhere; the supply energy of the read path including the macro's own buffers of its digital inputs:
+the design has no such buffers yet, so the bench reports the analog top alone as the info figure
+RD_EPB_NOBUF and RD_EPB is not judged), SUB_IQ (reference + bias
 + fuse sense + mux + latch idle after the read: 0.5..5 uA at tt/27/1.20, <= 10 uA anywhere).
