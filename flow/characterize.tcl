@@ -66,9 +66,10 @@ proc worst_of {recs id chk} {
     return $best
 }
 
-# typical: tt at 27 C and 1.20 V, or the tt sweep that holds the other one there
+# typical: tt at 27 C and 1.20 V (with res_typ where the condition names the resistor corner), or the tt
+# sweep that holds the other one there
 proc typ_of {recs id chk} {
-    foreach pat {tt/27/1.20 tt/-40..125/1.20 tt/27/1.08..1.32 tt/27/*} {
+    foreach pat {tt/27/1.20 tt/27/1.20/res_typ tt/27/1.20/res_typ/* tt/-40..125/1.20 tt/27/1.08..1.32 tt/27/*} {
         foreach r $recs {
             if {[lindex $r 0] eq $id && [lindex $r 1] eq $chk && [string match $pat [lindex $r 2]]} { return $r }
         }
@@ -146,6 +147,12 @@ lappend md "## Hand analysis (eqs. 3, 5, 11, 12) against simulation" "" "From re
 lappend md [flow::read_file [file join $root blocks ref notes.md]]
 flow::write_file [file join $root blocks ref datasheet.md] "[join $md \n]\n"
 
+# the full form's per-point mismatch MC size, from the bench
+proc fsense_mm_n {} {
+    if {![namespace exists ::fsense]} { uplevel #0 [list source [file join $::root blocks fsense bench fsense_benches.tcl]] }
+    return [fsense::mc_count full mm]
+}
+
 # blocks/fsense/datasheet.md and blocks/bias/datasheet.md: the text that says what each block is
 # lives in its about.md; the figures come from this run
 foreach {dir globs plots} {
@@ -155,7 +162,7 @@ foreach {dir globs plots} {
     top           {TOP_* RD_* SUB_IQ} {}
 } {
     set md [list [flow::read_file [file join $root $dir about.md]] ""]
-    lappend md "[stamp]: 5 MOS corners x 3 temperatures x 3 supplies[expr {$dir eq "blocks/fsense" ? " (x 3 resistor corners for the trip), Monte Carlo of 100 (seed 20)" : ""}]." ""
+    lappend md "[stamp]: 5 MOS corners x 3 temperatures x 3 supplies[expr {$dir eq "blocks/fsense" ? " (x 3 resistor corners for the trip), Monte Carlo of 100 (global + mismatch, seed 20) and a mismatch-only Monte Carlo of [fsense_mm_n] at every trip point" : $dir eq "top" ? " x 3 resistor corners" : ""}]." ""
     lappend md {*}[block_tables $spec $recs $globs]
     if {[llength $plots]} {
         lappend md "" "## Plots" ""
