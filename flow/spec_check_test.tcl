@@ -4,8 +4,8 @@
 #
 #   tclsh flow/spec_check_test.tcl ?-source FILE? ?CASE ...?   (CASE: a case name; default every case)
 #
-# -source FILE is passed to every spec_check run (development only: stand-in plan procs,
-# tests/cases/spec/standin_plans.tcl, for benches that have none yet); the clean line then says so.
+# -source FILE is passed to every spec_check run (development only: stand-in or patched plan procs
+# for a bench that has none yet); the clean line then says so.
 #
 # A case is a patch applied at run time to copies of the md and the tsv under FLOW_BUILD (so the
 # cases follow the spec files instead of going stale), one Tcl list per line:
