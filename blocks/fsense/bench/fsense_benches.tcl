@@ -47,7 +47,7 @@ namespace eval fsense {
     # Monte Carlo sizes: mc_n (global + mismatch at tt/27/1.20, the FS_RTRIP_SPREAD mc row) and mm_n (mismatch
     # only, at every PVT point: its sigma is the one of that point's FS_RTRIP_SPREAD pvt envelope and FS_MARGIN)
     variable mc_n {short 10 full 100}
-    # (full: 10 at each of the 135 points, ~20 s CPU a sample: about 7.5 h CPU, ~75 min of the main job on 6 cores)
+    # (full: 10 at each of the 135 points, 16..21 s CPU a sample: about 7 h CPU, ~70 min of the main job on 6 cores)
     variable mm_n {short 10 full 10}
     # Short form: three points, each MOS extreme paired with the resistor corner that moves the trip the same
     # way (the trip follows the replica's sheet resistance: res_bcs about -13 %, res_wcs about +13 % at every

@@ -59,8 +59,12 @@ mismatch MC at tt/27/1.20. Each record's note names the sigma it used.
   has its own MC (none shared): at tt/27/1.20 on the same 10 samples res_typ 1.064/0.873/1.283 %,
   res_bcs 1.266/0.991/1.366 % (up to +19 %: the lower sheet resistance lowers the trip voltage, so the
   comparator's offset is a larger part of it), res_wcs 0.994/0.786/1.181 % (down to -10 %).
-- Cost: short form 3 points x 10 samples, ~20 s CPU a sample; full form 135 points x 10 samples, about
-  7.5 h CPU (~75 min of the main job on 6 cores).
+- Cost (measured with FLOW_JOBS=2 on the shared machine): 16..21 s CPU a sample over the points tried.
+  Short form 3 points x 10 samples: `check.tcl -form short -only FS_*,BIAS_*` went from 8 min 19 s wall,
+  15 min 0 s CPU to 10 min 26 s wall, 19 min 34 s CPU; the planted-fault run (-only FS_MARGIN) from
+  6 min 20 s / 11 min 55 s to 5 min 54 s / 11 min 22 s. Full form 135 points x 10 samples: about 7 h CPU
+  (~70 min of the main job on 6 cores), partly offset by the estimate fix (the 90 res_bcs/res_wcs trip
+  points and the MC samples off the nominal no longer fall back to the wide search).
 
 Not done here: no layout of this block (only the reference is laid out).
 
