@@ -53,7 +53,10 @@ mismatch MC at tt/27/1.20. Each record's note names the sigma it used.
   wide 0.18 %-resolution bisection (the old search) 0.753/0.628/0.892 %; PVT search with the estimate
   fixed 0.760/0.655/0.889 %; the per-point search 0.753/0.654/0.886 % (ratio 1.000/1.043/0.993; largest
   difference of one sample's trip 0.24 %). CPU per sample there: 71 s (old), 28 s (PVT search, fixed),
-  20 s (per-point search). At tt/27/1.20/res_typ the per-point search gives 1.064/0.873/1.283 % on the
+  20 s (per-point search). At ff/125/1.32/res_wcs, where the mismatch sigma is largest, same 10 samples:
+  PVT search 2.272/1.697/2.556 %, per-point search 2.202/1.717/2.522 % (ratio 0.969/1.012/0.987, largest
+  sample difference 0.31 %); there the estimate is off by ~2.2 % rms and 5 of 30 searches fell back to
+  the wide bracket (18..24 s a sample). At tt/27/1.20/res_typ the per-point search gives 1.064/0.873/1.283 % on the
   samples that gave 1.11/0.88/1.26 % with the old search.
 - The resistor corner is not negligible for the mismatch sigma, so each of the full form's 135 points
   has its own MC (none shared): at tt/27/1.20 on the same 10 samples res_typ 1.064/0.873/1.283 %,
