@@ -104,10 +104,24 @@ if {![file exists $tsv] || ![regexp -line {^\d+ passed, \d+ failed$} $out]} {
             XFAIL { incr skipped; puts "TEST XFAIL $what: known failure: $why" }
         }
     }
+    # per entry: the figures it covered, failing (XFAIL; "missing" where the row has no record) or
+    # passing (XPASS)
+    set tally_known {}
+    foreach h [dict get $held lines] {
+        lassign $h l verdict
+        if {$verdict ni {XFAIL XPASS}} continue
+        set i [spec::known_index $known {*}[lrange $l 0 2]]
+        dict lappend tally_known $i [expr {[lindex $l 3] eq "missing" ? "missing" : $verdict}]
+    }
     set i 0
     foreach k $known {
-        if {[dict exists $held used $i]} {
-            lappend known_report [list $k "XFAIL at [dict get $held used $i] point(s)"]
+        if {[dict exists $tally_known $i]} {
+            set v [dict get $tally_known $i]
+            set xf [llength [lsearch -all $v XFAIL]]
+            set xp [llength [lsearch -all $v XPASS]]
+            set state [expr {"missing" in $v ? "XFAIL: no record" : "XFAIL at $xf point(s)"}]
+            if {$xp} { set state "XPASS at $xp point(s): FAIL" }
+            lappend known_report [list $k $state]
         } else {
             lappend known_report [list $k "matches nothing: FAIL"]
             tally 0 "known-failure entry [join [lrange $k 0 2] { }] matches no figure of the run: remove it or correct it"

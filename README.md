@@ -81,24 +81,29 @@ a spec row nor a supporting figure; `-corners` keeps only the PVT points of thos
     ID  condition  measured  unit  limit  paper  PASS/FAIL  note
 
 The condition is `corner/temperature/VDD` (`-40..125` for a temperature sweep, `1.08..1.32` for a supply
-sweep, `mc/...` for Monte Carlo; the fuse-sense points add the resistor corner, `.../res_typ|bcs|wcs`).
+sweep, `mc/...` for Monte Carlo; the fuse-sense and top-level points add the resistor corner,
+`.../res_typ|bcs|wcs`; the start-up points add the initial state, `.../ramp1us|ramp1ms|ramp10ms|zero|halfon|dip50us`).
 `typ` limits apply at tt/27 C, `pvt` limits at every point. Lines marked `info` are supporting figures
 with no spec row (REF_IQ, FS_EPB, BIAS_RATIO, LATCH_TWR, ...). The paper's
 figure (0.18 um, 1.5-2.5 V, -20..110 C) is printed beside ours as a comparison only. A spec row that no
 record reaches (a block or bench not built yet) prints as FAIL with the value `missing`; a figure on the
 known-failure list says so in its note.
 
-- Short form (every landing): tt/27/1.20, ss/-40/1.08, ff/125/1.32 (fuse sense: with res_typ, res_bcs,
-  res_wcs); a fixed-seed Monte Carlo of 10 samples (20 for the reference's trimmed global MC, which
-  REF_TC judges too: ref::mc_n).
-- Full form (main job): 5 MOS corners x 3 temperatures x 3 supplies (fuse-sense trip: x 3 resistor
-  corners); Monte Carlo of 100.
+- Short form (every landing): tt/27/1.20, ss/-40/1.08, ff/125/1.32 (fuse sense and top: with res_typ,
+  res_bcs, res_wcs, the resistor corner that moves the trip furthest with each MOS extreme); a
+  fixed-seed Monte Carlo of 10 samples (20 for the reference's trimmed global MC, which REF_TC judges
+  too: ref::mc_n), and a 10-sample mismatch MC at each fuse-sense point for that point's envelope sigma.
+- Full form (main job): 5 MOS corners x 3 temperatures x 3 supplies (fuse sense and top: x 3 resistor
+  corners); Monte Carlo of 100; the per-point fuse-sense mismatch MC stays at 10 samples (fsense::mm_n).
+
+`make spec-check` prints what each bench's `plan` says it simulates against the specification.
 
 Runs go `FLOW_JOBS` at a time (default: one per core). Measured: `make test` on a fresh clone pinned to
 2 cores, 48 minutes while `make characterize` loaded the other 6 cores of the machine (34 minutes on an
-otherwise idle machine before the reference trim; CI's limit is 60); `make characterize` on 6 cores,
-about 110 minutes with the 2-core test beside it (the fuse-sense trip at 135 PVT points and 2 x 100 Monte
-Carlo samples, and the 45 top-level points, are most of it).
+otherwise idle machine before the reference trim; CI's limit is 60). `make characterize` took about 110
+minutes on 6 cores before the full form gained every resistor corner at the top level (+90 transients,
+an estimated +35..50 min on 6 cores) and the per-point fuse-sense mismatch MC (an estimated +70 min):
+expect about 3.5 hours on 6 cores.
 
 Each block datasheet is written by `make characterize` from its `about.md` (what it is and what it must
 meet) and the figures of that run. `tclsh flow/characterize.tcl -from build/results/X.tsv` rewrites the
