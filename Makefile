@@ -15,7 +15,7 @@ VENV := $(BUILD)/venv
 PIP_CACHE_DIR ?= $(BUILD)/cache/pip
 export PIP_CACHE_DIR
 
-.PHONY: help setup hand hand-check check gates test badinput characterize datasheet seq clean
+.PHONY: help kit setup hand hand-check check gates test badinput characterize datasheet seq clean
 
 help: ## list the targets
 	@grep -hE '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 16
@@ -39,10 +39,13 @@ gates: ## test of the checker itself: every spec row's limits just inside and ju
 check: hand-check ## checker, short form: tt/27/1.20, ss/-40/1.08, ff/125/1.32, 20-sample MC (ref::mc_n)
 	tclsh flow/check.tcl -form short
 
-test: pex-setup ## the test command: gates, spec-check, bad input, hand check, sequencer bench, short-form checker (incl. DRC, LVS, PEX), planted faults, known-failure list
+kit: ## check the kit (PDK_ROOT, PDK) before anything is installed or run: a wrong kit stops here
+	@echo 'source flow/common.tcl; puts "kit: [flow::require_kit]"' | tclsh
+
+test: kit pex-setup ## the test command: gates, spec-check, bad input, hand check, sequencer bench, short-form checker (incl. DRC, LVS, PEX), planted faults, known-failure list
 	tclsh flow/test.tcl
 
-characterize: setup pex-setup ## main job: full form of every bench, writes the datasheets and reports/
+characterize: kit setup pex-setup ## main job: full form of every bench, writes the datasheets and reports/
 	tclsh flow/characterize.tcl
 
 badinput: ## bad-input tests: unknown kit, corner, -only row, floating terminal, open pin, non-matching fault (no bench runs)

@@ -101,6 +101,11 @@ bad::expect "PDK=nokit stops the hand analysis (ref_hand.py)" \
     [bad::run pdk_nokit_hand {PDK nokit} {python3 blocks/ref/hand/ref_hand.py --check}] 2 {{PDK=nokit names no kit installed under PDK_ROOT=}}
 bad::expect "PDK=nokit is not overridden by the Makefile (make hand-check)" \
     [bad::run pdk_nokit_make {PDK nokit} {make --no-print-directory hand-check}] 2 {{PDK=nokit names no kit installed under PDK_ROOT=}}
+# the test command itself stops on the kit before it installs anything (no venv in the case's folder)
+set r [bad::run pdk_nokit_maketest {PDK nokit} {make --no-print-directory test}]
+set venvs [glob -nocomplain [file join $bad::base pdk_nokit_maketest *venv*]]
+bad::expect "PDK=nokit stops make test before anything is installed" $r 2 \
+    {{PDK=nokit names no kit installed under PDK_ROOT=}} [expr {![llength $venvs]}] "it installed [join $venvs {, }] first"
 
 # PDK_ROOT whose folder holds no ihp-sg13g2
 set nokit_root [file join $bad::base nokit_root nokit]
