@@ -387,6 +387,38 @@ proc flow::conditions {form} {
     return [lmap p $all { if {![corner_ok [lindex $p 0]]} continue; set p }]
 }
 
+# Resistor corners of the kit (cornerRES.lib), and the one each short-form point of a bench with kit
+# resistors (fuse sense, top) takes, with the reason (flow/spec_check.tcl shows it).
+namespace eval flow {
+    variable rescorners {typ bcs wcs}
+    variable res_short {tt typ ss bcs ff wcs}
+    variable res_reason "one resistor corner per point: the read trip follows the replica's sheet resistance (res_bcs about -13 %, res_wcs about +13 % at every MOS point of the full form, several times what the MOS corner, temperature and supply move it), so the low extreme ss/-40/1.08 takes res_bcs and the high extreme ff/125/1.32 takes res_wcs: both ends of the trip envelope, and the full form's lowest FS_MARGIN (ff/125/1.32/res_wcs)"
+}
+
+# PVT points with a resistor corner, {corner temp vdd rescorner}: the short form's points with the
+# resistor corner of res_short, the full form's grid with every resistor corner (flow::conditions
+# applies the -corners selection).
+proc flow::res_conditions {form} {
+    variable rescorners
+    variable res_short
+    set out {}
+    foreach p [conditions $form] {
+        if {$form eq "short"} {
+            if {![dict exists $res_short [lindex $p 0]]} { die "no resistor corner for short-form MOS corner [lindex $p 0]" }
+            lappend out [list {*}$p [dict get $res_short [lindex $p 0]]]
+        } else {
+            foreach r $rescorners { lappend out [list {*}$p $r] }
+        }
+    }
+    return $out
+}
+
+proc flow::check_rescorner {r} {
+    variable rescorners
+    if {$r ni $rescorners} { die "unknown resistor corner '$r' (known: $rescorners)" }
+    return $r
+}
+
 # The checker's -corners option: keep only these MOS corners (each must be a kit corner).
 proc flow::select_corners {list} {
     variable selected_corners

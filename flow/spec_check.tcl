@@ -19,6 +19,7 @@
 # then "N passed, N failed". Exit 0 all equal, 1 any difference, 2 usage or flow error.
 
 source [file join [file dirname [info script]] common.tcl]
+source [file join [file dirname [info script]] spec.tcl]
 
 namespace eval speccheck {
     variable md_path [file normalize [file join $flow::root .. shared spec fuse_reader_spec.md]]
@@ -272,18 +273,9 @@ proc speccheck::map_clause {id column clause} {
 }
 
 # ------------------------------------------------------------------------------------ tsv reading
+# the checker's own reader (flow/spec.tcl): the rows spec-check compares are the rows the checker judges
 proc speccheck::read_tsv {path} {
-    set rows {}
-    set n 0
-    foreach line [split [flow::read_file $path] \n] {
-        incr n
-        if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
-        set f [split $line \t]
-        if {[llength $f] != 9} { flow::die "[file tail $path] line $n has [llength $f] tab-separated fields, not 9" }
-        lassign $f id chk applies op limit unit paper param rev
-        lappend rows [dict create id $id check $chk applies $applies op $op limit $limit unit $unit \
-                          paper $paper param $param revision $rev]
-    }
+    if {[catch {spec::read $path} rows]} { flow::die $rows }
     return $rows
 }
 

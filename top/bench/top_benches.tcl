@@ -29,7 +29,7 @@
 #
 # Resistor corner (the fuse models and the fuse-sense replica are kit resistors): the full form runs every
 # resistor corner at every MOS/T/VDD point; the short form pairs them as the fuse-sense short form does
-# (short_points, res_reason).
+# (flow::res_conditions, flow::res_reason).
 
 source [file join [file dirname [info script]] .. .. flow common.tcl]
 
@@ -68,13 +68,6 @@ namespace eval top {
     # per-fuse-pad capacitance (pad, wiring)
     variable cpad 50f
     variable results {}
-    # PVT grid of the full form, and the short form's three points
-    variable temps {-40 27 125}
-    variable vdds {1.08 1.20 1.32}
-    variable rescorners {typ bcs wcs}
-    variable short_points {{tt 27 1.20 typ} {ss -40 1.08 bcs} {ff 125 1.32 wcs}}
-    # the fuse sense's pairing (blocks/fsense/bench/fsense_benches.tcl): the top's reads hinge on that trip
-    variable res_reason "one resistor corner per point, as in the fuse-sense short form: the read trip follows the replica's sheet resistance (res_bcs about -13 %, res_wcs about +13 % at every MOS point, several times what the MOS corner, temperature and supply move it), so the low extreme ss/-40/1.08 takes res_bcs and the high extreme ff/125/1.32 takes res_wcs: both ends of the trip against the fixed fuse pattern"
 }
 
 # The sequencer for d_cosim: Verilator through ngspice's vlnggen script, rebuilt when a source is newer.
@@ -151,42 +144,19 @@ proc top::read_pattern {} {
     return $pattern
 }
 
-# PVT points of a form as {corner temp vdd rescorner}: short = short_points, full = every MOS corner,
-# temperature, supply and resistor corner. The checker's -corners option (flow::corner_ok, where the flow has
-# it) keeps only the selected MOS corners.
+# PVT points of a form as {corner temp vdd rescorner} (flow::res_conditions, shared with the fuse sense).
 proc top::conditions {form} {
-    variable temps
-    variable vdds
-    variable rescorners
-    variable short_points
     if {$form ni {short full}} { flow::die "unknown form '$form' (short or full)" }
-    set all {}
-    if {$form eq "short"} {
-        set all $short_points
-    } else {
-        foreach c $flow::corners {
-            foreach t $temps { foreach v $vdds { foreach r $rescorners { lappend all [list $c $t $v $r] } } }
-        }
-    }
-    set out {}
-    foreach cd $all {
-        lassign $cd c t v r
-        flow::check_corner $c
-        if {$r ni $rescorners} { flow::die "unknown resistor corner '$r' (known: $rescorners)" }
-        if {[info procs ::flow::corner_ok] ne "" && ![flow::corner_ok $c]} continue
-        lappend out $cd
-    }
-    return $out
+    return [flow::res_conditions $form]
 }
 
 proc top::cond {c t v r} { return "$c/$t/$v/res_$r" }
 
 # What a form simulates, from the lists run_all uses (flow/spec_check.tcl reads it; runs nothing).
 proc top::plan {form} {
-    variable res_reason
     set pts [lmap cd [conditions $form] { cond {*}$cd }]
     set d [dict create ids {TOP_READ RD_TIME SUB_IQ} points $pts mc {} mc_seed {} mc_kind {} sweeps {}]
-    if {$form eq "short"} { dict set d res_reason $res_reason }
+    if {$form eq "short"} { dict set d res_reason $flow::res_reason }
     return $d
 }
 

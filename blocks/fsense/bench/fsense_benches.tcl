@@ -18,7 +18,7 @@
 # current) and BIAS_RATIO (its ratio to the reference current under MC).
 #
 # Conditions: "corner/temp/vdd/res_<corner>" for the PVT points (the resistor corner is part of the
-# condition), "mc/tt/27/1.20/<level>/n=N" for Monte Carlo. Short form (short_points, res_reason):
+# condition), "mc/tt/27/1.20/<level>/n=N" for Monte Carlo. Short form (flow::res_conditions, flow::res_reason):
 # tt/27/1.20 (res_typ), ss/-40/1.08 (res_bcs: lowest trip) and ff/125/1.32 (res_wcs: highest trip), 10
 # global + mismatch samples and 10 mismatch samples at each point. Full form: 5 MOS corners x 3 T x 3 VDD x
 # 3 resistor corners, 100 global + mismatch samples, mm_n mismatch samples at each point.
@@ -33,9 +33,6 @@ namespace eval fsense {
     variable root [file normalize [file join [file dirname [info script]] .. .. ..]]
     variable nets {}
     # FS_MC_N (MC samples, for development) may be set in the environment
-    variable temps {-40 27 125}
-    variable vdds {1.08 1.20 1.32}
-    variable rescorners {typ bcs wcs}
     # trip levels: name, TRIP1 TRIP0, nominal trip (ohm) for the search bracket
     variable levels {normal {0 0} 1400 mlow {0 1} 933 mhigh {1 0} 1867}
     variable pins_bias {VDD VSS PBIAS EN PG}
@@ -49,11 +46,6 @@ namespace eval fsense {
     variable mc_n {short 10 full 100}
     # (full: 10 at each of the 135 points, 16..21 s CPU a sample: about 7 h CPU, ~70 min of the main job on 6 cores)
     variable mm_n {short 10 full 10}
-    # Short form: three points, each MOS extreme paired with the resistor corner that moves the trip the same
-    # way (the trip follows the replica's sheet resistance: res_bcs about -13 %, res_wcs about +13 % at every
-    # MOS point of the full form, several times what corner, temperature and supply move it)
-    variable short_points {{tt 27 1.20 typ} {ss -40 1.08 bcs} {ff 125 1.32 wcs}}
-    variable res_reason "one resistor corner per point: the trip follows the replica's sheet resistance (res_bcs about -13 %, res_wcs about +13 % at every MOS point of the full form, several times what the MOS corner, temperature and supply move it), so the low extreme ss/-40/1.08 takes res_bcs and the high extreme ff/125/1.32 takes res_wcs: both ends of the trip envelope, and the full form's lowest FS_MARGIN (ff/125/1.32/res_wcs)"
     # Trip search (ctl_bisect): one sense at the level's nominal resistance gives an estimate; the comparator's
     # decision is bisected over est/window..est*window in steps senses of tsim with transient step tstep; a
     # decision that does not change inside the window falls back to a checked wide search.
@@ -109,29 +101,10 @@ proc fsense::setup {} {
     }
 }
 
-# PVT points of a form as {corner temp vdd rescorner}; the checker's -corners option (flow::corner_ok, where
-# the flow has it) keeps only the selected MOS corners.
+# PVT points of a form as {corner temp vdd rescorner} (flow::res_conditions, shared with the top bench).
 proc fsense::conditions {form} {
-    variable temps
-    variable vdds
-    variable rescorners
-    variable short_points
     if {$form ni {short full}} { flow::die "unknown form '$form' (short or full)" }
-    set all {}
-    if {$form eq "short"} {
-        set all $short_points
-    } else {
-        foreach c $flow::corners {
-            foreach t $temps { foreach v $vdds { foreach r $rescorners { lappend all [list $c $t $v $r] } } }
-        }
-    }
-    set out {}
-    foreach cd $all {
-        set c [lindex $cd 0]
-        if {[info procs ::flow::corner_ok] ne "" && ![flow::corner_ok $c]} continue
-        lappend out $cd
-    }
-    return $out
+    return [flow::res_conditions $form]
 }
 
 proc fsense::cond {c t v r} { return "$c/$t/$v/res_$r" }
@@ -140,7 +113,6 @@ proc fsense::cond {c t v r} { return "$c/$t/$v/res_$r" }
 # FS_RTRIP_SPREAD: its mc row is the global + mismatch MC at tt/27/1.20; its pvt envelope and FS_MARGIN
 # take the mismatch-only MC of each point (mc FS_MARGIN).
 proc fsense::plan {form} {
-    variable res_reason
     variable seed
     set d [dict create ids {FS_RTRIP_SPREAD FS_MARGIN FS_MARGINAL} \
                points [lmap cd [conditions $form] { cond {*}$cd }] \
@@ -148,7 +120,7 @@ proc fsense::plan {form} {
                mc_seed [dict create FS_RTRIP_SPREAD $seed FS_MARGIN $seed] \
                mc_kind [dict create FS_RTRIP_SPREAD global+mismatch FS_MARGIN mismatch] \
                sweeps [dict create FS_RTRIP_SPREAD {envelope_sigma per-point-mismatch} FS_MARGIN {envelope_sigma per-point-mismatch}]]
-    if {$form eq "short"} { dict set d res_reason $res_reason }
+    if {$form eq "short"} { dict set d res_reason $flow::res_reason }
     return $d
 }
 
@@ -299,7 +271,7 @@ proc fsense::ctl_reads {v} {
 proc fsense::mc_lib {{kind total} {c tt} {r typ}} {
     if {$kind ni {total local}} { flow::die "unknown MC kind '$kind' (total or local)" }
     flow::check_corner $c
-    if {$r ni $fsense::rescorners} { flow::die "unknown resistor corner '$r' (known: $fsense::rescorners)" }
+    flow::check_rescorner $r
     if {$kind eq "total" && ($c ne "tt" || $r ne "typ")} { flow::die "the global + mismatch MC runs at tt/res_typ only" }
     variable res_mm_fix
     set mdir [file join $flow::kit libs.tech ngspice models]
