@@ -98,9 +98,9 @@ known-failure list says so in its note.
 
 `make spec-check` prints what each bench's `plan` says it simulates against the specification.
 
-Runs go `FLOW_JOBS` at a time (default: one per core). Measured: `make test` on a fresh clone pinned to
-2 cores, 48 minutes while `make characterize` loaded the other 6 cores of the machine (34 minutes on an
-otherwise idle machine before the reference trim; CI's limit is 60). `make characterize` took about 110
+Runs go `FLOW_JOBS` at a time (default: one per core). Measured: `.ci/run` on a fresh clone pinned to
+2 cores (`taskset -c 0,1`, the rest of the machine idle) took 32 minutes, venv install included (CI's
+limit is 60); on 8 cores 15 minutes. `make characterize` took about 110
 minutes on 6 cores before the full form gained every resistor corner at the top level (+90 transients,
 an estimated +35..50 min on 6 cores) and the per-point fuse-sense mismatch MC (an estimated +70 min):
 expect about 3.5 hours on 6 cores.
