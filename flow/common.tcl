@@ -296,11 +296,8 @@ proc flow::fault_precheck {faultfile {schematics {}}} {
     variable build
     variable fault
     variable fault_hits
-    variable root
     if {![file exists $faultfile]} { die "no fault file $faultfile" }
-    if {![llength $schematics]} {
-        set schematics [lsort [concat [glob -nocomplain [file join $root blocks * *.sch]] [glob -nocomplain [file join $root top *.sch]]]]
-    }
+    if {![llength $schematics]} { set schematics [block_schematics] }
     if {![llength $schematics]} { die "fault precheck: no schematic to apply $faultfile to" }
     variable kit
     if {$kit eq ""} { require_kit }

@@ -255,15 +255,13 @@ proc lay::kpex_exe {} {
     return $exe
 }
 
-# spec rows of the given ids: list of {id applies op limit}
+# spec rows of the given ids, read by the checker's reader: list of {id applies op limit}
 proc lay::spec_rows {ids} {
-    set rows {}
-    foreach line [split [flow::read_file [file join $flow::root spec fuse_reader_spec.tsv]] \n] {
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        lassign [split $line \t] id chk applies op limit
-        if {$id in $ids} { lappend rows [list $id $applies $op $limit] }
-    }
-    return $rows
+    if {[catch {spec::read} rows]} { flow::die $rows }
+    return [lmap s $rows {
+        if {[dict get $s id] ni $ids} continue
+        list [dict get $s id] [dict get $s applies] [dict get $s op] [dict get $s limit]
+    }]
 }
 
 # the checker's rule (flow/spec.tcl), for the records re-measured on the extracted netlist

@@ -248,16 +248,9 @@ proc speccheck::unit_same {md tsv} {
     return 0
 }
 
+# the checker's wording of a limit (flow/spec.tcl), without the trailing blank of a unitless limit
 proc speccheck::limit_text {op limit unit} {
-    switch -- $op {
-        max   { set t "<= $limit $unit" }
-        min   { set t ">= $limit $unit" }
-        abs   { set t "+-$limit $unit" }
-        range { set t "$limit $unit" }
-        pass  { set t "pass" }
-        default { set t "$op $limit $unit" }
-    }
-    return [string trim $t]
+    return [string trim [spec::limit_text $op $limit $unit]]
 }
 
 # Which tsv checks a clause of an md cell sets: {checks ref} from clause_map.
