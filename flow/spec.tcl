@@ -14,8 +14,9 @@ proc spec::default_path {} {
     return [file join $flow::root spec fuse_reader_spec.tsv]
 }
 
-# Rows of the spec file: a list of dicts {id check applies op limit unit paper param revision}.
-# Malformed rows stop the run: a checker that reads a limit wrong passes what it should fail.
+# Rows of the spec file: a list of dicts {id check applies op limit unit paper param}.
+# Malformed rows stop the run: a checker that reads a limit wrong passes what it should fail. The
+# limits are the specification's, frozen: there is no revision column.
 proc spec::read {{path ""}} {
     variable ops
     if {$path eq ""} { set path [default_path] }
@@ -27,8 +28,10 @@ proc spec::read {{path ""}} {
         incr n
         if {$line eq "" || [string index $line 0] eq "#"} continue
         set f [split $line \t]
-        if {[llength $f] != 9} { error "[file tail $path]:$n has [llength $f] tab-separated fields, not 9: $line" }
-        lassign $f id chk applies op limit unit paper param rev
+        if {[llength $f] != 8} {
+            error "[file tail $path]:$n has [llength $f] tab-separated fields, not 8 (id check applies op limit unit paper parameter; limits are frozen, so there is no revision column): $line"
+        }
+        lassign $f id chk applies op limit unit paper param
         if {$op ni $ops} { error "[file tail $path]:$n ($id $chk): unknown operator '$op' (one of: $ops)" }
         if {[dict exists $seen $id/$chk]} { error "[file tail $path]:$n: row $id $chk appears twice" }
         dict set seen $id/$chk 1
@@ -47,7 +50,7 @@ proc spec::read {{path ""}} {
             }
         }
         lappend rows [dict create id $id check $chk applies $applies op $op limit $limit unit $unit \
-                          paper $paper param $param revision $rev]
+                          paper $paper param $param]
     }
     if {![llength $rows]} { error "$path holds no spec rows" }
     return $rows

@@ -12,7 +12,8 @@
 # against the nominal trip), FS_MARGIN (resistance margin of intact and blown to the trips at -3/+3 sigma),
 # where sigma is the mismatch-only sigma/mu measured at that PVT point (a mismatch Monte Carlo per point:
 # the corners already hold the global spread), FS_MARGINAL (marginal fuse
-# flagged, intact and blown never). Supporting figures (no spec row; the spec's SUB_IQ and RD_EPB come from
+# flagged, intact and blown never), FS_TRIP (margin-low and margin-high trip over the normal trip at each
+# point). Supporting figures (no spec row; the spec's SUB_IQ and RD_EPB come from
 # the top bench): FS_IQ (reference + bias distributor + fuse sense, read path idle), FS_EPB (bias distributor
 # + fuse sense energy of an 8-bit read above idle, per bit), BIAS_I (PG diode current, which sets the unit
 # current) and BIAS_RATIO (its ratio to the reference current under MC).
@@ -114,7 +115,7 @@ proc fsense::cond {c t v r} { return "$c/$t/$v/res_$r" }
 # take the mismatch-only MC of each point (mc FS_MARGIN).
 proc fsense::plan {form} {
     variable seed
-    set d [dict create ids {FS_RTRIP_SPREAD FS_MARGIN FS_MARGINAL} \
+    set d [dict create ids {FS_RTRIP_SPREAD FS_MARGIN FS_MARGINAL FS_TRIP} \
                points [lmap cd [conditions $form] { cond {*}$cd }] \
                mc [dict create FS_RTRIP_SPREAD [mc_count $form mc] FS_MARGIN [mc_count $form mm]] \
                mc_seed [dict create FS_RTRIP_SPREAD $seed FS_MARGIN $seed] \
@@ -555,7 +556,7 @@ proc fsense::run_all {form {only {}}} {
     set bias {}
     set recs {}
     set jl {}
-    set do_trip [flow::wants $only FS_RTRIP_SPREAD FS_MARGIN FS_MARGINAL]
+    set do_trip [flow::wants $only FS_RTRIP_SPREAD FS_MARGIN FS_MARGINAL FS_TRIP]
     set do_seq [flow::wants $only FS_EPB FS_IQ]
     # the global + mismatch MC is judged only by FS_RTRIP_SPREAD; the envelope and the margins need the
     # mismatch sigma of each point
@@ -663,6 +664,17 @@ proc fsense::run_all {form {only {}}} {
                 set mb [expr {$rb / ($tr * (1 + 3 * $s))}]
                 lappend mlist $mi $mb
                 lappend mnote "$lvl [format %.2f $mi]/[format %.2f $mb]"
+            }
+            # margin-read trip levels against the normal trip at this point (FS_TRIP)
+            set tnorm [dict get $trips $k normal]
+            foreach lvl {mlow mhigh} {
+                set tl [dict get $trips $k $lvl]
+                if {$tl < 0 || $tnorm < 0} {
+                    lappend recs [list FS_TRIP $k/$lvl fail "x normal" "no trip found at [expr {$tl < 0 ? $lvl : {normal}}]"]
+                    continue
+                }
+                lappend recs [list FS_TRIP $k/$lvl [expr {$tl / $tnorm}] "x normal" \
+                                  "$lvl trip [format %.1f $tl] ohm / normal trip [format %.1f $tnorm] ohm"]
             }
             # reads of the fuse models: intact never BLOWN, blown always BLOWN; any wrong read fails the margin
             set wrong {}
