@@ -3,22 +3,47 @@
 # (+ plots), reports/datasheet.md (every spec row). Progress goes to stderr; the checker's table to
 # build/results/full.txt.
 #
-#   tclsh flow/characterize.tcl ?-from TSV?
+#   tclsh flow/characterize.tcl ?-from TSV? ?-dump DIR? ?-outdir DIR? ?-compare?
 #
-# -from writes the datasheets from an existing records file (the checker's -out) instead of running the
-# benches, for example after one bench was re-run; the datasheets then name that file.
+# -from     writes the datasheets from an existing records file (the checker's -out) instead of running
+#           the benches; the datasheets name the form and commit its header gives
+# -dump     with -from: the checker's -dump folder of that run, to redraw the plots from (default: none)
+# -outdir   writes the datasheets under DIR (same relative paths) instead of into the tree; no plots
+# -compare  with -outdir: holds the committed datasheets against the ones just written. A committed
+#           datasheet must hold every spec row that belongs to it, must name the form and commit of its
+#           records, and must not say PASS where the new one does not (a figure that fails, is on the
+#           list of figures not yet met, or has no record). Prints TEST PASS/FAIL lines, "N passed, N
+#           failed", exit 1 on a failure.
+#
+# What each datasheet holds: every spec row that belongs to its block (the summary: every row; LAY_DRC
+# and LAY_LVS once per block). A figure on the list of figures not yet met reads "FAIL (not yet met:
+# best so far ...; reason)"; a row without a record reads "not built".
 
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] spec.tcl]
+source [file join [file dirname [info script]] spec_check.tcl]
 
 set root $flow::root
 set from ""
-if {[llength $argv] == 2 && [lindex $argv 0] eq "-from"} {
-    set from [file normalize [lindex $argv 1]]
-    if {![file exists $from]} { flow::die "no records file $from" }
-} elseif {[llength $argv]} {
-    flow::die "usage: characterize.tcl ?-from TSV?"
+set dumpdir ""
+set outdir ""
+set compare 0
+set args $argv
+while {[llength $args]} {
+    set args [lassign $args k]
+    switch -- $k {
+        -from    { set args [lassign $args from]; set from [file normalize $from] }
+        -dump    { set args [lassign $args dumpdir]; set dumpdir [file normalize $dumpdir] }
+        -outdir  { set args [lassign $args outdir]; set outdir [file normalize $outdir] }
+        -compare { set compare 1 }
+        default  { flow::die "usage: characterize.tcl ?-from TSV? ?-dump DIR? ?-outdir DIR? ?-compare?" }
+    }
 }
+if {$from ne "" && ![file exists $from]} { flow::die "no records file $from" }
+if {$compare && $outdir eq ""} { flow::die "-compare needs -outdir (the datasheets to compare with the committed ones)" }
+if {$dumpdir ne "" && ![file isdirectory $dumpdir]} { flow::die "no dump folder $dumpdir" }
+if {[catch {spec::read} rows]} { flow::die $rows }
+if {[catch {spec::read_known} known]} { flow::die $known }
 flow::require_kit
 set t0 [clock seconds]
 set res [flow::mkdir $flow::build results]
@@ -27,10 +52,11 @@ if {$from eq ""} {
     flow::note "characterize: hand analysis"
     exec python3 [file join $root blocks ref hand ref_hand.py] >@ stderr 2>@ stderr
 
-    flow::note "characterize: full form of every bench (this takes over an hour on 6 cores)"
+    flow::note "characterize: full form of every bench (this takes hours on 6 cores)"
     set tsv [file join $res full.tsv]
+    set dumpdir [file join $res dump]
     # the checker exits 1 when a point fails: its table is the result either way
-    catch {exec tclsh [file join $root flow check.tcl] -form full -out $tsv -dump [file join $res dump] 2>@ stderr} table
+    catch {exec tclsh [file join $root flow check.tcl] -form full -out $tsv -dump $dumpdir 2>@ stderr} table
     regsub {\nchild process exited abnormally$} $table {} table
     flow::write_file [file join $res full.txt] "$table\n"
     if {![file exists $tsv]} { flow::die "the checker did not finish; see above" }
@@ -40,172 +66,276 @@ if {$from eq ""} {
     set summary "datasheets written from $from"
 }
 
-# ---- records -------------------------------------------------------------------------------
-set recs {}
-foreach line [split [string trim [flow::read_file $tsv]] \n] {
-    lappend recs [split $line \t]
+set recs [flow::read_records $tsv]
+set origin [flow::records_origin $tsv]
+if {[dict get $origin form] ni {short full}} {
+    flow::die "$tsv names no form short or full in its header ('# records: form ..., commit ...'): write it with check.tcl -out"
+}
+set form [dict get $origin form]
+if {[catch {speccheck::required_default} req]} { flow::die "reading the specification's blocks: $req" }
+
+# ---- judging --------------------------------------------------------------------------------
+# the records of row (id, check), for LAY rows those of one block
+proc recs_of {id chk {block ""}} {
+    set out {}
+    foreach r $::recs {
+        if {[lindex $r 0] ne $id || [lindex $r 1] ne $chk} continue
+        if {$block ne "" && [lindex $r 2] ne $block} continue
+        lappend out $r
+    }
+    return $out
 }
 
-# worst record per (id, check): largest value for max-type rows, largest |value| for abs
-proc worst_of {recs id chk} {
+# worst record of a row: the smallest margin to its limit (spec::margin: both edges of a range count);
+# a record with no measurement (a block with no layout) is the worst
+proc worst_of {row rs} {
     set best ""
-    foreach r $recs {
-        lassign $r rid rchk cond value unit lim paper res note
-        if {$rid ne $id || $rchk ne $chk} continue
-        if {![string is double -strict $value]} {
-            # pass/fail rows: the first failing point, else the first point
-            if {$res eq "FAIL" || $best eq ""} { set best $r }
-            if {$res eq "FAIL"} { return $best }
-            continue
-        }
-        if {$best eq "" || [string match FAIL $res] && ![string match FAIL [lindex $best 7]]} { set best $r; continue }
-        if {[string match FAIL [lindex $best 7]] && ![string match FAIL $res]} continue
-        set bv [lindex $best 3]
-        set worse [expr {[string match *>=* $lim] ? $value < $bv : [string match +-* $lim] ? abs($value) > abs($bv) : $value > $bv}]
-        if {$worse} { set best $r }
+    set bm Inf
+    foreach r $rs {
+        if {[spec::unmeasured [lindex $r 3]]} { return $r }
+        set m [spec::margin [dict get $row op] [dict get $row limit] [lindex $r 3]]
+        if {$best eq "" || $m < $bm} { set best $r; set bm $m }
     }
     return $best
 }
 
 # typical: tt at 27 C and 1.20 V (with res_typ where the condition names the resistor corner), or the tt
 # sweep that holds the other one there
-proc typ_of {recs id chk} {
-    foreach pat {tt/27/1.20 tt/27/1.20/res_typ tt/27/1.20/res_typ/* tt/-40..125/1.20 tt/27/1.08..1.32 tt/27/*} {
-        foreach r $recs {
-            if {[lindex $r 0] eq $id && [lindex $r 1] eq $chk && [string match $pat [lindex $r 2]]} { return $r }
-        }
+proc typ_of {rs} {
+    foreach pat {tt/27/1.20 tt/27/1.20/res_typ tt/27/1.20/res_typ/* tt/27/1.20/* tt/-40..125/1.20 tt/27/1.08..1.32 tt/27/*} {
+        foreach r $rs { if {[string match $pat [lindex $r 2]]} { return $r } }
     }
     return ""
 }
 
-if {[catch {spec::read} rows]} { flow::die $rows }
-set spec [lmap s $rows { dict values $s }]
-if {[catch {spec::read_known} known]} { flow::die $known }
-
-# result column: a failing figure on the known-failure list says so, with the list's reason
+# result of one record: a failing figure on the list says so with the best figure so far and the reason
 proc result_text {r} {
-    set res [lindex $r 7]
-    set k [spec::known_index $::known [lindex $r 0] [lindex $r 1] [lindex $r 2]]
-    if {$res eq "FAIL" && $k >= 0} { return "FAIL (not yet met: [lindex $::known $k 3])" }
+    lassign $r id chk cond value unit lim paper res
+    set k [spec::known_index $::known $id $chk $cond]
+    if {[spec::unmeasured $value]} {
+        return [expr {$k >= 0 ? "not built ([spec::known_reason [lindex $::known $k]])" : "not built"}]
+    }
+    if {$res eq "FAIL" && $k >= 0} {
+        set e [lindex $::known $k]
+        return "FAIL (not yet met: best so far [spec::known_best $e]; [spec::known_reason $e])"
+    }
     return $res
 }
 
-# ---- plots -----------------------------------------------------------------------------------
+# result of a row with no record at all
+proc norecord_text {id chk {block ""}} {
+    set k [spec::known_index $::known $id $chk [expr {$block eq "" ? "-" : $block}]]
+    return [expr {$k >= 0 ? "not built ([spec::known_reason [lindex $::known $k]])" : "not built"}]
+}
+
+# one summary line per row (LAY rows: one per block): {id chk typ worst at limit paper result}
+proc summary_lines {globs blocks} {
+    set out {}
+    foreach s $::rows {
+        set id [dict get $s id]
+        set chk [dict get $s check]
+        if {![matches $id $globs]} continue
+        set lim [spec::limit_text [dict get $s op] [dict get $s limit] [dict get $s unit]]
+        set paper [dict get $s paper]
+        set bl [expr {[string match LAY_* $id] ? $blocks : [list ""]}]
+        foreach b $bl {
+            set rs [recs_of $id $chk $b]
+            if {![llength $rs]} {
+                lappend out [list $id $chk - - [expr {$b eq "" ? "-" : $b}] $lim $paper [norecord_text $id $chk $b]]
+                continue
+            }
+            set w [worst_of $s $rs]
+            if {[spec::unmeasured [lindex $w 3]]} {
+                lappend out [list $id $chk - - [expr {$b eq "" ? "-" : $b}] $lim $paper [result_text $w]]
+                continue
+            }
+            set t [typ_of $rs]
+            set tv [expr {$t eq "" ? "-" : "[flow::fmt [lindex $t 3]] [lindex $t 4]"}]
+            lappend out [list $id $chk $tv "[flow::fmt [lindex $w 3]] [lindex $w 4]" [lindex $w 2] $lim $paper [result_text $w]]
+        }
+    }
+    return $out
+}
+
+proc matches {id globs} {
+    foreach g $globs { if {[string match $g $id]} { return 1 } }
+    return 0
+}
+
+proc cell {text} { return [string map {| /} [string trim $text]] }
+
+# Summary against the spec (typical and worst per row), then every measured point, for the rows of a
+# block. Supporting figures (no spec row) are listed with the points.
+proc block_tables {globs blocks infos} {
+    set md {}
+    lappend md "## Summary against the specification" ""
+    lappend md "| ID | check | typical (tt/27 C) | worst | at | limit | paper | result |" "|---|---|---|---|---|---|---|---|"
+    foreach l [summary_lines $globs $blocks] { lappend md "| [join [lmap c $l {cell $c}] { | }] |" }
+    lappend md "" "## Every measured point" "" "| ID | check | condition | measured | limit | result | note |" "|---|---|---|---|---|---|---|"
+    foreach r $::recs {
+        lassign $r id chk cond value unit lim paper res note
+        if {![matches $id [concat $globs $infos]]} continue
+        if {[string match LAY_* $id] && $cond ni $blocks} continue
+        lappend md "| $id | $chk | $cond | [flow::fmt $value] $unit | $lim | [cell [result_text $r]] | [cell $note] |"
+    }
+    return $md
+}
+
+# the conditions of the run, from each bench's plan (MC sizes and seeds are the benches' own)
+foreach {ns file} {ref blocks/ref/bench/ref_benches.tcl fsense blocks/fsense/bench/fsense_benches.tcl} {
+    if {![namespace exists ::$ns]} { uplevel #0 [list source [file join $root $file]] }
+}
+set refplan [ref::plan $form]
+set fsplan [fsense::plan $form]
+proc points_text {} {
+    if {$::form eq "full"} { return "5 MOS corners x 3 temperatures x 3 supplies" }
+    return "tt/27/1.20, ss/-40/1.08 and ff/125/1.32"
+}
+
+proc stamp {} {
+    set c [dict get $::origin commit]
+    set d [dict get $::origin date]
+    return "Written by `make characterize` (flow/characterize.tcl) from the **$::form form** of commit $c (records of $d, [file tail $::tsv])"
+}
+
+# where each datasheet goes: the tree, or -outdir
+proc out_path {rel} {
+    if {$::outdir ne ""} { return [file join $::outdir $rel] }
+    return [file join $::root $rel]
+}
+
+# ---- plots ----------------------------------------------------------------------------------
 set py [file join $flow::build venv bin python]
 # matplotlib's font cache and settings under the build folder, not in HOME
 if {![info exists ::env(MPLCONFIGDIR)]} { set ::env(MPLCONFIGDIR) [file join $flow::build cache matplotlib] }
-if {[file exists $py]} {
+if {$outdir ne ""} {
+    # a written-for-comparison set: the committed plots stay as they are
+} elseif {$dumpdir eq ""} {
+    flow::note "characterize: no dump of the run (-dump): plots not redrawn"
+} elseif {[file exists $py]} {
     flow::note "characterize: plots"
-    exec $py [file join $root flow plot_ref.py] [file join $res dump ref] [file join $root blocks ref plots] >@ stderr 2>@ stderr
-    if {[file exists [file join $res dump fsense trips.tsv]]} {
-        exec $py [file join $root flow plot_fsense.py] [file join $res dump fsense] [file join $root blocks fsense plots] >@ stderr 2>@ stderr
+    exec $py [file join $root flow plot_ref.py] [file join $dumpdir ref] [file join $root blocks ref plots] >@ stderr 2>@ stderr
+    if {[file exists [file join $dumpdir fsense trips.tsv]]} {
+        exec $py [file join $root flow plot_fsense.py] [file join $dumpdir fsense] [file join $root blocks fsense plots] >@ stderr 2>@ stderr
     }
 } else {
     flow::note "characterize: no $flow::build/venv (make setup): plots not redrawn"
 }
 
 # ---- block datasheets ------------------------------------------------------------------------
-proc matches {id globs} {
-    foreach g $globs { if {[string match $g $id]} { return 1 } }
-    return 0
+# block folder, spec-ID globs, LAY blocks, supporting figures, plots {alt png ...}
+set sheets {
+    blocks/ref    {REF_* PEX_REF LAY_*}                        {ref}          {REF_*}
+        {{Vref over temperature, every corner of the form at 1.20 V} plots/vref_vs_temp.png {Vref Monte Carlo histogram} plots/vref_mc.png}
+    blocks/bias   {SUB_IQ BIAS_* PEX_BIAS LAY_*}               {bias}         {BIAS_*}  {}
+    blocks/fsense {FS_* PEX_FMUX PEX_FSENSE LAY_*}             {fmux fsense}  {FS_*}
+        {{trip resistance over temperature, every MOS corner of the form, 1.20 V, res_typ} plots/trip_vs_temp.png {normal trip, Monte Carlo} plots/trip_mc.png}
+    blocks/latch  {LATCH_* PEX_LATCH LAY_*}                    {latch}        {LATCH_*} {}
+    blocks/seq    {SEQ_STA}                                    {}             {}        {}
+    top           {TOP_* RD_* SUB_IQ SUB_IQ_OFF PEX_TOP LAY_*} {top}          {RD_*}    {}
 }
-
-# Summary against the spec (typical and worst per row), then every measured point, for the IDs of a block.
-# Supporting figures (no spec row) are listed with the points.
-proc block_tables {spec recs globs} {
-    set md {}
-    lappend md "## Summary against the specification" ""
-    lappend md "| ID | check | typical (tt/27 C) | worst | at | limit | paper | result |" "|---|---|---|---|---|---|---|---|"
-    foreach s $spec {
-        lassign $s id chk applies op limit unit paper param rev
-        if {![matches $id $globs]} continue
-        set w [worst_of $recs $id $chk]
-        if {$w eq ""} continue
-        set t [typ_of $recs $id $chk]
-        set tv [expr {$t eq "" ? "-" : "[flow::fmt [lindex $t 3]] [lindex $t 4]"}]
-        lappend md "| $id | $chk | $tv | [flow::fmt [lindex $w 3]] [lindex $w 4] | [lindex $w 2] | [lindex $w 5] | $paper | [result_text $w] |"
+set written {}
+foreach {dir globs blocks infos plots} $sheets {
+    if {$dir eq "blocks/ref"} {
+        set sizes [flow::read_file [file join $root blocks ref ref_sizes.spice]]
+        set hand {}
+        foreach l [split $sizes \n] { if {[string match {\* *} $l] && ![string match *predicted_vref=* $l]} { lappend hand [string range $l 2 end] } }
+        set md {}
+        lappend md "# Reference (blocks/ref): datasheet" ""
+        lappend md "Resistorless all-MOS voltage reference after Zhang et al., \"A Novel Low Line Regulation CMOS Voltage Reference Without BJTs and Resistors\" (Section II, Fig. 1), sg13_lv devices, VDD 1.08..1.32 V, -40..125 C."
+        lappend md "[stamp]: [points_text], Monte Carlo of [dict get $refplan mc REF_VREF] (global + mismatch, seed [dict get $refplan mc_seed REF_VREF]). Paper figures (0.18 um, 1.5-2.5 V, -20..110 C) are comparisons only." ""
+        lappend md "Pins: VDD, VSS, VREF (output, no load but a gate), PBIAS (gate of the PMOS mirror, for the bias distributor), TRIM4..0 (trim code, VDD logic levels; the nominal code is trim_nominal in ref_sizes.spice). Schematic ref.sch, symbol ref.sym, sizes ref_sizes.spice (written by hand/ref_hand.py)." ""
+    } else {
+        set md [list [flow::read_file [file join $root $dir about.md]] ""]
+        set cond [points_text]
+        if {$dir eq "blocks/fsense"} {
+            append cond " (each with its resistor corners), Monte Carlo of [dict get $fsplan mc FS_RTRIP_SPREAD] (global + mismatch, seed [dict get $fsplan mc_seed FS_RTRIP_SPREAD]) and a mismatch-only Monte Carlo of [dict get $fsplan mc FS_MARGIN] at every trip point"
+        } elseif {$dir eq "top"} {
+            append cond " (each with its resistor corners)"
+        } elseif {$dir eq "blocks/seq"} {
+            set cond "the kit's Liberty corners once the sequencer is synthesized"
+        }
+        lappend md "[stamp]: $cond." ""
     }
-    lappend md "" "## Every measured point" "" "| ID | check | condition | measured | limit | result | note |" "|---|---|---|---|---|---|---|"
-    foreach r $recs {
-        lassign $r id chk cond value unit lim paper res note
-        if {![matches $id $globs]} continue
-        lappend md "| $id | $chk | $cond | [flow::fmt $value] $unit | $lim | [result_text $r] | $note |"
-    }
-    return $md
-}
-
-proc stamp {} {
-    set s "Generated by \`make characterize\` (flow/characterize.tcl) on [clock format [clock seconds] -format {%Y-%m-%d}] from the full form"
-    if {$::from ne ""} { append s " (records file [file tail $::from]: see the closing note of the run that made it)" }
-    return $s
-}
-
-# blocks/ref/datasheet.md
-set sizes [flow::read_file [file join $root blocks ref ref_sizes.spice]]
-set hand {}
-foreach l [split $sizes \n] { if {[string match {\* *} $l] && ![string match *predicted_vref=* $l]} { lappend hand [string range $l 2 end] } }
-set md {}
-lappend md "# Reference (blocks/ref): datasheet" ""
-lappend md "Resistorless all-MOS voltage reference after seed 000 (Zhang et al.), sg13_lv devices, VDD 1.08..1.32 V, -40..125 C."
-lappend md "[stamp]: 5 MOS corners x 3 temperatures x 3 supplies, Monte Carlo of 100 (global + mismatch, seed 12). Paper figures (0.18 um, 1.5-2.5 V, -20..110 C) are comparisons only." ""
-lappend md "Pins: VDD, VSS, VREF (output, no load but a gate), PBIAS (gate of the PMOS mirror, for the bias distributor), TRIM4..0 (trim code, VDD logic levels; the nominal code is trim_nominal in ref_sizes.spice). Schematic ref.sch, symbol ref.sym, sizes ref_sizes.spice (written by hand/ref_hand.py)." ""
-lappend md {*}[block_tables $spec $recs {REF_* LAY_* PEX_REF}]
-lappend md "" {Layout, DRC, LVS and extraction: [layout/report.md](layout/report.md) (area, analog practice, schematic against extracted figures).}
-lappend md "" "## Plots" "" {![Vref over temperature, every corner at 1.20 V](plots/vref_vs_temp.png)} "" {![Vref Monte Carlo histogram](plots/vref_mc.png)} ""
-lappend md "## Hand analysis (eqs. 3, 5, 11, 12) against simulation" "" "From ref_sizes.spice (written by hand/ref_hand.py):" "" "\`\`\`" {*}$hand "\`\`\`" ""
-lappend md [flow::read_file [file join $root blocks ref notes.md]]
-flow::write_file [file join $root blocks ref datasheet.md] "[join $md \n]\n"
-
-# the full form's per-point mismatch MC size, from the bench
-proc fsense_mm_n {} {
-    if {![namespace exists ::fsense]} { uplevel #0 [list source [file join $::root blocks fsense bench fsense_benches.tcl]] }
-    return [fsense::mc_count full mm]
-}
-
-# blocks/fsense/datasheet.md and blocks/bias/datasheet.md: the text that says what each block is
-# lives in its about.md; the figures come from this run
-foreach {dir globs plots} {
-    blocks/fsense {FS_*} {{trip resistance over temperature, every MOS corner, 1.20 V, res_typ} plots/trip_vs_temp.png {normal trip, Monte Carlo} plots/trip_mc.png}
-    blocks/bias   {SUB_IQ BIAS_*} {}
-    blocks/latch  {LATCH_*} {}
-    top           {TOP_* RD_* SUB_IQ} {}
-} {
-    set md [list [flow::read_file [file join $root $dir about.md]] ""]
-    lappend md "[stamp]: 5 MOS corners x 3 temperatures x 3 supplies[expr {$dir eq "blocks/fsense" ? " (x 3 resistor corners for the trip), Monte Carlo of 100 (global + mismatch, seed 20) and a mismatch-only Monte Carlo of [fsense_mm_n] at every trip point" : $dir eq "top" ? " x 3 resistor corners" : ""}]." ""
-    lappend md {*}[block_tables $spec $recs $globs]
+    lappend md {*}[block_tables $globs $blocks $infos]
     if {[llength $plots]} {
         lappend md "" "## Plots" ""
         foreach {alt png} $plots { lappend md "!\[$alt\]($png)" "" }
     }
-    flow::write_file [file join $root $dir datasheet.md] "[join $md \n]\n"
+    if {$dir eq "blocks/ref"} {
+        lappend md "" {Layout, DRC, LVS and extraction: [layout/report.md](layout/report.md) (area, analog practice, schematic against extracted figures).} ""
+        lappend md "## Hand analysis (eqs. 3, 5, 11, 12) against simulation" "" "From ref_sizes.spice (written by hand/ref_hand.py):" "" "\`\`\`" {*}$hand "\`\`\`" ""
+        lappend md [flow::read_file [file join $root blocks ref notes.md]]
+    }
+    flow::write_file [out_path $dir/datasheet.md] "[join $md \n]\n"
+    lappend written $dir/datasheet.md $globs $blocks
 }
 
 # ---- reports/datasheet.md: every row of the specification -------------------------------------
 set md {}
 lappend md "# Fuse read path: datasheet summary" ""
-lappend md "[stamp]. Every row of spec/fuse_reader_spec.tsv; typical at tt/27 C, worst over the full form. A row no bench measures yet shows \"missing\"; figures on tests/cases/known_failures.tsv say \"not yet met\" with the reason." ""
+lappend md "[stamp]. Every row of spec/fuse_reader_spec.tsv (LAY_DRC and LAY_LVS once per block of the specification); typical at tt/27 C, worst over [points_text]: the smallest margin to the limit (both edges of a range). A figure on tests/cases/known_failures.tsv reads \"FAIL (not yet met: ...)\" with the best figure so far and the reason; a row that no bench measures yet reads \"not built\"." ""
 lappend md "| ID | check | typical | worst | at | limit | paper | result | block datasheet |" "|---|---|---|---|---|---|---|---|---|"
-foreach s $spec {
-    lassign $s id chk applies op limit unit paper param rev
-    set w [worst_of $recs $id $chk]
+foreach l [summary_lines * [dict get $req blocks]] {
+    set id [lindex $l 0]
     set link -
-    foreach {glob dir} {REF_* blocks/ref SUB_IQ top LATCH_* blocks/latch FS_* blocks/fsense RD_* top TOP_* top LAY_* blocks/ref PEX_* blocks/ref} {
-        if {[string match $glob $id] && [file exists [file join $root $dir datasheet.md]]} {
+    foreach {dir globs blocks infos plots} $sheets {
+        if {[matches $id $globs] && (![string match LAY_* $id] || [lindex $l 4] in $blocks)} {
             set link "\[[file tail $dir]\](../$dir/datasheet.md)"
             break
         }
     }
-    if {$w eq ""} {
-        lappend md "| $id | $chk | - | - | - | $limit $unit | $paper | not judged in this records file | - |"
-        continue
-    }
-    set t [typ_of $recs $id $chk]
-    set tv [expr {$t eq "" ? "-" : "[flow::fmt [lindex $t 3]] [lindex $t 4]"}]
-    lappend md "| $id | $chk | $tv | [flow::fmt [lindex $w 3]] [lindex $w 4] | [lindex $w 2] | [lindex $w 5] | $paper | [result_text $w] | $link |"
+    lappend md "| [join [lmap c $l {cell $c}] { | }] | $link |"
 }
-lappend md "" "Limit revisions (the one allowed, at the first milestone):" ""
-foreach s $spec { if {[lindex $s 8] ne ""} { lappend md "- [lindex $s 0] ([lindex $s 1]): [lindex $s 8]" } }
-flow::write_file [file join $root reports datasheet.md] "[join $md \n]\n"
+lappend md "" "The limits are the specification's, frozen (../shared/spec/fuse_reader_spec.md; make spec-check)." ""
+flow::write_file [out_path reports/datasheet.md] "[join $md \n]\n"
+lappend written reports/datasheet.md * [dict get $req blocks]
 
-flow::note "characterize: done in [expr {[clock seconds] - $t0}] s; wrote the block datasheets and reports/datasheet.md"
+flow::note "characterize: done in [expr {[clock seconds] - $t0}] s; wrote [join [lmap {f g b} $written {set f}] {, }][expr {$outdir ne "" ? " under $outdir" : ""}]"
+
+# ---- compare: the committed datasheets against the ones just written ---------------------------
+# summary table of a datasheet: dict key -> result, key "ID check" (LAY rows: "ID check block")
+proc summary_of {path} {
+    set out {}
+    set in 0
+    foreach l [split [flow::read_file $path] \n] {
+        if {[regexp {^\| ID \| check \|} $l]} { set in 1; continue }
+        if {!$in} continue
+        if {[string index $l 0] ne "|"} { if {[dict size $out]} break; continue }
+        if {[regexp {^\|[-|]+$} $l]} continue
+        set c [lmap x [lrange [split $l |] 1 end-1] { string trim $x }]
+        set key "[lindex $c 0] [lindex $c 1]"
+        if {[string match LAY_* [lindex $c 0]]} { append key " [lindex $c 4]" }
+        dict set out $key [lindex $c 7]
+    }
+    return $out
+}
+
+if {$compare} {
+    set pass 0
+    set fail 0
+    proc tally {ok what} {
+        upvar #0 pass pass fail fail
+        if {$ok} { incr pass; puts "TEST PASS  $what" } else { incr fail; puts "TEST FAIL  $what" }
+    }
+    foreach {rel globs blocks} $written {
+        set committed [file join $root $rel]
+        if {![file exists $committed]} { tally 0 "$rel: no committed datasheet"; continue }
+        set text [flow::read_file $committed]
+        tally [regexp {from the \*\*(short|full) form\*\* of commit [0-9a-f]{7}} $text] "$rel names the form and commit of its records"
+        set old [summary_of $committed]
+        set new [summary_of [out_path $rel]]
+        set lacks [lmap k [dict keys $new] { if {[dict exists $old $k]} continue; set k }]
+        tally [expr {![llength $lacks]}] "$rel holds every spec row of its block ([dict size $new])[expr {[llength $lacks] ? ": lacks [join $lacks {, }]" : ""}]"
+        set bad {}
+        dict for {k v} $old {
+            if {![string match PASS* $v]} continue
+            set nv [expr {[dict exists $new $k] ? [dict get $new $k] : "no such row"}]
+            if {![string match PASS* $nv]} { lappend bad "$k: committed PASS, this run [string range $nv 0 60]" }
+        }
+        tally [expr {![llength $bad]}] "$rel says PASS only where this run passes[expr {[llength $bad] ? ": [join $bad {; }]" : ""}]"
+    }
+    puts "$pass passed, $fail failed"
+    exit [expr {$fail ? 1 : 0}]
+}
 puts $summary

@@ -124,11 +124,11 @@ proc check::run {} {
         }
         if {$res eq "PASS"} { incr pass } else { incr fail }
         set k [spec::known_index $known $id $chk $cond]
-        if {$k >= 0} { append note " \[on the known-failure list: [lindex $known $k 3]\]" }
+        if {$k >= 0} { append note " \[on the known-failure list: [spec::known_reason [lindex $known $k]]\]" }
         puts [fmt_line $id $cond $value $unit "$chk $lim" $paper "$res  $note"]
     }
     if {$out ne ""} {
-        flow::write_file $out "[join [lmap l $lines {join $l \t}] \n]\n"
+        flow::write_file $out "[flow::records_header $form[expr {$flow::fault ne "" ? "-fault-[file rootname [file tail $flow::fault]]" : ""}]]\n[join [lmap l $lines {join $l \t}] \n]\n"
     }
     puts "$pass passed, $fail failed"
     return $fail

@@ -110,6 +110,40 @@ proc flow::write_file {path text} {
     close $f
 }
 
+# A records file written by the checker (check.tcl -out): one judged line per figure, tab-separated
+# {id check cond value unit limit paper result note}; lines starting with "#" say which run made it.
+proc flow::read_records {path} {
+    set out {}
+    foreach l [split [read_file $path] \n] {
+        if {[string trim $l] eq "" || [string index $l 0] eq "#"} continue
+        lappend out [split $l \t]
+    }
+    return $out
+}
+
+# The header a records file carries: form and commit of the tree that ran ("+changes" where the work
+# tree differs from that commit), and the date.
+proc flow::records_header {form} {
+    variable root
+    set commit unknown
+    if {![catch {exec git -C $root rev-parse --short=7 HEAD 2>/dev/null} c]} {
+        set commit $c
+        if {![catch {exec git -C $root status --porcelain --untracked-files=no 2>/dev/null} st] && [string trim $st] ne ""} {
+            append commit "+changes"
+        }
+    }
+    return "# records: form $form, commit $commit, [clock format [clock seconds] -format {%Y-%m-%d} -gmt 1]"
+}
+
+# The form, commit and date a records file names in its header: dict form commit date ("" unknown).
+proc flow::records_origin {path} {
+    set d [dict create form "" commit "" date ""]
+    foreach l [split [read_file $path] \n] {
+        if {[regexp {^# records: form (\S+), commit (\S+), (\S+)} $l -> f c dt]} { return [dict create form $f commit $c date $dt] }
+    }
+    return $d
+}
+
 # HOME for xschem runs: its own folder under the build folder, so that xschem neither reads the
 # user's ~/.xschem (a user xschemrc) nor writes there. The .xschem folder must exist before several
 # xschem runs start at once, or some exit 1 with no netlist.

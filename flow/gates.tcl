@@ -163,7 +163,7 @@ proc gates::known_cases {rows} {
     set op [dict get $row op]
     lassign [lindex [lsearch -all -inline -index 2 [cases_for $row] PASS] 0] - good
     lassign [lindex [lsearch -all -inline -index 2 [cases_for $row] FAIL] 0] - bad
-    set known [list [list $id $chk * "gate test entry"] [list NO_SUCH_ROW typ * "stale entry"]]
+    set known [list [list $id $chk * "1 at x (gate)" - "gate test entry"] [list NO_SUCH_ROW typ * "not built" - "stale entry"]]
     set unit [dict get $row unit]
     set bad_lines [spec::judge_records $rows [list [list $id $cond $bad $unit gate]] [list $id]]
     set good_lines [spec::judge_records $rows [list [list $id $cond $good $unit gate]] [list $id]]
@@ -176,6 +176,62 @@ proc gates::known_cases {rows} {
     tally_row "known list: a listed passing figure is XPASS" [expr {[llength $vg] >= 1}] "verdicts [lmap l [dict get $rg lines] {lindex $l 1}]"
     tally_row "known list: an entry that matches nothing is reported" \
         [expr {[lsearch -index 0 [dict get $rb unused] NO_SUCH_ROW] >= 0}] "unused [dict get $rb unused]"
+    # an entry "not built" over a measured figure, and an entry with a best figure over a row with no
+    # record, are misfits (each fails the run)
+    set unbuilt [list [list $id $chk * "not built" - "gate test entry"]]
+    set r1 [spec::apply_known $bad_lines $unbuilt]
+    set missing_lines [spec::judge_records $rows {} [list $id]]
+    set r2 [spec::apply_known $missing_lines $known]
+    set r3 [spec::apply_known $missing_lines $unbuilt]
+    incr cases 3
+    tally_row "known list: an entry 'not built' over a measured figure is a misfit" [expr {[llength [dict get $r1 misfit]] == 1}] "misfit [dict get $r1 misfit]"
+    tally_row "known list: an entry with a best figure over a row with no record is a misfit" [expr {[llength [dict get $r2 misfit]] == 1}] "misfit [dict get $r2 misfit]"
+    tally_row "known list: an entry 'not built' over a row with no record is XFAIL, no misfit" \
+        [expr {![llength [dict get $r3 misfit]] && [lindex [dict get $r3 lines] 0 1] eq "XFAIL"}] "lines [dict get $r3 lines] misfit [dict get $r3 misfit]"
+    completeness $rows
+}
+
+# Every row, block and planted fault of the specification needs a record or an entry (spec::verdict):
+# the verdict fails when one has neither, and passes once an entry covers it.
+proc gates::completeness {rows} {
+    variable cases
+    set req [dict create blocks {b1 b2} faults {{k1 b1 "fault one"}}]
+    # a record of every row that passes, LAY rows for both blocks, the fault caught
+    set recs {}
+    foreach r $rows {
+        set good [lindex [lsearch -all -inline -index 2 [cases_for $r] PASS] 0 1]
+        set cond [cond_for [dict get $r applies]]
+        if {[string match LAY_* [dict get $r id]]} {
+            foreach b {b1 b2} { lappend recs [list [dict get $r id] $b $good [dict get $r unit] gate] }
+        } else {
+            lappend recs [list [dict get $r id] $cond $good [dict get $r unit] gate]
+        }
+    }
+    set lines [spec::judge_records $rows $recs]
+    set fault [spec::fault_line k1 b1 1 gate]
+    set full [spec::verdict $rows [concat $lines [list $fault]] $req {}]
+    incr cases 7
+    tally_row "list: every row, block and fault with a passing record: no failure" [expr {![llength [dict get $full failures]]}] "failures [dict get $full failures]"
+    # one row's records gone
+    set r0 [lindex $rows 0]
+    set less [lmap l $lines { if {[lrange $l 0 1] eq [list [dict get $r0 id] [dict get $r0 check]]} continue; set l }]
+    set v [spec::verdict $rows [concat $less [list $fault]] $req {}]
+    tally_row "list: a row with neither a record nor an entry fails" [expr {[llength [dict get $v failures]] == 1}] "failures [dict get $v failures]"
+    set v [spec::verdict $rows [concat $less [list $fault]] $req [list [list [dict get $r0 id] [dict get $r0 check] * "not built" - gate]]]
+    tally_row "list: a row with no record and an entry 'not built' passes as XFAIL" [expr {![llength [dict get $v failures]]}] "failures [dict get $v failures]"
+    # a block's LAY records gone
+    set less [lmap l $lines { if {[lindex $l 2] eq "b2"} continue; set l }]
+    set v [spec::verdict $rows [concat $less [list $fault]] $req {}]
+    tally_row "list: a block of the specification with no LAY record and no entry fails" [expr {[llength [dict get $v failures]] == 2}] "failures [dict get $v failures]"
+    # the planted fault gone, then missed
+    set v [spec::verdict $rows $lines $req {}]
+    tally_row "list: a planted fault with no record and no entry fails" [expr {[llength [dict get $v failures]] == 1}] "failures [dict get $v failures]"
+    set v [spec::verdict $rows [concat $lines [list [spec::fault_line k1 b1 0 gate]]] $req {}]
+    tally_row "list: a planted fault that was missed fails" [expr {[llength [dict get $v failures]] >= 1}] "failures [dict get $v failures]"
+    # an out-of-reach entry whose file lacks the analysis and three attempts fails
+    set v [spec::verdict $rows [concat $lines [list $fault]] $req [list [list [dict get $r0 id] [dict get $r0 check] * "1 at x (gate)" tests/cases/no_such_notes.md gate]]]
+    tally_row "list: an entry marked out of reach without its analysis and three attempts fails" \
+        [expr {[lsearch -glob [dict get $v failures] "*out of reach*"] >= 0}] "failures [dict get $v failures]"
 }
 
 # What the checker must refuse rather than pass over.

@@ -387,7 +387,9 @@ proc lay::pex {{gds ""}} {
 
 # ---------------------------------------------------------------------------------------------
 # Layout test: the clean layout must pass DRC and LVS; each planted fault (tests/cases/layout/*.fault,
-# "# gen: <generator fault>", "# caught-by: LVS" or "DRC ?RULE?") must be caught by its check.
+# "# gen: <generator fault>", "# caught-by: LVS" or "DRC ?RULE?") must be caught by its check. A fault
+# file's "# planted: <kind> <block>" lines name the specification's planted faults it stands for; each
+# gets a line "FAULT <kind> <block> caught|missed <file>" for the test command's list of planted faults.
 proc lay::test {} {
     variable build
     variable faults_dir
@@ -414,10 +416,13 @@ proc lay::test {} {
         set name [file rootname [file tail $f]]
         set gen ""
         set by ""
+        set planted {}
         foreach line [split [flow::read_file $f] \n] {
             regexp {^#\s*gen:\s*(\S+)} $line -> gen
             regexp {^#\s*caught-by:\s*(.+)$} $line -> by
+            if {[regexp {^#\s*planted:\s*(\S+)\s+(\S+)\s*$} $line -> kind blk]} { lappend planted [list $kind $blk] }
         }
+        set p0 $pass
         if {$gen eq "" || $by eq ""} { tally 0 "$name: fault file lacks '# gen:' or '# caught-by:'"; continue }
         set gds [file join $dir $name ref.gds]
         if {[catch {gds $gen $gds} err]} { tally 0 "$name: generator refused fault '$gen': $err"; continue }
@@ -438,6 +443,7 @@ proc lay::test {} {
         } else {
             tally 0 "$name: unknown check '$check'"
         }
+        foreach pl $planted { puts "FAULT [join $pl { }] [expr {$pass > $p0 ? {caught} : {missed}}] [file tail $f]" }
     }
     puts "$pass passed, $fail failed"
     return $fail

@@ -137,7 +137,39 @@ proc spec::judge_records {rows recs {only {}} {info {}}} {
     return $lines
 }
 
-# The list of figures not yet met: rows {id check condition-glob reason}.
+# How far a figure is inside its limit (negative: outside), in units of the limit's own scale, so
+# that figures of one row compare: the smallest margin is the worst figure of the row. A range counts
+# its nearer edge (the low side is never hidden behind the largest value); a pass row is 1 or -1; a
+# figure that is not a finite number is -Inf.
+proc spec::margin {op limit value} {
+    if {$op eq "pass"} { return [expr {$value eq "pass" ? 1.0 : -1.0}] }
+    if {![finite $value]} { return -Inf }
+    switch -- $op {
+        max   { return [expr {$limit - $value}] }
+        min   { return [expr {$value - $limit}] }
+        abs   { return [expr {$limit - abs($value)}] }
+        range {
+            lassign [split [string map {.. |} $limit] |] lo hi
+            return [expr {min($value - $lo, $hi - $value)}]
+        }
+    }
+    error "spec: unknown operator '$op'"
+}
+
+# The row {id check} of a list of spec rows, or "".
+proc spec::row_of {rows id chk} {
+    foreach s $rows { if {[dict get $s id] eq $id && [dict get $s check] eq $chk} { return $s } }
+    return ""
+}
+
+# The list of figures not yet met (tests/cases/known_failures.tsv): rows
+# {id check condition-glob best reach reason}.
+#   best   the best figure measured so far and where ("<figure> at <condition> (<run>)"), or, for a row,
+#          block or planted fault that has no record yet, text starting "not built"
+#   reach  "-" while design work goes on; for a row that analysis and three recorded design attempts
+#          show out of reach, the file (repository path) that holds them: printed apart as unmet
+#   reason why the figure is not met, naming the issue that works on it by its title
+# Planted faults are entries too: id FAULT, check the fault's kind, condition the block.
 proc spec::known_path {} {
     return [file join $flow::root tests cases known_failures.tsv]
 }
@@ -151,13 +183,23 @@ proc spec::read_known {{path ""}} {
         incr n
         if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
         set f [split $line \t]
-        if {[llength $f] != 4 || [string trim [lindex $f 3]] eq ""} {
-            error "[file tail $path]:$n: want 4 tab-separated fields (id check condition-glob reason), the reason not empty: $line"
+        if {[llength $f] != 6} {
+            error "[file tail $path]:$n: want 6 tab-separated fields (id check condition-glob best reach reason): $line"
+        }
+        foreach i {0 1 2 3 4 5} name {id check condition best reach reason} {
+            if {[string trim [lindex $f $i]] eq ""} { error "[file tail $path]:$n: the $name field is empty: $line" }
         }
         lappend out $f
     }
     return $out
 }
+
+proc spec::known_reason {k} { return [lindex $k 5] }
+proc spec::known_best {k} { return [lindex $k 3] }
+# an entry for something that has no record yet ("not built ...")
+proc spec::known_unbuilt {k} { return [string match -nocase "not built*" [lindex $k 3]] }
+# an entry marked out of reach: its file, else ""
+proc spec::known_reach {k} { return [expr {[lindex $k 4] eq "-" ? "" : [lindex $k 4]}] }
 
 # Which entry of the known list covers a judged line: its index, or -1.
 proc spec::known_index {known id chk cond} {
@@ -170,23 +212,35 @@ proc spec::known_index {known id chk cond} {
     return -1
 }
 
+# A judged line with no measurement: a row no record reached, a block with no layout, a fault not planted.
+proc spec::unmeasured {value} { return [expr {$value in {missing none {not built}}}] }
+
 # Hold judged lines against the known list. Returns a dict:
-#   lines   one {line verdict reason} per judged line; verdict PASS, FAIL, XFAIL (failing and listed),
-#           XPASS (listed but passing: the list is out of date, which fails the run) or info
-#   unused  the entries that matched no line (each fails the run: a stale entry hides nothing today,
-#           but would hide a new failure tomorrow)
-#   used    dict entry index -> number of lines it covered
+#   lines    one {line verdict reason} per judged line; verdict PASS, FAIL, XFAIL (failing and listed),
+#            XPASS (listed but passing: the list is out of date, which fails the run) or info
+#   unused   the entries that matched no line (each fails the run: a stale entry hides nothing today,
+#            but would hide a new failure tomorrow)
+#   used     dict entry index -> number of lines it covered
+#   misfit   {entry-index text}: an entry "not built" that covers a measured figure (the list must give
+#            its best figure now), or an entry with a best figure that covers a row with no record (the
+#            record was lost); each fails the run
 proc spec::apply_known {lines known} {
     set out {}
     set used {}
+    set misfit {}
     foreach l $lines {
         lassign $l id chk cond value unit lim paper res note
         if {$res eq "info"} { lappend out [list $l info ""]; continue }
         set i [known_index $known $id $chk $cond]
         if {$i < 0} { lappend out [list $l $res ""]; continue }
         dict incr used $i
-        set why [lindex $known $i 3]
-        lappend out [list $l [expr {$res eq "PASS" ? "XPASS" : "XFAIL"}] $why]
+        set k [lindex $known $i]
+        if {[known_unbuilt $k] && ![unmeasured $value]} {
+            lappend misfit [list $i "entry [join [lrange $k 0 2] { }] says '[known_best $k]', but the run measured $id $chk at $cond = $value: give its best figure"]
+        } elseif {![known_unbuilt $k] && [unmeasured $value]} {
+            lappend misfit [list $i "entry [join [lrange $k 0 2] { }] gives a best figure, but the run has no record of $id $chk ($value at $cond): a record was lost"]
+        }
+        lappend out [list $l [expr {$res eq "PASS" ? "XPASS" : "XFAIL"}] [known_reason $k]]
     }
     set unused {}
     set i 0
@@ -194,5 +248,75 @@ proc spec::apply_known {lines known} {
         if {![dict exists $used $i]} { lappend unused $k }
         incr i
     }
-    return [dict create lines $out unused $unused used $used]
+    return [dict create lines $out unused $unused used $used misfit $misfit]
+}
+
+# A planted fault's judged line: FAULT <kind> <block>, value caught or missed.
+proc spec::fault_line {kind block caught note} {
+    return [list FAULT $kind $block [expr {$caught ? "caught" : "missed"}] "" caught - [expr {$caught ? "PASS" : "FAIL"}] $note]
+}
+
+# Everything the specification asks to be there, made explicit in a run's judged lines: every spec row
+# (judge_records gives a "missing" line where no record reached it), each block of the specification
+# with a LAY_DRC and a LAY_LVS line, each planted fault with a FAULT line. What is absent is added as a
+# failing line with no measurement, so that only an entry of the known list can cover it.
+#   lines  judged lines {id check cond value unit limit paper result note}
+#   req    dict blocks {b ...} faults {{kind block text} ...} (speccheck::required)
+proc spec::complete {rows lines req} {
+    set have {}
+    foreach l $lines { dict set have [lindex $l 0]/[lindex $l 1] 1; dict set have [lindex $l 0]/[lindex $l 1]/[lindex $l 2] 1 }
+    foreach s $rows {
+        set id [dict get $s id]
+        set chk [dict get $s check]
+        if {[dict exists $have $id/$chk]} continue
+        lappend lines [list $id $chk - missing [dict get $s unit] [limit_text [dict get $s op] [dict get $s limit] [dict get $s unit]] \
+                           [dict get $s paper] FAIL "no record: nothing in this run measured $id $chk"]
+    }
+    foreach b [dict get $req blocks] {
+        foreach {id chk} {LAY_DRC block LAY_LVS block} {
+            if {[dict exists $have $id/$chk/$b]} continue
+            lappend lines [list $id $chk $b missing "" - - FAIL "no $id record of block $b"]
+        }
+    }
+    foreach f [dict get $req faults] {
+        lassign $f kind b text
+        if {[dict exists $have FAULT/$kind/$b]} continue
+        lappend lines [list FAULT $kind $b "not built" "" caught - FAIL "planted fault '$text' of block $b: no FAULT record (no fault file says '# planted: $kind $b', or its run did not finish)"]
+    }
+    return $lines
+}
+
+# The whole verdict on a run: complete the lines, hold them against the list, check each entry's
+# out-of-reach file. Returns the apply_known dict plus
+#   failures  one text per failing item (a FAIL or XPASS line, an unused or misfit entry, an
+#             out-of-reach entry without its analysis and three attempts)
+proc spec::verdict {rows lines req known} {
+    set held [apply_known [complete $rows $lines $req] $known]
+    set failures {}
+    foreach h [dict get $held lines] {
+        lassign $h l v
+        if {$v in {FAIL XPASS}} { lappend failures "$v [join [lrange $l 0 3] { }]" }
+    }
+    foreach k [dict get $held unused] { lappend failures "entry [join [lrange $k 0 2] { }] matches nothing" }
+    foreach m [dict get $held misfit] { lappend failures [lindex $m 1] }
+    foreach k $known {
+        set f [known_reach $k]
+        if {$f eq ""} continue
+        set why [reach_problem $f]
+        if {$why ne ""} { lappend failures "entry [join [lrange $k 0 2] { }] is marked out of reach, but $why" }
+    }
+    dict set held failures $failures
+    return $held
+}
+
+# An out-of-reach file must hold the analysis and three recorded design attempts: a heading that says
+# "Analysis" and three headings that say "Attempt". "" when it does.
+proc spec::reach_problem {path} {
+    set p [file join $flow::root $path]
+    if {![file exists $p]} { return "its file $path does not exist" }
+    set text [flow::read_file $p]
+    set na [llength [regexp -all -line -inline -nocase {^#+ .*\mAnalysis\M} $text]]
+    set nt [llength [regexp -all -line -inline -nocase {^#+ .*\mAttempt\M} $text]]
+    if {!$na || $nt < 3} { return "$path holds [expr {$na ? "an" : "no"}] analysis heading and $nt attempt heading(s) (want an analysis and three attempts)" }
+    return ""
 }

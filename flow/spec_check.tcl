@@ -4,14 +4,19 @@
 #
 #   tclsh flow/spec_check.tcl ?-md FILE? ?-tsv FILE? ?-source FILE ...?
 #
-#   a) every row of every ID table of the md (the brief's rows, supporting rows, phase-2 rows): each
-#      limit clause, read from the md's words, against the tsv row of the same ID and check (op, limit,
-#      unit); IDs both ways; a tsv limit may differ from the md only through one written revision
-#      within a factor of 2 (column revision: "Revised from <md limit> ... <reason>").
+#   a) every row of every ID table of the md (the subsystem's table, supporting rows, phase-2 rows):
+#      each limit clause, read from the md's words, against the tsv row of the same ID and check (op,
+#      limit, unit); IDs both ways. The limits are frozen: a tsv limit that differs from the md fails,
+#      and so does any revision note in the tsv. A limit the md gives by another row's ("within the
+#      REF_TC limit", "2 x RD_TIME limit") is taken from the md's own row, never from the tsv's, so a
+#      pair eased together still fails.
 #   b) the operating range (MOS corners, temperatures, supplies, resistor corners, short-form points,
 #      MC sizes) and the "Conditions made explicit" section against what the benches simulate, read
 #      from their <ns>::plan procs (INTERFACES: ids points res_reason mc mc_seed mc_kind sweeps
 #      pex_pairs blocks), and the tsv's wording of the rows those conditions change.
+#   c) the planted faults of the md: each row of its fault tables names kinds spec_check knows
+#      (speccheck::fault_kinds); speccheck::required gives the test command every block and planted
+#      fault of the specification, each of which needs a record or an entry on the known-failure list.
 #
 # -md / -tsv: other copies (the negative tests feed modified ones). -source: a Tcl file sourced after
 # the bench files (tests only: a plan proc patched or stood in for).
@@ -55,6 +60,16 @@ namespace eval speccheck {
         {REF_VREF        limit {^MC sigma/mu}                   {mc mcm}     {}}
         {REF_HAND        limit {^predicted Vref within}         vref         {}}
         {REF_HAND        limit {within the REF_TC limit}        tc           {REF_TC typ}}
+        {FS_TRIP         limit {^margin-low}                    mlow         {}}
+        {FS_TRIP         limit {^margin-high}                   mhigh        {}}
+        {BIAS_SETTLE     limit {first strobe}                   strobe       {}}
+        {BIAS_SETTLE     limit {every read}                     read         {}}
+        {SUB_IQ_OFF      limit {any PVT}                        pvt          {}}
+        {SUB_IQ_OFF      limit {}                               typ          {}}
+        {PEX_TOP         limit {RD_TIME within its limit}       rdtime       {RD_TIME pvt}}
+        {PEX_*           limit {^each trip level}               trip         {}}
+        {PEX_*           limit {\mmet$}                         pex          {}}
+        {SEQ_STA         limit {setup and hold slack}           {setup hold} {}}
         {LAY_*           limit {}                               block        {}}
         {PEX_REF         limit {^meets}                         pex          {}}
         {PEX_REF         limit {^Vref within}                   layout       {}}
@@ -66,18 +81,40 @@ namespace eval speccheck {
     # Notes on the entries above:
     # - REF_TC mc / mc-all: "Conditions made explicit", REF_TC over MC: the median of the trimmed MC
     #   samples within the typical limit, every sample within the PVT limit.
-    # - FS_RTRIP_SPREAD: the brief's "limit (typ)" column of this row is the MC sigma/mu.
+    # - FS_RTRIP_SPREAD: the "limit (typ)" column of this row in the subsystem's table is the MC sigma/mu.
     # - REF_VREF "MC sigma/mu": global + mismatch on trimmed samples (mc) and mismatch alone (mcm), one limit.
     # - PEX_REF "Vref within N mV": held against the figure flow/layout.tcl judges with (lay::pex_vref_mv).
+    # - PEX_BIAS/FMUX/FSENSE: the trip shift (check trip) and the rows met on the extracted netlist
+    #   (check pex); PEX_TOP: TOP_READ met (pex) and RD_TIME within the RD_TIME row's limit (rdtime).
+    # - SEQ_STA: one clause for two checks, the worst setup and the worst hold slack.
     # - the other single-limit rows (supporting, phase 2) hold at every PVT point: check pvt.
 
     # Units the md words differently from the tsv, which carries the unit the benches report (the
-    # checker refuses a record whose unit is not its row's): md unit, tsv unit, why they are one unit.
+    # checker refuses a record whose unit is not its row's): ID glob, md unit, tsv unit, why they are
+    # one unit. Units that differ only in an SI prefix (nA, uA) are compared by value (speccheck::si_factor).
     variable unit_alias {
-        {{% of nominal}        {% of tt}   {REF_VREF corners: the nominal Vref is the tt value of the hand-analysis sizing}}
-        {{%}                   {% error}   {REF_HAND: "predicted Vref within 5 %", the prediction's error in %}}
-        {{x resistance margin} {x}         {FS_MARGIN: a ratio of resistances}}
-        {{x nominal trip}      {x nominal} {FS_RTRIP_SPREAD: a ratio to the nominal trip resistance}}
+        {REF_VREF        {% of nominal}             {% of tt}        {the nominal Vref is the tt value of the hand-analysis sizing}}
+        {REF_HAND        {%}                        {% error}        {"predicted Vref within 5 %", the prediction's error in %}}
+        {FS_MARGIN       {x resistance margin}      {x}              {a ratio of resistances}}
+        {FS_RTRIP_SPREAD {x nominal trip}           {x nominal}      {a ratio to the nominal trip resistance}}
+        {FS_TRIP         {}                         {x normal}       {"margin-low / normal": a ratio of trip resistances}}
+        {BIAS_SETTLE     {% of its settled value}   {% of settled}   {PG against its settled value}}
+        {BIAS_SETTLE     {%}                        {% of settled}   {"within 10 % during every read" of the same settled value}}
+        {PEX_*           {% of the schematic's}     {% of schematic} {a trip level's shift from the schematic's}}
+        {SEQ_STA         {}                         {ns}             {"slack >= 0": a slack is a time}}
+    }
+
+    # The md's planted faults (its tables whose first column is "fault"): a regexp on the fault's text,
+    # and the planted faults it stands for, each {kind block} ("*": every block of the specification,
+    # the blocks its PEX_<BLOCK> rows name). A fault file carries "# planted: <kind> <block>"; the test
+    # command needs each of these caught, or on the known-failure list (id FAULT, check kind, condition
+    # block). A fault row that matches no entry here fails spec-check: it has no test yet.
+    variable fault_kinds {
+        {{MR1 mis-sized}                              {{mr1_size ref}}}
+        {{fuse-sense input net opened}                {{input_open fsense} {input_open_layout fsense}}}
+        {{key device mis-sized in the layout}         {{lay_size *}}}
+        {{a net shorted, and a net opened, in the layout} {{lay_short *} {lay_open *}}}
+        {{spacing cut in the layout}                  {{lay_space *}}}
     }
 
     # "Conditions made explicit": each topic the md names, and the words the tsv rows it changes must
@@ -217,10 +254,11 @@ proc speccheck::clauses {text} {
     return $out
 }
 
-# A unit is the words after the number, up to "at", "to", "every" or the end ("% of the trip").
+# A unit is the words after the number, up to "at", "to", "every", "for", "any", "during" or the end
+# ("% of the trip", "uA any PVT" -> uA, "0 at every corner" -> no unit).
 proc speccheck::unit_of {rest} {
     regsub {[,;(].*$} $rest "" rest
-    regsub {\s+(at|to|every|for)\s.*$} $rest "" rest
+    regsub {(^|\s+)(at|to|every|for|any|during)(\s.*)?$} $rest "" rest
     return [string trim $rest " ,."]
 }
 
@@ -230,22 +268,37 @@ proc speccheck::parse_clause {c} {
     set num {[-+]?[0-9]+(?:\.[0-9]+)?}
     if {[regexp "<=\\s*($num)\\s*x\\s+(\\w+)\\s+limit" $c -> k ref]} { return [list max "" "" $ref $k] }
     if {[regexp {within the (\w+) limit} $c -> ref]} { return [list max "" "" $ref 1] }
+    if {[regexp {^(\w+) within its limit} $c -> ref]} { return [list max "" "" $ref 1] }
     if {[regexp "($num)\\s*\\.\\.\\s*($num)\\s*(.*)$" $c -> lo hi rest]} { return [list range $lo..$hi [unit_of $rest]] }
     if {[regexp "<=\\s*($num)\\s*(.*)$" $c -> v rest]} { return [list max $v [unit_of $rest]] }
     if {[regexp ">=\\s*($num)\\s*(.*)$" $c -> v rest]} { return [list min $v [unit_of $rest]] }
     if {[regexp "within\\s+(?:\\+-)?\\s*($num)\\s*(.*)$" $c -> v rest]} { return [list abs $v [unit_of $rest]] }
     # a count that must be zero ("0 errors")
     if {[regexp {^0\s+(\w+)$} $c -> u]} { return [list max 0 $u] }
-    if {[regexp -nocase {\m(match|correct|flagged|meets)\M} $c]} { return [list pass pass ""] }
+    if {[regexp -nocase {\m(match|correct|flagged|meets|met)\M} $c]} { return [list pass pass ""] }
     return ""
 }
 
-# The md's unit and the tsv's are the same unit: equal, or a pair of unit_alias.
-proc speccheck::unit_same {md tsv} {
+# The md's unit and the tsv's are the same unit for row id: equal, or a pair of unit_alias.
+proc speccheck::unit_same {id md tsv} {
     variable unit_alias
     if {$md eq $tsv} { return 1 }
-    foreach a $unit_alias { if {[lindex $a 0] eq $md && [lindex $a 1] eq $tsv} { return 1 } }
+    foreach a $unit_alias {
+        lassign $a idg amd atsv
+        if {[string match $idg $id] && $amd eq $md && $atsv eq $tsv} { return 1 }
+    }
     return 0
+}
+
+# Factor that turns a limit in the md's unit into the tsv's when the two differ only in an SI prefix
+# ("2 uA" = "2000 nA"), else "".
+proc speccheck::si_factor {md tsv} {
+    set pre {p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 M 1e6 G 1e9}
+    if {[string length $md] < 2 || [string length $tsv] < 2} { return "" }
+    set a [string index $md 0]
+    set b [string index $tsv 0]
+    if {[string range $md 1 end] ne [string range $tsv 1 end] || ![dict exists $pre $a] || ![dict exists $pre $b]} { return "" }
+    return [expr {[dict get $pre $a] / [dict get $pre $b]}]
 }
 
 # the checker's wording of a limit (flow/spec.tcl), without the trailing blank of a unitless limit
@@ -287,19 +340,30 @@ proc speccheck::limit_eq {op a b} {
     return [num_eq $a $b]
 }
 
-# Largest ratio between the md's and the tsv's limit (each end of a range); Inf on a sign change.
-proc speccheck::revision_factor {op md tsv} {
-    set a [split [string map {.. |} $md] |]
-    set b [split [string map {.. |} $tsv] |]
-    if {[llength $a] != [llength $b]} { return Inf }
-    set f 1.0
-    foreach x $a y $b {
-        if {![string is double -strict $x] || ![string is double -strict $y]} { return Inf }
-        if {$x == $y} continue
-        if {$x * $y <= 0} { return Inf }
-        set f [expr {max($f, abs($x) > abs($y) ? $x / double($y) : $y / double($x))}]
+# The md's own limit of row (id, check): {op limit unit}, read from its cells as compare_rows reads
+# them, or "" when the md gives none. A limit that names another row's is resolved from the md too.
+proc speccheck::md_limit {mdrows id chk {depth 0}} {
+    if {![dict exists $mdrows $id] || $depth > 3} { return "" }
+    dict for {col cell} [dict get $mdrows $id cols] {
+        if {![string match {limit*} $col]} continue
+        foreach c [clauses $cell] {
+            set m [map_clause $id $col $c]
+            if {$m eq "" || $chk ni [lindex $m 0]} continue
+            set p [parse_clause $c]
+            if {$p eq ""} continue
+            lassign $p op limit unit pref factor
+            if {$pref ne ""} {
+                lassign [lindex $m 1] rid rchk
+                set r [md_limit $mdrows $rid $rchk [expr {$depth + 1}]]
+                if {$r eq ""} { return "" }
+                lassign $r - rlim unit
+                set limit [expr {$factor * $rlim}]
+                if {$limit == int($limit)} { set limit [expr {int($limit)}] }
+            }
+            return [list $op $limit $unit]
+        }
     }
-    return $f
+    return ""
 }
 
 # ---------------------------------------------------------------------------- a) md rows vs tsv
@@ -333,14 +397,15 @@ proc speccheck::compare_rows {md tsv} {
                 if {$p eq ""} { diff "$id ($col): clause '$c'" "no limit read" "-"; continue }
                 lassign $p op limit unit pref factor
                 if {$pref ne ""} {
-                    # a limit given by another row's limit, as the tsv holds it
+                    # a limit given by another row's limit: the md's own figure of that row (the tsv's
+                    # would let a pair eased together pass)
                     lassign $ref rid rchk
                     if {$rid ne $pref} { diff "$id ($col): clause '$c'" "refers to $pref" "mapping names $rid"; continue }
-                    if {![dict exists $tsvrow [list $rid $rchk]]} { diff "$id ($col): '$c'" "the $rid $rchk limit" "no $rid $rchk row"; continue }
-                    set rr [dict get $tsvrow [list $rid $rchk]]
-                    set limit [expr {$factor * [dict get $rr limit]}]
+                    set rl [md_limit $mdrows $rid $rchk]
+                    if {$rl eq ""} { diff "$id ($col): '$c'" "the $rid $rchk limit" "no such limit in the md"; continue }
+                    set limit [expr {$factor * [lindex $rl 1]}]
                     if {$limit == int($limit)} { set limit [expr {int($limit)}] }
-                    set unit [dict get $rr unit]
+                    set unit [lindex $rl 2]
                 }
                 foreach chk $checks {
                     set k [list $id $chk]
@@ -360,11 +425,13 @@ proc speccheck::compare_rows {md tsv} {
     foreach id $tsvids {
         if {![dict exists $mdrows $id]} { diff "$id: row" "no row" "present" }
     }
-    # the typical condition the brief's "limit (typ)" names, "(tt, 27 C, 1.20 V)", against the typ row's
-    # applies glob (which may add the typical resistor corner, /res_typ)
+    # the typical condition a "limit (typ)" cell (or a supporting row's "limit" cell) names, "(tt, 27 C,
+    # 1.20 V)", against the typ row's applies glob (which may add the typical resistor corner, /res_typ)
     dict for {id row} $mdrows {
         set cols [dict get $row cols]
-        if {![dict exists $cols {limit (typ)}] || ![regexp {\((tt)(?:, (-?\d+) C)?(?:, ([0-9.]+) V)?\)} [dict get $cols {limit (typ)}] -> c t v]} continue
+        set cell ""
+        foreach col {{limit (typ)} limit} { if {[dict exists $cols $col]} { set cell [dict get $cols $col]; break } }
+        if {![regexp {\((tt)(?:, (-?\d+) C)?(?:, ([0-9.]+) V)?\)} $cell -> c t v]} continue
         if {![dict exists $tsvrow [list $id typ]]} continue
         # (string forms kept: expr would turn 1.20 into 1.2)
         if {$t eq ""} { set t * }
@@ -387,23 +454,21 @@ proc speccheck::compare_rows {md tsv} {
         set top [dict get $r op]
         set tlim [dict get $r limit]
         set tunit [dict get $r unit]
-        set rev [string trim [dict get $r revision]]
         set tsvtext [limit_text $top $tlim $tunit]
-        if {$top ne $op || ![unit_same $unit $tunit]} {
+        # a unit that differs from the md's only in its SI prefix: the md's limit in the tsv's unit
+        set f [expr {[unit_same $id $unit $tunit] ? 1 : [si_factor $unit $tunit]}]
+        if {$top ne $op || $f eq ""} {
             diff "$id $chk" $mdtext $tsvtext
-        } elseif {[limit_eq $op $limit $tlim]} {
-            if {$rev ne ""} {
-                diff "$id $chk: revision" "$mdtext (no revision)" "$tsvtext with a revision note '[string range $rev 0 60]...'"
-            } else {
-                ok "$id $chk: $mdtext[expr {$tunit ne $unit ? " (tsv unit '$tunit')" : ""}]"
-            }
+            continue
+        }
+        set mdlim $limit
+        if {$f != 1} {
+            set mdlim [join [lmap x [split [string map {.. |} $limit] |] { expr {$x * $f} }] ..]
+        }
+        if {[limit_eq $op $mdlim $tlim]} {
+            ok "$id $chk: $mdtext[expr {$tunit ne $unit ? " (tsv: $tsvtext)" : ""}]"
         } else {
-            set why [revision_problem $op $limit $unit $tlim $rev]
-            if {$why eq ""} {
-                ok "$id $chk: md $mdtext, tsv $tsvtext (revised once at the first milestone, factor [format %.3g [revision_factor $op $limit $tlim]])"
-            } else {
-                diff "$id $chk" $mdtext "$tsvtext ($why)"
-            }
+            diff "$id $chk" $mdtext "$tsvtext (limits are frozen: the tsv must hold the md's limit)"
         }
     }
     dict for {k r} $tsvrow {
@@ -411,26 +476,18 @@ proc speccheck::compare_rows {md tsv} {
             diff "[join $k { }]" "no such limit" [limit_text [dict get $r op] [dict get $r limit] [dict get $r unit]]
         }
     }
+    # no revision note anywhere in a row: the limits are frozen
     set nrev 0
-    foreach r $tsv { if {[string trim [dict get $r revision]] ne ""} { incr nrev } }
-    ok "revisions recorded in the tsv: $nrev"
-    return $mdrows
-}
-
-# Why a tsv limit that differs from the md is not an allowed revision ("" if it is): one revision,
-# written beside the row ("Revised from <md limit> ... <reason>"), within a factor of 2.
-proc speccheck::revision_problem {op mdlimit unit tlim rev} {
-    if {$rev eq ""} { return "differs with no revision written" }
-    if {[regexp -all -nocase {\mrevised\M} $rev] != 1} { return "a limit is revised once: the revision column names [regexp -all -nocase {\mrevised\M} $rev] revisions" }
-    if {![regexp -nocase {^Revised from\s+(?:\+-)?\s*([-+0-9.]+(?:\s*\.\.\s*[-+0-9.]+)?)} $rev -> from]} {
-        return "the revision does not say 'Revised from <md limit>'"
+    foreach r $tsv {
+        foreach field {applies paper param} {
+            if {[regexp -nocase {\mrevis(ed|ion)\M[^.;]*} [dict get $r $field] note]} {
+                incr nrev
+                diff "[dict get $r id] [dict get $r check]: revision note" "limits frozen, no revision" "$field says '[string range $note 0 60]'"
+            }
+        }
     }
-    if {![limit_eq $op [string map {" " ""} $from] $mdlimit]} { return "the revision starts from $from, the md says $mdlimit" }
-    set reason [string trim [regsub -nocase {^Revised from[^.]*\.?} $rev ""]]
-    if {[llength [regexp -all -inline {\w+} $reason]] < 5} { return "the revision gives no engineering reason" }
-    set f [revision_factor $op $mdlimit $tlim]
-    if {$f > 2.0 + 1e-9} { return "revision beyond a factor of 2: factor [format %.3g $f]" }
-    return ""
+    if {!$nrev} { ok "no revision note in the tsv: every limit is the md's" }
+    return $mdrows
 }
 
 # PEX_REF "Vref within N mV of schematic": the figure lay::pex judges with.
@@ -735,7 +792,7 @@ proc speccheck::bench_checks {md mdrows tsv plans} {
         }
     }
 
-    # Swept conditions of the brief's rows and of "never stuck"
+    # Swept conditions of the subsystem's rows and of "never stuck"
     set cols_of [list apply {{mdrows id} { return [join [dict values [dict get $mdrows $id cols]] " | "] }}]
     set sweeps {}
     if {[dict exists $mdrows REF_TC] && [regexp {(-?\d+)\.\.(-?\d+) C} [{*}$cols_of $mdrows REF_TC] -> a b]} {
@@ -881,6 +938,59 @@ proc speccheck::bench_checks {md mdrows tsv plans} {
     }
 }
 
+# ------------------------------------------------------------------- c) blocks and planted faults
+# The blocks of the specification: those its PEX_<BLOCK> rows name (PEX_REF -> ref, ...).
+proc speccheck::md_blocks {mdrows} {
+    set out {}
+    foreach id [dict keys $mdrows] {
+        if {[regexp {^PEX_([A-Z0-9]+)$} $id -> b]} { lappend out [string tolower $b] }
+    }
+    return $out
+}
+
+# Every block and planted fault of the specification: dict blocks {b ...} faults {{kind block text} ...}
+# unknown {text ...} (fault rows fault_kinds does not know).
+proc speccheck::required {md} {
+    variable fault_kinds
+    set tables [md_tables $md]
+    set blocks [md_blocks [md_rows $tables]]
+    set faults {}
+    set unknown {}
+    foreach t $tables {
+        lassign $t section header body
+        if {[lindex $header 0] ne "fault"} continue
+        foreach cells $body {
+            set text [lindex $cells 0]
+            set hit 0
+            foreach fk $fault_kinds {
+                lassign $fk re kinds
+                if {![regexp -nocase $re $text]} continue
+                incr hit
+                foreach k $kinds {
+                    lassign $k kind b
+                    foreach blk [expr {$b eq "*" ? $blocks : [list $b]}] { lappend faults [list $kind $blk $text] }
+                }
+            }
+            if {!$hit} { lappend unknown $text }
+        }
+    }
+    return [dict create blocks $blocks faults $faults unknown $unknown]
+}
+
+# Default md: the specification beside the project.
+proc speccheck::required_default {} {
+    variable md_path
+    return [required [flow::read_file $md_path]]
+}
+
+proc speccheck::fault_checks {md} {
+    set req [required $md]
+    if {![llength [dict get $req blocks]]} { diff "blocks of the specification" "PEX_<BLOCK> rows" "none read" md }
+    foreach u [dict get $req unknown] { diff "planted fault '$u'" "a kind in speccheck::fault_kinds" "none: this fault has no test yet" }
+    set n [llength [dict get $req faults]]
+    if {$n} { ok "planted faults of the md: $n over blocks [dict get $req blocks] ([join [lsort -unique [lmap f [dict get $req faults] {lindex $f 0}]] {, }])" }
+}
+
 # ------------------------------------------------------------------------------------------- main
 proc speccheck::main {argv} {
     variable md_path
@@ -894,6 +1004,7 @@ proc speccheck::main {argv} {
     variable plans [read_plans]
     set mdrows [compare_rows $md $tsv]
     bench_checks $md $mdrows $tsv $plans
+    fault_checks $md
     puts "$passed passed, $failed failed"
     return [expr {$failed ? 1 : 0}]
 }

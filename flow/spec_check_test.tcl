@@ -11,10 +11,10 @@
 # cases follow the spec files instead of going stale), one Tcl list per line:
 #   # expect: REGEXP            a line spec_check must print (several allowed; all must match)
 #   # exit: N                   its exit status (default 1)
-#   tsv set ID CHECK FIELD VALUE         FIELD: applies op limit unit paper parameter revision
+#   tsv set ID CHECK FIELD VALUE         FIELD: applies op limit unit paper parameter
 #   tsv swap ID CHECK1 CHECK2 FIELD      exchange a field of two rows
 #   tsv delete ID CHECK                  remove one row ("*" as CHECK: every row of ID)
-#   tsv add ID CHECK APPLIES OP LIMIT UNIT PAPER PARAMETER REVISION
+#   tsv add ID CHECK APPLIES OP LIMIT UNIT PAPER PARAMETER
 #   md add-row AFTER_ID ROW              insert a table row after the row whose first cell is AFTER_ID
 #   md replace OLD NEW                   replace text that occurs exactly once
 #   plan NS FORM KEY ?KEY ...? VALUE     the bench's own <NS>::plan FORM, with one value replaced
@@ -30,7 +30,7 @@ namespace eval sct {
     variable cases_dir [file join $flow::root tests cases spec]
     variable md [file normalize [file join $flow::root .. shared spec fuse_reader_spec.md]]
     variable tsv [file join $flow::root spec fuse_reader_spec.tsv]
-    variable fields {id check applies op limit unit paper parameter revision}
+    variable fields {id check applies op limit unit paper parameter}
     variable passed 0
     variable failed 0
     variable sources {}
@@ -117,7 +117,7 @@ proc sct::tsv_apply {text op words} {
             set lines $out
         }
         add {
-            if {[llength $words] != 9} { error "tsv add needs 9 fields, not [llength $words]" }
+            if {[llength $words] != 8} { error "tsv add needs 8 fields, not [llength $words]" }
             lappend lines $words
             incr hit
         }

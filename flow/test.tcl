@@ -15,6 +15,8 @@
 
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] spec.tcl]
+# the md's blocks and planted faults (speccheck::required), read as spec-check reads them
+source [file join [file dirname [info script]] spec_check.tcl]
 
 set root $flow::root
 set passed 0
@@ -46,6 +48,7 @@ proc run {args} {
 }
 
 # A step that is a test script of its own: count its TEST PASS/FAIL lines; it must end with its summary.
+# Returns its output.
 proc substep {label args} {
     global passed failed failures
     lassign [run {*}$args] code out
@@ -57,9 +60,12 @@ proc substep {label args} {
         }
     }
     if {!$n || ![regexp -line {^\d+ passed, \d+ failed} $out]} { tally 0 "$label ran to its summary (exit $code)" }
+    return $out
 }
 
 if {[catch {spec::read_known} known]} { flow::die $known }
+if {[catch {spec::read} rows]} { flow::die $rows }
+if {[catch {speccheck::required_default} req]} { flow::die "reading the specification's blocks and planted faults: $req" }
 flow::require_kit
 set t0 [clock seconds]
 
@@ -84,50 +90,21 @@ tally [expr {$code == 0 && $ok && $p > 0 && $f == 0}] "sequencer bench ([expr {$
 puts "== 6. checker, short form"
 set tsv [file join $flow::build results short.tsv]
 file delete -force $tsv
-lassign [run tclsh [file join $root flow check.tcl] -form short -out $tsv] code out
-set known_report {}
+# (-dump: the curves and MC samples, for redrawing the plots from this run: characterize.tcl -dump)
+file delete -force [file join $flow::build results dump]
+lassign [run tclsh [file join $root flow check.tcl] -form short -out $tsv -dump [file join $flow::build results dump]] code out
+set lines {}
 if {![file exists $tsv] || ![regexp -line {^\d+ passed, \d+ failed$} $out]} {
     tally 0 "checker ran to its summary"
-    set known_report [lmap k $known { list $k "not judged: the checker did not finish" }]
 } else {
-    set lines [lmap l [split [string trim [flow::read_file $tsv]] \n] { split $l \t }]
-    set held [spec::apply_known $lines $known]
-    foreach h [dict get $held lines] {
-        lassign $h l verdict why
-        lassign $l id chk cond value unit lim paper res
-        set what "$id $chk $cond = [flow::fmt $value] $unit (limit $lim)"
-        switch -- $verdict {
-            info  {}
-            PASS  { tally 1 $what }
-            FAIL  { tally 0 "$what[expr {$value eq "missing" ? ": no record, and not on the known-failure list" : ""}]" }
-            XPASS { tally 0 "$what: on the known-failure list but passes (XPASS): update tests/cases/known_failures.tsv" }
-            XFAIL { incr skipped; puts "TEST XFAIL $what: known failure: $why" }
-        }
-    }
-    # per entry: the figures it covered, failing (XFAIL; "missing" where the row has no record) or
-    # passing (XPASS)
-    set tally_known {}
-    foreach h [dict get $held lines] {
-        lassign $h l verdict
-        if {$verdict ni {XFAIL XPASS}} continue
-        set i [spec::known_index $known {*}[lrange $l 0 2]]
-        dict lappend tally_known $i [expr {[lindex $l 3] eq "missing" ? "missing" : $verdict}]
-    }
-    set i 0
-    foreach k $known {
-        if {[dict exists $tally_known $i]} {
-            set v [dict get $tally_known $i]
-            set xf [llength [lsearch -all $v XFAIL]]
-            set xp [llength [lsearch -all $v XPASS]]
-            set state [expr {"missing" in $v ? "XFAIL: no record" : "XFAIL at $xf point(s)"}]
-            if {$xp} { set state "XPASS at $xp point(s): FAIL" }
-            lappend known_report [list $k $state]
-        } else {
-            lappend known_report [list $k "matches nothing: FAIL"]
-            tally 0 "known-failure entry [join [lrange $k 0 2] { }] matches no figure of the run: remove it or correct it"
-        }
-        incr i
-    }
+    set lines [flow::read_records $tsv]
+}
+
+# planted faults of the specification: "kind block" -> list of caught|missed (every fault file tagged
+# "# planted: kind block" must be caught)
+set planted {}
+proc planted_tags {path} {
+    return [lmap {- k b} [regexp -all -line -inline {^#\s*planted:\s*(\S+)\s+(\S+)\s*$} [flow::read_file $path]] { list $k $b }]
 }
 
 puts "== 7. planted faults"
@@ -144,25 +121,126 @@ foreach f [lsort [glob -nocomplain [file join $root tests cases *.fault]]] {
     # without a record, or a figure the clean design fails too, proves nothing about the fault)
     set caught {}
     if {[file exists $ftsv]} {
-        foreach line [split [string trim [flow::read_file $ftsv]] \n] {
-            lassign [split $line \t] id chk cond value unit lim paper res
-            if {$id in $ids && $res eq "FAIL" && $value ne "missing" && [spec::known_index $known $id $chk $cond] < 0} {
+        foreach l [flow::read_records $ftsv] {
+            lassign $l id chk cond value unit lim paper res
+            if {$id in $ids && $res eq "FAIL" && ![spec::unmeasured $value] && [spec::known_index $known $id $chk $cond] < 0} {
                 lappend caught "$id $chk $cond = [flow::fmt $value] $unit"
             }
         }
     }
     tally [llength $caught] "planted fault [file tail $f] caught by [join $ids {, }][expr {[llength $caught] ? " ([lindex $caught 0])" : ": no figure of those rows failed"}]"
+    foreach tag [planted_tags $f] { dict lappend planted $tag [expr {[llength $caught] ? "caught" : "missed"}] }
 }
 
 puts "== 8. layout: DRC and LVS of the clean layout and of the planted layout faults"
-substep layout tclsh [file join $root flow layout.tcl] test
+set out [substep layout tclsh [file join $root flow layout.tcl] test]
+foreach {- k b r} [regexp -all -line -inline {^FAULT (\S+) (\S+) (caught|missed) } $out] { dict lappend planted [list $k $b] $r }
+
+puts "== 9. datasheets: the short form's against the committed ones"
+if {[file exists $tsv]} {
+    substep datasheets tclsh [file join $root flow characterize.tcl] -from $tsv -outdir [file join $flow::build datasheets] -compare
+} else {
+    tally 0 "datasheets: no records of the short form to write them from"
+}
+
+puts "== 10. every figure, block and planted fault against the list of figures not yet met"
+set flines {}
+dict for {tag rs} $planted {
+    lassign $tag k b
+    set ok [expr {"missed" ni $rs}]
+    lappend flines [spec::fault_line $k $b $ok "[llength $rs] fault file(s) planted, [llength [lsearch -all $rs caught]] caught"]
+}
+set all [concat $lines $flines]
+set held [spec::verdict $rows $all $req $known]
+foreach h [dict get $held lines] {
+    lassign $h l verdict why
+    lassign $l id chk cond value unit lim paper res
+    set what "$id $chk $cond = [flow::fmt $value] $unit (limit $lim)"
+    if {$id eq "FAULT"} { set what "planted fault $chk of block $cond: $value" }
+    switch -- $verdict {
+        info  {}
+        PASS  { tally 1 $what }
+        FAIL  { tally 0 "$what[expr {[spec::unmeasured $value] ? ": no record, and not on the known-failure list" : ""}]" }
+        XPASS { tally 0 "$what: on the known-failure list but passes (XPASS): update tests/cases/known_failures.tsv" }
+        XFAIL { incr skipped; puts "TEST XFAIL $what: known failure: $why" }
+    }
+}
+foreach k [dict get $held unused] {
+    tally 0 "known-failure entry [join [lrange $k 0 2] { }] matches no figure of the run: remove it or correct it"
+}
+foreach m [dict get $held misfit] { tally 0 [lindex $m 1] }
+foreach k $known {
+    set f [spec::known_reach $k]
+    if {$f eq ""} continue
+    set why [spec::reach_problem $f]
+    tally [expr {$why eq ""}] "entry [join [lrange $k 0 2] { }] out of reach[expr {$why eq "" ? " (analysis and three attempts in $f)" : ": $why"}]"
+}
+
+# The list's own test: every entry and every row's records carry weight. Removing one entry, or all the
+# records of one row (or one planted fault), must add a failure to the verdict.
+set base [llength [dict get $held failures]]
+set weightless {}
+for {set i 0} {$i < [llength $known]} {incr i} {
+    set v [spec::verdict $rows $all $req [lreplace $known $i $i]]
+    if {[llength [dict get $v failures]] <= $base} { lappend weightless "entry [join [lrange [lindex $known $i] 0 2] { }]" }
+}
+set groups {}
+foreach l $all {
+    if {[lindex $l 7] eq "info" || [spec::unmeasured [lindex $l 3]]} continue
+    dict set groups [list [lindex $l 0] [lindex $l 1]] 1
+}
+foreach g [dict keys $groups] {
+    set less [lmap l $all { if {[lrange $l 0 1] eq $g} continue; set l }]
+    set v [spec::verdict $rows $less $req $known]
+    if {[llength [dict get $v failures]] <= $base} { lappend weightless "records of [join $g { }]" }
+}
+tally [expr {![llength $weightless]}] "the list's own test: removing any of its [llength $known] entries, or the records of any of [dict size $groups] rows and planted faults, fails the verdict[expr {[llength $weightless] ? ": not for [join $weightless {; }]" : ""}]"
+
+# Each entry with its state in this run and this run's worst figure it covers
+proc entry_state {held known rows i} {
+    set covered {}
+    foreach h [dict get $held lines] {
+        lassign $h l verdict
+        if {$verdict ni {XFAIL XPASS} || [spec::known_index $known {*}[lrange $l 0 2]] != $i} continue
+        lappend covered $h
+    }
+    if {![llength $covered]} { return [list "matches nothing: FAIL" ""] }
+    set xf [llength [lsearch -all -index 1 $covered XFAIL]]
+    set xp [llength [lsearch -all -index 1 $covered XPASS]]
+    set worst ""
+    set wm Inf
+    foreach h $covered {
+        set l [lindex $h 0]
+        if {[spec::unmeasured [lindex $l 3]]} { set worst "[lindex $l 3]"; break }
+        set s [spec::row_of $rows [lindex $l 0] [lindex $l 1]]
+        set m [expr {$s eq "" ? -1 : [spec::margin [dict get $s op] [dict get $s limit] [lindex $l 3]]}]
+        if {$worst eq "" || $m < $wm} { set wm $m; set worst "[flow::fmt [lindex $l 3]] [lindex $l 4] at [lindex $l 2]" }
+    }
+    set state [expr {$xp ? "XPASS at $xp point(s): FAIL" : [spec::unmeasured [lindex $covered 0 0 3]] ? "XFAIL: not built" : "XFAIL at $xf point(s)"}]
+    return [list $state $worst]
+}
 
 puts "== done in [expr {[clock seconds] - $t0}] s"
-puts "== figures not yet met (tests/cases/known_failures.tsv): [llength $known] entries"
-foreach kr $known_report {
-    lassign $kr k state
-    lassign $k id chk cond why
-    puts [format "  %-16s %-8s %-22s %-26s %s" $id $chk $cond $state $why]
+set open {}
+set reach {}
+set i 0
+foreach k $known {
+    if {[spec::known_reach $k] eq ""} { lappend open $i } else { lappend reach $i }
+    incr i
+}
+foreach {title idx} [list "figures not yet met (tests/cases/known_failures.tsv): [llength $open] entries" $open \
+                         "rows out of reach, unmet (analysis and three design attempts recorded): [llength $reach] entries" $reach] {
+    if {![llength $idx] && [string match "rows out*" $title]} continue
+    puts "== $title"
+    foreach i $idx {
+        set k [lindex $known $i]
+        lassign $k id chk cond best rf why
+        lassign [entry_state $held $known $rows $i] state worst
+        puts [format "  %-11s %-8s %-22s %-24s this run: %s" $id $chk $cond $state [expr {$worst eq "" ? "-" : $worst}]]
+        puts "      best: $best"
+        if {$rf ne "-"} { puts "      out of reach: $rf" }
+        puts "      why:  $why"
+    }
 }
 if {$failed} { puts "failed: [join $failures {; }]" }
 if {$skipped} { puts "$skipped figures are on the known-failure list (XFAIL, counted as skipped): the design does not meet them yet" }

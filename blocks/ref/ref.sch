@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Resistorless all-MOS voltage reference after seed 000 (Zhang et al., Fig. 1), sg13_lv devices.} 0 -260 0 0 0.5 0.5 {}
+T {Resistorless all-MOS voltage reference after Zhang et al., \"A Novel Low Line Regulation CMOS Voltage Reference Without BJTs and Resistors\" (Section II, Fig. 1), sg13_lv devices.} 0 -260 0 0 0.5 0.5 {}
 T {Instance names follow the paper; series stacks carry a letter (MN1A/MN1B, MR1A..D); MP2T0..T4 with MSW0..4 trim MP2.} 0 -230 0 0 0.4 0.4 {}
 T {Sizes: parameters from ref_sizes.spice, written by hand/ref_hand.py (eqs. 3, 5, 11, 12).} 0 -200 0 0 0.4 0.4 {}
 T {PMOS diodes MP1..MP3 sit in their own n-wells, body to source: no body effect in eq. (3).} 0 -170 0 0 0.4 0.4 {}

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Hand analysis of the resistorless reference (seed 000, Zhang et al., Fig. 1, eqs. 3, 5, 11, 12)
+"""Hand analysis of the resistorless reference after Zhang et al., "A Novel Low Line Regulation CMOS Voltage Reference Without BJTs and Resistors" (Section II, Fig. 1; eqs. 3, 5, 11, 12)
 re-sized for sg13_lv_nmos / sg13_lv_pmos.
 
 What it does, in order:
@@ -36,7 +36,7 @@ TEMPS_C = [-40, -10, 27, 60, 95, 125]
 N_RATIO = 8          # K(MP2)/K(MP1): ln 8 puts ~3 UT across MR1, large against MP1/MP2 offset
 A_MIRROR = 1         # K(MP8)/K(MP7): output branches carry Iref each; power over speed
 IREF = 470e-9        # per-branch current: supply current ~3.5 uA leaves room in SUB_IQ for the bias
-RATIO_SUB = 5.697    # K(MN3)/K(MN7): MN3, MN6 near IC 0.3 keep V_DS > 4 UT at 125 C (brief: hard point)
+RATIO_SUB = 5.697    # K(MN3)/K(MN7): MN3, MN6 near IC 0.3 keep V_DS > 4 UT at 125 C (the hard point of the specification's -40..125 C range)
 # geometry classes (lengths fix VTH and its slope through the reverse short-channel effect;
 # all output-stack devices share one L so their VTHs cancel in eq. 6)
 L_OUT = 10e-6        # MN3..MN7, per instance (PSP bins stop at 10 um)

@@ -5,7 +5,7 @@ Configuration-bit (fuse) read path for sensor-interface chips on the open IHP SG
 
 | block | folder | what it is | state |
 |---|---|---|---|
-| reference | [blocks/ref](blocks/ref) | resistorless all-MOS voltage reference after seed 000 (Zhang et al.): subthreshold PTAT current over a deep-triode MOS resistor MR1, amplifier-free feedback loop, CTAT+PTAT output stack; 5-bit trim (TRIM4..0) of the PTAT ratio, set once at 27 C | schematic, hand analysis, benches, [datasheet](blocks/ref/datasheet.md); layout with DRC, LVS, PEX ([report](blocks/ref/layout/report.md)) |
+| reference | [blocks/ref](blocks/ref) | resistorless all-MOS voltage reference after Zhang et al., "A Novel Low Line Regulation CMOS Voltage Reference Without BJTs and Resistors" (Section II, Fig. 1): subthreshold PTAT current over a deep-triode MOS resistor MR1, amplifier-free feedback loop, CTAT+PTAT output stack; 5-bit trim (TRIM4..0) of the PTAT ratio, set once at 27 C | schematic, hand analysis, benches, [datasheet](blocks/ref/datasheet.md); layout with DRC, LVS, PEX ([report](blocks/ref/layout/report.md)) |
 | bias distributor | [blocks/bias](blocks/bias) | PG for the fuse-sense unit sources from the reference mirror, with enable (leakage only between reads) | schematic, benches (in the fuse-sense bench), [datasheet](blocks/bias/datasheet.md); no layout |
 | fuse sense | [blocks/fsense](blocks/fsense) | Kelvin 8:1 fuse mux; fuse against a 1-unit rppd replica, trip levels normal 1.4 kohm, margin-low 0.667x, margin-high 1.333x; sampled, StrongARM, held output | schematic, benches, [datasheet](blocks/fsense/datasheet.md); no layout |
 | shadow latch | [blocks/latch](blocks/latch) | 8-bit transistor-level latch, cleared by CLR (power-good low) | schematic, benches, [datasheet](blocks/latch/datasheet.md) |
@@ -13,8 +13,9 @@ Configuration-bit (fuse) read path for sensor-interface chips on the open IHP SG
 | top level | [top](top) | power-up from 0 V, read the written pattern tests/cases/top_pattern.txt, flag the marginal bit | schematic, bench, [datasheet](top/datasheet.md) |
 
 The specification is [spec/fuse_reader_spec.tsv](spec/fuse_reader_spec.tsv) (machine-read; every row of
-../shared/spec/fuse_reader_spec.md with its ID, limit, unit, condition, the paper's figure and, where a
-limit was revised at the first milestone, the reason). The summary of every row is
+../shared/spec/fuse_reader_spec.md with its ID, limit, unit, condition and the paper's figure). Its limits
+are the specification's, frozen: `make spec-check` fails on a limit that differs from the md and on any
+revision note. The summary of every row is
 [reports/datasheet.md](reports/datasheet.md).
 
 ## What it needs
@@ -45,20 +46,36 @@ folder under `build/` (xschem, KLayout, pip and matplotlib write nothing into th
    past each edge (relative step 1e-6, one count for counted units; both ends of a range, both signs of
    an abs limit), and figures that must never pass (NaN, +-Inf, non-numeric, a missing record). The
    cases come from the spec file, so a new row gets its cases without new code.
-2. `make spec-check`: every row of ../shared/spec/fuse_reader_spec.md (IDs, limits, units, the one
-   recorded revision) and its operating range (corners, temperatures, supplies, resistor corners, MC
-   sizes, PEX corner pairs) against spec/fuse_reader_spec.tsv and what the benches simulate (each
-   bench's `plan` proc reads its own condition lists); then modified copies that must fail.
+2. `make spec-check`: every row of ../shared/spec/fuse_reader_spec.md (IDs, limits, units; a limit the
+   md gives by another row's, such as REF_HAND tc and RED_TIME, from the md's own row) and its operating
+   range (corners, temperatures, supplies, resistor corners, MC sizes, PEX corner pairs) against
+   spec/fuse_reader_spec.tsv and what the benches simulate (each bench's `plan` proc reads its own
+   condition lists), and the md's planted faults; then modified copies that must fail (an eased limit,
+   a revision note, a pair of limits eased together, ...).
 3. `make badinput`: the bad inputs below, each with its message checked.
 4. to 8. the hand analysis reproduces ref_sizes.spice; the sequencer's Icarus bench; the short-form
    checker; planted faults (each must make a figure of its row fail that the clean design meets);
    DRC/LVS of the reference layout and the planted layout faults.
+9. the short-form datasheets, written into build/datasheets from this run's records
+   (`characterize.tcl -from build/results/short.tsv -outdir build/datasheets -compare`), against the
+   committed ones: a committed datasheet must hold every spec row of its block, name the form and
+   commit of its records, and never say PASS where this run fails, lists or lacks the figure.
+10. every judged figure, block and planted fault against the list of figures not yet met (below), and
+   the list's own test: removing any entry, or the records of any row, must fail the verdict.
 
-One list of figures not yet met: tests/cases/known_failures.tsv (id, check, condition glob, reason).
-The test command prints the whole list at its end with each entry's state. A listed figure that fails
-prints as XFAIL and counts as skipped (never as passed); a listed figure that passes (XPASS), an entry
-that matches no figure, and a spec row with no record that is not listed each fail the run. Nothing
-else is skipped. The datasheets print listed figures as "FAIL (not yet met: reason)". Both commands
+One list of figures not yet met: tests/cases/known_failures.tsv (id, check, condition glob, best figure
+so far and where it was measured or "not built", out-of-reach file or "-", reason naming the issue that
+works on it by its title). It holds every spec row, block of the specification (LAY_DRC/LAY_LVS per
+block) and planted fault of the md (id FAULT, check the fault's kind, condition the block; a fault file
+says which one it plants with `# planted: <kind> <block>`) that the run does not meet or has not built.
+The test command prints the whole list at its end: each entry's state, this run's worst figure, the best
+figure so far and the reason; rows marked out of reach (a file with the analysis and three recorded
+design attempts) print apart. A listed figure that fails prints as XFAIL and counts as skipped (never as
+passed). Each of these fails the run: a listed figure that passes (XPASS); an entry that matches no
+figure; an entry "not built" over a measured figure; an entry with a best figure over a row that lost
+its records; a spec row, block or planted fault with neither a record nor an entry. Nothing else is
+skipped. The datasheets print listed figures as "FAIL (not yet met: best so far ...; reason)" and rows
+without a record as "not built". Both commands
 install what they need (build/venv for plots, build/pex-venv for klayout-pex) from PyPI on first use.
 `make help` lists the other targets (`hand`, `check`, `seq`, ...).
 
@@ -106,8 +123,13 @@ an estimated +35..50 min on 6 cores) and the per-point fuse-sense mismatch MC (a
 expect about 3.5 hours on 6 cores.
 
 Each block datasheet is written by `make characterize` from its `about.md` (what it is and what it must
-meet) and the figures of that run. `tclsh flow/characterize.tcl -from build/results/X.tsv` rewrites the
-datasheets from an existing records file (the checker's `-out`) without running the benches.
+meet) and the figures of that run; each names the form (short or full) and the commit of its records,
+which the checker writes into the header of its `-out` file. Every datasheet holds every spec row of its
+block, the summary (reports/datasheet.md) every row, LAY_DRC and LAY_LVS once per block.
+`tclsh flow/characterize.tcl -from build/results/X.tsv ?-dump DIR?` rewrites the datasheets (and, with
+the checker's `-dump` folder of that run, the plots) from an existing records file without running the
+benches; `-outdir DIR -compare` writes them elsewhere and holds the committed ones against them (step 9
+of the test command).
 
 Each block folder holds its schematic, symbol, benches and `datasheet.md` (what it is, what it must
 meet, what it measured). Generated files (netlists, decks, waveforms, GDS, the hand analysis'
@@ -128,4 +150,4 @@ folder has its own.
     tests/cases/      planted faults and inputs the project writes itself
     reports/          generated datasheet summary
 
-References: the seed documents in ../shared/seeds (000: the scheme the reference follows).
+References: the documents in ../shared/seeds, listed with their titles in its INDEX.md, cited by title and section: Zhang et al., "A Novel Low Line Regulation CMOS Voltage Reference Without BJTs and Resistors", the scheme the reference follows; Shabani and Pirmoradian, "Design a Voltage Reference Circuit Without Using Bipolar Transistors", a second all-MOS reference for comparison.

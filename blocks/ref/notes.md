@@ -1,6 +1,6 @@
 ## Design notes (kept by hand; the datasheet writer appends them)
 
-### Scheme and what changed from seed 000, with the reason
+### Scheme and what changed from the paper's (Zhang et al., Section II, Fig. 1), with the reason
 
 The two parts of the paper's scheme stay: the PTAT voltage of eq. (3) across the deep-triode MOS
 resistor MR1 (gate on Vref) with the amplifier-free loop MP3, MN8, MP5, MP7, MN2, MN1; and the output
