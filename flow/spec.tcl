@@ -288,24 +288,29 @@ proc spec::complete {rows lines req} {
 
 # The whole verdict on a run: complete the lines, hold them against the list, check each entry's
 # out-of-reach file. Returns the apply_known dict plus
-#   failures  one text per failing item (a FAIL or XPASS line, an unused or misfit entry, an
-#             out-of-reach entry without its analysis and three attempts)
+#   problems  one text per faulty entry: one that matches nothing, a misfit, one marked out of reach
+#             without its analysis and three attempts
+#   failures  one text per failing item: a FAIL or XPASS line, and every problem
 proc spec::verdict {rows lines req known} {
     set held [apply_known [complete $rows $lines $req] $known]
+    set problems {}
+    foreach k [dict get $held unused] {
+        lappend problems "known-failure entry [join [lrange $k 0 2] { }] matches no figure of the run: remove it or correct it"
+    }
+    foreach m [dict get $held misfit] { lappend problems [lindex $m 1] }
+    foreach k $known {
+        set f [known_reach $k]
+        if {$f eq ""} continue
+        set why [reach_problem $f]
+        if {$why ne ""} { lappend problems "entry [join [lrange $k 0 2] { }] is marked out of reach, but $why" }
+    }
     set failures {}
     foreach h [dict get $held lines] {
         lassign $h l v
         if {$v in {FAIL XPASS}} { lappend failures "$v [join [lrange $l 0 3] { }]" }
     }
-    foreach k [dict get $held unused] { lappend failures "entry [join [lrange $k 0 2] { }] matches nothing" }
-    foreach m [dict get $held misfit] { lappend failures [lindex $m 1] }
-    foreach k $known {
-        set f [known_reach $k]
-        if {$f eq ""} continue
-        set why [reach_problem $f]
-        if {$why ne ""} { lappend failures "entry [join [lrange $k 0 2] { }] is marked out of reach, but $why" }
-    }
-    dict set held failures $failures
+    dict set held problems $problems
+    dict set held failures [concat $failures $problems]
     return $held
 }
 

@@ -165,16 +165,8 @@ foreach h [dict get $held lines] {
         XFAIL { incr skipped; puts "TEST XFAIL $what: known failure: $why" }
     }
 }
-foreach k [dict get $held unused] {
-    tally 0 "known-failure entry [join [lrange $k 0 2] { }] matches no figure of the run: remove it or correct it"
-}
-foreach m [dict get $held misfit] { tally 0 [lindex $m 1] }
-foreach k $known {
-    set f [spec::known_reach $k]
-    if {$f eq ""} continue
-    set why [spec::reach_problem $f]
-    tally [expr {$why eq ""}] "entry [join [lrange $k 0 2] { }] out of reach[expr {$why eq "" ? " (analysis and three attempts in $f)" : ": $why"}]"
-}
+# entries that match nothing, misfits, out-of-reach entries without their analysis and attempts
+foreach p [dict get $held problems] { tally 0 $p }
 
 # The list's own test: every entry and every row's records carry weight. Removing one entry, or all the
 # records of one row (or one planted fault), must add a failure to the verdict.
