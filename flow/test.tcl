@@ -206,7 +206,7 @@ proc entry_state {held known rows i} {
         if {[spec::unmeasured [lindex $l 3]]} { set worst "[lindex $l 3]"; break }
         set s [spec::row_of $rows [lindex $l 0] [lindex $l 1]]
         set m [expr {$s eq "" ? -1 : [spec::margin [dict get $s op] [dict get $s limit] [lindex $l 3]]}]
-        if {$worst eq "" || $m < $wm} { set wm $m; set worst "[flow::fmt [lindex $l 3]] [lindex $l 4] at [lindex $l 2]" }
+        if {$worst eq "" || $m < $wm} { set wm $m; set worst "[string trim "[flow::fmt [lindex $l 3]] [lindex $l 4]"] at [lindex $l 2]" }
     }
     set state [expr {$xp ? "XPASS at $xp point(s): FAIL" : [spec::unmeasured [lindex $covered 0 0 3]] ? "XFAIL: not built" : "XFAIL at $xf point(s)"}]
     return [list $state $worst]
