@@ -115,9 +115,13 @@ known-failure list says so in its note.
 
 `make spec-check` prints what each bench's `plan` says it simulates against the specification.
 
-Runs go `FLOW_JOBS` at a time (default: one per core). Measured: `.ci/run` on a fresh clone pinned to
-2 cores (`taskset -c 0,1`, the rest of the machine idle) took 32 minutes, venv install included (CI's
-limit is 60); on 8 cores 15 minutes. `make characterize` took about 110
+Runs go `FLOW_JOBS` at a time (default: one per core). Measured on 2026-12-17 (commit 32ff52c): `.ci/run`
+on a fresh clone pinned to 2 cores (`taskset -c 0,1`, the rest of the machine idle) took 61 minutes,
+venv install included (test command 3597 s: short-form fuse sense 1094 s, top 535 s, the planted
+fuse-sense input open 666 s); pinned to 6 cores 32 minutes. The same benches took about half as long
+on the host of the previous measurement (32 minutes on 2 cores); the test command's own checks (list,
+datasheets) add seconds. This is at CI's 60-minute guide for 2 cores: the issue "Test command within 20
+minutes on 2 cores, before the other layouts arrive" takes it down. `make characterize` took about 110
 minutes on 6 cores before the full form gained every resistor corner at the top level (+90 transients,
 an estimated +35..50 min on 6 cores) and the per-point fuse-sense mismatch MC (an estimated +70 min):
 expect about 3.5 hours on 6 cores.
