@@ -8,6 +8,8 @@ T {Resistorless all-MOS voltage reference after Zhang et al., \"A Novel Low Line
 T {Instance names follow the paper; series stacks carry a letter (MN1A/MN1B, MR1A..D); MP2T0..T4 with MSW0..4 trim MP2.} 0 -230 0 0 0.4 0.4 {}
 T {Sizes: parameters from ref_sizes.spice, written by hand/ref_hand.py (eqs. 3, 5, 11, 12).} 0 -200 0 0 0.4 0.4 {}
 T {PMOS diodes MP1..MP3 sit in their own n-wells, body to source: no body effect in eq. (3).} 0 -170 0 0 0.4 0.4 {}
+T {Start-up: MS4 copies the mirror current into the diode MS5; MS3 (gate k) compares it with the weak pull-up MS1A/B on s; while the copy is below it, s is high and MS2 (source follower, VDD to d) lifts the loop node d.} 1700 -160 0 0 0.3 0.3 {}
+T {CC (cmim) from d to VSS: d is the dominant pole of the loop; its bottom plate no longer on PBIAS, which follows VDD.} -300 300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP5
 l='mp_mir_l'
 w='mp_mir_w'
@@ -456,7 +458,7 @@ N 1840 170 1840 150 {lab=sa}
 C {lab_pin.sym} 1840 150 0 1 {name=l111 sig_type=std_logic lab=sa}
 N 1840 200 1880 200 {lab=VDD}
 C {lab_pin.sym} 1880 200 2 0 {name=l112 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 400 0 0 {name=MS2A
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 400 0 0 {name=MS2
 l='ms2_l'
 w='ms2_w'
 ng=1
@@ -464,42 +466,42 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 1840 370 1840 350 {lab=PBIAS}
-C {lab_pin.sym} 1840 350 0 1 {name=l113 sig_type=std_logic lab=PBIAS}
+N 1840 370 1840 350 {lab=VDD}
+C {lab_pin.sym} 1840 350 0 1 {name=l113 sig_type=std_logic lab=VDD}
 N 1800 400 1760 400 {lab=s}
 C {lab_pin.sym} 1760 400 0 0 {name=l114 sig_type=std_logic lab=s}
-N 1840 430 1840 450 {lab=s2}
-C {lab_pin.sym} 1840 450 0 1 {name=l115 sig_type=std_logic lab=s2}
+N 1840 430 1840 450 {lab=d}
+C {lab_pin.sym} 1840 450 0 1 {name=l115 sig_type=std_logic lab=d}
 N 1840 400 1880 400 {lab=VSS}
 C {lab_pin.sym} 1880 400 2 0 {name=l116 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 600 0 0 {name=MS2B
-l='ms2_l'
-w='ms2_w'
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 600 0 0 {name=MS4
+l='ms4_l'
+w='ms4_w'
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1840 570 1840 550 {lab=VDD}
+C {lab_pin.sym} 1840 550 0 1 {name=l117 sig_type=std_logic lab=VDD}
+N 1800 600 1760 600 {lab=PBIAS}
+C {lab_pin.sym} 1760 600 0 0 {name=l118 sig_type=std_logic lab=PBIAS}
+N 1840 630 1840 650 {lab=k}
+C {lab_pin.sym} 1840 650 0 1 {name=l119 sig_type=std_logic lab=k}
+N 1840 600 1880 600 {lab=VDD}
+C {lab_pin.sym} 1880 600 2 0 {name=l120 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 800 0 0 {name=MS5
+l='ms5_l'
+w='ms5_w'
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 1840 570 1840 550 {lab=s2}
-C {lab_pin.sym} 1840 550 0 1 {name=l117 sig_type=std_logic lab=s2}
-N 1800 600 1760 600 {lab=s}
-C {lab_pin.sym} 1760 600 0 0 {name=l118 sig_type=std_logic lab=s}
-N 1840 630 1840 650 {lab=s3}
-C {lab_pin.sym} 1840 650 0 1 {name=l119 sig_type=std_logic lab=s3}
-N 1840 600 1880 600 {lab=VSS}
-C {lab_pin.sym} 1880 600 2 0 {name=l120 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 800 0 0 {name=MS2C
-l='ms2_l'
-w='ms2_w'
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-N 1840 770 1840 750 {lab=s3}
-C {lab_pin.sym} 1840 750 0 1 {name=l121 sig_type=std_logic lab=s3}
-N 1800 800 1760 800 {lab=s}
-C {lab_pin.sym} 1760 800 0 0 {name=l122 sig_type=std_logic lab=s}
+N 1840 770 1840 750 {lab=k}
+C {lab_pin.sym} 1840 750 0 1 {name=l121 sig_type=std_logic lab=k}
+N 1800 800 1760 800 {lab=k}
+C {lab_pin.sym} 1760 800 0 0 {name=l122 sig_type=std_logic lab=k}
 N 1840 830 1840 850 {lab=VSS}
 C {lab_pin.sym} 1840 850 0 1 {name=l123 sig_type=std_logic lab=VSS}
 N 1840 800 1880 800 {lab=VSS}
@@ -514,8 +516,8 @@ spiceprefix=X
 }
 N 2100 970 2100 950 {lab=s}
 C {lab_pin.sym} 2100 950 0 1 {name=l125 sig_type=std_logic lab=s}
-N 2060 1000 2020 1000 {lab=VREF}
-C {lab_pin.sym} 2020 1000 0 0 {name=l126 sig_type=std_logic lab=VREF}
+N 2060 1000 2020 1000 {lab=k}
+C {lab_pin.sym} 2020 1000 0 0 {name=l126 sig_type=std_logic lab=k}
 N 2100 1030 2100 1050 {lab=VSS}
 C {lab_pin.sym} 2100 1050 0 1 {name=l127 sig_type=std_logic lab=VSS}
 N 2100 1000 2140 1000 {lab=VSS}
@@ -529,8 +531,8 @@ spiceprefix=X
 }
 N -120 170 -120 150 {lab=d}
 C {lab_pin.sym} -120 150 0 1 {name=l129 sig_type=std_logic lab=d}
-N -120 230 -120 250 {lab=PBIAS}
-C {lab_pin.sym} -120 250 0 1 {name=l130 sig_type=std_logic lab=PBIAS}
+N -120 230 -120 250 {lab=VSS}
+C {lab_pin.sym} -120 250 0 1 {name=l130 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 600 0 0 {name=MP2T0
 l='mp_dio_l'
 w='mp2_t0_w'

@@ -40,9 +40,13 @@
 .param mn6_w=8.495u
 .param ms1_w=0.150u
 .param ms1_l=10.000u
-.param ms2_w=0.150u
-.param ms2_l=10.000u
-.param ms3_w=2.000u
-.param ms3_l=1.000u
+.param ms2_w=0.600u
+.param ms2_l=2.000u
+.param ms3_w=2.500u
+.param ms3_l=5.000u
+.param ms4_w=5.000u
+.param ms4_l=10.000u
+.param ms5_w=0.500u
+.param ms5_l=5.000u
 .param cc_w=45.000u
 .param cc_l=45.000u

@@ -51,10 +51,12 @@ W_P3 = 16e-6         # MP3 (not in eq. 3): wide, low V_SG, so MN8 keeps its V_DS
                      # the narrow 4-segment MN8 above restores d - b (the V_DS of MN1) at 125 C.
                      # 16 um rather than 20: the trim units on x slowed start-up to 20.3 us (tt/1.32 V);
                      # 16 um takes it to 19.7 us, worst LR 2.7 mV/V, worst box TC 91 ppm/C (full grid)
-# Miller capacitor across MN8 (gate d to drain PBIAS): the loop MN8-MP5-MP6/MP7-MN1 has three slow
-# poles (PBIAS, d, c) and without it the operating point relaxes into a ~25 us oscillation; a cmim
-# of about 3 pF makes d the dominant pole (simulated step response settles without ringing; 2 pF
-# rang longer and took start-up past 20 us at tt)
+# Compensation capacitor from d to VSS: the loop MN8-MP5-MP6/MP7-MN1 has three slow poles (PBIAS,
+# d, c) and without it the operating point relaxes into a ~25 us oscillation; a cmim of about 3 pF
+# makes d the dominant pole. Its bottom plate sat on PBIAS (Miller, across MN8) until PBIAS, which
+# follows VDD through the MP5 diode, was found to couple the supply into d: a zero at ~6 Hz set
+# PSRR100 to -55 dB at tt. To VSS: -75 dB at tt/27 C/1.20 V, the 10 mV supply step moves Vref by
+# 0.2 mV instead of 7.6 mV; smaller capacitors (25, 35 um) rang and started slower.
 CC_W = CC_L = 45e-6
 
 
@@ -70,12 +72,23 @@ CC_W = CC_L = 45e-6
 AS_BUILT_K_R = 1.344 / (4 * 8.0)   # K(MR1) total: 4 segments of W 1.344 um, L 8 um
 
 AS_BUILT_K7 = 1.491 / 10.0         # K(MN7): W 1.491 um, L 10 um
-# start-up: MS1A/B a weak always-on pull-up (~0.1 uA), MS2 pulls PBIAS low while Vref is near zero,
-# MS3 (gate Vref) turns the pull-up off once the core runs
+# start-up: a current comparator and a kick into the loop node d.
+#   MS4 (PMOS, gate PBIAS) copies 1/4 of the mirror current into the NMOS diode MS5; MS3 (gate k, 5 x MS5)
+#   sinks 5/4 of the mirror current from node s, against the weak always-on pull-up MS1A/B (two PMOS
+#   0.15/10 um in series, gate VSS). While 5/4 of the mirror current is below I(MS1) (the comparator
+#   trips at 0.25..0.70 of the final current over the 45 PVT points, so it always lets go), s is
+#   high and MS2 (NMOS source follower
+#   from VDD, gate s) lifts d, the gate of MN8, which turns the mirror on. It acts from any state: the
+#   half-on state (PBIAS at VDD) has no mirror current, so the comparator holds the kick on.
+#   The previous scheme (MS2A..C pulling PBIAS low, MS3 with its gate on Vref) let go once Vref was
+#   ~0.25 V, at ~1 % of the final current, where the loop gain is near one: from the half-on state
+#   Vref took 1..2.6 ms to settle. Kicking d rather than PBIAS: with PBIAS pulled, d (the large
+#   capacitor) still had to charge through the core, which crawled at ~15 mV/us.
 MS1_W, MS1_L = 0.15e-6, 10e-6
-MS2_W, MS2_L = 0.15e-6, 10e-6  # MS2A..C, 3 series segments: a stronger kick overshoots and the loop takes longer to
-                                # recover; its off-state leakage into PBIAS at ff/125 C moved Iref with VDD
-MS3_W, MS3_L = 2e-6, 1e-6
+MS2_W, MS2_L = 0.6e-6, 2e-6    # kick: 0.3..1 um / 1..10 um tried, 0.6/2 the fastest worst case
+MS3_W, MS3_L = 2.5e-6, 5e-6
+MS4_W, MS4_L = 5e-6, 10e-6     # 1/4 of a mirror device
+MS5_W, MS5_L = 0.5e-6, 5e-6    # MS3 = 5 x MS5
 # Trim of N = K(MP2)/K(MP1) (eq. 3). The kit's global Monte Carlo (mos_tt_stat) moves the long-channel
 # NMOS V_TH by ~32 mV (1 sigma; its ss/ff corners move it by ~29 mV) and Vref follows V_TH (eq. 11):
 # 5.3 % sigma/mu untrimmed. V_DS(MR1) = delta U_T ln N sets Iref, and Vref with it, as K(MR1) does,
@@ -753,7 +766,8 @@ def size_lines(r, as_built=True):
         ("mn7_w", w7), ("mn_out_l", L_OUT), ("mn5_m", 2 * A_MIRROR), ("mn4_m", 3 * A_MIRROR),
         ("mn3_w", w3), ("mn6_w", w3),
         ("ms1_w", MS1_W), ("ms1_l", MS1_L), ("ms2_w", MS2_W), ("ms2_l", MS2_L),
-        ("ms3_w", MS3_W), ("ms3_l", MS3_L), ("cc_w", CC_W), ("cc_l", CC_L),
+        ("ms3_w", MS3_W), ("ms3_l", MS3_L), ("ms4_w", MS4_W), ("ms4_l", MS4_L),
+        ("ms5_w", MS5_W), ("ms5_l", MS5_L), ("cc_w", CC_W), ("cc_l", CC_L),
     ]
     out = []
     for k, v in p:
