@@ -20,7 +20,7 @@ namespace eval check {
     # measures (globs; a run with -only skips a block that measures none of them), and the supporting
     # figures it reports that have no spec row (printed as info, never judged)
     variable blocks {
-        ref    blocks/ref/bench/ref_benches.tcl       {REF_*}                {REF_IQ REF_VREF_UNTRIMMED REF_TC_UNTRIMMED}
+        ref    blocks/ref/bench/ref_benches.tcl       {REF_*}                {REF_IQ REF_VREF_UNTRIMMED REF_TC_UNTRIMMED REF_STEP}
         fsense blocks/fsense/bench/fsense_benches.tcl {FS_* BIAS_*}          {FS_EPB FS_IQ BIAS_I BIAS_RATIO}
         latch  blocks/latch/bench/latch_benches.tcl   {LATCH_*}              {LATCH_TWR LATCH_IDD}
         top    top/bench/top_benches.tcl              {TOP_* RD_* SUB_IQ}    {RD_EPB_NOBUF}

@@ -34,11 +34,15 @@ namespace eval ref {
     variable mc_chunks 2
 
     # REF_TSTART cases, one transient each at every PVT point of the form:
-    #   {name kind ramp window max_step}, times in s
+    #   {name kind ramp window max_step ?nodes?}, times in s
     # kind ramp:   VDD 0 -> vdd in `ramp` from all-zero nodes (tran uic)
     # kind step:   the same with a 10 ns edge (the "zero" case: all nodes at 0 V, VDD switched on)
     # kind halfon: VDD at vdd from t = 0, the PMOS mirror gate PBIAS at VDD, every other node at 0 V
     #              (.ic + tran uic): the state that leaves the mirror off
+    # kind ic:     VDD at vdd from t = 0, the nets of `nodes` at VDD, every other node at 0 V: Vref
+    #              high (with the mirror off), the loop node d high (MN8 fully on), the start-up node s
+    #              charged, the comparator node k high (the start-up told that the core runs), every
+    #              internal net of the loop and the stack high
     # kind dip:    settled (operating point), VDD falls to 0 V in `ramp`, stays at 0 V for tstart_dip,
     #              returns in `ramp`
     # window: simulated time after VDD has reached its final value. Three times the 50 us PVT limit,
@@ -46,18 +50,33 @@ namespace eval ref {
     # that FAILs) without simulating the milliseconds it may take. max_step: the slow ramps follow DC
     # (the step only bounds how often Vref is sampled); the fast edges and the start-up itself need more:
     # 100 ns reads the start-up times within 0.2 us of a 20 ns run (18.25 against 18.43 us at tt/27/1.20).
+    # Every case ends on the DC solution or fails: settling is judged against the operating point of
+    # the same deck (a transient that comes to rest elsewhere, a wrong stable state, never settles).
     variable tstart_cases {
         {ramp1us  ramp   1e-6  150e-6 100e-9}
         {ramp1ms  ramp   1e-3  150e-6 500e-9}
         {ramp10ms ramp   10e-3 150e-6 5e-6}
         {zero     step   10e-9 150e-6 100e-9}
         {halfon   halfon 0     150e-6 100e-9}
+        {vrefhigh ic     0     150e-6 100e-9 {PBIAS VREF}}
+        {dhigh    ic     0     150e-6 100e-9 {PBIAS d}}
+        {shigh    ic     0     150e-6 100e-9 {s}}
+        {khigh    ic     0     150e-6 100e-9 {PBIAS k}}
+        {allhigh  ic     0     150e-6 100e-9 {PBIAS VREF d c f w s k}}
         {dip50us  dip    10e-9 150e-6 100e-9}
     }
     variable tstart_from 1.08    ;# V: the start-up time runs from VDD crossing this (rising)
     variable tstart_within 0.01  ;# settled: Vref stays within this fraction of its DC value
     variable tstart_dip 50e-6    ;# s at 0 V in the dip case
     variable tstart_dip_at 2e-6  ;# s of settled operation before the dip
+    # Supply step (REF_STEP, reported, no spec row): VDD steps by step_dv in step_rise at step_vdd from
+    # the operating point; the largest Vref deviation and the time until Vref stays within step_band of
+    # its value at the end of the run (step_window after the step), at each (corner, T) of the form.
+    variable step_vdd 1.08
+    variable step_dv 0.010
+    variable step_rise 100e-9
+    variable step_window 60e-6
+    variable step_band 0.1e-3
 }
 
 # Monte Carlo sample counts, the one place they are set. kind global: global + mismatch, each sample
@@ -217,6 +236,68 @@ proc ref::bench_psrr {form} {
     return $recs
 }
 
+# Supply step at step_vdd (1.08 V) for each (corner, T) of the form: VDD rises by step_dv (10 mV) in
+# step_rise (100 ns) from the operating point; REF_STEP records the largest Vref deviation from its
+# value before the step (mV) and the time from the step until Vref stays within step_band (0.1 mV) of
+# its value at the end of the run (us). Reported, not judged (no spec row): the disturbance a fuse
+# read sees when the read current steps the supply.
+proc ref::bench_step {form} {
+    variable step_vdd
+    variable step_dv
+    variable step_rise
+    variable step_window
+    variable step_band
+    set recs {}
+    set decks {}
+    set runs {}
+    set done {}
+    set t0 2e-6
+    foreach cond [conditions $form] {
+        lassign $cond c t v
+        if {[list $c $t] in $done} continue
+        lappend done [list $c $t]
+        set name step_${c}_$t
+        set v1 [expr {$step_vdd + $step_dv}]
+        set pwl "PWL(0 $step_vdd $t0 $step_vdd [expr {$t0 + $step_rise}] $v1)"
+        set tstop [expr {$t0 + $step_window}]
+        set ctl "set wr_singlescale\ntran 20n $tstop 0 20n\nwrdata $name.dat v(vdd) v(vref)"
+        lappend decks [list $name [deck $c $t $step_vdd $ctl $pwl]]
+        lappend runs [list $c $t $name]
+    }
+    flow::note "  REF_STEP: [llength $decks] transients (VDD $step_vdd V + [format %g [expr {$step_dv * 1e3}]] mV in [format %g [expr {$step_rise * 1e9}]] ns)"
+    flow::run_parallel step $decks
+    foreach run $runs {
+        lassign $run c t name
+        set rows [flow::wrdata [file join $flow::build sim step $name $name.dat]]
+        lassign [step_measure $rows $t0] dev settle vbefore vafter
+        lappend recs [list REF_STEP $c/$t/$step_vdd/dev [expr {$dev * 1e3}] mV \
+                          "largest Vref deviation after a [format %g [expr {$step_dv * 1e3}]] mV, [format %g [expr {$step_rise * 1e9}]] ns VDD step (Vref [format %.4f $vbefore] -> [format %.4f $vafter] V)"]
+        lappend recs [list REF_STEP $c/$t/$step_vdd/settle [expr {$settle * 1e6}] us \
+                          "time from the step until Vref stays within [format %g [expr {$step_band * 1e3}]] mV of its final value"]
+    }
+    return $recs
+}
+
+# Deviation and settling of one step transient (rows: time, VDD, Vref; the step at t0): returns
+# {largest |Vref - Vref(t0)|, settling time after t0 (s), Vref(t0), Vref at the end}. A run that
+# has not settled by its end reports the whole window (a lower bound).
+proc ref::step_measure {rows t0} {
+    variable step_band
+    set vb ""
+    foreach r $rows { if {[lindex $r 0] <= $t0} { set vb [lindex $r 2] } }
+    if {$vb eq ""} { flow::die "REF_STEP: no sample before the step at [expr {$t0 * 1e6}] us" }
+    set va [lindex $rows end 2]
+    set dev 0.0
+    set last $t0
+    foreach r $rows {
+        lassign $r tt - vr
+        if {$tt < $t0} continue
+        set dev [expr {max($dev, abs($vr - $vb))}]
+        if {abs($vr - $va) > $step_band} { set last $tt }
+    }
+    return [list $dev [expr {$last - $t0}] $vb $va]
+}
+
 # Box TC in ppm/C of a Vref(T) sweep over tc_temps: (max - min) / mean / span.
 proc ref::box_tc {mx mn avg} {
     variable tc_temps
@@ -256,7 +337,7 @@ proc ref::bench_tstart {form} {
 proc ref::tstart_deck {c t v case} {
     variable tstart_dip
     variable tstart_dip_at
-    lassign $case cname kind ramp window tmax
+    lassign $case cname kind ramp window tmax nodes
     set name ts_${c}_${t}_${v}_$cname
     set extra ""
     set uic uic
@@ -273,6 +354,15 @@ proc ref::tstart_deck {c t v case} {
             set extra ".ic v(pbias)=$v"
             foreach node [net_nodes PBIAS] { append extra "\n.ic v(xref.$node)=$v" }
         }
+        ic {
+            # VDD up from t = 0, the named nets at VDD (pins and the block's internal nets; on an
+            # extracted netlist, all the resistor-joined nodes of a pin net), all other nodes 0 V
+            set pwl ""
+            set tup 0
+            set extra {}
+            foreach n $nodes { lappend extra {*}[ic_lines $n $v] }
+            set extra [join $extra \n]
+        }
         dip {
             # starts from the operating point, settled
             set t1 $tstart_dip_at
@@ -282,11 +372,32 @@ proc ref::tstart_deck {c t v case} {
             set pwl "PWL(0 $v $t1 $v $t2 0 $t3 0 $tup $v)"
             set uic ""
         }
-        default { flow::die "REF_TSTART case $cname: unknown kind '$kind' (ramp step halfon dip)" }
+        default { flow::die "REF_TSTART case $cname: unknown kind '$kind' (ramp step halfon ic dip)" }
     }
     set tstop [format %.6g [expr {$tup + $window}]]
     set ctl "set wr_singlescale\ntran $tmax $tstop 0 $tmax $uic\nwrdata $name.dat v(vdd) v(vref)"
     return [list $name [deck $c $t $v $ctl $pwl "" "" $extra]]
+}
+
+# .ic lines that put net n of the block at voltage v: a pin (upper case: the bench node and, on an
+# extracted netlist, the nodes wired to it) or an internal net of the block (xref.<net>). An internal
+# net the netlist does not have stops the bench: an initial state that names no node tests nothing.
+proc ref::ic_lines {n v} {
+    variable pins
+    variable netlist
+    if {$n in $pins} {
+        set out [list ".ic v([string tolower $n])=$v"]
+        foreach node [net_nodes $n] { lappend out ".ic v(xref.$node)=$v" }
+        return $out
+    }
+    set text [string tolower [flow::read_file $netlist]]
+    set ln [string tolower $n]
+    if {![regexp -line "\\s[string map {. \\.} $ln](\\s|\$)" $text]} {
+        flow::die "REF_TSTART: the netlist [file tail $netlist] has no net '$n' for an initial state (cases in ref::tstart_cases)"
+    }
+    set out [list ".ic v(xref.$ln)=$v"]
+    foreach node [net_nodes $ln] { lappend out ".ic v(xref.$node)=$v" }
+    return $out
 }
 
 # Internal nodes of the block joined to its pin by resistors alone (the wiring of that net in an
@@ -568,13 +679,15 @@ namespace eval ref {
     variable mc_samples {}
     # Benches in run order, {proc arguments spec-IDs role}; run_all and plan read this list.
     # role dc: always runs first (the others read the DC values it stores in vref_op);
-    # pvt: corner benches; mc: Monte Carlo (run_all ... 0 leaves these out, as lay::pex does).
+    # pvt: corner benches; mc: Monte Carlo (run_all ... 0 leaves these out, as lay::pex does);
+    # info: a corner bench of reported figures that have no spec row (not in ref::plan's ids).
     variable benches {
         {bench_dc      {}       {REF_LR}          dc}
         {bench_tc      {}       {REF_TC}          pvt}
         {bench_corners {}       {REF_VREF}        pvt}
         {bench_psrr    {}       {REF_PSRR100}     pvt}
         {bench_tstart  {}       {REF_TSTART}      pvt}
+        {bench_step    {}       {REF_STEP}        info}
         {bench_mc      global   {REF_VREF REF_TC} mc}
         {bench_mc      mismatch {REF_VREF}        mc}
         {bench_hand    {}       {REF_HAND}        pvt}
@@ -634,6 +747,7 @@ proc ref::plan {form} {
     set kinds {}
     foreach b $benches {
         lassign $b cmd args bids role
+        if {$role eq "info"} continue
         foreach id $bids {
             if {$id ni $ids} { lappend ids $id }
             # the judged MC row of an ID is the first MC bench that measures it (global before mismatch)

@@ -12,8 +12,8 @@ Instance names are the paper's; series stacks carry a letter.
 | MP1, MP2, MP3 each in its own n-well, body to source | with the body on VDD, V_SG of MP1/MP2 moved with VDD through body effect and eq. (3) no longer held: 10 mV/V line regulation |
 | MN1, MN2 as 2-segment stacks (L 20 um), MN8 as a 4-segment stack (L 40 um) | channel-length modulation of MN1 (V_DS = d - b) and MN8 (drain on PBIAS, which follows VDD) moved V_a - V_b and with it Iref; 4-segment MN8 took LR at ff/125 C/1.32 V from 3.6 to 2.9 mV/V |
 | MP3 wide (16 um), PMOS mirror wide (20 um / 10 um) | the MP5-MN8-MP3 branch stacks two PMOS V_SG: at ss/-40 C/1.08 V MN8 had 20 mV of V_DS left and PSRR fell to -17 dB |
-| Miller capacitor CC (cmim, ~3 pF, 45 x 45 um) from d to PBIAS | the loop has three slow poles (PBIAS, d, c: long devices, sub-uA currents); without CC a 10 mV supply step set off a ~25 us relaxation oscillation |
-| start-up MS1A/B (weak always-on PMOS pull-up), MS2A..C (pulls PBIAS low), MS3 (gate on Vref, turns MS2 off) | the paper does not give its start-up; MS2 is a weak 3 x 10 um stack: a stronger kick overshoots Vref to ~0.8 V and the loop then slews back slowly (node d, Miller capacitor), and its off-state leakage into PBIAS at ff/125 C moved Iref with VDD |
+| compensation capacitor CC (cmim, ~3 pF, 45 x 45 um) from d to VSS | the loop has three slow poles (PBIAS, d, c: long devices, sub-uA currents); without CC a 10 mV supply step set off a ~25 us relaxation oscillation. Its bottom plate was on PBIAS (Miller, across MN8) until that was found to couple the supply: see "Supply rejection" |
+| start-up: current comparator MS4 (PMOS copy of the mirror, 1/4), MS5 (NMOS diode), MS3 (5 x MS5) against the weak pull-up MS1A/B on node s; kick MS2 (NMOS follower from VDD into d, gate s) | the paper does not give its start-up. The kick stays on until the mirror current is 0.25..0.70 of its final value (45 PVT points), from any state; see "Start-up" |
 | K(MP2)/K(MP1) = 8 | ln 8 puts ~3 U_T (65-85 mV) across MR1, large against the MP1/MP2 offset |
 | 5-bit trim of K(MP2)/K(MP1): MP2 = 5 units + MP2T0..T4 (1/4 .. 4 units) joined to x by NMOS switches MSW0..4, pins TRIM0..4; code 12 gives N = 8, the untrimmed design | the kit's global spread moves Vref by 5.3 % sigma/mu (below); see "Trim" |
 
@@ -86,12 +86,70 @@ target moves the circuit off zero TC by an amount that grows with the V_TH shift
 of the same samples is the info record REF_TC_UNTRIMMED). Holding both Vref and zero TC needs a second trim and a second test
 temperature. The REF_TC and REF_VREF corner rows judge the untrimmed circuit (nominal code).
 
+### Start-up
+
+The loop (MN8, MP5..MP7, MN1/MN2, MR1 with its gate on Vref) has a stable zero-current state and, at
+low currents, a region where its own gain is near one: MR1's gate is Vref, which is low when the
+current is low, so MR1 is weak exactly when the PTAT core would need it to ask for more current.
+The first start-up (MS2A..C pulling PBIAS low, released by MS3 with its gate on Vref) let go at
+Vref ~0.25 V, about 1 % of the final current: from the half-on state (VDD up, PBIAS at VDD, every
+other node at 0 V) Vref then crept for 1..2.6 ms. The bench had not looked at that state.
+
+The start-up now judges the current, not Vref: MS4 copies 1/4 of the mirror current into the NMOS
+diode MS5, and MS3 (5 x MS5) sinks 5/4 of the mirror current from node s against the weak always-on
+pull-up MS1A/B. While the mirror current is below I(MS1)/(5/4), s is high and MS2, an NMOS source
+follower from VDD, lifts d (the gate of MN8), which draws the mirror current through MN8. The trip
+point is 0.25..0.70 of the final current over the 45 PVT points (I(MS1) is a strong-inversion
+PMOS current that grows with VDD, the core current does not): always below one, so the kick always
+lets go, with s at 13..59 mV in operation (MS2 off, VGS < 0). The kick acts on d rather than on PBIAS:
+pulling PBIAS left d, the node with the large capacitor, to be charged by the core alone (~15 mV/us).
+
+Attempts, each on the benches' start states at tt/27/1.20, ss/-40/1.08, ff/125/1.32, sf/-40/1.08,
+fs/125/1.08, ff/125/1.08 (worst times; the spec: 20 us typ, 50 us PVT):
+
+| attempt | what changed | tt worst | PVT worst |
+|---|---|---|---|
+| 0 (before) | MS2A..C on PBIAS, MS3 gate on Vref, CC to PBIAS | half-on: not settled in 150 us (~1.1 ms) | not settled |
+| 1 | CC to VSS, start-up unchanged | zero and half-on stuck at Vref 0.31 V | stuck |
+| 2 | + comparator (MS4/MS5/MS3 on k), kick still on PBIAS | 31 us | 48 us |
+| 3 | + kick MS2 into d (NMOS 0.3/2) with the PBIAS kick | 22 us (Vref at VDD) | 33 us |
+| 4 | kick into d only, 0.3..1 um / 1..20 um, comparator 4x or 5x | 17.5..20 us | 24..42 us |
+| 5 | comparator pulled down by an NMOS with its gate on Vref (tracks the core current within 5 %) | 25.8 us; the kick leaked at 125 C (s at 0.2 V) | 31 us |
+| 6 | small Miller capacitor (0.3..0.9 pF) beside CC, or a MOS resistor in series with CC | 17.4..21 us; PSRR100 back to -65..-71 dB | 33..50 us |
+| 7 | mirror 14/7 um (PBIAS pole 2x faster) | 14.5 us | 28.6 us, but REF_LR 3.4 mV/V at ss/-40 C (limit 3) |
+| built | comparator 5x (MS5 0.5/5, MS3 2.5/5), kick MS2 0.6/2 um, CC 45 um to VSS | 18.5 us (zero) | 31.0 us (ss/-40/1.08, Vref or d at VDD) |
+
+What sets the rest: after the kick lets go, the mirror current lags d (MN8's gate area, the ~10 pF
+of the mirror gates on PBIAS), d overshoots, and the loop swings Vref over and under its final
+value (0.82 V peak at tt) before it settles; the recovery from below runs at the low-current loop
+gain. The mirror's gate area is what the line regulation at 1.08 V needs (attempt 7), so the start-up
+stays at 18.5 us at tt against the 20 us limit and 31 us against 50 us at the corners.
+
+### Supply rejection
+
+With CC from d to PBIAS, PBIAS (which follows VDD through the MP5 diode) drove d through CC: a zero
+at ~6 Hz rising 20 dB/decade put PSRR100 at -55.3 dB (tt/27 C/1.20 V) over a DC rejection of
+-79.5 dB, and a 10 mV, 100 ns supply step moved Vref by 7.6 mV. With CC to VSS: PSRR100 -78.9 dB
+(tt/27/1.08) and -74.8 dB (tt/27/1.20); the step moves Vref by 0.25 mV and it settles within 0.1 mV
+in 3.3 us (REF_STEP). At the corners at 1.08 V PSRR100 is the DC line regulation (-48.2 dB at
+ss/-40 C, -49.2 dB at ff/125 C): the supply reaches Vref through the mirror's output conductance, not CC.
+
+### Operating regions (not restored)
+
+Measured at the operating point over 45 PVT points: MN3 and MN6 (diode-connected, subthreshold)
+have V_DS = V_GS down to 3.3 U_T (MN3) and 3.8 U_T (MN6) at ff/125 C/1.08 V, where eq. (1) assumes
+V_DS >= 4 U_T: their current is 3.7 % below the saturated law there, which bends the CTAT term at
+hot/fast (part of the 85..91 ppm/C box TC at ff). MN4 and MN5 run at V_DS 0.11..0.16 V, below their
+V_DS,sat: eq. (6) holds for them only as the refined model writes it (their own V_DS), not as the
+paper does. MP6 and MP7 keep 0.22 and 0.24 V of source-drain at ss/-40 C/1.08 V, which sets REF_LR
+there (2.65 mV/V). Holding these regions needs more headroom than 1.08 V gives with this stack (a
+wider MN1/MN2 or MN8, tried to lower d and c, moved the box TC to 40..380 ppm/C): not done here.
+
 ### Known limits
 
 - Untrimmed, Vref tracks V_TH0 of the kit (eq. 11): corners move it +-8 %, the global process Monte
   Carlo by ~5.5 % sigma/mu, mismatch alone by ~1.5 %. The REF_VREF MC row is met after the one-point
   trim; the TC cost of that trim is above.
-- Start-up takes 20-40 us from a 1 us ramp or from all-zero nodes: the loop is slow (sub-uA currents,
-  long devices, the Miller capacitor), and Vref's own capacitance (the 1 pF bench load and MR1's
-  gates) sets much of it: on the MR1-trim variant, 0.8 pF on Vref instead of 1 pF took the tt
-  start-up from 21 to 13 us.
+- Start-up takes 11-19 us at tt and up to 31 us at the corners, from every start state of the bench:
+  the loop is slow (sub-uA currents, long devices, ~10 pF of mirror gates on PBIAS, the 3 pF CC),
+  and Vref's own capacitance (the 1 pF bench load and MR1's gates) sets much of it.
