@@ -226,7 +226,7 @@ if {$outdir ne ""} {
 # block folder, spec-ID globs, LAY blocks, supporting figures, plots {alt png ...}
 set sheets {
     blocks/ref    {REF_* PEX_REF LAY_*}                        {ref}          {REF_*}
-        {{Vref over temperature, every corner of the form at 1.20 V} plots/vref_vs_temp.png {Vref Monte Carlo histogram} plots/vref_mc.png}
+        {{Vref over temperature, every corner of the form at 1.20 V} plots/vref_vs_temp.png {Vref Monte Carlo histogram} plots/vref_mc.png {Vref start-up from every start state, the typical and the slowest point} plots/vref_tstart.png}
     blocks/bias   {SUB_IQ BIAS_* PEX_BIAS LAY_*}               {bias}         {BIAS_*}  {}
     blocks/fsense {FS_* PEX_FMUX PEX_FSENSE LAY_*}             {fmux fsense}  {FS_*}
         {{trip resistance over temperature, every MOS corner of the form, 1.20 V, res_typ} plots/trip_vs_temp.png {normal trip, Monte Carlo} plots/trip_mc.png}

@@ -306,9 +306,18 @@ proc lay::extract {gds} {
         lassign [run [python] $checker $plain] c rep
         flow::write_file [file join $dir kpex_lvs.txt] $rep
         if {$c} { flow::die "klayout-pex's LVS does not match:\n$rep" }
+        # the schematic's names for the layout's anonymous nets: the benches set internal nets
+        # (d, s, k ...) by name in their start states
+        set names [file join $dir kpex_names.txt]
+        lassign [run [python] [file join $flow::root blocks ref layout lvs_names.py] $plain] c nm
+        if {$c} { flow::die "lvs_names.py failed on $plain:\n$nm" }
+        flow::write_file $names "$nm\n"
+        set namearg [list --names $names]
+    } else {
+        flow::die "klayout-pex wrote no LVS database under $run: the extracted nets cannot be named"
     }
     set out [file join $dir ref_pex.spice]
-    lassign [run python3 $pexpost net [lindex $raw 0] $out VDD VSS VREF PBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4] c msg
+    lassign [run python3 $pexpost net [lindex $raw 0] $out {*}$namearg VDD VSS VREF PBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4] c msg
     if {$c} { flow::die "pex_post.py net failed\n$msg" }
     flow::note "  $msg"
     return $out

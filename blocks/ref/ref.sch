@@ -8,7 +8,7 @@ T {Resistorless all-MOS voltage reference after Zhang et al., \"A Novel Low Line
 T {Instance names follow the paper; series stacks carry a letter (MN1A/MN1B, MR1A..D); MP2T0..T4 with MSW0..4 trim MP2.} 0 -230 0 0 0.4 0.4 {}
 T {Sizes: parameters from ref_sizes.spice, written by hand/ref_hand.py (eqs. 3, 5, 11, 12).} 0 -200 0 0 0.4 0.4 {}
 T {PMOS diodes MP1..MP3 sit in their own n-wells, body to source: no body effect in eq. (3).} 0 -170 0 0 0.4 0.4 {}
-T {Start-up: MS4 copies the mirror current into the diode MS5; MS3 (gate k) compares it with the weak pull-up MS1A/B on s; while the copy is below it, s is high and MS2 (source follower, VDD to d) lifts the loop node d.} 1700 -160 0 0 0.3 0.3 {}
+T {Start-up: MS4 copies the mirror current into the diode MS5; MS3 (gate k) compares it with the weak pull-up MS1A/B on s; while the copy is below it, s is high and MS2 (source follower, VDD to d) lifts the loop node d. MS6..MS8 (a PMOS and two NMOS diodes) clamp s about one V_GS above the operating d, so d is not lifted far past it; MS9 (follower, VDD to VREF) lifts Vref with it, so that MR1 conducts from the start.} 1700 -160 0 0 0.3 0.3 {}
 T {CC (cmim) from d to VSS: d is the dominant pole of the loop; its bottom plate no longer on PBIAS, which follows VDD.} -300 300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP5
 l='mp_mir_l'
@@ -506,6 +506,70 @@ N 1840 830 1840 850 {lab=VSS}
 C {lab_pin.sym} 1840 850 0 1 {name=l123 sig_type=std_logic lab=VSS}
 N 1840 800 1880 800 {lab=VSS}
 C {lab_pin.sym} 1880 800 2 0 {name=l124 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 200 0 0 {name=MS6
+l='ms6_l'
+w='ms6_w'
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 2100 170 2100 150 {lab=s}
+C {lab_pin.sym} 2100 150 0 1 {name=l901 sig_type=std_logic lab=s}
+N 2060 200 2020 200 {lab=m1}
+C {lab_pin.sym} 2020 200 0 0 {name=l902 sig_type=std_logic lab=m1}
+N 2100 230 2100 250 {lab=m1}
+C {lab_pin.sym} 2100 250 0 1 {name=l903 sig_type=std_logic lab=m1}
+N 2100 200 2140 200 {lab=VDD}
+C {lab_pin.sym} 2140 200 2 0 {name=l904 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 400 0 0 {name=MS7
+l='ms7_l'
+w='ms7_w'
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 2100 370 2100 350 {lab=m1}
+C {lab_pin.sym} 2100 350 0 1 {name=l905 sig_type=std_logic lab=m1}
+N 2060 400 2020 400 {lab=m1}
+C {lab_pin.sym} 2020 400 0 0 {name=l906 sig_type=std_logic lab=m1}
+N 2100 430 2100 450 {lab=m2}
+C {lab_pin.sym} 2100 450 0 1 {name=l907 sig_type=std_logic lab=m2}
+N 2100 400 2140 400 {lab=VSS}
+C {lab_pin.sym} 2140 400 2 0 {name=l908 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 600 0 0 {name=MS8
+l='ms8_l'
+w='ms8_w'
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 2100 570 2100 550 {lab=m2}
+C {lab_pin.sym} 2100 550 0 1 {name=l909 sig_type=std_logic lab=m2}
+N 2060 600 2020 600 {lab=m2}
+C {lab_pin.sym} 2020 600 0 0 {name=l910 sig_type=std_logic lab=m2}
+N 2100 630 2100 650 {lab=VSS}
+C {lab_pin.sym} 2100 650 0 1 {name=l911 sig_type=std_logic lab=VSS}
+N 2100 600 2140 600 {lab=VSS}
+C {lab_pin.sym} 2140 600 2 0 {name=l912 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 800 0 0 {name=MS9
+l='ms9_l'
+w='ms9_w'
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 2100 770 2100 750 {lab=VDD}
+C {lab_pin.sym} 2100 750 0 1 {name=l913 sig_type=std_logic lab=VDD}
+N 2060 800 2020 800 {lab=s}
+C {lab_pin.sym} 2020 800 0 0 {name=l914 sig_type=std_logic lab=s}
+N 2100 830 2100 850 {lab=VREF}
+C {lab_pin.sym} 2100 850 0 1 {name=l915 sig_type=std_logic lab=VREF}
+N 2100 800 2140 800 {lab=VSS}
+C {lab_pin.sym} 2140 800 2 0 {name=l916 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1000 0 0 {name=MS3
 l='ms3_l'
 w='ms3_w'

@@ -48,5 +48,13 @@
 .param ms4_l=10.000u
 .param ms5_w=0.500u
 .param ms5_l=5.000u
+.param ms6_w=4.000u
+.param ms6_l=1.000u
+.param ms7_w=1.000u
+.param ms7_l=10.000u
+.param ms8_w=0.500u
+.param ms8_l=10.000u
+.param ms9_w=0.300u
+.param ms9_l=2.000u
 .param cc_w=45.000u
 .param cc_l=45.000u

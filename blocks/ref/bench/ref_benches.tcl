@@ -328,6 +328,11 @@ proc ref::bench_tstart {form} {
         set rows [flow::wrdata [file join $flow::build sim tstart $name $name.dat]]
         lassign [tstart_measure $rows $v [dict get $ref::vref_op $c/$t/$v]] value note
         lappend recs [list REF_TSTART $c/$t/$v/$case $value us [string trim "$case: $note" ": "]]
+        # the waveform (every 5th point) for the datasheet's start-up plot
+        set keep {}
+        set i 0
+        foreach r $rows { if {$i % 5 == 0} { lappend keep $r }; incr i }
+        dict set ref::tstart_curves $c/$t/$v/$case $keep
     }
     return $recs
 }
@@ -675,6 +680,7 @@ proc ref::bench_hand {form} {
 
 namespace eval ref {
     variable curves {}
+    variable tstart_curves {}
     variable vref_op {}
     variable mc_samples {}
     # Benches in run order, {proc arguments spec-IDs role}; run_all and plan read this list.
@@ -701,6 +707,11 @@ proc ref::dump {dir} {
         set lines {}
         foreach r $rows { lappend lines [join $r \t] }
         flow::write_file [file join $dir tc_[string map {/ _} $cv].tsv] "[join $lines \n]\n"
+    }
+    dict for {key rows} $ref::tstart_curves {
+        set lines {}
+        foreach r $rows { lappend lines [join $r \t] }
+        flow::write_file [file join $dir tstart_[string map {/ _} $key].tsv] "# time (s)\tVDD (V)\tVref (V)\n[join $lines \n]\n"
     }
     if {[llength $ref::mc_samples]} {
         set lines {}

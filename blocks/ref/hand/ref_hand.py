@@ -89,6 +89,19 @@ MS2_W, MS2_L = 0.6e-6, 2e-6    # kick: 0.3..1 um / 1..10 um tried, 0.6/2 the fas
 MS3_W, MS3_L = 2.5e-6, 5e-6
 MS4_W, MS4_L = 5e-6, 10e-6     # 1/4 of a mirror device
 MS5_W, MS5_L = 0.5e-6, 5e-6    # MS3 = 5 x MS5
+# clamp of the kick: MS6 (PMOS diode, body VDD) and MS7, MS8 (NMOS diodes) from s to VSS hold s at
+# V_SG + 2 V_GS, about one V_GS above the operating d (= V_SG(MP3) + V_GS(MN8)), so the follower MS2
+# lifts d close to its operating value and not beyond: without it d overshot and Vref peaked at
+# 1.09 V (ff/125 C/1.32 V) and rang; with it the peak is 0.72 V and tt start-up 16.4 us instead of
+# 18.5 us (ss/-40 C/1.08 V, where the clamp sits above VDD: 33.8 us instead of 31.0 us).
+MS6_W, MS6_L = 4e-6, 1e-6
+MS7_W, MS7_L = 1e-6, 10e-6
+MS8_W, MS8_L = 0.5e-6, 10e-6
+# second kick: MS9, an NMOS follower from VDD into VREF with its gate on s, lifts Vref to ~s - V_GS
+# (0.4..0.7 V) at once. MR1's gate is Vref: with Vref at 0 the core starts with MR1 off and, once the
+# mirror runs, reads the current as too high (I x R(MR1) above delta U_T ln N) and pulls d down again
+# (the undershoot of the d-only kick). With MS9: tt start-up 14.7 us instead of 16.4 us.
+MS9_W, MS9_L = 0.3e-6, 2e-6
 # Trim of N = K(MP2)/K(MP1) (eq. 3). The kit's global Monte Carlo (mos_tt_stat) moves the long-channel
 # NMOS V_TH by ~32 mV (1 sigma; its ss/ff corners move it by ~29 mV) and Vref follows V_TH (eq. 11):
 # 5.3 % sigma/mu untrimmed. V_DS(MR1) = delta U_T ln N sets Iref, and Vref with it, as K(MR1) does,
@@ -767,7 +780,9 @@ def size_lines(r, as_built=True):
         ("mn3_w", w3), ("mn6_w", w3),
         ("ms1_w", MS1_W), ("ms1_l", MS1_L), ("ms2_w", MS2_W), ("ms2_l", MS2_L),
         ("ms3_w", MS3_W), ("ms3_l", MS3_L), ("ms4_w", MS4_W), ("ms4_l", MS4_L),
-        ("ms5_w", MS5_W), ("ms5_l", MS5_L), ("cc_w", CC_W), ("cc_l", CC_L),
+        ("ms5_w", MS5_W), ("ms5_l", MS5_L), ("ms6_w", MS6_W), ("ms6_l", MS6_L),
+        ("ms7_w", MS7_W), ("ms7_l", MS7_L), ("ms8_w", MS8_W), ("ms8_l", MS8_L),
+        ("ms9_w", MS9_W), ("ms9_l", MS9_L), ("cc_w", CC_W), ("cc_l", CC_L),
     ]
     out = []
     for k, v in p:

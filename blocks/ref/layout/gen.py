@@ -41,17 +41,21 @@ FLOORPLAN = [
     [("p", ["DUM", "MP2T4", "MP2T3", "MP2T2", "MP2T1", "MP2T0", "DUM"]),
      ("n", ["MSW4@r", "MSW3@r", "MSW2@r", "MSW1@r", "MSW0@r"])],
     # MP1 : MP2 = 1 : 8, each with its body on its own source, so three wells: MP2 | MP1 | MP2;
-    # then the MR1 series chain (triode MOS resistor) and the start-up pull-down MS3
+    # then the MR1 series chain (triode MOS resistor), and the start-up current comparator's NMOS
+    # mirror side by side: MS5 (diode on k, fed by MS4 in the mirror row) and MS3 (gate k, drain s),
+    # then the NMOS diodes MS7, MS8 of the clamp on s
     [("p", ["DUM", "MP2/2", "DUM"]), ("p", ["DUM", "MP1", "DUM"]), ("p", ["DUM", "MP2/*", "DUM"]),
-     ("n", ["DUM", "MR1A", "MR1B", "MR1C", "MR1D", "DUM"]), ("n", ["MS3"])],
+     ("n", ["DUM", "MR1A", "MR1B", "MR1C", "MR1D", "DUM"]), ("n", ["MS5", "MS3", "MS7", "MS8"])],
     # output stack: MN3 and MN6 at the ends, unit devices MN4 (x3), MN5 (x2), MN7 interleaved
     [("n", ["DUM", "MN3", "cc:MN4,MN5,MN7", "MN6", "DUM"])],
-    # loop pairs mirrored about the row centre; start-up stack MS2A..C turned (W 0.15, L 10)
+    # loop pairs mirrored about the row centre; beside them the start-up source followers MS2
+    # (drain VDD, gate s, source on the loop node d) and MS9 (source on VREF)
     [("n", ["DUM", "MN8A", "MN8C", "MN1A", "MN2A", "MN2B", "MN1B", "MN8D", "MN8B", "DUM"]),
-     ("n", ["MS2A@r", "MS2B@r", "MS2C@r"])],
-    # PMOS mirror, reference MP5 in the middle; start-up MS1A/B (turned) share the VDD well;
-    # MP3 (20 um in one finger, as in the schematic) turned, in its own well (body g)
-    [("p", ["DUM", "MP10", "MP8", "MP6", "MP5", "MP7", "MP9", "DUM", "MS1A@r", "MS1B@r"]),
+     ("n", ["MS2", "MS9"])],
+    # PMOS mirror, reference MP5 in the middle, dummies at both ends; the start-up copy MS4 (gate
+    # PBIAS, drain k), the clamp diode MS6 (body VDD) and MS1A/B (turned) share the VDD well; MP3
+    # (one finger, as in the schematic) turned, in its own well (body g)
+    [("p", ["DUM", "MP10", "MP8", "MP6", "MP5", "MP7", "MP9", "DUM", "MS4", "MS6", "MS1A@r", "MS1B@r"]),
      ("p", ["MP3@r"])],
 ]
 # Fingers: every device is drawn with the ng of the schematic (1 here). Splitting MP3 (20 um) into
@@ -681,7 +685,8 @@ def main():
         if n not in order:
             order.append(n)
     order += sorted(n for n in trunk_nets if n not in order and n not in SUPPLY)
-    order += [n for n in ("VDD", "VSS") if n in trunk_nets]
+    # (a supply can be a cap net too: CC's bottom plate is on VSS; one trunk per net)
+    order += [n for n in ("VDD", "VSS") if n in trunk_nets and n not in order]
     trunk_x = {}
     # trunks run in Metal3 over the right-hand end of the rows (rows use Metal1/Metal2 only)
     need = 0.0

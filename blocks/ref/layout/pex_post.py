@@ -4,10 +4,13 @@
       Schematic for klayout-pex: kpex runs LVS without device combination, so every instance
       with m=k becomes k lines and every instance the layout draws with ng fingers becomes ng
       lines of W/ng (names NAME_1..). The layout dummies are expected in LVS.cdl already.
-  pex_post.py net KPEX.spice OUT.spice PIN PIN ...
+  pex_post.py net KPEX.spice OUT.spice [--names NAMES] PIN PIN ...
       kpex's netlist made ready for the benches: `.subckt ref` with the pins in the given order,
       node names made plain (no '$', '\\'), pre_layout=0 on every kit MOS instance (the kit
       default pre_layout=1 adds estimated fringe caps, which the extraction now supplies).
+      NAMES (lvs_names.py's output, "LAYOUT_NET SCHEMATIC_NET" per line) gives the layout's
+      anonymous nets ($25, and their wiring nodes $25.P0.pSD ...) the schematic's names (d,
+      d.P0.pSD ...), so that a bench can set the state of an internal net on either netlist.
 """
 import json
 import re
@@ -62,7 +65,30 @@ def clean(node):
     return re.sub(r"[^A-Za-z0-9_.]", "_", node)
 
 
-def net(src, dst, pins):
+def read_names(path):
+    names = {}
+    for line in open(path):
+        w = line.split()
+        if len(w) != 2:
+            continue
+        if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", w[1]):
+            sys.exit("pex_post.py: %s: schematic net name %r is not a plain node name" % (path, w[1]))
+        names[w[0]] = w[1]
+    if len(set(names.values())) != len(names):
+        sys.exit("pex_post.py: %s: two layout nets carry one schematic name" % path)
+    return names
+
+
+def named(node, names):
+    """node with its base (the part before the first '.') renamed, if the base is an anonymous net"""
+    base, dot, rest = node.replace("\\$", "$").partition(".")
+    if base in names:
+        return names[base] + dot + rest
+    return node
+
+
+def net(src, dst, pins, names=None):
+    names = names or {}
     lines = logical_lines(open(src).read())
     out = ["* extracted by klayout-pex (2.5D, RC) from the layout of ref; post-processed by pex_post.py",
            "* pre_layout=0 on every MOS: parasitics come from the extraction"]
@@ -89,14 +115,14 @@ def net(src, dst, pins):
         if c == "X":
             first_kv = next((i for i, t in enumerate(w) if "=" in t), len(w))
             model = w[first_kv - 1]
-            nodes = [clean(t) for t in w[1:first_kv - 1]]
+            nodes = [clean(named(t, names)) for t in w[1:first_kv - 1]]
             params = w[first_kv:]
             if model.lower().startswith("sg13_") and ("nmos" in model or "pmos" in model):
                 params = [p for p in params if not p.lower().startswith("pre_layout=")] + ["pre_layout=0"]
                 n_mos += 1
             out.append(" ".join([clean(w[0])] + nodes + [model] + params))
         elif c in "RC":
-            out.append(" ".join([clean(w[0]), clean(w[1]), clean(w[2])] + w[3:]))
+            out.append(" ".join([clean(w[0]), clean(named(w[1], names)), clean(named(w[2], names))] + w[3:]))
             if c == "R":
                 n_r += 1
             else:
@@ -112,6 +138,8 @@ def net(src, dst, pins):
 if __name__ == "__main__":
     if len(sys.argv) >= 5 and sys.argv[1] == "sch":
         sch(sys.argv[2], sys.argv[3], sys.argv[4])
+    elif len(sys.argv) >= 7 and sys.argv[1] == "net" and sys.argv[4] == "--names":
+        net(sys.argv[2], sys.argv[3], sys.argv[6:], read_names(sys.argv[5]))
     elif len(sys.argv) >= 5 and sys.argv[1] == "net":
         net(sys.argv[2], sys.argv[3], sys.argv[4:])
     else:

@@ -13,7 +13,7 @@ Instance names are the paper's; series stacks carry a letter.
 | MN1, MN2 as 2-segment stacks (L 20 um), MN8 as a 4-segment stack (L 40 um) | channel-length modulation of MN1 (V_DS = d - b) and MN8 (drain on PBIAS, which follows VDD) moved V_a - V_b and with it Iref; 4-segment MN8 took LR at ff/125 C/1.32 V from 3.6 to 2.9 mV/V |
 | MP3 wide (16 um), PMOS mirror wide (20 um / 10 um) | the MP5-MN8-MP3 branch stacks two PMOS V_SG: at ss/-40 C/1.08 V MN8 had 20 mV of V_DS left and PSRR fell to -17 dB |
 | compensation capacitor CC (cmim, ~3 pF, 45 x 45 um) from d to VSS | the loop has three slow poles (PBIAS, d, c: long devices, sub-uA currents); without CC a 10 mV supply step set off a ~25 us relaxation oscillation. Its bottom plate was on PBIAS (Miller, across MN8) until that was found to couple the supply: see "Supply rejection" |
-| start-up: current comparator MS4 (PMOS copy of the mirror, 1/4), MS5 (NMOS diode), MS3 (5 x MS5) against the weak pull-up MS1A/B on node s; kick MS2 (NMOS follower from VDD into d, gate s) | the paper does not give its start-up. The kick stays on until the mirror current is 0.25..0.70 of its final value (45 PVT points), from any state; see "Start-up" |
+| start-up: current comparator MS4 (PMOS copy of the mirror, 1/4), MS5 (NMOS diode), MS3 (5 x MS5) against the weak pull-up MS1A/B on node s; kicks MS2 (NMOS follower from VDD into d) and MS9 (into VREF), gates on s; s clamped by MS6..MS8 (diodes) | the paper does not give its start-up. The kick stays on until the mirror current is 0.25..0.70 of its final value (45 PVT points), from any state; see "Start-up" |
 | K(MP2)/K(MP1) = 8 | ln 8 puts ~3 U_T (65-85 mV) across MR1, large against the MP1/MP2 offset |
 | 5-bit trim of K(MP2)/K(MP1): MP2 = 5 units + MP2T0..T4 (1/4 .. 4 units) joined to x by NMOS switches MSW0..4, pins TRIM0..4; code 12 gives N = 8, the untrimmed design | the kit's global spread moves Vref by 5.3 % sigma/mu (below); see "Trim" |
 
@@ -117,13 +117,20 @@ fs/125/1.08, ff/125/1.08 (worst times; the spec: 20 us typ, 50 us PVT):
 | 5 | comparator pulled down by an NMOS with its gate on Vref (tracks the core current within 5 %) | 25.8 us; the kick leaked at 125 C (s at 0.2 V) | 31 us |
 | 6 | small Miller capacitor (0.3..0.9 pF) beside CC, or a MOS resistor in series with CC | 17.4..21 us; PSRR100 back to -65..-71 dB | 33..50 us |
 | 7 | mirror 14/7 um (PBIAS pole 2x faster) | 14.5 us | 28.6 us, but REF_LR 3.4 mV/V at ss/-40 C (limit 3) |
-| built | comparator 5x (MS5 0.5/5, MS3 2.5/5), kick MS2 0.6/2 um, CC 45 um to VSS | 18.5 us (zero) | 31.0 us (ss/-40/1.08, Vref or d at VDD) |
+| 8 | attempt 4 (comparator 5x, MS5 0.5/5, MS3 2.5/5, kick MS2 0.6/2 um) | 18.5 us (zero); 21.8 us on the extracted netlist | 31.0 us (ss/-40/1.08, Vref or d at VDD) |
+| 9 | + clamp of s: MS6 (PMOS diode 4/1) and MS7, MS8 (NMOS diodes 1/10, 0.5/10): d lifted to about its operating value, not beyond | 16.4 us; peak Vref 0.65 V (was 0.82) | 33.8 us |
+| 10 | clamp as replicas of MP3 and MN8 (MS6 8/1 in its own well, MS7 0.75/10, MS8 0.6..2.4/2) | 16.0..18.5 us, no overshoot but a slow approach from below | 34..38 us |
+| built | attempt 9 + MS9, an NMOS follower 0.3/2 um from VDD into VREF (gate s) | 14.7 us | 33.0 us (ss/-40/1.08, Vref or d at VDD) |
 
-What sets the rest: after the kick lets go, the mirror current lags d (MN8's gate area, the ~10 pF
-of the mirror gates on PBIAS), d overshoots, and the loop swings Vref over and under its final
-value (0.82 V peak at tt) before it settles; the recovery from below runs at the low-current loop
-gain. The mirror's gate area is what the line regulation at 1.08 V needs (attempt 7), so the start-up
-stays at 18.5 us at tt against the 20 us limit and 31 us against 50 us at the corners.
+The clamp (MS6..MS8) holds s at V_SG + 2 V_GS, about one V_GS above the operating d, so the follower
+MS2 lifts d close to its operating value and not beyond; MS9 lifts Vref at once to ~s - V_GS, so that
+MR1 (gate on Vref) conducts when the mirror starts: with Vref still at 0 the core reads the rising
+current as too high and pulls d down again (the undershoot of attempts 4..8). What sets the rest:
+the loop rings once with a period of ~8 us (the ~10 pF of mirror gates on PBIAS, the 3 pF on d) and
+its approach from below runs at the low-current loop gain. The mirror's gate area is what the line
+regulation at 1.08 V needs (attempt 7). At ss/-40 C/1.08 V the clamp sits above VDD and the kick is
+the plain follower; the starts with Vref or d at VDD take longest there (the mirror must first
+discharge them through the stack).
 
 ### Supply rejection
 
@@ -142,8 +149,12 @@ V_DS >= 4 U_T: their current is 3.7 % below the saturated law there, which bends
 hot/fast (part of the 85..91 ppm/C box TC at ff). MN4 and MN5 run at V_DS 0.11..0.16 V, below their
 V_DS,sat: eq. (6) holds for them only as the refined model writes it (their own V_DS), not as the
 paper does. MP6 and MP7 keep 0.22 and 0.24 V of source-drain at ss/-40 C/1.08 V, which sets REF_LR
-there (2.65 mV/V). Holding these regions needs more headroom than 1.08 V gives with this stack (a
-wider MN1/MN2 or MN8, tried to lower d and c, moved the box TC to 40..380 ppm/C): not done here.
+there (2.65 mV/V). Holding these regions needs more headroom than 1.08 V gives with this stack; tried
+(sizes changed one at a time, TC not re-balanced): MN1/MN2 twice as wide or MN8 twice as wide (to
+lower c and d) moved the box TC to 40..380 ppm/C; MP3 twice as wide raised REF_LR to 17.8 mV/V at
+ss/-40 C; MP1/MP2 (and the trim units) twice as wide brought the worst REF_LR from 2.7 to 1.9 mV/V
+but the box TC to 106..157 ppm/C, which would need K(MN7) and K(MR1) re-balanced (the sizing of the
+hand-analysis issue): not done here.
 
 ### Known limits
 

@@ -38,18 +38,22 @@ fails its spec row on the extracted netlist).
 - Rows of devices, gates vertical, each row inside a p+ guard ring tied to VSS (contacts on three sides,
   isolated contact pads on the top side between the risers, so no tie runs more than 6 um from a
   contact [LU.d1]). PMOS groups sit in their own n-well with an n+ ring on their body net: MP1, MP2 and
-  MP3 (body on their own source) each get their own well, the mirror and MS1A/B share the VDD well.
+  MP3 (body on their own source) each get their own well; the mirror, the start-up copy MS4, the clamp
+  diode MS6 and MS1A/B share the VDD well.
 - Every terminal rises in Metal1 to a Metal2 track of its net in the channel above its row; nets used in
   more than one row, the pins and the capacitor nets get a vertical Metal3 trunk at the right-hand end
   (over the rows: the rows use Metal1/2 only). VDD and VSS have 0.8 um tracks and 2 um trunks.
 - Pins: text and pin shape on Metal3 (30/25, 30/2) at the top end of the VDD, VSS, VREF, PBIAS trunks.
-- MIM capacitor over the rows (Metal5/TopMetal1 above the Metal1-3 routing). Bottom plate (Metal5,
-  PBIAS) reached by a Metal5 strap from the plate margin outside the MIM, so the plate stays one polygon
+- MIM capacitor CC (d to VSS) over the rows (Metal5/TopMetal1 above the Metal1-3 routing). Bottom plate
+  (Metal5, VSS) reached by a Metal5 strap from the plate margin outside the MIM, so the plate stays one polygon
   for the extractors; top plate (TopMetal1, d) by a TopMetal1 strap; both to via_stack PCells on the trunks.
 - Matching: MP2 (8 units) split 4 | MP1 | 4 in three wells, dummies at each well's ends; PMOS mirror
   MP5..MP10 in one row, reference MP5 in the middle, dummies at both ends; output stack MN4 (3 units),
   MN5 (2), MN7 (1) interleaved about a common centre between MN3 and MN6, dummies at the ends; MR1 chain
-  with end dummies; loop pairs mirrored about the row centre.
+  with end dummies; loop pairs mirrored about the row centre. Start-up: MS4 (mirror copy, gate PBIAS)
+  in the mirror's well right of its end dummy, then MS6; the comparator's NMOS mirror MS5 (diode) and MS3
+  side by side in one segment after the MR1 chain, with the clamp diodes MS7, MS8; the source followers
+  MS2 (VDD to d) and MS9 (VDD to VREF) after the loop pairs.
 - Dummies are real transistors with gate, source, drain and body on one net (the well's body net or
   VSS). They are not in ref.sch, so the flow appends them to the LVS netlist from `ref.json`
   (`MDUMMYn ...`, all four terminals on one net) and LVS checks them like any device.
@@ -73,8 +77,12 @@ the generator option (`# gen:`) and the check that must catch it (`# caught-by: 
 
 ## Known limits
 
-- `make pex` takes about 6 minutes (kpex about 80-100 s on this layout, most of it in the large
-  capacitor plates; the rest are the benches twice). It is not part of `layout-test`.
+- `make pex` takes about 8 minutes on 4 cores (kpex about 80-160 s on this layout, most of it in the
+  large capacitor plates; the rest are the benches twice, 33 start-up transients each). It is not part
+  of `layout-test`.
+- The extracted netlist names the layout's nets after the schematic's: kpex's own LVS cross-reference
+  (`lvs_names.py`) gives each anonymous net ($25) its schematic name (d), and `pex_post.py net --names`
+  renames it and its wiring nodes, so the start-up benches can set internal nets on both netlists.
 - kpex leaves the n-wells out of the resistance network (no sheet resistance in its tech data): the
   PMOS bulks are ideal connections to their ties. Well-to-substrate junctions are in neither netlist.
 - Density (`--no_density`) is for the finished tile, not this block.
