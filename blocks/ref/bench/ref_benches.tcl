@@ -169,19 +169,28 @@ proc ref::bench_dc {form} {
     variable lr_vdd
     lassign $lr_vdd vlo vhi
     set recs {}
+    set swept {}
     foreach cond [conditions $form] {
         lassign $cond c t v
         flow::note "  REF_LR/REF_IQ/REF_VREF: $c/$t/$v"
         set name dc_${c}_${t}_$v
-        set ctl "set wr_singlescale\ndc VDD $lr_vdd\nwrdata $name.dat v(vref)\nop\nprint v(vref) i(vdd)"
+        # the VDD sweep (REF_LR) once per (corner, T): the supplies of a form share it
+        set lr_here [expr {[list $c $t] ni $swept}]
+        set ctl "op\nprint v(vref) i(vdd)"
+        if {$lr_here} {
+            lappend swept [list $c $t]
+            set ctl "set wr_singlescale\ndc VDD $lr_vdd\nwrdata $name.dat v(vref)\n$ctl"
+        }
         set out [flow::ngspice $name [deck $c $t $v $ctl]]
-        set rows [flow::wrdata [file join $flow::build sim $name $name.dat]]
-        set vs {}
-        foreach r $rows { lappend vs [lindex $r 1] }
-        set lr [expr {([tcl::mathfunc::max {*}$vs] - [tcl::mathfunc::min {*}$vs]) / ($vhi - $vlo) * 1e3}]
         set s [flow::scalars $out]
         set iq [expr {-[flow::get $s i(vdd)] * 1e6}]
-        lappend recs [list REF_LR $c/$t/$vlo..$vhi $lr mV/V ""]
+        if {$lr_here} {
+            set rows [flow::wrdata [file join $flow::build sim $name $name.dat]]
+            set vs {}
+            foreach r $rows { lappend vs [lindex $r 1] }
+            set lr [expr {([tcl::mathfunc::max {*}$vs] - [tcl::mathfunc::min {*}$vs]) / ($vhi - $vlo) * 1e3}]
+            lappend recs [list REF_LR $c/$t/$vlo..$vhi $lr mV/V ""]
+        }
         lappend recs [list REF_IQ $c/$t/$v $iq uA "reference alone (its share of SUB_IQ)"]
         dict set ref::vref_op $c/$t/$v [flow::get $s v(vref)]
     }

@@ -96,15 +96,15 @@ Not done here: no layout of this block (only the reference is laid out).
   is ~2..3 ns later (13.3 ns after STB at ss/-40/1.08), well inside the sequencer's 2 cycles.
 
 
-Written by `make characterize` (flow/characterize.tcl) from the **short form** of commit 659da1c (records of 2026-12-17, short.tsv): tt/27/1.20, ss/-40/1.08 and ff/125/1.32 (each with its resistor corners), Monte Carlo of 10 (global + mismatch, seed 20) and a mismatch-only Monte Carlo of 10 at every trip point.
+Written by `make characterize` (flow/characterize.tcl) from the **short form** of commit f8a27a9 (records of 2026-12-17, short.tsv): tt/27/1.20, ss/-40/1.08 and ff/125/1.32 (each with its resistor corners), Monte Carlo of 10 (global + mismatch, seed 20) and a mismatch-only Monte Carlo of 10 at every trip point.
 
 ## Summary against the specification
 
 | ID | check | typical (tt/27 C) | worst | at | limit | paper | result |
 |---|---|---|---|---|---|---|---|
-| FS_RTRIP_SPREAD | mc | - | 3.343 % | mc/tt/27/1.20/mhigh/n=10 | <= 5 % | not given | PASS |
-| FS_RTRIP_SPREAD | pvt | 0.9681 x nominal | 1.192 x nominal | ff/125/1.32/res_wcs/mhigh | 0.7..1.3 x nominal | not given | PASS |
-| FS_MARGIN | pvt | 5.991 x | 4.924 x | ff/125/1.32/res_wcs | >= 3 x | not given | PASS |
+| FS_RTRIP_SPREAD | mc | - | 3.51 % | mc/tt/27/1.20/mhigh/n=10 | <= 5 % | not given | PASS |
+| FS_RTRIP_SPREAD | pvt | 0.9445 x nominal | 1.214 x nominal | ff/125/1.32/res_wcs/mhigh | 0.7..1.3 x nominal | not given | PASS |
+| FS_MARGIN | pvt | 5.877 x | 4.839 x | ff/125/1.32/res_wcs | >= 3 x | not given | PASS |
 | FS_MARGINAL | pvt | pass | pass | tt/27/1.20/res_typ | pass | not given | PASS |
 | LAY_DRC | block | - | - | fmux | <= 0 errors | not given | not built (no layout of the fuse mux yet; the issue "One layout engine for every block; the bias distributor and the fuse mux laid out and signed off") |
 | LAY_DRC | block | - | - | fsense | <= 0 errors | not given | not built (no layout of the fuse-sense comparator yet; the issue "Fuse-sense comparator laid out: DRC, LVS, extracted trip and margins, the input-open fault in layout") |
@@ -121,36 +121,36 @@ Written by `make characterize` (flow/characterize.tcl) from the **short form** o
 
 | ID | check | condition | measured | limit | result | note |
 |---|---|---|---|---|---|---|
-| FS_RTRIP_SPREAD | mc | mc/tt/27/1.20/normal/n=10 | 3.199 % | <= 5 % | PASS | mu 1378.3 ohm, sigma 44.1 ohm (global + mismatch); mismatch only at tt/27/1.20/res_typ: sigma/mu 1.06 % (mismatch-only MC, n=10, seeds 20..) |
-| FS_RTRIP_SPREAD | mc | mc/tt/27/1.20/mlow/n=10 | 3.084 % | <= 5 % | PASS | mu 921.2 ohm, sigma 28.4 ohm (global + mismatch); mismatch only at tt/27/1.20/res_typ: sigma/mu 0.87 % (mismatch-only MC, n=10, seeds 20..) |
-| FS_RTRIP_SPREAD | mc | mc/tt/27/1.20/mhigh/n=10 | 3.343 % | <= 5 % | PASS | mu 1837.5 ohm, sigma 61.4 ohm (global + mismatch); mismatch only at tt/27/1.20/res_typ: sigma/mu 1.28 % (mismatch-only MC, n=10, seeds 20..) |
-| FS_RTRIP_SPREAD | pvt | tt/27/1.20/res_typ/normal | 0.9681 x nominal | 0.7..1.3 x nominal | PASS | trip 1374.4 ohm, trip -+3 sigma = 0.968..1.032 x 1374.4 ohm; sigma at this point: sigma/mu 1.06 % (mismatch-only MC, n=10, seeds 20..) |
-| FS_RTRIP_SPREAD | pvt | tt/27/1.20/res_typ/mlow | 1.026 x nominal | 0.7..1.3 x nominal | PASS | trip 918.0 ohm, trip -+3 sigma = 0.974..1.026 x 918.0 ohm; sigma at this point: sigma/mu 0.87 % (mismatch-only MC, n=10, seeds 20..) |
-| FS_RTRIP_SPREAD | pvt | tt/27/1.20/res_typ/mhigh | 1.039 x nominal | 0.7..1.3 x nominal | PASS | trip 1828.1 ohm, trip -+3 sigma = 0.961..1.039 x 1828.1 ohm; sigma at this point: sigma/mu 1.28 % (mismatch-only MC, n=10, seeds 20..) |
+| FS_RTRIP_SPREAD | mc | mc/tt/27/1.20/normal/n=10 | 3.347 % | <= 5 % | PASS | mu 1362.7 ohm, sigma 45.6 ohm (global + mismatch); mismatch only at tt/27/1.20/res_typ: sigma/mu 1.85 % (mismatch-only MC, n=10, seeds 20..) |
+| FS_RTRIP_SPREAD | mc | mc/tt/27/1.20/mlow/n=10 | 3.089 % | <= 5 % | PASS | mu 910.1 ohm, sigma 28.1 ohm (global + mismatch); mismatch only at tt/27/1.20/res_typ: sigma/mu 1.50 % (mismatch-only MC, n=10, seeds 20..) |
+| FS_RTRIP_SPREAD | mc | mc/tt/27/1.20/mhigh/n=10 | 3.51 % | <= 5 % | PASS | mu 1816.4 ohm, sigma 63.8 ohm (global + mismatch); mismatch only at tt/27/1.20/res_typ: sigma/mu 1.95 % (mismatch-only MC, n=10, seeds 20..) |
+| FS_RTRIP_SPREAD | pvt | tt/27/1.20/res_typ/normal | 0.9445 x nominal | 0.7..1.3 x nominal | PASS | trip 1374.4 ohm, trip -+3 sigma = 0.944..1.056 x 1374.4 ohm; sigma at this point: sigma/mu 1.85 % (mismatch-only MC, n=10, seeds 20..) |
+| FS_RTRIP_SPREAD | pvt | tt/27/1.20/res_typ/mlow | 1.045 x nominal | 0.7..1.3 x nominal | PASS | trip 918.0 ohm, trip -+3 sigma = 0.955..1.045 x 918.0 ohm; sigma at this point: sigma/mu 1.50 % (mismatch-only MC, n=10, seeds 20..) |
+| FS_RTRIP_SPREAD | pvt | tt/27/1.20/res_typ/mhigh | 1.059 x nominal | 0.7..1.3 x nominal | PASS | trip 1828.1 ohm, trip -+3 sigma = 0.941..1.059 x 1828.1 ohm; sigma at this point: sigma/mu 1.95 % (mismatch-only MC, n=10, seeds 20..) |
 | FS_TRIP | mlow | tt/27/1.20/res_typ/mlow | 0.668 x normal | 0.633..0.700 x normal | PASS | mlow trip 918.0 ohm / normal trip 1374.4 ohm |
 | FS_TRIP | mhigh | tt/27/1.20/res_typ/mhigh | 1.33 x normal | 1.267..1.400 x normal | PASS | mhigh trip 1828.1 ohm / normal trip 1374.4 ohm |
-| FS_MARGIN | pvt | tt/27/1.20/res_typ | 5.991 x | >= 3 x | PASS | intact 132.5 ohm, blown 11374 ohm; trip-3s/intact / blown/trip+3s: normal 10.04/8.02, mlow 6.75/12.07, mhigh 13.26/5.99; sigma/mu (mismatch MC at this point, n=10) % normal 1.06, mlow 0.87, mhigh 1.28 |
+| FS_MARGIN | pvt | tt/27/1.20/res_typ | 5.877 x | >= 3 x | PASS | intact 132.5 ohm, blown 11374 ohm; trip-3s/intact / blown/trip+3s: normal 9.79/7.84, mlow 6.61/11.86, mhigh 12.99/5.88; sigma/mu (mismatch MC at this point, n=10) % normal 1.85, mlow 1.50, mhigh 1.95 |
 | FS_MARGINAL | pvt | tt/27/1.20/res_typ | pass  | pass | PASS | marginal 1314 ohm reads ML/N/MH = 100 |
-| FS_RTRIP_SPREAD | pvt | ss/-40/1.08/res_bcs/normal | 0.883 x nominal | 0.7..1.3 x nominal | PASS | trip 1241.6 ohm, trip -+3 sigma = 0.883..0.924 x 1374.4 ohm; sigma at this point: sigma/mu 0.75 % (mismatch-only MC, n=10, seeds 20..) |
-| FS_RTRIP_SPREAD | pvt | ss/-40/1.08/res_bcs/mlow | 0.8844 x nominal | 0.7..1.3 x nominal | PASS | trip 828.1 ohm, trip -+3 sigma = 0.884..0.920 x 918.0 ohm; sigma at this point: sigma/mu 0.65 % (mismatch-only MC, n=10, seeds 20..) |
-| FS_RTRIP_SPREAD | pvt | ss/-40/1.08/res_bcs/mhigh | 0.8811 x nominal | 0.7..1.3 x nominal | PASS | trip 1654.6 ohm, trip -+3 sigma = 0.881..0.929 x 1828.1 ohm; sigma at this point: sigma/mu 0.89 % (mismatch-only MC, n=10, seeds 20..) |
+| FS_RTRIP_SPREAD | pvt | ss/-40/1.08/res_bcs/normal | 0.8607 x nominal | 0.7..1.3 x nominal | PASS | trip 1241.6 ohm, trip -+3 sigma = 0.861..0.946 x 1374.4 ohm; sigma at this point: sigma/mu 1.57 % (mismatch-only MC, n=10, seeds 20..) |
+| FS_RTRIP_SPREAD | pvt | ss/-40/1.08/res_bcs/mlow | 0.869 x nominal | 0.7..1.3 x nominal | PASS | trip 828.1 ohm, trip -+3 sigma = 0.869..0.935 x 918.0 ohm; sigma at this point: sigma/mu 1.22 % (mismatch-only MC, n=10, seeds 20..) |
+| FS_RTRIP_SPREAD | pvt | ss/-40/1.08/res_bcs/mhigh | 0.8613 x nominal | 0.7..1.3 x nominal | PASS | trip 1654.6 ohm, trip -+3 sigma = 0.861..0.949 x 1828.1 ohm; sigma at this point: sigma/mu 1.61 % (mismatch-only MC, n=10, seeds 20..) |
 | FS_TRIP | mlow | ss/-40/1.08/res_bcs/mlow | 0.667 x normal | 0.633..0.700 x normal | PASS | mlow trip 828.1 ohm / normal trip 1241.6 ohm |
 | FS_TRIP | mhigh | ss/-40/1.08/res_bcs/mhigh | 1.333 x normal | 1.267..1.400 x normal | PASS | mhigh trip 1654.6 ohm / normal trip 1241.6 ohm |
-| FS_MARGIN | pvt | ss/-40/1.08/res_bcs | 5.976 x | >= 3 x | PASS | intact 91.5 ohm, blown 10151 ohm; trip-3s/intact / blown/trip+3s: normal 13.27/8.00, mlow 8.88/12.02, mhigh 17.61/5.98; sigma/mu (mismatch MC at this point, n=10) % normal 0.75, mlow 0.65, mhigh 0.89 |
+| FS_MARGIN | pvt | ss/-40/1.08/res_bcs | 5.851 x | >= 3 x | PASS | intact 91.5 ohm, blown 10151 ohm; trip-3s/intact / blown/trip+3s: normal 12.93/7.81, mlow 8.72/11.82, mhigh 17.22/5.85; sigma/mu (mismatch MC at this point, n=10) % normal 1.57, mlow 1.22, mhigh 1.61 |
 | FS_MARGINAL | pvt | ss/-40/1.08/res_bcs | pass  | pass | PASS | marginal 1178 ohm reads ML/N/MH = 100 |
-| FS_RTRIP_SPREAD | pvt | ff/125/1.32/res_wcs/normal | 1.178 x nominal | 0.7..1.3 x nominal | PASS | trip 1518.5 ohm, trip -+3 sigma = 1.032..1.178 x 1374.4 ohm; sigma at this point: sigma/mu 2.20 % (mismatch-only MC, n=10, seeds 20..) |
-| FS_RTRIP_SPREAD | pvt | ff/125/1.32/res_wcs/mlow | 1.164 x nominal | 0.7..1.3 x nominal | PASS | trip 1016.3 ohm, trip -+3 sigma = 1.050..1.164 x 918.0 ohm; sigma at this point: sigma/mu 1.72 % (mismatch-only MC, n=10, seeds 20..) |
-| FS_RTRIP_SPREAD | pvt | ff/125/1.32/res_wcs/mhigh | 1.192 x nominal | 0.7..1.3 x nominal | PASS | trip 2025.7 ohm, trip -+3 sigma = 1.024..1.192 x 1828.1 ohm; sigma at this point: sigma/mu 2.52 % (mismatch-only MC, n=10, seeds 20..) |
+| FS_RTRIP_SPREAD | pvt | ff/125/1.32/res_wcs/normal | 1.2 x nominal | 0.7..1.3 x nominal | PASS | trip 1518.5 ohm, trip -+3 sigma = 1.009..1.200 x 1374.4 ohm; sigma at this point: sigma/mu 2.88 % (mismatch-only MC, n=10, seeds 20..) |
+| FS_RTRIP_SPREAD | pvt | ff/125/1.32/res_wcs/mlow | 1.182 x nominal | 0.7..1.3 x nominal | PASS | trip 1016.3 ohm, trip -+3 sigma = 1.032..1.182 x 918.0 ohm; sigma at this point: sigma/mu 2.26 % (mismatch-only MC, n=10, seeds 20..) |
+| FS_RTRIP_SPREAD | pvt | ff/125/1.32/res_wcs/mhigh | 1.214 x nominal | 0.7..1.3 x nominal | PASS | trip 2025.7 ohm, trip -+3 sigma = 1.002..1.214 x 1828.1 ohm; sigma at this point: sigma/mu 3.18 % (mismatch-only MC, n=10, seeds 20..) |
 | FS_TRIP | mlow | ff/125/1.32/res_wcs/mlow | 0.6693 x normal | 0.633..0.700 x normal | PASS | mlow trip 1016.3 ohm / normal trip 1518.5 ohm |
 | FS_TRIP | mhigh | ff/125/1.32/res_wcs/mhigh | 1.334 x normal | 1.267..1.400 x normal | PASS | mhigh trip 2025.7 ohm / normal trip 1518.5 ohm |
-| FS_MARGIN | pvt | ff/125/1.32/res_wcs | 4.924 x | >= 3 x | PASS | intact 195.8 ohm, blown 12753 ohm; trip-3s/intact / blown/trip+3s: normal 7.24/7.88, mlow 4.92/11.93, mhigh 9.56/5.85; sigma/mu (mismatch MC at this point, n=10) % normal 2.20, mlow 1.72, mhigh 2.52 |
+| FS_MARGIN | pvt | ff/125/1.32/res_wcs | 4.839 x | >= 3 x | PASS | intact 195.8 ohm, blown 12753 ohm; trip-3s/intact / blown/trip+3s: normal 7.09/7.73, mlow 4.84/11.75, mhigh 9.36/5.75; sigma/mu (mismatch MC at this point, n=10) % normal 2.88, mlow 2.26, mhigh 3.18 |
 | FS_MARGINAL | pvt | ff/125/1.32/res_wcs | pass  | pass | PASS | marginal 1468 ohm reads ML/N/MH = 100 |
-| FS_EPB | - | tt/27/1.20 | 5.862 pJ/bit | - | info | bias + fuse sense, worst fuse; decision 10.41 ns after STB; PG at the first sense -83.7 mV from settled; seq-timed reads ML/MH/N intact/blown/marginal = 000 111 100 |
-| FS_IQ | - | tt/27/1.20 | 3.496 uA | - | info | reference 3.488 uA + bias distributor and fuse sense idle (EN=0 after a read) 8.76 nA |
-| FS_EPB | - | ss/-40/1.08 | 5.27 pJ/bit | - | info | bias + fuse sense, worst fuse; decision 13.29 ns after STB; PG at the first sense -49.0 mV from settled; seq-timed reads ML/MH/N intact/blown/marginal = 000 111 100 |
-| FS_IQ | - | ss/-40/1.08 | 4.111 uA | - | info | reference 4.109 uA + bias distributor and fuse sense idle (EN=0 after a read) 2.21 nA |
-| FS_EPB | - | ff/125/1.32 | 7.47 pJ/bit | - | info | bias + fuse sense, worst fuse; decision 10.12 ns after STB; PG at the first sense -133.0 mV from settled; seq-timed reads ML/MH/N intact/blown/marginal = 000 111 100 |
-| FS_IQ | - | ff/125/1.32 | 3.261 uA | - | info | reference 2.816 uA + bias distributor and fuse sense idle (EN=0 after a read) 445.26 nA |
+| FS_EPB | - | tt/27/1.20 | 5.865 pJ/bit | - | info | bias + fuse sense, worst fuse; decision 10.41 ns after STB; PG at the first sense -83.8 mV from settled; seq-timed reads ML/MH/N intact/blown/marginal = 000 111 100 |
+| FS_IQ | - | tt/27/1.20 | 3.644 uA | - | info | reference 3.635 uA + bias distributor and fuse sense idle (EN=0 after a read) 8.73 nA |
+| FS_EPB | - | ss/-40/1.08 | 5.27 pJ/bit | - | info | bias + fuse sense, worst fuse; decision 13.29 ns after STB; PG at the first sense -49.1 mV from settled; seq-timed reads ML/MH/N intact/blown/marginal = 000 111 100 |
+| FS_IQ | - | ss/-40/1.08 | 4.29 uA | - | info | reference 4.288 uA + bias distributor and fuse sense idle (EN=0 after a read) 2.22 nA |
+| FS_EPB | - | ff/125/1.32 | 7.473 pJ/bit | - | info | bias + fuse sense, worst fuse; decision 10.12 ns after STB; PG at the first sense -133.0 mV from settled; seq-timed reads ML/MH/N intact/blown/marginal = 000 111 100 |
+| FS_IQ | - | ff/125/1.32 | 3.377 uA | - | info | reference 2.932 uA + bias distributor and fuse sense idle (EN=0 after a read) 445.21 nA |
 | LAY_DRC | block | fmux | none errors | <= 0 errors | not built (no layout of the fuse mux yet; the issue "One layout engine for every block; the bias distributor and the fuse mux laid out and signed off") | no layout of fmux yet |
 | LAY_LVS | block | fmux | none  | pass | not built (no layout of the fuse mux yet; the issue "One layout engine for every block; the bias distributor and the fuse mux laid out and signed off") | no layout of fmux yet |
 | LAY_DRC | block | fsense | none errors | <= 0 errors | not built (no layout of the fuse-sense comparator yet; the issue "Fuse-sense comparator laid out: DRC, LVS, extracted trip and margins, the input-open fault in layout") | no layout of fsense yet |
