@@ -943,7 +943,19 @@ hand-analysis issue): not done here.
 - Untrimmed, Vref tracks V_TH0 of the kit (eq. 11): corners move it +-8 %, the global process Monte
   Carlo by ~5.5 % sigma/mu, mismatch alone by ~1.5 %. The REF_VREF MC row is met after the one-point
   trim; the TC cost of that trim is above.
-- Start-up takes 11-19 us at tt and up to 31 us at the corners, from every start state of the bench:
-  the loop is slow (sub-uA currents, long devices, ~10 pF of mirror gates on PBIAS, the 3 pF CC),
-  and Vref's own capacitance (the 1 pF bench load and MR1's gates) sets much of it.
+- Start-up takes 13.0-17.5 us at tt/27 C (every supply and start state of the full form; up to
+  19.5 us on the extracted netlist at 1.20 V, 0.5 us inside the limit) and up to 32.9 us at the
+  corners (ss/-40 C/1.08 V, Vref or d held at VDD): the loop is slow (sub-uA currents, long devices,
+  ~10 pF of mirror gates on PBIAS, the 3 pF CC) and still rings once after the kick lets go (Vref
+  peaks up to ~160 mV above its final value at tt, ~300 mV at ff/125 C/1.32 V).
+- PSRR100 at the corners at 1.08 V (-48.2 dB at ss/-40 C) and REF_LR (2.65-2.68 mV/V at ss/-40 C and
+  ff/125 C) are the mirror's output conductance at low headroom; see "Operating regions".
+
+### Extracted against schematic
+
+The layout (blocks/ref/layout, report.md there) is re-simulated from its klayout-pex RC netlist at
+tt/27/1.20, ss/-40/1.08 and ff/125/1.32 (PEX_REF): Vref moves by -0.375 mV; box TC 25.5 / 17.3 /
+85.5 ppm/C (schematic 26.2 / 16.3 / 86.0); REF_LR and PSRR100 within 0.01 mV/V and 0.7 dB; start-up
+up to 2.7 us slower (tt worst 19.46 us, every loop node at VDD; ss/-40 worst 33.0 us). The table of
+every case, schematic beside layout, is in report.md.
 
