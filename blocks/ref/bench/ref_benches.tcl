@@ -45,25 +45,26 @@ namespace eval ref {
     #              internal net of the loop and the stack high
     # kind dip:    settled (operating point), VDD falls to 0 V in `ramp`, stays at 0 V for tstart_dip,
     #              returns in `ramp`
-    # window: simulated time after VDD has reached its final value. Three times the 50 us PVT limit,
-    # so a start-up slower than the limit reads as "not settled within N us" (value N, a lower bound
-    # that FAILs) without simulating the milliseconds it may take. max_step: the slow ramps follow DC
+    # window: simulated time after VDD has reached its final value. Twice the 50 us PVT limit, so a
+    # start-up slower than the limit reads as "not settled within N us" (value N, a lower bound that
+    # FAILs) without simulating the milliseconds it may take (150 us before: a third more time in the
+    # 66 transients of the test command, schematic and extracted, for no other verdict). max_step: the slow ramps follow DC
     # (the step only bounds how often Vref is sampled); the fast edges and the start-up itself need more:
     # 100 ns reads the start-up times within 0.2 us of a 20 ns run (18.25 against 18.43 us at tt/27/1.20).
     # Every case ends on the DC solution or fails: settling is judged against the operating point of
     # the same deck (a transient that comes to rest elsewhere, a wrong stable state, never settles).
     variable tstart_cases {
-        {ramp1us  ramp   1e-6  150e-6 100e-9}
-        {ramp1ms  ramp   1e-3  150e-6 500e-9}
-        {ramp10ms ramp   10e-3 150e-6 5e-6}
-        {zero     step   10e-9 150e-6 100e-9}
-        {halfon   halfon 0     150e-6 100e-9}
-        {vrefhigh ic     0     150e-6 100e-9 {PBIAS VREF}}
-        {dhigh    ic     0     150e-6 100e-9 {PBIAS d}}
-        {shigh    ic     0     150e-6 100e-9 {s}}
-        {khigh    ic     0     150e-6 100e-9 {PBIAS k}}
-        {allhigh  ic     0     150e-6 100e-9 {PBIAS VREF d c f w s k}}
-        {dip50us  dip    10e-9 150e-6 100e-9}
+        {ramp1us  ramp   1e-6  100e-6 100e-9}
+        {ramp1ms  ramp   1e-3  100e-6 500e-9}
+        {ramp10ms ramp   10e-3 100e-6 5e-6}
+        {zero     step   10e-9 100e-6 100e-9}
+        {halfon   halfon 0     100e-6 100e-9}
+        {vrefhigh ic     0     100e-6 100e-9 {PBIAS VREF}}
+        {dhigh    ic     0     100e-6 100e-9 {PBIAS d}}
+        {shigh    ic     0     100e-6 100e-9 {s}}
+        {khigh    ic     0     100e-6 100e-9 {PBIAS k}}
+        {allhigh  ic     0     100e-6 100e-9 {PBIAS VREF d c f w s k}}
+        {dip50us  dip    10e-9 100e-6 100e-9}
     }
     variable tstart_from 1.08    ;# V: the start-up time runs from VDD crossing this (rising)
     variable tstart_within 0.01  ;# settled: Vref stays within this fraction of its DC value
