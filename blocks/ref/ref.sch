@@ -8,7 +8,7 @@ T {Resistorless all-MOS voltage reference after Zhang et al., \"A Novel Low Line
 T {Instance names follow the paper; series stacks carry a letter (MN1A/MN1B, MR1A..D); MP2T0..T4 with MSW0..4 trim MP2.} 0 -230 0 0 0.4 0.4 {}
 T {Sizes: parameters from ref_sizes.spice, written by hand/ref_hand.py (eqs. 3, 5, 11, 12).} 0 -200 0 0 0.4 0.4 {}
 T {PMOS diodes MP1..MP3 sit in their own n-wells, body to source: no body effect in eq. (3).} 0 -170 0 0 0.4 0.4 {}
-T {Start-up: MS4 copies the mirror current into the diode MS5; MS3 (gate k) compares it with the weak pull-up MS1A/B on s; while the copy is below it, s is high and MS2 (source follower, VDD to d) lifts the loop node d. MS6..MS8 (a PMOS and two NMOS diodes) clamp s about one V_GS above the operating d, so d is not lifted far past it; MS9 (follower, VDD to VREF) lifts Vref with it, so that MR1 conducts from the start.} 1700 -160 0 0 0.3 0.3 {}
+T {Start-up: MS4 copies the mirror current into the diode MS5; MS3 (gate k) compares it with the weak pull-up MS1A/B on s; while the copy is below it, s is high and MS2 (source follower, VDD to d) lifts the loop node d. MS6..MS8 (a PMOS and two NMOS diodes) clamp s about one V_GS above the operating d, so d is not lifted far past it; MS9 (follower, VDD to VREF) lifts Vref with it, so that MR1 conducts from the start. MS10/MS11 invert s; MS12A/B, a weak PMOS current into d, finish the kick where the follower MS2 runs out of V_GS (1.08 V, cold).} 1700 -160 0 0 0.3 0.3 {}
 T {CC (cmim) from d to VSS: d is the dominant pole of the loop; its bottom plate no longer on PBIAS, which follows VDD.} -300 300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP5
 l='mp_mir_l'
@@ -570,6 +570,70 @@ N 2100 830 2100 850 {lab=VREF}
 C {lab_pin.sym} 2100 850 0 1 {name=l915 sig_type=std_logic lab=VREF}
 N 2100 800 2140 800 {lab=VSS}
 C {lab_pin.sym} 2140 800 2 0 {name=l916 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2340 200 0 0 {name=MS10
+l='ms10_l'
+w='ms10_w'
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 2360 170 2360 150 {lab=sb}
+C {lab_pin.sym} 2360 150 0 1 {name=l921 sig_type=std_logic lab=sb}
+N 2320 200 2280 200 {lab=s}
+C {lab_pin.sym} 2280 200 0 0 {name=l922 sig_type=std_logic lab=s}
+N 2360 230 2360 250 {lab=VSS}
+C {lab_pin.sym} 2360 250 0 1 {name=l923 sig_type=std_logic lab=VSS}
+N 2360 200 2400 200 {lab=VSS}
+C {lab_pin.sym} 2400 200 2 0 {name=l924 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2340 400 0 0 {name=MS11
+l='ms11_l'
+w='ms11_w'
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 2360 370 2360 350 {lab=VDD}
+C {lab_pin.sym} 2360 350 0 1 {name=l925 sig_type=std_logic lab=VDD}
+N 2320 400 2280 400 {lab=VSS}
+C {lab_pin.sym} 2280 400 0 0 {name=l926 sig_type=std_logic lab=VSS}
+N 2360 430 2360 450 {lab=sb}
+C {lab_pin.sym} 2360 450 0 1 {name=l927 sig_type=std_logic lab=sb}
+N 2360 400 2400 400 {lab=VDD}
+C {lab_pin.sym} 2400 400 2 0 {name=l928 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2340 600 0 0 {name=MS12A
+l='ms12_l'
+w='ms12_w'
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 2360 570 2360 550 {lab=VDD}
+C {lab_pin.sym} 2360 550 0 1 {name=l929 sig_type=std_logic lab=VDD}
+N 2320 600 2280 600 {lab=sb}
+C {lab_pin.sym} 2280 600 0 0 {name=l930 sig_type=std_logic lab=sb}
+N 2360 630 2360 650 {lab=kb}
+C {lab_pin.sym} 2360 650 0 1 {name=l931 sig_type=std_logic lab=kb}
+N 2360 600 2400 600 {lab=VDD}
+C {lab_pin.sym} 2400 600 2 0 {name=l932 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2340 800 0 0 {name=MS12B
+l='ms12_l'
+w='ms12_w'
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 2360 770 2360 750 {lab=kb}
+C {lab_pin.sym} 2360 750 0 1 {name=l933 sig_type=std_logic lab=kb}
+N 2320 800 2280 800 {lab=sb}
+C {lab_pin.sym} 2280 800 0 0 {name=l934 sig_type=std_logic lab=sb}
+N 2360 830 2360 850 {lab=d}
+C {lab_pin.sym} 2360 850 0 1 {name=l935 sig_type=std_logic lab=d}
+N 2360 800 2400 800 {lab=VDD}
+C {lab_pin.sym} 2400 800 2 0 {name=l936 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1000 0 0 {name=MS3
 l='ms3_l'
 w='ms3_w'

@@ -56,5 +56,11 @@
 .param ms8_l=10.000u
 .param ms9_w=0.300u
 .param ms9_l=2.000u
+.param ms10_w=0.300u
+.param ms10_l=2.000u
+.param ms11_w=0.150u
+.param ms11_l=10.000u
+.param ms12_w=0.150u
+.param ms12_l=20.000u
 .param cc_w=45.000u
 .param cc_l=45.000u

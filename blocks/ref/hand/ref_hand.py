@@ -102,6 +102,14 @@ MS8_W, MS8_L = 0.5e-6, 10e-6
 # mirror runs, reads the current as too high (I x R(MR1) above delta U_T ln N) and pulls d down again
 # (the undershoot of the d-only kick). With MS9: tt start-up 14.7 us instead of 16.4 us.
 MS9_W, MS9_L = 0.3e-6, 2e-6
+# third kick: at 1.08 V and -40 C the follower MS2 (gate s <= VDD, V_TH ~0.55 V) cannot lift d to its
+# operating value (0.86 V at ss/-40 C/1.08 V): the core crawled the rest (33 us from Vref or d at VDD).
+# MS10 (NMOS) and MS11 (weak PMOS pull-up) invert s into sb; MS12A/B (two PMOS 0.15/20 um in series,
+# gate sb) source ~0.1 uA into d while the kick is on, up to VDD. Off in operation (s <= 70 mV: MS10
+# off, sb at VDD). ss/-40 C/1.08 V: 16.8 us instead of 33 us; worst over the corners 22.4 us.
+MS10_W, MS10_L = 0.3e-6, 2e-6
+MS11_W, MS11_L = 0.15e-6, 10e-6
+MS12_W, MS12_L = 0.15e-6, 20e-6
 # Trim of N = K(MP2)/K(MP1) (eq. 3). The kit's global Monte Carlo (mos_tt_stat) moves the long-channel
 # NMOS V_TH by ~32 mV (1 sigma; its ss/ff corners move it by ~29 mV) and Vref follows V_TH (eq. 11):
 # 5.3 % sigma/mu untrimmed. V_DS(MR1) = delta U_T ln N sets Iref, and Vref with it, as K(MR1) does,
@@ -782,7 +790,9 @@ def size_lines(r, as_built=True):
         ("ms3_w", MS3_W), ("ms3_l", MS3_L), ("ms4_w", MS4_W), ("ms4_l", MS4_L),
         ("ms5_w", MS5_W), ("ms5_l", MS5_L), ("ms6_w", MS6_W), ("ms6_l", MS6_L),
         ("ms7_w", MS7_W), ("ms7_l", MS7_L), ("ms8_w", MS8_W), ("ms8_l", MS8_L),
-        ("ms9_w", MS9_W), ("ms9_l", MS9_L), ("cc_w", CC_W), ("cc_l", CC_L),
+        ("ms9_w", MS9_W), ("ms9_l", MS9_L),
+        ("ms10_w", MS10_W), ("ms10_l", MS10_L), ("ms11_w", MS11_W), ("ms11_l", MS11_L),
+        ("ms12_w", MS12_W), ("ms12_l", MS12_L), ("cc_w", CC_W), ("cc_l", CC_L),
     ]
     out = []
     for k, v in p:

@@ -49,13 +49,15 @@ FLOORPLAN = [
     # output stack: MN3 and MN6 at the ends, unit devices MN4 (x3), MN5 (x2), MN7 interleaved
     [("n", ["DUM", "MN3", "cc:MN4,MN5,MN7", "MN6", "DUM"])],
     # loop pairs mirrored about the row centre; beside them the start-up source followers MS2
-    # (drain VDD, gate s, source on the loop node d) and MS9 (source on VREF)
+    # (drain VDD, gate s, source on the loop node d) and MS9 (source on VREF), and the inverter MS10
     [("n", ["DUM", "MN8A", "MN8C", "MN1A", "MN2A", "MN2B", "MN1B", "MN8D", "MN8B", "DUM"]),
-     ("n", ["MS2", "MS9"])],
+     ("n", ["MS2", "MS9", "MS10"])],
     # PMOS mirror, reference MP5 in the middle, dummies at both ends; the start-up copy MS4 (gate
-    # PBIAS, drain k), the clamp diode MS6 (body VDD) and MS1A/B (turned) share the VDD well; MP3
+    # PBIAS, drain k), the clamp diode MS6 (body VDD), MS1A/B, the inverter's pull-up MS11 and the
+    # PMOS kick MS12A/B (these turned: W 0.15 um) share the VDD well; MP3
     # (one finger, as in the schematic) turned, in its own well (body g)
-    [("p", ["DUM", "MP10", "MP8", "MP6", "MP5", "MP7", "MP9", "DUM", "MS4", "MS6", "MS1A@r", "MS1B@r"]),
+    [("p", ["DUM", "MP10", "MP8", "MP6", "MP5", "MP7", "MP9", "DUM", "MS4", "MS6", "MS1A@r", "MS1B@r",
+             "MS11@r", "MS12A@r", "MS12B@r"]),
      ("p", ["MP3@r"])],
 ]
 # Fingers: every device is drawn with the ng of the schematic (1 here). Splitting MP3 (20 um) into

@@ -13,7 +13,7 @@ Instance names are the paper's; series stacks carry a letter.
 | MN1, MN2 as 2-segment stacks (L 20 um), MN8 as a 4-segment stack (L 40 um) | channel-length modulation of MN1 (V_DS = d - b) and MN8 (drain on PBIAS, which follows VDD) moved V_a - V_b and with it Iref; 4-segment MN8 took LR at ff/125 C/1.32 V from 3.6 to 2.9 mV/V |
 | MP3 wide (16 um), PMOS mirror wide (20 um / 10 um) | the MP5-MN8-MP3 branch stacks two PMOS V_SG: at ss/-40 C/1.08 V MN8 had 20 mV of V_DS left and PSRR fell to -17 dB |
 | compensation capacitor CC (cmim, ~3 pF, 45 x 45 um) from d to VSS | the loop has three slow poles (PBIAS, d, c: long devices, sub-uA currents); without CC a 10 mV supply step set off a ~25 us relaxation oscillation. Its bottom plate was on PBIAS (Miller, across MN8) until that was found to couple the supply: see "Supply rejection" |
-| start-up: current comparator MS4 (PMOS copy of the mirror, 1/4), MS5 (NMOS diode), MS3 (5 x MS5) against the weak pull-up MS1A/B on node s; kicks MS2 (NMOS follower from VDD into d) and MS9 (into VREF), gates on s; s clamped by MS6..MS8 (diodes) | the paper does not give its start-up. The kick stays on until the mirror current is 0.25..0.70 of its final value (45 PVT points), from any state; see "Start-up" |
+| start-up: current comparator MS4 (PMOS copy of the mirror, 1/4), MS5 (NMOS diode), MS3 (5 x MS5) against the weak pull-up MS1A/B on node s; kicks MS2 (NMOS follower from VDD into d) and MS9 (into VREF), gates on s; s clamped by MS6..MS8 (diodes); MS12A/B (weak PMOS current into d) through the inverter MS10/MS11 | the paper does not give its start-up. The kick stays on until the mirror current is 0.25..0.70 of its final value (45 PVT points), from any state; see "Start-up" |
 | K(MP2)/K(MP1) = 8 | ln 8 puts ~3 U_T (65-85 mV) across MR1, large against the MP1/MP2 offset |
 | 5-bit trim of K(MP2)/K(MP1): MP2 = 5 units + MP2T0..T4 (1/4 .. 4 units) joined to x by NMOS switches MSW0..4, pins TRIM0..4; code 12 gives N = 8, the untrimmed design | the kit's global spread moves Vref by 5.3 % sigma/mu (below); see "Trim" |
 
@@ -101,7 +101,7 @@ pull-up MS1A/B. While the mirror current is below I(MS1)/(5/4), s is high and MS
 follower from VDD, lifts d (the gate of MN8), which draws the mirror current through MN8. The trip
 point is 0.25..0.70 of the final current over the 45 PVT points (I(MS1) is a strong-inversion
 PMOS current that grows with VDD, the core current does not): always below one, so the kick always
-lets go, with s at 13..59 mV in operation (MS2 off, VGS < 0). The kick acts on d rather than on PBIAS:
+lets go, with s at 12..65 mV in operation (MS2, MS9, MS10 off; Monte Carlo included). The kick acts on d rather than on PBIAS:
 pulling PBIAS left d, the node with the large capacitor, to be charged by the core alone (~15 mV/us).
 
 Attempts, each on the benches' start states at tt/27/1.20, ss/-40/1.08, ff/125/1.32, sf/-40/1.08,
@@ -120,7 +120,9 @@ fs/125/1.08, ff/125/1.08 (worst times; the spec: 20 us typ, 50 us PVT):
 | 8 | attempt 4 (comparator 5x, MS5 0.5/5, MS3 2.5/5, kick MS2 0.6/2 um) | 18.5 us (zero); 21.8 us on the extracted netlist | 31.0 us (ss/-40/1.08, Vref or d at VDD) |
 | 9 | + clamp of s: MS6 (PMOS diode 4/1) and MS7, MS8 (NMOS diodes 1/10, 0.5/10): d lifted to about its operating value, not beyond | 16.4 us; peak Vref 0.65 V (was 0.82) | 33.8 us |
 | 10 | clamp as replicas of MP3 and MN8 (MS6 8/1 in its own well, MS7 0.75/10, MS8 0.6..2.4/2) | 16.0..18.5 us, no overshoot but a slow approach from below | 34..38 us |
-| built | attempt 9 + MS9, an NMOS follower 0.3/2 um from VDD into VREF (gate s) | 14.7 us | 33.0 us (ss/-40/1.08, Vref or d at VDD) |
+| 11 | attempt 9 + MS9, an NMOS follower 0.3/2 um from VDD into VREF (gate s) | 14.7 us; 19.5 us on the extracted netlist | 33.0 us (ss/-40/1.08, Vref or d at VDD) |
+| 12 | + a PMOS current kick into d: PMOS 0.15 um x 10, 20 or 40 um (or 0.3/10), gate on s inverted | 14.7..18.4 us (more overshoot as it gets stronger) | 22.4..23.7 us |
+| built | attempt 11 + MS10/MS11 (inverter of s) and MS12A/B (two PMOS 0.15/20 um in series, ~0.1 uA into d) | 14.7 us | 22.4 us (fs/125/1.08, d at VDD) |
 
 The clamp (MS6..MS8) holds s at V_SG + 2 V_GS, about one V_GS above the operating d, so the follower
 MS2 lifts d close to its operating value and not beyond; MS9 lifts Vref at once to ~s - V_GS, so that
@@ -128,9 +130,10 @@ MR1 (gate on Vref) conducts when the mirror starts: with Vref still at 0 the cor
 current as too high and pulls d down again (the undershoot of attempts 4..8). What sets the rest:
 the loop rings once with a period of ~8 us (the ~10 pF of mirror gates on PBIAS, the 3 pF on d) and
 its approach from below runs at the low-current loop gain. The mirror's gate area is what the line
-regulation at 1.08 V needs (attempt 7). At ss/-40 C/1.08 V the clamp sits above VDD and the kick is
-the plain follower; the starts with Vref or d at VDD take longest there (the mirror must first
-discharge them through the stack).
+regulation at 1.08 V needs (attempt 7). At 1.08 V and -40 C the follower MS2 (gate at most VDD, V_TH
+~0.55 V) cannot lift d to its operating value (0.86 V at ss/-40 C/1.08 V) and the core crawled the
+rest (33 us); MS10/MS11 invert s and MS12A/B, a weak PMOS current into d, finish the kick there up to
+VDD (16.8 us). In operation s sits at <= 70 mV: MS2, MS9 and MS10 are off, sb is at VDD and MS12 off.
 
 ### Supply rejection
 

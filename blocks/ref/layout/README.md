@@ -39,7 +39,7 @@ fails its spec row on the extracted netlist).
   isolated contact pads on the top side between the risers, so no tie runs more than 6 um from a
   contact [LU.d1]). PMOS groups sit in their own n-well with an n+ ring on their body net: MP1, MP2 and
   MP3 (body on their own source) each get their own well; the mirror, the start-up copy MS4, the clamp
-  diode MS6 and MS1A/B share the VDD well.
+  diode MS6, MS1A/B, the inverter pull-up MS11 and the PMOS kick MS12A/B share the VDD well.
 - Every terminal rises in Metal1 to a Metal2 track of its net in the channel above its row; nets used in
   more than one row, the pins and the capacitor nets get a vertical Metal3 trunk at the right-hand end
   (over the rows: the rows use Metal1/2 only). VDD and VSS have 0.8 um tracks and 2 um trunks.
@@ -53,7 +53,7 @@ fails its spec row on the extracted netlist).
   with end dummies; loop pairs mirrored about the row centre. Start-up: MS4 (mirror copy, gate PBIAS)
   in the mirror's well right of its end dummy, then MS6; the comparator's NMOS mirror MS5 (diode) and MS3
   side by side in one segment after the MR1 chain, with the clamp diodes MS7, MS8; the source followers
-  MS2 (VDD to d) and MS9 (VDD to VREF) after the loop pairs.
+  MS2 (VDD to d) and MS9 (VDD to VREF) and the inverter MS10 after the loop pairs.
 - Dummies are real transistors with gate, source, drain and body on one net (the well's body net or
   VSS). They are not in ref.sch, so the flow appends them to the LVS netlist from `ref.json`
   (`MDUMMYn ...`, all four terminals on one net) and LVS checks them like any device.
