@@ -121,7 +121,12 @@ venv install included (test command 3597 s: short-form fuse sense 1094 s, top 53
 fuse-sense input open 666 s); pinned to 6 cores 32 minutes. The same benches took about half as long
 on the host of the previous measurement (32 minutes on 2 cores); the test command's own checks (list,
 datasheets) add seconds. This is at CI's 60-minute guide for 2 cores: the issue "Test command within 20
-minutes on 2 cores, before the other layouts arrive" takes it down. `make characterize` took about 110
+minutes on 2 cores, before the other layouts arrive" takes it down. Since then the reference's start-up
+benches went from 6 to 11 start states (33 transients on the schematic and 33 on the extracted netlist,
+windows cut from 150 to 100 us): on 6 cores (`taskset -c 0-5`) with a 2-core full-form run beside it,
+the test command took 1618 s at commit f8a27a9 and 3009 s at ff9eb8b, the latter on a slower, busier
+host (the unchanged fuse-sense short form took 776 s against 300 s, kpex 274 s against 143 s). The
+2-core figure was not re-measured: expect it above the 60-minute guide until that issue is done. `make characterize` took about 110
 minutes on 6 cores before the full form gained every resistor corner at the top level (+90 transients,
 an estimated +35..50 min on 6 cores) and the per-point fuse-sense mismatch MC (an estimated +70 min):
 expect about 3.5 hours on 6 cores.

@@ -16,14 +16,14 @@ RD_EPB_NOBUF and RD_EPB is not judged), SUB_IQ (reference + bias
 + fuse sense + mux + latch idle after the read: 0.5..5 uA at tt/27/1.20, <= 10 uA anywhere).
 
 
-Written by `make characterize` (flow/characterize.tcl) from the **short form** of commit f8a27a9 (records of 2026-12-17, short.tsv): tt/27/1.20, ss/-40/1.08 and ff/125/1.32 (each with its resistor corners).
+Written by `make characterize` (flow/characterize.tcl) from the **short form** of commit ff9eb8b (records of 2026-12-17, short.tsv): tt/27/1.20, ss/-40/1.08 and ff/125/1.32 (each with its resistor corners).
 
 ## Summary against the specification
 
 | ID | check | typical (tt/27 C) | worst | at | limit | paper | result |
 |---|---|---|---|---|---|---|---|
 | SUB_IQ | typ | 3.653 uA | 3.653 uA | tt/27/1.20/res_typ | 0.5..5 uA | 3.77 (TT, 1.5 V) | PASS |
-| SUB_IQ | pvt | 3.653 uA | 4.301 uA | ss/-40/1.08/res_bcs | <= 10 uA | 3.77 (TT, 1.5 V) | PASS |
+| SUB_IQ | pvt | 3.653 uA | 4.302 uA | ss/-40/1.08/res_bcs | <= 10 uA | 3.77 (TT, 1.5 V) | PASS |
 | RD_EPB | typ | - | - | - | <= 5 pJ/bit | not given | not built (the specification counts the macro's own input buffers of its digital inputs, which the design does not have yet; the issue "The macro's own input buffers, and read energy per bit measured with them") |
 | RD_EPB | pvt | - | - | - | <= 10 pJ/bit | not given | not built (as RD_EPB typ; the issue "The macro's own input buffers, and read energy per bit measured with them") |
 | RD_TIME | pvt | 11.45 us | 11.45 us | ss/-40/1.08/res_bcs | <= 20 us | not given | PASS |
@@ -41,17 +41,17 @@ Written by `make characterize` (flow/characterize.tcl) from the **short form** o
 |---|---|---|---|---|---|---|
 | TOP_READ | pvt | tt/27/1.20/res_typ | pass  | pass | PASS | Q A5, marginal 08, any 1, done 1; pattern bibimbib (i/b/m, bit 7 first); reads ML/MH/N 7:111 6:000 5:111 4:000 3:100 2:111 1:000 0:111 |
 | RD_TIME | pvt | tt/27/1.20/res_typ | 11.45 us | <= 20 us | PASS | pgood to done (115 clocks of 100 ns) |
-| RD_EPB_NOBUF | - | tt/27/1.20/res_typ | 4.551 pJ/bit | - | info | analog top only, without the macro's input buffers (the spec's RD_EPB includes them: not built yet); top VDD, pgood to done: 72.17 pC; idle after done 3.653 uA x 11.45 us; the sequencer logic and the bench drivers of EN/SEN/STB/TRIP/SEL/LD/CLR are not on this supply; of it bias-on static 0.44 pJ/bit (0.260 uA above idle for 11.20 us), senses and loads 4.11 pJ/bit |
-| SUB_IQ | typ | tt/27/1.20/res_typ | 3.653 uA | 0.5..5 uA | PASS | top VDD after done (bias EN=0): reference + bias + fuse sense + mux + latch; before pgood 3.642 uA; Vref 0.6269 V at pgood, 0.6275 V at end |
-| SUB_IQ | pvt | tt/27/1.20/res_typ | 3.653 uA | <= 10 uA | PASS | top VDD after done (bias EN=0): reference + bias + fuse sense + mux + latch; before pgood 3.642 uA; Vref 0.6269 V at pgood, 0.6275 V at end |
+| RD_EPB_NOBUF | - | tt/27/1.20/res_typ | 4.551 pJ/bit | - | info | analog top only, without the macro's input buffers (the spec's RD_EPB includes them: not built yet); top VDD, pgood to done: 72.17 pC; idle after done 3.653 uA x 11.45 us; the sequencer logic and the bench drivers of EN/SEN/STB/TRIP/SEL/LD/CLR are not on this supply; of it bias-on static 0.44 pJ/bit (0.259 uA above idle for 11.20 us), senses and loads 4.11 pJ/bit |
+| SUB_IQ | typ | tt/27/1.20/res_typ | 3.653 uA | 0.5..5 uA | PASS | top VDD after done (bias EN=0): reference + bias + fuse sense + mux + latch; before pgood 3.643 uA; Vref 0.6269 V at pgood, 0.6275 V at end |
+| SUB_IQ | pvt | tt/27/1.20/res_typ | 3.653 uA | <= 10 uA | PASS | top VDD after done (bias EN=0): reference + bias + fuse sense + mux + latch; before pgood 3.643 uA; Vref 0.6269 V at pgood, 0.6275 V at end |
 | TOP_READ | pvt | ss/-40/1.08/res_bcs | pass  | pass | PASS | Q A5, marginal 08, any 1, done 1; pattern bibimbib (i/b/m, bit 7 first); reads ML/MH/N 7:111 6:000 5:111 4:000 3:100 2:111 1:000 0:111 |
 | RD_TIME | pvt | ss/-40/1.08/res_bcs | 11.45 us | <= 20 us | PASS | pgood to done (115 clocks of 100 ns) |
-| RD_EPB_NOBUF | - | ss/-40/1.08/res_bcs | 4.107 pJ/bit | - | info | analog top only, without the macro's input buffers (the spec's RD_EPB includes them: not built yet); top VDD, pgood to done: 79.68 pC; idle after done 4.301 uA x 11.45 us; the sequencer logic and the bench drivers of EN/SEN/STB/TRIP/SEL/LD/CLR are not on this supply; of it bias-on static 0.46 pJ/bit (0.301 uA above idle for 11.20 us), senses and loads 3.65 pJ/bit |
-| SUB_IQ | pvt | ss/-40/1.08/res_bcs | 4.301 uA | <= 10 uA | PASS | top VDD after done (bias EN=0): reference + bias + fuse sense + mux + latch; before pgood 4.301 uA; Vref 0.6767 V at pgood, 0.6767 V at end |
+| RD_EPB_NOBUF | - | ss/-40/1.08/res_bcs | 4.106 pJ/bit | - | info | analog top only, without the macro's input buffers (the spec's RD_EPB includes them: not built yet); top VDD, pgood to done: 79.68 pC; idle after done 4.302 uA x 11.45 us; the sequencer logic and the bench drivers of EN/SEN/STB/TRIP/SEL/LD/CLR are not on this supply; of it bias-on static 0.44 pJ/bit (0.293 uA above idle for 11.20 us), senses and loads 3.66 pJ/bit |
+| SUB_IQ | pvt | ss/-40/1.08/res_bcs | 4.302 uA | <= 10 uA | PASS | top VDD after done (bias EN=0): reference + bias + fuse sense + mux + latch; before pgood 4.290 uA; Vref 0.6763 V at pgood, 0.6767 V at end |
 | TOP_READ | pvt | ff/125/1.32/res_wcs | pass  | pass | PASS | Q A5, marginal 08, any 1, done 1; pattern bibimbib (i/b/m, bit 7 first); reads ML/MH/N 7:111 6:000 5:111 4:000 3:100 2:111 1:000 0:111 |
 | RD_TIME | pvt | ff/125/1.32/res_wcs | 11.43 us | <= 20 us | PASS | pgood to done (114 clocks of 100 ns) |
-| RD_EPB_NOBUF | - | ff/125/1.32/res_wcs | 5.804 pJ/bit | - | info | analog top only, without the macro's input buffers (the spec's RD_EPB includes them: not built yet); top VDD, pgood to done: 74.06 pC; idle after done 3.401 uA x 11.43 us; the sequencer logic and the bench drivers of EN/SEN/STB/TRIP/SEL/LD/CLR are not on this supply; of it bias-on static 0.33 pJ/bit (0.178 uA above idle for 11.20 us), senses and loads 5.47 pJ/bit |
-| SUB_IQ | pvt | ff/125/1.32/res_wcs | 3.401 uA | <= 10 uA | PASS | top VDD after done (bias EN=0): reference + bias + fuse sense + mux + latch; before pgood 3.375 uA; Vref 0.5664 V at pgood, 0.5678 V at end |
+| RD_EPB_NOBUF | - | ff/125/1.32/res_wcs | 5.812 pJ/bit | - | info | analog top only, without the macro's input buffers (the spec's RD_EPB includes them: not built yet); top VDD, pgood to done: 74.60 pC; idle after done 3.444 uA x 11.43 us; the sequencer logic and the bench drivers of EN/SEN/STB/TRIP/SEL/LD/CLR are not on this supply; of it bias-on static 0.36 pJ/bit (0.197 uA above idle for 11.20 us), senses and loads 5.45 pJ/bit |
+| SUB_IQ | pvt | ff/125/1.32/res_wcs | 3.444 uA | <= 10 uA | PASS | top VDD after done (bias EN=0): reference + bias + fuse sense + mux + latch; before pgood 3.441 uA; Vref 0.5681 V at pgood, 0.5679 V at end |
 | LAY_DRC | block | top | none errors | <= 0 errors | not built (no top-level layout yet (the next phase: a top-level layout; no issue filed yet)) | no layout of top yet |
 | LAY_LVS | block | top | none  | pass | not built (no top-level layout yet (the next phase: a top-level layout; no issue filed yet)) | no layout of top yet |
 | RD_EPB | typ | - | missing pJ/bit | <= 5 pJ/bit | not built (the specification counts the macro's own input buffers of its digital inputs, which the design does not have yet; the issue "The macro's own input buffers, and read energy per bit measured with them") | no record: nothing in this run measured RD_EPB typ (read energy per bit above idle at resistor corner res_typ, including the macro's own input buffers of its digital inputs (real devices on VDD, driven with finite edges as a standard-cell gate would); the sequencer logic's draw is reported beside) |

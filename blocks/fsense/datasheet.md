@@ -96,15 +96,15 @@ Not done here: no layout of this block (only the reference is laid out).
   is ~2..3 ns later (13.3 ns after STB at ss/-40/1.08), well inside the sequencer's 2 cycles.
 
 
-Written by `make characterize` (flow/characterize.tcl) from the **short form** of commit f8a27a9 (records of 2026-12-17, short.tsv): tt/27/1.20, ss/-40/1.08 and ff/125/1.32 (each with its resistor corners), Monte Carlo of 10 (global + mismatch, seed 20) and a mismatch-only Monte Carlo of 10 at every trip point.
+Written by `make characterize` (flow/characterize.tcl) from the **short form** of commit ff9eb8b (records of 2026-12-17, short.tsv): tt/27/1.20, ss/-40/1.08 and ff/125/1.32 (each with its resistor corners), Monte Carlo of 10 (global + mismatch, seed 20) and a mismatch-only Monte Carlo of 10 at every trip point.
 
 ## Summary against the specification
 
 | ID | check | typical (tt/27 C) | worst | at | limit | paper | result |
 |---|---|---|---|---|---|---|---|
-| FS_RTRIP_SPREAD | mc | - | 3.51 % | mc/tt/27/1.20/mhigh/n=10 | <= 5 % | not given | PASS |
-| FS_RTRIP_SPREAD | pvt | 0.9445 x nominal | 1.214 x nominal | ff/125/1.32/res_wcs/mhigh | 0.7..1.3 x nominal | not given | PASS |
-| FS_MARGIN | pvt | 5.877 x | 4.839 x | ff/125/1.32/res_wcs | >= 3 x | not given | PASS |
+| FS_RTRIP_SPREAD | mc | - | 2.844 % | mc/tt/27/1.20/mhigh/n=10 | <= 5 % | not given | PASS |
+| FS_RTRIP_SPREAD | pvt | 1.04 x nominal | 1.218 x nominal | ff/125/1.32/res_wcs/mhigh | 0.7..1.3 x nominal | not given | PASS |
+| FS_MARGIN | pvt | 5.945 x | 4.847 x | ff/125/1.32/res_wcs | >= 3 x | not given | PASS |
 | FS_MARGINAL | pvt | pass | pass | tt/27/1.20/res_typ | pass | not given | PASS |
 | LAY_DRC | block | - | - | fmux | <= 0 errors | not given | not built (no layout of the fuse mux yet; the issue "One layout engine for every block; the bias distributor and the fuse mux laid out and signed off") |
 | LAY_DRC | block | - | - | fsense | <= 0 errors | not given | not built (no layout of the fuse-sense comparator yet; the issue "Fuse-sense comparator laid out: DRC, LVS, extracted trip and margins, the input-open fault in layout") |
@@ -121,36 +121,36 @@ Written by `make characterize` (flow/characterize.tcl) from the **short form** o
 
 | ID | check | condition | measured | limit | result | note |
 |---|---|---|---|---|---|---|
-| FS_RTRIP_SPREAD | mc | mc/tt/27/1.20/normal/n=10 | 3.347 % | <= 5 % | PASS | mu 1362.7 ohm, sigma 45.6 ohm (global + mismatch); mismatch only at tt/27/1.20/res_typ: sigma/mu 1.85 % (mismatch-only MC, n=10, seeds 20..) |
-| FS_RTRIP_SPREAD | mc | mc/tt/27/1.20/mlow/n=10 | 3.089 % | <= 5 % | PASS | mu 910.1 ohm, sigma 28.1 ohm (global + mismatch); mismatch only at tt/27/1.20/res_typ: sigma/mu 1.50 % (mismatch-only MC, n=10, seeds 20..) |
-| FS_RTRIP_SPREAD | mc | mc/tt/27/1.20/mhigh/n=10 | 3.51 % | <= 5 % | PASS | mu 1816.4 ohm, sigma 63.8 ohm (global + mismatch); mismatch only at tt/27/1.20/res_typ: sigma/mu 1.95 % (mismatch-only MC, n=10, seeds 20..) |
-| FS_RTRIP_SPREAD | pvt | tt/27/1.20/res_typ/normal | 0.9445 x nominal | 0.7..1.3 x nominal | PASS | trip 1374.4 ohm, trip -+3 sigma = 0.944..1.056 x 1374.4 ohm; sigma at this point: sigma/mu 1.85 % (mismatch-only MC, n=10, seeds 20..) |
-| FS_RTRIP_SPREAD | pvt | tt/27/1.20/res_typ/mlow | 1.045 x nominal | 0.7..1.3 x nominal | PASS | trip 918.0 ohm, trip -+3 sigma = 0.955..1.045 x 918.0 ohm; sigma at this point: sigma/mu 1.50 % (mismatch-only MC, n=10, seeds 20..) |
-| FS_RTRIP_SPREAD | pvt | tt/27/1.20/res_typ/mhigh | 1.059 x nominal | 0.7..1.3 x nominal | PASS | trip 1828.1 ohm, trip -+3 sigma = 0.941..1.059 x 1828.1 ohm; sigma at this point: sigma/mu 1.95 % (mismatch-only MC, n=10, seeds 20..) |
+| FS_RTRIP_SPREAD | mc | mc/tt/27/1.20/normal/n=10 | 2.737 % | <= 5 % | PASS | mu 1375.4 ohm, sigma 37.6 ohm (global + mismatch); mismatch only at tt/27/1.20/res_typ: sigma/mu 1.34 % (mismatch-only MC, n=10, seeds 20..) |
+| FS_RTRIP_SPREAD | mc | mc/tt/27/1.20/mlow/n=10 | 2.558 % | <= 5 % | PASS | mu 916.6 ohm, sigma 23.4 ohm (global + mismatch); mismatch only at tt/27/1.20/res_typ: sigma/mu 1.11 % (mismatch-only MC, n=10, seeds 20..) |
+| FS_RTRIP_SPREAD | mc | mc/tt/27/1.20/mhigh/n=10 | 2.844 % | <= 5 % | PASS | mu 1835.7 ohm, sigma 52.2 ohm (global + mismatch); mismatch only at tt/27/1.20/res_typ: sigma/mu 1.55 % (mismatch-only MC, n=10, seeds 20..) |
+| FS_RTRIP_SPREAD | pvt | tt/27/1.20/res_typ/normal | 1.04 x nominal | 0.7..1.3 x nominal | PASS | trip 1374.4 ohm, trip -+3 sigma = 0.960..1.040 x 1374.4 ohm; sigma at this point: sigma/mu 1.34 % (mismatch-only MC, n=10, seeds 20..) |
+| FS_RTRIP_SPREAD | pvt | tt/27/1.20/res_typ/mlow | 1.033 x nominal | 0.7..1.3 x nominal | PASS | trip 918.0 ohm, trip -+3 sigma = 0.967..1.033 x 918.0 ohm; sigma at this point: sigma/mu 1.11 % (mismatch-only MC, n=10, seeds 20..) |
+| FS_RTRIP_SPREAD | pvt | tt/27/1.20/res_typ/mhigh | 0.9534 x nominal | 0.7..1.3 x nominal | PASS | trip 1828.1 ohm, trip -+3 sigma = 0.953..1.047 x 1828.1 ohm; sigma at this point: sigma/mu 1.55 % (mismatch-only MC, n=10, seeds 20..) |
 | FS_TRIP | mlow | tt/27/1.20/res_typ/mlow | 0.668 x normal | 0.633..0.700 x normal | PASS | mlow trip 918.0 ohm / normal trip 1374.4 ohm |
 | FS_TRIP | mhigh | tt/27/1.20/res_typ/mhigh | 1.33 x normal | 1.267..1.400 x normal | PASS | mhigh trip 1828.1 ohm / normal trip 1374.4 ohm |
-| FS_MARGIN | pvt | tt/27/1.20/res_typ | 5.877 x | >= 3 x | PASS | intact 132.5 ohm, blown 11374 ohm; trip-3s/intact / blown/trip+3s: normal 9.79/7.84, mlow 6.61/11.86, mhigh 12.99/5.88; sigma/mu (mismatch MC at this point, n=10) % normal 1.85, mlow 1.50, mhigh 1.95 |
+| FS_MARGIN | pvt | tt/27/1.20/res_typ | 5.945 x | >= 3 x | PASS | intact 132.5 ohm, blown 11374 ohm; trip-3s/intact / blown/trip+3s: normal 9.95/7.96, mlow 6.70/11.99, mhigh 13.15/5.94; sigma/mu (mismatch MC at this point, n=10) % normal 1.34, mlow 1.11, mhigh 1.55 |
 | FS_MARGINAL | pvt | tt/27/1.20/res_typ | pass  | pass | PASS | marginal 1314 ohm reads ML/N/MH = 100 |
-| FS_RTRIP_SPREAD | pvt | ss/-40/1.08/res_bcs/normal | 0.8607 x nominal | 0.7..1.3 x nominal | PASS | trip 1241.6 ohm, trip -+3 sigma = 0.861..0.946 x 1374.4 ohm; sigma at this point: sigma/mu 1.57 % (mismatch-only MC, n=10, seeds 20..) |
-| FS_RTRIP_SPREAD | pvt | ss/-40/1.08/res_bcs/mlow | 0.869 x nominal | 0.7..1.3 x nominal | PASS | trip 828.1 ohm, trip -+3 sigma = 0.869..0.935 x 918.0 ohm; sigma at this point: sigma/mu 1.22 % (mismatch-only MC, n=10, seeds 20..) |
-| FS_RTRIP_SPREAD | pvt | ss/-40/1.08/res_bcs/mhigh | 0.8613 x nominal | 0.7..1.3 x nominal | PASS | trip 1654.6 ohm, trip -+3 sigma = 0.861..0.949 x 1828.1 ohm; sigma at this point: sigma/mu 1.61 % (mismatch-only MC, n=10, seeds 20..) |
+| FS_RTRIP_SPREAD | pvt | ss/-40/1.08/res_bcs/normal | 0.8785 x nominal | 0.7..1.3 x nominal | PASS | trip 1241.6 ohm, trip -+3 sigma = 0.878..0.928 x 1374.4 ohm; sigma at this point: sigma/mu 0.92 % (mismatch-only MC, n=10, seeds 20..) |
+| FS_RTRIP_SPREAD | pvt | ss/-40/1.08/res_bcs/mlow | 0.8829 x nominal | 0.7..1.3 x nominal | PASS | trip 828.1 ohm, trip -+3 sigma = 0.883..0.921 x 918.0 ohm; sigma at this point: sigma/mu 0.71 % (mismatch-only MC, n=10, seeds 20..) |
+| FS_RTRIP_SPREAD | pvt | ss/-40/1.08/res_bcs/mhigh | 0.8781 x nominal | 0.7..1.3 x nominal | PASS | trip 1654.6 ohm, trip -+3 sigma = 0.878..0.932 x 1828.1 ohm; sigma at this point: sigma/mu 0.99 % (mismatch-only MC, n=10, seeds 20..) |
 | FS_TRIP | mlow | ss/-40/1.08/res_bcs/mlow | 0.667 x normal | 0.633..0.700 x normal | PASS | mlow trip 828.1 ohm / normal trip 1241.6 ohm |
 | FS_TRIP | mhigh | ss/-40/1.08/res_bcs/mhigh | 1.333 x normal | 1.267..1.400 x normal | PASS | mhigh trip 1654.6 ohm / normal trip 1241.6 ohm |
-| FS_MARGIN | pvt | ss/-40/1.08/res_bcs | 5.851 x | >= 3 x | PASS | intact 91.5 ohm, blown 10151 ohm; trip-3s/intact / blown/trip+3s: normal 12.93/7.81, mlow 8.72/11.82, mhigh 17.22/5.85; sigma/mu (mismatch MC at this point, n=10) % normal 1.57, mlow 1.22, mhigh 1.61 |
+| FS_MARGIN | pvt | ss/-40/1.08/res_bcs | 5.957 x | >= 3 x | PASS | intact 91.5 ohm, blown 10151 ohm; trip-3s/intact / blown/trip+3s: normal 13.20/7.96, mlow 8.86/12.00, mhigh 17.55/5.96; sigma/mu (mismatch MC at this point, n=10) % normal 0.92, mlow 0.71, mhigh 0.99 |
 | FS_MARGINAL | pvt | ss/-40/1.08/res_bcs | pass  | pass | PASS | marginal 1178 ohm reads ML/N/MH = 100 |
-| FS_RTRIP_SPREAD | pvt | ff/125/1.32/res_wcs/normal | 1.2 x nominal | 0.7..1.3 x nominal | PASS | trip 1518.5 ohm, trip -+3 sigma = 1.009..1.200 x 1374.4 ohm; sigma at this point: sigma/mu 2.88 % (mismatch-only MC, n=10, seeds 20..) |
-| FS_RTRIP_SPREAD | pvt | ff/125/1.32/res_wcs/mlow | 1.182 x nominal | 0.7..1.3 x nominal | PASS | trip 1016.3 ohm, trip -+3 sigma = 1.032..1.182 x 918.0 ohm; sigma at this point: sigma/mu 2.26 % (mismatch-only MC, n=10, seeds 20..) |
-| FS_RTRIP_SPREAD | pvt | ff/125/1.32/res_wcs/mhigh | 1.214 x nominal | 0.7..1.3 x nominal | PASS | trip 2025.7 ohm, trip -+3 sigma = 1.002..1.214 x 1828.1 ohm; sigma at this point: sigma/mu 3.18 % (mismatch-only MC, n=10, seeds 20..) |
+| FS_RTRIP_SPREAD | pvt | ff/125/1.32/res_wcs/normal | 1.201 x nominal | 0.7..1.3 x nominal | PASS | trip 1518.5 ohm, trip -+3 sigma = 1.009..1.201 x 1374.4 ohm; sigma at this point: sigma/mu 2.90 % (mismatch-only MC, n=10, seeds 20..) |
+| FS_RTRIP_SPREAD | pvt | ff/125/1.32/res_wcs/mlow | 1.181 x nominal | 0.7..1.3 x nominal | PASS | trip 1016.3 ohm, trip -+3 sigma = 1.034..1.181 x 918.0 ohm; sigma at this point: sigma/mu 2.21 % (mismatch-only MC, n=10, seeds 20..) |
+| FS_RTRIP_SPREAD | pvt | ff/125/1.32/res_wcs/mhigh | 1.218 x nominal | 0.7..1.3 x nominal | PASS | trip 2025.7 ohm, trip -+3 sigma = 0.998..1.218 x 1828.1 ohm; sigma at this point: sigma/mu 3.31 % (mismatch-only MC, n=10, seeds 20..) |
 | FS_TRIP | mlow | ff/125/1.32/res_wcs/mlow | 0.6693 x normal | 0.633..0.700 x normal | PASS | mlow trip 1016.3 ohm / normal trip 1518.5 ohm |
 | FS_TRIP | mhigh | ff/125/1.32/res_wcs/mhigh | 1.334 x normal | 1.267..1.400 x normal | PASS | mhigh trip 2025.7 ohm / normal trip 1518.5 ohm |
-| FS_MARGIN | pvt | ff/125/1.32/res_wcs | 4.839 x | >= 3 x | PASS | intact 195.8 ohm, blown 12753 ohm; trip-3s/intact / blown/trip+3s: normal 7.09/7.73, mlow 4.84/11.75, mhigh 9.36/5.75; sigma/mu (mismatch MC at this point, n=10) % normal 2.88, mlow 2.26, mhigh 3.18 |
+| FS_MARGIN | pvt | ff/125/1.32/res_wcs | 4.847 x | >= 3 x | PASS | intact 195.8 ohm, blown 12753 ohm; trip-3s/intact / blown/trip+3s: normal 7.08/7.73, mlow 4.85/11.77, mhigh 9.32/5.73; sigma/mu (mismatch MC at this point, n=10) % normal 2.90, mlow 2.21, mhigh 3.31 |
 | FS_MARGINAL | pvt | ff/125/1.32/res_wcs | pass  | pass | PASS | marginal 1468 ohm reads ML/N/MH = 100 |
 | FS_EPB | - | tt/27/1.20 | 5.865 pJ/bit | - | info | bias + fuse sense, worst fuse; decision 10.41 ns after STB; PG at the first sense -83.8 mV from settled; seq-timed reads ML/MH/N intact/blown/marginal = 000 111 100 |
 | FS_IQ | - | tt/27/1.20 | 3.644 uA | - | info | reference 3.635 uA + bias distributor and fuse sense idle (EN=0 after a read) 8.73 nA |
-| FS_EPB | - | ss/-40/1.08 | 5.27 pJ/bit | - | info | bias + fuse sense, worst fuse; decision 13.29 ns after STB; PG at the first sense -49.1 mV from settled; seq-timed reads ML/MH/N intact/blown/marginal = 000 111 100 |
+| FS_EPB | - | ss/-40/1.08 | 5.26 pJ/bit | - | info | bias + fuse sense, worst fuse; decision 13.29 ns after STB; PG at the first sense -49.1 mV from settled; seq-timed reads ML/MH/N intact/blown/marginal = 000 111 100 |
 | FS_IQ | - | ss/-40/1.08 | 4.29 uA | - | info | reference 4.288 uA + bias distributor and fuse sense idle (EN=0 after a read) 2.22 nA |
-| FS_EPB | - | ff/125/1.32 | 7.473 pJ/bit | - | info | bias + fuse sense, worst fuse; decision 10.12 ns after STB; PG at the first sense -133.0 mV from settled; seq-timed reads ML/MH/N intact/blown/marginal = 000 111 100 |
-| FS_IQ | - | ff/125/1.32 | 3.377 uA | - | info | reference 2.932 uA + bias distributor and fuse sense idle (EN=0 after a read) 445.21 nA |
+| FS_EPB | - | ff/125/1.32 | 7.475 pJ/bit | - | info | bias + fuse sense, worst fuse; decision 10.12 ns after STB; PG at the first sense -133.0 mV from settled; seq-timed reads ML/MH/N intact/blown/marginal = 000 111 100 |
+| FS_IQ | - | ff/125/1.32 | 3.419 uA | - | info | reference 2.974 uA + bias distributor and fuse sense idle (EN=0 after a read) 445.21 nA |
 | LAY_DRC | block | fmux | none errors | <= 0 errors | not built (no layout of the fuse mux yet; the issue "One layout engine for every block; the bias distributor and the fuse mux laid out and signed off") | no layout of fmux yet |
 | LAY_LVS | block | fmux | none  | pass | not built (no layout of the fuse mux yet; the issue "One layout engine for every block; the bias distributor and the fuse mux laid out and signed off") | no layout of fmux yet |
 | LAY_DRC | block | fsense | none errors | <= 0 errors | not built (no layout of the fuse-sense comparator yet; the issue "Fuse-sense comparator laid out: DRC, LVS, extracted trip and margins, the input-open fault in layout") | no layout of fsense yet |

@@ -1,7 +1,7 @@
 # Reference (blocks/ref): datasheet
 
 Resistorless all-MOS voltage reference after Zhang et al., "A Novel Low Line Regulation CMOS Voltage Reference Without BJTs and Resistors" (Section II, Fig. 1), sg13_lv devices, VDD 1.08..1.32 V, -40..125 C.
-Written by `make characterize` (flow/characterize.tcl) from the **full form** of commit f8a27a9 (records of 2026-12-17, full_ref.tsv): 5 MOS corners x 3 temperatures x 3 supplies, Monte Carlo of 100 (global + mismatch, seed 12). Paper figures (0.18 um, 1.5-2.5 V, -20..110 C) are comparisons only.
+Written by `make characterize` (flow/characterize.tcl) from the **full form** of commit ff9eb8b (records of 2026-12-17, full_ref.tsv): 5 MOS corners x 3 temperatures x 3 supplies, Monte Carlo of 100 (global + mismatch, seed 12). Paper figures (0.18 um, 1.5-2.5 V, -20..110 C) are comparisons only.
 
 Pins: VDD, VSS, VREF (output, no load but a gate), PBIAS (gate of the PMOS mirror, for the bias distributor), TRIM4..0 (trim code, VDD logic levels; the nominal code is trim_nominal in ref_sizes.spice). Schematic ref.sch, symbol ref.sym, sizes ref_sizes.spice (written by hand/ref_hand.py).
 
@@ -9,21 +9,21 @@ Pins: VDD, VSS, VREF (output, no load but a gate), PBIAS (gate of the PMOS mirro
 
 | ID | check | typical (tt/27 C) | worst | at | limit | paper | result |
 |---|---|---|---|---|---|---|---|
-| REF_TC | typ | 26.2 ppm/C | 26.2 ppm/C | tt/-40..125/1.20 | <= 50 ppm/C | 18.6096 (TT) | PASS |
-| REF_TC | pvt | 26.2 ppm/C | 91.14 ppm/C | ff/-40..125/1.08 | <= 100 ppm/C | 23.3690 worst (FS) | PASS |
-| REF_TC | mc | - | 65.84 ppm/C | mc/tt/-40..125/1.20/n=100/median | <= 50 ppm/C | not given | FAIL (not yet met: best so far median 55.3 ppm/C over 20 trimmed samples, seed 12, at mc/tt/1.20 (short form, 2026-12-17, the comparator start-up; 53.4 before it, the sample draw moved with the new instances); REF_TC over trimmed MC, median: the one-point PTAT-ratio trim that centres Vref moves TC ~14 ppm/C per % of Vref; the issue "Reference: a trim that holds TC over process and mismatch") |
-| REF_TC | mc-all | - | 140.6 ppm/C | mc/tt/-40..125/1.20/n=100/worst | <= 100 ppm/C | not given | FAIL (not yet met: best so far worst sample 124.1 ppm/C over 20 trimmed samples, seed 12, at mc/tt/1.20 (short form, 2026-12-17, the comparator start-up); REF_TC over trimmed MC, every sample: the trim detunes TC of the outlying samples; the issue "Reference: a trim that holds TC over process and mismatch") |
-| REF_LR | typ | 0.1666 mV/V | 0.1666 mV/V | tt/27/1.08..1.32 | <= 1 mV/V | 0.037 (TT) | PASS |
-| REF_LR | pvt | 0.1666 mV/V | 2.681 mV/V | ff/125/1.08..1.32 | <= 3 mV/V | 0.053 worst | PASS |
+| REF_TC | typ | 26.09 ppm/C | 26.09 ppm/C | tt/-40..125/1.20 | <= 50 ppm/C | 18.6096 (TT) | PASS |
+| REF_TC | pvt | 26.09 ppm/C | 90.89 ppm/C | ff/-40..125/1.08 | <= 100 ppm/C | 23.3690 worst (FS) | PASS |
+| REF_TC | mc | - | 58.62 ppm/C | mc/tt/-40..125/1.20/n=100/median | <= 50 ppm/C | not given | FAIL (not yet met: best so far median 52.3 ppm/C over 20 trimmed samples, seed 12, at mc/tt/1.20 (short form, 2026-12-17, the comparator start-up; the sample draw moves with the instances); 58.6 ppm/C over the 100 samples of the full form of ff9eb8b; REF_TC over trimmed MC, median: the one-point PTAT-ratio trim that centres Vref moves TC ~14 ppm/C per % of Vref; the issue "Reference: a trim that holds TC over process and mismatch") |
+| REF_TC | mc-all | - | 180.8 ppm/C | mc/tt/-40..125/1.20/n=100/worst | <= 100 ppm/C | not given | FAIL (not yet met: best so far worst sample 117.0 ppm/C over 20 trimmed samples, seed 12, at mc/tt/1.20 (short form, 2026-12-17, the comparator start-up); 180.8 ppm/C over the 100 samples of the full form of ff9eb8b; REF_TC over trimmed MC, every sample: the trim detunes TC of the outlying samples; the issue "Reference: a trim that holds TC over process and mismatch") |
+| REF_LR | typ | 0.1667 mV/V | 0.1667 mV/V | tt/27/1.08..1.32 | <= 1 mV/V | 0.037 (TT) | PASS |
+| REF_LR | pvt | 0.1667 mV/V | 2.711 mV/V | ff/125/1.08..1.32 | <= 3 mV/V | 0.053 worst | PASS |
 | REF_PSRR100 | typ | -74.78 dB | -74.78 dB | tt/27/1.20 | <= -50 dB | -75.77 (TT, 1.5 V) | PASS |
 | REF_PSRR100 | pvt | -74.78 dB | -48.2 dB | ss/-40/1.08 | <= -40 dB | -70.46 worst (SF) | PASS |
-| REF_TSTART | typ | 14.46 us | 17.47 us | tt/27/1.08/dhigh | <= 20 us | not given | PASS |
-| REF_TSTART | pvt | 14.46 us | 32.9 us | ss/-40/1.08/vrefhigh | <= 50 us | not given | PASS |
+| REF_TSTART | typ | 14.59 us | 15.92 us | tt/27/1.32/allhigh | <= 20 us | not given | PASS |
+| REF_TSTART | pvt | 14.59 us | 24.99 us | ss/125/1.08/dhigh | <= 50 us | not given | PASS |
 | REF_VREF | corner | 0 % of tt | -8.213 % of tt | ff/27/1.20 | +-5 % of tt | 958.971 mV (TT), 917.955..999.698 over corners | FAIL (not yet met: best so far -8.22 % of tt at ff/27/1.20 (short form of 21659c1); at the nominal trim code the fast corner lowers Vref (stack -18.1 %, MR1 +8.7 %); the issue "Reference: Vref corner spread within +-5 % at the nominal code, and a trim that reaches every corner") |
-| REF_VREF | mc | - | 0.2797 % | mc/tt/27/1.20/n=100 | <= 2.5 % | 2.27 % (sigma/mu, untrimmed) | PASS |
-| REF_VREF | mcm | - | 1.423 % | mcm/tt/27/1.20/n=100 | <= 2.5 % | 2.27 % (sigma/mu) | PASS |
+| REF_VREF | mc | - | 0.4336 % | mc/tt/27/1.20/n=100 | <= 2.5 % | 2.27 % (sigma/mu, untrimmed) | PASS |
+| REF_VREF | mcm | - | 1.488 % | mcm/tt/27/1.20/n=100 | <= 2.5 % | 2.27 % (sigma/mu) | PASS |
 | REF_HAND | vref | 0.4254 % error | 0.4254 % error | tt/27/1.20 | +-5 % error | not given | PASS |
-| REF_HAND | tc | - | 33.78 ppm/C | hand/-40..125/1.20 | <= 50 ppm/C | not given | PASS |
+| REF_HAND | tc | - | 33.67 ppm/C | hand/-40..125/1.20 | <= 50 ppm/C | not given | PASS |
 | LAY_DRC | block | - | 0 errors | ref | <= 0 errors | not given | PASS |
 | LAY_LVS | block | - | pass | ref | pass | not given | PASS |
 | PEX_REF | pex | pass | pass | tt/27/1.20 | pass | 0.054 mV (post-layout vs schematic, TT) | PASS |
@@ -34,113 +34,81 @@ Pins: VDD, VSS, VREF (output, no load but a gate), PBIAS (gate of the PMOS mirro
 |---|---|---|---|---|---|---|
 | REF_LR | pvt | tt/-40/1.08..1.32 | 1.394 mV/V | <= 3 mV/V | PASS |  |
 | REF_IQ | - | tt/-40/1.08 | 4.242 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_LR | pvt | tt/-40/1.08..1.32 | 1.394 mV/V | <= 3 mV/V | PASS |  |
 | REF_IQ | - | tt/-40/1.20 | 4.329 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_LR | pvt | tt/-40/1.08..1.32 | 1.394 mV/V | <= 3 mV/V | PASS |  |
 | REF_IQ | - | tt/-40/1.32 | 4.429 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_LR | typ | tt/27/1.08..1.32 | 0.1666 mV/V | <= 1 mV/V | PASS |  |
-| REF_LR | pvt | tt/27/1.08..1.32 | 0.1666 mV/V | <= 3 mV/V | PASS |  |
+| REF_LR | typ | tt/27/1.08..1.32 | 0.1667 mV/V | <= 1 mV/V | PASS |  |
+| REF_LR | pvt | tt/27/1.08..1.32 | 0.1667 mV/V | <= 3 mV/V | PASS |  |
 | REF_IQ | - | tt/27/1.08 | 3.565 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_LR | typ | tt/27/1.08..1.32 | 0.1666 mV/V | <= 1 mV/V | PASS |  |
-| REF_LR | pvt | tt/27/1.08..1.32 | 0.1666 mV/V | <= 3 mV/V | PASS |  |
 | REF_IQ | - | tt/27/1.20 | 3.635 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_LR | typ | tt/27/1.08..1.32 | 0.1666 mV/V | <= 1 mV/V | PASS |  |
-| REF_LR | pvt | tt/27/1.08..1.32 | 0.1666 mV/V | <= 3 mV/V | PASS |  |
-| REF_IQ | - | tt/27/1.32 | 3.714 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_LR | pvt | tt/125/1.08..1.32 | 1.877 mV/V | <= 3 mV/V | PASS |  |
-| REF_IQ | - | tt/125/1.08 | 2.872 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_LR | pvt | tt/125/1.08..1.32 | 1.877 mV/V | <= 3 mV/V | PASS |  |
-| REF_IQ | - | tt/125/1.20 | 2.927 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_LR | pvt | tt/125/1.08..1.32 | 1.877 mV/V | <= 3 mV/V | PASS |  |
-| REF_IQ | - | tt/125/1.32 | 2.987 uA | - | info | reference alone (its share of SUB_IQ) |
+| REF_IQ | - | tt/27/1.32 | 3.715 uA | - | info | reference alone (its share of SUB_IQ) |
+| REF_LR | pvt | tt/125/1.08..1.32 | 1.892 mV/V | <= 3 mV/V | PASS |  |
+| REF_IQ | - | tt/125/1.08 | 2.878 uA | - | info | reference alone (its share of SUB_IQ) |
+| REF_IQ | - | tt/125/1.20 | 2.934 uA | - | info | reference alone (its share of SUB_IQ) |
+| REF_IQ | - | tt/125/1.32 | 2.996 uA | - | info | reference alone (its share of SUB_IQ) |
 | REF_LR | pvt | ss/-40/1.08..1.32 | 2.65 mV/V | <= 3 mV/V | PASS |  |
 | REF_IQ | - | ss/-40/1.08 | 4.288 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_LR | pvt | ss/-40/1.08..1.32 | 2.65 mV/V | <= 3 mV/V | PASS |  |
 | REF_IQ | - | ss/-40/1.20 | 4.365 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_LR | pvt | ss/-40/1.08..1.32 | 2.65 mV/V | <= 3 mV/V | PASS |  |
 | REF_IQ | - | ss/-40/1.32 | 4.458 uA | - | info | reference alone (its share of SUB_IQ) |
 | REF_LR | pvt | ss/27/1.08..1.32 | 0.3796 mV/V | <= 3 mV/V | PASS |  |
 | REF_IQ | - | ss/27/1.08 | 3.592 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_LR | pvt | ss/27/1.08..1.32 | 0.3796 mV/V | <= 3 mV/V | PASS |  |
-| REF_IQ | - | ss/27/1.20 | 3.655 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_LR | pvt | ss/27/1.08..1.32 | 0.3796 mV/V | <= 3 mV/V | PASS |  |
+| REF_IQ | - | ss/27/1.20 | 3.656 uA | - | info | reference alone (its share of SUB_IQ) |
 | REF_IQ | - | ss/27/1.32 | 3.729 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_LR | pvt | ss/125/1.08..1.32 | 1.764 mV/V | <= 3 mV/V | PASS |  |
-| REF_IQ | - | ss/125/1.08 | 2.887 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_LR | pvt | ss/125/1.08..1.32 | 1.764 mV/V | <= 3 mV/V | PASS |  |
-| REF_IQ | - | ss/125/1.20 | 2.937 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_LR | pvt | ss/125/1.08..1.32 | 1.764 mV/V | <= 3 mV/V | PASS |  |
-| REF_IQ | - | ss/125/1.32 | 2.993 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_LR | pvt | ff/-40/1.08..1.32 | 0.5813 mV/V | <= 3 mV/V | PASS |  |
+| REF_LR | pvt | ss/125/1.08..1.32 | 1.777 mV/V | <= 3 mV/V | PASS |  |
+| REF_IQ | - | ss/125/1.08 | 2.889 uA | - | info | reference alone (its share of SUB_IQ) |
+| REF_IQ | - | ss/125/1.20 | 2.938 uA | - | info | reference alone (its share of SUB_IQ) |
+| REF_IQ | - | ss/125/1.32 | 2.995 uA | - | info | reference alone (its share of SUB_IQ) |
+| REF_LR | pvt | ff/-40/1.08..1.32 | 0.5812 mV/V | <= 3 mV/V | PASS |  |
 | REF_IQ | - | ff/-40/1.08 | 4.153 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_LR | pvt | ff/-40/1.08..1.32 | 0.5813 mV/V | <= 3 mV/V | PASS |  |
-| REF_IQ | - | ff/-40/1.20 | 4.244 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_LR | pvt | ff/-40/1.08..1.32 | 0.5813 mV/V | <= 3 mV/V | PASS |  |
-| REF_IQ | - | ff/-40/1.32 | 4.345 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_LR | pvt | ff/27/1.08..1.32 | 0.4378 mV/V | <= 3 mV/V | PASS |  |
-| REF_IQ | - | ff/27/1.08 | 3.518 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_LR | pvt | ff/27/1.08..1.32 | 0.4378 mV/V | <= 3 mV/V | PASS |  |
-| REF_IQ | - | ff/27/1.20 | 3.592 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_LR | pvt | ff/27/1.08..1.32 | 0.4378 mV/V | <= 3 mV/V | PASS |  |
-| REF_IQ | - | ff/27/1.32 | 3.673 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_LR | pvt | ff/125/1.08..1.32 | 2.681 mV/V | <= 3 mV/V | PASS |  |
-| REF_IQ | - | ff/125/1.08 | 2.808 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_LR | pvt | ff/125/1.08..1.32 | 2.681 mV/V | <= 3 mV/V | PASS |  |
-| REF_IQ | - | ff/125/1.20 | 2.868 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_LR | pvt | ff/125/1.08..1.32 | 2.681 mV/V | <= 3 mV/V | PASS |  |
-| REF_IQ | - | ff/125/1.32 | 2.932 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_LR | pvt | sf/-40/1.08..1.32 | 0.7137 mV/V | <= 3 mV/V | PASS |  |
+| REF_IQ | - | ff/-40/1.20 | 4.245 uA | - | info | reference alone (its share of SUB_IQ) |
+| REF_IQ | - | ff/-40/1.32 | 4.346 uA | - | info | reference alone (its share of SUB_IQ) |
+| REF_LR | pvt | ff/27/1.08..1.32 | 0.4381 mV/V | <= 3 mV/V | PASS |  |
+| REF_IQ | - | ff/27/1.08 | 3.519 uA | - | info | reference alone (its share of SUB_IQ) |
+| REF_IQ | - | ff/27/1.20 | 3.594 uA | - | info | reference alone (its share of SUB_IQ) |
+| REF_IQ | - | ff/27/1.32 | 3.675 uA | - | info | reference alone (its share of SUB_IQ) |
+| REF_LR | pvt | ff/125/1.08..1.32 | 2.711 mV/V | <= 3 mV/V | PASS |  |
+| REF_IQ | - | ff/125/1.08 | 2.832 uA | - | info | reference alone (its share of SUB_IQ) |
+| REF_IQ | - | ff/125/1.20 | 2.899 uA | - | info | reference alone (its share of SUB_IQ) |
+| REF_IQ | - | ff/125/1.32 | 2.974 uA | - | info | reference alone (its share of SUB_IQ) |
+| REF_LR | pvt | sf/-40/1.08..1.32 | 0.7136 mV/V | <= 3 mV/V | PASS |  |
 | REF_IQ | - | sf/-40/1.08 | 4.258 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_LR | pvt | sf/-40/1.08..1.32 | 0.7137 mV/V | <= 3 mV/V | PASS |  |
 | REF_IQ | - | sf/-40/1.20 | 4.348 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_LR | pvt | sf/-40/1.08..1.32 | 0.7137 mV/V | <= 3 mV/V | PASS |  |
 | REF_IQ | - | sf/-40/1.32 | 4.45 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_LR | pvt | sf/27/1.08..1.32 | 0.6597 mV/V | <= 3 mV/V | PASS |  |
+| REF_LR | pvt | sf/27/1.08..1.32 | 0.6598 mV/V | <= 3 mV/V | PASS |  |
 | REF_IQ | - | sf/27/1.08 | 3.571 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_LR | pvt | sf/27/1.08..1.32 | 0.6597 mV/V | <= 3 mV/V | PASS |  |
 | REF_IQ | - | sf/27/1.20 | 3.644 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_LR | pvt | sf/27/1.08..1.32 | 0.6597 mV/V | <= 3 mV/V | PASS |  |
 | REF_IQ | - | sf/27/1.32 | 3.725 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_LR | pvt | sf/125/1.08..1.32 | 2.088 mV/V | <= 3 mV/V | PASS |  |
-| REF_IQ | - | sf/125/1.08 | 2.879 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_LR | pvt | sf/125/1.08..1.32 | 2.088 mV/V | <= 3 mV/V | PASS |  |
-| REF_IQ | - | sf/125/1.20 | 2.935 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_LR | pvt | sf/125/1.08..1.32 | 2.088 mV/V | <= 3 mV/V | PASS |  |
-| REF_IQ | - | sf/125/1.32 | 2.997 uA | - | info | reference alone (its share of SUB_IQ) |
+| REF_LR | pvt | sf/125/1.08..1.32 | 2.104 mV/V | <= 3 mV/V | PASS |  |
+| REF_IQ | - | sf/125/1.08 | 2.882 uA | - | info | reference alone (its share of SUB_IQ) |
+| REF_IQ | - | sf/125/1.20 | 2.939 uA | - | info | reference alone (its share of SUB_IQ) |
+| REF_IQ | - | sf/125/1.32 | 3.002 uA | - | info | reference alone (its share of SUB_IQ) |
 | REF_LR | pvt | fs/-40/1.08..1.32 | 2.021 mV/V | <= 3 mV/V | PASS |  |
 | REF_IQ | - | fs/-40/1.08 | 4.203 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_LR | pvt | fs/-40/1.08..1.32 | 2.021 mV/V | <= 3 mV/V | PASS |  |
 | REF_IQ | - | fs/-40/1.20 | 4.285 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_LR | pvt | fs/-40/1.08..1.32 | 2.021 mV/V | <= 3 mV/V | PASS |  |
 | REF_IQ | - | fs/-40/1.32 | 4.382 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_LR | pvt | fs/27/1.08..1.32 | 0.3031 mV/V | <= 3 mV/V | PASS |  |
+| REF_LR | pvt | fs/27/1.08..1.32 | 0.303 mV/V | <= 3 mV/V | PASS |  |
 | REF_IQ | - | fs/27/1.08 | 3.549 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_LR | pvt | fs/27/1.08..1.32 | 0.3031 mV/V | <= 3 mV/V | PASS |  |
-| REF_IQ | - | fs/27/1.20 | 3.615 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_LR | pvt | fs/27/1.08..1.32 | 0.3031 mV/V | <= 3 mV/V | PASS |  |
+| REF_IQ | - | fs/27/1.20 | 3.616 uA | - | info | reference alone (its share of SUB_IQ) |
 | REF_IQ | - | fs/27/1.32 | 3.692 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_LR | pvt | fs/125/1.08..1.32 | 1.799 mV/V | <= 3 mV/V | PASS |  |
-| REF_IQ | - | fs/125/1.08 | 2.853 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_LR | pvt | fs/125/1.08..1.32 | 1.799 mV/V | <= 3 mV/V | PASS |  |
-| REF_IQ | - | fs/125/1.20 | 2.906 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_LR | pvt | fs/125/1.08..1.32 | 1.799 mV/V | <= 3 mV/V | PASS |  |
-| REF_IQ | - | fs/125/1.32 | 2.964 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_TC | pvt | tt/-40..125/1.08 | 28.12 ppm/C | <= 100 ppm/C | PASS | Vref 0.6241..0.6270 V |
-| REF_TC | typ | tt/-40..125/1.20 | 26.2 ppm/C | <= 50 ppm/C | PASS | Vref 0.6243..0.6270 V |
-| REF_TC | pvt | tt/-40..125/1.20 | 26.2 ppm/C | <= 100 ppm/C | PASS | Vref 0.6243..0.6270 V |
-| REF_TC | pvt | tt/-40..125/1.32 | 24.91 ppm/C | <= 100 ppm/C | PASS | Vref 0.6245..0.6271 V |
-| REF_TC | pvt | ss/-40..125/1.08 | 16.25 ppm/C | <= 100 ppm/C | PASS | Vref 0.6762..0.6781 V |
+| REF_LR | pvt | fs/125/1.08..1.32 | 1.813 mV/V | <= 3 mV/V | PASS |  |
+| REF_IQ | - | fs/125/1.08 | 2.863 uA | - | info | reference alone (its share of SUB_IQ) |
+| REF_IQ | - | fs/125/1.20 | 2.918 uA | - | info | reference alone (its share of SUB_IQ) |
+| REF_IQ | - | fs/125/1.32 | 2.98 uA | - | info | reference alone (its share of SUB_IQ) |
+| REF_TC | pvt | tt/-40..125/1.08 | 28.03 ppm/C | <= 100 ppm/C | PASS | Vref 0.6241..0.6270 V |
+| REF_TC | typ | tt/-40..125/1.20 | 26.09 ppm/C | <= 50 ppm/C | PASS | Vref 0.6244..0.6270 V |
+| REF_TC | pvt | tt/-40..125/1.20 | 26.09 ppm/C | <= 100 ppm/C | PASS | Vref 0.6244..0.6270 V |
+| REF_TC | pvt | tt/-40..125/1.32 | 24.79 ppm/C | <= 100 ppm/C | PASS | Vref 0.6245..0.6271 V |
+| REF_TC | pvt | ss/-40..125/1.08 | 16.19 ppm/C | <= 100 ppm/C | PASS | Vref 0.6762..0.6781 V |
 | REF_TC | pvt | ss/-40..125/1.20 | 19.21 ppm/C | <= 100 ppm/C | PASS | Vref 0.6759..0.6780 V |
 | REF_TC | pvt | ss/-40..125/1.32 | 21.34 ppm/C | <= 100 ppm/C | PASS | Vref 0.6757..0.6780 V |
-| REF_TC | pvt | ff/-40..125/1.08 | 91.14 ppm/C | <= 100 ppm/C | PASS | Vref 0.5669..0.5755 V |
-| REF_TC | pvt | ff/-40..125/1.20 | 88.3 ppm/C | <= 100 ppm/C | PASS | Vref 0.5672..0.5756 V |
-| REF_TC | pvt | ff/-40..125/1.32 | 86.04 ppm/C | <= 100 ppm/C | PASS | Vref 0.5675..0.5757 V |
-| REF_TC | pvt | sf/-40..125/1.08 | 21.35 ppm/C | <= 100 ppm/C | PASS | Vref 0.6476..0.6499 V |
-| REF_TC | pvt | sf/-40..125/1.20 | 19.71 ppm/C | <= 100 ppm/C | PASS | Vref 0.6479..0.6500 V |
-| REF_TC | pvt | sf/-40..125/1.32 | 18.64 ppm/C | <= 100 ppm/C | PASS | Vref 0.6481..0.6501 V |
-| REF_TC | pvt | fs/-40..125/1.08 | 44.65 ppm/C | <= 100 ppm/C | PASS | Vref 0.5994..0.6038 V |
-| REF_TC | pvt | fs/-40..125/1.20 | 42.33 ppm/C | <= 100 ppm/C | PASS | Vref 0.5996..0.6038 V |
-| REF_TC | pvt | fs/-40..125/1.32 | 40.74 ppm/C | <= 100 ppm/C | PASS | Vref 0.5998..0.6038 V |
+| REF_TC | pvt | ff/-40..125/1.08 | 90.89 ppm/C | <= 100 ppm/C | PASS | Vref 0.5669..0.5755 V |
+| REF_TC | pvt | ff/-40..125/1.20 | 88.02 ppm/C | <= 100 ppm/C | PASS | Vref 0.5673..0.5756 V |
+| REF_TC | pvt | ff/-40..125/1.32 | 85.72 ppm/C | <= 100 ppm/C | PASS | Vref 0.5676..0.5757 V |
+| REF_TC | pvt | sf/-40..125/1.08 | 21.24 ppm/C | <= 100 ppm/C | PASS | Vref 0.6476..0.6499 V |
+| REF_TC | pvt | sf/-40..125/1.20 | 19.59 ppm/C | <= 100 ppm/C | PASS | Vref 0.6479..0.6500 V |
+| REF_TC | pvt | sf/-40..125/1.32 | 18.5 ppm/C | <= 100 ppm/C | PASS | Vref 0.6481..0.6501 V |
+| REF_TC | pvt | fs/-40..125/1.08 | 44.56 ppm/C | <= 100 ppm/C | PASS | Vref 0.5994..0.6038 V |
+| REF_TC | pvt | fs/-40..125/1.20 | 42.23 ppm/C | <= 100 ppm/C | PASS | Vref 0.5996..0.6038 V |
+| REF_TC | pvt | fs/-40..125/1.32 | 40.61 ppm/C | <= 100 ppm/C | PASS | Vref 0.5998..0.6038 V |
 | REF_VREF | corner | tt/27/1.20 | 0 % of tt | +-5 % of tt | PASS | Vref = 0.6270 V |
 | REF_VREF | corner | ss/27/1.20 | 8.137 % of tt | +-5 % of tt | FAIL (not yet met: best so far +8.14 % of tt at ss/27/1.20 (short form of 21659c1); at the nominal trim code the slow corner raises Vref: the output stack MN3..MN7 moves it +16.5 %, MR1 -10.2 %; the issue "Reference: Vref corner spread within +-5 % at the nominal code, and a trim that reaches every corner") | Vref = 0.6780 V |
 | REF_VREF | corner | ff/27/1.20 | -8.213 % of tt | +-5 % of tt | FAIL (not yet met: best so far -8.22 % of tt at ff/27/1.20 (short form of 21659c1); at the nominal trim code the fast corner lowers Vref (stack -18.1 %, MR1 +8.7 %); the issue "Reference: Vref corner spread within +-5 % at the nominal code, and a trim that reaches every corner") | Vref = 0.5755 V |
@@ -152,601 +120,601 @@ Pins: VDD, VSS, VREF (output, no load but a gate), PBIAS (gate of the PMOS mirro
 | REF_PSRR100 | pvt | tt/27/1.08 | -78.94 dB | <= -40 dB | PASS |  |
 | REF_PSRR100 | typ | tt/27/1.20 | -74.78 dB | <= -50 dB | PASS |  |
 | REF_PSRR100 | pvt | tt/27/1.20 | -74.78 dB | <= -40 dB | PASS |  |
-| REF_PSRR100 | pvt | tt/125/1.08 | -51.75 dB | <= -40 dB | PASS |  |
-| REF_PSRR100 | pvt | tt/125/1.20 | -54.75 dB | <= -40 dB | PASS |  |
+| REF_PSRR100 | pvt | tt/125/1.08 | -51.7 dB | <= -40 dB | PASS |  |
+| REF_PSRR100 | pvt | tt/125/1.20 | -54.68 dB | <= -40 dB | PASS |  |
 | REF_PSRR100 | pvt | ss/-40/1.08 | -48.2 dB | <= -40 dB | PASS |  |
 | REF_PSRR100 | pvt | ss/-40/1.20 | -52.15 dB | <= -40 dB | PASS |  |
 | REF_PSRR100 | pvt | ss/27/1.08 | -60.88 dB | <= -40 dB | PASS |  |
 | REF_PSRR100 | pvt | ss/27/1.20 | -69.79 dB | <= -40 dB | PASS |  |
-| REF_PSRR100 | pvt | ss/125/1.08 | -51.86 dB | <= -40 dB | PASS |  |
-| REF_PSRR100 | pvt | ss/125/1.20 | -55.4 dB | <= -40 dB | PASS |  |
+| REF_PSRR100 | pvt | ss/125/1.08 | -51.81 dB | <= -40 dB | PASS |  |
+| REF_PSRR100 | pvt | ss/125/1.20 | -55.33 dB | <= -40 dB | PASS |  |
 | REF_PSRR100 | pvt | ff/-40/1.08 | -60.17 dB | <= -40 dB | PASS |  |
 | REF_PSRR100 | pvt | ff/-40/1.20 | -65.38 dB | <= -40 dB | PASS |  |
 | REF_PSRR100 | pvt | ff/27/1.08 | -63.94 dB | <= -40 dB | PASS |  |
 | REF_PSRR100 | pvt | ff/27/1.20 | -67.19 dB | <= -40 dB | PASS |  |
-| REF_PSRR100 | pvt | ff/125/1.08 | -49.17 dB | <= -40 dB | PASS |  |
-| REF_PSRR100 | pvt | ff/125/1.20 | -51.53 dB | <= -40 dB | PASS |  |
+| REF_PSRR100 | pvt | ff/125/1.08 | -49.11 dB | <= -40 dB | PASS |  |
+| REF_PSRR100 | pvt | ff/125/1.20 | -51.43 dB | <= -40 dB | PASS |  |
 | REF_PSRR100 | pvt | sf/-40/1.08 | -57.54 dB | <= -40 dB | PASS |  |
 | REF_PSRR100 | pvt | sf/-40/1.20 | -63.65 dB | <= -40 dB | PASS |  |
 | REF_PSRR100 | pvt | sf/27/1.08 | -61.01 dB | <= -40 dB | PASS |  |
-| REF_PSRR100 | pvt | sf/27/1.20 | -63.82 dB | <= -40 dB | PASS |  |
-| REF_PSRR100 | pvt | sf/125/1.08 | -50.56 dB | <= -40 dB | PASS |  |
-| REF_PSRR100 | pvt | sf/125/1.20 | -53.88 dB | <= -40 dB | PASS |  |
+| REF_PSRR100 | pvt | sf/27/1.20 | -63.81 dB | <= -40 dB | PASS |  |
+| REF_PSRR100 | pvt | sf/125/1.08 | -50.51 dB | <= -40 dB | PASS |  |
+| REF_PSRR100 | pvt | sf/125/1.20 | -53.82 dB | <= -40 dB | PASS |  |
 | REF_PSRR100 | pvt | fs/-40/1.08 | -49.09 dB | <= -40 dB | PASS |  |
 | REF_PSRR100 | pvt | fs/-40/1.20 | -54.55 dB | <= -40 dB | PASS |  |
 | REF_PSRR100 | pvt | fs/27/1.08 | -64.06 dB | <= -40 dB | PASS |  |
 | REF_PSRR100 | pvt | fs/27/1.20 | -71.52 dB | <= -40 dB | PASS |  |
-| REF_PSRR100 | pvt | fs/125/1.08 | -52.42 dB | <= -40 dB | PASS |  |
-| REF_PSRR100 | pvt | fs/125/1.20 | -55.03 dB | <= -40 dB | PASS |  |
-| REF_TSTART | pvt | tt/-40/1.08/ramp1us | 13.07 us | <= 50 us | PASS | ramp1us |
+| REF_PSRR100 | pvt | fs/125/1.08 | -52.37 dB | <= -40 dB | PASS |  |
+| REF_PSRR100 | pvt | fs/125/1.20 | -54.97 dB | <= -40 dB | PASS |  |
+| REF_TSTART | pvt | tt/-40/1.08/ramp1us | 13.88 us | <= 50 us | PASS | ramp1us |
 | REF_TSTART | pvt | tt/-40/1.08/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
 | REF_TSTART | pvt | tt/-40/1.08/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | tt/-40/1.08/zero | 13.26 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | tt/-40/1.08/halfon | 12.08 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | tt/-40/1.08/vrefhigh | 18.45 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | tt/-40/1.08/dhigh | 18.4 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | tt/-40/1.08/shigh | 15.31 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | tt/-40/1.08/khigh | 11.63 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | tt/-40/1.08/allhigh | 9.28 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | tt/-40/1.08/dip50us | 12.27 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | tt/-40/1.20/ramp1us | 13.18 us | <= 50 us | PASS | ramp1us |
+| REF_TSTART | pvt | tt/-40/1.08/zero | 14.08 us | <= 50 us | PASS | zero |
+| REF_TSTART | pvt | tt/-40/1.08/halfon | 13.33 us | <= 50 us | PASS | halfon |
+| REF_TSTART | pvt | tt/-40/1.08/vrefhigh | 13.34 us | <= 50 us | PASS | vrefhigh |
+| REF_TSTART | pvt | tt/-40/1.08/dhigh | 13.24 us | <= 50 us | PASS | dhigh |
+| REF_TSTART | pvt | tt/-40/1.08/shigh | 13.97 us | <= 50 us | PASS | shigh |
+| REF_TSTART | pvt | tt/-40/1.08/khigh | 12.83 us | <= 50 us | PASS | khigh |
+| REF_TSTART | pvt | tt/-40/1.08/allhigh | 9.246 us | <= 50 us | PASS | allhigh |
+| REF_TSTART | pvt | tt/-40/1.08/dip50us | 9.136 us | <= 50 us | PASS | dip50us |
+| REF_TSTART | pvt | tt/-40/1.20/ramp1us | 12.64 us | <= 50 us | PASS | ramp1us |
 | REF_TSTART | pvt | tt/-40/1.20/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
 | REF_TSTART | pvt | tt/-40/1.20/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | tt/-40/1.20/zero | 13.28 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | tt/-40/1.20/halfon | 12.23 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | tt/-40/1.20/vrefhigh | 13.24 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | tt/-40/1.20/dhigh | 13.27 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | tt/-40/1.20/shigh | 13.18 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | tt/-40/1.20/khigh | 11.33 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | tt/-40/1.20/allhigh | 13.73 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | tt/-40/1.20/dip50us | 9.267 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | tt/-40/1.32/ramp1us | 12.01 us | <= 50 us | PASS | ramp1us |
+| REF_TSTART | pvt | tt/-40/1.20/zero | 12.76 us | <= 50 us | PASS | zero |
+| REF_TSTART | pvt | tt/-40/1.20/halfon | 11.88 us | <= 50 us | PASS | halfon |
+| REF_TSTART | pvt | tt/-40/1.20/vrefhigh | 10.97 us | <= 50 us | PASS | vrefhigh |
+| REF_TSTART | pvt | tt/-40/1.20/dhigh | 10.94 us | <= 50 us | PASS | dhigh |
+| REF_TSTART | pvt | tt/-40/1.20/shigh | 12.66 us | <= 50 us | PASS | shigh |
+| REF_TSTART | pvt | tt/-40/1.20/khigh | 11.39 us | <= 50 us | PASS | khigh |
+| REF_TSTART | pvt | tt/-40/1.20/allhigh | 11.17 us | <= 50 us | PASS | allhigh |
+| REF_TSTART | pvt | tt/-40/1.20/dip50us | 10.76 us | <= 50 us | PASS | dip50us |
+| REF_TSTART | pvt | tt/-40/1.32/ramp1us | 12.6 us | <= 50 us | PASS | ramp1us |
 | REF_TSTART | pvt | tt/-40/1.32/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
 | REF_TSTART | pvt | tt/-40/1.32/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | tt/-40/1.32/zero | 12.03 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | tt/-40/1.32/halfon | 11.11 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | tt/-40/1.32/vrefhigh | 11.57 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | tt/-40/1.32/dhigh | 9.615 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | tt/-40/1.32/shigh | 11.95 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | tt/-40/1.32/khigh | 10.6 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | tt/-40/1.32/allhigh | 11.04 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | tt/-40/1.32/dip50us | 10.25 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | typ | tt/27/1.08/ramp1us | 15.68 us | <= 20 us | PASS | ramp1us |
-| REF_TSTART | pvt | tt/27/1.08/ramp1us | 15.68 us | <= 50 us | PASS | ramp1us |
+| REF_TSTART | pvt | tt/-40/1.32/zero | 12.62 us | <= 50 us | PASS | zero |
+| REF_TSTART | pvt | tt/-40/1.32/halfon | 11.49 us | <= 50 us | PASS | halfon |
+| REF_TSTART | pvt | tt/-40/1.32/vrefhigh | 12.34 us | <= 50 us | PASS | vrefhigh |
+| REF_TSTART | pvt | tt/-40/1.32/dhigh | 12.28 us | <= 50 us | PASS | dhigh |
+| REF_TSTART | pvt | tt/-40/1.32/shigh | 12.6 us | <= 50 us | PASS | shigh |
+| REF_TSTART | pvt | tt/-40/1.32/khigh | 10.7 us | <= 50 us | PASS | khigh |
+| REF_TSTART | pvt | tt/-40/1.32/allhigh | 13.19 us | <= 50 us | PASS | allhigh |
+| REF_TSTART | pvt | tt/-40/1.32/dip50us | 10.34 us | <= 50 us | PASS | dip50us |
+| REF_TSTART | typ | tt/27/1.08/ramp1us | 15.16 us | <= 20 us | PASS | ramp1us |
+| REF_TSTART | pvt | tt/27/1.08/ramp1us | 15.16 us | <= 50 us | PASS | ramp1us |
 | REF_TSTART | typ | tt/27/1.08/ramp1ms | 0 us | <= 20 us | PASS | ramp1ms |
 | REF_TSTART | pvt | tt/27/1.08/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
 | REF_TSTART | typ | tt/27/1.08/ramp10ms | 0 us | <= 20 us | PASS | ramp10ms |
 | REF_TSTART | pvt | tt/27/1.08/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | typ | tt/27/1.08/zero | 15.9 us | <= 20 us | PASS | zero |
-| REF_TSTART | pvt | tt/27/1.08/zero | 15.9 us | <= 50 us | PASS | zero |
-| REF_TSTART | typ | tt/27/1.08/halfon | 14.91 us | <= 20 us | PASS | halfon |
-| REF_TSTART | pvt | tt/27/1.08/halfon | 14.91 us | <= 50 us | PASS | halfon |
-| REF_TSTART | typ | tt/27/1.08/vrefhigh | 17.03 us | <= 20 us | PASS | vrefhigh |
-| REF_TSTART | pvt | tt/27/1.08/vrefhigh | 17.03 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | typ | tt/27/1.08/dhigh | 17.47 us | <= 20 us | PASS | dhigh |
-| REF_TSTART | pvt | tt/27/1.08/dhigh | 17.47 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | typ | tt/27/1.08/shigh | 15.77 us | <= 20 us | PASS | shigh |
-| REF_TSTART | pvt | tt/27/1.08/shigh | 15.77 us | <= 50 us | PASS | shigh |
-| REF_TSTART | typ | tt/27/1.08/khigh | 11.02 us | <= 20 us | PASS | khigh |
-| REF_TSTART | pvt | tt/27/1.08/khigh | 11.02 us | <= 50 us | PASS | khigh |
-| REF_TSTART | typ | tt/27/1.08/allhigh | 15.1 us | <= 20 us | PASS | allhigh |
-| REF_TSTART | pvt | tt/27/1.08/allhigh | 15.1 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | typ | tt/27/1.08/dip50us | 11.32 us | <= 20 us | PASS | dip50us |
-| REF_TSTART | pvt | tt/27/1.08/dip50us | 11.32 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | typ | tt/27/1.20/ramp1us | 14.46 us | <= 20 us | PASS | ramp1us |
-| REF_TSTART | pvt | tt/27/1.20/ramp1us | 14.46 us | <= 50 us | PASS | ramp1us |
+| REF_TSTART | typ | tt/27/1.08/zero | 15.39 us | <= 20 us | PASS | zero |
+| REF_TSTART | pvt | tt/27/1.08/zero | 15.39 us | <= 50 us | PASS | zero |
+| REF_TSTART | typ | tt/27/1.08/halfon | 14.57 us | <= 20 us | PASS | halfon |
+| REF_TSTART | pvt | tt/27/1.08/halfon | 14.57 us | <= 50 us | PASS | halfon |
+| REF_TSTART | typ | tt/27/1.08/vrefhigh | 15.15 us | <= 20 us | PASS | vrefhigh |
+| REF_TSTART | pvt | tt/27/1.08/vrefhigh | 15.15 us | <= 50 us | PASS | vrefhigh |
+| REF_TSTART | typ | tt/27/1.08/dhigh | 15.31 us | <= 20 us | PASS | dhigh |
+| REF_TSTART | pvt | tt/27/1.08/dhigh | 15.31 us | <= 50 us | PASS | dhigh |
+| REF_TSTART | typ | tt/27/1.08/shigh | 15.26 us | <= 20 us | PASS | shigh |
+| REF_TSTART | pvt | tt/27/1.08/shigh | 15.26 us | <= 50 us | PASS | shigh |
+| REF_TSTART | typ | tt/27/1.08/khigh | 14.19 us | <= 20 us | PASS | khigh |
+| REF_TSTART | pvt | tt/27/1.08/khigh | 14.19 us | <= 50 us | PASS | khigh |
+| REF_TSTART | typ | tt/27/1.08/allhigh | 15.04 us | <= 20 us | PASS | allhigh |
+| REF_TSTART | pvt | tt/27/1.08/allhigh | 15.04 us | <= 50 us | PASS | allhigh |
+| REF_TSTART | typ | tt/27/1.08/dip50us | 13.47 us | <= 20 us | PASS | dip50us |
+| REF_TSTART | pvt | tt/27/1.08/dip50us | 13.47 us | <= 50 us | PASS | dip50us |
+| REF_TSTART | typ | tt/27/1.20/ramp1us | 14.59 us | <= 20 us | PASS | ramp1us |
+| REF_TSTART | pvt | tt/27/1.20/ramp1us | 14.59 us | <= 50 us | PASS | ramp1us |
 | REF_TSTART | typ | tt/27/1.20/ramp1ms | 0 us | <= 20 us | PASS | ramp1ms |
 | REF_TSTART | pvt | tt/27/1.20/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
 | REF_TSTART | typ | tt/27/1.20/ramp10ms | 0 us | <= 20 us | PASS | ramp10ms |
 | REF_TSTART | pvt | tt/27/1.20/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | typ | tt/27/1.20/zero | 14.59 us | <= 20 us | PASS | zero |
-| REF_TSTART | pvt | tt/27/1.20/zero | 14.59 us | <= 50 us | PASS | zero |
-| REF_TSTART | typ | tt/27/1.20/halfon | 13.68 us | <= 20 us | PASS | halfon |
-| REF_TSTART | pvt | tt/27/1.20/halfon | 13.68 us | <= 50 us | PASS | halfon |
-| REF_TSTART | typ | tt/27/1.20/vrefhigh | 13 us | <= 20 us | PASS | vrefhigh |
-| REF_TSTART | pvt | tt/27/1.20/vrefhigh | 13 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | typ | tt/27/1.20/dhigh | 13.51 us | <= 20 us | PASS | dhigh |
-| REF_TSTART | pvt | tt/27/1.20/dhigh | 13.51 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | typ | tt/27/1.20/shigh | 14.48 us | <= 20 us | PASS | shigh |
-| REF_TSTART | pvt | tt/27/1.20/shigh | 14.48 us | <= 50 us | PASS | shigh |
-| REF_TSTART | typ | tt/27/1.20/khigh | 13.09 us | <= 20 us | PASS | khigh |
-| REF_TSTART | pvt | tt/27/1.20/khigh | 13.09 us | <= 50 us | PASS | khigh |
-| REF_TSTART | typ | tt/27/1.20/allhigh | 16.76 us | <= 20 us | PASS | allhigh |
-| REF_TSTART | pvt | tt/27/1.20/allhigh | 16.76 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | typ | tt/27/1.20/dip50us | 13 us | <= 20 us | PASS | dip50us |
-| REF_TSTART | pvt | tt/27/1.20/dip50us | 13 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | typ | tt/27/1.32/ramp1us | 14.17 us | <= 20 us | PASS | ramp1us |
-| REF_TSTART | pvt | tt/27/1.32/ramp1us | 14.17 us | <= 50 us | PASS | ramp1us |
+| REF_TSTART | typ | tt/27/1.20/zero | 14.72 us | <= 20 us | PASS | zero |
+| REF_TSTART | pvt | tt/27/1.20/zero | 14.72 us | <= 50 us | PASS | zero |
+| REF_TSTART | typ | tt/27/1.20/halfon | 13.7 us | <= 20 us | PASS | halfon |
+| REF_TSTART | pvt | tt/27/1.20/halfon | 13.7 us | <= 50 us | PASS | halfon |
+| REF_TSTART | typ | tt/27/1.20/vrefhigh | 12.72 us | <= 20 us | PASS | vrefhigh |
+| REF_TSTART | pvt | tt/27/1.20/vrefhigh | 12.72 us | <= 50 us | PASS | vrefhigh |
+| REF_TSTART | typ | tt/27/1.20/dhigh | 12.95 us | <= 20 us | PASS | dhigh |
+| REF_TSTART | pvt | tt/27/1.20/dhigh | 12.95 us | <= 50 us | PASS | dhigh |
+| REF_TSTART | typ | tt/27/1.20/shigh | 14.62 us | <= 20 us | PASS | shigh |
+| REF_TSTART | pvt | tt/27/1.20/shigh | 14.62 us | <= 50 us | PASS | shigh |
+| REF_TSTART | typ | tt/27/1.20/khigh | 13.28 us | <= 20 us | PASS | khigh |
+| REF_TSTART | pvt | tt/27/1.20/khigh | 13.28 us | <= 50 us | PASS | khigh |
+| REF_TSTART | typ | tt/27/1.20/allhigh | 14.63 us | <= 20 us | PASS | allhigh |
+| REF_TSTART | pvt | tt/27/1.20/allhigh | 14.63 us | <= 50 us | PASS | allhigh |
+| REF_TSTART | typ | tt/27/1.20/dip50us | 12.96 us | <= 20 us | PASS | dip50us |
+| REF_TSTART | pvt | tt/27/1.20/dip50us | 12.96 us | <= 50 us | PASS | dip50us |
+| REF_TSTART | typ | tt/27/1.32/ramp1us | 15.1 us | <= 20 us | PASS | ramp1us |
+| REF_TSTART | pvt | tt/27/1.32/ramp1us | 15.1 us | <= 50 us | PASS | ramp1us |
 | REF_TSTART | typ | tt/27/1.32/ramp1ms | 0 us | <= 20 us | PASS | ramp1ms |
 | REF_TSTART | pvt | tt/27/1.32/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
 | REF_TSTART | typ | tt/27/1.32/ramp10ms | 0 us | <= 20 us | PASS | ramp10ms |
 | REF_TSTART | pvt | tt/27/1.32/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | typ | tt/27/1.32/zero | 14.23 us | <= 20 us | PASS | zero |
-| REF_TSTART | pvt | tt/27/1.32/zero | 14.23 us | <= 50 us | PASS | zero |
-| REF_TSTART | typ | tt/27/1.32/halfon | 13.1 us | <= 20 us | PASS | halfon |
-| REF_TSTART | pvt | tt/27/1.32/halfon | 13.1 us | <= 50 us | PASS | halfon |
-| REF_TSTART | typ | tt/27/1.32/vrefhigh | 13.33 us | <= 20 us | PASS | vrefhigh |
-| REF_TSTART | pvt | tt/27/1.32/vrefhigh | 13.33 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | typ | tt/27/1.32/dhigh | 13.64 us | <= 20 us | PASS | dhigh |
-| REF_TSTART | pvt | tt/27/1.32/dhigh | 13.64 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | typ | tt/27/1.32/shigh | 14.14 us | <= 20 us | PASS | shigh |
-| REF_TSTART | pvt | tt/27/1.32/shigh | 14.14 us | <= 50 us | PASS | shigh |
-| REF_TSTART | typ | tt/27/1.32/khigh | 12.56 us | <= 20 us | PASS | khigh |
-| REF_TSTART | pvt | tt/27/1.32/khigh | 12.56 us | <= 50 us | PASS | khigh |
-| REF_TSTART | typ | tt/27/1.32/allhigh | 15.15 us | <= 20 us | PASS | allhigh |
-| REF_TSTART | pvt | tt/27/1.32/allhigh | 15.15 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | typ | tt/27/1.32/dip50us | 12.61 us | <= 20 us | PASS | dip50us |
-| REF_TSTART | pvt | tt/27/1.32/dip50us | 12.61 us | <= 50 us | PASS | dip50us |
+| REF_TSTART | typ | tt/27/1.32/zero | 15.15 us | <= 20 us | PASS | zero |
+| REF_TSTART | pvt | tt/27/1.32/zero | 15.15 us | <= 50 us | PASS | zero |
+| REF_TSTART | typ | tt/27/1.32/halfon | 13.59 us | <= 20 us | PASS | halfon |
+| REF_TSTART | pvt | tt/27/1.32/halfon | 13.59 us | <= 50 us | PASS | halfon |
+| REF_TSTART | typ | tt/27/1.32/vrefhigh | 14.73 us | <= 20 us | PASS | vrefhigh |
+| REF_TSTART | pvt | tt/27/1.32/vrefhigh | 14.73 us | <= 50 us | PASS | vrefhigh |
+| REF_TSTART | typ | tt/27/1.32/dhigh | 14.78 us | <= 20 us | PASS | dhigh |
+| REF_TSTART | pvt | tt/27/1.32/dhigh | 14.78 us | <= 50 us | PASS | dhigh |
+| REF_TSTART | typ | tt/27/1.32/shigh | 15.1 us | <= 20 us | PASS | shigh |
+| REF_TSTART | pvt | tt/27/1.32/shigh | 15.1 us | <= 50 us | PASS | shigh |
+| REF_TSTART | typ | tt/27/1.32/khigh | 12.8 us | <= 20 us | PASS | khigh |
+| REF_TSTART | pvt | tt/27/1.32/khigh | 12.8 us | <= 50 us | PASS | khigh |
+| REF_TSTART | typ | tt/27/1.32/allhigh | 15.92 us | <= 20 us | PASS | allhigh |
+| REF_TSTART | pvt | tt/27/1.32/allhigh | 15.92 us | <= 50 us | PASS | allhigh |
+| REF_TSTART | typ | tt/27/1.32/dip50us | 12.79 us | <= 20 us | PASS | dip50us |
+| REF_TSTART | pvt | tt/27/1.32/dip50us | 12.79 us | <= 50 us | PASS | dip50us |
 | REF_TSTART | pvt | tt/125/1.08/ramp1us | 18.16 us | <= 50 us | PASS | ramp1us |
 | REF_TSTART | pvt | tt/125/1.08/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
 | REF_TSTART | pvt | tt/125/1.08/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
 | REF_TSTART | pvt | tt/125/1.08/zero | 18.41 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | tt/125/1.08/halfon | 17.54 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | tt/125/1.08/vrefhigh | 22.36 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | tt/125/1.08/dhigh | 22.37 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | tt/125/1.08/shigh | 18.28 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | tt/125/1.08/khigh | 16.06 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | tt/125/1.08/allhigh | 19.44 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | tt/125/1.08/dip50us | 17.86 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | tt/125/1.20/ramp1us | 17.86 us | <= 50 us | PASS | ramp1us |
+| REF_TSTART | pvt | tt/125/1.08/halfon | 17.53 us | <= 50 us | PASS | halfon |
+| REF_TSTART | pvt | tt/125/1.08/vrefhigh | 17.96 us | <= 50 us | PASS | vrefhigh |
+| REF_TSTART | pvt | tt/125/1.08/dhigh | 22.41 us | <= 50 us | PASS | dhigh |
+| REF_TSTART | pvt | tt/125/1.08/shigh | 18.27 us | <= 50 us | PASS | shigh |
+| REF_TSTART | pvt | tt/125/1.08/khigh | 14.42 us | <= 50 us | PASS | khigh |
+| REF_TSTART | pvt | tt/125/1.08/allhigh | 19.43 us | <= 50 us | PASS | allhigh |
+| REF_TSTART | pvt | tt/125/1.08/dip50us | 17.83 us | <= 50 us | PASS | dip50us |
+| REF_TSTART | pvt | tt/125/1.20/ramp1us | 18.11 us | <= 50 us | PASS | ramp1us |
 | REF_TSTART | pvt | tt/125/1.20/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
 | REF_TSTART | pvt | tt/125/1.20/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | tt/125/1.20/zero | 18.02 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | tt/125/1.20/halfon | 16.98 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | tt/125/1.20/vrefhigh | 18.62 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | tt/125/1.20/dhigh | 20.47 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | tt/125/1.20/shigh | 17.9 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | tt/125/1.20/khigh | 14.95 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | tt/125/1.20/allhigh | 20.39 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | tt/125/1.20/dip50us | 17.46 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | tt/125/1.32/ramp1us | 17.97 us | <= 50 us | PASS | ramp1us |
+| REF_TSTART | pvt | tt/125/1.20/zero | 18.27 us | <= 50 us | PASS | zero |
+| REF_TSTART | pvt | tt/125/1.20/halfon | 17.03 us | <= 50 us | PASS | halfon |
+| REF_TSTART | pvt | tt/125/1.20/vrefhigh | 18.31 us | <= 50 us | PASS | vrefhigh |
+| REF_TSTART | pvt | tt/125/1.20/dhigh | 19.56 us | <= 50 us | PASS | dhigh |
+| REF_TSTART | pvt | tt/125/1.20/shigh | 18.15 us | <= 50 us | PASS | shigh |
+| REF_TSTART | pvt | tt/125/1.20/khigh | 13.15 us | <= 50 us | PASS | khigh |
+| REF_TSTART | pvt | tt/125/1.20/allhigh | 20.38 us | <= 50 us | PASS | allhigh |
+| REF_TSTART | pvt | tt/125/1.20/dip50us | 17.65 us | <= 50 us | PASS | dip50us |
+| REF_TSTART | pvt | tt/125/1.32/ramp1us | 18.35 us | <= 50 us | PASS | ramp1us |
 | REF_TSTART | pvt | tt/125/1.32/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
 | REF_TSTART | pvt | tt/125/1.32/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | tt/125/1.32/zero | 18.06 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | tt/125/1.32/halfon | 16.59 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | tt/125/1.32/vrefhigh | 18.63 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | tt/125/1.32/dhigh | 16.39 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | tt/125/1.32/shigh | 17.96 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | tt/125/1.32/khigh | 13.61 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | tt/125/1.32/allhigh | 18.11 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | tt/125/1.32/dip50us | 17.5 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | ss/-40/1.08/ramp1us | 22.91 us | <= 50 us | PASS | ramp1us |
+| REF_TSTART | pvt | tt/125/1.32/zero | 18.44 us | <= 50 us | PASS | zero |
+| REF_TSTART | pvt | tt/125/1.32/halfon | 16.78 us | <= 50 us | PASS | halfon |
+| REF_TSTART | pvt | tt/125/1.32/vrefhigh | 16.11 us | <= 50 us | PASS | vrefhigh |
+| REF_TSTART | pvt | tt/125/1.32/dhigh | 17 us | <= 50 us | PASS | dhigh |
+| REF_TSTART | pvt | tt/125/1.32/shigh | 18.33 us | <= 50 us | PASS | shigh |
+| REF_TSTART | pvt | tt/125/1.32/khigh | 17.03 us | <= 50 us | PASS | khigh |
+| REF_TSTART | pvt | tt/125/1.32/allhigh | 18.53 us | <= 50 us | PASS | allhigh |
+| REF_TSTART | pvt | tt/125/1.32/dip50us | 17.84 us | <= 50 us | PASS | dip50us |
+| REF_TSTART | pvt | ss/-40/1.08/ramp1us | 16.6 us | <= 50 us | PASS | ramp1us |
 | REF_TSTART | pvt | ss/-40/1.08/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
 | REF_TSTART | pvt | ss/-40/1.08/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | ss/-40/1.08/zero | 23.09 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | ss/-40/1.08/halfon | 20.63 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | ss/-40/1.08/vrefhigh | 32.9 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | ss/-40/1.08/dhigh | 32.75 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | ss/-40/1.08/shigh | 22.78 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | ss/-40/1.08/khigh | 19.24 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | ss/-40/1.08/allhigh | 7.687 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | ss/-40/1.08/dip50us | 29.6 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | ss/-40/1.20/ramp1us | 14.44 us | <= 50 us | PASS | ramp1us |
+| REF_TSTART | pvt | ss/-40/1.08/zero | 16.78 us | <= 50 us | PASS | zero |
+| REF_TSTART | pvt | ss/-40/1.08/halfon | 15.84 us | <= 50 us | PASS | halfon |
+| REF_TSTART | pvt | ss/-40/1.08/vrefhigh | 16.52 us | <= 50 us | PASS | vrefhigh |
+| REF_TSTART | pvt | ss/-40/1.08/dhigh | 16.42 us | <= 50 us | PASS | dhigh |
+| REF_TSTART | pvt | ss/-40/1.08/shigh | 16.65 us | <= 50 us | PASS | shigh |
+| REF_TSTART | pvt | ss/-40/1.08/khigh | 13.1 us | <= 50 us | PASS | khigh |
+| REF_TSTART | pvt | ss/-40/1.08/allhigh | 7.655 us | <= 50 us | PASS | allhigh |
+| REF_TSTART | pvt | ss/-40/1.08/dip50us | 11.28 us | <= 50 us | PASS | dip50us |
+| REF_TSTART | pvt | ss/-40/1.20/ramp1us | 14.09 us | <= 50 us | PASS | ramp1us |
 | REF_TSTART | pvt | ss/-40/1.20/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
 | REF_TSTART | pvt | ss/-40/1.20/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | ss/-40/1.20/zero | 14.52 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | ss/-40/1.20/halfon | 12.96 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | ss/-40/1.20/vrefhigh | 21.8 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | ss/-40/1.20/dhigh | 21.74 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | ss/-40/1.20/shigh | 14.32 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | ss/-40/1.20/khigh | 12.41 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | ss/-40/1.20/allhigh | 9.535 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | ss/-40/1.20/dip50us | 17.06 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | ss/-40/1.32/ramp1us | 13.67 us | <= 50 us | PASS | ramp1us |
+| REF_TSTART | pvt | ss/-40/1.20/zero | 14.18 us | <= 50 us | PASS | zero |
+| REF_TSTART | pvt | ss/-40/1.20/halfon | 13.35 us | <= 50 us | PASS | halfon |
+| REF_TSTART | pvt | ss/-40/1.20/vrefhigh | 13.92 us | <= 50 us | PASS | vrefhigh |
+| REF_TSTART | pvt | ss/-40/1.20/dhigh | 13.78 us | <= 50 us | PASS | dhigh |
+| REF_TSTART | pvt | ss/-40/1.20/shigh | 14.05 us | <= 50 us | PASS | shigh |
+| REF_TSTART | pvt | ss/-40/1.20/khigh | 12.94 us | <= 50 us | PASS | khigh |
+| REF_TSTART | pvt | ss/-40/1.20/allhigh | 9.499 us | <= 50 us | PASS | allhigh |
+| REF_TSTART | pvt | ss/-40/1.20/dip50us | 9.532 us | <= 50 us | PASS | dip50us |
+| REF_TSTART | pvt | ss/-40/1.32/ramp1us | 12.87 us | <= 50 us | PASS | ramp1us |
 | REF_TSTART | pvt | ss/-40/1.32/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
 | REF_TSTART | pvt | ss/-40/1.32/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | ss/-40/1.32/zero | 13.68 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | ss/-40/1.32/halfon | 12.42 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | ss/-40/1.32/vrefhigh | 15.61 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | ss/-40/1.32/dhigh | 15.59 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | ss/-40/1.32/shigh | 13.55 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | ss/-40/1.32/khigh | 9.007 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | ss/-40/1.32/allhigh | 14.77 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | ss/-40/1.32/dip50us | 9.383 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | ss/27/1.08/ramp1us | 16.02 us | <= 50 us | PASS | ramp1us |
+| REF_TSTART | pvt | ss/-40/1.32/zero | 12.87 us | <= 50 us | PASS | zero |
+| REF_TSTART | pvt | ss/-40/1.32/halfon | 11.91 us | <= 50 us | PASS | halfon |
+| REF_TSTART | pvt | ss/-40/1.32/vrefhigh | 11.59 us | <= 50 us | PASS | vrefhigh |
+| REF_TSTART | pvt | ss/-40/1.32/dhigh | 11.52 us | <= 50 us | PASS | dhigh |
+| REF_TSTART | pvt | ss/-40/1.32/shigh | 12.81 us | <= 50 us | PASS | shigh |
+| REF_TSTART | pvt | ss/-40/1.32/khigh | 11.44 us | <= 50 us | PASS | khigh |
+| REF_TSTART | pvt | ss/-40/1.32/allhigh | 11.05 us | <= 50 us | PASS | allhigh |
+| REF_TSTART | pvt | ss/-40/1.32/dip50us | 10.49 us | <= 50 us | PASS | dip50us |
+| REF_TSTART | pvt | ss/27/1.08/ramp1us | 17.36 us | <= 50 us | PASS | ramp1us |
 | REF_TSTART | pvt | ss/27/1.08/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
 | REF_TSTART | pvt | ss/27/1.08/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | ss/27/1.08/zero | 16.22 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | ss/27/1.08/halfon | 15.1 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | ss/27/1.08/vrefhigh | 26 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | ss/27/1.08/dhigh | 26.07 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | ss/27/1.08/shigh | 15.98 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | ss/27/1.08/khigh | 15.01 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | ss/27/1.08/allhigh | 11.79 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | ss/27/1.08/dip50us | 18.33 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | ss/27/1.20/ramp1us | 16.25 us | <= 50 us | PASS | ramp1us |
+| REF_TSTART | pvt | ss/27/1.08/zero | 17.57 us | <= 50 us | PASS | zero |
+| REF_TSTART | pvt | ss/27/1.08/halfon | 16.59 us | <= 50 us | PASS | halfon |
+| REF_TSTART | pvt | ss/27/1.08/vrefhigh | 17.77 us | <= 50 us | PASS | vrefhigh |
+| REF_TSTART | pvt | ss/27/1.08/dhigh | 17.73 us | <= 50 us | PASS | dhigh |
+| REF_TSTART | pvt | ss/27/1.08/shigh | 17.36 us | <= 50 us | PASS | shigh |
+| REF_TSTART | pvt | ss/27/1.08/khigh | 15.9 us | <= 50 us | PASS | khigh |
+| REF_TSTART | pvt | ss/27/1.08/allhigh | 11.73 us | <= 50 us | PASS | allhigh |
+| REF_TSTART | pvt | ss/27/1.08/dip50us | 13.12 us | <= 50 us | PASS | dip50us |
+| REF_TSTART | pvt | ss/27/1.20/ramp1us | 15.51 us | <= 50 us | PASS | ramp1us |
 | REF_TSTART | pvt | ss/27/1.20/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
 | REF_TSTART | pvt | ss/27/1.20/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | ss/27/1.20/zero | 16.37 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | ss/27/1.20/halfon | 15.15 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | ss/27/1.20/vrefhigh | 19.52 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | ss/27/1.20/dhigh | 19.79 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | ss/27/1.20/shigh | 16.2 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | ss/27/1.20/khigh | 11.47 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | ss/27/1.20/allhigh | 15.83 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | ss/27/1.20/dip50us | 10.37 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | ss/27/1.32/ramp1us | 14.78 us | <= 50 us | PASS | ramp1us |
+| REF_TSTART | pvt | ss/27/1.20/zero | 15.62 us | <= 50 us | PASS | zero |
+| REF_TSTART | pvt | ss/27/1.20/halfon | 14.69 us | <= 50 us | PASS | halfon |
+| REF_TSTART | pvt | ss/27/1.20/vrefhigh | 15.76 us | <= 50 us | PASS | vrefhigh |
+| REF_TSTART | pvt | ss/27/1.20/dhigh | 15.75 us | <= 50 us | PASS | dhigh |
+| REF_TSTART | pvt | ss/27/1.20/shigh | 15.47 us | <= 50 us | PASS | shigh |
+| REF_TSTART | pvt | ss/27/1.20/khigh | 14.3 us | <= 50 us | PASS | khigh |
+| REF_TSTART | pvt | ss/27/1.20/allhigh | 15.75 us | <= 50 us | PASS | allhigh |
+| REF_TSTART | pvt | ss/27/1.20/dip50us | 10.15 us | <= 50 us | PASS | dip50us |
+| REF_TSTART | pvt | ss/27/1.32/ramp1us | 14.83 us | <= 50 us | PASS | ramp1us |
 | REF_TSTART | pvt | ss/27/1.32/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
 | REF_TSTART | pvt | ss/27/1.32/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | ss/27/1.32/zero | 14.82 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | ss/27/1.32/halfon | 13.79 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | ss/27/1.32/vrefhigh | 14.99 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | ss/27/1.32/dhigh | 15.34 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | ss/27/1.32/shigh | 14.69 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | ss/27/1.32/khigh | 12.94 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | ss/27/1.32/allhigh | 18.7 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | ss/27/1.32/dip50us | 9.714 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | ss/125/1.08/ramp1us | 19.36 us | <= 50 us | PASS | ramp1us |
+| REF_TSTART | pvt | ss/27/1.32/zero | 14.89 us | <= 50 us | PASS | zero |
+| REF_TSTART | pvt | ss/27/1.32/halfon | 13.77 us | <= 50 us | PASS | halfon |
+| REF_TSTART | pvt | ss/27/1.32/vrefhigh | 13.38 us | <= 50 us | PASS | vrefhigh |
+| REF_TSTART | pvt | ss/27/1.32/dhigh | 13.51 us | <= 50 us | PASS | dhigh |
+| REF_TSTART | pvt | ss/27/1.32/shigh | 14.8 us | <= 50 us | PASS | shigh |
+| REF_TSTART | pvt | ss/27/1.32/khigh | 13.34 us | <= 50 us | PASS | khigh |
+| REF_TSTART | pvt | ss/27/1.32/allhigh | 14.86 us | <= 50 us | PASS | allhigh |
+| REF_TSTART | pvt | ss/27/1.32/dip50us | 12.79 us | <= 50 us | PASS | dip50us |
+| REF_TSTART | pvt | ss/125/1.08/ramp1us | 19.12 us | <= 50 us | PASS | ramp1us |
 | REF_TSTART | pvt | ss/125/1.08/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
 | REF_TSTART | pvt | ss/125/1.08/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | ss/125/1.08/zero | 19.6 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | ss/125/1.08/halfon | 18.24 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | ss/125/1.08/vrefhigh | 26.49 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | ss/125/1.08/dhigh | 29.77 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | ss/125/1.08/shigh | 19.41 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | ss/125/1.08/khigh | 16.88 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | ss/125/1.08/allhigh | 19.04 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | ss/125/1.08/dip50us | 13.81 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | ss/125/1.20/ramp1us | 18.43 us | <= 50 us | PASS | ramp1us |
+| REF_TSTART | pvt | ss/125/1.08/zero | 19.35 us | <= 50 us | PASS | zero |
+| REF_TSTART | pvt | ss/125/1.08/halfon | 18.41 us | <= 50 us | PASS | halfon |
+| REF_TSTART | pvt | ss/125/1.08/vrefhigh | 22 us | <= 50 us | PASS | vrefhigh |
+| REF_TSTART | pvt | ss/125/1.08/dhigh | 24.99 us | <= 50 us | PASS | dhigh |
+| REF_TSTART | pvt | ss/125/1.08/shigh | 19.16 us | <= 50 us | PASS | shigh |
+| REF_TSTART | pvt | ss/125/1.08/khigh | 15.2 us | <= 50 us | PASS | khigh |
+| REF_TSTART | pvt | ss/125/1.08/allhigh | 19.02 us | <= 50 us | PASS | allhigh |
+| REF_TSTART | pvt | ss/125/1.08/dip50us | 18 us | <= 50 us | PASS | dip50us |
+| REF_TSTART | pvt | ss/125/1.20/ramp1us | 18.46 us | <= 50 us | PASS | ramp1us |
 | REF_TSTART | pvt | ss/125/1.20/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
 | REF_TSTART | pvt | ss/125/1.20/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | ss/125/1.20/zero | 18.57 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | ss/125/1.20/halfon | 17.6 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | ss/125/1.20/vrefhigh | 21.81 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | ss/125/1.20/dhigh | 25.21 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | ss/125/1.20/shigh | 18.42 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | ss/125/1.20/khigh | 15.96 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | ss/125/1.20/allhigh | 20.7 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | ss/125/1.20/dip50us | 17.54 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | ss/125/1.32/ramp1us | 18.14 us | <= 50 us | PASS | ramp1us |
+| REF_TSTART | pvt | ss/125/1.20/zero | 18.6 us | <= 50 us | PASS | zero |
+| REF_TSTART | pvt | ss/125/1.20/halfon | 17.53 us | <= 50 us | PASS | halfon |
+| REF_TSTART | pvt | ss/125/1.20/vrefhigh | 17.28 us | <= 50 us | PASS | vrefhigh |
+| REF_TSTART | pvt | ss/125/1.20/dhigh | 19.67 us | <= 50 us | PASS | dhigh |
+| REF_TSTART | pvt | ss/125/1.20/shigh | 18.45 us | <= 50 us | PASS | shigh |
+| REF_TSTART | pvt | ss/125/1.20/khigh | 14.02 us | <= 50 us | PASS | khigh |
+| REF_TSTART | pvt | ss/125/1.20/allhigh | 20.69 us | <= 50 us | PASS | allhigh |
+| REF_TSTART | pvt | ss/125/1.20/dip50us | 17.47 us | <= 50 us | PASS | dip50us |
+| REF_TSTART | pvt | ss/125/1.32/ramp1us | 18.51 us | <= 50 us | PASS | ramp1us |
 | REF_TSTART | pvt | ss/125/1.32/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
 | REF_TSTART | pvt | ss/125/1.32/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | ss/125/1.32/zero | 18.2 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | ss/125/1.32/halfon | 16.95 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | ss/125/1.32/vrefhigh | 18.11 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | ss/125/1.32/dhigh | 20.38 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | ss/125/1.32/shigh | 18.08 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | ss/125/1.32/khigh | 15.01 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | ss/125/1.32/allhigh | 22.1 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | ss/125/1.32/dip50us | 17.09 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | ff/-40/1.08/ramp1us | 12.81 us | <= 50 us | PASS | ramp1us |
+| REF_TSTART | pvt | ss/125/1.32/zero | 18.57 us | <= 50 us | PASS | zero |
+| REF_TSTART | pvt | ss/125/1.32/halfon | 17.04 us | <= 50 us | PASS | halfon |
+| REF_TSTART | pvt | ss/125/1.32/vrefhigh | 18.04 us | <= 50 us | PASS | vrefhigh |
+| REF_TSTART | pvt | ss/125/1.32/dhigh | 19.26 us | <= 50 us | PASS | dhigh |
+| REF_TSTART | pvt | ss/125/1.32/shigh | 18.45 us | <= 50 us | PASS | shigh |
+| REF_TSTART | pvt | ss/125/1.32/khigh | 13.01 us | <= 50 us | PASS | khigh |
+| REF_TSTART | pvt | ss/125/1.32/allhigh | 18.58 us | <= 50 us | PASS | allhigh |
+| REF_TSTART | pvt | ss/125/1.32/dip50us | 17.26 us | <= 50 us | PASS | dip50us |
+| REF_TSTART | pvt | ff/-40/1.08/ramp1us | 12.47 us | <= 50 us | PASS | ramp1us |
 | REF_TSTART | pvt | ff/-40/1.08/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
 | REF_TSTART | pvt | ff/-40/1.08/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | ff/-40/1.08/zero | 13.02 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | ff/-40/1.08/halfon | 12.14 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | ff/-40/1.08/vrefhigh | 11.27 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | ff/-40/1.08/dhigh | 11.36 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | ff/-40/1.08/shigh | 12.93 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | ff/-40/1.08/khigh | 11.38 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | ff/-40/1.08/allhigh | 13.17 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | ff/-40/1.08/dip50us | 8.213 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | ff/-40/1.20/ramp1us | 11.88 us | <= 50 us | PASS | ramp1us |
+| REF_TSTART | pvt | ff/-40/1.08/zero | 12.69 us | <= 50 us | PASS | zero |
+| REF_TSTART | pvt | ff/-40/1.08/halfon | 11.92 us | <= 50 us | PASS | halfon |
+| REF_TSTART | pvt | ff/-40/1.08/vrefhigh | 10.44 us | <= 50 us | PASS | vrefhigh |
+| REF_TSTART | pvt | ff/-40/1.08/dhigh | 10.43 us | <= 50 us | PASS | dhigh |
+| REF_TSTART | pvt | ff/-40/1.08/shigh | 12.6 us | <= 50 us | PASS | shigh |
+| REF_TSTART | pvt | ff/-40/1.08/khigh | 11.43 us | <= 50 us | PASS | khigh |
+| REF_TSTART | pvt | ff/-40/1.08/allhigh | 11.14 us | <= 50 us | PASS | allhigh |
+| REF_TSTART | pvt | ff/-40/1.08/dip50us | 11.02 us | <= 50 us | PASS | dip50us |
+| REF_TSTART | pvt | ff/-40/1.20/ramp1us | 13.27 us | <= 50 us | PASS | ramp1us |
 | REF_TSTART | pvt | ff/-40/1.20/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
 | REF_TSTART | pvt | ff/-40/1.20/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | ff/-40/1.20/zero | 11.99 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | ff/-40/1.20/halfon | 11.15 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | ff/-40/1.20/vrefhigh | 11.08 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | ff/-40/1.20/dhigh | 11.17 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | ff/-40/1.20/shigh | 11.93 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | ff/-40/1.20/khigh | 10.68 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | ff/-40/1.20/allhigh | 12.48 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | ff/-40/1.20/dip50us | 10.58 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | ff/-40/1.32/ramp1us | 12.04 us | <= 50 us | PASS | ramp1us |
+| REF_TSTART | pvt | ff/-40/1.20/zero | 13.43 us | <= 50 us | PASS | zero |
+| REF_TSTART | pvt | ff/-40/1.20/halfon | 11.52 us | <= 50 us | PASS | halfon |
+| REF_TSTART | pvt | ff/-40/1.20/vrefhigh | 12.4 us | <= 50 us | PASS | vrefhigh |
+| REF_TSTART | pvt | ff/-40/1.20/dhigh | 12.41 us | <= 50 us | PASS | dhigh |
+| REF_TSTART | pvt | ff/-40/1.20/shigh | 13.36 us | <= 50 us | PASS | shigh |
+| REF_TSTART | pvt | ff/-40/1.20/khigh | 10.76 us | <= 50 us | PASS | khigh |
+| REF_TSTART | pvt | ff/-40/1.20/allhigh | 13.5 us | <= 50 us | PASS | allhigh |
+| REF_TSTART | pvt | ff/-40/1.20/dip50us | 10.69 us | <= 50 us | PASS | dip50us |
+| REF_TSTART | pvt | ff/-40/1.32/ramp1us | 14.62 us | <= 50 us | PASS | ramp1us |
 | REF_TSTART | pvt | ff/-40/1.32/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
 | REF_TSTART | pvt | ff/-40/1.32/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | ff/-40/1.32/zero | 12.08 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | ff/-40/1.32/halfon | 10.92 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | ff/-40/1.32/vrefhigh | 9.431 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | ff/-40/1.32/dhigh | 9.505 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | ff/-40/1.32/shigh | 12.03 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | ff/-40/1.32/khigh | 10.26 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | ff/-40/1.32/allhigh | 10.41 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | ff/-40/1.32/dip50us | 10.38 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | ff/27/1.08/ramp1us | 14.18 us | <= 50 us | PASS | ramp1us |
+| REF_TSTART | pvt | ff/-40/1.32/zero | 14.65 us | <= 50 us | PASS | zero |
+| REF_TSTART | pvt | ff/-40/1.32/halfon | 13.36 us | <= 50 us | PASS | halfon |
+| REF_TSTART | pvt | ff/-40/1.32/vrefhigh | 11.89 us | <= 50 us | PASS | vrefhigh |
+| REF_TSTART | pvt | ff/-40/1.32/dhigh | 11.91 us | <= 50 us | PASS | dhigh |
+| REF_TSTART | pvt | ff/-40/1.32/shigh | 14.62 us | <= 50 us | PASS | shigh |
+| REF_TSTART | pvt | ff/-40/1.32/khigh | 10.43 us | <= 50 us | PASS | khigh |
+| REF_TSTART | pvt | ff/-40/1.32/allhigh | 12.84 us | <= 50 us | PASS | allhigh |
+| REF_TSTART | pvt | ff/-40/1.32/dip50us | 11.11 us | <= 50 us | PASS | dip50us |
+| REF_TSTART | pvt | ff/27/1.08/ramp1us | 14.35 us | <= 50 us | PASS | ramp1us |
 | REF_TSTART | pvt | ff/27/1.08/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
 | REF_TSTART | pvt | ff/27/1.08/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | ff/27/1.08/zero | 14.43 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | ff/27/1.08/halfon | 13.64 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | ff/27/1.08/vrefhigh | 14.79 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | ff/27/1.08/dhigh | 15.41 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | ff/27/1.08/shigh | 14.34 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | ff/27/1.08/khigh | 13.21 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | ff/27/1.08/allhigh | 18.21 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | ff/27/1.08/dip50us | 13.26 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | ff/27/1.20/ramp1us | 14.06 us | <= 50 us | PASS | ramp1us |
+| REF_TSTART | pvt | ff/27/1.08/zero | 14.59 us | <= 50 us | PASS | zero |
+| REF_TSTART | pvt | ff/27/1.08/halfon | 13.68 us | <= 50 us | PASS | halfon |
+| REF_TSTART | pvt | ff/27/1.08/vrefhigh | 12.13 us | <= 50 us | PASS | vrefhigh |
+| REF_TSTART | pvt | ff/27/1.08/dhigh | 12.51 us | <= 50 us | PASS | dhigh |
+| REF_TSTART | pvt | ff/27/1.08/shigh | 14.51 us | <= 50 us | PASS | shigh |
+| REF_TSTART | pvt | ff/27/1.08/khigh | 13.31 us | <= 50 us | PASS | khigh |
+| REF_TSTART | pvt | ff/27/1.08/allhigh | 14.36 us | <= 50 us | PASS | allhigh |
+| REF_TSTART | pvt | ff/27/1.08/dip50us | 13.24 us | <= 50 us | PASS | dip50us |
+| REF_TSTART | pvt | ff/27/1.20/ramp1us | 16.26 us | <= 50 us | PASS | ramp1us |
 | REF_TSTART | pvt | ff/27/1.20/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
 | REF_TSTART | pvt | ff/27/1.20/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | ff/27/1.20/zero | 14.21 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | ff/27/1.20/halfon | 13.11 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | ff/27/1.20/vrefhigh | 12.58 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | ff/27/1.20/dhigh | 13.04 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | ff/27/1.20/shigh | 14.14 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | ff/27/1.20/khigh | 12.76 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | ff/27/1.20/allhigh | 14.51 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | ff/27/1.20/dip50us | 12.9 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | ff/27/1.32/ramp1us | 17.62 us | <= 50 us | PASS | ramp1us |
+| REF_TSTART | pvt | ff/27/1.20/zero | 16.43 us | <= 50 us | PASS | zero |
+| REF_TSTART | pvt | ff/27/1.20/halfon | 13.57 us | <= 50 us | PASS | halfon |
+| REF_TSTART | pvt | ff/27/1.20/vrefhigh | 14.82 us | <= 50 us | PASS | vrefhigh |
+| REF_TSTART | pvt | ff/27/1.20/dhigh | 14.99 us | <= 50 us | PASS | dhigh |
+| REF_TSTART | pvt | ff/27/1.20/shigh | 16.32 us | <= 50 us | PASS | shigh |
+| REF_TSTART | pvt | ff/27/1.20/khigh | 12.88 us | <= 50 us | PASS | khigh |
+| REF_TSTART | pvt | ff/27/1.20/allhigh | 16.28 us | <= 50 us | PASS | allhigh |
+| REF_TSTART | pvt | ff/27/1.20/dip50us | 13.26 us | <= 50 us | PASS | dip50us |
+| REF_TSTART | pvt | ff/27/1.32/ramp1us | 17.95 us | <= 50 us | PASS | ramp1us |
 | REF_TSTART | pvt | ff/27/1.32/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
 | REF_TSTART | pvt | ff/27/1.32/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | ff/27/1.32/zero | 17.69 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | ff/27/1.32/halfon | 13.05 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | ff/27/1.32/vrefhigh | 10.96 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | ff/27/1.32/dhigh | 11.25 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | ff/27/1.32/shigh | 17.63 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | ff/27/1.32/khigh | 12.51 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | ff/27/1.32/allhigh | 12.26 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | ff/27/1.32/dip50us | 13.14 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | ff/125/1.08/ramp1us | 17.99 us | <= 50 us | PASS | ramp1us |
+| REF_TSTART | pvt | ff/27/1.32/zero | 18.01 us | <= 50 us | PASS | zero |
+| REF_TSTART | pvt | ff/27/1.32/halfon | 13.73 us | <= 50 us | PASS | halfon |
+| REF_TSTART | pvt | ff/27/1.32/vrefhigh | 14.34 us | <= 50 us | PASS | vrefhigh |
+| REF_TSTART | pvt | ff/27/1.32/dhigh | 14.56 us | <= 50 us | PASS | dhigh |
+| REF_TSTART | pvt | ff/27/1.32/shigh | 17.94 us | <= 50 us | PASS | shigh |
+| REF_TSTART | pvt | ff/27/1.32/khigh | 12.65 us | <= 50 us | PASS | khigh |
+| REF_TSTART | pvt | ff/27/1.32/allhigh | 15.63 us | <= 50 us | PASS | allhigh |
+| REF_TSTART | pvt | ff/27/1.32/dip50us | 16.58 us | <= 50 us | PASS | dip50us |
+| REF_TSTART | pvt | ff/125/1.08/ramp1us | 18.15 us | <= 50 us | PASS | ramp1us |
 | REF_TSTART | pvt | ff/125/1.08/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
 | REF_TSTART | pvt | ff/125/1.08/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | ff/125/1.08/zero | 18.26 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | ff/125/1.08/halfon | 17.11 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | ff/125/1.08/vrefhigh | 19.55 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | ff/125/1.08/dhigh | 19.28 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | ff/125/1.08/shigh | 18.14 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | ff/125/1.08/khigh | 12.89 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | ff/125/1.08/allhigh | 19.94 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | ff/125/1.08/dip50us | 18.15 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | ff/125/1.20/ramp1us | 18.04 us | <= 50 us | PASS | ramp1us |
+| REF_TSTART | pvt | ff/125/1.08/zero | 18.42 us | <= 50 us | PASS | zero |
+| REF_TSTART | pvt | ff/125/1.08/halfon | 17.35 us | <= 50 us | PASS | halfon |
+| REF_TSTART | pvt | ff/125/1.08/vrefhigh | 16.72 us | <= 50 us | PASS | vrefhigh |
+| REF_TSTART | pvt | ff/125/1.08/dhigh | 19.29 us | <= 50 us | PASS | dhigh |
+| REF_TSTART | pvt | ff/125/1.08/shigh | 18.3 us | <= 50 us | PASS | shigh |
+| REF_TSTART | pvt | ff/125/1.08/khigh | 14 us | <= 50 us | PASS | khigh |
+| REF_TSTART | pvt | ff/125/1.08/allhigh | 19.93 us | <= 50 us | PASS | allhigh |
+| REF_TSTART | pvt | ff/125/1.08/dip50us | 18.3 us | <= 50 us | PASS | dip50us |
+| REF_TSTART | pvt | ff/125/1.20/ramp1us | 18.29 us | <= 50 us | PASS | ramp1us |
 | REF_TSTART | pvt | ff/125/1.20/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
 | REF_TSTART | pvt | ff/125/1.20/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | ff/125/1.20/zero | 18.21 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | ff/125/1.20/halfon | 16.91 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | ff/125/1.20/vrefhigh | 17.18 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | ff/125/1.20/dhigh | 18.11 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | ff/125/1.20/shigh | 18.12 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | ff/125/1.20/khigh | 13.22 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | ff/125/1.20/allhigh | 19.45 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | ff/125/1.20/dip50us | 18.11 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | ff/125/1.32/ramp1us | 18.19 us | <= 50 us | PASS | ramp1us |
+| REF_TSTART | pvt | ff/125/1.20/zero | 18.46 us | <= 50 us | PASS | zero |
+| REF_TSTART | pvt | ff/125/1.20/halfon | 17.1 us | <= 50 us | PASS | halfon |
+| REF_TSTART | pvt | ff/125/1.20/vrefhigh | 16.66 us | <= 50 us | PASS | vrefhigh |
+| REF_TSTART | pvt | ff/125/1.20/dhigh | 17.52 us | <= 50 us | PASS | dhigh |
+| REF_TSTART | pvt | ff/125/1.20/shigh | 18.36 us | <= 50 us | PASS | shigh |
+| REF_TSTART | pvt | ff/125/1.20/khigh | 12.92 us | <= 50 us | PASS | khigh |
+| REF_TSTART | pvt | ff/125/1.20/allhigh | 18.95 us | <= 50 us | PASS | allhigh |
+| REF_TSTART | pvt | ff/125/1.20/dip50us | 18.36 us | <= 50 us | PASS | dip50us |
+| REF_TSTART | pvt | ff/125/1.32/ramp1us | 18.48 us | <= 50 us | PASS | ramp1us |
 | REF_TSTART | pvt | ff/125/1.32/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
 | REF_TSTART | pvt | ff/125/1.32/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | ff/125/1.32/zero | 18.29 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | ff/125/1.32/halfon | 16.69 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | ff/125/1.32/vrefhigh | 13.89 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | ff/125/1.32/dhigh | 13.53 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | ff/125/1.32/shigh | 18.21 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | ff/125/1.32/khigh | 13.01 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | ff/125/1.32/allhigh | 17.76 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | ff/125/1.32/dip50us | 18.2 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | sf/-40/1.08/ramp1us | 13.16 us | <= 50 us | PASS | ramp1us |
+| REF_TSTART | pvt | ff/125/1.32/zero | 18.59 us | <= 50 us | PASS | zero |
+| REF_TSTART | pvt | ff/125/1.32/halfon | 16.93 us | <= 50 us | PASS | halfon |
+| REF_TSTART | pvt | ff/125/1.32/vrefhigh | 15.18 us | <= 50 us | PASS | vrefhigh |
+| REF_TSTART | pvt | ff/125/1.32/dhigh | 15.69 us | <= 50 us | PASS | dhigh |
+| REF_TSTART | pvt | ff/125/1.32/shigh | 18.5 us | <= 50 us | PASS | shigh |
+| REF_TSTART | pvt | ff/125/1.32/khigh | 16.3 us | <= 50 us | PASS | khigh |
+| REF_TSTART | pvt | ff/125/1.32/allhigh | 16.62 us | <= 50 us | PASS | allhigh |
+| REF_TSTART | pvt | ff/125/1.32/dip50us | 18.5 us | <= 50 us | PASS | dip50us |
+| REF_TSTART | pvt | sf/-40/1.08/ramp1us | 13.7 us | <= 50 us | PASS | ramp1us |
 | REF_TSTART | pvt | sf/-40/1.08/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
 | REF_TSTART | pvt | sf/-40/1.08/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | sf/-40/1.08/zero | 13.36 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | sf/-40/1.08/halfon | 12.06 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | sf/-40/1.08/vrefhigh | 20.23 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | sf/-40/1.08/dhigh | 20.22 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | sf/-40/1.08/shigh | 13.19 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | sf/-40/1.08/khigh | 12.09 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | sf/-40/1.08/allhigh | 9.512 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | sf/-40/1.08/dip50us | 11.16 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | sf/-40/1.20/ramp1us | 13.1 us | <= 50 us | PASS | ramp1us |
+| REF_TSTART | pvt | sf/-40/1.08/zero | 13.9 us | <= 50 us | PASS | zero |
+| REF_TSTART | pvt | sf/-40/1.08/halfon | 13.07 us | <= 50 us | PASS | halfon |
+| REF_TSTART | pvt | sf/-40/1.08/vrefhigh | 13.85 us | <= 50 us | PASS | vrefhigh |
+| REF_TSTART | pvt | sf/-40/1.08/dhigh | 13.7 us | <= 50 us | PASS | dhigh |
+| REF_TSTART | pvt | sf/-40/1.08/shigh | 13.81 us | <= 50 us | PASS | shigh |
+| REF_TSTART | pvt | sf/-40/1.08/khigh | 12.58 us | <= 50 us | PASS | khigh |
+| REF_TSTART | pvt | sf/-40/1.08/allhigh | 9.498 us | <= 50 us | PASS | allhigh |
+| REF_TSTART | pvt | sf/-40/1.08/dip50us | 11.3 us | <= 50 us | PASS | dip50us |
+| REF_TSTART | pvt | sf/-40/1.20/ramp1us | 12.52 us | <= 50 us | PASS | ramp1us |
 | REF_TSTART | pvt | sf/-40/1.20/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
 | REF_TSTART | pvt | sf/-40/1.20/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | sf/-40/1.20/zero | 13.2 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | sf/-40/1.20/halfon | 12.03 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | sf/-40/1.20/vrefhigh | 14.6 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | sf/-40/1.20/dhigh | 14.63 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | sf/-40/1.20/shigh | 13.09 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | sf/-40/1.20/khigh | 9.742 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | sf/-40/1.20/allhigh | 14.9 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | sf/-40/1.20/dip50us | 8.951 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | sf/-40/1.32/ramp1us | 11.9 us | <= 50 us | PASS | ramp1us |
+| REF_TSTART | pvt | sf/-40/1.20/zero | 12.63 us | <= 50 us | PASS | zero |
+| REF_TSTART | pvt | sf/-40/1.20/halfon | 11.68 us | <= 50 us | PASS | halfon |
+| REF_TSTART | pvt | sf/-40/1.20/vrefhigh | 11.43 us | <= 50 us | PASS | vrefhigh |
+| REF_TSTART | pvt | sf/-40/1.20/dhigh | 11.37 us | <= 50 us | PASS | dhigh |
+| REF_TSTART | pvt | sf/-40/1.20/shigh | 12.53 us | <= 50 us | PASS | shigh |
+| REF_TSTART | pvt | sf/-40/1.20/khigh | 11.35 us | <= 50 us | PASS | khigh |
+| REF_TSTART | pvt | sf/-40/1.20/allhigh | 11.48 us | <= 50 us | PASS | allhigh |
+| REF_TSTART | pvt | sf/-40/1.20/dip50us | 10.9 us | <= 50 us | PASS | dip50us |
+| REF_TSTART | pvt | sf/-40/1.32/ramp1us | 12.47 us | <= 50 us | PASS | ramp1us |
 | REF_TSTART | pvt | sf/-40/1.32/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
 | REF_TSTART | pvt | sf/-40/1.32/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | sf/-40/1.32/zero | 11.93 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | sf/-40/1.32/halfon | 10.93 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | sf/-40/1.32/vrefhigh | 10.8 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | sf/-40/1.32/dhigh | 10.83 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | sf/-40/1.32/shigh | 11.85 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | sf/-40/1.32/khigh | 8.993 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | sf/-40/1.32/allhigh | 12.2 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | sf/-40/1.32/dip50us | 10.46 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | sf/27/1.08/ramp1us | 15.47 us | <= 50 us | PASS | ramp1us |
+| REF_TSTART | pvt | sf/-40/1.32/zero | 12.53 us | <= 50 us | PASS | zero |
+| REF_TSTART | pvt | sf/-40/1.32/halfon | 11.19 us | <= 50 us | PASS | halfon |
+| REF_TSTART | pvt | sf/-40/1.32/vrefhigh | 12.48 us | <= 50 us | PASS | vrefhigh |
+| REF_TSTART | pvt | sf/-40/1.32/dhigh | 12.4 us | <= 50 us | PASS | dhigh |
+| REF_TSTART | pvt | sf/-40/1.32/shigh | 12.48 us | <= 50 us | PASS | shigh |
+| REF_TSTART | pvt | sf/-40/1.32/khigh | 10.78 us | <= 50 us | PASS | khigh |
+| REF_TSTART | pvt | sf/-40/1.32/allhigh | 13.26 us | <= 50 us | PASS | allhigh |
+| REF_TSTART | pvt | sf/-40/1.32/dip50us | 10.49 us | <= 50 us | PASS | dip50us |
+| REF_TSTART | pvt | sf/27/1.08/ramp1us | 14.95 us | <= 50 us | PASS | ramp1us |
 | REF_TSTART | pvt | sf/27/1.08/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
 | REF_TSTART | pvt | sf/27/1.08/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | sf/27/1.08/zero | 15.69 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | sf/27/1.08/halfon | 14.58 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | sf/27/1.08/vrefhigh | 18.17 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | sf/27/1.08/dhigh | 18.64 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | sf/27/1.08/shigh | 15.55 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | sf/27/1.08/khigh | 12.22 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | sf/27/1.08/allhigh | 16.09 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | sf/27/1.08/dip50us | 10.95 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | sf/27/1.20/ramp1us | 14.3 us | <= 50 us | PASS | ramp1us |
+| REF_TSTART | pvt | sf/27/1.08/zero | 15.17 us | <= 50 us | PASS | zero |
+| REF_TSTART | pvt | sf/27/1.08/halfon | 14.28 us | <= 50 us | PASS | halfon |
+| REF_TSTART | pvt | sf/27/1.08/vrefhigh | 15.55 us | <= 50 us | PASS | vrefhigh |
+| REF_TSTART | pvt | sf/27/1.08/dhigh | 15.73 us | <= 50 us | PASS | dhigh |
+| REF_TSTART | pvt | sf/27/1.08/shigh | 15.04 us | <= 50 us | PASS | shigh |
+| REF_TSTART | pvt | sf/27/1.08/khigh | 13.88 us | <= 50 us | PASS | khigh |
+| REF_TSTART | pvt | sf/27/1.08/allhigh | 16.03 us | <= 50 us | PASS | allhigh |
+| REF_TSTART | pvt | sf/27/1.08/dip50us | 13.66 us | <= 50 us | PASS | dip50us |
+| REF_TSTART | pvt | sf/27/1.20/ramp1us | 14.4 us | <= 50 us | PASS | ramp1us |
 | REF_TSTART | pvt | sf/27/1.20/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
 | REF_TSTART | pvt | sf/27/1.20/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | sf/27/1.20/zero | 14.42 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | sf/27/1.20/halfon | 13.46 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | sf/27/1.20/vrefhigh | 14.06 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | sf/27/1.20/dhigh | 14.43 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | sf/27/1.20/shigh | 14.32 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | sf/27/1.20/khigh | 11.23 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | sf/27/1.20/allhigh | 17.37 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | sf/27/1.20/dip50us | 13.14 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | sf/27/1.32/ramp1us | 14 us | <= 50 us | PASS | ramp1us |
+| REF_TSTART | pvt | sf/27/1.20/zero | 14.53 us | <= 50 us | PASS | zero |
+| REF_TSTART | pvt | sf/27/1.20/halfon | 13.45 us | <= 50 us | PASS | halfon |
+| REF_TSTART | pvt | sf/27/1.20/vrefhigh | 13.09 us | <= 50 us | PASS | vrefhigh |
+| REF_TSTART | pvt | sf/27/1.20/dhigh | 13.3 us | <= 50 us | PASS | dhigh |
+| REF_TSTART | pvt | sf/27/1.20/shigh | 14.43 us | <= 50 us | PASS | shigh |
+| REF_TSTART | pvt | sf/27/1.20/khigh | 13.26 us | <= 50 us | PASS | khigh |
+| REF_TSTART | pvt | sf/27/1.20/allhigh | 14.89 us | <= 50 us | PASS | allhigh |
+| REF_TSTART | pvt | sf/27/1.20/dip50us | 13.07 us | <= 50 us | PASS | dip50us |
+| REF_TSTART | pvt | sf/27/1.32/ramp1us | 14.94 us | <= 50 us | PASS | ramp1us |
 | REF_TSTART | pvt | sf/27/1.32/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
 | REF_TSTART | pvt | sf/27/1.32/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | sf/27/1.32/zero | 14.06 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | sf/27/1.32/halfon | 12.86 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | sf/27/1.32/vrefhigh | 13.99 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | sf/27/1.32/dhigh | 14.19 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | sf/27/1.32/shigh | 13.98 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | sf/27/1.32/khigh | 10.62 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | sf/27/1.32/allhigh | 15.61 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | sf/27/1.32/dip50us | 12.72 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | sf/125/1.08/ramp1us | 17.84 us | <= 50 us | PASS | ramp1us |
+| REF_TSTART | pvt | sf/27/1.32/zero | 15.02 us | <= 50 us | PASS | zero |
+| REF_TSTART | pvt | sf/27/1.32/halfon | 13.21 us | <= 50 us | PASS | halfon |
+| REF_TSTART | pvt | sf/27/1.32/vrefhigh | 14.75 us | <= 50 us | PASS | vrefhigh |
+| REF_TSTART | pvt | sf/27/1.32/dhigh | 14.81 us | <= 50 us | PASS | dhigh |
+| REF_TSTART | pvt | sf/27/1.32/shigh | 14.94 us | <= 50 us | PASS | shigh |
+| REF_TSTART | pvt | sf/27/1.32/khigh | 12.96 us | <= 50 us | PASS | khigh |
+| REF_TSTART | pvt | sf/27/1.32/allhigh | 15.8 us | <= 50 us | PASS | allhigh |
+| REF_TSTART | pvt | sf/27/1.32/dip50us | 12.99 us | <= 50 us | PASS | dip50us |
+| REF_TSTART | pvt | sf/125/1.08/ramp1us | 17.87 us | <= 50 us | PASS | ramp1us |
 | REF_TSTART | pvt | sf/125/1.08/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
 | REF_TSTART | pvt | sf/125/1.08/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | sf/125/1.08/zero | 18.1 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | sf/125/1.08/halfon | 17 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | sf/125/1.08/vrefhigh | 22.83 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | sf/125/1.08/dhigh | 23.09 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | sf/125/1.08/shigh | 17.97 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | sf/125/1.08/khigh | 15.46 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | sf/125/1.08/allhigh | 20.71 us | <= 50 us | PASS | allhigh |
+| REF_TSTART | pvt | sf/125/1.08/zero | 18.12 us | <= 50 us | PASS | zero |
+| REF_TSTART | pvt | sf/125/1.08/halfon | 17.2 us | <= 50 us | PASS | halfon |
+| REF_TSTART | pvt | sf/125/1.08/vrefhigh | 21.62 us | <= 50 us | PASS | vrefhigh |
+| REF_TSTART | pvt | sf/125/1.08/dhigh | 20.66 us | <= 50 us | PASS | dhigh |
+| REF_TSTART | pvt | sf/125/1.08/shigh | 17.99 us | <= 50 us | PASS | shigh |
+| REF_TSTART | pvt | sf/125/1.08/khigh | 15.98 us | <= 50 us | PASS | khigh |
+| REF_TSTART | pvt | sf/125/1.08/allhigh | 20.7 us | <= 50 us | PASS | allhigh |
 | REF_TSTART | pvt | sf/125/1.08/dip50us | 17.83 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | sf/125/1.20/ramp1us | 17.64 us | <= 50 us | PASS | ramp1us |
+| REF_TSTART | pvt | sf/125/1.20/ramp1us | 17.94 us | <= 50 us | PASS | ramp1us |
 | REF_TSTART | pvt | sf/125/1.20/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
 | REF_TSTART | pvt | sf/125/1.20/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | sf/125/1.20/zero | 17.8 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | sf/125/1.20/halfon | 16.67 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | sf/125/1.20/vrefhigh | 22.5 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | sf/125/1.20/dhigh | 23.36 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | sf/125/1.20/shigh | 17.69 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | sf/125/1.20/khigh | 16.61 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | sf/125/1.20/allhigh | 24.93 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | sf/125/1.20/dip50us | 17.51 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | sf/125/1.32/ramp1us | 17.85 us | <= 50 us | PASS | ramp1us |
+| REF_TSTART | pvt | sf/125/1.20/zero | 18.11 us | <= 50 us | PASS | zero |
+| REF_TSTART | pvt | sf/125/1.20/halfon | 16.71 us | <= 50 us | PASS | halfon |
+| REF_TSTART | pvt | sf/125/1.20/vrefhigh | 18.73 us | <= 50 us | PASS | vrefhigh |
+| REF_TSTART | pvt | sf/125/1.20/dhigh | 19.58 us | <= 50 us | PASS | dhigh |
+| REF_TSTART | pvt | sf/125/1.20/shigh | 18 us | <= 50 us | PASS | shigh |
+| REF_TSTART | pvt | sf/125/1.20/khigh | 14.42 us | <= 50 us | PASS | khigh |
+| REF_TSTART | pvt | sf/125/1.20/allhigh | 21.9 us | <= 50 us | PASS | allhigh |
+| REF_TSTART | pvt | sf/125/1.20/dip50us | 17.77 us | <= 50 us | PASS | dip50us |
+| REF_TSTART | pvt | sf/125/1.32/ramp1us | 18.3 us | <= 50 us | PASS | ramp1us |
 | REF_TSTART | pvt | sf/125/1.32/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
 | REF_TSTART | pvt | sf/125/1.32/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | sf/125/1.32/zero | 17.95 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | sf/125/1.32/halfon | 16.3 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | sf/125/1.32/vrefhigh | 19.5 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | sf/125/1.32/dhigh | 19.55 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | sf/125/1.32/shigh | 17.85 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | sf/125/1.32/khigh | 14.96 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | sf/125/1.32/allhigh | 20.98 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | sf/125/1.32/dip50us | 17.64 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | fs/-40/1.08/ramp1us | 15.73 us | <= 50 us | PASS | ramp1us |
+| REF_TSTART | pvt | sf/125/1.32/zero | 18.41 us | <= 50 us | PASS | zero |
+| REF_TSTART | pvt | sf/125/1.32/halfon | 16.38 us | <= 50 us | PASS | halfon |
+| REF_TSTART | pvt | sf/125/1.32/vrefhigh | 16.35 us | <= 50 us | PASS | vrefhigh |
+| REF_TSTART | pvt | sf/125/1.32/dhigh | 16.73 us | <= 50 us | PASS | dhigh |
+| REF_TSTART | pvt | sf/125/1.32/shigh | 18.3 us | <= 50 us | PASS | shigh |
+| REF_TSTART | pvt | sf/125/1.32/khigh | 13 us | <= 50 us | PASS | khigh |
+| REF_TSTART | pvt | sf/125/1.32/allhigh | 18.12 us | <= 50 us | PASS | allhigh |
+| REF_TSTART | pvt | sf/125/1.32/dip50us | 18.08 us | <= 50 us | PASS | dip50us |
+| REF_TSTART | pvt | fs/-40/1.08/ramp1us | 14.09 us | <= 50 us | PASS | ramp1us |
 | REF_TSTART | pvt | fs/-40/1.08/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
 | REF_TSTART | pvt | fs/-40/1.08/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | fs/-40/1.08/zero | 15.92 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | fs/-40/1.08/halfon | 12.17 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | fs/-40/1.08/vrefhigh | 16.9 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | fs/-40/1.08/dhigh | 16.79 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | fs/-40/1.08/shigh | 15.8 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | fs/-40/1.08/khigh | 11.54 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | fs/-40/1.08/allhigh | 9.581 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | fs/-40/1.08/dip50us | 13.47 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | fs/-40/1.20/ramp1us | 13.3 us | <= 50 us | PASS | ramp1us |
+| REF_TSTART | pvt | fs/-40/1.08/zero | 14.28 us | <= 50 us | PASS | zero |
+| REF_TSTART | pvt | fs/-40/1.08/halfon | 13.6 us | <= 50 us | PASS | halfon |
+| REF_TSTART | pvt | fs/-40/1.08/vrefhigh | 12.83 us | <= 50 us | PASS | vrefhigh |
+| REF_TSTART | pvt | fs/-40/1.08/dhigh | 12.74 us | <= 50 us | PASS | dhigh |
+| REF_TSTART | pvt | fs/-40/1.08/shigh | 14.16 us | <= 50 us | PASS | shigh |
+| REF_TSTART | pvt | fs/-40/1.08/khigh | 13.12 us | <= 50 us | PASS | khigh |
+| REF_TSTART | pvt | fs/-40/1.08/allhigh | 9.525 us | <= 50 us | PASS | allhigh |
+| REF_TSTART | pvt | fs/-40/1.08/dip50us | 9.67 us | <= 50 us | PASS | dip50us |
+| REF_TSTART | pvt | fs/-40/1.20/ramp1us | 12.81 us | <= 50 us | PASS | ramp1us |
 | REF_TSTART | pvt | fs/-40/1.20/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
 | REF_TSTART | pvt | fs/-40/1.20/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | fs/-40/1.20/zero | 13.4 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | fs/-40/1.20/halfon | 12.45 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | fs/-40/1.20/vrefhigh | 12 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | fs/-40/1.20/dhigh | 12 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | fs/-40/1.20/shigh | 13.3 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | fs/-40/1.20/khigh | 11.77 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | fs/-40/1.20/allhigh | 13.17 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | fs/-40/1.20/dip50us | 9.691 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | fs/-40/1.32/ramp1us | 12.14 us | <= 50 us | PASS | ramp1us |
+| REF_TSTART | pvt | fs/-40/1.20/zero | 12.9 us | <= 50 us | PASS | zero |
+| REF_TSTART | pvt | fs/-40/1.20/halfon | 12.1 us | <= 50 us | PASS | halfon |
+| REF_TSTART | pvt | fs/-40/1.20/vrefhigh | 10.59 us | <= 50 us | PASS | vrefhigh |
+| REF_TSTART | pvt | fs/-40/1.20/dhigh | 10.51 us | <= 50 us | PASS | dhigh |
+| REF_TSTART | pvt | fs/-40/1.20/shigh | 12.8 us | <= 50 us | PASS | shigh |
+| REF_TSTART | pvt | fs/-40/1.20/khigh | 11.58 us | <= 50 us | PASS | khigh |
+| REF_TSTART | pvt | fs/-40/1.20/allhigh | 10.94 us | <= 50 us | PASS | allhigh |
+| REF_TSTART | pvt | fs/-40/1.20/dip50us | 10.62 us | <= 50 us | PASS | dip50us |
+| REF_TSTART | pvt | fs/-40/1.32/ramp1us | 12.8 us | <= 50 us | PASS | ramp1us |
 | REF_TSTART | pvt | fs/-40/1.32/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
 | REF_TSTART | pvt | fs/-40/1.32/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | fs/-40/1.32/zero | 12.16 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | fs/-40/1.32/halfon | 11.3 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | fs/-40/1.32/vrefhigh | 11.23 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | fs/-40/1.32/dhigh | 11.25 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | fs/-40/1.32/shigh | 12.08 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | fs/-40/1.32/khigh | 10.78 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | fs/-40/1.32/allhigh | 12.56 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | fs/-40/1.32/dip50us | 9.823 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | fs/27/1.08/ramp1us | 15.92 us | <= 50 us | PASS | ramp1us |
+| REF_TSTART | pvt | fs/-40/1.32/zero | 12.84 us | <= 50 us | PASS | zero |
+| REF_TSTART | pvt | fs/-40/1.32/halfon | 11.75 us | <= 50 us | PASS | halfon |
+| REF_TSTART | pvt | fs/-40/1.32/vrefhigh | 12.21 us | <= 50 us | PASS | vrefhigh |
+| REF_TSTART | pvt | fs/-40/1.32/dhigh | 12.13 us | <= 50 us | PASS | dhigh |
+| REF_TSTART | pvt | fs/-40/1.32/shigh | 12.76 us | <= 50 us | PASS | shigh |
+| REF_TSTART | pvt | fs/-40/1.32/khigh | 10.91 us | <= 50 us | PASS | khigh |
+| REF_TSTART | pvt | fs/-40/1.32/allhigh | 13.14 us | <= 50 us | PASS | allhigh |
+| REF_TSTART | pvt | fs/-40/1.32/dip50us | 10.24 us | <= 50 us | PASS | dip50us |
+| REF_TSTART | pvt | fs/27/1.08/ramp1us | 15.41 us | <= 50 us | PASS | ramp1us |
 | REF_TSTART | pvt | fs/27/1.08/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
 | REF_TSTART | pvt | fs/27/1.08/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | fs/27/1.08/zero | 16.14 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | fs/27/1.08/halfon | 15.24 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | fs/27/1.08/vrefhigh | 16.01 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | fs/27/1.08/dhigh | 16.29 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | fs/27/1.08/shigh | 16.02 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | fs/27/1.08/khigh | 14.55 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | fs/27/1.08/allhigh | 14.73 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | fs/27/1.08/dip50us | 12.01 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | fs/27/1.20/ramp1us | 14.64 us | <= 50 us | PASS | ramp1us |
+| REF_TSTART | pvt | fs/27/1.08/zero | 15.63 us | <= 50 us | PASS | zero |
+| REF_TSTART | pvt | fs/27/1.08/halfon | 14.87 us | <= 50 us | PASS | halfon |
+| REF_TSTART | pvt | fs/27/1.08/vrefhigh | 14.76 us | <= 50 us | PASS | vrefhigh |
+| REF_TSTART | pvt | fs/27/1.08/dhigh | 14.84 us | <= 50 us | PASS | dhigh |
+| REF_TSTART | pvt | fs/27/1.08/shigh | 15.5 us | <= 50 us | PASS | shigh |
+| REF_TSTART | pvt | fs/27/1.08/khigh | 14.45 us | <= 50 us | PASS | khigh |
+| REF_TSTART | pvt | fs/27/1.08/allhigh | 14.66 us | <= 50 us | PASS | allhigh |
+| REF_TSTART | pvt | fs/27/1.08/dip50us | 9.921 us | <= 50 us | PASS | dip50us |
+| REF_TSTART | pvt | fs/27/1.20/ramp1us | 14.77 us | <= 50 us | PASS | ramp1us |
 | REF_TSTART | pvt | fs/27/1.20/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
 | REF_TSTART | pvt | fs/27/1.20/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | fs/27/1.20/zero | 14.76 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | fs/27/1.20/halfon | 13.93 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | fs/27/1.20/vrefhigh | 14.92 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | fs/27/1.20/dhigh | 15.23 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | fs/27/1.20/shigh | 14.66 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | fs/27/1.20/khigh | 13.49 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | fs/27/1.20/allhigh | 16.12 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | fs/27/1.20/dip50us | 12.73 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | fs/27/1.32/ramp1us | 14.35 us | <= 50 us | PASS | ramp1us |
+| REF_TSTART | pvt | fs/27/1.20/zero | 14.88 us | <= 50 us | PASS | zero |
+| REF_TSTART | pvt | fs/27/1.20/halfon | 13.96 us | <= 50 us | PASS | halfon |
+| REF_TSTART | pvt | fs/27/1.20/vrefhigh | 12.39 us | <= 50 us | PASS | vrefhigh |
+| REF_TSTART | pvt | fs/27/1.20/dhigh | 12.58 us | <= 50 us | PASS | dhigh |
+| REF_TSTART | pvt | fs/27/1.20/shigh | 14.79 us | <= 50 us | PASS | shigh |
+| REF_TSTART | pvt | fs/27/1.20/khigh | 13.43 us | <= 50 us | PASS | khigh |
+| REF_TSTART | pvt | fs/27/1.20/allhigh | 14.42 us | <= 50 us | PASS | allhigh |
+| REF_TSTART | pvt | fs/27/1.20/dip50us | 12.87 us | <= 50 us | PASS | dip50us |
+| REF_TSTART | pvt | fs/27/1.32/ramp1us | 15.31 us | <= 50 us | PASS | ramp1us |
 | REF_TSTART | pvt | fs/27/1.32/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
 | REF_TSTART | pvt | fs/27/1.32/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | fs/27/1.32/zero | 14.4 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | fs/27/1.32/halfon | 13.36 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | fs/27/1.32/vrefhigh | 12.76 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | fs/27/1.32/dhigh | 13.13 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | fs/27/1.32/shigh | 14.32 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | fs/27/1.32/khigh | 12.81 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | fs/27/1.32/allhigh | 14.77 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | fs/27/1.32/dip50us | 12.51 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | fs/125/1.08/ramp1us | 18.6 us | <= 50 us | PASS | ramp1us |
+| REF_TSTART | pvt | fs/27/1.32/zero | 15.37 us | <= 50 us | PASS | zero |
+| REF_TSTART | pvt | fs/27/1.32/halfon | 13.92 us | <= 50 us | PASS | halfon |
+| REF_TSTART | pvt | fs/27/1.32/vrefhigh | 14.68 us | <= 50 us | PASS | vrefhigh |
+| REF_TSTART | pvt | fs/27/1.32/dhigh | 14.71 us | <= 50 us | PASS | dhigh |
+| REF_TSTART | pvt | fs/27/1.32/shigh | 15.25 us | <= 50 us | PASS | shigh |
+| REF_TSTART | pvt | fs/27/1.32/khigh | 12.87 us | <= 50 us | PASS | khigh |
+| REF_TSTART | pvt | fs/27/1.32/allhigh | 15.96 us | <= 50 us | PASS | allhigh |
+| REF_TSTART | pvt | fs/27/1.32/dip50us | 12.61 us | <= 50 us | PASS | dip50us |
+| REF_TSTART | pvt | fs/125/1.08/ramp1us | 18.57 us | <= 50 us | PASS | ramp1us |
 | REF_TSTART | pvt | fs/125/1.08/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
 | REF_TSTART | pvt | fs/125/1.08/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | fs/125/1.08/zero | 18.85 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | fs/125/1.08/halfon | 17.97 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | fs/125/1.08/vrefhigh | 22.11 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | fs/125/1.08/dhigh | 22.37 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | fs/125/1.08/shigh | 18.7 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | fs/125/1.08/khigh | 14.65 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | fs/125/1.08/allhigh | 18.59 us | <= 50 us | PASS | allhigh |
+| REF_TSTART | pvt | fs/125/1.08/zero | 18.81 us | <= 50 us | PASS | zero |
+| REF_TSTART | pvt | fs/125/1.08/halfon | 17.96 us | <= 50 us | PASS | halfon |
+| REF_TSTART | pvt | fs/125/1.08/vrefhigh | 18.05 us | <= 50 us | PASS | vrefhigh |
+| REF_TSTART | pvt | fs/125/1.08/dhigh | 22.38 us | <= 50 us | PASS | dhigh |
+| REF_TSTART | pvt | fs/125/1.08/shigh | 18.66 us | <= 50 us | PASS | shigh |
+| REF_TSTART | pvt | fs/125/1.08/khigh | 13.28 us | <= 50 us | PASS | khigh |
+| REF_TSTART | pvt | fs/125/1.08/allhigh | 18.58 us | <= 50 us | PASS | allhigh |
 | REF_TSTART | pvt | fs/125/1.08/dip50us | 17.89 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | fs/125/1.20/ramp1us | 18.16 us | <= 50 us | PASS | ramp1us |
+| REF_TSTART | pvt | fs/125/1.20/ramp1us | 18.36 us | <= 50 us | PASS | ramp1us |
 | REF_TSTART | pvt | fs/125/1.20/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
 | REF_TSTART | pvt | fs/125/1.20/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | fs/125/1.20/zero | 18.32 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | fs/125/1.20/halfon | 17.35 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | fs/125/1.20/vrefhigh | 18.29 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | fs/125/1.20/dhigh | 20.34 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | fs/125/1.20/shigh | 18.19 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | fs/125/1.20/khigh | 13.61 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | fs/125/1.20/allhigh | 19.53 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | fs/125/1.20/dip50us | 17.48 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | fs/125/1.32/ramp1us | 18.17 us | <= 50 us | PASS | ramp1us |
+| REF_TSTART | pvt | fs/125/1.20/zero | 18.52 us | <= 50 us | PASS | zero |
+| REF_TSTART | pvt | fs/125/1.20/halfon | 17.43 us | <= 50 us | PASS | halfon |
+| REF_TSTART | pvt | fs/125/1.20/vrefhigh | 17.89 us | <= 50 us | PASS | vrefhigh |
+| REF_TSTART | pvt | fs/125/1.20/dhigh | 16.77 us | <= 50 us | PASS | dhigh |
+| REF_TSTART | pvt | fs/125/1.20/shigh | 18.38 us | <= 50 us | PASS | shigh |
+| REF_TSTART | pvt | fs/125/1.20/khigh | 16.9 us | <= 50 us | PASS | khigh |
+| REF_TSTART | pvt | fs/125/1.20/allhigh | 19.52 us | <= 50 us | PASS | allhigh |
+| REF_TSTART | pvt | fs/125/1.20/dip50us | 17.59 us | <= 50 us | PASS | dip50us |
+| REF_TSTART | pvt | fs/125/1.32/ramp1us | 18.48 us | <= 50 us | PASS | ramp1us |
 | REF_TSTART | pvt | fs/125/1.32/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
 | REF_TSTART | pvt | fs/125/1.32/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | fs/125/1.32/zero | 18.24 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | fs/125/1.32/halfon | 16.99 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | fs/125/1.32/vrefhigh | 14.88 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | fs/125/1.32/dhigh | 17.61 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | fs/125/1.32/shigh | 18.14 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | fs/125/1.32/khigh | 12.63 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | fs/125/1.32/allhigh | 19.52 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | fs/125/1.32/dip50us | 17.41 us | <= 50 us | PASS | dip50us |
-| REF_STEP | - | tt/-40/1.08/dev | 0.2526 mV | - | info | largest Vref deviation after a 10 mV, 100 ns VDD step (Vref 0.6251 -> 0.6250 V) |
+| REF_TSTART | pvt | fs/125/1.32/zero | 18.55 us | <= 50 us | PASS | zero |
+| REF_TSTART | pvt | fs/125/1.32/halfon | 17.21 us | <= 50 us | PASS | halfon |
+| REF_TSTART | pvt | fs/125/1.32/vrefhigh | 15.96 us | <= 50 us | PASS | vrefhigh |
+| REF_TSTART | pvt | fs/125/1.32/dhigh | 17.19 us | <= 50 us | PASS | dhigh |
+| REF_TSTART | pvt | fs/125/1.32/shigh | 18.45 us | <= 50 us | PASS | shigh |
+| REF_TSTART | pvt | fs/125/1.32/khigh | 17.16 us | <= 50 us | PASS | khigh |
+| REF_TSTART | pvt | fs/125/1.32/allhigh | 18.82 us | <= 50 us | PASS | allhigh |
+| REF_TSTART | pvt | fs/125/1.32/dip50us | 17.69 us | <= 50 us | PASS | dip50us |
+| REF_STEP | - | tt/-40/1.08/dev | 0.2529 mV | - | info | largest Vref deviation after a 10 mV, 100 ns VDD step (Vref 0.6251 -> 0.6250 V) |
 | REF_STEP | - | tt/-40/1.08/settle | 2.93 us | - | info | time from the step until Vref stays within 0.1 mV of its final value |
-| REF_STEP | - | tt/27/1.08/dev | 0.2451 mV | - | info | largest Vref deviation after a 10 mV, 100 ns VDD step (Vref 0.6269 -> 0.6269 V) |
+| REF_STEP | - | tt/27/1.08/dev | 0.2454 mV | - | info | largest Vref deviation after a 10 mV, 100 ns VDD step (Vref 0.6269 -> 0.6269 V) |
 | REF_STEP | - | tt/27/1.08/settle | 3.25 us | - | info | time from the step until Vref stays within 0.1 mV of its final value |
-| REF_STEP | - | tt/125/1.08/dev | 0.2466 mV | - | info | largest Vref deviation after a 10 mV, 100 ns VDD step (Vref 0.6241 -> 0.6241 V) |
+| REF_STEP | - | tt/125/1.08/dev | 0.2469 mV | - | info | largest Vref deviation after a 10 mV, 100 ns VDD step (Vref 0.6241 -> 0.6241 V) |
 | REF_STEP | - | tt/125/1.08/settle | 3.99 us | - | info | time from the step until Vref stays within 0.1 mV of its final value |
-| REF_STEP | - | ss/-40/1.08/dev | 0.413 mV | - | info | largest Vref deviation after a 10 mV, 100 ns VDD step (Vref 0.6763 -> 0.6762 V) |
+| REF_STEP | - | ss/-40/1.08/dev | 0.4133 mV | - | info | largest Vref deviation after a 10 mV, 100 ns VDD step (Vref 0.6763 -> 0.6762 V) |
 | REF_STEP | - | ss/-40/1.08/settle | 3.75 us | - | info | time from the step until Vref stays within 0.1 mV of its final value |
-| REF_STEP | - | ss/27/1.08/dev | 0.2744 mV | - | info | largest Vref deviation after a 10 mV, 100 ns VDD step (Vref 0.6781 -> 0.6780 V) |
+| REF_STEP | - | ss/27/1.08/dev | 0.2746 mV | - | info | largest Vref deviation after a 10 mV, 100 ns VDD step (Vref 0.6781 -> 0.6780 V) |
 | REF_STEP | - | ss/27/1.08/settle | 3.57 us | - | info | time from the step until Vref stays within 0.1 mV of its final value |
-| REF_STEP | - | ss/125/1.08/dev | 0.2684 mV | - | info | largest Vref deviation after a 10 mV, 100 ns VDD step (Vref 0.6762 -> 0.6763 V) |
-| REF_STEP | - | ss/125/1.08/settle | 4.27 us | - | info | time from the step until Vref stays within 0.1 mV of its final value |
-| REF_STEP | - | ff/-40/1.08/dev | 0.2254 mV | - | info | largest Vref deviation after a 10 mV, 100 ns VDD step (Vref 0.5730 -> 0.5730 V) |
-| REF_STEP | - | ff/-40/1.08/settle | 2.65 us | - | info | time from the step until Vref stays within 0.1 mV of its final value |
-| REF_STEP | - | ff/27/1.08/dev | 0.2214 mV | - | info | largest Vref deviation after a 10 mV, 100 ns VDD step (Vref 0.5754 -> 0.5754 V) |
+| REF_STEP | - | ss/125/1.08/dev | 0.2686 mV | - | info | largest Vref deviation after a 10 mV, 100 ns VDD step (Vref 0.6762 -> 0.6763 V) |
+| REF_STEP | - | ss/125/1.08/settle | 4.29 us | - | info | time from the step until Vref stays within 0.1 mV of its final value |
+| REF_STEP | - | ff/-40/1.08/dev | 0.2256 mV | - | info | largest Vref deviation after a 10 mV, 100 ns VDD step (Vref 0.5730 -> 0.5730 V) |
+| REF_STEP | - | ff/-40/1.08/settle | 2.67 us | - | info | time from the step until Vref stays within 0.1 mV of its final value |
+| REF_STEP | - | ff/27/1.08/dev | 0.2216 mV | - | info | largest Vref deviation after a 10 mV, 100 ns VDD step (Vref 0.5754 -> 0.5754 V) |
 | REF_STEP | - | ff/27/1.08/settle | 2.95 us | - | info | time from the step until Vref stays within 0.1 mV of its final value |
-| REF_STEP | - | ff/125/1.08/dev | 0.2318 mV | - | info | largest Vref deviation after a 10 mV, 100 ns VDD step (Vref 0.5669 -> 0.5669 V) |
+| REF_STEP | - | ff/125/1.08/dev | 0.232 mV | - | info | largest Vref deviation after a 10 mV, 100 ns VDD step (Vref 0.5669 -> 0.5669 V) |
 | REF_STEP | - | ff/125/1.08/settle | 3.85 us | - | info | time from the step until Vref stays within 0.1 mV of its final value |
-| REF_STEP | - | sf/-40/1.08/dev | 0.2485 mV | - | info | largest Vref deviation after a 10 mV, 100 ns VDD step (Vref 0.6483 -> 0.6483 V) |
+| REF_STEP | - | sf/-40/1.08/dev | 0.2487 mV | - | info | largest Vref deviation after a 10 mV, 100 ns VDD step (Vref 0.6483 -> 0.6483 V) |
 | REF_STEP | - | sf/-40/1.08/settle | 2.81 us | - | info | time from the step until Vref stays within 0.1 mV of its final value |
-| REF_STEP | - | sf/27/1.08/dev | 0.2419 mV | - | info | largest Vref deviation after a 10 mV, 100 ns VDD step (Vref 0.6499 -> 0.6499 V) |
+| REF_STEP | - | sf/27/1.08/dev | 0.242 mV | - | info | largest Vref deviation after a 10 mV, 100 ns VDD step (Vref 0.6499 -> 0.6499 V) |
 | REF_STEP | - | sf/27/1.08/settle | 3.11 us | - | info | time from the step until Vref stays within 0.1 mV of its final value |
-| REF_STEP | - | sf/125/1.08/dev | 0.2441 mV | - | info | largest Vref deviation after a 10 mV, 100 ns VDD step (Vref 0.6476 -> 0.6476 V) |
+| REF_STEP | - | sf/125/1.08/dev | 0.2442 mV | - | info | largest Vref deviation after a 10 mV, 100 ns VDD step (Vref 0.6476 -> 0.6477 V) |
 | REF_STEP | - | sf/125/1.08/settle | 3.83 us | - | info | time from the step until Vref stays within 0.1 mV of its final value |
-| REF_STEP | - | fs/-40/1.08/dev | 0.257 mV | - | info | largest Vref deviation after a 10 mV, 100 ns VDD step (Vref 0.6012 -> 0.6011 V) |
+| REF_STEP | - | fs/-40/1.08/dev | 0.2572 mV | - | info | largest Vref deviation after a 10 mV, 100 ns VDD step (Vref 0.6012 -> 0.6011 V) |
 | REF_STEP | - | fs/-40/1.08/settle | 3.05 us | - | info | time from the step until Vref stays within 0.1 mV of its final value |
-| REF_STEP | - | fs/27/1.08/dev | 0.2487 mV | - | info | largest Vref deviation after a 10 mV, 100 ns VDD step (Vref 0.6037 -> 0.6037 V) |
-| REF_STEP | - | fs/27/1.08/settle | 3.37 us | - | info | time from the step until Vref stays within 0.1 mV of its final value |
-| REF_STEP | - | fs/125/1.08/dev | 0.2502 mV | - | info | largest Vref deviation after a 10 mV, 100 ns VDD step (Vref 0.5994 -> 0.5994 V) |
+| REF_STEP | - | fs/27/1.08/dev | 0.2489 mV | - | info | largest Vref deviation after a 10 mV, 100 ns VDD step (Vref 0.6037 -> 0.6037 V) |
+| REF_STEP | - | fs/27/1.08/settle | 3.39 us | - | info | time from the step until Vref stays within 0.1 mV of its final value |
+| REF_STEP | - | fs/125/1.08/dev | 0.2504 mV | - | info | largest Vref deviation after a 10 mV, 100 ns VDD step (Vref 0.5994 -> 0.5994 V) |
 | REF_STEP | - | fs/125/1.08/settle | 4.19 us | - | info | time from the step until Vref stays within 0.1 mV of its final value |
-| REF_VREF | mc | mc/tt/27/1.20/n=100 | 0.2797 % | <= 2.5 % | PASS | global+mismatch, trimmed at 27 C (codes 0..29, 1 at the range end): mu 0.6271 V, sigma 1.75 mV; target 0.6270 V |
-| REF_VREF_UNTRIMMED | - | mc/tt/27/1.20/n=100 | 5.299 % | - | info | info: the same samples at the nominal code 12: mu 0.6310 V, sigma 33.43 mV |
-| REF_TC | mc | mc/tt/-40..125/1.20/n=100/median | 65.84 ppm/C | <= 50 ppm/C | FAIL (not yet met: best so far median 55.3 ppm/C over 20 trimmed samples, seed 12, at mc/tt/1.20 (short form, 2026-12-17, the comparator start-up; 53.4 before it, the sample draw moved with the new instances); REF_TC over trimmed MC, median: the one-point PTAT-ratio trim that centres Vref moves TC ~14 ppm/C per % of Vref; the issue "Reference: a trim that holds TC over process and mismatch") | median box TC of the 100 trimmed samples (global+mismatch, seed 12); range 26.4..140.6 |
-| REF_TC | mc-all | mc/tt/-40..125/1.20/n=100/worst | 140.6 ppm/C | <= 100 ppm/C | FAIL (not yet met: best so far worst sample 124.1 ppm/C over 20 trimmed samples, seed 12, at mc/tt/1.20 (short form, 2026-12-17, the comparator start-up); REF_TC over trimmed MC, every sample: the trim detunes TC of the outlying samples; the issue "Reference: a trim that holds TC over process and mismatch") | largest box TC of the 100 trimmed samples: sample 57, code 1; median 65.8 |
-| REF_TC_UNTRIMMED | - | mc/tt/-40..125/1.20/n=100/worst | 196.4 ppm/C | - | info | info: the same samples at the nominal code 12, largest box TC; median 41.0 |
-| REF_VREF | mcm | mcm/tt/27/1.20/n=100 | 1.423 % | <= 2.5 % | PASS | mismatch, untrimmed: mu 0.6277 V, sigma 8.93 mV |
+| REF_VREF | mc | mc/tt/27/1.20/n=100 | 0.4336 % | <= 2.5 % | PASS | global+mismatch, trimmed at 27 C (codes 0..28, 3 at the range end): mu 0.6273 V, sigma 2.72 mV; target 0.6270 V |
+| REF_VREF_UNTRIMMED | - | mc/tt/27/1.20/n=100 | 5.049 % | - | info | info: the same samples at the nominal code 12: mu 0.6320 V, sigma 31.91 mV |
+| REF_TC | mc | mc/tt/-40..125/1.20/n=100/median | 58.62 ppm/C | <= 50 ppm/C | FAIL (not yet met: best so far median 52.3 ppm/C over 20 trimmed samples, seed 12, at mc/tt/1.20 (short form, 2026-12-17, the comparator start-up; the sample draw moves with the instances); 58.6 ppm/C over the 100 samples of the full form of ff9eb8b; REF_TC over trimmed MC, median: the one-point PTAT-ratio trim that centres Vref moves TC ~14 ppm/C per % of Vref; the issue "Reference: a trim that holds TC over process and mismatch") | median box TC of the 100 trimmed samples (global+mismatch, seed 12); range 27.5..180.8 |
+| REF_TC | mc-all | mc/tt/-40..125/1.20/n=100/worst | 180.8 ppm/C | <= 100 ppm/C | FAIL (not yet met: best so far worst sample 117.0 ppm/C over 20 trimmed samples, seed 12, at mc/tt/1.20 (short form, 2026-12-17, the comparator start-up); 180.8 ppm/C over the 100 samples of the full form of ff9eb8b; REF_TC over trimmed MC, every sample: the trim detunes TC of the outlying samples; the issue "Reference: a trim that holds TC over process and mismatch") | largest box TC of the 100 trimmed samples: sample 85, code 0; median 58.6 |
+| REF_TC_UNTRIMMED | - | mc/tt/-40..125/1.20/n=100/worst | 245 ppm/C | - | info | info: the same samples at the nominal code 12, largest box TC; median 39.8 |
+| REF_VREF | mcm | mcm/tt/27/1.20/n=100 | 1.488 % | <= 2.5 % | PASS | mismatch, untrimmed: mu 0.6261 V, sigma 9.32 mV |
 | REF_HAND | vref | tt/27/1.20 | 0.4254 % error | +-5 % error | PASS | hand 0.6296 V, simulated 0.6270 V |
-| REF_HAND | tc | hand/-40..125/1.20 | 33.78 ppm/C | <= 50 ppm/C | PASS | TC of the hand sizing |
+| REF_HAND | tc | hand/-40..125/1.20 | 33.67 ppm/C | <= 50 ppm/C | PASS | TC of the hand sizing |
 | LAY_DRC | block | ref | 0 errors | <= 0 errors | PASS | kit DRC, full deck, no density |
 | LAY_LVS | block | ref | pass  | pass | PASS | MATCH, deep mode |
-| PEX_REF | pex | tt/27/1.20 | pass  | pass | PASS | Vref tt/27/1.20 schematic 0.62696 V, layout 0.62659 V (-0.375 mV); REF_TC, REF_LR, REF_PSRR100, REF_TSTART met on the extracted netlist |
+| PEX_REF | pex | tt/27/1.20 | pass  | pass | PASS | Vref tt/27/1.20 schematic 0.62696 V, layout 0.62659 V (-0.370 mV); REF_TC, REF_LR, REF_PSRR100, REF_TSTART met on the extracted netlist |
 
 ## Plots
 
@@ -795,7 +763,7 @@ Instance names are the paper's; series stacks carry a letter.
 | MN1, MN2 as 2-segment stacks (L 20 um), MN8 as a 4-segment stack (L 40 um) | channel-length modulation of MN1 (V_DS = d - b) and MN8 (drain on PBIAS, which follows VDD) moved V_a - V_b and with it Iref; 4-segment MN8 took LR at ff/125 C/1.32 V from 3.6 to 2.9 mV/V |
 | MP3 wide (16 um), PMOS mirror wide (20 um / 10 um) | the MP5-MN8-MP3 branch stacks two PMOS V_SG: at ss/-40 C/1.08 V MN8 had 20 mV of V_DS left and PSRR fell to -17 dB |
 | compensation capacitor CC (cmim, ~3 pF, 45 x 45 um) from d to VSS | the loop has three slow poles (PBIAS, d, c: long devices, sub-uA currents); without CC a 10 mV supply step set off a ~25 us relaxation oscillation. Its bottom plate was on PBIAS (Miller, across MN8) until that was found to couple the supply: see "Supply rejection" |
-| start-up: current comparator MS4 (PMOS copy of the mirror, 1/4), MS5 (NMOS diode), MS3 (5 x MS5) against the weak pull-up MS1A/B on node s; kicks MS2 (NMOS follower from VDD into d) and MS9 (into VREF), gates on s; s clamped by MS6..MS8 (diodes) | the paper does not give its start-up. The kick stays on until the mirror current is 0.25..0.70 of its final value (45 PVT points), from any state; see "Start-up" |
+| start-up: current comparator MS4 (PMOS copy of the mirror, 1/4), MS5 (NMOS diode), MS3 (5 x MS5) against the weak pull-up MS1A/B on node s; kicks MS2 (NMOS follower from VDD into d) and MS9 (into VREF), gates on s; s clamped by MS6..MS8 (diodes); MS12A/B (weak PMOS current into d) through the inverter MS10/MS11 | the paper does not give its start-up. The kick stays on until the mirror current is 0.25..0.70 of its final value (45 PVT points), from any state; see "Start-up" |
 | K(MP2)/K(MP1) = 8 | ln 8 puts ~3 U_T (65-85 mV) across MR1, large against the MP1/MP2 offset |
 | 5-bit trim of K(MP2)/K(MP1): MP2 = 5 units + MP2T0..T4 (1/4 .. 4 units) joined to x by NMOS switches MSW0..4, pins TRIM0..4; code 12 gives N = 8, the untrimmed design | the kit's global spread moves Vref by 5.3 % sigma/mu (below); see "Trim" |
 
@@ -883,11 +851,12 @@ pull-up MS1A/B. While the mirror current is below I(MS1)/(5/4), s is high and MS
 follower from VDD, lifts d (the gate of MN8), which draws the mirror current through MN8. The trip
 point is 0.25..0.70 of the final current over the 45 PVT points (I(MS1) is a strong-inversion
 PMOS current that grows with VDD, the core current does not): always below one, so the kick always
-lets go, with s at 13..59 mV in operation (MS2 off, VGS < 0). The kick acts on d rather than on PBIAS:
+lets go, with s at 12..65 mV in operation (MS2, MS9, MS10 off; Monte Carlo included). The kick acts on d rather than on PBIAS:
 pulling PBIAS left d, the node with the large capacitor, to be charged by the core alone (~15 mV/us).
 
 Attempts, each on the benches' start states at tt/27/1.20, ss/-40/1.08, ff/125/1.32, sf/-40/1.08,
-fs/125/1.08, ff/125/1.08 (worst times; the spec: 20 us typ, 50 us PVT):
+fs/125/1.08, ff/125/1.08 (worst times; the spec: 20 us typ, 50 us PVT; the design goal beyond it:
+10 us at tt, 25 us everywhere):
 
 | attempt | what changed | tt worst | PVT worst |
 |---|---|---|---|
@@ -902,7 +871,9 @@ fs/125/1.08, ff/125/1.08 (worst times; the spec: 20 us typ, 50 us PVT):
 | 8 | attempt 4 (comparator 5x, MS5 0.5/5, MS3 2.5/5, kick MS2 0.6/2 um) | 18.5 us (zero); 21.8 us on the extracted netlist | 31.0 us (ss/-40/1.08, Vref or d at VDD) |
 | 9 | + clamp of s: MS6 (PMOS diode 4/1) and MS7, MS8 (NMOS diodes 1/10, 0.5/10): d lifted to about its operating value, not beyond | 16.4 us; peak Vref 0.65 V (was 0.82) | 33.8 us |
 | 10 | clamp as replicas of MP3 and MN8 (MS6 8/1 in its own well, MS7 0.75/10, MS8 0.6..2.4/2) | 16.0..18.5 us, no overshoot but a slow approach from below | 34..38 us |
-| built | attempt 9 + MS9, an NMOS follower 0.3/2 um from VDD into VREF (gate s) | 14.7 us | 33.0 us (ss/-40/1.08, Vref or d at VDD) |
+| 11 | attempt 9 + MS9, an NMOS follower 0.3/2 um from VDD into VREF (gate s) | 14.7 us; 19.5 us on the extracted netlist | 33.0 us (ss/-40/1.08, Vref or d at VDD) |
+| 12 | + a PMOS current kick into d: PMOS 0.15 um x 10, 20 or 40 um (or 0.3/10), gate on s inverted | 14.7..18.4 us (more overshoot as it gets stronger) | 22.4..23.7 us |
+| built | attempt 11 + MS10/MS11 (inverter of s) and MS12A/B (two PMOS 0.15/20 um in series, ~0.1 uA into d) | 14.7 us; full form 15.9 us (tt/27/1.32, every loop node at VDD); extracted 15.9 us | 22.4 us; full form 25.0 us (ss/125/1.08, d at VDD) |
 
 The clamp (MS6..MS8) holds s at V_SG + 2 V_GS, about one V_GS above the operating d, so the follower
 MS2 lifts d close to its operating value and not beyond; MS9 lifts Vref at once to ~s - V_GS, so that
@@ -910,9 +881,10 @@ MR1 (gate on Vref) conducts when the mirror starts: with Vref still at 0 the cor
 current as too high and pulls d down again (the undershoot of attempts 4..8). What sets the rest:
 the loop rings once with a period of ~8 us (the ~10 pF of mirror gates on PBIAS, the 3 pF on d) and
 its approach from below runs at the low-current loop gain. The mirror's gate area is what the line
-regulation at 1.08 V needs (attempt 7). At ss/-40 C/1.08 V the clamp sits above VDD and the kick is
-the plain follower; the starts with Vref or d at VDD take longest there (the mirror must first
-discharge them through the stack).
+regulation at 1.08 V needs (attempt 7). At 1.08 V and -40 C the follower MS2 (gate at most VDD, V_TH
+~0.55 V) cannot lift d to its operating value (0.86 V at ss/-40 C/1.08 V) and the core crawled the
+rest (33 us); MS10/MS11 invert s and MS12A/B, a weak PMOS current into d, finish the kick there up to
+VDD (16.8 us). In operation s sits at <= 70 mV: MS2, MS9 and MS10 are off, sb is at VDD and MS12 off.
 
 ### Supply rejection
 
@@ -943,19 +915,20 @@ hand-analysis issue): not done here.
 - Untrimmed, Vref tracks V_TH0 of the kit (eq. 11): corners move it +-8 %, the global process Monte
   Carlo by ~5.5 % sigma/mu, mismatch alone by ~1.5 %. The REF_VREF MC row is met after the one-point
   trim; the TC cost of that trim is above.
-- Start-up takes 13.0-17.5 us at tt/27 C (every supply and start state of the full form; up to
-  19.5 us on the extracted netlist at 1.20 V, 0.5 us inside the limit) and up to 32.9 us at the
-  corners (ss/-40 C/1.08 V, Vref or d held at VDD): the loop is slow (sub-uA currents, long devices,
-  ~10 pF of mirror gates on PBIAS, the 3 pF CC) and still rings once after the kick lets go (Vref
-  peaks up to ~160 mV above its final value at tt, ~300 mV at ff/125 C/1.32 V).
+- Start-up takes 12.7-15.9 us at tt/27 C (every supply and start state of the full form; 15.9 us
+  worst on the extracted netlist at 1.20 V) and up to 25.0 us at the corners (ss/125 C/1.08 V, d held
+  at VDD; 21.9 us on the extracted netlist at ff/125 C/1.32 V): the loop is slow (sub-uA currents,
+  long devices, ~10 pF of mirror gates on PBIAS, the 3 pF CC) and still rings once after the kick lets
+  go: Vref peaks up to ~290 mV above its final value at tt/27 C/1.32 V and ~350 mV at ff/125 C/1.32 V
+  before it settles (the kick releases at 0.25..0.70 of the final current, not at the final current).
 - PSRR100 at the corners at 1.08 V (-48.2 dB at ss/-40 C) and REF_LR (2.65-2.68 mV/V at ss/-40 C and
   ff/125 C) are the mirror's output conductance at low headroom; see "Operating regions".
 
 ### Extracted against schematic
 
 The layout (blocks/ref/layout, report.md there) is re-simulated from its klayout-pex RC netlist at
-tt/27/1.20, ss/-40/1.08 and ff/125/1.32 (PEX_REF): Vref moves by -0.375 mV; box TC 25.5 / 17.3 /
-85.5 ppm/C (schematic 26.2 / 16.3 / 86.0); REF_LR and PSRR100 within 0.01 mV/V and 0.7 dB; start-up
-up to 2.7 us slower (tt worst 19.46 us, every loop node at VDD; ss/-40 worst 33.0 us). The table of
+tt/27/1.20, ss/-40/1.08 and ff/125/1.32 (PEX_REF): Vref moves by -0.370 mV; box TC 25.4 / 17.3 /
+85.1 ppm/C (schematic 26.1 / 16.2 / 85.7); REF_LR and PSRR100 within 0.01 mV/V and 0.7 dB; start-up
+up to 5.3 us slower (tt worst 15.9 us; ff/125/1.32 21.9 us with every loop node at VDD). The table of
 every case, schematic beside layout, is in report.md.
 

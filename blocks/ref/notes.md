@@ -105,7 +105,8 @@ lets go, with s at 12..65 mV in operation (MS2, MS9, MS10 off; Monte Carlo inclu
 pulling PBIAS left d, the node with the large capacitor, to be charged by the core alone (~15 mV/us).
 
 Attempts, each on the benches' start states at tt/27/1.20, ss/-40/1.08, ff/125/1.32, sf/-40/1.08,
-fs/125/1.08, ff/125/1.08 (worst times; the spec: 20 us typ, 50 us PVT):
+fs/125/1.08, ff/125/1.08 (worst times; the spec: 20 us typ, 50 us PVT; the design goal beyond it:
+10 us at tt, 25 us everywhere):
 
 | attempt | what changed | tt worst | PVT worst |
 |---|---|---|---|
@@ -122,7 +123,7 @@ fs/125/1.08, ff/125/1.08 (worst times; the spec: 20 us typ, 50 us PVT):
 | 10 | clamp as replicas of MP3 and MN8 (MS6 8/1 in its own well, MS7 0.75/10, MS8 0.6..2.4/2) | 16.0..18.5 us, no overshoot but a slow approach from below | 34..38 us |
 | 11 | attempt 9 + MS9, an NMOS follower 0.3/2 um from VDD into VREF (gate s) | 14.7 us; 19.5 us on the extracted netlist | 33.0 us (ss/-40/1.08, Vref or d at VDD) |
 | 12 | + a PMOS current kick into d: PMOS 0.15 um x 10, 20 or 40 um (or 0.3/10), gate on s inverted | 14.7..18.4 us (more overshoot as it gets stronger) | 22.4..23.7 us |
-| built | attempt 11 + MS10/MS11 (inverter of s) and MS12A/B (two PMOS 0.15/20 um in series, ~0.1 uA into d) | 14.7 us | 22.4 us (fs/125/1.08, d at VDD) |
+| built | attempt 11 + MS10/MS11 (inverter of s) and MS12A/B (two PMOS 0.15/20 um in series, ~0.1 uA into d) | 14.7 us; full form 15.9 us (tt/27/1.32, every loop node at VDD); extracted 15.9 us | 22.4 us; full form 25.0 us (ss/125/1.08, d at VDD) |
 
 The clamp (MS6..MS8) holds s at V_SG + 2 V_GS, about one V_GS above the operating d, so the follower
 MS2 lifts d close to its operating value and not beyond; MS9 lifts Vref at once to ~s - V_GS, so that
@@ -164,18 +165,19 @@ hand-analysis issue): not done here.
 - Untrimmed, Vref tracks V_TH0 of the kit (eq. 11): corners move it +-8 %, the global process Monte
   Carlo by ~5.5 % sigma/mu, mismatch alone by ~1.5 %. The REF_VREF MC row is met after the one-point
   trim; the TC cost of that trim is above.
-- Start-up takes 13.0-17.5 us at tt/27 C (every supply and start state of the full form; up to
-  19.5 us on the extracted netlist at 1.20 V, 0.5 us inside the limit) and up to 32.9 us at the
-  corners (ss/-40 C/1.08 V, Vref or d held at VDD): the loop is slow (sub-uA currents, long devices,
-  ~10 pF of mirror gates on PBIAS, the 3 pF CC) and still rings once after the kick lets go (Vref
-  peaks up to ~160 mV above its final value at tt, ~300 mV at ff/125 C/1.32 V).
+- Start-up takes 12.7-15.9 us at tt/27 C (every supply and start state of the full form; 15.9 us
+  worst on the extracted netlist at 1.20 V) and up to 25.0 us at the corners (ss/125 C/1.08 V, d held
+  at VDD; 21.9 us on the extracted netlist at ff/125 C/1.32 V): the loop is slow (sub-uA currents,
+  long devices, ~10 pF of mirror gates on PBIAS, the 3 pF CC) and still rings once after the kick lets
+  go: Vref peaks up to ~290 mV above its final value at tt/27 C/1.32 V and ~350 mV at ff/125 C/1.32 V
+  before it settles (the kick releases at 0.25..0.70 of the final current, not at the final current).
 - PSRR100 at the corners at 1.08 V (-48.2 dB at ss/-40 C) and REF_LR (2.65-2.68 mV/V at ss/-40 C and
   ff/125 C) are the mirror's output conductance at low headroom; see "Operating regions".
 
 ### Extracted against schematic
 
 The layout (blocks/ref/layout, report.md there) is re-simulated from its klayout-pex RC netlist at
-tt/27/1.20, ss/-40/1.08 and ff/125/1.32 (PEX_REF): Vref moves by -0.375 mV; box TC 25.5 / 17.3 /
-85.5 ppm/C (schematic 26.2 / 16.3 / 86.0); REF_LR and PSRR100 within 0.01 mV/V and 0.7 dB; start-up
-up to 2.7 us slower (tt worst 19.46 us, every loop node at VDD; ss/-40 worst 33.0 us). The table of
+tt/27/1.20, ss/-40/1.08 and ff/125/1.32 (PEX_REF): Vref moves by -0.370 mV; box TC 25.4 / 17.3 /
+85.1 ppm/C (schematic 26.1 / 16.2 / 85.7); REF_LR and PSRR100 within 0.01 mV/V and 0.7 dB; start-up
+up to 5.3 us slower (tt worst 15.9 us; ff/125/1.32 21.9 us with every loop node at VDD). The table of
 every case, schematic beside layout, is in report.md.
