@@ -37,19 +37,19 @@ namespace eval ref {
     #   {name kind ramp window max_step ?nodes?}, times in s
     # kind ramp:   VDD 0 -> vdd in `ramp` from all-zero nodes (tran uic)
     # kind step:   the same with a 10 ns edge (the "zero" case: all nodes at 0 V, VDD switched on)
-    # kind halfon: VDD at vdd from t = 0, the PMOS mirror gate PBIAS at VDD, every other node at 0 V
-    #              (.ic + tran uic): the state that leaves the mirror off
-    # kind ic:     VDD at vdd from t = 0, the nets of `nodes` at VDD, every other node at 0 V: Vref
-    #              high (with the mirror off), the loop node d high (MN8 fully on), the start-up node s
-    #              charged, the comparator node k high (the start-up told that the core runs), every
-    #              internal net of the loop and the stack high
+    # kind ic:     VDD at vdd from t = 0, the nets of `nodes` at VDD, every other node at 0 V (.ic +
+    #              tran uic): the PMOS mirror gate PBIAS alone (halfon, the state that leaves the
+    #              mirror off), Vref high (with the mirror off), the loop node d high (MN8 fully on),
+    #              the start-up node s charged, the comparator node k high (the start-up told that the
+    #              core runs), every internal net of the loop and the stack high
     # kind dip:    settled (operating point), VDD falls to 0 V in `ramp`, stays at 0 V for tstart_dip,
     #              returns in `ramp`
     # window: simulated time after VDD has reached its final value. Twice the 50 us PVT limit, so a
     # start-up slower than the limit reads as "not settled within N us" (value N, a lower bound that
     # FAILs) without simulating the milliseconds it may take (150 us before: a third more time in the
-    # 66 transients of the test command, schematic and extracted, for no other verdict). max_step: the slow ramps follow DC
-    # (the step only bounds how often Vref is sampled); the fast edges and the start-up itself need more:
+    # 66 transients of the test command, schematic and extracted, for no other verdict). max_step:
+    # the slow ramps follow DC (the step only bounds how often Vref is sampled); the fast edges and
+    # the start-up itself need more:
     # 100 ns reads the start-up times within 0.2 us of a 20 ns run (18.25 against 18.43 us at tt/27/1.20).
     # Every case ends on the DC solution or fails: settling is judged against the operating point of
     # the same deck (a transient that comes to rest elsewhere, a wrong stable state, never settles).
@@ -58,7 +58,7 @@ namespace eval ref {
         {ramp1ms  ramp   1e-3  100e-6 500e-9}
         {ramp10ms ramp   10e-3 100e-6 5e-6}
         {zero     step   10e-9 100e-6 100e-9}
-        {halfon   halfon 0     100e-6 100e-9}
+        {halfon   ic     0     100e-6 100e-9 {PBIAS}}
         {vrefhigh ic     0     100e-6 100e-9 {PBIAS VREF}}
         {dhigh    ic     0     100e-6 100e-9 {PBIAS d}}
         {shigh    ic     0     100e-6 100e-9 {s}}
@@ -361,17 +361,10 @@ proc ref::tstart_deck {c t v case} {
             set pwl "PWL(0 0 $ramp $v)"
             set tup $ramp
         }
-        halfon {
-            # VDD up from t = 0 (the DC source), the mirror gate at VDD, all other nodes 0 V. On an
-            # extracted netlist the gate net is a resistor network behind the pin: all of it starts at VDD.
-            set pwl ""
-            set tup 0
-            set extra ".ic v(pbias)=$v"
-            foreach node [net_nodes PBIAS] { append extra "\n.ic v(xref.$node)=$v" }
-        }
         ic {
-            # VDD up from t = 0, the named nets at VDD (pins and the block's internal nets; on an
-            # extracted netlist, all the resistor-joined nodes of a pin net), all other nodes 0 V
+            # VDD up from t = 0 (the DC source), the named nets at VDD (pins and the block's internal
+            # nets; on an extracted netlist a net is a resistor network: all of it starts at VDD),
+            # all other nodes 0 V
             set pwl ""
             set tup 0
             set extra {}
@@ -387,7 +380,7 @@ proc ref::tstart_deck {c t v case} {
             set pwl "PWL(0 $v $t1 $v $t2 0 $t3 0 $tup $v)"
             set uic ""
         }
-        default { flow::die "REF_TSTART case $cname: unknown kind '$kind' (ramp step halfon ic dip)" }
+        default { flow::die "REF_TSTART case $cname: unknown kind '$kind' (ramp step ic dip)" }
     }
     set tstop [format %.6g [expr {$tup + $window}]]
     set ctl "set wr_singlescale\ntran $tmax $tstop 0 $tmax $uic\nwrdata $name.dat v(vdd) v(vref)"
