@@ -151,7 +151,7 @@ bad::expect "output pin connected to nothing in a block schematic (tests/cases/b
     [bad::run opin_open {} tclsh [bad::netlist_only tests/cases/bad/latch_bit_opin_open.sch]] 2 \
     {{xschem could not netlist} latch_bit_opin_open.sch {exit 10} {pin 'QN'} {connects to nothing inside}}
 # every real block still netlists with the check on
-set blocks {blocks/ref/ref.sch blocks/bias/bias.sch blocks/fsense/fsense.sch blocks/fsense/fmux.sch blocks/latch/latch_bit.sch blocks/latch/latch.sch top/top.sch}
+set blocks {blocks/ref/ref.sch blocks/bias/bias.sch blocks/fsense/fsense.sch blocks/fsense/fmux.sch blocks/latch/latch_bit.sch blocks/latch/latch.sch blocks/inbuf/inbuf_cell.sch blocks/inbuf/inbuf.sch top/top.sch}
 bad::expect "every block schematic netlists and passes the connection check ([llength $blocks] schematics)" \
     [bad::run blocks_clean {} tclsh "source flow/common.tcl; flow::require_kit; foreach s [list $blocks] { flow::netlist \$s }; puts {all netlisted}"] 0 {{all netlisted}}
 

@@ -181,6 +181,29 @@ proc block_tables {globs blocks infos} {
     return $md
 }
 
+# The read energy by block (top datasheet): one line per point of the top bench, from the RD_EPB_* records.
+proc energy_table {} {
+    set cols {RD_EPB RD_EPB_REF RD_EPB_BIAS RD_EPB_FS RD_EPB_LATCH RD_EPB_BUF RD_EPB_NOBUF RD_EPB_DRV}
+    set val {}
+    set conds {}
+    foreach r $::recs {
+        lassign $r id chk cond value unit
+        if {$id ni $cols} continue
+        if {$cond ni $conds} { lappend conds $cond }
+        dict set val $cond $id $value
+    }
+    if {![llength $conds]} { return {} }
+    set md [list "" "## Read energy by block" "" \
+                "Supply energy of one 8-bit read above idle, divided by 8 (pJ/bit), from the 0 V ammeter the top bench puts into each block's VDD pin (the fuse mux has no supply pin: its switch gates are charged by the input buffers, its fuse current by the fuse sense). RD_EPB is the whole VDD supply; reference + bias + fuse sense + latch + buffers add up to it within the second measurement's tolerance. The sequencer's output gates (standard cells on their own supply) are beside it, not in it." "" \
+                "| point | RD_EPB (total) | reference | bias | fuse sense | latch | input buffers | without buffers (RD_EPB_NOBUF) | sequencer's output gates (beside) |" \
+                "|---|---|---|---|---|---|---|---|---|"]
+    foreach cond $conds {
+        set cells [lmap c $cols { expr {[dict exists $val $cond $c] ? [flow::fmt [dict get $val $cond $c]] : "-"} }]
+        lappend md "| $cond | [join $cells { | }] |"
+    }
+    return $md
+}
+
 # the conditions of the run, from each bench's plan (MC sizes and seeds are the benches' own)
 foreach {ns file} {ref blocks/ref/bench/ref_benches.tcl fsense blocks/fsense/bench/fsense_benches.tcl} {
     if {![namespace exists ::$ns]} { uplevel #0 [list source [file join $root $file]] }
@@ -231,6 +254,7 @@ set sheets {
     blocks/fsense {FS_* PEX_FMUX PEX_FSENSE LAY_*}             {fmux fsense}  {FS_*}
         {{trip resistance over temperature, every MOS corner of the form, 1.20 V, res_typ} plots/trip_vs_temp.png {normal trip, Monte Carlo} plots/trip_mc.png}
     blocks/latch  {LATCH_* PEX_LATCH LAY_*}                    {latch}        {LATCH_*} {}
+    blocks/inbuf  {}                                           {}             {INBUF_*} {}
     blocks/seq    {SEQ_STA}                                    {}             {}        {}
     top           {TOP_* RD_* SUB_IQ SUB_IQ_OFF PEX_TOP LAY_*} {top}          {RD_*}    {}
 }
@@ -262,6 +286,7 @@ foreach {dir globs blocks infos plots} $sheets {
         lappend md "" "## Plots" ""
         foreach {alt png} $plots { lappend md "!\[$alt\]($png)" "" }
     }
+    if {$dir eq "top"} { lappend md {*}[energy_table] }
     if {$dir eq "blocks/ref"} {
         lappend md "" {Layout, DRC, LVS and extraction: [layout/report.md](layout/report.md) (area, analog practice, schematic against extracted figures).} ""
         lappend md "## Hand analysis (eqs. 3, 5, 11, 12) against simulation" "" "From ref_sizes.spice (written by hand/ref_hand.py):" "" "\`\`\`" {*}$hand "\`\`\`" ""

@@ -392,6 +392,14 @@ proc flow::ref_trim {{sizes ""}} {
     return [list $code [llength [regexp -all -line -inline {^\.param mp2_t\d+_w=} $text]]]
 }
 
+# The kit's standard-cell SPICE library (instantiated by the benches as the sequencer's output gates).
+proc flow::stdcell_spice {} {
+    variable kit
+    set f [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+    if {![file exists $f]} { die "the kit has no standard-cell SPICE library $f" }
+    return $f
+}
+
 # The reference's trim inputs tied to its nominal code, each bit on node hi or lo.
 proc flow::ref_trim_ties {hi lo} {
     lassign [ref_trim] code bits

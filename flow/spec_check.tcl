@@ -39,6 +39,7 @@ namespace eval speccheck {
         ref    blocks/ref/bench/ref_benches.tcl
         fsense blocks/fsense/bench/fsense_benches.tcl
         latch  blocks/latch/bench/latch_benches.tcl
+        inbuf  blocks/inbuf/bench/inbuf_benches.tcl
         top    top/bench/top_benches.tcl
         lay    flow/layout.tcl
     }

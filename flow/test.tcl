@@ -116,7 +116,11 @@ foreach f [lsort [glob -nocomplain [file join $root tests cases *.fault]]] {
     }
     set ftsv [file join $flow::build results fault_[file rootname [file tail $f]].tsv]
     file delete -force $ftsv
-    lassign [run tclsh [file join $root flow check.tcl] -form short -fault $f -only [join $ids ,] -out $ftsv] code out
+    # "# corners: C,C" runs only the short-form points of those MOS corners (a fault that any one point
+    # shows is not run three times)
+    set corners {}
+    if {[regexp -line {^# corners: (\S+)\s*$} [flow::read_file $f] -> cs]} { set corners [list -corners $cs] }
+    lassign [run tclsh [file join $root flow check.tcl] -form short -fault $f -only [join $ids ,] {*}$corners -out $ftsv] code out
     # caught: a measured figure of a named row fails that is not already a known failure (a row left
     # without a record, or a figure the clean design fails too, proves nothing about the fault)
     set caught {}

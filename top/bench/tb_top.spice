@@ -1,10 +1,15 @@
 * Top-level bench of the fuse read path: top.sch (reference, bias, fuse sense, fuse mux, shadow latch)
 * with the fuses and the digital sequencer as bench elements. Placeholders (@...@) are filled by
-* top_benches.tcl. Ideal sources, bridges and behavioural level shifters live here only.
+* top_benches.tcl. Bench elements standing in for chip parts: the supply VDD and the fuses; the trim
+* register (ties); the clock, chip reset and supply supervisor (power-good) as 0/1 V sources; the sequencer
+* (Verilator model through d_cosim, with its ideal bridges) and its output gates (kit standard cells on
+* the bench supply VDRV). The 0 V sources VM_* that top_benches.tcl puts into each block's VDD pin
+* (in its copy of the top netlist) are ammeters.
 @LIB@
 @RESLIB@
 .lib cornerCAP.lib cap_typ
 @INCLUDES@
+.include @STDCELL@
 .param vsup=@VDD@
 .temp @TEMP@
 * supply: 0 -> VDD in @TRAMP@ from the all-zero state (every node starts at 0 V with VDD)
@@ -37,32 +42,19 @@ ADIG [clk_d rst_d pg_d comp_d]
 + [refen_d biasen_d tr1_d tr0_d sen_d stb_d s7_d s6_d s5_d s4_d s3_d s2_d s1_d s0_d
 +  l7_d l6_d l5_d l4_d l3_d l2_d l1_d l0_d clr_d m7_d m6_d m5_d m4_d m3_d m2_d m1_d m0_d many_d done_d] null dig
 .model dig d_cosim simulation="@SO@"
-* digital outputs to 0/1 V nodes; the ones that drive the analog top are scaled to VDD below
-ADAC [refen_d biasen_d tr1_d tr0_d sen_d stb_d s7_d s6_d s5_d s4_d s3_d s2_d s1_d s0_d
-+  l7_d l6_d l5_d l4_d l3_d l2_d l1_d l0_d clr_d m7_d m6_d m5_d m4_d m3_d m2_d m1_d m0_d many_d done_d]
-+ [refen_u en_u tr1_u tr0_u sen_u stb_u s7_u s6_u s5_u s4_u s3_u s2_u s1_u s0_u
-+  l7_u l6_u l5_u l4_u l3_u l2_u l1_u l0_u clr_u m7 m6 m5 m4 m3 m2 m1 m0 many done] dac_1v
+* digital outputs that stay in the bench (flags, done; the reference enable is unused): 0/1 V nodes
+ADACM [refen_d m7_d m6_d m5_d m4_d m3_d m2_d m1_d m0_d many_d done_d]
++ [refen_u m7 m6 m5 m4 m3 m2 m1 m0 many done] dac_1v
 .model dac_1v dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=0.2n t_fall=0.2n)
-* level shift to the (ramping) supply: a logic 1 is VDD, so CLR follows VDD up during the ramp
-BEN en 0 V=v(vdd)*v(en_u)
-BSEN sen 0 V=v(vdd)*v(sen_u)
-BSTB stb 0 V=v(vdd)*v(stb_u)
-BT1 trip1 0 V=v(vdd)*v(tr1_u)
-BT0 trip0 0 V=v(vdd)*v(tr0_u)
-BS7 sel7 0 V=v(vdd)*v(s7_u)
-BS6 sel6 0 V=v(vdd)*v(s6_u)
-BS5 sel5 0 V=v(vdd)*v(s5_u)
-BS4 sel4 0 V=v(vdd)*v(s4_u)
-BS3 sel3 0 V=v(vdd)*v(s3_u)
-BS2 sel2 0 V=v(vdd)*v(s2_u)
-BS1 sel1 0 V=v(vdd)*v(s1_u)
-BS0 sel0 0 V=v(vdd)*v(s0_u)
-BL7 ld7 0 V=v(vdd)*v(l7_u)
-BL6 ld6 0 V=v(vdd)*v(l6_u)
-BL5 ld5 0 V=v(vdd)*v(l5_u)
-BL4 ld4 0 V=v(vdd)*v(l4_u)
-BL3 ld3 0 V=v(vdd)*v(l3_u)
-BL2 ld2 0 V=v(vdd)*v(l2_u)
-BL1 ld1 0 V=v(vdd)*v(l1_u)
-BL0 ld0 0 V=v(vdd)*v(l0_u)
-BCLR clr 0 V=v(vdd)*v(clr_u)
+* the sequencer's outputs that drive the macro, at VDD levels (the inputs of its output gates below)
+ADACI [biasen_d sen_d stb_d tr1_d tr0_d s7_d s6_d s5_d s4_d s3_d s2_d s1_d s0_d
++  l7_d l6_d l5_d l4_d l3_d l2_d l1_d l0_d clr_d]
++ [en_g sen_g stb_g trip1_g trip0_g sel7_g sel6_g sel5_g sel4_g sel3_g sel2_g sel1_g sel0_g
++  ld7_g ld6_g ld5_g ld4_g ld3_g ld2_g ld1_g ld0_g clr_g] dac_vdd
+.model dac_vdd dac_bridge(out_low=0 out_high={vsup} out_undef={vsup/2} t_rise=0.2n t_fall=0.2n)
+* The sequencer's output gates, standing in for the chip's synthesized sequencer: one kit standard cell
+* sg13g2_buf_1 per macro input (instantiated from the kit's library), on their own supply VDRV (the
+* sequencer's supply, ramped with VDD; its draw is reported beside RD_EPB, never in it). They drive the
+* macro's input pins with the standard cell's own edges at the load of the macro's input buffer.
+VDRV vdrv 0 PWL(0 0 @TRAMP@ {vsup})
+@DRIVERS@

@@ -9,6 +9,7 @@ Configuration-bit (fuse) read path for sensor-interface chips on the open IHP SG
 | bias distributor | [blocks/bias](blocks/bias) | PG for the fuse-sense unit sources from the reference mirror, with enable (leakage only between reads) | schematic, benches (in the fuse-sense bench), [datasheet](blocks/bias/datasheet.md); no layout |
 | fuse sense | [blocks/fsense](blocks/fsense) | Kelvin 8:1 fuse mux; fuse against a 1-unit rppd replica, trip levels normal 1.4 kohm, margin-low 0.667x, margin-high 1.333x; sampled, StrongARM, held output | schematic, benches, [datasheet](blocks/fsense/datasheet.md); no layout |
 | shadow latch | [blocks/latch](blocks/latch) | 8-bit transistor-level latch, cleared by CLR (power-good low) | schematic, benches, [datasheet](blocks/latch/datasheet.md) |
+| input buffers | [blocks/inbuf](blocks/inbuf) | the macro's own buffers of its 22 digital inputs, on VDD: two inverters and a keeper that holds an undriven input low; SEL buffers at m=2 | schematic, benches, [datasheet](blocks/inbuf/datasheet.md); no layout |
 | read sequencer | [blocks/seq](blocks/seq) | Verilog: power-good, enables, three reads per bit, latch strobe, marginal flags; fuse_read_dig.v adds the one-hot mux select and the latch clear | Icarus bench passes; runs in the top bench through d_cosim (Verilator) |
 | top level | [top](top) | power-up from 0 V, read the written pattern tests/cases/top_pattern.txt, flag the marginal bit | schematic, bench, [datasheet](top/datasheet.md) |
 
@@ -54,7 +55,8 @@ folder under `build/` (xschem, KLayout, pip and matplotlib write nothing into th
    a revision note, a pair of limits eased together, ...).
 3. `make badinput`: the bad inputs below, each with its message checked.
 4. to 8. the hand analysis reproduces ref_sizes.spice; the sequencer's Icarus bench; the short-form
-   checker; planted faults (each must make a figure of its row fail that the clean design meets);
+   checker; planted faults (each must make a figure of its row fail that the clean design meets; a
+   fault file with a line `# corners: tt` runs at the short-form points of those MOS corners only);
    DRC/LVS of the reference layout and the planted layout faults.
 9. the short-form datasheets, written into build/datasheets from this run's records
    (`characterize.tcl -from build/results/short.tsv -outdir build/datasheets -compare`), against the

@@ -1,7 +1,8 @@
-# top — the fuse read path at the top level (issue 5)
+# top — the fuse read path at the top level
 
 `top.sch` instantiates the reference (`blocks/ref`), the bias distributor (`blocks/bias`), the fuse sense
-and its Kelvin fuse mux (`blocks/fsense`), and the 8-bit shadow latch (`blocks/latch`). The comparator
+and its Kelvin fuse mux (`blocks/fsense`), the 8-bit shadow latch (`blocks/latch`) and the buffers of the
+22 digital inputs (`blocks/inbuf`: every digital input pin X reaches its block as X_BUF). The comparator
 output `OUT` goes to the sequencer (`comp_out`) and to the latch `D` input. The sequencer loads the normal
 read last, so the latch takes `D` straight from `OUT`. The fuses and the digital sequencer are not in the
 schematic; the bench supplies them.
@@ -29,10 +30,14 @@ Environment settings:
   latch clear `clr = !rst_n | !pgood`. Verilator builds it for d_cosim (`ngspice -- vlnggen`) under
   `build/top/dig`. It is rebuilt only when a source is newer than the `.so`. Bridges:
   - `adc_bridge` for the inputs.
-  - `dac_bridge` for the outputs, at 0/1 V.
-  - For outputs that drive the top, a behavioural source `V = v(vdd) * v(x)`, so a logic 1 is VDD,
-    also while VDD ramps. CLR therefore follows VDD up.
-  - `marginal[7:0]`, `marginal_any` and `done` stay 0/1 V nodes, which the bench samples at the end.
+  - `dac_bridge` for the outputs: `marginal[7:0]`, `marginal_any` and `done` at 0/1 V (the bench samples
+    them at the end); the 22 outputs that drive the macro at 0/VDD, into the sequencer's output gates.
+  - The output gates: one kit standard cell `sg13g2_buf_1` per macro input (instantiated from the kit's
+    SPICE library), on their own supply `VDRV` that ramps with VDD. They drive the macro's input pins with
+    a standard cell's own edges at the load of the macro's input buffer (about 25..40 ps, 20..80 %, against
+    the kit's Liberty 10..23 ps at 1 fF: blocks/inbuf INBUF_SLEW). No behavioural source sits between the
+    sequencer and the macro. Their supply energy is reported beside RD_EPB (`RD_EPB_DRV`), never in it; the
+    sequencer's logic itself is a Verilator model and draws nothing.
 - **One transient per PVT point**:
   - VDD ramps 0 -> VDD in 1 us from the all-zero state.
   - `rst_n` is released at 0.5 us.
@@ -57,13 +62,25 @@ Records:
     of VDD.
   - The note lists each bit's margin-low/margin-high/normal reads.
 - `RD_TIME`: time from pgood to done.
-- `RD_EPB_NOBUF` (info, no spec row): (the integral of I(VDD) from pgood to done, minus the idle current
-  after done times that time) x VDD / 8. Only the analog top is counted: the sequencer logic and the
-  level shifters driving EN/SEN/STB/TRIP/SEL/LD/CLR are bench elements and draw nothing from VDD. The
-  spec's `RD_EPB` includes the macro's own buffers of its digital inputs (real devices on VDD); the
-  design has none yet, so `RD_EPB` is not emitted (it stays unmet until the buffers are built).
-- `SUB_IQ`: I(VDD) after done, with bias EN = 0. It covers the reference, bias, fuse sense, mux and
-  latch.
+- `RD_EPB`: (the integral of I(VDD) from pgood to done, minus the idle current after done times that
+  time) x VDD / 8: the whole macro on VDD, its input buffers included. Its second measurement (the figure
+  becomes `fail` when it disagrees, with both measurements in the note):
+  - (a) the same integral over the 0 V ammeters the bench puts into the VDD pin of each block (reference,
+    bias, fuse sense, latch, input buffers; the fuse mux has no supply pin), summed: within 1 % of the
+    total. The energy by block then accounts for the whole supply.
+  - (b) the input buffers' switching energy against a count from another deck: each buffer's ammeter over
+    the read above idle, less its static current while its input is high (measured in place, just before
+    the input's first falling edge) times the time the input is high, against the rising and falling
+    edges of its input during the read (counted in this deck) times the energy per edge of that buffer as
+    drawn (the input buffers' count deck, blocks/inbuf/bench, at the same MOS/T/VDD point: the cell at the
+    `m` of its instance in inbuf.sch, rated load). Per input group (EN, SEN, STB, TRIP, SEL, LD, CLR)
+    within 40 % (+ 5 fJ, about one edge of one buffer) of the count. A buffer drawn at another size, or one whose supply is not VDD,
+    fails it: tests/cases/inbuf_x4.fault and inbuf_supply_out.fault.
+- `RD_EPB_NOBUF` (info): the same for the analog blocks alone (reference, bias, fuse sense and latch
+  ammeters). `RD_EPB_REF`, `_BIAS`, `_FS`, `_LATCH`, `_BUF` (info): the energy by block, each ammeter's
+  integral above its own idle current. `RD_EPB_DRV` (info): the sequencer's output gates on VDRV.
+- `SUB_IQ`: I(VDD) after done, with bias EN = 0. It covers the reference, bias, fuse sense, mux, latch
+  and input buffers.
 
 ## Step size
 
