@@ -279,7 +279,7 @@ proc inbuf::run_all {form {only {}}} {
             lappend recs [list INBUF_TPD $cond [expr {$worst * 1e9}] ns "worst of 22 buffers and both edges: $wat; rated loads (inbuf_sizes.spice), driven by sg13g2_buf_1"]
         }
         lappend recs [list INBUF_SLEW $cond [expr {$wslew > 0 ? $wslew * 1e12 : "fail"}] ps \
-                          "the sg13g2_buf_1 driver's edge at the buffer input, 20..80 %, worst of 22 inputs and both edges (the kit's Liberty for sg13g2_buf_1, input edge 19 ps: rise/fall 15/14 ps at 1 fF and 104/80 ps at 23 fF typical, 23/23 and 160/131 ps slow, 10/10 and 67/55 ps fast)"]
+                          "the sg13g2_buf_1 driver's edge at the buffer input, 20..80 %, worst of 22 inputs and both edges (the kit's Liberty for sg13g2_buf_1 at the bench's 0.2 ns input edge, 0.174 ns row: rise/fall 22/36 ps at 1 fF and 105/90 ps at 23 fF typical, 29/46 and 161/139 ps slow, 17/27 and 68/65 ps fast; the keeper slows the rising edge)"]
         if {[regexp -line {^IBIDD (\S+) (\S+)$} $ob -> ilo ihi] && [string is double -strict $ilo] && [string is double -strict $ihi]} {
             set ilo [expr {-$ilo * 1e9}]
             set ihi [expr {-$ihi * 1e9}]
@@ -299,7 +299,7 @@ proc inbuf::run_all {form {only {}}} {
                           [expr {[llength $high] ? "outputs not low with every input undriven after the VDD ramp: [join $high {, }]" : "every output below 10 % of VDD 0.5 us after the VDD ramp with every input undriven (keepers hold the inputs low)"}]]
         if {[regexp -line {^IBVTH (\S+) (\S+)$} $oo -> vu vd] && $vu > 0 && $vd > 0} {
             lappend recs [list INBUF_VTH $cond $vu V [format "EN_BUF crosses VDD/2 at input %.3f V (rising), %.3f V (falling); slow triangle 0 -> VDD in 5 us" $vu $vd]]
-            lappend recs [list INBUF_HYST $cond [expr {($vu - $vd) * 1e3}] mV "rising minus falling input threshold: plain inverters, no Schmitt trigger (the standard-cell driver's edges are tens of ps)"]
+            lappend recs [list INBUF_HYST $cond [expr {($vu - $vd) * 1e3}] mV "rising minus falling input threshold: plain inverters, no Schmitt trigger (the standard-cell driver's edges are under 0.1 ns)"]
         } else {
             lappend recs [list INBUF_VTH $cond fail V "EN_BUF never crossed VDD/2 on the triangle"]
             lappend recs [list INBUF_HYST $cond fail mV "EN_BUF never crossed VDD/2 on the triangle"]

@@ -128,7 +128,11 @@ benches went from 6 to 11 start states (33 transients on the schematic and 33 on
 windows cut from 150 to 100 us): on 6 cores (`taskset -c 0-5`) with a 2-core full-form run beside it,
 the test command took 1618 s at commit f8a27a9 and 3009 s at ff9eb8b, the latter on a slower, busier
 host (the unchanged fuse-sense short form took 776 s against 300 s, kpex 274 s against 143 s). The
-2-core figure was not re-measured: expect it above the 60-minute guide until that issue is done. `make characterize` took about 110
+2-core figure was not re-measured: expect it above the 60-minute guide until that issue is done. The
+input buffers (commit 56fd218) made each top-level transient about twice as long (the 22 standard-cell
+output gates and buffers, their sub-0.1 ns edges) and added two planted faults that run the top bench at
+tt/27/1.20 alone: the test command took 2977 s on a clean clone on 8 cores (top short form 420 s, each
+buffer fault about 460 s). `make characterize` took about 110
 minutes on 6 cores before the full form gained every resistor corner at the top level (+90 transients,
 an estimated +35..50 min on 6 cores) and the per-point fuse-sense mismatch MC (an estimated +70 min):
 expect about 3.5 hours on 6 cores.

@@ -34,8 +34,9 @@ Environment settings:
     them at the end); the 22 outputs that drive the macro at 0/VDD, into the sequencer's output gates.
   - The output gates: one kit standard cell `sg13g2_buf_1` per macro input (instantiated from the kit's
     SPICE library), on their own supply `VDRV` that ramps with VDD. They drive the macro's input pins with
-    a standard cell's own edges at the load of the macro's input buffer (about 25..40 ps, 20..80 %, against
-    the kit's Liberty 10..23 ps at 1 fF: blocks/inbuf INBUF_SLEW). No behavioural source sits between the
+    a standard cell's own edges at the load of the macro's input buffer (60..80 ps, 20..80 %, worst input,
+    blocks/inbuf INBUF_SLEW, against the kit's Liberty 17..46 ps at 1 fF and 65..161 ps at 23 fF for the
+    bench's 0.2 ns edge into the cell). No behavioural source sits between the
     sequencer and the macro. Their supply energy is reported beside RD_EPB (`RD_EPB_DRV`), never in it; the
     sequencer's logic itself is a Verilator model and draws nothing.
 - **One transient per PVT point**:

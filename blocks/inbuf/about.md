@@ -13,8 +13,8 @@ sequencer's standard-cell gates.
 - Sizes: `inbuf_sizes.spice` (ib_*), with the rated load of each buffer (ib_cl_*) and the reason.
 
 Why this circuit:
-- Plain inverters, no Schmitt trigger: the inputs come from standard-cell gates whose edges are tens of
-  ps at this load (the kit's Liberty, and INBUF_SLEW below), so there is no slow or noisy edge to clean.
+- Plain inverters, no Schmitt trigger: the inputs come from standard-cell gates whose edges are under
+  0.1 ns at this load (the kit's Liberty, and INBUF_SLEW below), so there is no slow or noisy edge to clean.
 - A defined state with VDD up: an undriven input starts at 0 V with the supply, nb rises with VDD, the
   keeper turns on and holds the input low (INBUF_OPEN). A driven 1 overpowers it: its saturation current
   is a few uA against the driver's ~0.3 mA, for a few ps per rising edge. It draws no static current.
