@@ -119,7 +119,10 @@ foreach f [lsort [glob -nocomplain [file join $root tests cases *.fault]]] {
     # "# corners: C,C" runs only the short-form points of those MOS corners (a fault that any one point
     # shows is not run three times)
     set corners {}
-    if {[regexp -line {^# corners: (\S+)\s*$} [flow::read_file $f] -> cs]} { set corners [list -corners $cs] }
+    if {[regexp -line {^# corners:(.*)$} [flow::read_file $f] -> cs]} {
+        if {![regexp {^\s*([a-z]+(?:,[a-z]+)*)\s*$} $cs -> cs]} { flow::die "[file tail $f]: '# corners:$cs' must name MOS corners separated by commas (for example: # corners: tt)" }
+        set corners [list -corners $cs]
+    }
     lassign [run tclsh [file join $root flow check.tcl] -form short -fault $f -only [join $ids ,] {*}$corners -out $ftsv] code out
     # caught: a measured figure of a named row fails that is not already a known failure (a row left
     # without a record, or a figure the clean design fails too, proves nothing about the fault)

@@ -6,7 +6,7 @@ S {}
 E {}
 T {inbuf_cell: input buffer of one digital input of the macro (two inverters, non-inverting), with a keeper.} 0 -330 0 0 0.5 0.5 {}
 T {IN -> MP1/MN1 -> nb -> MP2/MN2 -> OUT. The input comes from a standard-cell gate (edges well under 1 ns): plain inverters, no Schmitt trigger.} 0 -290 0 0 0.4 0.4 {}
-T {MNK (long, weak NMOS, gate nb) holds an undriven IN low from power-up on: IN 0 -> nb at VDD -> MNK on. A driven 1 overpowers it (tens of uA against the driver's mA).} 0 -260 0 0 0.4 0.4 {}
+T {MNK (weak NMOS 0.15u/0.5u, gate nb) holds an undriven IN low from power-up on: IN 0 -> nb at VDD -> MNK on. A driven 1 overpowers it (~35 uA against a standard cell's ~0.24 mA at tt).} 0 -260 0 0 0.4 0.4 {}
 T {Sizes: blocks/inbuf/inbuf_sizes.spice (ib_*). A buffer for a larger load is this cell with m=2 (the SEL buffers).} 0 -230 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1
 l=ib_l

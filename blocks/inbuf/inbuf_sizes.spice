@@ -12,7 +12,7 @@
 .param ib_n2_w=0.3u
 .param ib_p2_w=0.6u
 * keeper: a weak NMOS (gate nb) that holds an undriven input low from power-up on; the driver overpowers
-* it on a rising edge (its saturation current, ~20 uA at tt, against the standard cell's ~0.4 mA). Its gate
+* it on a rising edge (its saturation current, ~35 uA at tt, against sg13g2_buf_1's ~0.24 mA). Its gate
 * is on nb, so its gate area is charged on every falling input edge: 0.15u/2u (3.9 fF of gate, two thirds of
 * the buffer's energy per falling edge) was cut to 0.15u/0.5u (~1 fF); a leakage-level hold needs no more.
 .param ib_k_w=0.15u

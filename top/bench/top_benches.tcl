@@ -95,14 +95,20 @@ namespace eval top {
     # (meter name -> {instance input}), filled by top::meter
     variable blockmeters {XREF REF XBIAS BIAS XFS FS XLAT LATCH XBUF BUF}
     variable bufmeters {}
-    # second measurement of RD_EPB: (a) the per-block sum against the total (relative), (b) each input
-    # group's measured switching energy against the count deck's (relative, and an absolute floor of about
-    # one edge of one buffer for the groups with one edge per read, EN and CLR). (a) differs from the total
-    # only by the solver's current error (the same supply split by ammeters, so 1 % is wide). (b) holds the
-    # buffers in place (real gates as load, whose input charge moves with the state of the gate's other
-    # inputs) against one edge in isolation on a rated capacitor: measured/counted came out at 0.80..1.27
-    # over the short form's points, so 40 % holds them and still fails a factor of 2 either way (a buffer
-    # at four times its size measured 3.4 x its count; one whose supply is not VDD, nothing).
+    # Second measurement of RD_EPB.
+    # (a) The per-block sum against the total (relative). It is the same supply split by ammeters, so it
+    #     differs only by the solver's current error (1 % is wide): it shows a load on VDD that no ammeter
+    #     sees, and is not a second physical measurement.
+    # (b) The independent one: each input group's measured switching energy against the count deck's. It
+    #     holds the buffers in place (real gates as load, whose input charge moves with the state of the
+    #     gate's other inputs) against one edge in isolation on a rated capacitor: measured/counted came
+    #     out at 0.80..1.27 over the short form's points for the groups with 15..48 edges, so 40 % holds
+    #     them and still fails a factor of 2 either way (a buffer at four times its size measured 3.4 x
+    #     its count; one whose supply is not VDD, nothing). The absolute floor, about one edge of one
+    #     buffer, is for the groups with one edge per read (EN, CLR): in place the CLR buffer's ammeter
+    #     also returns charge while the latch it clears is written (-4.3 fC over the read at ss/-40/1.08
+    #     against its 3.35 fC falling edge), so those two are held to about one edge: a buffer at three
+    #     times its size or more fails there, a missing one does not.
     variable xchk_sum 0.01
     variable xchk_buf 0.40
     variable xchk_floor 5e-15
@@ -357,14 +363,19 @@ proc top::deck {c t v r} {
         append ctl " meas tran qm_$m integ $vec from=$tpg to=\$&tdone\n meas tran im_$m avg $vec from=$ta to=$tstop\n"
         append ctl " echo \"TOPMETER $m \$&qm_$m \$&im_$m\"\n"
     }
-    # each input buffer's static current with its input high, in place: 6..1 ns before the input's first
-    # falling edge after pgood (every input is low at idle, so the idle window gives it with the input low)
+    # each input buffer's static current with its input high, in place: the second half of the input's first
+    # high phase after pgood (from its first rising edge after pgood to the falling edge after it); an
+    # input that only falls after pgood (CLR, high from reset on) takes the 20 ns before pgood. Every input
+    # is low at idle, so the idle window gives the static current with the input low.
     foreach {m d} $bufmeters {
         if {[llength $d] > 2} continue
         set n [string tolower [lindex $d 1]]
-        append ctl " let tf = -1\n let ih = 0\n meas tran tf when v($n)=$h fall=1 td=$tpg\n"
-        append ctl " if tf > 7e-9\n  let t1 = tf - 6e-9\n  let t2 = tf - 1e-9\n  meas tran ih avg [meter_vec $m] from=\$&t1 to=\$&t2\n else\n  let ih = im_$m\n end\n"
-        append ctl " echo \"TOPHIGH $m \$&ih\"\n"
+        append ctl " let tr = -1\n let tf = -1\n let ih = 0\n meas tran tr when v($n)=$h rise=1 td=$tpg\n"
+        append ctl " if tr > 0\n  meas tran tf when v($n)=$h fall=1 td=\$&tr\n end\n"
+        append ctl " if tr > 0 & tf > tr + 4e-9\n  let t1 = tr + 0.5 * (tf - tr)\n  let t2 = tf - 1e-9\n"
+        append ctl " else\n  let t1 = [expr {$tpg - 21e-9}]\n  let t2 = [expr {$tpg - 1e-9}]\n end\n"
+        append ctl " meas tran ih avg [meter_vec $m] from=\$&t1 to=\$&t2\n"
+        append ctl " let tw = t2 - t1\n echo \"TOPHIGH $m \$&ih \$&tw\"\n"
     }
     # each macro input's rising and falling edges during the read (pgood to done)
     append ctl " let w = (time ge $tpg) * (time le \$&tdone)\n let nn = length(w)\n let ww = w\[1,nn-1\]\n"
@@ -406,21 +417,27 @@ proc top::epb_records {out cond c t v e qrd iidle trd cout} {
     variable xchk_buf
     variable xchk_floor
     set en {}
+    set name [deckname $c $t $v [string range [lindex [split $cond /] 3] 4 end]]
+    set log [file join $flow::build sim top $name $name.log]
     foreach {- m q i} [regexp -all -inline -line {^TOPMETER (\S+) (\S+) (\S+)$} $out] {
-        if {![string is double -strict $q] || ![string is double -strict $i]} { flow::die "[deckname {*}[split $cond /]]: ammeter $m printed '$q $i'" }
+        if {![string is double -strict $q] || ![string is double -strict $i]} { flow::die "$name: ammeter $m printed '$q $i' (log: $log)" }
         # the ammeters carry current from VDD into the block (positive); VDRV is a source (negative)
         set x [expr {($q - $i * $trd) * $v}]
         dict set en $m [expr {$m eq "DRV" ? -$x : $x}]
     }
-    foreach m [concat [dict values $blockmeters] DRV] {
-        if {![dict exists $en $m]} { flow::die "top $cond: ammeter $m printed nothing" }
+    set want [concat [dict values $blockmeters] DRV [lmap {m d} $bufmeters { if {[llength $d] > 2} continue; set m }]]
+    foreach m $want {
+        if {![dict exists $en $m]} { flow::die "$name: ammeter $m printed nothing (log: $log)" }
     }
     set edges {}
     foreach {- pin nr nf th} [regexp -all -inline -line {^TOPEDGE (\S+) (\S+) (\S+) (\S+)$} $out] {
+        foreach x [list $nr $nf $th] {
+            if {![string is double -strict $x]} { flow::die "$name: input $pin printed '$nr $nf $th' for its edges and time high (log: $log)" }
+        }
         dict set edges $pin [list [expr {round($nr)}] [expr {round($nf)}] $th]
     }
-    if {[dict size $edges] != 22} { flow::die "top $cond: [dict size $edges] of 22 inputs' edges printed" }
-    set per [inbuf::count_parse $cout $v [inbuf::count_name $c $t $v]]
+    if {[dict size $edges] != 22} { flow::die "$name: [dict size $edges] of 22 inputs' edges printed (log: $log)" }
+    set per [inbuf::count_parse $cout $v [inbuf::count_name $c $t $v] top]
     set pj [expr {1e12 / 8.0}]
     # (a) the per-block sum against the total
     set etot [expr {$e / $pj}]
@@ -437,7 +454,7 @@ proc top::epb_records {out cond c t v e qrd iidle trd cout} {
     # measured: each buffer's energy above idle, less its static current while high (in place) times the
     # time its input is high; counted: its edges times its energy per edge
     set ihigh {}
-    foreach {- m i} [regexp -all -inline -line {^TOPHIGH (\S+) (\S+)$} $out] { dict set ihigh $m $i }
+    foreach {- m i tw} [regexp -all -inline -line {^TOPHIGH (\S+) (\S+) (\S+)$} $out] { dict set ihigh $m $i }
     set idle {}
     foreach {- m q i} [regexp -all -inline -line {^TOPMETER (\S+) (\S+) (\S+)$} $out] { dict set idle $m $i }
     set meas {}
@@ -448,7 +465,7 @@ proc top::epb_records {out cond c t v e qrd iidle trd cout} {
             lappend nometer "$inst ($in)"
             set x 0.0
         } else {
-            if {![dict exists $ihigh $m] || ![string is double -strict [dict get $ihigh $m]]} { flow::die "top $cond: no static current of input buffer $inst" }
+            if {![dict exists $ihigh $m] || ![string is double -strict [dict get $ihigh $m]]} { flow::die "$name: no static current of input buffer $inst with its input high (log: $log)" }
             set th [lindex [dict get $edges $in] 2]
             set x [expr {[dict get $en $m] - ([dict get $ihigh $m] - [dict get $idle $m]) * $v * $th}]
         }

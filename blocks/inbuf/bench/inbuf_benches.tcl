@@ -82,10 +82,13 @@ proc inbuf::read_design {} {
     variable inputs
     set sch [file join $block inbuf.sch]
     set mdraw {}
-    foreach {- name m} [regexp -all -inline -line {^C \{inbuf_cell\.sym\} .*\{name=(\S+) m=(\S+)\}$} [flow::read_file $sch]] {
+    foreach {- attrs} [regexp -all -inline -line {^C \{inbuf_cell\.sym\} [^\{]*\{([^\}]*)\}$} [flow::read_file $sch]] {
+        if {![regexp {(?:^|\s)name=(\S+)} $attrs -> name]} { flow::die "$sch: an inbuf_cell instance without a name ($attrs)" }
+        if {![regexp {(?:^|\s)m=(\S+)} $attrs -> m]} { flow::die "$sch: instance $name has no m (the multiplicity each buffer is drawn at)" }
         if {![string is integer -strict $m] || $m < 1} { flow::die "$sch: instance $name has m=$m (a positive integer is expected)" }
         if {[regexp {^(.*)\[(\d+):(\d+)\]$} $name -> base hi lo]} {
-            for {set i $hi} {$i >= $lo} {incr i -1} { dict set mdraw "$base\[$i\]" $m }
+            set step [expr {$hi >= $lo ? -1 : 1}]
+            for {set i $hi} {$i != $lo + $step} {incr i $step} { dict set mdraw "$base\[$i\]" $m }
         } else {
             dict set mdraw $name $m
         }
@@ -227,18 +230,26 @@ proc inbuf::count_deck {c t v} {
 proc inbuf::count_name {c t v} { return "inbuf_count_${c}_${t}_$v" }
 
 # Energy per edge of each buffer from a count deck's output: dict input -> {inst m erise efall ilow ihigh}
-# (J per edge; static current from VDD with the input low and high, A).
-proc inbuf::count_parse {out v name} {
+# (J per edge, its static current over each window taken off; static current from VDD with the input low
+# and high, A). group: the run folder group the deck ran in (for the log path of a message).
+proc inbuf::count_parse {out v name {group inbuf}} {
     variable design
+    variable c_up
+    variable c_dn
+    variable c_stop
+    set log [file join $flow::build sim $group $name $name.log]
     set res {}
     foreach {- inst in m qr qf il ih} [regexp -all -inline -line {^IBCOUNT (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$} $out] {
         foreach x [list $qr $qf $il $ih] {
-            if {![string is double -strict $x]} { flow::die "$name: no energy or static current for $inst ($qr $qf $il $ih)" }
+            if {![string is double -strict $x]} { flow::die "$name: no energy or static current for $inst ($qr $qf $il $ih; log: $log)" }
         }
-        dict set res $in [list $inst $m [expr {$qr * $v}] [expr {$qf * $v}] $il $ih]
+        # rising window: 1 ns low, then high; falling window: 1 ns high, then low
+        set er [expr {($qr - $il * 1e-9 - $ih * ($c_dn - $c_up)) * $v}]
+        set ef [expr {($qf - $ih * 1e-9 - $il * ($c_stop - $c_dn)) * $v}]
+        dict set res $in [list $inst $m $er $ef $il $ih]
     }
     if {[dict size $res] != [dict size $design]} {
-        flow::die "$name: [dict size $res] of [dict size $design] buffers printed (log: [file join $flow::build sim inbuf $name $name.log])"
+        flow::die "$name: [dict size $res] of [dict size $design] buffers printed (log: $log)"
     }
     return $res
 }
@@ -273,12 +284,14 @@ proc inbuf::run_all {form {only {}}} {
             }
             foreach x [list $sr $sf] { if {[string is double -strict $x] && $x > $wslew} { set wslew $x } }
         }
+        set nprinted [llength [regexp -all -inline -line {^IBTPD } $ob]]
+        if {$nprinted != [llength $inputs]} { lappend bad "[expr {[llength $inputs] - $nprinted}] buffers printed nothing" }
         if {[llength $bad] || $worst < 0} {
             lappend recs [list INBUF_TPD $cond fail ns "no output edge: [join $bad {, }]"]
         } else {
             lappend recs [list INBUF_TPD $cond [expr {$worst * 1e9}] ns "worst of 22 buffers and both edges: $wat; rated loads (inbuf_sizes.spice), driven by sg13g2_buf_1"]
         }
-        lappend recs [list INBUF_SLEW $cond [expr {$wslew > 0 ? $wslew * 1e12 : "fail"}] ps \
+        lappend recs [list INBUF_SLEW $cond [expr {$wslew > 0 && $nprinted == [llength $inputs] ? $wslew * 1e12 : "fail"}] ps \
                           "the sg13g2_buf_1 driver's edge at the buffer input, 20..80 %, worst of 22 inputs and both edges (the kit's Liberty for sg13g2_buf_1 at the bench's 0.2 ns input edge, 0.174 ns row: rise/fall 22/36 ps at 1 fF and 105/90 ps at 23 fF typical, 29/46 and 161/139 ps slow, 17/27 and 68/65 ps fast; the keeper slows the rising edge)"]
         if {[regexp -line {^IBIDD (\S+) (\S+)$} $ob -> ilo ihi] && [string is double -strict $ilo] && [string is double -strict $ihi]} {
             set ilo [expr {-$ilo * 1e9}]

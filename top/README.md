@@ -68,15 +68,20 @@ Records:
   becomes `fail` when it disagrees, with both measurements in the note):
   - (a) the same integral over the 0 V ammeters the bench puts into the VDD pin of each block (reference,
     bias, fuse sense, latch, input buffers; the fuse mux has no supply pin), summed: within 1 % of the
-    total. The energy by block then accounts for the whole supply.
-  - (b) the input buffers' switching energy against a count from another deck: each buffer's ammeter over
-    the read above idle, less its static current while its input is high (measured in place, just before
-    the input's first falling edge) times the time the input is high, against the rising and falling
-    edges of its input during the read (counted in this deck) times the energy per edge of that buffer as
-    drawn (the input buffers' count deck, blocks/inbuf/bench, at the same MOS/T/VDD point: the cell at the
-    `m` of its instance in inbuf.sch, rated load). Per input group (EN, SEN, STB, TRIP, SEL, LD, CLR)
-    within 40 % (+ 5 fJ, about one edge of one buffer) of the count. A buffer drawn at another size, or one whose supply is not VDD,
-    fails it: tests/cases/inbuf_x4.fault and inbuf_supply_out.fault.
+    total. This is the same supply split by ammeters: it shows a load on VDD outside the blocks' ammeters
+    (the energy by block then accounts for the whole supply), not a second physical measurement.
+  - (b) the independent one: the input buffers' switching energy against a count from another deck. Each
+    buffer's ammeter over the read above idle, less its static current while its input is high (measured
+    in place over the second half of the input's first high phase after pgood) times the time the input
+    is high, against the rising and falling edges of its input during the read (counted in this deck)
+    times the energy per edge of that buffer as drawn (the input buffers' count deck, blocks/inbuf/bench,
+    at the same MOS/T/VDD point: the cell at the `m` of its instance in inbuf.sch, rated load, its static
+    current over each window taken off). Per input group (EN, SEN, STB, TRIP, SEL, LD, CLR) within 40 %
+    (+ 5 fJ, about one edge of one buffer: the groups with one edge per read, EN and CLR, are held to
+    about one edge; in place the CLR buffer's ammeter also returns charge while the latch it clears is
+    written) of the count. A buffer
+    drawn at another size, or one whose supply is not VDD, fails it: tests/cases/inbuf_x4.fault and
+    inbuf_supply_out.fault.
 - `RD_EPB_NOBUF` (info): the same for the analog blocks alone (reference, bias, fuse sense and latch
   ammeters). `RD_EPB_REF`, `_BIAS`, `_FS`, `_LATCH`, `_BUF` (info): the energy by block, each ammeter's
   integral above its own idle current. `RD_EPB_DRV` (info): the sequencer's output gates on VDRV.

@@ -13,9 +13,9 @@ checks the latched byte and the flags.
 What it must meet: TOP_READ (correct byte and only the marginal bit flagged, every PVT point), RD_TIME
 (power-good to all bits latched and flags valid <= 20 us), RD_EPB (<= 5 pJ/bit at tt/27/1.20, <= 10
 anywhere: the supply energy of one read above idle, divided by 8, the macro's input buffers included; it
-counts only when its second measurement agrees: the per-block ammeters add up to the total within 1 %,
-and each input group's buffers draw what the count of their edges times their energy per edge from the
-input buffers' own deck predicts, within 40 %), SUB_IQ (reference + bias + fuse sense + mux + latch +
+counts only when its second measurement agrees: each input group's buffers draw what the count of their
+edges times their energy per edge from the input buffers' own deck predicts, within 40 % (+ 5 fJ), and the
+per-block ammeters add up to the total within 1 %), SUB_IQ (reference + bias + fuse sense + mux + latch +
 input buffers idle after the read: 0.5..5 uA at tt/27/1.20, <= 10 uA anywhere). RD_EPB_NOBUF (the analog
 blocks without the buffers), the energy by block (RD_EPB_REF, _BIAS, _FS, _LATCH, _BUF) and the
 sequencer's output gates beside it (RD_EPB_DRV) are supporting figures; the table "Read energy by block"

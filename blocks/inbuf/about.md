@@ -17,7 +17,8 @@ Why this circuit:
   0.1 ns at this load (the kit's Liberty, and INBUF_SLEW below), so there is no slow or noisy edge to clean.
 - A defined state with VDD up: an undriven input starts at 0 V with the supply, nb rises with VDD, the
   keeper turns on and holds the input low (INBUF_OPEN). A driven 1 overpowers it: its saturation current
-  is a few uA against the driver's ~0.3 mA, for a few ps per rising edge. It draws no static current.
+  (~35 uA at tt) against the standard cell's ~0.24 mA, for tens of ps per rising edge. It draws no static
+  current.
 - Stage 1 at minimum width (the driver sees ~0.6 fF per cell); stage 2 twice as wide, a fan-out of 2..4
   to its rated load; minimum length everywhere (least switched charge per edge).
 
