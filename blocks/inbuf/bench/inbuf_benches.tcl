@@ -131,24 +131,33 @@ proc inbuf::head {c t v} {
     return $s
 }
 
-proc inbuf::block_deck {c t v} {
+# The start of a deck of the whole block: corner, sizes, the block netlist, VDD ramping 0 -> VDD, the block
+# on nodes named after its pins (lower case).
+proc inbuf::block_head {what c t v} {
     variable inputs
     variable netlist
+    variable t_ramp
+    set s "* input buffers: $what ($c/$t/$v)\n[head $c $t $v].include $netlist\n"
+    append s "VDD vdd 0 PWL(0 0 $t_ramp {vsup})\n"
+    append s "XB vdd 0 [join [lmap i $inputs { string tolower $i }]] [join [lmap i $inputs { string tolower ${i}_buf }]] inbuf\n"
+    return $s
+}
+
+proc inbuf::block_deck {c t v} {
+    variable inputs
     variable t_ramp
     variable t_up
     variable t_dn
     variable t_stop
     variable t_edge
-    set s "* input buffers: delay, static current, driver edge ($c/$t/$v)\n[head $c $t $v].include $netlist\n"
-    append s "VDD vdd 0 PWL(0 0 $t_ramp {vsup})\n"
+    set s [block_head "delay, static current, driver edge" $c $t $v]
     append s "* the sequencer's output gates (kit standard cells) on their own supply\nVDRV vdrv 0 PWL(0 0 $t_ramp {vsup})\n"
-    append s "XB vdd 0 [join [lmap i $inputs { string tolower $i }]] [join [lmap i $inputs { string tolower ${i}_buf }]] inbuf\n"
     set pwl "PWL(0 0 $t_up 0 [expr {$t_up + $t_edge}] {vsup} $t_dn {vsup} [expr {$t_dn + $t_edge}] 0)"
     foreach i $inputs {
         set n [string tolower $i]
         append s "CL$n ${n}_buf 0 {[load_param $i]}\nXD$n $n g$n vdrv 0 sg13g2_buf_1\nVG$n g$n 0 $pwl\n"
     }
-    set h "[expr {$v / 2.0}]"
+    set h [expr {$v / 2.0}]
     # each edge is measured from 5 ns before it (the supply ramp before it is no input edge)
     set tu [expr {$t_up - 5e-9}]
     set td [expr {$t_dn - 5e-9}]
@@ -169,13 +178,9 @@ proc inbuf::block_deck {c t v} {
 
 proc inbuf::open_deck {c t v} {
     variable inputs
-    variable netlist
-    variable t_ramp
     variable t_up
     variable t_tri
-    set s "* input buffers: undriven inputs at power-up, input threshold ($c/$t/$v)\n[head $c $t $v].include $netlist\n"
-    append s "VDD vdd 0 PWL(0 0 $t_ramp {vsup})\n"
-    append s "XB vdd 0 [join [lmap i $inputs { string tolower $i }]] [join [lmap i $inputs { string tolower ${i}_buf }]] inbuf\n"
+    set s [block_head "undriven inputs at power-up, input threshold" $c $t $v]
     foreach i $inputs {
         set n [string tolower $i]
         append s "CL$n ${n}_buf 0 {[load_param $i]}\n"
@@ -186,7 +191,6 @@ proc inbuf::open_deck {c t v} {
     append s "VGEN en 0 PWL(0 0 $t_up 0 [expr {$t_up + $t_tri}] {vsup} [expr {$t_up + 2 * $t_tri}] 0)\n"
     set h [expr {$v / 2.0}]
     set ctl "tran 1n [expr {$t_up + 2 * $t_tri}] 0 5n\n"
-    set outs {}
     foreach i $inputs {
         set n [string tolower $i]
         append ctl "meas tran o$n find v(${n}_buf) at=[expr {$t_up - 1e-9}]\nmeas tran i$n find v($n) at=[expr {$t_up - 1e-9}]\n"
