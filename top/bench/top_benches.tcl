@@ -102,7 +102,7 @@ namespace eval top {
     # (b) The independent one: each input group's measured switching energy against the count deck's. It
     #     holds the buffers in place (real gates as load, whose input charge moves with the state of the
     #     gate's other inputs) against one edge in isolation on a rated capacitor: measured/counted came
-    #     out at 0.80..1.27 over the short form's points for the groups with 15..48 edges, so 40 % holds
+    #     out at 0.80..1.17 over the short form's points for the groups with 15..48 edges, so 40 % holds
     #     them and still fails a factor of 2 either way (a buffer at four times its size measured 3.4 x
     #     its count; one whose supply is not VDD, nothing). The absolute floor, about one edge of one
     #     buffer, is for the groups with one edge per read (EN, CLR): in place the CLR buffer's ammeter
@@ -416,7 +416,9 @@ proc top::epb_records {out cond c t v e qrd iidle trd cout} {
     variable xchk_sum
     variable xchk_buf
     variable xchk_floor
+    # each ammeter's energy over the read above its idle current (en) and its idle current (idle)
     set en {}
+    set idle {}
     set name [deckname $c $t $v [string range [lindex [split $cond /] 3] 4 end]]
     set log [file join $flow::build sim top $name $name.log]
     foreach {- m q i} [regexp -all -inline -line {^TOPMETER (\S+) (\S+) (\S+)$} $out] {
@@ -424,6 +426,7 @@ proc top::epb_records {out cond c t v e qrd iidle trd cout} {
         # the ammeters carry current from VDD into the block (positive); VDRV is a source (negative)
         set x [expr {($q - $i * $trd) * $v}]
         dict set en $m [expr {$m eq "DRV" ? -$x : $x}]
+        dict set idle $m $i
     }
     set want [concat [dict values $blockmeters] DRV [lmap {m d} $bufmeters { if {[llength $d] > 2} continue; set m }]]
     foreach m $want {
@@ -455,8 +458,6 @@ proc top::epb_records {out cond c t v e qrd iidle trd cout} {
     # time its input is high; counted: its edges times its energy per edge
     set ihigh {}
     foreach {- m i tw} [regexp -all -inline -line {^TOPHIGH (\S+) (\S+) (\S+)$} $out] { dict set ihigh $m $i }
-    set idle {}
-    foreach {- m q i} [regexp -all -inline -line {^TOPMETER (\S+) (\S+) (\S+)$} $out] { dict set idle $m $i }
     set meas {}
     set nometer {}
     dict for {m d} $bufmeters {
@@ -508,9 +509,8 @@ proc top::epb_records {out cond c t v e qrd iidle trd cout} {
     foreach m {REF BIAS FS LATCH} { set nobuf [expr {$nobuf + [dict get $en $m]}] }
     lappend recs [list RD_EPB_NOBUF $cond [expr {$nobuf * $pj}] pJ/bit "the analog blocks alone (reference, bias, fuse sense, latch ammeters; the fuse mux has no supply pin), without the input buffers"]
     foreach {m what} {REF {reference} BIAS {bias distributor} FS {fuse sense (comparator, unit sources, replica, sample window)} LATCH {shadow latch} BUF {input buffers (22, each on its own ammeter inside; their input gates are charged by the output gates on VDRV)}} {
-        set idle [regexp -inline -line "^TOPMETER $m \\S+ (\\S+)\$" $out]
         lappend recs [list RD_EPB_$m $cond [expr {[dict get $en $m] * $pj}] pJ/bit \
-                          [format "%s: its VDD ammeter from pgood to done above its own idle current (%.3g uA)" $what [expr {[lindex $idle 1] * 1e6}]]]
+                          [format "%s: its VDD ammeter from pgood to done above its own idle current (%.3g uA)" $what [expr {[dict get $idle $m] * 1e6}]]]
     }
     lappend recs [list RD_EPB_DRV $cond [expr {[dict get $en DRV] * $pj}] pJ/bit \
                       "the sequencer's 22 output gates (sg13g2_buf_1 on VDRV) over the read above their idle current: beside RD_EPB, not in it; the fuse mux's switch gates are charged by the input buffers on VDD, not by these"]
