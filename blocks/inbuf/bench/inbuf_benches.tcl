@@ -132,7 +132,7 @@ proc inbuf::head {c t v} {
 }
 
 # The start of a deck of the whole block: corner, sizes, the block netlist, VDD ramping 0 -> VDD, the block
-# on nodes named after its pins (lower case).
+# on nodes named after its pins (lower case), each output on its rated load.
 proc inbuf::block_head {what c t v} {
     variable inputs
     variable netlist
@@ -140,6 +140,7 @@ proc inbuf::block_head {what c t v} {
     set s "* input buffers: $what ($c/$t/$v)\n[head $c $t $v].include $netlist\n"
     append s "VDD vdd 0 PWL(0 0 $t_ramp {vsup})\n"
     append s "XB vdd 0 [join [lmap i $inputs { string tolower $i }]] [join [lmap i $inputs { string tolower ${i}_buf }]] inbuf\n"
+    foreach i $inputs { append s "CL[string tolower $i] [string tolower $i]_buf 0 {[load_param $i]}\n" }
     return $s
 }
 
@@ -155,7 +156,7 @@ proc inbuf::block_deck {c t v} {
     set pwl "PWL(0 0 $t_up 0 [expr {$t_up + $t_edge}] {vsup} $t_dn {vsup} [expr {$t_dn + $t_edge}] 0)"
     foreach i $inputs {
         set n [string tolower $i]
-        append s "CL$n ${n}_buf 0 {[load_param $i]}\nXD$n $n g$n vdrv 0 sg13g2_buf_1\nVG$n g$n 0 $pwl\n"
+        append s "XD$n $n g$n vdrv 0 sg13g2_buf_1\nVG$n g$n 0 $pwl\n"
     }
     set h [expr {$v / 2.0}]
     # each edge is measured from 5 ns before it (the supply ramp before it is no input edge)
@@ -183,7 +184,6 @@ proc inbuf::open_deck {c t v} {
     set s [block_head "undriven inputs at power-up, input threshold" $c $t $v]
     foreach i $inputs {
         set n [string tolower $i]
-        append s "CL$n ${n}_buf 0 {[load_param $i]}\n"
         if {$i ne "EN"} { append s "CI$n $n 0 1f\n" }
     }
     # EN: undriven until t_up (a 1 fF input node through a switch would need an ideal switch: the source is
