@@ -490,23 +490,59 @@ proc flow::subckt_pins {netlist} {
     return [regexp -all -inline {\S+} $pins]
 }
 
-# A planted fault is a small Tcl-list file: "scale INSTGLOB PARAM FACTOR" or "open INSTGLOB PIN NET"
-# (pin index 0 = first terminal). It is applied to the netlist text, never to the source.
+# A planted fault is a small Tcl-list file of edits, applied to the text of a copy of a netlist, never
+# to the source:
+#   scale INSTGLOB PARAM FACTOR    the parameter times FACTOR
+#   offset INSTGLOB PARAM DELTA    the parameter plus DELTA (SI, e.g. 5n: one 5 nm grid step); a
+#                                  number stays a number (20.0000u -> 20.0050u), an expression
+#                                  becomes '(expr)+delta'
+#   open INSTGLOB PIN NET          terminal PIN (0 = first) moved to NET
+#   swap_ports SUBCKT A B          ports A and B exchanged in the '.subckt SUBCKT' line
 proc flow::apply_fault {text faultfile} {
     set hit 0
     foreach line [split [read_file $faultfile] \n] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
         set op [lindex $line 0]
+        if {$op ni {scale offset open swap_ports}} { die "fault file $faultfile: unknown operation '$op'" }
         set out {}
         foreach l [split $text \n] {
             set inst [lindex [split $l] 0]
-            if {[string match -nocase [lindex $line 1] $inst]} {
+            if {$op eq "swap_ports"} {
+                lassign [lrange $line 1 3] sub a b
+                set words [split $l]
+                if {[string equal -nocase [lindex $words 0] .subckt] && [string equal -nocase [lindex $words 1] $sub]} {
+                    set ia [lsearch -exact $words $a]
+                    set ib [lsearch -exact $words $b]
+                    if {$ia < 2 || $ib < 2} { die "fault file $faultfile: '.subckt $sub' has no port $a or $b" }
+                    lset words $ia $b
+                    lset words $ib $a
+                    set l [join $words]
+                    incr hit
+                }
+            } elseif {[string match -nocase [lindex $line 1] $inst]} {
                 switch -- $op {
                     scale {
                         set p [lindex $line 2]
                         set k [lindex $line 3]
                         if {[regsub "(\\s$p=)('?)(\[^ '\]+)('?)" $l "\\1'(\\3)*$k'" l]} { incr hit }
+                    }
+                    offset {
+                        set p [lindex $line 2]
+                        set d [si_number [lindex $line 3]]
+                        if {$d eq ""} { die "fault file $faultfile: offset '[lindex $line 3]' is not a number" }
+                        if {[regexp "\\s$p=('?)(\[^ '\]+)('?)" $l -> q1 v q2]} {
+                            set n [si_number $v]
+                            if {$n ne "" && $q1 eq ""} {
+                                set new [expr {$n + $d}]
+                                set new [expr {[string match -nocase *u $v] ? [format %.4fu [expr {$new * 1e6}]] : [format %.10g $new]}]
+                            } else {
+                                # a plain decimal: no letter that a netlist reader could take for a name
+                                set new "'($v)+[string trimright [format %.15f $d] 0]'"
+                            }
+                            regsub "(\\s$p=)'?\[^ '\]+'?" $l "\\1$new" l
+                            incr hit
+                        }
                     }
                     open {
                         set words [split $l]
@@ -515,7 +551,6 @@ proc flow::apply_fault {text faultfile} {
                         set l [join $words]
                         incr hit
                     }
-                    default { die "fault file $faultfile: unknown operation '$op'" }
                 }
             }
             lappend out $l
@@ -525,6 +560,16 @@ proc flow::apply_fault {text faultfile} {
     variable fault_hits
     incr fault_hits $hit
     return $text
+}
+
+# A SPICE number with an optional SI suffix (20u, 5n, 1.5e-6) -> its value; "" when not a number.
+proc flow::si_number {v} {
+    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
+    if {[regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)(meg|[fpnumkg])?$} $v -> num suf]} {
+        if {$suf eq ""} { return [expr {double($num)}] }
+        return [expr {$num * [dict get $scale [string tolower $suf]]}]
+    }
+    return ""
 }
 
 # The kit's .spiceinit (OSDI models, source path) for a run folder, with one model-evaluation thread:
@@ -662,5 +707,53 @@ proc flow::par_collect {fh name} {
             }
         }
         incr par_running -1
+    }
+}
+
+# Run commands side by side, up to flow::jobs at a time. joblist: list of {name command-list}; each
+# command's output (stdout and stderr) is collected. Prints one progress line per finished job (label).
+# Returns dict name -> {exit-code output}. The commands must stop by themselves; every job is waited
+# for before this returns.
+proc flow::run_jobs {label joblist} {
+    variable jobs_out {}
+    variable jobs_code {}
+    variable jobs_running 0
+    variable jobs
+    set pending $joblist
+    set n [llength $pending]
+    set done 0
+    while {[llength $pending] || $jobs_running} {
+        while {$jobs_running < $jobs && [llength $pending]} {
+            set pending [lassign $pending job]
+            lassign $job name cmd
+            set fh [open |[list {*}$cmd 2>@1] r]
+            fconfigure $fh -blocking 0
+            dict set jobs_out $name ""
+            fileevent $fh readable [list flow::jobs_collect $fh $name]
+            incr jobs_running
+        }
+        vwait flow::jobs_running
+        incr done
+        note "    $label: $done of $n done"
+    }
+    set res {}
+    dict for {name out} $jobs_out { dict set res $name [list [dict get $jobs_code $name] $out] }
+    return $res
+}
+
+proc flow::jobs_collect {fh name} {
+    variable jobs_out
+    variable jobs_code
+    variable jobs_running
+    dict append jobs_out $name [read $fh]
+    if {[eof $fh]} {
+        fconfigure $fh -blocking 1
+        set code 0
+        if {[catch {close $fh} err opts]} {
+            set ec [dict get $opts -errorcode]
+            set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
+        }
+        dict set jobs_code $name $code
+        incr jobs_running -1
     }
 }

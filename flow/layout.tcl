@@ -1,10 +1,12 @@
-# Layout flow of the reference: netlist for LVS, GDS generation, DRC, LVS, PEX, planted layout faults.
+# Layout flow of the reference: netlist for LVS, GDS generation, DRC, LVS, PEX, planted layout bugs.
 #   tclsh flow/layout.tcl cdl                 numeric CDL of ref.sch -> build/lvs/ref.cdl
-#   tclsh flow/layout.tcl gds ?-fault F? ?-out P?   KLayout generator -> build/gds/ref.gds
-#   tclsh flow/layout.tcl drc ?-gds P? ?-dir D?     kit DRC, full deck without density; count from the .lyrdb
-#   tclsh flow/layout.tcl lvs ?-gds P? ?-dir D?     kit LVS (deep) and the lvsdb checker
+#   tclsh flow/layout.tcl gds ?-out P?        KLayout generator -> build/gds/ref.gds
+#   tclsh flow/layout.tcl drc ?-gds P? ?-dir D?     kit DRC, full deck without density; the .lyrdb read strictly
+#   tclsh flow/layout.tcl lvs ?-gds P? ?-dir D? ?-cdl C?   kit LVS (deep), the lvsdb checker and the interface
 #   tclsh flow/layout.tcl pex                 klayout-pex 2.5D RC, benches on the extracted netlist
-#   tclsh flow/layout.tcl test                clean layout + planted faults through DRC/LVS
+#   tclsh flow/layout.tcl test                clean layout, planted layout bugs and gate cases, side by side
+#   tclsh flow/layout.tcl case FILE ?-dir D? ?-gds P? ?-cdl C?   one planted layout bug (tests/cases/layout/)
+#   tclsh flow/layout.tcl gate NAME ?-dir D? ?-from CLEANDIR?    one gate case (lay::gate_cases)
 #   tclsh flow/layout.tcl records ?-pex?      LAY_DRC, LAY_LVS (and PEX_REF) records, tab-separated
 # Global options: -sch FILE, -sizes FILE (defaults blocks/ref/ref.sch, blocks/ref/ref_sizes.spice).
 # Library use: source this file, then lay::records ?1? returns {ID cond value unit note} records.
@@ -31,6 +33,8 @@ namespace eval lay {
     variable checker [file join $flow::root blocks ref layout lvs_check.py]
     variable pexpost [file join $flow::root blocks ref layout pex_post.py]
     variable faults_dir [file join $flow::root tests cases layout]
+    # this file, for the sub-processes of lay::test
+    variable me [file normalize [info script]]
     # every block of the read path (a cell that lives inside another block, such as latch_bit, is laid
     # out with it), and those with a layout generator today; the others report LAY_DRC/LAY_LVS "none"
     variable blocks {ref bias fmux fsense latch top}
@@ -171,79 +175,119 @@ proc lay::opt {argv name default} {
     return [lindex $argv [expr {$i + 1}]]
 }
 
-# Generate a GDS. fault: "" or mr1_w:2, open:NET, short:A,B, space:UM
-proc lay::gds {{fault ""} {out ""}} {
+# The block's interface: its symbol's pin names in the order a parent's netlist line lists them
+# (xschem: the order of the pins in the .sym file, or sim_pinnumber where the symbol sets it).
+proc lay::symbol_pins {{sym ""}} {
+    variable sch
+    if {$sym eq ""} { set sym [file rootname $sch].sym }
+    if {![file exists $sym]} { flow::die "no symbol $sym (the block's interface)" }
+    set pins {}
+    set k 0
+    foreach line [split [flow::read_file $sym] \n] {
+        if {![regexp {^B 5 \S+ \S+ \S+ \S+ \{(.*)\}\s*$} $line -> attrs]} continue
+        if {![regexp {(?:^|\s)name=(\S+)} $attrs -> name]} { flow::die "$sym: a pin without a name: $line" }
+        set num $k
+        regexp {(?:^|\s)sim_pinnumber=(\d+)} $attrs -> num
+        lappend pins [list $num $k $name]
+        incr k
+    }
+    if {![llength $pins]} { flow::die "$sym has no pins" }
+    return [lmap p [lsort -integer -index 0 [lsort -integer -index 1 $pins]] { lindex $p 2 }]
+}
+
+# Generate a GDS: the generator gen (default the project's gen.py; a test passes a patched copy)
+# on the netlist net (default xschem's LVS netlist of the schematic; a test passes an edited copy).
+proc lay::gds {{out ""} {generator ""} {net ""}} {
     variable build
-    variable gen
     variable sizes
+    variable gen
     set kit [kit]
     if {$out eq ""} { set out [file join $build gds ref.gds] }
-    set net [xschem_lvs]
+    if {$generator eq ""} { set generator $gen }
+    if {$net eq ""} { set net [xschem_lvs] }
     set ::env(KLAYOUT_PATH) [file join $kit libs.tech klayout]
     set ::env(PYTHONPYCACHEPREFIX) [file join $build pycache]
-    set cmd [list klayout -zz -r $gen -rd netlist=$net -rd sizes=$sizes -rd out=$out]
-    if {$fault ne ""} { lappend cmd -rd fault=$fault }
-    lassign [run {*}$cmd] code msg
-    if {$code != 0 || ![file exists $out]} { flow::die "layout generator failed (exit $code)\n$msg" }
+    file delete -force $out
+    lassign [run klayout -zz -r $generator -rd netlist=$net -rd sizes=$sizes -rd out=$out] code msg
+    if {$code != 0 || ![file exists $out]} { flow::die "layout generator $generator failed (exit $code)\n$msg" }
     flow::note [string trim $msg]
     return $out
 }
 
-# DRC: returns the number of violations; writes a summary per rule.
-proc lay::drc {gds dir} {
+# DRC, the kit's full deck without density, on gds (top cell cell) in dir. Returns {violations
+# summary}; stops (exit 2) when the run or its report cannot be read in full: never a zero then.
+proc lay::drc {gds dir {cell ref}} {
     set kit [kit]
+    if {![file exists $gds]} { flow::die "DRC: no layout $gds" }
     file delete -force $dir
     file mkdir $dir
-    set py [python]
-    lassign [run $py [file join $kit libs.tech klayout tech drc run_drc.py] --path=$gds --run_dir=$dir \
-                 --topcell=ref --no_density] code msg
+    lassign [run [python] [file join $kit libs.tech klayout tech drc run_drc.py] --path=$gds --run_dir=$dir \
+                 --topcell=$cell --no_density] code msg
     flow::write_file [file join $dir run_drc.out] $msg
+    # run_drc.py exits 0 when clean and 1 on violations; anything else is a crash
+    if {$code ni {0 1}} { flow::die "DRC run failed on $gds (exit $code)\n[string range $msg end-2000 end]" }
     set dbs [glob -nocomplain -directory $dir *.lyrdb]
     if {![llength $dbs]} { flow::die "DRC wrote no .lyrdb in $dir (exit $code)\n[string range $msg end-2000 end]" }
-    set script {
-import sys, klayout.rdb as rdb
-total = 0
-for p in sys.argv[1:]:
-    db = rdb.ReportDatabase("r"); db.load(p)
-    for cat in db.each_category():
-        n = cat.num_items()
-        if n:
-            total += n
-            print("  %-28s %d" % (cat.name().strip("'\""), n))
-print("TOTAL %d" % total)
+    return [drc_read $dbs $cell]
 }
-    lassign [run $py -c $script {*}$dbs] c2 out
-    if {![regexp -line {^TOTAL (\d+)$} $out -> total]} { flow::die "cannot read $dbs\n$out" }
-    flow::write_file [file join $dir summary.txt] $out
+
+# Read DRC reports strictly (drc_check.py): {violations summary}; a missing, cut short or garbled
+# report, one of another cell, or a report without rules stops with its reason (exit 2).
+proc lay::drc_read {dbs cell} {
+    set dir [file dirname [lindex $dbs 0]]
+    lassign [run python3 [file join $flow::root blocks ref layout drc_check.py] {*}$dbs --cell $cell] code out
+    if {$code != 0 || ![regexp -line {^TOTAL (\d+)$} $out -> total] || ![regexp -line {^RULES (\d+)$} $out -> nrules]} {
+        flow::die "DRC report not read (exit $code): [string trim $out]"
+    }
+    flow::write_file [file join $dir summary.txt] "$out\n"
     return [list $total $out]
 }
 
-# LVS: returns {match(0/1) report}
-proc lay::lvs {gds dir {cdl ""}} {
-    variable checker
+# LVS: returns {match(0/1) report}. cdl: the schematic netlist (default the numeric CDL of the
+# schematic). The verdict needs the layout match and the interface match (lvs_check.py --symbol).
+proc lay::lvs {gds dir {cdl ""} {cell ref}} {
     set kit [kit]
+    if {![file exists $gds]} { flow::die "LVS: no layout $gds" }
     if {$cdl eq ""} { set cdl [cdl] }
     file delete -force $dir
     file mkdir $dir
     # the layout's dummies (all terminals on one net) are declared next to the GDS
     set side [file rootname $gds].json
-    set net [file join $dir ref_lvs.cdl]
+    set net [file join $dir ${cell}_lvs.cdl]
     set text [flow::read_file $cdl]
     set py [python]
     if {[file exists $side]} {
         lassign [run $py -c "import json,sys; print('\\n'.join(json.load(open(sys.argv\[1\]))\['dummies'\]))" $side] c dum
-        if {$c == 0 && [string trim $dum] ne ""} {
+        if {$c != 0} { flow::die "cannot read the layout's dummies from $side\n$dum" }
+        if {[string trim $dum] ne ""} {
             regsub -line {^\.ends} $text "* layout dummies (gate, source, drain, body on one net)\n[string trim $dum]\n.ends" text
         }
     }
     flow::write_file $net $text
     lassign [run $py [file join $kit libs.tech klayout tech lvs run_lvs.py] --layout=$gds --netlist=$net \
-                 --run_dir=$dir --topcell=ref --run_mode=deep] code msg
+                 --run_dir=$dir --topcell=$cell --run_mode=deep] code msg
     flow::write_file [file join $dir run_lvs.out] $msg
+    return [lvs_read $dir $net $cell]
+}
+
+# Judge an LVS run folder (lvs_check.py on its .lvsdb, the schematic netlist net, the run log and
+# the block's symbol): {match(0/1) report}. No database, or one that cannot be read in full, stops
+# with its reason (exit 2).
+proc lay::lvs_read {dir net cell} {
+    variable checker
     set dbs [glob -nocomplain -directory $dir *.lvsdb]
-    if {![llength $dbs]} { flow::die "LVS wrote no .lvsdb in $dir (exit $code)\n[string range $msg end-2000 end]" }
-    lassign [run $py $checker [lindex $dbs 0] $net [file join $dir run_lvs.out]] c3 rep
+    if {![llength $dbs]} {
+        set log [file join $dir run_lvs.out]
+        flow::die "LVS wrote no .lvsdb in $dir[expr {[file exists $log] ? "\n[string range [flow::read_file $log] end-2000 end]" : ""}]"
+    }
+    if {[llength $dbs] > 1} { flow::die "more than one .lvsdb in $dir: [lmap d $dbs {file tail $d}]" }
+    variable sch
+    set args [list --cell $cell --cdl $net --symbol [file rootname $sch].sym]
+    set log [file join $dir run_lvs.out]
+    if {[file exists $log]} { lappend args --log $log }
+    lassign [run [python] $checker [lindex $dbs 0] {*}$args] c3 rep
     flow::write_file [file join $dir check.txt] $rep
+    if {$c3 ni {0 1}} { flow::die "LVS database not read (exit $c3): [string trim $rep]" }
     return [list [expr {$c3 == 0}] $rep]
 }
 
@@ -267,6 +311,24 @@ proc lay::spec_rows {ids} {
 # the checker's rule (flow/spec.tcl), for the records re-measured on the extracted netlist
 proc lay::judge {op limit value} {
     return [expr {[spec::judge $op $limit $value] eq "PASS"}]
+}
+
+# The extracted netlist of a klayout-pex run folder: exactly one reduced netlist of cell, holding
+# its subcircuit, at least one MOS and at least one parasitic R or C. Anything less (kpex wrote
+# nothing, an empty file, a netlist of another cell or without devices) stops with its reason.
+proc lay::kpex_result {run cell} {
+    set raw [glob -nocomplain [file join $run * ${cell}_k25d_pex_netlist_reduced.spice]]
+    if {![llength $raw]} { flow::die "klayout-pex wrote no extracted netlist (${cell}_k25d_pex_netlist_reduced.spice) under $run" }
+    if {[llength $raw] > 1} { flow::die "klayout-pex wrote more than one extracted netlist under $run: $raw" }
+    set raw [lindex $raw 0]
+    # continuation lines joined: a device's model may sit on a '+' line
+    set text [string map [list "\n+" " "] [flow::read_file $raw]]
+    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s" $text]} { flow::die "the extracted netlist $raw has no '.subckt $cell' (empty or cut short)" }
+    if {![regexp -nocase -line {^\.ends} $text]} { flow::die "the extracted netlist $raw has no '.ends' (cut short)" }
+    set nmos [llength [regexp -all -nocase -line -inline {^X\S*\s.*\ssg13_(lv|hv)_(n|p)mos\s} $text]]
+    set nrc [llength [regexp -all -nocase -line -inline {^[RC]\S*\s} $text]]
+    if {!$nmos || !$nrc} { flow::die "the extracted netlist $raw holds $nmos MOS and $nrc parasitic R/C: an empty extraction" }
+    return $raw
 }
 
 # Extract build/gds/ref.gds -> build/pex/ref_pex.spice; returns its path.
@@ -295,15 +357,15 @@ proc lay::extract {gds} {
     lassign [run $exe extract --pdk ihp_sg13g2 --gds $gds --schematic $sch --cell ref --2.5D --mode RC \
                  --blackbox true --threads 2 --reduce ticer --reduce-tau $tau --out-dir $run] c msg
     flow::write_file [file join $dir kpex.out] $msg
-    set raw [glob -nocomplain [file join $run * ref_k25d_pex_netlist_reduced.spice]]
-    if {$c || ![llength $raw]} { flow::die "kpex failed (exit $c), see [file join $dir kpex.out]\n[string range $msg end-1500 end]" }
+    if {$c} { flow::die "kpex failed (exit $c), see [file join $dir kpex.out]\n[string range $msg end-1500 end]" }
+    set raw [kpex_result $run ref]
     flow::note "  kpex: [expr {([clock milliseconds] - $t0) / 1000.0}] s"
     # kpex's own LVS (no device combination) must match too, or its net names are not the schematic's
     set db [glob -nocomplain [file join $run * ref.lvsdb.gz]]
     if {[llength $db]} {
         set plain [file join $dir kpex_lvs.lvsdb]
         exec gzip -dc [lindex $db 0] > $plain
-        lassign [run [python] $checker $plain] c rep
+        lassign [run [python] $checker $plain --cell ref] c rep
         flow::write_file [file join $dir kpex_lvs.txt] $rep
         if {$c} { flow::die "klayout-pex's LVS does not match:\n$rep" }
         # the schematic's names for the layout's anonymous nets: the benches set internal nets
@@ -317,7 +379,8 @@ proc lay::extract {gds} {
         flow::die "klayout-pex wrote no LVS database under $run: the extracted nets cannot be named"
     }
     set out [file join $dir ref_pex.spice]
-    lassign [run python3 $pexpost net [lindex $raw 0] $out {*}$namearg VDD VSS VREF PBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4] c msg
+    # the pins in the order of the block's symbol, the order every bench and parent instantiates it in
+    lassign [run python3 $pexpost net $raw $out {*}$namearg {*}[symbol_pins]] c msg
     if {$c} { flow::die "pex_post.py net failed\n$msg" }
     flow::note "  $msg"
     return $out
@@ -395,65 +458,281 @@ proc lay::pex {{gds ""}} {
 }
 
 # ---------------------------------------------------------------------------------------------
-# Layout test: the clean layout must pass DRC and LVS; each planted fault (tests/cases/layout/*.fault,
-# "# gen: <generator fault>", "# caught-by: LVS" or "DRC ?RULE?") must be caught by its check. A fault
-# file's "# planted: <kind> <block>" lines name the specification's planted faults it stands for; each
-# gets a line "FAULT <kind> <block> caught|missed <file>" for the test command's list of planted faults.
+# Layout test (make layout-test, step 8 of the test command). The clean layout must pass DRC and
+# LVS; each planted layout bug (tests/cases/layout/) must be caught by its check; each gate case
+# (lay::gate_cases) feeds a check a removed or garbled input, which must stop it, never read as a
+# pass or as zero errors. Every case runs on copies in its own folder, side by side (FLOW_JOBS).
+#
+# A planted layout bug is a file whose first line says it is a deliberate test bug and what it
+# breaks, and whose header says:
+#   # caught-by: LVS | LVS alone | DRC <rule>    ("LVS alone": DRC of the copy must stay clean)
+#   # planted: <kind> <block>                    the specification's planted fault it stands for
+# Two forms:
+#   NAME.patch   a unified diff of the layout generator, applied to a copy of it (patch -o)
+#   NAME.fault   edits in the fault language (flow::apply_fault: scale, offset, swap_ports ...) with
+#                "# copy: layout" (a copy of the netlist the generator draws from: a damaged layout)
+#                or "# copy: schematic" (a copy of the schematic netlist LVS compares against)
+proc lay::case_files {} {
+    variable faults_dir
+    return [lsort [concat [glob -nocomplain -directory $faults_dir *.fault] [glob -nocomplain -directory $faults_dir *.patch]]]
+}
+
+# Header of a planted layout bug: dict by, copy, planted, first.
+proc lay::case_header {f} {
+    set text [flow::read_file $f]
+    set first [lindex [split $text \n] 0]
+    set by ""
+    set copy ""
+    set planted {}
+    foreach line [split $text \n] {
+        regexp {^#\s*caught-by:\s*(.+?)\s*$} $line -> by
+        regexp {^#\s*copy:\s*(\S+)\s*$} $line -> copy
+        if {[regexp {^#\s*planted:\s*(\S+)\s+(\S+)\s*$} $line -> kind blk]} { lappend planted [list $kind $blk] }
+    }
+    return [dict create by $by copy $copy planted $planted first $first]
+}
+
+# One planted layout bug, in folder dir, against the clean layout gds and schematic netlist cdl.
+# Prints "RESULT caught|missed <what the check reported>"; stops (exit 2) when the case cannot run.
+proc lay::case {f dir gds cdl} {
+    variable gen
+    set h [case_header $f]
+    set name [file rootname [file tail $f]]
+    if {![string match -nocase "*deliberate test bug*" [dict get $h first]]} {
+        flow::die "$name: the first line does not say that it is a deliberate test bug"
+    }
+    set by [dict get $h by]
+    set check [lindex $by 0]
+    if {$check ni {LVS DRC}} { flow::die "$name: '# caught-by:' must be LVS, LVS alone or DRC <rule> (is '$by')" }
+    file delete -force $dir
+    file mkdir $dir
+    set layout_copy 0
+    if {[file extension $f] eq ".patch"} {
+        # the generator patched in a scratch folder; the source is never touched
+        set g [file join $dir [file tail $gen]]
+        lassign [run patch --batch --silent --reject-file=- -o $g $gen $f] c msg
+        if {$c != 0 || ![file exists $g]} { flow::die "$name: the patch does not apply to [file tail $gen] (exit $c)\n$msg" }
+        set gds [gds [file join $dir ref.gds] $g]
+        set layout_copy 1
+    } else {
+        set copy [dict get $h copy]
+        set flow::fault_hits 0
+        switch -- $copy {
+            layout {
+                set net [file join $dir gen_input.spice]
+                flow::write_file $net [flow::apply_fault [flow::read_file [xschem_lvs]] $f]
+                if {!$flow::fault_hits} { flow::die "$name: the edits match nothing in the generator's netlist" }
+                set gds [gds [file join $dir ref.gds] "" $net]
+                set layout_copy 1
+            }
+            schematic {
+                set c2 [file join $dir schematic.cdl]
+                flow::write_file $c2 [flow::apply_fault [flow::read_file $cdl] $f]
+                if {!$flow::fault_hits} { flow::die "$name: the edits match nothing in the schematic netlist" }
+                set cdl $c2
+            }
+            default { flow::die "$name: a .fault needs '# copy: layout' or '# copy: schematic' (is '$copy')" }
+        }
+    }
+    if {$check eq "LVS"} {
+        set drcnote ""
+        if {[lindex $by 1] eq "alone"} {
+            if {$layout_copy} {
+                lassign [drc $gds [file join $dir drc]] n rep
+                if {$n != 0} {
+                    puts "RESULT missed DRC of the copy is not clean ($n violations): not an LVS-alone case\n$rep"
+                    return
+                }
+                set drcnote "DRC 0 violations, "
+            } else {
+                set drcnote "layout unchanged (DRC of the clean layout), "
+            }
+        }
+        lassign [lvs $gds [file join $dir lvs] $cdl] ok rep
+        set first ""
+        foreach l [split $rep \n] { if {[string match "  *" $l]} { set first [string trim $l]; break } }
+        puts "RESULT [expr {$ok ? {missed} : {caught}}] ${drcnote}LVS [expr {$ok ? {MATCH} : "MISMATCH: $first"}]"
+    } else {
+        set rule [lindex $by 1]
+        lassign [drc $gds [file join $dir drc]] n rep
+        set hit [expr {$n > 0}]
+        if {$rule ne ""} { set hit [regexp -line "^\\s+[string map {. \\.} $rule]\\s+\\d+" $rep] }
+        puts "RESULT [expr {$hit ? {caught} : {missed}}] DRC $n violations[expr {$rule ne {} ? ", $rule [expr {$hit ? {flagged} : {NOT flagged}}]" : {}}]"
+    }
+}
+
+# Gate cases: a check fed a removed or garbled input must stop with its reason (exit 2), never read
+# as a pass or as zero errors. Each: name, what, the phrase its message must hold. lay::gate builds
+# the input from the clean run's files in from (the clean case's folder) and runs the check.
+namespace eval lay {
+    variable gate_cases {
+        lvsdb_missing    {{LVS: no .lvsdb in the run folder} {wrote no .lvsdb}}
+        lvsdb_cut        {{LVS: the .lvsdb cut short (its first half)} {cut short}}
+        lvsdb_garbled    {{LVS: a stray line at the end of the .lvsdb} {garbled}}
+        lvsdb_other_cell {{LVS: the .lvsdb of another top cell (ref's, judged as latch)} {not latch}}
+        lvs_empty        {{LVS: a layout of pin trunks and labels alone against a schematic without devices (an empty extraction)} {empty layout}}
+        lvs_gds_cut      {{LVS: the layout GDS cut short} {LVS}}
+        drc_missing      {{DRC: no .lyrdb report} {no DRC report}}
+        drc_cut          {{DRC: the report cut short (its first half)} {cut short}}
+        drc_other_cell   {{DRC: a report of another cell (top cell latch)} {not 'ref'}}
+        drc_unparsed     {{DRC: a line that the report's structure does not hold} {stray text}}
+        drc_gds_cut      {{DRC: the layout GDS cut short} {DRC}}
+        kpex_nothing     {{PEX: a klayout-pex run folder with no netlist} {wrote no extracted netlist}}
+        kpex_empty       {{PEX: an empty extracted netlist file} {no '.subckt ref'}}
+        kpex_no_devices  {{PEX: an extracted netlist with its subcircuit and no device} {empty extraction}}
+    }
+}
+
+proc lay::cut_file {src dst} {
+    set fh [open $src rb]
+    set data [read $fh]
+    close $fh
+    set fh [open $dst wb]
+    puts -nonewline $fh [string range $data 0 [expr {[string length $data] / 2 - 1}]]
+    close $fh
+}
+
+proc lay::gate {name dir from} {
+    variable gate_cases
+    if {![dict exists $gate_cases $name]} { flow::die "no gate case '$name' (cases: [dict keys $gate_cases])" }
+    file delete -force $dir
+    file mkdir $dir
+    set clvs [file join $from lvs]
+    set cdrc [file join $from drc]
+    set gds [file join $from ref.gds]
+    set lvsdb [lindex [glob -nocomplain -directory $clvs *.lvsdb] 0]
+    set lyrdb [lindex [glob -nocomplain -directory $cdrc *.lyrdb] 0]
+    set net [file join $clvs ref_lvs.cdl]
+    # the gate may stop (exit 2, the expected outcome) or return a verdict, which is printed
+    switch -- $name {
+        lvsdb_missing { file copy $net [file join $dir ref_lvs.cdl]; set v [lvs_read $dir $net ref] }
+        lvsdb_cut { cut_file $lvsdb [file join $dir ref.lvsdb]; set v [lvs_read $dir $net ref] }
+        lvsdb_garbled {
+            file copy $lvsdb [file join $dir ref.lvsdb]
+            set fh [open [file join $dir ref.lvsdb] a]; puts $fh "garbled line )"; close $fh
+            set v [lvs_read $dir $net ref]
+        }
+        lvsdb_other_cell { file copy $lvsdb [file join $dir ref.lvsdb]; set v [lvs_read $dir $net latch] }
+        lvs_empty {
+            # the clean layout's Metal3 pin trunks and labels alone (a cell with pins and no device),
+            # and the schematic's subcircuit line with no device: KLayout compares these as a match
+            set e [file join $dir empty.gds]
+            set py {
+import klayout.db as db, sys
+src = db.Layout(); src.read(sys.argv[1])
+ly = db.Layout(); ly.dbu = src.dbu
+top = ly.create_cell("ref")
+for layer, dt in ((30, 0), (30, 2), (30, 25)):
+    li = src.find_layer(layer, dt)
+    if li is not None:
+        top.shapes(ly.layer(layer, dt)).insert(src.top_cell().shapes(li))
+ly.write(sys.argv[2])
+}
+            lassign [run [python] -c $py $gds $e] c msg
+            if {$c} { flow::die "could not write an empty layout: $msg" }
+            regexp -line {^\.subckt ref .*$} [flow::read_file $net] line
+            set en [file join $dir empty.cdl]
+            flow::write_file $en "$line\n.ends\n"
+            set v [lvs $e [file join $dir lvs] $en]
+        }
+        lvs_gds_cut { cut_file $gds [file join $dir ref.gds]; set v [lvs [file join $dir ref.gds] [file join $dir lvs] $net] }
+        drc_missing { set v [drc_read [list [file join $dir ref_ref_full.lyrdb]] ref] }
+        drc_cut { cut_file $lyrdb [file join $dir r.lyrdb]; set v [drc_read [list [file join $dir r.lyrdb]] ref] }
+        drc_other_cell {
+            flow::write_file [file join $dir r.lyrdb] [regsub {<top-cell>ref</top-cell>} [flow::read_file $lyrdb] {<top-cell>latch</top-cell>}]
+            set v [drc_read [list [file join $dir r.lyrdb]] ref]
+        }
+        drc_unparsed {
+            set t [flow::read_file $lyrdb]
+            set i [string first "<categories>" $t]
+            flow::write_file [file join $dir r.lyrdb] "[string range $t 0 [expr {$i - 1}]]Act.b 0 violations\n[string range $t $i end]"
+            set v [drc_read [list [file join $dir r.lyrdb]] ref]
+        }
+        drc_gds_cut { cut_file $gds [file join $dir ref.gds]; set v [drc [file join $dir ref.gds] [file join $dir drc]] }
+        kpex_nothing { file mkdir [file join $dir run ref]; set v [kpex_result [file join $dir run] ref] }
+        kpex_empty {
+            file mkdir [file join $dir run ref]
+            flow::write_file [file join $dir run ref ref_k25d_pex_netlist_reduced.spice] ""
+            set v [kpex_result [file join $dir run] ref]
+        }
+        kpex_no_devices {
+            file mkdir [file join $dir run ref]
+            flow::write_file [file join $dir run ref ref_k25d_pex_netlist_reduced.spice] ".SUBCKT ref [symbol_pins]\n.ENDS ref\n"
+            set v [kpex_result [file join $dir run] ref]
+        }
+    }
+    puts "GATE-VERDICT $v"
+}
+
 proc lay::test {} {
     variable build
-    variable faults_dir
+    variable gate_cases
     set dir [file join $build layout_test]
     file delete -force $dir
     set pass 0
     set fail 0
-    set cdl [cdl]
     proc tally {ok text} {
         upvar pass pass fail fail
         if {$ok} { incr pass; puts "TEST PASS  $text" } else { incr fail; puts "TEST FAIL  $text" }
         flush stdout
     }
-    # clean layout
-    if {[catch {gds "" [file join $dir clean ref.gds]} err]} {
-        tally 0 "clean layout generates ($err)"
-    } else {
-        lassign [drc [file join $dir clean ref.gds] [file join $dir clean drc]] n rep
-        tally [expr {$n == 0}] "clean layout: DRC $n violations"
-        lassign [lvs [file join $dir clean ref.gds] [file join $dir clean lvs] $cdl] ok rep
-        tally $ok "clean layout: LVS [expr {$ok ? {MATCH} : {MISMATCH}}][expr {$ok ? {} : "\n$rep"}]"
-    }
-    foreach f [lsort [glob -nocomplain -directory $faults_dir *.fault]] {
+    set t0 [clock milliseconds]
+    # the clean layout and schematic netlist every case starts from
+    set clean [file join $dir clean]
+    set cgds [file join $clean ref.gds]
+    if {[catch {gds $cgds} err]} { tally 0 "clean layout generates ($err)"; puts "$pass passed, $fail failed"; return 1 }
+    set cdl [file join $clean ref.cdl]
+    file copy -force [cdl] $cdl
+    variable me
+    set jobs [list [list clean:drc [list tclsh $me drc -gds $cgds -dir [file join $clean drc]]] \
+                   [list clean:lvs [list tclsh $me lvs -gds $cgds -dir [file join $clean lvs] -cdl $cdl]]]
+    set files [case_files]
+    foreach f $files {
         set name [file rootname [file tail $f]]
-        set gen ""
-        set by ""
-        set planted {}
-        foreach line [split [flow::read_file $f] \n] {
-            regexp {^#\s*gen:\s*(\S+)} $line -> gen
-            regexp {^#\s*caught-by:\s*(.+)$} $line -> by
-            if {[regexp {^#\s*planted:\s*(\S+)\s+(\S+)\s*$} $line -> kind blk]} { lappend planted [list $kind $blk] }
-        }
-        set p0 $pass
-        if {$gen eq "" || $by eq ""} { tally 0 "$name: fault file lacks '# gen:' or '# caught-by:'"; continue }
-        set gds [file join $dir $name ref.gds]
-        if {[catch {gds $gen $gds} err]} { tally 0 "$name: generator refused fault '$gen': $err"; continue }
-        set check [lindex $by 0]
-        if {$check eq "LVS"} {
-            lassign [lvs $gds [file join $dir $name lvs] $cdl] ok rep
-            set why [lindex [split [string trim [lindex [split $rep \n] end]] \n] 0]
-            set first ""
-            regexp -line {^MISMATCH\n\s+(.*)$} $rep -> first
-            foreach l [split $rep \n] { if {[string match "  *" $l]} { set first [string trim $l]; break } }
-            tally [expr {!$ok}] "$name ($gen): LVS [expr {$ok ? {MATCH, fault not caught} : "MISMATCH ($first)"}]"
-        } elseif {$check eq "DRC"} {
-            set rule [lindex $by 1]
-            lassign [drc $gds [file join $dir $name drc]] n rep
-            set hit [expr {$n > 0}]
-            if {$rule ne ""} { set hit [regexp -line "^\\s+[string map {. \\.} $rule]\\s+\\d+" $rep] }
-            tally $hit "$name ($gen): DRC $n violations[expr {$rule ne {} ? ", $rule [expr {$hit ? {flagged} : {NOT flagged}}]" : {}}]"
-        } else {
-            tally 0 "$name: unknown check '$check'"
-        }
-        foreach pl $planted { puts "FAULT [join $pl { }] [expr {$pass > $p0 ? {caught} : {missed}}] [file tail $f]" }
+        lappend jobs [list case:$name [list tclsh $me case $f -dir [file join $dir $name] -gds $cgds -cdl $cdl]]
     }
+    # gates that run a tool of their own (not on the clean run's reports) go with the first batch
+    set early {lvs_empty lvs_gds_cut drc_gds_cut}
+    foreach g $early { lappend jobs [list gate:$g [list tclsh $me gate $g -dir [file join $dir gate_$g] -from $clean]] }
+    set res [flow::run_jobs "layout cases" $jobs]
+    set late {}
+    foreach g [dict keys $gate_cases] {
+        if {$g ni $early} { lappend late [list gate:$g [list tclsh $me gate $g -dir [file join $dir gate_$g] -from $clean]] }
+    }
+    set res [dict merge $res [flow::run_jobs "layout gates" $late]]
+    # clean layout
+    lassign [dict get $res clean:drc] code out
+    set ok [expr {$code == 0 && [regexp -line {^DRC: 0 violations} $out]}]
+    regexp -line {^DRC: (\d+) violations} $out -> n
+    tally $ok "clean layout: DRC [expr {[info exists n] ? "$n violations" : "did not run (exit $code): [string range [string trim $out] end-600 end]"}]"
+    lassign [dict get $res clean:lvs] code out
+    set ok [expr {$code == 0 && [regexp -line {^MATCH$} $out]}]
+    tally $ok "clean layout: LVS [expr {$ok ? {MATCH} : "not a match (exit $code)\n$out"}]"
+    # planted bugs
+    foreach f $files {
+        set name [file rootname [file tail $f]]
+        set h [case_header $f]
+        lassign [dict get $res case:$name] code out
+        set r ""
+        regexp -line {^RESULT (caught|missed) (.*)$} $out -> r detail
+        if {$code == 0 && $r ne ""} {
+            tally [expr {$r eq "caught"}] "$name ([dict get $h by]): $r: $detail"
+        } else {
+            set r missed
+            tally 0 "$name: the case did not run (exit $code): [string range [string trim $out] end-800 end]"
+        }
+        foreach pl [dict get $h planted] { puts "FAULT [join $pl { }] $r [file tail $f]" }
+    }
+    # gates
+    dict for {g spec} $gate_cases {
+        lassign $spec what phrase
+        lassign [dict get $res gate:$g] code out
+        set msg [string trim $out]
+        set ok [expr {$code == 2 && [string first $phrase $msg] >= 0 && ![regexp -line {^GATE-VERDICT} $out]}]
+        set last [lindex [split [regsub -all -line {^(gen\.py|kit):.*$} $msg ""] \n] 0]
+        tally $ok "gate $g: $what: [expr {$ok ? "stopped: [string range [string trim $last] 0 200]" : "NOT stopped with '$phrase' (exit $code): [string range $msg end-600 end]"}]"
+    }
+    puts "layout cases: [expr {([clock milliseconds] - $t0) / 1000}] s with FLOW_JOBS=$flow::jobs"
     puts "$pass passed, $fail failed"
     return $fail
 }
@@ -518,7 +797,7 @@ proc lay::main {argv} {
     set sizes [file normalize [opt $rest -sizes $sizes]]
     switch -- $cmd {
         cdl { puts [cdl] }
-        gds { puts [gds [opt $rest -fault ""] [opt $rest -out ""]] }
+        gds { puts [gds [opt $rest -out ""]] }
         drc {
             set gds [opt $rest -gds [file join $build gds ref.gds]]
             lassign [drc $gds [opt $rest -dir [file join $build drc]]] n rep
@@ -528,9 +807,25 @@ proc lay::main {argv} {
         }
         lvs {
             set gds [opt $rest -gds [file join $build gds ref.gds]]
-            lassign [lvs $gds [opt $rest -dir [file join $build lvs run]]] ok rep
+            lassign [lvs $gds [opt $rest -dir [file join $build lvs run]] [opt $rest -cdl ""]] ok rep
             puts $rep
             exit [expr {$ok ? 0 : 1}]
+        }
+        case {
+            # one planted layout bug (lay::test runs them all)
+            set f [file normalize [lindex $rest 0]]
+            if {![file exists $f]} { flow::die "no planted layout bug $f" }
+            set dir [opt $rest -dir [file join $build layout_test [file rootname [file tail $f]]]]
+            set gds [opt $rest -gds ""]
+            set cdl [opt $rest -cdl ""]
+            if {$gds eq ""} { set gds [gds [file join $dir clean.gds]] }
+            if {$cdl eq ""} { set cdl [cdl] }
+            case $f $dir $gds $cdl
+        }
+        gate {
+            # one gate case on the clean run's files in -from (lay::test runs them all)
+            gate [lindex $rest 0] [opt $rest -dir [file join $build layout_test gate_[lindex $rest 0]]] \
+                [opt $rest -from [file join $build layout_test clean]]
         }
         pex {
             lassign [pex [opt $rest -gds ""]] rec report
@@ -541,7 +836,7 @@ proc lay::main {argv} {
         records {
             foreach r [records [expr {"-pex" in $rest}]] { puts [join $r \t] }
         }
-        default { flow::die "usage: tclsh flow/layout.tcl cdl|gds|drc|lvs|pex|test ..." }
+        default { flow::die "usage: tclsh flow/layout.tcl cdl|gds|drc|lvs|case|gate|pex|test|records ..." }
     }
 }
 

@@ -116,6 +116,8 @@ namespace eval speccheck {
         {{key device mis-sized in the layout}         {{lay_size *}}}
         {{a net shorted, and a net opened, in the layout} {{lay_short *} {lay_open *}}}
         {{spacing cut in the layout}                  {{lay_space *}}}
+        {{one grid step past its schematic value}     {{lay_size_edge *}}}
+        {{two ports swapped in the block's subcircuit line} {{lay_port_swap *}}}
     }
 
     # "Conditions made explicit": each topic the md names, and the words the tsv rows it changes must

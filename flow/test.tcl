@@ -11,7 +11,10 @@
 #      on tests/cases/known_failures.tsv; a listed figure that passes, or an entry that matches
 #      nothing, fails the run
 #   7. planted faults (tests/cases/*.fault): each must be caught by the spec row it names
-#   8. layout: DRC/LVS of the clean layout and the planted layout faults (tests/cases/layout/*.fault)
+#   8. layout: DRC/LVS of the clean layout, the planted layout bugs (tests/cases/layout/: generator
+#      patches, edits of a copy of the generator's or of the schematic netlist) and the gate cases
+#      (each check fed a removed or garbled report or input must stop), side by side; each planted
+#      bug prints as caught or missed
 
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] spec.tcl]
@@ -139,7 +142,7 @@ foreach f [lsort [glob -nocomplain [file join $root tests cases *.fault]]] {
     foreach tag [planted_tags $f] { dict lappend planted $tag [expr {[llength $caught] ? "caught" : "missed"}] }
 }
 
-puts "== 8. layout: DRC and LVS of the clean layout and of the planted layout faults"
+puts "== 8. layout: DRC and LVS of the clean layout, the planted layout bugs and the gate cases"
 set out [substep layout tclsh [file join $root flow layout.tcl] test]
 foreach {- k b r} [regexp -all -line -inline {^FAULT (\S+) (\S+) (caught|missed) } $out] { dict lappend planted [list $k $b] $r }
 

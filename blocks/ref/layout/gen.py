@@ -3,7 +3,7 @@
 # Run (see flow/layout.mk):
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r gen.py \
 #       -rd netlist=<xschem LVS netlist of ref.sch> -rd sizes=blocks/ref/ref_sizes.spice \
-#       -rd out=build/gds/ref.gds [-rd fault=<fault>] [-rd dummies=1]
+#       -rd out=build/gds/ref.gds [-rd dummies=1]
 #
 # Devices, nets and sizes are never written here: the device list and connectivity come from
 # xschem's netlist (parameter names, e.g. w='mp_mir_w'), the numbers from ref_sizes.spice. This file
@@ -15,9 +15,9 @@
 # rises in Metal1 to a Metal2 track of its net in the routing channel above the row; nets used in
 # more than one row get a vertical Metal3 trunk at the right. The MIM capacitor sits over the rows.
 #
-# Faults (-rd fault=...): mr1_w:<k> (MR1 drawn k times wider), open:<net> (one terminal of the net
-# left without its via), short:<netA>,<netB> (one terminal of A also dropped on B's track),
-# space:<um> (two devices of the top row drawn <um> apart, under the Activ spacing minimum).
+# This file draws the design and nothing else: it has no option that draws a broken layout. The
+# test command's deliberate layout bugs are patches applied to a copy of this file, or edits of a
+# copy of its input netlist (tests/cases/layout/).
 
 import json
 import math
@@ -96,9 +96,9 @@ L_M1 = (8, 0); L_V1 = (19, 0); L_M2 = (10, 0); L_V2 = (29, 0); L_M3 = (30, 0)
 L_M3PIN = (30, 2); L_M3TXT = (30, 25); L_M5 = (67, 0); L_TM1 = (126, 0)
 
 
-def arg(name, default=None):
+def arg(name, otherwise=None):
     v = globals().get(name)
-    return default if v in (None, "") else v
+    return otherwise if v in (None, "") else v
 
 
 def die(msg):
@@ -198,21 +198,12 @@ def read_netlist(path, params):
 NETLIST = arg("netlist") or die("pass -rd netlist=<xschem LVS netlist of ref.sch>")
 SIZES = arg("sizes") or die("pass -rd sizes=<ref_sizes.spice>")
 OUT = arg("out", "build/gds/ref.gds")
-FAULT = arg("fault", "")
 WITH_DUMMIES = arg("dummies", "1") != "0"
 
 PARAMS = read_sizes(SIZES)
 TOP, DEVS = read_netlist(NETLIST, PARAMS)
 if TOP != "ref":
     die("netlist subcircuit is '%s', expected 'ref'" % TOP)
-
-fault_kind, _, fault_arg = FAULT.partition(":")
-if FAULT and fault_kind not in ("mr1_w", "open", "short", "space"):
-    die("unknown fault '%s'" % FAULT)
-if fault_kind == "mr1_w":
-    for d in DEVS.values():
-        if d.name.upper().startswith("MR1"):
-            d.w = d.w * float(fault_arg)
 
 for d in DEVS.values():
     if d.kind in "np":
@@ -391,7 +382,7 @@ def expand(items, body):
 
 # ----------------------------------------------------------------------------------------------
 # Row construction. Terminals: dicts with x0, x1 (Metal1 riser extent), y0 (where the riser starts),
-# net, via (bool, False for the open fault), and wide (draw a STUB_W riser).
+# net, kind (g: gate, sd: source/drain, ring: a tap ring's riser) and the unit it belongs to.
 class Row:
     pass
 
@@ -439,7 +430,7 @@ def plan_rows():
     for d in DEVS.values():
         if d.kind in "np" and d.placed < d.m:
             key = (d.kind, "VSS" if d.kind == "n" else d.nets["B"])
-            extra.setdefault(key, [])
+            extra[key] = extra.get(key, [])
             while d.placed < d.m:
                 extra[key].append(unit_of(d))
     if extra:
@@ -484,7 +475,9 @@ def ring(x0, y0, x1, y1, tap, net, top_cross, terms):
             continue
         n = max(1, int(math.ceil((hi - lo) / 4.0)))
         for k in range(n):
-            c = lo + (hi - lo) * (k + 0.5) / n
+            # on the grid: a centre between grid points would round the contact's two edges apart
+            # (0.165 um, a contact bar: CntB.a1/h1)
+            c = snap(lo + (hi - lo) * (k + 0.5) / n)
             pads.append(c)
     for c in pads:
         box(L_CONT, c - 0.08, cyt - 0.08, c + 0.08, cyt + 0.08)
@@ -494,7 +487,7 @@ def ring(x0, y0, x1, y1, tap, net, top_cross, terms):
     return (X0, Y0, X1, Y1)
 
 
-def build_row(segs, yb, space_fault=False):
+def build_row(segs, yb):
     """Draw one row with its rings; device Activ bottoms at yb. Returns (outer box, terminals)."""
     terms = []
     has_p = any(k == "p" for k, _, _ in segs)
@@ -526,7 +519,7 @@ def build_row(segs, yb, space_fault=False):
             x = rin0 + DEV_RING
             for ui, u in enumerate(units):
                 if ui:
-                    x += DEV_GAP if not (space_fault and si == 0 and ui == 1) else float(fault_arg)
+                    x += DEV_GAP
                 u.x = x - u.geom["fx0"]
                 x += u.width
             rin1 = x + DEV_RING
@@ -639,7 +632,7 @@ def main():
         if has_p:
             below += RING_W + NW_ENC_TAP + NW_RING
         yb = y + RING_W + below
-        outer, terms = build_row(segs, yb, space_fault=(fault_kind == "space" and ri == len(rows) - 1))
+        outer, terms = build_row(segs, yb)
         placed_rows.append(dict(outer=outer, terms=terms))
         # channel: one Metal2 track per net of the row
         nets = sorted(set(t["net"] for t in terms), key=lambda n: (n not in SUPPLY, n))
@@ -651,24 +644,6 @@ def main():
             ty += w + TRACK_SP
         placed_rows[-1]["tracks"] = tracks
         y = ty - TRACK_SP + 0.45
-    # faults on terminals
-    if fault_kind == "open":
-        cand = [t for r in placed_rows for t in r["terms"] if t["net"] == fault_arg and t["kind"] == "g"]
-        cand = cand or [t for r in placed_rows for t in r["terms"] if t["net"] == fault_arg]
-        if not cand:
-            die("open fault: no terminal on net " + fault_arg)
-        cand[0]["novia"] = True
-    if fault_kind == "short":
-        a, b = fault_arg.split(",")
-        done = False
-        for r in placed_rows:
-            if a in r["tracks"] and b in r["tracks"]:
-                t = [t for t in r["terms"] if t["net"] == a and t["kind"] in ("g", "sd")][0]
-                t["also"] = b
-                done = True
-                break
-        if not done:
-            die("short fault: no channel holds both %s and %s" % (a, b))
     # risers, vias, tracks
     x_right = max(r["outer"][2] for r in placed_rows)
     trunk_nets = set(PIN_NETS)
@@ -708,13 +683,13 @@ def main():
     trunk_span = {}
     for r in placed_rows:
         for n, (ty, tw) in r["tracks"].items():
-            ts = [t for t in r["terms"] if t["net"] == n] + [t for t in r["terms"] if t.get("also") == n]
+            ts = [t for t in r["terms"] if t["net"] == n]
             xs = [(t["x0"] + t["x1"]) / 2 for t in ts]
             lo, hi = min(xs), max(xs)
             if n in trunk_x:
                 hi = max(hi, trunk_x[n][0])
                 lo = min(lo, trunk_x[n][0])
-                trunk_span.setdefault(n, [ty, ty])
+                trunk_span[n] = trunk_span.get(n, [ty, ty])
                 trunk_span[n][0] = min(trunk_span[n][0], ty)
                 trunk_span[n][1] = max(trunk_span[n][1], ty)
                 cx = trunk_x[n][0]
@@ -722,17 +697,10 @@ def main():
             box(L_M2, lo - 0.25, ty - tw / 2, hi + 0.25, ty + tw / 2)
         for t in r["terms"]:
             ty = r["tracks"][t["net"]][0]
-            tops = [ty]
-            if t.get("also"):
-                tops.append(r["tracks"][t["also"]][0])
-            ytop = max(tops) + 0.145
-            box(L_M1, t["x0"], t["y0"], t["x1"], ytop)
+            box(L_M1, t["x0"], t["y0"], t["x1"], ty + 0.145)
             cx = (t["x0"] + t["x1"]) / 2
-            for k, yy in enumerate(tops):
-                if t.get("novia") and k == 0:
-                    continue
-                box(L_M1, cx - STUB_W / 2, yy - 0.145, cx + STUB_W / 2, yy + 0.145)
-                box(L_V1, snap(cx - V1 / 2), yy - V1 / 2, snap(cx - V1 / 2) + V1, yy + V1 / 2)
+            box(L_M1, cx - STUB_W / 2, ty - 0.145, cx + STUB_W / 2, ty + 0.145)
+            box(L_V1, snap(cx - V1 / 2), ty - V1 / 2, snap(cx - V1 / 2) + V1, ty + V1 / 2)
     y_total = y
     # trunks; pin nets run to the top edge and carry the pin
     for n, (cx, w) in trunk_x.items():
@@ -797,7 +765,7 @@ def main():
                 if not u.dummy:
                     fingers[u.dev] = u.ng
     side = dict(gds=OUT, top="ref", fingers=fingers, width_um=bb.width() / 1000.0, height_um=bb.height() / 1000.0,
-                area_um2=area, area_mm2=area * 1e-6, fault=FAULT, dummies=dummies,
+                area_um2=area, area_mm2=area * 1e-6, dummies=dummies,
                 rows=[[[kind, body, [u.dev for u in units]] for kind, body, units in segs] for segs in rows])
     with open(os.path.splitext(OUT)[0] + ".json", "w") as f:
         json.dump(side, f, indent=1)

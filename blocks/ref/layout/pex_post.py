@@ -131,6 +131,8 @@ def net(src, dst, pins, names=None):
             sys.exit("pex_post.py: unexpected line in the extracted netlist: " + line[:100])
     if not found:
         sys.exit("pex_post.py: no .SUBCKT in " + src)
+    if not n_mos or not (n_r + n_c):
+        sys.exit("pex_post.py: %s holds %d MOS and %d parasitic R/C: an empty extraction" % (src, n_mos, n_r + n_c))
     open(dst, "w").write("\n".join(out) + "\n")
     print("pex_post.py: %s: %d MOS, %d R, %d C" % (dst, n_mos, n_r, n_c))
 
