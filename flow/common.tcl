@@ -644,45 +644,28 @@ proc flow::fmt {v {digits 4}} {
 # has ended (dying earlier would leave ngspice runs behind); a measure that finds no crossing is a
 # result for the bench to judge, not a simulator failure.
 proc flow::run_parallel {group decks} {
-    variable jobs
-    variable kit
     variable build
-    variable par_outs {}
-    variable par_running 0
-    variable par_paths {}
-    variable par_hung {}
     variable ngspice_hung_after
     set ::env(OMP_NUM_THREADS) 1
-    set pending $decks
-    set n [llength $decks]
-    set done 0
-    while {[llength $pending] || $par_running} {
-        while {$par_running < $jobs && [llength $pending]} {
-            set pending [lassign $pending job]
-            lassign $job name text
-            set dir [mkdir $build sim $group $name]
-            spiceinit $dir
-            set path [file join $dir $name.cir]
-            write_file $path $text
-            file delete -force [file rootname $path].log
-            dict set par_paths $name $path
-            set old [pwd]
-            cd $dir
-            set fh [open |[list timeout $ngspice_hung_after ngspice -b $path 2>@1] r]
-            cd $old
-            fconfigure $fh -blocking 0
-            dict set par_outs $name ""
-            fileevent $fh readable [list flow::par_collect $fh $name]
-            incr par_running
-        }
-        vwait flow::par_running
-        incr done
-        note "    $group: $done of $n runs done"
+    set paths {}
+    set joblist {}
+    foreach job $decks {
+        lassign $job name text
+        set dir [mkdir $build sim $group $name]
+        spiceinit $dir
+        set path [file join $dir $name.cir]
+        write_file $path $text
+        file delete -force [file rootname $path].log
+        dict set paths $name $path
+        lappend joblist [list $name [list timeout $ngspice_hung_after ngspice -b $path] $dir]
     }
-    dict for {name out} $par_outs {
-        set path [dict get $par_paths $name]
+    set outs {}
+    dict for {name res} [run_jobs $group $joblist] {
+        lassign $res code out
+        dict set outs $name $out
+        set path [dict get $paths $name]
         write_file [file rootname $path].log $out
-        if {$name in $par_hung} { die "ngspice hung on $path: stopped after $ngspice_hung_after s (log: [file rootname $path].log)" }
+        if {$code == 124} { die "ngspice hung on $path: stopped after $ngspice_hung_after s (log: [file rootname $path].log)" }
         # gmin stepping recovers from a singular matrix and says so as a warning; a run that does not
         # recover aborts, which the pattern below still catches
         set chk [regsub -all -line {^(Error: measure |Warning: singular matrix).*$} $out ""]
@@ -690,30 +673,13 @@ proc flow::run_parallel {group decks} {
             die "ngspice failed on $path: $bad (log: [file rootname $path].log)"
         }
     }
-    return $par_outs
+    return $outs
 }
 
-proc flow::par_collect {fh name} {
-    variable par_outs
-    variable par_running
-    dict append par_outs $name [read $fh]
-    if {[eof $fh]} {
-        fconfigure $fh -blocking 1
-        if {[catch {close $fh} err opts]} {
-            set ec [dict get $opts -errorcode]
-            if {[lindex $ec 0] eq "CHILDSTATUS" && [lindex $ec 2] == 124} {
-                variable par_hung
-                lappend par_hung $name
-            }
-        }
-        incr par_running -1
-    }
-}
-
-# Run commands side by side, up to flow::jobs at a time. joblist: list of {name command-list}; each
-# command's output (stdout and stderr) is collected. Prints one progress line per finished job (label).
-# Returns dict name -> {exit-code output}. The commands must stop by themselves; every job is waited
-# for before this returns.
+# Run commands side by side, up to flow::jobs at a time. joblist: list of {name command-list ?dir?}
+# (dir: the folder the command starts in); each command's output (stdout and stderr) is collected.
+# Prints one progress line per finished job (label). Returns dict name -> {exit-code output}, in the
+# order of joblist. The commands must stop by themselves; every job is waited for before this returns.
 proc flow::run_jobs {label joblist} {
     variable jobs_out {}
     variable jobs_code {}
@@ -725,8 +691,11 @@ proc flow::run_jobs {label joblist} {
     while {[llength $pending] || $jobs_running} {
         while {$jobs_running < $jobs && [llength $pending]} {
             set pending [lassign $pending job]
-            lassign $job name cmd
+            lassign $job name cmd dir
+            set old [pwd]
+            if {$dir ne ""} { cd $dir }
             set fh [open |[list {*}$cmd 2>@1] r]
+            cd $old
             fconfigure $fh -blocking 0
             dict set jobs_out $name ""
             fileevent $fh readable [list flow::jobs_collect $fh $name]
@@ -734,10 +703,13 @@ proc flow::run_jobs {label joblist} {
         }
         vwait flow::jobs_running
         incr done
-        note "    $label: $done of $n done"
+        note "    $label: $done of $n runs done"
     }
     set res {}
-    dict for {name out} $jobs_out { dict set res $name [list [dict get $jobs_code $name] $out] }
+    foreach job $joblist {
+        set name [lindex $job 0]
+        dict set res $name [list [dict get $jobs_code $name] [dict get $jobs_out $name]]
+    }
     return $res
 }
 

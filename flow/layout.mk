@@ -30,5 +30,5 @@ lvs: gds ## kit LVS (deep) against xschem's netlist of ref.sch with the sizes; p
 pex: pex-setup gds ## klayout-pex 2.5D RC extraction and the reference benches on it (PEX_REF record)
 	tclsh flow/layout.tcl pex
 
-layout-test: ## DRC+LVS of the clean layout and of the planted layout faults (tests/cases/layout)
+layout-test: ## DRC+LVS of the clean layout, the planted layout bugs (tests/cases/layout) and the gate cases, side by side
 	tclsh flow/layout.tcl test

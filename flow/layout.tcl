@@ -106,14 +106,7 @@ proc lay::read_params {path} {
     return $d
 }
 
-proc lay::si {v} {
-    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
-    if {[regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)(meg|[fpnumkg])?$} $v -> num suf]} {
-        if {$suf eq ""} { return [expr {double($num)}] }
-        return [expr {$num * [dict get $scale [string tolower $suf]]}]
-    }
-    return ""
-}
+proc lay::si {v} { return [flow::si_number $v] }
 
 # Evaluate a netlist parameter expression ('mp_mir_w', 'mn7_w*2', 3) with the sizes.
 proc lay::evalp {expr params} {

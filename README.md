@@ -57,7 +57,18 @@ folder under `build/` (xschem, KLayout, pip and matplotlib write nothing into th
 4. to 8. the hand analysis reproduces ref_sizes.spice; the sequencer's Icarus bench; the short-form
    checker; planted faults (each must make a figure of its row fail that the clean design meets; a
    fault file with a line `# corners: tt` runs at the short-form points of those MOS corners only);
-   DRC/LVS of the reference layout and the planted layout faults.
+   DRC/LVS of the reference layout, its planted layout bugs and the gate cases, side by side
+   (`make layout-test`; see [the layout's README](blocks/ref/layout/README.md)): the clean layout must
+   pass; a net opened, a net shorted, a device mis-sized, one MOS W or L and the MIM capacitor one
+   5 nm grid step past the schematic (in a copy of the layout and in a copy of the schematic netlist),
+   two ports swapped in the `.subckt` line (LAY_LVS holds the port order against the block's symbol)
+   and two pin labels exchanged must fail LVS, with DRC of the copy clean where the bug is for LVS
+   alone; a spacing cut must fail DRC; and each check fed a removed or garbled input (no report, a
+   report cut short, garbled or of another cell, an empty extraction, a GDS cut short, a klayout-pex
+   run that wrote no netlist) must stop, never read as a pass or as zero errors. Every planted bug,
+   netlist or layout, is a file that says in its first line that it is a deliberate test bug; it is
+   applied to a copy (a patch of the layout generator, or edits of a netlist), never a switch of the
+   flow or the generator.
 9. the short-form datasheets, written into build/datasheets from this run's records
    (`characterize.tcl -from build/results/short.tsv -outdir build/datasheets -compare`), against the
    committed ones: a committed datasheet must hold every spec row of its block, name the form and

@@ -8,13 +8,13 @@ routing. Re-run it whenever the schematic or the sizes change; nothing in it is 
 | make target | what it does | output (all under `build/`, git-ignored) |
 | --- | --- | --- |
 | `make gds` | xschem LVS netlist of ref.sch, then `gen.py` in KLayout | `gds/ref.gds` (top cell `ref`), `gds/ref.json` (area, rows, dummies) |
-| `make drc` | kit DRC `run_drc.py`, full deck (extra rules on), `--no_density` | `drc/*.lyrdb`, `drc/summary.txt`; exit 1 on any violation |
-| `make lvs` | kit LVS `run_lvs.py --run_mode=deep` against the numeric CDL; `lvs_check.py` on the lvsdb | `lvs/ref.cdl`, `lvs/run/*.lvsdb`, `lvs/run/check.txt`; prints MATCH/MISMATCH, exit 1 on mismatch |
+| `make drc` | kit DRC `run_drc.py`, full deck (extra rules on), `--no_density`; the report read strictly by `drc_check.py` | `drc/*.lyrdb`, `drc/summary.txt`; exit 1 on any violation, 2 when the run or its report cannot be read in full |
+| `make lvs` | kit LVS `run_lvs.py --run_mode=deep` against the numeric CDL; `lvs_check.py` on the lvsdb, with the interface (the CDL's port order against `ref.sym`) | `lvs/ref.cdl`, `lvs/run/*.lvsdb`, `lvs/run/check.txt`; prints MATCH/MISMATCH, exit 1 on mismatch, 2 when the database cannot be read in full |
 | `make pex-setup` | venv `$FLOW_BUILD/pex-venv` (default `build/pex-venv`, or `PEX_VENV`; Python 3.12) with `klayout-pex` from `pex-requirements.txt`, every dependency pinned by `pex-constraints.txt` | |
 | `make pex` | klayout-pex 2.5D RC (TICER-reduced), `pex_post.py`, the reference benches on schematic and extracted netlists | `pex/ref_pex.spice`, `pex/report.txt`, `pex/records.tsv` (PEX_REF) |
-| `make layout-test` | DRC+LVS of the clean layout and of the planted faults in `tests/cases/layout/` | `layout_test/`; `TEST PASS/FAIL` lines, `N passed, N failed` |
+| `make layout-test` | DRC+LVS of the clean layout, the planted layout bugs in `tests/cases/layout/` and the gate cases, side by side (`FLOW_JOBS` at a time) | `layout_test/` (one folder per case); `TEST PASS/FAIL` lines, `N passed, N failed` |
 
-Direct use: `tclsh flow/layout.tcl cdl|gds|drc|lvs|pex|test|records ?-sch F? ?-sizes F?` (`-sch` and
+Direct use: `tclsh flow/layout.tcl cdl|gds|drc|lvs|case|gate|pex|test|records ?-sch F? ?-sizes F?` (`-sch` and
 `-sizes` point the whole flow at another schematic or sizes file). `source flow/layout.tcl` and
 `lay::records ?1?` give the checker records `LAY_DRC ref <n> errors`, `LAY_LVS ref pass|fail`, and with
 `1` also `PEX_REF tt/27/1.20 pass|fail` (note: Vref of both netlists, the shift in mV, and any bench that
@@ -25,8 +25,19 @@ fails its spec row on the extracted netlist).
 - `gen.py`: generator. The only design data in it is the floorplan (which instance goes in which row,
   in what order, where the dummies are) and the drawing rules; an instance the floorplan does not name
   is still drawn, in an extra row at the bottom, and a name the netlist lost is skipped with a note.
+  It draws the design only: no option of it draws a broken layout (the planted bugs are below).
 - `lvs_check.py`: reads the `.lvsdb` (`klayout.db.LayoutVsSchematic`), prints MATCH or MISMATCH with the
-  reasons (devices first), and on MATCH the W/L of every device pair. Also counts log warnings.
+  reasons (interface and devices first), and on MATCH the W/L of every device pair. Before KLayout reads
+  the file it checks that the file is whole (header, the J/H/Z sections, every bracket closed); then
+  that the layout's top cell is the block's (`--cell`), that every net, pin and device pair matched,
+  that there is at least one device pair, that each top pin is paired with the schematic pin of its own
+  name (KLayout pairs pins by net: two exchanged labels otherwise read as a match), that the
+  schematic netlist's `.subckt` ports come in the order of the symbol's pins (`--symbol`: KLayout
+  ignores the port order, a parent instantiating the block does not), and no warning in the run log.
+  Exit 0 MATCH, 1 MISMATCH, 2 unreadable (the flow stops: never a pass).
+- `drc_check.py`: reads the `.lyrdb` as XML, strictly: every element known, no stray text, the top
+  cell the block's, at least one rule, every item of a listed rule and cell. Prints the count per
+  rule and `TOTAL`; exit 2 on a missing, cut short or garbled report (never zero violations).
 - `pex_post.py`: schematic for klayout-pex (its LVS does not combine devices: m and fingers expanded),
   and the extracted netlist made ready for the benches (`.subckt ref VDD VSS VREF PBIAS`,
   `pre_layout=0` on every MOS, plain node names).
@@ -63,17 +74,44 @@ fails its spec row on the extracted netlist).
   devices in rows of short ones (MP3) and the W = 0.15 um, L = 10 um start-up devices are turned by
   90 degrees (`@r` in the floorplan).
 
-## Planted layout faults
+## Planted layout bugs and gate cases
 
-`tests/cases/layout/*.fault` (kept out of `tests/cases/*.fault`, which are netlist faults): each names
-the generator option (`# gen:`) and the check that must catch it (`# caught-by: LVS` or `DRC <rule>`).
+`tests/cases/layout/` (kept apart from `tests/cases/*.fault`, which plant bugs into the simulation
+netlists). Each file's first line says that it is a deliberate test bug and what it breaks; its header
+names the check that must catch it (`# caught-by: LVS`, `LVS alone`: DRC of a layout copy must stay
+clean while LVS fails, or `DRC <rule>`) and the specification's planted fault it stands for
+(`# planted: <kind> ref`). `make layout-test` applies each to a copy in its own folder
+(`build/layout_test/<name>/`); the generator and the netlists in the project are never touched.
 
-| file | generator option | caught by |
+- `*.patch`: a unified diff of `gen.py`, applied with `patch -o` to a copy that is run in its place. A
+  patch that no longer applies fails its case.
+- `*.fault`: edits in the fault language of `flow::apply_fault` (`scale`, `offset`, `swap_ports`, ...),
+  on a copy of the netlist the generator draws from (`# copy: layout`: a layout drawn wrong against the
+  clean schematic) or on a copy of the schematic netlist LVS compares against (`# copy: schematic`:
+  the clean layout against a wrong schematic). An edit that matches nothing fails its case.
+
+| file | what is broken | caught by |
 | --- | --- | --- |
-| `mr1_w_double.fault` | `mr1_w:2` (MR1 segments twice as wide) | LVS (W mismatch) |
-| `open_vref_gate.fault` | `open:VREF` (one gate loses its via) | LVS |
-| `short_c_d.fault` | `short:c,d` (a terminal of c also on d's track) | LVS |
-| `space_activ.fault` | `space:0.15` (two devices 0.15 um apart) | DRC Act.b (0.21 um) |
+| `mr1_w_double.fault` | MR1 segments drawn at twice the width (layout) | LVS (W) |
+| `open_vref_gate.patch` | one gate on VREF drawn without its Metal1-Metal2 via | LVS |
+| `short_c_d.patch` | a terminal of c also dropped on d's Metal2 track | LVS |
+| `space_activ.patch` | two devices of the top row 0.15 um apart | DRC Act.b (0.21 um) |
+| `w_step_layout.fault`, `l_step_layout.fault` | MP8 drawn at W 20.005 um, or L 10.005 um (one 5 nm grid step) | LVS alone (MatchWithWarning; DRC of the copy 0) |
+| `w_step_schematic.fault`, `l_step_schematic.fault` | MP8 at W 20.005 or L 10.005 um in the schematic netlist | LVS alone |
+| `cmim_step_layout.fault`, `cmim_step_schematic.fault` | CC 45.005 um wide in the layout, or 45.005 um long in the schematic (A 2025.225 against 2025 um2) | LVS alone (the kit compares MIM area and perimeter with no tolerance) |
+| `ports_swapped.fault` | VREF and PBIAS exchanged in the schematic's `.subckt ref` line | LVS alone: the interface (KLayout itself matches) |
+| `pin_labels_swapped.patch` | the pin labels VREF and PBIAS exchanged in the layout | LVS alone: the pin names (KLayout itself matches) |
+
+The reference has no resistor: the rppd/rsil one-step case comes with the first laid-out block that has
+one. MP8 stands for the MOS cases because devices sit on both its sides: a device beside a dummy would
+resize the dummy too.
+
+Gate cases (`lay::gate_cases`): each check is fed a removed or garbled input and must stop (exit 2) with
+its reason, never read as a pass or as zero errors: no lvsdb, an lvsdb cut short, an lvsdb with a stray
+line, the lvsdb of another top cell, a layout of pin trunks and labels alone against a schematic
+without devices (an empty extraction), a GDS cut short (LVS and DRC), no lyrdb, an lyrdb cut short, one
+of another cell, one with a line its structure does not hold, a klayout-pex run folder with no netlist,
+an empty extracted netlist, and one with its subcircuit and no device.
 
 ## Known limits
 
