@@ -5,7 +5,7 @@
 #   tclsh flow/layout.tcl lvs ?-gds P? ?-dir D? ?-cdl C?   kit LVS (deep), the lvsdb checker and the interface
 #   tclsh flow/layout.tcl pex                 klayout-pex 2.5D RC, benches on the extracted netlist
 #   tclsh flow/layout.tcl test                clean layout, planted layout bugs and gate cases, side by side
-#   tclsh flow/layout.tcl case FILE ?-dir D? ?-gds P? ?-cdl C?   one planted layout bug (tests/cases/layout/)
+#   tclsh flow/layout.tcl case FILE ?-dir D? ?-gds P? ?-cdl C? ?-net N?   one planted layout bug (tests/cases/layout/)
 #   tclsh flow/layout.tcl gate NAME ?-dir D? ?-from CLEANDIR?    one gate case (lay::gate_cases)
 #   tclsh flow/layout.tcl records ?-pex?      LAY_DRC, LAY_LVS (and PEX_REF) records, tab-separated
 # Global options: -sch FILE, -sizes FILE (defaults blocks/ref/ref.sch, blocks/ref/ref_sizes.spice).
@@ -485,9 +485,11 @@ proc lay::case_header {f} {
     return [dict create by $by copy $copy planted $planted first $first]
 }
 
-# One planted layout bug, in folder dir, against the clean layout gds and schematic netlist cdl.
-# Prints "RESULT caught|missed <what the check reported>"; stops (exit 2) when the case cannot run.
-proc lay::case {f dir gds cdl} {
+# One planted layout bug, in folder dir, against the clean layout gds and schematic netlist cdl;
+# gnet is the netlist the clean layout was drawn from (xschem's, made once by the caller: cases run
+# side by side and must not netlist into one file at once). Prints "RESULT caught|missed <what the
+# check reported>"; stops (exit 2) when the case cannot run.
+proc lay::case {f dir gds cdl gnet} {
     variable gen
     set h [case_header $f]
     set name [file rootname [file tail $f]]
@@ -505,7 +507,7 @@ proc lay::case {f dir gds cdl} {
         set g [file join $dir [file tail $gen]]
         lassign [run patch --batch --silent --reject-file=- -o $g $gen $f] c msg
         if {$c != 0 || ![file exists $g]} { flow::die "$name: the patch does not apply to [file tail $gen] (exit $c)\n$msg" }
-        set gds [gds [file join $dir ref.gds] $g]
+        set gds [gds [file join $dir ref.gds] $g $gnet]
         set layout_copy 1
     } else {
         set copy [dict get $h copy]
@@ -513,7 +515,7 @@ proc lay::case {f dir gds cdl} {
         switch -- $copy {
             layout {
                 set net [file join $dir gen_input.spice]
-                flow::write_file $net [flow::apply_fault [flow::read_file [xschem_lvs]] $f]
+                flow::write_file $net [flow::apply_fault [flow::read_file $gnet] $f]
                 if {!$flow::fault_hits} { flow::die "$name: the edits match nothing in the generator's netlist" }
                 set gds [gds [file join $dir ref.gds] "" $net]
                 set layout_copy 1
@@ -673,7 +675,10 @@ proc lay::test {} {
     # the clean layout and schematic netlist every case starts from
     set clean [file join $dir clean]
     set cgds [file join $clean ref.gds]
-    if {[catch {gds $cgds} err]} { tally 0 "clean layout generates ($err)"; puts "$pass passed, $fail failed"; return 1 }
+    file mkdir $clean
+    set gnet [file join $clean gen_input.spice]
+    file copy -force [xschem_lvs] $gnet
+    if {[catch {gds $cgds "" $gnet} err]} { tally 0 "clean layout generates ($err)"; puts "$pass passed, $fail failed"; return 1 }
     set cdl [file join $clean ref.cdl]
     file copy -force [cdl] $cdl
     variable me
@@ -682,7 +687,7 @@ proc lay::test {} {
     set files [case_files]
     foreach f $files {
         set name [file rootname [file tail $f]]
-        lappend jobs [list case:$name [list tclsh $me case $f -dir [file join $dir $name] -gds $cgds -cdl $cdl]]
+        lappend jobs [list case:$name [list tclsh $me case $f -dir [file join $dir $name] -gds $cgds -cdl $cdl -net $gnet]]
     }
     # gates that run a tool of their own (not on the clean run's reports) go with the first batch
     set early {lvs_empty lvs_gds_cut drc_gds_cut}
@@ -811,9 +816,11 @@ proc lay::main {argv} {
             set dir [opt $rest -dir [file join $build layout_test [file rootname [file tail $f]]]]
             set gds [opt $rest -gds ""]
             set cdl [opt $rest -cdl ""]
-            if {$gds eq ""} { set gds [gds [file join $dir clean.gds]] }
+            set gnet [opt $rest -net ""]
+            if {$gnet eq ""} { set gnet [xschem_lvs] }
+            if {$gds eq ""} { set gds [gds [file join $dir clean.gds] "" $gnet] }
             if {$cdl eq ""} { set cdl [cdl] }
-            case $f $dir $gds $cdl
+            case $f $dir $gds $cdl $gnet
         }
         gate {
             # one gate case on the clean run's files in -from (lay::test runs them all)
