@@ -123,4 +123,10 @@ an empty extracted netlist, and one with its subcircuit and no device.
   renames it and its wiring nodes, so the start-up benches can set internal nets on both netlists.
 - kpex leaves the n-wells out of the resistance network (no sheet resistance in its tech data): the
   PMOS bulks are ideal connections to their ties. Well-to-substrate junctions are in neither netlist.
-- Density (`--no_density`) is for the finished tile, not this block.
+- Density (`--no_density`) is for the finished tile, not this block. The antenna rules are not run by
+  this flow yet (the issue on DRC with the kit's full deck and the antenna rules takes them on).
+- `make layout-test` took 123 s pinned to 2 cores (`taskset -c 0,1`, `FLOW_JOBS=2`, the rest of the
+  machine idle) at commit 20362bd: 17 runs side by side (the clean DRC and LVS, 12 planted bugs, 3 gates
+  that run a tool), then 11 quick gates. The same step before the one-grid-step, interface and gate
+  cases took 67 s on the same cores (5 layouts, 2 DRC and 4 LVS, one after another): they add 56 s.
+  It repeats the clean DRC and LVS that the checker's LAY_DRC/LAY_LVS records ran in step 6.
