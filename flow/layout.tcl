@@ -557,8 +557,10 @@ proc lay::case {f dir gds cdl gnet} {
 }
 
 # Gate cases: a check fed a removed or garbled input must stop with its reason (exit 2), never read
-# as a pass or as zero errors. Each: name, what, the phrase its message must hold. lay::gate builds
-# the input from the clean run's files in from (the clean case's folder) and runs the check.
+# as a pass or as zero errors. Each: name {what, the phrase its output must hold, ?the exit code it
+# must end with (default 2: stopped)?}; drc_one_item is the report reader just past the DRC limit
+# (one violation must read as one). lay::gate builds the input from the clean run's files in from
+# (the clean case's folder) and runs the check.
 namespace eval lay {
     variable gate_cases {
         lvsdb_missing    {{LVS: no .lvsdb in the run folder} {wrote no .lvsdb}}
@@ -572,6 +574,7 @@ namespace eval lay {
         drc_other_cell   {{DRC: a report of another cell (top cell latch)} {not 'ref'}}
         drc_unparsed     {{DRC: a line that the report's structure does not hold} {stray text}}
         drc_gds_cut      {{DRC: the layout GDS cut short} {DRC}}
+        drc_one_item     {{DRC: the clean report with one Act.b item added reads as 1 violation (just past the limit of 0)} {GATE-VERDICT 1 } 0}
         kpex_nothing     {{PEX: a klayout-pex run folder with no netlist} {wrote no extracted netlist}}
         kpex_empty       {{PEX: an empty extracted netlist file} {no '.subckt ref'}}
         kpex_no_devices  {{PEX: an extracted netlist with its subcircuit and no device} {empty extraction}}
@@ -644,6 +647,13 @@ ly.write(sys.argv[2])
             set v [drc_read [list [file join $dir r.lyrdb]] ref]
         }
         drc_gds_cut { cut_file $gds [file join $dir ref.gds]; set v [drc [file join $dir ref.gds] [file join $dir drc]] }
+        drc_one_item {
+            set item "  <item>\n   <tags/>\n   <category>'Act.b'</category>\n   <cell>ref</cell>\n   <visited>false</visited>\n   <multiplicity>1</multiplicity>\n   <comment/>\n   <image/>\n   <values>\n    <value>edge-pair: (1,1;1,2)|(1.15,2;1.15,1)</value>\n   </values>\n  </item>\n"
+            set t [flow::read_file $lyrdb]
+            if {![regsub {<items>\s*</items>} $t "<items>\n$item </items>" t]} { flow::die "the clean report has items already: not the clean one" }
+            flow::write_file [file join $dir r.lyrdb] $t
+            set v [drc_read [list [file join $dir r.lyrdb]] ref]
+        }
         kpex_nothing { file mkdir [file join $dir run ref]; set v [kpex_result [file join $dir run] ref] }
         kpex_empty {
             file mkdir [file join $dir run ref]
@@ -723,12 +733,19 @@ proc lay::test {} {
     }
     # gates
     dict for {g spec} $gate_cases {
-        lassign $spec what phrase
+        lassign $spec what phrase want
+        if {$want eq ""} { set want 2 }
         lassign [dict get $res gate:$g] code out
         set msg [string trim $out]
-        set ok [expr {$code == 2 && [string first $phrase $msg] >= 0 && ![regexp -line {^GATE-VERDICT} $out]}]
         set last [lindex [split [regsub -all -line {^(gen\.py|kit):.*$} $msg ""] \n] 0]
-        tally $ok "gate $g: $what: [expr {$ok ? "stopped: [string range [string trim $last] 0 200]" : "NOT stopped with '$phrase' (exit $code): [string range $msg end-600 end]"}]"
+        if {$want == 2} {
+            set ok [expr {$code == 2 && [string first $phrase $msg] >= 0 && ![regexp -line {^GATE-VERDICT} $out]}]
+            tally $ok "gate $g: $what: [expr {$ok ? "stopped: [string range [string trim $last] 0 200]" : "NOT stopped with '$phrase' (exit $code): [string range $msg end-600 end]"}]"
+        } else {
+            set ok [expr {$code == $want && [string first $phrase $msg] >= 0}]
+            regexp -line {^GATE-VERDICT (.*)$} $out -> last
+            tally $ok "gate $g: $what: [expr {$ok ? "read: [string range [string trim $last] 0 200]" : "NOT read with '$phrase' (exit $code): [string range $msg end-600 end]"}]"
+        }
     }
     puts "layout cases: [expr {([clock milliseconds] - $t0) / 1000}] s with FLOW_JOBS=$flow::jobs"
     puts "$pass passed, $fail failed"

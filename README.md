@@ -143,9 +143,10 @@ host (the unchanged fuse-sense short form took 776 s against 300 s, kpex 274 s a
 input buffers (commit 56fd218) made each top-level transient about twice as long (the 22 standard-cell
 output gates and buffers, their sub-0.1 ns edges) and added two planted faults that run the top bench at
 tt/27/1.20 alone: the test command took 2977 s on a clean clone on 8 cores (top short form 420 s, each
-buffer fault about 460 s). The layout cases of commit 64f0aa2 (one grid step, interface, pin labels, gate
-cases) add 56 s to the layout step on 2 cores (123 s against 67 s, `make layout-test` pinned to two
-cores); on a clean clone on 8 cores that commit's test command took 1520 s. `make characterize` took about 110
+buffer fault about 460 s). The layout cases of the LVS-edges issue (one grid step each side, interface, pin
+labels, gate cases) add about 50 s to the layout step on 2 cores (`make layout-test` pinned to two
+cores: 107 and 114 s against 61 and 67 s); on a clean clone on 8 cores the test command took 1344 s at
+commit d8f70dc (`.ci/run` 23 minutes). `make characterize` took about 110
 minutes on 6 cores before the full form gained every resistor corner at the top level (+90 transients,
 an estimated +35..50 min on 6 cores) and the per-point fuse-sense mismatch MC (an estimated +70 min):
 expect about 3.5 hours on 6 cores.

@@ -99,6 +99,7 @@ clean while LVS fails, or `DRC <rule>`) and the specification's planted fault it
 | `w_step_layout.fault`, `l_step_layout.fault` | MP8 drawn at W 20.005 um, or L 10.005 um (one 5 nm grid step) | LVS alone (MatchWithWarning; DRC of the copy 0) |
 | `w_step_schematic.fault`, `l_step_schematic.fault` | MP8 at W 20.005 or L 10.005 um in the schematic netlist | LVS alone |
 | `cmim_step_layout.fault`, `cmim_step_schematic.fault` | CC 45.005 um wide in the layout, or 45.005 um long in the schematic (A 2025.225 against 2025 um2) | LVS alone (the kit compares MIM area and perimeter with no tolerance) |
+| `w_step_down_schematic.fault`, `l_step_down_schematic.fault`, `cmim_step_down_schematic.fault` | the other side: MP8 at W 19.995 or L 9.995 um, CC 44.995 um wide, in the schematic netlist | LVS alone |
 | `ports_swapped.fault` | VREF and PBIAS exchanged in the schematic's `.subckt ref` line | LVS alone: the interface (KLayout itself matches) |
 | `pin_labels_swapped.patch` | the pin labels VREF and PBIAS exchanged in the layout | LVS alone: the pin names (KLayout itself matches) |
 
@@ -111,7 +112,8 @@ its reason, never read as a pass or as zero errors: no lvsdb, an lvsdb cut short
 line, the lvsdb of another top cell, a layout of pin trunks and labels alone against a schematic
 without devices (an empty extraction), a GDS cut short (LVS and DRC), no lyrdb, an lyrdb cut short, one
 of another cell, one with a line its structure does not hold, a klayout-pex run folder with no netlist,
-an empty extracted netlist, and one with its subcircuit and no device.
+an empty extracted netlist, and one with its subcircuit and no device. One more is the report reader
+just past the DRC limit: the clean report with one Act.b item added must read as 1 violation.
 
 ## Known limits
 
@@ -125,8 +127,10 @@ an empty extracted netlist, and one with its subcircuit and no device.
   PMOS bulks are ideal connections to their ties. Well-to-substrate junctions are in neither netlist.
 - Density (`--no_density`) is for the finished tile, not this block. The antenna rules are not run by
   this flow yet (the issue on DRC with the kit's full deck and the antenna rules takes them on).
-- `make layout-test` took 123 s pinned to 2 cores (`taskset -c 0,1`, `FLOW_JOBS=2`, the rest of the
-  machine idle) at commit 20362bd: 17 runs side by side (the clean DRC and LVS, 12 planted bugs, 3 gates
-  that run a tool), then 11 quick gates. The same step before the one-grid-step, interface and gate
-  cases took 67 s on the same cores (5 layouts, 2 DRC and 4 LVS, one after another): they add 56 s.
-  It repeats the clean DRC and LVS that the checker's LAY_DRC/LAY_LVS records ran in step 6.
+- `make layout-test` took 107 s and 114 s in two runs pinned to 2 cores (`taskset -c 0,1`,
+  `FLOW_JOBS=2`, the rest of the machine idle) on the work tree of commit d8f70dc with the three
+  step-down cases and the one-item DRC gate: 20 runs side by side (the clean DRC and LVS, 15 planted
+  bugs, 3 gates that run a tool), then 12 quick gates. The same step before the one-grid-step,
+  interface and gate cases took 61 s and 67 s on the same cores (5 layouts, 2 DRC and 4 LVS, one after
+  another): the new cases add about 50 s. It repeats the clean DRC and LVS that the checker's
+  LAY_DRC/LAY_LVS records ran in step 6.

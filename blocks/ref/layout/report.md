@@ -17,7 +17,7 @@ on VSS, strapped to the VSS trunk; a supply that is also a capacitor net gets on
 | DRC, kit deck, full, `--no_density` (antenna rules: not run by this flow yet) | **0** violations |
 | LVS, `run_lvs.py --run_mode=deep`, lvsdb read by `lvs_check.py` | **MATCH**: every device pair (schematic instances and the declared dummies) with equal W/L, among them MS2 0.6/2, MS3 2.5/5, MS4 5/10, MS5 0.5/5, MS6 4/1, MS7 1/10, MS8 0.5/10, MS9 0.3/2, MS10 0.3/2, MS11 0.15/10, MS12A/B 0.15/20; CC 45 x 45 um |
 | Area (bounding box) | 137.9 x 110.3 um = **15 211 um2** (120.8 x 104.5 um before the start-up change) |
-| planted layout bugs and gate cases (`make layout-test`, commit 20362bd) | 28 passed, 0 failed: clean layout DRC 0 and MATCH; MR1 x2, open VREF gate, short c-d caught by LVS; 0.15 um Activ gap by DRC Act.b (3 violations); MP8 W 20.005 and L 10.005 um, CC 45.005 um, each in a layout copy (DRC 0) and in a schematic copy, caught by LVS (device pair MatchWithWarning); VREF/PBIAS swapped in the `.subckt` line caught by the interface check (KLayout alone: MATCH); the VREF/PBIAS pin labels exchanged caught by the pin-name check (KLayout alone: MATCH; DRC 0); 14 gate cases (removed or garbled lvsdb, lyrdb, GDS, kpex output) each stopped with its reason |
+| planted layout bugs and gate cases (`make layout-test` on the work tree of commit d8f70dc with the step-down cases and the one-item DRC gate) | 32 passed, 0 failed: clean layout DRC 0 and MATCH; MR1 x2, open VREF gate, short c-d caught by LVS; 0.15 um Activ gap by DRC Act.b (3 violations); MP8 W 20.005 and L 10.005 um, CC 45.005 um, each in a layout copy (DRC 0) and in a schematic copy, and MP8 W 19.995, L 9.995 um and CC 44.995 um in a schematic copy, caught by LVS (device pair MatchWithWarning); VREF/PBIAS swapped in the `.subckt` line caught by the interface check (KLayout alone: MATCH); the VREF/PBIAS pin labels exchanged caught by the pin-name check (KLayout alone: MATCH; DRC 0); 14 gate cases (removed or garbled lvsdb, lyrdb, GDS, kpex output) each stopped with its reason; the clean report with one Act.b item added read as 1 violation |
 | PEX, klayout-pex 2.5D RC, TICER 10 ps | 73 MOS (with dummies), 445 R, 8 339 C; nets named after the schematic from kpex's LVS |
 | PEX_REF | **pass**: Vref tt/27/1.20 schematic 0.62696 V, layout 0.62659 V, **-0.370 mV** (limit 2 mV); REF_TC, REF_LR, REF_PSRR100, REF_TSTART met on the extracted netlist |
 
