@@ -237,7 +237,7 @@ proc lay::drc_read {dbs cell} {
 }
 
 # LVS: returns {match(0/1) report}. cdl: the schematic netlist (default the numeric CDL of the
-# schematic). The verdict needs the layout match and the interface match (lvs_check.py --symbol).
+# schematic). The verdict needs the layout match and the interface match (lvs_check.py --ports, the symbol's pins).
 proc lay::lvs {gds dir {cdl ""} {cell ref}} {
     set kit [kit]
     if {![file exists $gds]} { flow::die "LVS: no layout $gds" }
@@ -264,7 +264,7 @@ proc lay::lvs {gds dir {cdl ""} {cell ref}} {
 }
 
 # Judge an LVS run folder (lvs_check.py on its .lvsdb, the schematic netlist net, the run log and
-# the block's symbol): {match(0/1) report}. No database, or one that cannot be read in full, stops
+# the block symbol's pins in order): {match(0/1) report}. No database, or one that cannot be read in full, stops
 # with its reason (exit 2).
 proc lay::lvs_read {dir net cell} {
     variable checker
@@ -274,8 +274,7 @@ proc lay::lvs_read {dir net cell} {
         flow::die "LVS wrote no .lvsdb in $dir[expr {[file exists $log] ? "\n[string range [flow::read_file $log] end-2000 end]" : ""}]"
     }
     if {[llength $dbs] > 1} { flow::die "more than one .lvsdb in $dir: [lmap d $dbs {file tail $d}]" }
-    variable sch
-    set args [list --cell $cell --cdl $net --symbol [file rootname $sch].sym]
+    set args [list --cell $cell --cdl $net --ports [join [symbol_pins] ,]]
     set log [file join $dir run_lvs.out]
     if {[file exists $log]} { lappend args --log $log }
     lassign [run [python] $checker [lindex $dbs 0] {*}$args] c3 rep

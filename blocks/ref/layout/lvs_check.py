@@ -1,7 +1,7 @@
 """Read a KLayout LVS database (.lvsdb) and say MATCH or MISMATCH, with the reasons.
 
 usage: python lvs_check.py RUN.lvsdb [--cell NAME] [--cdl SCHEMATIC.cdl] [--log RUN_LVS.log]
-                                     [--symbol BLOCK.sym]
+                                     [--ports P1,P2,...]
 Exit 0 on MATCH, 1 on MISMATCH, 2 when the database or an input cannot be read in full (a missing,
 truncated or garbled file is never a match).
 
@@ -16,9 +16,10 @@ MATCH needs all of:
 - every top pin paired with the schematic pin of the same name (KLayout pairs pins by net, so two
   exchanged pin labels would otherwise pair VREF with PBIAS and still read as a match);
 - with --cdl: every device line of the schematic netlist found in the layout (count), and with
-  --symbol, the interface: the schematic netlist's `.subckt` port order is the order of the block
-  symbol's pins, which is the order every parent uses when it instantiates the block. KLayout
-  ignores the port order, so two ports swapped in the subcircuit line are caught only here;
+  --ports (the block symbol's pins in their order, which the flow reads from the symbol), the
+  interface: the schematic netlist's `.subckt` port order is that order, the one every parent uses
+  when it instantiates the block. KLayout ignores the port order, so two ports swapped in the
+  subcircuit line are caught only here;
 - with --log: no parameter or mismatch warning in the run log.
 Layout dummies (all terminals on one net) must be declared in the schematic netlist given to LVS
 (the flow appends them); they are counted and listed.
@@ -79,23 +80,6 @@ def lvsdb_complete(path):
     return ""
 
 
-def symbol_pins(path):
-    """Pin names of an xschem symbol in the order a parent's netlist line lists them."""
-    pins = []
-    for k, line in enumerate(open(path)):
-        m = re.match(r"^B 5 \S+ \S+ \S+ \S+ \{(.*)\}\s*$", line)
-        if not m:
-            continue
-        attrs = dict(re.findall(r"(\w+)=(\S+)", m.group(1)))
-        if "name" not in attrs:
-            raise ValueError("%s line %d: a pin without a name" % (path, k + 1))
-        num = attrs.get("sim_pinnumber")
-        pins.append((int(num) if num and num.isdigit() else len(pins), len(pins), attrs["name"]))
-    if not pins:
-        raise ValueError("%s has no pins (no 'B 5' lines)" % path)
-    return [p[2] for p in sorted(pins)]
-
-
 def subckt_ports(path, cell):
     """Port list of '.subckt CELL' in a SPICE netlist (continuation lines joined)."""
     lines = []
@@ -118,7 +102,7 @@ def main():
     ap.add_argument("--cell", default="ref", help="the block's top cell (default ref)")
     ap.add_argument("--cdl", help="the schematic netlist given to LVS")
     ap.add_argument("--log", help="the LVS run log")
-    ap.add_argument("--symbol", help="the block's xschem symbol: the interface the parents use")
+    ap.add_argument("--ports", help="the block symbol's pins in order, comma-separated: the interface the parents use")
     a = ap.parse_args()
 
     bad = lvsdb_complete(a.lvsdb)
@@ -135,11 +119,13 @@ def main():
                          % (ltops[0] if ltops else "(none)", a.cell))
     reasons = []
     # the interface first: read before the comparison is looked at, so a missing file fails as such
-    if a.symbol:
+    if a.ports is not None:
         if not a.cdl:
-            return fail_read("--symbol needs --cdl (the schematic netlist whose port order is checked)")
+            return fail_read("--ports needs --cdl (the schematic netlist whose port order is checked)")
+        want = [p for p in a.ports.split(",") if p]
+        if not want:
+            return fail_read("--ports names no port")
         try:
-            want = symbol_pins(a.symbol)
             got = subckt_ports(a.cdl, a.cell)
         except (OSError, ValueError) as e:
             return fail_read(str(e))

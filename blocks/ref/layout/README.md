@@ -32,8 +32,9 @@ fails its spec row on the extracted netlist).
   that the layout's top cell is the block's (`--cell`), that every net, pin and device pair matched,
   that there is at least one device pair, that each top pin is paired with the schematic pin of its own
   name (KLayout pairs pins by net: two exchanged labels otherwise read as a match), that the
-  schematic netlist's `.subckt` ports come in the order of the symbol's pins (`--symbol`: KLayout
-  ignores the port order, a parent instantiating the block does not), and no warning in the run log.
+  schematic netlist's `.subckt` ports come in the order of the symbol's pins (`--ports`, which the
+  flow reads from `ref.sym`: KLayout ignores the port order, a parent instantiating the block does
+  not), and no warning in the run log.
   Exit 0 MATCH, 1 MISMATCH, 2 unreadable (the flow stops: never a pass).
 - `drc_check.py`: reads the `.lyrdb` as XML, strictly: every element known, no stray text, the top
   cell the block's, at least one rule, every item of a listed rule and cell. Prints the count per
