@@ -99,19 +99,17 @@ proc lay::read_params {path} {
     set d {}
     foreach line [split [flow::read_file $path] \n] {
         if {[regexp -nocase {^\s*\.param\s+(\w+)\s*=\s*(\S+)} $line -> k v]} {
-            dict set d [string tolower $k] [si $v]
+            dict set d [string tolower $k] [flow::si_number $v]
         }
     }
     if {![dict size $d]} { flow::die "no .param lines in $path" }
     return $d
 }
 
-proc lay::si {v} { return [flow::si_number $v] }
-
 # Evaluate a netlist parameter expression ('mp_mir_w', 'mn7_w*2', 3) with the sizes.
 proc lay::evalp {expr params} {
     set e [string trim $expr "'\"{} "]
-    set n [si $e]
+    set n [flow::si_number $e]
     if {$n ne ""} { return $n }
     set names [lsort -unique [regexp -all -inline {[A-Za-z_]\w*} $e]]
     foreach name $names {
@@ -261,6 +259,12 @@ proc lay::lvs {gds dir {cdl ""} {cell ref}} {
                  --run_dir=$dir --topcell=$cell --run_mode=deep] code msg
     flow::write_file [file join $dir run_lvs.out] $msg
     return [lvs_read $dir $net $cell]
+}
+
+# The first (most telling) reason of an lvs_check.py report: its first indented line.
+proc lay::lvs_first_reason {rep} {
+    foreach l [split $rep \n] { if {[string match "  *" $l]} { return [string trim $l] } }
+    return ""
 }
 
 # Judge an LVS run folder (lvs_check.py on its .lvsdb, the schematic netlist net, the run log and
@@ -543,9 +547,7 @@ proc lay::case {f dir gds cdl gnet} {
             }
         }
         lassign [lvs $gds [file join $dir lvs] $cdl] ok rep
-        set first ""
-        foreach l [split $rep \n] { if {[string match "  *" $l]} { set first [string trim $l]; break } }
-        puts "RESULT [expr {$ok ? {missed} : {caught}}] ${drcnote}LVS [expr {$ok ? {MATCH} : "MISMATCH: $first"}]"
+        puts "RESULT [expr {$ok ? {missed} : {caught}}] ${drcnote}LVS [expr {$ok ? {MATCH} : "MISMATCH: [lvs_first_reason $rep]"}]"
     } else {
         set rule [lindex $by 1]
         lassign [drc $gds [file join $dir drc]] n rep
@@ -762,9 +764,7 @@ proc lay::records {{with_pex 0}} {
     lassign [drc $gds [file join $build drc]] n rep
     set recs [list [list LAY_DRC ref $n errors "kit DRC, full deck, no density"]]
     lassign [lvs $gds [file join $build lvs run]] ok rep
-    set why ""
-    if {!$ok} { foreach l [split $rep \n] { if {[string match "  *" $l]} { set why [string trim $l]; break } } }
-    lappend recs [list LAY_LVS ref [expr {$ok ? "pass" : "fail"}] "" [expr {$ok ? "MATCH, deep mode" : "MISMATCH: $why"}]]
+    lappend recs [list LAY_LVS ref [expr {$ok ? "pass" : "fail"}] "" [expr {$ok ? "MATCH, deep mode" : "MISMATCH: [lvs_first_reason $rep]"}]]
     # blocks with no layout yet: counted as not signed off, never left out
     foreach b $blocks {
         if {$b in $laid_out} continue
