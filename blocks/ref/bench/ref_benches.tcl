@@ -92,10 +92,19 @@ proc ref::mc_n {form kind} {
 
 # sizes: a sizes file other than ref_sizes.spice; netlist: a netlist other than xschem's of ref.sch
 # (the extracted netlist for PEX_REF). Either must define .subckt ref VDD VSS VREF PBIAS.
-proc ref::setup {{sizes ""} {netlist_override ""}} {
+# options: netlist lines for the decks of the following runs by the analyses they run, a dict
+# tran|dc|ac|op -> lines (lay::pex passes {tran {.option klu}} for the extracted netlist, an RC network
+# where KLU is about 3x faster); a deck carries the lines of each analysis in its control. Every call
+# sets them, so a setup without options gives the plain decks again.
+proc ref::setup {{sizes ""} {netlist_override ""} {options ""}} {
     variable netlist
     variable pins
     variable block
+    variable deck_options
+    if {[catch {dict keys $options} keys] || [llength [lmap k $keys { expr {$k in {tran dc ac op} ? [continue] : $k} }]]} {
+        flow::die "ref::setup: deck options must be a dict tran|dc|ac|op -> netlist lines, not '$options'"
+    }
+    set deck_options $options
     flow::require_kit
     if {$sizes ne ""} { set ref::sizes $sizes }
     if {![file exists $ref::sizes]} { flow::die "no sizes file $ref::sizes (run: make hand)" }
@@ -124,11 +133,23 @@ proc ref::trim_lines {code {mode tie}} {
 proc ref::deck {corner temp vdd control {vddtran ""} {lib ""} {trim ""} {extra ""}} {
     variable here
     variable netlist
+    variable deck_options
     if {$lib eq ""} { set lib [flow::corner_lib $corner] }
     if {$trim eq ""} { set trim [trim_lines [trim_nominal]] }
     set t [flow::read_file [file join $here tb_ref.spice]]
     set t [string map [list @LIB@ $lib @SIZES@ $ref::sizes @NETLIST@ $netlist \
                             @VDD@ $vdd @TEMP@ $temp @VDDTRAN@ $vddtran @TRIM@ $trim] $t]
+    # the options ref::setup was given for the analyses of this deck (none unless a caller asks: the
+    # decks stay as they were)
+    if {[info exists deck_options] && [dict size $deck_options]} {
+        set seen {}
+        foreach a [regexp -all -inline -line {^\s*(?:tran|dc|ac|op)\M} $control] {
+            set a [string trim $a]
+            if {$a in $seen || ![dict exists $deck_options $a]} continue
+            lappend seen $a
+            append t "\n[dict get $deck_options $a]"
+        }
+    }
     return "$t\n$extra\n.control\n$control\n.endc\n.end\n"
 }
 
