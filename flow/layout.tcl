@@ -3,13 +3,18 @@
 #   tclsh flow/layout.tcl gds ?-out P?        KLayout generator -> build/gds/ref.gds
 #   tclsh flow/layout.tcl drc ?-gds P? ?-dir D?     kit DRC, full deck without density; the .lyrdb read strictly
 #   tclsh flow/layout.tcl lvs ?-gds P? ?-dir D? ?-cdl C?   kit LVS (deep), the lvsdb checker and the interface
-#   tclsh flow/layout.tcl pex                 klayout-pex 2.5D RC, benches on the extracted netlist
-#   tclsh flow/layout.tcl test                clean layout, planted layout bugs and gate cases, side by side
+#   tclsh flow/layout.tcl drc|lvs -read ?-dir D?    read the report of an earlier run in D again
+#   tclsh flow/layout.tcl pex                 klayout-pex 2.5D RC, benches on the schematic and extracted netlists
+#   tclsh flow/layout.tcl equiv ?NAME ...?    equivalence cases: KLU against the default solver on the extracted netlist
+#   tclsh flow/layout.tcl test ?-clean-from DIR?   clean layout, planted layout bugs and gate cases, side by side
+#                                             (-clean-from: the clean layout and its reports from DIR, the build
+#                                             folder of lay::records in the same run, instead of made again)
 #   tclsh flow/layout.tcl case FILE ?-dir D? ?-gds P? ?-cdl C? ?-net N?   one planted layout bug (tests/cases/layout/)
 #   tclsh flow/layout.tcl gate NAME ?-dir D? ?-from CLEANDIR?    one gate case (lay::gate_cases)
 #   tclsh flow/layout.tcl records ?-pex?      LAY_DRC, LAY_LVS (and PEX_REF) records, tab-separated
 # Global options: -sch FILE, -sizes FILE (defaults blocks/ref/ref.sch, blocks/ref/ref_sizes.spice).
-# Library use: source this file, then lay::records ?1? returns {ID cond value unit note} records.
+# Library use: source this file, then lay::records ?1? ?SCHEMATIC? returns {ID cond value unit note} records
+# (SCHEMATIC: the PEX's schematic side from the caller, see lay::pex); lay::equiv_cases, lay::equiv NAME RECS.
 # Every output goes under build/. Exit status: 0 clean, 1 check failed, 2 flow error.
 
 # (common.tcl only if not loaded yet: sourcing it again would reset flow::fault and flow::kit)
@@ -43,6 +48,15 @@ namespace eval lay {
     variable pex_vref_mv 2.0
     # the extraction has one (typical) RC corner; the re-simulation runs it at every short-form MOS point
     variable pex_extraction typ
+    # netlist options of the benches on the extracted netlist, by analysis (ref::setup): KLU, the
+    # sparse solver for circuit matrices, on the start-up transients (about 5x faster on this RC network;
+    # the schematic decks keep the default solver, KLU gains nothing on their few nodes). Not yet on the
+    # dc and ac decks: there KLU's first Newton step of the operating point reports a singular matrix
+    # that gmin stepping then recovers from, and flow::ngspice takes that warning for a failure
+    # (flow::run_parallel, which runs the transients, does not). Not with noopiter either, which
+    # avoids that warning: it moves the start-up times of the .ic cases (ss/-40/1.08 allhigh 7.9 ->
+    # 18.8 us). lay::equiv holds these options against the default solver.
+    variable pex_deck_options {tran {.option klu}}
 }
 
 proc lay::python {} {
@@ -59,13 +73,43 @@ proc lay::kit {} {
     return $kit
 }
 
-# Run a command; returns {exit-code output}.
+# Run a command; returns {exit-code output} (stdout and stderr together, as exec gives them). The run goes through flow::run_jobs, so that in a queued run (the test
+# command's job queue) it waits in the queue with every other run. Outside a queue its progress line
+# is left out (one run; a gate's output is read by its first line). A command that cannot be started
+# at all gives exit -1 and exec's message, as before.
 proc lay::run {args} {
-    set status [catch {exec {*}$args 2>@1} out opts]
-    set code 0
-    if {$status} {
-        set ec [dict get $opts -errorcode]
-        if {[lindex $ec 0] eq "CHILDSTATUS"} { set code [lindex $ec 2] } else { set code -1 }
+    if {[auto_execok [lindex $args 0]] eq ""} {
+        set status [catch {exec {*}$args 2>@1} out opts]
+        set code 0
+        if {$status} {
+            set ec [dict get $opts -errorcode]
+            if {[lindex $ec 0] eq "CHILDSTATUS"} { set code [lindex $ec 2] } else { set code -1 }
+        }
+        return [list $code $out]
+    }
+    # the run's name in the queue's time table: the script it runs (run_drc.py, gen.py ...), else the tool
+    set name [file tail [lindex $args 0]]
+    foreach a [lrange $args 1 end] { if {[string match *.py $a]} { set name [file tail $a]; break } }
+    if {[info coroutine] ne ""} {
+        set res [flow::run_jobs lay [list [list $name $args]]]
+    } else {
+        set verbose $flow::verbose
+        set flow::verbose 0
+        try {
+            set res [flow::run_jobs lay [list [list $name $args]]]
+        } finally {
+            set flow::verbose $verbose
+        }
+    }
+    lassign [dict get $res $name] code out
+    # exec's result: a clean run's output without its last newline; a failed one's with Tcl's message
+    # after it (the signal's name is not known here: "child killed")
+    if {$code == 0} {
+        if {[string index $out end] eq "\n"} { set out [string range $out 0 end-1] }
+    } elseif {$code > 0} {
+        append out "child process exited abnormally"
+    } else {
+        append out "child killed"
     }
     return [list $code $out]
 }
@@ -383,51 +427,69 @@ proc lay::extract {gds} {
 }
 
 # Benches on the schematic and on the extracted netlist; returns the PEX_REF record and a report.
-proc lay::pex {{gds ""}} {
+# schematic: the schematic side from the caller instead of simulating it here, a dict {recs LIST vref
+# NUMBER}: the reference's short-form records of the same run (ref::run_all short, with the sizes and
+# schematic this flow uses; its Monte Carlo rows are not re-run here and are left aside) and Vref at
+# tt/27/1.20 (ref::vref_op). Without it both sides run here. The records are paired by (id, cond):
+# an extracted record without its schematic partner, or a schematic corner record without its
+# extracted one, stops the run with its name.
+proc lay::pex {{gds ""} {schematic {}}} {
     variable build
     variable sch
     variable sizes
+    variable pex_deck_options
     if {$gds eq ""} { set gds [file join $build gds ref.gds] }
     if {![file exists $gds]} { flow::die "no layout $gds (run: make gds)" }
+    if {[llength $schematic]} {
+        if {[catch {dict size $schematic}] || ![dict exists $schematic recs] || ![dict exists $schematic vref]} {
+            flow::die "lay::pex: the schematic side must be a dict {recs LIST vref NUMBER}, not '[string range $schematic 0 200]'"
+        }
+        if {![string is double -strict [dict get $schematic vref]]} {
+            flow::die "lay::pex: the schematic side's Vref at tt/27/1.20 is '[dict get $schematic vref]', not a number"
+        }
+    }
     set net [extract $gds]
     # (sourcing the benches sources common.tcl again, which clears the kit path: require it again;
-    # ref::setup below re-points the benches' sizes and netlist, so restore them after)
-    set saved_sizes [expr {[info exists ::ref::sizes] ? $::ref::sizes : ""}]
-    set saved_net [expr {[info exists ::ref::netlist] ? $::ref::netlist : ""}]
-    if {[info procs ::ref::run_all] eq ""} {
-        uplevel #0 [list source [file join $flow::root blocks ref bench ref_benches.tcl]]
-    }
+    # ref::setup below re-points the benches' sizes, netlist and deck options, so restore them after)
+    set saved [bench_state]
     flow::require_kit
     set ids {REF_TC REF_LR REF_PSRR100 REF_TSTART}
     set res {}
+    set kinds {schematic layout}
+    if {[llength $schematic]} {
+        dict set res schematic recs [dict get $schematic recs]
+        dict set res schematic vref [dict get $schematic vref]
+        set kinds {layout}
+    }
     set keep $flow::build
-    foreach kind {schematic layout} {
+    foreach kind $kinds {
         # own netlist and simulation folders, so a concurrent checker run is not disturbed
         set flow::build [file join $keep pex [string range $kind 0 2]]
         if {$kind eq "schematic"} {
+            # the schematic decks as the checker runs them (no deck options)
             set src [flow::netlist $sch]
+            set opts ""
         } else {
             set src $net
+            set opts $pex_deck_options
         }
         set ref::vref_op {}
-        ref::setup $sizes $src
-        flow::note "PEX: benches on the $kind netlist ($src)"
+        ref::setup $sizes $src $opts
+        flow::note "PEX: benches on the $kind netlist ($src)[expr {[dict size $opts] ? ", deck options: [join [lmap {k v} $opts {string cat "$k $v"}] {; }]" : ""}]"
         # corner benches only (with_mc 0): the MC rows of REF_TC are not re-run on the extracted netlist
         dict set res $kind recs [ref::run_all short $ids 0]
         dict set res $kind vref [dict get $ref::vref_op tt/27/1.20]
     }
     set flow::build $keep
-    if {$saved_sizes ne ""} { set ::ref::sizes $saved_sizes }
-    if {$saved_net ne ""} { set ::ref::netlist $saved_net }
+    bench_state $saved
     set spec [spec_rows $ids]
     set lines {}
     set bad {}
-    set srecs [dict get $res schematic recs]
-    foreach r [dict get $res layout recs] k [lrange $srecs 0 [expr {[llength [dict get $res layout recs]] - 1}]] {
+    set pairs [pex_pairs [dict get $res schematic recs] [dict get $res layout recs] $ids]
+    foreach pair $pairs {
+        lassign $pair r k
         lassign $r id cond value unit note
-        if {$id ni $ids} continue
-        # the benches return their records in a fixed order: pair them by position
-        set sv [expr {[lindex $k 0] eq $id && [lindex $k 1] eq $cond ? [lindex $k 2] : "?"}]
+        set sv [lindex $k 2]
         set verdict PASS
         foreach s $spec {
             lassign $s sid applies op limit
@@ -451,6 +513,145 @@ proc lay::pex {{gds ""}} {
     flow::write_file [file join $build pex report.txt] "$report\n"
     flow::write_file [file join $build pex records.tsv] "[join $rec \t]\n"
     return [list $rec $report]
+}
+
+# Pair the extracted records (lrecs) with the schematic ones (srecs) by (id, cond), for the ids given;
+# returns {extracted-record schematic-record} pairs in the order of lrecs. Every extracted record
+# needs its schematic partner, every schematic record its extracted one, except the Monte Carlo rows
+# (cond mc/...: lay::pex runs the corner benches alone); a record twice on one side is an error too.
+# Each of these stops the run with the record's name: never a silent skip.
+proc lay::pex_pairs {srecs lrecs ids} {
+    set sk {}
+    foreach k $srecs {
+        lassign $k id cond value
+        if {$id ni $ids} continue
+        set key [list $id $cond]
+        if {[dict exists $sk $key] && [lindex [dict get $sk $key] 2] ne $value} {
+            flow::die "PEX: two schematic records $id $cond ([lindex [dict get $sk $key] 2] and $value)"
+        }
+        dict set sk $key $k
+    }
+    set seen {}
+    set pairs {}
+    foreach r $lrecs {
+        lassign $r id cond
+        if {$id ni $ids} continue
+        set key [list $id $cond]
+        if {[dict exists $seen $key]} { flow::die "PEX: two records $id $cond on the extracted netlist" }
+        dict set seen $key 1
+        if {![dict exists $sk $key]} {
+            set have [lmap k [dict keys $sk] { expr {[lindex $k 0] eq $id ? [lindex $k 1] : [continue]} }]
+            flow::die "PEX: the extracted netlist's record $id $cond has no schematic partner (schematic $id records: [expr {[llength $have] ? [join $have {, }] : {none}}])"
+        }
+        lappend pairs [list $r [dict get $sk $key]]
+    }
+    foreach key [dict keys $sk] {
+        if {[string match mc/* [lindex $key 1]]} continue
+        if {![dict exists $seen $key]} { flow::die "PEX: the schematic record [join $key { }] has no partner on the extracted netlist" }
+    }
+    return $pairs
+}
+
+# The reference benches' settings that lay::pex and lay::equiv change (sizes, netlist, deck options,
+# the operating points), sourcing the benches first if needed: with no argument returns them, with
+# one puts them back.
+proc lay::bench_state {{state ""}} {
+    if {[info procs ::ref::run_all] eq ""} {
+        uplevel #0 [list source [file join $flow::root blocks ref bench ref_benches.tcl]]
+    }
+    set names {sizes netlist deck_options vref_op}
+    if {$state eq ""} {
+        return [lmap n $names { expr {[info exists ::ref::$n] ? [list 1 [set ::ref::$n]] : [list 0 {}]} }]
+    }
+    foreach n $names s $state {
+        lassign $s there v
+        # a value that was never set: sizes and netlist stay as the last setup left them (as before),
+        # the deck options go back to none
+        if {$there} { set ::ref::$n $v } elseif {$n eq "deck_options"} { set ::ref::deck_options "" }
+    }
+}
+
+# Equivalence cases (the test command runs them): the benches on the extracted netlist run with KLU
+# (pex_deck_options); each case simulates one figure at one point with the default solver (old) and
+# with KLU (new) and holds them within tol (kind rel: |old - new| <= tol * |old|; abs: <= tol).
+proc lay::equiv_cases {} {
+    # 1e-3 relative: both solvers solve the same equations to the same Newton and time-step
+    # tolerances (ngspice's defaults, reltol 1e-3); what may differ is rounding and so the time steps
+    # a transient takes, which moves a start-up time (interpolated between samples) far less than
+    # 1e-3 of its 15-20 us. A solver option that changed the start-up beyond that changes what the
+    # PEX judges: noopiter, tried with KLU, moved tt/27/1.20 allhigh from 14.92 to 15.85 us (6 %).
+    # zero: the transient from all nodes at 0 V (uic); allhigh: the .ic path (every loop node at VDD).
+    return [list \
+        [dict create name pex_klu_tstart_zero id REF_TSTART cond tt/27/1.20/zero unit us tol 1e-3 kind rel \
+             what "PEX: KLU against the default solver on the extracted netlist, start-up from all nodes at 0 V"] \
+        [dict create name pex_klu_tstart_allhigh id REF_TSTART cond tt/27/1.20/allhigh unit us tol 1e-3 kind rel \
+             what "PEX: KLU against the default solver on the extracted netlist, start-up from every loop node at VDD (.ic)"]]
+}
+
+# One equivalence case of lay::equiv_cases on the extracted netlist of this run ($build/pex/ref_pex.spice,
+# the PEX's; extracted here from the run's layout when the PEX has not left one): the case's figure
+# with the default solver (old) and with pex_deck_options (new), the benches' own decks and measures,
+# each method in a run group of its own (pex_equiv_default, pex_equiv_klu; never lay::pex's folders).
+# recs: the run's records, not read (both figures are simulated here). Returns {old NUMBER new NUMBER}.
+proc lay::equiv {name recs} {
+    variable build
+    variable sizes
+    variable pex_deck_options
+    set case ""
+    foreach c [equiv_cases] { if {[dict get $c name] eq $name} { set case $c } }
+    if {$case eq ""} { flow::die "no equivalence case '$name' (cases: [lmap c [equiv_cases] {dict get $c name}])" }
+    set net [file join $build pex ref_pex.spice]
+    if {![file exists $net]} {
+        set gds [file join $build gds ref.gds]
+        if {![file exists $gds]} { flow::die "equivalence case $name: no extracted netlist $net and no layout $gds to extract (run: make gds)" }
+        set net [extract $gds]
+    }
+    set saved [bench_state]
+    flow::require_kit
+    set id [dict get $case id]
+    set parts [split [dict get $case cond] /]
+    lassign $parts c t v cname
+    set out {}
+    foreach method {default klu} {
+        ref::setup $sizes $net [expr {$method eq "klu" ? $pex_deck_options : ""}]
+        # the operating point the start-up settles to, from bench_dc's deck of the point (with the
+        # options the PEX gives a dc deck)
+        set dcname dc_${c}_${t}_$v
+        set ctl "set wr_singlescale\ndc VDD $ref::lr_vdd\nwrdata $dcname.dat v(vref)\nop\nprint v(vref) i(vdd)"
+        set decks [list [list $dcname [ref::deck $c $t $v $ctl]]]
+        if {$id eq "REF_TSTART"} {
+            set tc [lsearch -inline -index 0 $ref::tstart_cases $cname]
+            if {$tc eq ""} { flow::die "equivalence case $name: no REF_TSTART case '$cname'" }
+            lassign [ref::tstart_deck $c $t $v $tc] tsname tsdeck
+            lappend decks [list $tsname $tsdeck]
+        } else {
+            flow::die "equivalence case $name: no measure for $id"
+        }
+        set group pex_equiv_$method
+        set outs [flow::run_parallel $group $decks]
+        set vop [flow::get [flow::scalars [dict get $outs $dcname]] v(vref)]
+        if {$id eq "REF_TSTART"} {
+            set rows [flow::wrdata [file join $flow::build sim $group $tsname $tsname.dat]]
+            lassign [ref::tstart_measure $rows $v $vop] value note
+        }
+        if {![string is double -strict $value]} { flow::die "equivalence case $name: $method gives $id $value ($note)" }
+        dict set out [expr {$method eq "klu" ? "new" : "old"}] $value
+    }
+    bench_state $saved
+    return [dict create old [dict get $out old] new [dict get $out new]]
+}
+
+# Whether an equivalence case's two figures agree: {ok(0/1) text}.
+proc lay::equiv_judge {case got} {
+    set old [dict get $got old]
+    set new [dict get $got new]
+    set tol [dict get $case tol]
+    set d [expr {abs($old - $new)}]
+    set lim [expr {[dict get $case kind] eq "rel" ? $tol * abs($old) : $tol}]
+    set ok [expr {$d <= $lim}]
+    set rel [expr {$old != 0 ? $d / abs($old) : 0}]
+    return [list $ok [format "%s %s: default %.6g, KLU %.6g %s (|d| %.3g, %.2e relative; limit %s %s)" \
+        [dict get $case id] [dict get $case cond] $old $new [dict get $case unit] $d $rel [dict get $case kind] $tol]]
 }
 
 # ---------------------------------------------------------------------------------------------
@@ -670,7 +871,22 @@ ly.write(sys.argv[2])
     puts "GATE-VERDICT $v"
 }
 
-proc lay::test {} {
+# The clean layout of lay::records (folder from: its build folder) copied into the test's clean
+# folder, in the places lay::test's own clean run puts them: ref.gds, ref.json, gen_input.spice (the
+# netlist it was drawn from), ref.cdl (the CDL LVS compared it against), drc/, lvs/. Anything missing
+# is an error with its name.
+proc lay::clean_copy {from clean} {
+    foreach {src dst} {gds/ref.gds ref.gds gds/ref.json ref.json gds/ref_input.spice gen_input.spice gds/ref.cdl ref.cdl drc drc lvs/run lvs} {
+        set f [file join $from {*}[split $src /]]
+        if {![file exists $f]} { error "no $f: not a folder lay::records wrote" }
+        file copy -force $f [file join $clean $dst]
+    }
+}
+
+# clean_from: a folder lay::records wrote in the same run (its build folder): the clean layout, its
+# DRC and LVS reports are taken from there (read again, strictly, by the same readers) instead of
+# generated and checked again; every case and gate case runs on those files.
+proc lay::test {{clean_from ""}} {
     variable build
     variable gate_cases
     set dir [file join $build layout_test]
@@ -688,13 +904,20 @@ proc lay::test {} {
     set cgds [file join $clean ref.gds]
     file mkdir $clean
     set gnet [file join $clean gen_input.spice]
-    file copy -force [xschem_lvs] $gnet
-    if {[catch {gds $cgds "" $gnet} err]} { tally 0 "clean layout generates ($err)"; puts "$pass passed, $fail failed"; return 1 }
     set cdl [file join $clean ref.cdl]
-    file copy -force [cdl] $cdl
     variable me
-    set jobs [list [list clean:drc [list tclsh $me drc -gds $cgds -dir [file join $clean drc]]] \
-                   [list clean:lvs [list tclsh $me lvs -gds $cgds -dir [file join $clean lvs] -cdl $cdl]]]
+    if {$clean_from eq ""} {
+        file copy -force [xschem_lvs] $gnet
+        if {[catch {gds $cgds "" $gnet} err]} { tally 0 "clean layout generates ($err)"; puts "$pass passed, $fail failed"; return 1 }
+        file copy -force [cdl] $cdl
+        set jobs [list [list clean:drc [list tclsh $me drc -gds $cgds -dir [file join $clean drc]]] \
+                       [list clean:lvs [list tclsh $me lvs -gds $cgds -dir [file join $clean lvs] -cdl $cdl]]]
+    } else {
+        if {[catch {clean_copy $clean_from $clean} err]} { tally 0 "clean layout taken from $clean_from ($err)"; puts "$pass passed, $fail failed"; return 1 }
+        flow::note "layout test: the clean layout, its DRC and LVS reports from $clean_from"
+        set jobs [list [list clean:drc [list tclsh $me drc -read -dir [file join $clean drc]]] \
+                       [list clean:lvs [list tclsh $me lvs -read -dir [file join $clean lvs]]]]
+    }
     set files [case_files]
     foreach f $files {
         set name [file rootname [file tail $f]]
@@ -755,22 +978,33 @@ proc lay::test {} {
 
 # ---------------------------------------------------------------------------------------------
 # Records for the checker: {ID cond value unit note}. LAY_DRC (violations), LAY_LVS (pass/fail),
-# and with pex 1 also PEX_REF (pass/fail, from lay::pex). Runs on a freshly generated layout.
-proc lay::records {{with_pex 0}} {
+# and with pex 1 also PEX_REF (pass/fail, from lay::pex; schematic: lay::pex's schematic side from
+# the caller). Runs on a freshly generated layout. Writes, under build/: gds/ref.gds (and ref.json),
+# with the netlist it was drawn from (gds/ref_input.spice) and the CDL LVS compared it against
+# (gds/ref.cdl), drc/ (the .lyrdb), lvs/run/ (the .lvsdb and ref_lvs.cdl): the clean layout that
+# lay::test -clean-from takes instead of making its own.
+proc lay::records {{with_pex 0} {schematic {}}} {
     variable build
     variable blocks
     variable laid_out
-    set gds [gds]
+    # the inputs kept beside the GDS: later runs of this flow (the PEX's LVS) rewrite build/netlist and
+    # build/lvs/ref.cdl
+    set input [file join $build gds ref_input.spice]
+    file mkdir [file dirname $input]
+    file copy -force [xschem_lvs] $input
+    set gds [gds "" "" $input]
+    set cdl [file join $build gds ref.cdl]
+    file copy -force [cdl] $cdl
     lassign [drc $gds [file join $build drc]] n rep
     set recs [list [list LAY_DRC ref $n errors "kit DRC, full deck, no density"]]
-    lassign [lvs $gds [file join $build lvs run]] ok rep
+    lassign [lvs $gds [file join $build lvs run] $cdl] ok rep
     lappend recs [list LAY_LVS ref [expr {$ok ? "pass" : "fail"}] "" [expr {$ok ? "MATCH, deep mode" : "MISMATCH: [lvs_first_reason $rep]"}]]
     # blocks with no layout yet: counted as not signed off, never left out
     foreach b $blocks {
         if {$b in $laid_out} continue
         lappend recs [list LAY_DRC $b none errors "no layout of $b yet"] [list LAY_LVS $b none "" "no layout of $b yet"]
     }
-    if {$with_pex} { lappend recs [lindex [pex $gds] 0] }
+    if {$with_pex} { lappend recs [lindex [pex $gds $schematic] 0] }
     return $recs
 }
 
@@ -796,8 +1030,9 @@ proc lay::setup {} {
     }
 }
 
-proc lay::run_all {form {only {}}} {
-    return [records [expr {[llength $only] == 0 || "PEX_REF" in $only}]]
+# schematic: lay::pex's schematic side from the caller (see lay::pex); without it the PEX simulates it.
+proc lay::run_all {form {only {}} {schematic {}}} {
+    return [records [expr {[llength $only] == 0 || "PEX_REF" in $only}] $schematic]
 }
 
 proc lay::main {argv} {
@@ -814,14 +1049,27 @@ proc lay::main {argv} {
         gds { puts [gds [opt $rest -out ""]] }
         drc {
             set gds [opt $rest -gds [file join $build gds ref.gds]]
-            lassign [drc $gds [opt $rest -dir [file join $build drc]]] n rep
+            if {"-read" in $rest} {
+                # the report of an earlier run in -dir, read again (lay::test -clean-from)
+                set dbs [glob -nocomplain -directory [opt $rest -dir [file join $build drc]] *.lyrdb]
+                if {![llength $dbs]} { flow::die "DRC: no .lyrdb report in [opt $rest -dir [file join $build drc]]" }
+                lassign [drc_read $dbs ref] n rep
+            } else {
+                lassign [drc $gds [opt $rest -dir [file join $build drc]]] n rep
+            }
             puts $rep
             puts "DRC: $n violations ([opt $rest -dir [file join $build drc]])"
             exit [expr {$n == 0 ? 0 : 1}]
         }
         lvs {
             set gds [opt $rest -gds [file join $build gds ref.gds]]
-            lassign [lvs $gds [opt $rest -dir [file join $build lvs run]] [opt $rest -cdl ""]] ok rep
+            if {"-read" in $rest} {
+                # the database of an earlier run in -dir against the netlist it was compared with there
+                set d [opt $rest -dir [file join $build lvs run]]
+                lassign [lvs_read $d [file join $d ref_lvs.cdl] ref] ok rep
+            } else {
+                lassign [lvs $gds [opt $rest -dir [file join $build lvs run]] [opt $rest -cdl ""]] ok rep
+            }
             puts $rep
             exit [expr {$ok ? 0 : 1}]
         }
@@ -848,11 +1096,28 @@ proc lay::main {argv} {
             puts $report
             exit [expr {[lindex $rec 2] eq "pass" ? 0 : 1}]
         }
-        test { exit [expr {[test] ? 1 : 0}] }
+        test {
+            set from [opt $rest -clean-from ""]
+            if {$from ne ""} { set from [file normalize $from] }
+            exit [expr {[test $from] ? 1 : 0}]
+        }
+        equiv {
+            # the equivalence cases (all, or those named), as the test command runs them
+            set names [lmap c [equiv_cases] { dict get $c name }]
+            if {[llength $rest]} { set names $rest }
+            set fail 0
+            foreach c [equiv_cases] {
+                if {[dict get $c name] ni $names} continue
+                lassign [equiv_judge $c [equiv [dict get $c name] {}]] ok text
+                puts "[expr {$ok ? {EQUIV PASS} : {EQUIV FAIL}}]  [dict get $c name]: $text"
+                if {!$ok} { incr fail }
+            }
+            exit [expr {$fail ? 1 : 0}]
+        }
         records {
             foreach r [records [expr {"-pex" in $rest}]] { puts [join $r \t] }
         }
-        default { flow::die "usage: tclsh flow/layout.tcl cdl|gds|drc|lvs|case|gate|pex|test|records ..." }
+        default { flow::die "usage: tclsh flow/layout.tcl cdl|gds|drc|lvs|case|gate|pex|equiv|test|records ..." }
     }
 }
 

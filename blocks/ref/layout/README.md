@@ -11,8 +11,10 @@ routing. Re-run it whenever the schematic or the sizes change; nothing in it is 
 | `make drc` | kit DRC `run_drc.py`, full deck (extra rules on), `--no_density`; the report read strictly by `drc_check.py` | `drc/*.lyrdb`, `drc/summary.txt`; exit 1 on any violation, 2 when the run or its report cannot be read in full |
 | `make lvs` | kit LVS `run_lvs.py --run_mode=deep` against the numeric CDL; `lvs_check.py` on the lvsdb, with the interface (the CDL's port order against `ref.sym`) | `lvs/ref.cdl`, `lvs/run/*.lvsdb`, `lvs/run/check.txt`; prints MATCH/MISMATCH, exit 1 on mismatch, 2 when the database cannot be read in full |
 | `make pex-setup` | venv `$FLOW_BUILD/pex-venv` (default `build/pex-venv`, or `PEX_VENV`; Python 3.12) with `klayout-pex` from `pex-requirements.txt`, every dependency pinned by `pex-constraints.txt` | |
-| `make pex` | klayout-pex 2.5D RC (TICER-reduced), `pex_post.py`, the reference benches on schematic and extracted netlists | `pex/ref_pex.spice`, `pex/report.txt`, `pex/records.tsv` (PEX_REF) |
+| `make pex` | klayout-pex 2.5D RC (TICER-reduced), `pex_post.py`, the reference benches on schematic and extracted netlists (records paired by ID and condition; the start-up transients on the extracted netlist with KLU) | `pex/ref_pex.spice`, `pex/report.txt`, `pex/records.tsv` (PEX_REF) |
 | `make layout-test` | DRC+LVS of the clean layout, the planted layout bugs in `tests/cases/layout/` and the gate cases, side by side (`FLOW_JOBS` at a time) | `layout_test/` (one folder per case); `TEST PASS/FAIL` lines, `N passed, N failed` |
+| `tclsh flow/layout.tcl test -clean-from DIR` | the same, on the clean layout that `lay::records` wrote in DIR (its build folder: `gds/ref.gds`, `gds/ref.json`, `gds/ref_input.spice`, `gds/ref.cdl`, `drc/`, `lvs/run/`), copied to `layout_test/clean/`; its DRC and LVS reports read again by the same strict readers (`drc -read`, `lvs -read`) instead of run again | as above |
+| `tclsh flow/layout.tcl equiv ?NAME?` | the equivalence cases (`lay::equiv_cases`): KLU against the default solver on the extracted netlist, one start-up figure each | `EQUIV PASS/FAIL` lines; decks in `sim/pex_equiv_default/`, `sim/pex_equiv_klu/` |
 
 Direct use: `tclsh flow/layout.tcl cdl|gds|drc|lvs|case|gate|pex|test|records ?-sch F? ?-sizes F?` (`-sch` and
 `-sizes` point the whole flow at another schematic or sizes file). `source flow/layout.tcl` and
@@ -118,9 +120,13 @@ just past the DRC limit: the clean report with one Act.b item added must read as
 
 ## Known limits
 
-- `make pex` takes about 8 minutes on 4 cores (kpex about 80-160 s on this layout, most of it in the
-  large capacitor plates; the rest are the benches twice, 33 start-up transients each). It is not part
-  of `layout-test`.
+- `make pex` takes about 3 minutes on 2 cores (the "after" run of 2026-12-18 in "Reference layout:
+  measured figures", solver paragraph: kpex 65-100 s on this layout, most of it in the large capacitor
+  plates; the rest are the benches twice, 33 start-up transients each, those on the extracted netlist
+  with KLU). It is not part of `layout-test`. `lay::pex` takes the schematic side from its caller
+  when given (`lay::pex ?gds? ?{recs LIST vref NUMBER}?`, through `lay::records`/`lay::run_all`): the
+  reference's short-form records of the same run; records are paired by ID and condition, and one
+  without its partner (other than the schematic's Monte Carlo rows) stops the run with its name.
 - The extracted netlist names the layout's nets after the schematic's: kpex's own LVS cross-reference
   (`lvs_names.py`) gives each anonymous net ($25) its schematic name (d), and `pex_post.py net --names`
   renames it and its wiring nodes, so the start-up benches can set internal nets on both netlists.
@@ -134,4 +140,5 @@ just past the DRC limit: the clean report with one Act.b item added must read as
   bugs, 3 gates that run a tool), then 12 quick gates. The same step before the one-grid-step,
   interface and gate cases took 61 s and 67 s on the same cores (5 layouts, 2 DRC and 4 LVS, one after
   another): the new cases add about 50 s. It repeats the clean DRC and LVS that the checker's
-  LAY_DRC/LAY_LVS records ran in step 6.
+  LAY_DRC/LAY_LVS records ran in step 6. With `-clean-from DIR` it takes them from the folder `lay::records` wrote
+  instead (the 2026-12-18 run of it, beside other runs on the same 2 cores: 32 passed, 0 failed).

@@ -55,6 +55,21 @@ read 18.5 us on the schematic and 21.8 us on the extracted netlist at tt: Vref o
 after the release, just outside the 1 % band; removing the parasitic capacitance of one net group at a
 time put the cause in the capacitance spread over the loop, not in the start-up wiring (21 fF on s and k).
 
+Solver of the extracted-netlist benches (`make pex` runs of 2026-12-18 in one build folder, pinned to
+2 cores, `FLOW_JOBS=2`; "before": the work tree of commit 338c20b, "after": with the start-up
+transients on the extracted netlist run with `.option klu`): the benches on the extracted netlist took
+620.0 CPU-s (332 s wall) before and 149.4 CPU-s (92 s wall, part of it beside a layout test on the
+same cores) after; the schematic side 26.7 and 27.3 CPU-s (default solver in both). Every figure of
+the report, the 45 pairs above and Vref of both netlists, read the same to the four digits the
+report prints. Tried on the way, in the same build folder: KLU with `noopiter` (which also avoids the
+singular-matrix warning of KLU's first operating-point step) gave 124.9 CPU-s but moved the .ic
+start-up cases (ss/-40/1.08 allhigh 7.91 -> 18.79 us, tt/27/1.20 halfon 14.53 -> 15.76 us), so it is not
+used; the dc and ac decks stay on the default solver until flow::ngspice accepts that recovered
+warning as flow::run_parallel does. The equivalence cases (`tclsh flow/layout.tcl equiv`) hold KLU
+against the default solver at tt/27/1.20 (run of 2026-12-18 in the same build folder, after the "after"
+run): zero 15.4112 us with both (1.7e-6 relative apart), allhigh 14.9153 us with both (1.8e-8 apart),
+against a tolerance of 1e-3 relative.
+
 Area: the 45 x 45 um MIM (2 025 um2) sits over the rows and costs no area; the paper's 0.0038 mm2 is
 for its own sizes in 0.18 um, without the dummies and rings.
 
