@@ -157,16 +157,23 @@ proc fsense::fuse_lines {} {
     } \n]
 }
 
-proc fsense::deck {c t v r stim control {moslib ""} {reslib ""}} {
+# op: how each analysis finds its operating point. direct: ngspice's default (a direct Newton iteration,
+# which on these decks does not converge: ~100 iterations lost, then dynamic gmin stepping), used by every
+# deck. gmin: straight to gmin stepping (.option noopiter), ~1/3 fewer operating-point iterations, but
+# rejected: on two mismatch samples at ff/125/1.32/res_wcs it reached a slightly different operating point
+# and moved the normal trip (0.37 % and 0.04 %; blocks/fsense/about.md, "Cheaper trip search"). Kept only
+# to repeat that comparison.
+proc fsense::deck {c t v r stim control {moslib ""} {reslib ""} {op direct}} {
     variable here
     variable cfuse
+    if {$op ni {direct gmin}} { flow::die "deck: op '$op' must be direct or gmin" }
     if {$moslib eq ""} { set moslib [flow::corner_lib $c] }
     if {$reslib eq ""} { set reslib ".lib cornerRES.lib res_$r" }
     set tb [flow::read_file [file join $here tb_fsense.spice]]
     set tb [string map [list @TRIM@ [flow::ref_trim_ties vdd vss] @LIB@ $moslib @RESLIB@ $reslib @INCLUDES@ [includes] @VDD@ $v @TEMP@ $t \
                             @FUSE@ [fuse_lines] @CFUSE@ $cfuse @STIM@ $stim] $tb]
     # rshunt: a planted open (floating gate) must still simulate, and read as a failure
-    return "$tb\n.option noinit rshunt=1e12\n.control\n$control\n.endc\n.end\n"
+    return "$tb\n.option noinit rshunt=1e12[expr {$op eq "gmin" ? " noopiter" : ""}]\n.control\n$control\n.endc\n.end\n"
 }
 
 # One sense per tran: SEN and EN high from the operating point, STB rising at 1 ns; OUT read at 14 ns.
@@ -197,11 +204,22 @@ proc fsense::set_level {lvl v} {
 # that window (an offset beyond it, a broken input), the search falls back to the wide bracket
 # nominal/2.5..nominal*2.5: its two ends are checked first, and only a bracket that holds the trip is
 # bisected (10 steps).
-proc fsense::ctl_bisect {v {tag ""} {search ""}} {
+# method carry (the default): the first level (normal) is searched as above; each later level starts from
+# the offset found before it. The comparator sees the same replica voltage at every level (one replica unit
+# into the same resistor), so its offset, the trip's ratio to the estimate, carries from level to level.
+# With that ratio the bisection's own grid cell (est/window x window^(2j/2^steps) .. one cell up) is
+# predicted and only its two ends are sensed: INTACT at the lower, BLOWN at the upper is the bisection's
+# final bracket, the same trip (for a decision monotone in R) in 2 senses instead of steps. Where an end reads
+# otherwise, the next cell on that side is tried with one more sense (its other end is known), up to
+# steps - 3 cells away (1 for search_mm, 3 for search_pvt: always fewer senses than the bisection); a cell at
+# the window's edge (where the bisection would fall back) or no hit within that reach goes to the full search
+# above. method bisect: the full search at every level (kept for the equivalence case, fsense::equiv).
+proc fsense::ctl_bisect {v {tag ""} {search ""} {method carry}} {
     variable levels
     variable tsim
     variable search_pvt
     if {$search eq ""} { set search $search_pvt }
+    if {$method ni {carry bisect}} { flow::die "trip search: method '$method' must be carry or bisect" }
     set window [dict get $search window]
     set steps [dict get $search steps]
     set tstep [dict get $search tstep]
@@ -209,8 +227,14 @@ proc fsense::ctl_bisect {v {tag ""} {search ""}} {
         flow::die "trip search: window '$window' must be > 1 and steps '$steps' a count >= 1"
     }
     set half [expr {$v / 2.0}]
+    # the bisection's grid: 2^steps cells of log width cw over est/window..est*window
+    set lnw [expr {log($window)}]
+    set ncell [expr {1 << $steps}]
+    set cw [expr {2.0 * $lnw / $ncell}]
+    set reach [expr {max(1, $steps - 3)}]
     set sense "tran $tstep $tsim\nmeas tran vo find v(out) at=[expr {$tsim - 1e-9}]\n"
-    set s "setplot const\n[sel sweep]"
+    set s "setplot const\n[sel sweep]let crat = 0\n"
+    set first 1
     foreach {lvl bits nom} $levels {
         append s [set_level $lvl $v]
         # estimate
@@ -220,20 +244,48 @@ proc fsense::ctl_bisect {v {tag ""} {search ""}} {
         append s "meas tran tsh when v(xfs.smp)=$half fall=1\nmeas tran vsf find v(xfs.sf) at=tsh\nmeas tran vsr find v(xfs.sr) at=tsh\n"
         append s "if vsf > 1e-3\n let est = $nom * vsr / vsf\nend\ndestroy tran1\nsetplot const\n"
         append s "echo \"FSEST $tag $lvl \$&est\"\n"
+        set full 1
+        if {$method eq "carry" && !$first} {
+            # the cell the carried offset predicts; its two ends sensed (full = 0: the cell holds the trip)
+            set full 0
+            append s "let full = 1\nlet dir = 0\nlet j = -1\nif crat > 0\n let j = floor((ln(crat) + $lnw) / $cw)\n if j >= 1\n  if j <= [expr {$ncell - 2}]\n   let full = 0\n  end\n end\nend\n"
+            set cell "est * exp(j * $cw - $lnw)"
+            set cellup "est * exp((j + 1) * $cw - $lnw)"
+            append s "if full = 0\n let lo = $cell\n let hi = $cellup\n let dir = 0\n"
+            append s " alter rf = \$&lo\n $sense if vo > $half\n  let dir = -1\n end\n destroy tran1\n setplot const\n"
+            append s " if dir = 0\n  alter rf = \$&hi\n  $sense  if vo < $half\n   let dir = 1\n  end\n  destroy tran1\n  setplot const\n end\n"
+            # an end that reads otherwise: the next cell on that side, one more sense each (its other end is
+            # known), up to reach cells away (reach = steps - 3: fewer senses than the bisection's steps)
+            append s " let w = 0\n while dir < 0\n  let j = j - 1\n  let hi = lo\n  let lo = $cell\n  if j < 1\n   let full = 1\n   let dir = 0\n  else\n"
+            append s "   alter rf = \$&lo\n   $sense   if vo < $half\n    let dir = 0\n   else\n    let w = w + 1\n    if w >= $reach\n     let full = 1\n     let dir = 0\n    end\n   end\n   destroy tran1\n   setplot const\n  end\n end\n"
+            append s " while dir > 0\n  let j = j + 1\n  let lo = hi\n  let hi = $cellup\n  if j > [expr {$ncell - 2}]\n   let full = 1\n   let dir = 0\n  else\n"
+            append s "   alter rf = \$&hi\n   $sense   if vo > $half\n    let dir = 0\n   else\n    let w = w + 1\n    if w >= $reach\n     let full = 1\n     let dir = 0\n    end\n   end\n   destroy tran1\n   setplot const\n  end\n end\nend\n"
+            # FSCARRY <tag> <level> <full> <j>: full 0: cell j held the trip, 1: the full search ran
+            append s "echo \"FSCARRY $tag $lvl \$&full \$&j\"\nlet tr = sqrt(lo*hi)\nif full > 0\n"
+        }
         # narrow bisection; movedlo/movedhi tell whether the decision changed inside the window
-        append s "let lo = est / $window\nlet hi = est * $window\nlet movedlo = 0\nlet movedhi = 0\nlet k = 0\n"
-        append s "while k < $steps\n setplot const\n let mid = sqrt(lo*hi)\n alter rf = \$&mid\n $sense"
-        append s " if vo > $half\n  let hi = mid\n  let movedhi = 1\n else\n  let lo = mid\n  let movedlo = 1\n end\n"
-        append s " destroy tran1\n let k = k + 1\nend\nsetplot const\nlet tr = sqrt(lo*hi)\n"
+        set b "let lo = est / $window\nlet hi = est * $window\nlet movedlo = 0\nlet movedhi = 0\nlet k = 0\n"
+        append b "while k < $steps\n setplot const\n let mid = sqrt(lo*hi)\n alter rf = \$&mid\n $sense"
+        append b " if vo > $half\n  let hi = mid\n  let movedhi = 1\n else\n  let lo = mid\n  let movedlo = 1\n end\n"
+        append b " destroy tran1\n let k = k + 1\nend\nsetplot const\nlet tr = sqrt(lo*hi)\n"
         # fallback: wide bracket, ends checked before bisecting it
-        append s "if movedlo * movedhi = 0\n let lo = [expr {$nom / 2.5}]\n let hi = [expr {$nom * 2.5}]\n let ok = 1\n"
-        append s " alter rf = \$&lo\n $sense if vo > $half\n  let ok = -2\n end\n destroy tran1\n"
-        append s " if ok > 0\n  alter rf = \$&hi\n  $sense  if vo < $half\n   let ok = -1\n  end\n  destroy tran1\n end\n"
-        append s " let k = 0\n if ok < 0\n  let k = 10\n end\n"
-        append s " while k < 10\n  setplot const\n  let mid = sqrt(lo*hi)\n  alter rf = \$&mid\n  $sense"
-        append s "  if vo > $half\n   let hi = mid\n  else\n   let lo = mid\n  end\n  destroy tran1\n  let k = k + 1\n end\n"
-        append s " setplot const\n let tr = sqrt(lo*hi)\n if ok < 0\n  let tr = ok\n end\nend\n"
+        append b "if movedlo * movedhi = 0\n let lo = [expr {$nom / 2.5}]\n let hi = [expr {$nom * 2.5}]\n let ok = 1\n"
+        append b " alter rf = \$&lo\n $sense if vo > $half\n  let ok = -2\n end\n destroy tran1\n"
+        append b " if ok > 0\n  alter rf = \$&hi\n  $sense  if vo < $half\n   let ok = -1\n  end\n  destroy tran1\n end\n"
+        append b " let k = 0\n if ok < 0\n  let k = 10\n end\n"
+        append b " while k < 10\n  setplot const\n  let mid = sqrt(lo*hi)\n  alter rf = \$&mid\n  $sense"
+        append b "  if vo > $half\n   let hi = mid\n  else\n   let lo = mid\n  end\n  destroy tran1\n  let k = k + 1\n end\n"
+        append b " setplot const\n let tr = sqrt(lo*hi)\n if ok < 0\n  let tr = ok\n end\nend\n"
+        if {$full} {
+            append s $b
+        } else {
+            append s " [string map {\n "\n "} [string trimright $b \n]]\nend\nsetplot const\n"
+        }
+        # the offset is taken from the first level only: the later levels scatter around it (on 5 mismatch
+        # samples at tt: within one cell of normal's, but up to two cells from each other)
+        if {$method eq "carry" && $first} { append s "let crat = 0\nif tr > 0\n let crat = tr / est\nend\n" }
         append s "echo \"FSTRIP $tag $lvl \$&tr\"\n"
+        set first 0
     }
     return $s
 }
@@ -337,13 +389,18 @@ proc fsense::bench_pvt {form} {
     variable reads
     set jl {}
     foreach cd [pvt_points $form] {
-        lassign $cd c t v r
-        set ctl "op\n[ctl_bias pvt]let ri = v(mi)/50e-6\nlet rb = v(mb)/50e-6\nlet rm = v(mm)/50e-6\n"
-        append ctl "echo \"FSMODEL \$&ri \$&rb \$&rm\"\n[ctl_bisect $v][ctl_reads $v]"
-        lappend jl [list pvt_${c}_${t}_${v}_$r [deck $c $t $v $r [stim_sweep] $ctl]]
+        lappend jl [pvt_job {*}$cd]
     }
     flow::note "  FS trip/reads: [llength $jl] PVT points, 3 levels, bisection ($flow::jobs parallel)"
     return $jl
+}
+
+# The trip deck of one PVT point: {name text}. op (deck) and method (ctl_bisect): the product's by default;
+# the old ones only for the equivalence cases.
+proc fsense::pvt_job {c t v r {op direct} {method carry} {prefix pvt}} {
+    set ctl "op\n[ctl_bias pvt]let ri = v(mi)/50e-6\nlet rb = v(mb)/50e-6\nlet rm = v(mm)/50e-6\n"
+    append ctl "echo \"FSMODEL \$&ri \$&rb \$&rm\"\n[ctl_bisect $v {} {} $method][ctl_reads $v]"
+    return [list ${prefix}_${c}_${t}_${v}_$r [deck $c $t $v $r [stim_sweep] $ctl {} {} $op]]
 }
 
 proc fsense::parse_pvt {outs form} {
@@ -368,16 +425,18 @@ proc fsense::parse_pvt {outs form} {
 # Monte Carlo decks: n samples at point c/t/v/r, chunks of mc_chunk samples, chunk i seeded seed + i (the
 # same seeds at every point: common random numbers). Job names <prefix>_<i>; prints FSBIAS/FSEST/FSTRIP
 # with tag mc<i>.<sample>.
-proc fsense::mc_jobs {prefix n c t v r moslib reslib search} {
+# op and method as pvt_job; chunks: the chunk indices to make (all by default).
+proc fsense::mc_jobs {prefix n c t v r moslib reslib search {op direct} {method carry} {chunks {}}} {
     variable seed
     variable mc_chunk
     set jl {}
     for {set i 0} {$i * $mc_chunk < $n} {incr i} {
+        if {[llength $chunks] && $i ni $chunks} continue
         set m [expr {min($mc_chunk, $n - $i * $mc_chunk)}]
         set ctl "setseed [expr {$seed + $i}]\nreset\nlet smp = 0\nwhile smp < $m\n op\n [string map {\n "\n "} [ctl_bias "mc$i.\$&smp"]]"
-        append ctl [string map {\n "\n "} [ctl_bisect $v "mc$i.\$&smp" $search]]
+        append ctl [string map {\n "\n "} [ctl_bisect $v "mc$i.\$&smp" $search $method]]
         append ctl "\n destroy all\n reset\n let smp = smp + 1\nend\n"
-        lappend jl [list ${prefix}_$i [deck $c $t $v $r [stim_sweep] $ctl $moslib $reslib]]
+        lappend jl [list ${prefix}_$i [deck $c $t $v $r [stim_sweep] $ctl $moslib $reslib $op]]
     }
     return $jl
 }
@@ -748,6 +807,88 @@ proc fsense::run_all {form {only {}}} {
         }
     }
     return $recs
+}
+
+# ---------------------------------------------------------------- equivalence cases
+# Each cheaper method of the benches against the method it replaced, at one point (the test command runs
+# them: fsense::equiv_cases lists them, fsense::equiv NAME RECS returns {old X new Y}). The old method is
+# reachable only through these cases (the method argument of fsense::ctl_bisect); the short and full forms
+# always use the new one.
+proc fsense::equiv_cases {} {
+    variable mc_chunk
+    variable seed
+    set nomk [cond tt 27 1.20 typ]
+    set cases {}
+    # tol 1e-4 relative: where the carried offset predicts the bisection's final cell, the trip is that cell's
+    # centre as with the full bisection (agreeing to the printed 6 digits); a wrong cell is a whole 0.24 % off.
+    lappend cases [dict create name fs_search_pvt id FS_TRIP cond $nomk/mhigh unit "x normal" kind rel tol 1e-4 \
+        what "trip search carrying the comparator's offset from the normal level (2 senses verify the predicted bisection cell) against the full bisection at every level, search_pvt (+-8 %, 6 steps): FS_TRIP margin-high/normal trip at tt/27/1.20/res_typ"]
+    # tol 1e-3 relative: the same samples give the same trips to 6 digits, so sigma/mu (~1 % from 5 trips of
+    # ~1e3 ohm) agrees to ~1e-4; one sample moved by one search cell (0.37 %) moves it by several %.
+    foreach {lvl txt} {mlow margin-low mhigh margin-high} {
+        lappend cases [dict create name fs_search_mm_$lvl id FS_RTRIP_SPREAD cond mm/$nomk/$lvl/chunk0/n=$mc_chunk unit % kind rel tol 1e-3 \
+            what "trip search carrying the comparator's offset against the full bisection at every level, search_mm (+-3 %, 4 steps): mismatch-only sigma/mu of the $txt trip over Monte Carlo chunk 0 ($mc_chunk samples, seed $seed) at tt/27/1.20/res_typ"]
+    }
+    return $cases
+}
+
+# Outputs of the equivalence decks, by job name (the mm chunk pair serves both fs_search_mm cases).
+namespace eval fsense { variable equiv_outs {} }
+
+proc fsense::equiv_run {jobs} {
+    variable equiv_outs
+    set todo {}
+    foreach j $jobs { if {![dict exists $equiv_outs [lindex $j 0]]} { lappend todo $j } }
+    if {[llength $todo]} {
+        dict for {name out} [flow::run_parallel fsense_equiv $todo] { dict set equiv_outs $name $out }
+    }
+    return [lmap j $jobs { dict get $equiv_outs [lindex $j 0] }]
+}
+
+proc fsense::equiv_trip_ratio {out lvl} {
+    set d [dict get [parse_trips $out] {}]
+    set n [dict get $d normal]
+    set l [dict get $d $lvl]
+    if {$n <= 0 || $l <= 0} { return fail }
+    return [expr {$l / $n}]
+}
+
+proc fsense::equiv_record {recs id cond} {
+    foreach r $recs { if {[lindex $r 0] eq $id && [lindex $r 1] eq $cond} { return [lindex $r 2] } }
+    return ""
+}
+
+proc fsense::equiv {name recs} {
+    variable search_mm
+    variable mc_chunk
+    set case ""
+    foreach c [equiv_cases] { if {[dict get $c name] eq $name} { set case $c } }
+    if {$case eq ""} { flow::die "no fuse-sense equivalence case '$name' (cases: [lmap c [equiv_cases] {dict get $c name}])" }
+    set id [dict get $case id]
+    set cnd [dict get $case cond]
+    switch -- $name {
+        fs_search_pvt {
+            set jobs [list [pvt_job tt 27 1.20 typ direct bisect eqbisect]]
+            set new [equiv_record $recs $id $cnd]
+            if {$new eq ""} { lappend jobs [pvt_job tt 27 1.20 typ direct carry eqnew] }
+            set outs [equiv_run $jobs]
+            set old [equiv_trip_ratio [lindex $outs 0] mhigh]
+            if {$new eq ""} { set new [equiv_trip_ratio [lindex $outs 1] mhigh] }
+        }
+        fs_search_mm_mlow - fs_search_mm_mhigh {
+            set lvl [expr {$name eq "fs_search_mm_mlow" ? "mlow" : "mhigh"}]
+            lassign [mc_lib local tt typ] moslib reslib
+            set jobs [concat [mc_jobs eqmm_bisect $mc_chunk tt 27 1.20 typ $moslib $reslib $search_mm direct bisect 0] \
+                          [mc_jobs eqmm_carry $mc_chunk tt 27 1.20 typ $moslib $reslib $search_mm direct carry 0]]
+            set res {}
+            foreach j $jobs out [equiv_run $jobs] {
+                lassign [dict get [mc_samples [dict create x_0 $out] x $mc_chunk] $lvl] mu sd good bad
+                lappend res [expr {$bad || $mu <= 0 ? "fail" : 100.0 * $sd / $mu}]
+            }
+            lassign $res old new
+        }
+    }
+    return [dict create old $old new $new]
 }
 
 # Curves and samples for the datasheet plots: trips.tsv (condition level ohm), mc.tsv (kind/level value).
