@@ -15,7 +15,7 @@ VENV := $(BUILD)/venv
 PIP_CACHE_DIR ?= $(BUILD)/cache/pip
 export PIP_CACHE_DIR
 
-.PHONY: help kit setup hand hand-check check gates test badinput characterize datasheet seq clean
+.PHONY: help kit setup hand hand-check check gates test badinput characterize datasheet seq clean run-costs
 
 help: ## list the targets
 	@grep -hE '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 16
@@ -50,6 +50,9 @@ characterize: kit setup pex-setup ## main job: full form of every bench, writes 
 
 badinput: ## bad-input tests: unknown kit, corner, -only row, floating terminal, open pin, non-matching fault (no bench runs)
 	tclsh flow/badinput_test.tcl
+
+run-costs: ## the job queue's expected run times (flow/run_costs.tsv) from the last test command's time table (build/times/test.tsv)
+	tclsh flow/queue.tcl costs
 
 seq: ## sequencer Icarus bench alone
 	tclsh blocks/seq/run_tb.tcl

@@ -49,17 +49,29 @@ set t0 [clock seconds]
 set res [flow::mkdir $flow::build results]
 
 if {$from eq ""} {
-    flow::note "characterize: hand analysis"
-    exec python3 [file join $root blocks ref hand ref_hand.py] >@ stderr 2>@ stderr
-
-    flow::note "characterize: full form of every bench (this takes hours on 6 cores)"
+    # one job queue (flow/queue.tcl) for every run: the hand analysis, then every block's full form, a
+    # task per block, each starting when what it reads is there (every block reads the sizes the hand
+    # analysis writes)
+    source [file join $root flow queue.tcl]
+    source [file join $root flow check.tcl]
+    flow::note "characterize: hand analysis, then the full form of every bench (hours on 6 cores); one queue, $flow::jobs runs at a time"
+    queue::task hand "lassign \[dict get \[flow::run_jobs steps \[list \[list hand \[list python3 [list [file join $root blocks ref hand ref_hand.py]]\]\]\]\] hand\] code out\nputs stderr \$out\nif {\$code} { exit \$code }"
     set tsv [file join $res full.tsv]
     set dumpdir [file join $res dump]
-    # the checker exits 1 when a point fails: its table is the result either way
-    catch {exec tclsh [file join $root flow check.tcl] -form full -out $tsv -dump $dumpdir 2>@ stderr} table
-    regsub {\nchild process exited abnormally$} $table {} table
-    flow::write_file [file join $res full.txt] "$table\n"
-    if {![file exists $tsv]} { flow::die "the checker did not finish; see above" }
+    file delete -force $tsv $dumpdir
+    set names [check::tasks full full {} "" {} $dumpdir {} hand]
+    queue::run
+    lassign [queue::summary [file join $flow::build times characterize.tsv]] wall cpu eff text
+    flow::note $text
+    flow::write_file [file join $flow::build times characterize_summary.txt] "$text\n"
+    if {[dict get [queue::result hand] status] ne "ok"} { flow::die "the hand analysis stopped:\n[dict get [queue::result hand] out]" }
+    lassign [check::gather $names] recs errors_hits errors
+    if {[llength $errors]} { flow::die "the checker did not finish:\n[join $errors \n]" }
+    # the checker's table (a point that fails is a result like any other)
+    set fh [open [file join $res full.txt] w]
+    check::report $recs full {} $tsv "" $fh
+    close $fh
+    set table [flow::read_file [file join $res full.txt]]
     set summary [lindex [regexp -all -inline -line {^\d+ passed, \d+ failed$} $table] end]
 } else {
     set tsv $from

@@ -14,6 +14,7 @@
 
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] spec.tcl]
+source [file join [file dirname [info script]] queue.tcl]
 
 namespace eval check {
     # built blocks, in the order their benches need each other: namespace, bench file, the spec IDs it
@@ -31,6 +32,7 @@ namespace eval check {
     variable only {}
     variable out ""
     variable dump ""
+    variable corners {}
 }
 
 proc check::usage {} {
@@ -56,7 +58,7 @@ proc check::parse_args {argv} {
             -form  { if {$v ni {short full}} { flow::die "unknown form '$v' (short or full)" }; set form $v }
             -fault { if {![file exists $v]} { flow::die "no fault file $v" }; set flow::fault [file normalize $v] }
             -only  { set only [split $v ,] }
-            -corners { flow::select_corners [split $v ,] }
+            -corners { flow::select_corners [split $v ,]; set corners [split $v ,] }
             -out   { set out $v }
             -dump  { set dump $v }
             default { usage }
@@ -81,59 +83,131 @@ proc check::fmt_line {id cond value unit lim paper result} {
                 [string range $paper 0 27] $result]
 }
 
-proc check::run {} {
-    variable form
-    variable only
-    variable out
+# The queue tasks of one check: one task per block that measures an ID of only (all without it), each in
+# an interpreter and a build folder of its own (build/<tag>/<block>). tag names the run (short, fault
+# names); fault: a planted fault file ("" none); corners: MOS corners to keep ({} all); dump: a folder for
+# the curves and MC samples ("" none); stop: the spec IDs whose failure ends the block's run early (a
+# planted fault's first catching point: {} runs every bench); after: tasks every block task waits for;
+# hand: the task that writes the hand analysis' sizing (ref's REF_HAND reads it). Returns the task names.
+proc check::tasks {tag form only {fault ""} {corners {}} {dump ""} {stop {}} {after {}} {hand ""}} {
     variable blocks
-    if {[catch {spec::read} spec]} { flow::die $spec }
-    if {[catch {spec::read_known} known]} { flow::die $known }
-    check_only $spec
-    flow::require_kit
-    # blocks to run: those that measure an ID of -only (all without it)
-    set run {}
+    set names {}
     foreach {ns bench ids info} $blocks {
         if {[llength $only]} {
             set hit 0
             foreach o $only { foreach g [concat $ids $info] { if {[string match $g $o]} { set hit 1 } } }
             if {!$hit} continue
         }
-        lappend run $ns $bench
+        set setup ""
+        if {$fault ne ""} { append setup [list set flow::fault $fault] \n }
+        if {[llength $corners]} { append setup [list flow::select_corners $corners] \n }
+        if {[llength $stop]} {
+            # the first failing figure of a named row that is not already a known failure ends the run
+            append setup [list source [file join $flow::root flow spec.tcl]] \n
+            append setup "set ::check_stop [list $stop]\nset ::check_rows \[spec::read\]\nset ::check_known \[spec::read_known\]\n"
+            append setup {proc flow::enough {recs} {
+    foreach l [spec::judge_records $::check_rows $recs $::check_stop] {
+        lassign $l id chk cond value unit lim paper res
+        if {$res eq "FAIL" && ![spec::unmeasured $value] && [spec::known_index $::check_known $id $chk $cond] < 0} { return 1 }
     }
-    # a planted fault must match an instance of the schematics this run netlists, before any bench runs
-    if {$flow::fault ne ""} { flow::fault_precheck $flow::fault [flow::block_schematics] }
-    set recs {}
-    foreach {ns bench} $run {
-        uplevel #0 [list source [file join $flow::root $bench]]
-        flow::note "check: $ns, $form form[expr {$flow::fault ne {} ? ", fault [file tail $flow::fault]" : ""}]"
-        ${ns}::setup
-        lappend recs {*}[${ns}::run_all $form $only]
-        variable dump
-        if {$dump ne "" && [info commands ::${ns}::dump] ne ""} { ::${ns}::dump [file join $dump $ns] }
+    return 0
+}
+}
+        }
+        set dep $after
+        # the hand analysis' own sizing (build/hand) is read by ref's REF_HAND bench
+        if {$ns eq "ref" && $hand ne ""} { lappend dep $hand }
+        set script "source [list [file join $flow::root $bench]]\nflow::require_kit\n${ns}::setup\n"
+        set extra_arg ""
+        if {$ns eq "lay" && $fault eq "" && ![llength $corners] && "$tag:ref" in $names} {
+            # the layout's PEX takes its schematic side from ref's records of the same run (the same decks
+            # at the same points), instead of simulating them again; ref stopped: the PEX runs both sides
+            # (lay::pex waits for ref's task once its own layout, checks, extraction and extracted benches have run)
+            append script "proc ::ref_side {} {\n    set r \[queue_await [list $tag:ref]\]\n"
+            append script "    if {\[dict get \$r status\] eq {ok} && \[dict exists \$r value extra tt/27/1.20\]} { return \[dict create recs \[dict get \$r value recs\] vref \[dict get \$r value extra tt/27/1.20\]\] }\n    return {}\n}\n"
+            set extra_arg " {await ::ref_side}"
+        }
+        append script "set recs \[${ns}::run_all [list $form] [list $only]$extra_arg\]\n"
+        if {$dump ne ""} { append script "if {\[info commands ::${ns}::dump\] ne {}} { ::${ns}::dump [list [file join $dump $ns]] }\n" }
+        append script [expr {$ns eq "ref" ? "set extra \$ref::vref_op\n" : "set extra {}\n"}]
+        append script "return \[dict create recs \$recs hits \$flow::fault_hits extra \$extra\]\n"
+        set name $tag:$ns
+        queue::task $name $script -after $dep -build [file join $flow::build $tag $ns] -setup $setup
+        lappend names $name
     }
-    flow::fault_used
+    return $names
+}
 
+# The records of a check's tasks (queue::run has run them): {recs hits errors}; errors: one line per task
+# that stopped (its exit code and its last lines).
+proc check::gather {names} {
+    set recs {}
+    set hits 0
+    set errors {}
+    foreach n $names {
+        set r [queue::result $n]
+        if {[dict get $r status] ne "ok"} {
+            set tail [lrange [split [string trim [dict get $r out]] \n] end-5 end]
+            lappend errors "$n stopped (exit [dict get $r code]): [join $tail { | }]"
+            continue
+        }
+        set v [dict get $r value]
+        lappend recs {*}[dict get $v recs]
+        incr hits [dict get $v hits]
+    }
+    return [list $recs $hits $errors]
+}
+
+# Judge the records, print the table, write -out; returns the count of failed figures.
+proc check::report {recs form only out {faultname ""} {chan stdout}} {
+    if {[catch {spec::read} spec]} { flow::die $spec }
+    if {[catch {spec::read_known} known]} { flow::die $known }
     if {[catch {spec::judge_records $spec $recs $only [info_ids]} lines]} { flow::die $lines }
     set pass 0
     set fail 0
-    puts [fmt_line ID condition measured unit limit paper result]
+    puts $chan [fmt_line ID condition measured unit limit paper result]
     foreach l $lines {
         lassign $l id chk cond value unit lim paper res note
         if {$res eq "info"} {
-            puts [fmt_line $id $cond $value $unit - - "info  $note"]
+            puts $chan [fmt_line $id $cond $value $unit - - "info  $note"]
             continue
         }
         if {$res eq "PASS"} { incr pass } else { incr fail }
         set k [spec::known_index $known $id $chk $cond]
         if {$k >= 0} { append note " \[on the known-failure list: [spec::known_reason [lindex $known $k]]\]" }
-        puts [fmt_line $id $cond $value $unit "$chk $lim" $paper "$res  $note"]
+        puts $chan [fmt_line $id $cond $value $unit "$chk $lim" $paper "$res  $note"]
     }
     if {$out ne ""} {
-        flow::write_file $out "[flow::records_header $form[expr {$flow::fault ne "" ? "-fault-[file rootname [file tail $flow::fault]]" : ""}]]\n[join [lmap l $lines {join $l \t}] \n]\n"
+        flow::write_file $out "[flow::records_header $form[expr {$faultname ne "" ? "-fault-$faultname" : ""}]]\n[join [lmap l $lines {join $l \t}] \n]\n"
     }
-    puts "$pass passed, $fail failed"
+    puts $chan "$pass passed, $fail failed"
     return $fail
 }
 
-check::parse_args $argv
-exit [expr {[check::run] ? 1 : 0}]
+proc check::run {} {
+    variable form
+    variable only
+    variable out
+    variable dump
+    variable corners
+    if {[catch {spec::read} spec]} { flow::die $spec }
+    if {[catch {spec::read_known} known]} { flow::die $known }
+    check_only $spec
+    flow::require_kit
+    # a planted fault must match an instance of the schematics this run netlists, before any bench runs
+    if {$flow::fault ne ""} { flow::fault_precheck $flow::fault [flow::block_schematics] }
+    set names [tasks check $form $only $flow::fault $corners $dump]
+    queue::run
+    lassign [gather $names] recs hits errors
+    lassign [queue::summary [file join $flow::build times check_$form.tsv]] wall cpu eff text
+    flow::note $text
+    if {[llength $errors]} { flow::die [join $errors \n] }
+    if {$flow::fault ne "" && !$hits} { flow::die "fault file $flow::fault matched no instance in any netlist of this run" }
+    return [report $recs $form $only $out [expr {$flow::fault ne "" ? [file rootname [file tail $flow::fault]] : ""}]]
+}
+
+# (a library for the test command and the main job: sourcing this file does not run it)
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    check::parse_args $argv
+    exit [expr {[check::run] ? 1 : 0}]
+}

@@ -16,6 +16,9 @@ namespace eval flow {
     # FLOW_BUILD moves all generated files (netlists, decks, results) elsewhere, so that parallel
     # runs (a sizing sweep beside a checker run) do not share folders
     variable build [expr {[info exists ::env(FLOW_BUILD)] ? [file normalize $::env(FLOW_BUILD)] : [file join $root build]}]
+    # the build folder of the whole run: a task of the job queue (flow/queue.tcl) runs in a folder of
+    # its own (flow::build), and reads what the run's other steps made (the hand analysis) from here
+    variable build_root $build
     # the klayout-pex venv (make pex-setup): in the build folder, or one shared through PEX_VENV
     # (the Makefile exports the same)
     variable pex_venv [expr {[info exists ::env(PEX_VENV)] && $::env(PEX_VENV) ne "" ? [file normalize $::env(PEX_VENV)] : [file join $build pex-venv]}]
@@ -26,6 +29,7 @@ namespace eval flow {
     # instance lines it changed over the run (a fault that changes nothing is an error: flow::fault_used)
     variable fault ""
     variable fault_hits 0
+    variable netlist_calls 0
     # A wall-clock limit on one ngspice run only stops a hung simulator (the longest deck takes
     # minutes), with the message "ngspice hung on X: stopped after N s"; it never decides a figure.
     variable ngspice_hung_after 3600
@@ -163,9 +167,12 @@ proc flow::netlist {sch {kind spice}} {
     # xschem runs in the schematic's folder (below): a relative path would not reach it from there
     set sch [file normalize $sch]
     set name [file rootname [file tail $sch]]
-    set out [mkdir $build netlist $kind]
+    # xschem writes into a folder of this call's own; the netlist then replaces build/netlist/<kind>/<name>.spice
+    # in one rename, so that a run reading the old one (another task of the queue) never sees it half written
+    set final [file join [mkdir $build netlist $kind] $name.spice]
+    variable netlist_calls
+    set out [mkdir $build netlist tmp [pid]_[incr netlist_calls]_[clock clicks]]
     set target [file join $out $name.spice]
-    file delete -force $target
     set rc [file join $kit libs.tech xschem xschemrc]
     # a hierarchy may span block folders (top.sch places every block, latch.sch its bit cell): each
     # block folder goes on xschem's symbol path
@@ -195,7 +202,7 @@ proc flow::netlist {sch {kind spice}} {
     set msg [string trim [regsub -all -line {^child process exited abnormally$} $msg ""]]
     if {$code == 124} { die "xschem hung on $sch: stopped after $xschem_hung_after s" }
     set failed "xschem could not netlist $sch (exit $code; 10 means an unconnected pin, a net that only inputs see, or a missing symbol)"
-    if {![file exists $target]} { die "$failed[expr {$msg ne "" ? "\n$msg" : ""}]" }
+    if {![file exists $target]} { file delete -force $out; die "$failed[expr {$msg ne "" ? "\n$msg" : ""}]" }
     set text [read_file $target]
     if {[regexp -line {^\*.*IS MISSING.*$} $text bad]} { die "netlist of $sch: $bad" }
     if {![regexp -line {^(?:\*\*)?\.subckt (\S+)(.*)$} $text -> sub pins]} {
@@ -225,7 +232,9 @@ proc flow::netlist {sch {kind spice}} {
     variable fault
     if {$fault ne ""} { set text [apply_fault $text $fault] }
     write_file $target $text
-    return $target
+    file rename -force $target $final
+    file delete -force $out
+    return $final
 }
 
 # Terminal names of the kit devices, for the messages of flow::connection_problems.
@@ -580,20 +589,17 @@ proc flow::spiceinit {dir} {
     write_file [file join $dir .spiceinit] "[read_file [file join $kit libs.tech ngspice .spiceinit]]\nset num_threads=1\n"
 }
 
-# Run one ngspice deck (text) in its own folder under build/sim; returns stdout.
+# Run one ngspice deck (text) in its own folder under build/sim; returns stdout. (A job of its own: in
+# a queued run, flow/queue.tcl, other runs go on while it waits.)
 proc flow::ngspice {name deck} {
     variable build
-    variable kit
+    variable ngspice_hung_after
     set dir [mkdir $build sim $name]
     spiceinit $dir
     set path [file join $dir $name.cir]
     write_file $path $deck
-    set old [pwd]
-    cd $dir
-    variable ngspice_hung_after
-    set status [catch {exec timeout $ngspice_hung_after ngspice -b $path 2>@1} out opts]
-    cd $old
-    if {$status && [lindex [dict get $opts -errorcode] 0] eq "CHILDSTATUS" && [lindex [dict get $opts -errorcode] 2] == 124} {
+    lassign [dict get [run_jobs ngspice [list [list $name [list timeout $ngspice_hung_after ngspice -b $path] $dir]]] $name] code out
+    if {$code == 124} {
         die "ngspice hung on $path: stopped after $ngspice_hung_after s"
     }
     if {[regexp -line {^(Error:.*|.*fatal error.*|.*singular matrix.*|.*simulation\(s\) aborted.*|.*Timestep too small.*)$} $out -> bad]} {
@@ -633,6 +639,11 @@ proc flow::corner_lib {corner} {
     check_corner $corner
     return ".lib cornerMOSlv.lib mos_$corner"
 }
+
+# Whether a check may stop before its remaining benches: a planted fault's check stops at the first
+# figure that catches it (flow/check.tcl, first catch); a block's run_all asks after each bench. recs:
+# the records so far. Never, unless the check says otherwise.
+proc flow::enough {recs} { return 0 }
 
 proc flow::fmt {v {digits 4}} {
     if {[string is double -strict $v]} { return [format "%.${digits}g" $v] }
@@ -681,6 +692,12 @@ proc flow::run_parallel {group decks} {
 # Prints one progress line per finished job (label). Returns dict name -> {exit-code output}, in the
 # order of joblist. The commands must stop by themselves; every job is waited for before this returns.
 proc flow::run_jobs {label joblist} {
+    # inside a task of the one job queue (flow/queue.tcl): the queue runs them, longest first, with every
+    # other task's runs; this task waits meanwhile
+    if {[llength [info commands ::queue_submit]] && [info coroutine] ne ""} {
+        ::queue_submit [info coroutine] $label $joblist
+        return [yield]
+    }
     variable jobs_out {}
     variable jobs_code {}
     variable jobs_running 0
@@ -694,7 +711,7 @@ proc flow::run_jobs {label joblist} {
             lassign $job name cmd dir
             set old [pwd]
             if {$dir ne ""} { cd $dir }
-            set fh [open |[list {*}$cmd 2>@1] r]
+            set fh [open |[list {*}$cmd </dev/null 2>@1] r]
             cd $old
             fconfigure $fh -blocking 0
             dict set jobs_out $name ""
@@ -703,7 +720,7 @@ proc flow::run_jobs {label joblist} {
         }
         vwait flow::jobs_running
         incr done
-        note "    $label: $done of $n runs done"
+        if {$n > 1} { note "    $label: $done of $n runs done" }
     }
     set res {}
     foreach job $joblist {

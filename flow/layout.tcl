@@ -433,6 +433,9 @@ proc lay::extract {gds} {
 # tt/27/1.20 (ref::vref_op). Without it both sides run here. The records are paired by (id, cond):
 # an extracted record without its schematic partner, or a schematic corner record without its
 # extracted one, stops the run with its name.
+# schematic may also be {await CMD}: CMD (a command prefix) gives that dict, or {} for "simulate it
+# here", when the extracted side has run (a task of the job queue waits there for the reference's
+# task, instead of before its layout, DRC, LVS and extraction).
 proc lay::pex {{gds ""} {schematic {}}} {
     variable build
     variable sch
@@ -440,6 +443,11 @@ proc lay::pex {{gds ""} {schematic {}}} {
     variable pex_deck_options
     if {$gds eq ""} { set gds [file join $build gds ref.gds] }
     if {![file exists $gds]} { flow::die "no layout $gds (run: make gds)" }
+    set later ""
+    if {[llength $schematic] == 2 && [lindex $schematic 0] eq "await"} {
+        set later [lindex $schematic 1]
+        set schematic {}
+    }
     if {[llength $schematic]} {
         if {[catch {dict size $schematic}] || ![dict exists $schematic recs] || ![dict exists $schematic vref]} {
             flow::die "lay::pex: the schematic side must be a dict {recs LIST vref NUMBER}, not '[string range $schematic 0 200]'"
@@ -455,7 +463,7 @@ proc lay::pex {{gds ""} {schematic {}}} {
     flow::require_kit
     set ids {REF_TC REF_LR REF_PSRR100 REF_TSTART}
     set res {}
-    set kinds {schematic layout}
+    set kinds [expr {$later ne "" ? {layout schematic} : {schematic layout}}]
     if {[llength $schematic]} {
         dict set res schematic recs [dict get $schematic recs]
         dict set res schematic vref [dict get $schematic vref]
@@ -463,6 +471,18 @@ proc lay::pex {{gds ""} {schematic {}}} {
     }
     set keep $flow::build
     foreach kind $kinds {
+        if {$kind eq "schematic" && $later ne ""} {
+            # the schematic side from the caller, now that the extracted side has run
+            set got [{*}$later]
+            if {[llength $got]} {
+                if {[catch {dict size $got}] || ![dict exists $got recs] || ![dict exists $got vref] || ![string is double -strict [dict get $got vref]]} {
+                    flow::die "lay::pex: the schematic side must be a dict {recs LIST vref NUMBER}, not '[string range $got 0 200]'"
+                }
+                dict set res schematic recs [dict get $got recs]
+                dict set res schematic vref [dict get $got vref]
+                continue
+            }
+        }
         # own netlist and simulation folders, so a concurrent checker run is not disturbed
         set flow::build [file join $keep pex [string range $kind 0 2]]
         if {$kind eq "schematic"} {

@@ -1,25 +1,38 @@
 #!/usr/bin/env tclsh
 # The test command (make test, .ci/run): every check counts once, the last line is
 # "N passed, N failed, N skipped" (skipped = figures on the known-failure list, each printed with its
-# reason at the end; nothing else is skipped). Steps:
-#   1. gates: the checker's own judging, every spec row just inside and just past its limits
+# reason at the end; nothing else is skipped). Every run of every step goes into one job queue
+# (flow/queue.tcl): longest expected run first, FLOW_JOBS at a time, each step starting as soon as what it
+# reads is done; a step's section prints when the step has ended. The steps:
+#   1. gates: the checker's own judging, every spec row just inside and just past its limits; 1b. the
+#      job queue's own test (flow/queue_test.tcl)
 #   2. spec-check: spec tsv and the benches' conditions against ../shared/spec/fuse_reader_spec.md
 #   3. bad input: unknown kit (nokit), unknown corner, -only typo, floating terminal, unmatched fault
 #   4. hand analysis reproduces blocks/ref/ref_sizes.spice (the one source of sizes)
 #   5. the sequencer's self-checking Icarus bench
-#   6. the short-form checker: each judged figure counts; a spec row with no record fails unless it is
-#      on tests/cases/known_failures.tsv; a listed figure that passes, or an entry that matches
-#      nothing, fails the run
-#   7. planted faults (tests/cases/*.fault): each must be caught by the spec row it names
+#   6. the short-form checker, a task per block: each judged figure counts; a spec row with no record
+#      fails unless it is on tests/cases/known_failures.tsv; a listed figure that passes, or an entry that
+#      matches nothing, fails the run
+#   7. planted faults (tests/cases/*.fault): each must be caught by the spec row it names. A fault's
+#      check runs at tt first and stops at the first figure that catches it (flow::enough); the other
+#      short-form corners run only where tt misses
 #   8. layout: DRC/LVS of the clean layout, the planted layout bugs (tests/cases/layout/: generator
 #      patches, edits of a copy of the generator's or of the schematic netlist) and the gate cases
-#      (each check fed a removed or garbled report or input must stop), side by side; each planted
-#      bug prints as caught or missed
+#      (each check fed a removed or garbled report or input must stop); each planted bug prints as
+#      caught or missed
+#   9. the equivalence cases: each cheaper method (a bench's <ns>::equiv_cases) against the method it
+#      replaced, at one point, within the tolerance written beside it
+#  10. the short-form datasheets against the committed ones
+#  11. every figure, block and planted fault against the list of figures not yet met
+# At the end: the per-run time table (build/times/test.tsv: run, CPU-s, wall, start, end) and a summary
+# (wall, CPU-s, efficiency, the five longest runs).
 
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] spec.tcl]
 # the md's blocks and planted faults (speccheck::required), read as spec-check reads them
 source [file join [file dirname [info script]] spec_check.tcl]
+source [file join [file dirname [info script]] queue.tcl]
+source [file join [file dirname [info script]] check.tcl]
 
 set root $flow::root
 set passed 0
@@ -33,28 +46,9 @@ proc tally {ok what} {
     flush stdout
 }
 
-# Run a command, echo its output as it comes, return {exit-code output}.
-proc run {args} {
-    set fh [open "|[list {*}$args 2>@1]" r]
-    set out ""
-    while {[gets $fh line] >= 0} {
-        puts $line
-        flush stdout
-        append out $line \n
-    }
-    set code 0
-    if {[catch {close $fh} msg opts]} {
-        set ec [dict get $opts -errorcode]
-        set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
-    }
-    return [list $code $out]
-}
-
-# A step that is a test script of its own: count its TEST PASS/FAIL lines; it must end with its summary.
-# Returns its output.
-proc substep {label args} {
+# A step's output that holds TEST PASS/FAIL lines of its own: count them; it must end with its summary.
+proc count_lines {label out code} {
     global passed failed failures
-    lassign [run {*}$args] code out
     set n 0
     foreach line [split $out \n] {
         if {[regexp {^TEST (PASS|FAIL)\s+(.*)$} $line -> res what]} {
@@ -63,7 +57,18 @@ proc substep {label args} {
         }
     }
     if {!$n || ![regexp -line {^\d+ passed, \d+ failed} $out]} { tally 0 "$label ran to its summary (exit $code)" }
-    return $out
+}
+
+# A step that is one command (a job of the queue): its task returns {exit-code output}.
+proc command_task {name args} {
+    queue::task $name "return \[dict get \[flow::run_jobs steps \[list \[list [list $name] [list $args]\]\]\] [list $name]\]" -then step_done
+}
+
+# The text a step task printed and its result, for its section.
+proc task_out {name} {
+    set r [queue::result $name]
+    if {[dict get $r status] ne "ok"} { return [list [dict get $r code] [dict get $r out]] }
+    return [dict get $r value]
 }
 
 if {[catch {spec::read_known} known]} { flow::die $known }
@@ -72,88 +77,241 @@ if {[catch {speccheck::required_default} req]} { flow::die "reading the specific
 flow::require_kit
 set t0 [clock seconds]
 
-puts "== 1. gates: the checker against every spec row's limits"
-substep gates tclsh [file join $root flow gates.tcl]
-
-puts "== 2. spec-check: spec tsv and bench conditions against ../shared/spec/fuse_reader_spec.md"
-substep spec-check tclsh [file join $root flow spec_check_test.tcl]
-
-puts "== 3. bad input"
-substep "bad input" tclsh [file join $root flow badinput_test.tcl]
-
-puts "== 4. hand analysis"
-lassign [run python3 [file join $root blocks ref hand ref_hand.py] --check] code out
-tally [expr {$code == 0 && [string match "*is up to date*" $out]}] "hand analysis reproduces ref_sizes.spice"
-
-puts "== 5. sequencer (Icarus)"
-lassign [run tclsh [file join $root blocks seq run_tb.tcl]] code out
-set ok [regexp -line {^(\d+) passed, (\d+) failed$} [string trim $out] -> p f]
-tally [expr {$code == 0 && $ok && $p > 0 && $f == 0}] "sequencer bench ([expr {$ok ? "$p passed, $f failed" : "no summary"}])"
-
-puts "== 6. checker, short form"
-set tsv [file join $flow::build results short.tsv]
-file delete -force $tsv
-# (-dump: the curves and MC samples, for redrawing the plots from this run: characterize.tcl -dump)
-file delete -force [file join $flow::build results dump]
-lassign [run tclsh [file join $root flow check.tcl] -form short -out $tsv -dump [file join $flow::build results dump]] code out
-set lines {}
-if {![file exists $tsv] || ![regexp -line {^\d+ passed, \d+ failed$} $out]} {
-    tally 0 "checker ran to its summary"
-} else {
-    set lines [flow::read_records $tsv]
+# ---- the steps' sections, printed as each step ends --------------------------------------------------
+proc step_done {name} {
+    global root
+    lassign [task_out $name] code out
+    switch -- $name {
+        gates {
+            puts "== 1. gates: the checker against every spec row's limits"
+            puts -nonewline $out
+            count_lines gates $out $code
+        }
+        queue {
+            puts "== 1b. the job queue's own test (shell jobs: order, side by side, exit, errors, stall, time table)"
+            puts -nonewline $out
+            count_lines queue $out $code
+        }
+        spec-check {
+            puts "== 2. spec-check: spec tsv and bench conditions against ../shared/spec/fuse_reader_spec.md"
+            puts -nonewline $out
+            count_lines spec-check $out $code
+        }
+        badinput {
+            puts "== 3. bad input"
+            puts -nonewline $out
+            count_lines "bad input" $out $code
+        }
+        hand {
+            puts "== 4. hand analysis"
+            puts -nonewline $out
+            tally [expr {$code == 0 && [string match "*is up to date*" $out]}] "hand analysis reproduces ref_sizes.spice"
+        }
+        seq {
+            puts "== 5. sequencer (Icarus)"
+            puts -nonewline $out
+            set ok [regexp -line {^(\d+) passed, (\d+) failed$} [string trim $out] -> p f]
+            tally [expr {$code == 0 && $ok && $p > 0 && $f == 0}] "sequencer bench ([expr {$ok ? "$p passed, $f failed" : "no summary"}])"
+        }
+    }
+    flush stdout
 }
 
+command_task gates tclsh [file join $root flow gates.tcl]
+command_task queue tclsh [file join $root flow queue_test.tcl]
+command_task spec-check tclsh [file join $root flow spec_check_test.tcl]
+command_task badinput tclsh [file join $root flow badinput_test.tcl]
+command_task hand python3 [file join $root blocks ref hand ref_hand.py] --check
+command_task seq tclsh [file join $root blocks seq run_tb.tcl]
+
+# ---- 6. the short-form checker ----------------------------------------------------------------------
+set tsv [file join $flow::build results short.tsv]
+set dumpdir [file join $flow::build results dump]
+file delete -force $tsv $dumpdir
+set lines {}
+set short_tasks [check::tasks short short {} "" {} $dumpdir {} {} hand]
+proc short_done {name} {
+    global short_tasks tsv lines
+    puts "== 6. checker, short form"
+    lassign [check::gather $short_tasks] recs hits errors
+    foreach n $short_tasks { puts -nonewline [regsub -all -line {^\[\d+/\d+\].*\n} [dict get [queue::result $n] out] ""] }
+    if {[llength $errors]} {
+        foreach e $errors { puts "error: $e" }
+        tally 0 "checker ran to its summary"
+    } else {
+        check::report $recs short {} $tsv
+        set lines [flow::read_records $tsv]
+    }
+    flush stdout
+}
+queue::task short {return {}} -after $short_tasks -then short_done
+
+# ---- 7. planted faults ------------------------------------------------------------------------------
 # planted faults of the specification: "kind block" -> list of caught|missed (every fault file tagged
 # "# planted: kind block" must be caught)
 set planted {}
 proc planted_tags {path} {
     return [lmap {- k b} [regexp -all -line -inline {^#\s*planted:\s*(\S+)\s+(\S+)\s*$} [flow::read_file $path]] { list $k $b }]
 }
+# the short form's MOS corners, tt first: a fault's check runs at the first, the others where it misses
+set short_corners {}
+foreach cd [flow::conditions short] { if {[lindex $cd 0] ni $short_corners} { lappend short_corners [lindex $cd 0] } }
+set short_corners [concat [lsearch -all -inline $short_corners tt] [lsearch -all -inline -not $short_corners tt]]
+# One round of a fault's check: the next corner (tt first), or every corner left after it.
+proc fault_round {name} {
+    global fault_state
+    set st [dict get $fault_state $name]
+    set corners [dict get $st corners]
+    set round [dict get $st round]
+    set cs [expr {$round == 0 ? [lrange $corners 0 0] : [lrange $corners 1 end]}]
+    dict set fault_state $name round [incr round]
+    dict set fault_state $name ran $cs
+    set tag fault_${name}_$round
+    set ts [check::tasks $tag short [dict get $st ids] [dict get $st file] $cs "" [dict get $st ids]]
+    dict set fault_state $name tasks $ts
+    queue::task $tag {return {}} -after $ts -then [list fault_done $name]
+}
 
-puts "== 7. planted faults"
-foreach f [lsort [glob -nocomplain [file join $root tests cases *.fault]]] {
-    # the fault file names the spec rows that must catch it: "# caught-by: ID ID"
-    if {![regexp -line {^# caught-by: (.*)$} [flow::read_file $f] -> ids]} {
-        tally 0 "[file tail $f] names no caught-by row"
-        continue
-    }
-    set ftsv [file join $flow::build results fault_[file rootname [file tail $f]].tsv]
-    file delete -force $ftsv
-    # "# corners: C,C" runs only the short-form points of those MOS corners (a fault that any one point
-    # shows is not run three times)
-    set corners {}
-    if {[regexp -line {^# corners:(.*)$} [flow::read_file $f] -> cs]} {
-        if {![regexp {^\s*([a-z]+(?:,[a-z]+)*)\s*$} $cs -> cs]} { flow::die "[file tail $f]: '# corners:$cs' must name MOS corners separated by commas (for example: # corners: tt)" }
-        set corners [list -corners $cs]
-    }
-    lassign [run tclsh [file join $root flow check.tcl] -form short -fault $f -only [join $ids ,] {*}$corners -out $ftsv] code out
-    # caught: a measured figure of a named row fails that is not already a known failure (a row left
-    # without a record, or a figure the clean design fails too, proves nothing about the fault)
+proc fault_done {name -} {
+    global fault_state known root
+    set st [dict get $fault_state $name]
+    set ids [dict get $st ids]
+    lassign [check::gather [dict get $st tasks]] recs hits errors
+    dict set fault_state $name hits [expr {[dict get $fault_state $name hits] + $hits}]
     set caught {}
-    if {[file exists $ftsv]} {
-        foreach l [flow::read_records $ftsv] {
+    set out ""
+    if {![llength $errors]} {
+        if {[catch {spec::read} rows]} { flow::die $rows }
+        foreach l [spec::judge_records $rows $recs $ids] {
             lassign $l id chk cond value unit lim paper res
-            if {$id in $ids && $res eq "FAIL" && ![spec::unmeasured $value] && [spec::known_index $known $id $chk $cond] < 0} {
+            # caught: a measured figure of a named row fails that is not already a known failure (a row
+            # left without a record, or a figure the clean design fails too, proves nothing about the fault)
+            if {$res eq "FAIL" && ![spec::unmeasured $value] && [spec::known_index $known $id $chk $cond] < 0} {
                 lappend caught "$id $chk $cond = [flow::fmt $value] $unit"
             }
         }
     }
-    tally [llength $caught] "planted fault [file tail $f] caught by [join $ids {, }][expr {[llength $caught] ? " ([lindex $caught 0])" : ": no figure of those rows failed"}]"
+    set more [expr {![llength $caught] && ![llength $errors] && [dict get $st round] == 1 && [llength [dict get $st corners]] > 1}]
+    puts "== 7. planted fault [file tail [dict get $st file]], corners [join [dict get $st ran] ,][expr {$more ? " (missed there: the other corners follow)" : ""}]"
+    foreach e $errors { puts "error: $e" }
+    if {![llength $errors]} {
+        check::report $recs short $ids [file join $flow::build results fault_${name}_[dict get $st round].tsv] $name
+    }
+    flush stdout
+    dict set fault_state $name caught $caught
+    dict set fault_state $name errors [concat [dict get $fault_state $name errors] $errors]
+    if {$more} { fault_round $name; return }
+    fault_verdict $name
+}
+
+proc fault_verdict {name} {
+    global fault_state planted
+    set st [dict get $fault_state $name]
+    set caught [dict get $st caught]
+    set f [dict get $st file]
+    set ids [dict get $st ids]
+    if {![dict get $st hits] && ![llength [dict get $st errors]]} {
+        tally 0 "planted fault [file tail $f]: matched no instance in any netlist of its check"
+    }
+    tally [llength $caught] "planted fault [file tail $f] caught by [join $ids {, }][expr {[llength $caught] ? " ([lindex $caught 0]; corners [join [dict get $st ran] ,])" : ": no figure of those rows failed"}]"
     foreach tag [planted_tags $f] { dict lappend planted $tag [expr {[llength $caught] ? "caught" : "missed"}] }
+    flush stdout
 }
 
-puts "== 8. layout: DRC and LVS of the clean layout, the planted layout bugs and the gate cases"
-set out [substep layout tclsh [file join $root flow layout.tcl] test]
-foreach {- k b r} [regexp -all -line -inline {^FAULT (\S+) (\S+) (caught|missed) } $out] { dict lappend planted [list $k $b] $r }
-
-puts "== 9. datasheets: the short form's against the committed ones"
-if {[file exists $tsv]} {
-    substep datasheets tclsh [file join $root flow characterize.tcl] -from $tsv -outdir [file join $flow::build datasheets] -compare
-} else {
-    tally 0 "datasheets: no records of the short form to write them from"
+set fault_state {}
+foreach f [lsort [glob -nocomplain [file join $root tests cases *.fault]]] {
+    set name [file rootname [file tail $f]]
+    set text [flow::read_file $f]
+    # the fault file names the spec rows that must catch it: "# caught-by: ID ID"
+    if {![regexp -line {^# caught-by: (.*)$} $text -> ids]} {
+        tally 0 "[file tail $f] names no caught-by row"
+        continue
+    }
+    # "# corners: C,C" keeps only the short-form points of those MOS corners
+    set corners $short_corners
+    if {[regexp -line {^# corners:(.*)$} $text -> cs]} {
+        if {![regexp {^\s*([a-z]+(?:,[a-z]+)*)\s*$} $cs -> cs]} { flow::die "[file tail $f]: '# corners:$cs' must name MOS corners separated by commas (for example: # corners: tt)" }
+        set corners [lmap c $short_corners { if {$c ni [split $cs ,]} continue; set c }]
+    }
+    # a fault that matches no instance stops the run here, before any bench
+    flow::fault_precheck $f [flow::block_schematics]
+    dict set fault_state $name [dict create file $f ids $ids corners $corners round 0 caught {} hits 0 errors {}]
+    fault_round $name
 }
 
-puts "== 10. every figure, block and planted fault against the list of figures not yet met"
+
+# ---- 8. layout ----------------------------------------------------------------------------------------
+proc layout_done {name} {
+    global planted
+    puts "== 8. layout: DRC and LVS of the clean layout, the planted layout bugs and the gate cases"
+    set r [queue::result $name]
+    set out [regsub -all -line {^\[\d+/\d+\].*\n} [dict get $r out] ""]
+    puts -nonewline $out
+    count_lines layout $out [dict get $r code]
+    foreach {- k b res} [regexp -all -line -inline {^FAULT (\S+) (\S+) (caught|missed) } $out] { dict lappend planted [list $k $b] $res }
+    flush stdout
+}
+# the clean layout, its DRC and LVS reports: those the short form's layout task made (its build folder),
+# read again by the same readers; where that task stopped, the layout test makes its own
+queue::task layout "source [list [file join $root flow layout.tcl]]
+set r \[queue_await short:lay\]
+return \[lay::test \[expr {\[dict get \$r status\] eq {ok} ? [list [file join $flow::build short lay]] : {}}\]\]" -build [file join $flow::build layout] -then layout_done
+
+# ---- 9. equivalence cases -----------------------------------------------------------------------------
+# Each block whose bench offers equivalence cases (<ns>::equiv_cases) runs them after its short-form task,
+# with that task's records (a case may take its new method's figure from them).
+set equiv_tasks {}
+foreach {ns bench ids info} $check::blocks {
+    set script "source [list [file join $root $bench]]\nflow::require_kit\n"
+    append script "if {\[info commands ::${ns}::equiv_cases\] eq {}} { return {} }\n"
+    append script "set r \[queue_await short:$ns\]\nset recs \[expr {\[dict get \$r status\] eq {ok} ? \[dict get \$r value recs\] : {}}\]\n"
+    append script "${ns}::setup\nset out {}\n"
+    append script "foreach c \[${ns}::equiv_cases\] { lappend out \[dict merge \$c \[${ns}::equiv \[dict get \$c name\] \$recs\]\] }\nreturn \$out\n"
+    queue::task equiv:$ns $script -build [file join $flow::build equiv $ns] -then equiv_done
+}
+proc equiv_done {name} {
+    set r [queue::result $name]
+    if {[dict get $r status] ne "ok"} {
+        puts "== 9. equivalence cases of [string range $name 6 end]"
+        puts [dict get $r out]
+        tally 0 "equivalence cases of [string range $name 6 end] ran (exit [dict get $r code])"
+        return
+    }
+    set cases [dict get $r value]
+    if {![llength $cases]} return
+    puts "== 9. equivalence cases of [string range $name 6 end]"
+    foreach c $cases {
+        foreach k {name what id cond unit tol kind old new} {
+            if {![dict exists $c $k]} { tally 0 "equivalence case [dict get $c name]: no '$k' in its result"; continue 2 }
+        }
+        dict with c {
+            set ok [expr {[string is double -strict $old] && [string is double -strict $new] && [string is double -strict $tol]}]
+            if {$ok} {
+                set d [expr {abs($old - $new)}]
+                set lim [expr {$kind eq "rel" ? $tol * abs($old) : $tol}]
+                set ok [expr {$kind in {rel abs} && $d <= $lim}]
+            }
+            tally $ok "equivalence $name: $what: $id $cond old [flow::fmt $old 6] $unit, new [flow::fmt $new 6] $unit (tolerance [expr {$kind eq "rel" ? "[flow::fmt $tol] relative" : "[flow::fmt $tol] $unit"}])"
+        }
+    }
+    flush stdout
+}
+
+# ---- 10. datasheets -----------------------------------------------------------------------------------
+queue::task datasheets "if {!\[file exists [list $tsv]\]} { return {1 {no records of the short form to write the datasheets from}} }
+return \[dict get \[flow::run_jobs steps \[list \[list datasheets \[list tclsh [list [file join $root flow characterize.tcl]] -from [list $tsv] -outdir [list [file join $flow::build datasheets]] -compare\]\]\]\] datasheets\]" -after short -then datasheets_done
+proc datasheets_done {name} {
+    puts "== 10. datasheets: the short form's against the committed ones"
+    lassign [task_out $name] code out
+    puts -nonewline $out
+    count_lines datasheets $out $code
+    flush stdout
+}
+
+queue::run
+lassign [queue::summary [file join $flow::build times test.tsv]] run_wall run_cpu run_eff run_text
+
+puts "== 11. every figure, block and planted fault against the list of figures not yet met"
 set flines {}
 dict for {tag rs} $planted {
     lassign $tag k b
@@ -223,6 +381,7 @@ proc entry_state {held known rows i} {
 }
 
 puts "== done in [expr {[clock seconds] - $t0}] s"
+puts $run_text
 set open {}
 set reach {}
 set i 0
