@@ -689,7 +689,7 @@ proc ref::bench_hand {form} {
     set vsim [dict get $ref::vref_op tt/27/1.20]
     set recs [list [list REF_HAND tt/27/1.20 [expr {($vhand / $vsim - 1) * 100}] "% error" \
                         "hand [format %.4f $vhand] V, simulated [format %.4f $vsim] V"]]
-    set hand [file join $flow::build hand ref_sizes_hand.spice]
+    set hand [file join $flow::build_root hand ref_sizes_hand.spice]
     if {![file exists $hand]} { flow::die "no $hand: run the hand analysis first (make hand)" }
     set keep $ref::sizes
     set ref::sizes $hand
@@ -757,6 +757,8 @@ proc ref::run_all {form {only {}} {with_mc 1}} {
         if {$role ne "dc" && ![flow::wants $only {*}$ids]} continue
         if {$role eq "mc" && !$with_mc} continue
         lappend recs {*}[$cmd $form {*}$args]
+        # a planted fault's check stops at the first figure that catches it (flow::enough)
+        if {[flow::enough $recs]} break
     }
     return $recs
 }
