@@ -69,6 +69,56 @@ mismatch MC at tt/27/1.20. Each record's note names the sigma it used.
   (~70 min of the main job on 6 cores), partly offset by the estimate fix (the 90 res_bcs/res_wcs trip
   points and the MC samples off the nominal no longer fall back to the wide search).
 
+### Cheaper trip search (carried offset) and the rejected `.option noopiter`
+
+Runs: short form, `check.tcl -form short -only FS_TRIP,FS_MARGIN,FS_RTRIP_SPREAD,FS_MARGINAL,FS_EPB,FS_IQ,BIAS_I,BIAS_RATIO`,
+2 cores (taskset 2,3), FLOW_JOBS=2; "before" on commit 338c20b (working tree of 2026-12-18 for the flow), "after" on
+the working tree of 2026-12-18 with this change. CPU = user + system of the whole check.
+
+- Carried offset (kept; `ctl_bisect` method carry). The comparator sees the same replica voltage at every
+  level, so the trip's ratio to the estimate found at the normal level predicts it at margin-low and
+  margin-high. The prediction names a cell of the bisection's own grid; its two ends are sensed (INTACT below,
+  BLOWN above is exactly the bisection's final bracket, the same trip for a decision monotone in R); an end
+  that reads otherwise moves to the next cell with one more sense, up to steps - 3 cells (1 for the per-point
+  MC's search, 3 for the PVT search); an edge cell or no hit runs the full search. Resolution unchanged
+  (0.24 % / 0.37 %), same seeds and samples. On the before run's logs the margin levels fell within 0..2 cells of
+  the normal level's prediction (10 global + mismatch samples, search_pvt: 16 of 20 within one cell, 4 two cells;
+  tt and ss mismatch samples: all within one cell; ff/125/1.32/res_wcs: 9 of 10 second-chunk searches had
+  fallen back to the wide bracket already at normal).
+- Transients (operating point + sense) per deck, before -> after: global + mismatch MC chunks 110 -> 75, 110 -> 74;
+  mismatch MC tt 80 -> 62, 80 -> 63; ss 80 -> 60, 80 -> 60; ff 116 -> 101, 212 -> 213 (the full search ran in
+  2 and 9 of 10 margin-level searches there); PVT decks 31 -> 23, 23, 24; sequencer decks unchanged (4).
+- Figures: all 129 trips (every sample, level and PVT point) identical to their 6 printed digits, and all
+  36 records of the check (FS_TRIP, FS_MARGIN, FS_RTRIP_SPREAD mc and pvt, FS_MARGINAL, FS_EPB, FS_IQ, BIAS_I,
+  BIAS_RATIO) identical to the last digit; 24 passed, 0 failed before and after. E.g. FS_RTRIP_SPREAD mc
+  normal/mlow/mhigh 2.7372/2.5584/2.8443 %, FS_MARGIN tt/ss/ff 5.945/5.957/4.847 x, FS_TRIP mlow/mhigh tt
+  0.6680/1.3301, ss 0.6670/1.3327, ff 0.6693/1.3340, ss trips 1241.6/828.1/1654.6 ohm, ff 1518.5/1016.3/2025.7 ohm.
+- CPU: before 888 s user + 4 s system (10 min 41 s wall); after 766 s user + 4 s system (-14 %; 11 min 31 s
+  wall, the cores shared with a second check run). Per deck after (CPU-s): global + mismatch MC 53, 54;
+  mismatch MC tt 45, 45, ss 48, 48, ff 71, 154; PVT 17, 17, 18; sequencer 65, 67, 65. The planted
+  fsense_input_open fault still fails FS_MARGIN at tt (0 x; working tree of 2026-12-18).
+- `.option noopiter` (rejected). The direct Newton iteration of each operating point never converges on
+  these decks (~100 iterations, then dynamic gmin stepping); noopiter skips it: at tt/27/1.20/res_typ one
+  operating point 299 -> 198 iterations, the same solution to all printed digits, a 20 ns sense 983 -> 882
+  iterations. With the carried offset it took the short form to 691 s user + 3 s system (7 min 24 s wall; working tree
+  of 2026-12-18 with noopiter on the trip decks).
+  But on two mismatch samples at ff/125/1.32/res_wcs (chunk 0, samples 0 and 2) the operating point came out
+  slightly different and the normal trip moved 1531.79 -> 1526.15 ohm (one search cell, 0.37 %) and
+  1541.63 -> 1540.98 ohm (0.04 %: the estimate, and with it the search grid, moved): FS_RTRIP_SPREAD
+  ff/125/1.32/res_wcs/normal 1.20094 -> 1.20058 x nominal, FS_MARGIN ff/125/1.32/res_wcs 4.84672 -> 4.84675 x,
+  FS_RTRIP_SPREAD mc normal 2.737159 -> 2.737162 %. A moved figure: not used. Other source- or gmin-stepping
+  settings tried on the tt operating point: gminsteps=0 (source stepping) and gminfactor 30/100/1000 put the
+  output latch (q, OUT) at 0.62 V or 1.2 V instead of 0 (the nodeset not held): rejected at once.
+- Tight bracket around the raw estimate (the brief's first idea: two senses at +-half the resolution around
+  R x V(replica)/V(fuse)) not tried: under mismatch the estimate misses the trip by ~1.1 % sigma (the
+  comparator's offset), several cells, so it would nearly always fall back (2 senses more than the bisection).
+- Equivalence cases (fsense::equiv_cases, the old full bisection against the carried offset at
+  tt/27/1.20/res_typ; stand-alone with no records, so both methods simulated; working tree of 2026-12-18,
+  135 s CPU for all three): fs_search_pvt, FS_TRIP margin-high/normal, PVT deck: 1.330134 / 1.330134
+  (tolerance 1e-4 relative: a changed decision moves a trip by a whole 0.24 % cell); fs_search_mm_mlow and
+  fs_search_mm_mhigh, mismatch-only sigma/mu over MC chunk 0 (5 samples, seed 20): 0.58318 / 0.58318 % and
+  0.71234 / 0.71234 % (tolerance 1e-3 relative: one sample moved by one 0.37 % cell moves it by several %).
+
 Not done here: no layout of this block (only the reference is laid out).
 
 ## Design notes (issue 4) and open points
