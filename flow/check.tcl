@@ -52,6 +52,7 @@ proc check::parse_args {argv} {
     variable only
     variable out
     variable dump
+    variable corners
     if {[llength $argv] % 2} { usage }
     foreach {k v} $argv {
         switch -- $k {

@@ -380,7 +380,8 @@ proc queue::run {} {
                 if {![dict exists $tasks $a]} { error "queue: task '$name' waits for '$a', which is not a task" }
                 if {[dict get $tasks $a state] ne "done"} { set go 0 }
             }
-            if {$go} { start_task $name }
+            # (its jobs start at once: a task's set-up, netlisting for one, holds the loop until its first wait)
+            if {$go} { start_task $name; dispatch }
         }
         dispatch
         if {[llength $ready]} {
@@ -412,7 +413,9 @@ proc queue::summary {path} {
     variable t0
     set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
     set cpu 0.0
-    set lines [list "# task\tgroup\trun\tCPU-s\twall-s\tstart-s\tend-s\texit\tbatch"]
+    set commit [expr {[catch {exec git -C $flow::root rev-parse --short HEAD} c] ? "unknown" : $c}]
+    set lines [list "# runs of the job queue: FLOW_JOBS=$flow::jobs on [flow::ncores] cores, commit $commit (working tree as it was), [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC" \
+                   "# task\tgroup\trun\tCPU-s\twall-s\tstart-s\tend-s\texit\tbatch"]
     foreach r $rows {
         if {[string is double -strict [lindex $r 3]]} { set cpu [expr {$cpu + [lindex $r 3]}] }
         lappend lines [join $r \t]
@@ -438,6 +441,7 @@ proc queue::costs {table out src} {
     set d {}
     set bt {}
     foreach line [split [flow::read_file $table] \n] {
+        if {[regexp {^# runs of the job queue: (.*)$} $line -> how]} { set src "$src: $how" }
         if {[string match #* $line] || [string trim $line] eq ""} continue
         lassign [split $line \t] task label name cpu wall start end code b
         if {![string is double -strict $cpu] || ![string is integer -strict $b]} { error "$table: '$line' is not a row of the time table" }
@@ -466,7 +470,6 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {$cmd ne "costs"} { flow::die "usage: tclsh flow/queue.tcl costs ?TABLE?" }
     if {$table eq ""} { set table [file join $flow::build times test.tsv] }
     if {![file exists $table]} { flow::die "no time table $table (make test writes build/times/test.tsv)" }
-    set commit [expr {[catch {exec git -C $flow::root rev-parse --short HEAD} c] ? "unknown commit" : "commit $c"}]
-    queue::costs $table [file join $queue::here run_costs.tsv] "[file tail $table] ($commit, FLOW_JOBS=$flow::jobs, [flow::ncores] cores)"
+    queue::costs $table [file join $queue::here run_costs.tsv] [file tail $table]
     puts "wrote [file join $queue::here run_costs.tsv]"
 }

@@ -255,7 +255,8 @@ proc layout_done {name} {
 # read again by the same readers; where that task stopped, the layout test makes its own
 queue::task layout "source [list [file join $root flow layout.tcl]]
 set r \[queue_await short:lay\]
-return \[lay::test \[expr {\[dict get \$r status\] eq {ok} ? [list [file join $flow::build short lay]] : {}}\]\]" -build [file join $flow::build layout] -then layout_done
+set from [list [file join $flow::build short lay]]
+return \[lay::test \[expr {\[dict get \$r status\] eq {ok} ? \$from : {}}\]\]" -build [file join $flow::build layout] -then layout_done
 
 # ---- 9. equivalence cases -----------------------------------------------------------------------------
 # Each block whose bench offers equivalence cases (<ns>::equiv_cases) runs them after its short-form task,
@@ -267,7 +268,9 @@ foreach {ns bench ids info} $check::blocks {
     append script "set r \[queue_await short:$ns\]\nset recs \[expr {\[dict get \$r status\] eq {ok} ? \[dict get \$r value recs\] : {}}\]\n"
     append script "${ns}::setup\nset out {}\n"
     append script "foreach c \[${ns}::equiv_cases\] { lappend out \[dict merge \$c \[${ns}::equiv \[dict get \$c name\] \$recs\]\] }\nreturn \$out\n"
-    queue::task equiv:$ns $script -build [file join $flow::build equiv $ns] -then equiv_done
+    # (in the block's own folder, after its short form: the cases' decks have run folders of their own
+    # names there, and a case may read what the short form made, such as the extracted netlist)
+    queue::task equiv:$ns $script -build [file join $flow::build short $ns] -then equiv_done
 }
 proc equiv_done {name} {
     set r [queue::result $name]
