@@ -77,7 +77,7 @@ tally [expr {[dict get $re status] eq "error" && [string match "*deliberate erro
 set rf [queue::result f]
 tally [expr {[dict get $rf status] eq "error" && [string match "*stalled*" [dict get $rf out]]}] "two tasks waiting for each other stop with 'stalled' (status [dict get $rf status])"
 lassign [queue::summary [file join $dir times.tsv]] wall cpu eff text
-set rows [lrange [split [string trim [flow::read_file [file join $dir times.tsv]]] \n] 1 end]
+set rows [lsearch -all -inline -not [split [string trim [flow::read_file [file join $dir times.tsv]]] \n] #*]
 set busy [lsearch -inline -regexp $rows {\tbusy\t}]
 tally [expr {[llength $rows] == 11 && $busy ne "" && [lindex [split $busy \t] 3] > 0}] "time table: 11 runs, the busy one with CPU > 0 ([string map {\t " "} $busy])"
 tally [expr {$wall > 0 && $cpu > 0 && $eff > 0 && [string match "runs: 11, wall *" $text]}] "summary: [lindex [split $text \n] 0]"
