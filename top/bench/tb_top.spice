@@ -12,8 +12,9 @@
 .include @STDCELL@
 .param vsup=@VDD@
 .temp @TEMP@
-* supply: 0 -> VDD in @TRAMP@ from the all-zero state (every node starts at 0 V with VDD)
-VDD vdd 0 PWL(0 0 @TRAMP@ {vsup})
+* supply: 0 -> VDD in 1 us from the all-zero state (every node starts at 0 V with VDD); in the second
+* phase of the two-phase transient (top_benches.tcl) VDD has ramped long before and is DC
+VDD vdd 0 @VSUP@
 VSS vss 0 0
 XTOP vdd vss f7 f6 f5 f4 f3 f2 f1 f0 en sen stb trip1 trip0 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0
 + ld7 ld6 ld5 ld4 ld3 ld2 ld1 ld0 clr out q7 q6 q5 q4 q3 q2 q1 q0 vref trim0 trim1 trim2 trim3 trim4 top
@@ -56,5 +57,5 @@ ADACI [biasen_d sen_d stb_d tr1_d tr0_d s7_d s6_d s5_d s4_d s3_d s2_d s1_d s0_d
 * sg13g2_buf_1 per macro input (instantiated from the kit's library), on their own supply VDRV (the
 * sequencer's supply, ramped with VDD; its draw is reported beside RD_EPB, never in it). They drive the
 * macro's input pins with the standard cell's own edges at the load of the macro's input buffer.
-VDRV vdrv 0 PWL(0 0 @TRAMP@ {vsup})
+VDRV vdrv 0 @VSUP@
 @DRIVERS@

@@ -16,7 +16,8 @@ on every pin. Run it again if a block symbol's pins move. Otherwise xschem exits
     tclsh top/bench/top_benches.tcl full           # 5 corners x 3 T x 3 VDD
     tclsh top/bench/top_benches.tcl short TOP_READ # only some IDs
 
-The checker's interface is `top::setup` and `top::run_all form ?only?`, the same as the other benches.
+The checker's interface is `top::setup` and `top::run_all form ?only?`, the same as the other benches;
+the test command's equivalence cases are `top::equiv_cases` and `top::equiv NAME RECS`.
 Environment settings:
 - `FLOW_JOBS`: number of ngspice runs at a time (default: one per core).
 - `TOP_PATTERN`: use a different pattern file.
@@ -28,7 +29,7 @@ Environment settings:
 - **Sequencer**: `blocks/seq/fuse_read_dig.v` wraps `fuse_read_seq` without changing it. It adds two
   things: a one-hot mux select `sel[7:0]`, decoded from `fuse_sel` and gated by `sense_en`, and the
   latch clear `clr = !rst_n | !pgood`. Verilator builds it for d_cosim (`ngspice -- vlnggen`) under
-  `build/top/dig`. It is rebuilt only when a source is newer than the `.so`. Bridges:
+  `build/top/dig`, as a job of the run's job queue (`flow::run_jobs`, like the decks). It is rebuilt only when a source is newer than the `.so`. Bridges:
   - `adc_bridge` for the inputs.
   - `dac_bridge` for the outputs: `marginal[7:0]`, `marginal_any` and `done` at 0/1 V (the bench samples
     them at the end); the 22 outputs that drive the macro at 0/VDD, into the sequencer's output gates.
@@ -39,7 +40,8 @@ Environment settings:
     bench's 0.2 ns edge into the cell). No behavioural source sits between the
     sequencer and the macro. Their supply energy is reported beside RD_EPB (`RD_EPB_DRV`), never in it; the
     sequencer's logic itself is a Verilator model and draws nothing.
-- **One transient per PVT point**:
+- **One power-up and read per PVT point**, simulated in two phases (see "Step size and the two-phase
+  transient" below):
   - VDD ramps 0 -> VDD in 1 us from the all-zero state.
   - `rst_n` is released at 0.5 us.
   - `pgood` rises 35 us after VDD crosses 1.08 V. The reference has no enable, and its worst start-up
@@ -83,16 +85,125 @@ Records:
     drawn at another size, or one whose supply is not VDD, fails it: tests/cases/inbuf_x4.fault and
     inbuf_supply_out.fault.
 - `RD_EPB_NOBUF` (info): the same for the analog blocks alone (reference, bias, fuse sense and latch
-  ammeters). `RD_EPB_REF`, `_BIAS`, `_FS`, `_LATCH`, `_BUF` (info): the energy by block, each ammeter's
-  integral above its own idle current. `RD_EPB_DRV` (info): the sequencer's output gates on VDRV.
+  ammeters), by the same integral as RD_EPB. `RD_EPB_REF`, `_BIAS`, `_FS`, `_LATCH`, `_BUF` (info): the
+  energy by block, each ammeter's charge from pgood to done above its own idle current. `RD_EPB_DRV`
+  (info): the sequencer's output gates on VDRV. These six take the charge from an integrator the deck
+  puts on each ammeter (a current-controlled current source into 1 nF), so the simulator integrates
+  each current with its own time steps; their notes also give the `meas integ` figure RD_EPB uses. See
+  "Energy by block" below for the reason. RD_EPB's note gives the whole supply's charge by the same kind
+  of integrator beside the judged figure.
 - `SUB_IQ`: I(VDD) after done, with bias EN = 0. It covers the reference, bias, fuse sense, mux, latch
   and input buffers.
 
-## Step size
+## Step size and the two-phase transient
 
-The maximum step is 2 ns for the whole transient; ngspice's adaptive step shortens it at the clock,
-strobe and comparator edges. Each run uses one model-evaluation thread (`set num_threads=1`, written
-into the run folder's .spiceinit by flow/common.tcl).
+Each point is two transients (`top::deck`, `top::run_points`), each with one model-evaluation thread
+(`set num_threads=1`, written into the run folder's .spiceinit by flow/common.tcl):
+
+- **Phase 1**, `<deck>_p1`: from the all-zero state to the hand-off at a 100 ns maximum step
+  (`top::tmax1`). Before pgood nothing switches: VDD ramps in 1 us, the sequencer is held in reset and
+  its clock has not started; the analog top only settles, the slowest part being the reference's
+  start-up (28.8 us worst). 100 ns is 1/300 of that and gives the 1 us ramp 10 steps besides its
+  breakpoints. Its last point is written by ngspice `wrnodev` (".ic v(node) = value" lines, 6
+  significant digits) to `handoff.ic` in its run folder; the bench reads it back, checks the time it was
+  recorded at, and leaves out internal device nodes.
+- **The hand-off** (`top::handoff`): `t_settle` (0.5 us) before the earlier of the clock's start and the
+  2 us window of the supply current before pgood (`t_pre`), from `top::times`: 2.5 us before pgood at
+  every supply (33.4 us at 1.20 V).
+- **Phase 2**, `<deck>`: from the hand-off to the end at the bench's 2 ns step (`top::tmax`), with an
+  `.ic` (no `uic`) on every node of phase 1's file except those a source sets (supplies, trim ties, the
+  bench sources, the bridges' outputs, the ammeters' nodes). Its time axis starts at the hand-off; VDD
+  is DC. The sequencer model starts fresh and gets the inputs the model of one transient sees before its
+  first clock edge: chip reset low for 0.5 us, then high, pgood low, clock low (the latch clear follows
+  pgood all along, so the analog top does not see the reset). Where the clock starts, the bench holds
+  the 22 macro inputs, the flags and done against phase 1's values at the hand-off (within 0.1 V, else
+  the run stops).
+
+The bench runs all phase 1 decks (with the input buffers' count decks) in one `flow::run_parallel` call
+and the phase 2 decks in a second, both in the run group `top`. One transient from 0 V, the method
+before, is kept only for the equivalence cases (`top::deck ... single`, `top::equiv`).
+
+### Study: two-phase against one transient (short form)
+
+Runs on cores 4 and 5, two ngspice runs at a time, CPU seconds (user + system of each ngspice run);
+figures of the working tree of 2026-12-18 (on commit 338c20b), one transient against the two-phase one
+(the input buffers' count decks, about 2.3 CPU-s each, are the same in both):
+
+| point | method | CPU-s | TOP_READ | RD_TIME (us) | RD_EPB (pJ/bit) | SUB_IQ (uA) | Vref at pgood |
+|---|---|---|---|---|---|---|---|
+| tt/27/1.20/res_typ | one transient | 187.9 | pass | 11.4522 | 4.719596 | 3.65654 | 0.6269 V |
+| | two-phase | 3.6 + 127.3 = 130.9 | pass | 11.4522 | 4.717196 (-0.05 %) | 3.65654 | 0.6269 V |
+| ss/-40/1.08/res_bcs | one transient | 196.6 (*) | pass | 11.4522 | 4.238257 | 4.3023 | 0.6763 V |
+| | two-phase | 4.7 + 125.6 = 130.2 | pass | 11.4522 | 4.225621 (-0.298 %) | 4.3023 | 0.6763 V |
+| ff/125/1.32/res_wcs | one transient | 196.6 (*) | pass | 11.43402 | 5.954196 | 3.83005 | 0.5681 V |
+| | two-phase | 3.4 + 120.5 = 123.8 | pass | 11.4341 | 5.954277 (+0.001 %) | 3.83005 | 0.5682 V |
+
+(*) with three ngspice runs on the two cores part of the time; the first run of the one-transient short
+form (commit 338c20b as it is, same cores) took 190.3, 189.5 and 224.1 CPU-s at tt, ss and ff, the last
+also shared. The two-phase runs had a core each. So the short form costs about 1.45 to 1.6 times less:
+phase 1 takes 3.4..4.7 CPU-s for 33 us, where the same span at 2 ns took about 60.
+
+RD_TIME agrees to 7 digits (the same 115 and 114 clocks); RD_EPB's second measurement agreed in every
+run ((a) within 0.00 %, (b) every group within its limit). RD_EPB moves by -0.05 %, -0.298 % and +0.001 %: inside the 0.3 % asked of it, by little at ss.
+That is the size of RD_EPB's own numerical noise, not a different start: RD_EPB integrates I(VDD) as a
+trapezoidal sum over the saved points (`meas integ`), and ngspice takes a backward-Euler step after each
+breakpoint (every clock and bridge edge), whose trapezoidal sum is not the charge the step moved (see
+"Energy by block"). With phase 2 alone changed, the same tt point read 4.7130, 4.7202 and 4.7095 pJ/bit
+at 2, 1 and 0.5 ns, 4.7035 with reltol 1e-4, and 4.7172 once the five integrators below were added to
+the deck (which changes the steps); at ss the two-phase deck before the integrators gave 4.221 (-0.38 %
+against 4.237, the first one-transient run). The whole supply's charge integrated by the simulator's
+own steps (RD_EPB's note) agrees between the methods to 0.05 % (tt 4.7104 / 4.7126, ss 4.2259 / 4.2246,
+ff 5.9539 / 5.9533 pJ/bit, one transient / two-phase).
+
+The planted faults still fail RD_EPB at tt/27/1.20 with the two-phase bench (the checker with `-fault
+... -only RD_EPB -corners tt`, working tree of 2026-12-18): inbuf_x4.fault by the STB group, 715.8 fJ
+measured against 207.8 fJ counted; inbuf_supply_out.fault by the same group, 0.0 fJ against 207.8 fJ,
+with the buffer off VDD named.
+
+The equivalence cases (`top::equiv_cases`) run at tt/27/1.20/res_typ: one transient from 0 V (about
+190 CPU-s) and phase 2 at 1 ns (phase 1 and about 165 CPU-s), the new figures taken from the short
+form's records. A stand-alone run of all ten (recs empty, working tree of 2026-12-18) gave these
+figures, each inside the tolerance the code now gives it (old / new): TOP_READ
+pass / pass; RD_TIME 11.4522 / 11.4522 us; RD_EPB 4.719596 / 4.717196 pJ/bit; SUB_IQ 3.65654 / 3.65654
+uA; and at 1 ns / 2 ns REF -0.018261 / -0.018725, BIAS 0.501216 / 0.501209, FS 4.063188 / 4.061988,
+LATCH 0.0099523 / 0.0099488, BUF 0.159490 / 0.158158, DRV 0.193517 / 0.193660 pJ/bit.
+
+### Energy by block
+
+RD_EPB_REF, _BIAS, _FS, _LATCH, _BUF and _DRV were not converged at 2 ns: by the trapezoidal sum of the
+saved points (`meas integ`, RD_EPB's way) the small ones moved by tens of percent with the step. The
+cause is the backward-Euler step ngspice takes after each breakpoint: the clock and the bridges put one
+at every edge, exactly where the blocks switch, and over such a step the trapezoidal sum of the current
+is not the charge the step moved. The share of each edge's charge that is lost or gained depends on
+where the steps fall. Ending the window 1 ns before done (outside the last edge) changed nothing in the
+4th digit, so it is not the window's end. The bench now puts an integrator on each block's ammeter and
+on the output gates' supply (a current-controlled current source into 1 nF, from 0 V: `top::cint`),
+which the simulator integrates with the circuit's own steps; the figure is its charge from pgood to
+done, above the block's idle current, as before. At tt/27/1.20/res_typ, phase 2 from one hand-off
+(pJ/bit; working tree of 2026-12-18):
+
+| phase 2 step | REF | BIAS | FS | LATCH | BUF | DRV |
+|---|---|---|---|---|---|---|
+| integrator, 2 ns (the bench) | -0.018725 | 0.501209 | 4.061988 | 0.0099488 | 0.158158 | 0.193660 |
+| integrator, 1 ns | -0.018261 | 0.501216 | 4.063188 | 0.0099523 | 0.159490 | 0.193517 |
+| integrator, 0.5 ns | -0.018484 | 0.501203 | 4.061613 | 0.0099473 | 0.159583 | 0.193268 |
+| meas integ, 2 ns | -0.018725 | 0.501179 | 4.068213 | 0.0085138 | 0.153838 | 0.205885 |
+| meas integ, 1 ns | -0.018276 | 0.501171 | 4.068258 | 0.0133202 | 0.155719 | 0.193174 |
+| meas integ, 0.5 ns | -0.018514 | 0.501215 | 4.058868 | 0.0093506 | 0.158554 | 0.176728 |
+| meas integ, 2 ns, reltol 1e-4 | -0.018808 | 0.501174 | 4.054848 | 0.0098572 | 0.156415 | 0.187580 |
+
+With the integrator the largest move from 2 ns to a finer step is 0.00046 pJ/bit for the reference (a
+difference of two terms of 6.27 pJ/bit: 7e-5 of them), 0.003 % for the bias, 0.03 % for the fuse sense,
+0.04 % for the latch, 0.9 % for the buffers and 0.2 % for the output gates; by `meas integ` the latch
+moved 56 %, the output gates 14 %, the buffers 3 %. The equivalence cases `top_step_epb_*`
+(`top::equiv_cases`) rerun phase 2 at 1 ns and hold each figure within 3 to 5 times these moves. Between
+the one-transient run and the two-phase run (both at 2 ns) the integrator figures agree to 0.5 % or
+better, but for the output gates at tt (0.19584 / 0.19366, -1.1 %) and ss (0.15771 / 0.15649, -0.8 %)
+and the reference at ff (0.001293 / 0.001269); the output gates' difference is larger than their step
+sensitivity and is not explained. RD_EPB and its second measurement keep `meas integ`; the
+per-block ammeters' sum (a) is still taken by it, from the same window as the total.
+
+### Earlier step studies
 
 A first study at tt/27/1.20 against a 1 ns step found 2, 5, 10 and 20 ns identical in decisions and
 flags and within 0.5 pC in charge, and 10 ns was used. The full grid then showed that 10 ns was not
