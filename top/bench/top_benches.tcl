@@ -912,12 +912,13 @@ proc top::equiv_cases {} {
     # the idle current is a 2 us average of a settled circuit: 1e-3 is Newton's relative tolerance
     lappend l [dict create name top_2phase_subiq id SUB_IQ cond $pt unit uA kind rel tol 1e-3 what "$two: supply current after done"]
     # The energy by block, absolute in pJ/bit (the reference's is a difference of two ~6.3 pJ/bit terms
-    # near zero, where a relative tolerance means nothing). Each 3 to 5 times the largest move between
-    # 2, 1 and 0.5 ns at this point (working tree of 2026-12-18, top/README.md): reference 0.00046 (of a
-    # 6.27 pJ/bit idle term: 7e-5), bias 1.3e-5, fuse sense 0.0012, latch 3.6e-6, buffers 0.0014, output
-    # gates 0.0004. By the trapezoidal sum of saved points (meas integ) the same steps moved the latch
-    # 0.0048, the buffers 0.0048 and the output gates 0.029, beyond each limit.
-    foreach {blk tol} {REF 0.0015 BIAS 0.00005 FS 0.004 LATCH 0.00002 BUF 0.004 DRV 0.0015} {
+    # near zero, where a relative tolerance means nothing). Each 2.5 to 5 times the largest move from
+    # 2 ns to a finer step seen at this point (working tree of 2026-12-18, top/README.md: the two-phase
+    # transient at 2, 1, 0.5 ns and one transient at 2 and 1 ns): reference 0.00046 (7e-5 of its 6.27
+    # pJ/bit idle term), bias 1.3e-5, fuse sense 0.0036, latch 3.9e-5, buffers 0.0025, output gates
+    # 0.0022. By the trapezoidal sum of saved points (meas integ) the same steps moved the latch 0.0048
+    # and the output gates 0.029, far beyond their limits; the buffers' 0.0048 is inside theirs.
+    foreach {blk tol} {REF 0.0015 BIAS 0.00005 FS 0.01 LATCH 0.0001 BUF 0.006 DRV 0.006} {
         lappend l [dict create name top_step_epb_[string tolower $blk] id RD_EPB_$blk cond $pt unit pJ/bit kind abs tol $tol \
                        what "$half: RD_EPB_$blk"]
     }

@@ -141,7 +141,9 @@ figures of the working tree of 2026-12-18 (on commit 338c20b), one transient aga
 (*) with three ngspice runs on the two cores part of the time; the first run of the one-transient short
 form (commit 338c20b as it is, same cores) took 190.3, 189.5 and 224.1 CPU-s at tt, ss and ff, the last
 also shared. The two-phase runs had a core each. So the short form costs about 1.45 to 1.6 times less:
-phase 1 takes 3.4..4.7 CPU-s for 33 us, where the same span at 2 ns took about 60.
+phase 1 takes 3.4..4.7 CPU-s for 33 us, where the same span at 2 ns took about 60. Through the checker
+(`flow/check.tcl -form short -only` the top's IDs, its job queue, 2 jobs) the whole short form took 380
+CPU-s in 288 s, the sequencer's build (7.4 CPU-s) included, and passed its 14 judged records.
 
 RD_TIME agrees to 7 digits (the same 115 and 114 clocks); RD_EPB's second measurement agreed in every
 run ((a) within 0.00 %, (b) every group within its limit). RD_EPB moves by -0.05 %, -0.298 % and +0.001 %: inside the 0.3 % asked of it, by little at ss.
@@ -179,29 +181,34 @@ where the steps fall. Ending the window 1 ns before done (outside the last edge)
 4th digit, so it is not the window's end. The bench now puts an integrator on each block's ammeter and
 on the output gates' supply (a current-controlled current source into 1 nF, from 0 V: `top::cint`),
 which the simulator integrates with the circuit's own steps; the figure is its charge from pgood to
-done, above the block's idle current, as before. At tt/27/1.20/res_typ, phase 2 from one hand-off
-(pJ/bit; working tree of 2026-12-18):
+done, above the block's idle current, as before. At tt/27/1.20/res_typ, phase 2 from one hand-off at
+each step, and one transient from 0 V (pJ/bit; working tree of 2026-12-18):
 
-| phase 2 step | REF | BIAS | FS | LATCH | BUF | DRV |
+| method and step | REF | BIAS | FS | LATCH | BUF | DRV |
 |---|---|---|---|---|---|---|
-| integrator, 2 ns (the bench) | -0.018725 | 0.501209 | 4.061988 | 0.0099488 | 0.158158 | 0.193660 |
-| integrator, 1 ns | -0.018261 | 0.501216 | 4.063188 | 0.0099523 | 0.159490 | 0.193517 |
-| integrator, 0.5 ns | -0.018484 | 0.501203 | 4.061613 | 0.0099473 | 0.159583 | 0.193268 |
-| meas integ, 2 ns | -0.018725 | 0.501179 | 4.068213 | 0.0085138 | 0.153838 | 0.205885 |
-| meas integ, 1 ns | -0.018276 | 0.501171 | 4.068258 | 0.0133202 | 0.155719 | 0.193174 |
-| meas integ, 0.5 ns | -0.018514 | 0.501215 | 4.058868 | 0.0093506 | 0.158554 | 0.176728 |
-| meas integ, 2 ns, reltol 1e-4 | -0.018808 | 0.501174 | 4.054848 | 0.0098572 | 0.156415 | 0.187580 |
+| two-phase, integrator, 2 ns (the bench) | -0.018725 | 0.501209 | 4.061988 | 0.0099488 | 0.158158 | 0.193660 |
+| two-phase, integrator, 1 ns | -0.018261 | 0.501216 | 4.063188 | 0.0099523 | 0.159490 | 0.193517 |
+| two-phase, integrator, 0.5 ns | -0.018484 | 0.501203 | 4.061613 | 0.0099473 | 0.159583 | 0.193268 |
+| one transient, integrator, 2 ns | -0.018725 | 0.501206 | 4.060368 | 0.0099734 | 0.157573 | 0.195838 |
+| one transient, integrator, 1 ns | -0.018261 | 0.501216 | 4.063923 | 0.0099347 | 0.160033 | 0.193693 |
+| two-phase, meas integ, 2 ns | -0.018725 | 0.501179 | 4.068213 | 0.0085138 | 0.153838 | 0.205885 |
+| two-phase, meas integ, 1 ns | -0.018276 | 0.501171 | 4.068258 | 0.0133202 | 0.155719 | 0.193174 |
+| two-phase, meas integ, 0.5 ns | -0.018514 | 0.501215 | 4.058868 | 0.0093506 | 0.158554 | 0.176728 |
+| two-phase, meas integ, 2 ns, reltol 1e-4 | -0.018808 | 0.501174 | 4.054848 | 0.0098572 | 0.156415 | 0.187580 |
 
-With the integrator the largest move from 2 ns to a finer step is 0.00046 pJ/bit for the reference (a
-difference of two terms of 6.27 pJ/bit: 7e-5 of them), 0.003 % for the bias, 0.03 % for the fuse sense,
-0.04 % for the latch, 0.9 % for the buffers and 0.2 % for the output gates; by `meas integ` the latch
-moved 56 %, the output gates 14 %, the buffers 3 %. The equivalence cases `top_step_epb_*`
-(`top::equiv_cases`) rerun phase 2 at 1 ns and hold each figure within 3 to 5 times these moves. Between
-the one-transient run and the two-phase run (both at 2 ns) the integrator figures agree to 0.5 % or
-better, but for the output gates at tt (0.19584 / 0.19366, -1.1 %) and ss (0.15771 / 0.15649, -0.8 %)
-and the reference at ff (0.001293 / 0.001269); the output gates' difference is larger than their step
-sensitivity and is not explained. RD_EPB and its second measurement keep `meas integ`; the
-per-block ammeters' sum (a) is still taken by it, from the same window as the total.
+With the integrator the largest move from 2 ns to a finer step, in either method, is 0.00046 pJ/bit
+for the reference (a difference of two terms of 6.27 pJ/bit: 7e-5 of them), 0.003 % for the bias,
+0.09 % for the fuse sense, 0.4 % for the latch, 1.6 % for the buffers and 1.1 % for the output gates;
+by `meas integ` the latch moved 56 %, the output gates 14 %, the buffers 3 %. So the energy by block
+is converged at 2 ns to these figures, not better: the buffers and the output gates keep 1..2 % of step
+sensitivity (the one transient at 2 ns read the output gates 1.1 % above its own 1 ns run and the
+two-phase runs, which agree to 0.2 %). The equivalence cases `top_step_epb_*` (`top::equiv_cases`) rerun
+phase 2 at 1 ns and hold each figure within 2.5 to 5 times these moves. Between the one-transient run and
+the two-phase run (both at 2 ns) the integrator figures agree to 0.5 % or better at the three points,
+but for the output gates at tt (0.19584 / 0.19366, -1.1 %) and ss (0.15771 / 0.15649, -0.8 %) and the
+reference at ff (0.001293 / 0.001269 pJ/bit): the same step sensitivity. RD_EPB and its second
+measurement keep `meas integ`; the per-block ammeters' sum (a) is still taken by it, from the same
+window as the total.
 
 ### Earlier step studies
 

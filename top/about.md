@@ -49,6 +49,10 @@ tables are in README.md, "Step size and the two-phase transient".
 - Energy by block, integrator, kept: a current-controlled current source from each ammeter into 1 nF,
   integrated with the circuit's own steps. Its first form gave the reference -6.26 pJ/bit: the
   integrator's operating point in phase 2 is its current times rshunt (MV), and its change over the
-  read was lost in the printed digits. With `.ic v(qint_*)=0` it converged (the step study in
-  README.md).
+  read was lost in the printed digits. With `.ic v(qint_*)=0` it converged to 0.003..1.6 % by block
+  (the step study in README.md). The output gates' figure of one transient at 2 ns was 1.1 % off the
+  two-phase one; one transient at 1 ns (0.19369 pJ/bit) agrees with the two-phase runs, so that was the
+  figure's remaining step sensitivity, not a different start. The equivalence cases' tolerances first
+  set from the two-phase runs alone (latch 2e-5, fuse sense 0.004 pJ/bit) were tighter than that run
+  showed (3.9e-5, 0.0036) and were widened.
 - Not tried: phase 2 from `.nodeset` (a DC solution at the hand-off, not the transient's state).
