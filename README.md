@@ -40,13 +40,18 @@ folder under `build/` (xschem, KLayout, pip and matplotlib write nothing into th
     make test            # tests: gates, spec-check, bad input, hand check, sequencer bench, short form of
                          # every bench (with DRC, LVS and PEX of the reference layout), planted faults
 
-`make test` is what `.ci/run` runs; it ends with a line `N passed, N failed, N skipped`. Its steps:
+`make test` is what `.ci/run` runs; it ends with a line `N passed, N failed, N skipped`. Every run of
+every step (ngspice decks, the Verilator build, DRC, LVS, kpex, the hand analysis, the planted faults'
+checks, the layout copies) goes into one job queue (flow/queue.tcl, below); each step's section prints
+when the step has ended. The steps:
 
 1. `make gates`: a test of the checker itself. For every row of spec/fuse_reader_spec.tsv (each ID
    and check kind) it feeds the checker's own judging code a figure at the limit, just inside and just
    past each edge (relative step 1e-6, one count for counted units; both ends of a range, both signs of
    an abs limit), and figures that must never pass (NaN, +-Inf, non-numeric, a missing record). The
-   cases come from the spec file, so a new row gets its cases without new code.
+   cases come from the spec file, so a new row gets its cases without new code. 1b: the job queue's
+   own test on small shell jobs (flow/queue_test.tcl: the order, two jobs side by side, exit codes and
+   errors inside a task, a stall, the time table).
 2. `make spec-check`: every row of ../shared/spec/fuse_reader_spec.md (IDs, limits, units; a limit the
    md gives by another row's, such as REF_HAND tc and RED_TIME, from the md's own row) and its operating
    range (corners, temperatures, supplies, resistor corners, MC sizes, PEX corner pairs) against
@@ -55,8 +60,11 @@ folder under `build/` (xschem, KLayout, pip and matplotlib write nothing into th
    a revision note, a pair of limits eased together, ...).
 3. `make badinput`: the bad inputs below, each with its message checked.
 4. to 8. the hand analysis reproduces ref_sizes.spice; the sequencer's Icarus bench; the short-form
-   checker; planted faults (each must make a figure of its row fail that the clean design meets; a
-   fault file with a line `# corners: tt` runs at the short-form points of those MOS corners only);
+   checker, a task per block; planted faults (each must make a figure of its row fail that the clean
+   design meets). A fault's check runs at tt/27/1.20 first and stops at the first figure of its rows
+   that catches it (a block's `run_all` asks `flow::enough` after each bench: MR1's faults end after
+   the temperature sweep, before the Monte Carlo); the other short-form corners run only where tt
+   misses (a fault file with a line `# corners: tt` keeps only those MOS corners);
    DRC/LVS of the reference layout, its planted layout bugs and the gate cases, side by side
    (`make layout-test`; see [the layout's README](blocks/ref/layout/README.md)): the clean layout must
    pass; a net opened, a net shorted, a device mis-sized, one MOS W or L and the MIM capacitor one
@@ -68,12 +76,22 @@ folder under `build/` (xschem, KLayout, pip and matplotlib write nothing into th
    run that wrote no netlist) must stop, never read as a pass or as zero errors. Every planted bug,
    netlist or layout, is a file that says in its first line that it is a deliberate test bug; it is
    applied to a copy (a patch of the layout generator, or edits of a netlist), never a switch of the
-   flow or the generator.
-9. the short-form datasheets, written into build/datasheets from this run's records
+   flow or the generator. Within one run, two results are taken from step 6 instead of made again:
+   the PEX's schematic side (the reference's own short-form records: the same decks at the same
+   points, paired by ID and condition) and the layout test's clean layout with its DRC and LVS reports
+   (read again by the same readers). Nothing is reused across runs.
+9. the equivalence cases: each cheaper method a bench uses against the method it replaced, at one
+   point, within the tolerance written beside the case (`<block>::equiv_cases`, `<block>::equiv`; the
+   old method stays reachable only for its case): the fuse-sense trip search that starts the margin
+   levels from the offset found at the normal level against the full bisection (one trip deck and one
+   mismatch MC chunk at tt/27/1.20/res_typ), KLU against the default solver on the extracted
+   reference's start-up transients (REF_TSTART tt/27/1.20 zero and allhigh), and the two-phase
+   top-level transient against the single run (tt/27/1.20/res_typ).
+10. the short-form datasheets, written into build/datasheets from this run's records
    (`characterize.tcl -from build/results/short.tsv -outdir build/datasheets -compare`), against the
    committed ones: a committed datasheet must hold every spec row of its block, name the form and
    commit of its records, and never say PASS where this run fails, lists or lacks the figure.
-10. every judged figure, block and planted fault against the list of figures not yet met (below), and
+11. every judged figure, block and planted fault against the list of figures not yet met (below), and
    the list's own test: removing any entry, or the records of any row, must fail the verdict.
 
 One list of figures not yet met: tests/cases/known_failures.tsv (id, check, condition glob, best figure
