@@ -60,6 +60,8 @@ if {$from eq ""} {
     set dumpdir [file join $res dump]
     file delete -force $tsv $dumpdir
     set names [check::tasks full full {} "" {} $dumpdir {} hand]
+    # the cases the main job runs beside the full form (a bench's equiv_cases with 'where main'): a step study
+    set main_cases [check::equiv_tasks full main {}]
     queue::run
     lassign [queue::summary [file join $flow::build times characterize.tsv]] wall cpu eff text
     flow::note $text
@@ -73,6 +75,23 @@ if {$from eq ""} {
     close $fh
     set table [flow::read_file [file join $res full.txt]]
     set summary [lindex [regexp -all -inline -line {^\d+ passed, \d+ failed$} $table] end]
+    # reports/main_cases.md: each case of the main job with its two figures, tolerance and verdict
+    set commit [expr {[catch {exec git -C $root rev-parse --short HEAD} c] ? "unknown" : $c}]
+    set md [list "# Cases the main job runs beside the full form" "" \
+                "Written by `make characterize` (flow/characterize.tcl) at commit $commit, [clock format [clock seconds] -format %Y-%m-%d -gmt 1]." \
+                "Each is a bench's equivalence case marked for the main job (`where main` in its `equiv_cases`): a study" \
+                "of a reported figure, not a cheaper method of the test command's (those run in every test, step 9)." "" \
+                "| result | case |" "|---|---|"]
+    set nmain 0
+    foreach n $main_cases {
+        foreach l [check::equiv_verdicts $n] {
+            lassign $l ok text
+            lappend md "| [expr {$ok ? "PASS" : "FAIL"}] | [string map {| /} $text] |"
+            incr nmain
+            if {!$ok} { flow::note "characterize: main-job case FAIL: $text" }
+        }
+    }
+    if {$nmain} { flow::write_file [file join $root reports main_cases.md] "[join $md \n]\n" }
 } else {
     set tsv $from
     set summary "datasheets written from $from"

@@ -207,6 +207,55 @@ proc check::run {} {
     return [report $recs $form $only $out [expr {$flow::fault ne "" ? [file rootname [file tail $flow::fault]] : ""}]]
 }
 
+# The equivalence cases (<ns>::equiv_cases, <ns>::equiv) of every block whose bench has them, a queue task
+# per block after its task tag:<ns> (its records reach the cases; the task runs in that block's folder:
+# the cases' decks have run folders of their own names there, and a case may read what the block made,
+# such as the extracted netlist). where: the cases of the test command (test: those without a 'where' or
+# with 'where test') or of the main job (main). Returns the task names (equiv_<where>:<ns>); each task's
+# value is its cases, each case dict with old and new added.
+proc check::equiv_tasks {tag where then} {
+    variable blocks
+    set names {}
+    foreach {ns bench ids info} $blocks {
+        set script "source [list [file join $flow::root $bench]]\nflow::require_kit\n"
+        append script "if {\[info commands ::${ns}::equiv_cases\] eq {}} { return {} }\n"
+        append script "set cases {}\nforeach c \[${ns}::equiv_cases\] { if {(\[dict exists \$c where\] ? \[dict get \$c where\] : {test}) eq [list $where]} { lappend cases \$c } }\n"
+        append script "if {!\[llength \$cases\]} { return {} }\n"
+        append script "set r \[queue_await [list $tag:$ns]\]\nset recs \[expr {\[dict get \$r status\] eq {ok} ? \[dict get \$r value recs\] : {}}\]\n"
+        append script "${ns}::setup\nset out {}\n"
+        append script "foreach c \$cases { lappend out \[dict merge \$c \[${ns}::equiv \[dict get \$c name\] \$recs\]\] }\nreturn \$out\n"
+        set name equiv_$where:$ns
+        queue::task $name $script -build [file join $flow::build $tag $ns] -then $then
+        lappend names $name
+    }
+    return $names
+}
+
+# Verdicts of one equivalence task's cases: a list of {ok text}; a task that stopped is one failing line.
+proc check::equiv_verdicts {name} {
+    set r [queue::result $name]
+    set blk [lindex [split $name :] end]
+    if {[dict get $r status] ne "ok"} {
+        return [list [list 0 "equivalence cases of $blk ran (exit [dict get $r code]): [string range [string trim [dict get $r out]] end-600 end]"]]
+    }
+    set out {}
+    foreach c [dict get $r value] {
+        foreach k {name what id cond unit tol kind old new} {
+            if {![dict exists $c $k]} { lappend out [list 0 "equivalence case [dict get $c name]: no '$k' in its result"]; continue 2 }
+        }
+        dict with c {
+            set ok [expr {[string is double -strict $old] && [string is double -strict $new] && [string is double -strict $tol]}]
+            if {$ok} {
+                set d [expr {abs($old - $new)}]
+                set lim [expr {$kind eq "rel" ? $tol * abs($old) : $tol}]
+                set ok [expr {$kind in {rel abs} && $d <= $lim}]
+            }
+            lappend out [list $ok "equivalence $name: $what: $id $cond old [flow::fmt $old 6] $unit, new [flow::fmt $new 6] $unit (tolerance [expr {$kind eq "rel" ? "[flow::fmt $tol] relative" : "[flow::fmt $tol] $unit"}])"]
+        }
+    }
+    return $out
+}
+
 # (a library for the test command and the main job: sourcing this file does not run it)
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     check::parse_args $argv

@@ -35,6 +35,8 @@ namespace eval flow {
     variable ngspice_hung_after 3600
     # parallel ngspice runs: FLOW_JOBS, else one per core (each run is single-threaded)
     variable jobs [expr {[info exists ::env(FLOW_JOBS)] ? $::env(FLOW_JOBS) : [flow::ncores]}]
+    # the cores this process may use, read once (nproc also reads OMP_NUM_THREADS, which the runs set to 1)
+    variable cores [flow::ncores]
 }
 
 proc flow::die {msg} {

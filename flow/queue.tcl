@@ -303,7 +303,8 @@ proc queue::start_task {name} {
         proc ::queue_await {name} { ::queue_await_req [info coroutine] $name; return [yield] }
     }
     $c eval [list set ::queue_task $name]
-    set body "source [list [file join $here common.tcl]]\n"
+    # (the queue's own FLOW_JOBS: nproc inside the task would read the OMP_NUM_THREADS=1 set for the runs)
+    set body "source [list [file join $here common.tcl]]\nset flow::jobs [list $flow::jobs]\n"
     if {[dict get $t build] ne ""} { append body "set flow::build [list [dict get $t build]]\nfile mkdir \$flow::build\n" }
     append body [dict get $t setup] \n [dict get $t script]
     $c eval [list proc ::queue_main {} $body]
@@ -414,7 +415,7 @@ proc queue::summary {path} {
     set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
     set cpu 0.0
     set commit [expr {[catch {exec git -C $flow::root rev-parse --short HEAD} c] ? "unknown" : $c}]
-    set lines [list "# runs of the job queue: FLOW_JOBS=$flow::jobs on [flow::ncores] cores, commit $commit (working tree as it was), [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC" \
+    set lines [list "# runs of the job queue: FLOW_JOBS=$flow::jobs on $flow::cores cores, commit $commit (working tree as it was), [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC" \
                    "# task\tgroup\trun\tCPU-s\twall-s\tstart-s\tend-s\texit\tbatch"]
     foreach r $rows {
         if {[string is double -strict [lindex $r 3]]} { set cpu [expr {$cpu + [lindex $r 3]}] }

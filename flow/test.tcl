@@ -261,42 +261,12 @@ return \[lay::test \[expr {\[dict get \$r status\] eq {ok} ? \$from : {}}\]\]" -
 # ---- 9. equivalence cases -----------------------------------------------------------------------------
 # Each block whose bench offers equivalence cases (<ns>::equiv_cases) runs them after its short-form task,
 # with that task's records (a case may take its new method's figure from them).
-set equiv_tasks {}
-foreach {ns bench ids info} $check::blocks {
-    set script "source [list [file join $root $bench]]\nflow::require_kit\n"
-    append script "if {\[info commands ::${ns}::equiv_cases\] eq {}} { return {} }\n"
-    append script "set r \[queue_await short:$ns\]\nset recs \[expr {\[dict get \$r status\] eq {ok} ? \[dict get \$r value recs\] : {}}\]\n"
-    append script "${ns}::setup\nset out {}\n"
-    append script "foreach c \[${ns}::equiv_cases\] { lappend out \[dict merge \$c \[${ns}::equiv \[dict get \$c name\] \$recs\]\] }\nreturn \$out\n"
-    # (in the block's own folder, after its short form: the cases' decks have run folders of their own
-    # names there, and a case may read what the short form made, such as the extracted netlist)
-    queue::task equiv:$ns $script -build [file join $flow::build short $ns] -then equiv_done
-}
+check::equiv_tasks short test equiv_done
 proc equiv_done {name} {
-    set r [queue::result $name]
-    if {[dict get $r status] ne "ok"} {
-        puts "== 9. equivalence cases of [string range $name 6 end]"
-        puts [dict get $r out]
-        tally 0 "equivalence cases of [string range $name 6 end] ran (exit [dict get $r code])"
-        return
-    }
-    set cases [dict get $r value]
-    if {![llength $cases]} return
-    puts "== 9. equivalence cases of [string range $name 6 end]"
-    foreach c $cases {
-        foreach k {name what id cond unit tol kind old new} {
-            if {![dict exists $c $k]} { tally 0 "equivalence case [dict get $c name]: no '$k' in its result"; continue 2 }
-        }
-        dict with c {
-            set ok [expr {[string is double -strict $old] && [string is double -strict $new] && [string is double -strict $tol]}]
-            if {$ok} {
-                set d [expr {abs($old - $new)}]
-                set lim [expr {$kind eq "rel" ? $tol * abs($old) : $tol}]
-                set ok [expr {$kind in {rel abs} && $d <= $lim}]
-            }
-            tally $ok "equivalence $name: $what: $id $cond old [flow::fmt $old 6] $unit, new [flow::fmt $new 6] $unit (tolerance [expr {$kind eq "rel" ? "[flow::fmt $tol] relative" : "[flow::fmt $tol] $unit"}])"
-        }
-    }
+    set v [check::equiv_verdicts $name]
+    if {![llength $v]} return
+    puts "== 9. equivalence cases of [lindex [split $name :] end]"
+    foreach l $v { tally {*}$l }
     flush stdout
 }
 

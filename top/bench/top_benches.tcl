@@ -919,8 +919,10 @@ proc top::equiv_cases {} {
     # 0.0022. By the trapezoidal sum of saved points (meas integ) the same steps moved the latch 0.0048
     # and the output gates 0.029, far beyond their limits; the buffers' 0.0048 is inside theirs.
     foreach {blk tol} {REF 0.0015 BIAS 0.00005 FS 0.01 LATCH 0.0001 BUF 0.006 DRV 0.006} {
+        # (where main: the main job runs these beside the full form, the test command does not: a step
+        # study of reported figures, not a cheaper method, and a phase 2 at 1 ns costs as much as a point)
         lappend l [dict create name top_step_epb_[string tolower $blk] id RD_EPB_$blk cond $pt unit pJ/bit kind abs tol $tol \
-                       what "$half: RD_EPB_$blk"]
+                       what "$half: RD_EPB_$blk" where main]
     }
     return $l
 }

@@ -835,10 +835,28 @@ proc fsense::equiv_cases {} {
 # Outputs of the equivalence decks, by job name (the mm chunk pair serves both fs_search_mm cases).
 namespace eval fsense { variable equiv_outs {} }
 
-proc fsense::equiv_run {jobs} {
+# reuse: job name -> the short form's job of the same run whose deck may be the same (its folder
+# $flow::build/sim/fsense/<name>): where that deck's text is this job's and its log is there, its output is
+# taken instead of simulating the same deck again (the test command runs the cases in the block's folder,
+# after its short form).
+proc fsense::equiv_run {jobs {reuse {}}} {
     variable equiv_outs
     set todo {}
-    foreach j $jobs { if {![dict exists $equiv_outs [lindex $j 0]]} { lappend todo $j } }
+    foreach j $jobs {
+        lassign $j name text
+        if {[dict exists $equiv_outs $name]} continue
+        if {[dict exists $reuse $name]} {
+            set s [dict get $reuse $name]
+            set cir [file join $flow::build sim fsense $s $s.cir]
+            set log [file join $flow::build sim fsense $s $s.log]
+            if {[file exists $cir] && [file exists $log] && [flow::read_file $cir] eq $text} {
+                flow::note "  equivalence: $name is the short form's deck $s of this run: its output is taken"
+                dict set equiv_outs $name [flow::read_file $log]
+                continue
+            }
+        }
+        lappend todo $j
+    }
     if {[llength $todo]} {
         dict for {name out} [flow::run_parallel fsense_equiv $todo] { dict set equiv_outs $name $out }
     }
@@ -881,7 +899,8 @@ proc fsense::equiv {name recs} {
             set jobs [concat [mc_jobs eqmm_bisect $mc_chunk tt 27 1.20 typ $moslib $reslib $search_mm direct bisect 0] \
                           [mc_jobs eqmm_carry $mc_chunk tt 27 1.20 typ $moslib $reslib $search_mm direct carry 0]]
             set res {}
-            foreach j $jobs out [equiv_run $jobs] {
+            # the new method's chunk is the short form's chunk 0 at this point (same seed, search and libraries)
+            foreach j $jobs out [equiv_run $jobs [dict create eqmm_carry_0 [mm_prefix tt 27 1.20 typ]_0]] {
                 lassign [dict get [mc_samples [dict create x_0 $out] x $mc_chunk] $lvl] mu sd good bad
                 lappend res [expr {$bad || $mu <= 0 ? "fail" : 100.0 * $sd / $mu}]
             }
