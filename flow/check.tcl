@@ -219,7 +219,7 @@ proc check::equiv_tasks {tag where then} {
     foreach {ns bench ids info} $blocks {
         set script "source [list [file join $flow::root $bench]]\nflow::require_kit\n"
         append script "if {\[info commands ::${ns}::equiv_cases\] eq {}} { return {} }\n"
-        append script "set cases {}\nforeach c \[${ns}::equiv_cases\] { if {(\[dict exists \$c where\] ? \[dict get \$c where\] : {test}) eq [list $where]} { lappend cases \$c } }\n"
+        append script "set cases {}\nforeach c \[${ns}::equiv_cases\] { if {(\[dict exists \$c where\] ? \[dict get \$c where\] : {test}) eq {$where}} { lappend cases \$c } }\n"
         append script "if {!\[llength \$cases\]} { return {} }\n"
         append script "set r \[queue_await [list $tag:$ns]\]\nset recs \[expr {\[dict get \$r status\] eq {ok} ? \[dict get \$r value recs\] : {}}\]\n"
         append script "${ns}::setup\nset out {}\n"
@@ -240,11 +240,14 @@ proc check::equiv_verdicts {name} {
     }
     set out {}
     foreach c [dict get $r value] {
-        foreach k {name what id cond unit tol kind old new} {
-            if {![dict exists $c $k]} { lappend out [list 0 "equivalence case [dict get $c name]: no '$k' in its result"]; continue 2 }
+        set lack [lmap k {name what id cond unit tol kind old new} { if {[dict exists $c $k]} continue; set k }]
+        if {[llength $lack]} {
+            lappend out [list 0 "equivalence case [expr {[dict exists $c name] ? [dict get $c name] : {?}}]: no [join $lack {, }] in its result"]
+            continue
         }
         dict with c {
-            set ok [expr {[string is double -strict $old] && [string is double -strict $new] && [string is double -strict $tol]}]
+            # (finite numbers only: NaN and Inf never pass; a negative tolerance is no tolerance)
+            set ok [expr {[spec::finite $old] && [spec::finite $new] && [spec::finite $tol] && $tol >= 0}]
             if {$ok} {
                 set d [expr {abs($old - $new)}]
                 set lim [expr {$kind eq "rel" ? $tol * abs($old) : $tol}]

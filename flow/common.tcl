@@ -648,7 +648,8 @@ proc flow::corner_lib {corner} {
 proc flow::enough {recs} { return 0 }
 
 proc flow::fmt {v {digits 4}} {
-    if {[string is double -strict $v]} { return [format "%.${digits}g" $v] }
+    # (NaN, which format refuses, prints as it came)
+    if {[string is double -strict $v] && ![catch {format "%.${digits}g" $v} f]} { return $f }
     return $v
 }
 

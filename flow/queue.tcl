@@ -3,7 +3,8 @@
 # A task is a piece of Tcl (a block's benches, a planted fault's check, a test step) that runs in an
 # interpreter of its own, inside a coroutine. Whenever it runs tools (flow::run_jobs, and so
 # flow::run_parallel and flow::ngspice), its jobs go into the one queue and the task waits; the queue
-# starts the longest expected job first, flow::jobs (FLOW_JOBS) at a time, each in its own run folder.
+# starts the job of the highest priority first (below), flow::jobs (FLOW_JOBS) at a time, each in its own
+# run folder.
 # A task may wait for another task (queue::task -after, or queue_await from inside): nothing else waits.
 #
 #   queue::task NAME SCRIPT ?-after {NAMES}? ?-build DIR? ?-setup SCRIPT? ?-then CMD?
@@ -25,22 +26,25 @@
 # table): "run group/name CPU-s" and "task NAME chain-s" (the sum over the task's batches of the
 # longest run of each); a run not in it counts as queue::default_cost, a task as none.
 
+# (sourced once: a second source, by check.tcl after the test command's, would clear the queue)
+if {[namespace exists ::queue] && [info exists ::queue::tasks]} { return }
+
 namespace eval queue {
     variable tasks {}       ;# name -> dict {script after build setup state interp coro}
     variable order {}       ;# task names in the order given
     variable results {}     ;# name -> dict {status code value}
     variable text {}        ;# name -> what the task printed (stdout and stderr)
-    variable pending {}     ;# jobs waiting: list of {seq cost task label name cmd dir}
-    variable running {}     ;# fh -> dict {task label name start tfile}
+    variable pending {}     ;# jobs waiting: list of {seq cost task label name cmd dir batch}
+    variable running {}     ;# fh -> dict {task label name start tfile batch}
     variable outs {}        ;# fh -> collected output
-    variable waits {}       ;# task -> dict {coro n res names}
+    variable waits {}       ;# task -> dict {coro n res names bmax}: its batch of jobs under way
     variable ready {}       ;# list of {task coro value}: tasks to resume
     variable awaiters {}    ;# awaited task -> list of {task coro}
     variable seq 0
     variable done 0
     variable submitted 0
     variable tick 0
-    variable rows {}        ;# time table rows: task label name cpu wall start end code
+    variable rows {}        ;# time table rows: task label name cpu wall start end code batch
     variable t0 ""
     variable costs {}       ;# group/name -> expected CPU-s
     variable chains {}      ;# task -> expected chain (s)

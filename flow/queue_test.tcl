@@ -10,6 +10,7 @@
 #   - a job's exit code and output reach the task; a job that cannot start reads as a failure, never 0
 #   - a task waiting for a task that never ends stops the queue with "stalled", never hangs
 #   - the time table holds each run with its CPU seconds (a busy job > 0), and the summary's figures
+#   - the equivalence cases' verdicts (check::equiv_verdicts) just inside and past their tolerances
 
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] queue.tcl]
@@ -76,6 +77,33 @@ set re [queue::result e]
 tally [expr {[dict get $re status] eq "error" && [string match "*deliberate error*" [dict get $re out]]}] "an error ends its task (status [dict get $re status])"
 set rf [queue::result f]
 tally [expr {[dict get $rf status] eq "error" && [string match "*stalled*" [dict get $rf out]]}] "two tasks waiting for each other stop with 'stalled' (status [dict get $rf status])"
+# the equivalence cases' verdicts (check::equiv_verdicts): just inside and just past each kind of
+# tolerance, either sign, and results that must never pass
+source [file join [file dirname [info script]] check.tcl]
+set base {name c what w id X cond p unit u}
+set vcases [list \
+    [dict merge $base {old 100.0 new 100.09999 tol 1e-3 kind rel}] 1 \
+    [dict merge $base {old 100.0 new 100.10001 tol 1e-3 kind rel}] 0 \
+    [dict merge $base {old -100.0 new -99.90001 tol 1e-3 kind rel}] 1 \
+    [dict merge $base {old -100.0 new -99.89999 tol 1e-3 kind rel}] 0 \
+    [dict merge $base {old 1.0 new 1.0049999 tol 0.005 kind abs}] 1 \
+    [dict merge $base {old 1.0 new 0.9949999 tol 0.005 kind abs}] 0 \
+    [dict merge $base {old 1.0 new 1.0 tol 0 kind abs}] 1 \
+    [dict merge $base {old 1.0 new fail tol 1 kind abs}] 0 \
+    [dict merge $base {old NaN new NaN tol 1 kind abs}] 0 \
+    [dict merge $base {old 1.0 new 1.0 tol 1 kind other}] 0 \
+    [dict remove [dict merge $base {old 1.0 new 1.0 tol 1 kind abs}] tol] 0]
+set cl {}
+foreach {c want} $vcases { lappend cl $c }
+queue::task equiv_x:t "return [list $cl]"
+queue::task equiv_x:u {exit 2}
+queue::run
+set got [lmap l [check::equiv_verdicts equiv_x:t] { lindex $l 0 }]
+set want [lmap {c w} $vcases { set w }]
+tally [expr {$got eq $want}] "equivalence verdicts just inside/past rel and abs tolerances, either sign, non-numeric, NaN, unknown kind, no tolerance (got $got, want $want)"
+set u [check::equiv_verdicts equiv_x:u]
+tally [expr {[llength $u] == 1 && [lindex $u 0 0] == 0}] "equivalence cases whose task stopped fail ([lindex $u 0 1])"
+
 lassign [queue::summary [file join $dir times.tsv]] wall cpu eff text
 set rows [lsearch -all -inline -not [split [string trim [flow::read_file [file join $dir times.tsv]]] \n] #*]
 set busy [lsearch -inline -regexp $rows {\tbusy\t}]

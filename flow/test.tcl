@@ -192,7 +192,7 @@ proc fault_done {name -} {
         }
     }
     set more [expr {![llength $caught] && ![llength $errors] && [dict get $st round] == 1 && [llength [dict get $st corners]] > 1}]
-    puts "== 7. planted fault [file tail [dict get $st file]], corners [join [dict get $st ran] ,][expr {$more ? " (missed there: the other corners follow)" : ""}]"
+    puts "== 7. planted fault [file tail [dict get $st file]], corners [join [dict get $st ran] ,][expr {$more ? " (missed there: the other corners follow)" : " (a block's benches stop at the first figure that catches it: rows after it print as missing)"}]"
     foreach e $errors { puts "error: $e" }
     if {![llength $errors]} {
         check::report $recs short $ids [file join $flow::build results fault_${name}_[dict get $st round].tsv] $name
@@ -261,12 +261,27 @@ return \[lay::test \[expr {\[dict get \$r status\] eq {ok} ? \$from : {}}\]\]" -
 # ---- 9. equivalence cases -----------------------------------------------------------------------------
 # Each block whose bench offers equivalence cases (<ns>::equiv_cases) runs them after its short-form task,
 # with that task's records (a case may take its new method's figure from them).
+# The cases every run must hold: one per cheaper method in use (a case that disappears from its bench
+# fails here, never passes unseen).
+set equiv_required {
+    fsense {fs_search_pvt fs_search_mm_mlow fs_search_mm_mhigh}
+    lay    {pex_klu_tstart_zero pex_klu_tstart_allhigh}
+    top    {top_2phase_read top_2phase_time top_2phase_epb top_2phase_subiq}
+}
 check::equiv_tasks short test equiv_done
 proc equiv_done {name} {
+    global equiv_required
+    set blk [lindex [split $name :] end]
     set v [check::equiv_verdicts $name]
-    if {![llength $v]} return
-    puts "== 9. equivalence cases of [lindex [split $name :] end]"
+    set want [expr {[dict exists $equiv_required $blk] ? [dict get $equiv_required $blk] : {}}]
+    if {![llength $v] && ![llength $want]} return
+    puts "== 9. equivalence cases of $blk"
     foreach l $v { tally {*}$l }
+    set r [queue::result $name]
+    if {[dict get $r status] eq "ok"} {
+        set got [lmap c [dict get $r value] { dict get $c name }]
+        foreach w $want { if {$w ni $got} { tally 0 "equivalence case $w of $blk: not among the cases its bench ran ([join $got {, }])" } }
+    }
     flush stdout
 }
 

@@ -146,28 +146,25 @@ known-failure list says so in its note.
 
 `make spec-check` prints what each bench's `plan` says it simulates against the specification.
 
-Runs go `FLOW_JOBS` at a time (default: one per core). Measured on 2026-12-17 (commit 32ff52c): `.ci/run`
-on a fresh clone pinned to 2 cores (`taskset -c 0,1`, the rest of the machine idle) took 61 minutes,
-venv install included (test command 3597 s: short-form fuse sense 1094 s, top 535 s, the planted
-fuse-sense input open 666 s); pinned to 6 cores 32 minutes. The same benches took about half as long
-on the host of the previous measurement (32 minutes on 2 cores); the test command's own checks (list,
-datasheets) add seconds. This is at CI's 60-minute guide for 2 cores: the issue "Test command within 20
-minutes on 2 cores, before the other layouts arrive" takes it down. Since then the reference's start-up
-benches went from 6 to 11 start states (33 transients on the schematic and 33 on the extracted netlist,
-windows cut from 150 to 100 us): on 6 cores (`taskset -c 0-5`) with a 2-core full-form run beside it,
-the test command took 1618 s at commit f8a27a9 and 3009 s at ff9eb8b, the latter on a slower, busier
-host (the unchanged fuse-sense short form took 776 s against 300 s, kpex 274 s against 143 s). The
-2-core figure was not re-measured: expect it above the 60-minute guide until that issue is done. The
-input buffers (commit 56fd218) made each top-level transient about twice as long (the 22 standard-cell
-output gates and buffers, their sub-0.1 ns edges) and added two planted faults that run the top bench at
-tt/27/1.20 alone: the test command took 2977 s on a clean clone on 8 cores (top short form 420 s, each
-buffer fault about 460 s). The layout cases of the LVS-edges issue (one grid step each side, interface, pin
-labels, gate cases) add about 50 s to the layout step on 2 cores (`make layout-test` pinned to two
-cores: 107 and 114 s against 61 and 67 s); on a clean clone on 8 cores the test command took 1344 s at
-commit d8f70dc (`.ci/run` 23 minutes). `make characterize` took about 110
-minutes on 6 cores before the full form gained every resistor corner at the top level (+90 transients,
-an estimated +35..50 min on 6 cores) and the per-point fuse-sense mismatch MC (an estimated +70 min):
-expect about 3.5 hours on 6 cores.
+### One job queue, and what a run costs
+
+Every run of the test command, the checker and the main job goes into one job queue (flow/queue.tcl):
+`FLOW_JOBS` runs at a time (default: one per core, `nproc`), each in its own run folder, one thread per
+ngspice run. A block's benches, a planted fault's check, each test step are tasks of their own (each in
+its own Tcl interpreter and build folder, build/<run>/<block>); a task that runs tools waits while the
+queue runs them with everybody else's, and a task starts as soon as what it reads is there (the
+reference's REF_HAND waits for the hand analysis, the PEX for the reference's records, the layout test
+for the layout's reports). The queue starts the run with the highest priority: its expected CPU seconds
+plus what is expected to follow it (the rest of its task's chain of runs, and the tasks waiting for it).
+The expectations are flow/run_costs.tsv, written by `make run-costs` from the last test command's time
+table; they order the queue and never decide a verdict (a run not listed counts as 20 s).
+
+Every run of the queue writes a time table to build/times/ (test.tsv for the test command,
+characterize.tsv for the main job, check_<form>.tsv for the checker: task, group, run, CPU-s, wall,
+start, end, exit code) and prints a summary: wall, CPU-s, efficiency (CPU-s / (FLOW_JOBS x wall)) and the
+five longest runs. Each finished run prints a progress line, `[17/142] short:fsense fsense/mm_tt_27_1.20_typ_0 ... 42 s`.
+
+@TIMES@
 
 Each block datasheet is written by `make characterize` from its `about.md` (what it is and what it must
 meet) and the figures of that run; each names the form (short or full) and the commit of its records,
