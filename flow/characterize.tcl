@@ -3,12 +3,14 @@
 # (+ plots), reports/datasheet.md (every spec row). Progress goes to stderr; the checker's table to
 # build/results/full.txt.
 #
-#   tclsh flow/characterize.tcl ?-from TSV? ?-dump DIR? ?-outdir DIR? ?-compare?
+#   tclsh flow/characterize.tcl ?-from TSV? ?-dump DIR? ?-outdir DIR? ?-compare? ?-cases?
 #
 # -from     writes the datasheets from an existing records file (the checker's -out) instead of running
 #           the benches; the datasheets name the form and commit its header gives
 # -dump     with -from: the checker's -dump folder of that run, to redraw the plots from (default: none)
 # -outdir   writes the datasheets under DIR (same relative paths) instead of into the tree; no plots
+# -cases    with -from: runs the cases the main job runs beside the full form (a bench's equivalence cases
+#           marked 'where main') with that file's records, and writes reports/main_cases.md
 # -compare  with -outdir: holds the committed datasheets against the ones just written. A committed
 #           datasheet must hold every spec row that belongs to it, must name the form and commit of its
 #           records, and must not say PASS where the new one does not (a figure that fails, is on the
@@ -28,6 +30,7 @@ set from ""
 set dumpdir ""
 set outdir ""
 set compare 0
+set cases_only 0
 set args $argv
 while {[llength $args]} {
     set args [lassign $args k]
@@ -36,15 +39,61 @@ while {[llength $args]} {
         -dump    { set args [lassign $args dumpdir]; set dumpdir [file normalize $dumpdir] }
         -outdir  { set args [lassign $args outdir]; set outdir [file normalize $outdir] }
         -compare { set compare 1 }
-        default  { flow::die "usage: characterize.tcl ?-from TSV? ?-dump DIR? ?-outdir DIR? ?-compare?" }
+        -cases   { set cases_only 1 }
+        default  { flow::die "usage: characterize.tcl ?-from TSV? ?-dump DIR? ?-outdir DIR? ?-compare? ?-cases?" }
     }
 }
 if {$from ne "" && ![file exists $from]} { flow::die "no records file $from" }
+if {$cases_only && $from eq ""} { flow::die "-cases needs -from (the full form's records the cases take their new figures from)" }
 if {$compare && $outdir eq ""} { flow::die "-compare needs -outdir (the datasheets to compare with the committed ones)" }
 if {$dumpdir ne "" && ![file isdirectory $dumpdir]} { flow::die "no dump folder $dumpdir" }
 if {[catch {spec::read} rows]} { flow::die $rows }
 if {[catch {spec::read_known} known]} { flow::die $known }
 flow::require_kit
+
+# reports/main_cases.md: each case of the main job (tasks of check::equiv_tasks ... main, run) with its two
+# figures, tolerance and verdict; src names the records the new figures came from.
+proc main_cases_report {names src} {
+    global root
+    set commit [expr {[catch {exec git -C $root rev-parse --short HEAD} c] ? "unknown" : $c}]
+    set md [list "# Cases the main job runs beside the full form" "" \
+                "Written by `make characterize` (flow/characterize.tcl) at commit $commit, [clock format [clock seconds] -format %Y-%m-%d -gmt 1], the new" \
+                "method's figures from $src. Each is a bench's equivalence case marked for the main job (`where main`" \
+                "in its `equiv_cases`): a study of a reported figure, not a cheaper method of the test command's (those run" \
+                "in every test, step 9)." "" "| result | case |" "|---|---|"]
+    set n 0
+    foreach name $names {
+        foreach l [check::equiv_verdicts $name] {
+            lassign $l ok text
+            lappend md "| [expr {$ok ? "PASS" : "FAIL"}] | [string map {| /} $text] |"
+            incr n
+            if {!$ok} { flow::note "characterize: main-job case FAIL: $text" }
+        }
+    }
+    if {$n} { flow::write_file [file join $root reports main_cases.md] "[join $md \n]\n" }
+    return $n
+}
+
+if {$cases_only} {
+    # the cases with the records of -from: each block's records stand in for its full-form task
+    source [file join $root flow queue.tcl]
+    source [file join $root flow check.tcl]
+    set byblock {}
+    foreach l [flow::read_records $from] {
+        lassign $l id chk cond value unit lim paper res note
+        dict set byblock [list $id $cond] [list $id $cond $value $unit $note]
+    }
+    set recs [dict values $byblock]
+    foreach {ns bench ids info} $check::blocks {
+        queue::task full:$ns [list return [dict create recs $recs hits 0 extra {}]]
+    }
+    set names [check::equiv_tasks full main {}]
+    queue::run
+    set n [main_cases_report $names "[file tail $from] ([dict get [flow::records_origin $from] form] form, commit [dict get [flow::records_origin $from] commit])"]
+    puts "main-job cases: $n written to reports/main_cases.md"
+    exit 0
+}
+
 set t0 [clock seconds]
 set res [flow::mkdir $flow::build results]
 
@@ -75,23 +124,7 @@ if {$from eq ""} {
     close $fh
     set table [flow::read_file [file join $res full.txt]]
     set summary [lindex [regexp -all -inline -line {^\d+ passed, \d+ failed$} $table] end]
-    # reports/main_cases.md: each case of the main job with its two figures, tolerance and verdict
-    set commit [expr {[catch {exec git -C $root rev-parse --short HEAD} c] ? "unknown" : $c}]
-    set md [list "# Cases the main job runs beside the full form" "" \
-                "Written by `make characterize` (flow/characterize.tcl) at commit $commit, [clock format [clock seconds] -format %Y-%m-%d -gmt 1]." \
-                "Each is a bench's equivalence case marked for the main job (`where main` in its `equiv_cases`): a study" \
-                "of a reported figure, not a cheaper method of the test command's (those run in every test, step 9)." "" \
-                "| result | case |" "|---|---|"]
-    set nmain 0
-    foreach n $main_cases {
-        foreach l [check::equiv_verdicts $n] {
-            lassign $l ok text
-            lappend md "| [expr {$ok ? "PASS" : "FAIL"}] | [string map {| /} $text] |"
-            incr nmain
-            if {!$ok} { flow::note "characterize: main-job case FAIL: $text" }
-        }
-    }
-    if {$nmain} { flow::write_file [file join $root reports main_cases.md] "[join $md \n]\n" }
+    main_cases_report $main_cases "the full form of this run"
 } else {
     set tsv $from
     set summary "datasheets written from $from"

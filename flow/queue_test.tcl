@@ -109,5 +109,14 @@ set rows [lsearch -all -inline -not [split [string trim [flow::read_file [file j
 set busy [lsearch -inline -regexp $rows {\tbusy\t}]
 tally [expr {[llength $rows] == 11 && $busy ne "" && [lindex [split $busy \t] 3] > 0}] "time table: 11 runs, the busy one with CPU > 0 ([string map {\t " "} $busy])"
 tally [expr {$wall > 0 && $cpu > 0 && $eff > 0 && [string match "runs: 11, wall *" $text]}] "summary: [lindex [split $text \n] 0]"
+# the five longest runs: the largest CPU first, whatever order the runs ended in (both orders of the rows)
+set firsts {}
+foreach rows_in [list $queue::rows [lreverse $queue::rows]] {
+    set queue::rows $rows_in
+    lassign [queue::summary [file join $dir times_order.tsv]] - - - t
+    lappend firsts [lindex [split $t \n] 1]
+}
+set top [lindex [lsort -real -decreasing -index 3 $queue::rows] 0]
+tally [expr {[llength [lsearch -all $firsts "*[lindex $top 1]/[lindex $top 2] *"]] == 2 && [llength [split $t \n]] == 6}] "the five longest runs, the largest CPU first in either order of the rows ([lindex $top 1]/[lindex $top 2])"
 puts "$pass passed, $fail failed"
 exit [expr {$fail ? 1 : 0}]
