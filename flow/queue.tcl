@@ -412,7 +412,7 @@ proc queue::run {} {
 }
 
 # The per-run time table (TSV at path) and the summary printed after it: wall, CPU-s, efficiency
-# (CPU-s / (jobs x wall)), the five longest runs.
+# (CPU-s / (jobs x wall)), the CPU by step, the five longest runs.
 proc queue::summary {path} {
     variable rows
     variable t0
@@ -429,6 +429,21 @@ proc queue::summary {path} {
     set eff [expr {$wall > 0 ? $cpu / ($flow::jobs * $wall) : 0}]
     set out [list [format "runs: %d, wall %.0f s, CPU %.0f s, efficiency %.2f (CPU-s / (%d jobs x wall)); table: %s" \
                        [llength $rows] $wall $cpu $eff $flow::jobs $path]]
+    # by step: each task, the planted faults' checks together
+    set steps {}
+    foreach r $rows {
+        lassign $r task label name c w st en
+        set k [expr {[string match fault_* $task] ? "faults" : $task}]
+        if {![dict exists $steps $k]} { dict set steps $k [list 0.0 0 $st $en] }
+        lassign [dict get $steps $k] sc sn ss se
+        dict set steps $k [list [expr {$sc + ([string is double -strict $c] ? $c : 0)}] [incr sn] [expr {min($ss, $st)}] [expr {max($se, $en)}]]
+    }
+    lappend out "  by step (CPU-s, runs, first start..last end):"
+    foreach k [lsort -command [list apply {{d a b} {expr {[lindex [dict get $d $b] 0] < [lindex [dict get $d $a] 0] ? -1 : 1}}} $steps] [dict keys $steps]] {
+        lassign [dict get $steps $k] sc sn ss se
+        lappend out [format "    %-18s %7.1f CPU-s %4d runs %6.0f..%-6.0f s" $k $sc $sn $ss $se]
+    }
+    lappend out "  the five longest runs:"
     set long [lrange [lsort -real -decreasing -index 3 [lmap r $rows { if {![string is double -strict [lindex $r 3]]} continue; set r }]] 0 4]
     foreach r $long {
         lassign $r task label name c w s e

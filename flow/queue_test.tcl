@@ -114,9 +114,9 @@ set firsts {}
 foreach rows_in [list $queue::rows [lreverse $queue::rows]] {
     set queue::rows $rows_in
     lassign [queue::summary [file join $dir times_order.tsv]] - - - t
-    lappend firsts [lindex [split $t \n] 1]
+    lappend firsts [lindex [lsearch -all -inline [split $t \n] "*CPU-s * s wall *"] 0]
 }
 set top [lindex [lsort -real -decreasing -index 3 $queue::rows] 0]
-tally [expr {[llength [lsearch -all $firsts "*[lindex $top 1]/[lindex $top 2] *"]] == 2 && [llength [split $t \n]] == 6}] "the five longest runs, the largest CPU first in either order of the rows ([lindex $top 1]/[lindex $top 2])"
+tally [expr {[llength [lsearch -all $firsts "*[lindex $top 1]/[lindex $top 2] *"]] == 2 && [llength [lsearch -all [split $t \n] "*CPU-s * s wall *"]] == 5}] "the five longest runs, the largest CPU first in either order of the rows ([lindex $top 1]/[lindex $top 2])"
 puts "$pass passed, $fail failed"
 exit [expr {$fail ? 1 : 0}]
