@@ -163,13 +163,20 @@ proc ref::bench_tc {form {tag ""}} {
         lassign $cond c t v
         if {[list $c $v] ni $pairs} { lappend pairs [list $c $v] }
     }
+    # (the sweeps of every (corner, VDD) side by side: one batch of the job queue)
+    set decks {}
     foreach cv $pairs {
         lassign $cv c v
-        flow::note "  REF_TC: $c VDD=$v, $tlo..$thi C"
         set name tc_${tag}${c}_$v
         set ctl "set wr_singlescale\ndc temp $tc_temps\nwrdata $name.dat v(vref)"
-        flow::ngspice $name [deck $c 27 $v $ctl]
-        set rows [flow::wrdata [file join $flow::build sim $name $name.dat]]
+        lappend decks [list $name [deck $c 27 $v $ctl]]
+    }
+    flow::note "  REF_TC: [llength $decks] temperature sweeps $tlo..$thi C ([join [lmap cv $pairs {join $cv { VDD=}}] {, }])"
+    flow::run_parallel tc $decks
+    foreach cv $pairs {
+        lassign $cv c v
+        set name tc_${tag}${c}_$v
+        set rows [flow::wrdata [file join $flow::build sim tc $name $name.dat]]
         set vs {}
         foreach r $rows { lappend vs [lindex $r 1] }
         set want [expr {int(round(($thi - $tlo) / double($tstep))) + 1}]
@@ -192,9 +199,10 @@ proc ref::bench_dc {form} {
     lassign $lr_vdd vlo vhi
     set recs {}
     set swept {}
+    set decks {}
+    set runs {}
     foreach cond [conditions $form] {
         lassign $cond c t v
-        flow::note "  REF_LR/REF_IQ/REF_VREF: $c/$t/$v"
         set name dc_${c}_${t}_$v
         # the VDD sweep (REF_LR) once per (corner, T): the supplies of a form share it
         set lr_here [expr {[list $c $t] ni $swept}]
@@ -203,11 +211,17 @@ proc ref::bench_dc {form} {
             lappend swept [list $c $t]
             set ctl "set wr_singlescale\ndc VDD $lr_vdd\nwrdata $name.dat v(vref)\n$ctl"
         }
-        set out [flow::ngspice $name [deck $c $t $v $ctl]]
-        set s [flow::scalars $out]
+        lappend decks [list $name [deck $c $t $v $ctl]]
+        lappend runs [list $c $t $v $name $lr_here]
+    }
+    flow::note "  REF_LR/REF_IQ/REF_VREF: [llength $decks] operating points ([llength $swept] with the VDD sweep)"
+    set outs [flow::run_parallel dc $decks]
+    foreach run $runs {
+        lassign $run c t v name lr_here
+        set s [flow::scalars [dict get $outs $name]]
         set iq [expr {-[flow::get $s i(vdd)] * 1e6}]
         if {$lr_here} {
-            set rows [flow::wrdata [file join $flow::build sim $name $name.dat]]
+            set rows [flow::wrdata [file join $flow::build sim dc $name $name.dat]]
             set vs {}
             foreach r $rows { lappend vs [lindex $r 1] }
             set lr [expr {([tcl::mathfunc::max {*}$vs] - [tcl::mathfunc::min {*}$vs]) / ($vhi - $vlo) * 1e3}]
@@ -234,10 +248,9 @@ proc ref::bench_corners {form} {
     set recs {}
     set cs [vref_corners $form]
     set vals {}
+    set outs [flow::run_parallel op [lmap c $cs { list op_$c [deck $c $ttyp $vtyp "op\nprint v(vref)"] }]]
     foreach c $cs {
-        set name op_${c}
-        set out [flow::ngspice $name [deck $c $ttyp $vtyp "op\nprint v(vref)"]]
-        dict set vals $c [flow::get [flow::scalars $out] v(vref)]
+        dict set vals $c [flow::get [flow::scalars [dict get $outs op_$c]] v(vref)]
     }
     set vtt [dict get $vals $ctyp]
     dict for {c v} $vals {
@@ -252,17 +265,25 @@ proc ref::bench_psrr {form} {
     variable psrr_freq
     set recs {}
     set done {}
+    set decks {}
+    set runs {}
     foreach cond [conditions $form] {
         lassign $cond c t v
         if {[list $c $t] in $done} continue
         lappend done [list $c $t]
         foreach vs $psrr_vdd {
-            flow::note "  REF_PSRR100: $c/$t/$vs"
             set name psrr_${c}_${t}_$vs
             set ctl "ac dec 20 1 1e6\nmeas ac psrr100 find vdb(vref) at=$psrr_freq"
-            set s [flow::scalars [flow::ngspice $name [deck $c $t $vs $ctl]]]
-            lappend recs [list REF_PSRR100 $c/$t/$vs [flow::get $s psrr100] dB ""]
+            lappend decks [list $name [deck $c $t $vs $ctl]]
+            lappend runs [list $c $t $vs $name]
         }
+    }
+    flow::note "  REF_PSRR100: [llength $decks] ac runs"
+    set outs [flow::run_parallel psrr $decks]
+    foreach run $runs {
+        lassign $run c t vs name
+        set s [flow::scalars [dict get $outs $name]]
+        lappend recs [list REF_PSRR100 $c/$t/$vs [flow::get $s psrr100] dB ""]
     }
     return $recs
 }
