@@ -109,7 +109,7 @@ the working tree of 2026-12-18 with this change. CPU = user + system of the whol
   FS_RTRIP_SPREAD mc normal 2.737159 -> 2.737162 %. A moved figure: not used. Other source- or gmin-stepping
   settings tried on the tt operating point: gminsteps=0 (source stepping) and gminfactor 30/100/1000 put the
   output latch (q, OUT) at 0.62 V or 1.2 V instead of 0 (the nodeset not held): rejected at once.
-- Tight bracket around the raw estimate (the brief's first idea: two senses at +-half the resolution around
+- Tight bracket around the raw estimate (the secant idea of the issue "Test command within 25 minutes on 2 cores": two senses at +-half the resolution around
   R x V(replica)/V(fuse)) not tried: under mismatch the estimate misses the trip by ~1.1 % sigma (the
   comparator's offset), several cells, so it would nearly always fall back (2 senses more than the bisection).
 - Equivalence cases (fsense::equiv_cases, the old full bisection against the carried offset at
