@@ -591,25 +591,6 @@ proc flow::spiceinit {dir} {
     write_file [file join $dir .spiceinit] "[read_file [file join $kit libs.tech ngspice .spiceinit]]\nset num_threads=1\n"
 }
 
-# Run one ngspice deck (text) in its own folder under build/sim; returns stdout. (A job of its own: in
-# a queued run, flow/queue.tcl, other runs go on while it waits.)
-proc flow::ngspice {name deck} {
-    variable build
-    variable ngspice_hung_after
-    set dir [mkdir $build sim $name]
-    spiceinit $dir
-    set path [file join $dir $name.cir]
-    write_file $path $deck
-    lassign [dict get [run_jobs ngspice [list [list $name [list timeout $ngspice_hung_after ngspice -b $path] $dir]]] $name] code out
-    if {$code == 124} {
-        die "ngspice hung on $path: stopped after $ngspice_hung_after s"
-    }
-    if {[regexp -line {^(Error:.*|.*fatal error.*|.*singular matrix.*|.*simulation\(s\) aborted.*|.*Timestep too small.*)$} $out -> bad]} {
-        die "ngspice failed on $path: $bad"
-    }
-    return $out
-}
-
 # "name = value" lines printed by ngspice's print/meas; returns a dict.
 proc flow::scalars {out} {
     set d {}

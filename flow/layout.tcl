@@ -52,8 +52,9 @@ namespace eval lay {
     # sparse solver for circuit matrices, on the start-up transients (about 5x faster on this RC network;
     # the schematic decks keep the default solver, KLU gains nothing on their few nodes). Not yet on the
     # dc and ac decks: there KLU's first Newton step of the operating point reports a singular matrix
-    # that gmin stepping then recovers from, and flow::ngspice takes that warning for a failure
-    # (flow::run_parallel, which runs the transients, does not). Not with noopiter either, which
+    # that gmin stepping then recovers from (those decks ran through a stricter reader of the output
+    # then; since all go through flow::run_parallel, KLU there needs only its own equivalence case, not
+    # written yet). Not with noopiter either, which
     # avoids that warning: it moves the start-up times of the .ic cases (ss/-40/1.08 allhigh 7.9 ->
     # 18.8 us). lay::equiv holds these options against the default solver.
     variable pex_deck_options {tran {.option klu}}

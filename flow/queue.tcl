@@ -2,7 +2,7 @@
 #
 # A task is a piece of Tcl (a block's benches, a planted fault's check, a test step) that runs in an
 # interpreter of its own, inside a coroutine. Whenever it runs tools (flow::run_jobs, and so
-# flow::run_parallel and flow::ngspice), its jobs go into the one queue and the task waits; the queue
+# flow::run_parallel), its jobs go into the one queue and the task waits; the queue
 # starts the job of the highest priority first (below), flow::jobs (FLOW_JOBS) at a time, each in its own
 # run folder.
 # A task may wait for another task (queue::task -after, or queue_await from inside): nothing else waits.

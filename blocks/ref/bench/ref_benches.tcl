@@ -579,7 +579,7 @@ proc ref::bench_mc {form {kind global}} {
     set tag [expr {$kind eq "global" ? "mc" : "mcm"}]
     if {$kind eq "mismatch"} {
         set ctl "setseed $seed\nreset\nlet k = 0\nwhile k < $n\n  op\n  print v(vref)\n  destroy all\n  reset\n  let k = k + 1\nend"
-        set out [flow::ngspice mc_vref_$kind [deck $ctyp $ttyp $vsup $ctl "" ".lib cornerMOSlv.lib mos_${ctyp}_mismatch"]]
+        set out [dict get [flow::run_parallel mc_$kind [list [list mc_vref_$kind [deck $ctyp $ttyp $vsup $ctl "" ".lib cornerMOSlv.lib mos_${ctyp}_mismatch"]]]] mc_vref_$kind]
         set ref::netlist $keep
         set vs {}
         foreach {- x} [regexp -all -inline -line {^v\(vref\) = (\S+)} $out] { lappend vs $x }
