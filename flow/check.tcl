@@ -120,9 +120,10 @@ proc check::tasks {tag form only {fault ""} {corners {}} {dump ""} {stop {}} {af
         if {$ns eq "ref" && $hand ne ""} { lappend dep $hand }
         set script "source [list [file join $flow::root $bench]]\nflow::require_kit\n${ns}::setup\n"
         set extra_arg ""
-        if {$ns eq "lay" && $fault eq "" && ![llength $corners] && "$tag:ref" in $names} {
-            # the layout's PEX takes its schematic side from ref's records of the same run (the same decks
-            # at the same points), instead of simulating them again; ref stopped: the PEX runs both sides
+        if {$ns eq "lay" && $form eq "short" && $fault eq "" && ![llength $corners] && "$tag:ref" in $names} {
+            # the layout's PEX (the short form's points) takes its schematic side from ref's short-form records
+            # of the same run (the same decks at the same points), instead of simulating them again; ref
+            # stopped: the PEX runs both sides. (The full form's records hold more points than the PEX runs.)
             # (lay::pex waits for ref's task once its own layout, checks, extraction and extracted benches have run)
             append script "proc ::ref_side {} {\n    set r \[queue_await [list $tag:ref]\]\n"
             append script "    if {\[dict get \$r status\] eq {ok} && \[dict exists \$r value extra tt/27/1.20\]} { return \[dict create recs \[dict get \$r value recs\] vref \[dict get \$r value extra tt/27/1.20\]\] }\n    return {}\n}\n"

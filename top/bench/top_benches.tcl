@@ -96,12 +96,15 @@ namespace eval top {
     # held in reset, its clock has not started, and the analog top only settles (the reference's
     # start-up, tens of us). Phase 1 needs no more than to follow that settling; the step study in
     # top/README.md gives its step and the figures of both methods.
-    # tmax1: phase 1's maximum step, 50 times tmax. The slowest thing phase 1 follows is the reference's
-    #   start-up (28.8 us worst); a 100 ns step is 1/300 of it, and the 1 us supply ramp gets 10 steps
-    #   besides the breakpoints of its source.
+    # tmax1: phase 1's maximum step, 10 times tmax. The slowest thing phase 1 follows is the reference's
+    #   start-up (28.8 us worst); 20 ns is 1/1400 of it, and the 1 us supply ramp gets 50 steps besides
+    #   the breakpoints of its source. 100 ns (the first choice) stopped the main job at
+    #   ff/-40/1.08/res_bcs ("Timestep too small" at 0.25 us, in the supply ramp; full form of d287a56);
+    #   50 ns ran there; 20 ns ran phase 1 at all 135 points of the full form (working tree of 2026-12-18,
+    #   about 10 CPU-s a point against 4).
     # t_settle: phase 2 starts this long before the earlier of the clock's start and the window of the
     #   supply current before pgood, so that the released .ic settles before anything is measured.
-    variable tmax1 100e-9
+    variable tmax1 20e-9
     variable t_settle 0.5e-6
     # The energy by block (RD_EPB_REF, _BIAS, _FS, _LATCH, _BUF, _DRV): each block's ammeter current is
     # integrated by the simulator itself, a current-controlled current source into a capacitor of

@@ -100,11 +100,13 @@ Records:
 Each point is two transients (`top::deck`, `top::run_points`), each with one model-evaluation thread
 (`set num_threads=1`, written into the run folder's .spiceinit by flow/common.tcl):
 
-- **Phase 1**, `<deck>_p1`: from the all-zero state to the hand-off at a 100 ns maximum step
+- **Phase 1**, `<deck>_p1`: from the all-zero state to the hand-off at a 20 ns maximum step
   (`top::tmax1`). Before pgood nothing switches: VDD ramps in 1 us, the sequencer is held in reset and
   its clock has not started; the analog top only settles, the slowest part being the reference's
-  start-up (28.8 us worst). 100 ns is 1/300 of that and gives the 1 us ramp 10 steps besides its
-  breakpoints. Its last point is written by ngspice `wrnodev` (".ic v(node) = value" lines, 6
+  start-up (28.8 us worst). 20 ns is 1/1400 of that and gives the 1 us ramp 50 steps besides its
+  breakpoints. The first choice, 100 ns, stopped the main job at ff/-40/1.08/res_bcs ("Timestep too
+  small" at 0.25 us, during the supply ramp; full form of d287a56); 20 ns ran phase 1 at all 135 points
+  of the full form (working tree of 2026-12-18, about 10 CPU-s a point). Its last point is written by ngspice `wrnodev` (".ic v(node) = value" lines, 6
   significant digits) to `handoff.ic` in its run folder; the bench reads it back, checks the time it was
   recorded at, and leaves out internal device nodes.
 - **The hand-off** (`top::handoff`): `t_settle` (0.5 us) before the earlier of the clock's start and the

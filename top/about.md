@@ -27,7 +27,8 @@ Figures from runs of the working tree of 2026-12-18 (on commit 338c20b), short f
 tables are in README.md, "Step size and the two-phase transient".
 
 - Two-phase transient, kept. Phase 1 from 0 V to 2.5 us before pgood at a 100 ns step (3.4..4.7
-  CPU-s), its node voltages written by ngspice `wrnodev`; phase 2 from them (`.ic`, no `uic`, every node
+  CPU-s; since 20 ns, about 10 CPU-s: 100 ns stopped the full form at ff/-40/1.08/res_bcs, "Timestep
+  too small" in the supply ramp), its node voltages written by ngspice `wrnodev`; phase 2 from them (`.ic`, no `uic`, every node
   but those a source sets) at 2 ns to the end (120..127 CPU-s). Against one transient (188..224 CPU-s a
   point): TOP_READ and the latched byte the same, RD_TIME the same to 7 digits, SUB_IQ the same to 6,
   Vref at pgood the same to 4, RD_EPB -0.05 % (tt), -0.30 % (ss), +0.001 % (ff).
