@@ -51,7 +51,7 @@ characterize: kit setup pex-setup ## main job: full form of every bench, writes 
 badinput: ## bad-input tests: unknown kit, corner, -only row, floating terminal, open pin, non-matching fault (no bench runs)
 	tclsh flow/badinput_test.tcl
 
-run-costs: ## the job queue's expected run times (flow/run_costs.tsv) from the last test command's time table (build/times/test.tsv)
+run-costs: ## the job queue's expected run times (flow/run_costs.tsv) from the last time tables of the test command and the main job (build/times)
 	tclsh flow/queue.tcl costs
 
 seq: ## sequencer Icarus bench alone

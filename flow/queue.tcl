@@ -454,25 +454,31 @@ proc queue::summary {path} {
 
 # An expected-cost table from a time table: the CPU seconds of each run, keyed group/run (the largest
 # where a run name comes back in several tasks, as a planted fault's checks repeat the block's).
-# The expected costs from a time table: each run's CPU seconds, keyed group/run (the largest where a run
-# name comes back in several tasks, as a planted fault's checks repeat the block's), and each task's chain:
-# the sum over its batches of the longest run of each.
-proc queue::costs {table out src} {
+# The expected costs from time tables (the test command's, the main job's): each run's CPU seconds, keyed
+# group/run (the largest where a run name comes back, as a planted fault's checks repeat the block's), and
+# each task's chain: the sum over its batches of the longest run of each.
+proc queue::costs {tables out} {
     set d {}
     set bt {}
-    foreach line [split [flow::read_file $table] \n] {
-        if {[regexp {^# runs of the job queue: (.*)$} $line -> how]} { set src "$src: $how" }
-        if {[string match #* $line] || [string trim $line] eq ""} continue
-        lassign [split $line \t] task label name cpu wall start end code b
-        if {![string is double -strict $cpu] || ![string is integer -strict $b]} { error "$table: '$line' is not a row of the time table" }
-        set k $label/$name
-        if {![dict exists $d $k] || [dict get $d $k] < $cpu} { dict set d $k $cpu }
-        if {![dict exists $bt $task $b] || [dict get $bt $task $b] < $cpu} { dict set bt $task $b $cpu }
+    set src {}
+    foreach table $tables {
+        set how [file tail $table]
+        foreach line [split [flow::read_file $table] \n] {
+            if {[regexp {^# runs of the job queue: (.*)$} $line -> h]} { set how "[file tail $table]: $h" }
+            if {[string match #* $line] || [string trim $line] eq ""} continue
+            lassign [split $line \t] task label name cpu wall start end code b
+            if {![string is double -strict $cpu] || ![string is integer -strict $b]} { error "$table: '$line' is not a row of the time table" }
+            set k $label/$name
+            if {![dict exists $d $k] || [dict get $d $k] < $cpu} { dict set d $k $cpu }
+            if {![dict exists $bt $task $b] || [dict get $bt $task $b] < $cpu} { dict set bt $task $b $cpu }
+        }
+        lappend src $how
     }
     set lines [list "# Expected CPU seconds of each run (run) and each task's chain (task), the order of the job queue" \
-                   "# (flow/queue.tcl). Written by queue::costs from the time table $src. Never a verdict: a run not" \
-                   "# listed counts as $queue::default_cost s, a task as none." \
-                   "# kind\tkey\tCPU-s"]
+                   "# (flow/queue.tcl); never a verdict: a run not listed counts as $queue::default_cost s, a task as none." \
+                   "# Written by queue::costs (make run-costs) from the time tables:"]
+    foreach h $src { lappend lines "#   $h" }
+    lappend lines "# kind\tkey\tCPU-s"
     foreach k [lsort [dict keys $d]] { lappend lines "run\t$k\t[format %.1f [dict get $d $k]]" }
     foreach t [lsort [dict keys $bt]] {
         set c 0.0
@@ -482,14 +488,19 @@ proc queue::costs {table out src} {
     flow::write_file $out "[join $lines \n]\n"
 }
 
-# tclsh flow/queue.tcl costs ?TABLE?   writes flow/run_costs.tsv from a time table (default: the test
-#                                     command's, build/times/test.tsv)
+# tclsh flow/queue.tcl costs ?TABLE ...?   writes flow/run_costs.tsv from time tables (default: those of the
+#                                         test command and the main job in build/times that exist)
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     source [file join [file dirname [info script]] common.tcl]
-    lassign $argv cmd table
-    if {$cmd ne "costs"} { flow::die "usage: tclsh flow/queue.tcl costs ?TABLE?" }
-    if {$table eq ""} { set table [file join $flow::build times test.tsv] }
-    if {![file exists $table]} { flow::die "no time table $table (make test writes build/times/test.tsv)" }
-    queue::costs $table [file join $queue::here run_costs.tsv] [file tail $table]
+    set tables [lassign $argv cmd]
+    if {$cmd ne "costs"} { flow::die "usage: tclsh flow/queue.tcl costs ?TABLE ...?" }
+    if {![llength $tables]} {
+        foreach t {test.tsv characterize.tsv} {
+            if {[file exists [file join $flow::build times $t]]} { lappend tables [file join $flow::build times $t] }
+        }
+    }
+    if {![llength $tables]} { flow::die "no time table in [file join $flow::build times] (make test writes test.tsv, make characterize characterize.tsv)" }
+    foreach t $tables { if {![file exists $t]} { flow::die "no time table $t" } }
+    queue::costs $tables [file join $queue::here run_costs.tsv]
     puts "wrote [file join $queue::here run_costs.tsv]"
 }
