@@ -164,7 +164,32 @@ characterize.tsv for the main job, check_<form>.tsv for the checker: task, group
 start, end, exit code) and prints a summary: wall, CPU-s, efficiency (CPU-s / (FLOW_JOBS x wall)) and the
 five longest runs. Each finished run prints a progress line, `[17/142] short:fsense fsense/mm_tt_27_1.20_typ_0 ... 42 s`.
 
-@TIMES@
+What the test command costs (`.ci/run` on a clean clone beside shared/, empty HOME, pinned to 2 cores
+with `taskset -c 0,1`, so FLOW_JOBS=2; this machine is a virtual one whose cores run at a speed that
+varies with the host's load: the same top-level transient took 115 to 174 CPU-s in the runs below):
+
+| run | `.ci/run` | test command | CPU-s | efficiency | the other 6 cores |
+|---|---|---|---|---|---|
+| before the queue, commit 0917236 (measured for the issue "Test command within 25 minutes on 2 cores") | 52.1 min | | 4870 | 0.78 | idle |
+| commit d287a56, 2026-12-18 01:06 | 24.0 min | 1418 s | 2767 | 0.98 | the main job |
+| commit 260b4d9, 2026-12-18 01:50 | 24.8 min | 1466 s | 2876 | 0.98 | the main job |
+| commit 781cad1, 2026-12-18 02:36 | 26.8 min | 1584 s | 3119 | 0.99 | the main job |
+
+(d287a56 still ran the top's half-step energy cases in the test, 159 CPU-s; 260b4d9 on, they run in the
+main job.) By step at 781cad1 (CPU-s): fuse-sense short form 869, top short form 549, planted faults 522
+(the fuse-sense input open 175 at tt, the two input-buffer faults 131 each, MR1 1 each: they stop
+after the temperature sweep), reference layout with PEX 289, the top's equivalence case 264 (one
+transient from 0 V at tt), layout test 213, latch 93, fuse-sense equivalence cases 84, reference 71,
+hand analysis 70, PEX equivalence cases 52, input buffers 39, the rest 5. The queue keeps both cores
+busy (efficiency 0.98-0.99): the wall is the CPU time over two, so the time left to gain is CPU.
+
+The main job (`make characterize`) runs through the same queue. Its first run with it (commit d287a56,
+6 cores, `taskset -c 2-7`, FLOW_JOBS=6, the venvs made before) ran 1505 runs, 26070 CPU-s in 4501 s
+(efficiency 0.97), until two errors of that commit stopped it before the top's phase 2: the top's phase
+1 at a 100 ns step hit "Timestep too small" at ff/-40/1.08/res_bcs, and the PEX took the full form's
+reference records as its schematic side (both fixed in 781cad1). The top's 135 phase-2 transients (about
+130..175 CPU-s each on this machine) were not run: a whole main job with the queue has not been timed
+yet, nor the main job before it (an estimate of about 3.5 hours on 6 cores stood here).
 
 Each block datasheet is written by `make characterize` from its `about.md` (what it is and what it must
 meet) and the figures of that run; each names the form (short or full) and the commit of its records,
