@@ -53,14 +53,14 @@ flow::require_kit
 
 # reports/main_cases.md: each case of the main job (tasks of check::equiv_tasks ... main, run) with its two
 # figures, tolerance and verdict; src names the records the new figures came from.
-proc main_cases_report {names src} {
+proc main_cases_report {names src how} {
     global root
     set commit [expr {[catch {exec git -C $root rev-parse --short HEAD} c] ? "unknown" : $c}]
     set md [list "# Cases the main job runs beside the full form" "" \
-                "Written by `make characterize` (flow/characterize.tcl) at commit $commit, [clock format [clock seconds] -format %Y-%m-%d -gmt 1], the new" \
-                "method's figures from $src. Each is a bench's equivalence case marked for the main job (`where main`" \
-                "in its `equiv_cases`): a study of a reported figure, not a cheaper method of the test command's (those run" \
-                "in every test, step 9)." "" "| result | case |" "|---|---|"]
+                "Written by $how at commit $commit, [clock format [clock seconds] -format %Y-%m-%d -gmt 1]; the" \
+                "figures of the bench's own method (new) are those of $src. Each case is a bench's equivalence case" \
+                "marked for the main job (`where main` in its `equiv_cases`): a study of a reported figure, not a" \
+                "cheaper method of the test command's (those run in every test, step 9)." "" "| result | case |" "|---|---|"]
     set n 0
     foreach name $names {
         foreach l [check::equiv_verdicts $name] {
@@ -89,7 +89,8 @@ if {$cases_only} {
     }
     set names [check::equiv_tasks full main {}]
     queue::run
-    set n [main_cases_report $names "[file tail $from] ([dict get [flow::records_origin $from] form] form, commit [dict get [flow::records_origin $from] commit])"]
+    set n [main_cases_report $names "[file tail $from] ([dict get [flow::records_origin $from] form] form, commit [dict get [flow::records_origin $from] commit])" \
+               "`tclsh flow/characterize.tcl -from [file tail $from] -cases`"]
     puts "main-job cases: $n written to reports/main_cases.md"
     exit 0
 }
@@ -124,7 +125,7 @@ if {$from eq ""} {
     close $fh
     set table [flow::read_file [file join $res full.txt]]
     set summary [lindex [regexp -all -inline -line {^\d+ passed, \d+ failed$} $table] end]
-    main_cases_report $main_cases "the full form of this run"
+    main_cases_report $main_cases "the full form of this run" "`make characterize` (flow/characterize.tcl)"
 } else {
     set tsv $from
     set summary "datasheets written from $from"

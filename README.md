@@ -86,7 +86,10 @@ when the step has ended. The steps:
    levels from the offset found at the normal level against the full bisection (one trip deck and one
    mismatch MC chunk at tt/27/1.20/res_typ), KLU against the default solver on the extracted
    reference's start-up transients (REF_TSTART tt/27/1.20 zero and allhigh), and the two-phase
-   top-level transient against the single run (tt/27/1.20/res_typ).
+   top-level transient against the single run (tt/27/1.20/res_typ). A case marked `where main` is a
+   study of a reported figure rather than a cheaper method: the main job runs it (the top's energy by
+   block at half the step, reports/main_cases.md; `characterize.tcl -from TSV -cases` runs these alone
+   on a records file).
 10. the short-form datasheets, written into build/datasheets from this run's records
    (`characterize.tcl -from build/results/short.tsv -outdir build/datasheets -compare`), against the
    committed ones: a committed datasheet must hold every spec row of its block, name the form and

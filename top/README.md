@@ -165,8 +165,9 @@ measured against 207.8 fJ counted; inbuf_supply_out.fault by the same group, 0.0
 with the buffer off VDD named.
 
 The equivalence cases (`top::equiv_cases`) run at tt/27/1.20/res_typ: one transient from 0 V (about
-190 CPU-s) and phase 2 at 1 ns (phase 1 and about 165 CPU-s), the new figures taken from the short
-form's records. A stand-alone run of all ten (recs empty, working tree of 2026-12-18) gave these
+190 CPU-s, in every test command) and phase 2 at 1 ns (phase 1 and about 165 CPU-s; the `top_step_epb_*`
+cases, marked `where main`, run in the main job, which writes them to reports/main_cases.md, not in
+every test), the new figures taken from the records of the same run. A stand-alone run of all ten (recs empty, working tree of 2026-12-18) gave these
 figures, each inside the tolerance the code now gives it (old / new): TOP_READ
 pass / pass; RD_TIME 11.4522 / 11.4522 us; RD_EPB 4.719596 / 4.717196 pJ/bit; SUB_IQ 3.65654 / 3.65654
 uA; and at 1 ns / 2 ns REF -0.018261 / -0.018725, BIAS 0.501216 / 0.501209, FS 4.063188 / 4.061988,
@@ -204,8 +205,8 @@ for the reference (a difference of two terms of 6.27 pJ/bit: 7e-5 of them), 0.00
 by `meas integ` the latch moved 56 %, the output gates 14 %, the buffers 3 %. So the energy by block
 is converged at 2 ns to these figures, not better: the buffers and the output gates keep 1..2 % of step
 sensitivity (the one transient at 2 ns read the output gates 1.1 % above its own 1 ns run and the
-two-phase runs, which agree to 0.2 %). The equivalence cases `top_step_epb_*` (`top::equiv_cases`) rerun
-phase 2 at 1 ns and hold each figure within 2.5 to 5 times these moves. Between the one-transient run and
+two-phase runs, which agree to 0.2 %). The equivalence cases `top_step_epb_*` (`top::equiv_cases`, run by
+the main job: reports/main_cases.md) rerun phase 2 at 1 ns and hold each figure within 2.5 to 5 times these moves. Between the one-transient run and
 the two-phase run (both at 2 ns) the integrator figures agree to 0.5 % or better at the three points,
 but for the output gates at tt (0.19584 / 0.19366, -1.1 %) and ss (0.15771 / 0.15649, -0.8 %) and the
 reference at ff (0.001293 / 0.001269 pJ/bit): the same step sensitivity. RD_EPB and its second
