@@ -676,7 +676,7 @@ proc flow::run_parallel {group decks} {
 # Prints one progress line per finished job (label). Returns dict name -> {exit-code output}, in the
 # order of joblist. The commands must stop by themselves; every job is waited for before this returns.
 proc flow::run_jobs {label joblist} {
-    # inside a task of the one job queue (flow/queue.tcl): the queue runs them, longest first, with every
+    # inside a task of the one job queue (flow/queue.tcl): the queue runs them, by its priorities, with every
     # other task's runs; this task waits meanwhile
     if {[llength [info commands ::queue_submit]] && [info coroutine] ne ""} {
         ::queue_submit [info coroutine] $label $joblist

@@ -2,7 +2,7 @@
 # The test command (make test, .ci/run): every check counts once, the last line is
 # "N passed, N failed, N skipped" (skipped = figures on the known-failure list, each printed with its
 # reason at the end; nothing else is skipped). Every run of every step goes into one job queue
-# (flow/queue.tcl): longest expected run first, FLOW_JOBS at a time, each step starting as soon as what it
+# (flow/queue.tcl): the longest expected chain first, FLOW_JOBS at a time, each step starting as soon as what it
 # reads is done; a step's section prints when the step has ended. The steps:
 #   1. gates: the checker's own judging, every spec row just inside and just past its limits; 1b. the
 #      job queue's own test (flow/queue_test.tcl)
