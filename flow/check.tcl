@@ -105,7 +105,7 @@ proc check::tasks {tag form only {fault ""} {corners {}} {dump ""} {stop {}} {af
         if {[llength $stop]} {
             # the first failing figure of a named row that is not already a known failure ends the run
             append setup [list source [file join $flow::root flow spec.tcl]] \n
-            append setup "set ::check_stop [list $stop]\nset ::check_rows \[spec::read\]\nset ::check_known \[spec::read_known\]\n"
+            append setup "set ::check_stop [list $stop]\nset ::check_rows \[spec::read\]\nset ::check_known \[spec::read_known\]\nset flow::first_catch 1\n"
             append setup {proc flow::enough {recs} {
     foreach l [spec::judge_records $::check_rows $recs $::check_stop] {
         lassign $l id chk cond value unit lim paper res

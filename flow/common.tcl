@@ -627,6 +627,8 @@ proc flow::corner_lib {corner} {
 # figure that catches it (flow/check.tcl, first catch); a block's run_all asks after each bench. recs:
 # the records so far. Never, unless the check says otherwise.
 proc flow::enough {recs} { return 0 }
+# (1 in such a check: a bench may then run first what can catch the fault on its own, fsense::run_all)
+namespace eval flow { variable first_catch 0 }
 
 proc flow::fmt {v {digits 4}} {
     # (NaN, which format refuses, prints as it came)

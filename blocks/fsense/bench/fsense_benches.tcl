@@ -597,6 +597,19 @@ proc fsense::bench_seq {form} {
     return $jl
 }
 
+# The wrong reads of the fuse models at point k (intact must never read BLOWN, blown always), from the
+# trip decks' reads (parse_pvt); each makes the point's FS_MARGIN 0.
+proc fsense::wrong_reads {k} {
+    variable reads
+    variable levels
+    set wrong {}
+    foreach {lvl bits nom} $levels {
+        if {[dict get $reads $k $lvl intact] != 0} { lappend wrong "intact reads BLOWN at $lvl" }
+        if {[dict get $reads $k $lvl blown] != 1} { lappend wrong "blown reads INTACT at $lvl" }
+    }
+    return $wrong
+}
+
 # All benches; returns records. only: spec IDs wanted (empty: all).
 proc fsense::run_all {form {only {}}} {
     variable trips
@@ -621,17 +634,38 @@ proc fsense::run_all {form {only {}}} {
     # mismatch sigma of each point
     set do_mctotal [flow::wants $only FS_RTRIP_SPREAD]
     set nmc 0
+    set outs {}
+    if {$do_trip && $flow::first_catch} {
+        # A planted fault's check (flow::first_catch) runs the trip decks first: where a fuse model reads
+        # wrong at a point, its FS_MARGIN is 0 whatever the mismatch sigma (the rule below), so that
+        # figure is known before the mismatch MC; where it catches the fault (flow::enough), the check
+        # stops there. Otherwise the MC runs after, and the trip decks' outputs are kept.
+        set outs [flow::run_parallel fsense [bench_pvt $form]]
+        parse_pvt $outs $form
+        set early {}
+        foreach cd [conditions $form] {
+            set k [cond {*}$cd]
+            set wrong [wrong_reads $k]
+            if {[llength $wrong]} {
+                lappend early [list FS_MARGIN $k 0.0 x "[join $wrong {; }]: the margin is 0 whatever the mismatch sigma (the check of a planted fault stopped here, before the mismatch Monte Carlo)"]
+            }
+        }
+        if {[llength $early] && [flow::enough $early]} {
+            return [lmap r $early { if {![flow::wants $only [lindex $r 0]]} continue; set r }]
+        }
+    }
     if {$do_trip} {
         if {$do_mctotal} {
             lassign [bench_mc $form] nmc mcjobs
             lappend jl {*}$mcjobs
         }
         lassign [bench_mm $form] nmm mmjobs
-        lappend jl {*}$mmjobs {*}[bench_pvt $form]
+        lappend jl {*}$mmjobs
+        if {![dict size $outs]} { lappend jl {*}[bench_pvt $form] }
     }
     if {$do_seq} { lappend jl {*}[bench_seq $form] }
     set t0 [clock milliseconds]
-    set outs [flow::run_parallel fsense $jl]
+    set outs [dict merge $outs [flow::run_parallel fsense $jl]]
     flow::note "  fsense: [llength $jl] ngspice runs in [expr {([clock milliseconds] - $t0) / 1000.0}] s"
 
     if {$do_trip} {
@@ -736,11 +770,7 @@ proc fsense::run_all {form {only {}}} {
                                   "$lvl trip [format %.1f $tl] ohm / normal trip [format %.1f $tnorm] ohm"]
             }
             # reads of the fuse models: intact never BLOWN, blown always BLOWN; any wrong read fails the margin
-            set wrong {}
-            foreach {lvl bits nom} $levels {
-                if {[dict get $reads $k $lvl intact] != 0} { lappend wrong "intact reads BLOWN at $lvl" }
-                if {[dict get $reads $k $lvl blown] != 1} { lappend wrong "blown reads INTACT at $lvl" }
-            }
+            set wrong [wrong_reads $k]
             set m [tcl::mathfunc::min {*}$mlist]
             if {[llength $wrong]} { set m 0.0 }
             lappend recs [list FS_MARGIN $k $m x \

@@ -63,7 +63,9 @@ when the step has ended. The steps:
    checker, a task per block; planted faults (each must make a figure of its row fail that the clean
    design meets). A fault's check runs at tt/27/1.20 first and stops at the first figure of its rows
    that catches it (a block's `run_all` asks `flow::enough` after each bench: MR1's faults end after
-   the temperature sweep, before the Monte Carlo); the other short-form corners run only where tt
+   the temperature sweep, before the Monte Carlo; the fuse-sense input open ends after the trip deck,
+   where a fuse model that reads wrong makes FS_MARGIN 0 whatever the mismatch sigma, before the
+   mismatch MC); the other short-form corners run only where tt
    misses (a fault file with a line `# corners: tt` keeps only those MOS corners);
    DRC/LVS of the reference layout, its planted layout bugs and the gate cases, side by side
    (`make layout-test`; see [the layout's README](blocks/ref/layout/README.md)): the clean layout must
