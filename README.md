@@ -180,6 +180,7 @@ varies with the host's load: the same top-level transient took 115 to 174 CPU-s 
 | commit 260b4d9, 2026-12-18 01:50 | 24.8 min | 1466 s | 2876 | 0.98 | the main job |
 | commit 781cad1, 2026-12-18 02:36 | 26.8 min | 1584 s | 3119 | 0.99 | the main job |
 | commit 57b28fe, 2026-12-18 03:07 | 27.8 min | 1642 s | 3245 | 0.99 | mostly idle (a 1-core run, then a second clean-clone run) |
+| commit 52c0b76, 2026-12-18 03:38 | 23.5 min | 1387 s | 2739 | 0.99 | mostly idle (a 4-minute 6-core run) |
 
 (d287a56 still ran the top's half-step energy cases in the test, 159 CPU-s; 260b4d9 on, they run in the
 main job.) By step at 781cad1 (CPU-s): fuse-sense short form 869, top short form 549, planted faults 522
@@ -188,11 +189,11 @@ after the temperature sweep), reference layout with PEX 289, the top's equivalen
 transient from 0 V at tt), layout test 213, latch 93, fuse-sense equivalence cases 84, reference 71,
 hand analysis 70, PEX equivalence cases 52, input buffers 39, the rest 5. The queue keeps both cores
 busy (efficiency 0.98-0.99): the wall is the CPU time over two, so the time left to gain is CPU. The
-same work took 2767 CPU-s in the fastest of these runs and 3245 in the slowest (one transient from 0 V
-at tt: 188 against 288 CPU-s); at the slower speed, which is about the speed of the measurement before
+same work took 2739 CPU-s in the fastest of these runs and 3245 in the slowest (one transient from 0 V
+at tt: 200 against 288 CPU-s); at the slower speed, which is about the speed of the measurement before
 the queue (that transient took 237..267 s there), the test command is over the 25 minutes that the
 issue "Test command within 25 minutes on 2 cores" asks for, and over its 20-minute target at either
-speed.
+speed. Since 52c0b76 the fuse-sense input-open fault stops after its trip deck (about 175 CPU-s less).
 
 The main job (`make characterize`) runs through the same queue. Its first run with it (commit d287a56,
 6 cores, `taskset -c 2-7`, FLOW_JOBS=6, the venvs made before) ran 1505 runs, 26070 CPU-s in 4501 s
