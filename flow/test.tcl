@@ -24,6 +24,7 @@
 #      replaced, at one point, within the tolerance written beside it
 #  10. the short-form datasheets against the committed ones
 #  11. every figure, block and planted fault against the list of figures not yet met
+#  12. the issues' cases (../shared/cases/c-*), each by its check in tests/shared_cases/
 # At the end: the per-run time table (build/times/test.tsv: run, CPU-s, wall, start, end) and a summary
 # (wall, CPU-s, efficiency, the five longest runs).
 
@@ -293,6 +294,35 @@ proc datasheets_done {name} {
     lassign [task_out $name] code out
     puts -nonewline $out
     count_lines datasheets $out $code
+    flush stdout
+}
+
+# ---- 12. the issues' cases ------------------------------------------------------------------------------
+# Every case of ../shared/cases (c-*: the independent check that an issue names) has its check in
+# tests/shared_cases/<case>.tcl, run as one job in a build folder of its own: tclsh SCRIPT -case DIR
+# -build DIR. It prints TEST PASS/FAIL lines and ends with "N passed, N failed". A case without its
+# check fails; so does a case folder that cannot be found (the test runs beside shared/).
+set cases_dir [file normalize [file join $root .. shared cases]]
+if {![file isdirectory $cases_dir]} {
+    tally 0 "the issues' cases: no folder $cases_dir (the project runs beside shared/)"
+} else {
+    set case_dirs [lsort [glob -nocomplain -types d -directory $cases_dir c-*]]
+    if {![llength $case_dirs]} { tally 0 "the issues' cases: $cases_dir holds no case (c-*)" }
+    foreach d $case_dirs {
+        set c [file tail $d]
+        set script [file join $root tests shared_cases $c.tcl]
+        if {![file exists $script]} { tally 0 "case $c: no check tests/shared_cases/$c.tcl"; continue }
+        set cb [file join $flow::build cases $c]
+        queue::task case:$c "file delete -force [list $cb]; file mkdir [list $cb]
+return \[dict get \[flow::run_jobs cases \[list \[list [list $c] \[list tclsh [list $script] -case [list $d] -build [list $cb]\]\]\]\] [list $c]\]" -then case_done
+    }
+}
+proc case_done {name} {
+    set c [string range $name 5 end]
+    puts "== 12. case $c (../shared/cases/$c)"
+    lassign [task_out $name] code out
+    puts -nonewline $out
+    count_lines "case $c" $out $code
     flush stdout
 }
 
