@@ -1,7 +1,7 @@
 # Layout flow of the reference: netlist for LVS, GDS generation, DRC, LVS, PEX, planted layout bugs.
 #   tclsh flow/layout.tcl cdl                 numeric CDL of ref.sch -> build/lvs/ref.cdl
 #   tclsh flow/layout.tcl gds ?-out P?        KLayout generator -> build/gds/ref.gds
-#   tclsh flow/layout.tcl drc ?-gds P? ?-dir D?     kit DRC, full deck without density; the .lyrdb read strictly
+#   tclsh flow/layout.tcl drc ?-gds P? ?-dir D?     kit DRC, full deck with the antenna rules, without density; the .lyrdb read strictly
 #   tclsh flow/layout.tcl lvs ?-gds P? ?-dir D? ?-cdl C?   kit LVS (deep), the lvsdb checker and the interface
 #   tclsh flow/layout.tcl drc|lvs -read ?-dir D?    read the report of an earlier run in D again
 #   tclsh flow/layout.tcl pex                 klayout-pex 2.5D RC, benches on the schematic and extracted netlists
@@ -58,6 +58,16 @@ namespace eval lay {
     # avoids that warning: it moves the start-up times of the .ic cases (ss/-40/1.08 allhigh 7.9 ->
     # 18.8 us). lay::equiv holds these options against the default solver.
     variable pex_deck_options {tran {.option klu}}
+    # DRC is the kit's full deck (extra rules on) with its antenna rules (--antenna), without density
+    # (a finished tile's check). A report that does not list every rule below stops the reader (exit 2):
+    # a run without the antenna rules, or without the main deck, never reads as clean. The antenna
+    # rules as the kit's antenna deck names them (Ant.b/e per metal, Ant.d/f per via); Act.b and M1.c1
+    # stand for the main deck.
+    variable drc_required {}
+    foreach r {a c g h i} { lappend drc_required Ant.$r }
+    foreach m {Metal1 Metal2 Metal3 Metal4 Metal5 TopMetal1 TopMetal2} { lappend drc_required Ant.b_$m Ant.e_$m }
+    foreach v {Via1 Via2 Via3 Via4 TopVia1 TopVia2} { lappend drc_required Ant.d_$v Ant.f_$v }
+    lappend drc_required Act.b M1.c1
 }
 
 proc lay::python {} {
@@ -250,15 +260,16 @@ proc lay::gds {{out ""} {generator ""} {net ""}} {
     return $out
 }
 
-# DRC, the kit's full deck without density, on gds (top cell cell) in dir. Returns {violations
-# summary}; stops (exit 2) when the run or its report cannot be read in full: never a zero then.
+# DRC, the kit's full deck with its antenna rules, without density, on gds (top cell cell) in dir.
+# Returns {violations summary}; stops (exit 2) when the run or its report cannot be read in full, or
+# the report lacks a rule of lay::drc_required: never a zero then.
 proc lay::drc {gds dir {cell ref}} {
     set kit [kit]
     if {![file exists $gds]} { flow::die "DRC: no layout $gds" }
     file delete -force $dir
     file mkdir $dir
     lassign [run [python] [file join $kit libs.tech klayout tech drc run_drc.py] --path=$gds --run_dir=$dir \
-                 --topcell=$cell --no_density] code msg
+                 --topcell=$cell --antenna --no_density] code msg
     flow::write_file [file join $dir run_drc.out] $msg
     # run_drc.py exits 0 when clean and 1 on violations; anything else is a crash
     if {$code ni {0 1}} { flow::die "DRC run failed on $gds (exit $code)\n[string range $msg end-2000 end]" }
@@ -270,8 +281,10 @@ proc lay::drc {gds dir {cell ref}} {
 # Read DRC reports strictly (drc_check.py): {violations summary}; a missing, cut short or garbled
 # report, one of another cell, or a report without rules stops with its reason (exit 2).
 proc lay::drc_read {dbs cell} {
+    variable drc_required
     set dir [file dirname [lindex $dbs 0]]
-    lassign [run python3 [file join $flow::root blocks ref layout drc_check.py] {*}$dbs --cell $cell] code out
+    lassign [run python3 [file join $flow::root blocks ref layout drc_check.py] {*}$dbs --cell $cell \
+                 --require [join $drc_required ,]] code out
     if {$code != 0 || ![regexp -line {^TOTAL (\d+)$} $out -> total] || ![regexp -line {^RULES (\d+)$} $out -> nrules]} {
         flow::die "DRC report not read (exit $code): [string trim $out]"
     }
@@ -798,6 +811,8 @@ namespace eval lay {
         drc_unparsed     {{DRC: a line that the report's structure does not hold} {stray text}}
         drc_gds_cut      {{DRC: the layout GDS cut short} {DRC}}
         drc_one_item     {{DRC: the clean report with one Act.b item added reads as 1 violation (just past the limit of 0)} {GATE-VERDICT 1 } 0}
+        drc_no_antenna   {{DRC: the clean report without the antenna rules (a run without --antenna)} {did not run}}
+        drc_one_antenna  {{DRC: the clean report with one Ant.b_Metal2 item added reads as 1 violation} {GATE-VERDICT 1 } 0}
         kpex_nothing     {{PEX: a klayout-pex run folder with no netlist} {wrote no extracted netlist}}
         kpex_empty       {{PEX: an empty extracted netlist file} {no '.subckt ref'}}
         kpex_no_devices  {{PEX: an extracted netlist with its subcircuit and no device} {empty extraction}}
@@ -870,8 +885,31 @@ ly.write(sys.argv[2])
             set v [drc_read [list [file join $dir r.lyrdb]] ref]
         }
         drc_gds_cut { cut_file $gds [file join $dir ref.gds]; set v [drc [file join $dir ref.gds] [file join $dir drc]] }
+        drc_no_antenna {
+            # every antenna rule (and its items) taken out of the clean report, as a run without --antenna writes it
+            set t [flow::read_file $lyrdb]
+            set n 0
+            set out ""
+            set i 0
+            while {[set a [string first "<category>" $t $i]] >= 0} {
+                set e [string first "</category>" $t $a]
+                if {$e < 0} break
+                set e [expr {$e + [string length "</category>"]}]
+                append out [string range $t $i [expr {$a - 1}]]
+                set one [string range $t $a [expr {$e - 1}]]
+                if {[regexp {^<category>\s*<name>'?Ant\.} $one]} { incr n } else { append out $one }
+                set i $e
+            }
+            append out [string range $t $i end]
+            set t $out
+            if {!$n} { flow::die "the clean report lists no antenna rule: not a report of the full deck" }
+            flow::write_file [file join $dir r.lyrdb] $t
+            set v [drc_read [list [file join $dir r.lyrdb]] ref]
+        }
+        drc_one_antenna -
         drc_one_item {
-            set item "  <item>\n   <tags/>\n   <category>'Act.b'</category>\n   <cell>ref</cell>\n   <visited>false</visited>\n   <multiplicity>1</multiplicity>\n   <comment/>\n   <image/>\n   <values>\n    <value>edge-pair: (1,1;1,2)|(1.15,2;1.15,1)</value>\n   </values>\n  </item>\n"
+            set rule [expr {$name eq "drc_one_item" ? "Act.b" : "Ant.b_Metal2"}]
+            set item "  <item>\n   <tags/>\n   <category>'$rule'</category>\n   <cell>ref</cell>\n   <visited>false</visited>\n   <multiplicity>1</multiplicity>\n   <comment/>\n   <image/>\n   <values>\n    <value>edge-pair: (1,1;1,2)|(1.15,2;1.15,1)</value>\n   </values>\n  </item>\n"
             set t [flow::read_file $lyrdb]
             if {![regsub {<items>\s*</items>} $t "<items>\n$item </items>" t]} { flow::die "the clean report has items already: not the clean one" }
             flow::write_file [file join $dir r.lyrdb] $t
@@ -1017,7 +1055,7 @@ proc lay::records {{with_pex 0} {schematic {}}} {
     set cdl [file join $build gds ref.cdl]
     file copy -force [cdl] $cdl
     lassign [drc $gds [file join $build drc]] n rep
-    set recs [list [list LAY_DRC ref $n errors "kit DRC, full deck, no density"]]
+    set recs [list [list LAY_DRC ref $n errors "kit DRC, full deck with the antenna rules, no density"]]
     lassign [lvs $gds [file join $build lvs run] $cdl] ok rep
     lappend recs [list LAY_LVS ref [expr {$ok ? "pass" : "fail"}] "" [expr {$ok ? "MATCH, deep mode" : "MISMATCH: [lvs_first_reason $rep]"}]]
     # blocks with no layout yet: counted as not signed off, never left out

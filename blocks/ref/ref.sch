@@ -823,6 +823,87 @@ N 4660 800 4700 800 {lab=VSS}
 C {lab_pin.sym} 4700 800 2 0 {name=l940 sig_type=std_logic lab=VSS}
 T {Trim of K(MP2)/K(MP1) (eq. 3): MP2 is mp2_m units plus MP2T0..T4 (0.25, 0.5, 1, 2, 4 units), each joined to x by MSWk when TRIMk is high.} 3560 420 0 0 0.3 0.3 {}
 T {V_DS(MR1) = delta U_T ln N follows the code, Iref and Vref with it. Nominal code in ref_sizes.spice (trim_nominal): N = 8, the untrimmed design.} 3560 450 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 1000 0 0 {name=MANT0
+l=0.50u
+w=1.00u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 3620 970 3620 950 {lab=TRIM0}
+C {lab_pin.sym} 3620 950 0 1 {name=l960 sig_type=std_logic lab=TRIM0}
+N 3580 1000 3540 1000 {lab=VSS}
+C {lab_pin.sym} 3540 1000 0 0 {name=l961 sig_type=std_logic lab=VSS}
+N 3620 1030 3620 1050 {lab=VSS}
+C {lab_pin.sym} 3620 1050 0 1 {name=l962 sig_type=std_logic lab=VSS}
+N 3620 1000 3660 1000 {lab=VSS}
+C {lab_pin.sym} 3660 1000 2 0 {name=l963 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3860 1000 0 0 {name=MANT1
+l=0.50u
+w=1.00u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 3880 970 3880 950 {lab=TRIM1}
+C {lab_pin.sym} 3880 950 0 1 {name=l964 sig_type=std_logic lab=TRIM1}
+N 3840 1000 3800 1000 {lab=VSS}
+C {lab_pin.sym} 3800 1000 0 0 {name=l965 sig_type=std_logic lab=VSS}
+N 3880 1030 3880 1050 {lab=VSS}
+C {lab_pin.sym} 3880 1050 0 1 {name=l966 sig_type=std_logic lab=VSS}
+N 3880 1000 3920 1000 {lab=VSS}
+C {lab_pin.sym} 3920 1000 2 0 {name=l967 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4120 1000 0 0 {name=MANT2
+l=0.50u
+w=1.00u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 4140 970 4140 950 {lab=TRIM2}
+C {lab_pin.sym} 4140 950 0 1 {name=l968 sig_type=std_logic lab=TRIM2}
+N 4100 1000 4060 1000 {lab=VSS}
+C {lab_pin.sym} 4060 1000 0 0 {name=l969 sig_type=std_logic lab=VSS}
+N 4140 1030 4140 1050 {lab=VSS}
+C {lab_pin.sym} 4140 1050 0 1 {name=l970 sig_type=std_logic lab=VSS}
+N 4140 1000 4180 1000 {lab=VSS}
+C {lab_pin.sym} 4180 1000 2 0 {name=l971 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4380 1000 0 0 {name=MANT3
+l=0.50u
+w=1.00u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 4400 970 4400 950 {lab=TRIM3}
+C {lab_pin.sym} 4400 950 0 1 {name=l972 sig_type=std_logic lab=TRIM3}
+N 4360 1000 4320 1000 {lab=VSS}
+C {lab_pin.sym} 4320 1000 0 0 {name=l973 sig_type=std_logic lab=VSS}
+N 4400 1030 4400 1050 {lab=VSS}
+C {lab_pin.sym} 4400 1050 0 1 {name=l974 sig_type=std_logic lab=VSS}
+N 4400 1000 4440 1000 {lab=VSS}
+C {lab_pin.sym} 4440 1000 2 0 {name=l975 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4640 1000 0 0 {name=MANT4
+l=0.50u
+w=1.00u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 4660 970 4660 950 {lab=TRIM4}
+C {lab_pin.sym} 4660 950 0 1 {name=l976 sig_type=std_logic lab=TRIM4}
+N 4620 1000 4580 1000 {lab=VSS}
+C {lab_pin.sym} 4580 1000 0 0 {name=l977 sig_type=std_logic lab=VSS}
+N 4660 1030 4660 1050 {lab=VSS}
+C {lab_pin.sym} 4660 1050 0 1 {name=l978 sig_type=std_logic lab=VSS}
+N 4660 1000 4700 1000 {lab=VSS}
+C {lab_pin.sym} 4700 1000 2 0 {name=l979 sig_type=std_logic lab=VSS}
+T {Antenna protection MANT0..4: TRIMk reaches only the gate of MSWk inside the block, so its pin trunk needs a diode [Ant.b, Ant.e]: the drain junction of an NMOS held off (gate, source, body on VSS). Not the kit's dantenna diode: its model stalls ngspice transients at 100 C and above.} 3560 1100 0 0 0.3 0.3 {}
 C {iopin.sym} 0 1700 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 0 1740 0 0 {name=p2 lab=VSS}
 C {opin.sym} 0 1780 0 0 {name=p3 lab=VREF}

@@ -1,12 +1,13 @@
 """Count the violations in a KLayout DRC report (.lyrdb), reading it strictly.
 
-usage: python drc_check.py REPORT.lyrdb [REPORT.lyrdb ...] --cell NAME
+usage: python drc_check.py REPORT.lyrdb [REPORT.lyrdb ...] --cell NAME [--require RULE,RULE,...]
 Prints one line per rule with violations ("  RULE  N"), then "RULES n" (rules the report holds) and
 "TOTAL n". Exit 0 when the reports were read in full (whatever the count), 2 when a report cannot be
 read as a whole DRC report of cell NAME: missing, cut short, a line that is not part of the report's
 structure, an element this reader does not know, an item of an unknown rule or cell, a report of
-another top cell, or a report with no rules at all (the deck did not run). None of these reads as
-zero violations.
+another top cell, a report with no rules at all (the deck did not run), or reports that together do
+not list every rule of --require (a part of the deck, such as the antenna rules, did not run). None
+of these reads as zero violations.
 """
 import argparse
 import sys
@@ -19,7 +20,10 @@ CELL_TAGS = {"name", "variant", "layout-name", "references"}
 ITEM_TAGS = {"tags", "category", "cell", "visited", "multiplicity", "comment", "image", "values"}
 # elements whose text is data; every other element holds only elements and blank space
 LEAVES = {"description", "original-file", "generator", "top-cell", "name", "variant", "layout-name",
-          "category", "cell", "visited", "multiplicity", "comment", "image", "value", "tag"}
+          "category", "cell", "visited", "multiplicity", "comment", "image", "value", "tag",
+          "parent", "trans"}
+# a cell's references (where a sub-cell with an item sits in its parent): <ref> with these
+REF_TAGS = {"parent", "trans"}
 
 
 class Bad(Exception):
@@ -84,6 +88,10 @@ def read(path, cell):
     for c in root.find("cells"):
         if c.tag != "cell" or {x.tag for x in c} - CELL_TAGS:
             raise Bad("%s: unknown element in the cell list (<%s>)" % (path, c.tag))
+        for refs in c.findall("references"):
+            for r in refs:
+                if r.tag != "ref" or {x.tag for x in r} - REF_TAGS or blank(r.findtext("parent")):
+                    raise Bad("%s: unknown or incomplete cell reference (<%s>)" % (path, r.tag))
         cells.add((c.findtext("name") or "").strip())
     counts = {}
     for it in root.find("items"):
@@ -109,16 +117,24 @@ def main():
     ap = argparse.ArgumentParser(description="violations in KLayout DRC reports, read strictly")
     ap.add_argument("reports", nargs="+")
     ap.add_argument("--cell", required=True)
+    ap.add_argument("--require", default="", help="rules every run must list, comma-separated")
     a = ap.parse_args()
     total = 0
     nrules = 0
+    listed = set()
     try:
         for p in a.reports:
             rules, counts = read(p, a.cell)
             nrules += len(rules)
+            listed |= rules
             for k in sorted(counts):
                 print("  %-28s %d" % (k, counts[k]))
                 total += counts[k]
+        need = [r for r in a.require.split(",") if r.strip()]
+        missing = [r for r in need if r.strip() not in listed]
+        if missing:
+            raise Bad("the report lists no rule %s: that part of the deck did not run (%d of %d required rules missing)"
+                      % (", ".join(missing[:6]) + (" ..." if len(missing) > 6 else ""), len(missing), len(need)))
     except Bad as e:
         print("DRC report unreadable: %s" % e)
         return 2

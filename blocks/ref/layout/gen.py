@@ -37,9 +37,11 @@ import klayout.db as db
 #   "DUM"       a dummy (gate, source, drain, body on the segment's body net) sized like its neighbour
 FLOORPLAN = [
     # the trim units of MP2 (body a, their own well) and their NMOS switches to x (turned: gate L
-    # 0.13 um is too short for a contact over the channel)
+    # 0.13 um is too short for a contact over the channel); beside them the antenna protection of the
+    # trim inputs (MANTk: an NMOS held off, its drain junction on TRIMk, which otherwise reaches only
+    # the gate of MSWk inside the block)
     [("p", ["DUM", "MP2T4", "MP2T3", "MP2T2", "MP2T1", "MP2T0", "DUM"]),
-     ("n", ["MSW4@r", "MSW3@r", "MSW2@r", "MSW1@r", "MSW0@r"])],
+     ("n", ["MSW4@r", "MSW3@r", "MSW2@r", "MSW1@r", "MSW0@r", "MANT4", "MANT3", "MANT2", "MANT1", "MANT0"])],
     # MP1 : MP2 = 1 : 8, each with its body on its own source, so three wells: MP2 | MP1 | MP2;
     # then the MR1 series chain (triode MOS resistor), and the start-up current comparator's NMOS
     # mirror side by side: MS5 (diode on k, fed by MS4 in the mirror row) and MS3 (gate k, drain s),
