@@ -151,19 +151,6 @@ proc recs_of {id chk {block ""}} {
     return $out
 }
 
-# worst record of a row: the smallest margin to its limit (spec::margin: both edges of a range count);
-# a record with no measurement (a block with no layout) is the worst
-proc worst_of {row rs} {
-    set best ""
-    set bm Inf
-    foreach r $rs {
-        if {[spec::unmeasured [lindex $r 3]]} { return $r }
-        set m [spec::margin [dict get $row op] [dict get $row limit] [lindex $r 3]]
-        if {$best eq "" || $m < $bm} { set best $r; set bm $m }
-    }
-    return $best
-}
-
 # typical: tt at 27 C and 1.20 V (with res_typ where the condition names the resistor corner), or the tt
 # sweep that holds the other one there
 proc typ_of {rs} {
@@ -209,7 +196,8 @@ proc summary_lines {globs blocks} {
                 lappend out [list $id $chk - - [expr {$b eq "" ? "-" : $b}] $lim $paper [norecord_text $id $chk $b]]
                 continue
             }
-            set w [worst_of $s $rs]
+            # the worst record: the smallest margin to the limit (spec::worst, tested by make gates)
+            set w [spec::worst $s $rs]
             if {[spec::unmeasured [lindex $w 3]]} {
                 lappend out [list $id $chk - - [expr {$b eq "" ? "-" : $b}] $lim $paper [result_text $w]]
                 continue

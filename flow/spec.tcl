@@ -156,6 +156,28 @@ proc spec::margin {op limit value} {
     error "spec: unknown operator '$op'"
 }
 
+# The worst of a row's figures: the judged line {id check cond value unit ...} with the smallest margin
+# to the row's limit (spec::margin: for max the largest, for min the smallest, for abs the largest |v|,
+# for a range the one nearest to either edge or farthest past one). A line with no measurement
+# (spec::unmeasured: missing, none, not built) is the worst at once; a non-numeric or non-finite
+# figure has margin -Inf. Of equal margins the first line is kept. row "": no spec row to hold the
+# figures against (a planted fault's line): each counts as failing and the first is kept. Returns the
+# line, or "" for no lines. The one place that picks a row's worst figure: the datasheets' worst column
+# (flow/characterize.tcl) and the test command's list of unmet figures (flow/test.tcl) both call it,
+# and make gates holds it against every row of the spec file.
+proc spec::worst {row lines} {
+    set found 0
+    set best ""
+    set bm Inf
+    foreach l $lines {
+        set v [lindex $l 3]
+        if {[unmeasured $v]} { return $l }
+        set m [expr {$row eq "" ? -1.0 : [margin [dict get $row op] [dict get $row limit] $v]}]
+        if {!$found || $m < $bm} { set found 1; set best $l; set bm $m }
+    }
+    return $best
+}
+
 # The row {id check} of a list of spec rows, or "".
 proc spec::row_of {rows id chk} {
     foreach s $rows { if {[dict get $s id] eq $id && [dict get $s check] eq $chk} { return $s } }

@@ -385,15 +385,11 @@ proc entry_state {held known rows i} {
     if {![llength $covered]} { return [list "matches nothing: FAIL" ""] }
     set xf [llength [lsearch -all -index 1 $covered XFAIL]]
     set xp [llength [lsearch -all -index 1 $covered XPASS]]
-    set worst ""
-    set wm Inf
-    foreach h $covered {
-        set l [lindex $h 0]
-        if {[spec::unmeasured [lindex $l 3]]} { set worst "[lindex $l 3]"; break }
-        set s [spec::row_of $rows [lindex $l 0] [lindex $l 1]]
-        set m [expr {$s eq "" ? -1 : [spec::margin [dict get $s op] [dict get $s limit] [lindex $l 3]]}]
-        if {$worst eq "" || $m < $wm} { set wm $m; set worst "[string trim "[flow::fmt [lindex $l 3]] [lindex $l 4]"] at [lindex $l 2]" }
-    }
+    # the worst covered figure (spec::worst, tested by make gates): the lines of one entry share its
+    # row (a planted fault's have none)
+    set ls [lmap h $covered { lindex $h 0 }]
+    set w [spec::worst [spec::row_of $rows [lindex $ls 0 0] [lindex $ls 0 1]] $ls]
+    set worst [expr {[spec::unmeasured [lindex $w 3]] ? [lindex $w 3] : "[string trim "[flow::fmt [lindex $w 3]] [lindex $w 4]"] at [lindex $w 2]"}]
     set state [expr {$xp ? "XPASS at $xp point(s): FAIL" : [spec::unmeasured [lindex $covered 0 0 3]] ? "XFAIL: not built" : "XFAIL at $xf point(s)"}]
     return [list $state $worst]
 }
