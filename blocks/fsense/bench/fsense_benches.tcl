@@ -527,6 +527,16 @@ proc fsense::mc_samples {outs prefix n} {
     return $res
 }
 
+# The figures a point reduces to one (make gates holds each against spec::worst on its row, or on
+# unequal inputs in both orders):
+# FS_MARGIN of a point: the least of its levels' margins (trip -3 sigma / intact, blown / trip +3 sigma)
+proc fsense::margin_figure {mlist} { return [tcl::mathfunc::min {*}$mlist] }
+# FS_RTRIP_SPREAD pvt of a level: of trip -3 sigma and trip +3 sigma (x nominal), the one farther from 1
+# (nearer an edge of the row's range, which is even about 1)
+proc fsense::spread_figure {lo hi} { return [expr {abs($lo - 1) > abs($hi - 1) ? $lo : $hi}] }
+# FS_EPB, FS_IQ and the decision time of a point: the largest over its reads (the worst fuse)
+proc fsense::largest {xs} { return [tcl::mathfunc::max {*}$xs] }
+
 proc fsense::stats {xs} {
     set n [llength $xs]
     set mu [expr {[tcl::mathop::+ {*}$xs] / double($n)}]
@@ -750,7 +760,7 @@ proc fsense::run_all {form {only {}}} {
                 }
                 set lo [expr {$tr * (1 - 3 * $s) / $tn}]
                 set hi [expr {$tr * (1 + 3 * $s) / $tn}]
-                set worst [expr {abs($lo - 1) > abs($hi - 1) ? $lo : $hi}]
+                set worst [spread_figure $lo $hi]
                 lappend recs [list FS_RTRIP_SPREAD $k/$lvl $worst "x nominal" \
                                   "trip [format %.1f $tr] ohm, trip -+3 sigma = [format %.3f $lo]..[format %.3f $hi] x [format %.1f $tn] ohm; sigma at [expr {$mk eq $k ? "this point" : $mk}]: [dict get $relnote $mk $lvl]"]
                 set mi [expr {$tr * (1 - 3 * $s) / $ri}]
@@ -771,7 +781,7 @@ proc fsense::run_all {form {only {}}} {
             }
             # reads of the fuse models: intact never BLOWN, blown always BLOWN; any wrong read fails the margin
             set wrong [wrong_reads $k]
-            set m [tcl::mathfunc::min {*}$mlist]
+            set m [margin_figure $mlist]
             if {[llength $wrong]} { set m 0.0 }
             lappend recs [list FS_MARGIN $k $m x \
                               "intact [format %.1f $ri] ohm, blown [format %.0f $rb] ohm; trip-3s/intact / blown/trip+3s: [join $mnote {, }]; sigma/mu (mismatch MC at [expr {$mk eq $k ? "this point" : $mk}], n=$nmm) % [join $snote {, }][expr {[llength $wrong] ? "; [join $wrong {; }]" : ""}]"]
@@ -824,9 +834,9 @@ proc fsense::run_all {form {only {}}} {
                 append rd " "
                 dict set energy $k pgerr [expr {($pgset - $pgfin) * 1e3}]
             }
-            set e [tcl::mathfunc::max {*}$epb]
-            set iidle [tcl::mathfunc::max {*}$iidles]
-            set tmax [expr {[llength $tds] ? [tcl::mathfunc::max {*}$tds] * 1e9 : -1}]
+            set e [largest $epb]
+            set iidle [largest $iidles]
+            set tmax [expr {[llength $tds] ? [largest $tds] * 1e9 : -1}]
             dict set energy $k tdec $tmax
             dict set energy $k iidle $iidle
             dict set energy $k okseq $okseq

@@ -258,6 +258,27 @@ proc inbuf::count_parse {out v name {group inbuf}} {
     return $res
 }
 
+# INBUF_TPD and INBUF_SLEW of a point from the matches of its IBTPD lines {line in dr df sr sf ...}: the
+# slowest delay (-1 if none), the buffer and edge it is at, the slowest driver edge (-1 if none), and the
+# delays not seen {"in edge" ...}. make gates holds it on unequal inputs in both orders.
+proc inbuf::slowest {matches} {
+    set worst -1
+    set wat ""
+    set wslew -1
+    set bad {}
+    foreach {- in dr df sr sf} $matches {
+        foreach {x e} [list $dr rise $df fall] {
+            if {![string is double -strict $x] || $x <= 0} { lappend bad "$in $e"; continue }
+            if {$x > $worst} { set worst $x; set wat "$in $e" }
+        }
+        foreach x [list $sr $sf] { if {[string is double -strict $x] && $x > $wslew} { set wslew $x } }
+    }
+    return [list $worst $wat $wslew $bad]
+}
+
+# INBUF_IDD of a point: the larger static current of every input low and every input high (nA)
+proc inbuf::idd_figure {ilo ihi} { return [expr {max($ilo, $ihi)}] }
+
 proc inbuf::run_all {form {only {}}} {
     variable inputs
     if {![flow::wants $only INBUF_TPD INBUF_IDD INBUF_SLEW INBUF_OPEN INBUF_VTH INBUF_HYST INBUF_E]} { return {} }
@@ -278,16 +299,7 @@ proc inbuf::run_all {form {only {}}} {
         set oo [dict get $outs inbuf_open_${c}_${t}_$v]
         set oc [dict get $outs [count_name $c $t $v]]
         # delay and driver edge
-        set worst -1
-        set wslew -1
-        set bad {}
-        foreach {- in dr df sr sf} [regexp -all -inline -line {^IBTPD (\S+) (\S+) (\S+) (\S+) (\S+)$} $ob] {
-            foreach {x e} [list $dr rise $df fall] {
-                if {![string is double -strict $x] || $x <= 0} { lappend bad "$in $e"; continue }
-                if {$x > $worst} { set worst $x; set wat "$in $e" }
-            }
-            foreach x [list $sr $sf] { if {[string is double -strict $x] && $x > $wslew} { set wslew $x } }
-        }
+        lassign [slowest [regexp -all -inline -line {^IBTPD (\S+) (\S+) (\S+) (\S+) (\S+)$} $ob]] worst wat wslew bad
         set nprinted [llength [regexp -all -inline -line {^IBTPD } $ob]]
         if {$nprinted != [llength $inputs]} { lappend bad "[expr {[llength $inputs] - $nprinted}] buffers printed nothing" }
         if {[llength $bad] || $worst < 0} {
@@ -300,7 +312,7 @@ proc inbuf::run_all {form {only {}}} {
         if {[regexp -line {^IBIDD (\S+) (\S+)$} $ob -> ilo ihi] && [string is double -strict $ilo] && [string is double -strict $ihi]} {
             set ilo [expr {-$ilo * 1e9}]
             set ihi [expr {-$ihi * 1e9}]
-            lappend recs [list INBUF_IDD $cond [expr {max($ilo, $ihi)}] nA [format "static I(VDD) of the 22 buffers: every input low %.3g nA, every input high %.3g nA" $ilo $ihi]]
+            lappend recs [list INBUF_IDD $cond [idd_figure $ilo $ihi] nA [format "static I(VDD) of the 22 buffers: every input low %.3g nA, every input high %.3g nA" $ilo $ihi]]
         } else {
             lappend recs [list INBUF_IDD $cond fail nA "no static current printed"]
         }

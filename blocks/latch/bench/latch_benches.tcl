@@ -215,6 +215,10 @@ proc latch::score {got bad want} {
     return $n
 }
 
+# LATCH_TWR: the slowest of the measured LD-rise-to-Q edges (make gates holds it on unequal inputs in
+# both orders)
+proc latch::slowest {tw} { return [tcl::mathfunc::max {*}$tw] }
+
 proc latch::bench_all {form} {
     set recs {}
     set conds [conditions $form]
@@ -264,9 +268,9 @@ proc latch::bench_all {form} {
             }
         }
         if {[llength $tw] == 16} {
-            set twr [expr {[tcl::mathfunc::max {*}$tw] * 1e9}]
-            set tr_max [expr {1e9 * [tcl::mathfunc::max {*}[lrange $tw 0 7]]}]
-            set tf_max [expr {1e9 * [tcl::mathfunc::max {*}[lrange $tw 8 15]]}]
+            set twr [expr {[slowest $tw] * 1e9}]
+            set tr_max [expr {1e9 * [slowest [lrange $tw 0 7]]}]
+            set tf_max [expr {1e9 * [slowest [lrange $tw 8 15]]}]
             lappend recs [list LATCH_TWR $cnd [flow::fmt $twr 3] ns \
                               "LD rise 10 % to Q at 90 % (rise) / 10 % (fall) of VDD, worst of 8 bits; rise [flow::fmt $tr_max 3] ns, fall [flow::fmt $tf_max 3] ns"]
         } else {

@@ -181,8 +181,7 @@ proc ref::bench_tc {form {tag ""}} {
         foreach r $rows { lappend vs [lindex $r 1] }
         set want [expr {int(round(($thi - $tlo) / double($tstep))) + 1}]
         if {[llength $vs] != $want} { flow::die "REF_TC: sweep $name returned [llength $vs] of $want points" }
-        set mx [tcl::mathfunc::max {*}$vs]
-        set mn [tcl::mathfunc::min {*}$vs]
+        lassign [extremes $vs] mx mn
         set avg [expr {[tcl::mathop::+ {*}$vs] / double([llength $vs])}]
         set tc [box_tc $mx $mn $avg]
         set cname [expr {$tag eq "" ? $c : $tag}]
@@ -224,7 +223,8 @@ proc ref::bench_dc {form} {
             set rows [flow::wrdata [file join $flow::build sim dc $name $name.dat]]
             set vs {}
             foreach r $rows { lappend vs [lindex $r 1] }
-            set lr [expr {([tcl::mathfunc::max {*}$vs] - [tcl::mathfunc::min {*}$vs]) / ($vhi - $vlo) * 1e3}]
+            lassign [extremes $vs] mx mn
+            set lr [expr {($mx - $mn) / ($vhi - $vlo) * 1e3}]
             lappend recs [list REF_LR $c/$t/$vlo..$vhi $lr mV/V ""]
         }
         lappend recs [list REF_IQ $c/$t/$v $iq uA "reference alone (its share of SUB_IQ)"]
@@ -526,7 +526,8 @@ proc ref::tstart_measure {rows vdd vfinal} {
     set tlate [expr {$tend - 0.5 * ($tend - $t0)}]
     set late {}
     foreach r $rows { if {[lindex $r 0] >= $tlate} { lappend late [lindex $r 2] } }
-    set moved [expr {[tcl::mathfunc::max {*}$late] - [tcl::mathfunc::min {*}$late]}]
+    lassign [extremes $late] lmx lmn
+    set moved [expr {$lmx - $lmn}]
     if {abs($vend - $vfinal) > 0.5 * $vfinal && $moved < $tol} {
         return [list stuck "Vref ended at [format %.4f $vend] V, DC value [format %.4f $vfinal] V, static (moved [format %.1f [expr {$moved * 1e3}]] mV over the last [format %.0f [expr {$n / 2.0}]] us of $n)"]
     }
@@ -664,19 +665,29 @@ end"
     set ref::mc_samples [list $untrimmed $trimmed $tcs $tcu]
     set cond $tag/$point/n=$n
     set tccond $tag/$ctyp/$tlo..$thi/$vsup/n=$n
-    set worst [lsearch -real -exact $tcs [tcl::mathfunc::max {*}$tcs]]
+    set worst [worst_sample $tcs]
+    lassign [extremes $codes] cmax cmin
+    lassign [extremes $tcs] tcmax tcmin
     return [list \
         [list REF_VREF $cond [expr {$sd / $mu * 100}] % \
-             "global+mismatch, trimmed at 27 C (codes [tcl::mathfunc::min {*}$codes]..[tcl::mathfunc::max {*}$codes], $edge at the range end): mu [format %.4f $mu] V, sigma [format %.2f [expr {$sd * 1e3}]] mV; target [format %.4f $target] V"] \
+             "global+mismatch, trimmed at 27 C (codes $cmin..$cmax, $edge at the range end): mu [format %.4f $mu] V, sigma [format %.2f [expr {$sd * 1e3}]] mV; target [format %.4f $target] V"] \
         [list REF_VREF_UNTRIMMED $cond [expr {$usd / $umu * 100}] % \
              "info: the same samples at the nominal code $nominal: mu [format %.4f $umu] V, sigma [format %.2f [expr {$usd * 1e3}]] mV"] \
         [list REF_TC $tccond/median [median $tcs] ppm/C \
-             "median box TC of the $n trimmed samples (global+mismatch, seed $seed); range [format %.1f [tcl::mathfunc::min {*}$tcs]]..[format %.1f [tcl::mathfunc::max {*}$tcs]]"] \
+             "median box TC of the $n trimmed samples (global+mismatch, seed $seed); range [format %.1f $tcmin]..[format %.1f $tcmax]"] \
         [list REF_TC $tccond/worst [lindex $tcs $worst] ppm/C \
              "largest box TC of the $n trimmed samples: sample $worst, code [lindex $codes $worst]; median [format %.1f [median $tcs]]"] \
-        [list REF_TC_UNTRIMMED $tccond/worst [tcl::mathfunc::max {*}$tcu] ppm/C \
+        [list REF_TC_UNTRIMMED $tccond/worst [lindex $tcu [worst_sample $tcu]] ppm/C \
              "info: the same samples at the nominal code $nominal, largest box TC; median [format %.1f [median $tcu]]"]]
 }
+
+# {largest least} of a list (Vref over a sweep: REF_TC's box method, REF_LR's (max - min) / span; the
+# range of the MC samples' codes and TCs); make gates holds it on unequal inputs in both orders
+proc ref::extremes {xs} { return [list [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::min {*}$xs]] }
+
+# The index of the MC sample with the largest box TC (REF_TC mc-all, the row's worst; make gates holds
+# it against spec::worst on that row)
+proc ref::worst_sample {tcs} { return [lsearch -real -exact $tcs [tcl::mathfunc::max {*}$tcs]] }
 
 proc ref::median {xs} {
     set s [lsort -real $xs]
