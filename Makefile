@@ -33,7 +33,7 @@ hand: ## run the reference hand analysis (extracts kit parameters, writes blocks
 hand-check: ## hand analysis, failing if ref_sizes.spice is stale
 	$(PY) blocks/ref/hand/ref_hand.py --check
 
-gates: ## test of the checker itself: every spec row's limits just inside and just past, non-finite and missing figures
+gates: ## test of the checker itself: every spec row's limits just inside and just past, non-finite and missing figures, each row's worst figure, the planted test bugs of tests/cases/worst
 	tclsh flow/gates.tcl
 
 check: hand-check ## checker, short form: tt/27/1.20, ss/-40/1.08, ff/125/1.32, 20-sample MC (ref::mc_n)

@@ -4,8 +4,9 @@
 # reason at the end; nothing else is skipped). Every run of every step goes into one job queue
 # (flow/queue.tcl): the longest expected chain first, FLOW_JOBS at a time, each step starting as soon as what it
 # reads is done; a step's section prints when the step has ended. The steps:
-#   1. gates: the checker's own judging, every spec row just inside and just past its limits; 1b. the
-#      job queue's own test (flow/queue_test.tcl)
+#   1. gates: the checker's own judging, every spec row just inside and just past its limits, the worst
+#      figure of every row (spec::worst) and of the benches on unequal figures in every order, the
+#      planted test bugs of tests/cases/worst; 1b. the job queue's own test (flow/queue_test.tcl)
 #   2. spec-check: spec tsv and the benches' conditions against ../shared/spec/fuse_reader_spec.md
 #   3. bad input: unknown kit (nokit), unknown corner, -only typo, floating terminal, unmatched fault
 #   4. hand analysis reproduces blocks/ref/ref_sizes.spice (the one source of sizes)

@@ -48,10 +48,20 @@ when the step has ended. The steps:
 1. `make gates`: a test of the checker itself. For every row of spec/fuse_reader_spec.tsv (each ID
    and check kind) it feeds the checker's own judging code a figure at the limit, just inside and just
    past each edge (relative step 1e-6, one count for counted units; both ends of a range, both signs of
-   an abs limit), and figures that must never pass (NaN, +-Inf, non-numeric, a missing record). The
-   cases come from the spec file, so a new row gets its cases without new code. 1b: the job queue's
-   own test on small shell jobs (flow/queue_test.tcl: the order, two jobs side by side, exit codes and
-   errors inside a task, a stall, the time table).
+   an abs limit), and figures that must never pass (NaN, +-Inf, non-numeric, a missing record); at
+   each of them the margin to the limit (spec::margin) must agree in sign with the verdict. The worst
+   figure of a row, which the datasheets' worst column and the test command's list of unmet figures
+   both take from spec::worst, is tested on every row with unequal figures in every order: for max
+   the larger, for min the smaller, for abs the larger size of either sign, for a range the one nearer
+   to either edge (near the low edge against one farther from the high edge, and the other way round),
+   inside the limit and past it; a missing or non-numeric figure is always the worst. So are the
+   figures a bench reduces from several measurements (FS_MARGIN the least level margin, FS_RTRIP_SPREAD
+   the trip edge nearer a limit, REF_TC mc-all the sample with the largest TC, the largest of a
+   latch's write times, of the input buffers' delays and currents). The planted test bugs of
+   tests/cases/worst (min and max changed places in spec::margin) are applied to a copy of flow/ in
+   the build folder; the copy's gates must fail. The cases come from the spec file, so a new row gets
+   its cases without new code. 1b: the job queue's own test on small shell jobs (flow/queue_test.tcl:
+   the order, two jobs side by side, exit codes and errors inside a task, a stall, the time table).
 2. `make spec-check`: every row of ../shared/spec/fuse_reader_spec.md (IDs, limits, units; a limit the
    md gives by another row's, such as REF_HAND tc and RED_TIME, from the md's own row) and its operating
    range (corners, temperatures, supplies, resistor corners, MC sizes, PEX corner pairs) against
