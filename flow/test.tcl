@@ -4,8 +4,9 @@
 # reason at the end; nothing else is skipped). Every run of every step goes into one job queue
 # (flow/queue.tcl): the longest expected chain first, FLOW_JOBS at a time, each step starting as soon as what it
 # reads is done; a step's section prints when the step has ended. The steps:
-#   1. gates: the checker's own judging, every spec row just inside and just past its limits; 1b. the
-#      job queue's own test (flow/queue_test.tcl)
+#   1. gates: the checker's own judging, every spec row just inside and just past its limits, the worst
+#      figure of every row (spec::worst) and of the benches on unequal figures in every order, the
+#      planted test bugs of tests/cases/worst; 1b. the job queue's own test (flow/queue_test.tcl)
 #   2. spec-check: spec tsv and the benches' conditions against ../shared/spec/fuse_reader_spec.md
 #   3. bad input: unknown kit (nokit), unknown corner, -only typo, floating terminal, unmatched fault
 #   4. hand analysis reproduces blocks/ref/ref_sizes.spice (the one source of sizes)
@@ -385,15 +386,11 @@ proc entry_state {held known rows i} {
     if {![llength $covered]} { return [list "matches nothing: FAIL" ""] }
     set xf [llength [lsearch -all -index 1 $covered XFAIL]]
     set xp [llength [lsearch -all -index 1 $covered XPASS]]
-    set worst ""
-    set wm Inf
-    foreach h $covered {
-        set l [lindex $h 0]
-        if {[spec::unmeasured [lindex $l 3]]} { set worst "[lindex $l 3]"; break }
-        set s [spec::row_of $rows [lindex $l 0] [lindex $l 1]]
-        set m [expr {$s eq "" ? -1 : [spec::margin [dict get $s op] [dict get $s limit] [lindex $l 3]]}]
-        if {$worst eq "" || $m < $wm} { set wm $m; set worst "[string trim "[flow::fmt [lindex $l 3]] [lindex $l 4]"] at [lindex $l 2]" }
-    }
+    # the worst covered figure (spec::worst, tested by make gates): the lines of one entry share its
+    # row (a planted fault's have none)
+    set ls [lmap h $covered { lindex $h 0 }]
+    set w [spec::worst [spec::row_of $rows [lindex $ls 0 0] [lindex $ls 0 1]] $ls]
+    set worst [expr {[spec::unmeasured [lindex $w 3]] ? [lindex $w 3] : "[string trim "[flow::fmt [lindex $w 3]] [lindex $w 4]"] at [lindex $w 2]"}]
     set state [expr {$xp ? "XPASS at $xp point(s): FAIL" : [spec::unmeasured [lindex $covered 0 0 3]] ? "XFAIL: not built" : "XFAIL at $xf point(s)"}]
     return [list $state $worst]
 }
