@@ -293,26 +293,19 @@ proc lay::drc_read {dbs cell} {
 }
 
 # LVS: returns {match(0/1) report}. cdl: the schematic netlist (default the numeric CDL of the
-# schematic). The verdict needs the layout match and the interface match (lvs_check.py --ports, the symbol's pins).
+# schematic), compared as it is: nothing is added to it (the dummies are drawn in the schematic; the
+# generator's record of what it drew never completes the schematic side). The verdict needs the
+# layout match and the interface match (lvs_check.py --ports, the symbol's pins).
 proc lay::lvs {gds dir {cdl ""} {cell ref}} {
     set kit [kit]
     if {![file exists $gds]} { flow::die "LVS: no layout $gds" }
     if {$cdl eq ""} { set cdl [cdl] }
     file delete -force $dir
     file mkdir $dir
-    # the layout's dummies (all terminals on one net) are declared next to the GDS
-    set side [file rootname $gds].json
+    # a copy of the schematic netlist beside the run's reports (the checker and the PEX read it there)
     set net [file join $dir ${cell}_lvs.cdl]
-    set text [flow::read_file $cdl]
+    file copy -force $cdl $net
     set py [python]
-    if {[file exists $side]} {
-        lassign [run $py -c "import json,sys; print('\\n'.join(json.load(open(sys.argv\[1\]))\['dummies'\]))" $side] c dum
-        if {$c != 0} { flow::die "cannot read the layout's dummies from $side\n$dum" }
-        if {[string trim $dum] ne ""} {
-            regsub -line {^\.ends} $text "* layout dummies (gate, source, drain, body on one net)\n[string trim $dum]\n.ends" text
-        }
-    }
-    flow::write_file $net $text
     lassign [run $py [file join $kit libs.tech klayout tech lvs run_lvs.py] --layout=$gds --netlist=$net \
                  --run_dir=$dir --topcell=$cell --run_mode=deep] code msg
     flow::write_file [file join $dir run_lvs.out] $msg
@@ -394,7 +387,7 @@ proc lay::extract {gds} {
     set exe [kpex_exe]
     set dir [file join $build pex]
     file mkdir $dir
-    # schematic for kpex: LVS netlist with the layout dummies, m and fingers expanded
+    # schematic for kpex: the LVS netlist (dummies drawn in the schematic), m and fingers expanded
     set lvsdir [file join $dir lvs]
     lassign [lvs $gds $lvsdir] ok rep
     if {!$ok} { flow::die "LVS does not match; extraction would be meaningless\n$rep" }

@@ -904,6 +904,263 @@ C {lab_pin.sym} 4660 1050 0 1 {name=l978 sig_type=std_logic lab=VSS}
 N 4660 1000 4700 1000 {lab=VSS}
 C {lab_pin.sym} 4700 1000 2 0 {name=l979 sig_type=std_logic lab=VSS}
 T {Antenna protection MANT0..4: TRIMk reaches only the gate of MSWk inside the block, so its pin trunk needs a diode [Ant.b, Ant.e]: the drain junction of an NMOS held off (gate, source, body on VSS). Not the kit's dantenna diode: its model stalls ngspice transients at 100 C and above.} 3560 1100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5000 600 0 0 {name=MDT4
+l='mp_dio_l'
+w='mp2_t4_w'
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 5020 570 5020 550 {lab=a}
+C {lab_pin.sym} 5020 550 0 1 {name=l1000 sig_type=std_logic lab=a}
+N 4980 600 4940 600 {lab=a}
+C {lab_pin.sym} 4940 600 0 0 {name=l1001 sig_type=std_logic lab=a}
+N 5020 630 5020 650 {lab=a}
+C {lab_pin.sym} 5020 650 0 1 {name=l1002 sig_type=std_logic lab=a}
+N 5020 600 5060 600 {lab=a}
+C {lab_pin.sym} 5060 600 2 0 {name=l1003 sig_type=std_logic lab=a}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5260 600 0 0 {name=MDT0
+l='mp_dio_l'
+w='mp2_t0_w'
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 5280 570 5280 550 {lab=a}
+C {lab_pin.sym} 5280 550 0 1 {name=l1004 sig_type=std_logic lab=a}
+N 5240 600 5200 600 {lab=a}
+C {lab_pin.sym} 5200 600 0 0 {name=l1005 sig_type=std_logic lab=a}
+N 5280 630 5280 650 {lab=a}
+C {lab_pin.sym} 5280 650 0 1 {name=l1006 sig_type=std_logic lab=a}
+N 5280 600 5320 600 {lab=a}
+C {lab_pin.sym} 5320 600 2 0 {name=l1007 sig_type=std_logic lab=a}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5520 600 0 0 {name=MDP2A
+l='mp_dio_l'
+w='mp_dio_w'
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 5540 570 5540 550 {lab=a}
+C {lab_pin.sym} 5540 550 0 1 {name=l1008 sig_type=std_logic lab=a}
+N 5500 600 5460 600 {lab=a}
+C {lab_pin.sym} 5460 600 0 0 {name=l1009 sig_type=std_logic lab=a}
+N 5540 630 5540 650 {lab=a}
+C {lab_pin.sym} 5540 650 0 1 {name=l1010 sig_type=std_logic lab=a}
+N 5540 600 5580 600 {lab=a}
+C {lab_pin.sym} 5580 600 2 0 {name=l1011 sig_type=std_logic lab=a}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5780 600 0 0 {name=MDP2B
+l='mp_dio_l'
+w='mp_dio_w'
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 5800 570 5800 550 {lab=a}
+C {lab_pin.sym} 5800 550 0 1 {name=l1012 sig_type=std_logic lab=a}
+N 5760 600 5720 600 {lab=a}
+C {lab_pin.sym} 5720 600 0 0 {name=l1013 sig_type=std_logic lab=a}
+N 5800 630 5800 650 {lab=a}
+C {lab_pin.sym} 5800 650 0 1 {name=l1014 sig_type=std_logic lab=a}
+N 5800 600 5840 600 {lab=a}
+C {lab_pin.sym} 5840 600 2 0 {name=l1015 sig_type=std_logic lab=a}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6040 600 0 0 {name=MDP1A
+l='mp_dio_l'
+w='mp_dio_w'
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 6060 570 6060 550 {lab=b}
+C {lab_pin.sym} 6060 550 0 1 {name=l1016 sig_type=std_logic lab=b}
+N 6020 600 5980 600 {lab=b}
+C {lab_pin.sym} 5980 600 0 0 {name=l1017 sig_type=std_logic lab=b}
+N 6060 630 6060 650 {lab=b}
+C {lab_pin.sym} 6060 650 0 1 {name=l1018 sig_type=std_logic lab=b}
+N 6060 600 6100 600 {lab=b}
+C {lab_pin.sym} 6100 600 2 0 {name=l1019 sig_type=std_logic lab=b}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6300 600 0 0 {name=MDP1B
+l='mp_dio_l'
+w='mp_dio_w'
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 6320 570 6320 550 {lab=b}
+C {lab_pin.sym} 6320 550 0 1 {name=l1020 sig_type=std_logic lab=b}
+N 6280 600 6240 600 {lab=b}
+C {lab_pin.sym} 6240 600 0 0 {name=l1021 sig_type=std_logic lab=b}
+N 6320 630 6320 650 {lab=b}
+C {lab_pin.sym} 6320 650 0 1 {name=l1022 sig_type=std_logic lab=b}
+N 6320 600 6360 600 {lab=b}
+C {lab_pin.sym} 6360 600 2 0 {name=l1023 sig_type=std_logic lab=b}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6560 600 0 0 {name=MDP2C
+l='mp_dio_l'
+w='mp_dio_w'
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 6580 570 6580 550 {lab=a}
+C {lab_pin.sym} 6580 550 0 1 {name=l1024 sig_type=std_logic lab=a}
+N 6540 600 6500 600 {lab=a}
+C {lab_pin.sym} 6500 600 0 0 {name=l1025 sig_type=std_logic lab=a}
+N 6580 630 6580 650 {lab=a}
+C {lab_pin.sym} 6580 650 0 1 {name=l1026 sig_type=std_logic lab=a}
+N 6580 600 6620 600 {lab=a}
+C {lab_pin.sym} 6620 600 2 0 {name=l1027 sig_type=std_logic lab=a}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6820 600 0 0 {name=MDP2D
+l='mp_dio_l'
+w='mp_dio_w'
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 6840 570 6840 550 {lab=a}
+C {lab_pin.sym} 6840 550 0 1 {name=l1028 sig_type=std_logic lab=a}
+N 6800 600 6760 600 {lab=a}
+C {lab_pin.sym} 6760 600 0 0 {name=l1029 sig_type=std_logic lab=a}
+N 6840 630 6840 650 {lab=a}
+C {lab_pin.sym} 6840 650 0 1 {name=l1030 sig_type=std_logic lab=a}
+N 6840 600 6880 600 {lab=a}
+C {lab_pin.sym} 6880 600 2 0 {name=l1031 sig_type=std_logic lab=a}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5000 900 0 0 {name=MDR1A
+l='mr1_l'
+w='mr1_w'
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 5020 870 5020 850 {lab=VSS}
+C {lab_pin.sym} 5020 850 0 1 {name=l1032 sig_type=std_logic lab=VSS}
+N 4980 900 4940 900 {lab=VSS}
+C {lab_pin.sym} 4940 900 0 0 {name=l1033 sig_type=std_logic lab=VSS}
+N 5020 930 5020 950 {lab=VSS}
+C {lab_pin.sym} 5020 950 0 1 {name=l1034 sig_type=std_logic lab=VSS}
+N 5020 900 5060 900 {lab=VSS}
+C {lab_pin.sym} 5060 900 2 0 {name=l1035 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5260 900 0 0 {name=MDR1B
+l='mr1_l'
+w='mr1_w'
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 5280 870 5280 850 {lab=VSS}
+C {lab_pin.sym} 5280 850 0 1 {name=l1036 sig_type=std_logic lab=VSS}
+N 5240 900 5200 900 {lab=VSS}
+C {lab_pin.sym} 5200 900 0 0 {name=l1037 sig_type=std_logic lab=VSS}
+N 5280 930 5280 950 {lab=VSS}
+C {lab_pin.sym} 5280 950 0 1 {name=l1038 sig_type=std_logic lab=VSS}
+N 5280 900 5320 900 {lab=VSS}
+C {lab_pin.sym} 5320 900 2 0 {name=l1039 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5520 900 0 0 {name=MDN3
+l='mn_out_l'
+w='mn3_w'
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 5540 870 5540 850 {lab=VSS}
+C {lab_pin.sym} 5540 850 0 1 {name=l1040 sig_type=std_logic lab=VSS}
+N 5500 900 5460 900 {lab=VSS}
+C {lab_pin.sym} 5460 900 0 0 {name=l1041 sig_type=std_logic lab=VSS}
+N 5540 930 5540 950 {lab=VSS}
+C {lab_pin.sym} 5540 950 0 1 {name=l1042 sig_type=std_logic lab=VSS}
+N 5540 900 5580 900 {lab=VSS}
+C {lab_pin.sym} 5580 900 2 0 {name=l1043 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5780 900 0 0 {name=MDN6
+l='mn_out_l'
+w='mn6_w'
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 5800 870 5800 850 {lab=VSS}
+C {lab_pin.sym} 5800 850 0 1 {name=l1044 sig_type=std_logic lab=VSS}
+N 5760 900 5720 900 {lab=VSS}
+C {lab_pin.sym} 5720 900 0 0 {name=l1045 sig_type=std_logic lab=VSS}
+N 5800 930 5800 950 {lab=VSS}
+C {lab_pin.sym} 5800 950 0 1 {name=l1046 sig_type=std_logic lab=VSS}
+N 5800 900 5840 900 {lab=VSS}
+C {lab_pin.sym} 5840 900 2 0 {name=l1047 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6040 900 0 0 {name=MDN8A
+l='mn_loop_l'
+w='mn8_w'
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 6060 870 6060 850 {lab=VSS}
+C {lab_pin.sym} 6060 850 0 1 {name=l1048 sig_type=std_logic lab=VSS}
+N 6020 900 5980 900 {lab=VSS}
+C {lab_pin.sym} 5980 900 0 0 {name=l1049 sig_type=std_logic lab=VSS}
+N 6060 930 6060 950 {lab=VSS}
+C {lab_pin.sym} 6060 950 0 1 {name=l1050 sig_type=std_logic lab=VSS}
+N 6060 900 6100 900 {lab=VSS}
+C {lab_pin.sym} 6100 900 2 0 {name=l1051 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6300 900 0 0 {name=MDN8B
+l='mn_loop_l'
+w='mn8_w'
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 6320 870 6320 850 {lab=VSS}
+C {lab_pin.sym} 6320 850 0 1 {name=l1052 sig_type=std_logic lab=VSS}
+N 6280 900 6240 900 {lab=VSS}
+C {lab_pin.sym} 6240 900 0 0 {name=l1053 sig_type=std_logic lab=VSS}
+N 6320 930 6320 950 {lab=VSS}
+C {lab_pin.sym} 6320 950 0 1 {name=l1054 sig_type=std_logic lab=VSS}
+N 6320 900 6360 900 {lab=VSS}
+C {lab_pin.sym} 6360 900 2 0 {name=l1055 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6560 900 0 0 {name=MDP10
+l='mp_mir_l'
+w='mp_mir_w'
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 6580 870 6580 850 {lab=VDD}
+C {lab_pin.sym} 6580 850 0 1 {name=l1056 sig_type=std_logic lab=VDD}
+N 6540 900 6500 900 {lab=VDD}
+C {lab_pin.sym} 6500 900 0 0 {name=l1057 sig_type=std_logic lab=VDD}
+N 6580 930 6580 950 {lab=VDD}
+C {lab_pin.sym} 6580 950 0 1 {name=l1058 sig_type=std_logic lab=VDD}
+N 6580 900 6620 900 {lab=VDD}
+C {lab_pin.sym} 6620 900 2 0 {name=l1059 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6820 900 0 0 {name=MDP9
+l='mp_mir_l'
+w='mp_mir_w'
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 6840 870 6840 850 {lab=VDD}
+C {lab_pin.sym} 6840 850 0 1 {name=l1060 sig_type=std_logic lab=VDD}
+N 6800 900 6760 900 {lab=VDD}
+C {lab_pin.sym} 6760 900 0 0 {name=l1061 sig_type=std_logic lab=VDD}
+N 6840 930 6840 950 {lab=VDD}
+C {lab_pin.sym} 6840 950 0 1 {name=l1062 sig_type=std_logic lab=VDD}
+N 6840 900 6880 900 {lab=VDD}
+C {lab_pin.sym} 6880 900 2 0 {name=l1063 sig_type=std_logic lab=VDD}
+T {Dummies MDT0/4, MDP1A/B, MDP2A..D, MDR1A/B, MDN3, MDN6, MDN8A/B, MDP9, MDP10: the ends of the matched rows of the layout, each sized as the device beside it, gate, drain, source and body on the well's body net (a, b, VDD) or VSS. Drawn here so that LVS compares the layout with this schematic alone.} 5000 450 0 0 0.3 0.3 {}
 C {iopin.sym} 0 1700 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 0 1740 0 0 {name=p2 lab=VSS}
 C {opin.sym} 0 1780 0 0 {name=p3 lab=VREF}

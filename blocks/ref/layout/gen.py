@@ -3,7 +3,7 @@
 # Run (see flow/layout.mk):
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r gen.py \
 #       -rd netlist=<xschem LVS netlist of ref.sch> -rd sizes=blocks/ref/ref_sizes.spice \
-#       -rd out=build/gds/ref.gds [-rd dummies=1]
+#       -rd out=build/gds/ref.gds
 #
 # Devices, nets and sizes are never written here: the device list and connectivity come from
 # xschem's netlist (parameter names, e.g. w='mp_mir_w'), the numbers from ref_sizes.spice. This file
@@ -34,31 +34,33 @@ import klayout.db as db
 #   "MP2/2"     half of that instance's units (rounded up); "MP2/*" all units not yet placed
 #   "cc:A,B,C"  all units of A, B, C interleaved about a common centroid
 #   "MP3@r"     that instance turned by 90 degrees (gate along the row; single finger only)
-#   "DUM"       a dummy (gate, source, drain, body on the segment's body net) sized like its neighbour
+#   Dummies are instances of the schematic like any other (MD...: gate, source, drain and body on the
+#   segment's body net, sized there as the device beside them); the generator draws no device that
+#   the netlist does not hold, so LVS compares the layout with the schematic alone.
 FLOORPLAN = [
     # the trim units of MP2 (body a, their own well) and their NMOS switches to x (turned: gate L
     # 0.13 um is too short for a contact over the channel); beside them the antenna protection of the
     # trim inputs (MANTk: an NMOS held off, its drain junction on TRIMk, which otherwise reaches only
     # the gate of MSWk inside the block)
-    [("p", ["DUM", "MP2T4", "MP2T3", "MP2T2", "MP2T1", "MP2T0", "DUM"]),
+    [("p", ["MDT4", "MP2T4", "MP2T3", "MP2T2", "MP2T1", "MP2T0", "MDT0"]),
      ("n", ["MSW4@r", "MSW3@r", "MSW2@r", "MSW1@r", "MSW0@r", "MANT4", "MANT3", "MANT2", "MANT1", "MANT0"])],
     # MP1 : MP2 = 1 : 8, each with its body on its own source, so three wells: MP2 | MP1 | MP2;
     # then the MR1 series chain (triode MOS resistor), and the start-up current comparator's NMOS
     # mirror side by side: MS5 (diode on k, fed by MS4 in the mirror row) and MS3 (gate k, drain s),
     # then the NMOS diodes MS7, MS8 of the clamp on s
-    [("p", ["DUM", "MP2/2", "DUM"]), ("p", ["DUM", "MP1", "DUM"]), ("p", ["DUM", "MP2/*", "DUM"]),
-     ("n", ["DUM", "MR1A", "MR1B", "MR1C", "MR1D", "DUM"]), ("n", ["MS5", "MS3", "MS7", "MS8"])],
+    [("p", ["MDP2A", "MP2/2", "MDP2B"]), ("p", ["MDP1A", "MP1", "MDP1B"]), ("p", ["MDP2C", "MP2/*", "MDP2D"]),
+     ("n", ["MDR1A", "MR1A", "MR1B", "MR1C", "MR1D", "MDR1B"]), ("n", ["MS5", "MS3", "MS7", "MS8"])],
     # output stack: MN3 and MN6 at the ends, unit devices MN4 (x3), MN5 (x2), MN7 interleaved
-    [("n", ["DUM", "MN3", "cc:MN4,MN5,MN7", "MN6", "DUM"])],
+    [("n", ["MDN3", "MN3", "cc:MN4,MN5,MN7", "MN6", "MDN6"])],
     # loop pairs mirrored about the row centre; beside them the start-up source followers MS2
     # (drain VDD, gate s, source on the loop node d) and MS9 (source on VREF), and the inverter MS10
-    [("n", ["DUM", "MN8A", "MN8C", "MN1A", "MN2A", "MN2B", "MN1B", "MN8D", "MN8B", "DUM"]),
+    [("n", ["MDN8A", "MN8A", "MN8C", "MN1A", "MN2A", "MN2B", "MN1B", "MN8D", "MN8B", "MDN8B"]),
      ("n", ["MS2", "MS9", "MS10"])],
     # PMOS mirror, reference MP5 in the middle, dummies at both ends; the start-up copy MS4 (gate
     # PBIAS, drain k), the clamp diode MS6 (body VDD), MS1A/B, the inverter's pull-up MS11 and the
     # PMOS kick MS12A/B (these turned: W 0.15 um) share the VDD well; MP3
     # (one finger, as in the schematic) turned, in its own well (body g)
-    [("p", ["DUM", "MP10", "MP8", "MP6", "MP5", "MP7", "MP9", "DUM", "MS4", "MS6", "MS1A@r", "MS1B@r",
+    [("p", ["MDP10", "MP10", "MP8", "MP6", "MP5", "MP7", "MP9", "MDP9", "MS4", "MS6", "MS1A@r", "MS1B@r",
              "MS11@r", "MS12A@r", "MS12B@r"]),
      ("p", ["MP3@r"])],
 ]
@@ -200,7 +202,6 @@ def read_netlist(path, params):
 NETLIST = arg("netlist") or die("pass -rd netlist=<xschem LVS netlist of ref.sch>")
 SIZES = arg("sizes") or die("pass -rd sizes=<ref_sizes.spice>")
 OUT = arg("out", "build/gds/ref.gds")
-WITH_DUMMIES = arg("dummies", "1") != "0"
 
 PARAMS = read_sizes(SIZES)
 TOP, DEVS = read_netlist(NETLIST, PARAMS)
@@ -308,8 +309,10 @@ def mos_geom(kind, w, l, ng, rot=False):
 # ----------------------------------------------------------------------------------------------
 # Units
 class Unit:
-    def __init__(self, dev, kind, w, l, ng, nets, dummy=False, rot=False):
-        self.dev, self.kind, self.w, self.l, self.ng, self.nets, self.dummy = dev, kind, w, l, ng, nets, dummy
+    def __init__(self, dev, kind, w, l, ng, nets, rot=False):
+        self.dev, self.kind, self.w, self.l, self.ng, self.nets = dev, kind, w, l, ng, nets
+        # a dummy: every terminal on one net (drawn like any device; listed in ref.json)
+        self.dummy = len(set(nets[t] for t in "DGSB")) == 1
         self.geom = mos_geom(kind, w, l, ng, rot)
         self.x = 0.0
         self.width = self.geom["fx1"] - self.geom["fx0"]
@@ -344,12 +347,10 @@ def centroid(names):
 
 
 def expand(items, body):
-    """Turn floorplan items into a list of Units (dummies resolved against neighbours)."""
+    """Turn floorplan items into a list of Units."""
     seq = []
     for it in items:
-        if it == "DUM":
-            seq.append("DUM")
-        elif it.startswith("cc:"):
+        if it.startswith("cc:"):
             names = [n for n in it[3:].split(",") if n in DEVS]
             for n in centroid(names):
                 seq.append(unit_of(DEVS[n]))
@@ -364,22 +365,11 @@ def expand(items, body):
             k = 1 if part == "" else left if part == "*" else int(math.ceil(d.m / float(part)))
             for _ in range(min(k, left)):
                 seq.append(unit_of(d, rot))
-    units = []
-    for i, s in enumerate(seq):
-        if s != "DUM":
-            units.append(s)
-            continue
-        if not WITH_DUMMIES:
-            continue
-        nb = None
-        for j in list(range(i - 1, -1, -1)) + list(range(i + 1, len(seq))):
-            if seq[j] != "DUM":
-                nb = seq[j]
-                break
-        if nb is None:
-            die("dummy with no neighbouring device")
-        units.append(Unit("DUM", nb.kind, nb.w, nb.l, 1, {t: body for t in "DGSB"}, dummy=True))
-    return units
+    # a dummy's terminals are on the segment's body net (a dummy of another net would short the well)
+    for u in seq:
+        if u.dummy and u.nets["B"] != body:
+            die("%s: a dummy on %s in a segment whose body net is %s" % (u.dev, u.nets["B"], body))
+    return seq
 
 
 # ----------------------------------------------------------------------------------------------
@@ -392,7 +382,7 @@ class Row:
 def seg_body(kind, units):
     if kind == "n":
         return "VSS"
-    bodies = set(u.nets["B"] for u in units if not u.dummy)
+    bodies = set(u.nets["B"] for u in units)
     if len(bodies) != 1:
         die("PMOS segment with body nets %s: a well holds one body net" % sorted(bodies))
     return bodies.pop()
@@ -403,22 +393,23 @@ def plan_rows():
     for r in FLOORPLAN:
         segs = []
         for kind, items in r:
-            # body of a segment: known from its real devices before dummies are sized
+            # body of a segment: that of its first device that is not a dummy
             names = [it[3:].split(",") if it.startswith("cc:") else [it.partition("/")[0].partition("@")[0]]
-                     for it in items if it != "DUM"]
+                     for it in items]
             names = [n for grp in names for n in grp]
             missing = [n for n in names if n not in DEVS]
             if missing:
                 sys.stderr.write("gen.py: note: floorplan names %s, not in the netlist: skipped\n" % missing)
             names = [n for n in names if n in DEVS]
-            items = [it for it in items if it == "DUM" or it.startswith("cc:") or
+            items = [it for it in items if it.startswith("cc:") or
                      it.partition("/")[0].partition("@")[0] in DEVS]
             if not names:
                 continue
             for n in names:
                 if DEVS[n].kind != kind:
                     die("floorplan puts %s (%s) in a '%s' segment" % (n, DEVS[n].kind, kind))
-            body = "VSS" if kind == "n" else DEVS[names[0]].nets["B"]
+            real = [n for n in names if len(set(DEVS[n].nets.values())) > 1] or names
+            body = "VSS" if kind == "n" else DEVS[real[0]].nets["B"]
             units = expand(items, body)
             if kind == "n":
                 for u in units:
@@ -750,22 +741,13 @@ def main():
     ly.write(OUT)
     bb = top.bbox()
     area = bb.width() * bb.height() * 1e-6
-    dummies = []
-    k = 0
-    for segs in rows:
-        for kind, body, units in segs:
-            for u in units:
-                if u.dummy:
-                    k += 1
-                    dummies.append("MDUMMY%d %s %s %s %s %s w=%s l=%s ng=1 m=1" % (
-                        k, body, body, body, body, "sg13_lv_nmos" if kind == "n" else "sg13_lv_pmos",
-                        fmt_u(u.w), fmt_u(u.l)))
+    # the schematic's dummies as drawn (information only: LVS takes nothing from this file)
+    dummies = [u.dev for segs in rows for kind, body, units in segs for u in units if u.dummy]
     fingers = {}
     for segs in rows:
         for kind, body, units in segs:
             for u in units:
-                if not u.dummy:
-                    fingers[u.dev] = u.ng
+                fingers[u.dev] = u.ng
     side = dict(gds=OUT, top="ref", fingers=fingers, width_um=bb.width() / 1000.0, height_um=bb.height() / 1000.0,
                 area_um2=area, area_mm2=area * 1e-6, dummies=dummies,
                 rows=[[[kind, body, [u.dev for u in units]] for kind, body, units in segs] for segs in rows])

@@ -21,8 +21,8 @@ MATCH needs all of:
   when it instantiates the block. KLayout ignores the port order, so two ports swapped in the
   subcircuit line are caught only here;
 - with --log: no parameter or mismatch warning in the run log.
-Layout dummies (all terminals on one net) must be declared in the schematic netlist given to LVS
-(the flow appends them); they are counted and listed.
+Dummies (all terminals on one net) are instances of the schematic like any other: the schematic
+netlist is compared as xschem writes it, nothing added; they are counted.
 """
 import argparse
 import re
@@ -217,11 +217,11 @@ def main():
         for line in open(a.cdl):
             if re.match(r"^M", line):
                 n_sch += 1
-                if line.upper().startswith("MDUMMY"):
+                if len(set(line.split()[1:5])) == 1:
                     dummies += 1
             elif re.match(r"^C", line):
                 n_sch += 1
-        print("schematic devices: %d (of which %d declared layout dummies)" % (n_sch, dummies))
+        print("schematic devices: %d (of which %d dummies, every terminal on one net)" % (n_sch, dummies))
         if n_sch == 0:
             reasons.append("the schematic netlist %s holds no device line" % a.cdl)
     if a.log:

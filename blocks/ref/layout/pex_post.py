@@ -3,7 +3,7 @@
   pex_post.py sch LVS.cdl LAYOUT.json OUT.cdl
       Schematic for klayout-pex: kpex runs LVS without device combination, so every instance
       with m=k becomes k lines and every instance the layout draws with ng fingers becomes ng
-      lines of W/ng (names NAME_1..). The layout dummies are expected in LVS.cdl already.
+      lines of W/ng (names NAME_1..). The dummies are instances of the schematic, in LVS.cdl as it is.
   pex_post.py net KPEX.spice OUT.spice [--names NAMES] PIN PIN ...
       kpex's netlist made ready for the benches: `.subckt ref` with the pins in the given order,
       node names made plain (no '$', '\\'), pre_layout=0 on every kit MOS instance (the kit

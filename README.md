@@ -77,15 +77,18 @@ when the step has ended. The steps:
    where a fuse model that reads wrong makes FS_MARGIN 0 whatever the mismatch sigma, before the
    mismatch MC); the other short-form corners run only where tt
    misses (a fault file with a line `# corners: tt` keeps only those MOS corners);
-   DRC/LVS of the reference layout, its planted layout bugs and the gate cases, side by side
+   DRC (the kit's full deck with its antenna rules, no density) and LVS (against the schematic alone:
+   the dummies are drawn in ref.sch, nothing is added to the schematic side) of the reference layout,
+   its planted layout bugs and the gate cases, side by side
    (`make layout-test`; see [the layout's README](blocks/ref/layout/README.md)): the clean layout must
-   pass; a net opened, a net shorted, a device mis-sized, one MOS W or L and the MIM capacitor one
+   pass; a net opened, a dummy of the schematic left out of the layout, a net shorted, a device mis-sized, one MOS W or L and the MIM capacitor one
    5 nm grid step past the schematic (in a copy of the layout and in a copy of the schematic netlist),
    two ports swapped in the `.subckt` line (LAY_LVS holds the port order against the block's symbol)
    and two pin labels exchanged must fail LVS, with DRC of the copy clean where the bug is for LVS
-   alone; a spacing cut must fail DRC; and each check fed a removed or garbled input (no report, a
-   report cut short, garbled or of another cell, an empty extraction, a GDS cut short, a klayout-pex
-   run that wrote no netlist) must stop, never read as a pass or as zero errors. Every planted bug,
+   alone; a spacing cut and the antenna protection of the trim inputs cut off must fail DRC; and each
+   check fed a removed or garbled input (no report, a report cut short, garbled or of another cell, a
+   DRC report without the antenna rules, an empty extraction, a GDS cut short, a klayout-pex run that
+   wrote no netlist) must stop, never read as a pass or as zero errors. Every planted bug,
    netlist or layout, is a file that says in its first line that it is a deliberate test bug; it is
    applied to a copy (a patch of the layout generator, or edits of a netlist), never a switch of the
    flow or the generator. Within one run, two results are taken from step 6 instead of made again:
@@ -108,6 +111,12 @@ when the step has ended. The steps:
    commit of its records, and never say PASS where this run fails, lists or lacks the figure.
 11. every judged figure, block and planted fault against the list of figures not yet met (below), and
    the list's own test: removing any entry, or the records of any row, must fail the verdict.
+12. the issues' cases: every case folder ../shared/cases/c-* (an independent check that an issue
+   names) has its check tests/shared_cases/<case>.tcl, run in a build folder of its own; a case
+   without its check fails. Each check runs the case's own command (the kit's DRC or LVS runner
+   called directly and read by KLayout's own report readers, the planted bugs of the case applied to
+   copies, ...) and holds the flow's figure, the committed datasheets and the list of unmet figures
+   against what it finds.
 
 One list of figures not yet met: tests/cases/known_failures.tsv (id, check, condition glob, best figure
 so far and where it was measured or "not built", out-of-reach file or "-", reason naming the issue that

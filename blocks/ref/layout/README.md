@@ -7,9 +7,9 @@ routing. Re-run it whenever the schematic or the sizes change; nothing in it is 
 
 | make target | what it does | output (all under `build/`, git-ignored) |
 | --- | --- | --- |
-| `make gds` | xschem LVS netlist of ref.sch, then `gen.py` in KLayout | `gds/ref.gds` (top cell `ref`), `gds/ref.json` (area, rows, dummies) |
-| `make drc` | kit DRC `run_drc.py`, full deck (extra rules on), `--no_density`; the report read strictly by `drc_check.py` | `drc/*.lyrdb`, `drc/summary.txt`; exit 1 on any violation, 2 when the run or its report cannot be read in full |
-| `make lvs` | kit LVS `run_lvs.py --run_mode=deep` against the numeric CDL; `lvs_check.py` on the lvsdb, with the interface (the CDL's port order against `ref.sym`) | `lvs/ref.cdl`, `lvs/run/*.lvsdb`, `lvs/run/check.txt`; prints MATCH/MISMATCH, exit 1 on mismatch, 2 when the database cannot be read in full |
+| `make gds` | xschem LVS netlist of ref.sch, then `gen.py` in KLayout | `gds/ref.gds` (top cell `ref`), `gds/ref.json` (area, rows, the schematic's dummies as drawn; information only) |
+| `make drc` | kit DRC `run_drc.py`, full deck (extra rules on) with its antenna rules (`--antenna`), `--no_density`; the report read strictly by `drc_check.py`, which also requires every antenna rule of the kit's antenna deck (and Act.b, M1.c1 of the main deck) to be listed (`lay::drc_required`) | `drc/*.lyrdb`, `drc/summary.txt`; exit 1 on any violation, 2 when the run or its report cannot be read in full, or lacks a required rule |
+| `make lvs` | kit LVS `run_lvs.py --run_mode=deep` against the numeric CDL of the schematic alone (nothing added to it); `lvs_check.py` on the lvsdb, with the interface (the CDL's port order against `ref.sym`) | `lvs/ref.cdl`, `lvs/run/*.lvsdb`, `lvs/run/check.txt`; prints MATCH/MISMATCH, exit 1 on mismatch, 2 when the database cannot be read in full |
 | `make pex-setup` | venv `$FLOW_BUILD/pex-venv` (default `build/pex-venv`, or `PEX_VENV`; Python 3.12) with `klayout-pex` from `pex-requirements.txt`, every dependency pinned by `pex-constraints.txt` | |
 | `make pex` | klayout-pex 2.5D RC (TICER-reduced), `pex_post.py`, the reference benches on schematic and extracted netlists (records paired by ID and condition; the start-up transients on the extracted netlist with KLU) | `pex/ref_pex.spice`, `pex/report.txt`, `pex/records.tsv` (PEX_REF) |
 | `make layout-test` | DRC+LVS of the clean layout, the planted layout bugs in `tests/cases/layout/` and the gate cases, side by side (`FLOW_JOBS` at a time) | `layout_test/` (one folder per case); `TEST PASS/FAIL` lines, `N passed, N failed` |
@@ -68,9 +68,22 @@ fails its spec row on the extracted netlist).
   in the mirror's well right of its end dummy, then MS6; the comparator's NMOS mirror MS5 (diode) and MS3
   side by side in one segment after the MR1 chain, with the clamp diodes MS7, MS8; the source followers
   MS2 (VDD to d) and MS9 (VDD to VREF) and the inverter MS10 after the loop pairs.
-- Dummies are real transistors with gate, source, drain and body on one net (the well's body net or
-  VSS). They are not in ref.sch, so the flow appends them to the LVS netlist from `ref.json`
-  (`MDUMMYn ...`, all four terminals on one net) and LVS checks them like any device.
+- Dummies are instances of ref.sch like any other device (MDT0/4, MDP1A/B, MDP2A..D, MDR1A/B, MDN3,
+  MDN6, MDN8A/B, MDP9, MDP10): gate, source, drain and body on one net (the well's body net or VSS),
+  sized there by the parameters of the device beside them. The floorplan names them where they sit;
+  the generator draws no device that the netlist does not hold, and LVS compares the layout with the
+  schematic netlist as xschem writes it, nothing added. (Until the issue "LAY_LVS reads pass for the
+  reference only because 16 devices from the layout generator's own output are added to the schematic
+  side", the generator made the dummies itself and the flow appended them to the schematic side from
+  ref.json: such a side cannot catch a dummy drawn, dropped or connected wrongly.)
+- Antenna protection: TRIM0..4 reach only the gates of the trim switches MSW0..4 inside the block,
+  through pin trunks up to Metal3 and the capacitor's straps (Ant.b flagged 30 items, 5 per metal from
+  Metal2 up, before). Each has MANTk in ref.sch: an NMOS W/L 1/0.5 um held off (gate, source and body
+  on VSS) whose drain junction on TRIMk is the protection diode the kit's antenna rules look for (a
+  diffusion of more than 0.16 um2 on the net: the Ant.e ratio then applies). The kit's `dantenna`
+  diode was tried first (DRC and LVS clean); its ngspice model stalls a transient at 100 C and above
+  (a lone diode, 0 to 1.32 V at 125 C: no progress past 1 ns in 20 s; at 85 C in 30 ms), so the
+  benches at ff/125 could not run with it.
 - Devices are drawn with the schematic's own `ng` and `m` (one PCell per unit). The generator never
   folds a device: splitting MP3 (20 um) into 4 x 5 um fingers moved the simulated box TC at tt from
   448 to 790 ppm/C (earlier sizes), so a folded device needs `ng` in the schematic. Wide single-finger
@@ -99,6 +112,8 @@ clean while LVS fails, or `DRC <rule>`) and the specification's planted fault it
 | `open_vref_gate.patch` | one gate on VREF drawn without its Metal1-Metal2 via | LVS |
 | `short_c_d.patch` | a terminal of c also dropped on d's Metal2 track | LVS |
 | `space_activ.patch` | two devices of the top row 0.15 um apart | DRC Act.b (0.21 um) |
+| `antenna_open.patch` | the drains of MANT0..4 drawn without risers: each TRIMk reaches only a switch gate | DRC Ant.b_Metal2 (the kit's antenna rules) |
+| `dummy_dropped.patch` | the dummy MDP9 of the schematic not drawn | LVS alone (the schematic side holds it; nothing of the generator's is added) |
 | `w_step_layout.fault`, `l_step_layout.fault` | MP8 drawn at W 20.005 um, or L 10.005 um (one 5 nm grid step) | LVS alone (MatchWithWarning; DRC of the copy 0) |
 | `w_step_schematic.fault`, `l_step_schematic.fault` | MP8 at W 20.005 or L 10.005 um in the schematic netlist | LVS alone |
 | `cmim_step_layout.fault`, `cmim_step_schematic.fault` | CC 45.005 um wide in the layout, or 45.005 um long in the schematic (A 2025.225 against 2025 um2) | LVS alone (the kit compares MIM area and perimeter with no tolerance) |
@@ -107,16 +122,17 @@ clean while LVS fails, or `DRC <rule>`) and the specification's planted fault it
 | `pin_labels_swapped.patch` | the pin labels VREF and PBIAS exchanged in the layout | LVS alone: the pin names (KLayout itself matches) |
 
 The reference has no resistor: the rppd/rsil one-step case comes with the first laid-out block that has
-one. MP8 stands for the MOS cases because devices sit on both its sides: a device beside a dummy would
-resize the dummy too.
+one. MP8 stands for the MOS cases because devices sit on both its sides.
 
 Gate cases (`lay::gate_cases`): each check is fed a removed or garbled input and must stop (exit 2) with
 its reason, never read as a pass or as zero errors: no lvsdb, an lvsdb cut short, an lvsdb with a stray
 line, the lvsdb of another top cell, a layout of pin trunks and labels alone against a schematic
 without devices (an empty extraction), a GDS cut short (LVS and DRC), no lyrdb, an lyrdb cut short, one
 of another cell, one with a line its structure does not hold, a klayout-pex run folder with no netlist,
-an empty extracted netlist, and one with its subcircuit and no device. One more is the report reader
-just past the DRC limit: the clean report with one Act.b item added must read as 1 violation.
+an empty extracted netlist, and one with its subcircuit and no device. Two more are the report reader
+just past the DRC limit: the clean report with one Act.b item, or one Ant.b_Metal2 item, added must
+read as 1 violation. And the clean report with every antenna rule taken out (a run without
+`--antenna`) must stop: the reader requires the rules of `lay::drc_required`.
 
 ## Known limits
 
@@ -132,8 +148,11 @@ just past the DRC limit: the clean report with one Act.b item added must read as
   renames it and its wiring nodes, so the start-up benches can set internal nets on both netlists.
 - kpex leaves the n-wells out of the resistance network (no sheet resistance in its tech data): the
   PMOS bulks are ideal connections to their ties. Well-to-substrate junctions are in neither netlist.
-- Density (`--no_density`) is for the finished tile, not this block. The antenna rules are not run by
-  this flow yet (the issue on DRC with the kit's full deck and the antenna rules takes them on).
+- Density (`--no_density`) is for the finished tile, not this block. The antenna rules run with the
+  rest of the deck (`--antenna`); the case of the issue "LAY_DRC reads 0 errors, PASS for the
+  reference layout, but the kit's full DRC deck finds 30 antenna errors" (test command, step 12) runs
+  the kit's runner itself on the generated layout, reads its report with KLayout's report database,
+  and holds the flow's LAY_DRC figure, the datasheets and the list of unmet figures against that count.
 - `make layout-test` took 107 s and 114 s in two runs pinned to 2 cores (`taskset -c 0,1`,
   `FLOW_JOBS=2`, the rest of the machine idle) on the work tree of commit d8f70dc with the three
   step-down cases and the one-item DRC gate: 20 runs side by side (the clean DRC and LVS, 15 planted
