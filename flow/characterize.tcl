@@ -321,7 +321,7 @@ foreach {dir globs blocks infos plots} $sheets {
         lappend md "# Reference (blocks/ref): datasheet" ""
         lappend md "Resistorless all-MOS voltage reference after Zhang et al., \"A Novel Low Line Regulation CMOS Voltage Reference Without BJTs and Resistors\" (Section II, Fig. 1), sg13_lv devices, VDD 1.08..1.32 V, -40..125 C."
         lappend md "[stamp]: [points_text], Monte Carlo of [dict get $refplan mc REF_VREF] (global + mismatch, seed [dict get $refplan mc_seed REF_VREF]). Paper figures (0.18 um, 1.5-2.5 V, -20..110 C) are comparisons only." ""
-        lappend md "Pins: VDD, VSS, VREF (output, no load but a gate), PBIAS (gate of the PMOS mirror, for the bias distributor), TRIM4..0 (trim code, VDD logic levels; the nominal code is trim_nominal in ref_sizes.spice). Schematic ref.sch, symbol ref.sym, sizes ref_sizes.spice (written by hand/ref_hand.py)." ""
+        lappend md "Pins: VDD, VSS, VREF (output; the block carries its own 1 pF MIM capacitor CVREF from VREF to VSS, which the start-up time counts on; the top level hangs nothing else on the pin; its benches hang nothing on it), PBIAS (gate of the PMOS mirror, for the bias distributor; the reference's own benches load it with 50 fF to VDD standing in for the distributor's mirror gate), TRIM4..0 (trim code, VDD logic levels; the nominal code is trim_nominal in ref_sizes.spice). Schematic ref.sch, symbol ref.sym, sizes ref_sizes.spice (written by hand/ref_hand.py)." ""
     } else {
         set md [list [flow::read_file [file join $root $dir about.md]] ""]
         set cond [points_text]

@@ -661,6 +661,18 @@ N -120 170 -120 150 {lab=d}
 C {lab_pin.sym} -120 150 0 1 {name=l129 sig_type=std_logic lab=d}
 N -120 230 -120 250 {lab=VSS}
 C {lab_pin.sym} -120 250 0 1 {name=l130 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} -120 500 0 0 {name=CVREF
+model=cap_cmim
+w='cvref_w'
+l='cvref_l'
+m=1
+spiceprefix=X
+}
+N -120 470 -120 450 {lab=VREF}
+C {lab_pin.sym} -120 450 0 1 {name=l1100 sig_type=std_logic lab=VREF}
+N -120 530 -120 550 {lab=VSS}
+C {lab_pin.sym} -120 550 0 1 {name=l1101 sig_type=std_logic lab=VSS}
+T {CVREF (cmim, about 1 pF) from VREF to VSS: part of the block, so that Vref settles within REF_TSTART with nothing else on the pin (the top level hangs nothing on VREF).} -300 600 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 600 0 0 {name=MP2T0
 l='mp_dio_l'
 w='mp2_t0_w'

@@ -64,3 +64,5 @@
 .param ms12_l=20.000u
 .param cc_w=45.000u
 .param cc_l=45.000u
+.param cvref_w=26.000u
+.param cvref_l=26.000u

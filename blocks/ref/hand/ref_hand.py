@@ -58,6 +58,13 @@ W_P3 = 16e-6         # MP3 (not in eq. 3): wide, low V_SG, so MN8 keeps its V_DS
 # PSRR100 to -55 dB at tt. To VSS: -75 dB at tt/27 C/1.20 V, the 10 mV supply step moves Vref by
 # 0.2 mV instead of 7.6 mV; smaller capacitors (25, 35 um) rang and started slower.
 CC_W = CC_L = 45e-6
+# Decoupling capacitor from VREF to VSS, a part of the block: the top level hangs nothing on VREF but
+# its pin. With about 1 pF there, Vref settles within 1 % in about 14.6 us after VDD crosses 1.08 V at
+# tt/27 C/1.20 V; with the pin alone the same start-up takes about 20.1 us, over REF_TSTART's 20 us
+# (20.06 us in the independent bench of the issue "REF_TSTART typ (14.59 us, PASS) holds only with a
+# 1 pF capacitor on VREF that the product does not have", 14.56 us with 1 pF). The capacitor damps
+# the overshoot of Vref after the start-up kick release. A cmim of 26 x 26 um: 1.0 pF.
+CVREF_W = CVREF_L = 26e-6
 
 
 # ---- as-built sizes ---------------------------------------------------------------------------
@@ -793,6 +800,7 @@ def size_lines(r, as_built=True):
         ("ms9_w", MS9_W), ("ms9_l", MS9_L),
         ("ms10_w", MS10_W), ("ms10_l", MS10_L), ("ms11_w", MS11_W), ("ms11_l", MS11_L),
         ("ms12_w", MS12_W), ("ms12_l", MS12_L), ("cc_w", CC_W), ("cc_l", CC_L),
+        ("cvref_w", CVREF_W), ("cvref_l", CVREF_L),
     ]
     out = []
     for k, v in p:

@@ -704,10 +704,14 @@ def main():
         if n in PIN_NETS:
             box(L_M3PIN, cx - w / 2, hi - 1.0, cx + w / 2, hi)
             top.shapes(li(L_M3TXT)).insert(db.Text(n, db.Trans(db.Point(um(cx), um(hi - 0.5)))))
-    # MIM capacitor over the rows, left of the trunks of its nets. Bottom plate (Metal5): a Metal5
-    # strap from the plate margin (outside the MIM, so the plate stays one polygon for extraction)
-    # to a Metal3..Metal5 stack on the B trunk. Top plate (TopMetal1): a strap to a Metal3..TopMetal1
-    # stack on the T trunk.
+    # MIM capacitors over the rows, left of the trunks of their nets, in a column: the first (CC) in
+    # the middle of the window its trunks allow, each further one (CVREF) above the ones placed, or
+    # below where the top has no room. Bottom plate (Metal5): a Metal5 strap from the plate margin
+    # (outside the MIM, so the plate stays one polygon for extraction) to a Metal3..Metal5 stack on
+    # the B trunk. Top plate (TopMetal1): a strap to a Metal3..TopMetal1 stack on the T trunk; a
+    # strap crosses other trunks in TopMetal1, above their Metal3.
+    CAP_GAP = 3.0    # MIM to MIM (Metal5 plates 0.6 um beyond each, straps inside each MIM's height)
+    taken = []       # (bottom, top) of the MIMs placed
     for d in cap:
         if d.m != 1:
             die("cap m=%d not supported" % d.m)
@@ -724,7 +728,18 @@ def main():
         hi = min(sb[1], st[1]) - 2.0
         if lo > hi:
             die("cap nets' trunks do not overlap a cap-sized window")
-        cy0 = snap(max(min((y_total - cl) / 2, hi), lo))
+        if not taken:
+            cy0 = snap(max(min((y_total - cl) / 2, hi), lo))
+        else:
+            above = max(t for _, t in taken) + CAP_GAP
+            below = min(b for b, _ in taken) - CAP_GAP - cl
+            if lo <= above <= hi and above + cl <= y_total - 1.0:
+                cy0 = snap(above)
+            elif lo <= below <= hi and below >= 1.0:
+                cy0 = snap(below)
+            else:
+                die("%s: no room above or below the capacitors placed (window %.2f..%.2f um)" % (d.name, lo, hi))
+        taken.append((cy0, cy0 + cl))
         top.insert(db.CellInstArray(c.cell_index(), db.Trans(db.Point(um(cx0), um(cy0)))))
         yb_ = snap(min(max(sb[0] + 0.6, cy0 + 1.0), sb[1] - 0.6, cy0 + cl - 1.0))
         box(L_M5, cx0 + cw + 0.1, yb_ - 0.5, bxb + 0.35, yb_ + 0.5)

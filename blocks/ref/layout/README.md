@@ -58,9 +58,11 @@ fails its spec row on the extracted netlist).
   more than one row, the pins and the capacitor nets get a vertical Metal3 trunk at the right-hand end
   (over the rows: the rows use Metal1/2 only). VDD and VSS have 0.8 um tracks and 2 um trunks.
 - Pins: text and pin shape on Metal3 (30/25, 30/2) at the top end of the VDD, VSS, VREF, PBIAS trunks.
-- MIM capacitor CC (d to VSS) over the rows (Metal5/TopMetal1 above the Metal1-3 routing). Bottom plate
-  (Metal5, VSS) reached by a Metal5 strap from the plate margin outside the MIM, so the plate stays one polygon
-  for the extractors; top plate (TopMetal1, d) by a TopMetal1 strap; both to via_stack PCells on the trunks.
+- MIM capacitors CC (d to VSS, 45 x 45 um) and CVREF (VREF to VSS, 26 x 26 um, 1.0 pF: the start-up
+  time counts on it) over the rows (Metal5/TopMetal1 above the Metal1-3 routing), in a column: CC in the
+  middle, CVREF above it, 3 um apart. Each bottom plate (Metal5, VSS) reached by a Metal5 strap from the
+  plate margin outside the MIM, so the plate stays one polygon for the extractors; each top plate
+  (TopMetal1) by a TopMetal1 strap, CVREF's over the trunk of d; all to via_stack PCells on the trunks.
 - Matching: MP2 (8 units) split 4 | MP1 | 4 in three wells, dummies at each well's ends; PMOS mirror
   MP5..MP10 in one row, reference MP5 in the middle, dummies at both ends; output stack MN4 (3 units),
   MN5 (2), MN7 (1) interleaved about a common centre between MN3 and MN6, dummies at the ends; MR1 chain
