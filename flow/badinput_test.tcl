@@ -166,5 +166,15 @@ set r [bad::run match_precheck {} tclsh {source flow/common.tcl; set flow::fault
 bad::expect "flow::fault_precheck passes a matching fault and leaves flow::fault_hits as it was" $r 0 \
     {{fault_hits after the precheck: 7}}
 
+puts "== datasheet compare and stated figures"
+bad::expect "stated.tcl without -from stops" [bad::run stated_nofrom {} {tclsh flow/stated.tcl}] 2 {{stated.tcl needs -from TSV}}
+bad::expect "stated.tcl with a records file that is not there stops" \
+    [bad::run stated_nofile {} {tclsh flow/stated.tcl -from tests/cases/bad/no_such_records.tsv}] 2 {{no records file} no_such_records.tsv}
+bad::expect "characterize.tcl -committed without -compare stops" \
+    [bad::run committed_nocompare {} {tclsh flow/characterize.tcl -from spec/fuse_reader_spec.tsv -committed tests}] 2 {{-committed needs -compare}}
+# a list of stated figures with a line that cannot be read fails (never passes unread)
+set r [bad::run stated_badlist {} tclsh {source flow/stated.tcl; set f [file join $flow::build list.tsv]; flow::write_file $f "README.md\tphrase only\n"; foreach l [stated::results $f {}] { puts "verdict [lindex $l 0]: [lindex $l 1]" }}]
+bad::expect "a line of the stated-figure list that cannot be read fails" $r 0 {{verdict 0: stated figures: list.tsv line 1: 2 tab-separated fields, want 9}}
+
 puts "$bad::passed passed, $bad::failed failed"
 exit [expr {$bad::failed ? 1 : 0}]

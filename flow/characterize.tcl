@@ -3,7 +3,7 @@
 # (+ plots), reports/datasheet.md (every spec row). Progress goes to stderr; the checker's table to
 # build/results/full.txt.
 #
-#   tclsh flow/characterize.tcl ?-from TSV? ?-dump DIR? ?-outdir DIR? ?-compare? ?-cases?
+#   tclsh flow/characterize.tcl ?-from TSV? ?-dump DIR? ?-outdir DIR? ?-compare? ?-committed DIR? ?-cases?
 #
 # -from     writes the datasheets from an existing records file (the checker's -out) instead of running
 #           the benches; the datasheets name the form and commit its header gives
@@ -14,8 +14,14 @@
 # -compare  with -outdir: holds the committed datasheets against the ones just written. A committed
 #           datasheet must hold every spec row that belongs to it, must name the form and commit of its
 #           records, and must not say PASS where the new one does not (a figure that fails, is on the
-#           list of figures not yet met, or has no record). Prints TEST PASS/FAIL lines, "N passed, N
+#           list of figures not yet met, or has no record); every figure it reports must be this run's
+#           at the points both have, and its text the text written now (flow/dscompare.tcl: numbers
+#           within 1 %, words exact; across forms only what both forms compute the same way, and it says
+#           what it left out). Then the figures the documents state (tests/cases/stated_figures.tsv,
+#           flow/stated.tcl) against this run's records. Prints TEST PASS/FAIL lines, "N passed, N
 #           failed", exit 1 on a failure.
+# -committed with -compare: the folder that holds the datasheets to compare (same relative paths; default:
+#           the committed ones in the tree), for the checks of the compare itself
 #
 # What each datasheet holds: every spec row that belongs to its block (the summary: every row; LAY_DRC
 # and LAY_LVS once per block). A figure on the list of figures not yet met reads "FAIL (not yet met:
@@ -24,12 +30,15 @@
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] spec.tcl]
 source [file join [file dirname [info script]] spec_check.tcl]
+source [file join [file dirname [info script]] dscompare.tcl]
+source [file join [file dirname [info script]] stated.tcl]
 
 set root $flow::root
 set from ""
 set dumpdir ""
 set outdir ""
 set compare 0
+set committed_dir ""
 set cases_only 0
 set args $argv
 while {[llength $args]} {
@@ -39,14 +48,18 @@ while {[llength $args]} {
         -dump    { set args [lassign $args dumpdir]; set dumpdir [file normalize $dumpdir] }
         -outdir  { set args [lassign $args outdir]; set outdir [file normalize $outdir] }
         -compare { set compare 1 }
+        -committed { set args [lassign $args committed_dir]; set committed_dir [file normalize $committed_dir] }
         -cases   { set cases_only 1 }
-        default  { flow::die "usage: characterize.tcl ?-from TSV? ?-dump DIR? ?-outdir DIR? ?-compare? ?-cases?" }
+        default  { flow::die "usage: characterize.tcl ?-from TSV? ?-dump DIR? ?-outdir DIR? ?-compare? ?-committed DIR? ?-cases?" }
     }
 }
 if {$from ne "" && ![file exists $from]} { flow::die "no records file $from" }
 if {$cases_only && $from eq ""} { flow::die "-cases needs -from (the full form's records the cases take their new figures from)" }
 if {$compare && $outdir eq ""} { flow::die "-compare needs -outdir (the datasheets to compare with the committed ones)" }
 if {$dumpdir ne "" && ![file isdirectory $dumpdir]} { flow::die "no dump folder $dumpdir" }
+if {$committed_dir ne "" && !$compare} { flow::die "-committed needs -compare (it names the datasheets to compare)" }
+if {$committed_dir ne "" && ![file isdirectory $committed_dir]} { flow::die "no folder $committed_dir (-committed)" }
+if {$committed_dir ne "" && $committed_dir eq $outdir} { flow::die "-committed and -outdir name the same folder: the datasheets would be compared with themselves" }
 if {[catch {spec::read} rows]} { flow::die $rows }
 if {[catch {spec::read_known} known]} { flow::die $known }
 flow::require_kit
@@ -229,7 +242,7 @@ proc block_tables {globs blocks infos} {
         lassign $r id chk cond value unit lim paper res note
         if {![matches $id [concat $globs $infos]]} continue
         if {[string match LAY_* $id] && $cond ni $blocks} continue
-        lappend md "| $id | $chk | $cond | [flow::fmt $value] $unit | $lim | [cell [result_text $r]] | [cell $note] |"
+        lappend md "| [join [lmap c [list $id $chk $cond "[flow::fmt $value] $unit" $lim [result_text $r] $note] {cell $c}] { | }] |"
     }
     return $md
 }
@@ -397,7 +410,7 @@ if {$compare} {
         if {$ok} { incr pass; puts "TEST PASS  $what" } else { incr fail; puts "TEST FAIL  $what" }
     }
     foreach {rel globs blocks} $written {
-        set committed [file join $root $rel]
+        set committed [file join [expr {$committed_dir ne "" ? $committed_dir : $root}] $rel]
         if {![file exists $committed]} { tally 0 "$rel: no committed datasheet"; continue }
         set text [flow::read_file $committed]
         tally [regexp {from the \*\*(short|full) form\*\* of commit [0-9a-f]{7}} $text] "$rel names the form and commit of its records"
@@ -412,7 +425,19 @@ if {$compare} {
             if {![string match PASS* $nv]} { lappend bad "$k: committed PASS, this run [string range $nv 0 60]" }
         }
         tally [expr {![llength $bad]}] "$rel says PASS only where this run passes[expr {[llength $bad] ? ": [join $bad {; }]" : ""}]"
+        # every figure and the text, against the datasheet written now from this run's records
+        set po [dscmp::parse $committed]
+        set pn [dscmp::parse [out_path $rel]]
+        set f [dscmp::figures $po $pn]
+        tally [dict get $f ok] "$rel: [dict get $f text]"
+        if {![dict get $f ok]} {
+            # the whole list of differences, beside the datasheets written now
+            flow::write_file [out_path $rel.diff] "[join [dict get $f diffs] \n]\n"
+        }
+        tally {*}[lreplace [dscmp::text $po $pn] 1 1 "$rel: [lindex [dscmp::text $po $pn] 1]"]
     }
+    # the figures the documents state (README, about.md, sizes), against this run's records
+    foreach l [stated::results [stated::default_path] $recs] { tally {*}$l }
     puts "$pass passed, $fail failed"
     exit [expr {$fail ? 1 : 0}]
 }

@@ -22,7 +22,7 @@ namespace eval check {
     # figures it reports that have no spec row (printed as info, never judged)
     variable blocks {
         ref    blocks/ref/bench/ref_benches.tcl       {REF_*}                {REF_IQ REF_VREF_UNTRIMMED REF_TC_UNTRIMMED REF_STEP}
-        fsense blocks/fsense/bench/fsense_benches.tcl {FS_* BIAS_*}          {FS_EPB FS_IQ BIAS_I BIAS_RATIO}
+        fsense blocks/fsense/bench/fsense_benches.tcl {FS_* BIAS_*}          {FS_RTRIP FS_EPB FS_IQ BIAS_I BIAS_RATIO}
         latch  blocks/latch/bench/latch_benches.tcl   {LATCH_*}              {LATCH_TWR LATCH_IDD}
         inbuf  blocks/inbuf/bench/inbuf_benches.tcl   {INBUF_*}              {INBUF_TPD INBUF_IDD INBUF_SLEW INBUF_OPEN INBUF_VTH INBUF_HYST INBUF_E}
         top    top/bench/top_benches.tcl              {TOP_* RD_* SUB_IQ}    {RD_EPB_NOBUF RD_EPB_REF RD_EPB_BIAS RD_EPB_FS RD_EPB_LATCH RD_EPB_BUF RD_EPB_DRV}

@@ -23,7 +23,8 @@
 #      caught or missed
 #   9. the equivalence cases: each cheaper method (a bench's <ns>::equiv_cases) against the method it
 #      replaced, at one point, within the tolerance written beside it
-#  10. the short-form datasheets against the committed ones
+#  10. the short-form datasheets against the committed ones (every figure at the points both have, the
+#      text around the tables) and the figures the documents state (tests/cases/stated_figures.tsv)
 #  11. every figure, block and planted fault against the list of figures not yet met
 #  12. the issues' cases (../shared/cases/c-*), each by its check in tests/shared_cases/
 # At the end: the per-run time table (build/times/test.tsv: run, CPU-s, wall, start, end) and a summary
@@ -291,7 +292,7 @@ proc equiv_done {name} {
 queue::task datasheets "if {!\[file exists [list $tsv]\]} { return {1 {no records of the short form to write the datasheets from}} }
 return \[dict get \[flow::run_jobs steps \[list \[list datasheets \[list tclsh [list [file join $root flow characterize.tcl]] -from [list $tsv] -outdir [list [file join $flow::build datasheets]] -compare\]\]\]\] datasheets\]" -after short -then datasheets_done
 proc datasheets_done {name} {
-    puts "== 10. datasheets: the short form's against the committed ones"
+    puts "== 10. datasheets: the short form's against the committed ones, and the stated figures"
     lassign [task_out $name] code out
     puts -nonewline $out
     count_lines datasheets $out $code

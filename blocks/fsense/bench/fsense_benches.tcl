@@ -14,7 +14,8 @@
 # the corners already hold the global spread), FS_MARGINAL (marginal fuse
 # flagged, intact and blown never), FS_TRIP (margin-low and margin-high trip over the normal trip at each
 # point). Supporting figures (no spec row; the spec's SUB_IQ and RD_EPB come from
-# the top bench): FS_IQ (reference + bias distributor + fuse sense, read path idle), FS_EPB (bias distributor
+# the top bench): FS_RTRIP (the trip resistance of each level at each PVT point, in ohm: the figure the
+# README and about.md state, held against tests/cases/stated_figures.tsv by flow/stated.tcl), FS_IQ (reference + bias distributor + fuse sense, read path idle), FS_EPB (bias distributor
 # + fuse sense energy of an 8-bit read above idle, per bit), BIAS_I (PG diode current, which sets the unit
 # current) and BIAS_RATIO (its ratio to the reference current under MC).
 #
@@ -639,6 +640,8 @@ proc fsense::run_all {form {only {}}} {
     set recs {}
     set jl {}
     set do_trip [flow::wants $only FS_RTRIP_SPREAD FS_MARGIN FS_MARGINAL FS_TRIP]
+    # FS_RTRIP (the trips in ohm) needs the trip decks alone, no Monte Carlo
+    set do_rtrip [flow::wants $only FS_RTRIP]
     set do_seq [flow::wants $only FS_EPB FS_IQ]
     # the global + mismatch MC is judged only by FS_RTRIP_SPREAD; the envelope and the margins need the
     # mismatch sigma of each point
@@ -672,12 +675,30 @@ proc fsense::run_all {form {only {}}} {
         lassign [bench_mm $form] nmm mmjobs
         lappend jl {*}$mmjobs
         if {![dict size $outs]} { lappend jl {*}[bench_pvt $form] }
+    } elseif {$do_rtrip} {
+        lappend jl {*}[bench_pvt $form]
     }
     if {$do_seq} { lappend jl {*}[bench_seq $form] }
     set t0 [clock milliseconds]
     set outs [dict merge $outs [flow::run_parallel fsense $jl]]
     flow::note "  fsense: [llength $jl] ngspice runs in [expr {([clock milliseconds] - $t0) / 1000.0}] s"
 
+    if {$do_rtrip} {
+        parse_pvt $outs $form
+        # the trip of each level in ohm at each point (info): what the README and about.md state as the
+        # design's trip levels, held against them by flow/stated.tcl
+        foreach cd [conditions $form] {
+            set k [cond {*}$cd]
+            foreach {lvl bits nom} $levels {
+                set tr [dict get $trips $k $lvl]
+                if {$tr < 0} {
+                    lappend recs [list FS_RTRIP $k/$lvl fail ohm "no trip found ([expr {$tr == -1 ? "never BLOWN" : "always BLOWN"}])"]
+                    continue
+                }
+                lappend recs [list FS_RTRIP $k/$lvl $tr ohm "trip resistance of the $lvl level (bisection on the fuse resistor, one sense per step)"]
+            }
+        }
+    }
     if {$do_trip} {
         parse_pvt $outs $form
         # nominal: tt/27/1.20/res_typ (bench_pvt runs it even where -corners leaves tt out)

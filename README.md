@@ -7,7 +7,7 @@ Configuration-bit (fuse) read path for sensor-interface chips on the open IHP SG
 |---|---|---|---|
 | reference | [blocks/ref](blocks/ref) | resistorless all-MOS voltage reference after Zhang et al., "A Novel Low Line Regulation CMOS Voltage Reference Without BJTs and Resistors" (Section II, Fig. 1): subthreshold PTAT current over a deep-triode MOS resistor MR1, amplifier-free feedback loop, CTAT+PTAT output stack; 5-bit trim (TRIM4..0) of the PTAT ratio, set once at 27 C | schematic, hand analysis, benches, [datasheet](blocks/ref/datasheet.md); layout with DRC, LVS, PEX ([report](blocks/ref/layout/report.md)) |
 | bias distributor | [blocks/bias](blocks/bias) | PG for the fuse-sense unit sources from the reference mirror, with enable (leakage only between reads) | schematic, benches (in the fuse-sense bench), [datasheet](blocks/bias/datasheet.md); no layout |
-| fuse sense | [blocks/fsense](blocks/fsense) | Kelvin 8:1 fuse mux; fuse against a 1-unit rppd replica, trip levels normal 1.4 kohm, margin-low 0.667x, margin-high 1.333x; sampled, StrongARM, held output | schematic, benches, [datasheet](blocks/fsense/datasheet.md); no layout |
+| fuse sense | [blocks/fsense](blocks/fsense) | Kelvin 8:1 fuse mux; fuse against a 1-unit rppd replica, trip levels normal 1.4 kohm, margin-low 0.933 kohm (0.667x), margin-high 1.87 kohm (1.333x) (design values, held against each run's trips: tests/cases/stated_figures.tsv); sampled, StrongARM, held output | schematic, benches, [datasheet](blocks/fsense/datasheet.md); no layout |
 | shadow latch | [blocks/latch](blocks/latch) | 8-bit transistor-level latch, cleared by CLR (power-good low) | schematic, benches, [datasheet](blocks/latch/datasheet.md) |
 | input buffers | [blocks/inbuf](blocks/inbuf) | the macro's own buffers of its 22 digital inputs, on VDD: two inverters and a keeper that holds an undriven input low; SEL buffers at m=2 | schematic, benches, [datasheet](blocks/inbuf/datasheet.md); no layout |
 | read sequencer | [blocks/seq](blocks/seq) | Verilog: power-good, enables, three reads per bit, latch strobe, marginal flags; fuse_read_dig.v adds the one-hot mux select and the latch clear | Icarus bench passes; runs in the top bench through d_cosim (Verilator) |
@@ -108,7 +108,25 @@ when the step has ended. The steps:
 10. the short-form datasheets, written into build/datasheets from this run's records
    (`characterize.tcl -from build/results/short.tsv -outdir build/datasheets -compare`), against the
    committed ones: a committed datasheet must hold every spec row of its block, name the form and
-   commit of its records, and never say PASS where this run fails, lists or lacks the figure.
+   commit of its records, and never say PASS where this run fails, lists or lacks the figure. Every
+   figure it reports must be this run's at the points both have (flow/dscompare.tcl): the summary
+   (typical, worst, the point it is at, limit, paper, result), every measured point (ID, check,
+   condition: measured, limit, result, note) and the top's read energy by block; numbers within 1 %
+   (a datasheet prints 4 digits, and a rerun of one commit gives the same figures to the last digit:
+   every Monte Carlo has a fixed seed), words exactly. A committed row or point this run lacks, a point
+   of this run the datasheet lacks, or a table line that cannot be read fails; one TEST line per
+   datasheet names the IDs that differ and the first differences (the whole list goes beside the
+   written datasheet, `<datasheet>.md.diff`). Where the committed datasheet is of the full form, only
+   what both forms compute the same way is compared (the points of the short form, not the Monte Carlo
+   of another size nor the summary's worst over other points), and the line says how many of each kind
+   were left out. The text around the tables (about.md, the reference's notes and hand analysis) must
+   be the text written now. Then the figures the documents state about the design (the fuse sense's
+   trip levels in this README, in blocks/fsense/about.md and in fsense_sizes.spice), listed once in
+   tests/cases/stated_figures.tsv with their record, tolerance and reason: each phrase must be in its
+   file as listed, and the run's figure (FS_RTRIP, the trip in ohm at tt/27/1.20/res_typ; FS_TRIP, its
+   ratio) within the tolerance of the stated value (`tclsh flow/stated.tcl -from TSV` runs this alone).
+   A design change therefore comes with its datasheets written again from its own records
+   (`tclsh flow/characterize.tcl -from build/results/short.tsv`).
 11. every judged figure, block and planted fault against the list of figures not yet met (below), and
    the list's own test: removing any entry, or the records of any row, must fail the verdict.
 12. the issues' cases: every case folder ../shared/cases/c-* (an independent check that an issue
@@ -138,7 +156,8 @@ Bad input stops with a message (exit 2): an unknown kit (`PDK=nokit`, or a `PDK_
 ihp-sg13g2), an unknown corner, an `-only` ID with no spec row, a block schematic with a net that
 reaches only one device terminal (a MOS terminal left floating, which xschem netlists silently as
 `net1`) or a pin that reaches nothing inside (xschem's exit 10 is explained from the netlist it wrote),
-a fault file that matches no instance (checked by `flow::fault_precheck` before any bench runs).
+a fault file that matches no instance (checked by `flow::fault_precheck` before any bench runs),
+`flow/stated.tcl` without its records file, `characterize.tcl -committed` without `-compare`.
 `make badinput` (`tclsh flow/badinput_test.tcl`) feeds each of these and checks the exit code and the
 message; its schematics and fault file are in `tests/cases/bad/`. A wall-clock limit only stops a hung
 tool (xschem, the hand analysis' ngspice) with the message "... hung on X: stopped after N s"; it never
@@ -156,7 +175,7 @@ The condition is `corner/temperature/VDD` (`-40..125` for a temperature sweep, `
 sweep, `mc/...` for Monte Carlo; the fuse-sense and top-level points add the resistor corner,
 `.../res_typ|bcs|wcs`; the start-up points add the initial state, `.../ramp1us|ramp1ms|ramp10ms|zero|halfon|dip50us`).
 `typ` limits apply at tt/27 C, `pvt` limits at every point. Lines marked `info` are supporting figures
-with no spec row (REF_IQ, FS_EPB, BIAS_RATIO, LATCH_TWR, ...). The paper's
+with no spec row (REF_IQ, FS_RTRIP, FS_EPB, BIAS_RATIO, LATCH_TWR, ...). The paper's
 figure (0.18 um, 1.5-2.5 V, -20..110 C) is printed beside ours as a comparison only. A spec row that no
 record reaches (a block or bench not built yet) prints as FAIL with the value `missing`; a figure on the
 known-failure list says so in its note.
@@ -228,7 +247,7 @@ which the checker writes into the header of its `-out` file. Every datasheet hol
 block, the summary (reports/datasheet.md) every row, LAY_DRC and LAY_LVS once per block.
 `tclsh flow/characterize.tcl -from build/results/X.tsv ?-dump DIR?` rewrites the datasheets (and, with
 the checker's `-dump` folder of that run, the plots) from an existing records file without running the
-benches; `-outdir DIR -compare` writes them elsewhere and holds the committed ones against them (step 9
+benches; `-outdir DIR -compare` writes them elsewhere and holds the committed ones against them (step 10
 of the test command).
 
 Each block folder holds its schematic, symbol, benches and `datasheet.md` (what it is, what it must

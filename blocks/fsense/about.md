@@ -12,15 +12,18 @@ reference-derived current, at three trip levels, and holds the result as a digit
   the force switch's drop stays outside the measured voltage.
 - Sizes: `fsense_sizes.spice` (fs_*, fm_*), with the reason for each choice beside it.
 
-How it senses: on SEN and the STB edge, unit PMOS sources (W/L 6u/1.5u, gate PG) drive the fuse through
+How it senses: on SEN and the STB edge, unit PMOS sources (fs_src_w x fs_src_l, gate PG) drive the fuse through
 FORCE (3, 4 or 6 units for margin-high, normal, margin-low) and one unit drives a 6-segment rppd replica
-(5.6 kohm). For a window of about 5.5 ns (three slow inverters with MIM loads) the SENSE node and the
+(5.6 kohm). For a window set by three slow inverters with MIM loads (`fs_dl_*`, `fs_dlc_w`) the SENSE node and the
 replica node are sampled on MIM hold capacitors; then the hold opens, the sources switch off, and a
 PMOS-input StrongARM compares the held voltages; an SR latch holds OUT. Trip = R(replica) / (units on):
-1.4 kohm normal, 0.933 kohm margin-low (0.667 x), 1.87 kohm margin-high (1.333 x). The trip depends on
-a resistor ratio and a current-source ratio only, not on the reference's absolute current. The replica
-is rppd and does not follow the rsil fuse's TC: with an intact fuse at most 200 ohm and a blown one at
-least 10 kohm, the margins hold without tracking (see FS_MARGIN below).
+1.4 kohm normal, 0.933 kohm margin-low (0.667 x), 1.87 kohm margin-high (1.333 x). These design values
+are held against each run's trips at tt/27/1.20/res_typ (FS_RTRIP in ohm and FS_TRIP, in the table of
+every measured point below) by tests/cases/stated_figures.tsv: within 5 % in ohm, 1 % in ratio. The trip
+depends on a resistor ratio and a current-source ratio only, not on the reference's absolute current. The
+replica is rppd and does not follow the rsil fuse's TC: with the specification's fuse models (intact at
+most 200 ohm, blown at least 10 kohm; each model's resistance at each point is in FS_MARGIN's note
+below), the margins hold without tracking (see FS_MARGIN below).
 
 What it must meet (spec/fuse_reader_spec.tsv): FS_RTRIP_SPREAD (MC sigma/mu <= 5 %, global + mismatch;
 trip +-3 sigma within 0.7..1.3 x nominal over PVT), FS_MARGIN (intact and blown read correctly with
@@ -39,6 +42,10 @@ corners already hold the global spread): a mismatch Monte Carlo at every PVT poi
 `mos_<corner>_mismatch` and `res_<r>` with per-instance resistor mismatch, mean 0), 10 samples, seeds 20
 and 21 (chunks of 5), the same seeds at every point. The FS_RTRIP_SPREAD mc row stays the global +
 mismatch MC at tt/27/1.20. Each record's note names the sigma it used.
+
+The sections "Per-point mismatch sigma", "Cheaper trip search" and "Design notes" below are notes of
+studies: their figures are those of the runs they name, not the design's as it is now, which are the
+tables of this datasheet.
 
 ### Per-point mismatch sigma: search and cost
 

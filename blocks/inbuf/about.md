@@ -13,13 +13,14 @@ sequencer's standard-cell gates.
 - Sizes: `inbuf_sizes.spice` (ib_*), with the rated load of each buffer (ib_cl_*) and the reason.
 
 Why this circuit:
-- Plain inverters, no Schmitt trigger: the inputs come from standard-cell gates whose edges are under
-  0.1 ns at this load (the kit's Liberty, and INBUF_SLEW below), so there is no slow or noisy edge to clean.
+- Plain inverters, no Schmitt trigger: the inputs come from standard-cell gates whose edges are short at
+  this load (the kit's Liberty; the measured edge at each point is INBUF_SLEW below), so there is no slow
+  or noisy edge to clean.
 - A defined state with VDD up: an undriven input starts at 0 V with the supply, nb rises with VDD, the
-  keeper turns on and holds the input low (INBUF_OPEN). A driven 1 overpowers it: its saturation current
-  (~35 uA at tt) against the standard cell's ~0.24 mA, for tens of ps per rising edge. It draws no static
-  current.
-- Stage 1 at minimum width (the driver sees ~0.6 fF per cell); stage 2 twice as wide, a fan-out of 2..4
+  keeper turns on and holds the input low (INBUF_OPEN). A driven 1 overpowers it: the keeper is long and weak
+  against the standard cell's output, and conducts only until nb falls. It draws no static current
+  (INBUF_IDD below).
+- Stage 1 at minimum width (the least load on the driver); stage 2 twice as wide, a fan-out of 2..4
   to its rated load; minimum length everywhere (least switched charge per edge).
 
 Pins (subcircuit order): VDD VSS, the 22 inputs (EN SEN STB TRIP1 TRIP0 SEL7..SEL0 LD7..LD0 CLR), then the

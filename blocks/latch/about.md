@@ -36,8 +36,9 @@ CLR=1: fb = 0 -> s = 0 -> Q = 0
 T1 and T2 are transmission gates. A local inverter makes `ldb`. The clear goes in through the
 feedback NOR, so it adds no contention path. All NMOS are 0.15u/0.13u and all PMOS are 0.15u/0.3u.
 At 125 C a minimum-length lv NMOS leaks less than a longer one, because of the reverse
-short-channel VTH effect (0.13u: 2.2 nA, 0.5u: 18.7 nA per 0.15u device at ff/125/1.32). A
-longer PMOS leaks less (0.13u: 2.8 nA, 0.3u: 0.9 nA). Speed is not a concern with a 100 ns strobe.
+short-channel VTH effect, and a longer PMOS leaks less (single 0.15u devices of the kit at
+ff/125/1.32, compared when the cell was sized; the cell's idle current at each point is LATCH_IDD
+below). Speed is not a concern with a 100 ns strobe.
 
 ## Bench (one ngspice transient per PVT point, about 89 us)
 1. VDD ramps 0 -> VDD in 1 us, with CLR following VDD up to 2 us. Read Q at 2.5 us: must be 00 (`LATCH_POR`).
@@ -70,7 +71,7 @@ folder on it, so the top level netlists the latch with its bit cell.
 
 ## Planted faults (short form, `-fault`)
 * `tests/cases/latch_write_open.fault`: the T1 write gates never open. Caught by `LATCH_WR`
-  (84/168 bits, every written pattern reads 00), and also by HOLD and TWR, at all 3 points.
+  (every written pattern reads 00), and also by HOLD and TWR, at all 3 points.
 * T2 feedback gates never close (scratch test, no case file), so storage is dynamic.
   `LATCH_WR` fails at ff/125 (bits 0..3 of the walking 1 are lost) and so does `LATCH_HOLD`.
   `LATCH_POR` and `LATCH_CLR` fail at tt and ss. So the hold and clear checks do see a
