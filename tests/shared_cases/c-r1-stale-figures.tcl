@@ -10,7 +10,10 @@
 #    the run's -55.49 dB.
 # 2. The compare itself on the case's records: datasheets written from them (-outdir) held against
 #    datasheets written from the same records (-committed) agree in every figure and line of text; with
-#    one figure doubled (RD_EPB at tt/27/1.20/res_typ) they do not, and the failure names RD_EPB.
+#    one figure doubled (RD_EPB at tt/27/1.20/res_typ) they do not, and the failure names RD_EPB. Across
+#    forms: the same records written as full-form datasheets (with a point of the full form only and a
+#    Monte Carlo of another size added) agree with the short form's at the points both have, and the
+#    line names what was left out; with RD_EPB doubled there, the compare fails.
 # 3. Input 2 in its cheap form: the case's records with the trip resistances (FS_RTRIP, ohm) of every
 #    point added, from the trips the FS_RTRIP_SPREAD pvt notes give (1374.4 ohm normal at tt: the clean
 #    design); the stated figures (tests/cases/stated_figures.tsv, flow/stated.tcl) pass on them. Shifted
@@ -70,9 +73,11 @@ case::tally [expr {$code == 1 && [llength $s] && [lindex $s 1] > 0}] \
     "input 1 (REF_PSRR100 moved to -55.49 dB): step 10 fails: exit $code, [expr {[llength $s] ? "[lindex $s 0] passed, [lindex $s 1] failed" : "no summary"}]"
 foreach rel {blocks/ref/datasheet.md reports/datasheet.md} {
     set ok [expr {[dict exists $stale $rel] && "REF_PSRR100" in [dict get $stale $rel]}]
-    set line [lindex [regexp -all -line -inline "^TEST FAIL\\s+[string map {. \\.} $rel]: stale figures.*\$" $out] 0]
-    set ok [expr {$ok && [string match "*REF_PSRR100 typ typical*run -55.49 dB*" $line]}]
-    case::tally $ok "input 1: $rel names REF_PSRR100 as a stale figure (typical: run -55.49 dB)[expr {$ok ? "" : ": [expr {$line eq "" ? "no stale-figure line" : [string range $line 0 400]}]"}]"
+    # the whole list of differences, written beside the datasheet
+    set diff [file join $case::build input1 $rel.diff]
+    set hit [expr {[file exists $diff] ? [lsearch -inline [split [read_text $diff] \n] {REF_PSRR100 typ typical*: committed * dB, run -55.49 dB}] : ""}]
+    set ok [expr {$ok && $hit ne ""}]
+    case::tally $ok "input 1: $rel names REF_PSRR100 as a stale figure[expr {$hit ne "" ? " ($hit)" : [dict exists $stale $rel] ? ": its stale IDs [join [dict get $stale $rel] {, }], and no 'REF_PSRR100 typ typical ... run -55.49 dB' in [file tail $diff]" : ": no stale-figure line"}]"
 }
 
 # ---- 2. the compare on datasheets written from the same records, and with one figure doubled --------
@@ -82,8 +87,9 @@ case::tally [expr {$code == 0}] "datasheets written from the case's records into
 lassign [run_flow $characterize -from $tsv -outdir [file join $case::build again] -compare -committed $same] code out
 set lines [regexp -all -line -inline {^TEST (?:PASS|FAIL)\s+\S+datasheet\.md: (?:every figure|stale figures|the text around).*$} $out]
 set bad [lsearch -all -inline $lines {TEST FAIL*}]
-case::tally [expr {[llength $lines] == 16 && ![llength $bad]}] \
-    "the same records against themselves: every figure and text line agrees in all 8 datasheets ([llength $lines] lines, [llength $bad] failing[expr {[llength $bad] ? ": [string range [lindex $bad 0] 0 300]" : ""}])"
+set nfig [llength [lsearch -all $lines {*: every figure*}]]
+case::tally [expr {$nfig >= 8 && [llength $lines] == 2 * $nfig && ![llength $bad]}] \
+    "the same records against themselves: every figure and text line agrees in all $nfig datasheets ([llength $lines] lines, [llength $bad] failing[expr {[llength $bad] ? ": [string range [lindex $bad 0] 0 300]" : ""}])"
 set doubled [file join $case::build doubled.tsv]
 set n 0
 set text {}
@@ -99,6 +105,33 @@ write_text $doubled [join $text \n]
 lassign [run_flow $characterize -from $doubled -outdir [file join $case::build doubled] -compare -committed $same] code out
 set ok [regexp -line {^TEST FAIL\s+reports/datasheet\.md: stale figures, IDs [^:]*RD_EPB[,:]} $out]
 case::tally [expr {$n == 2 && $code == 1 && $ok}] "RD_EPB at tt/27/1.20/res_typ doubled ($n records): the compare fails and names RD_EPB in the summary (exit $code)"
+
+# Across forms: the same records written as if of the full form, with a point the short form does not
+# simulate (sf/27/1.20) and a Monte Carlo of another size (n=100) added, held against the short form's:
+# the compare passes and says what it left out; with RD_EPB doubled in the full-form datasheets it fails.
+foreach {name factor} {full 1 full_doubled 2} {
+    set text {}
+    foreach l [split [string trimright [read_text $tsv] \n] \n] {
+        set c [split $l \t]
+        if {[string match "# records: form short,*" $l]} { set l [string map {"form short," "form full,"} $l]; lappend text $l; continue }
+        if {[lrange $c 0 2] in {{RD_EPB typ tt/27/1.20/res_typ} {RD_EPB pvt tt/27/1.20/res_typ}}} { lset c 3 [expr {$factor * [lindex $c 3]}] }
+        lappend text [join $c \t]
+    }
+    lappend text [join {REF_IQ - sf/27/1.20 3.6 uA - - info {a point of the full form only}} \t]
+    lappend text [join {REF_VREF mc mc/tt/27/1.20/n=100 0.25 % {<= 2.5 %} {2.27 % (sigma/mu, untrimmed)} PASS {a Monte Carlo of the full form's size}} \t]
+    write_text [file join $case::build $name.tsv] "[join $text \n]\n"
+    lassign [run_flow $characterize -from [file join $case::build $name.tsv] -outdir [file join $case::build $name]] code out
+    if {$code} { case::tally 0 "datasheets written from $name.tsv (exit $code)" }
+}
+lassign [run_flow $characterize -from $tsv -outdir [file join $case::build cross] -compare -committed [file join $case::build full]] code out
+set ref [lindex [regexp -all -line -inline {^TEST \S+\s+blocks/ref/datasheet\.md: (?:every figure|stale figures).*$} $out] 0]
+set lines [regexp -all -line -inline {^TEST (?:PASS|FAIL)\s+\S+datasheet\.md: (?:every figure|stale figures|the text around).*$} $out]
+set bad [lsearch -all -inline $lines {TEST FAIL*}]
+case::tally [expr {![llength $bad] && [string match "TEST PASS*committed full form against this run's short form, not compared:*1 committed points of the full form only*1 committed Monte Carlo points of another size*" $ref]}] \
+    "full-form datasheets of the same records against the short form: every figure of the points both have agrees, and the reference's line names what was not compared ([llength $bad] failing[expr {[llength $bad] ? ": [string range [lindex $bad 0] 0 300]" : ""}]; [string range $ref [string first "not compared" $ref] end])"
+lassign [run_flow $characterize -from $tsv -outdir [file join $case::build cross2] -compare -committed [file join $case::build full_doubled]] code out
+case::tally [expr {$code == 1 && [regexp -line {^TEST FAIL\s+reports/datasheet\.md: stale figures, IDs [^:]*RD_EPB[,:]} $out]}] \
+    "full-form datasheets with RD_EPB at tt doubled, against the short form: the compare fails and names RD_EPB (exit $code)"
 
 # ---- 3. input 2: the stated trip levels -------------------------------------------------------------
 # the clean trips of every point and level, from the FS_RTRIP_SPREAD pvt notes ("trip 1374.4 ohm, ...")
