@@ -21,8 +21,45 @@ blocks without the buffers), the energy by block (RD_EPB_REF, _BIAS, _FS, _LATCH
 sequencer's output gates beside it (RD_EPB_DRV) are supporting figures; the table "Read energy by block"
 below puts them side by side.
 
+## Notes of attempts: a cheaper top bench (two-phase transient) and the energy by block
 
-Written by `make characterize` (flow/characterize.tcl) from the **short form** of commit c1f48ef (records of 2026-12-17, short.tsv): tt/27/1.20, ss/-40/1.08 and ff/125/1.32 (each with its resistor corners).
+Figures from runs of the working tree of 2026-12-18 (on commit 338c20b), short form, cores 4 and 5; the
+tables are in README.md, "Step size and the two-phase transient".
+
+- Two-phase transient, kept. Phase 1 from 0 V to 2.5 us before pgood at a 100 ns step (3.4..4.7
+  CPU-s; since 20 ns, about 10 CPU-s: 100 ns stopped the full form at ff/-40/1.08/res_bcs, "Timestep
+  too small" in the supply ramp), its node voltages written by ngspice `wrnodev`; phase 2 from them (`.ic`, no `uic`, every node
+  but those a source sets) at 2 ns to the end (120..127 CPU-s). Against one transient (188..224 CPU-s a
+  point): TOP_READ and the latched byte the same, RD_TIME the same to 7 digits, SUB_IQ the same to 6,
+  Vref at pgood the same to 4, RD_EPB -0.05 % (tt), -0.30 % (ss), +0.001 % (ff).
+- The node-voltage file first failed its own check: `wrnodev` writes the time it recorded at to 6
+  digits, so the hand-off time is compared to 1e-5 relative.
+- The level check of phase 2 first read 1.2 V on the flags: `meas ... find v(m7)` after a measure named
+  `m7` reads that vector, not the node. The level measures now come first.
+- RD_EPB at ss/-40/1.08 moved -0.38 % in the first two-phase run, beyond the 0.3 % asked of it, and
+  -0.30 % once five integrator elements were in the deck: RD_EPB's `meas integ` moves this much with
+  the time steps alone (tt, phase 2 alone changed: 4.7130, 4.7202, 4.7095 pJ/bit at 2, 1, 0.5 ns;
+  4.7035 with reltol 1e-4). The whole supply integrated by the simulator's own steps agrees between the
+  two methods to 0.05 % at all three points. RD_EPB's method is left as it was.
+- Energy by block, window: ending the per-block integral 1 ns before done (so that the edge raising
+  done, dropping LD7 and the bias enable is outside it) changed no figure in its 4th digit (latch
+  0.008514 either way): the noise is not at the window's end. Rejected.
+- Energy by block, a smaller step or a tighter tolerance with `meas integ`: at tt, phase 2 at 2, 1,
+  0.5 ns and 2 ns with reltol 1e-4 gave latch 0.00851, 0.01332, 0.00935, 0.00986; output gates 0.2059,
+  0.1932, 0.1767, 0.1876; buffers 0.1538, 0.1557, 0.1586, 0.1564 pJ/bit: no convergence. Rejected.
+- Energy by block, integrator, kept: a current-controlled current source from each ammeter into 1 nF,
+  integrated with the circuit's own steps. Its first form gave the reference -6.26 pJ/bit: the
+  integrator's operating point in phase 2 is its current times rshunt (MV), and its change over the
+  read was lost in the printed digits. With `.ic v(qint_*)=0` it converged to 0.003..1.6 % by block
+  (the step study in README.md). The output gates' figure of one transient at 2 ns was 1.1 % off the
+  two-phase one; one transient at 1 ns (0.19369 pJ/bit) agrees with the two-phase runs, so that was the
+  figure's remaining step sensitivity, not a different start. The equivalence cases' tolerances first
+  set from the two-phase runs alone (latch 2e-5, fuse sense 0.004 pJ/bit) were tighter than that run
+  showed (3.9e-5, 0.0036) and were widened.
+- Not tried: phase 2 from `.nodeset` (a DC solution at the hand-off, not the transient's state).
+
+
+Written by `make characterize` (flow/characterize.tcl) from the **short form** of commit 265b16d (records of 2026-12-18, short.tsv): tt/27/1.20, ss/-40/1.08 and ff/125/1.32 (each with its resistor corners).
 
 ## Summary against the specification
 
@@ -30,9 +67,9 @@ Written by `make characterize` (flow/characterize.tcl) from the **short form** o
 |---|---|---|---|---|---|---|---|
 | SUB_IQ | typ | 3.657 uA | 3.657 uA | tt/27/1.20/res_typ | 0.5..5 uA | 3.77 (TT, 1.5 V) | PASS |
 | SUB_IQ | pvt | 3.657 uA | 4.302 uA | ss/-40/1.08/res_bcs | <= 10 uA | 3.77 (TT, 1.5 V) | PASS |
-| RD_EPB | typ | 4.72 pJ/bit | 4.72 pJ/bit | tt/27/1.20/res_typ | <= 5 pJ/bit | not given | PASS |
-| RD_EPB | pvt | 4.72 pJ/bit | 5.954 pJ/bit | ff/125/1.32/res_wcs | <= 10 pJ/bit | not given | PASS |
-| RD_TIME | pvt | 11.45 us | 11.45 us | ss/-40/1.08/res_bcs | <= 20 us | not given | PASS |
+| RD_EPB | typ | 4.717 pJ/bit | 4.717 pJ/bit | tt/27/1.20/res_typ | <= 5 pJ/bit | not given | PASS |
+| RD_EPB | pvt | 4.717 pJ/bit | 5.954 pJ/bit | ff/125/1.32/res_wcs | <= 10 pJ/bit | not given | PASS |
+| RD_TIME | pvt | 11.45 us | 11.45 us | tt/27/1.20/res_typ | <= 20 us | not given | PASS |
 | TOP_READ | pvt | pass | pass | tt/27/1.20/res_typ | pass | not given | PASS |
 | LAY_DRC | block | - | - | top | <= 0 errors | not given | not built (no top-level layout yet (the next phase: a top-level layout; no issue filed yet)) |
 | LAY_LVS | block | - | - | top | pass | not given | not built (no top-level layout yet (the next phase: a top-level layout; no issue filed yet)) |
@@ -45,46 +82,46 @@ Written by `make characterize` (flow/characterize.tcl) from the **short form** o
 
 | ID | check | condition | measured | limit | result | note |
 |---|---|---|---|---|---|---|
-| TOP_READ | pvt | tt/27/1.20/res_typ | pass  | pass | PASS | Q A5, marginal 08, any 1, done 1; pattern bibimbib (i/b/m, bit 7 first); reads ML/MH/N 7:111 6:000 5:111 4:000 3:100 2:111 1:000 0:111 |
+| TOP_READ | pvt | tt/27/1.20/res_typ | pass | pass | PASS | Q A5, marginal 08, any 1, done 1; pattern bibimbib (i/b/m, bit 7 first); reads ML/MH/N 7:111 6:000 5:111 4:000 3:100 2:111 1:000 0:111 |
 | RD_TIME | pvt | tt/27/1.20/res_typ | 11.45 us | <= 20 us | PASS | pgood to done (115 clocks of 100 ns) |
-| RD_EPB | typ | tt/27/1.20/res_typ | 4.72 pJ/bit | <= 5 pJ/bit | PASS | the whole macro on VDD (input buffers included), pgood to done: 73.34 pC; idle after done 3.657 uA x 11.45 us; second measurement: (a) sum of the per-block ammeters 4.720 pJ/bit (+0.00 % of the total), (b) input buffers measured 0.150 pJ/bit, counted 0.160 pJ/bit (edges x energy per edge from the count deck; measured/counted by group: EN 4.6/4.3 fJ (1 edges), SEN 181.9/207.8 fJ (48 edges), STB 187.3/207.8 fJ (48 edges), TRIP 172.2/173.7 fJ (32 edges), SEL 599.4/619.8 fJ (48 edges), LD 52.1/64.9 fJ (15 edges), CLR 5.0/4.4 fJ (1 edges)) |
-| RD_EPB | pvt | tt/27/1.20/res_typ | 4.72 pJ/bit | <= 10 pJ/bit | PASS | the whole macro on VDD (input buffers included), pgood to done: 73.34 pC; idle after done 3.657 uA x 11.45 us; second measurement: (a) sum of the per-block ammeters 4.720 pJ/bit (+0.00 % of the total), (b) input buffers measured 0.150 pJ/bit, counted 0.160 pJ/bit (edges x energy per edge from the count deck; measured/counted by group: EN 4.6/4.3 fJ (1 edges), SEN 181.9/207.8 fJ (48 edges), STB 187.3/207.8 fJ (48 edges), TRIP 172.2/173.7 fJ (32 edges), SEL 599.4/619.8 fJ (48 edges), LD 52.1/64.9 fJ (15 edges), CLR 5.0/4.4 fJ (1 edges)) |
-| RD_EPB_NOBUF | - | tt/27/1.20/res_typ | 4.563 pJ/bit | - | info | the analog blocks alone (reference, bias, fuse sense, latch ammeters; the fuse mux has no supply pin), without the input buffers |
-| RD_EPB_REF | - | tt/27/1.20/res_typ | -0.01871 pJ/bit | - | info | reference: its VDD ammeter from pgood to done above its own idle current (3.65 uA) |
-| RD_EPB_BIAS | - | tt/27/1.20/res_typ | 0.5012 pJ/bit | - | info | bias distributor: its VDD ammeter from pgood to done above its own idle current (0.000178 uA) |
-| RD_EPB_FS | - | tt/27/1.20/res_typ | 4.068 pJ/bit | - | info | fuse sense (comparator, unit sources, replica, sample window): its VDD ammeter from pgood to done above its own idle current (0.00705 uA) |
-| RD_EPB_LATCH | - | tt/27/1.20/res_typ | 0.01333 pJ/bit | - | info | shadow latch: its VDD ammeter from pgood to done above its own idle current (0.000285 uA) |
-| RD_EPB_BUF | - | tt/27/1.20/res_typ | 0.1563 pJ/bit | - | info | input buffers (22, each on its own ammeter inside; their input gates are charged by the output gates on VDRV): its VDD ammeter from pgood to done above its own idle current (0.00321 uA) |
-| RD_EPB_DRV | - | tt/27/1.20/res_typ | 0.2209 pJ/bit | - | info | the sequencer's 22 output gates (sg13g2_buf_1 on VDRV) over the read above their idle current: beside RD_EPB, not in it; the fuse mux's switch gates are charged by the input buffers on VDD, not by these |
+| RD_EPB | typ | tt/27/1.20/res_typ | 4.717 pJ/bit | <= 5 pJ/bit | PASS | the whole macro on VDD (input buffers included), pgood to done: 73.33 pC; idle after done 3.657 uA x 11.45 us (integrated by the simulator's own steps: 4.7126 pJ/bit); second measurement: (a) sum of the per-block ammeters 4.717 pJ/bit (-0.00 % of the total), (b) input buffers measured 0.150 pJ/bit, counted 0.160 pJ/bit (edges x energy per edge from the count deck; measured/counted by group: EN 4.5/4.3 fJ (1 edges), SEN 178.8/207.8 fJ (48 edges), STB 189.3/207.8 fJ (48 edges), TRIP 172.8/173.7 fJ (32 edges), SEL 583.0/619.8 fJ (48 edges), LD 65.5/64.9 fJ (15 edges), CLR 4.6/4.4 fJ (1 edges)) |
+| RD_EPB | pvt | tt/27/1.20/res_typ | 4.717 pJ/bit | <= 10 pJ/bit | PASS | the whole macro on VDD (input buffers included), pgood to done: 73.33 pC; idle after done 3.657 uA x 11.45 us (integrated by the simulator's own steps: 4.7126 pJ/bit); second measurement: (a) sum of the per-block ammeters 4.717 pJ/bit (-0.00 % of the total), (b) input buffers measured 0.150 pJ/bit, counted 0.160 pJ/bit (edges x energy per edge from the count deck; measured/counted by group: EN 4.5/4.3 fJ (1 edges), SEN 178.8/207.8 fJ (48 edges), STB 189.3/207.8 fJ (48 edges), TRIP 172.8/173.7 fJ (32 edges), SEL 583.0/619.8 fJ (48 edges), LD 65.5/64.9 fJ (15 edges), CLR 4.6/4.4 fJ (1 edges)) |
+| RD_EPB_NOBUF | - | tt/27/1.20/res_typ | 4.561 pJ/bit | - | info | the analog blocks alone (reference, bias, fuse sense, latch ammeters; the fuse mux has no supply pin), without the input buffers |
+| RD_EPB_REF | - | tt/27/1.20/res_typ | -0.01874 pJ/bit | - | info | reference: its VDD ammeter from pgood to done (its current integrated by the simulator's own steps) above its own idle current (3.65 uA); by the sum of its saved points (meas integ, as RD_EPB) -0.01874 pJ/bit |
+| RD_EPB_BIAS | - | tt/27/1.20/res_typ | 0.5012 pJ/bit | - | info | bias distributor: its VDD ammeter from pgood to done (its current integrated by the simulator's own steps) above its own idle current (0.000178 uA); by the sum of its saved points (meas integ, as RD_EPB) 0.5012 pJ/bit |
+| RD_EPB_FS | - | tt/27/1.20/res_typ | 4.062 pJ/bit | - | info | fuse sense (comparator, unit sources, replica, sample window): its VDD ammeter from pgood to done (its current integrated by the simulator's own steps) above its own idle current (0.00705 uA); by the sum of its saved points (meas integ, as RD_EPB) 4.07 pJ/bit |
+| RD_EPB_LATCH | - | tt/27/1.20/res_typ | 0.009949 pJ/bit | - | info | shadow latch: its VDD ammeter from pgood to done (its current integrated by the simulator's own steps) above its own idle current (0.000285 uA); by the sum of its saved points (meas integ, as RD_EPB) 0.008521 pJ/bit |
+| RD_EPB_BUF | - | tt/27/1.20/res_typ | 0.1582 pJ/bit | - | info | input buffers (22, each on its own ammeter inside; their input gates are charged by the output gates on VDRV): its VDD ammeter from pgood to done (its current integrated by the simulator's own steps) above its own idle current (0.00321 uA); by the sum of its saved points (meas integ, as RD_EPB) 0.1558 pJ/bit |
+| RD_EPB_DRV | - | tt/27/1.20/res_typ | 0.1937 pJ/bit | - | info | the sequencer's 22 output gates (sg13g2_buf_1 on VDRV) from pgood to done (its current integrated by the simulator's own steps) above their idle current: beside RD_EPB, not in it; the fuse mux's switch gates are charged by the input buffers on VDD, not by these; by the sum of its saved points 0.1989 pJ/bit |
 | SUB_IQ | typ | tt/27/1.20/res_typ | 3.657 uA | 0.5..5 uA | PASS | top VDD after done (bias EN=0): reference + bias + fuse sense + mux + latch + input buffers; before pgood 3.646 uA; Vref 0.6269 V at pgood, 0.6276 V at end |
 | SUB_IQ | pvt | tt/27/1.20/res_typ | 3.657 uA | <= 10 uA | PASS | top VDD after done (bias EN=0): reference + bias + fuse sense + mux + latch + input buffers; before pgood 3.646 uA; Vref 0.6269 V at pgood, 0.6276 V at end |
-| TOP_READ | pvt | ss/-40/1.08/res_bcs | pass  | pass | PASS | Q A5, marginal 08, any 1, done 1; pattern bibimbib (i/b/m, bit 7 first); reads ML/MH/N 7:111 6:000 5:111 4:000 3:100 2:111 1:000 0:111 |
+| TOP_READ | pvt | ss/-40/1.08/res_bcs | pass | pass | PASS | Q A5, marginal 08, any 1, done 1; pattern bibimbib (i/b/m, bit 7 first); reads ML/MH/N 7:111 6:000 5:111 4:000 3:100 2:111 1:000 0:111 |
 | RD_TIME | pvt | ss/-40/1.08/res_bcs | 11.45 us | <= 20 us | PASS | pgood to done (115 clocks of 100 ns) |
-| RD_EPB | pvt | ss/-40/1.08/res_bcs | 4.237 pJ/bit | <= 10 pJ/bit | PASS | the whole macro on VDD (input buffers included), pgood to done: 80.66 pC; idle after done 4.302 uA x 11.45 us; second measurement: (a) sum of the per-block ammeters 4.237 pJ/bit (+0.00 % of the total), (b) input buffers measured 0.130 pJ/bit, counted 0.127 pJ/bit (edges x energy per edge from the count deck; measured/counted by group: EN 3.5/3.4 fJ (1 edges), SEN 157.9/162.1 fJ (48 edges), STB 173.0/162.1 fJ (48 edges), TRIP 149.9/138.3 fJ (32 edges), SEL 506.6/492.8 fJ (48 edges), LD 48.9/50.6 fJ (15 edges), CLR -1.2/3.5 fJ (1 edges)) |
-| RD_EPB_NOBUF | - | ss/-40/1.08/res_bcs | 4.103 pJ/bit | - | info | the analog blocks alone (reference, bias, fuse sense, latch ammeters; the fuse mux has no supply pin), without the input buffers |
-| RD_EPB_REF | - | ss/-40/1.08/res_bcs | -0.01897 pJ/bit | - | info | reference: its VDD ammeter from pgood to done above its own idle current (4.3 uA) |
-| RD_EPB_BIAS | - | ss/-40/1.08/res_bcs | 0.4702 pJ/bit | - | info | bias distributor: its VDD ammeter from pgood to done above its own idle current (3.1e-05 uA) |
-| RD_EPB_FS | - | ss/-40/1.08/res_bcs | 3.643 pJ/bit | - | info | fuse sense (comparator, unit sources, replica, sample window): its VDD ammeter from pgood to done above its own idle current (0.00109 uA) |
-| RD_EPB_LATCH | - | ss/-40/1.08/res_bcs | 0.008368 pJ/bit | - | info | shadow latch: its VDD ammeter from pgood to done above its own idle current (9.16e-05 uA) |
-| RD_EPB_BUF | - | ss/-40/1.08/res_bcs | 0.1344 pJ/bit | - | info | input buffers (22, each on its own ammeter inside; their input gates are charged by the output gates on VDRV): its VDD ammeter from pgood to done above its own idle current (0.00029 uA) |
-| RD_EPB_DRV | - | ss/-40/1.08/res_bcs | 0.1509 pJ/bit | - | info | the sequencer's 22 output gates (sg13g2_buf_1 on VDRV) over the read above their idle current: beside RD_EPB, not in it; the fuse mux's switch gates are charged by the input buffers on VDD, not by these |
+| RD_EPB | pvt | ss/-40/1.08/res_bcs | 4.227 pJ/bit | <= 10 pJ/bit | PASS | the whole macro on VDD (input buffers included), pgood to done: 80.58 pC; idle after done 4.302 uA x 11.45 us (integrated by the simulator's own steps: 4.2261 pJ/bit); second measurement: (a) sum of the per-block ammeters 4.227 pJ/bit (-0.00 % of the total), (b) input buffers measured 0.124 pJ/bit, counted 0.127 pJ/bit (edges x energy per edge from the count deck; measured/counted by group: EN 3.4/3.4 fJ (1 edges), SEN 144.8/162.1 fJ (48 edges), STB 172.4/162.1 fJ (48 edges), TRIP 161.0/138.3 fJ (32 edges), SEL 460.9/492.8 fJ (48 edges), LD 47.7/50.6 fJ (15 edges), CLR 3.5/3.5 fJ (1 edges)) |
+| RD_EPB_NOBUF | - | ss/-40/1.08/res_bcs | 4.098 pJ/bit | - | info | the analog blocks alone (reference, bias, fuse sense, latch ammeters; the fuse mux has no supply pin), without the input buffers |
+| RD_EPB_REF | - | ss/-40/1.08/res_bcs | -0.01898 pJ/bit | - | info | reference: its VDD ammeter from pgood to done (its current integrated by the simulator's own steps) above its own idle current (4.3 uA); by the sum of its saved points (meas integ, as RD_EPB) -0.01898 pJ/bit |
+| RD_EPB_BIAS | - | ss/-40/1.08/res_bcs | 0.4702 pJ/bit | - | info | bias distributor: its VDD ammeter from pgood to done (its current integrated by the simulator's own steps) above its own idle current (3.1e-05 uA); by the sum of its saved points (meas integ, as RD_EPB) 0.4702 pJ/bit |
+| RD_EPB_FS | - | ss/-40/1.08/res_bcs | 3.644 pJ/bit | - | info | fuse sense (comparator, unit sources, replica, sample window): its VDD ammeter from pgood to done (its current integrated by the simulator's own steps) above its own idle current (0.00109 uA); by the sum of its saved points (meas integ, as RD_EPB) 3.639 pJ/bit |
+| RD_EPB_LATCH | - | ss/-40/1.08/res_bcs | 0.007797 pJ/bit | - | info | shadow latch: its VDD ammeter from pgood to done (its current integrated by the simulator's own steps) above its own idle current (9.16e-05 uA); by the sum of its saved points (meas integ, as RD_EPB) 0.007884 pJ/bit |
+| RD_EPB_BUF | - | ss/-40/1.08/res_bcs | 0.123 pJ/bit | - | info | input buffers (22, each on its own ammeter inside; their input gates are charged by the output gates on VDRV): its VDD ammeter from pgood to done (its current integrated by the simulator's own steps) above its own idle current (0.00029 uA); by the sum of its saved points (meas integ, as RD_EPB) 0.1288 pJ/bit |
+| RD_EPB_DRV | - | ss/-40/1.08/res_bcs | 0.1565 pJ/bit | - | info | the sequencer's 22 output gates (sg13g2_buf_1 on VDRV) from pgood to done (its current integrated by the simulator's own steps) above their idle current: beside RD_EPB, not in it; the fuse mux's switch gates are charged by the input buffers on VDD, not by these; by the sum of its saved points 0.1549 pJ/bit |
 | SUB_IQ | pvt | ss/-40/1.08/res_bcs | 4.302 uA | <= 10 uA | PASS | top VDD after done (bias EN=0): reference + bias + fuse sense + mux + latch + input buffers; before pgood 4.290 uA; Vref 0.6763 V at pgood, 0.6767 V at end |
-| TOP_READ | pvt | ff/125/1.32/res_wcs | pass  | pass | PASS | Q A5, marginal 08, any 1, done 1; pattern bibimbib (i/b/m, bit 7 first); reads ML/MH/N 7:111 6:000 5:111 4:000 3:100 2:111 1:000 0:111 |
+| TOP_READ | pvt | ff/125/1.32/res_wcs | pass | pass | PASS | Q A5, marginal 08, any 1, done 1; pattern bibimbib (i/b/m, bit 7 first); reads ML/MH/N 7:111 6:000 5:111 4:000 3:100 2:111 1:000 0:111 |
 | RD_TIME | pvt | ff/125/1.32/res_wcs | 11.43 us | <= 20 us | PASS | pgood to done (114 clocks of 100 ns) |
-| RD_EPB | pvt | ff/125/1.32/res_wcs | 5.954 pJ/bit | <= 10 pJ/bit | PASS | the whole macro on VDD (input buffers included), pgood to done: 79.88 pC; idle after done 3.830 uA x 11.43 us; second measurement: (a) sum of the per-block ammeters 5.954 pJ/bit (+0.00 % of the total), (b) input buffers measured 0.213 pJ/bit, counted 0.198 pJ/bit (edges x energy per edge from the count deck; measured/counted by group: EN 5.7/4.7 fJ (1 edges), SEN 270.0/255.3 fJ (48 edges), STB 297.9/255.3 fJ (48 edges), TRIP 246.3/212.4 fJ (32 edges), SEL 799.2/768.9 fJ (48 edges), LD 77.5/79.2 fJ (15 edges), CLR 6.0/6.0 fJ (1 edges)) |
-| RD_EPB_NOBUF | - | ff/125/1.32/res_wcs | 5.768 pJ/bit | - | info | the analog blocks alone (reference, bias, fuse sense, latch ammeters; the fuse mux has no supply pin), without the input buffers |
-| RD_EPB_REF | - | ff/125/1.32/res_wcs | 0.00126 pJ/bit | - | info | reference: its VDD ammeter from pgood to done above its own idle current (2.98 uA) |
-| RD_EPB_BIAS | - | ff/125/1.32/res_wcs | 0.4936 pJ/bit | - | info | bias distributor: its VDD ammeter from pgood to done above its own idle current (0.0316 uA) |
-| RD_EPB_FS | - | ff/125/1.32/res_wcs | 5.272 pJ/bit | - | info | fuse sense (comparator, unit sources, replica, sample window): its VDD ammeter from pgood to done above its own idle current (0.371 uA) |
-| RD_EPB_LATCH | - | ff/125/1.32/res_wcs | 0.001295 pJ/bit | - | info | shadow latch: its VDD ammeter from pgood to done above its own idle current (0.0649 uA) |
-| RD_EPB_BUF | - | ff/125/1.32/res_wcs | 0.1861 pJ/bit | - | info | input buffers (22, each on its own ammeter inside; their input gates are charged by the output gates on VDRV): its VDD ammeter from pgood to done above its own idle current (0.386 uA) |
-| RD_EPB_DRV | - | ff/125/1.32/res_wcs | 0.3916 pJ/bit | - | info | the sequencer's 22 output gates (sg13g2_buf_1 on VDRV) over the read above their idle current: beside RD_EPB, not in it; the fuse mux's switch gates are charged by the input buffers on VDD, not by these |
-| SUB_IQ | pvt | ff/125/1.32/res_wcs | 3.83 uA | <= 10 uA | PASS | top VDD after done (bias EN=0): reference + bias + fuse sense + mux + latch + input buffers; before pgood 3.822 uA; Vref 0.5681 V at pgood, 0.5679 V at end |
+| RD_EPB | pvt | ff/125/1.32/res_wcs | 5.954 pJ/bit | <= 10 pJ/bit | PASS | the whole macro on VDD (input buffers included), pgood to done: 80.94 pC; idle after done 3.923 uA x 11.43 us (integrated by the simulator's own steps: 5.9534 pJ/bit); second measurement: (a) sum of the per-block ammeters 5.954 pJ/bit (-0.00 % of the total), (b) input buffers measured 0.208 pJ/bit, counted 0.198 pJ/bit (edges x energy per edge from the count deck; measured/counted by group: EN 5.8/4.7 fJ (1 edges), SEN 271.2/255.3 fJ (48 edges), STB 255.0/255.3 fJ (48 edges), TRIP 247.3/212.4 fJ (32 edges), SEL 799.5/768.9 fJ (48 edges), LD 79.1/79.2 fJ (15 edges), CLR 6.0/6.0 fJ (1 edges)) |
+| RD_EPB_NOBUF | - | ff/125/1.32/res_wcs | 5.773 pJ/bit | - | info | the analog blocks alone (reference, bias, fuse sense, latch ammeters; the fuse mux has no supply pin), without the input buffers |
+| RD_EPB_REF | - | ff/125/1.32/res_wcs | 0.001259 pJ/bit | - | info | reference: its VDD ammeter from pgood to done (its current integrated by the simulator's own steps) above its own idle current (2.98 uA); by the sum of its saved points (meas integ, as RD_EPB) 0.001226 pJ/bit |
+| RD_EPB_BIAS | - | ff/125/1.32/res_wcs | 0.4937 pJ/bit | - | info | bias distributor: its VDD ammeter from pgood to done (its current integrated by the simulator's own steps) above its own idle current (0.0316 uA); by the sum of its saved points (meas integ, as RD_EPB) 0.4939 pJ/bit |
+| RD_EPB_FS | - | ff/125/1.32/res_wcs | 5.282 pJ/bit | - | info | fuse sense (comparator, unit sources, replica, sample window): its VDD ammeter from pgood to done (its current integrated by the simulator's own steps) above its own idle current (0.371 uA); by the sum of its saved points (meas integ, as RD_EPB) 5.276 pJ/bit |
+| RD_EPB_LATCH | - | ff/125/1.32/res_wcs | 0.001544 pJ/bit | - | info | shadow latch: its VDD ammeter from pgood to done (its current integrated by the simulator's own steps) above its own idle current (0.0649 uA); by the sum of its saved points (meas integ, as RD_EPB) 0.002334 pJ/bit |
+| RD_EPB_BUF | - | ff/125/1.32/res_wcs | 0.1753 pJ/bit | - | info | input buffers (22, each on its own ammeter inside; their input gates are charged by the output gates on VDRV): its VDD ammeter from pgood to done (its current integrated by the simulator's own steps) above its own idle current (0.386 uA); by the sum of its saved points (meas integ, as RD_EPB) 0.1812 pJ/bit |
+| RD_EPB_DRV | - | ff/125/1.32/res_wcs | 0.4022 pJ/bit | - | info | the sequencer's 22 output gates (sg13g2_buf_1 on VDRV) from pgood to done (its current integrated by the simulator's own steps) above their idle current: beside RD_EPB, not in it; the fuse mux's switch gates are charged by the input buffers on VDD, not by these; by the sum of its saved points 0.3975 pJ/bit |
+| SUB_IQ | pvt | ff/125/1.32/res_wcs | 3.923 uA | <= 10 uA | PASS | top VDD after done (bias EN=0): reference + bias + fuse sense + mux + latch + input buffers; before pgood 3.915 uA; Vref 0.5682 V at pgood, 0.5679 V at end |
 | LAY_DRC | block | top | none errors | <= 0 errors | not built (no top-level layout yet (the next phase: a top-level layout; no issue filed yet)) | no layout of top yet |
-| LAY_LVS | block | top | none  | pass | not built (no top-level layout yet (the next phase: a top-level layout; no issue filed yet)) | no layout of top yet |
+| LAY_LVS | block | top | none | pass | not built (no top-level layout yet (the next phase: a top-level layout; no issue filed yet)) | no layout of top yet |
 | SUB_IQ_OFF | typ | - | missing nA | <= 100 nA | not built (the reference and the bias have no power-down yet; the issue "Power-down after the read: the reference and bias off, the latch holding, SUB_IQ_OFF") | no record: nothing in this run measured SUB_IQ_OFF typ (supply current after the read at resistor corner res_typ: reference and bias powered down, sequencer clock stopped, the latch holding the byte) |
 | SUB_IQ_OFF | pvt | - | missing nA | <= 2000 nA | not built (as SUB_IQ_OFF typ; the issue "Power-down after the read: the reference and bias off, the latch holding, SUB_IQ_OFF") | no record: nothing in this run measured SUB_IQ_OFF pvt (supply current after the read (reference and bias down, clock stopped, latch holding), any PVT point and resistor corner of the top bench) |
-| PEX_TOP | pex | - | missing  | pass | not built (no top-level layout yet (the next phase: a top-level layout; no issue filed yet)) | no record: nothing in this run measured PEX_TOP pex (top level re-simulated from its extracted netlist at tt/27/1.20 and the two extreme short-form points: TOP_READ met) |
+| PEX_TOP | pex | - | missing | pass | not built (no top-level layout yet (the next phase: a top-level layout; no issue filed yet)) | no record: nothing in this run measured PEX_TOP pex (top level re-simulated from its extracted netlist at tt/27/1.20 and the two extreme short-form points: TOP_READ met) |
 | PEX_TOP | rdtime | - | missing us | <= 20 us | not built (no top-level layout yet (the next phase: a top-level layout; no issue filed yet)) | no record: nothing in this run measured PEX_TOP rdtime (top level re-simulated from its extracted netlist, same points: RD_TIME within its limit) |
 
 ## Read energy by block
@@ -93,6 +130,6 @@ Supply energy of one 8-bit read above idle, divided by 8 (pJ/bit), from the 0 V 
 
 | point | RD_EPB (total) | reference | bias | fuse sense | latch | input buffers | without buffers (RD_EPB_NOBUF) | sequencer's output gates (beside) |
 |---|---|---|---|---|---|---|---|---|
-| tt/27/1.20/res_typ | 4.72 | -0.01871 | 0.5012 | 4.068 | 0.01333 | 0.1563 | 4.563 | 0.2209 |
-| ss/-40/1.08/res_bcs | 4.237 | -0.01897 | 0.4702 | 3.643 | 0.008368 | 0.1344 | 4.103 | 0.1509 |
-| ff/125/1.32/res_wcs | 5.954 | 0.00126 | 0.4936 | 5.272 | 0.001295 | 0.1861 | 5.768 | 0.3916 |
+| tt/27/1.20/res_typ | 4.717 | -0.01874 | 0.5012 | 4.062 | 0.009949 | 0.1582 | 4.561 | 0.1937 |
+| ss/-40/1.08/res_bcs | 4.227 | -0.01898 | 0.4702 | 3.644 | 0.007797 | 0.123 | 4.098 | 0.1565 |
+| ff/125/1.32/res_wcs | 5.954 | 0.001259 | 0.4937 | 5.282 | 0.001544 | 0.1753 | 5.773 | 0.4022 |

@@ -12,15 +12,18 @@ reference-derived current, at three trip levels, and holds the result as a digit
   the force switch's drop stays outside the measured voltage.
 - Sizes: `fsense_sizes.spice` (fs_*, fm_*), with the reason for each choice beside it.
 
-How it senses: on SEN and the STB edge, unit PMOS sources (W/L 6u/1.5u, gate PG) drive the fuse through
+How it senses: on SEN and the STB edge, unit PMOS sources (fs_src_w x fs_src_l, gate PG) drive the fuse through
 FORCE (3, 4 or 6 units for margin-high, normal, margin-low) and one unit drives a 6-segment rppd replica
-(5.6 kohm). For a window of about 5.5 ns (three slow inverters with MIM loads) the SENSE node and the
+(5.6 kohm). For a window set by three slow inverters with MIM loads (`fs_dl_*`, `fs_dlc_w`) the SENSE node and the
 replica node are sampled on MIM hold capacitors; then the hold opens, the sources switch off, and a
 PMOS-input StrongARM compares the held voltages; an SR latch holds OUT. Trip = R(replica) / (units on):
-1.4 kohm normal, 0.933 kohm margin-low (0.667 x), 1.87 kohm margin-high (1.333 x). The trip depends on
-a resistor ratio and a current-source ratio only, not on the reference's absolute current. The replica
-is rppd and does not follow the rsil fuse's TC: with an intact fuse at most 200 ohm and a blown one at
-least 10 kohm, the margins hold without tracking (see FS_MARGIN below).
+1.4 kohm normal, 0.933 kohm margin-low (0.667 x), 1.87 kohm margin-high (1.333 x). These design values
+are held against each run's trips at tt/27/1.20/res_typ (FS_RTRIP in ohm and FS_TRIP, in the table of
+every measured point below) by tests/cases/stated_figures.tsv: within 5 % in ohm, 1 % in ratio. The trip
+depends on a resistor ratio and a current-source ratio only, not on the reference's absolute current. The
+replica is rppd and does not follow the rsil fuse's TC: with the specification's fuse models (intact at
+most 200 ohm, blown at least 10 kohm; each model's resistance at each point is in FS_MARGIN's note
+below), the margins hold without tracking (see FS_MARGIN below).
 
 What it must meet (spec/fuse_reader_spec.tsv): FS_RTRIP_SPREAD (MC sigma/mu <= 5 %, global + mismatch;
 trip +-3 sigma within 0.7..1.3 x nominal over PVT), FS_MARGIN (intact and blown read correctly with
@@ -39,6 +42,10 @@ corners already hold the global spread): a mismatch Monte Carlo at every PVT poi
 `mos_<corner>_mismatch` and `res_<r>` with per-instance resistor mismatch, mean 0), 10 samples, seeds 20
 and 21 (chunks of 5), the same seeds at every point. The FS_RTRIP_SPREAD mc row stays the global +
 mismatch MC at tt/27/1.20. Each record's note names the sigma it used.
+
+The sections "Per-point mismatch sigma", "Cheaper trip search" and "Design notes" below are notes of
+studies: their figures are those of the runs they name, not the design's as it is now, which are the
+tables of this datasheet.
 
 ### Per-point mismatch sigma: search and cost
 
@@ -69,6 +76,56 @@ mismatch MC at tt/27/1.20. Each record's note names the sigma it used.
   (~70 min of the main job on 6 cores), partly offset by the estimate fix (the 90 res_bcs/res_wcs trip
   points and the MC samples off the nominal no longer fall back to the wide search).
 
+### Cheaper trip search (carried offset) and the rejected `.option noopiter`
+
+Runs: short form, `check.tcl -form short -only FS_TRIP,FS_MARGIN,FS_RTRIP_SPREAD,FS_MARGINAL,FS_EPB,FS_IQ,BIAS_I,BIAS_RATIO`,
+2 cores (taskset 2,3), FLOW_JOBS=2; "before" on commit 338c20b (working tree of 2026-12-18 for the flow), "after" on
+the working tree of 2026-12-18 with this change. CPU = user + system of the whole check.
+
+- Carried offset (kept; `ctl_bisect` method carry). The comparator sees the same replica voltage at every
+  level, so the trip's ratio to the estimate found at the normal level predicts it at margin-low and
+  margin-high. The prediction names a cell of the bisection's own grid; its two ends are sensed (INTACT below,
+  BLOWN above is exactly the bisection's final bracket, the same trip for a decision monotone in R); an end
+  that reads otherwise moves to the next cell with one more sense, up to steps - 3 cells (1 for the per-point
+  MC's search, 3 for the PVT search); an edge cell or no hit runs the full search. Resolution unchanged
+  (0.24 % / 0.37 %), same seeds and samples. On the before run's logs the margin levels fell within 0..2 cells of
+  the normal level's prediction (10 global + mismatch samples, search_pvt: 16 of 20 within one cell, 4 two cells;
+  tt and ss mismatch samples: all within one cell; ff/125/1.32/res_wcs: 9 of 10 second-chunk searches had
+  fallen back to the wide bracket already at normal).
+- Transients (operating point + sense) per deck, before -> after: global + mismatch MC chunks 110 -> 75, 110 -> 74;
+  mismatch MC tt 80 -> 62, 80 -> 63; ss 80 -> 60, 80 -> 60; ff 116 -> 101, 212 -> 213 (the full search ran in
+  2 and 9 of 10 margin-level searches there); PVT decks 31 -> 23, 23, 24; sequencer decks unchanged (4).
+- Figures: all 129 trips (every sample, level and PVT point) identical to their 6 printed digits, and all
+  36 records of the check (FS_TRIP, FS_MARGIN, FS_RTRIP_SPREAD mc and pvt, FS_MARGINAL, FS_EPB, FS_IQ, BIAS_I,
+  BIAS_RATIO) identical to the last digit; 24 passed, 0 failed before and after. E.g. FS_RTRIP_SPREAD mc
+  normal/mlow/mhigh 2.7372/2.5584/2.8443 %, FS_MARGIN tt/ss/ff 5.945/5.957/4.847 x, FS_TRIP mlow/mhigh tt
+  0.6680/1.3301, ss 0.6670/1.3327, ff 0.6693/1.3340, ss trips 1241.6/828.1/1654.6 ohm, ff 1518.5/1016.3/2025.7 ohm.
+- CPU: before 888 s user + 4 s system (10 min 41 s wall); after 766 s user + 4 s system (-14 %; 11 min 31 s
+  wall, the cores shared with a second check run). Per deck after (CPU-s): global + mismatch MC 53, 54;
+  mismatch MC tt 45, 45, ss 48, 48, ff 71, 154; PVT 17, 17, 18; sequencer 65, 67, 65. The planted
+  fsense_input_open fault still fails FS_MARGIN at tt (0 x; working tree of 2026-12-18).
+- `.option noopiter` (rejected). The direct Newton iteration of each operating point never converges on
+  these decks (~100 iterations, then dynamic gmin stepping); noopiter skips it: at tt/27/1.20/res_typ one
+  operating point 299 -> 198 iterations, the same solution to all printed digits, a 20 ns sense 983 -> 882
+  iterations. With the carried offset it took the short form to 691 s user + 3 s system (7 min 24 s wall; working tree
+  of 2026-12-18 with noopiter on the trip decks).
+  But on two mismatch samples at ff/125/1.32/res_wcs (chunk 0, samples 0 and 2) the operating point came out
+  slightly different and the normal trip moved 1531.79 -> 1526.15 ohm (one search cell, 0.37 %) and
+  1541.63 -> 1540.98 ohm (0.04 %: the estimate, and with it the search grid, moved): FS_RTRIP_SPREAD
+  ff/125/1.32/res_wcs/normal 1.20094 -> 1.20058 x nominal, FS_MARGIN ff/125/1.32/res_wcs 4.84672 -> 4.84675 x,
+  FS_RTRIP_SPREAD mc normal 2.737159 -> 2.737162 %. A moved figure: not used. Other source- or gmin-stepping
+  settings tried on the tt operating point: gminsteps=0 (source stepping) and gminfactor 30/100/1000 put the
+  output latch (q, OUT) at 0.62 V or 1.2 V instead of 0 (the nodeset not held): rejected at once.
+- Tight bracket around the raw estimate (the secant idea of the issue "Test command within 25 minutes on 2 cores": two senses at +-half the resolution around
+  R x V(replica)/V(fuse)) not tried: under mismatch the estimate misses the trip by ~1.1 % sigma (the
+  comparator's offset), several cells, so it would nearly always fall back (2 senses more than the bisection).
+- Equivalence cases (fsense::equiv_cases, the old full bisection against the carried offset at
+  tt/27/1.20/res_typ; stand-alone with no records, so both methods simulated; working tree of 2026-12-18,
+  135 s CPU for all three): fs_search_pvt, FS_TRIP margin-high/normal, PVT deck: 1.330134 / 1.330134
+  (tolerance 1e-4 relative: a changed decision moves a trip by a whole 0.24 % cell); fs_search_mm_mlow and
+  fs_search_mm_mhigh, mismatch-only sigma/mu over MC chunk 0 (5 samples, seed 20): 0.58318 / 0.58318 % and
+  0.71234 / 0.71234 % (tolerance 1e-3 relative: one sample moved by one 0.37 % cell moves it by several %).
+
 Not done here: no layout of this block (only the reference is laid out).
 
 ## Design notes (issue 4) and open points
@@ -96,15 +153,15 @@ Not done here: no layout of this block (only the reference is laid out).
   is ~2..3 ns later (13.3 ns after STB at ss/-40/1.08), well inside the sequencer's 2 cycles.
 
 
-Written by `make characterize` (flow/characterize.tcl) from the **short form** of commit ff9eb8b (records of 2026-12-17, short.tsv): tt/27/1.20, ss/-40/1.08 and ff/125/1.32 (each with its resistor corners), Monte Carlo of 10 (global + mismatch, seed 20) and a mismatch-only Monte Carlo of 10 at every trip point.
+Written by `make characterize` (flow/characterize.tcl) from the **short form** of commit 265b16d (records of 2026-12-18, short.tsv): tt/27/1.20, ss/-40/1.08 and ff/125/1.32 (each with its resistor corners), Monte Carlo of 10 (global + mismatch, seed 20) and a mismatch-only Monte Carlo of 10 at every trip point.
 
 ## Summary against the specification
 
 | ID | check | typical (tt/27 C) | worst | at | limit | paper | result |
 |---|---|---|---|---|---|---|---|
-| FS_RTRIP_SPREAD | mc | - | 2.844 % | mc/tt/27/1.20/mhigh/n=10 | <= 5 % | not given | PASS |
-| FS_RTRIP_SPREAD | pvt | 1.04 x nominal | 1.218 x nominal | ff/125/1.32/res_wcs/mhigh | 0.7..1.3 x nominal | not given | PASS |
-| FS_MARGIN | pvt | 5.945 x | 4.847 x | ff/125/1.32/res_wcs | >= 3 x | not given | PASS |
+| FS_RTRIP_SPREAD | mc | - | 3.642 % | mc/tt/27/1.20/mhigh/n=10 | <= 5 % | not given | PASS |
+| FS_RTRIP_SPREAD | pvt | 1.027 x nominal | 1.183 x nominal | ff/125/1.32/res_wcs/mhigh | 0.7..1.3 x nominal | not given | PASS |
+| FS_MARGIN | pvt | 6.044 x | 4.952 x | ff/125/1.32/res_wcs | >= 3 x | not given | PASS |
 | FS_MARGINAL | pvt | pass | pass | tt/27/1.20/res_typ | pass | not given | PASS |
 | LAY_DRC | block | - | - | fmux | <= 0 errors | not given | not built (no layout of the fuse mux yet; the issue "One layout engine for every block; the bias distributor and the fuse mux laid out and signed off") |
 | LAY_DRC | block | - | - | fsense | <= 0 errors | not given | not built (no layout of the fuse-sense comparator yet; the issue "Fuse-sense comparator laid out: DRC, LVS, extracted trip and margins, the input-open fault in layout") |
@@ -121,44 +178,53 @@ Written by `make characterize` (flow/characterize.tcl) from the **short form** o
 
 | ID | check | condition | measured | limit | result | note |
 |---|---|---|---|---|---|---|
-| FS_RTRIP_SPREAD | mc | mc/tt/27/1.20/normal/n=10 | 2.737 % | <= 5 % | PASS | mu 1375.4 ohm, sigma 37.6 ohm (global + mismatch); mismatch only at tt/27/1.20/res_typ: sigma/mu 1.34 % (mismatch-only MC, n=10, seeds 20..) |
-| FS_RTRIP_SPREAD | mc | mc/tt/27/1.20/mlow/n=10 | 2.558 % | <= 5 % | PASS | mu 916.6 ohm, sigma 23.4 ohm (global + mismatch); mismatch only at tt/27/1.20/res_typ: sigma/mu 1.11 % (mismatch-only MC, n=10, seeds 20..) |
-| FS_RTRIP_SPREAD | mc | mc/tt/27/1.20/mhigh/n=10 | 2.844 % | <= 5 % | PASS | mu 1835.7 ohm, sigma 52.2 ohm (global + mismatch); mismatch only at tt/27/1.20/res_typ: sigma/mu 1.55 % (mismatch-only MC, n=10, seeds 20..) |
-| FS_RTRIP_SPREAD | pvt | tt/27/1.20/res_typ/normal | 1.04 x nominal | 0.7..1.3 x nominal | PASS | trip 1374.4 ohm, trip -+3 sigma = 0.960..1.040 x 1374.4 ohm; sigma at this point: sigma/mu 1.34 % (mismatch-only MC, n=10, seeds 20..) |
-| FS_RTRIP_SPREAD | pvt | tt/27/1.20/res_typ/mlow | 1.033 x nominal | 0.7..1.3 x nominal | PASS | trip 918.0 ohm, trip -+3 sigma = 0.967..1.033 x 918.0 ohm; sigma at this point: sigma/mu 1.11 % (mismatch-only MC, n=10, seeds 20..) |
-| FS_RTRIP_SPREAD | pvt | tt/27/1.20/res_typ/mhigh | 0.9534 x nominal | 0.7..1.3 x nominal | PASS | trip 1828.1 ohm, trip -+3 sigma = 0.953..1.047 x 1828.1 ohm; sigma at this point: sigma/mu 1.55 % (mismatch-only MC, n=10, seeds 20..) |
+| FS_RTRIP | - | tt/27/1.20/res_typ/normal | 1374 ohm | - | info | trip resistance of the normal level (bisection on the fuse resistor, one sense per step) |
+| FS_RTRIP | - | tt/27/1.20/res_typ/mlow | 918 ohm | - | info | trip resistance of the mlow level (bisection on the fuse resistor, one sense per step) |
+| FS_RTRIP | - | tt/27/1.20/res_typ/mhigh | 1828 ohm | - | info | trip resistance of the mhigh level (bisection on the fuse resistor, one sense per step) |
+| FS_RTRIP | - | ss/-40/1.08/res_bcs/normal | 1242 ohm | - | info | trip resistance of the normal level (bisection on the fuse resistor, one sense per step) |
+| FS_RTRIP | - | ss/-40/1.08/res_bcs/mlow | 828.1 ohm | - | info | trip resistance of the mlow level (bisection on the fuse resistor, one sense per step) |
+| FS_RTRIP | - | ss/-40/1.08/res_bcs/mhigh | 1655 ohm | - | info | trip resistance of the mhigh level (bisection on the fuse resistor, one sense per step) |
+| FS_RTRIP | - | ff/125/1.32/res_wcs/normal | 1518 ohm | - | info | trip resistance of the normal level (bisection on the fuse resistor, one sense per step) |
+| FS_RTRIP | - | ff/125/1.32/res_wcs/mlow | 1016 ohm | - | info | trip resistance of the mlow level (bisection on the fuse resistor, one sense per step) |
+| FS_RTRIP | - | ff/125/1.32/res_wcs/mhigh | 2026 ohm | - | info | trip resistance of the mhigh level (bisection on the fuse resistor, one sense per step) |
+| FS_RTRIP_SPREAD | mc | mc/tt/27/1.20/normal/n=10 | 3.492 % | <= 5 % | PASS | mu 1387.6 ohm, sigma 48.5 ohm (global + mismatch); mismatch only at tt/27/1.20/res_typ: sigma/mu 0.90 % (mismatch-only MC, n=10, seeds 20..) |
+| FS_RTRIP_SPREAD | mc | mc/tt/27/1.20/mlow/n=10 | 3.455 % | <= 5 % | PASS | mu 926.7 ohm, sigma 32.0 ohm (global + mismatch); mismatch only at tt/27/1.20/res_typ: sigma/mu 0.75 % (mismatch-only MC, n=10, seeds 20..) |
+| FS_RTRIP_SPREAD | mc | mc/tt/27/1.20/mhigh/n=10 | 3.642 % | <= 5 % | PASS | mu 1848.7 ohm, sigma 67.3 ohm (global + mismatch); mismatch only at tt/27/1.20/res_typ: sigma/mu 0.98 % (mismatch-only MC, n=10, seeds 20..) |
+| FS_RTRIP_SPREAD | pvt | tt/27/1.20/res_typ/normal | 1.027 x nominal | 0.7..1.3 x nominal | PASS | trip 1374.4 ohm, trip -+3 sigma = 0.973..1.027 x 1374.4 ohm; sigma at this point: sigma/mu 0.90 % (mismatch-only MC, n=10, seeds 20..) |
+| FS_RTRIP_SPREAD | pvt | tt/27/1.20/res_typ/mlow | 1.023 x nominal | 0.7..1.3 x nominal | PASS | trip 918.0 ohm, trip -+3 sigma = 0.977..1.023 x 918.0 ohm; sigma at this point: sigma/mu 0.75 % (mismatch-only MC, n=10, seeds 20..) |
+| FS_RTRIP_SPREAD | pvt | tt/27/1.20/res_typ/mhigh | 1.029 x nominal | 0.7..1.3 x nominal | PASS | trip 1828.1 ohm, trip -+3 sigma = 0.971..1.029 x 1828.1 ohm; sigma at this point: sigma/mu 0.98 % (mismatch-only MC, n=10, seeds 20..) |
 | FS_TRIP | mlow | tt/27/1.20/res_typ/mlow | 0.668 x normal | 0.633..0.700 x normal | PASS | mlow trip 918.0 ohm / normal trip 1374.4 ohm |
 | FS_TRIP | mhigh | tt/27/1.20/res_typ/mhigh | 1.33 x normal | 1.267..1.400 x normal | PASS | mhigh trip 1828.1 ohm / normal trip 1374.4 ohm |
-| FS_MARGIN | pvt | tt/27/1.20/res_typ | 5.945 x | >= 3 x | PASS | intact 132.5 ohm, blown 11374 ohm; trip-3s/intact / blown/trip+3s: normal 9.95/7.96, mlow 6.70/11.99, mhigh 13.15/5.94; sigma/mu (mismatch MC at this point, n=10) % normal 1.34, mlow 1.11, mhigh 1.55 |
-| FS_MARGINAL | pvt | tt/27/1.20/res_typ | pass  | pass | PASS | marginal 1314 ohm reads ML/N/MH = 100 |
-| FS_RTRIP_SPREAD | pvt | ss/-40/1.08/res_bcs/normal | 0.8785 x nominal | 0.7..1.3 x nominal | PASS | trip 1241.6 ohm, trip -+3 sigma = 0.878..0.928 x 1374.4 ohm; sigma at this point: sigma/mu 0.92 % (mismatch-only MC, n=10, seeds 20..) |
-| FS_RTRIP_SPREAD | pvt | ss/-40/1.08/res_bcs/mlow | 0.8829 x nominal | 0.7..1.3 x nominal | PASS | trip 828.1 ohm, trip -+3 sigma = 0.883..0.921 x 918.0 ohm; sigma at this point: sigma/mu 0.71 % (mismatch-only MC, n=10, seeds 20..) |
-| FS_RTRIP_SPREAD | pvt | ss/-40/1.08/res_bcs/mhigh | 0.8781 x nominal | 0.7..1.3 x nominal | PASS | trip 1654.6 ohm, trip -+3 sigma = 0.878..0.932 x 1828.1 ohm; sigma at this point: sigma/mu 0.99 % (mismatch-only MC, n=10, seeds 20..) |
+| FS_MARGIN | pvt | tt/27/1.20/res_typ | 6.044 x | >= 3 x | PASS | intact 132.5 ohm, blown 11374 ohm; trip-3s/intact / blown/trip+3s: normal 10.09/8.06, mlow 6.77/12.12, mhigh 13.39/6.04; sigma/mu (mismatch MC at this point, n=10) % normal 0.90, mlow 0.75, mhigh 0.98 |
+| FS_MARGINAL | pvt | tt/27/1.20/res_typ | pass | pass | PASS | marginal 1314 ohm reads ML/N/MH = 100 |
+| FS_RTRIP_SPREAD | pvt | ss/-40/1.08/res_bcs/normal | 0.8813 x nominal | 0.7..1.3 x nominal | PASS | trip 1241.6 ohm, trip -+3 sigma = 0.881..0.925 x 1374.4 ohm; sigma at this point: sigma/mu 0.81 % (mismatch-only MC, n=10, seeds 20..) |
+| FS_RTRIP_SPREAD | pvt | ss/-40/1.08/res_bcs/mlow | 0.8844 x nominal | 0.7..1.3 x nominal | PASS | trip 828.1 ohm, trip -+3 sigma = 0.884..0.920 x 918.0 ohm; sigma at this point: sigma/mu 0.65 % (mismatch-only MC, n=10, seeds 20..) |
+| FS_RTRIP_SPREAD | pvt | ss/-40/1.08/res_bcs/mhigh | 0.8826 x nominal | 0.7..1.3 x nominal | PASS | trip 1654.6 ohm, trip -+3 sigma = 0.883..0.928 x 1828.1 ohm; sigma at this point: sigma/mu 0.83 % (mismatch-only MC, n=10, seeds 20..) |
 | FS_TRIP | mlow | ss/-40/1.08/res_bcs/mlow | 0.667 x normal | 0.633..0.700 x normal | PASS | mlow trip 828.1 ohm / normal trip 1241.6 ohm |
 | FS_TRIP | mhigh | ss/-40/1.08/res_bcs/mhigh | 1.333 x normal | 1.267..1.400 x normal | PASS | mhigh trip 1654.6 ohm / normal trip 1241.6 ohm |
-| FS_MARGIN | pvt | ss/-40/1.08/res_bcs | 5.957 x | >= 3 x | PASS | intact 91.5 ohm, blown 10151 ohm; trip-3s/intact / blown/trip+3s: normal 13.20/7.96, mlow 8.86/12.00, mhigh 17.55/5.96; sigma/mu (mismatch MC at this point, n=10) % normal 0.92, mlow 0.71, mhigh 0.99 |
-| FS_MARGINAL | pvt | ss/-40/1.08/res_bcs | pass  | pass | PASS | marginal 1178 ohm reads ML/N/MH = 100 |
-| FS_RTRIP_SPREAD | pvt | ff/125/1.32/res_wcs/normal | 1.201 x nominal | 0.7..1.3 x nominal | PASS | trip 1518.5 ohm, trip -+3 sigma = 1.009..1.201 x 1374.4 ohm; sigma at this point: sigma/mu 2.90 % (mismatch-only MC, n=10, seeds 20..) |
-| FS_RTRIP_SPREAD | pvt | ff/125/1.32/res_wcs/mlow | 1.181 x nominal | 0.7..1.3 x nominal | PASS | trip 1016.3 ohm, trip -+3 sigma = 1.034..1.181 x 918.0 ohm; sigma at this point: sigma/mu 2.21 % (mismatch-only MC, n=10, seeds 20..) |
-| FS_RTRIP_SPREAD | pvt | ff/125/1.32/res_wcs/mhigh | 1.218 x nominal | 0.7..1.3 x nominal | PASS | trip 2025.7 ohm, trip -+3 sigma = 0.998..1.218 x 1828.1 ohm; sigma at this point: sigma/mu 3.31 % (mismatch-only MC, n=10, seeds 20..) |
+| FS_MARGIN | pvt | ss/-40/1.08/res_bcs | 5.986 x | >= 3 x | PASS | intact 91.5 ohm, blown 10151 ohm; trip-3s/intact / blown/trip+3s: normal 13.24/7.98, mlow 8.88/12.02, mhigh 17.64/5.99; sigma/mu (mismatch MC at this point, n=10) % normal 0.81, mlow 0.65, mhigh 0.83 |
+| FS_MARGINAL | pvt | ss/-40/1.08/res_bcs | pass | pass | PASS | marginal 1178 ohm reads ML/N/MH = 100 |
+| FS_RTRIP_SPREAD | pvt | ff/125/1.32/res_wcs/normal | 1.169 x nominal | 0.7..1.3 x nominal | PASS | trip 1518.5 ohm, trip -+3 sigma = 1.040..1.169 x 1374.4 ohm; sigma at this point: sigma/mu 1.94 % (mismatch-only MC, n=10, seeds 20..) |
+| FS_RTRIP_SPREAD | pvt | ff/125/1.32/res_wcs/mlow | 1.158 x nominal | 0.7..1.3 x nominal | PASS | trip 1016.3 ohm, trip -+3 sigma = 1.056..1.158 x 918.0 ohm; sigma at this point: sigma/mu 1.54 % (mismatch-only MC, n=10, seeds 20..) |
+| FS_RTRIP_SPREAD | pvt | ff/125/1.32/res_wcs/mhigh | 1.183 x nominal | 0.7..1.3 x nominal | PASS | trip 2025.7 ohm, trip -+3 sigma = 1.033..1.183 x 1828.1 ohm; sigma at this point: sigma/mu 2.26 % (mismatch-only MC, n=10, seeds 20..) |
 | FS_TRIP | mlow | ff/125/1.32/res_wcs/mlow | 0.6693 x normal | 0.633..0.700 x normal | PASS | mlow trip 1016.3 ohm / normal trip 1518.5 ohm |
 | FS_TRIP | mhigh | ff/125/1.32/res_wcs/mhigh | 1.334 x normal | 1.267..1.400 x normal | PASS | mhigh trip 2025.7 ohm / normal trip 1518.5 ohm |
-| FS_MARGIN | pvt | ff/125/1.32/res_wcs | 4.847 x | >= 3 x | PASS | intact 195.8 ohm, blown 12753 ohm; trip-3s/intact / blown/trip+3s: normal 7.08/7.73, mlow 4.85/11.77, mhigh 9.32/5.73; sigma/mu (mismatch MC at this point, n=10) % normal 2.90, mlow 2.21, mhigh 3.31 |
-| FS_MARGINAL | pvt | ff/125/1.32/res_wcs | pass  | pass | PASS | marginal 1468 ohm reads ML/N/MH = 100 |
+| FS_MARGIN | pvt | ff/125/1.32/res_wcs | 4.952 x | >= 3 x | PASS | intact 195.8 ohm, blown 12753 ohm; trip-3s/intact / blown/trip+3s: normal 7.30/7.94, mlow 4.95/12.00, mhigh 9.65/5.90; sigma/mu (mismatch MC at this point, n=10) % normal 1.94, mlow 1.54, mhigh 2.26 |
+| FS_MARGINAL | pvt | ff/125/1.32/res_wcs | pass | pass | PASS | marginal 1468 ohm reads ML/N/MH = 100 |
 | FS_EPB | - | tt/27/1.20 | 5.865 pJ/bit | - | info | bias + fuse sense, worst fuse; decision 10.41 ns after STB; PG at the first sense -83.8 mV from settled; seq-timed reads ML/MH/N intact/blown/marginal = 000 111 100 |
-| FS_IQ | - | tt/27/1.20 | 3.644 uA | - | info | reference 3.635 uA + bias distributor and fuse sense idle (EN=0 after a read) 8.73 nA |
-| FS_EPB | - | ss/-40/1.08 | 5.26 pJ/bit | - | info | bias + fuse sense, worst fuse; decision 13.29 ns after STB; PG at the first sense -49.1 mV from settled; seq-timed reads ML/MH/N intact/blown/marginal = 000 111 100 |
-| FS_IQ | - | ss/-40/1.08 | 4.29 uA | - | info | reference 4.288 uA + bias distributor and fuse sense idle (EN=0 after a read) 2.22 nA |
-| FS_EPB | - | ff/125/1.32 | 7.475 pJ/bit | - | info | bias + fuse sense, worst fuse; decision 10.12 ns after STB; PG at the first sense -133.0 mV from settled; seq-timed reads ML/MH/N intact/blown/marginal = 000 111 100 |
-| FS_IQ | - | ff/125/1.32 | 3.419 uA | - | info | reference 2.974 uA + bias distributor and fuse sense idle (EN=0 after a read) 445.21 nA |
+| FS_IQ | - | tt/27/1.20 | 3.645 uA | - | info | reference 3.636 uA + bias distributor and fuse sense idle (EN=0 after a read) 8.73 nA |
+| FS_EPB | - | ss/-40/1.08 | 5.277 pJ/bit | - | info | bias + fuse sense, worst fuse; decision 13.25 ns after STB; PG at the first sense -49.1 mV from settled; seq-timed reads ML/MH/N intact/blown/marginal = 000 111 100 |
+| FS_IQ | - | ss/-40/1.08 | 4.291 uA | - | info | reference 4.288 uA + bias distributor and fuse sense idle (EN=0 after a read) 2.22 nA |
+| FS_EPB | - | ff/125/1.32 | 7.472 pJ/bit | - | info | bias + fuse sense, worst fuse; decision 10.12 ns after STB; PG at the first sense -133.0 mV from settled; seq-timed reads ML/MH/N intact/blown/marginal = 000 111 100 |
+| FS_IQ | - | ff/125/1.32 | 3.512 uA | - | info | reference 3.067 uA + bias distributor and fuse sense idle (EN=0 after a read) 445.21 nA |
 | LAY_DRC | block | fmux | none errors | <= 0 errors | not built (no layout of the fuse mux yet; the issue "One layout engine for every block; the bias distributor and the fuse mux laid out and signed off") | no layout of fmux yet |
-| LAY_LVS | block | fmux | none  | pass | not built (no layout of the fuse mux yet; the issue "One layout engine for every block; the bias distributor and the fuse mux laid out and signed off") | no layout of fmux yet |
+| LAY_LVS | block | fmux | none | pass | not built (no layout of the fuse mux yet; the issue "One layout engine for every block; the bias distributor and the fuse mux laid out and signed off") | no layout of fmux yet |
 | LAY_DRC | block | fsense | none errors | <= 0 errors | not built (no layout of the fuse-sense comparator yet; the issue "Fuse-sense comparator laid out: DRC, LVS, extracted trip and margins, the input-open fault in layout") | no layout of fsense yet |
-| LAY_LVS | block | fsense | none  | pass | not built (no layout of the fuse-sense comparator yet; the issue "Fuse-sense comparator laid out: DRC, LVS, extracted trip and margins, the input-open fault in layout") | no layout of fsense yet |
+| LAY_LVS | block | fsense | none | pass | not built (no layout of the fuse-sense comparator yet; the issue "Fuse-sense comparator laid out: DRC, LVS, extracted trip and margins, the input-open fault in layout") | no layout of fsense yet |
 | PEX_FMUX | trip | - | missing % of schematic | +-2 % of schematic | not built (no layout of the fuse mux yet; the issue "One layout engine for every block; the bias distributor and the fuse mux laid out and signed off") | no record: nothing in this run measured PEX_FMUX trip (fuse-sense read with the extracted fuse mux in place of its schematic, at tt/27/1.20 and the two extreme short-form points: each trip level against the schematic's) |
-| PEX_FMUX | pex | - | missing  | pass | not built (no layout of the fuse mux yet; the issue "One layout engine for every block; the bias distributor and the fuse mux laid out and signed off") | no record: nothing in this run measured PEX_FMUX pex (fuse-sense read with the extracted fuse mux, same points: FS_MARGIN and FS_MARGINAL met) |
+| PEX_FMUX | pex | - | missing | pass | not built (no layout of the fuse mux yet; the issue "One layout engine for every block; the bias distributor and the fuse mux laid out and signed off") | no record: nothing in this run measured PEX_FMUX pex (fuse-sense read with the extracted fuse mux, same points: FS_MARGIN and FS_MARGINAL met) |
 | PEX_FSENSE | trip | - | missing % of schematic | +-2 % of schematic | not built (no layout of the fuse-sense comparator yet; the issue "Fuse-sense comparator laid out: DRC, LVS, extracted trip and margins, the input-open fault in layout") | no record: nothing in this run measured PEX_FSENSE trip (fuse-sense read from the extracted bias, mux and comparator together, at tt/27/1.20 and the two extreme short-form points: each trip level against the schematic's) |
-| PEX_FSENSE | pex | - | missing  | pass | not built (no layout of the fuse-sense comparator yet; the issue "Fuse-sense comparator laid out: DRC, LVS, extracted trip and margins, the input-open fault in layout") | no record: nothing in this run measured PEX_FSENSE pex (fuse-sense read from the extracted bias, mux and comparator together, same points: FS_MARGIN and FS_MARGINAL met) |
+| PEX_FSENSE | pex | - | missing | pass | not built (no layout of the fuse-sense comparator yet; the issue "Fuse-sense comparator laid out: DRC, LVS, extracted trip and margins, the input-open fault in layout") | no record: nothing in this run measured PEX_FSENSE pex (fuse-sense read from the extracted bias, mux and comparator together, same points: FS_MARGIN and FS_MARGINAL met) |
 
 ## Plots
 

@@ -36,8 +36,9 @@ CLR=1: fb = 0 -> s = 0 -> Q = 0
 T1 and T2 are transmission gates. A local inverter makes `ldb`. The clear goes in through the
 feedback NOR, so it adds no contention path. All NMOS are 0.15u/0.13u and all PMOS are 0.15u/0.3u.
 At 125 C a minimum-length lv NMOS leaks less than a longer one, because of the reverse
-short-channel VTH effect (0.13u: 2.2 nA, 0.5u: 18.7 nA per 0.15u device at ff/125/1.32). A
-longer PMOS leaks less (0.13u: 2.8 nA, 0.3u: 0.9 nA). Speed is not a concern with a 100 ns strobe.
+short-channel VTH effect, and a longer PMOS leaks less (single 0.15u devices of the kit at
+ff/125/1.32, compared when the cell was sized; the cell's idle current at each point is LATCH_IDD
+below). Speed is not a concern with a 100 ns strobe.
 
 ## Bench (one ngspice transient per PVT point, about 89 us)
 1. VDD ramps 0 -> VDD in 1 us, with CLR following VDD up to 2 us. Read Q at 2.5 us: must be 00 (`LATCH_POR`).
@@ -70,7 +71,7 @@ folder on it, so the top level netlists the latch with its bit cell.
 
 ## Planted faults (short form, `-fault`)
 * `tests/cases/latch_write_open.fault`: the T1 write gates never open. Caught by `LATCH_WR`
-  (84/168 bits, every written pattern reads 00), and also by HOLD and TWR, at all 3 points.
+  (every written pattern reads 00), and also by HOLD and TWR, at all 3 points.
 * T2 feedback gates never close (scratch test, no case file), so storage is dynamic.
   `LATCH_WR` fails at ff/125 (bits 0..3 of the walking 1 are lost) and so does `LATCH_HOLD`.
   `LATCH_POR` and `LATCH_CLR` fail at tt and ss. So the hold and clear checks do see a
@@ -85,7 +86,7 @@ folder on it, so the top level netlists the latch with its bit cell.
 * No Monte Carlo and no layout (pre_layout=1 default fringe caps).
 
 
-Written by `make characterize` (flow/characterize.tcl) from the **short form** of commit ff9eb8b (records of 2026-12-17, short.tsv): tt/27/1.20, ss/-40/1.08 and ff/125/1.32.
+Written by `make characterize` (flow/characterize.tcl) from the **short form** of commit 265b16d (records of 2026-12-18, short.tsv): tt/27/1.20, ss/-40/1.08 and ff/125/1.32.
 
 ## Summary against the specification
 
@@ -101,25 +102,25 @@ Written by `make characterize` (flow/characterize.tcl) from the **short form** o
 
 | ID | check | condition | measured | limit | result | note |
 |---|---|---|---|---|---|---|
-| LATCH_WR | pvt | tt/27/1.20 | pass  | pass | PASS | 168/168 bits correct |
-| LATCH_WR | pvt | tt/27/1.20/por | pass  | pass | PASS | por: 8/8 bits correct; read 00, want 00 |
-| LATCH_WR | pvt | tt/27/1.20/hold | pass  | pass | PASS | hold: 8/8 bits correct; read A5, want A5 |
-| LATCH_WR | pvt | tt/27/1.20/clr | pass  | pass | PASS | clr: 8/8 bits correct; read 00, want 00 |
+| LATCH_WR | pvt | tt/27/1.20 | pass | pass | PASS | 168/168 bits correct |
+| LATCH_WR | pvt | tt/27/1.20/por | pass | pass | PASS | por: 8/8 bits correct; read 00, want 00 |
+| LATCH_WR | pvt | tt/27/1.20/hold | pass | pass | PASS | hold: 8/8 bits correct; read A5, want A5 |
+| LATCH_WR | pvt | tt/27/1.20/clr | pass | pass | PASS | clr: 8/8 bits correct; read 00, want 00 |
 | LATCH_TWR | - | tt/27/1.20 | 1.74 ns | - | info | LD rise 10 % to Q at 90 % (rise) / 10 % (fall) of VDD, worst of 8 bits; rise 1.74 ns, fall 1.18 ns |
 | LATCH_IDD | - | tt/27/1.20 | 0.218 nA | - | info | idle, A5 stored, D=LD=CLR=0, mean over 10 us |
-| LATCH_WR | pvt | ss/-40/1.08 | pass  | pass | PASS | 168/168 bits correct |
-| LATCH_WR | pvt | ss/-40/1.08/por | pass  | pass | PASS | por: 8/8 bits correct; read 00, want 00 |
-| LATCH_WR | pvt | ss/-40/1.08/hold | pass  | pass | PASS | hold: 8/8 bits correct; read A5, want A5 |
-| LATCH_WR | pvt | ss/-40/1.08/clr | pass  | pass | PASS | clr: 8/8 bits correct; read 00, want 00 |
+| LATCH_WR | pvt | ss/-40/1.08 | pass | pass | PASS | 168/168 bits correct |
+| LATCH_WR | pvt | ss/-40/1.08/por | pass | pass | PASS | por: 8/8 bits correct; read 00, want 00 |
+| LATCH_WR | pvt | ss/-40/1.08/hold | pass | pass | PASS | hold: 8/8 bits correct; read A5, want A5 |
+| LATCH_WR | pvt | ss/-40/1.08/clr | pass | pass | PASS | clr: 8/8 bits correct; read 00, want 00 |
 | LATCH_TWR | - | ss/-40/1.08 | 2.25 ns | - | info | LD rise 10 % to Q at 90 % (rise) / 10 % (fall) of VDD, worst of 8 bits; rise 2.25 ns, fall 1.59 ns |
 | LATCH_IDD | - | ss/-40/1.08 | 0.0129 nA | - | info | idle, A5 stored, D=LD=CLR=0, mean over 10 us |
-| LATCH_WR | pvt | ff/125/1.32 | pass  | pass | PASS | 168/168 bits correct |
-| LATCH_WR | pvt | ff/125/1.32/por | pass  | pass | PASS | por: 8/8 bits correct; read 00, want 00 |
-| LATCH_WR | pvt | ff/125/1.32/hold | pass  | pass | PASS | hold: 8/8 bits correct; read A5, want A5 |
-| LATCH_WR | pvt | ff/125/1.32/clr | pass  | pass | PASS | clr: 8/8 bits correct; read 00, want 00 |
+| LATCH_WR | pvt | ff/125/1.32 | pass | pass | PASS | 168/168 bits correct |
+| LATCH_WR | pvt | ff/125/1.32/por | pass | pass | PASS | por: 8/8 bits correct; read 00, want 00 |
+| LATCH_WR | pvt | ff/125/1.32/hold | pass | pass | PASS | hold: 8/8 bits correct; read A5, want A5 |
+| LATCH_WR | pvt | ff/125/1.32/clr | pass | pass | PASS | clr: 8/8 bits correct; read 00, want 00 |
 | LATCH_TWR | - | ff/125/1.32 | 1.62 ns | - | info | LD rise 10 % to Q at 90 % (rise) / 10 % (fall) of VDD, worst of 8 bits; rise 1.62 ns, fall 0.972 ns |
 | LATCH_IDD | - | ff/125/1.32 | 77.2 nA | - | info | idle, A5 stored, D=LD=CLR=0, mean over 10 us |
 | LAY_DRC | block | latch | none errors | <= 0 errors | not built (no layout of the shadow latch yet; the issue "Shadow latch laid out: an 8-bit array, DRC, LVS, write/read test on the extracted array") | no layout of latch yet |
-| LAY_LVS | block | latch | none  | pass | not built (no layout of the shadow latch yet; the issue "Shadow latch laid out: an 8-bit array, DRC, LVS, write/read test on the extracted array") | no layout of latch yet |
+| LAY_LVS | block | latch | none | pass | not built (no layout of the shadow latch yet; the issue "Shadow latch laid out: an 8-bit array, DRC, LVS, write/read test on the extracted array") | no layout of latch yet |
 | LATCH_RET | pvt | - | missing ms | >= 10 ms | not built (no retention bench of the latch yet (LD low, every digital input toggling, 10 ms at ff/125/1.32 and fs/125/1.32); the issue "Shadow latch laid out: an 8-bit array, DRC, LVS, write/read test on the extracted array") | no record: nothing in this run measured LATCH_RET pvt (retention: the stored byte held with LD low and every digital input toggling, at ff/125/1.32 and fs/125/1.32) |
-| PEX_LATCH | pex | - | missing  | pass | not built (no layout of the shadow latch yet; the issue "Shadow latch laid out: an 8-bit array, DRC, LVS, write/read test on the extracted array") | no record: nothing in this run measured PEX_LATCH pex (shadow latch array re-simulated from its extracted netlist at tt/27/1.20 and the two extreme short-form points: LATCH_WR met) |
+| PEX_LATCH | pex | - | missing | pass | not built (no layout of the shadow latch yet; the issue "Shadow latch laid out: an 8-bit array, DRC, LVS, write/read test on the extracted array") | no record: nothing in this run measured PEX_LATCH pex (shadow latch array re-simulated from its extracted netlist at tt/27/1.20 and the two extreme short-form points: LATCH_WR met) |

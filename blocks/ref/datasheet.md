@@ -1,7 +1,7 @@
 # Reference (blocks/ref): datasheet
 
 Resistorless all-MOS voltage reference after Zhang et al., "A Novel Low Line Regulation CMOS Voltage Reference Without BJTs and Resistors" (Section II, Fig. 1), sg13_lv devices, VDD 1.08..1.32 V, -40..125 C.
-Written by `make characterize` (flow/characterize.tcl) from the **full form** of commit ff9eb8b (records of 2026-12-17, full_ref.tsv): 5 MOS corners x 3 temperatures x 3 supplies, Monte Carlo of 100 (global + mismatch, seed 12). Paper figures (0.18 um, 1.5-2.5 V, -20..110 C) are comparisons only.
+Written by `make characterize` (flow/characterize.tcl) from the **short form** of commit 265b16d (records of 2026-12-18, short.tsv): tt/27/1.20, ss/-40/1.08 and ff/125/1.32, Monte Carlo of 20 (global + mismatch, seed 12). Paper figures (0.18 um, 1.5-2.5 V, -20..110 C) are comparisons only.
 
 Pins: VDD, VSS, VREF (output, no load but a gate), PBIAS (gate of the PMOS mirror, for the bias distributor), TRIM4..0 (trim code, VDD logic levels; the nominal code is trim_nominal in ref_sizes.spice). Schematic ref.sch, symbol ref.sym, sizes ref_sizes.spice (written by hand/ref_hand.py).
 
@@ -10,18 +10,18 @@ Pins: VDD, VSS, VREF (output, no load but a gate), PBIAS (gate of the PMOS mirro
 | ID | check | typical (tt/27 C) | worst | at | limit | paper | result |
 |---|---|---|---|---|---|---|---|
 | REF_TC | typ | 26.09 ppm/C | 26.09 ppm/C | tt/-40..125/1.20 | <= 50 ppm/C | 18.6096 (TT) | PASS |
-| REF_TC | pvt | 26.09 ppm/C | 90.89 ppm/C | ff/-40..125/1.08 | <= 100 ppm/C | 23.3690 worst (FS) | PASS |
-| REF_TC | mc | - | 58.62 ppm/C | mc/tt/-40..125/1.20/n=100/median | <= 50 ppm/C | not given | FAIL (not yet met: best so far median 52.3 ppm/C over 20 trimmed samples, seed 12, at mc/tt/1.20 (short form, 2026-12-17, the comparator start-up; the sample draw moves with the instances); 58.6 ppm/C over the 100 samples of the full form of ff9eb8b; REF_TC over trimmed MC, median: the one-point PTAT-ratio trim that centres Vref moves TC ~14 ppm/C per % of Vref; the issue "Reference: a trim that holds TC over process and mismatch") |
-| REF_TC | mc-all | - | 180.8 ppm/C | mc/tt/-40..125/1.20/n=100/worst | <= 100 ppm/C | not given | FAIL (not yet met: best so far worst sample 117.0 ppm/C over 20 trimmed samples, seed 12, at mc/tt/1.20 (short form, 2026-12-17, the comparator start-up); 180.8 ppm/C over the 100 samples of the full form of ff9eb8b; REF_TC over trimmed MC, every sample: the trim detunes TC of the outlying samples; the issue "Reference: a trim that holds TC over process and mismatch") |
+| REF_TC | pvt | 26.09 ppm/C | 85.72 ppm/C | ff/-40..125/1.32 | <= 100 ppm/C | 23.3690 worst (FS) | PASS |
+| REF_TC | mc | - | 61.99 ppm/C | mc/tt/-40..125/1.20/n=20/median | <= 50 ppm/C | not given | FAIL (not yet met: best so far median 52.3 ppm/C over 20 trimmed samples, seed 12, at mc/tt/1.20 (short form, 2026-12-17, the comparator start-up; the sample draw moves with the instances); 58.6 ppm/C over the 100 samples of the full form of ff9eb8b; REF_TC over trimmed MC, median: the one-point PTAT-ratio trim that centres Vref moves TC ~14 ppm/C per % of Vref; the issue "Reference: a trim that holds TC over process and mismatch") |
+| REF_TC | mc-all | - | 210.4 ppm/C | mc/tt/-40..125/1.20/n=20/worst | <= 100 ppm/C | not given | FAIL (not yet met: best so far worst sample 117.0 ppm/C over 20 trimmed samples, seed 12, at mc/tt/1.20 (short form, 2026-12-17, the comparator start-up); 180.8 ppm/C over the 100 samples of the full form of ff9eb8b; REF_TC over trimmed MC, every sample: the trim detunes TC of the outlying samples; the issue "Reference: a trim that holds TC over process and mismatch") |
 | REF_LR | typ | 0.1667 mV/V | 0.1667 mV/V | tt/27/1.08..1.32 | <= 1 mV/V | 0.037 (TT) | PASS |
-| REF_LR | pvt | 0.1667 mV/V | 2.711 mV/V | ff/125/1.08..1.32 | <= 3 mV/V | 0.053 worst | PASS |
+| REF_LR | pvt | 0.1667 mV/V | 2.712 mV/V | ff/125/1.08..1.32 | <= 3 mV/V | 0.053 worst | PASS |
 | REF_PSRR100 | typ | -74.78 dB | -74.78 dB | tt/27/1.20 | <= -50 dB | -75.77 (TT, 1.5 V) | PASS |
 | REF_PSRR100 | pvt | -74.78 dB | -48.2 dB | ss/-40/1.08 | <= -40 dB | -70.46 worst (SF) | PASS |
-| REF_TSTART | typ | 14.59 us | 15.92 us | tt/27/1.32/allhigh | <= 20 us | not given | PASS |
-| REF_TSTART | pvt | 14.59 us | 24.99 us | ss/125/1.08/dhigh | <= 50 us | not given | PASS |
+| REF_TSTART | typ | 14.59 us | 14.72 us | tt/27/1.20/zero | <= 20 us | not given | PASS |
+| REF_TSTART | pvt | 14.59 us | 18.59 us | ff/125/1.32/zero | <= 50 us | not given | PASS |
 | REF_VREF | corner | 0 % of tt | -8.213 % of tt | ff/27/1.20 | +-5 % of tt | 958.971 mV (TT), 917.955..999.698 over corners | FAIL (not yet met: best so far -8.22 % of tt at ff/27/1.20 (short form of 21659c1); at the nominal trim code the fast corner lowers Vref (stack -18.1 %, MR1 +8.7 %); the issue "Reference: Vref corner spread within +-5 % at the nominal code, and a trim that reaches every corner") |
-| REF_VREF | mc | - | 0.4336 % | mc/tt/27/1.20/n=100 | <= 2.5 % | 2.27 % (sigma/mu, untrimmed) | PASS |
-| REF_VREF | mcm | - | 1.488 % | mcm/tt/27/1.20/n=100 | <= 2.5 % | 2.27 % (sigma/mu) | PASS |
+| REF_VREF | mc | - | 0.8111 % | mc/tt/27/1.20/n=20 | <= 2.5 % | 2.27 % (sigma/mu, untrimmed) | PASS |
+| REF_VREF | mcm | - | 1.227 % | mcm/tt/27/1.20/n=10 | <= 2.5 % | 2.27 % (sigma/mu) | PASS |
 | REF_HAND | vref | 0.4254 % error | 0.4254 % error | tt/27/1.20 | +-5 % error | not given | PASS |
 | REF_HAND | tc | - | 33.67 ppm/C | hand/-40..125/1.20 | <= 50 ppm/C | not given | PASS |
 | LAY_DRC | block | - | 0 errors | ref | <= 0 errors | not given | PASS |
@@ -32,175 +32,28 @@ Pins: VDD, VSS, VREF (output, no load but a gate), PBIAS (gate of the PMOS mirro
 
 | ID | check | condition | measured | limit | result | note |
 |---|---|---|---|---|---|---|
-| REF_LR | pvt | tt/-40/1.08..1.32 | 1.394 mV/V | <= 3 mV/V | PASS |  |
-| REF_IQ | - | tt/-40/1.08 | 4.242 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_IQ | - | tt/-40/1.20 | 4.329 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_IQ | - | tt/-40/1.32 | 4.429 uA | - | info | reference alone (its share of SUB_IQ) |
 | REF_LR | typ | tt/27/1.08..1.32 | 0.1667 mV/V | <= 1 mV/V | PASS |  |
 | REF_LR | pvt | tt/27/1.08..1.32 | 0.1667 mV/V | <= 3 mV/V | PASS |  |
-| REF_IQ | - | tt/27/1.08 | 3.565 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_IQ | - | tt/27/1.20 | 3.635 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_IQ | - | tt/27/1.32 | 3.715 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_LR | pvt | tt/125/1.08..1.32 | 1.892 mV/V | <= 3 mV/V | PASS |  |
-| REF_IQ | - | tt/125/1.08 | 2.878 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_IQ | - | tt/125/1.20 | 2.934 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_IQ | - | tt/125/1.32 | 2.996 uA | - | info | reference alone (its share of SUB_IQ) |
+| REF_IQ | - | tt/27/1.20 | 3.636 uA | - | info | reference alone (its share of SUB_IQ) |
 | REF_LR | pvt | ss/-40/1.08..1.32 | 2.65 mV/V | <= 3 mV/V | PASS |  |
 | REF_IQ | - | ss/-40/1.08 | 4.288 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_IQ | - | ss/-40/1.20 | 4.365 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_IQ | - | ss/-40/1.32 | 4.458 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_LR | pvt | ss/27/1.08..1.32 | 0.3796 mV/V | <= 3 mV/V | PASS |  |
-| REF_IQ | - | ss/27/1.08 | 3.592 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_IQ | - | ss/27/1.20 | 3.656 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_IQ | - | ss/27/1.32 | 3.729 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_LR | pvt | ss/125/1.08..1.32 | 1.777 mV/V | <= 3 mV/V | PASS |  |
-| REF_IQ | - | ss/125/1.08 | 2.889 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_IQ | - | ss/125/1.20 | 2.938 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_IQ | - | ss/125/1.32 | 2.995 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_LR | pvt | ff/-40/1.08..1.32 | 0.5812 mV/V | <= 3 mV/V | PASS |  |
-| REF_IQ | - | ff/-40/1.08 | 4.153 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_IQ | - | ff/-40/1.20 | 4.245 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_IQ | - | ff/-40/1.32 | 4.346 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_LR | pvt | ff/27/1.08..1.32 | 0.4381 mV/V | <= 3 mV/V | PASS |  |
-| REF_IQ | - | ff/27/1.08 | 3.519 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_IQ | - | ff/27/1.20 | 3.594 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_IQ | - | ff/27/1.32 | 3.675 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_LR | pvt | ff/125/1.08..1.32 | 2.711 mV/V | <= 3 mV/V | PASS |  |
-| REF_IQ | - | ff/125/1.08 | 2.832 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_IQ | - | ff/125/1.20 | 2.899 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_IQ | - | ff/125/1.32 | 2.974 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_LR | pvt | sf/-40/1.08..1.32 | 0.7136 mV/V | <= 3 mV/V | PASS |  |
-| REF_IQ | - | sf/-40/1.08 | 4.258 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_IQ | - | sf/-40/1.20 | 4.348 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_IQ | - | sf/-40/1.32 | 4.45 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_LR | pvt | sf/27/1.08..1.32 | 0.6598 mV/V | <= 3 mV/V | PASS |  |
-| REF_IQ | - | sf/27/1.08 | 3.571 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_IQ | - | sf/27/1.20 | 3.644 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_IQ | - | sf/27/1.32 | 3.725 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_LR | pvt | sf/125/1.08..1.32 | 2.104 mV/V | <= 3 mV/V | PASS |  |
-| REF_IQ | - | sf/125/1.08 | 2.882 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_IQ | - | sf/125/1.20 | 2.939 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_IQ | - | sf/125/1.32 | 3.002 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_LR | pvt | fs/-40/1.08..1.32 | 2.021 mV/V | <= 3 mV/V | PASS |  |
-| REF_IQ | - | fs/-40/1.08 | 4.203 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_IQ | - | fs/-40/1.20 | 4.285 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_IQ | - | fs/-40/1.32 | 4.382 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_LR | pvt | fs/27/1.08..1.32 | 0.303 mV/V | <= 3 mV/V | PASS |  |
-| REF_IQ | - | fs/27/1.08 | 3.549 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_IQ | - | fs/27/1.20 | 3.616 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_IQ | - | fs/27/1.32 | 3.692 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_LR | pvt | fs/125/1.08..1.32 | 1.813 mV/V | <= 3 mV/V | PASS |  |
-| REF_IQ | - | fs/125/1.08 | 2.863 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_IQ | - | fs/125/1.20 | 2.918 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_IQ | - | fs/125/1.32 | 2.98 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_TC | pvt | tt/-40..125/1.08 | 28.03 ppm/C | <= 100 ppm/C | PASS | Vref 0.6241..0.6270 V |
+| REF_LR | pvt | ff/125/1.08..1.32 | 2.712 mV/V | <= 3 mV/V | PASS |  |
+| REF_IQ | - | ff/125/1.32 | 3.067 uA | - | info | reference alone (its share of SUB_IQ) |
 | REF_TC | typ | tt/-40..125/1.20 | 26.09 ppm/C | <= 50 ppm/C | PASS | Vref 0.6244..0.6270 V |
 | REF_TC | pvt | tt/-40..125/1.20 | 26.09 ppm/C | <= 100 ppm/C | PASS | Vref 0.6244..0.6270 V |
-| REF_TC | pvt | tt/-40..125/1.32 | 24.79 ppm/C | <= 100 ppm/C | PASS | Vref 0.6245..0.6271 V |
 | REF_TC | pvt | ss/-40..125/1.08 | 16.19 ppm/C | <= 100 ppm/C | PASS | Vref 0.6762..0.6781 V |
-| REF_TC | pvt | ss/-40..125/1.20 | 19.21 ppm/C | <= 100 ppm/C | PASS | Vref 0.6759..0.6780 V |
-| REF_TC | pvt | ss/-40..125/1.32 | 21.34 ppm/C | <= 100 ppm/C | PASS | Vref 0.6757..0.6780 V |
-| REF_TC | pvt | ff/-40..125/1.08 | 90.89 ppm/C | <= 100 ppm/C | PASS | Vref 0.5669..0.5755 V |
-| REF_TC | pvt | ff/-40..125/1.20 | 88.02 ppm/C | <= 100 ppm/C | PASS | Vref 0.5673..0.5756 V |
 | REF_TC | pvt | ff/-40..125/1.32 | 85.72 ppm/C | <= 100 ppm/C | PASS | Vref 0.5676..0.5757 V |
-| REF_TC | pvt | sf/-40..125/1.08 | 21.24 ppm/C | <= 100 ppm/C | PASS | Vref 0.6476..0.6499 V |
-| REF_TC | pvt | sf/-40..125/1.20 | 19.59 ppm/C | <= 100 ppm/C | PASS | Vref 0.6479..0.6500 V |
-| REF_TC | pvt | sf/-40..125/1.32 | 18.5 ppm/C | <= 100 ppm/C | PASS | Vref 0.6481..0.6501 V |
-| REF_TC | pvt | fs/-40..125/1.08 | 44.56 ppm/C | <= 100 ppm/C | PASS | Vref 0.5994..0.6038 V |
-| REF_TC | pvt | fs/-40..125/1.20 | 42.23 ppm/C | <= 100 ppm/C | PASS | Vref 0.5996..0.6038 V |
-| REF_TC | pvt | fs/-40..125/1.32 | 40.61 ppm/C | <= 100 ppm/C | PASS | Vref 0.5998..0.6038 V |
 | REF_VREF | corner | tt/27/1.20 | 0 % of tt | +-5 % of tt | PASS | Vref = 0.6270 V |
 | REF_VREF | corner | ss/27/1.20 | 8.137 % of tt | +-5 % of tt | FAIL (not yet met: best so far +8.14 % of tt at ss/27/1.20 (short form of 21659c1); at the nominal trim code the slow corner raises Vref: the output stack MN3..MN7 moves it +16.5 %, MR1 -10.2 %; the issue "Reference: Vref corner spread within +-5 % at the nominal code, and a trim that reaches every corner") | Vref = 0.6780 V |
 | REF_VREF | corner | ff/27/1.20 | -8.213 % of tt | +-5 % of tt | FAIL (not yet met: best so far -8.22 % of tt at ff/27/1.20 (short form of 21659c1); at the nominal trim code the fast corner lowers Vref (stack -18.1 %, MR1 +8.7 %); the issue "Reference: Vref corner spread within +-5 % at the nominal code, and a trim that reaches every corner") | Vref = 0.5755 V |
-| REF_VREF | corner | sf/27/1.20 | 3.671 % of tt | +-5 % of tt | PASS | Vref = 0.6500 V |
-| REF_VREF | corner | fs/27/1.20 | -3.721 % of tt | +-5 % of tt | PASS | Vref = 0.6036 V |
-| REF_PSRR100 | pvt | tt/-40/1.08 | -52.15 dB | <= -40 dB | PASS |  |
-| REF_PSRR100 | pvt | tt/-40/1.20 | -57.79 dB | <= -40 dB | PASS |  |
 | REF_PSRR100 | typ | tt/27/1.08 | -78.94 dB | <= -50 dB | PASS |  |
 | REF_PSRR100 | pvt | tt/27/1.08 | -78.94 dB | <= -40 dB | PASS |  |
 | REF_PSRR100 | typ | tt/27/1.20 | -74.78 dB | <= -50 dB | PASS |  |
 | REF_PSRR100 | pvt | tt/27/1.20 | -74.78 dB | <= -40 dB | PASS |  |
-| REF_PSRR100 | pvt | tt/125/1.08 | -51.7 dB | <= -40 dB | PASS |  |
-| REF_PSRR100 | pvt | tt/125/1.20 | -54.68 dB | <= -40 dB | PASS |  |
 | REF_PSRR100 | pvt | ss/-40/1.08 | -48.2 dB | <= -40 dB | PASS |  |
 | REF_PSRR100 | pvt | ss/-40/1.20 | -52.15 dB | <= -40 dB | PASS |  |
-| REF_PSRR100 | pvt | ss/27/1.08 | -60.88 dB | <= -40 dB | PASS |  |
-| REF_PSRR100 | pvt | ss/27/1.20 | -69.79 dB | <= -40 dB | PASS |  |
-| REF_PSRR100 | pvt | ss/125/1.08 | -51.81 dB | <= -40 dB | PASS |  |
-| REF_PSRR100 | pvt | ss/125/1.20 | -55.33 dB | <= -40 dB | PASS |  |
-| REF_PSRR100 | pvt | ff/-40/1.08 | -60.17 dB | <= -40 dB | PASS |  |
-| REF_PSRR100 | pvt | ff/-40/1.20 | -65.38 dB | <= -40 dB | PASS |  |
-| REF_PSRR100 | pvt | ff/27/1.08 | -63.94 dB | <= -40 dB | PASS |  |
-| REF_PSRR100 | pvt | ff/27/1.20 | -67.19 dB | <= -40 dB | PASS |  |
 | REF_PSRR100 | pvt | ff/125/1.08 | -49.11 dB | <= -40 dB | PASS |  |
 | REF_PSRR100 | pvt | ff/125/1.20 | -51.43 dB | <= -40 dB | PASS |  |
-| REF_PSRR100 | pvt | sf/-40/1.08 | -57.54 dB | <= -40 dB | PASS |  |
-| REF_PSRR100 | pvt | sf/-40/1.20 | -63.65 dB | <= -40 dB | PASS |  |
-| REF_PSRR100 | pvt | sf/27/1.08 | -61.01 dB | <= -40 dB | PASS |  |
-| REF_PSRR100 | pvt | sf/27/1.20 | -63.81 dB | <= -40 dB | PASS |  |
-| REF_PSRR100 | pvt | sf/125/1.08 | -50.51 dB | <= -40 dB | PASS |  |
-| REF_PSRR100 | pvt | sf/125/1.20 | -53.82 dB | <= -40 dB | PASS |  |
-| REF_PSRR100 | pvt | fs/-40/1.08 | -49.09 dB | <= -40 dB | PASS |  |
-| REF_PSRR100 | pvt | fs/-40/1.20 | -54.55 dB | <= -40 dB | PASS |  |
-| REF_PSRR100 | pvt | fs/27/1.08 | -64.06 dB | <= -40 dB | PASS |  |
-| REF_PSRR100 | pvt | fs/27/1.20 | -71.52 dB | <= -40 dB | PASS |  |
-| REF_PSRR100 | pvt | fs/125/1.08 | -52.37 dB | <= -40 dB | PASS |  |
-| REF_PSRR100 | pvt | fs/125/1.20 | -54.97 dB | <= -40 dB | PASS |  |
-| REF_TSTART | pvt | tt/-40/1.08/ramp1us | 13.88 us | <= 50 us | PASS | ramp1us |
-| REF_TSTART | pvt | tt/-40/1.08/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
-| REF_TSTART | pvt | tt/-40/1.08/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | tt/-40/1.08/zero | 14.08 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | tt/-40/1.08/halfon | 13.33 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | tt/-40/1.08/vrefhigh | 13.34 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | tt/-40/1.08/dhigh | 13.24 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | tt/-40/1.08/shigh | 13.97 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | tt/-40/1.08/khigh | 12.83 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | tt/-40/1.08/allhigh | 9.246 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | tt/-40/1.08/dip50us | 9.136 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | tt/-40/1.20/ramp1us | 12.64 us | <= 50 us | PASS | ramp1us |
-| REF_TSTART | pvt | tt/-40/1.20/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
-| REF_TSTART | pvt | tt/-40/1.20/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | tt/-40/1.20/zero | 12.76 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | tt/-40/1.20/halfon | 11.88 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | tt/-40/1.20/vrefhigh | 10.97 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | tt/-40/1.20/dhigh | 10.94 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | tt/-40/1.20/shigh | 12.66 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | tt/-40/1.20/khigh | 11.39 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | tt/-40/1.20/allhigh | 11.17 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | tt/-40/1.20/dip50us | 10.76 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | tt/-40/1.32/ramp1us | 12.6 us | <= 50 us | PASS | ramp1us |
-| REF_TSTART | pvt | tt/-40/1.32/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
-| REF_TSTART | pvt | tt/-40/1.32/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | tt/-40/1.32/zero | 12.62 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | tt/-40/1.32/halfon | 11.49 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | tt/-40/1.32/vrefhigh | 12.34 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | tt/-40/1.32/dhigh | 12.28 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | tt/-40/1.32/shigh | 12.6 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | tt/-40/1.32/khigh | 10.7 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | tt/-40/1.32/allhigh | 13.19 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | tt/-40/1.32/dip50us | 10.34 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | typ | tt/27/1.08/ramp1us | 15.16 us | <= 20 us | PASS | ramp1us |
-| REF_TSTART | pvt | tt/27/1.08/ramp1us | 15.16 us | <= 50 us | PASS | ramp1us |
-| REF_TSTART | typ | tt/27/1.08/ramp1ms | 0 us | <= 20 us | PASS | ramp1ms |
-| REF_TSTART | pvt | tt/27/1.08/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
-| REF_TSTART | typ | tt/27/1.08/ramp10ms | 0 us | <= 20 us | PASS | ramp10ms |
-| REF_TSTART | pvt | tt/27/1.08/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | typ | tt/27/1.08/zero | 15.39 us | <= 20 us | PASS | zero |
-| REF_TSTART | pvt | tt/27/1.08/zero | 15.39 us | <= 50 us | PASS | zero |
-| REF_TSTART | typ | tt/27/1.08/halfon | 14.57 us | <= 20 us | PASS | halfon |
-| REF_TSTART | pvt | tt/27/1.08/halfon | 14.57 us | <= 50 us | PASS | halfon |
-| REF_TSTART | typ | tt/27/1.08/vrefhigh | 15.15 us | <= 20 us | PASS | vrefhigh |
-| REF_TSTART | pvt | tt/27/1.08/vrefhigh | 15.15 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | typ | tt/27/1.08/dhigh | 15.31 us | <= 20 us | PASS | dhigh |
-| REF_TSTART | pvt | tt/27/1.08/dhigh | 15.31 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | typ | tt/27/1.08/shigh | 15.26 us | <= 20 us | PASS | shigh |
-| REF_TSTART | pvt | tt/27/1.08/shigh | 15.26 us | <= 50 us | PASS | shigh |
-| REF_TSTART | typ | tt/27/1.08/khigh | 14.19 us | <= 20 us | PASS | khigh |
-| REF_TSTART | pvt | tt/27/1.08/khigh | 14.19 us | <= 50 us | PASS | khigh |
-| REF_TSTART | typ | tt/27/1.08/allhigh | 15.04 us | <= 20 us | PASS | allhigh |
-| REF_TSTART | pvt | tt/27/1.08/allhigh | 15.04 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | typ | tt/27/1.08/dip50us | 13.47 us | <= 20 us | PASS | dip50us |
-| REF_TSTART | pvt | tt/27/1.08/dip50us | 13.47 us | <= 50 us | PASS | dip50us |
 | REF_TSTART | typ | tt/27/1.20/ramp1us | 14.59 us | <= 20 us | PASS | ramp1us |
 | REF_TSTART | pvt | tt/27/1.20/ramp1us | 14.59 us | <= 50 us | PASS | ramp1us |
 | REF_TSTART | typ | tt/27/1.20/ramp1ms | 0 us | <= 20 us | PASS | ramp1ms |
@@ -223,61 +76,6 @@ Pins: VDD, VSS, VREF (output, no load but a gate), PBIAS (gate of the PMOS mirro
 | REF_TSTART | pvt | tt/27/1.20/allhigh | 14.63 us | <= 50 us | PASS | allhigh |
 | REF_TSTART | typ | tt/27/1.20/dip50us | 12.96 us | <= 20 us | PASS | dip50us |
 | REF_TSTART | pvt | tt/27/1.20/dip50us | 12.96 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | typ | tt/27/1.32/ramp1us | 15.1 us | <= 20 us | PASS | ramp1us |
-| REF_TSTART | pvt | tt/27/1.32/ramp1us | 15.1 us | <= 50 us | PASS | ramp1us |
-| REF_TSTART | typ | tt/27/1.32/ramp1ms | 0 us | <= 20 us | PASS | ramp1ms |
-| REF_TSTART | pvt | tt/27/1.32/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
-| REF_TSTART | typ | tt/27/1.32/ramp10ms | 0 us | <= 20 us | PASS | ramp10ms |
-| REF_TSTART | pvt | tt/27/1.32/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | typ | tt/27/1.32/zero | 15.15 us | <= 20 us | PASS | zero |
-| REF_TSTART | pvt | tt/27/1.32/zero | 15.15 us | <= 50 us | PASS | zero |
-| REF_TSTART | typ | tt/27/1.32/halfon | 13.59 us | <= 20 us | PASS | halfon |
-| REF_TSTART | pvt | tt/27/1.32/halfon | 13.59 us | <= 50 us | PASS | halfon |
-| REF_TSTART | typ | tt/27/1.32/vrefhigh | 14.73 us | <= 20 us | PASS | vrefhigh |
-| REF_TSTART | pvt | tt/27/1.32/vrefhigh | 14.73 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | typ | tt/27/1.32/dhigh | 14.78 us | <= 20 us | PASS | dhigh |
-| REF_TSTART | pvt | tt/27/1.32/dhigh | 14.78 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | typ | tt/27/1.32/shigh | 15.1 us | <= 20 us | PASS | shigh |
-| REF_TSTART | pvt | tt/27/1.32/shigh | 15.1 us | <= 50 us | PASS | shigh |
-| REF_TSTART | typ | tt/27/1.32/khigh | 12.8 us | <= 20 us | PASS | khigh |
-| REF_TSTART | pvt | tt/27/1.32/khigh | 12.8 us | <= 50 us | PASS | khigh |
-| REF_TSTART | typ | tt/27/1.32/allhigh | 15.92 us | <= 20 us | PASS | allhigh |
-| REF_TSTART | pvt | tt/27/1.32/allhigh | 15.92 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | typ | tt/27/1.32/dip50us | 12.79 us | <= 20 us | PASS | dip50us |
-| REF_TSTART | pvt | tt/27/1.32/dip50us | 12.79 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | tt/125/1.08/ramp1us | 18.16 us | <= 50 us | PASS | ramp1us |
-| REF_TSTART | pvt | tt/125/1.08/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
-| REF_TSTART | pvt | tt/125/1.08/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | tt/125/1.08/zero | 18.41 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | tt/125/1.08/halfon | 17.53 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | tt/125/1.08/vrefhigh | 17.96 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | tt/125/1.08/dhigh | 22.41 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | tt/125/1.08/shigh | 18.27 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | tt/125/1.08/khigh | 14.42 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | tt/125/1.08/allhigh | 19.43 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | tt/125/1.08/dip50us | 17.83 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | tt/125/1.20/ramp1us | 18.11 us | <= 50 us | PASS | ramp1us |
-| REF_TSTART | pvt | tt/125/1.20/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
-| REF_TSTART | pvt | tt/125/1.20/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | tt/125/1.20/zero | 18.27 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | tt/125/1.20/halfon | 17.03 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | tt/125/1.20/vrefhigh | 18.31 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | tt/125/1.20/dhigh | 19.56 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | tt/125/1.20/shigh | 18.15 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | tt/125/1.20/khigh | 13.15 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | tt/125/1.20/allhigh | 20.38 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | tt/125/1.20/dip50us | 17.65 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | tt/125/1.32/ramp1us | 18.35 us | <= 50 us | PASS | ramp1us |
-| REF_TSTART | pvt | tt/125/1.32/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
-| REF_TSTART | pvt | tt/125/1.32/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | tt/125/1.32/zero | 18.44 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | tt/125/1.32/halfon | 16.78 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | tt/125/1.32/vrefhigh | 16.11 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | tt/125/1.32/dhigh | 17 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | tt/125/1.32/shigh | 18.33 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | tt/125/1.32/khigh | 17.03 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | tt/125/1.32/allhigh | 18.53 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | tt/125/1.32/dip50us | 17.84 us | <= 50 us | PASS | dip50us |
 | REF_TSTART | pvt | ss/-40/1.08/ramp1us | 16.6 us | <= 50 us | PASS | ramp1us |
 | REF_TSTART | pvt | ss/-40/1.08/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
 | REF_TSTART | pvt | ss/-40/1.08/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
@@ -289,182 +87,6 @@ Pins: VDD, VSS, VREF (output, no load but a gate), PBIAS (gate of the PMOS mirro
 | REF_TSTART | pvt | ss/-40/1.08/khigh | 13.1 us | <= 50 us | PASS | khigh |
 | REF_TSTART | pvt | ss/-40/1.08/allhigh | 7.655 us | <= 50 us | PASS | allhigh |
 | REF_TSTART | pvt | ss/-40/1.08/dip50us | 11.28 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | ss/-40/1.20/ramp1us | 14.09 us | <= 50 us | PASS | ramp1us |
-| REF_TSTART | pvt | ss/-40/1.20/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
-| REF_TSTART | pvt | ss/-40/1.20/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | ss/-40/1.20/zero | 14.18 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | ss/-40/1.20/halfon | 13.35 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | ss/-40/1.20/vrefhigh | 13.92 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | ss/-40/1.20/dhigh | 13.78 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | ss/-40/1.20/shigh | 14.05 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | ss/-40/1.20/khigh | 12.94 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | ss/-40/1.20/allhigh | 9.499 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | ss/-40/1.20/dip50us | 9.532 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | ss/-40/1.32/ramp1us | 12.87 us | <= 50 us | PASS | ramp1us |
-| REF_TSTART | pvt | ss/-40/1.32/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
-| REF_TSTART | pvt | ss/-40/1.32/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | ss/-40/1.32/zero | 12.87 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | ss/-40/1.32/halfon | 11.91 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | ss/-40/1.32/vrefhigh | 11.59 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | ss/-40/1.32/dhigh | 11.52 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | ss/-40/1.32/shigh | 12.81 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | ss/-40/1.32/khigh | 11.44 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | ss/-40/1.32/allhigh | 11.05 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | ss/-40/1.32/dip50us | 10.49 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | ss/27/1.08/ramp1us | 17.36 us | <= 50 us | PASS | ramp1us |
-| REF_TSTART | pvt | ss/27/1.08/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
-| REF_TSTART | pvt | ss/27/1.08/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | ss/27/1.08/zero | 17.57 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | ss/27/1.08/halfon | 16.59 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | ss/27/1.08/vrefhigh | 17.77 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | ss/27/1.08/dhigh | 17.73 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | ss/27/1.08/shigh | 17.36 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | ss/27/1.08/khigh | 15.9 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | ss/27/1.08/allhigh | 11.73 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | ss/27/1.08/dip50us | 13.12 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | ss/27/1.20/ramp1us | 15.51 us | <= 50 us | PASS | ramp1us |
-| REF_TSTART | pvt | ss/27/1.20/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
-| REF_TSTART | pvt | ss/27/1.20/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | ss/27/1.20/zero | 15.62 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | ss/27/1.20/halfon | 14.69 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | ss/27/1.20/vrefhigh | 15.76 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | ss/27/1.20/dhigh | 15.75 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | ss/27/1.20/shigh | 15.47 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | ss/27/1.20/khigh | 14.3 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | ss/27/1.20/allhigh | 15.75 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | ss/27/1.20/dip50us | 10.15 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | ss/27/1.32/ramp1us | 14.83 us | <= 50 us | PASS | ramp1us |
-| REF_TSTART | pvt | ss/27/1.32/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
-| REF_TSTART | pvt | ss/27/1.32/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | ss/27/1.32/zero | 14.89 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | ss/27/1.32/halfon | 13.77 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | ss/27/1.32/vrefhigh | 13.38 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | ss/27/1.32/dhigh | 13.51 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | ss/27/1.32/shigh | 14.8 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | ss/27/1.32/khigh | 13.34 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | ss/27/1.32/allhigh | 14.86 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | ss/27/1.32/dip50us | 12.79 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | ss/125/1.08/ramp1us | 19.12 us | <= 50 us | PASS | ramp1us |
-| REF_TSTART | pvt | ss/125/1.08/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
-| REF_TSTART | pvt | ss/125/1.08/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | ss/125/1.08/zero | 19.35 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | ss/125/1.08/halfon | 18.41 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | ss/125/1.08/vrefhigh | 22 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | ss/125/1.08/dhigh | 24.99 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | ss/125/1.08/shigh | 19.16 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | ss/125/1.08/khigh | 15.2 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | ss/125/1.08/allhigh | 19.02 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | ss/125/1.08/dip50us | 18 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | ss/125/1.20/ramp1us | 18.46 us | <= 50 us | PASS | ramp1us |
-| REF_TSTART | pvt | ss/125/1.20/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
-| REF_TSTART | pvt | ss/125/1.20/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | ss/125/1.20/zero | 18.6 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | ss/125/1.20/halfon | 17.53 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | ss/125/1.20/vrefhigh | 17.28 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | ss/125/1.20/dhigh | 19.67 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | ss/125/1.20/shigh | 18.45 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | ss/125/1.20/khigh | 14.02 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | ss/125/1.20/allhigh | 20.69 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | ss/125/1.20/dip50us | 17.47 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | ss/125/1.32/ramp1us | 18.51 us | <= 50 us | PASS | ramp1us |
-| REF_TSTART | pvt | ss/125/1.32/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
-| REF_TSTART | pvt | ss/125/1.32/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | ss/125/1.32/zero | 18.57 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | ss/125/1.32/halfon | 17.04 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | ss/125/1.32/vrefhigh | 18.04 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | ss/125/1.32/dhigh | 19.26 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | ss/125/1.32/shigh | 18.45 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | ss/125/1.32/khigh | 13.01 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | ss/125/1.32/allhigh | 18.58 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | ss/125/1.32/dip50us | 17.26 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | ff/-40/1.08/ramp1us | 12.47 us | <= 50 us | PASS | ramp1us |
-| REF_TSTART | pvt | ff/-40/1.08/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
-| REF_TSTART | pvt | ff/-40/1.08/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | ff/-40/1.08/zero | 12.69 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | ff/-40/1.08/halfon | 11.92 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | ff/-40/1.08/vrefhigh | 10.44 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | ff/-40/1.08/dhigh | 10.43 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | ff/-40/1.08/shigh | 12.6 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | ff/-40/1.08/khigh | 11.43 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | ff/-40/1.08/allhigh | 11.14 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | ff/-40/1.08/dip50us | 11.02 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | ff/-40/1.20/ramp1us | 13.27 us | <= 50 us | PASS | ramp1us |
-| REF_TSTART | pvt | ff/-40/1.20/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
-| REF_TSTART | pvt | ff/-40/1.20/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | ff/-40/1.20/zero | 13.43 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | ff/-40/1.20/halfon | 11.52 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | ff/-40/1.20/vrefhigh | 12.4 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | ff/-40/1.20/dhigh | 12.41 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | ff/-40/1.20/shigh | 13.36 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | ff/-40/1.20/khigh | 10.76 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | ff/-40/1.20/allhigh | 13.5 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | ff/-40/1.20/dip50us | 10.69 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | ff/-40/1.32/ramp1us | 14.62 us | <= 50 us | PASS | ramp1us |
-| REF_TSTART | pvt | ff/-40/1.32/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
-| REF_TSTART | pvt | ff/-40/1.32/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | ff/-40/1.32/zero | 14.65 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | ff/-40/1.32/halfon | 13.36 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | ff/-40/1.32/vrefhigh | 11.89 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | ff/-40/1.32/dhigh | 11.91 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | ff/-40/1.32/shigh | 14.62 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | ff/-40/1.32/khigh | 10.43 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | ff/-40/1.32/allhigh | 12.84 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | ff/-40/1.32/dip50us | 11.11 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | ff/27/1.08/ramp1us | 14.35 us | <= 50 us | PASS | ramp1us |
-| REF_TSTART | pvt | ff/27/1.08/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
-| REF_TSTART | pvt | ff/27/1.08/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | ff/27/1.08/zero | 14.59 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | ff/27/1.08/halfon | 13.68 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | ff/27/1.08/vrefhigh | 12.13 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | ff/27/1.08/dhigh | 12.51 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | ff/27/1.08/shigh | 14.51 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | ff/27/1.08/khigh | 13.31 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | ff/27/1.08/allhigh | 14.36 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | ff/27/1.08/dip50us | 13.24 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | ff/27/1.20/ramp1us | 16.26 us | <= 50 us | PASS | ramp1us |
-| REF_TSTART | pvt | ff/27/1.20/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
-| REF_TSTART | pvt | ff/27/1.20/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | ff/27/1.20/zero | 16.43 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | ff/27/1.20/halfon | 13.57 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | ff/27/1.20/vrefhigh | 14.82 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | ff/27/1.20/dhigh | 14.99 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | ff/27/1.20/shigh | 16.32 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | ff/27/1.20/khigh | 12.88 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | ff/27/1.20/allhigh | 16.28 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | ff/27/1.20/dip50us | 13.26 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | ff/27/1.32/ramp1us | 17.95 us | <= 50 us | PASS | ramp1us |
-| REF_TSTART | pvt | ff/27/1.32/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
-| REF_TSTART | pvt | ff/27/1.32/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | ff/27/1.32/zero | 18.01 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | ff/27/1.32/halfon | 13.73 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | ff/27/1.32/vrefhigh | 14.34 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | ff/27/1.32/dhigh | 14.56 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | ff/27/1.32/shigh | 17.94 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | ff/27/1.32/khigh | 12.65 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | ff/27/1.32/allhigh | 15.63 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | ff/27/1.32/dip50us | 16.58 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | ff/125/1.08/ramp1us | 18.15 us | <= 50 us | PASS | ramp1us |
-| REF_TSTART | pvt | ff/125/1.08/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
-| REF_TSTART | pvt | ff/125/1.08/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | ff/125/1.08/zero | 18.42 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | ff/125/1.08/halfon | 17.35 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | ff/125/1.08/vrefhigh | 16.72 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | ff/125/1.08/dhigh | 19.29 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | ff/125/1.08/shigh | 18.3 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | ff/125/1.08/khigh | 14 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | ff/125/1.08/allhigh | 19.93 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | ff/125/1.08/dip50us | 18.3 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | ff/125/1.20/ramp1us | 18.29 us | <= 50 us | PASS | ramp1us |
-| REF_TSTART | pvt | ff/125/1.20/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
-| REF_TSTART | pvt | ff/125/1.20/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | ff/125/1.20/zero | 18.46 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | ff/125/1.20/halfon | 17.1 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | ff/125/1.20/vrefhigh | 16.66 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | ff/125/1.20/dhigh | 17.52 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | ff/125/1.20/shigh | 18.36 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | ff/125/1.20/khigh | 12.92 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | ff/125/1.20/allhigh | 18.95 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | ff/125/1.20/dip50us | 18.36 us | <= 50 us | PASS | dip50us |
 | REF_TSTART | pvt | ff/125/1.32/ramp1us | 18.48 us | <= 50 us | PASS | ramp1us |
 | REF_TSTART | pvt | ff/125/1.32/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
 | REF_TSTART | pvt | ff/125/1.32/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
@@ -475,246 +97,24 @@ Pins: VDD, VSS, VREF (output, no load but a gate), PBIAS (gate of the PMOS mirro
 | REF_TSTART | pvt | ff/125/1.32/shigh | 18.5 us | <= 50 us | PASS | shigh |
 | REF_TSTART | pvt | ff/125/1.32/khigh | 16.3 us | <= 50 us | PASS | khigh |
 | REF_TSTART | pvt | ff/125/1.32/allhigh | 16.62 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | ff/125/1.32/dip50us | 18.5 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | sf/-40/1.08/ramp1us | 13.7 us | <= 50 us | PASS | ramp1us |
-| REF_TSTART | pvt | sf/-40/1.08/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
-| REF_TSTART | pvt | sf/-40/1.08/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | sf/-40/1.08/zero | 13.9 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | sf/-40/1.08/halfon | 13.07 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | sf/-40/1.08/vrefhigh | 13.85 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | sf/-40/1.08/dhigh | 13.7 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | sf/-40/1.08/shigh | 13.81 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | sf/-40/1.08/khigh | 12.58 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | sf/-40/1.08/allhigh | 9.498 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | sf/-40/1.08/dip50us | 11.3 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | sf/-40/1.20/ramp1us | 12.52 us | <= 50 us | PASS | ramp1us |
-| REF_TSTART | pvt | sf/-40/1.20/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
-| REF_TSTART | pvt | sf/-40/1.20/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | sf/-40/1.20/zero | 12.63 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | sf/-40/1.20/halfon | 11.68 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | sf/-40/1.20/vrefhigh | 11.43 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | sf/-40/1.20/dhigh | 11.37 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | sf/-40/1.20/shigh | 12.53 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | sf/-40/1.20/khigh | 11.35 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | sf/-40/1.20/allhigh | 11.48 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | sf/-40/1.20/dip50us | 10.9 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | sf/-40/1.32/ramp1us | 12.47 us | <= 50 us | PASS | ramp1us |
-| REF_TSTART | pvt | sf/-40/1.32/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
-| REF_TSTART | pvt | sf/-40/1.32/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | sf/-40/1.32/zero | 12.53 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | sf/-40/1.32/halfon | 11.19 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | sf/-40/1.32/vrefhigh | 12.48 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | sf/-40/1.32/dhigh | 12.4 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | sf/-40/1.32/shigh | 12.48 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | sf/-40/1.32/khigh | 10.78 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | sf/-40/1.32/allhigh | 13.26 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | sf/-40/1.32/dip50us | 10.49 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | sf/27/1.08/ramp1us | 14.95 us | <= 50 us | PASS | ramp1us |
-| REF_TSTART | pvt | sf/27/1.08/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
-| REF_TSTART | pvt | sf/27/1.08/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | sf/27/1.08/zero | 15.17 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | sf/27/1.08/halfon | 14.28 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | sf/27/1.08/vrefhigh | 15.55 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | sf/27/1.08/dhigh | 15.73 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | sf/27/1.08/shigh | 15.04 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | sf/27/1.08/khigh | 13.88 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | sf/27/1.08/allhigh | 16.03 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | sf/27/1.08/dip50us | 13.66 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | sf/27/1.20/ramp1us | 14.4 us | <= 50 us | PASS | ramp1us |
-| REF_TSTART | pvt | sf/27/1.20/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
-| REF_TSTART | pvt | sf/27/1.20/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | sf/27/1.20/zero | 14.53 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | sf/27/1.20/halfon | 13.45 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | sf/27/1.20/vrefhigh | 13.09 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | sf/27/1.20/dhigh | 13.3 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | sf/27/1.20/shigh | 14.43 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | sf/27/1.20/khigh | 13.26 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | sf/27/1.20/allhigh | 14.89 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | sf/27/1.20/dip50us | 13.07 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | sf/27/1.32/ramp1us | 14.94 us | <= 50 us | PASS | ramp1us |
-| REF_TSTART | pvt | sf/27/1.32/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
-| REF_TSTART | pvt | sf/27/1.32/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | sf/27/1.32/zero | 15.02 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | sf/27/1.32/halfon | 13.21 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | sf/27/1.32/vrefhigh | 14.75 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | sf/27/1.32/dhigh | 14.81 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | sf/27/1.32/shigh | 14.94 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | sf/27/1.32/khigh | 12.96 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | sf/27/1.32/allhigh | 15.8 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | sf/27/1.32/dip50us | 12.99 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | sf/125/1.08/ramp1us | 17.87 us | <= 50 us | PASS | ramp1us |
-| REF_TSTART | pvt | sf/125/1.08/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
-| REF_TSTART | pvt | sf/125/1.08/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | sf/125/1.08/zero | 18.12 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | sf/125/1.08/halfon | 17.2 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | sf/125/1.08/vrefhigh | 21.62 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | sf/125/1.08/dhigh | 20.66 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | sf/125/1.08/shigh | 17.99 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | sf/125/1.08/khigh | 15.98 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | sf/125/1.08/allhigh | 20.7 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | sf/125/1.08/dip50us | 17.83 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | sf/125/1.20/ramp1us | 17.94 us | <= 50 us | PASS | ramp1us |
-| REF_TSTART | pvt | sf/125/1.20/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
-| REF_TSTART | pvt | sf/125/1.20/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | sf/125/1.20/zero | 18.11 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | sf/125/1.20/halfon | 16.71 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | sf/125/1.20/vrefhigh | 18.73 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | sf/125/1.20/dhigh | 19.58 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | sf/125/1.20/shigh | 18 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | sf/125/1.20/khigh | 14.42 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | sf/125/1.20/allhigh | 21.9 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | sf/125/1.20/dip50us | 17.77 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | sf/125/1.32/ramp1us | 18.3 us | <= 50 us | PASS | ramp1us |
-| REF_TSTART | pvt | sf/125/1.32/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
-| REF_TSTART | pvt | sf/125/1.32/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | sf/125/1.32/zero | 18.41 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | sf/125/1.32/halfon | 16.38 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | sf/125/1.32/vrefhigh | 16.35 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | sf/125/1.32/dhigh | 16.73 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | sf/125/1.32/shigh | 18.3 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | sf/125/1.32/khigh | 13 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | sf/125/1.32/allhigh | 18.12 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | sf/125/1.32/dip50us | 18.08 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | fs/-40/1.08/ramp1us | 14.09 us | <= 50 us | PASS | ramp1us |
-| REF_TSTART | pvt | fs/-40/1.08/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
-| REF_TSTART | pvt | fs/-40/1.08/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | fs/-40/1.08/zero | 14.28 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | fs/-40/1.08/halfon | 13.6 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | fs/-40/1.08/vrefhigh | 12.83 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | fs/-40/1.08/dhigh | 12.74 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | fs/-40/1.08/shigh | 14.16 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | fs/-40/1.08/khigh | 13.12 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | fs/-40/1.08/allhigh | 9.525 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | fs/-40/1.08/dip50us | 9.67 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | fs/-40/1.20/ramp1us | 12.81 us | <= 50 us | PASS | ramp1us |
-| REF_TSTART | pvt | fs/-40/1.20/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
-| REF_TSTART | pvt | fs/-40/1.20/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | fs/-40/1.20/zero | 12.9 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | fs/-40/1.20/halfon | 12.1 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | fs/-40/1.20/vrefhigh | 10.59 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | fs/-40/1.20/dhigh | 10.51 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | fs/-40/1.20/shigh | 12.8 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | fs/-40/1.20/khigh | 11.58 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | fs/-40/1.20/allhigh | 10.94 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | fs/-40/1.20/dip50us | 10.62 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | fs/-40/1.32/ramp1us | 12.8 us | <= 50 us | PASS | ramp1us |
-| REF_TSTART | pvt | fs/-40/1.32/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
-| REF_TSTART | pvt | fs/-40/1.32/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | fs/-40/1.32/zero | 12.84 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | fs/-40/1.32/halfon | 11.75 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | fs/-40/1.32/vrefhigh | 12.21 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | fs/-40/1.32/dhigh | 12.13 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | fs/-40/1.32/shigh | 12.76 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | fs/-40/1.32/khigh | 10.91 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | fs/-40/1.32/allhigh | 13.14 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | fs/-40/1.32/dip50us | 10.24 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | fs/27/1.08/ramp1us | 15.41 us | <= 50 us | PASS | ramp1us |
-| REF_TSTART | pvt | fs/27/1.08/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
-| REF_TSTART | pvt | fs/27/1.08/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | fs/27/1.08/zero | 15.63 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | fs/27/1.08/halfon | 14.87 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | fs/27/1.08/vrefhigh | 14.76 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | fs/27/1.08/dhigh | 14.84 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | fs/27/1.08/shigh | 15.5 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | fs/27/1.08/khigh | 14.45 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | fs/27/1.08/allhigh | 14.66 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | fs/27/1.08/dip50us | 9.921 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | fs/27/1.20/ramp1us | 14.77 us | <= 50 us | PASS | ramp1us |
-| REF_TSTART | pvt | fs/27/1.20/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
-| REF_TSTART | pvt | fs/27/1.20/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | fs/27/1.20/zero | 14.88 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | fs/27/1.20/halfon | 13.96 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | fs/27/1.20/vrefhigh | 12.39 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | fs/27/1.20/dhigh | 12.58 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | fs/27/1.20/shigh | 14.79 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | fs/27/1.20/khigh | 13.43 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | fs/27/1.20/allhigh | 14.42 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | fs/27/1.20/dip50us | 12.87 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | fs/27/1.32/ramp1us | 15.31 us | <= 50 us | PASS | ramp1us |
-| REF_TSTART | pvt | fs/27/1.32/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
-| REF_TSTART | pvt | fs/27/1.32/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | fs/27/1.32/zero | 15.37 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | fs/27/1.32/halfon | 13.92 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | fs/27/1.32/vrefhigh | 14.68 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | fs/27/1.32/dhigh | 14.71 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | fs/27/1.32/shigh | 15.25 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | fs/27/1.32/khigh | 12.87 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | fs/27/1.32/allhigh | 15.96 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | fs/27/1.32/dip50us | 12.61 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | fs/125/1.08/ramp1us | 18.57 us | <= 50 us | PASS | ramp1us |
-| REF_TSTART | pvt | fs/125/1.08/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
-| REF_TSTART | pvt | fs/125/1.08/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | fs/125/1.08/zero | 18.81 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | fs/125/1.08/halfon | 17.96 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | fs/125/1.08/vrefhigh | 18.05 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | fs/125/1.08/dhigh | 22.38 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | fs/125/1.08/shigh | 18.66 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | fs/125/1.08/khigh | 13.28 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | fs/125/1.08/allhigh | 18.58 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | fs/125/1.08/dip50us | 17.89 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | fs/125/1.20/ramp1us | 18.36 us | <= 50 us | PASS | ramp1us |
-| REF_TSTART | pvt | fs/125/1.20/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
-| REF_TSTART | pvt | fs/125/1.20/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | fs/125/1.20/zero | 18.52 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | fs/125/1.20/halfon | 17.43 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | fs/125/1.20/vrefhigh | 17.89 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | fs/125/1.20/dhigh | 16.77 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | fs/125/1.20/shigh | 18.38 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | fs/125/1.20/khigh | 16.9 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | fs/125/1.20/allhigh | 19.52 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | fs/125/1.20/dip50us | 17.59 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | fs/125/1.32/ramp1us | 18.48 us | <= 50 us | PASS | ramp1us |
-| REF_TSTART | pvt | fs/125/1.32/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
-| REF_TSTART | pvt | fs/125/1.32/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | fs/125/1.32/zero | 18.55 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | fs/125/1.32/halfon | 17.21 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | fs/125/1.32/vrefhigh | 15.96 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | fs/125/1.32/dhigh | 17.19 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | fs/125/1.32/shigh | 18.45 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | fs/125/1.32/khigh | 17.16 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | fs/125/1.32/allhigh | 18.82 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | fs/125/1.32/dip50us | 17.69 us | <= 50 us | PASS | dip50us |
-| REF_STEP | - | tt/-40/1.08/dev | 0.2529 mV | - | info | largest Vref deviation after a 10 mV, 100 ns VDD step (Vref 0.6251 -> 0.6250 V) |
-| REF_STEP | - | tt/-40/1.08/settle | 2.93 us | - | info | time from the step until Vref stays within 0.1 mV of its final value |
-| REF_STEP | - | tt/27/1.08/dev | 0.2454 mV | - | info | largest Vref deviation after a 10 mV, 100 ns VDD step (Vref 0.6269 -> 0.6269 V) |
+| REF_TSTART | pvt | ff/125/1.32/dip50us | 18.51 us | <= 50 us | PASS | dip50us |
+| REF_STEP | - | tt/27/1.08/dev | 0.2453 mV | - | info | largest Vref deviation after a 10 mV, 100 ns VDD step (Vref 0.6269 -> 0.6269 V) |
 | REF_STEP | - | tt/27/1.08/settle | 3.25 us | - | info | time from the step until Vref stays within 0.1 mV of its final value |
-| REF_STEP | - | tt/125/1.08/dev | 0.2469 mV | - | info | largest Vref deviation after a 10 mV, 100 ns VDD step (Vref 0.6241 -> 0.6241 V) |
-| REF_STEP | - | tt/125/1.08/settle | 3.99 us | - | info | time from the step until Vref stays within 0.1 mV of its final value |
 | REF_STEP | - | ss/-40/1.08/dev | 0.4133 mV | - | info | largest Vref deviation after a 10 mV, 100 ns VDD step (Vref 0.6763 -> 0.6762 V) |
 | REF_STEP | - | ss/-40/1.08/settle | 3.75 us | - | info | time from the step until Vref stays within 0.1 mV of its final value |
-| REF_STEP | - | ss/27/1.08/dev | 0.2746 mV | - | info | largest Vref deviation after a 10 mV, 100 ns VDD step (Vref 0.6781 -> 0.6780 V) |
-| REF_STEP | - | ss/27/1.08/settle | 3.57 us | - | info | time from the step until Vref stays within 0.1 mV of its final value |
-| REF_STEP | - | ss/125/1.08/dev | 0.2686 mV | - | info | largest Vref deviation after a 10 mV, 100 ns VDD step (Vref 0.6762 -> 0.6763 V) |
-| REF_STEP | - | ss/125/1.08/settle | 4.29 us | - | info | time from the step until Vref stays within 0.1 mV of its final value |
-| REF_STEP | - | ff/-40/1.08/dev | 0.2256 mV | - | info | largest Vref deviation after a 10 mV, 100 ns VDD step (Vref 0.5730 -> 0.5730 V) |
-| REF_STEP | - | ff/-40/1.08/settle | 2.67 us | - | info | time from the step until Vref stays within 0.1 mV of its final value |
-| REF_STEP | - | ff/27/1.08/dev | 0.2216 mV | - | info | largest Vref deviation after a 10 mV, 100 ns VDD step (Vref 0.5754 -> 0.5754 V) |
-| REF_STEP | - | ff/27/1.08/settle | 2.95 us | - | info | time from the step until Vref stays within 0.1 mV of its final value |
-| REF_STEP | - | ff/125/1.08/dev | 0.232 mV | - | info | largest Vref deviation after a 10 mV, 100 ns VDD step (Vref 0.5669 -> 0.5669 V) |
+| REF_STEP | - | ff/125/1.08/dev | 0.2319 mV | - | info | largest Vref deviation after a 10 mV, 100 ns VDD step (Vref 0.5669 -> 0.5669 V) |
 | REF_STEP | - | ff/125/1.08/settle | 3.85 us | - | info | time from the step until Vref stays within 0.1 mV of its final value |
-| REF_STEP | - | sf/-40/1.08/dev | 0.2487 mV | - | info | largest Vref deviation after a 10 mV, 100 ns VDD step (Vref 0.6483 -> 0.6483 V) |
-| REF_STEP | - | sf/-40/1.08/settle | 2.81 us | - | info | time from the step until Vref stays within 0.1 mV of its final value |
-| REF_STEP | - | sf/27/1.08/dev | 0.242 mV | - | info | largest Vref deviation after a 10 mV, 100 ns VDD step (Vref 0.6499 -> 0.6499 V) |
-| REF_STEP | - | sf/27/1.08/settle | 3.11 us | - | info | time from the step until Vref stays within 0.1 mV of its final value |
-| REF_STEP | - | sf/125/1.08/dev | 0.2442 mV | - | info | largest Vref deviation after a 10 mV, 100 ns VDD step (Vref 0.6476 -> 0.6477 V) |
-| REF_STEP | - | sf/125/1.08/settle | 3.83 us | - | info | time from the step until Vref stays within 0.1 mV of its final value |
-| REF_STEP | - | fs/-40/1.08/dev | 0.2572 mV | - | info | largest Vref deviation after a 10 mV, 100 ns VDD step (Vref 0.6012 -> 0.6011 V) |
-| REF_STEP | - | fs/-40/1.08/settle | 3.05 us | - | info | time from the step until Vref stays within 0.1 mV of its final value |
-| REF_STEP | - | fs/27/1.08/dev | 0.2489 mV | - | info | largest Vref deviation after a 10 mV, 100 ns VDD step (Vref 0.6037 -> 0.6037 V) |
-| REF_STEP | - | fs/27/1.08/settle | 3.39 us | - | info | time from the step until Vref stays within 0.1 mV of its final value |
-| REF_STEP | - | fs/125/1.08/dev | 0.2504 mV | - | info | largest Vref deviation after a 10 mV, 100 ns VDD step (Vref 0.5994 -> 0.5994 V) |
-| REF_STEP | - | fs/125/1.08/settle | 4.19 us | - | info | time from the step until Vref stays within 0.1 mV of its final value |
-| REF_VREF | mc | mc/tt/27/1.20/n=100 | 0.4336 % | <= 2.5 % | PASS | global+mismatch, trimmed at 27 C (codes 0..28, 3 at the range end): mu 0.6273 V, sigma 2.72 mV; target 0.6270 V |
-| REF_VREF_UNTRIMMED | - | mc/tt/27/1.20/n=100 | 5.049 % | - | info | info: the same samples at the nominal code 12: mu 0.6320 V, sigma 31.91 mV |
-| REF_TC | mc | mc/tt/-40..125/1.20/n=100/median | 58.62 ppm/C | <= 50 ppm/C | FAIL (not yet met: best so far median 52.3 ppm/C over 20 trimmed samples, seed 12, at mc/tt/1.20 (short form, 2026-12-17, the comparator start-up; the sample draw moves with the instances); 58.6 ppm/C over the 100 samples of the full form of ff9eb8b; REF_TC over trimmed MC, median: the one-point PTAT-ratio trim that centres Vref moves TC ~14 ppm/C per % of Vref; the issue "Reference: a trim that holds TC over process and mismatch") | median box TC of the 100 trimmed samples (global+mismatch, seed 12); range 27.5..180.8 |
-| REF_TC | mc-all | mc/tt/-40..125/1.20/n=100/worst | 180.8 ppm/C | <= 100 ppm/C | FAIL (not yet met: best so far worst sample 117.0 ppm/C over 20 trimmed samples, seed 12, at mc/tt/1.20 (short form, 2026-12-17, the comparator start-up); 180.8 ppm/C over the 100 samples of the full form of ff9eb8b; REF_TC over trimmed MC, every sample: the trim detunes TC of the outlying samples; the issue "Reference: a trim that holds TC over process and mismatch") | largest box TC of the 100 trimmed samples: sample 85, code 0; median 58.6 |
-| REF_TC_UNTRIMMED | - | mc/tt/-40..125/1.20/n=100/worst | 245 ppm/C | - | info | info: the same samples at the nominal code 12, largest box TC; median 39.8 |
-| REF_VREF | mcm | mcm/tt/27/1.20/n=100 | 1.488 % | <= 2.5 % | PASS | mismatch, untrimmed: mu 0.6261 V, sigma 9.32 mV |
+| REF_VREF | mc | mc/tt/27/1.20/n=20 | 0.8111 % | <= 2.5 % | PASS | global+mismatch, trimmed at 27 C (codes 0..31, 2 at the range end): mu 0.6263 V, sigma 5.08 mV; target 0.6270 V |
+| REF_VREF_UNTRIMMED | - | mc/tt/27/1.20/n=20 | 7.173 % | - | info | info: the same samples at the nominal code 12: mu 0.6220 V, sigma 44.61 mV |
+| REF_TC | mc | mc/tt/-40..125/1.20/n=20/median | 61.99 ppm/C | <= 50 ppm/C | FAIL (not yet met: best so far median 52.3 ppm/C over 20 trimmed samples, seed 12, at mc/tt/1.20 (short form, 2026-12-17, the comparator start-up; the sample draw moves with the instances); 58.6 ppm/C over the 100 samples of the full form of ff9eb8b; REF_TC over trimmed MC, median: the one-point PTAT-ratio trim that centres Vref moves TC ~14 ppm/C per % of Vref; the issue "Reference: a trim that holds TC over process and mismatch") | median box TC of the 20 trimmed samples (global+mismatch, seed 12); range 25.0..210.4 |
+| REF_TC | mc-all | mc/tt/-40..125/1.20/n=20/worst | 210.4 ppm/C | <= 100 ppm/C | FAIL (not yet met: best so far worst sample 117.0 ppm/C over 20 trimmed samples, seed 12, at mc/tt/1.20 (short form, 2026-12-17, the comparator start-up); 180.8 ppm/C over the 100 samples of the full form of ff9eb8b; REF_TC over trimmed MC, every sample: the trim detunes TC of the outlying samples; the issue "Reference: a trim that holds TC over process and mismatch") | largest box TC of the 20 trimmed samples: sample 1, code 31; median 62.0 |
+| REF_TC_UNTRIMMED | - | mc/tt/-40..125/1.20/n=20/worst | 460 ppm/C | - | info | info: the same samples at the nominal code 12, largest box TC; median 37.9 |
+| REF_VREF | mcm | mcm/tt/27/1.20/n=10 | 1.227 % | <= 2.5 % | PASS | mismatch, untrimmed: mu 0.6224 V, sigma 7.63 mV |
 | REF_HAND | vref | tt/27/1.20 | 0.4254 % error | +-5 % error | PASS | hand 0.6296 V, simulated 0.6270 V |
 | REF_HAND | tc | hand/-40..125/1.20 | 33.67 ppm/C | <= 50 ppm/C | PASS | TC of the hand sizing |
-| LAY_DRC | block | ref | 0 errors | <= 0 errors | PASS | kit DRC, full deck, no density |
-| LAY_LVS | block | ref | pass  | pass | PASS | MATCH, deep mode |
-| PEX_REF | pex | tt/27/1.20 | pass  | pass | PASS | Vref tt/27/1.20 schematic 0.62696 V, layout 0.62659 V (-0.370 mV); REF_TC, REF_LR, REF_PSRR100, REF_TSTART met on the extracted netlist |
+| LAY_DRC | block | ref | 0 errors | <= 0 errors | PASS | kit DRC, full deck with the antenna rules, no density |
+| LAY_LVS | block | ref | pass | pass | PASS | MATCH, deep mode |
+| PEX_REF | pex | tt/27/1.20 | pass | pass | PASS | Vref tt/27/1.20 schematic 0.62696 V, layout 0.62659 V (-0.370 mV); REF_TC, REF_LR, REF_PSRR100, REF_TSTART met on the extracted netlist |
 
 ## Plots
 
