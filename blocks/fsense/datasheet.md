@@ -19,7 +19,7 @@ replica node are sampled on MIM hold capacitors; then the hold opens, the source
 PMOS-input StrongARM compares the held voltages; an SR latch holds OUT. Trip = R(replica) / (units on):
 1.4 kohm normal, 0.933 kohm margin-low (0.667 x), 1.87 kohm margin-high (1.333 x). These design values
 are held against each run's trips at tt/27/1.20/res_typ (FS_RTRIP in ohm and FS_TRIP, in the table of
-every measured point below) by tests/cases/stated_figures.tsv: within 5 % in ohm, 1 % in ratio. The trip
+every measured point below) by tests/cases/stated_figures.tsv, within the tolerance written there. The trip
 depends on a resistor ratio and a current-source ratio only, not on the reference's absolute current. The
 replica is rppd and does not follow the rsil fuse's TC: with the specification's fuse models (intact at
 most 200 ohm, blown at least 10 kohm; each model's resistance at each point is in FS_MARGIN's note
