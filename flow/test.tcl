@@ -302,8 +302,10 @@ proc datasheets_done {name} {
 # ---- 12. the issues' cases ------------------------------------------------------------------------------
 # Every case of ../shared/cases (c-*: the independent check that an issue names) has its check in
 # tests/shared_cases/<case>.tcl, run as one job in a build folder of its own: tclsh SCRIPT -case DIR
-# -build DIR. It prints TEST PASS/FAIL lines and ends with "N passed, N failed". A case without its
-# check fails; so does a case folder that cannot be found (the test runs beside shared/).
+# -build DIR (and -run DIR, this run's build folder, for a check with a line "# after: STEP": it waits
+# for that step and reads what it made). It prints TEST PASS/FAIL lines and ends with "N passed, N
+# failed". A case without its check fails; so does a case folder that cannot be found (the test runs
+# beside shared/).
 set cases_dir [file normalize [file join $root .. shared cases]]
 if {![file isdirectory $cases_dir]} {
     tally 0 "the issues' cases: no folder $cases_dir (the project runs beside shared/)"
@@ -315,8 +317,13 @@ if {![file isdirectory $cases_dir]} {
         set script [file join $root tests shared_cases $c.tcl]
         if {![file exists $script]} { tally 0 "case $c: no check tests/shared_cases/$c.tcl"; continue }
         set cb [file join $flow::build cases $c]
+        # a check that reads what a step of this run made says so with a line "# after: STEP ...": it
+        # starts after those steps and gets -run (this run's build folder)
+        set after {}
+        foreach {- a} [regexp -all -line -inline {^#\s*after:\s*(.+?)\s*$} [flow::read_file $script]] { lappend after {*}$a }
+        set runarg [expr {[llength $after] ? [list -run $flow::build] : {}}]
         queue::task case:$c "file delete -force [list $cb]; file mkdir [list $cb]
-return \[dict get \[flow::run_jobs cases \[list \[list [list $c] \[list tclsh [list $script] -case [list $d] -build [list $cb]\]\]\]\] [list $c]\]" -then case_done
+return \[dict get \[flow::run_jobs cases \[list \[list [list $c] \[list tclsh [list $script] -case [list $d] -build [list $cb] $runarg\]\]\]\] [list $c]\]" -after $after -then case_done
     }
 }
 proc case_done {name} {

@@ -7,12 +7,16 @@
 * eq.12 K(MN7) = 0.4202, K(MN5) = 2 K7, K(MN4) = 3 K7, K(MN3) = K(MN6) = 5.70 K7
 * closed form predicts: Vref(27 C) = 0.4068 V, Iref = 478.9 nA, box TC -40..125 C = 588.9 ppm/C
 * closed-form sizes: W(MR1) = 3.027 um x4 (L 8 um), W(MN7) = 4.202 um, W(MN3) = W(MN6) = 23.941 um (L 10 um)
-* refined model (EKV forward/reverse, parameters per geometry; eqs. 3, 5, 6 node by node):
-*   as built: Vref(27 C) = 0.6296 V, Iref = 541.4 nA, box TC = 37.3 ppm/C
-*   zero-TC K(MN7) at the as-built K(MR1) = 0.1511 (model TC 31.8 ppm/C); as built K(MN7) = 0.1491
-*   at that K(MN7) (build/hand/ref_sizes_hand.spice): Vref(27 C) = 0.6247 V, Iref = 532.4 nA
-* as built (simulation-refined, see ref_hand.py): K(MR1) = 0.04200 (x0.44 of closed form), K(MN7) = 0.1491 (x0.35)
-* predicted_vref=0.62963 predicted_iref=5.4141e-07 predicted_tc=37.29
+* refined model (the same equations node by node, EKV fits per geometry): K(MR1) for Iref = 470 nA,
+*   K(MN7) for the smallest box TC; rounds (fitted at W(MN7), W(MR1) -> K(MR1), K(MN7)):
+*     4.200 um, 3.025 um -> 0.04508, 0.1533
+*     1.535 um, 1.440 um -> 0.03927, 0.1426
+*     1.425 um, 1.255 um -> 0.03929, 0.1436
+*     1.435 um, 1.255 um -> 0.03934, 0.1439
+* as built (the refined solve on the 5 nm grid): K(MR1) = 0.03938 (x0.42 of eq. 5), K(MN7) = 0.1440 (x0.34 of eq. 12)
+*   refined model predicts: Vref(27 C) = 0.6123 V, Iref = 470.5 nA, box TC = 38.8 ppm/C
+* REF_HAND vref judges eq. 11's Vref (VTH0) against the simulation of these sizes; REF_HAND tc simulates the closed-form sizing (eqs. 5, 12: build/hand/ref_sizes_hand.spice)
+* predicted_vref=0.40290 predicted_vref_refined=0.61227 predicted_iref=4.7050e-07 predicted_tc=38.77
 .param mp_mir_w=20.000u
 .param mp_mir_l=10.000u
 .param mp_dio_w=2.000u
@@ -27,17 +31,17 @@
 .param mn_loop_w=10.000u
 .param mn_loop_l=10.000u
 .param mn8_w=5.500u
-.param mr1_w=1.345u
+.param mr1_w=1.260u
 .param mr1_l=8.000u
 .param msw_w=0.300u
 .param msw_l=0.130u
 .param trim_nominal=12
-.param mn7_w=1.490u
+.param mn7_w=1.440u
 .param mn_out_l=10.000u
 .param mn5_m=2
 .param mn4_m=3
-.param mn3_w=8.495u
-.param mn6_w=8.495u
+.param mn3_w=8.205u
+.param mn6_w=8.205u
 .param ms1_w=0.150u
 .param ms1_l=10.000u
 .param ms2_w=0.600u

@@ -5,6 +5,8 @@
 #     -case   the case's folder (../shared/cases/<case>: case.md and its inputs)
 #     -build  a folder of the check's own; every file it writes goes there (FLOW_BUILD is set to it
 #             before the flow is sourced)
+#     -run    (checks with a line "# after: STEP") the test command's build folder, to read what
+#             that step made
 # A missing argument or folder stops with exit 2 before anything runs.
 
 namespace eval case {
@@ -12,16 +14,19 @@ namespace eval case {
     variable failed 0
     variable dir ""
     variable build ""
+    variable run ""
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 }
 
 proc case::args {argv} {
     variable dir
     variable build
+    variable run
     foreach {k v} $argv {
         switch -- $k {
             -case  { set dir [file normalize $v] }
             -build { set build [file normalize $v] }
+            -run   { set run [file normalize $v] }
             default { puts stderr "usage: tclsh [info script] -case DIR -build DIR (unknown option '$k')"; exit 2 }
         }
     }

@@ -713,21 +713,25 @@ proc ref::mu_sd {xs} {
     return [list $mu [expr {sqrt($var / ($n - 1))}]]
 }
 
-# REF_HAND: hand prediction against simulation of the as-built sizes, and the TC of the pure hand
-# sizing (at tt/1.20 whatever the form: it checks the hand analysis, not the PVT range).
+# REF_HAND: the prediction of eqs. 3, 5, 11 against simulation of the sizes built (eq. 11 puts the
+# zero-TC Vref at VTH0 of the output stack; the sizes were solved for zero TC), and the TC of the
+# closed-form sizing of eqs. 5 and 12 (at tt/1.20 whatever the form: it checks the hand analysis, not
+# the PVT range). The refined model's prediction (the same equations node by node, which set the
+# sizes) is given in the note.
 proc ref::bench_hand {form} {
     set sizes [flow::read_file $ref::sizes]
     if {![regexp {predicted_vref=(\S+)} $sizes -> vhand]} { flow::die "ref_sizes.spice has no predicted_vref" }
+    if {![regexp {predicted_vref_refined=(\S+)} $sizes -> vref_model]} { flow::die "ref_sizes.spice has no predicted_vref_refined" }
     set vsim [dict get $ref::vref_op tt/27/1.20]
     set recs [list [list REF_HAND tt/27/1.20 [expr {($vhand / $vsim - 1) * 100}] "% error" \
-                        "hand [format %.4f $vhand] V, simulated [format %.4f $vsim] V"]]
+                        "eq. 11 (Vref = VTH0) [format %.4f $vhand] V, simulated [format %.4f $vsim] V; the refined model of the same equations, which sets the sizes: [format %.4f $vref_model] V ([format %+.2f [expr {($vref_model / $vsim - 1) * 100}]] %)"]]
     set hand [file join $flow::build_root hand ref_sizes_hand.spice]
     if {![file exists $hand]} { flow::die "no $hand: run the hand analysis first (make hand)" }
     set keep $ref::sizes
     set ref::sizes $hand
     foreach r [bench_tc short hand] {
         if {[string match hand/*/1.20 [lindex $r 1]]} {
-            lappend recs [list REF_HAND [lindex $r 1] [lindex $r 2] ppm/C "TC of the hand sizing"]
+            lappend recs [list REF_HAND [lindex $r 1] [lindex $r 2] ppm/C "TC of the closed-form sizing (eqs. 5, 12)"]
         }
     }
     set ref::sizes $keep

@@ -12,9 +12,14 @@ What it does, in order:
      density in the saturated devices; K(MN3) = K(MN6) = RATIO_SUB * K(MN7));
   4. predicts Vref(T) from the same equations (the loop equation behind eq. 10, solved at each T) and
      its box TC;
-  5. writes blocks/ref/ref_sizes.spice, the one file the schematic takes its sizes from, with the
-     hand-predicted figures as comments; the checker (flow/) simulates the same sizes and prints the
-     two side by side (REF_HAND).
+  5. solves the same equations node by node with EKV fits of each device at the W and L it is drawn
+     with (the refined model): K(MR1) for Iref = IREF, K(MN7) for the smallest box TC, in rounds until
+     the widths settle on the 5 nm grid. These are the sizes built: the closed forms of eqs. 5 and 12
+     do not set K(MR1) and K(MN7) in this kit (see "the sizes the equations fix" below);
+  6. writes blocks/ref/ref_sizes.spice, the one file the schematic takes its sizes from, with the
+     predicted figures as comments, and build/hand/ref_sizes_hand.spice (the closed-form sizing);
+     the checker (flow/) simulates both and holds them against the REF_HAND row: eq. 11's Vref against
+     the simulation of the sizes built, and the box TC of the closed-form sizing.
 
 Design choices (the only numbers set by hand, each with its reason) are the constants below.
 Run:  python3 blocks/ref/hand/ref_hand.py [--check]   (--check: fail if ref_sizes.spice is stale)
@@ -67,18 +72,28 @@ CC_W = CC_L = 45e-6
 CVREF_W = CVREF_L = 26e-6
 
 
-# ---- as-built sizes ---------------------------------------------------------------------------
-# The closed-form model above (eqs. 1/7 joined by the EKV law, one VTH for the whole stack) misses
-# three things this kit shows: the narrow-width VTH rise of MN4/MN5/MN7 (W ~1.5 um, about +30 mV
-# against MN3/MN6), MN4 and MN5 running at V_DS ~ V_ov (V_DS(MN4) = VGS4 - VGS3 ~ 0.12 V, where
-# eq. 7 assumes saturation), and body effect in the stack. Simulated as they are, the hand sizes
-# settle at Vref ~ 0.62 V and ~10 uA (MR1's gate is Vref: positive feedback on the error).
-# The as-built values were then refined in ngspice by a fixed-seed local search (worst box TC over
-# the 5 corners x 1.08/1.20/1.32 V, LR at tt, supply current), keeping every structural choice
-# above. REF_HAND prints the hand prediction beside the simulation of these sizes.
-AS_BUILT_K_R = 1.344 / (4 * 8.0)   # K(MR1) total: 4 segments of W 1.344 um, L 8 um
-
-AS_BUILT_K7 = 1.491 / 10.0         # K(MN7): W 1.491 um, L 10 um
+# ---- the sizes the equations fix, and how -------------------------------------------------------
+# The closed forms (eq. 5 for K(MR1) at the zero-TC Vref that eq. 11 puts at VTH0, eq. 12 for K(MN7);
+# one VTH for the whole stack, every device saturated) miss three things this kit shows: the
+# narrow-width VTH rise of MN4/MN5/MN7 (W ~1.5 um, about +30 mV against MN3/MN6), MN4 and MN5 running
+# at V_DS ~ V_ov (V_DS(MN4) = VGS4 - VGS3 ~ 0.12 V, where eq. 7 assumes saturation), and body effect in
+# the stack. Built as they are, the closed-form sizes settle at Vref ~ 0.62 V and ~10 uA (MR1's gate
+# is Vref: positive feedback on the error), and eq. 11's Vref = VTH0 (~0.40 V) is ~35 % from what the
+# circuit does at any sizing near zero TC. So K(MR1) and K(MN7) are set by the same equations solved
+# node by node with EKV fits per geometry (the refined model below: eq. 3 as V_SG(MP1) - V_SG(MP2),
+# eq. 5 as MR1's triode current at V_DS = that difference, eq. 6 through the stack, each device
+# fitted at the W and L it is drawn with and where it runs):
+#   K(MR1): the refined model's Iref at 27 C equals IREF (eq. 5's role);
+#   K(MN7): the refined model's box TC over -40..125 C is smallest (zero-TC condition 12's role),
+#           K(MN5) = 2 K7, K(MN4) = 3 K7, K(MN3) = K(MN6) = RATIO_SUB K7 as in the closed form.
+# Widths on the 5 nm grid. The fits depend on the widths, so the solve runs in rounds: fit at the
+# widths of the round, solve K(MR1) and K(MN7) together (REFINE_INNER alternations), snap; the next
+# round fits at the new widths. It starts from the closed-form sizes and stops when a round gives the
+# widths it was fitted at, or one grid step from them (at most REFINE_ROUNDS rounds; not settled by
+# then stops the analysis). The sizes built are the last round's output on the grid.
+REFINE_ROUNDS = 6
+REFINE_INNER = 2
+GRID = 5e-9
 # start-up: a current comparator and a kick into the loop node d.
 #   MS4 (PMOS, gate PBIAS) copies 1/4 of the mirror current into the NMOS diode MS5; MS3 (gate k, 5 x MS5)
 #   sinks 5/4 of the mirror current from node s, against the weak always-on pull-up MS1A/B (two PMOS
@@ -737,51 +752,110 @@ def design():
     v27 = vref_at(T0, k7, k_r, nmos, pmos)
     i27 = eq5_iref(k_r, p27["ucox_t"], v27, p27["vth"], vds)
 
-    # refined model on the geometries as built (narrow MN4/5/7, wide MN3/6, MR1)
-    # wr is the W of each MR1 segment (K_R = W/(segments L) is the chain's): the model used to sweep
-    # W/segments = 0.34 um, a narrow-width V_T and mobility the layout never has
-    w7, w3, wr = AS_BUILT_K7 * L_OUT, RATIO_SUB * AS_BUILT_K7 * L_OUT, AS_BUILT_K_R * L_MR1 * MR1_SEGMENTS
-    devs = {"narrow": ekv_device("narrow", w7, L_OUT, diode=True),
-            "wide": ekv_device("wide", w3, L_OUT, dibl=V_DS_DIBL),
-            "narrow_lin": {"by_vds": [(lin[0], ekv_device("narrow_lin%.0f" % (lin[0] * 1e3), w7, L_OUT,
-                                                          lin=lin)) for lin in LIN_MN45]},
-            "mr1": ekv_device("mr1", wr, L_MR1, lin=LIN_MR1),
-            "mirror": mirror_clm()}
+    # refined model: K(MR1) and K(MN7) solved on the geometries they give (narrow MN4/5/7, wide
+    # MN3/6, MR1), in rounds (see REFINE_ROUNDS above). wr is the W of each MR1 segment (K_R =
+    # W/(segments L) is the chain's).
     # MN1/MN2 segments are the 10u x 10u geometry of the nmos_out sweep (W_N_LOOP = 10 um = L_OUT)
     assert (W_N_LOOP, L_N_LOOP) == (10e-6, L_OUT)
     # (fitted at V_DS_FIT, not as the diode it is: at 125 C a 10 um wide diode sits below 4 U_T at the
     # low fit current and the diode fit fails; c only needs tens of mV)
-    devs["loop"] = ekv_params(nd, W_N_LOOP, L_N_LOOP, I_FIT_N)
-    # MR1 is MR1_SEGMENTS segments in series: K of the stack (mr1_vds walks the segments)
-    k_r_built, k7_built = AS_BUILT_K_R, AS_BUILT_K7
+    loop = ekv_params(nd, W_N_LOOP, L_N_LOOP, I_FIT_N)
+    mirror = mirror_clm()
+    kr_s, k7_s = k_r, k7
+    rounds = []
+    for rnd in range(REFINE_ROUNDS):
+        w7, wr = snap_w(k7_s * L_OUT), snap_w(kr_s * L_MR1 * MR1_SEGMENTS)
+        devs = refined_devices(w7, wr, loop, mirror)
+        # the first round starts from the closed form, 3x off or more: a wide search; then near
+        kr_s, k7_s = refine_at(devs, pdio, kr_s, k7_s, 4.0 if rnd == 0 else 1.25)
+        rounds.append((w7, wr, kr_s, k7_s))
+        print("hand analysis: refined round %d at W(MN7) %.3f um, W(MR1) %.3f um: K(MR1) %.5f, K(MN7) %.4f"
+              % (rnd + 1, w7 * 1e6, wr * 1e6, kr_s, k7_s), flush=True)
+        # settled: each width the round gives is the one it was fitted at, or one grid step from it
+        # (the fits at two neighbouring grid widths can put the optimum across the grid line between
+        # them, and the rounds then alternate between the two)
+        if abs(snap_w(k7_s * L_OUT) - w7) <= 1.01 * GRID and abs(snap_w(kr_s * L_MR1 * MR1_SEGMENTS) - wr) <= 1.01 * GRID:
+            break
+    else:
+        sys.exit("hand analysis: the refined sizing did not settle in %d rounds: %s" % (REFINE_ROUNDS, rounds))
+    # the sizes as drawn (on the grid) and the refined model's prediction for them
+    w7, wr = snap_w(k7_s * L_OUT), snap_w(kr_s * L_MR1 * MR1_SEGMENTS)
+    k7_built, k_r_built = w7 / L_OUT, wr / (L_MR1 * MR1_SEGMENTS)
+    devs = refined_devices(w7, wr, loop, mirror)
     vb27, ib27 = vref_ekv(T0, k7_built, RATIO_SUB * k7_built, k_r_built, devs, pdio)
     tcb, _ = box_tc(k7_built, RATIO_SUB * k7_built, k_r_built, devs, pdio)
-    # zero-TC sizing with the refined model: K(MN7) at the as-built K(MR1) and ratio (golden search)
-    lo, hi = math.log(0.3 * k7_built), math.log(3 * k7_built)
-    for _ in range(10):
-        m1, m2 = lo + 0.382 * (hi - lo), lo + 0.618 * (hi - lo)
-        t1 = box_tc(math.exp(m1), RATIO_SUB * math.exp(m1), k_r_built, devs, pdio)[0]
-        t2 = box_tc(math.exp(m2), RATIO_SUB * math.exp(m2), k_r_built, devs, pdio)[0]
-        if t1 < t2:
-            hi = m2
-        else:
-            lo = m1
-    k7_ekv = math.exp(0.5 * (lo + hi))
-    tc_ekv = box_tc(k7_ekv, RATIO_SUB * k7_ekv, k_r_built, devs, pdio)[0]
-    v_ekv27, i_ekv27 = vref_ekv(T0, k7_ekv, RATIO_SUB * k7_ekv, k_r_built, devs, pdio)
     return dict(nmos=nmos, pmos=pmos, vref_target=vref, vds=vds, k_r=k_r, k7=k7,
                 vref27=v27, iref27=i27, tc=tc, curve=list(zip(temps, vr)),
-                built_vref27=vb27, built_iref27=ib27, built_tc=tcb, k7_ekv=k7_ekv, tc_ekv=tc_ekv,
-                vref27_ekv=v_ekv27, iref27_ekv=i_ekv27)
+                built_vref27=vb27, built_iref27=ib27, built_tc=tcb, k7_built=k7_built, k_r_built=k_r_built,
+                rounds=rounds)
+
+
+def snap_w(w):
+    """A width on the kit's 5 nm grid."""
+    return round(w / GRID) * GRID
+
+
+def refined_devices(w7, wr, loop, mirror):
+    """The refined model's devices, fitted at the widths drawn: MN4/5/7 (W7, also where MN4/MN5 run,
+    near V_ov), MN3/MN6 (RATIO_SUB W7), the MR1 segments (wr, in triode)."""
+    w3 = snap_w(RATIO_SUB * w7)
+    tag = "%.0f_%.0f" % (w7 * 1e9, wr * 1e9)
+    _EKV_CACHE.clear()
+    return {"narrow": ekv_device("narrow_" + tag, w7, L_OUT, diode=True),
+            "wide": ekv_device("wide_" + tag, w3, L_OUT, dibl=V_DS_DIBL),
+            "narrow_lin": {"by_vds": [(lin[0], ekv_device("narrow_lin%.0f_%s" % (lin[0] * 1e3, tag), w7, L_OUT,
+                                                          lin=lin)) for lin in LIN_MN45]},
+            "mr1": ekv_device("mr1_" + tag, wr, L_MR1, lin=LIN_MR1),
+            "mirror": mirror, "loop": loop}
+
+
+def refine_at(devs, pdio, k_r, k7, span):
+    """K(MR1) and K(MN7) on one set of fits, REFINE_INNER times in turn: K(MR1) for the refined
+    Iref(27 C) = IREF at the present K(MN7) (secant steps in log K on log Iref, at most 8, to 1e-4),
+    then K(MN7) for the smallest refined box TC at that K(MR1) (golden section in log K over
+    k7/span..k7*span, 12 evaluations)."""
+    def log_i(kr):
+        i = vref_ekv(T0, k7, RATIO_SUB * k7, kr, devs, pdio)[1]
+        if i != i or i <= 0:
+            sys.exit("hand analysis: the refined model finds no operating point at K(MR1) = %.5f, K(MN7) = %.4f"
+                     % (kr, k7))
+        return math.log(i)
+    target = math.log(IREF)
+    for _ in range(REFINE_INNER):
+        x0, x1 = math.log(k_r), math.log(k_r) + 0.05
+        f0, f1 = log_i(math.exp(x0)) - target, log_i(math.exp(x1)) - target
+        for _ in range(8):
+            if abs(f1) < 1e-4 or f1 == f0:
+                break
+            x0, x1, f0 = x1, x1 - f1 * (x1 - x0) / (f1 - f0), f1
+            f1 = log_i(math.exp(x1)) - target
+        k_r = math.exp(x1)
+        g = (math.sqrt(5) - 1) / 2
+        lo, hi = math.log(k7 / span), math.log(k7 * span)
+        m1, m2 = hi - g * (hi - lo), lo + g * (hi - lo)
+        t1 = box_tc(math.exp(m1), RATIO_SUB * math.exp(m1), k_r, devs, pdio)[0]
+        t2 = box_tc(math.exp(m2), RATIO_SUB * math.exp(m2), k_r, devs, pdio)[0]
+        for _ in range(10):
+            if t1 < t2:
+                hi, m2, t2 = m2, m1, t1
+                m1 = hi - g * (hi - lo)
+                t1 = box_tc(math.exp(m1), RATIO_SUB * math.exp(m1), k_r, devs, pdio)[0]
+            else:
+                lo, m1, t1 = m1, m2, t2
+                m2 = lo + g * (hi - lo)
+                t2 = box_tc(math.exp(m2), RATIO_SUB * math.exp(m2), k_r, devs, pdio)[0]
+        k7 = math.exp(0.5 * (lo + hi))
+    return k_r, k7
 
 
 def size_lines(r, as_built=True):
     """Sizes as SPICE parameters: the schematic's instances use these names and nothing else."""
-    # not as built: the refined model's zero-TC K(MN7) at the as-built K(MR1) (REF_HAND simulates it)
-    k7, k_r = (AS_BUILT_K7, AS_BUILT_K_R) if as_built else (r["k7_ekv"], AS_BUILT_K_R)
-    w7 = k7 * L_OUT
-    w3 = RATIO_SUB * k7 * L_OUT
-    w_r = k_r * L_MR1 * MR1_SEGMENTS
+    # as built: the refined solve's widths (on the grid); not as built: the closed-form sizing of
+    # eqs. 5 and 12 (REF_HAND tc simulates it)
+    k7, k_r = (r["k7_built"], r["k_r_built"]) if as_built else (r["k7"], r["k_r"])
+    w7 = snap_w(k7 * L_OUT)
+    w3 = snap_w(RATIO_SUB * w7)
+    w_r = snap_w(k_r * L_MR1 * MR1_SEGMENTS)
     p = [
         ("mp_mir_w", W_P_MIRROR), ("mp_mir_l", L_P_MIRROR),
         ("mp_dio_w", W_P_DIODE), ("mp_dio_l", L_P_DIODE), ("mp2_m", MP2_BASE),
@@ -828,46 +902,77 @@ def report(r):
         "* closed-form sizes: W(MR1) = %.3f um x4 (L %.0f um), W(MN7) = %.3f um, W(MN3) = W(MN6) = %.3f um (L %.0f um)"
         % (r["k_r"] * L_MR1 * MR1_SEGMENTS * 1e6, L_MR1 * 1e6, r["k7"] * L_OUT * 1e6,
            RATIO_SUB * r["k7"] * L_OUT * 1e6, L_OUT * 1e6),
-        "* refined model (EKV forward/reverse, parameters per geometry; eqs. 3, 5, 6 node by node):",
-        "*   as built: Vref(27 C) = %.4f V, Iref = %.1f nA, box TC = %.1f ppm/C" % (
+        "* refined model (the same equations node by node, EKV fits per geometry): K(MR1) for Iref = %.0f nA,"
+        % (IREF * 1e9),
+        "*   K(MN7) for the smallest box TC; rounds (fitted at W(MN7), W(MR1) -> K(MR1), K(MN7)):",
+    ] + ["*     %.3f um, %.3f um -> %.5f, %.4f" % (w7 * 1e6, wr * 1e6, kr, k7) for w7, wr, kr, k7 in r["rounds"]] + [
+        "* as built (the refined solve on the 5 nm grid): K(MR1) = %.5f (x%.2f of eq. 5), K(MN7) = %.4f (x%.2f of eq. 12)"
+        % (r["k_r_built"], r["k_r_built"] / r["k_r"], r["k7_built"], r["k7_built"] / r["k7"]),
+        "*   refined model predicts: Vref(27 C) = %.4f V, Iref = %.1f nA, box TC = %.1f ppm/C" % (
             r["built_vref27"], r["built_iref27"] * 1e9, r["built_tc"]),
-        "*   zero-TC K(MN7) at the as-built K(MR1) = %.4f (model TC %.1f ppm/C); as built K(MN7) = %.4f"
-        % (r["k7_ekv"], r["tc_ekv"], AS_BUILT_K7),
-        "*   at that K(MN7) (build/hand/ref_sizes_hand.spice): Vref(27 C) = %.4f V, Iref = %.1f nA"
-        % (r["vref27_ekv"], r["iref27_ekv"] * 1e9),
-        "* as built (simulation-refined, see ref_hand.py): K(MR1) = %.5f (x%.2f of closed form), K(MN7) = %.4f (x%.2f)"
-        % (AS_BUILT_K_R, AS_BUILT_K_R / r["k_r"], AS_BUILT_K7, AS_BUILT_K7 / r["k7"]),
-        "* predicted_vref=%.5f predicted_iref=%.4e predicted_tc=%.2f" % (
-            r["built_vref27"], r["built_iref27"], r["built_tc"]),
+        "* REF_HAND vref judges eq. 11's Vref (VTH0) against the simulation of these sizes; REF_HAND tc"
+        " simulates the closed-form sizing (eqs. 5, 12: build/hand/ref_sizes_hand.spice)",
+        "* predicted_vref=%.5f predicted_vref_refined=%.5f predicted_iref=%.4e predicted_tc=%.2f" % (
+            r["vref_target"], r["built_vref27"], r["built_iref27"], r["built_tc"]),
     ]
     return lines + size_lines(r)
 
 
 def write_hand_sizes(r):
-    """The hand analysis' own zero-TC sizing, for REF_HAND's second test (does it reach the TC?)."""
+    """The closed-form zero-TC sizing (eqs. 5, 12), for REF_HAND's second test (does it reach the TC?)."""
     hand = os.path.join(kitsim.BUILD, "ref_sizes_hand.spice")
     with open(hand, "w") as f:
-        f.write("* hand-analysis sizes (not as built): REF_HAND simulates these\n"
+        f.write("* closed-form sizes of eqs. 5 and 12 (not as built): REF_HAND tc simulates these\n"
                 + "\n".join(size_lines(r, as_built=False)) + "\n")
     print("hand analysis: wrote", os.path.relpath(hand, kitsim.REPO))
 
 
+def compare(computed, path):
+    """ref_sizes.spice (or a copy at path) against the text the analysis computed: 0 when equal, else
+    the first line that differs (a size not the analysis' output, or a stale file)."""
+    old = open(path).read() if os.path.exists(path) else ""
+    if old == computed:
+        return ""
+    a, b = old.splitlines(), computed.splitlines()
+    for k in range(max(len(a), len(b))):
+        x = a[k] if k < len(a) else "(no line)"
+        y = b[k] if k < len(b) else "(no line)"
+        if x != y:
+            return "line %d is '%s', the analysis writes '%s'" % (k + 1, x, y)
+    return "the files differ"
+
+
 def main():
+    # --compare COMPUTED FILE: FILE against an earlier run's computed text (no analysis is run)
+    if "--compare" in sys.argv:
+        k = sys.argv.index("--compare")
+        if len(sys.argv) < k + 3 or not os.path.exists(sys.argv[k + 1]):
+            print("hand analysis: --compare needs COMPUTED FILE (the computed text of a run, the file to hold against it)")
+            sys.exit(2)
+        why = compare(open(sys.argv[k + 1]).read(), sys.argv[k + 2])
+        if why:
+            sys.exit("hand analysis: %s is stale or not the analysis' output: %s" % (sys.argv[k + 2], why))
+        print("hand analysis: %s is the analysis' output" % sys.argv[k + 2])
+        return
     kitsim.kit_root()   # a wrong kit stops here, before any run
     r = design()
     text = "\n".join(report(r)) + "\n"
     print(text, end="")
     out = os.path.join(kitsim.REPO, "blocks", "ref", "ref_sizes.spice")
     write_hand_sizes(r)
-    if "--check" in sys.argv:
-        old = open(out).read() if os.path.exists(out) else ""
-        if old != text:
-            sys.exit("hand analysis: %s is stale; run make hand and commit it" % out)
-        print("hand analysis: ref_sizes.spice is up to date")
-        return
-    with open(out, "w") as f:
+    # the computed text, for the checks that hold copies against it (tests/shared_cases)
+    os.makedirs(kitsim.BUILD, exist_ok=True)
+    with open(os.path.join(kitsim.BUILD, "ref_sizes_computed.spice"), "w") as f:
         f.write(text)
-    print("hand analysis: wrote", os.path.relpath(out, kitsim.REPO))
+    if "--check" in sys.argv:
+        why = compare(text, out)
+        if why:
+            sys.exit("hand analysis: %s is stale; run make hand and commit it (%s)" % (out, why))
+        print("hand analysis: ref_sizes.spice is up to date")
+    else:
+        with open(out, "w") as f:
+            f.write(text)
+        print("hand analysis: wrote", os.path.relpath(out, kitsim.REPO))
 
 
 if __name__ == "__main__":

@@ -69,7 +69,11 @@ when the step has ended. The steps:
    condition lists), and the md's planted faults; then modified copies that must fail (an eased limit,
    a revision note, a pair of limits eased together, ...).
 3. `make badinput`: the bad inputs below, each with its message checked.
-4. to 8. the hand analysis reproduces ref_sizes.spice; the sequencer's Icarus bench; the short-form
+4. to 8. the hand analysis reproduces ref_sizes.spice (every size in it is computed: the closed forms of
+   eqs. 3, 5, 11, 12, then the same equations solved node by node with EKV fits of each device as
+   drawn, which set K(MR1) and K(MN7); the closed forms alone do not fix them in this kit, so REF_HAND
+   vref, eq. 11's Vref against the simulation, stands on the list of unmet figures at about -35 %);
+   the sequencer's Icarus bench; the short-form
    checker, a task per block; planted faults (each must make a figure of its row fail that the clean
    design meets). A fault's check runs at tt/27/1.20 first and stops at the first figure of its rows
    that catches it (a block's `run_all` asks `flow::enough` after each bench: MR1's faults end after
@@ -261,7 +265,8 @@ folder has its own.
 
     blocks/<block>/   schematic (.sch), symbol (.sym), sizes (*_sizes.spice), bench/ (Tcl drivers + SPICE
                       templates), about.md, datasheet.md (generated)
-    blocks/ref/hand/  Python hand analysis (eqs. 3, 5, 11, 12) -> blocks/ref/ref_sizes.spice
+    blocks/ref/hand/  Python hand analysis (eqs. 3, 5, 11, 12, and the same equations solved node by
+                      node with EKV fits per geometry, which set K(MR1) and K(MN7)) -> blocks/ref/ref_sizes.spice
     blocks/seq/       Verilog read sequencer and its Icarus bench
     spec/             the specification table
     top/              top-level schematic (generated from the block symbols by gen_top_sch.tcl) and its bench

@@ -37,18 +37,26 @@ makes (nothing typed in):
    in the regime it runs in, over this design's current range, at each extraction temperature:
    source-referenced EKV (V_TO, n, I_spec fitted at V_SB = 0..0.45 V, since the stack's sources sit up
    to ~0.3 V above ground and the bulk-referenced law with the subthreshold n overstated body effect);
-   MR1 on its real segment width (the first version swept a quarter of it) and in deep triode, its four
-   segments solved one by one; diodes fitted diode-connected, MN3/MN6 and MN4/MN5 at their own V_DS
-   (DIBL); the PMOS mirror's output conductance from the kit. Eq. (6) is solved node by node
-   (f, h, w, i). MR1's gate is Vref and the loop gain through it is ~0.55, so an error anywhere reaches
-   Vref ~2.3x larger: each device has to be right to ~0.5 %. It predicts the as-built Vref at tt/27 C
-   within ~0.5 % (REF_HAND vref) and a box TC of 37 ppm/C where the circuit shows ~27; its own zero-TC
-   K(MN7), simulated, gives ~34 ppm/C (REF_HAND tc). Remaining error: a ~0.3 mV offset in V_DS(MR1)
-   from the MN1/MN2 pair, which the model leaves out.
+   MR1 on its real segment width and in deep triode, its four segments solved one by one; diodes
+   fitted diode-connected, MN3/MN6 and MN4/MN5 at their own V_DS (DIBL); the PMOS mirror's output
+   conductance from the kit. Eq. (6) is solved node by node (f, h, w, i). MR1's gate is Vref and the
+   loop gain through it is ~0.55, so an error anywhere reaches Vref ~2.3x larger: each device has to
+   be right to ~0.5 %.
+3. The sizes: the refined model sets K(MR1) (its Iref at 27 C equals the design choice IREF, the role
+   of eq. 5) and K(MN7) (the smallest box TC over -40..125 C, the role of condition 12), with K(MN5),
+   K(MN4), K(MN3) = K(MN6) in the closed form's ratios. The fits depend on the widths, so it runs in
+   rounds from the closed-form sizes: fit at the round's widths, solve, snap to the 5 nm grid, until a
+   round gives its own widths back or one grid step from them (the rounds and the result are printed
+   in ref_sizes.spice). Nothing of the sizing is typed in: until the issue "The hand analysis does not
+   fix the reference's sizes" the file carried K(MR1) and K(MN7) as constants from a simulation search
+   that the project did not hold (K(MR1) 0.04200, K(MN7) 0.1491).
 
-The as-built sizes were refined in simulation (worst box TC over corners and supplies, LR, PSRR,
-start-up), keeping every structural choice; `ref_sizes.spice` prints the closed-form sizes, the
-refined-model prediction and the as-built values side by side.
+REF_HAND holds the equations the specification names against the circuit: eq. (11)'s Vref (V_TH0,
+about 0.40 V) against the simulated Vref of the sizes built (about 0.62 V), about -35 %, outside its
+5 %; and the box TC of the closed-form sizing of eqs. (5) and (12), simulated. The row stands on the
+list of unmet figures: the closed forms do not fix K(MR1) and K(MN7) in this kit, for the reasons of
+stage 1. The refined model's Vref for the sizes built is printed beside it (the note of REF_HAND vref
+and ref_sizes.spice).
 
 ### Trim
 
