@@ -13,10 +13,23 @@
 *     1.535 um, 1.440 um -> 0.03927, 0.1426
 *     1.425 um, 1.255 um -> 0.03929, 0.1436
 *     1.435 um, 1.255 um -> 0.03934, 0.1439
-* as built (the refined solve on the 5 nm grid): K(MR1) = 0.03938 (x0.42 of eq. 5), K(MN7) = 0.1440 (x0.34 of eq. 12)
-*   refined model predicts: Vref(27 C) = 0.6123 V, Iref = 470.5 nA, box TC = 38.8 ppm/C
+* refined solve on the 5 nm grid: W(MR1) = 1.260 um, W(MN7) = 1.440 um
+* TC search in simulation (box TC over tt/ss/ff/sf/fs x 1.08/1.20/1.32 V against REF_TC's limits, nominal trim),
+*   W(MN7) -> worst TC / limit (TC at):
+*     1.345 um -> 1.0602 (53.01 ppm/C at tt/1.20)
+*     1.365 um -> 0.9154 (45.77 ppm/C at tt/1.20)
+*     1.375 um -> 0.8516 (42.58 ppm/C at tt/1.20)
+*     1.380 um -> 0.8190 (40.95 ppm/C at tt/1.20)
+*     1.385 um -> 0.7979 (79.79 ppm/C at ff/1.08)
+*     1.390 um -> 0.8234 (82.34 ppm/C at ff/1.08)
+*     1.395 um -> 0.8501 (85.01 ppm/C at ff/1.08)
+*     1.400 um -> 0.8763 (87.63 ppm/C at ff/1.08)
+*     1.430 um -> 1.0469 (104.69 ppm/C at ff/1.08)
+*     1.480 um -> 1.3672 (136.72 ppm/C at ff/1.08)
+* as built: K(MR1) = 0.03938 (x0.42 of eq. 5, the refined solve), K(MN7) = 0.1385 (x0.33 of eq. 12, the search)
+*   refined model predicts: Vref(27 C) = 0.6239 V, Iref = 490.0 nA, box TC = 55.7 ppm/C
 * REF_HAND vref judges eq. 11's Vref (VTH0) against the simulation of these sizes; REF_HAND tc simulates the closed-form sizing (eqs. 5, 12: build/hand/ref_sizes_hand.spice)
-* predicted_vref=0.40290 predicted_vref_refined=0.61227 predicted_iref=4.7050e-07 predicted_tc=38.77
+* predicted_vref=0.40290 predicted_vref_refined=0.62387 predicted_iref=4.9001e-07 predicted_tc=55.67
 .param mp_mir_w=20.000u
 .param mp_mir_l=10.000u
 .param mp_dio_w=2.000u
@@ -36,12 +49,12 @@
 .param msw_w=0.300u
 .param msw_l=0.130u
 .param trim_nominal=12
-.param mn7_w=1.440u
+.param mn7_w=1.385u
 .param mn_out_l=10.000u
 .param mn5_m=2
 .param mn4_m=3
-.param mn3_w=8.205u
-.param mn6_w=8.205u
+.param mn3_w=7.890u
+.param mn6_w=7.890u
 .param ms1_w=0.150u
 .param ms1_l=10.000u
 .param ms2_w=0.600u

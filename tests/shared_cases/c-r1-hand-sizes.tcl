@@ -8,8 +8,8 @@
 #    width, length or capacitor side, and every count): ref_hand.py --compare must call each stale,
 #    so that no size can be typed into the file;
 # 3. the source of the analysis: no typed as-built K(MR1) or K(MN7) (the constants of the issue);
-#    the refined solve starts at the closed-form widths of eqs. 5 and 12 and the sizes built are its
-#    last round's output (fitted at those widths, or one grid step from them);
+#    the refined solve starts at the closed-form widths of eqs. 5 and 12 and settles; W(MR1) as built
+#    is its output, W(MN7) the best width of the TC search in simulation about its output;
 # 4. REF_HAND vref in the committed reference datasheet is eq. 11's prediction (VTH0 of the
 #    computed text) against the simulated Vref it names, and reads no PASS while that is more than
 #    5 % off (then the list of unmet figures holds it).
@@ -61,23 +61,37 @@ set typed [regexp -all -line -inline {^\s*AS_BUILT\w*\s*=.*$} $src]
 case::tally [expr {![llength $typed]}] "ref_hand.py types no as-built K(MR1) or K(MN7)[expr {[llength $typed] ? ": [join $typed {; }]" : ""}]"
 set ok [regexp -line {^\* eq\.5  K\(MR1\) = ([0-9.]+) } $ctext -> kr5]
 set ok [expr {$ok && [regexp -line {^\* eq\.12 K\(MN7\) = ([0-9.]+),} $ctext -> k712]}]
+set ok [expr {$ok && [regexp -line {^\* refined solve on the 5 nm grid: W\(MR1\) = ([0-9.]+) um, W\(MN7\) = ([0-9.]+) um} $ctext -> wr_ref w7_ref]}]
 set rounds [regexp -all -line -inline {^\*     ([0-9.]+) um, ([0-9.]+) um -> ([0-9.]+), ([0-9.]+)$} $ctext]
-if {!$ok || [llength $rounds] < 5} {
-    case::tally 0 "the computed text gives eq. 5's K(MR1), eq. 12's K(MN7) and the refined rounds"
+set search [regexp -all -line -inline {^\*     ([0-9.]+) um -> ([0-9.]+) \(([0-9.]+) ppm/C at (\S+)\)$} $ctext]
+regexp -line {^\.param mn7_w=([0-9.]+)u} $ctext -> mn7
+regexp -line {^\.param mr1_w=([0-9.]+)u} $ctext -> mr1
+if {!$ok || [llength $rounds] < 5 || [llength $search] < 5 || ![info exists mn7] || ![info exists mr1]} {
+    case::tally 0 "the computed text gives eq. 5's K(MR1), eq. 12's K(MN7), the refined rounds, the TC search and the sizes"
 } else {
-    lassign [lrange $rounds 1 4] w7 wr
-    # the first round is fitted at the closed-form widths (on the 5 nm grid)
-    set w7cf [expr {round($k712 * 10.0 / 0.005) * 0.005}]
-    set wrcf [expr {round($kr5 * 32.0 / 0.005) * 0.005}]
-    case::tally [expr {abs($w7 - $w7cf) < 0.003 && abs($wr - $wrcf) < 0.003}] "the refined solve starts at the closed-form widths: W(MN7) $w7 um (eq. 12: $w7cf), W(MR1) $wr um (eq. 5: $wrcf)"
+    # the first refined round is fitted at the closed-form widths (on the 5 nm grid; the text prints
+    # K to 4 or 5 digits, so within one grid step)
+    lassign [lrange $rounds 1 2] w7 wr
+    set w7cf [expr {$k712 * 10.0}]
+    set wrcf [expr {$kr5 * 32.0}]
+    case::tally [expr {abs($w7 - $w7cf) <= 0.0051 && abs($wr - $wrcf) <= 0.0051}] "the refined solve starts at the closed-form widths: W(MN7) $w7 um (eq. 12: [format %.4f $w7cf]), W(MR1) $wr um (eq. 5: [format %.4f $wrcf])"
+    # its last round settles: the widths it gives are those it was fitted at, or one step from them
     lassign [lrange $rounds end-3 end] lw7 lwr lkr lk7
-    regexp -line {^\.param mn7_w=([0-9.]+)u} $ctext -> mn7
-    regexp -line {^\.param mr1_w=([0-9.]+)u} $ctext -> mr1
-    set w7last [expr {round($lk7 * 10.0 / 0.005) * 0.005}]
-    set wrlast [expr {round($lkr * 32.0 / 0.005) * 0.005}]
-    # settled: the last round was fitted at those widths, or one 5 nm step from them
-    case::tally [expr {abs($mn7 - $w7last) < 0.003 && abs($mr1 - $wrlast) < 0.003 && abs($lw7 - $w7last) < 0.0075 && abs($lwr - $wrlast) < 0.0075}] \
-        "the sizes built are the last round's output, which was fitted at those widths or one 5 nm step from them: mn7_w $mn7 um, mr1_w $mr1 um (last round fitted at $lw7, $lwr um -> $w7last, $wrlast um)"
+    set w7last [expr {$lk7 * 10.0}]
+    set wrlast [expr {$lkr * 32.0}]
+    case::tally [expr {abs($w7_ref - $w7last) <= 0.0026 && abs($wr_ref - $wrlast) <= 0.0026 && abs($lw7 - $w7_ref) <= 0.0051 && abs($lwr - $wr_ref) <= 0.0051}] \
+        "the refined solve settles: its last round, fitted at $lw7 / $lwr um, gives W(MN7) $w7_ref, W(MR1) $wr_ref um"
+    # MR1 as built is the refined solve's; MN7 the TC search's best width, searched around the refined one
+    set best ""
+    set bq Inf
+    set ws {}
+    foreach {- w q tc at} $search {
+        lappend ws $w
+        if {$q < $bq} { set bq $q; set best $w }
+    }
+    case::tally [expr {abs($mr1 - $wr_ref) < 0.0001}] "mr1_w $mr1 um is the refined solve's W(MR1) $wr_ref um"
+    case::tally [expr {abs($mn7 - $best) < 0.0001 && [tcl::mathfunc::min {*}$ws] <= $w7_ref && [tcl::mathfunc::max {*}$ws] >= $w7_ref - 0.0001}] \
+        "mn7_w $mn7 um is the TC search's best of its [llength $ws] widths ($best um, worst TC [format %.3f $bq] of its limit), searched about the refined $w7_ref um"
 }
 
 # 4. REF_HAND vref: eq. 11's prediction against the simulation the datasheet names

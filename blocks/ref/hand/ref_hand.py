@@ -26,6 +26,7 @@ Run:  python3 blocks/ref/hand/ref_hand.py [--check]   (--check: fail if ref_size
 """
 import math
 import os
+import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(__file__))
@@ -94,6 +95,20 @@ CVREF_W = CVREF_L = 26e-6
 REFINE_ROUNDS = 6
 REFINE_INNER = 2
 GRID = 5e-9
+# The refined model is fitted at tt: it sets K(MN7) for zero TC at tt, where the worst box TC over the
+# corners sits at ff/1.32 V and falls as K(MN7) falls while the tt and ss TCs rise (at K(MR1) for
+# 470 nA: W(MN7) 1.44 um gives 26 / 39 / 105 ppm/C at tt / ss / ff in the short form's points, 1.38 um
+# 31 / 41 / 72). So W(MN7) is then searched in simulation, on the 5 nm grid from the refined value:
+# the width with the largest margin to REF_TC's limits: the box TC (-40..125 C, 5 C steps, as REF_TC)
+# at every corner and supply of the full form against the pvt limit, and at tt/1.20 V against the
+# typical one, the worst of these ratios the smallest (nominal trim code; the circuit of ref.sch as
+# xschem netlists it).
+# The search is a golden section over whole grid steps within SEARCH_SPAN of the refined width, then
+# one step either side of its result; it draws nothing at random, so a run remakes it exactly.
+SEARCH_CORNERS = ("tt", "ss", "ff", "sf", "fs")
+SEARCH_VDD = (1.08, 1.20, 1.32)
+SEARCH_SPAN = 0.12    # +-12 % of the refined W(MN7)
+TC_LIMIT_TYP, TC_LIMIT_PVT = 50.0, 100.0   # REF_TC typ (tt/1.20 V) and pvt, ppm/C (the specification's)
 # start-up: a current comparator and a kick into the loop node d.
 #   MS4 (PMOS, gate PBIAS) copies 1/4 of the mirror current into the NMOS diode MS5; MS3 (gate k, 5 x MS5)
 #   sinks 5/4 of the mirror current from node s, against the weak always-on pull-up MS1A/B (two PMOS
@@ -778,8 +793,9 @@ def design():
             break
     else:
         sys.exit("hand analysis: the refined sizing did not settle in %d rounds: %s" % (REFINE_ROUNDS, rounds))
-    # the sizes as drawn (on the grid) and the refined model's prediction for them
-    w7, wr = snap_w(k7_s * L_OUT), snap_w(kr_s * L_MR1 * MR1_SEGMENTS)
+    # the refined widths on the grid, then W(MN7) searched in simulation (see SEARCH_CORNERS above)
+    w7_ref, wr = snap_w(k7_s * L_OUT), snap_w(kr_s * L_MR1 * MR1_SEGMENTS)
+    w7, search = tc_search(w7_ref, wr)
     k7_built, k_r_built = w7 / L_OUT, wr / (L_MR1 * MR1_SEGMENTS)
     devs = refined_devices(w7, wr, loop, mirror)
     vb27, ib27 = vref_ekv(T0, k7_built, RATIO_SUB * k7_built, k_r_built, devs, pdio)
@@ -787,7 +803,99 @@ def design():
     return dict(nmos=nmos, pmos=pmos, vref_target=vref, vds=vds, k_r=k_r, k7=k7,
                 vref27=v27, iref27=i27, tc=tc, curve=list(zip(temps, vr)),
                 built_vref27=vb27, built_iref27=ib27, built_tc=tcb, k7_built=k7_built, k_r_built=k_r_built,
-                rounds=rounds)
+                rounds=rounds, w7_refined=w7_ref, search=search)
+
+
+def ref_netlist():
+    """The circuit of ref.sch as the flow netlists it (flow::netlist: xschem, the kit's xschemrc)."""
+    cmd = "source [file join flow common.tcl]; flow::require_kit; puts [flow::netlist [file join blocks ref ref.sch]]"
+    try:
+        p = subprocess.run(["tclsh"], input=cmd, cwd=kitsim.REPO, capture_output=True, text=True,
+                           timeout=kitsim.HUNG_AFTER_S)
+    except subprocess.TimeoutExpired:
+        kitsim.die("netlisting ref.sch hung: stopped after %d s" % kitsim.HUNG_AFTER_S)
+    path = p.stdout.strip().splitlines()[-1] if p.stdout.strip() else ""
+    if p.returncode != 0 or not os.path.exists(path):
+        kitsim.die("netlisting ref.sch failed:\n%s" % (p.stdout + p.stderr)[-2000:])
+    return path
+
+
+def sizes_file(w7, wr, name):
+    """A sizes file with the as-built lines and the widths w7 (MN7, MN3/6 in ratio), wr (MR1)."""
+    r = {"k7_built": w7 / L_OUT, "k_r_built": wr / (L_MR1 * MR1_SEGMENTS)}
+    os.makedirs(kitsim.BUILD, exist_ok=True)
+    path = os.path.join(kitsim.BUILD, name)
+    with open(path, "w") as f:
+        f.write("\n".join(size_lines(r)) + "\n")
+    return path
+
+
+_TC_CACHE = {}
+
+
+def worst_tc(w7, wr, net):
+    """The worst ratio of box TC to its REF_TC limit over SEARCH_CORNERS x SEARCH_VDD at the nominal
+    trim code (pvt limit everywhere, typical limit at tt/1.20 V), with the TC and the point it is at."""
+    key = (round(w7 / GRID), round(wr / GRID))
+    if key in _TC_CACHE:
+        return _TC_CACHE[key]
+    sizes = sizes_file(w7, wr, "search_%d_%d.spice" % key)
+    trims = "\n".join("VTRIM%d trim%d %s 0" % (k, k, "vdd" if (TRIM_NOMINAL >> k) & 1 else "0")
+                       for k in range(len(TRIM_UNITS)))
+    worst = (-1.0, 0.0, "")
+    for c in SEARCH_CORNERS:
+        ctl = "".join("alter VDD dc = %.2f\ndc temp -40 125 5\nlet mx = maximum(v(vref))\nlet mn = minimum(v(vref))\n"
+                      "let av = mean(v(vref))\necho \"TCPT %.2f $&mx $&mn $&av\"\ndestroy all\n" % (v, v)
+                      for v in SEARCH_VDD)
+        body = (".lib cornerCAP.lib cap_typ\n.include %s\n.include %s\nVDD vdd 0 DC 1.2\nVSS vss 0 0\n%s\n"
+                "XREF vdd vss vref pbias trim0 trim1 trim2 trim3 trim4 ref\n.control\n%s.endc"
+                % (sizes, net, trims, ctl))
+        out = kitsim.run("search_%d_%d_%s" % (key[0], key[1], c), body, c)
+        pts = [l.split() for l in out.splitlines() if l.startswith("TCPT ")]
+        if len(pts) != len(SEARCH_VDD):
+            kitsim.die("the TC search deck at %s gave %d of %d sweeps" % (c, len(pts), len(SEARCH_VDD)))
+        for _, v, mx, mn, av in pts:
+            tc = (float(mx) - float(mn)) / float(av) / 165.0 * 1e6
+            ratio = tc / TC_LIMIT_PVT
+            if c == "tt" and abs(float(v) - 1.20) < 1e-6:
+                ratio = max(ratio, tc / TC_LIMIT_TYP)
+            if ratio > worst[0]:
+                worst = (ratio, tc, "%s/%s" % (c, v))
+    _TC_CACHE[key] = worst
+    return worst
+
+
+def tc_search(w7_ref, wr):
+    """W(MN7) on the grid with the smallest worst box TC, at W(MR1) = wr, from the refined width:
+    golden section over whole grid steps within +-SEARCH_SPAN, then one step either side."""
+    net = ref_netlist()
+    n0 = round(w7_ref / GRID)
+    lo, hi = round(n0 * (1 - SEARCH_SPAN)), round(n0 * (1 + SEARCH_SPAN))
+    f = lambda n: worst_tc(n * GRID, wr, net)[0]
+    g = (math.sqrt(5) - 1) / 2
+    a, b = lo, hi
+    while b - a > 2:
+        m1 = int(round(b - g * (b - a)))
+        m2 = int(round(a + g * (b - a)))
+        if m1 >= m2:
+            m2 = m1 + 1
+        if f(m1) <= f(m2):
+            b = m2
+        else:
+            a = m1
+    best = min(range(a, b + 1), key=lambda n: (f(n), n))
+    while True:
+        nb = min((best - 1, best, best + 1), key=lambda n: (f(n), n))
+        if nb == best:
+            break
+        best = nb
+    evals = sorted((n * GRID, ) + worst_tc(n * GRID, wr, net) for n in
+                   sorted(set(k[0] for k in _TC_CACHE if k[1] == round(wr / GRID))))
+    bw = worst_tc(best * GRID, wr, net)
+    print("hand analysis: TC search over W(MN7) %.3f..%.3f um: %.3f um, worst box TC %.3f of its limit "
+          "(%.1f ppm/C at %s; %d widths)" % (lo * GRID * 1e6, hi * GRID * 1e6, best * GRID * 1e6, bw[0], bw[1],
+                                             bw[2], len(evals)), flush=True)
+    return best * GRID, evals
 
 
 def snap_w(w):
@@ -906,7 +1014,13 @@ def report(r):
         % (IREF * 1e9),
         "*   K(MN7) for the smallest box TC; rounds (fitted at W(MN7), W(MR1) -> K(MR1), K(MN7)):",
     ] + ["*     %.3f um, %.3f um -> %.5f, %.4f" % (w7 * 1e6, wr * 1e6, kr, k7) for w7, wr, kr, k7 in r["rounds"]] + [
-        "* as built (the refined solve on the 5 nm grid): K(MR1) = %.5f (x%.2f of eq. 5), K(MN7) = %.4f (x%.2f of eq. 12)"
+        "* refined solve on the 5 nm grid: W(MR1) = %.3f um, W(MN7) = %.3f um" % (
+            r["k_r_built"] * L_MR1 * MR1_SEGMENTS * 1e6, r["w7_refined"] * 1e6),
+        "* TC search in simulation (box TC over %s x %s V against REF_TC's limits, nominal trim),"
+        % ("/".join(SEARCH_CORNERS), "/".join("%.2f" % v for v in SEARCH_VDD)),
+        "*   W(MN7) -> worst TC / limit (TC at):",
+    ] + ["*     %.3f um -> %.4f (%.2f ppm/C at %s)" % (w * 1e6, q, tc, at) for w, q, tc, at in r["search"]] + [
+        "* as built: K(MR1) = %.5f (x%.2f of eq. 5, the refined solve), K(MN7) = %.4f (x%.2f of eq. 12, the search)"
         % (r["k_r_built"], r["k_r_built"] / r["k_r"], r["k7_built"], r["k7_built"] / r["k7"]),
         "*   refined model predicts: Vref(27 C) = %.4f V, Iref = %.1f nA, box TC = %.1f ppm/C" % (
             r["built_vref27"], r["built_iref27"] * 1e9, r["built_tc"]),
