@@ -9,10 +9,11 @@
 #    read), nothing on VREF, all nodes from 0 V, VDD from 0 V in 1 us (and in 10 ns); the start-up time
 #    as the specification defines it: from VDD crossing 1.08 V to Vref staying within 1 % of its DC
 #    value (an operating point at the end supply). Maximum step 20 ns.
-# 3. The same bench with the block's own VREF capacitor CVREF taken out of a copy of the netlist (the
-#    product before the issue) and PBIAS left open: it must give the case's own figure, 20.06 us at
-#    tt/27/1.20 within the case's 0.3 us, so that this bench is known to agree with the case's (with
-#    the bias distributor on PBIAS it reads about 0.3 us more: the distributor's mirror gate).
+# 3. The same bench on the case's own input: the product before the issue, CVREF taken out of a copy
+#    of the netlist and the three core widths the hand analysis set then (commit 6d8c166: mr1_w 1.345,
+#    mn7_w 1.490, mn3_w = mn6_w 8.495 um) in a copy of the sizes, PBIAS left open: it must give the
+#    case's own figure, 20.06 us at tt/27/1.20 within the case's 0.3 us, so that this bench is known to
+#    agree with the case's (with the bias distributor on PBIAS it reads about 0.3 us more).
 # 4. The committed block datasheet's REF_TSTART figures at tt/27/1.20 (ramp1us, zero) must be those of
 #    the bench of 2 within 0.3 us, and the datasheet must name the capacitor the block carries.
 
@@ -46,12 +47,20 @@ foreach line [split [flow::read_file $sizes] \n] { regexp {^\.param trim_nominal
 if {$code eq ""} { case::tally 0 "ref_sizes.spice gives trim_nominal"; case::finish }
 set biassizes [file join $root blocks bias bias_sizes.spice]
 set refcopy [file join $b ref_without_cvref.spice]
+# the case's input sizes (commit 6d8c166), for the cross-check of 3
+set casesizes [file join $b sizes_case_input.spice]
+set stext [flow::read_file $sizes]
+foreach {p v} {mr1_w 1.345u mn7_w 1.490u mn3_w 8.495u mn6_w 8.495u} {
+    if {![regsub -line "^\\.param $p=.*\$" $stext ".param $p=$v" stext]} { case::tally 0 "ref_sizes.spice has .param $p"; case::finish }
+}
+flow::write_file $casesizes $stext
 set text [flow::read_file $refnet]
 set n [regsub -all -line {^[Xx]CVREF\s.*$} $text "* CVREF taken out (the product before the issue)" text]
 flow::write_file $refcopy $text
 
-proc deck {name net ramp {pbias bias}} {
-    global b kit sizes biasnet biassizes code
+proc deck {name net ramp {pbias bias} {sizes ""}} {
+    global b kit biasnet biassizes code
+    if {$sizes eq ""} { set sizes $::sizes }
     set d [file join $b $name]
     file mkdir $d
     file copy -force [file join $kit libs.tech ngspice .spiceinit] [file join $d .spiceinit]
@@ -118,8 +127,8 @@ wrdata $name.dat v(vdd) v(vref)
 set figs {}
 foreach {name net ramp pb what} [list ramp1us $refnet 1u bias "the product, 1 us ramp, PBIAS on the bias distributor" \
                                       zero $refnet 10n bias "the product, 10 ns step, PBIAS on the bias distributor" \
-                                      nocap $refcopy 1u open "the product without CVREF, 1 us ramp, PBIAS open"] {
-    lassign [deck $name $net $ramp $pb] t note
+                                      nocap $refcopy 1u open "the case's input (no CVREF, the sizes of 6d8c166), 1 us ramp, PBIAS open"] {
+    lassign [deck $name $net $ramp $pb [expr {$name eq "nocap" ? $casesizes : ""}]] t note
     if {$t eq ""} { case::tally 0 "independent start-up bench ($what) ran: $note"; continue }
     puts "independent bench, tt/27/1.20, nothing on VREF but the block: $what: [format %.2f $t] us ($note)"
     dict set figs $name $t
@@ -128,7 +137,7 @@ if {!$n} {
     case::tally 0 "the netlist of ref.sch holds CVREF (the capacitor the case's cross-check takes out)"
 } elseif {[dict exists $figs nocap]} {
     set t [dict get $figs nocap]
-    case::tally [expr {abs($t - $case_unloaded) <= $tol}] "this bench without CVREF agrees with the case's independent bench: [format %.2f $t] us against $case_unloaded us (tolerance $tol us)"
+    case::tally [expr {abs($t - $case_unloaded) <= $tol}] "this bench on the case's input agrees with the case's independent bench: [format %.2f $t] us against $case_unloaded us (tolerance $tol us)"
 }
 
 # 4. the committed datasheet against the independent bench

@@ -13,9 +13,11 @@ What it does, in order:
   4. predicts Vref(T) from the same equations (the loop equation behind eq. 10, solved at each T) and
      its box TC;
   5. solves the same equations node by node with EKV fits of each device at the W and L it is drawn
-     with (the refined model): K(MR1) for Iref = IREF, K(MN7) for the smallest box TC, in rounds until
-     the widths settle on the 5 nm grid. These are the sizes built: the closed forms of eqs. 5 and 12
-     do not set K(MR1) and K(MN7) in this kit (see "the sizes the equations fix" below);
+     with (the refined model): K(MR1) for Iref = IREF, K(MN7) for the smallest box TC at tt, in rounds
+     until the widths settle on the 5 nm grid; then searches W(MN7) in simulation about that width
+     for the largest margin to REF_TC's limits over the corners (see SEARCH_CORNERS). These are the
+     sizes built: the closed forms of eqs. 5 and 12 do not set K(MR1) and K(MN7) in this kit (see "the
+     sizes the equations fix" below);
   6. writes blocks/ref/ref_sizes.spice, the one file the schematic takes its sizes from, with the
      predicted figures as comments, and build/hand/ref_sizes_hand.spice (the closed-form sizing);
      the checker (flow/) simulates both and holds them against the REF_HAND row: eq. 11's Vref against

@@ -43,13 +43,21 @@ makes (nothing typed in):
    loop gain through it is ~0.55, so an error anywhere reaches Vref ~2.3x larger: each device has to
    be right to ~0.5 %.
 3. The sizes: the refined model sets K(MR1) (its Iref at 27 C equals the design choice IREF, the role
-   of eq. 5) and K(MN7) (the smallest box TC over -40..125 C, the role of condition 12), with K(MN5),
-   K(MN4), K(MN3) = K(MN6) in the closed form's ratios. The fits depend on the widths, so it runs in
-   rounds from the closed-form sizes: fit at the round's widths, solve, snap to the 5 nm grid, until a
-   round gives its own widths back or one grid step from them (the rounds and the result are printed
-   in ref_sizes.spice). Nothing of the sizing is typed in: until the issue "The hand analysis does not
-   fix the reference's sizes" the file carried K(MR1) and K(MN7) as constants from a simulation search
-   that the project did not hold (K(MR1) 0.04200, K(MN7) 0.1491).
+   of eq. 5) and a first K(MN7) (the smallest box TC over -40..125 C at tt, the role of condition 12),
+   with K(MN5), K(MN4), K(MN3) = K(MN6) in the closed form's ratios. The fits depend on the widths, so
+   it runs in rounds from the closed-form sizes: fit at the round's widths, solve, snap to the 5 nm
+   grid, until a round gives its own widths back or one grid step from them.
+4. W(MN7) is then searched in simulation about that width: the refined model is fitted at tt, while
+   the worst box TC over the corners sits at ff and falls as W(MN7) falls, where the tt and ss TCs
+   rise. The search (a golden section over whole 5 nm steps within +-12 %, then one step either side;
+   nothing drawn at random) takes the width with the largest margin to REF_TC's limits over the full
+   form's 5 corners x 3 supplies (pvt limit everywhere, typical at tt/1.20 V). The rounds, the widths
+   the search tried and their TCs are printed in ref_sizes.spice. Nothing of the sizing is typed in:
+   until the issue "The hand analysis does not fix the reference's sizes" the file carried K(MR1) and
+   K(MN7) as constants from a simulation search that the project did not hold (K(MR1) 0.04200,
+   K(MN7) 0.1491, at about 541 nA). The refined solve alone (W(MN7) 1.440 um at 470 nA) measured a
+   worst box TC of 104.6 ppm/C at ff/-40..125/1.32 in the short form (test command run of 2f3da05),
+   over REF_TC's 100; the search's 1.385 um: 79.8 ppm/C worst (ff/1.08), 41 ppm/C at tt/1.20.
 
 REF_HAND holds the equations the specification names against the circuit: eq. (11)'s Vref (V_TH0,
 about 0.40 V) against the simulated Vref of the sizes built (about 0.62 V), about -35 %, outside its
