@@ -59,16 +59,16 @@ tables are in README.md, "Step size and the two-phase transient".
 - Not tried: phase 2 from `.nodeset` (a DC solution at the hand-off, not the transient's state).
 
 
-Written by `make characterize` (flow/characterize.tcl) from the **short form** of commit 265b16d (records of 2026-12-18, short.tsv): tt/27/1.20, ss/-40/1.08 and ff/125/1.32 (each with its resistor corners).
+Written by `make characterize` (flow/characterize.tcl) from the **short form** of commit cfbc0e0 (records of 2026-12-18, short.tsv): tt/27/1.20, ss/-40/1.08 and ff/125/1.32 (each with its resistor corners).
 
 ## Summary against the specification
 
 | ID | check | typical (tt/27 C) | worst | at | limit | paper | result |
 |---|---|---|---|---|---|---|---|
-| SUB_IQ | typ | 3.657 uA | 3.657 uA | tt/27/1.20/res_typ | 0.5..5 uA | 3.77 (TT, 1.5 V) | PASS |
-| SUB_IQ | pvt | 3.657 uA | 4.302 uA | ss/-40/1.08/res_bcs | <= 10 uA | 3.77 (TT, 1.5 V) | PASS |
-| RD_EPB | typ | 4.717 pJ/bit | 4.717 pJ/bit | tt/27/1.20/res_typ | <= 5 pJ/bit | not given | PASS |
-| RD_EPB | pvt | 4.717 pJ/bit | 5.954 pJ/bit | ff/125/1.32/res_wcs | <= 10 pJ/bit | not given | PASS |
+| SUB_IQ | typ | 3.321 uA | 3.321 uA | tt/27/1.20/res_typ | 0.5..5 uA | 3.77 (TT, 1.5 V) | PASS |
+| SUB_IQ | pvt | 3.321 uA | 3.848 uA | ss/-40/1.08/res_bcs | <= 10 uA | 3.77 (TT, 1.5 V) | PASS |
+| RD_EPB | typ | 4.546 pJ/bit | 4.546 pJ/bit | tt/27/1.20/res_typ | <= 5 pJ/bit | not given | PASS |
+| RD_EPB | pvt | 4.546 pJ/bit | 5.805 pJ/bit | ff/125/1.32/res_wcs | <= 10 pJ/bit | not given | PASS |
 | RD_TIME | pvt | 11.45 us | 11.45 us | tt/27/1.20/res_typ | <= 20 us | not given | PASS |
 | TOP_READ | pvt | pass | pass | tt/27/1.20/res_typ | pass | not given | PASS |
 | LAY_DRC | block | - | - | top | <= 0 errors | not given | not built (no top-level layout yet (the next phase: a top-level layout; no issue filed yet)) |
@@ -84,39 +84,39 @@ Written by `make characterize` (flow/characterize.tcl) from the **short form** o
 |---|---|---|---|---|---|---|
 | TOP_READ | pvt | tt/27/1.20/res_typ | pass | pass | PASS | Q A5, marginal 08, any 1, done 1; pattern bibimbib (i/b/m, bit 7 first); reads ML/MH/N 7:111 6:000 5:111 4:000 3:100 2:111 1:000 0:111 |
 | RD_TIME | pvt | tt/27/1.20/res_typ | 11.45 us | <= 20 us | PASS | pgood to done (115 clocks of 100 ns) |
-| RD_EPB | typ | tt/27/1.20/res_typ | 4.717 pJ/bit | <= 5 pJ/bit | PASS | the whole macro on VDD (input buffers included), pgood to done: 73.33 pC; idle after done 3.657 uA x 11.45 us (integrated by the simulator's own steps: 4.7126 pJ/bit); second measurement: (a) sum of the per-block ammeters 4.717 pJ/bit (-0.00 % of the total), (b) input buffers measured 0.150 pJ/bit, counted 0.160 pJ/bit (edges x energy per edge from the count deck; measured/counted by group: EN 4.5/4.3 fJ (1 edges), SEN 178.8/207.8 fJ (48 edges), STB 189.3/207.8 fJ (48 edges), TRIP 172.8/173.7 fJ (32 edges), SEL 583.0/619.8 fJ (48 edges), LD 65.5/64.9 fJ (15 edges), CLR 4.6/4.4 fJ (1 edges)) |
-| RD_EPB | pvt | tt/27/1.20/res_typ | 4.717 pJ/bit | <= 10 pJ/bit | PASS | the whole macro on VDD (input buffers included), pgood to done: 73.33 pC; idle after done 3.657 uA x 11.45 us (integrated by the simulator's own steps: 4.7126 pJ/bit); second measurement: (a) sum of the per-block ammeters 4.717 pJ/bit (-0.00 % of the total), (b) input buffers measured 0.150 pJ/bit, counted 0.160 pJ/bit (edges x energy per edge from the count deck; measured/counted by group: EN 4.5/4.3 fJ (1 edges), SEN 178.8/207.8 fJ (48 edges), STB 189.3/207.8 fJ (48 edges), TRIP 172.8/173.7 fJ (32 edges), SEL 583.0/619.8 fJ (48 edges), LD 65.5/64.9 fJ (15 edges), CLR 4.6/4.4 fJ (1 edges)) |
-| RD_EPB_NOBUF | - | tt/27/1.20/res_typ | 4.561 pJ/bit | - | info | the analog blocks alone (reference, bias, fuse sense, latch ammeters; the fuse mux has no supply pin), without the input buffers |
-| RD_EPB_REF | - | tt/27/1.20/res_typ | -0.01874 pJ/bit | - | info | reference: its VDD ammeter from pgood to done (its current integrated by the simulator's own steps) above its own idle current (3.65 uA); by the sum of its saved points (meas integ, as RD_EPB) -0.01874 pJ/bit |
-| RD_EPB_BIAS | - | tt/27/1.20/res_typ | 0.5012 pJ/bit | - | info | bias distributor: its VDD ammeter from pgood to done (its current integrated by the simulator's own steps) above its own idle current (0.000178 uA); by the sum of its saved points (meas integ, as RD_EPB) 0.5012 pJ/bit |
-| RD_EPB_FS | - | tt/27/1.20/res_typ | 4.062 pJ/bit | - | info | fuse sense (comparator, unit sources, replica, sample window): its VDD ammeter from pgood to done (its current integrated by the simulator's own steps) above its own idle current (0.00705 uA); by the sum of its saved points (meas integ, as RD_EPB) 4.07 pJ/bit |
-| RD_EPB_LATCH | - | tt/27/1.20/res_typ | 0.009949 pJ/bit | - | info | shadow latch: its VDD ammeter from pgood to done (its current integrated by the simulator's own steps) above its own idle current (0.000285 uA); by the sum of its saved points (meas integ, as RD_EPB) 0.008521 pJ/bit |
-| RD_EPB_BUF | - | tt/27/1.20/res_typ | 0.1582 pJ/bit | - | info | input buffers (22, each on its own ammeter inside; their input gates are charged by the output gates on VDRV): its VDD ammeter from pgood to done (its current integrated by the simulator's own steps) above its own idle current (0.00321 uA); by the sum of its saved points (meas integ, as RD_EPB) 0.1558 pJ/bit |
-| RD_EPB_DRV | - | tt/27/1.20/res_typ | 0.1937 pJ/bit | - | info | the sequencer's 22 output gates (sg13g2_buf_1 on VDRV) from pgood to done (its current integrated by the simulator's own steps) above their idle current: beside RD_EPB, not in it; the fuse mux's switch gates are charged by the input buffers on VDD, not by these; by the sum of its saved points 0.1989 pJ/bit |
-| SUB_IQ | typ | tt/27/1.20/res_typ | 3.657 uA | 0.5..5 uA | PASS | top VDD after done (bias EN=0): reference + bias + fuse sense + mux + latch + input buffers; before pgood 3.646 uA; Vref 0.6269 V at pgood, 0.6276 V at end |
-| SUB_IQ | pvt | tt/27/1.20/res_typ | 3.657 uA | <= 10 uA | PASS | top VDD after done (bias EN=0): reference + bias + fuse sense + mux + latch + input buffers; before pgood 3.646 uA; Vref 0.6269 V at pgood, 0.6276 V at end |
+| RD_EPB | typ | tt/27/1.20/res_typ | 4.546 pJ/bit | <= 5 pJ/bit | PASS | the whole macro on VDD (input buffers included), pgood to done: 68.34 pC; idle after done 3.321 uA x 11.45 us (integrated by the simulator's own steps: 4.5428 pJ/bit); second measurement: (a) sum of the per-block ammeters 4.546 pJ/bit (-0.00 % of the total), (b) input buffers measured 0.155 pJ/bit, counted 0.160 pJ/bit (edges x energy per edge from the count deck; measured/counted by group: EN 4.6/4.3 fJ (1 edges), SEN 179.4/207.8 fJ (48 edges), STB 227.8/207.8 fJ (48 edges), TRIP 172.8/173.7 fJ (32 edges), SEL 583.5/619.8 fJ (48 edges), LD 65.1/64.9 fJ (15 edges), CLR 4.6/4.4 fJ (1 edges)) |
+| RD_EPB | pvt | tt/27/1.20/res_typ | 4.546 pJ/bit | <= 10 pJ/bit | PASS | the whole macro on VDD (input buffers included), pgood to done: 68.34 pC; idle after done 3.321 uA x 11.45 us (integrated by the simulator's own steps: 4.5428 pJ/bit); second measurement: (a) sum of the per-block ammeters 4.546 pJ/bit (-0.00 % of the total), (b) input buffers measured 0.155 pJ/bit, counted 0.160 pJ/bit (edges x energy per edge from the count deck; measured/counted by group: EN 4.6/4.3 fJ (1 edges), SEN 179.4/207.8 fJ (48 edges), STB 227.8/207.8 fJ (48 edges), TRIP 172.8/173.7 fJ (32 edges), SEL 583.5/619.8 fJ (48 edges), LD 65.1/64.9 fJ (15 edges), CLR 4.6/4.4 fJ (1 edges)) |
+| RD_EPB_NOBUF | - | tt/27/1.20/res_typ | 4.386 pJ/bit | - | info | the analog blocks alone (reference, bias, fuse sense, latch ammeters; the fuse mux has no supply pin), without the input buffers |
+| RD_EPB_REF | - | tt/27/1.20/res_typ | -0.0166 pJ/bit | - | info | reference: its VDD ammeter from pgood to done (its current integrated by the simulator's own steps) above its own idle current (3.31 uA); by the sum of its saved points (meas integ, as RD_EPB) -0.01658 pJ/bit |
+| RD_EPB_BIAS | - | tt/27/1.20/res_typ | 0.4632 pJ/bit | - | info | bias distributor: its VDD ammeter from pgood to done (its current integrated by the simulator's own steps) above its own idle current (0.000174 uA); by the sum of its saved points (meas integ, as RD_EPB) 0.4633 pJ/bit |
+| RD_EPB_FS | - | tt/27/1.20/res_typ | 3.928 pJ/bit | - | info | fuse sense (comparator, unit sources, replica, sample window): its VDD ammeter from pgood to done (its current integrated by the simulator's own steps) above its own idle current (0.00705 uA); by the sum of its saved points (meas integ, as RD_EPB) 3.931 pJ/bit |
+| RD_EPB_LATCH | - | tt/27/1.20/res_typ | 0.009949 pJ/bit | - | info | shadow latch: its VDD ammeter from pgood to done (its current integrated by the simulator's own steps) above its own idle current (0.000285 uA); by the sum of its saved points (meas integ, as RD_EPB) 0.008378 pJ/bit |
+| RD_EPB_BUF | - | tt/27/1.20/res_typ | 0.1582 pJ/bit | - | info | input buffers (22, each on its own ammeter inside; their input gates are charged by the output gates on VDRV): its VDD ammeter from pgood to done (its current integrated by the simulator's own steps) above its own idle current (0.00321 uA); by the sum of its saved points (meas integ, as RD_EPB) 0.1607 pJ/bit |
+| RD_EPB_DRV | - | tt/27/1.20/res_typ | 0.1937 pJ/bit | - | info | the sequencer's 22 output gates (sg13g2_buf_1 on VDRV) from pgood to done (its current integrated by the simulator's own steps) above their idle current: beside RD_EPB, not in it; the fuse mux's switch gates are charged by the input buffers on VDD, not by these; by the sum of its saved points 0.1987 pJ/bit |
+| SUB_IQ | typ | tt/27/1.20/res_typ | 3.321 uA | 0.5..5 uA | PASS | top VDD after done (bias EN=0): reference + bias + fuse sense + mux + latch + input buffers; before pgood 3.311 uA; Vref 0.6198 V at pgood, 0.6204 V at end |
+| SUB_IQ | pvt | tt/27/1.20/res_typ | 3.321 uA | <= 10 uA | PASS | top VDD after done (bias EN=0): reference + bias + fuse sense + mux + latch + input buffers; before pgood 3.311 uA; Vref 0.6198 V at pgood, 0.6204 V at end |
 | TOP_READ | pvt | ss/-40/1.08/res_bcs | pass | pass | PASS | Q A5, marginal 08, any 1, done 1; pattern bibimbib (i/b/m, bit 7 first); reads ML/MH/N 7:111 6:000 5:111 4:000 3:100 2:111 1:000 0:111 |
 | RD_TIME | pvt | ss/-40/1.08/res_bcs | 11.45 us | <= 20 us | PASS | pgood to done (115 clocks of 100 ns) |
-| RD_EPB | pvt | ss/-40/1.08/res_bcs | 4.227 pJ/bit | <= 10 pJ/bit | PASS | the whole macro on VDD (input buffers included), pgood to done: 80.58 pC; idle after done 4.302 uA x 11.45 us (integrated by the simulator's own steps: 4.2261 pJ/bit); second measurement: (a) sum of the per-block ammeters 4.227 pJ/bit (-0.00 % of the total), (b) input buffers measured 0.124 pJ/bit, counted 0.127 pJ/bit (edges x energy per edge from the count deck; measured/counted by group: EN 3.4/3.4 fJ (1 edges), SEN 144.8/162.1 fJ (48 edges), STB 172.4/162.1 fJ (48 edges), TRIP 161.0/138.3 fJ (32 edges), SEL 460.9/492.8 fJ (48 edges), LD 47.7/50.6 fJ (15 edges), CLR 3.5/3.5 fJ (1 edges)) |
-| RD_EPB_NOBUF | - | ss/-40/1.08/res_bcs | 4.098 pJ/bit | - | info | the analog blocks alone (reference, bias, fuse sense, latch ammeters; the fuse mux has no supply pin), without the input buffers |
-| RD_EPB_REF | - | ss/-40/1.08/res_bcs | -0.01898 pJ/bit | - | info | reference: its VDD ammeter from pgood to done (its current integrated by the simulator's own steps) above its own idle current (4.3 uA); by the sum of its saved points (meas integ, as RD_EPB) -0.01898 pJ/bit |
-| RD_EPB_BIAS | - | ss/-40/1.08/res_bcs | 0.4702 pJ/bit | - | info | bias distributor: its VDD ammeter from pgood to done (its current integrated by the simulator's own steps) above its own idle current (3.1e-05 uA); by the sum of its saved points (meas integ, as RD_EPB) 0.4702 pJ/bit |
-| RD_EPB_FS | - | ss/-40/1.08/res_bcs | 3.644 pJ/bit | - | info | fuse sense (comparator, unit sources, replica, sample window): its VDD ammeter from pgood to done (its current integrated by the simulator's own steps) above its own idle current (0.00109 uA); by the sum of its saved points (meas integ, as RD_EPB) 3.639 pJ/bit |
-| RD_EPB_LATCH | - | ss/-40/1.08/res_bcs | 0.007797 pJ/bit | - | info | shadow latch: its VDD ammeter from pgood to done (its current integrated by the simulator's own steps) above its own idle current (9.16e-05 uA); by the sum of its saved points (meas integ, as RD_EPB) 0.007884 pJ/bit |
-| RD_EPB_BUF | - | ss/-40/1.08/res_bcs | 0.123 pJ/bit | - | info | input buffers (22, each on its own ammeter inside; their input gates are charged by the output gates on VDRV): its VDD ammeter from pgood to done (its current integrated by the simulator's own steps) above its own idle current (0.00029 uA); by the sum of its saved points (meas integ, as RD_EPB) 0.1288 pJ/bit |
-| RD_EPB_DRV | - | ss/-40/1.08/res_bcs | 0.1565 pJ/bit | - | info | the sequencer's 22 output gates (sg13g2_buf_1 on VDRV) from pgood to done (its current integrated by the simulator's own steps) above their idle current: beside RD_EPB, not in it; the fuse mux's switch gates are charged by the input buffers on VDD, not by these; by the sum of its saved points 0.1549 pJ/bit |
-| SUB_IQ | pvt | ss/-40/1.08/res_bcs | 4.302 uA | <= 10 uA | PASS | top VDD after done (bias EN=0): reference + bias + fuse sense + mux + latch + input buffers; before pgood 4.290 uA; Vref 0.6763 V at pgood, 0.6767 V at end |
+| RD_EPB | pvt | ss/-40/1.08/res_bcs | 4.032 pJ/bit | <= 10 pJ/bit | PASS | the whole macro on VDD (input buffers included), pgood to done: 73.93 pC; idle after done 3.848 uA x 11.45 us (integrated by the simulator's own steps: 4.0338 pJ/bit); second measurement: (a) sum of the per-block ammeters 4.032 pJ/bit (+0.00 % of the total), (b) input buffers measured 0.124 pJ/bit, counted 0.127 pJ/bit (edges x energy per edge from the count deck; measured/counted by group: EN 3.6/3.4 fJ (1 edges), SEN 145.6/162.1 fJ (48 edges), STB 172.6/162.1 fJ (48 edges), TRIP 161.0/138.3 fJ (32 edges), SEL 460.5/492.8 fJ (48 edges), LD 41.6/50.6 fJ (15 edges), CLR 3.5/3.5 fJ (1 edges)) |
+| RD_EPB_NOBUF | - | ss/-40/1.08/res_bcs | 3.904 pJ/bit | - | info | the analog blocks alone (reference, bias, fuse sense, latch ammeters; the fuse mux has no supply pin), without the input buffers |
+| RD_EPB_REF | - | ss/-40/1.08/res_bcs | -0.01639 pJ/bit | - | info | reference: its VDD ammeter from pgood to done (its current integrated by the simulator's own steps) above its own idle current (3.85 uA); by the sum of its saved points (meas integ, as RD_EPB) -0.0164 pJ/bit |
+| RD_EPB_BIAS | - | ss/-40/1.08/res_bcs | 0.4274 pJ/bit | - | info | bias distributor: its VDD ammeter from pgood to done (its current integrated by the simulator's own steps) above its own idle current (2.68e-05 uA); by the sum of its saved points (meas integ, as RD_EPB) 0.4274 pJ/bit |
+| RD_EPB_FS | - | ss/-40/1.08/res_bcs | 3.492 pJ/bit | - | info | fuse sense (comparator, unit sources, replica, sample window): its VDD ammeter from pgood to done (its current integrated by the simulator's own steps) above its own idle current (0.00109 uA); by the sum of its saved points (meas integ, as RD_EPB) 3.482 pJ/bit |
+| RD_EPB_LATCH | - | ss/-40/1.08/res_bcs | 0.007951 pJ/bit | - | info | shadow latch: its VDD ammeter from pgood to done (its current integrated by the simulator's own steps) above its own idle current (9.16e-05 uA); by the sum of its saved points (meas integ, as RD_EPB) 0.01011 pJ/bit |
+| RD_EPB_BUF | - | ss/-40/1.08/res_bcs | 0.123 pJ/bit | - | info | input buffers (22, each on its own ammeter inside; their input gates are charged by the output gates on VDRV): its VDD ammeter from pgood to done (its current integrated by the simulator's own steps) above its own idle current (0.00029 uA); by the sum of its saved points (meas integ, as RD_EPB) 0.1281 pJ/bit |
+| RD_EPB_DRV | - | ss/-40/1.08/res_bcs | 0.1565 pJ/bit | - | info | the sequencer's 22 output gates (sg13g2_buf_1 on VDRV) from pgood to done (its current integrated by the simulator's own steps) above their idle current: beside RD_EPB, not in it; the fuse mux's switch gates are charged by the input buffers on VDD, not by these; by the sum of its saved points 0.154 pJ/bit |
+| SUB_IQ | pvt | ss/-40/1.08/res_bcs | 3.848 uA | <= 10 uA | PASS | top VDD after done (bias EN=0): reference + bias + fuse sense + mux + latch + input buffers; before pgood 3.837 uA; Vref 0.6689 V at pgood, 0.6693 V at end |
 | TOP_READ | pvt | ff/125/1.32/res_wcs | pass | pass | PASS | Q A5, marginal 08, any 1, done 1; pattern bibimbib (i/b/m, bit 7 first); reads ML/MH/N 7:111 6:000 5:111 4:000 3:100 2:111 1:000 0:111 |
 | RD_TIME | pvt | ff/125/1.32/res_wcs | 11.43 us | <= 20 us | PASS | pgood to done (114 clocks of 100 ns) |
-| RD_EPB | pvt | ff/125/1.32/res_wcs | 5.954 pJ/bit | <= 10 pJ/bit | PASS | the whole macro on VDD (input buffers included), pgood to done: 80.94 pC; idle after done 3.923 uA x 11.43 us (integrated by the simulator's own steps: 5.9534 pJ/bit); second measurement: (a) sum of the per-block ammeters 5.954 pJ/bit (-0.00 % of the total), (b) input buffers measured 0.208 pJ/bit, counted 0.198 pJ/bit (edges x energy per edge from the count deck; measured/counted by group: EN 5.8/4.7 fJ (1 edges), SEN 271.2/255.3 fJ (48 edges), STB 255.0/255.3 fJ (48 edges), TRIP 247.3/212.4 fJ (32 edges), SEL 799.5/768.9 fJ (48 edges), LD 79.1/79.2 fJ (15 edges), CLR 6.0/6.0 fJ (1 edges)) |
-| RD_EPB_NOBUF | - | ff/125/1.32/res_wcs | 5.773 pJ/bit | - | info | the analog blocks alone (reference, bias, fuse sense, latch ammeters; the fuse mux has no supply pin), without the input buffers |
-| RD_EPB_REF | - | ff/125/1.32/res_wcs | 0.001259 pJ/bit | - | info | reference: its VDD ammeter from pgood to done (its current integrated by the simulator's own steps) above its own idle current (2.98 uA); by the sum of its saved points (meas integ, as RD_EPB) 0.001226 pJ/bit |
-| RD_EPB_BIAS | - | ff/125/1.32/res_wcs | 0.4937 pJ/bit | - | info | bias distributor: its VDD ammeter from pgood to done (its current integrated by the simulator's own steps) above its own idle current (0.0316 uA); by the sum of its saved points (meas integ, as RD_EPB) 0.4939 pJ/bit |
-| RD_EPB_FS | - | ff/125/1.32/res_wcs | 5.282 pJ/bit | - | info | fuse sense (comparator, unit sources, replica, sample window): its VDD ammeter from pgood to done (its current integrated by the simulator's own steps) above its own idle current (0.371 uA); by the sum of its saved points (meas integ, as RD_EPB) 5.276 pJ/bit |
+| RD_EPB | pvt | ff/125/1.32/res_wcs | 5.805 pJ/bit | <= 10 pJ/bit | PASS | the whole macro on VDD (input buffers included), pgood to done: 77.48 pC; idle after done 3.699 uA x 11.43 us (integrated by the simulator's own steps: 5.8058 pJ/bit); second measurement: (a) sum of the per-block ammeters 5.805 pJ/bit (-0.00 % of the total), (b) input buffers measured 0.211 pJ/bit, counted 0.198 pJ/bit (edges x energy per edge from the count deck; measured/counted by group: EN 5.8/4.7 fJ (1 edges), SEN 269.4/255.3 fJ (48 edges), STB 284.3/255.3 fJ (48 edges), TRIP 247.3/212.4 fJ (32 edges), SEL 796.4/768.9 fJ (48 edges), LD 79.1/79.2 fJ (15 edges), CLR 6.0/6.0 fJ (1 edges)) |
+| RD_EPB_NOBUF | - | ff/125/1.32/res_wcs | 5.621 pJ/bit | - | info | the analog blocks alone (reference, bias, fuse sense, latch ammeters; the fuse mux has no supply pin), without the input buffers |
+| RD_EPB_REF | - | ff/125/1.32/res_wcs | -0.002729 pJ/bit | - | info | reference: its VDD ammeter from pgood to done (its current integrated by the simulator's own steps) above its own idle current (2.75 uA); by the sum of its saved points (meas integ, as RD_EPB) -0.002729 pJ/bit |
+| RD_EPB_BIAS | - | ff/125/1.32/res_wcs | 0.4636 pJ/bit | - | info | bias distributor: its VDD ammeter from pgood to done (its current integrated by the simulator's own steps) above its own idle current (0.0315 uA); by the sum of its saved points (meas integ, as RD_EPB) 0.4636 pJ/bit |
+| RD_EPB_FS | - | ff/125/1.32/res_wcs | 5.168 pJ/bit | - | info | fuse sense (comparator, unit sources, replica, sample window): its VDD ammeter from pgood to done (its current integrated by the simulator's own steps) above its own idle current (0.371 uA); by the sum of its saved points (meas integ, as RD_EPB) 5.158 pJ/bit |
 | RD_EPB_LATCH | - | ff/125/1.32/res_wcs | 0.001544 pJ/bit | - | info | shadow latch: its VDD ammeter from pgood to done (its current integrated by the simulator's own steps) above its own idle current (0.0649 uA); by the sum of its saved points (meas integ, as RD_EPB) 0.002334 pJ/bit |
-| RD_EPB_BUF | - | ff/125/1.32/res_wcs | 0.1753 pJ/bit | - | info | input buffers (22, each on its own ammeter inside; their input gates are charged by the output gates on VDRV): its VDD ammeter from pgood to done (its current integrated by the simulator's own steps) above its own idle current (0.386 uA); by the sum of its saved points (meas integ, as RD_EPB) 0.1812 pJ/bit |
-| RD_EPB_DRV | - | ff/125/1.32/res_wcs | 0.4022 pJ/bit | - | info | the sequencer's 22 output gates (sg13g2_buf_1 on VDRV) from pgood to done (its current integrated by the simulator's own steps) above their idle current: beside RD_EPB, not in it; the fuse mux's switch gates are charged by the input buffers on VDD, not by these; by the sum of its saved points 0.3975 pJ/bit |
-| SUB_IQ | pvt | ff/125/1.32/res_wcs | 3.923 uA | <= 10 uA | PASS | top VDD after done (bias EN=0): reference + bias + fuse sense + mux + latch + input buffers; before pgood 3.915 uA; Vref 0.5682 V at pgood, 0.5679 V at end |
+| RD_EPB_BUF | - | ff/125/1.32/res_wcs | 0.1753 pJ/bit | - | info | input buffers (22, each on its own ammeter inside; their input gates are charged by the output gates on VDRV): its VDD ammeter from pgood to done (its current integrated by the simulator's own steps) above its own idle current (0.386 uA); by the sum of its saved points (meas integ, as RD_EPB) 0.1843 pJ/bit |
+| RD_EPB_DRV | - | ff/125/1.32/res_wcs | 0.4022 pJ/bit | - | info | the sequencer's 22 output gates (sg13g2_buf_1 on VDRV) from pgood to done (its current integrated by the simulator's own steps) above their idle current: beside RD_EPB, not in it; the fuse mux's switch gates are charged by the input buffers on VDD, not by these; by the sum of its saved points 0.3933 pJ/bit |
+| SUB_IQ | pvt | ff/125/1.32/res_wcs | 3.699 uA | <= 10 uA | PASS | top VDD after done (bias EN=0): reference + bias + fuse sense + mux + latch + input buffers; before pgood 3.685 uA; Vref 0.5610 V at pgood, 0.5612 V at end |
 | LAY_DRC | block | top | none errors | <= 0 errors | not built (no top-level layout yet (the next phase: a top-level layout; no issue filed yet)) | no layout of top yet |
 | LAY_LVS | block | top | none | pass | not built (no top-level layout yet (the next phase: a top-level layout; no issue filed yet)) | no layout of top yet |
 | SUB_IQ_OFF | typ | - | missing nA | <= 100 nA | not built (the reference and the bias have no power-down yet; the issue "Power-down after the read: the reference and bias off, the latch holding, SUB_IQ_OFF") | no record: nothing in this run measured SUB_IQ_OFF typ (supply current after the read at resistor corner res_typ: reference and bias powered down, sequencer clock stopped, the latch holding the byte) |
@@ -130,6 +130,6 @@ Supply energy of one 8-bit read above idle, divided by 8 (pJ/bit), from the 0 V 
 
 | point | RD_EPB (total) | reference | bias | fuse sense | latch | input buffers | without buffers (RD_EPB_NOBUF) | sequencer's output gates (beside) |
 |---|---|---|---|---|---|---|---|---|
-| tt/27/1.20/res_typ | 4.717 | -0.01874 | 0.5012 | 4.062 | 0.009949 | 0.1582 | 4.561 | 0.1937 |
-| ss/-40/1.08/res_bcs | 4.227 | -0.01898 | 0.4702 | 3.644 | 0.007797 | 0.123 | 4.098 | 0.1565 |
-| ff/125/1.32/res_wcs | 5.954 | 0.001259 | 0.4937 | 5.282 | 0.001544 | 0.1753 | 5.773 | 0.4022 |
+| tt/27/1.20/res_typ | 4.546 | -0.0166 | 0.4632 | 3.928 | 0.009949 | 0.1582 | 4.386 | 0.1937 |
+| ss/-40/1.08/res_bcs | 4.032 | -0.01639 | 0.4274 | 3.492 | 0.007951 | 0.123 | 3.904 | 0.1565 |
+| ff/125/1.32/res_wcs | 5.805 | -0.002729 | 0.4636 | 5.168 | 0.001544 | 0.1753 | 5.621 | 0.4022 |

@@ -21,14 +21,14 @@ sense.
 Not done here: no layout of this block (only the reference is laid out).
 
 
-Written by `make characterize` (flow/characterize.tcl) from the **short form** of commit 265b16d (records of 2026-12-18, short.tsv): tt/27/1.20, ss/-40/1.08 and ff/125/1.32.
+Written by `make characterize` (flow/characterize.tcl) from the **short form** of commit cfbc0e0 (records of 2026-12-18, short.tsv): tt/27/1.20, ss/-40/1.08 and ff/125/1.32.
 
 ## Summary against the specification
 
 | ID | check | typical (tt/27 C) | worst | at | limit | paper | result |
 |---|---|---|---|---|---|---|---|
-| SUB_IQ | typ | 3.657 uA | 3.657 uA | tt/27/1.20/res_typ | 0.5..5 uA | 3.77 (TT, 1.5 V) | PASS |
-| SUB_IQ | pvt | 3.657 uA | 4.302 uA | ss/-40/1.08/res_bcs | <= 10 uA | 3.77 (TT, 1.5 V) | PASS |
+| SUB_IQ | typ | 3.321 uA | 3.321 uA | tt/27/1.20/res_typ | 0.5..5 uA | 3.77 (TT, 1.5 V) | PASS |
+| SUB_IQ | pvt | 3.321 uA | 3.848 uA | ss/-40/1.08/res_bcs | <= 10 uA | 3.77 (TT, 1.5 V) | PASS |
 | LAY_DRC | block | - | - | bias | <= 0 errors | not given | not built (no layout of the bias distributor yet; the issue "One layout engine for every block; the bias distributor and the fuse mux laid out and signed off") |
 | LAY_LVS | block | - | - | bias | pass | not given | not built (no layout of the bias distributor yet; the issue "One layout engine for every block; the bias distributor and the fuse mux laid out and signed off") |
 | BIAS_SETTLE | strobe | - | - | - | +-2 % of settled | not given | not built (no bench measures the fuse-sense bias during a read yet, and the bias does not settle in the time the sequencer allows; the issue "One layout engine for every block; the bias distributor and the fuse mux laid out and signed off") |
@@ -40,15 +40,15 @@ Written by `make characterize` (flow/characterize.tcl) from the **short form** o
 
 | ID | check | condition | measured | limit | result | note |
 |---|---|---|---|---|---|---|
-| BIAS_RATIO | - | mc/tt/27/1.20/total/n=10 | 5.164 % | - | info | I(MPD, PG diode)/I(reference) mu 0.0518, sigma/mu (global + mismatch) |
-| BIAS_RATIO | - | mc/tt/27/1.20/local/n=10 | 8.102 % | - | info | I(MPD, PG diode)/I(reference) mu 0.0511, sigma/mu (mismatch, at tt/27/1.20/res_typ) |
-| BIAS_I | - | tt/27/1.20/res_typ | 0.1852 uA | - | info | PG diode MPD current (EN=1); reference supply 3.636 uA, ratio 0.0509 |
-| BIAS_I | - | ss/-40/1.08/res_bcs | 0.194 uA | - | info | PG diode MPD current (EN=1); reference supply 4.288 uA, ratio 0.0452 |
-| BIAS_I | - | ff/125/1.32/res_wcs | 0.1775 uA | - | info | PG diode MPD current (EN=1); reference supply 3.067 uA, ratio 0.0579 |
-| SUB_IQ | typ | tt/27/1.20/res_typ | 3.657 uA | 0.5..5 uA | PASS | top VDD after done (bias EN=0): reference + bias + fuse sense + mux + latch + input buffers; before pgood 3.646 uA; Vref 0.6269 V at pgood, 0.6276 V at end |
-| SUB_IQ | pvt | tt/27/1.20/res_typ | 3.657 uA | <= 10 uA | PASS | top VDD after done (bias EN=0): reference + bias + fuse sense + mux + latch + input buffers; before pgood 3.646 uA; Vref 0.6269 V at pgood, 0.6276 V at end |
-| SUB_IQ | pvt | ss/-40/1.08/res_bcs | 4.302 uA | <= 10 uA | PASS | top VDD after done (bias EN=0): reference + bias + fuse sense + mux + latch + input buffers; before pgood 4.290 uA; Vref 0.6763 V at pgood, 0.6767 V at end |
-| SUB_IQ | pvt | ff/125/1.32/res_wcs | 3.923 uA | <= 10 uA | PASS | top VDD after done (bias EN=0): reference + bias + fuse sense + mux + latch + input buffers; before pgood 3.915 uA; Vref 0.5682 V at pgood, 0.5679 V at end |
+| BIAS_RATIO | - | mc/tt/27/1.20/total/n=10 | 5.263 % | - | info | I(MPD, PG diode)/I(reference) mu 0.0521, sigma/mu (global + mismatch) |
+| BIAS_RATIO | - | mc/tt/27/1.20/local/n=10 | 8.273 % | - | info | I(MPD, PG diode)/I(reference) mu 0.0514, sigma/mu (mismatch, at tt/27/1.20/res_typ) |
+| BIAS_I | - | tt/27/1.20/res_typ | 0.169 uA | - | info | PG diode MPD current (EN=1); reference supply 3.301 uA, ratio 0.0512 |
+| BIAS_I | - | ss/-40/1.08/res_bcs | 0.1749 uA | - | info | PG diode MPD current (EN=1); reference supply 3.835 uA, ratio 0.0456 |
+| BIAS_I | - | ff/125/1.32/res_wcs | 0.1656 uA | - | info | PG diode MPD current (EN=1); reference supply 2.843 uA, ratio 0.0583 |
+| SUB_IQ | typ | tt/27/1.20/res_typ | 3.321 uA | 0.5..5 uA | PASS | top VDD after done (bias EN=0): reference + bias + fuse sense + mux + latch + input buffers; before pgood 3.311 uA; Vref 0.6198 V at pgood, 0.6204 V at end |
+| SUB_IQ | pvt | tt/27/1.20/res_typ | 3.321 uA | <= 10 uA | PASS | top VDD after done (bias EN=0): reference + bias + fuse sense + mux + latch + input buffers; before pgood 3.311 uA; Vref 0.6198 V at pgood, 0.6204 V at end |
+| SUB_IQ | pvt | ss/-40/1.08/res_bcs | 3.848 uA | <= 10 uA | PASS | top VDD after done (bias EN=0): reference + bias + fuse sense + mux + latch + input buffers; before pgood 3.837 uA; Vref 0.6689 V at pgood, 0.6693 V at end |
+| SUB_IQ | pvt | ff/125/1.32/res_wcs | 3.699 uA | <= 10 uA | PASS | top VDD after done (bias EN=0): reference + bias + fuse sense + mux + latch + input buffers; before pgood 3.685 uA; Vref 0.5610 V at pgood, 0.5612 V at end |
 | LAY_DRC | block | bias | none errors | <= 0 errors | not built (no layout of the bias distributor yet; the issue "One layout engine for every block; the bias distributor and the fuse mux laid out and signed off") | no layout of bias yet |
 | LAY_LVS | block | bias | none | pass | not built (no layout of the bias distributor yet; the issue "One layout engine for every block; the bias distributor and the fuse mux laid out and signed off") | no layout of bias yet |
 | BIAS_SETTLE | strobe | - | missing % of settled | +-2 % of settled | not built (no bench measures the fuse-sense bias during a read yet, and the bias does not settle in the time the sequencer allows; the issue "One layout engine for every block; the bias distributor and the fuse mux laid out and signed off") | no record: nothing in this run measured BIAS_SETTLE strobe (fuse-sense bias PG (the unit sources' gate) at the first strobe of a read against its settled value, every PVT point and resistor corner of the top bench) |

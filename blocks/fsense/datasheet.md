@@ -153,21 +153,21 @@ Not done here: no layout of this block (only the reference is laid out).
   is ~2..3 ns later (13.3 ns after STB at ss/-40/1.08), well inside the sequencer's 2 cycles.
 
 
-Written by `make characterize` (flow/characterize.tcl) from the **short form** of commit 265b16d (records of 2026-12-18, short.tsv): tt/27/1.20, ss/-40/1.08 and ff/125/1.32 (each with its resistor corners), Monte Carlo of 10 (global + mismatch, seed 20) and a mismatch-only Monte Carlo of 10 at every trip point.
+Written by `make characterize` (flow/characterize.tcl) from the **short form** of commit cfbc0e0 (records of 2026-12-18, short.tsv): tt/27/1.20, ss/-40/1.08 and ff/125/1.32 (each with its resistor corners), Monte Carlo of 10 (global + mismatch, seed 20) and a mismatch-only Monte Carlo of 10 at every trip point.
 
 ## Summary against the specification
 
 | ID | check | typical (tt/27 C) | worst | at | limit | paper | result |
 |---|---|---|---|---|---|---|---|
-| FS_RTRIP_SPREAD | mc | - | 3.642 % | mc/tt/27/1.20/mhigh/n=10 | <= 5 % | not given | PASS |
-| FS_RTRIP_SPREAD | pvt | 1.027 x nominal | 1.183 x nominal | ff/125/1.32/res_wcs/mhigh | 0.7..1.3 x nominal | not given | PASS |
-| FS_MARGIN | pvt | 6.044 x | 4.952 x | ff/125/1.32/res_wcs | >= 3 x | not given | PASS |
+| FS_RTRIP_SPREAD | mc | - | 3.728 % | mc/tt/27/1.20/mhigh/n=10 | <= 5 % | not given | PASS |
+| FS_RTRIP_SPREAD | pvt | 1.028 x nominal | 1.19 x nominal | ff/125/1.32/res_wcs/mhigh | 0.7..1.3 x nominal | not given | PASS |
+| FS_MARGIN | pvt | 6.035 x | 4.929 x | ff/125/1.32/res_wcs | >= 3 x | not given | PASS |
 | FS_MARGINAL | pvt | pass | pass | tt/27/1.20/res_typ | pass | not given | PASS |
 | LAY_DRC | block | - | - | fmux | <= 0 errors | not given | not built (no layout of the fuse mux yet; the issue "One layout engine for every block; the bias distributor and the fuse mux laid out and signed off") |
 | LAY_DRC | block | - | - | fsense | <= 0 errors | not given | not built (no layout of the fuse-sense comparator yet; the issue "Fuse-sense comparator laid out: DRC, LVS, extracted trip and margins, the input-open fault in layout") |
 | LAY_LVS | block | - | - | fmux | pass | not given | not built (no layout of the fuse mux yet; the issue "One layout engine for every block; the bias distributor and the fuse mux laid out and signed off") |
 | LAY_LVS | block | - | - | fsense | pass | not given | not built (no layout of the fuse-sense comparator yet; the issue "Fuse-sense comparator laid out: DRC, LVS, extracted trip and margins, the input-open fault in layout") |
-| FS_TRIP | mlow | 0.668 x normal | 0.6693 x normal | ff/125/1.32/res_wcs/mlow | 0.633..0.700 x normal | not given | PASS |
+| FS_TRIP | mlow | 0.6682 x normal | 0.6693 x normal | ff/125/1.32/res_wcs/mlow | 0.633..0.700 x normal | not given | PASS |
 | FS_TRIP | mhigh | 1.33 x normal | 1.33 x normal | tt/27/1.20/res_typ/mhigh | 1.267..1.400 x normal | not given | PASS |
 | PEX_FMUX | trip | - | - | - | +-2 % of schematic | not given | not built (no layout of the fuse mux yet; the issue "One layout engine for every block; the bias distributor and the fuse mux laid out and signed off") |
 | PEX_FMUX | pex | - | - | - | pass | not given | not built (no layout of the fuse mux yet; the issue "One layout engine for every block; the bias distributor and the fuse mux laid out and signed off") |
@@ -178,45 +178,45 @@ Written by `make characterize` (flow/characterize.tcl) from the **short form** o
 
 | ID | check | condition | measured | limit | result | note |
 |---|---|---|---|---|---|---|
-| FS_RTRIP | - | tt/27/1.20/res_typ/normal | 1374 ohm | - | info | trip resistance of the normal level (bisection on the fuse resistor, one sense per step) |
-| FS_RTRIP | - | tt/27/1.20/res_typ/mlow | 918 ohm | - | info | trip resistance of the mlow level (bisection on the fuse resistor, one sense per step) |
-| FS_RTRIP | - | tt/27/1.20/res_typ/mhigh | 1828 ohm | - | info | trip resistance of the mhigh level (bisection on the fuse resistor, one sense per step) |
-| FS_RTRIP | - | ss/-40/1.08/res_bcs/normal | 1242 ohm | - | info | trip resistance of the normal level (bisection on the fuse resistor, one sense per step) |
-| FS_RTRIP | - | ss/-40/1.08/res_bcs/mlow | 828.1 ohm | - | info | trip resistance of the mlow level (bisection on the fuse resistor, one sense per step) |
-| FS_RTRIP | - | ss/-40/1.08/res_bcs/mhigh | 1655 ohm | - | info | trip resistance of the mhigh level (bisection on the fuse resistor, one sense per step) |
-| FS_RTRIP | - | ff/125/1.32/res_wcs/normal | 1518 ohm | - | info | trip resistance of the normal level (bisection on the fuse resistor, one sense per step) |
-| FS_RTRIP | - | ff/125/1.32/res_wcs/mlow | 1016 ohm | - | info | trip resistance of the mlow level (bisection on the fuse resistor, one sense per step) |
-| FS_RTRIP | - | ff/125/1.32/res_wcs/mhigh | 2026 ohm | - | info | trip resistance of the mhigh level (bisection on the fuse resistor, one sense per step) |
-| FS_RTRIP_SPREAD | mc | mc/tt/27/1.20/normal/n=10 | 3.492 % | <= 5 % | PASS | mu 1387.6 ohm, sigma 48.5 ohm (global + mismatch); mismatch only at tt/27/1.20/res_typ: sigma/mu 0.90 % (mismatch-only MC, n=10, seeds 20..) |
-| FS_RTRIP_SPREAD | mc | mc/tt/27/1.20/mlow/n=10 | 3.455 % | <= 5 % | PASS | mu 926.7 ohm, sigma 32.0 ohm (global + mismatch); mismatch only at tt/27/1.20/res_typ: sigma/mu 0.75 % (mismatch-only MC, n=10, seeds 20..) |
-| FS_RTRIP_SPREAD | mc | mc/tt/27/1.20/mhigh/n=10 | 3.642 % | <= 5 % | PASS | mu 1848.7 ohm, sigma 67.3 ohm (global + mismatch); mismatch only at tt/27/1.20/res_typ: sigma/mu 0.98 % (mismatch-only MC, n=10, seeds 20..) |
-| FS_RTRIP_SPREAD | pvt | tt/27/1.20/res_typ/normal | 1.027 x nominal | 0.7..1.3 x nominal | PASS | trip 1374.4 ohm, trip -+3 sigma = 0.973..1.027 x 1374.4 ohm; sigma at this point: sigma/mu 0.90 % (mismatch-only MC, n=10, seeds 20..) |
-| FS_RTRIP_SPREAD | pvt | tt/27/1.20/res_typ/mlow | 1.023 x nominal | 0.7..1.3 x nominal | PASS | trip 918.0 ohm, trip -+3 sigma = 0.977..1.023 x 918.0 ohm; sigma at this point: sigma/mu 0.75 % (mismatch-only MC, n=10, seeds 20..) |
-| FS_RTRIP_SPREAD | pvt | tt/27/1.20/res_typ/mhigh | 1.029 x nominal | 0.7..1.3 x nominal | PASS | trip 1828.1 ohm, trip -+3 sigma = 0.971..1.029 x 1828.1 ohm; sigma at this point: sigma/mu 0.98 % (mismatch-only MC, n=10, seeds 20..) |
-| FS_TRIP | mlow | tt/27/1.20/res_typ/mlow | 0.668 x normal | 0.633..0.700 x normal | PASS | mlow trip 918.0 ohm / normal trip 1374.4 ohm |
-| FS_TRIP | mhigh | tt/27/1.20/res_typ/mhigh | 1.33 x normal | 1.267..1.400 x normal | PASS | mhigh trip 1828.1 ohm / normal trip 1374.4 ohm |
-| FS_MARGIN | pvt | tt/27/1.20/res_typ | 6.044 x | >= 3 x | PASS | intact 132.5 ohm, blown 11374 ohm; trip-3s/intact / blown/trip+3s: normal 10.09/8.06, mlow 6.77/12.12, mhigh 13.39/6.04; sigma/mu (mismatch MC at this point, n=10) % normal 0.90, mlow 0.75, mhigh 0.98 |
+| FS_RTRIP | - | tt/27/1.20/res_typ/normal | 1372 ohm | - | info | trip resistance of the normal level (bisection on the fuse resistor, one sense per step) |
+| FS_RTRIP | - | tt/27/1.20/res_typ/mlow | 917 ohm | - | info | trip resistance of the mlow level (bisection on the fuse resistor, one sense per step) |
+| FS_RTRIP | - | tt/27/1.20/res_typ/mhigh | 1825 ohm | - | info | trip resistance of the mhigh level (bisection on the fuse resistor, one sense per step) |
+| FS_RTRIP | - | ss/-40/1.08/res_bcs/normal | 1240 ohm | - | info | trip resistance of the normal level (bisection on the fuse resistor, one sense per step) |
+| FS_RTRIP | - | ss/-40/1.08/res_bcs/mlow | 828.8 ohm | - | info | trip resistance of the mlow level (bisection on the fuse resistor, one sense per step) |
+| FS_RTRIP | - | ss/-40/1.08/res_bcs/mhigh | 1652 ohm | - | info | trip resistance of the mhigh level (bisection on the fuse resistor, one sense per step) |
+| FS_RTRIP | - | ff/125/1.32/res_wcs/normal | 1517 ohm | - | info | trip resistance of the normal level (bisection on the fuse resistor, one sense per step) |
+| FS_RTRIP | - | ff/125/1.32/res_wcs/mlow | 1015 ohm | - | info | trip resistance of the mlow level (bisection on the fuse resistor, one sense per step) |
+| FS_RTRIP | - | ff/125/1.32/res_wcs/mhigh | 2024 ohm | - | info | trip resistance of the mhigh level (bisection on the fuse resistor, one sense per step) |
+| FS_RTRIP_SPREAD | mc | mc/tt/27/1.20/normal/n=10 | 3.575 % | <= 5 % | PASS | mu 1385.5 ohm, sigma 49.5 ohm (global + mismatch); mismatch only at tt/27/1.20/res_typ: sigma/mu 0.93 % (mismatch-only MC, n=10, seeds 20..) |
+| FS_RTRIP_SPREAD | mc | mc/tt/27/1.20/mlow/n=10 | 3.476 % | <= 5 % | PASS | mu 925.8 ohm, sigma 32.2 ohm (global + mismatch); mismatch only at tt/27/1.20/res_typ: sigma/mu 0.76 % (mismatch-only MC, n=10, seeds 20..) |
+| FS_RTRIP_SPREAD | mc | mc/tt/27/1.20/mhigh/n=10 | 3.728 % | <= 5 % | PASS | mu 1845.8 ohm, sigma 68.8 ohm (global + mismatch); mismatch only at tt/27/1.20/res_typ: sigma/mu 1.08 % (mismatch-only MC, n=10, seeds 20..) |
+| FS_RTRIP_SPREAD | pvt | tt/27/1.20/res_typ/normal | 1.028 x nominal | 0.7..1.3 x nominal | PASS | trip 1372.3 ohm, trip -+3 sigma = 0.972..1.028 x 1372.3 ohm; sigma at this point: sigma/mu 0.93 % (mismatch-only MC, n=10, seeds 20..) |
+| FS_RTRIP_SPREAD | pvt | tt/27/1.20/res_typ/mlow | 1.023 x nominal | 0.7..1.3 x nominal | PASS | trip 917.0 ohm, trip -+3 sigma = 0.977..1.023 x 917.0 ohm; sigma at this point: sigma/mu 0.76 % (mismatch-only MC, n=10, seeds 20..) |
+| FS_RTRIP_SPREAD | pvt | tt/27/1.20/res_typ/mhigh | 1.033 x nominal | 0.7..1.3 x nominal | PASS | trip 1825.3 ohm, trip -+3 sigma = 0.967..1.033 x 1825.3 ohm; sigma at this point: sigma/mu 1.08 % (mismatch-only MC, n=10, seeds 20..) |
+| FS_TRIP | mlow | tt/27/1.20/res_typ/mlow | 0.6682 x normal | 0.633..0.700 x normal | PASS | mlow trip 917.0 ohm / normal trip 1372.3 ohm |
+| FS_TRIP | mhigh | tt/27/1.20/res_typ/mhigh | 1.33 x normal | 1.267..1.400 x normal | PASS | mhigh trip 1825.3 ohm / normal trip 1372.3 ohm |
+| FS_MARGIN | pvt | tt/27/1.20/res_typ | 6.035 x | >= 3 x | PASS | intact 132.5 ohm, blown 11374 ohm; trip-3s/intact / blown/trip+3s: normal 10.07/8.06, mlow 6.76/12.13, mhigh 13.32/6.04; sigma/mu (mismatch MC at this point, n=10) % normal 0.93, mlow 0.76, mhigh 1.08 |
 | FS_MARGINAL | pvt | tt/27/1.20/res_typ | pass | pass | PASS | marginal 1314 ohm reads ML/N/MH = 100 |
-| FS_RTRIP_SPREAD | pvt | ss/-40/1.08/res_bcs/normal | 0.8813 x nominal | 0.7..1.3 x nominal | PASS | trip 1241.6 ohm, trip -+3 sigma = 0.881..0.925 x 1374.4 ohm; sigma at this point: sigma/mu 0.81 % (mismatch-only MC, n=10, seeds 20..) |
-| FS_RTRIP_SPREAD | pvt | ss/-40/1.08/res_bcs/mlow | 0.8844 x nominal | 0.7..1.3 x nominal | PASS | trip 828.1 ohm, trip -+3 sigma = 0.884..0.920 x 918.0 ohm; sigma at this point: sigma/mu 0.65 % (mismatch-only MC, n=10, seeds 20..) |
-| FS_RTRIP_SPREAD | pvt | ss/-40/1.08/res_bcs/mhigh | 0.8826 x nominal | 0.7..1.3 x nominal | PASS | trip 1654.6 ohm, trip -+3 sigma = 0.883..0.928 x 1828.1 ohm; sigma at this point: sigma/mu 0.83 % (mismatch-only MC, n=10, seeds 20..) |
-| FS_TRIP | mlow | ss/-40/1.08/res_bcs/mlow | 0.667 x normal | 0.633..0.700 x normal | PASS | mlow trip 828.1 ohm / normal trip 1241.6 ohm |
-| FS_TRIP | mhigh | ss/-40/1.08/res_bcs/mhigh | 1.333 x normal | 1.267..1.400 x normal | PASS | mhigh trip 1654.6 ohm / normal trip 1241.6 ohm |
-| FS_MARGIN | pvt | ss/-40/1.08/res_bcs | 5.986 x | >= 3 x | PASS | intact 91.5 ohm, blown 10151 ohm; trip-3s/intact / blown/trip+3s: normal 13.24/7.98, mlow 8.88/12.02, mhigh 17.64/5.99; sigma/mu (mismatch MC at this point, n=10) % normal 0.81, mlow 0.65, mhigh 0.83 |
+| FS_RTRIP_SPREAD | pvt | ss/-40/1.08/res_bcs/normal | 0.8802 x nominal | 0.7..1.3 x nominal | PASS | trip 1239.7 ohm, trip -+3 sigma = 0.880..0.927 x 1372.3 ohm; sigma at this point: sigma/mu 0.85 % (mismatch-only MC, n=10, seeds 20..) |
+| FS_RTRIP_SPREAD | pvt | ss/-40/1.08/res_bcs/mlow | 0.8846 x nominal | 0.7..1.3 x nominal | PASS | trip 828.8 ohm, trip -+3 sigma = 0.885..0.923 x 917.0 ohm; sigma at this point: sigma/mu 0.71 % (mismatch-only MC, n=10, seeds 20..) |
+| FS_RTRIP_SPREAD | pvt | ss/-40/1.08/res_bcs/mhigh | 0.8802 x nominal | 0.7..1.3 x nominal | PASS | trip 1651.9 ohm, trip -+3 sigma = 0.880..0.930 x 1825.3 ohm; sigma at this point: sigma/mu 0.91 % (mismatch-only MC, n=10, seeds 20..) |
+| FS_TRIP | mlow | ss/-40/1.08/res_bcs/mlow | 0.6685 x normal | 0.633..0.700 x normal | PASS | mlow trip 828.8 ohm / normal trip 1239.7 ohm |
+| FS_TRIP | mhigh | ss/-40/1.08/res_bcs/mhigh | 1.332 x normal | 1.267..1.400 x normal | PASS | mhigh trip 1651.9 ohm / normal trip 1239.7 ohm |
+| FS_MARGIN | pvt | ss/-40/1.08/res_bcs | 5.981 x | >= 3 x | PASS | intact 91.5 ohm, blown 10151 ohm; trip-3s/intact / blown/trip+3s: normal 13.21/7.98, mlow 8.87/11.99, mhigh 17.57/5.98; sigma/mu (mismatch MC at this point, n=10) % normal 0.85, mlow 0.71, mhigh 0.91 |
 | FS_MARGINAL | pvt | ss/-40/1.08/res_bcs | pass | pass | PASS | marginal 1178 ohm reads ML/N/MH = 100 |
-| FS_RTRIP_SPREAD | pvt | ff/125/1.32/res_wcs/normal | 1.169 x nominal | 0.7..1.3 x nominal | PASS | trip 1518.5 ohm, trip -+3 sigma = 1.040..1.169 x 1374.4 ohm; sigma at this point: sigma/mu 1.94 % (mismatch-only MC, n=10, seeds 20..) |
-| FS_RTRIP_SPREAD | pvt | ff/125/1.32/res_wcs/mlow | 1.158 x nominal | 0.7..1.3 x nominal | PASS | trip 1016.3 ohm, trip -+3 sigma = 1.056..1.158 x 918.0 ohm; sigma at this point: sigma/mu 1.54 % (mismatch-only MC, n=10, seeds 20..) |
-| FS_RTRIP_SPREAD | pvt | ff/125/1.32/res_wcs/mhigh | 1.183 x nominal | 0.7..1.3 x nominal | PASS | trip 2025.7 ohm, trip -+3 sigma = 1.033..1.183 x 1828.1 ohm; sigma at this point: sigma/mu 2.26 % (mismatch-only MC, n=10, seeds 20..) |
-| FS_TRIP | mlow | ff/125/1.32/res_wcs/mlow | 0.6693 x normal | 0.633..0.700 x normal | PASS | mlow trip 1016.3 ohm / normal trip 1518.5 ohm |
-| FS_TRIP | mhigh | ff/125/1.32/res_wcs/mhigh | 1.334 x normal | 1.267..1.400 x normal | PASS | mhigh trip 2025.7 ohm / normal trip 1518.5 ohm |
-| FS_MARGIN | pvt | ff/125/1.32/res_wcs | 4.952 x | >= 3 x | PASS | intact 195.8 ohm, blown 12753 ohm; trip-3s/intact / blown/trip+3s: normal 7.30/7.94, mlow 4.95/12.00, mhigh 9.65/5.90; sigma/mu (mismatch MC at this point, n=10) % normal 1.94, mlow 1.54, mhigh 2.26 |
+| FS_RTRIP_SPREAD | pvt | ff/125/1.32/res_wcs/normal | 1.176 x nominal | 0.7..1.3 x nominal | PASS | trip 1517.2 ohm, trip -+3 sigma = 1.036..1.176 x 1372.3 ohm; sigma at this point: sigma/mu 2.11 % (mismatch-only MC, n=10, seeds 20..) |
+| FS_RTRIP_SPREAD | pvt | ff/125/1.32/res_wcs/mlow | 1.162 x nominal | 0.7..1.3 x nominal | PASS | trip 1015.5 ohm, trip -+3 sigma = 1.052..1.162 x 917.0 ohm; sigma at this point: sigma/mu 1.66 % (mismatch-only MC, n=10, seeds 20..) |
+| FS_RTRIP_SPREAD | pvt | ff/125/1.32/res_wcs/mhigh | 1.19 x nominal | 0.7..1.3 x nominal | PASS | trip 2023.6 ohm, trip -+3 sigma = 1.027..1.190 x 1825.3 ohm; sigma at this point: sigma/mu 2.46 % (mismatch-only MC, n=10, seeds 20..) |
+| FS_TRIP | mlow | ff/125/1.32/res_wcs/mlow | 0.6693 x normal | 0.633..0.700 x normal | PASS | mlow trip 1015.5 ohm / normal trip 1517.2 ohm |
+| FS_TRIP | mhigh | ff/125/1.32/res_wcs/mhigh | 1.334 x normal | 1.267..1.400 x normal | PASS | mhigh trip 2023.6 ohm / normal trip 1517.2 ohm |
+| FS_MARGIN | pvt | ff/125/1.32/res_wcs | 4.929 x | >= 3 x | PASS | intact 195.8 ohm, blown 12753 ohm; trip-3s/intact / blown/trip+3s: normal 7.26/7.91, mlow 4.93/11.96, mhigh 9.57/5.87; sigma/mu (mismatch MC at this point, n=10) % normal 2.11, mlow 1.66, mhigh 2.46 |
 | FS_MARGINAL | pvt | ff/125/1.32/res_wcs | pass | pass | PASS | marginal 1468 ohm reads ML/N/MH = 100 |
-| FS_EPB | - | tt/27/1.20 | 5.865 pJ/bit | - | info | bias + fuse sense, worst fuse; decision 10.41 ns after STB; PG at the first sense -83.8 mV from settled; seq-timed reads ML/MH/N intact/blown/marginal = 000 111 100 |
-| FS_IQ | - | tt/27/1.20 | 3.645 uA | - | info | reference 3.636 uA + bias distributor and fuse sense idle (EN=0 after a read) 8.73 nA |
-| FS_EPB | - | ss/-40/1.08 | 5.277 pJ/bit | - | info | bias + fuse sense, worst fuse; decision 13.25 ns after STB; PG at the first sense -49.1 mV from settled; seq-timed reads ML/MH/N intact/blown/marginal = 000 111 100 |
-| FS_IQ | - | ss/-40/1.08 | 4.291 uA | - | info | reference 4.288 uA + bias distributor and fuse sense idle (EN=0 after a read) 2.22 nA |
-| FS_EPB | - | ff/125/1.32 | 7.472 pJ/bit | - | info | bias + fuse sense, worst fuse; decision 10.12 ns after STB; PG at the first sense -133.0 mV from settled; seq-timed reads ML/MH/N intact/blown/marginal = 000 111 100 |
-| FS_IQ | - | ff/125/1.32 | 3.512 uA | - | info | reference 3.067 uA + bias distributor and fuse sense idle (EN=0 after a read) 445.21 nA |
+| FS_EPB | - | tt/27/1.20 | 5.689 pJ/bit | - | info | bias + fuse sense, worst fuse; decision 10.44 ns after STB; PG at the first sense -88.2 mV from settled; seq-timed reads ML/MH/N intact/blown/marginal = 000 111 100 |
+| FS_IQ | - | tt/27/1.20 | 3.309 uA | - | info | reference 3.301 uA + bias distributor and fuse sense idle (EN=0 after a read) 8.77 nA |
+| FS_EPB | - | ss/-40/1.08 | 5.028 pJ/bit | - | info | bias + fuse sense, worst fuse; decision 13.22 ns after STB; PG at the first sense -53.2 mV from settled; seq-timed reads ML/MH/N intact/blown/marginal = 000 111 100 |
+| FS_IQ | - | ss/-40/1.08 | 3.838 uA | - | info | reference 3.835 uA + bias distributor and fuse sense idle (EN=0 after a read) 2.22 nA |
+| FS_EPB | - | ff/125/1.32 | 7.318 pJ/bit | - | info | bias + fuse sense, worst fuse; decision 10.14 ns after STB; PG at the first sense -136.9 mV from settled; seq-timed reads ML/MH/N intact/blown/marginal = 000 111 100 |
+| FS_IQ | - | ff/125/1.32 | 3.288 uA | - | info | reference 2.843 uA + bias distributor and fuse sense idle (EN=0 after a read) 445.15 nA |
 | LAY_DRC | block | fmux | none errors | <= 0 errors | not built (no layout of the fuse mux yet; the issue "One layout engine for every block; the bias distributor and the fuse mux laid out and signed off") | no layout of fmux yet |
 | LAY_LVS | block | fmux | none | pass | not built (no layout of the fuse mux yet; the issue "One layout engine for every block; the bias distributor and the fuse mux laid out and signed off") | no layout of fmux yet |
 | LAY_DRC | block | fsense | none errors | <= 0 errors | not built (no layout of the fuse-sense comparator yet; the issue "Fuse-sense comparator laid out: DRC, LVS, extracted trip and margins, the input-open fault in layout") | no layout of fsense yet |

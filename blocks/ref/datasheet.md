@@ -1,29 +1,29 @@
 # Reference (blocks/ref): datasheet
 
 Resistorless all-MOS voltage reference after Zhang et al., "A Novel Low Line Regulation CMOS Voltage Reference Without BJTs and Resistors" (Section II, Fig. 1), sg13_lv devices, VDD 1.08..1.32 V, -40..125 C.
-Written by `make characterize` (flow/characterize.tcl) from the **short form** of commit 265b16d (records of 2026-12-18, short.tsv): tt/27/1.20, ss/-40/1.08 and ff/125/1.32, Monte Carlo of 20 (global + mismatch, seed 12). Paper figures (0.18 um, 1.5-2.5 V, -20..110 C) are comparisons only.
+Written by `make characterize` (flow/characterize.tcl) from the **short form** of commit cfbc0e0 (records of 2026-12-18, short.tsv): tt/27/1.20, ss/-40/1.08 and ff/125/1.32, Monte Carlo of 20 (global + mismatch, seed 12). Paper figures (0.18 um, 1.5-2.5 V, -20..110 C) are comparisons only.
 
-Pins: VDD, VSS, VREF (output, no load but a gate), PBIAS (gate of the PMOS mirror, for the bias distributor), TRIM4..0 (trim code, VDD logic levels; the nominal code is trim_nominal in ref_sizes.spice). Schematic ref.sch, symbol ref.sym, sizes ref_sizes.spice (written by hand/ref_hand.py).
+Pins: VDD, VSS, VREF (output; the block carries its own 1 pF MIM capacitor CVREF from VREF to VSS, which the start-up time counts on; the top level hangs nothing else on the pin; its benches hang nothing on it), PBIAS (gate of the PMOS mirror, for the bias distributor; the reference's own benches load it with 50 fF to VDD standing in for the distributor's mirror gate), TRIM4..0 (trim code, VDD logic levels; the nominal code is trim_nominal in ref_sizes.spice). Schematic ref.sch, symbol ref.sym, sizes ref_sizes.spice (written by hand/ref_hand.py).
 
 ## Summary against the specification
 
 | ID | check | typical (tt/27 C) | worst | at | limit | paper | result |
 |---|---|---|---|---|---|---|---|
-| REF_TC | typ | 26.09 ppm/C | 26.09 ppm/C | tt/-40..125/1.20 | <= 50 ppm/C | 18.6096 (TT) | PASS |
-| REF_TC | pvt | 26.09 ppm/C | 85.72 ppm/C | ff/-40..125/1.32 | <= 100 ppm/C | 23.3690 worst (FS) | PASS |
-| REF_TC | mc | - | 61.99 ppm/C | mc/tt/-40..125/1.20/n=20/median | <= 50 ppm/C | not given | FAIL (not yet met: best so far median 52.3 ppm/C over 20 trimmed samples, seed 12, at mc/tt/1.20 (short form, 2026-12-17, the comparator start-up; the sample draw moves with the instances); 58.6 ppm/C over the 100 samples of the full form of ff9eb8b; REF_TC over trimmed MC, median: the one-point PTAT-ratio trim that centres Vref moves TC ~14 ppm/C per % of Vref; the issue "Reference: a trim that holds TC over process and mismatch") |
-| REF_TC | mc-all | - | 210.4 ppm/C | mc/tt/-40..125/1.20/n=20/worst | <= 100 ppm/C | not given | FAIL (not yet met: best so far worst sample 117.0 ppm/C over 20 trimmed samples, seed 12, at mc/tt/1.20 (short form, 2026-12-17, the comparator start-up); 180.8 ppm/C over the 100 samples of the full form of ff9eb8b; REF_TC over trimmed MC, every sample: the trim detunes TC of the outlying samples; the issue "Reference: a trim that holds TC over process and mismatch") |
-| REF_LR | typ | 0.1667 mV/V | 0.1667 mV/V | tt/27/1.08..1.32 | <= 1 mV/V | 0.037 (TT) | PASS |
-| REF_LR | pvt | 0.1667 mV/V | 2.712 mV/V | ff/125/1.08..1.32 | <= 3 mV/V | 0.053 worst | PASS |
-| REF_PSRR100 | typ | -74.78 dB | -74.78 dB | tt/27/1.20 | <= -50 dB | -75.77 (TT, 1.5 V) | PASS |
-| REF_PSRR100 | pvt | -74.78 dB | -48.2 dB | ss/-40/1.08 | <= -40 dB | -70.46 worst (SF) | PASS |
-| REF_TSTART | typ | 14.59 us | 14.72 us | tt/27/1.20/zero | <= 20 us | not given | PASS |
-| REF_TSTART | pvt | 14.59 us | 18.59 us | ff/125/1.32/zero | <= 50 us | not given | PASS |
-| REF_VREF | corner | 0 % of tt | -8.213 % of tt | ff/27/1.20 | +-5 % of tt | 958.971 mV (TT), 917.955..999.698 over corners | FAIL (not yet met: best so far -8.22 % of tt at ff/27/1.20 (short form of 21659c1); at the nominal trim code the fast corner lowers Vref (stack -18.1 %, MR1 +8.7 %); the issue "Reference: Vref corner spread within +-5 % at the nominal code, and a trim that reaches every corner") |
-| REF_VREF | mc | - | 0.8111 % | mc/tt/27/1.20/n=20 | <= 2.5 % | 2.27 % (sigma/mu, untrimmed) | PASS |
-| REF_VREF | mcm | - | 1.227 % | mcm/tt/27/1.20/n=10 | <= 2.5 % | 2.27 % (sigma/mu) | PASS |
-| REF_HAND | vref | 0.4254 % error | 0.4254 % error | tt/27/1.20 | +-5 % error | not given | PASS |
-| REF_HAND | tc | - | 33.67 ppm/C | hand/-40..125/1.20 | <= 50 ppm/C | not given | PASS |
+| REF_TC | typ | 39.51 ppm/C | 39.51 ppm/C | tt/-40..125/1.20 | <= 50 ppm/C | 18.6096 (TT) | PASS |
+| REF_TC | pvt | 39.51 ppm/C | 74.45 ppm/C | ff/-40..125/1.32 | <= 100 ppm/C | 23.3690 worst (FS) | PASS |
+| REF_TC | mc | - | 79.91 ppm/C | mc/tt/-40..125/1.20/n=20/median | <= 50 ppm/C | not given | FAIL (not yet met: best so far median 52.3 ppm/C over 20 trimmed samples, seed 12, at mc/tt/1.20 (short form, 2026-12-17, the comparator start-up; the sample draw moves with the instances); 58.6 ppm/C over the 100 samples of the full form of ff9eb8b; REF_TC over trimmed MC, median: the one-point PTAT-ratio trim that centres Vref moves TC ~14 ppm/C per % of Vref; the issue "Reference: a trim that holds TC over process and mismatch") |
+| REF_TC | mc-all | - | 185.8 ppm/C | mc/tt/-40..125/1.20/n=20/worst | <= 100 ppm/C | not given | FAIL (not yet met: best so far worst sample 117.0 ppm/C over 20 trimmed samples, seed 12, at mc/tt/1.20 (short form, 2026-12-17, the comparator start-up); 180.8 ppm/C over the 100 samples of the full form of ff9eb8b; REF_TC over trimmed MC, every sample: the trim detunes TC of the outlying samples; the issue "Reference: a trim that holds TC over process and mismatch") |
+| REF_LR | typ | 0.1899 mV/V | 0.1899 mV/V | tt/27/1.08..1.32 | <= 1 mV/V | 0.037 (TT) | PASS |
+| REF_LR | pvt | 0.1899 mV/V | 2.866 mV/V | ff/125/1.08..1.32 | <= 3 mV/V | 0.053 worst | PASS |
+| REF_PSRR100 | typ | -73.83 dB | -73.83 dB | tt/27/1.20 | <= -50 dB | -75.77 (TT, 1.5 V) | PASS |
+| REF_PSRR100 | pvt | -73.83 dB | -47.36 dB | ss/-40/1.08 | <= -40 dB | -70.46 worst (SF) | PASS |
+| REF_TSTART | typ | 15.55 us | 15.68 us | tt/27/1.20/zero | <= 20 us | not given | PASS |
+| REF_TSTART | pvt | 15.55 us | 20.63 us | ff/125/1.32/zero | <= 50 us | not given | PASS |
+| REF_VREF | corner | 0 % of tt | -8.471 % of tt | ff/27/1.20 | +-5 % of tt | 958.971 mV (TT), 917.955..999.698 over corners | FAIL (not yet met: best so far -8.22 % of tt at ff/27/1.20 (short form of 21659c1); at the nominal trim code the fast corner lowers Vref (stack -18.1 %, MR1 +8.7 %); the issue "Reference: Vref corner spread within +-5 % at the nominal code, and a trim that reaches every corner") |
+| REF_VREF | mc | - | 0.8888 % | mc/tt/27/1.20/n=20 | <= 2.5 % | 2.27 % (sigma/mu, untrimmed) | PASS |
+| REF_VREF | mcm | - | 1.231 % | mcm/tt/27/1.20/n=10 | <= 2.5 % | 2.27 % (sigma/mu) | PASS |
+| REF_HAND | vref | -35 % error | -35 % error | tt/27/1.20 | +-5 % error | not given | FAIL (not yet met: best so far -35.00 % error at tt/27/1.20 (eq. 11: Vref = VTH0 = 0.4029 V against 0.6198 V simulated; short form of cfbc0e0); eq. 11 puts the zero-TC Vref at VTH0 of the output stack; in this kit the stack runs ~0.2 V above it: the narrow MN4/MN5/MN7 sit ~30 mV higher in V_TH than MN3/MN6, MN4 and MN5 run at V_DS ~ V_ov rather than saturated, the stack's sources see body effect, and MR1's gate is Vref (each error comes out ~2.3x at Vref). The same equations solved node by node with EKV fits per geometry (ref_hand.py's refined model, which sets K(MR1)) predict the simulated Vref within ~1 %; the issue "The hand analysis does not fix the reference's sizes: K(MR1) and K(MN7) are typed constants from a search the project does not hold, and eq. (11) predicts 0.407 V against 0.627 V simulated") |
+| REF_HAND | tc | - | 575.4 ppm/C | hand/-40..125/1.20 | <= 50 ppm/C | not given | FAIL (not yet met: best so far 575.4 ppm/C at hand/-40..125/1.20 (the closed-form sizing of eqs. 5 and 12 simulated; short form of cfbc0e0); the closed-form sizing (K(MR1) 0.0946, K(MN7) 0.420) runs at ~2.5x the intended current and far from zero TC in this kit, for the reasons of REF_HAND vref; the sizes built come from the refined model and a TC search in simulation (ref_hand.py); the issue "The hand analysis does not fix the reference's sizes: K(MR1) and K(MN7) are typed constants from a search the project does not hold, and eq. (11) predicts 0.407 V against 0.627 V simulated") |
 | LAY_DRC | block | - | 0 errors | ref | <= 0 errors | not given | PASS |
 | LAY_LVS | block | - | pass | ref | pass | not given | PASS |
 | PEX_REF | pex | pass | pass | tt/27/1.20 | pass | 0.054 mV (post-layout vs schematic, TT) | PASS |
@@ -32,89 +32,89 @@ Pins: VDD, VSS, VREF (output, no load but a gate), PBIAS (gate of the PMOS mirro
 
 | ID | check | condition | measured | limit | result | note |
 |---|---|---|---|---|---|---|
-| REF_LR | typ | tt/27/1.08..1.32 | 0.1667 mV/V | <= 1 mV/V | PASS |  |
-| REF_LR | pvt | tt/27/1.08..1.32 | 0.1667 mV/V | <= 3 mV/V | PASS |  |
-| REF_IQ | - | tt/27/1.20 | 3.636 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_LR | pvt | ss/-40/1.08..1.32 | 2.65 mV/V | <= 3 mV/V | PASS |  |
-| REF_IQ | - | ss/-40/1.08 | 4.288 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_LR | pvt | ff/125/1.08..1.32 | 2.712 mV/V | <= 3 mV/V | PASS |  |
-| REF_IQ | - | ff/125/1.32 | 3.067 uA | - | info | reference alone (its share of SUB_IQ) |
-| REF_TC | typ | tt/-40..125/1.20 | 26.09 ppm/C | <= 50 ppm/C | PASS | Vref 0.6244..0.6270 V |
-| REF_TC | pvt | tt/-40..125/1.20 | 26.09 ppm/C | <= 100 ppm/C | PASS | Vref 0.6244..0.6270 V |
-| REF_TC | pvt | ss/-40..125/1.08 | 16.19 ppm/C | <= 100 ppm/C | PASS | Vref 0.6762..0.6781 V |
-| REF_TC | pvt | ff/-40..125/1.32 | 85.72 ppm/C | <= 100 ppm/C | PASS | Vref 0.5676..0.5757 V |
-| REF_VREF | corner | tt/27/1.20 | 0 % of tt | +-5 % of tt | PASS | Vref = 0.6270 V |
-| REF_VREF | corner | ss/27/1.20 | 8.137 % of tt | +-5 % of tt | FAIL (not yet met: best so far +8.14 % of tt at ss/27/1.20 (short form of 21659c1); at the nominal trim code the slow corner raises Vref: the output stack MN3..MN7 moves it +16.5 %, MR1 -10.2 %; the issue "Reference: Vref corner spread within +-5 % at the nominal code, and a trim that reaches every corner") | Vref = 0.6780 V |
-| REF_VREF | corner | ff/27/1.20 | -8.213 % of tt | +-5 % of tt | FAIL (not yet met: best so far -8.22 % of tt at ff/27/1.20 (short form of 21659c1); at the nominal trim code the fast corner lowers Vref (stack -18.1 %, MR1 +8.7 %); the issue "Reference: Vref corner spread within +-5 % at the nominal code, and a trim that reaches every corner") | Vref = 0.5755 V |
-| REF_PSRR100 | typ | tt/27/1.08 | -78.94 dB | <= -50 dB | PASS |  |
-| REF_PSRR100 | pvt | tt/27/1.08 | -78.94 dB | <= -40 dB | PASS |  |
-| REF_PSRR100 | typ | tt/27/1.20 | -74.78 dB | <= -50 dB | PASS |  |
-| REF_PSRR100 | pvt | tt/27/1.20 | -74.78 dB | <= -40 dB | PASS |  |
-| REF_PSRR100 | pvt | ss/-40/1.08 | -48.2 dB | <= -40 dB | PASS |  |
-| REF_PSRR100 | pvt | ss/-40/1.20 | -52.15 dB | <= -40 dB | PASS |  |
-| REF_PSRR100 | pvt | ff/125/1.08 | -49.11 dB | <= -40 dB | PASS |  |
-| REF_PSRR100 | pvt | ff/125/1.20 | -51.43 dB | <= -40 dB | PASS |  |
-| REF_TSTART | typ | tt/27/1.20/ramp1us | 14.59 us | <= 20 us | PASS | ramp1us |
-| REF_TSTART | pvt | tt/27/1.20/ramp1us | 14.59 us | <= 50 us | PASS | ramp1us |
+| REF_LR | typ | tt/27/1.08..1.32 | 0.1899 mV/V | <= 1 mV/V | PASS |  |
+| REF_LR | pvt | tt/27/1.08..1.32 | 0.1899 mV/V | <= 3 mV/V | PASS |  |
+| REF_IQ | - | tt/27/1.20 | 3.301 uA | - | info | reference alone (its share of SUB_IQ) |
+| REF_LR | pvt | ss/-40/1.08..1.32 | 2.449 mV/V | <= 3 mV/V | PASS |  |
+| REF_IQ | - | ss/-40/1.08 | 3.835 uA | - | info | reference alone (its share of SUB_IQ) |
+| REF_LR | pvt | ff/125/1.08..1.32 | 2.866 mV/V | <= 3 mV/V | PASS |  |
+| REF_IQ | - | ff/125/1.32 | 2.843 uA | - | info | reference alone (its share of SUB_IQ) |
+| REF_TC | typ | tt/-40..125/1.20 | 39.51 ppm/C | <= 50 ppm/C | PASS | Vref 0.6163..0.6204 V |
+| REF_TC | pvt | tt/-40..125/1.20 | 39.51 ppm/C | <= 100 ppm/C | PASS | Vref 0.6163..0.6204 V |
+| REF_TC | pvt | ss/-40..125/1.08 | 30.01 ppm/C | <= 100 ppm/C | PASS | Vref 0.6689..0.6722 V |
+| REF_TC | pvt | ff/-40..125/1.32 | 74.45 ppm/C | <= 100 ppm/C | PASS | Vref 0.5610..0.5679 V |
+| REF_VREF | corner | tt/27/1.20 | 0 % of tt | +-5 % of tt | PASS | Vref = 0.6198 V |
+| REF_VREF | corner | ss/27/1.20 | 8.397 % of tt | +-5 % of tt | FAIL (not yet met: best so far +8.14 % of tt at ss/27/1.20 (short form of 21659c1); at the nominal trim code the slow corner raises Vref: the output stack MN3..MN7 moves it +16.5 %, MR1 -10.2 %; the issue "Reference: Vref corner spread within +-5 % at the nominal code, and a trim that reaches every corner") | Vref = 0.6719 V |
+| REF_VREF | corner | ff/27/1.20 | -8.471 % of tt | +-5 % of tt | FAIL (not yet met: best so far -8.22 % of tt at ff/27/1.20 (short form of 21659c1); at the nominal trim code the fast corner lowers Vref (stack -18.1 %, MR1 +8.7 %); the issue "Reference: Vref corner spread within +-5 % at the nominal code, and a trim that reaches every corner") | Vref = 0.5673 V |
+| REF_PSRR100 | typ | tt/27/1.08 | -75.99 dB | <= -50 dB | PASS |  |
+| REF_PSRR100 | pvt | tt/27/1.08 | -75.99 dB | <= -40 dB | PASS |  |
+| REF_PSRR100 | typ | tt/27/1.20 | -73.83 dB | <= -50 dB | PASS |  |
+| REF_PSRR100 | pvt | tt/27/1.20 | -73.83 dB | <= -40 dB | PASS |  |
+| REF_PSRR100 | pvt | ss/-40/1.08 | -47.36 dB | <= -40 dB | PASS |  |
+| REF_PSRR100 | pvt | ss/-40/1.20 | -52.97 dB | <= -40 dB | PASS |  |
+| REF_PSRR100 | pvt | ff/125/1.08 | -48.74 dB | <= -40 dB | PASS |  |
+| REF_PSRR100 | pvt | ff/125/1.20 | -50.94 dB | <= -40 dB | PASS |  |
+| REF_TSTART | typ | tt/27/1.20/ramp1us | 15.55 us | <= 20 us | PASS | ramp1us |
+| REF_TSTART | pvt | tt/27/1.20/ramp1us | 15.55 us | <= 50 us | PASS | ramp1us |
 | REF_TSTART | typ | tt/27/1.20/ramp1ms | 0 us | <= 20 us | PASS | ramp1ms |
 | REF_TSTART | pvt | tt/27/1.20/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
 | REF_TSTART | typ | tt/27/1.20/ramp10ms | 0 us | <= 20 us | PASS | ramp10ms |
 | REF_TSTART | pvt | tt/27/1.20/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | typ | tt/27/1.20/zero | 14.72 us | <= 20 us | PASS | zero |
-| REF_TSTART | pvt | tt/27/1.20/zero | 14.72 us | <= 50 us | PASS | zero |
-| REF_TSTART | typ | tt/27/1.20/halfon | 13.7 us | <= 20 us | PASS | halfon |
-| REF_TSTART | pvt | tt/27/1.20/halfon | 13.7 us | <= 50 us | PASS | halfon |
-| REF_TSTART | typ | tt/27/1.20/vrefhigh | 12.72 us | <= 20 us | PASS | vrefhigh |
-| REF_TSTART | pvt | tt/27/1.20/vrefhigh | 12.72 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | typ | tt/27/1.20/dhigh | 12.95 us | <= 20 us | PASS | dhigh |
-| REF_TSTART | pvt | tt/27/1.20/dhigh | 12.95 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | typ | tt/27/1.20/shigh | 14.62 us | <= 20 us | PASS | shigh |
-| REF_TSTART | pvt | tt/27/1.20/shigh | 14.62 us | <= 50 us | PASS | shigh |
-| REF_TSTART | typ | tt/27/1.20/khigh | 13.28 us | <= 20 us | PASS | khigh |
-| REF_TSTART | pvt | tt/27/1.20/khigh | 13.28 us | <= 50 us | PASS | khigh |
-| REF_TSTART | typ | tt/27/1.20/allhigh | 14.63 us | <= 20 us | PASS | allhigh |
-| REF_TSTART | pvt | tt/27/1.20/allhigh | 14.63 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | typ | tt/27/1.20/dip50us | 12.96 us | <= 20 us | PASS | dip50us |
-| REF_TSTART | pvt | tt/27/1.20/dip50us | 12.96 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | ss/-40/1.08/ramp1us | 16.6 us | <= 50 us | PASS | ramp1us |
+| REF_TSTART | typ | tt/27/1.20/zero | 15.68 us | <= 20 us | PASS | zero |
+| REF_TSTART | pvt | tt/27/1.20/zero | 15.68 us | <= 50 us | PASS | zero |
+| REF_TSTART | typ | tt/27/1.20/halfon | 14.45 us | <= 20 us | PASS | halfon |
+| REF_TSTART | pvt | tt/27/1.20/halfon | 14.45 us | <= 50 us | PASS | halfon |
+| REF_TSTART | typ | tt/27/1.20/vrefhigh | 12.61 us | <= 20 us | PASS | vrefhigh |
+| REF_TSTART | pvt | tt/27/1.20/vrefhigh | 12.61 us | <= 50 us | PASS | vrefhigh |
+| REF_TSTART | typ | tt/27/1.20/dhigh | 12.89 us | <= 20 us | PASS | dhigh |
+| REF_TSTART | pvt | tt/27/1.20/dhigh | 12.89 us | <= 50 us | PASS | dhigh |
+| REF_TSTART | typ | tt/27/1.20/shigh | 15.59 us | <= 20 us | PASS | shigh |
+| REF_TSTART | pvt | tt/27/1.20/shigh | 15.59 us | <= 50 us | PASS | shigh |
+| REF_TSTART | typ | tt/27/1.20/khigh | 13.81 us | <= 20 us | PASS | khigh |
+| REF_TSTART | pvt | tt/27/1.20/khigh | 13.81 us | <= 50 us | PASS | khigh |
+| REF_TSTART | typ | tt/27/1.20/allhigh | 14.66 us | <= 20 us | PASS | allhigh |
+| REF_TSTART | pvt | tt/27/1.20/allhigh | 14.66 us | <= 50 us | PASS | allhigh |
+| REF_TSTART | typ | tt/27/1.20/dip50us | 13.52 us | <= 20 us | PASS | dip50us |
+| REF_TSTART | pvt | tt/27/1.20/dip50us | 13.52 us | <= 50 us | PASS | dip50us |
+| REF_TSTART | pvt | ss/-40/1.08/ramp1us | 17.27 us | <= 50 us | PASS | ramp1us |
 | REF_TSTART | pvt | ss/-40/1.08/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
 | REF_TSTART | pvt | ss/-40/1.08/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | ss/-40/1.08/zero | 16.78 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | ss/-40/1.08/halfon | 15.84 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | ss/-40/1.08/vrefhigh | 16.52 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | ss/-40/1.08/dhigh | 16.42 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | ss/-40/1.08/shigh | 16.65 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | ss/-40/1.08/khigh | 13.1 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | ss/-40/1.08/allhigh | 7.655 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | ss/-40/1.08/dip50us | 11.28 us | <= 50 us | PASS | dip50us |
-| REF_TSTART | pvt | ff/125/1.32/ramp1us | 18.48 us | <= 50 us | PASS | ramp1us |
+| REF_TSTART | pvt | ss/-40/1.08/zero | 17.45 us | <= 50 us | PASS | zero |
+| REF_TSTART | pvt | ss/-40/1.08/halfon | 16.62 us | <= 50 us | PASS | halfon |
+| REF_TSTART | pvt | ss/-40/1.08/vrefhigh | 16.16 us | <= 50 us | PASS | vrefhigh |
+| REF_TSTART | pvt | ss/-40/1.08/dhigh | 16.07 us | <= 50 us | PASS | dhigh |
+| REF_TSTART | pvt | ss/-40/1.08/shigh | 17.31 us | <= 50 us | PASS | shigh |
+| REF_TSTART | pvt | ss/-40/1.08/khigh | 16.2 us | <= 50 us | PASS | khigh |
+| REF_TSTART | pvt | ss/-40/1.08/allhigh | 8.432 us | <= 50 us | PASS | allhigh |
+| REF_TSTART | pvt | ss/-40/1.08/dip50us | 10.78 us | <= 50 us | PASS | dip50us |
+| REF_TSTART | pvt | ff/125/1.32/ramp1us | 20.34 us | <= 50 us | PASS | ramp1us |
 | REF_TSTART | pvt | ff/125/1.32/ramp1ms | 0 us | <= 50 us | PASS | ramp1ms |
 | REF_TSTART | pvt | ff/125/1.32/ramp10ms | 0 us | <= 50 us | PASS | ramp10ms |
-| REF_TSTART | pvt | ff/125/1.32/zero | 18.59 us | <= 50 us | PASS | zero |
-| REF_TSTART | pvt | ff/125/1.32/halfon | 16.93 us | <= 50 us | PASS | halfon |
-| REF_TSTART | pvt | ff/125/1.32/vrefhigh | 15.18 us | <= 50 us | PASS | vrefhigh |
-| REF_TSTART | pvt | ff/125/1.32/dhigh | 15.69 us | <= 50 us | PASS | dhigh |
-| REF_TSTART | pvt | ff/125/1.32/shigh | 18.5 us | <= 50 us | PASS | shigh |
-| REF_TSTART | pvt | ff/125/1.32/khigh | 16.3 us | <= 50 us | PASS | khigh |
-| REF_TSTART | pvt | ff/125/1.32/allhigh | 16.62 us | <= 50 us | PASS | allhigh |
-| REF_TSTART | pvt | ff/125/1.32/dip50us | 18.51 us | <= 50 us | PASS | dip50us |
-| REF_STEP | - | tt/27/1.08/dev | 0.2453 mV | - | info | largest Vref deviation after a 10 mV, 100 ns VDD step (Vref 0.6269 -> 0.6269 V) |
-| REF_STEP | - | tt/27/1.08/settle | 3.25 us | - | info | time from the step until Vref stays within 0.1 mV of its final value |
-| REF_STEP | - | ss/-40/1.08/dev | 0.4133 mV | - | info | largest Vref deviation after a 10 mV, 100 ns VDD step (Vref 0.6763 -> 0.6762 V) |
-| REF_STEP | - | ss/-40/1.08/settle | 3.75 us | - | info | time from the step until Vref stays within 0.1 mV of its final value |
-| REF_STEP | - | ff/125/1.08/dev | 0.2319 mV | - | info | largest Vref deviation after a 10 mV, 100 ns VDD step (Vref 0.5669 -> 0.5669 V) |
-| REF_STEP | - | ff/125/1.08/settle | 3.85 us | - | info | time from the step until Vref stays within 0.1 mV of its final value |
-| REF_VREF | mc | mc/tt/27/1.20/n=20 | 0.8111 % | <= 2.5 % | PASS | global+mismatch, trimmed at 27 C (codes 0..31, 2 at the range end): mu 0.6263 V, sigma 5.08 mV; target 0.6270 V |
-| REF_VREF_UNTRIMMED | - | mc/tt/27/1.20/n=20 | 7.173 % | - | info | info: the same samples at the nominal code 12: mu 0.6220 V, sigma 44.61 mV |
-| REF_TC | mc | mc/tt/-40..125/1.20/n=20/median | 61.99 ppm/C | <= 50 ppm/C | FAIL (not yet met: best so far median 52.3 ppm/C over 20 trimmed samples, seed 12, at mc/tt/1.20 (short form, 2026-12-17, the comparator start-up; the sample draw moves with the instances); 58.6 ppm/C over the 100 samples of the full form of ff9eb8b; REF_TC over trimmed MC, median: the one-point PTAT-ratio trim that centres Vref moves TC ~14 ppm/C per % of Vref; the issue "Reference: a trim that holds TC over process and mismatch") | median box TC of the 20 trimmed samples (global+mismatch, seed 12); range 25.0..210.4 |
-| REF_TC | mc-all | mc/tt/-40..125/1.20/n=20/worst | 210.4 ppm/C | <= 100 ppm/C | FAIL (not yet met: best so far worst sample 117.0 ppm/C over 20 trimmed samples, seed 12, at mc/tt/1.20 (short form, 2026-12-17, the comparator start-up); 180.8 ppm/C over the 100 samples of the full form of ff9eb8b; REF_TC over trimmed MC, every sample: the trim detunes TC of the outlying samples; the issue "Reference: a trim that holds TC over process and mismatch") | largest box TC of the 20 trimmed samples: sample 1, code 31; median 62.0 |
-| REF_TC_UNTRIMMED | - | mc/tt/-40..125/1.20/n=20/worst | 460 ppm/C | - | info | info: the same samples at the nominal code 12, largest box TC; median 37.9 |
-| REF_VREF | mcm | mcm/tt/27/1.20/n=10 | 1.227 % | <= 2.5 % | PASS | mismatch, untrimmed: mu 0.6224 V, sigma 7.63 mV |
-| REF_HAND | vref | tt/27/1.20 | 0.4254 % error | +-5 % error | PASS | hand 0.6296 V, simulated 0.6270 V |
-| REF_HAND | tc | hand/-40..125/1.20 | 33.67 ppm/C | <= 50 ppm/C | PASS | TC of the hand sizing |
+| REF_TSTART | pvt | ff/125/1.32/zero | 20.63 us | <= 50 us | PASS | zero |
+| REF_TSTART | pvt | ff/125/1.32/halfon | 17.74 us | <= 50 us | PASS | halfon |
+| REF_TSTART | pvt | ff/125/1.32/vrefhigh | 15.01 us | <= 50 us | PASS | vrefhigh |
+| REF_TSTART | pvt | ff/125/1.32/dhigh | 15.64 us | <= 50 us | PASS | dhigh |
+| REF_TSTART | pvt | ff/125/1.32/shigh | 20.56 us | <= 50 us | PASS | shigh |
+| REF_TSTART | pvt | ff/125/1.32/khigh | 17.08 us | <= 50 us | PASS | khigh |
+| REF_TSTART | pvt | ff/125/1.32/allhigh | 16.51 us | <= 50 us | PASS | allhigh |
+| REF_TSTART | pvt | ff/125/1.32/dip50us | 16.98 us | <= 50 us | PASS | dip50us |
+| REF_STEP | - | tt/27/1.08/dev | 0.2447 mV | - | info | largest Vref deviation after a 10 mV, 100 ns VDD step (Vref 0.6198 -> 0.6198 V) |
+| REF_STEP | - | tt/27/1.08/settle | 3.33 us | - | info | time from the step until Vref stays within 0.1 mV of its final value |
+| REF_STEP | - | ss/-40/1.08/dev | 0.3092 mV | - | info | largest Vref deviation after a 10 mV, 100 ns VDD step (Vref 0.6689 -> 0.6688 V) |
+| REF_STEP | - | ss/-40/1.08/settle | 3.47 us | - | info | time from the step until Vref stays within 0.1 mV of its final value |
+| REF_STEP | - | ff/125/1.08/dev | 0.2339 mV | - | info | largest Vref deviation after a 10 mV, 100 ns VDD step (Vref 0.5603 -> 0.5603 V) |
+| REF_STEP | - | ff/125/1.08/settle | 4.01 us | - | info | time from the step until Vref stays within 0.1 mV of its final value |
+| REF_VREF | mc | mc/tt/27/1.20/n=20 | 0.8888 % | <= 2.5 % | PASS | global+mismatch, trimmed at 27 C (codes 0..31, 2 at the range end): mu 0.6189 V, sigma 5.50 mV; target 0.6198 V |
+| REF_VREF_UNTRIMMED | - | mc/tt/27/1.20/n=20 | 7.251 % | - | info | info: the same samples at the nominal code 12: mu 0.6147 V, sigma 44.57 mV |
+| REF_TC | mc | mc/tt/-40..125/1.20/n=20/median | 79.91 ppm/C | <= 50 ppm/C | FAIL (not yet met: best so far median 52.3 ppm/C over 20 trimmed samples, seed 12, at mc/tt/1.20 (short form, 2026-12-17, the comparator start-up; the sample draw moves with the instances); 58.6 ppm/C over the 100 samples of the full form of ff9eb8b; REF_TC over trimmed MC, median: the one-point PTAT-ratio trim that centres Vref moves TC ~14 ppm/C per % of Vref; the issue "Reference: a trim that holds TC over process and mismatch") | median box TC of the 20 trimmed samples (global+mismatch, seed 12); range 27.4..185.8 |
+| REF_TC | mc-all | mc/tt/-40..125/1.20/n=20/worst | 185.8 ppm/C | <= 100 ppm/C | FAIL (not yet met: best so far worst sample 117.0 ppm/C over 20 trimmed samples, seed 12, at mc/tt/1.20 (short form, 2026-12-17, the comparator start-up); 180.8 ppm/C over the 100 samples of the full form of ff9eb8b; REF_TC over trimmed MC, every sample: the trim detunes TC of the outlying samples; the issue "Reference: a trim that holds TC over process and mismatch") | largest box TC of the 20 trimmed samples: sample 1, code 31; median 79.9 |
+| REF_TC_UNTRIMMED | - | mc/tt/-40..125/1.20/n=20/worst | 400.2 ppm/C | - | info | info: the same samples at the nominal code 12, largest box TC; median 46.5 |
+| REF_VREF | mcm | mcm/tt/27/1.20/n=10 | 1.231 % | <= 2.5 % | PASS | mismatch, untrimmed: mu 0.6152 V, sigma 7.57 mV |
+| REF_HAND | vref | tt/27/1.20 | -35 % error | +-5 % error | FAIL (not yet met: best so far -35.00 % error at tt/27/1.20 (eq. 11: Vref = VTH0 = 0.4029 V against 0.6198 V simulated; short form of cfbc0e0); eq. 11 puts the zero-TC Vref at VTH0 of the output stack; in this kit the stack runs ~0.2 V above it: the narrow MN4/MN5/MN7 sit ~30 mV higher in V_TH than MN3/MN6, MN4 and MN5 run at V_DS ~ V_ov rather than saturated, the stack's sources see body effect, and MR1's gate is Vref (each error comes out ~2.3x at Vref). The same equations solved node by node with EKV fits per geometry (ref_hand.py's refined model, which sets K(MR1)) predict the simulated Vref within ~1 %; the issue "The hand analysis does not fix the reference's sizes: K(MR1) and K(MN7) are typed constants from a search the project does not hold, and eq. (11) predicts 0.407 V against 0.627 V simulated") | eq. 11 (Vref = VTH0) 0.4029 V, simulated 0.6198 V; the refined model of the same equations, which sets the sizes: 0.6239 V (+0.65 %) |
+| REF_HAND | tc | hand/-40..125/1.20 | 575.4 ppm/C | <= 50 ppm/C | FAIL (not yet met: best so far 575.4 ppm/C at hand/-40..125/1.20 (the closed-form sizing of eqs. 5 and 12 simulated; short form of cfbc0e0); the closed-form sizing (K(MR1) 0.0946, K(MN7) 0.420) runs at ~2.5x the intended current and far from zero TC in this kit, for the reasons of REF_HAND vref; the sizes built come from the refined model and a TC search in simulation (ref_hand.py); the issue "The hand analysis does not fix the reference's sizes: K(MR1) and K(MN7) are typed constants from a search the project does not hold, and eq. (11) predicts 0.407 V against 0.627 V simulated") | TC of the closed-form sizing (eqs. 5, 12) |
 | LAY_DRC | block | ref | 0 errors | <= 0 errors | PASS | kit DRC, full deck with the antenna rules, no density |
 | LAY_LVS | block | ref | pass | pass | PASS | MATCH, deep mode |
-| PEX_REF | pex | tt/27/1.20 | pass | pass | PASS | Vref tt/27/1.20 schematic 0.62696 V, layout 0.62659 V (-0.370 mV); REF_TC, REF_LR, REF_PSRR100, REF_TSTART met on the extracted netlist |
+| PEX_REF | pex | tt/27/1.20 | pass | pass | PASS | Vref tt/27/1.20 schematic 0.61982 V, layout 0.61946 V (-0.364 mV); REF_TC, REF_LR, REF_PSRR100, REF_TSTART met on the extracted netlist |
 
 ## Plots
 
@@ -141,11 +141,28 @@ eq.5  K(MR1) = 0.09461 for Iref = 470 nA
 eq.12 K(MN7) = 0.4202, K(MN5) = 2 K7, K(MN4) = 3 K7, K(MN3) = K(MN6) = 5.70 K7
 closed form predicts: Vref(27 C) = 0.4068 V, Iref = 478.9 nA, box TC -40..125 C = 588.9 ppm/C
 closed-form sizes: W(MR1) = 3.027 um x4 (L 8 um), W(MN7) = 4.202 um, W(MN3) = W(MN6) = 23.941 um (L 10 um)
-refined model (EKV forward/reverse, parameters per geometry; eqs. 3, 5, 6 node by node):
-  as built: Vref(27 C) = 0.6296 V, Iref = 541.4 nA, box TC = 37.3 ppm/C
-  zero-TC K(MN7) at the as-built K(MR1) = 0.1511 (model TC 31.8 ppm/C); as built K(MN7) = 0.1491
-  at that K(MN7) (build/hand/ref_sizes_hand.spice): Vref(27 C) = 0.6247 V, Iref = 532.4 nA
-as built (simulation-refined, see ref_hand.py): K(MR1) = 0.04200 (x0.44 of closed form), K(MN7) = 0.1491 (x0.35)
+refined model (the same equations node by node, EKV fits per geometry): K(MR1) for Iref = 470 nA,
+  K(MN7) for the smallest box TC; rounds (fitted at W(MN7), W(MR1) -> K(MR1), K(MN7)):
+    4.200 um, 3.025 um -> 0.04508, 0.1533
+    1.535 um, 1.440 um -> 0.03927, 0.1426
+    1.425 um, 1.255 um -> 0.03929, 0.1436
+    1.435 um, 1.255 um -> 0.03934, 0.1439
+refined solve on the 5 nm grid: W(MR1) = 1.260 um, W(MN7) = 1.440 um
+TC search in simulation (box TC over tt/ss/ff/sf/fs x 1.08/1.20/1.32 V against REF_TC's limits, nominal trim),
+  W(MN7) -> worst TC / limit (TC at):
+    1.345 um -> 1.0602 (53.01 ppm/C at tt/1.20)
+    1.365 um -> 0.9154 (45.77 ppm/C at tt/1.20)
+    1.375 um -> 0.8516 (42.58 ppm/C at tt/1.20)
+    1.380 um -> 0.8190 (40.95 ppm/C at tt/1.20)
+    1.385 um -> 0.7979 (79.79 ppm/C at ff/1.08)
+    1.390 um -> 0.8234 (82.34 ppm/C at ff/1.08)
+    1.395 um -> 0.8501 (85.01 ppm/C at ff/1.08)
+    1.400 um -> 0.8763 (87.63 ppm/C at ff/1.08)
+    1.430 um -> 1.0469 (104.69 ppm/C at ff/1.08)
+    1.480 um -> 1.3672 (136.72 ppm/C at ff/1.08)
+as built: K(MR1) = 0.03938 (x0.42 of eq. 5, the refined solve), K(MN7) = 0.1385 (x0.33 of eq. 12, the search)
+  refined model predicts: Vref(27 C) = 0.6239 V, Iref = 490.0 nA, box TC = 55.7 ppm/C
+REF_HAND vref judges eq. 11's Vref (VTH0) against the simulation of these sizes; REF_HAND tc simulates the closed-form sizing (eqs. 5, 12: build/hand/ref_sizes_hand.spice)
 ```
 
 ## Design notes (kept by hand; the datasheet writer appends them)
@@ -187,18 +204,34 @@ makes (nothing typed in):
    in the regime it runs in, over this design's current range, at each extraction temperature:
    source-referenced EKV (V_TO, n, I_spec fitted at V_SB = 0..0.45 V, since the stack's sources sit up
    to ~0.3 V above ground and the bulk-referenced law with the subthreshold n overstated body effect);
-   MR1 on its real segment width (the first version swept a quarter of it) and in deep triode, its four
-   segments solved one by one; diodes fitted diode-connected, MN3/MN6 and MN4/MN5 at their own V_DS
-   (DIBL); the PMOS mirror's output conductance from the kit. Eq. (6) is solved node by node
-   (f, h, w, i). MR1's gate is Vref and the loop gain through it is ~0.55, so an error anywhere reaches
-   Vref ~2.3x larger: each device has to be right to ~0.5 %. It predicts the as-built Vref at tt/27 C
-   within ~0.5 % (REF_HAND vref) and a box TC of 37 ppm/C where the circuit shows ~27; its own zero-TC
-   K(MN7), simulated, gives ~34 ppm/C (REF_HAND tc). Remaining error: a ~0.3 mV offset in V_DS(MR1)
-   from the MN1/MN2 pair, which the model leaves out.
+   MR1 on its real segment width and in deep triode, its four segments solved one by one; diodes
+   fitted diode-connected, MN3/MN6 and MN4/MN5 at their own V_DS (DIBL); the PMOS mirror's output
+   conductance from the kit. Eq. (6) is solved node by node (f, h, w, i). MR1's gate is Vref and the
+   loop gain through it is ~0.55, so an error anywhere reaches Vref ~2.3x larger: each device has to
+   be right to ~0.5 %.
+3. The sizes: the refined model sets K(MR1) (its Iref at 27 C equals the design choice IREF, the role
+   of eq. 5) and a first K(MN7) (the smallest box TC over -40..125 C at tt, the role of condition 12),
+   with K(MN5), K(MN4), K(MN3) = K(MN6) in the closed form's ratios. The fits depend on the widths, so
+   it runs in rounds from the closed-form sizes: fit at the round's widths, solve, snap to the 5 nm
+   grid, until a round gives its own widths back or one grid step from them.
+4. W(MN7) is then searched in simulation about that width: the refined model is fitted at tt, while
+   the worst box TC over the corners sits at ff and falls as W(MN7) falls, where the tt and ss TCs
+   rise. The search (a golden section over whole 5 nm steps within +-12 %, then one step either side;
+   nothing drawn at random) takes the width with the largest margin to REF_TC's limits over the full
+   form's 5 corners x 3 supplies (pvt limit everywhere, typical at tt/1.20 V). The rounds, the widths
+   the search tried and their TCs are printed in ref_sizes.spice. Nothing of the sizing is typed in:
+   until the issue "The hand analysis does not fix the reference's sizes" the file carried K(MR1) and
+   K(MN7) as constants from a simulation search that the project did not hold (K(MR1) 0.04200,
+   K(MN7) 0.1491, at about 541 nA). The refined solve alone (W(MN7) 1.440 um at 470 nA) measured a
+   worst box TC of 104.6 ppm/C at ff/-40..125/1.32 in the short form (test command run of 2f3da05),
+   over REF_TC's 100; the search's 1.385 um: 79.8 ppm/C worst (ff/1.08), 41 ppm/C at tt/1.20.
 
-The as-built sizes were refined in simulation (worst box TC over corners and supplies, LR, PSRR,
-start-up), keeping every structural choice; `ref_sizes.spice` prints the closed-form sizes, the
-refined-model prediction and the as-built values side by side.
+REF_HAND holds the equations the specification names against the circuit: eq. (11)'s Vref (V_TH0,
+about 0.40 V) against the simulated Vref of the sizes built (about 0.62 V), about -35 %, outside its
+5 %; and the box TC of the closed-form sizing of eqs. (5) and (12), simulated. The row stands on the
+list of unmet figures: the closed forms do not fix K(MR1) and K(MN7) in this kit, for the reasons of
+stage 1. The refined model's Vref for the sizes built is printed beside it (the note of REF_HAND vref
+and ref_sizes.spice).
 
 ### Trim
 

@@ -1,55 +1,56 @@
 # Reference layout: measured figures
 
-Run of 2026-12-17 on the work tree after the start-up change (a current comparator MS4/MS5/MS3 on
-node s, kicks MS2 into d and MS9 into VREF, clamp MS6..MS8 on s, PMOS kick MS12A/B into d through the
-inverter MS10/MS11; MS2A..C gone; CC 45 x 45 um now from d to VSS). Regenerate with
-`make gds drc lvs pex` after any change.
+The figures below are from the test command's run of commit cfbc0e0 (`make test`, short form, FLOW_JOBS=8,
+2026-12-18): the layout of that commit's schematic and sizes, drawn by `gen.py`, with the antenna
+protection MANT0..4, the dummies drawn in ref.sch, the VREF capacitor CVREF and the core widths the hand
+analysis now computes (mr1_w 1.260, mn7_w 1.385, mn3_w = mn6_w 7.890 um). Regenerate with
+`make gds drc lvs pex` after any change; the test command remakes all of it.
 
 Floorplan (gen.py): MS4 (5/10 PMOS, gate PBIAS) and the clamp diode MS6 (4/1 PMOS, body VDD) in the
-mirror's VDD well, right of its end dummy, then MS1A/B, MS11 and MS12A/B (turned, W 0.15 um); MS5 and
-MS3 side by side in one NMOS segment after the MR1 chain, with the clamp diodes MS7 and MS8; the
+mirror's VDD well, right of its end dummy MDP9, then MS1A/B, MS11 and MS12A/B (turned, W 0.15 um); MS5
+and MS3 side by side in one NMOS segment after the MR1 chain, with the clamp diodes MS7 and MS8; the
 followers MS2 (0.6/2) and MS9 (0.3/2) and the inverter MS10 (0.3/2) in one NMOS segment after the loop
-pairs. No device lands in the extra row. CC's bottom plate (Metal5) is
-on VSS, strapped to the VSS trunk; a supply that is also a capacitor net gets one trunk.
+pairs; MANT0..4 beside the trim switches. No device lands in the extra row. CC (45 x 45 um) and CVREF
+(26 x 26 um) over the rows, CVREF above CC; both bottom plates (Metal5) on VSS, strapped to the VSS trunk.
 
 | check | result |
 | --- | --- |
-| DRC, kit deck, full, `--no_density` (antenna rules: not run by this flow yet) | **0** violations |
-| LVS, `run_lvs.py --run_mode=deep`, lvsdb read by `lvs_check.py` | **MATCH**: every device pair (schematic instances and the declared dummies) with equal W/L, among them MS2 0.6/2, MS3 2.5/5, MS4 5/10, MS5 0.5/5, MS6 4/1, MS7 1/10, MS8 0.5/10, MS9 0.3/2, MS10 0.3/2, MS11 0.15/10, MS12A/B 0.15/20; CC 45 x 45 um |
-| Area (bounding box) | 137.9 x 110.3 um = **15 211 um2** (120.8 x 104.5 um before the start-up change) |
-| planted layout bugs and gate cases (`make layout-test` on the work tree of commit d8f70dc with the step-down cases and the one-item DRC gate) | 32 passed, 0 failed: clean layout DRC 0 and MATCH; MR1 x2, open VREF gate, short c-d caught by LVS; 0.15 um Activ gap by DRC Act.b (3 violations); MP8 W 20.005 and L 10.005 um, CC 45.005 um, each in a layout copy (DRC 0) and in a schematic copy, and MP8 W 19.995, L 9.995 um and CC 44.995 um in a schematic copy, caught by LVS (device pair MatchWithWarning); VREF/PBIAS swapped in the `.subckt` line caught by the interface check (KLayout alone: MATCH); the VREF/PBIAS pin labels exchanged caught by the pin-name check (KLayout alone: MATCH; DRC 0); 14 gate cases (removed or garbled lvsdb, lyrdb, GDS, kpex output) each stopped with its reason; the clean report with one Act.b item added read as 1 violation |
-| PEX, klayout-pex 2.5D RC, TICER 10 ps | 73 MOS (with dummies), 445 R, 8 339 C; nets named after the schematic from kpex's LVS |
-| PEX_REF | **pass**: Vref tt/27/1.20 schematic 0.62696 V, layout 0.62659 V, **-0.370 mV** (limit 2 mV); REF_TC, REF_LR, REF_PSRR100, REF_TSTART met on the extracted netlist |
+| DRC, the kit's full deck with its antenna rules (`--antenna`), `--no_density` | **0** violations (893 rules listed, the 31 antenna rules among them) |
+| LVS, `run_lvs.py --run_mode=deep` against the schematic alone, lvsdb read by `lvs_check.py` | **MATCH**: 62 device pairs after parallel combination, 73 schematic devices (16 of them dummies, every terminal on one net), every pair with equal W/L; CC 45 x 45 um, CVREF 26 x 26 um |
+| Area (bounding box) | 137.9 x 109.7 um = **15 127 um2** |
+| planted layout bugs and gate cases (`make layout-test`, in the same run) | every planted bug caught and every gate case stopped or read as it must (test command, step 8): among them the antenna protection cut off (DRC: 30 Ant.b items, 5 per metal from Metal2 up), the dummy MDP9 left out (LVS alone), a report without the antenna rules (stops) |
+| PEX, klayout-pex 2.5D RC, TICER 10 ps | 80 device lines (MOS with dummies, the two MIMs), 494 R, 9 258 C; nets named after the schematic from kpex's LVS |
+| PEX_REF | **pass**: Vref tt/27/1.20 schematic 0.61982 V, layout 0.61946 V, **-0.364 mV** (limit 2 mV); REF_TC, REF_LR, REF_PSRR100, REF_TSTART met on the extracted netlist |
 
 Benches on the extracted netlist (short form, nominal trim), schematic -> layout:
 
 | ID | condition | schematic | layout |
 | --- | --- | --- | --- |
-| REF_TC | tt/-40..125/1.20 | 26.1 ppm/C | 25.4 ppm/C |
-| REF_TC | ss/-40..125/1.08 | 16.2 ppm/C | 17.3 ppm/C |
-| REF_TC | ff/-40..125/1.32 | 85.7 ppm/C | 85.1 ppm/C |
-| REF_LR | tt / ss / ff | 0.167 / 2.650 / 2.711 mV/V | 0.157 / 2.653 / 2.705 mV/V |
-| REF_PSRR100 | tt/27 1.08, 1.20 V | -78.9, -74.8 dB | -79.6, -75.2 dB |
-| REF_PSRR100 | ss/-40 1.08, 1.20 V | -48.2, -52.2 dB | -48.2, -52.2 dB |
-| REF_PSRR100 | ff/125 1.08, 1.20 V | -49.1, -51.4 dB | -49.1, -51.5 dB |
+| REF_TC | tt/-40..125/1.20 | 39.51 ppm/C | 41.48 ppm/C |
+| REF_TC | ss/-40..125/1.08 | 30.01 ppm/C | 31.78 ppm/C |
+| REF_TC | ff/-40..125/1.32 | 74.45 ppm/C | 74.06 ppm/C |
+| REF_LR | tt / ss / ff | 0.190 / 2.449 / 2.866 mV/V | 0.181 / 2.451 / 2.857 mV/V |
+| REF_PSRR100 | tt/27 1.08, 1.20 V | -76.0, -73.8 dB | -76.5, -74.2 dB |
+| REF_PSRR100 | ss/-40 1.08, 1.20 V | -47.4, -53.0 dB | -47.4, -53.0 dB |
+| REF_PSRR100 | ff/125 1.08, 1.20 V | -48.7, -50.9 dB | -48.8, -51.0 dB |
 
 REF_TSTART (us; limit 20 at tt, 50 at the corners; ramp1ms and ramp10ms settle before VDD crosses
-1.08 V and read 0 on both netlists):
+1.08 V and read 0 on both netlists; VREF carries CVREF and nothing else, as in the product):
 
 | case | tt/27/1.20 sch | tt layout | ss/-40/1.08 sch | ss layout | ff/125/1.32 sch | ff layout |
 | --- | --- | --- | --- | --- | --- | --- |
-| ramp1us | 14.59 | 15.27 | 16.60 | 17.49 | 18.48 | 19.02 |
-| zero | 14.72 | 15.41 | 16.78 | 17.68 | 18.59 | 19.13 |
-| halfon | 13.70 | 14.53 | 15.84 | 17.03 | 16.93 | 17.78 |
-| vrefhigh | 12.72 | 15.92 | 16.52 | 16.36 | 15.18 | 15.26 |
-| dhigh | 12.95 | 13.01 | 16.42 | 16.17 | 15.69 | 16.05 |
-| shigh | 14.62 | 15.20 | 16.65 | 17.24 | 18.50 | 18.93 |
-| khigh | 13.28 | 14.07 | 13.10 | 16.97 | 16.30 | 18.15 |
-| allhigh | 14.63 | 14.92 | 7.66 | 7.91 | 16.62 | **21.88** |
-| dip50us | 12.96 | 13.54 | 11.28 | 14.47 | 18.50 | 19.04 |
+| ramp1us | 15.55 | 16.39 | 17.27 | 18.09 | 20.34 | 21.51 |
+| zero | 15.68 | 16.53 | 17.45 | 18.28 | 20.63 | 21.59 |
+| halfon | 14.45 | 15.46 | 16.62 | 17.66 | 17.74 | 18.65 |
+| vrefhigh | 12.61 | 16.77 | 16.16 | 15.82 | 15.01 | 20.78 |
+| dhigh | 12.89 | 16.79 | 16.07 | 15.70 | 15.64 | 21.56 |
+| shigh | 15.59 | 16.32 | 17.31 | 17.84 | 20.56 | 21.38 |
+| khigh | 13.81 | 14.69 | 16.20 | 17.73 | 17.08 | 18.83 |
+| allhigh | 14.66 | 14.87 | 8.43 | 8.77 | 16.51 | 22.88 |
+| dip50us | 13.52 | 14.12 | 10.78 | 13.96 | 16.98 | 21.72 |
 
-The extracted netlist is slower by up to 3.2 us at tt (15.9 us worst, 4.1 us inside the 20 us limit)
-and 5.3 us at ff/125/1.32 (every loop node at VDD: 21.9 us against 50). The first version of the new
+The extracted netlist is slower by up to 4.2 us at tt (16.8 us worst, 3.2 us inside the 20 us limit)
+and 6.4 us at ff/125/1.32 (every loop node at VDD: 22.9 us against 50). The first version of the new
 start-up (without the clamp, MS9 and MS12)
 read 18.5 us on the schematic and 21.8 us on the extracted netlist at tt: Vref overshot by +1.03 %
 after the release, just outside the 1 % band; removing the parasitic capacitance of one net group at a
