@@ -109,6 +109,34 @@ proc flow::read_file {path} {
     return $t
 }
 
+# Run a command to its end, its output (stdout and stderr) collected: {exit-code output}; a command
+# that could not be started or was killed gives -1. exec's own words on a non-zero exit are not part of
+# the output.
+proc flow::exec_status {args} {
+    set status [catch {exec {*}$args 2>@1} out opts]
+    set code 0
+    if {$status} {
+        set ec [dict get $opts -errorcode]
+        set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
+        regsub {\n?child process exited abnormally$} $out "" out
+    }
+    return [list $code $out]
+}
+
+# A copy of what the checker's own tests read (flow/, spec/, the bench scripts) in dst, for a planted
+# test bug to be applied to (make gates, the case c-r1-worst-swap).
+proc flow::copy_checker {dst} {
+    variable root
+    file delete -force $dst
+    file mkdir $dst
+    foreach d {flow spec} { file copy [file join $root $d] [file join $dst $d] }
+    foreach f [concat [glob -nocomplain -directory $root blocks/*/bench/*.tcl] [glob -nocomplain -directory $root top/bench/*.tcl]] {
+        set rel [string range $f [string length $root]+1 end]
+        file mkdir [file dirname [file join $dst $rel]]
+        file copy $f [file join $dst $rel]
+    }
+}
+
 proc flow::write_file {path text} {
     file mkdir [file dirname $path]
     set f [open $path w]

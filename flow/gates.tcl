@@ -545,27 +545,9 @@ proc gates::refusals {rows} {
 # and the copy's own gates run (without this step) must fail: end with its summary and at least one
 # failed check. The unpatched copy first: it must pass, so that a failure of a patched copy is the
 # patch's.
-proc gates::copy_tree {dst} {
-    file delete -force $dst
-    file mkdir $dst
-    foreach d {flow spec} { file copy [file join $flow::root $d] [file join $dst $d] }
-    foreach f [concat [glob -nocomplain -directory $flow::root blocks/*/bench/*.tcl] [glob -nocomplain -directory $flow::root top/bench/*.tcl]] {
-        set rel [string range $f [string length $flow::root]+1 end]
-        file mkdir [file dirname [file join $dst $rel]]
-        file copy $f [file join $dst $rel]
-    }
-}
-
 # Run a copy's gates.tcl: {exit-code output}.
 proc gates::run_copy {dst} {
-    set status [catch {exec tclsh [file join $dst flow gates.tcl] -plants 0 2>@1} out opts]
-    set code 0
-    if {$status} {
-        set ec [dict get $opts -errorcode]
-        set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
-        regsub {\n?child process exited abnormally$} $out "" out
-    }
-    return [list $code $out]
+    return [flow::exec_status tclsh [file join $dst flow gates.tcl] -plants 0]
 }
 
 proc gates::plants {} {
@@ -575,7 +557,7 @@ proc gates::plants {} {
     if {![llength $patches]} { tally_row "planted test bugs: tests/cases/worst holds a patch" 0 "none found"; return }
     set base [file join $flow::build gates plants_[pid]]
     set dst [file join $base copy]
-    copy_tree $dst
+    flow::copy_checker $dst
     lassign [run_copy $dst] code out
     set ok [regexp -line {^(\d+) passed, (\d+) failed$} $out -> np nf]
     tally_row "planted test bugs: the unpatched copy of flow/ passes its gates" [expr {$code == 0 && $ok && $nf == 0}] \
@@ -588,7 +570,7 @@ proc gates::plants {} {
             tally_row "planted test bug $name" 0 "its first line is not '# deliberate test bug: ...'"
             continue
         }
-        copy_tree $dst
+        flow::copy_checker $dst
         set status [catch {exec patch -f -s -F 0 -p1 --no-backup-if-mismatch --reject-file=- -d $dst -i $p 2>@1} msg]
         if {$status} { tally_row "planted test bug $name" 0 "the patch does not apply to a copy of the tree: $msg"; continue }
         lassign [run_copy $dst] code out

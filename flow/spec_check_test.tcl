@@ -49,15 +49,7 @@ proc sct::run_check {args} {
     variable sources
     set pre {}
     foreach s $sources { lappend pre -source $s }
-    set status [catch {exec tclsh [file join $root flow spec_check.tcl] {*}$pre {*}$args 2>@1} out opts]
-    set code 0
-    if {$status} {
-        set ec [dict get $opts -errorcode]
-        set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
-        # (exec's own words on a non-zero exit, not spec_check's output)
-        regsub {\n?child process exited abnormally$} $out "" out
-    }
-    return [list $code $out]
+    return [flow::exec_status tclsh [file join $root flow spec_check.tcl] {*}$pre {*}$args]
 }
 
 proc sct::field_index {name} {

@@ -94,12 +94,7 @@ foreach f [list [file join $root reports datasheet.md] [file join $root blocks r
         }
     }
 }
-set listed 0
-foreach line [split [flow::read_file [file join $root tests cases known_failures.tsv]] \n] {
-    if {[string match #* $line]} continue
-    lassign [split $line \t] id chk cond
-    if {$id eq "LAY_DRC" && $chk eq "block" && [string match $cond ref]} { set listed 1 }
-}
+set listed [case::listed LAY_DRC block ref]
 if {$items > 0} {
     case::tally $listed "known_failures.tsv lists LAY_DRC block ref while the kit deck finds $items item(s)"
 } else {

@@ -110,10 +110,6 @@ set want [expr {($vth0 / $vsim - 1) * 100}]
 case::tally [expr {abs($fig - $want) < 0.05}] "REF_HAND vref in the datasheet ($fig %) is eq. 11's Vref $vth0 V against the simulated $vsim V ([format %.3f $want] %)"
 set res [lindex $row 5]
 case::tally [expr {abs($fig) <= 5 ? [string match PASS* $res] : ![string match PASS* $res]}] "REF_HAND vref reads '[lindex [split $res] 0]' for [format %.2f $fig] % against the 5 % limit"
-set listed 0
-foreach line [split [flow::read_file [file join $root tests cases known_failures.tsv]] \n] {
-    lassign [split $line \t] id chk
-    if {$id eq "REF_HAND" && $chk eq "vref"} { set listed 1 }
-}
+set listed [case::listed REF_HAND vref tt/27/1.20]
 case::tally [expr {abs($fig) <= 5 ? !$listed : $listed}] "known_failures.tsv [expr {$listed ? "lists" : "does not list"}] REF_HAND vref ([format %.2f $fig] %)"
 case::finish

@@ -112,11 +112,6 @@ foreach f [list [file join $root reports datasheet.md] [file join $root blocks r
         case::tally [expr {$says_pass == ($verdict eq "match")}] "[file tail [file dirname $f]]/[file tail $f]: LAY_LVS ref reads [expr {$says_pass ? "PASS" : "no PASS"}], the kit's LVS against the schematic alone says $verdict"
     }
 }
-set listed 0
-foreach line [split [flow::read_file [file join $root tests cases known_failures.tsv]] \n] {
-    if {[string match #* $line]} continue
-    lassign [split $line \t] id chk cond
-    if {$id eq "LAY_LVS" && $chk eq "block" && [string match $cond ref]} { set listed 1 }
-}
+set listed [case::listed LAY_LVS block ref]
 case::tally [expr {$listed == ($verdict ne "match")}] "known_failures.tsv [expr {$listed ? "lists" : "does not list"}] LAY_LVS block ref; the kit's LVS against the schematic alone says $verdict"
 case::finish

@@ -23,32 +23,8 @@
 
 source [file join [file dirname [info script]] case_lib.tcl]
 case::args $argv
+source [file join $case::root flow common.tcl]
 set root $case::root
-
-proc read_text {path} {
-    set f [open $path]
-    set t [read $f]
-    close $f
-    return $t
-}
-
-proc write_text {path text} {
-    set f [open $path w]
-    puts -nonewline $f $text
-    close $f
-}
-
-# {exit-code output} of a tclsh script of the flow
-proc run_flow {args} {
-    set status [catch {exec tclsh {*}$args 2>@1} out opts]
-    set code 0
-    if {$status} {
-        set ec [dict get $opts -errorcode]
-        set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
-        regsub {\n?child process exited abnormally$} $out "" out
-    }
-    return [list $code $out]
-}
 
 proc summary {out} {
     if {[regexp -line {^(\d+) passed, (\d+) failed$} $out -> p f]} { return [list $p $f] }
@@ -62,10 +38,10 @@ if {![file exists $tsv]} {
     case::tally 0 "the case's records short_psrr_moved.tsv are there"
     case::finish
 }
-set md [regsub -all {\s+} [read_text [file join $case::dir case.md]] " "]
+set md [regsub -all {\s+} [flow::read_file [file join $case::dir case.md]] " "]
 
 # ---- 1. input 1: step 10 on the case's records -----------------------------------------------------
-lassign [run_flow $characterize -from $tsv -outdir [file join $case::build input1] -compare] code out
+lassign [flow::exec_status tclsh $characterize -from $tsv -outdir [file join $case::build input1] -compare] code out
 set s [summary $out]
 set stale {}
 foreach {- rel ids} [regexp -all -line -inline {^TEST FAIL\s+(\S+): stale figures, IDs ([^:]*):} $out] { dict set stale $rel [split [string map {", " ,} $ids] ,] }
@@ -75,16 +51,16 @@ foreach rel {blocks/ref/datasheet.md reports/datasheet.md} {
     set ok [expr {[dict exists $stale $rel] && "REF_PSRR100" in [dict get $stale $rel]}]
     # the whole list of differences, written beside the datasheet
     set diff [file join $case::build input1 $rel.diff]
-    set hit [expr {[file exists $diff] ? [lsearch -inline [split [read_text $diff] \n] {REF_PSRR100 typ typical*: committed * dB, run -55.49 dB}] : ""}]
+    set hit [expr {[file exists $diff] ? [lsearch -inline [split [flow::read_file $diff] \n] {REF_PSRR100 typ typical*: committed * dB, run -55.49 dB}] : ""}]
     set ok [expr {$ok && $hit ne ""}]
     case::tally $ok "input 1: $rel names REF_PSRR100 as a stale figure[expr {$hit ne "" ? " ($hit)" : [dict exists $stale $rel] ? ": its stale IDs [join [dict get $stale $rel] {, }], and no 'REF_PSRR100 typ typical ... run -55.49 dB' in [file tail $diff]" : ": no stale-figure line"}]"
 }
 
 # ---- 2. the compare on datasheets written from the same records, and with one figure doubled --------
 set same [file join $case::build same]
-lassign [run_flow $characterize -from $tsv -outdir $same] code out
+lassign [flow::exec_status tclsh $characterize -from $tsv -outdir $same] code out
 case::tally [expr {$code == 0}] "datasheets written from the case's records into the build folder (exit $code)"
-lassign [run_flow $characterize -from $tsv -outdir [file join $case::build again] -compare -committed $same] code out
+lassign [flow::exec_status tclsh $characterize -from $tsv -outdir [file join $case::build again] -compare -committed $same] code out
 set lines [regexp -all -line -inline {^TEST (?:PASS|FAIL)\s+\S+datasheet\.md: (?:every figure|stale figures|the text around).*$} $out]
 set bad [lsearch -all -inline $lines {TEST FAIL*}]
 set nfig [llength [lsearch -all $lines {*: every figure*}]]
@@ -93,7 +69,7 @@ case::tally [expr {$nfig >= 8 && [llength $lines] == 2 * $nfig && ![llength $bad
 set doubled [file join $case::build doubled.tsv]
 set n 0
 set text {}
-foreach l [split [read_text $tsv] \n] {
+foreach l [split [flow::read_file $tsv] \n] {
     set c [split $l \t]
     if {[lrange $c 0 2] eq {RD_EPB typ tt/27/1.20/res_typ} || [lrange $c 0 2] eq {RD_EPB pvt tt/27/1.20/res_typ}} {
         lset c 3 [expr {2 * [lindex $c 3]}]
@@ -101,8 +77,8 @@ foreach l [split [read_text $tsv] \n] {
     }
     lappend text [join $c \t]
 }
-write_text $doubled [join $text \n]
-lassign [run_flow $characterize -from $doubled -outdir [file join $case::build doubled] -compare -committed $same] code out
+flow::write_file $doubled [join $text \n]
+lassign [flow::exec_status tclsh $characterize -from $doubled -outdir [file join $case::build doubled] -compare -committed $same] code out
 set ok [regexp -line {^TEST FAIL\s+reports/datasheet\.md: stale figures, IDs [^:]*RD_EPB[,:]} $out]
 case::tally [expr {$n == 2 && $code == 1 && $ok}] "RD_EPB at tt/27/1.20/res_typ doubled ($n records): the compare fails and names RD_EPB in the summary (exit $code)"
 
@@ -111,7 +87,7 @@ case::tally [expr {$n == 2 && $code == 1 && $ok}] "RD_EPB at tt/27/1.20/res_typ 
 # the compare passes and says what it left out; with RD_EPB doubled in the full-form datasheets it fails.
 foreach {name factor} {full 1 full_doubled 2} {
     set text {}
-    foreach l [split [string trimright [read_text $tsv] \n] \n] {
+    foreach l [split [string trimright [flow::read_file $tsv] \n] \n] {
         set c [split $l \t]
         if {[string match "# records: form short,*" $l]} { set l [string map {"form short," "form full,"} $l]; lappend text $l; continue }
         if {[lrange $c 0 2] in {{RD_EPB typ tt/27/1.20/res_typ} {RD_EPB pvt tt/27/1.20/res_typ}}} { lset c 3 [expr {$factor * [lindex $c 3]}] }
@@ -119,24 +95,24 @@ foreach {name factor} {full 1 full_doubled 2} {
     }
     lappend text [join {REF_IQ - sf/27/1.20 3.6 uA - - info {a point of the full form only}} \t]
     lappend text [join {REF_VREF mc mc/tt/27/1.20/n=100 0.25 % {<= 2.5 %} {2.27 % (sigma/mu, untrimmed)} PASS {a Monte Carlo of the full form's size}} \t]
-    write_text [file join $case::build $name.tsv] "[join $text \n]\n"
-    lassign [run_flow $characterize -from [file join $case::build $name.tsv] -outdir [file join $case::build $name]] code out
+    flow::write_file [file join $case::build $name.tsv] "[join $text \n]\n"
+    lassign [flow::exec_status tclsh $characterize -from [file join $case::build $name.tsv] -outdir [file join $case::build $name]] code out
     if {$code} { case::tally 0 "datasheets written from $name.tsv (exit $code)" }
 }
-lassign [run_flow $characterize -from $tsv -outdir [file join $case::build cross] -compare -committed [file join $case::build full]] code out
+lassign [flow::exec_status tclsh $characterize -from $tsv -outdir [file join $case::build cross] -compare -committed [file join $case::build full]] code out
 set ref [lindex [regexp -all -line -inline {^TEST \S+\s+blocks/ref/datasheet\.md: (?:every figure|stale figures).*$} $out] 0]
 set lines [regexp -all -line -inline {^TEST (?:PASS|FAIL)\s+\S+datasheet\.md: (?:every figure|stale figures|the text around).*$} $out]
 set bad [lsearch -all -inline $lines {TEST FAIL*}]
 case::tally [expr {![llength $bad] && [string match "TEST PASS*committed full form against this run's short form, not compared:*1 committed points of the full form only*1 committed Monte Carlo points of another size*" $ref]}] \
     "full-form datasheets of the same records against the short form: every figure of the points both have agrees, and the reference's line names what was not compared ([llength $bad] failing[expr {[llength $bad] ? ": [string range [lindex $bad 0] 0 300]" : ""}]; [string range $ref [string first "not compared" $ref] end])"
-lassign [run_flow $characterize -from $tsv -outdir [file join $case::build cross2] -compare -committed [file join $case::build full_doubled]] code out
+lassign [flow::exec_status tclsh $characterize -from $tsv -outdir [file join $case::build cross2] -compare -committed [file join $case::build full_doubled]] code out
 case::tally [expr {$code == 1 && [regexp -line {^TEST FAIL\s+reports/datasheet\.md: stale figures, IDs [^:]*RD_EPB[,:]} $out]}] \
     "full-form datasheets with RD_EPB at tt doubled, against the short form: the compare fails and names RD_EPB (exit $code)"
 
 # ---- 3. input 2: the stated trip levels -------------------------------------------------------------
 # the clean trips of every point and level, from the FS_RTRIP_SPREAD pvt notes ("trip 1374.4 ohm, ...")
 set trips {}
-foreach l [split [read_text $tsv] \n] {
+foreach l [split [flow::read_file $tsv] \n] {
     set c [split $l \t]
     if {[lrange $c 0 1] ne {FS_RTRIP_SPREAD pvt}} continue
     if {![regexp {^trip (\S+) ohm} [lindex $c 8] -> r]} { case::tally 0 "FS_RTRIP_SPREAD pvt [lindex $c 2]: no trip in its note"; continue }
@@ -159,20 +135,20 @@ if {[regexp {normal trip at tt (\S+) ohm \(clean (\S+)\), ss/-40/1.08/res_bcs (\
 }
 # records files: the case's with FS_RTRIP of every point, clean and shifted
 foreach {name how} {clean 0 shifted 1} {
-    set out [string trimright [read_text $tsv] \n]
+    set out [string trimright [flow::read_file $tsv] \n]
     dict for {cond r} $trips {
         set v $r
         if {$how} { set v [expr {[dict exists $shifted $cond] ? [dict get $shifted $cond] : $r * $scale}] }
         append out \n[join [list FS_RTRIP - $cond $v ohm - - info "trip resistance (c-r1-stale-figures: [expr {$how ? "the fs_rr_l 5.7u copy's, from case.md or scaled by [format %.4f $scale]" : "from the FS_RTRIP_SPREAD pvt note"}])"] \t]
     }
-    write_text [file join $case::build $name.tsv] "$out\n"
+    flow::write_file [file join $case::build $name.tsv] "$out\n"
 }
-lassign [run_flow $stated -from [file join $case::build clean.tsv]] code out
+lassign [flow::exec_status tclsh $stated -from [file join $case::build clean.tsv]] code out
 set s [summary $out]
 case::tally [expr {$code == 0 && [llength $s] && [lindex $s 0] > 0 && [lindex $s 1] == 0}] \
     "input 2, clean trips (1374.4 ohm normal at tt): every stated figure holds: exit $code, [expr {[llength $s] ? "[lindex $s 0] passed, [lindex $s 1] failed" : "no summary"}][expr {$code ? ": [string range [lindex [regexp -all -line -inline {^TEST FAIL.*$} $out] 0] 0 300]" : ""}]"
 set nlevels [llength [regexp -all -line -inline {^TEST \S+\s+stated figure \S+ "[^"]*" \(FS_RTRIP } $out]]
-lassign [run_flow $stated -from [file join $case::build shifted.tsv]] code out
+lassign [flow::exec_status tclsh $stated -from [file join $case::build shifted.tsv]] code out
 set s [summary $out]
 set rt_fail [llength [regexp -all -line -inline {^TEST FAIL\s+stated figure \S+ "[^"]*" \(FS_RTRIP .*\): this run \S+ ohm} $out]]
 set rt_pass [llength [regexp -all -line -inline {^TEST PASS\s+stated figure \S+ "[^"]*" \(FS_RTRIP } $out]]
@@ -181,7 +157,7 @@ case::tally [expr {$code == 1 && $nlevels > 0 && $rt_fail == $nlevels && !$rt_pa
     "input 2, trips 17 % lower (1141.8 ohm normal at tt): each of the $nlevels stated trip levels fails ($rt_fail failed, $rt_pass passed; README.md's normal 1.4 kohm against 1141.8 ohm: [expr {$readme ? "fails" : "not seen failing"}]), exit $code"
 set ratios_ok [expr {![llength [regexp -all -line -inline {^TEST FAIL\s+stated figure \S+ "[^"]*" \(FS_TRIP } $out]]}]
 case::tally $ratios_ok "input 2: the stated ratios 0.667x and 1.333x (FS_TRIP), which a shorter replica does not move, still hold"
-lassign [run_flow $characterize -from [file join $case::build shifted.tsv] -outdir [file join $case::build input2] -compare] code out
+lassign [flow::exec_status tclsh $characterize -from [file join $case::build shifted.tsv] -outdir [file join $case::build input2] -compare] code out
 set rt10 [llength [regexp -all -line -inline {^TEST FAIL\s+stated figure \S+ "[^"]*" \(FS_RTRIP } $out]]
 case::tally [expr {$code == 1 && $rt10 == $nlevels}] "input 2 in step 10 (characterize.tcl -compare): the $nlevels stated trip levels fail there too ($rt10), exit $code"
 

@@ -15,55 +15,18 @@
 
 source [file join [file dirname [info script]] case_lib.tcl]
 case::args $argv
+source [file join $case::root flow common.tcl]
 set root $case::root
 
-# A copy of the tree that gates.tcl reads: flow/, spec/, the bench scripts.
-proc copy_tree {dst} {
-    global root
-    file delete -force $dst
-    file mkdir $dst
-    foreach d {flow spec} { file copy [file join $root $d] [file join $dst $d] }
-    foreach f [concat [glob -nocomplain -directory $root blocks/*/bench/*.tcl] [glob -nocomplain -directory $root top/bench/*.tcl]] {
-        set rel [string range $f [string length $root]+1 end]
-        file mkdir [file dirname [file join $dst $rel]]
-        file copy $f [file join $dst $rel]
-    }
-}
-
-proc read_text {path} {
-    set f [open $path]
-    set t [read $f]
-    close $f
-    return $t
-}
-
-proc write_text {path text} {
-    set f [open $path w]
-    puts -nonewline $f $text
-    close $f
-}
-
-# {exit-code output} of a copy's gates
-proc run_gates {dst} {
-    set status [catch {exec tclsh [file join $dst flow gates.tcl] -plants 0 2>@1} out opts]
-    set code 0
-    if {$status} {
-        set ec [dict get $opts -errorcode]
-        set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
-        regsub {\n?child process exited abnormally$} $out "" out
-    }
-    return [list $code $out]
-}
-
 # ---- 1. the case's planted bugs, each in a copy ------------------------------------------------------
-set md [read_text [file join $case::dir case.md]]
+set md [flow::read_file [file join $case::dir case.md]]
 set bugs [regexp -all -inline -line {^(\d+)\. In spec::margin, `([^`]+)` -> `([^`]+)`} $md]
 case::tally [expr {[llength $bugs] == 8}] "case.md names two planted bugs of spec::margin ([expr {[llength $bugs] / 4}] found)"
 foreach {- n from to} $bugs {
     set dst [file join $case::build bug$n]
-    copy_tree $dst
+    flow::copy_checker $dst
     set path [file join $dst flow spec.tcl]
-    set text [read_text $path]
+    set text [flow::read_file $path]
     # the case's text with any run of blanks for its blanks (the source aligns its switch arms)
     set re [regsub -all {\s+} [regsub -all {[^\w\s]} $from {\\&}] {\s+}]
     set hits [regexp -all -indices -inline -- $re $text]
@@ -72,8 +35,8 @@ foreach {- n from to} $bugs {
         continue
     }
     lassign [lindex $hits 0] i j
-    write_text $path [string replace $text $i $j $to]
-    lassign [run_gates $dst] code out
+    flow::write_file $path [string replace $text $i $j $to]
+    lassign [flow::exec_status tclsh [file join $dst flow gates.tcl] -plants 0] code out
     set ok [regexp -line {^(\d+) passed, (\d+) failed$} $out -> np nf]
     set fails [lmap {- f} [regexp -all -line -inline {^TEST FAIL\s+gate ([^:]*)} $out] { set f }]
     case::tally [expr {$code != 0 && $ok && $nf > 0}] \
@@ -81,7 +44,6 @@ foreach {- n from to} $bugs {
 }
 
 # ---- 2. the clean flow on the case's figures ----------------------------------------------------------
-source [file join $root flow common.tcl]
 source [file join $root flow spec.tcl]
 set rows [spec::read]
 

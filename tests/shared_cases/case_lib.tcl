@@ -62,3 +62,17 @@ proc case::md_rows {path id} {
     }
     return $out
 }
+
+# Whether tests/cases/known_failures.tsv holds an entry of id and check whose condition glob matches cond.
+proc case::listed {id chk cond} {
+    variable root
+    set f [open [file join $root tests cases known_failures.tsv]]
+    set text [read $f]
+    close $f
+    foreach line [split $text \n] {
+        if {[string match #* $line]} continue
+        lassign [split $line \t] i c g
+        if {$i eq $id && $c eq $chk && [string match $g $cond]} { return 1 }
+    }
+    return 0
+}
