@@ -223,6 +223,7 @@ varies with the host's load: the same top-level transient took 115 to 174 CPU-s 
 | commit 781cad1, 2026-12-18 02:36 | 26.8 min | 1584 s | 3119 | 0.99 | the main job |
 | commit 57b28fe, 2026-12-18 03:07 | 27.8 min | 1642 s | 3245 | 0.99 | mostly idle (a 1-core run, then a second clean-clone run) |
 | commit 52c0b76, 2026-12-18 03:38 | 23.5 min | 1387 s | 2739 | 0.99 | mostly idle (a 4-minute 6-core run) |
+| commit e309f64, 2026-12-18 07:47 | 29.1 min | 1723 s | 3401 | 0.99 | idle |
 
 (d287a56 still ran the top's half-step energy cases in the test, 159 CPU-s; 260b4d9 on, they run in the
 main job.) By step at 781cad1 (CPU-s): fuse-sense short form 869, top short form 549, planted faults 522
@@ -235,7 +236,11 @@ same work took 2739 CPU-s in the fastest of these runs and 3245 in the slowest (
 at tt: 200 against 288 CPU-s); at the slower speed, which is about the speed of the measurement before
 the queue (that transient took 237..267 s there), the test command is over the 25 minutes that the
 issue "Test command within 25 minutes on 2 cores" asks for, and over its 20-minute target at either
-speed. Since 52c0b76 the fuse-sense input-open fault stops after its trip deck (about 175 CPU-s less).
+speed. Since 52c0b76 the fuse-sense input-open fault stops after its trip deck (about 175 CPU-s less). At
+e309f64 the test command has more to do: the hand analysis solves the reference's sizes itself (345
+CPU-s, was about 70: the refined model in four rounds and the TC search in simulation), DRC runs the
+antenna rules too (about 25 s a run), and step 12 runs the issues' cases (the kit's DRC and LVS on the
+generated layout, independent start-up benches, planted copies: about 100 CPU-s together).
 
 The main job (`make characterize`) runs through the same queue. Its first run with it (commit d287a56,
 6 cores, `taskset -c 2-7`, FLOW_JOBS=6, the venvs made before) ran 1505 runs, 26070 CPU-s in 4501 s

@@ -59,7 +59,7 @@ tables are in README.md, "Step size and the two-phase transient".
 - Not tried: phase 2 from `.nodeset` (a DC solution at the hand-off, not the transient's state).
 
 
-Written by `make characterize` (flow/characterize.tcl) from the **short form** of commit cfbc0e0 (records of 2026-12-18, short.tsv): tt/27/1.20, ss/-40/1.08 and ff/125/1.32 (each with its resistor corners).
+Written by `make characterize` (flow/characterize.tcl) from the **short form** of commit e309f64 (records of 2026-12-18, short.tsv): tt/27/1.20, ss/-40/1.08 and ff/125/1.32 (each with its resistor corners).
 
 ## Summary against the specification
 

@@ -153,7 +153,7 @@ Not done here: no layout of this block (only the reference is laid out).
   is ~2..3 ns later (13.3 ns after STB at ss/-40/1.08), well inside the sequencer's 2 cycles.
 
 
-Written by `make characterize` (flow/characterize.tcl) from the **short form** of commit cfbc0e0 (records of 2026-12-18, short.tsv): tt/27/1.20, ss/-40/1.08 and ff/125/1.32 (each with its resistor corners), Monte Carlo of 10 (global + mismatch, seed 20) and a mismatch-only Monte Carlo of 10 at every trip point.
+Written by `make characterize` (flow/characterize.tcl) from the **short form** of commit e309f64 (records of 2026-12-18, short.tsv): tt/27/1.20, ss/-40/1.08 and ff/125/1.32 (each with its resistor corners), Monte Carlo of 10 (global + mismatch, seed 20) and a mismatch-only Monte Carlo of 10 at every trip point.
 
 ## Summary against the specification
 

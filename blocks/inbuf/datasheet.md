@@ -44,7 +44,7 @@ All these are supporting figures (info): the specification judges the buffers th
 TOP_READ and RD_TIME. No layout yet (pre_layout=1 fringe caps; the top-level layout issue places them).
 
 
-Written by `make characterize` (flow/characterize.tcl) from the **short form** of commit cfbc0e0 (records of 2026-12-18, short.tsv): tt/27/1.20, ss/-40/1.08 and ff/125/1.32.
+Written by `make characterize` (flow/characterize.tcl) from the **short form** of commit e309f64 (records of 2026-12-18, short.tsv): tt/27/1.20, ss/-40/1.08 and ff/125/1.32.
 
 ## Summary against the specification
 

@@ -86,7 +86,7 @@ folder on it, so the top level netlists the latch with its bit cell.
 * No Monte Carlo and no layout (pre_layout=1 default fringe caps).
 
 
-Written by `make characterize` (flow/characterize.tcl) from the **short form** of commit cfbc0e0 (records of 2026-12-18, short.tsv): tt/27/1.20, ss/-40/1.08 and ff/125/1.32.
+Written by `make characterize` (flow/characterize.tcl) from the **short form** of commit e309f64 (records of 2026-12-18, short.tsv): tt/27/1.20, ss/-40/1.08 and ff/125/1.32.
 
 ## Summary against the specification
 

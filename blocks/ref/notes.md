@@ -58,6 +58,13 @@ makes (nothing typed in):
    K(MN7) 0.1491, at about 541 nA). The refined solve alone (W(MN7) 1.440 um at 470 nA) measured a
    worst box TC of 104.6 ppm/C at ff/-40..125/1.32 in the short form (test command run of 2f3da05),
    over REF_TC's 100; the search's 1.385 um: 79.8 ppm/C worst (ff/1.08), 41 ppm/C at tt/1.20.
+   What the change of sizes moved elsewhere (test command runs of 265b16d, with the typed sizes, and
+   of e309f64, clean clone on 2 cores): REF_TC typ 26.1 -> 39.5 ppm/C at tt/1.20, REF_TC pvt worst
+   85.7 -> 74.5 ppm/C (ff/1.32, short form), SUB_IQ 3.66 -> 3.32 uA, REF_LR at ff/125 2.71 -> 2.87 mV/V
+   (limit 3), REF_TSTART at tt 14.6 -> 15.6 us, and the trimmed Monte Carlo's REF_TC median 62.0 ->
+   79.9 ppm/C and worst sample 210 -> 186 ppm/C (both on the list of unmet figures before and after:
+   the search does not see the Monte Carlo; the one-point trim is the issue "Reference: a trim that
+   holds TC over process and mismatch").
 
 REF_HAND holds the equations the specification names against the circuit: eq. (11)'s Vref (V_TH0,
 about 0.40 V) against the simulated Vref of the sizes built (about 0.62 V), about -35 %, outside its

@@ -14,7 +14,7 @@ derate 1.05 late / 0.95 early). Not done yet: the sequencer is not synthesized, 
 built" below.
 
 
-Written by `make characterize` (flow/characterize.tcl) from the **short form** of commit cfbc0e0 (records of 2026-12-18, short.tsv): the kit's Liberty corners once the sequencer is synthesized.
+Written by `make characterize` (flow/characterize.tcl) from the **short form** of commit e309f64 (records of 2026-12-18, short.tsv): the kit's Liberty corners once the sequencer is synthesized.
 
 ## Summary against the specification
 
