@@ -80,18 +80,13 @@ case::tally [expr {$flow_n == $items}] "LAY_DRC as the flow measures it ($flow_n
 
 # 4. the claims
 set root $case::root
-foreach f [list [file join $root reports datasheet.md] [file join $root blocks ref datasheet.md]] {
-    set rows [case::md_rows $f LAY_DRC]
-    set mine [lmap r $rows { if {"ref" ni $r} continue; set r }]
-    if {![llength $mine]} { case::tally 0 "[file tail [file dirname $f]]/[file tail $f]: a LAY_DRC row of ref"; continue }
-    foreach r $mine {
-        set says_pass [expr {[lsearch -exact $r PASS] >= 0}]
-        if {$items > 0} {
-            case::tally [expr {!$says_pass}] "[file tail [file dirname $f]]/[file tail $f]: LAY_DRC ref does not read PASS while the kit deck finds $items item(s)"
-        } else {
-            set zero [expr {[lsearch -glob $r "0 errors*"] >= 0}]
-            case::tally [expr {$says_pass && $zero}] "[file tail [file dirname $f]]/[file tail $f]: LAY_DRC ref reads 0 errors, PASS, as the kit deck finds ([join $r { | }])"
-        }
+foreach {label r} [case::block_rows LAY_DRC ref {blocks ref}] {
+    set says_pass [expr {[lsearch -exact $r PASS] >= 0}]
+    if {$items > 0} {
+        case::tally [expr {!$says_pass}] "$label: LAY_DRC ref does not read PASS while the kit deck finds $items item(s)"
+    } else {
+        set zero [expr {[lsearch -glob $r "0 errors*"] >= 0}]
+        case::tally [expr {$says_pass && $zero}] "$label: LAY_DRC ref reads 0 errors, PASS, as the kit deck finds ([join $r { | }])"
     }
 }
 set listed [case::listed LAY_DRC block ref]

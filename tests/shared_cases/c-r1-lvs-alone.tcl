@@ -103,14 +103,9 @@ if {[catch {lay::lvs $gds [file join $b flow_lvs] $cdl} res]} {
 set flow_ok [lindex $res 0]
 case::tally [expr {$flow_ok == ($verdict eq "match")}] "LAY_LVS as the flow judges it ([expr {$flow_ok ? "pass" : "fail"}]) agrees with the kit's LVS against the schematic alone ($verdict)"
 set root $case::root
-foreach f [list [file join $root reports datasheet.md] [file join $root blocks ref datasheet.md]] {
-    set rows [case::md_rows $f LAY_LVS]
-    set mine [lmap r $rows { if {"ref" ni $r} continue; set r }]
-    if {![llength $mine]} { case::tally 0 "[file tail [file dirname $f]]/[file tail $f]: a LAY_LVS row of ref"; continue }
-    foreach r $mine {
-        set says_pass [expr {[lsearch -exact $r PASS] >= 0}]
-        case::tally [expr {$says_pass == ($verdict eq "match")}] "[file tail [file dirname $f]]/[file tail $f]: LAY_LVS ref reads [expr {$says_pass ? "PASS" : "no PASS"}], the kit's LVS against the schematic alone says $verdict"
-    }
+foreach {label r} [case::block_rows LAY_LVS ref {blocks ref}] {
+    set says_pass [expr {[lsearch -exact $r PASS] >= 0}]
+    case::tally [expr {$says_pass == ($verdict eq "match")}] "$label: LAY_LVS ref reads [expr {$says_pass ? "PASS" : "no PASS"}], the kit's LVS against the schematic alone says $verdict"
 }
 set listed [case::listed LAY_LVS block ref]
 case::tally [expr {$listed == ($verdict ne "match")}] "known_failures.tsv [expr {$listed ? "lists" : "does not list"}] LAY_LVS block ref; the kit's LVS against the schematic alone says $verdict"

@@ -63,16 +63,24 @@ proc case::md_rows {path id} {
     return $out
 }
 
-# Whether tests/cases/known_failures.tsv holds an entry of id and check whose condition glob matches cond.
+# Whether tests/cases/known_failures.tsv holds an entry of id and check whose condition glob matches
+# cond: the list as the test command reads it (spec::read_known, which stops on a line it cannot read).
 proc case::listed {id chk cond} {
     variable root
-    set f [open [file join $root tests cases known_failures.tsv]]
-    set text [read $f]
-    close $f
-    foreach line [split $text \n] {
-        if {[string match #* $line]} continue
-        lassign [split $line \t] i c g
-        if {$i eq $id && $c eq $chk && [string match $g $cond]} { return 1 }
+    if {[info procs ::spec::read_known] eq ""} { source [file join $root flow spec.tcl] }
+    return [expr {[spec::known_index [spec::read_known] $id $chk $cond] >= 0}]
+}
+
+# The summary rows of row id for block in the committed summary and the block's datasheet:
+# {label cells} pairs; a datasheet without such a row fails (a TEST line).
+proc case::block_rows {id block dsdir} {
+    variable root
+    set out {}
+    foreach f [list [file join $root reports datasheet.md] [file join $root {*}$dsdir datasheet.md]] {
+        set label "[file tail [file dirname $f]]/[file tail $f]"
+        set mine [lmap r [md_rows $f $id] { if {$block ni $r} continue; set r }]
+        if {![llength $mine]} { tally 0 "$label: a $id row of $block"; continue }
+        foreach r $mine { lappend out $label $r }
     }
-    return 0
+    return $out
 }
