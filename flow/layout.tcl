@@ -254,7 +254,15 @@ proc lay::gds {{out ""} {generator ""} {net ""}} {
     set ::env(KLAYOUT_PATH) [file join $kit libs.tech klayout]
     set ::env(PYTHONPYCACHEPREFIX) [file join $build pycache]
     file delete -force $out
-    lassign [run klayout -zz -r $generator -rd netlist=$net -rd sizes=$sizes -rd out=$out] code msg
+    # the kit's PCell library, as KLayout loads it, writes each preprocessed module to
+    # <temp folder>/<module>_pre.py and deletes it again: generator runs side by side (the layout test's
+    # copies) sharing /tmp take each other's file away ("No such file ... bondpad_code_pre.py", the
+    # library not loaded). Each run gets a temp folder of its own, beside its output.
+    set tmp [file join [file dirname [file normalize $out]] klayout_tmp]
+    file delete -force $tmp
+    file mkdir $tmp
+    lassign [run env TMPDIR=$tmp klayout -zz -r $generator -rd netlist=$net -rd sizes=$sizes -rd out=$out] code msg
+    file delete -force $tmp
     if {$code != 0 || ![file exists $out]} { flow::die "layout generator $generator failed (exit $code)\n$msg" }
     flow::note [string trim $msg]
     return $out
