@@ -170,6 +170,11 @@ puts "== datasheet compare and stated figures"
 bad::expect "stated.tcl without -from stops" [bad::run stated_nofrom {} {tclsh flow/stated.tcl}] 2 {{stated.tcl needs -from TSV}}
 bad::expect "stated.tcl with a records file that is not there stops" \
     [bad::run stated_nofile {} {tclsh flow/stated.tcl -from tests/cases/bad/no_such_records.tsv}] 2 {{no records file} no_such_records.tsv}
+bad::expect "prose.tcl without -from stops" [bad::run prose_nofrom {} {tclsh flow/prose.tcl}] 2 {{prose.tcl needs -from TSV}}
+bad::expect "prose.tcl with a records file that is not there stops" \
+    [bad::run prose_nofile {} {tclsh flow/prose.tcl -from tests/cases/bad/no_such_records.tsv}] 2 {{no records file} no_such_records.tsv}
+bad::expect "characterize.tcl -pex without -compare stops" \
+    [bad::run pex_nocompare {} {tclsh flow/characterize.tcl -from spec/fuse_reader_spec.tsv -pex README.md}] 2 {{-pex needs -compare}}
 bad::expect "characterize.tcl -committed without -compare stops" \
     [bad::run committed_nocompare {} {tclsh flow/characterize.tcl -from spec/fuse_reader_spec.tsv -committed tests}] 2 {{-committed needs -compare}}
 # a list of stated figures with a line that cannot be read fails (never passes unread)

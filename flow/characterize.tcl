@@ -3,7 +3,7 @@
 # (+ plots), reports/datasheet.md (every spec row). Progress goes to stderr; the checker's table to
 # build/results/full.txt.
 #
-#   tclsh flow/characterize.tcl ?-from TSV? ?-dump DIR? ?-outdir DIR? ?-compare? ?-committed DIR? ?-cases?
+#   tclsh flow/characterize.tcl ?-from TSV? ?-dump DIR? ?-outdir DIR? ?-compare? ?-committed DIR? ?-pex REPORT? ?-cases?
 #
 # -from     writes the datasheets from an existing records file (the checker's -out) instead of running
 #           the benches; the datasheets name the form and commit its header gives
@@ -18,7 +18,9 @@
 #           at the points both have, and its text the text written now (flow/dscompare.tcl: numbers
 #           within 1 %, words exact; across forms only what both forms compute the same way, and it says
 #           what it left out). Then the figures the documents state (tests/cases/stated_figures.tsv,
-#           flow/stated.tcl) against this run's records. Prints TEST PASS/FAIL lines, "N passed, N
+#           flow/stated.tcl) against this run's records, and the figures in the text of the READMEs,
+#           about.md files, the reference's notes and layout report (flow/prose.tcl; the PEX report of
+#           the run: -pex, default <build>/<form>/lay/pex/report.txt). Prints TEST PASS/FAIL lines, "N passed, N
 #           failed", exit 1 on a failure.
 # -committed with -compare: the folder that holds the datasheets to compare (same relative paths; default:
 #           the committed ones in the tree), for the checks of the compare itself
@@ -32,6 +34,7 @@ source [file join [file dirname [info script]] spec.tcl]
 source [file join [file dirname [info script]] spec_check.tcl]
 source [file join [file dirname [info script]] dscompare.tcl]
 source [file join [file dirname [info script]] stated.tcl]
+source [file join [file dirname [info script]] prose.tcl]
 
 set root $flow::root
 set from ""
@@ -39,6 +42,7 @@ set dumpdir ""
 set outdir ""
 set compare 0
 set committed_dir ""
+set pexpath ""
 set cases_only 0
 set args $argv
 while {[llength $args]} {
@@ -50,13 +54,16 @@ while {[llength $args]} {
         -compare { set compare 1 }
         -committed { set args [lassign $args committed_dir]; set committed_dir [file normalize $committed_dir] }
         -cases   { set cases_only 1 }
-        default  { flow::die "usage: characterize.tcl ?-from TSV? ?-dump DIR? ?-outdir DIR? ?-compare? ?-committed DIR? ?-cases?" }
+        -pex     { set args [lassign $args pexpath]; set pexpath [file normalize $pexpath] }
+        default  { flow::die "usage: characterize.tcl ?-from TSV? ?-dump DIR? ?-outdir DIR? ?-compare? ?-committed DIR? ?-pex REPORT? ?-cases?" }
     }
 }
 if {$from ne "" && ![file exists $from]} { flow::die "no records file $from" }
 if {$cases_only && $from eq ""} { flow::die "-cases needs -from (the full form's records the cases take their new figures from)" }
 if {$compare && $outdir eq ""} { flow::die "-compare needs -outdir (the datasheets to compare with the committed ones)" }
 if {$dumpdir ne "" && ![file isdirectory $dumpdir]} { flow::die "no dump folder $dumpdir" }
+if {$pexpath ne "" && !$compare} { flow::die "-pex needs -compare (it names the PEX report the documents' figures are held against)" }
+if {$pexpath ne "" && ![file exists $pexpath]} { flow::die "no PEX report $pexpath (-pex)" }
 if {$committed_dir ne "" && !$compare} { flow::die "-committed needs -compare (it names the datasheets to compare)" }
 if {$committed_dir ne "" && ![file isdirectory $committed_dir]} { flow::die "no folder $committed_dir (-committed)" }
 if {$committed_dir ne "" && $committed_dir eq $outdir} { flow::die "-committed and -outdir name the same folder: the datasheets would be compared with themselves" }
@@ -438,6 +445,10 @@ if {$compare} {
     }
     # the figures the documents state (README, about.md, sizes), against this run's records
     foreach l [stated::results [stated::default_path] $recs] { tally {*}$l }
+    # the figures in the text of the READMEs, about.md, notes and reports (flow/prose.tcl): each bound to
+    # this run's record and within the tolerance, or in a sentence that names its commit
+    if {$pexpath eq ""} { set pexpath [expr {$from ne "" ? [prose::default_pex $from] : [file join $flow::build full lay pex report.txt]}] }
+    foreach l [prose::results $recs $pexpath {} [out_path prose]] { tally {*}$l }
     puts "$pass passed, $fail failed"
     exit [expr {$fail ? 1 : 0}]
 }

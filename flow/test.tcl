@@ -6,7 +6,8 @@
 # reads is done; a step's section prints when the step has ended. The steps:
 #   1. gates: the checker's own judging, every spec row just inside and just past its limits, the worst
 #      figure of every row (spec::worst) and of the benches on unequal figures in every order, the
-#      planted test bugs of tests/cases/worst; 1b. the job queue's own test (flow/queue_test.tcl)
+#      planted test bugs of tests/cases/worst; 1b. the job queue's own test (flow/queue_test.tcl); 1c. the
+#      test of the check of figures in the documents' text (flow/prose_test.tcl)
 #   2. spec-check: spec tsv and the benches' conditions against ../shared/spec/fuse_reader_spec.md
 #   3. bad input: unknown kit (nokit), unknown corner, -only typo, floating terminal, unmatched fault
 #   4. hand analysis reproduces blocks/ref/ref_sizes.spice (the one source of sizes)
@@ -24,7 +25,8 @@
 #   9. the equivalence cases: each cheaper method (a bench's <ns>::equiv_cases) against the method it
 #      replaced, at one point, within the tolerance written beside it
 #  10. the short-form datasheets against the committed ones (every figure at the points both have, the
-#      text around the tables) and the figures the documents state (tests/cases/stated_figures.tsv)
+#      text around the tables), the figures the documents state (tests/cases/stated_figures.tsv) and the
+#      figures in the text of the READMEs, about.md files, notes and reports (flow/prose.tcl)
 #  11. every figure, block and planted fault against the list of figures not yet met
 #  12. the issues' cases (../shared/cases/c-*), each by its check in tests/shared_cases/
 # At the end: the per-run time table (build/times/test.tsv: run, CPU-s, wall, start, end) and a summary
@@ -95,6 +97,11 @@ proc step_done {name} {
             puts -nonewline $out
             count_lines queue $out $code
         }
+        prose {
+            puts "== 1c. the check of the figures in the documents' text, on documents and records of its own (flow/prose_test.tcl)"
+            puts -nonewline $out
+            count_lines prose $out $code
+        }
         spec-check {
             puts "== 2. spec-check: spec tsv and bench conditions against ../shared/spec/fuse_reader_spec.md"
             puts -nonewline $out
@@ -122,6 +129,7 @@ proc step_done {name} {
 
 command_task gates tclsh [file join $root flow gates.tcl]
 command_task queue tclsh [file join $root flow queue_test.tcl]
+command_task prose tclsh [file join $root flow prose_test.tcl]
 command_task spec-check tclsh [file join $root flow spec_check_test.tcl]
 command_task badinput tclsh [file join $root flow badinput_test.tcl]
 command_task hand python3 [file join $root blocks ref hand ref_hand.py] --check

@@ -7,7 +7,7 @@ Configuration-bit (fuse) read path for sensor-interface chips on the open IHP SG
 |---|---|---|---|
 | reference | [blocks/ref](blocks/ref) | resistorless all-MOS voltage reference after Zhang et al., "A Novel Low Line Regulation CMOS Voltage Reference Without BJTs and Resistors" (Section II, Fig. 1): subthreshold PTAT current over a deep-triode MOS resistor MR1, amplifier-free feedback loop, CTAT+PTAT output stack; 5-bit trim (TRIM4..0) of the PTAT ratio, set once at 27 C | schematic, hand analysis, benches, [datasheet](blocks/ref/datasheet.md); layout with DRC, LVS, PEX ([report](blocks/ref/layout/report.md)) |
 | bias distributor | [blocks/bias](blocks/bias) | PG for the fuse-sense unit sources from the reference mirror, with enable (leakage only between reads) | schematic, benches (in the fuse-sense bench), [datasheet](blocks/bias/datasheet.md); no layout |
-| fuse sense | [blocks/fsense](blocks/fsense) | Kelvin 8:1 fuse mux; fuse against a 1-unit rppd replica, trip levels normal 1.4 kohm, margin-low 0.933 kohm (0.667x), margin-high 1.87 kohm (1.333x) (design values, held against each run's trips: tests/cases/stated_figures.tsv); sampled, StrongARM, held output | schematic, benches, [datasheet](blocks/fsense/datasheet.md); no layout |
+| fuse sense | [blocks/fsense](blocks/fsense) | Kelvin 8:1 fuse mux; fuse against a 1-unit rppd replica, trip levels normal 1.4 kohm, margin-low 0.933 kohm (0.667x), margin-high 1.87 kohm (1.333x) (design values set at commit b218fb7, held against each run's trips: tests/cases/stated_figures.tsv); sampled, StrongARM, held output | schematic, benches, [datasheet](blocks/fsense/datasheet.md); no layout |
 | shadow latch | [blocks/latch](blocks/latch) | 8-bit transistor-level latch, cleared by CLR (power-good low) | schematic, benches, [datasheet](blocks/latch/datasheet.md) |
 | input buffers | [blocks/inbuf](blocks/inbuf) | the macro's own buffers of its 22 digital inputs, on VDD: two inverters and a keeper that holds an undriven input low; SEL buffers at m=2 | schematic, benches, [datasheet](blocks/inbuf/datasheet.md); no layout |
 | read sequencer | [blocks/seq](blocks/seq) | Verilog: power-good, enables, three reads per bit, latch strobe, marginal flags; fuse_read_dig.v adds the one-hot mux select and the latch clear | Icarus bench passes; runs in the top bench through d_cosim (Verilator) |
@@ -21,7 +21,7 @@ revision note. The summary of every row is
 
 ## What it needs
 
-A machine of the `chip` kind: ngspice 45, xschem, KLayout, Icarus Verilog, Verilator, tclsh 8.6,
+A machine of the `chip` kind: ngspice 45, xschem, KLayout, Icarus Verilog, Verilator, tclsh `8.6`,
 python3, and the kit at `$PDK_ROOT/ihp-sg13g2` (default `PDK_ROOT=/opt/pdk`). `PDK` defaults to
 `ihp-sg13g2`; where it names another kit installed under `PDK_ROOT` (the machine default names
 sky130A), the flow and the hand analysis use ihp-sg13g2 and print one line saying so; where it names a
@@ -62,6 +62,12 @@ when the step has ended. The steps:
    the build folder; the copy's gates must fail. The cases come from the spec file, so a new row gets
    its cases without new code. 1b: the job queue's own test on small shell jobs (flow/queue_test.tcl:
    the order, two jobs side by side, exit codes and errors inside a task, a stall, the time table).
+   1c: the test of the check of figures in the documents' text (flow/prose_test.tcl, step 10 below), on
+   documents, records and a PEX report of its own: bound figures just inside and just past 1 % on each
+   side, whole numbers on both sides, the last printed digit, the unit, a missing, doubled or garbled
+   record, tag or report, one bad figure among good ones; unbound figures with and without a commit
+   this repository holds, a hash that is none, the paper, conditions, limits, sizes, a table and its
+   caption; values bound to the file that sets them; `-update`; bad input (exit 2).
 2. `make spec-check`: every row of ../shared/spec/fuse_reader_spec.md (IDs, limits, units; a limit the
    md gives by another row's, such as REF_HAND tc and RED_TIME, from the md's own row) and its operating
    range (corners, temperatures, supplies, resistor corners, MC sizes, PEX corner pairs) against
@@ -72,7 +78,8 @@ when the step has ended. The steps:
 4. to 8. the hand analysis reproduces ref_sizes.spice (every size in it is computed: the closed forms of
    eqs. 3, 5, 11, 12, then the same equations solved node by node with EKV fits of each device as
    drawn, which set K(MR1) and K(MN7); the closed forms alone do not fix them in this kit, so REF_HAND
-   vref, eq. 11's Vref against the simulation, stands on the list of unmet figures at about -35 %);
+   vref, eq. 11's Vref against the simulation, stands on the list of unmet figures
+   at about -35 %<!--run REF_HAND vref tt/27/1.20-->);
    the sequencer's Icarus bench; the short-form
    checker, a task per block; planted faults (each must make a figure of its row fail that the clean
    design meets). A fault's check runs at tt/27/1.20 first and stops at the first figure of its rows
@@ -129,8 +136,25 @@ when the step has ended. The steps:
    tests/cases/stated_figures.tsv with their record, tolerance and reason: each phrase must be in its
    file as listed, and the run's figure (FS_RTRIP, the trip in ohm at tt/27/1.20/res_typ; FS_TRIP, its
    ratio) within the tolerance of the stated value (`tclsh flow/stated.tcl -from TSV` runs this alone).
-   A design change therefore comes with its datasheets written again from its own records
-   (`tclsh flow/characterize.tcl -from build/results/short.tsv`).
+   Last, the figures in the text of the documents that no command writes (every README, the blocks'
+   about.md, the reference's notes and layout report, reports/main_cases.md: `flow/prose.tcl`, two
+   TEST lines per document). A figure of the design as it now is stands in the text only bound to
+   this run: a tag right after it, `41.48 ppm/C<!--run pex REF_TC tt/-40..125/1.20 layout-->` (an HTML
+   comment: the rendered page shows the figure alone), names the record (ID, check, condition; or the
+   N-th number of its note; or a figure of the PEX report), and the figure must be this run's within
+   1 % or half its last printed digit, in the record's unit. A value the project sets rather than
+   measures (a bench's stimulus, a tolerance) is bound to the file and the name that set it
+   (`<!--in FILE NAME-->`: a line of the file with that name must hold the number). Every other figure (a number with a unit of measure, or with a
+   decimal point, that is not a size in um, nm, pF or fF) must stand in a sentence that names the
+   commit it belongs to (a commit this repository holds) or cites the paper; a table row counts with
+   the paragraph above the table. Conditions and values the specification states (its temperatures and
+   supplies, its limits, the paper's figures it quotes) are not judged; nor are whole numbers without a
+   unit (counts of devices, samples, points), sizes, and figures in code spans: what the check does not
+   read is not held. `tclsh flow/prose.tcl -from TSV` runs this alone (`-pex REPORT`: the run's PEX
+   report, default beside the records' form in the build folder) and `-update` writes a run's figures
+   into the bound ones. A design change therefore comes with its datasheets written again from its own
+   records (`tclsh flow/characterize.tcl -from build/results/short.tsv`) and the documents' bound
+   figures with them (`tclsh flow/prose.tcl -from build/results/short.tsv -update`).
 11. every judged figure, block and planted fault against the list of figures not yet met (below), and
    the list's own test: removing any entry, or the records of any row, must fail the verdict.
 12. the issues' cases: every case folder ../shared/cases/c-* (an independent check that an issue
@@ -161,7 +185,8 @@ ihp-sg13g2), an unknown corner, an `-only` ID with no spec row, a block schemati
 reaches only one device terminal (a MOS terminal left floating, which xschem netlists silently as
 `net1`) or a pin that reaches nothing inside (xschem's exit 10 is explained from the netlist it wrote),
 a fault file that matches no instance (checked by `flow::fault_precheck` before any bench runs),
-`flow/stated.tcl` without its records file, `characterize.tcl -committed` without `-compare`.
+`flow/stated.tcl` or `flow/prose.tcl` without its records file, `characterize.tcl -committed` or `-pex`
+without `-compare`.
 `make badinput` (`tclsh flow/badinput_test.tcl`) feeds each of these and checks the exit code and the
 message; its schematics and fault file are in `tests/cases/bad/`. A wall-clock limit only stops a hung
 tool (xschem, the hand analysis' ngspice) with the message "... hung on X: stopped after N s"; it never
@@ -217,7 +242,7 @@ varies with the host's load: the same top-level transient took 115 to 174 CPU-s 
 
 | run | `.ci/run` | test command | CPU-s | efficiency | the other 6 cores |
 |---|---|---|---|---|---|
-| before the queue, commit 0917236 (measured for the issue "Test command within 25 minutes on 2 cores") | 52.1 min | | 4870 | 0.78 | idle |
+| before the queue, commit 0917236d (measured for the issue "Test command within 25 minutes on 2 cores") | 52.1 min | | 4870 | 0.78 | idle |
 | commit d287a56, 2026-12-18 01:06 | 24.0 min | 1418 s | 2767 | 0.98 | the main job |
 | commit 260b4d9, 2026-12-18 01:50 | 24.8 min | 1466 s | 2876 | 0.98 | the main job |
 | commit 781cad1, 2026-12-18 02:36 | 26.8 min | 1584 s | 3119 | 0.99 | the main job |
@@ -231,7 +256,8 @@ main job.) By step at 781cad1 (CPU-s): fuse-sense short form 869, top short form
 after the temperature sweep), reference layout with PEX 289, the top's equivalence case 264 (one
 transient from 0 V at tt), layout test 213, latch 93, fuse-sense equivalence cases 84, reference 71,
 hand analysis 70, PEX equivalence cases 52, input buffers 39, the rest 5. The queue keeps both cores
-busy (efficiency 0.98-0.99): the wall is the CPU time over two, so the time left to gain is CPU. The
+busy (efficiency 0.98-0.99 in the runs of d287a56 to e309f64): the wall is the CPU time over two, so the
+time left to gain is CPU. The
 same work took 2739 CPU-s in the fastest of these runs and 3245 in the slowest (one transient from 0 V
 at tt: 200 against 288 CPU-s); at the slower speed, which is about the speed of the measurement before
 the queue (that transient took 237..267 s there), the test command is over the 25 minutes that the
@@ -248,7 +274,8 @@ The main job (`make characterize`) runs through the same queue. Its first run wi
 1 at a 100 ns step hit "Timestep too small" at ff/-40/1.08/res_bcs, and the PEX took the full form's
 reference records as its schematic side (both fixed in 781cad1). The top's 135 phase-2 transients (about
 130..175 CPU-s each on this machine) were not run: a whole main job with the queue has not been timed
-yet, nor the main job before it (an estimate of about 3.5 hours on 6 cores stood here).
+yet, nor the main job before it (an estimate of about 3.5 hours on 6 cores, written at commit f36011d,
+stood here).
 
 Each block datasheet is written by `make characterize` from its `about.md` (what it is and what it must
 meet) and the figures of that run; each names the form (short or full) and the commit of its records,

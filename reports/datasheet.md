@@ -1,6 +1,6 @@
 # Fuse read path: datasheet summary
 
-Written by `make characterize` (flow/characterize.tcl) from the **short form** of commit e309f64 (records of 2026-12-18, short.tsv). Every row of spec/fuse_reader_spec.tsv (LAY_DRC and LAY_LVS once per block of the specification); typical at tt/27 C, worst over tt/27/1.20, ss/-40/1.08 and ff/125/1.32: the smallest margin to the limit (both edges of a range). A figure on tests/cases/known_failures.tsv reads "FAIL (not yet met: ...)" with the best figure so far and the reason; a row that no bench measures yet reads "not built".
+Written by `make characterize` (flow/characterize.tcl) from the **short form** of commit f2898b8 (records of 2026-12-18, short.tsv). Every row of spec/fuse_reader_spec.tsv (LAY_DRC and LAY_LVS once per block of the specification); typical at tt/27 C, worst over tt/27/1.20, ss/-40/1.08 and ff/125/1.32: the smallest margin to the limit (both edges of a range). A figure on tests/cases/known_failures.tsv reads "FAIL (not yet met: ...)" with the best figure so far and the reason; a row that no bench measures yet reads "not built".
 
 | ID | check | typical | worst | at | limit | paper | result | block datasheet |
 |---|---|---|---|---|---|---|---|---|

@@ -28,12 +28,16 @@ Pins (subcircuit order): VDD VSS, the 22 inputs (EN SEN STB TRIP1 TRIP0 SEL7..SE
 
 How it is measured (bench/inbuf_benches.tcl, at every point of the form): three decks per point.
 1. block: inbuf.sch with each output on its rated load and each input driven by a kit standard cell
-   (sg13g2_buf_1 on its own supply, as in the top bench). INBUF_TPD (input 50 % to output 50 %, worst of
-   the 22 buffers and both edges), INBUF_IDD (static I(VDD), every input low and every input high, the
-   larger), INBUF_SLEW (the standard cell's edge at the buffer input, 20..80 %, against the kit's Liberty).
+   (sg13g2_buf_1 on its own supply, as in the top bench). INBUF_TPD (input
+   50 %<!--in blocks/inbuf/bench/inbuf_benches.tcl INBUF_TPD--> to output
+   50 %<!--in blocks/inbuf/bench/inbuf_benches.tcl INBUF_TPD-->, worst of the 22 buffers and both edges),
+   INBUF_IDD (static I(VDD), every input low and every input high, the larger), INBUF_SLEW (the standard
+   cell's edge at the buffer input, 0.2<!--in blocks/inbuf/bench/inbuf_benches.tcl sr--> to
+   0.8<!--in blocks/inbuf/bench/inbuf_benches.tcl sr--> VDD, against the kit's Liberty).
 2. open: every input undriven while VDD ramps; INBUF_OPEN passes when every output is below 10 % of VDD
-   afterwards. Then EN alone follows a slow triangle (0 -> VDD -> 0, 5 us each way): INBUF_VTH (input
-   voltage where EN_BUF crosses VDD/2, rising) and INBUF_HYST (rising minus falling threshold).
+   afterwards. Then EN alone follows a slow triangle (0 -> VDD -> 0,
+   5 us<!--in blocks/inbuf/bench/inbuf_benches.tcl t_tri--> each way): INBUF_VTH (input voltage where
+   EN_BUF crosses VDD/2, rising) and INBUF_HYST (rising minus falling threshold).
 3. count: each of the 22 buffers as drawn (the cell at the `m` of its instance in inbuf.sch, read from
    the schematic), on its own 0 V ammeter, rated load, one rising and one falling edge from a standard
    cell: the energy per edge from VDD. INBUF_E is the largest rise + fall pair; its note lists each input.

@@ -40,18 +40,30 @@ short-channel VTH effect, and a longer PMOS leaks less (single 0.15u devices of 
 ff/125/1.32, compared when the cell was sized; the cell's idle current at each point is LATCH_IDD
 below). Speed is not a concern with a 100 ns strobe.
 
-## Bench (one ngspice transient per PVT point, about 89 us)
-1. VDD ramps 0 -> VDD in 1 us, with CLR following VDD up to 2 us. Read Q at 2.5 us: must be 00 (`LATCH_POR`).
-2. Write and read patterns 00 FF 55 AA, walking 1 (01..80), walking 0 (FE..7F), then A5.
-   Each bit gets a 300 ns slot: D changes at the start of the slot, LDi is high from +100 to
-   +200 ns (2 ns edges), and bit 0 is written first. Q7..Q0 is read after each pattern
-   (21 x 8 = 168 bits, `LATCH_WR`). A read counts 1 above 0.9 VDD and 0 below 0.1 VDD; anything
-   in between is a wrong bit. Later writes to other bits must not disturb the bits already written.
-3. Write time `LATCH_TWR`: LDi rising through 10 % VDD to Qi through 90 % (rise, pattern FF) or
-   10 % (fall, patterns 55/AA); the worst of the 16 edges.
-4. Idle: A5 stored, D = LD = CLR = 0 for 20 us. `LATCH_IDD` is the mean I(VDD) over the last 10 us.
-5. Hold: 10 us with LD low and D toggling at 1 MHz, then read A5 (`LATCH_HOLD`).
-6. Functional clear: CLR high for 500 ns, then read 00 (`LATCH_CLR`).
+## Bench (one ngspice transient per PVT point)
+1. VDD ramps 0 -> VDD in 1 us, with CLR following VDD up to
+   2 us<!--in blocks/latch/bench/latch_benches.tcl t_clr_off-->. Read Q at
+   2.5 us<!--in blocks/latch/bench/latch_benches.tcl t_por_read-->: must be 00 (`LATCH_POR`).
+2. Write and read patterns 00 FF 55 AA, walking 1 (01..80), walking 0 (FE..7F), then A5. Each bit gets a
+   300 ns<!--in blocks/latch/bench/latch_benches.tcl slot--> slot: D changes at the start of the slot,
+   LDi is high for its middle 100 ns<!--in blocks/latch/bench/latch_benches.tcl LD-->
+   (2 ns<!--in blocks/latch/bench/latch_benches.tcl edge--> edges), and bit 0 is written first. Q7..Q0 is
+   read after each pattern (21 x 8 = 168 bits, `LATCH_WR`). A read counts 1 above
+   0.9<!--in blocks/latch/bench/latch_benches.tcl vdd--> VDD and 0 below
+   0.1<!--in blocks/latch/bench/latch_benches.tcl vdd--> VDD; anything in between is a wrong bit. Later
+   writes to other bits must not disturb the bits already written.
+3. Write time `LATCH_TWR`: LDi rising through 10 % VDD to Qi through
+   90 %<!--in blocks/latch/bench/latch_benches.tcl LATCH_TWR--> (rise, pattern FF) or 10 % (fall,
+   patterns 55/AA); the worst of the 16 edges.
+4. Idle: A5 stored, D = LD = CLR = 0 for 20 us. `LATCH_IDD` is the mean I(VDD) over the last
+   10 us<!--in blocks/latch/bench/latch_benches.tcl LATCH_IDD-->.
+5. Hold: 10 us<!--in blocks/latch/bench/latch_benches.tcl t_hold--> with LD low and D toggling at
+   1 MHz<!--in blocks/latch/bench/latch_benches.tcl LATCH_HOLD-->, then read A5 (`LATCH_HOLD`).
+6. Functional clear: CLR high for 500 ns<!--in blocks/latch/bench/latch_benches.tcl tc-->, then read 00
+   (`LATCH_CLR`).
+
+Each transient runs to 89 us (`tran 1n 8.9e-05` in the decks of the test command's run of commit
+f2898b8).
 
 Records `{ID cond value unit note}`, cond `corner/temp/vdd`, in this order per condition:
 `LATCH_WR` (pass/fail, note "N/168 bits correct"), `LATCH_POR`, `LATCH_HOLD`, `LATCH_CLR`
@@ -81,12 +93,12 @@ folder on it, so the top level netlists the latch with its bit cell.
 * The bench starts from all nodes at 0 V, so an intact latch powers up to 00 even without a
   clear. `LATCH_POR` therefore shows only that CLR held through the ramp does no harm.
   `LATCH_CLR` (clear from A5) is the check that actually exercises the clear path.
-* The hold check lasts 10 us. The loop is static (the T2 feedback gate is closed while LD = 0),
-  so hold does not depend on charge retention.
+* The hold check lasts 10 us<!--in blocks/latch/bench/latch_benches.tcl t_hold-->. The loop is static
+  (the T2 feedback gate is closed while LD = 0), so hold does not depend on charge retention.
 * No Monte Carlo and no layout (pre_layout=1 default fringe caps).
 
 
-Written by `make characterize` (flow/characterize.tcl) from the **short form** of commit e309f64 (records of 2026-12-18, short.tsv): tt/27/1.20, ss/-40/1.08 and ff/125/1.32.
+Written by `make characterize` (flow/characterize.tcl) from the **short form** of commit f2898b8 (records of 2026-12-18, short.tsv): tt/27/1.20, ss/-40/1.08 and ff/125/1.32.
 
 ## Summary against the specification
 

@@ -55,8 +55,10 @@ result. This is why the normal read is done last; no second read is needed.
 * Total, counted from the first clock edge that sees `pgood`=1 to `done`=1:
   2 (synchroniser) + 1 (enable ref/bias) + SETTLE_CYC + 8·13 = **115 cycles** at the default values
   (the bench checks this, and also checks 182 cycles for SETTLE=3, SENSE=5).
-* At 10 MHz that is **11.5 µs** from pgood; the 8-bit read itself is 10.4 µs.
-  Bias is on for 112 cycles (11.2 µs).
+* At the 10 MHz clock that is 115 periods of 100 ns from pgood. The top-level bench measures
+  **11.45 us<!--run RD_TIME pvt tt/27/1.20/res_typ-->** from the `pgood` pin to `done` at tt/27/1.20
+  (RD_TIME in the top's datasheet). The 8-bit read itself is 8·13 = 104 cycles, and bias is on for
+  112 cycles.
 
 ## After done / pgood loss
 * `done`=1 and `bias_en`=0, so the sense path draws only idle current.

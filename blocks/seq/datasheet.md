@@ -8,13 +8,14 @@ parameters and timing. Its Icarus bench (`run_tb.tcl`, `tb_fuse_read_seq.v`) run
 the top-level bench runs it through ngspice's d_cosim (Verilator).
 
 What it must meet: SEQ_STA, once it is synthesized onto the kit's standard cells: setup and hold slack
->= 0 at the kit's Liberty corners (slow 1.08 V 125 C, typ 1.20 V 25 C, fast 1.32 V -40 C) against its
-SDC (clock 100 ns, uncertainty 1 ns setup / 0.1 ns hold, I/O delays 10 ns, input transition 1 ns,
-derate 1.05 late / 0.95 early). Not done yet: the sequencer is not synthesized, so SEQ_STA reads "not
-built" below.
+>= 0 at the kit's Liberty corners (slow 1.08 V 125 C, typ 1.20 V 25 C, fast 1.32 V -40 C) against the
+SDC the specification gives it (clock 100 ns, uncertainty 1 ns setup / 0.1 ns hold, I/O delays 10 ns,
+input transition 1 ns, derate 1.05<!--in ../shared/spec/fuse_reader_spec.md derate--> late /
+0.95<!--in ../shared/spec/fuse_reader_spec.md derate--> early). Not done yet: the sequencer is not
+synthesized, so SEQ_STA reads "not built" below.
 
 
-Written by `make characterize` (flow/characterize.tcl) from the **short form** of commit e309f64 (records of 2026-12-18, short.tsv): the kit's Liberty corners once the sequencer is synthesized.
+Written by `make characterize` (flow/characterize.tcl) from the **short form** of commit f2898b8 (records of 2026-12-18, short.tsv): the kit's Liberty corners once the sequencer is synthesized.
 
 ## Summary against the specification
 

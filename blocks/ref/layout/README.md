@@ -10,7 +10,7 @@ routing. Re-run it whenever the schematic or the sizes change; nothing in it is 
 | `make gds` | xschem LVS netlist of ref.sch, then `gen.py` in KLayout | `gds/ref.gds` (top cell `ref`), `gds/ref.json` (area, rows, the schematic's dummies as drawn; information only) |
 | `make drc` | kit DRC `run_drc.py`, full deck (extra rules on) with its antenna rules (`--antenna`), `--no_density`; the report read strictly by `drc_check.py`, which also requires every antenna rule of the kit's antenna deck (and Act.b, M1.c1 of the main deck) to be listed (`lay::drc_required`) | `drc/*.lyrdb`, `drc/summary.txt`; exit 1 on any violation, 2 when the run or its report cannot be read in full, or lacks a required rule |
 | `make lvs` | kit LVS `run_lvs.py --run_mode=deep` against the numeric CDL of the schematic alone (nothing added to it); `lvs_check.py` on the lvsdb, with the interface (the CDL's port order against `ref.sym`) | `lvs/ref.cdl`, `lvs/run/*.lvsdb`, `lvs/run/check.txt`; prints MATCH/MISMATCH, exit 1 on mismatch, 2 when the database cannot be read in full |
-| `make pex-setup` | venv `$FLOW_BUILD/pex-venv` (default `build/pex-venv`, or `PEX_VENV`; Python 3.12) with `klayout-pex` from `pex-requirements.txt`, every dependency pinned by `pex-constraints.txt` | |
+| `make pex-setup` | venv `$FLOW_BUILD/pex-venv` (default `build/pex-venv`, or `PEX_VENV`; Python `3.12`) with `klayout-pex` from `pex-requirements.txt`, every dependency pinned by `pex-constraints.txt` | |
 | `make pex` | klayout-pex 2.5D RC (TICER-reduced), `pex_post.py`, the reference benches on schematic and extracted netlists (records paired by ID and condition; the start-up transients on the extracted netlist with KLU) | `pex/ref_pex.spice`, `pex/report.txt`, `pex/records.tsv` (PEX_REF) |
 | `make layout-test` | DRC+LVS of the clean layout, the planted layout bugs in `tests/cases/layout/` and the gate cases, side by side (`FLOW_JOBS` at a time) | `layout_test/` (one folder per case); `TEST PASS/FAIL` lines, `N passed, N failed` |
 | `tclsh flow/layout.tcl test -clean-from DIR` | the same, on the clean layout that `lay::records` wrote in DIR (its build folder: `gds/ref.gds`, `gds/ref.json`, `gds/ref_input.spice`, `gds/ref.cdl`, `drc/`, `lvs/run/`), copied to `layout_test/clean/`; its DRC and LVS reports read again by the same strict readers (`drc -read`, `lvs -read`) instead of run again | as above |
@@ -82,15 +82,16 @@ fails its spec row on the extracted netlist).
   through pin trunks up to Metal3 and the capacitor's straps (Ant.b flagged 30 items, 5 per metal from
   Metal2 up, before). Each has MANTk in ref.sch: an NMOS W/L 1/0.5 um held off (gate, source and body
   on VSS) whose drain junction on TRIMk is the protection diode the kit's antenna rules look for (a
-  diffusion of more than 0.16 um2 on the net: the Ant.e ratio then applies). The kit's `dantenna`
-  diode was tried first (DRC and LVS clean); its ngspice model stalls a transient at 100 C and above
-  (a lone diode, 0 to 1.32 V at 125 C: no progress past 1 ns in 20 s; at 85 C in 30 ms), so the
-  benches at ff/125 could not run with it.
+  diffusion of more than 0.16 um2 on the net in the kit's antenna deck, as written at commit 265b16d:
+  the Ant.e ratio then applies). The kit's `dantenna` diode was tried first, for commit a15d470
+  (DRC and LVS clean); its ngspice model stalls a transient at 100 C and above (a lone diode, 0 to
+  1.32 V at 125 C: no progress past 1 ns in 20 s; at 85 C in 30 ms), so the benches at ff/125 could
+  not run with it.
 - Devices are drawn with the schematic's own `ng` and `m` (one PCell per unit). The generator never
   folds a device: splitting MP3 (20 um) into 4 x 5 um fingers moved the simulated box TC at tt from
-  448 to 790 ppm/C (earlier sizes), so a folded device needs `ng` in the schematic. Wide single-finger
-  devices in rows of short ones (MP3) and the W = 0.15 um, L = 10 um start-up devices are turned by
-  90 degrees (`@r` in the floorplan).
+  448 to 790 ppm/C (earlier sizes, written at commit 298b844), so a folded device needs `ng` in the
+  schematic. Wide single-finger devices in rows of short ones (MP3) and the W = 0.15 um, L = 10 um
+  start-up devices are turned by 90 degrees (`@r` in the floorplan).
 
 ## Planted layout bugs and gate cases
 
@@ -117,9 +118,9 @@ clean while LVS fails, or `DRC <rule>`) and the specification's planted fault it
 | `antenna_open.patch` | the drains of MANT0..4 drawn without risers: each TRIMk reaches only a switch gate | DRC Ant.b_Metal2 (the kit's antenna rules) |
 | `dummy_dropped.patch` | the dummy MDP9 of the schematic not drawn | LVS alone (the schematic side holds it; nothing of the generator's is added) |
 | `w_step_layout.fault`, `l_step_layout.fault` | MP8 drawn at W 20.005 um, or L 10.005 um (one 5 nm grid step) | LVS alone (MatchWithWarning; DRC of the copy 0) |
-| `w_step_schematic.fault`, `l_step_schematic.fault` | MP8 at W 20.005 or L 10.005 um in the schematic netlist | LVS alone |
-| `cmim_step_layout.fault`, `cmim_step_schematic.fault` | CC 45.005 um wide in the layout, or 45.005 um long in the schematic (A 2025.225 against 2025 um2) | LVS alone (the kit compares MIM area and perimeter with no tolerance) |
-| `w_step_down_schematic.fault`, `l_step_down_schematic.fault`, `cmim_step_down_schematic.fault` | the other side: MP8 at W 19.995 or L 9.995 um, CC 44.995 um wide, in the schematic netlist | LVS alone |
+| `w_step_schematic.fault`, `l_step_schematic.fault` | MP8 at W 20.005 um or L 10.005 um in the schematic netlist | LVS alone |
+| `cmim_step_layout.fault`, `cmim_step_schematic.fault` | CC 45.005 um wide in the layout, or 45.005 um long in the schematic (the kit's LVS read A 2025.23 against 2025 um2 in the test command's run of f2898b8) | LVS alone (the kit compares MIM area and perimeter with no tolerance) |
+| `w_step_down_schematic.fault`, `l_step_down_schematic.fault`, `cmim_step_down_schematic.fault` | the other side: MP8 at W 19.995 um or L 9.995 um, CC 44.995 um wide, in the schematic netlist | LVS alone |
 | `ports_swapped.fault` | VREF and PBIAS exchanged in the schematic's `.subckt ref` line | LVS alone: the interface (KLayout itself matches) |
 | `pin_labels_swapped.patch` | the pin labels VREF and PBIAS exchanged in the layout | LVS alone: the pin names (KLayout itself matches) |
 
@@ -138,13 +139,14 @@ read as 1 violation. And the clean report with every antenna rule taken out (a r
 
 ## Known limits
 
-- `make pex` takes about 3 minutes on 2 cores (the "after" run of 2026-12-18 in "Reference layout:
-  measured figures", solver paragraph: kpex 65-100 s on this layout, most of it in the large capacitor
-  plates; the rest are the benches twice, 33 start-up transients each, those on the extracted netlist
-  with KLU). It is not part of `layout-test`. `lay::pex` takes the schematic side from its caller
-  when given (`lay::pex ?gds? ?{recs LIST vref NUMBER}?`, through `lay::records`/`lay::run_all`): the
-  reference's short-form records of the same run; records are paired by ID and condition, and one
-  without its partner (other than the schematic's Monte Carlo rows) stops the run with its name.
+- `make pex` takes about 3 minutes on 2 cores (the "after" run of 2026-12-18 for commit b022080 in
+  "Reference layout: measured figures", solver paragraph: kpex 65-100 s on this layout, most of it in
+  the large capacitor plates; the rest are the benches twice, 33 start-up transients each, those on
+  the extracted netlist with KLU). It is not part of `layout-test`. `lay::pex` takes the schematic
+  side from its caller when given (`lay::pex ?gds? ?{recs LIST vref NUMBER}?`, through
+  `lay::records`/`lay::run_all`): the reference's short-form records of the same run; records are
+  paired by ID and condition, and one without its partner (other than the schematic's Monte Carlo
+  rows) stops the run with its name.
 - The extracted netlist names the layout's nets after the schematic's: kpex's own LVS cross-reference
   (`lvs_names.py`) gives each anonymous net ($25) its schematic name (d), and `pex_post.py net --names`
   renames it and its wiring nodes, so the start-up benches can set internal nets on both netlists.
@@ -161,5 +163,6 @@ read as 1 violation. And the clean report with every antenna rule taken out (a r
   bugs, 3 gates that run a tool), then 12 quick gates. The same step before the one-grid-step,
   interface and gate cases took 61 s and 67 s on the same cores (5 layouts, 2 DRC and 4 LVS, one after
   another): the new cases add about 50 s. It repeats the clean DRC and LVS that the checker's
-  LAY_DRC/LAY_LVS records ran in step 6. With `-clean-from DIR` it takes them from the folder `lay::records` wrote
-  instead (the 2026-12-18 run of it, beside other runs on the same 2 cores: 32 passed, 0 failed).
+  LAY_DRC/LAY_LVS records ran in step 6. With `-clean-from DIR` it takes them from the folder
+  `lay::records` wrote instead (the 2026-12-18 run of it for commit b022080, beside other runs on the
+  same 2 cores: 32 passed, 0 failed).
