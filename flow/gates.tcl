@@ -164,6 +164,7 @@ proc gates::run {specpath} {
     refusals $rows
     worst_rows $rows
     bench_figures $rows
+    stated_edges
 }
 
 # spec::margin (what spec::worst orders a row's figures by) at one case of cases_for: its sign agrees
@@ -422,6 +423,45 @@ proc gates::bench_figures {rows} {
     incr cases $n
     tally_row "bench figures with no row of their own (ref::extremes, latch::slowest, fsense::largest, inbuf::idd_figure, inbuf::slowest, ref::step_measure) pick the largest: $n orders" \
         [expr {![llength $bad]}] [join $bad {; }]
+    # FS_TRIP: a margin level's trip over the normal trip, on trips as ngspice echoes them (a whole number
+    # of ohms has no decimal point), each way round
+    set bad {}
+    set n 0
+    foreach {tl tn want} {2100 1400 1.5 1400 2100 0.666667 933 1400 0.666429 1400 933 1.500536 2100.0 1400 1.5 1400 2100.0 0.666667} {
+        incr n
+        set got [fsense::trip_ratio $tl $tn]
+        if {abs($got - $want) > 1e-6 * $want} { lappend bad "fsense::trip_ratio $tl $tn: want $want, got $got" }
+    }
+    incr cases $n
+    tally_row "bench ratio FS_TRIP (fsense::trip_ratio) on whole-number and decimal trips, each way round: $n cases" \
+        [expr {![llength $bad]}] [join $bad {; }]
+}
+
+# The stated-figure check (flow/stated.tcl: a figure a document states, against the run's record) on one
+# line of the list (README's normal trip level, 1400 ohm, tolerance 5 %): records just inside and just
+# past the tolerance on each side, written as whole numbers and with a decimal point, and records that
+# are not numbers or not there.
+proc gates::stated_edges {} {
+    variable cases
+    source [file join $flow::root flow stated.tcl]
+    set list [file join $flow::build gates stated_list.tsv]
+    flow::write_file $list "README.md\ttrip levels normal 1.4 kohm\tFS_RTRIP\t-\ttt/27/1.20/res_typ/normal\t1400\tohm\t0.05\tgate case\n"
+    set bad {}
+    set seen {}
+    foreach {got want} {1470 1 1471 0 1330 1 1329 0 1475 0 1340 1 1400 1 1470.0 1 1471.0 0 1330.0 1 1329.0 0
+                        1475.0 0 1340.0 1 1.475e3 0 1.34e3 1 NaN 0 Inf 0 {} 0 fail 0} {
+        incr cases
+        set recs [list [list FS_RTRIP - tt/27/1.20/res_typ/normal $got ohm - - - gate]]
+        set r [stated::results $list $recs]
+        set ok [expr {[llength $r] == 1 ? [lindex $r 0 0] : "[llength $r] verdicts"}]
+        lappend seen "$got=[expr {$ok eq 1 ? "PASS" : "FAIL"}]"
+        if {$ok ne $want} { lappend bad "record '$got' against 1400 ohm +-5 %: want [expr {$want ? "PASS" : "FAIL"}], got [expr {$ok eq 0 ? "FAIL" : $ok}] ([lindex $r 0 1])" }
+    }
+    incr cases
+    set r [stated::results $list {}]
+    if {[llength $r] != 1 || [lindex $r 0 0]} { lappend bad "no record: want FAIL, got [lindex $r 0 0]" }
+    tally_row "stated figures (flow/stated.tcl) on 1400 ohm +-5 %: just inside and past each side, whole numbers and decimals, non-numbers, no record ([llength $seen] records and none)" \
+        [expr {![llength $bad]}] [expr {[llength $bad] ? [join $bad {; }] : [join $seen {, }]}]
 }
 
 # The known-failure list: a listed failing figure is XFAIL, a listed passing one XPASS (fails the run),

@@ -684,7 +684,7 @@ proc lay::equiv_judge {case got} {
     set d [expr {abs($old - $new)}]
     set lim [expr {[dict get $case kind] eq "rel" ? $tol * abs($old) : $tol}]
     set ok [expr {$d <= $lim}]
-    set rel [expr {$old != 0 ? $d / abs($old) : 0}]
+    set rel [expr {$old != 0 ? double($d) / abs(double($old)) : 0}]
     return [list $ok [format "%s %s: default %.6g, KLU %.6g %s (|d| %.3g, %.2e relative; limit %s %s)" \
         [dict get $case id] [dict get $case cond] $old $new [dict get $case unit] $d $rel [dict get $case kind] $tol]]
 }

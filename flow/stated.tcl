@@ -92,7 +92,9 @@ proc stated::results {path recs} {
             }
             lassign [lindex $hits 0] - - - got gunit
             if {$gunit ne $unit} { lappend out [list 0 "$what: this run's record is in '$gunit', not '$unit'"]; continue }
-            if {![string is double -strict $got] || [catch {expr {($got - $value) / abs($value)}} dev] || $dev != $dev} {
+            # (in floating point: a figure read from a file may carry no decimal point, 1475 against a
+            # stated 1400, and Tcl divides two whole numbers as whole numbers)
+            if {![string is double -strict $got] || [catch {expr {(double($got) - double($value)) / abs(double($value))}} dev] || $dev != $dev} {
                 lappend out [list 0 "$what: this run measured '$got'"]
                 continue
             }

@@ -106,7 +106,7 @@ if {$row eq "" || ![regexp {^([-+0-9.eE]+) % error$} [lindex $row 3] -> fig] || 
     case::tally 0 "blocks/ref/datasheet.md: a REF_HAND vref point at tt/27/1.20 with the simulated Vref in its note ($row)"
     case::finish
 }
-set want [expr {($vth0 / $vsim - 1) * 100}]
+set want [expr {(double($vth0) / double($vsim) - 1) * 100}]
 case::tally [expr {abs($fig - $want) < 0.05}] "REF_HAND vref in the datasheet ($fig %) is eq. 11's Vref $vth0 V against the simulated $vsim V ([format %.3f $want] %)"
 set res [lindex $row 5]
 case::tally [expr {abs($fig) <= 5 ? [string match PASS* $res] : ![string match PASS* $res]}] "REF_HAND vref reads '[lindex [split $res] 0]' for [format %.2f $fig] % against the 5 % limit"

@@ -128,7 +128,7 @@ if {[regexp {normal trip at tt (\S+) ohm \(clean (\S+)\), ss/-40/1.08/res_bcs (\
     dict set shifted $nom/normal $stt
     dict set shifted ss/-40/1.08/res_bcs/normal $sss
     dict set shifted ff/125/1.32/res_wcs/normal $sff
-    set scale [expr {$stt / $sclean}]
+    set scale [expr {double($stt) / double($sclean)}]
 } else {
     case::tally 0 "case.md names the shifted copy's normal trips at tt, ss and ff"
     set scale 1.0

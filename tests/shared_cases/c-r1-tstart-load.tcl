@@ -110,12 +110,12 @@ wrdata $name.dat v(vdd) v(vref)
         set bad [expr {abs($vr - $vfin) > 0.01 * $vfin}]
         if {$prev ne ""} {
             lassign $prev pt pvd pvr
-            if {$pvd < $vth && $vd >= $vth} { set t0 [expr {$pt + ($vth - $pvd) / ($vd - $pvd) * ($t - $pt)}] }
+            if {$pvd < $vth && $vd >= $vth} { set t0 [expr {$pt + double($vth - $pvd) / double($vd - $pvd) * ($t - $pt)}] }
             set pbad [expr {abs($pvr - $vfin) > 0.01 * $vfin}]
             if {$bad} { set ts "" } elseif {$pbad} {
                 set e0 [expr {abs($pvr - $vfin) - 0.01 * $vfin}]
                 set e1 [expr {abs($vr - $vfin) - 0.01 * $vfin}]
-                set ts [expr {$pt + $e0 / ($e0 - $e1) * ($t - $pt)}]
+                set ts [expr {$pt + double($e0) / double($e0 - $e1) * ($t - $pt)}]
             }
         }
         set prev $r

@@ -510,7 +510,7 @@ proc fsense::mc_samples {outs prefix n} {
     for {set i 0} {[dict exists $outs ${prefix}_$i]} {incr i} {
         set out [dict get $outs ${prefix}_$i]
         dict for {tag d} [parse_trips $out] { dict for {lvl val} $d { dict lappend by $lvl $val } }
-        dict for {tag bv} [parse_bias $out] { lassign $bv ib ir; lappend ratios [expr {$ib / $ir}] }
+        dict for {tag bv} [parse_bias $out] { lassign $bv ib ir; lappend ratios [expr {double($ib) / double($ir)}] }
     }
     dict set res ratios $ratios
     foreach {lvl bits nom} $levels {
@@ -537,6 +537,11 @@ proc fsense::margin_figure {mlist} { return [tcl::mathfunc::min {*}$mlist] }
 proc fsense::spread_figure {lo hi} { return [expr {abs($lo - 1) > abs($hi - 1) ? $lo : $hi}] }
 # FS_EPB, FS_IQ and the decision time of a point: the largest over its reads (the worst fuse)
 proc fsense::largest {xs} { return [tcl::mathfunc::max {*}$xs] }
+
+# A margin level's trip over the normal trip (FS_TRIP), in floating point: ngspice echoes a trip that
+# lands on a whole number of ohms without a decimal point (1400), and Tcl divides two whole numbers as
+# whole numbers (2100 / 1400 = 1).
+proc fsense::trip_ratio {tl tn} { return [expr {double($tl) / double($tn)}] }
 
 proc fsense::stats {xs} {
     set n [llength $xs]
@@ -797,7 +802,7 @@ proc fsense::run_all {form {only {}}} {
                     lappend recs [list FS_TRIP $k/$lvl fail "x normal" "no trip found at [expr {$tl < 0 ? $lvl : {normal}}]"]
                     continue
                 }
-                lappend recs [list FS_TRIP $k/$lvl [expr {$tl / $tnorm}] "x normal" \
+                lappend recs [list FS_TRIP $k/$lvl [trip_ratio $tl $tnorm] "x normal" \
                                   "$lvl trip [format %.1f $tl] ohm / normal trip [format %.1f $tnorm] ohm"]
             }
             # reads of the fuse models: intact never BLOWN, blown always BLOWN; any wrong read fails the margin
@@ -929,7 +934,7 @@ proc fsense::equiv_trip_ratio {out lvl} {
     set n [dict get $d normal]
     set l [dict get $d $lvl]
     if {$n <= 0 || $l <= 0} { return fail }
-    return [expr {$l / $n}]
+    return [trip_ratio $l $n]
 }
 
 proc fsense::equiv_record {recs id cond} {

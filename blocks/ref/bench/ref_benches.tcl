@@ -254,7 +254,7 @@ proc ref::bench_corners {form} {
     }
     set vtt [dict get $vals $ctyp]
     dict for {c v} $vals {
-        lappend recs [list REF_VREF $c/$ttyp/$vtyp [expr {($v / $vtt - 1) * 100}] "% of $ctyp" "Vref = [format %.4f $v] V"]
+        lappend recs [list REF_VREF $c/$ttyp/$vtyp [expr {(double($v) / double($vtt) - 1) * 100}] "% of $ctyp" "Vref = [format %.4f $v] V"]
     }
     return $recs
 }
@@ -501,7 +501,7 @@ proc ref::tstart_measure {rows vdd vfinal} {
             if {$vd >= $vth} { set t0 $tt }
         } else {
             lassign $prev pt pvd pvr
-            if {$pvd < $vth && $vd >= $vth} { set t0 [expr {$pt + ($vth - $pvd) / ($vd - $pvd) * ($tt - $pt)}] }
+            if {$pvd < $vth && $vd >= $vth} { set t0 [expr {$pt + double($vth - $pvd) / double($vd - $pvd) * ($tt - $pt)}] }
             set pbad [expr {abs($pvr - $vfinal) > $tol}]
             set bad [expr {abs($vr - $vfinal) > $tol}]
             if {$bad} {
@@ -510,7 +510,7 @@ proc ref::tstart_measure {rows vdd vfinal} {
                 # entered the band between the two points: where |Vref - vfinal| crossed tol
                 set e0 [expr {abs($pvr - $vfinal) - $tol}]
                 set e1 [expr {abs($vr - $vfinal) - $tol}]
-                set tsettle [expr {$pt + $e0 / ($e0 - $e1) * ($tt - $pt)}]
+                set tsettle [expr {$pt + double($e0) / double($e0 - $e1) * ($tt - $pt)}]
             }
         }
         if {$prev eq "" && abs($vr - $vfinal) <= $tol} { set tsettle $tt }

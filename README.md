@@ -57,7 +57,12 @@ when the step has ended. The steps:
    inside the limit and past it; a missing or non-numeric figure is always the worst. So are the
    figures a bench reduces from several measurements (FS_MARGIN the least level margin, FS_RTRIP_SPREAD
    the trip edge nearer a limit, REF_TC mc-all the sample with the largest TC, the largest of a
-   latch's write times, of the input buffers' delays and currents). The planted test bugs of
+   latch's write times, of the input buffers' delays and currents). The figures worked out from
+   numbers read as text are held on whole numbers too (a record, or a value ngspice echoes, without a
+   decimal point, on which Tcl would divide as whole numbers): the ratio FS_TRIP on whole-number trips
+   each way round, and the stated-figure check (step 10) on a record just inside and just past its
+   tolerance on each side, written 1470 and 1470.0, and on records that are no number or missing.
+   The planted test bugs of
    tests/cases/worst (min and max changed places in spec::margin) are applied to a copy of flow/ in
    the build folder; the copy's gates must fail. The cases come from the spec file, so a new row gets
    its cases without new code. 1b: the job queue's own test on small shell jobs (flow/queue_test.tcl:
@@ -135,7 +140,8 @@ when the step has ended. The steps:
    trip levels in this README, in blocks/fsense/about.md and in fsense_sizes.spice), listed once in
    tests/cases/stated_figures.tsv with their record, tolerance and reason: each phrase must be in its
    file as listed, and the run's figure (FS_RTRIP, the trip in ohm at tt/27/1.20/res_typ; FS_TRIP, its
-   ratio) within the tolerance of the stated value (`tclsh flow/stated.tcl -from TSV` runs this alone).
+   ratio) within the tolerance of the stated value, the deviation worked out in floating point whether
+   or not the record has a decimal point (`tclsh flow/stated.tcl -from TSV` runs this alone).
    Last, the figures in the text of the documents that no command writes (every README, the blocks'
    about.md, the reference's notes and layout report, reports/main_cases.md: `flow/prose.tcl`, two
    TEST lines per document). A figure of the design as it now is stands in the text only bound to
