@@ -61,7 +61,7 @@ when the step has ended. The steps:
    numbers read as text are held on whole numbers too (a record, or a value ngspice echoes, without a
    decimal point, on which Tcl would divide as whole numbers): the ratio FS_TRIP on whole-number trips
    each way round, and the stated-figure check (step 10) on a record just inside and just past its
-   tolerance on each side, written 1470 and 1470.0, and on records that are no number or missing.
+   tolerance on each side, written `1470` and `1470.0`, and on records that are no number or missing.
    The planted test bugs of
    tests/cases/worst (min and max changed places in spec::margin) are applied to a copy of flow/ in
    the build folder; the copy's gates must fail. The cases come from the spec file, so a new row gets
