@@ -438,14 +438,17 @@ proc gates::bench_figures {rows} {
 }
 
 # The stated-figure check (flow/stated.tcl: a figure a document states, against the run's record) on one
-# line of the list (README's normal trip level, 1400 ohm, tolerance 5 %): records just inside and just
+# line of the list (a normal trip level stated at 1400 ohm, tolerance 5 %): records just inside and just
 # past the tolerance on each side, written as whole numbers and with a decimal point, and records that
 # are not numbers or not there.
 proc gates::stated_edges {} {
     variable cases
     source [file join $flow::root flow stated.tcl]
+    # (a document of the gate's own, so a copy of flow/ without the repository's documents runs it too)
+    set doc [file join $flow::build gates stated_doc.md]
+    flow::write_file $doc "The trip levels normal 1.4 kohm.\n"
     set list [file join $flow::build gates stated_list.tsv]
-    flow::write_file $list "README.md\ttrip levels normal 1.4 kohm\tFS_RTRIP\t-\ttt/27/1.20/res_typ/normal\t1400\tohm\t0.05\tgate case\n"
+    flow::write_file $list "$doc\ttrip levels normal 1.4 kohm\tFS_RTRIP\t-\ttt/27/1.20/res_typ/normal\t1400\tohm\t0.05\tgate case\n"
     set bad {}
     set seen {}
     foreach {got want} {1470 1 1471 0 1330 1 1329 0 1475 0 1340 1 1400 1 1470.0 1 1471.0 0 1330.0 1 1329.0 0
