@@ -323,6 +323,14 @@ proc prose::not_paper {figs} {
     }]
 }
 
+# Whether a number is one of the specification's supplies (the full form's VDD points, flow::conditions).
+proc prose::supply {x} {
+    variable supplies
+    if {![info exists supplies]} { set supplies [lsort -unique -real [lmap p [flow::conditions full] { lindex $p 2 }]] }
+    set v [dbl $x]
+    return [expr {$v ne "" && [lsearch -exact -real $supplies $v] >= 0}]
+}
+
 # The figures of a sentence (tags removed first) that are neither conditions nor values the specification
 # states: a list of texts.
 proc prose::figures {text limits} {
@@ -337,7 +345,7 @@ proc prose::figures {text limits} {
         set nums [regexp -all -inline {\d+(?:\.\d+)?} [string range $f 0 end-[string length $u]]]
         set rest {}
         foreach x $nums {
-            if {($u eq "V" && $x in {1.08 1.2 1.20 1.32})} continue
+            if {$u eq "V" && [supply $x]} continue
             if {[lsearch -exact $limits [list [dbl $x] $u]] >= 0} continue
             lappend rest $x
         }
@@ -359,7 +367,7 @@ proc prose::figures {text limits} {
         if {(!$range && [regexp {[\w./]} $before]) || [regexp {^(?:[\w]|\.\d|/\d)} $after]} continue
         if {[regexp "^\\s?(?:$sre)\\M" $after]} continue
         set x [string trimleft [string range $text $i $j] +-]
-        if {$x in {1.08 1.2 1.20 1.32}} continue
+        if {[supply $x]} continue
         lappend out [string range $text $i $j]
     }
     return $out
