@@ -20,8 +20,8 @@
 #           what it left out). Then the figures the documents state (tests/cases/stated_figures.tsv,
 #           flow/stated.tcl) against this run's records, and the figures in the text of the READMEs,
 #           about.md files, the reference's notes and layout report (flow/prose.tcl; the PEX report of
-#           the run: -pex, default <build>/<form>/lay/pex/report.txt). Prints TEST PASS/FAIL lines, "N passed, N
-#           failed", exit 1 on a failure.
+#           the run: -pex, default <build>/<form>/lay/pex/report.txt). Prints TEST PASS/FAIL lines,
+#           "N passed, N failed", exit 1 on a failure.
 # -committed with -compare: the folder that holds the datasheets to compare (same relative paths; default:
 #           the committed ones in the tree), for the checks of the compare itself
 #
