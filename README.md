@@ -255,6 +255,7 @@ varies with the host's load: the same top-level transient took 115 to 174 CPU-s 
 | commit 57b28fe, 2026-12-18 03:07 | 27.8 min | 1642 s | 3245 | 0.99 | mostly idle (a 1-core run, then a second clean-clone run) |
 | commit 52c0b76, 2026-12-18 03:38 | 23.5 min | 1387 s | 2739 | 0.99 | mostly idle (a 4-minute 6-core run) |
 | commit e309f64, 2026-12-18 07:47 | 29.1 min | 1723 s | 3401 | 0.99 | idle |
+| commit c884792, 2026-12-18 14:24 | 26.9 min | 1591 s | 3136 | 0.99 | idle |
 
 (d287a56 still ran the top's half-step energy cases in the test, 159 CPU-s; 260b4d9 on, they run in the
 main job.) By step at 781cad1 (CPU-s): fuse-sense short form 869, top short form 549, planted faults 522
@@ -262,7 +263,7 @@ main job.) By step at 781cad1 (CPU-s): fuse-sense short form 869, top short form
 after the temperature sweep), reference layout with PEX 289, the top's equivalence case 264 (one
 transient from 0 V at tt), layout test 213, latch 93, fuse-sense equivalence cases 84, reference 71,
 hand analysis 70, PEX equivalence cases 52, input buffers 39, the rest 5. The queue keeps both cores
-busy (efficiency 0.98-0.99 in the runs of d287a56 to e309f64): the wall is the CPU time over two, so the
+busy (efficiency 0.98-0.99 in the runs of d287a56 to c884792): the wall is the CPU time over two, so the
 time left to gain is CPU. The
 same work took 2739 CPU-s in the fastest of these runs and 3245 in the slowest (one transient from 0 V
 at tt: 200 against 288 CPU-s); at the slower speed, which is about the speed of the measurement before
@@ -272,7 +273,10 @@ speed. Since 52c0b76 the fuse-sense input-open fault stops after its trip deck (
 e309f64 the test command has more to do: the hand analysis solves the reference's sizes itself (345
 CPU-s, was about 70: the refined model in four rounds and the TC search in simulation), DRC runs the
 antenna rules too (about 25 s a run), and step 12 runs the issues' cases (the kit's DRC and LVS on the
-generated layout, independent start-up benches, planted copies: about 100 CPU-s together).
+generated layout, independent start-up benches, planted copies: about 100 CPU-s together). At c884792
+the test command also holds the figures in the documents' text (step 10 and its own test, step 1c) and
+runs two more cases: a few CPU-s together; the run's 3136 CPU-s against 3401 at e309f64 is the spread
+between runs (as above), not work taken out.
 
 The main job (`make characterize`) runs through the same queue. Its first run with it (commit d287a56,
 6 cores, `taskset -c 2-7`, FLOW_JOBS=6, the venvs made before) ran 1505 runs, 26070 CPU-s in 4501 s
