@@ -235,7 +235,6 @@ proc prose::units {text} {
 # every number with a unit in the specification's text (../shared/spec/fuse_reader_spec.md: its
 # conditions, limits and the paper's figures). A missing specification is an error (the check cannot run).
 proc prose::limits {} {
-    variable units
     set out {}
     foreach r [spec::read] {
         set lim [dict get $r limit]
